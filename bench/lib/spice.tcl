@@ -1,0 +1,143 @@
+# ngspice runs for Lawtick benches
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Read the corners of the locked limits file
+proc spice::corners {} {
+    variable root
+    set handle [open [file join $root signoff lawtick.limits.toml]]
+    set text [read $handle]
+    close $handle
+    set corners [dict create]
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text [expr {$start + 1}] end]
+        set end [string first "\n\[" $rest]
+        if {$end >= 0} { set rest [string range $rest 0 $end] }
+        set corner [dict create]
+        foreach key {name process vdd temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $rest -> value]} {
+                error "spice: corner without $key in the limits file"
+            }
+            dict set corner $key $value
+        }
+        if {![regexp -line {^params\s*=\s*\{(.*)\}} $rest -> params]} {
+            error "spice: corner [dict get $corner name] has no params"
+        }
+        set values [dict create]
+        foreach pair [split $params ,] {
+            lassign [split $pair =] key value
+            dict set values [string trim $key] [string trim $value]
+        }
+        dict set corner params $values
+        dict set corners [dict get $corner name] $corner
+    }
+    if {[dict size $corners] == 0} { error "spice: no corner in the limits file" }
+    return $corners
+}
+
+# Header of models and parameters, from signoff when it runs the bench
+proc spice::header {{corner tt}} {
+    global env
+    if {[info exists env(SIGNOFF_HEADER)]} {
+        return ".include $env(SIGNOFF_HEADER)"
+    }
+    set corners [corners]
+    if {![dict exists $corners $corner]} { error "spice: no corner named '$corner'" }
+    set c [dict get $corners $corner]
+    set process [string toupper [dict get $c process]]
+    set lines [list "* $corner" \
+        ".include $env(PDK_ROOT)/asap7/models/ngspice/7nm_$process.pm" \
+        ".temp [dict get $c temp]" \
+        ".param vdd=[dict get $c vdd]"]
+    dict for {key value} [dict get $c params] {
+        lappend lines ".param $key=$value"
+    }
+    return [join $lines \n]
+}
+
+# Corner name and supply of this run
+proc spice::corner_name {{fallback tt}} {
+    global env
+    if {[info exists env(SIGNOFF_CORNER)]} { return $env(SIGNOFF_CORNER) }
+    return $fallback
+}
+
+proc spice::vdd {{corner tt}} {
+    global env
+    if {[info exists env(SIGNOFF_VDD)]} { return $env(SIGNOFF_VDD) }
+    return [dict get [corners] $corner vdd]
+}
+
+proc spice::param {name {corner tt}} {
+    global env
+    set key SIGNOFF_[string toupper $name]
+    if {[info exists env($key)]} { return $env($key) }
+    return [dict get [corners] $corner params $name]
+}
+
+# Built block netlists, from signoff when it runs the bench
+proc spice::netlist_include {{names {}}} {
+    global env
+    variable root
+    set lines {}
+    if {[info exists env(SIGNOFF_NETLIST)]} {
+        lappend lines ".include $env(SIGNOFF_NETLIST)"
+    } else {
+        foreach file [lsort [glob -nocomplain [file join $root build cells *.sp]]] {
+            if {[llength $names] && [file rootname [file tail $file]] ni $names} continue
+            lappend lines ".include $file"
+        }
+    }
+    foreach file [lsort [glob -nocomplain [file join $root build spice *.sp]]] {
+        if {[llength $names] && [file rootname [file tail $file]] ni $names} continue
+        lappend lines ".include $file"
+    }
+    return [join $lines \n]
+}
+
+# Write .spiceinit so that ngspice loads the FinFET model on one thread
+proc spice::prepare {dir} {
+    global env
+    file mkdir $dir
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "osdi $env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+    close $handle
+}
+
+# Run one deck in batch mode and fail on any error or unfinished analysis
+proc spice::run {dir deck {log ""}} {
+    prepare $dir
+    if {$log eq ""} { set log [file rootname $deck].log }
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck -o $log 2>@1} output]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    cd $here
+    if {$status} {
+        error "spice: ngspice failed on $deck in $dir: $output"
+    }
+    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no such file} {(?i)could not find}} {
+        if {[regexp -line $pattern $text line]} {
+            error "spice: $deck in $dir: [string trim $line]"
+        }
+    }
+    if {![regexp {analysis_done} $text]} {
+        error "spice: $deck in $dir did not finish its analysis"
+    }
+    return $text
+}
+
+# Values printed as "name = number" in a log
+proc spice::values {text} {
+    set values [dict create]
+    foreach {-> name value} [regexp -all -line -inline {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
+        dict set values $name $value
+    }
+    return $values
+}
