@@ -111,7 +111,7 @@ proc spice::prepare {dir} {
 # Run one deck in batch mode and fail on any error or unfinished analysis
 proc spice::run {dir deck {log ""}} {
     prepare $dir
-    if {$log eq ""} { set log [file rootname $deck].log }
+    if {$log eq ""} { set log [file rootname [file tail $deck]].log }
     set here [pwd]
     cd $dir
     set status [catch {exec ngspice -b $deck -o $log 2>@1} output]
@@ -120,9 +120,11 @@ proc spice::run {dir deck {log ""}} {
     close $handle
     cd $here
     if {$status} {
-        error "spice: ngspice failed on $deck in $dir: $output"
+        set reason [string trim $output]
+        if {[regexp -line {(?i)^.*error.*$} $text line]} { set reason [string trim $line] }
+        error "spice: ngspice failed on $deck in $dir: $reason"
     }
-    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no such file} {(?i)could not find}} {
+    foreach pattern {{(?i)^\s*error.*$} {(?i)^.*timestep too small.*$} {(?i)^.*singular matrix.*$} {(?i)^.*no such file.*$} {(?i)^.*could not find.*$}} {
         if {[regexp -line $pattern $text line]} {
             error "spice: $deck in $dir: [string trim $line]"
         }
