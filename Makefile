@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop signoff
 .SECONDARY:
 
 all: netlists
@@ -31,6 +31,35 @@ build/cells/%.sp: build/xschem/%.spice scripts/wireload.tcl
 build/spice/%.sp: spice/%.sp scripts/wireload.tcl
 	@mkdir -p build/spice
 	tclsh scripts/wireload.tcl $< $@
+
+# Unit tests of the project's own measurements and scripts
+test-unit:
+	tclsh tests/measure_test.tcl
+	tclsh tests/wireload_test.tcl
+	tclsh tests/logic_power_test.tcl
+
+# Loop filter testbench and d_cosim smoke run
+build/logic/lawtick_filter_tb.vvp: rtl/lawtick_filter.sv tb/lawtick_filter_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+test-logic: build/logic/lawtick_filter_tb.vvp
+	vvp -n $<
+
+test-cosim:
+	tclsh tb/cosim_smoke.tcl
+
+test: test-unit test-logic test-cosim
+
+# Closed loop on transistors at the typical corner
+loop: netlists
+	tclsh bench/lawtick_tb.tcl loop tt
+
+# Sign-off of every configuration
+signoff: netlists
+	signoff run signoff/lawtick.toml
+
+check: netlists test signoff
 
 clean:
 	rm -rf build

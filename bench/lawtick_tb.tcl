@@ -18,6 +18,7 @@ set first_cycle 3
 set cycles 70
 set window 20
 set max_step 2e-12
+set sample_step 20e-12
 
 proc fail {message} {
     puts "loop: $message"
@@ -172,10 +173,11 @@ proc loop_deck {settings} {
 
     # Run and write the waveforms
     lappend lines ".options method=trap" ".control" \
-        "tran 1p $stop_time 0 $max_step" \
+        "tran $sample_step $stop_time 0 $max_step" \
         "rusage totiter traniter tranpoints accept rejected time" \
         "wrdata edges.txt v(ckref) v(div) i(vdd)" \
-        "wrdata fine.txt [join [lmap node $fine_nodes {string cat "v($node)"}] { }]" \
+        "linearize [join [lmap node [concat $tdc_nodes $fine_nodes] {string cat "v($node)"}] { }]" \
+        "wrdata codes.txt [join [lmap node [concat $tdc_nodes $fine_nodes] {string cat "v($node)"}] { }]" \
         "echo analysis_done" ".endc" ".end"
     return [join $lines \n]
 }
@@ -204,7 +206,7 @@ proc edge_times {dir} {
 }
 
 set settings [dict create band $band ratio $ratio preset $preset kp $kp ki $ki \
-    reference_period $reference_period reference_delay 1n max_step $max_step]
+    reference_period $reference_period reference_delay 1n max_step $max_step sample_step $sample_step]
 
 # Find where the first divided-clock edge falls, with the loop open
 progress "open-loop run for the start-up timing"
@@ -253,6 +255,43 @@ set start [lindex $reference end-$window]
 set stop [lindex $reference end]
 set power [measure::average_power [dict get $data time] [dict get $data supply] $vdd $start $stop]
 
+# Codes that the filter read, sampled just before each reference edge
+set names {}
+for {set k 15} {$k >= 0} {incr k -1} { lappend names tdc$k }
+for {set k 7} {$k >= 0} {incr k -1} { lappend names fine$k }
+set samples [measure::read_wrdata [file join $loop_dir codes.txt] $names]
+set sample_time [dict get $samples time]
+set trace [list "# TDC bits that the filter read in the closed loop at $corner, tdc15 first" \
+    "kp = $kp" "ki = $ki" "fine_preset = $preset"]
+set fine_codes {}
+foreach edge [lrange $reference [expr {$first_cycle + 1}] end] {
+    set index [measure::sample_index $sample_time [expr {$edge - 100e-12}]]
+    set word ""
+    for {set k 15} {$k >= 0} {incr k -1} {
+        append word [expr {[lindex [dict get $samples tdc$k] $index] > $vdd / 2.0}]
+    }
+    lappend trace $word
+    set fine 0
+    for {set k 7} {$k >= 0} {incr k -1} {
+        set fine [expr {2 * $fine + ([lindex [dict get $samples fine$k] $index] > $vdd / 2.0)}]
+    }
+    lappend fine_codes $fine
+}
+set handle [open [file join $run_dir codes.txt] w]
+puts $handle [join $trace \n]
+close $handle
+progress "fine codes: [join $fine_codes { }]"
+
+# Logic power from its synthesised netlist with these codes
+progress "logic power from the synthesised filter"
+if {[catch {exec tclsh [file join $root flow logic_power.tcl] [file join $run_dir codes.txt] \
+        [file join $run_dir logic_power] 2>@1} output]} {
+    fail "logic power failed: [lindex [split [string trim $output] \n] end]"
+}
+if {![regexp -line {^logic_power_mw = ([-+0-9.eE]+)$} $output -> logic_mw]} {
+    fail "logic power printed no figure"
+}
+
 # Simulator effort
 if {![regexp {Transient timepoints\s*=\s*(\d+)} $loop_log -> points]} { fail "no time-point count in the log" }
 if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.]+)} $loop_log -> analysis]} { fail "no analysis time in the log" }
@@ -272,5 +311,7 @@ puts [format "cycles = %d" [llength $errors]]
 puts [format "lock_drift_ps = %.3f" [expr {$drift * 1e12}]]
 puts [format "lock_spread_ps = %.3f" [expr {$spread * 1e12}]]
 puts [format "transistor_power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "logic_power_mw = %.4f" $logic_mw]
+puts [format "power_mw = %.3f" [expr {$power * 1e3 + $logic_mw}]]
 puts [format "cpu_s = %.0f" $analysis]
 puts [format "time_points = %d" $points]

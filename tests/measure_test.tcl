@@ -146,6 +146,15 @@ test power-outside "a window beyond the waveform fails" -body {
     measure::average_power {0 1e-9} {0 0} 0.7 0 2e-9
 } -returnCodes error -match glob -result {*outside the waveform*}
 
+# Sampling
+test sample-index "last sample at or before a time" -body {
+    list [measure::sample_index {0 1 2 3} 2.5] [measure::sample_index {0 1 2 3} 2] [measure::sample_index {0 1 2 3} 0]
+} -result {2 2 0}
+
+test sample-outside "a time beyond the samples fails" -body {
+    measure::sample_index {0 1 2} 5
+} -returnCodes error -match glob -result {*outside the samples*}
+
 # Waveform files
 test wrdata-read "a wrdata table of two vectors" -setup {
     set path [makeFile "0 0.1 0 1\n1e-12 0.2 1e-12 2\n" wave.txt]

@@ -182,3 +182,17 @@ proc measure::average_power {time current vdd start stop} {
     }
     return [expr {$energy / ($stop - $start)}]
 }
+
+# Index of the last sample at or before a time
+proc measure::sample_index {time at} {
+    if {[llength $time] == 0 || $at < [lindex $time 0] || $at > [lindex $time end]} {
+        error "measure: time $at lies outside the samples"
+    }
+    set low 0
+    set high [expr {[llength $time] - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $time $middle] <= $at} { set low $middle } else { set high [expr {$middle - 1}] }
+    }
+    return $low
+}

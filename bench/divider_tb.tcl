@@ -1,0 +1,216 @@
+#!/usr/bin/env tclsh
+# Divider testbench
+
+source [file join [file dirname [info script]] lib spice.tcl]
+
+set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
+set vdd [spice::vdd $corner]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set dir [file join $root build work divider $corner]
+file mkdir $dir
+
+set cells {divider tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
+set ratios {6 7 8 9 10 11 12}
+set periods 3
+set edge 15e-12
+
+proc fail {message} {
+    puts stderr "divider_tb: $message"
+    exit 1
+}
+
+# Plan the ratio schedule
+# DIV rises on the second CK rising edge after DIV_RSTB rises while CK is low.
+# Each ratio is written half a DIV period after a rising edge of DIV, the way
+# the logic writes it, and takes effect at the next terminal count.
+proc schedule {period start} {
+    global ratios periods
+    set rises {}
+    set changes {}
+    set index 1
+    set previous [lindex $ratios 0]
+    foreach ratio $ratios {
+        if {[llength $rises] > 0} {
+            set last [lindex $rises end 0]
+            lappend changes [list [expr {$start + ($last + $previous / 2.0 + 0.25) * $period}] $ratio]
+            set index [expr {$last + $previous}]
+        }
+        for {set count 0} {$count < $periods} {incr count} {
+            lappend rises [list $index $ratio]
+            incr index $ratio
+        }
+        set previous $ratio
+    }
+    lappend rises [list $index 0]
+    return [list $rises $changes]
+}
+
+# Write one deck
+# The pulse source behind two inverters stands in for the DCO output buffer,
+# and single inverters stand in for the logic's output buffers.
+proc write_deck {path frequency stop} {
+    global corner vdd cells edge ratios
+    set period [expr {1.0 / $frequency}]
+    set start [expr {$stop + 100e-12}]
+    lassign [schedule $period $start] rises changes
+    set release [expr {$start - 300e-12}]
+    set last [lindex $rises end 0]
+    set finish [expr {$start + ($last + 4) * $period}]
+
+    set deck {}
+    lappend deck "* Divider at [format %.2f [expr {$frequency / 1e9}]] GHz, $corner"
+    lappend deck [spice::header $corner]
+    lappend deck [spice::netlist_include $cells]
+    lappend deck "Vbench vdd 0 {vdd}" "Vdut vdd_dut 0 {vdd}" "Vss vss 0 0"
+
+    lappend deck "* Clock from the DCO output buffer, low until the oscillator starts"
+    set high [expr {$period / 2 - $edge}]
+    lappend deck "Vck ck_src 0 pulse(0 {vdd} $start $edge $edge $high $period)"
+    lappend deck "Xck_buf1 ck_src ck_mid vdd vss gate_inv" "Xck_buf2 ck_mid ck vdd vss gate_inv_x4"
+
+    lappend deck "* Reset and ratio from the logic, inverted by its buffers"
+    lappend deck "Vrst rst_src 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)"
+    lappend deck "Xrst_buf rst_src rstb vdd vss gate_inv"
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set value [expr {([lindex $ratios 0] >> $bit) & 1}]
+        set points [list 0 [expr {$value ? 0 : $vdd}]]
+        foreach change $changes {
+            lassign $change time ratio
+            set next [expr {($ratio >> $bit) & 1}]
+            if {$next == $value} continue
+            lappend points $time [expr {$value ? 0 : $vdd}] [expr {$time + $edge}] [expr {$next ? 0 : $vdd}]
+            set value $next
+        }
+        lappend deck "Vn$bit n${bit}_src 0 pwl($points)"
+        lappend deck "Xn${bit}_buf n${bit}_src div_n$bit vdd vss gate_inv"
+    }
+
+    lappend deck "* Divider, loaded by the TDC input (2 fF) and its wire (1 fF)"
+    lappend deck "Xdut ck div_n3 div_n2 div_n1 div_n0 rstb div vdd_dut vss divider"
+    lappend deck "Cload div vss {3f*cap_factor}"
+
+    # Average the divider's supply current over the last four N = 12 periods
+    set to [expr {$start + [lindex $rises end 0] * $period}]
+    set from [expr {$to - 36 * $period}]
+
+    lappend deck ".tran 0.5p $finish"
+    lappend deck ".control" "run" "set wr_singlescale" "set wr_vecnames"
+    lappend deck "wrdata wave.txt v(ck) v(div) v(rstb)"
+    lappend deck "meas tran supply_current avg i(Vdut) from=$from to=$to"
+    lappend deck "let supply_power = -supply_current * $vdd"
+    lappend deck "print supply_power"
+    lappend deck "echo analysis_done" ".endc" ".end"
+
+    set handle [open $path w]
+    puts $handle [join $deck \n]
+    close $handle
+    return [list $period $release $rises]
+}
+
+# Times where a column crosses half the supply
+proc crossings {rows column direction} {
+    global vdd
+    set level [expr {$vdd / 2.0}]
+    set times {}
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne {}} {
+            lassign $previous old_time old_value
+            if {($direction > 0 && $old_value < $level && $value >= $level) ||
+                ($direction < 0 && $old_value > $level && $value <= $level)} {
+                lappend times [expr {$old_time + ($level - $old_value) * ($time - $old_time) / ($value - $old_value)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $times
+}
+
+proc count_between {times from to} {
+    set count 0
+    foreach time $times {
+        if {$time > $from && $time <= $to} { incr count }
+    }
+    return $count
+}
+
+# Check one run against its schedule
+proc judge {dir period release rises} {
+    set handle [open [file join $dir wave.txt]]
+    gets $handle
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        if {[llength $line] >= 4} { lappend rows $line }
+    }
+    close $handle
+    if {[llength $rows] < 100} { fail "no waveform in $dir" }
+
+    set ck [crossings $rows 1 1]
+    set div_rise [crossings $rows 2 1]
+    set div_fall [crossings $rows 2 -1]
+    set rstb [crossings $rows 3 1]
+    if {[llength $rstb] != 1} { fail "DIV_RSTB did not rise once in $dir" }
+    if {[llength $div_rise] < 2} { fail "DIV never ran in $dir" }
+
+    # Edges while held in reset are errors too
+    set errors [count_between $div_rise 0 [lindex $rstb 0]]
+    set running {}
+    foreach time $div_rise {
+        if {$time > [lindex $rstb 0]} { lappend running $time }
+    }
+
+    set latency [count_between $ck [lindex $rstb 0] [lindex $running 0]]
+    set delay [expr {[lindex $running 0] - [lindex $ck [expr {[count_between $ck 0 [lindex $running 0]] - 1}]]}]
+
+    set high [dict create]
+    set expected [expr {[llength $rises] - 1}]
+    for {set index 0} {$index < $expected} {incr index} {
+        set ratio [lindex $rises $index 1]
+        if {$index + 1 >= [llength $running]} {
+            incr errors
+            continue
+        }
+        set rise [lindex $running $index]
+        set next [lindex $running [expr {$index + 1}]]
+        if {[count_between $ck $rise $next] != $ratio} { incr errors }
+        set fall {}
+        foreach time $div_fall {
+            if {$time > $rise} { set fall $time; break }
+        }
+        if {$fall eq {} || $fall > $next} { fail "DIV did not fall in period $index" }
+        dict lappend high $ratio [expr {($fall - $rise) / $period}]
+    }
+    incr errors [expr {max(0, [llength $running] - $expected - 1)}]
+    return [list $errors $latency $delay $high]
+}
+
+set total_errors 0
+foreach {name frequency stop} {fast 6.1e9 1e-6 slow 3.0e9 5e-9} {
+    set run [file join $dir $name]
+    file mkdir $run
+    puts "divider_tb: $corner, [format %.1f [expr {$frequency / 1e9}]] GHz, ratios [join $ratios {, }]"
+    lassign [write_deck [file join $run divider.sp] $frequency $stop] period release rises
+    set started [clock milliseconds]
+    if {[catch {spice::run $run divider.sp} log]} { fail $log }
+    puts "divider_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    lassign [judge $run $period $release $rises] errors latency delay high
+    incr total_errors $errors
+    puts "divider_tb: $errors wrong periods at [format %.1f [expr {$frequency / 1e9}]] GHz"
+
+    if {$name eq "fast"} {
+        puts "divider.release_cycles = $latency"
+        puts "divider.delay_ps = [format %.1f [expr {$delay * 1e12}]]"
+        foreach ratio [dict keys $high] {
+            set values [dict get $high $ratio]
+            set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+            puts "divider.high_cycles_n$ratio = [format %.2f $mean]"
+        }
+    } else {
+        set values [spice::values $log]
+        if {![dict exists $values supply_power]} { fail "supply power was not measured" }
+        puts "divider.power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
+    }
+}
+puts "divider.count_errors = $total_errors"
