@@ -1,0 +1,108 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=D}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=CK}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=CKN}
+C {opin.sym} -200 120 0 0 {name=p4 lab=Q}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
+C {nmos_lvt.sym} 200 0 0 0 {name=N1 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=MASTER}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=CKN}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=D}
+C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
+T {NFIN=1: input gate, open while CK is low} 240 40 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 600 0 0 0 {name=N2 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=MASTER}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=CK}
+C {lab_pin.sym} 620 30 0 0 {name=l7 lab=D}
+C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
+T {input gate, open while CK is low} 640 40 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1000 0 0 0 {name=N3 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=MASTER_N}
+C {lab_pin.sym} 980 0 0 0 {name=l10 lab=MASTER}
+C {lab_pin.sym} 1020 30 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=VDD}
+T {NFIN=1: master inverter} 1040 40 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1400 0 0 0 {name=N4 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1420 -30 0 0 {name=l13 lab=MASTER_N}
+C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=MASTER}
+C {lab_pin.sym} 1420 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 1420 0 0 0 {name=l16 lab=VSS}
+T {master inverter, minimum} 1440 40 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 200 200 0 0 {name=N5 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 220 170 0 0 {name=l17 lab=MASTER_UP}
+C {lab_pin.sym} 180 200 0 0 {name=l18 lab=MASTER_N}
+C {lab_pin.sym} 220 230 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 220 200 0 0 {name=l20 lab=VDD}
+T {NFIN=1: master keeper, off while the gate is open} 240 240 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 600 200 0 0 {name=N6 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 620 170 0 0 {name=l21 lab=MASTER}
+C {lab_pin.sym} 580 200 0 0 {name=l22 lab=CKN}
+C {lab_pin.sym} 620 230 0 0 {name=l23 lab=MASTER_UP}
+C {lab_pin.sym} 620 200 0 0 {name=l24 lab=VDD}
+T {master keeper, on while CK is high} 640 240 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1000 200 0 0 {name=N7 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1020 170 0 0 {name=l25 lab=MASTER}
+C {lab_pin.sym} 980 200 0 0 {name=l26 lab=CK}
+C {lab_pin.sym} 1020 230 0 0 {name=l27 lab=MASTER_DOWN}
+C {lab_pin.sym} 1020 200 0 0 {name=l28 lab=VSS}
+T {master keeper, on while CK is high} 1040 240 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1400 200 0 0 {name=N8 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1420 170 0 0 {name=l29 lab=MASTER_DOWN}
+C {lab_pin.sym} 1380 200 0 0 {name=l30 lab=MASTER_N}
+C {lab_pin.sym} 1420 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1420 200 0 0 {name=l32 lab=VSS}
+T {master keeper, minimum} 1440 240 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 200 400 0 0 {name=N9 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 220 370 0 0 {name=l33 lab=SLAVE}
+C {lab_pin.sym} 180 400 0 0 {name=l34 lab=CK}
+C {lab_pin.sym} 220 430 0 0 {name=l35 lab=MASTER_N}
+C {lab_pin.sym} 220 400 0 0 {name=l36 lab=VSS}
+T {slave gate, open while CK is high} 240 440 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 600 400 0 0 {name=N10 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 620 370 0 0 {name=l37 lab=SLAVE}
+C {lab_pin.sym} 580 400 0 0 {name=l38 lab=CKN}
+C {lab_pin.sym} 620 430 0 0 {name=l39 lab=MASTER_N}
+C {lab_pin.sym} 620 400 0 0 {name=l40 lab=VDD}
+T {slave gate, open while CK is high} 640 440 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1000 400 0 0 {name=N11 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1020 370 0 0 {name=l41 lab=Q}
+C {lab_pin.sym} 980 400 0 0 {name=l42 lab=SLAVE}
+C {lab_pin.sym} 1020 430 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1020 400 0 0 {name=l44 lab=VDD}
+T {NFIN=1: drives 1 fF} 1040 440 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1400 400 0 0 {name=N12 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1420 370 0 0 {name=l45 lab=Q}
+C {lab_pin.sym} 1380 400 0 0 {name=l46 lab=SLAVE}
+C {lab_pin.sym} 1420 430 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1420 400 0 0 {name=l48 lab=VSS}
+T {output inverter, matches N11} 1440 440 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 200 600 0 0 {name=N13 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 220 570 0 0 {name=l49 lab=SLAVE_UP}
+C {lab_pin.sym} 180 600 0 0 {name=l50 lab=Q}
+C {lab_pin.sym} 220 630 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 220 600 0 0 {name=l52 lab=VDD}
+T {slave keeper, minimum} 240 640 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 600 600 0 0 {name=N14 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 620 570 0 0 {name=l53 lab=SLAVE}
+C {lab_pin.sym} 580 600 0 0 {name=l54 lab=CK}
+C {lab_pin.sym} 620 630 0 0 {name=l55 lab=SLAVE_UP}
+C {lab_pin.sym} 620 600 0 0 {name=l56 lab=VDD}
+T {slave keeper, on while CK is low} 640 640 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1000 600 0 0 {name=N15 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1020 570 0 0 {name=l57 lab=SLAVE}
+C {lab_pin.sym} 980 600 0 0 {name=l58 lab=CKN}
+C {lab_pin.sym} 1020 630 0 0 {name=l59 lab=SLAVE_DOWN}
+C {lab_pin.sym} 1020 600 0 0 {name=l60 lab=VSS}
+T {slave keeper, on while CK is low} 1040 640 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1400 600 0 0 {name=N16 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1420 570 0 0 {name=l61 lab=SLAVE_DOWN}
+C {lab_pin.sym} 1380 600 0 0 {name=l62 lab=Q}
+C {lab_pin.sym} 1420 630 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1420 600 0 0 {name=l64 lab=VSS}
+T {slave keeper, minimum} 1440 640 0 0 0.2 0.2 {}
