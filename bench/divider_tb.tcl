@@ -9,7 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set dir [file join $root build work divider $corner]
 file mkdir $dir
 
-set cells {divider tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
+set cells {divider sync_flop tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
 set ratios {6 7 8 9 10 11 12}
 set periods 3
 set edge 15e-12
@@ -48,9 +48,14 @@ proc schedule {period start} {
 # Write one deck
 # The pulse source behind two inverters stands in for the DCO output buffer,
 # and single inverters stand in for the logic's output buffers.
+proc ps {time} {
+    return [format %.2fp [expr {$time * 1e12}]]
+}
+
 proc write_deck {path frequency stop} {
-    global corner vdd cells edge ratios
-    set period [expr {1.0 / $frequency}]
+    global corner vdd cells edge ratios periods
+    # Round times to 10 fs, because ngspice can stall on breakpoints a rounding error apart
+    set period [expr {round(1e14 / $frequency) * 1e-14}]
     set start [expr {$stop + 100e-12}]
     lassign [schedule $period $start] rises changes
     set release [expr {$start - 300e-12}]
@@ -65,11 +70,11 @@ proc write_deck {path frequency stop} {
 
     lappend deck "* Clock from the DCO output buffer, low until the oscillator starts"
     set high [expr {$period / 2 - $edge}]
-    lappend deck "Vck ck_src 0 pulse(0 {vdd} $start $edge $edge $high $period)"
+    lappend deck "Vck ck_src 0 pulse(0 {vdd} [ps $start] [ps $edge] [ps $edge] [ps $high] [ps $period])"
     lappend deck "Xck_buf1 ck_src ck_mid vdd vss gate_inv" "Xck_buf2 ck_mid ck vdd vss gate_inv_x4"
 
     lappend deck "* Reset and ratio from the logic, inverted by its buffers"
-    lappend deck "Vrst rst_src 0 pwl(0 {vdd} $release {vdd} [expr {$release + $edge}] 0)"
+    lappend deck "Vrst rst_src 0 pwl(0 {vdd} [ps $release] {vdd} [ps [expr {$release + $edge}]] 0)"
     lappend deck "Xrst_buf rst_src rstb vdd vss gate_inv"
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set value [expr {([lindex $ratios 0] >> $bit) & 1}]
@@ -78,7 +83,7 @@ proc write_deck {path frequency stop} {
             lassign $change time ratio
             set next [expr {($ratio >> $bit) & 1}]
             if {$next == $value} continue
-            lappend points $time [expr {$value ? 0 : $vdd}] [expr {$time + $edge}] [expr {$next ? 0 : $vdd}]
+            lappend points [ps $time] [expr {$value ? 0 : $vdd}] [ps [expr {$time + $edge}]] [expr {$next ? 0 : $vdd}]
             set value $next
         }
         lappend deck "Vn$bit n${bit}_src 0 pwl($points)"
@@ -89,14 +94,23 @@ proc write_deck {path frequency stop} {
     lappend deck "Xdut ck div_n3 div_n2 div_n1 div_n0 rstb div vdd_dut vss divider"
     lappend deck "Cload div vss {3f*cap_factor}"
 
-    # Average the divider's supply current over the last four N = 12 periods
+    # Average the supply current over the whole N = 12 periods
     set to [expr {$start + [lindex $rises end 0] * $period}]
-    set from [expr {$to - 36 * $period}]
+    set from [expr {$to - $periods * 12 * $period}]
 
-    lappend deck ".tran 0.5p $finish"
+    # Find the stopped state at a loose tolerance, because the operating
+    # point does not converge at ff and -40 C with the default one
+    set start_deck [concat $deck [list ".control" "option reltol=0.01" "op" "wrnodev start.ic" "echo analysis_done" ".endc" ".end"]]
+    set handle [open [file join [file dirname $path] start.sp] w]
+    puts $handle [join $start_deck \n]
+    close $handle
+
+    # Step at most 3 ps, because longer steps stall on the ASAP7 edges
+    lappend deck ".include start.ic"
+    lappend deck ".tran 1p [ps $finish] 0 3p uic"
     lappend deck ".control" "run" "set wr_singlescale" "set wr_vecnames"
     lappend deck "wrdata wave.txt v(ck) v(div) v(rstb)"
-    lappend deck "meas tran supply_current avg i(Vdut) from=$from to=$to"
+    lappend deck "meas tran supply_current avg i(Vdut) from=[ps $from] to=[ps $to]"
     lappend deck "let supply_power = -supply_current * $vdd"
     lappend deck "print supply_power"
     lappend deck "echo analysis_done" ".endc" ".end"
@@ -138,11 +152,12 @@ proc count_between {times from to} {
 
 # Check one run against its schedule
 proc judge {dir period release rises} {
+    # Skip the first 0.5 ns, where the nodes settle from their initial conditions
     set handle [open [file join $dir wave.txt]]
     gets $handle
     set rows {}
     while {[gets $handle line] >= 0} {
-        if {[llength $line] >= 4} { lappend rows $line }
+        if {[llength $line] >= 4 && [lindex $line 0] > 0.5e-9} { lappend rows $line }
     }
     close $handle
     if {[llength $rows] < 100} { fail "no waveform in $dir" }
@@ -187,12 +202,18 @@ proc judge {dir period release rises} {
 }
 
 set total_errors 0
-foreach {name frequency stop} {fast 6.1e9 1e-6 slow 3.0e9 5e-9} {
+# Start each run from the operating point with CK low and DIV_RSTB low.
+# That is the state after a stop of any length, so no long stop is simulated.
+# A first deck finds it and the transient starts from its node voltages.
+foreach {name frequency stop} {fast 6.1e9 1e-9 slow 3.0e9 1e-9} {
     set run [file join $dir $name]
     file mkdir $run
     puts "divider_tb: $corner, [format %.1f [expr {$frequency / 1e9}]] GHz, ratios [join $ratios {, }]"
     lassign [write_deck [file join $run divider.sp] $frequency $stop] period release rises
     set started [clock milliseconds]
+    file delete -force [file join $run start.ic]
+    if {[catch {spice::run $run start.sp} log]} { fail $log }
+    if {![file exists [file join $run start.ic]]} { fail "no stopped state in $run" }
     if {[catch {spice::run $run divider.sp} log]} { fail $log }
     puts "divider_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     lassign [judge $run $period $release $rises] errors latency delay high

@@ -1,0 +1,38 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Transmission-gate mux, Y = D1 when S is high} 0 -120 0 0 0.4 0.4 {}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=D0}
+C {ipin.sym} 0 40 0 0 {name=p2 lab=D1}
+C {ipin.sym} 0 80 0 0 {name=p3 lab=S}
+C {ipin.sym} 0 120 0 0 {name=p4 lab=SB}
+C {opin.sym} 0 160 0 0 {name=p5 lab=Y}
+C {iopin.sym} 0 200 0 0 {name=p6 lab=VDD}
+C {iopin.sym} 0 240 0 0 {name=p7 lab=VSS}
+C {nmos_lvt.sym} 300 0 0 0 {name=N1 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 320 -30 2 1 {name=l1 lab=Y}
+C {lab_pin.sym} 280 0 0 0 {name=l2 lab=SB}
+C {lab_pin.sym} 320 30 2 1 {name=l3 lab=D0}
+C {lab_pin.sym} 320 0 2 1 {name=l4 lab=VSS}
+T {NFIN=1: pass gate into one flop input} 370 45 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 720 0 0 0 {name=N2 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 740 -30 2 1 {name=l5 lab=Y}
+C {lab_pin.sym} 700 0 0 0 {name=l6 lab=S}
+C {lab_pin.sym} 740 30 2 1 {name=l7 lab=D0}
+C {lab_pin.sym} 740 0 2 1 {name=l8 lab=VDD}
+T {NFIN=1: pass gate into one flop input} 790 45 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1140 0 0 0 {name=N3 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1160 -30 2 1 {name=l9 lab=Y}
+C {lab_pin.sym} 1120 0 0 0 {name=l10 lab=S}
+C {lab_pin.sym} 1160 30 2 1 {name=l11 lab=D1}
+C {lab_pin.sym} 1160 0 2 1 {name=l12 lab=VSS}
+T {NFIN=1: pass gate into one flop input} 1210 45 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1560 0 0 0 {name=N4 L=20n NFIN=1 NF=1}
+C {lab_pin.sym} 1580 -30 2 1 {name=l13 lab=Y}
+C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=SB}
+C {lab_pin.sym} 1580 30 2 1 {name=l15 lab=D1}
+C {lab_pin.sym} 1580 0 2 1 {name=l16 lab=VDD}
+T {NFIN=1: pass gate into one flop input} 1630 45 0 0 0.2 0.2 {}

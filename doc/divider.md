@@ -1,0 +1,63 @@
+# Divider
+
+The divider divides CK by N = 6 to 12 and drives DIV into the TDC. It is a Johnson (twisted-ring) counter of six TSPC flops whose entry point moves with the ratio. The ring holds k = ceil(N/2) flops. The last two flops are always in the ring and form the feedback, which enters the ring at flop 7 - k through a transmission-gate mux. Flops ahead of the entry point load the feedback as well, so they always hold a copy of the first ring element. For an even N the feedback is the inverse of the last flop. For an odd N it is the NOR of the last two, which skips one state, so the ring counts 2k - 1.
+
+DIV is the last flop through two inverters. It is high for N/2 CK cycles for an even N and (N - 1)/2 for an odd N, which keeps the TDC code saturated with the right sign up to half a reference period.
+
+Each TSPC flop inverts, so odd positions of the ring hold the complement of the ring value. Every state the ring can reach has the form 1...10...0 or 0...01...1 over the ring, and a change of entry point or feedback maps such a state to another one. The ring therefore can't be caught in a false cycle, whenever the ratio changes.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CK | in | clock from the DCO output buffer, rests low while the DCO is disabled |
+| DIV_N3 ... DIV_N0 | in | ratio N in binary, MSB first |
+| DIV_RSTB | in | reset, active low, asynchronous assertion |
+| DIV | out | divided clock, rising edge at each count boundary |
+| VDD, VSS | supply | |
+
+## Ratio loading
+
+A decoder turns DIV_N into the three entry selects and the odd bit, and four static latches hold them. The latches are transparent for one CK cycle, the terminal count, while the second-last flop is high and the last flop is low. That is the cycle just before DIV rises. In that cycle the ring state is the same for every ratio, so the period that starts at the next DIV rising edge has exactly the new ratio and the period before it the old one.
+
+DIV_N must be stable from one CK cycle before a DIV rising edge until one CK cycle after it. The logic changes DIV_N half a reference period away from that edge.
+
+Codes outside 6 to 12 give a valid ratio: 0, 2 and 4 divide by 6, 1, 3 and 5 by 7, 13 and 15 by 11, and 14 by 12.
+
+## Reset and release
+
+While DIV_RSTB is low the flops are forced to the state one step before DIV rises (DIV low), and the ratio latches are transparent. Every node is then driven, so CK can rest low for any length of time. A static flop (sync_flop) clocked on the falling edge of CK releases the ring, and DIV rises on the next CK rising edge.
+
+When DIV_RSTB rises while CK is low, as in a cold start, DIV rises on the second CK rising edge after it. When it rises while CK is high, DIV rises on the first CK rising edge after the next falling edge. The first period after release has the full ratio.
+
+## Timing
+
+The critical path runs from CK through the last flop, the feedback gate and a mux to the entry flop, well inside a 164 ps period at 6.1 GHz. The TSPC output of the last flop dips by about 150 mV at each CK rising edge while it is high. The two inverters in front of DIV remove the dip, and DIV stays within 1 mV of the rails.
+
+## Size
+
+| Item | Value |
+|---|---|
+| Transistors | 188 (259 fins) |
+| Cells | 6 tspc_flop, 1 sync_flop, 4 gate_latch, 3 gate_mux2, 1 gate_decode, 1 gate_oai21, 1 gate_nor2, 6 gate_inv, 1 gate_inv_x4 |
+| CK load | gates of 44 fins |
+
+## Results at tt
+
+Every figure comes from the schematic netlists (with wire load) in bench/divider_tb.tcl tt.
+
+| Figure | Value |
+|---|---|
+| wrong output periods, N = 6 to 12 at 6.1 and 3.0 GHz (divider.count_errors) | 0 |
+| DIV high time for N = 6, 7, 8, 9, 10, 11, 12 (CK cycles) | 2.97, 2.96, 3.97, 3.97, 4.97, 4.97, 5.97 |
+| CK rising edges from DIV_RSTB rising (CK low) to DIV rising | 2 |
+| CK to DIV delay, rising | 38.0 ps |
+| supply power at 3.0 GHz, N = 12 | 6.0 uW |
+
+The high time is measured at half the supply, so it reads a few hundredths of a cycle short of the whole number. The power counts the divider's own supply only, because the DCO buffer drives the CK load.
+
+## Testbench
+
+bench/divider_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). CK comes from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. DIV_N and DIV_RSTB come from pulses through one-fin inverters, which stand for the logic's output buffers. DIV is loaded with 3 fF, which stands for the TDC input and its wire.
+
+Each run starts from the operating point with CK low and DIV_RSTB low, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. DIV_RSTB rises 300 ps before the clock starts. The bench then steps the ratio from 6 to 12, three periods each, and writes each new ratio half a period after a DIV rising edge. It counts the CK rising edges between DIV rising edges and compares each period with the ratio in force. A DIV edge while reset is held, or a missing or extra period, counts as an error. The run is made at 6.1 GHz and again at 3.0 GHz, where the supply current is averaged over the three N = 12 periods. The two runs take about 90 s of CPU at tt.

@@ -1,0 +1,61 @@
+# Output gate
+
+The output gate passes CK to CKOUT while GATE_EN is asserted, and holds CKOUT low otherwise. GATE_EN passes two static flops (sync_flop) clocked by the rising edge of CK. The second flop feeds a clock gate (icg), whose latch is transparent while CK is low and whose NAND and inverter form CK AND the latched enable. A two-stage buffer (clkbuf) drives CKOUT.
+
+The enable can only change while CK is low, so every pulse that starts is whole and no runt is formed. The last pulse before the gate closes and the first after it opens are full CK pulses.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CK | in | clock from the DCO output buffer, rests low while the DCO is disabled |
+| GATE_EN | in | enable from the logic, asynchronous to CK |
+| DCO_EN | in | DCO enable, the synchroniser is held in reset while it is low |
+| CKOUT | out | gated clock, drives 50 fF |
+| VDD, VSS | supply | |
+
+## Operation
+
+A chain of four sync_flops with D tied high counts CK rising edges after DCO_EN rises. DCO_EN resets the chain asynchronously, and the chain's output resets the two GATE_EN flops, so they are held while DCO_EN is low and for 4 CK cycles after it rises. The first DCO cycles therefore never reach the synchroniser.
+
+The latency from GATE_EN to CKOUT is given in CK rising edges after GATE_EN changes:
+
+| Event | First or last CKOUT pulse |
+|---|---|
+| GATE_EN rises | first pulse on the third or fourth edge |
+| GATE_EN falls | last pulse on the second or third edge |
+| DCO_EN rises with GATE_EN already high | first pulse on exactly the seventh edge |
+
+The choice between two edges depends on where GATE_EN changes within the CK period. Metastability of the first flop can only move that choice, because the second flop resolves it before the clock gate.
+
+While DCO_EN is low CK rests low, the flops are held in reset and every node is driven, so the gate keeps its state for any length of stop. Close the gate (GATE_EN low) before you drop DCO_EN, because a DCO that stops mid-cycle can shorten its last pulse and the gate will pass it.
+
+## Size
+
+| Item | Value |
+|---|---|
+| Transistors | 164 (544 fins) |
+| Cells | 6 sync_flop, 1 icg, 1 clkbuf |
+| clkbuf last stage | 160 PMOS and 128 NMOS fins |
+
+## Results at tt
+
+Every figure comes from the schematic netlists (with wire load) in bench/gate_tb.tcl tt.
+
+| Figure | Value |
+|---|---|
+| pulses shorter than 40 % of the period, over 33 enable phases (gate.runts) | 0 |
+| CKOUT edges while the gate is disabled (gate.edges_before_enable) | 0 |
+| pulses missing inside the enabled windows | 0 |
+| shortest CKOUT pulse, high or low | 49.6 % of the period |
+| first CKOUT pulse after DCO_EN rises | seventh CK rising edge |
+| CKOUT rise and fall time into 50 fF, 10 to 90 % | 10.3 and 10.4 ps |
+| supply power at 3.0 GHz with the gate open | 122 uW |
+
+## Testbench
+
+bench/gate_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). CK runs at 3.0 GHz from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. GATE_EN and DCO_EN come from pulses through one-fin inverters, which stand for the logic's output buffers. CKOUT drives 50 fF.
+
+The run starts from the operating point with CK low, DCO_EN low and GATE_EN high, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. DCO_EN rises 300 ps before the clock starts. GATE_EN then falls, and 33 bursts each open the gate for 8 cycles and close it for 6. The opening phases cover the CK period in 24 steps, and 9 more straddle the sampling edge of the first flop within 9 ps. The closing phases are the same set in another order. A last burst stays open for 24 cycles, over which the edges and the supply current are measured.
+
+The bench counts a CKOUT edge as early when it falls outside the window from the third CK edge after GATE_EN rises to the third after it falls, or before the seventh edge after DCO_EN rises. It counts every high or low CKOUT pulse shorter than 40 % of the period as a runt. It also counts the pulses missing from the window from the fourth edge after GATE_EN rises to the second after it falls, so that a gate that never opens can't pass.
