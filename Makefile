@@ -36,6 +36,7 @@ build/spice/%.sp: spice/%.sp scripts/wireload.tcl
 test-unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/wireload_test.tcl
+	tclsh tests/dco_test.tcl
 	tclsh tests/logic_power_test.tcl
 
 # Loop filter testbench and d_cosim smoke run

@@ -1,0 +1,98 @@
+#!/usr/bin/env tclsh
+# DCO testbench
+
+source [file join [file dirname [info script]] lib dco.tcl]
+
+set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
+set vdd [spice::vdd $corner]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set dir [file join $root build work dco $corner]
+file delete -force $dir
+file mkdir $dir
+puts "dco: corner $corner, vdd $vdd V, run folder $dir"
+set target 3.0e9
+set began [clock milliseconds]
+
+proc run_code {band fine {enable_at ""}} {
+    global dir corner
+    if {[catch {dco::measure_code $dir $band $fine $corner $enable_at} result]} {
+        puts stderr "dco: band $band fine $fine: $result"
+        exit 1
+    }
+    puts [format "dco: band %2d fine %3d: %.4f GHz, ideal %.4f GHz, duty %.2f %%" $band $fine \
+        [expr {[dict get $result frequency] / 1e9}] [expr {[dict get $result ideal] / 1e9}] \
+        [dict get $result duty]]
+    return $result
+}
+
+# Both ends of every band, the top one after 1 ns with DCO_EN low
+set ranges [dict create]
+set runs {}
+for {set band 0} {$band < 32} {incr band} {
+    set low [run_code $band 0]
+    set high [run_code $band 255 [expr {$band == 31 ? 1e-9 : ""}]]
+    lappend runs $low $high
+    dict set ranges $band [list [dict get $low frequency] [dict get $high frequency]]
+}
+set f_min [lindex [dict get $ranges 0] 0]
+set f_max [lindex [dict get $ranges 31] 1]
+set overlap [dco::overlap_pct $ranges]
+set idle [dict get [lindex $runs end] idle]
+
+# The band that holds 3.0 GHz, its gain and the DCO there
+set found [dco::locate $ranges $target]
+if {[llength $found]} {
+    lassign $found band code
+    set fine [expr {round($code)}]
+    set below [expr {max(0, $fine - 16)}]
+    set above [expr {min(255, $fine + 16)}]
+    set low [run_code $band $below]
+    set high [run_code $band $above]
+    set kdco [expr {([dict get $high frequency] - [dict get $low frequency]) / ($above - $below)}]
+    set there [run_code $band $fine]
+    lappend runs $low $high $there
+} else {
+    puts "dco: no band holds [expr {$target / 1e9}] GHz, so the figures there are not measured"
+}
+
+# Headroom of the comparator tails at the switching point
+if {[catch {dco::tail_headroom $dir $corner} tail]} {
+    puts stderr "dco: $tail"
+    exit 1
+}
+lassign $tail tail_vsd tail_ratio
+
+# Delay per cycle over every run
+set pairs {}
+set capacitance {}
+foreach result $runs {
+    lappend pairs [list [dict get $result frequency] [dict get $result ideal]]
+    lappend capacitance [dict get $result capacitance]
+}
+set td [dco::fit_td $pairs]
+puts "dco: [llength $runs] runs took [expr {([clock milliseconds] - $began) / 1000}] s"
+
+puts [format "dco.f_min_ghz = %.4f" [expr {$f_min / 1e9}]]
+puts [format "dco.f_max_ghz = %.4f" [expr {$f_max / 1e9}]]
+puts [format "dco.overlap_min_pct = %.2f" $overlap]
+puts [format "dco.td_ps = %.2f" [expr {$td * 1e12}]]
+puts [format "dco.c_timing_ff = %.2f" [expr {[measure::mean $capacitance] * 1e15}]]
+puts [format "dco.ck_disabled_max_mv = %.1f" [expr {$idle * 1e3}]]
+puts [format "dco.tail_vsd_mv = %.1f" [expr {$tail_vsd * 1e3}]]
+puts [format "dco.tail_gds_ratio = %.3f" $tail_ratio]
+if {[llength $found]} {
+    puts [format "dco.band_3ghz = %d" $band]
+    puts [format "dco.fine_3ghz = %.1f" $code]
+    puts [format "dco.position_3ghz_pct = %.1f" [expr {100.0 * $code / 255.0}]]
+    puts [format "dco.kdco_mhz_per_code = %.4f" [expr {$kdco / 1e6}]]
+    puts [format "dco.f_3ghz_ghz = %.4f" [expr {[dict get $there frequency] / 1e9}]]
+    puts [format "dco.td_3ghz_ps = %.2f" [expr {(1.0 / [dict get $there frequency] - 1.0 / [dict get $there ideal]) * 1e12}]]
+    puts [format "dco.duty_pct = %.2f" [dict get $there duty]]
+    puts [format "dco.power_mw = %.3f" [expr {[dict get $there power] * 1e3}]]
+}
+
+# CK must rest low while DCO_EN is low
+if {$idle > 0.1 * $vdd} {
+    puts stderr "dco: CK reached [format %.3f $idle] V with DCO_EN low"
+    exit 1
+}

@@ -1,0 +1,283 @@
+# DCO runs for Lawtick benches
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval dco {
+    variable cells {idac dco_core ddlc vref_bias dco}
+    variable enable_at 50e-12
+    variable periods 5
+    # Operating-point settings, tried in turn (see doc/notes/dco-operating-point.md)
+    variable settings {{rshunt=1e10 gminsteps=0} {rshunt=1e10}}
+}
+
+# Run a deck written by a script, with each operating-point setting in turn
+proc dco::run_deck {dir name script} {
+    variable settings
+    set failures {}
+    foreach setting $settings {
+        set deck [file join $dir $name]
+        set handle [open $deck w]
+        puts $handle [string map [list @SETTINGS@ $setting] [uplevel 1 $script]]
+        close $handle
+        if {![catch {spice::run $dir $deck} log]} { return $log }
+        lappend failures "$setting: $log"
+    }
+    error "dco: $name failed with every setting: [join $failures {; }]"
+}
+
+# Rough frequency of a code at tt, used only to size a run
+proc dco::guess {band fine} {
+    set ideal [expr {1.0e9 + 0.16e9 * $band + 0.29e9 * $fine / 255.0}]
+    return [expr {$ideal / (1.0 + 45e-12 * $ideal)}]
+}
+
+# Deck of vref_bias and dco at one code, with the standard loads
+#
+# The operating point is taken with BIAS_EN high and DCO_EN low, so the bias
+# starts settled. DCO_EN rises at enable_at through a small inverter.
+proc dco::deck {corner band fine stop {enable_at ""}} {
+    variable cells
+    if {$enable_at eq ""} { set enable_at $::dco::enable_at }
+    if {$band < 0 || $band > 31 || $fine < 0 || $fine > 255} {
+        error "dco: code $band/$fine is out of range"
+    }
+    set lines [list "* DCO at band $band, fine $fine" [spice::header $corner] [spice::netlist_include $cells]]
+    lappend lines "" "* Supply and a static BIAS_EN" "Vdd vdd 0 {vdd}" "VBIAS_EN BIAS_EN 0 {vdd}"
+
+    # Drive each control input from a small inverter
+    lappend lines "" "* Control inputs through small inverters"
+    set inputs {}
+    for {set k 4} {$k >= 0} {incr k -1} { lappend inputs BAND$k [expr {($band >> $k) & 1}] }
+    for {set k 7} {$k >= 0} {incr k -1} { lappend inputs FINE$k [expr {($fine >> $k) & 1}] }
+    foreach {pin level} $inputs {
+        lappend lines "V$pin ${pin}_in 0 [expr {$level ? 0 : "{vdd}"}]"
+        lappend lines "Ninv${pin}n $pin ${pin}_in 0 0 nmos_lvt l=20n nfin=1 nf=1"
+        lappend lines "Ninv${pin}p $pin ${pin}_in vdd vdd pmos_lvt l=20n nfin=1 nf=1"
+    }
+    set rise [expr {$enable_at + 20e-12}]
+    lappend lines "VDCO_EN DCO_EN_in 0 pwl(0 {vdd} [format %g $enable_at] {vdd} [format %g $rise] 0)"
+    lappend lines "NinvDCO_ENn DCO_EN DCO_EN_in 0 0 nmos_lvt l=20n nfin=1 nf=1"
+    lappend lines "NinvDCO_ENp DCO_EN DCO_EN_in vdd vdd pmos_lvt l=20n nfin=1 nf=1"
+
+    lappend lines "" "* Bias and oscillator"
+    lappend lines "Xbias BIAS_EN vref vbp vdd 0 vref_bias"
+    lappend lines "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck vdd 0 dco"
+
+    # Stand in for the divider and output gate inputs
+    lappend lines "" "* Clock load"
+    lappend lines "Cck ck 0 {3f*cap_factor}"
+    lappend lines "Nloadn ck_load ck 0 0 nmos_lvt l=20n nfin=1 nf=1"
+    lappend lines "Nloadp ck_load ck vdd vdd pmos_lvt l=20n nfin=1 nf=1"
+    lappend lines "Cck_load ck_load 0 {0.5f*cap_factor}"
+
+    # Hold the largest step at 2 ps, above which kit FinFET decks can stall.
+    # run_deck puts the operating-point settings in place of @SETTINGS@.
+    lappend lines "" ".options method=trap @SETTINGS@"
+    lappend lines ".tran 1p [format %g $stop] 0 2p"
+    lappend lines ".control" "save all @n.xdco.xcore.ncas\[ids\]" "run"
+    lappend lines "wrdata dco.txt v(ck) v(xdco.V1) v(vref) i(vdd) @n.xdco.xcore.ncas\[ids\]"
+    lappend lines "echo analysis_done" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Mean slope of the rising ramps of a waveform between two levels
+proc dco::ramp_slope {time values low high start} {
+    if {$high <= $low} { error "dco: ramp levels $low and $high are not in order" }
+    set lows [measure::crossings $time $values $low rise]
+    set highs [measure::crossings $time $values $high rise]
+    set slopes {}
+    foreach t $lows {
+        if {$t < $start} continue
+        foreach u $highs {
+            if {$u > $t} { lappend slopes [expr {($high - $low) / ($u - $t)}]; break }
+        }
+    }
+    if {[llength $slopes] == 0} { error "dco: no whole ramp after [format %g $start] s" }
+    return [measure::mean $slopes]
+}
+
+# Mean of samples over a window, trapezoidal
+proc dco::window_mean {time values start stop} {
+    if {$stop <= $start} { error "dco: averaging window ends before it starts" }
+    set sum 0.0
+    set previous_time {}
+    set previous {}
+    foreach t $time v $values {
+        if {$previous_time ne ""} {
+            set a [expr {max($previous_time, $start)}]
+            set b [expr {min($t, $stop)}]
+            if {$b > $a} { set sum [expr {$sum + 0.5 * ($v + $previous) * ($b - $a)}] }
+        }
+        set previous_time $t
+        set previous $v
+    }
+    return [expr {$sum / ($stop - $start)}]
+}
+
+# Run one code and measure it
+#
+# Returns a dict: frequency and ideal frequency in Hz, duty in percent, the
+# charging current in A, the timing capacitance in F (charging current over
+# ramp slope, parasitics included), VREF, supply power of bias and DCO in W,
+# and the highest CK level before DCO_EN rose.
+proc dco::measure_code {dir band fine {corner ""} {enable_at ""}} {
+    variable periods
+    if {$corner eq ""} { set corner [spice::corner_name] }
+    if {$enable_at eq ""} { set enable_at $::dco::enable_at }
+    set vdd [spice::vdd $corner]
+    set guess [guess $band $fine]
+    set stop [expr {$enable_at + 0.1e-9 + ($periods + 1.5) / (0.75 * $guess)}]
+
+    set run [file join $dir b${band}_f$fine]
+    file mkdir $run
+    run_deck $run dco.sp {deck $corner $band $fine $stop $enable_at}
+    set data [measure::read_wrdata [file join $run dco.txt] {ck v1 vref idd icharge}]
+    set time [dict get $data time]
+    set ck [dict get $data ck]
+
+    # Skip the first period, which starts from the reset state
+    set rises [measure::crossings $time $ck [expr {$vdd / 2}] rise [expr {$vdd / 10}]]
+    set falls [measure::crossings $time $ck [expr {$vdd / 2}] fall [expr {$vdd / 10}]]
+    if {[llength $rises] < 4} {
+        error "dco: band $band fine $fine gave [llength $rises] CK edges in [format %g $stop] s"
+    }
+    set rises [lrange $rises 1 end]
+    set start [lindex $rises 0]
+    set end [lindex $rises end]
+    set frequency [measure::frequency $rises]
+    set duty [measure::duty_pct $rises $falls]
+
+    # Ideal frequency from the charging current and the ramp
+    set vref [window_mean $time [dict get $data vref] $start $end]
+    set current [expr {-[window_mean $time [dict get $data icharge] $start $end]}]
+    set slope [ramp_slope $time [dict get $data v1] [expr {0.2 * $vref}] [expr {0.8 * $vref}] $start]
+    set capacitance [expr {$current / $slope}]
+    set ideal [expr {$current / (2.0 * $capacitance * $vref)}]
+    set power [measure::average_power $time [dict get $data idd] $vdd $start $end]
+
+    # CK before DCO_EN rose
+    set idle 0.0
+    foreach t $time v $ck {
+        if {$t > $enable_at} break
+        if {$v > $idle} { set idle $v }
+    }
+    return [dict create band $band fine $fine frequency $frequency ideal $ideal duty $duty \
+        current $current capacitance $capacitance vref $vref power $power idle $idle]
+}
+
+# Headroom of a comparator tail with both inputs at VREF
+#
+# Returns {vsd ratio}: the tail's source-drain voltage, and gds*Vsd/Id, which
+# is near 1 in triode and about 0.2 well into saturation for these devices.
+proc dco::tail_headroom {dir {corner ""}} {
+    if {$corner eq ""} { set corner [spice::corner_name] }
+    set run [file join $dir tail]
+    file mkdir $run
+    set log [run_deck $run tail.sp {join [list "* Comparator tail at the switching point" [spice::header $corner] \
+        [spice::netlist_include {vref_bias ddlc}] \
+        "Vdd vdd 0 {vdd}" \
+        "Xbias vdd vref vbp vdd 0 vref_bias" \
+        "Xddlc vref vref vref s r vdd vbp vdd 0 ddlc" \
+        ".options @SETTINGS@" \
+        ".control" "op" \
+        "let tail_vsd = v(vdd) - v(xddlc.t1)" \
+        "let tail_ratio = @n.xddlc.nt1\[gds\] * tail_vsd / @n.xddlc.nt1\[ids\]" \
+        "print tail_vsd" "print tail_ratio" "echo analysis_done" ".endc" ".end"] \n}]
+    set values [spice::values $log]
+    foreach name {tail_vsd tail_ratio} {
+        if {![dict exists $values $name]} { error "dco: $name was not printed" }
+    }
+    return [list [dict get $values tail_vsd] [expr {abs([dict get $values tail_ratio])}]]
+}
+
+# CK frequency in Hz of one code at the current corner
+proc dco::frequency {dir band fine} {
+    return [dict get [measure_code $dir $band $fine] frequency]
+}
+
+# Band whose fine-range centre is nearest a frequency, by bisection at fine 128
+proc dco::band_for {frequency dir} {
+    set measured [dict create]
+    set low 0
+    set high 31
+    dict set measured $low [dco::frequency $dir $low 128]
+    dict set measured $high [dco::frequency $dir $high 128]
+    if {$frequency <= [dict get $measured $low]} { return $low }
+    if {$frequency >= [dict get $measured $high]} { return $high }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        dict set measured $middle [dco::frequency $dir $middle 128]
+        if {[dict get $measured $middle] < $frequency} { set low $middle } else { set high $middle }
+    }
+    return [nearest $measured $frequency]
+}
+
+# Key of a dict of band to centre frequency nearest a target
+proc dco::nearest {centres target} {
+    if {[dict size $centres] == 0} { error "dco: no band to choose from" }
+    set best ""
+    dict for {band f} $centres {
+        if {$best eq "" || abs($f - $target) < abs([dict get $centres $best] - $target)} {
+            set best $band
+        }
+    }
+    return $best
+}
+
+# Least overlap of adjacent bands, in percent of the narrower band
+#
+# ranges is a dict of band to {f_fine0 f_fine255}. Bands that were not run are
+# skipped, so only bands one apart are compared.
+proc dco::overlap_pct {ranges} {
+    set worst ""
+    foreach band [lsort -integer [dict keys $ranges]] {
+        set next [expr {$band + 1}]
+        if {![dict exists $ranges $next]} continue
+        lassign [dict get $ranges $band] low high
+        lassign [dict get $ranges $next] next_low next_high
+        if {$high <= $low || $next_high <= $next_low} {
+            error "dco: band $band or $next does not rise with the fine code"
+        }
+        set width [expr {min($high - $low, $next_high - $next_low)}]
+        set overlap [expr {100.0 * ($high - $next_low) / $width}]
+        if {$worst eq "" || $overlap < $worst} { set worst $overlap }
+    }
+    if {$worst eq ""} { error "dco: no two adjacent bands to compare" }
+    return $worst
+}
+
+# Band whose fine range holds a frequency nearest its centre, and the fine code
+#
+# Returns {band code}, with the code interpolated linearly from the two ends,
+# or an empty list when no band holds the frequency.
+proc dco::locate {ranges target} {
+    set best {}
+    set best_distance ""
+    dict for {band range} $ranges {
+        lassign $range low high
+        if {$target < $low || $target > $high} continue
+        set code [expr {255.0 * ($target - $low) / ($high - $low)}]
+        set distance [expr {abs($code - 127.5)}]
+        if {$best_distance eq "" || $distance < $best_distance} {
+            set best [list $band $code]
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# Delay per cycle fitted to f_actual = f_ideal / (1 + Td f_ideal)
+#
+# pairs is a list of {f_actual f_ideal}. The relation is 1/f_actual =
+# 1/f_ideal + Td, so the least-squares Td is the mean period difference.
+proc dco::fit_td {pairs} {
+    if {[llength $pairs] == 0} { error "dco: no frequencies to fit" }
+    set differences {}
+    foreach pair $pairs {
+        lassign $pair actual ideal
+        if {$actual <= 0 || $ideal <= 0} { error "dco: frequency $actual or $ideal is not positive" }
+        lappend differences [expr {1.0 / $actual - 1.0 / $ideal}]
+    }
+    return [measure::mean $differences]
+}

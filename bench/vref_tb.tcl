@@ -1,0 +1,120 @@
+#!/usr/bin/env tclsh
+# Reference ladder and bias testbench
+
+source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
+
+set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
+set vdd [spice::vdd $corner]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set dir [file join $root build work vref $corner]
+file mkdir $dir
+puts "vref: corner $corner, vdd $vdd V, run folder $dir"
+
+# BIAS_EN rises at 10 ns with a 0.5 ns edge behind 1 kOhm
+set enable_at 10e-9
+set stop 0.61e-6
+set probe_drain 0.45
+
+set deck [file join $dir vref_tb.sp]
+set handle [open $deck w]
+puts $handle "* Reference ladder and bias testbench
+[spice::header $corner]
+[spice::netlist_include {vref_bias dco idac dco_core ddlc}]
+
+* Supplies, one for the bias and one for its loads
+Vbias vbias 0 {vdd}
+Vload vload 0 {vdd}
+
+* BIAS_EN from the logic over its route
+Venable enable_in 0 pwl(0 0 [format %g $enable_at] 0 [format %g [expr {$enable_at + 0.5e-9}]] {vdd})
+Renable enable_in bias_en {1k*res_factor}
+Cenable bias_en 0 {10f*cap_factor}
+
+Xbias bias_en vref vbp vbias 0 vref_bias
+
+* The DCO as the load on VREF and VBP, held off at band 16, fine 128
+Xdco vload 0 0 0 0 vload 0 0 0 0 0 0 0 0 vbp vref ck vload 0 dco
+
+* One DAC unit with its drain near the charging node
+Nunit unit vbp vload vload pmos_lvt l=20n nfin=1 nf=1
+Vunit unit 0 $probe_drain
+
+* Hold the largest step at 10 ps so that the FinFET models keep converging.
+* The 10 GOhm shunts only let the operating point converge at ff and -40 C.
+.options method=trap rshunt=1e10 gminsteps=0
+.tran 10p [format %g $stop] 0 10p
+.control
+run
+wrdata vref.txt v(vref) v(vbp) i(vunit) i(vbias) v(bias_en)
+echo analysis_done
+.endc
+.end"
+close $handle
+
+puts "vref: running ngspice"
+set start [clock milliseconds]
+if {[catch {spice::run $dir $deck} log]} {
+    puts stderr $log
+    exit 1
+}
+puts "vref: ngspice took [expr {([clock milliseconds] - $start) / 1000.0}] s"
+set data [measure::read_wrdata [file join $dir vref.txt] {vref vbp unit ibias enable}]
+set time [dict get $data time]
+if {[lindex $time end] < $stop * 0.999} {
+    puts stderr "vref: the run ended at [lindex $time end] s"
+    exit 1
+}
+
+# Final values over the last 10 ns
+proc final {name} {
+    global data time stop
+    set values [dict get $data $name]
+    set sum 0.0
+    set count 0
+    foreach t $time v $values {
+        if {$t >= $stop - 10e-9} { set sum [expr {$sum + $v}]; incr count }
+    }
+    return [expr {$sum / $count}]
+}
+set vref [final vref]
+set vbp [final vbp]
+set unit [final unit]
+set power [expr {-[final ibias] * $vdd}]
+
+# Levels before BIAS_EN rose
+set index [measure::sample_index $time [expr {$enable_at - 1e-9}]]
+set off_vbp [lindex [dict get $data vbp] $index]
+set off_unit [lindex [dict get $data unit] $index]
+
+# Settling from the BIAS_EN edge: last time outside 1 % of the final value
+set edge [lindex [measure::crossings $time [dict get $data enable] [expr {$vdd / 2}] rise] 0]
+if {$edge eq ""} {
+    puts stderr "vref: BIAS_EN never rose"
+    exit 1
+}
+proc settle {name final sign} {
+    global data time edge
+    set last $edge
+    foreach t $time v [dict get $data $name] {
+        if {$t > $edge && abs($sign * $v - $final) > 0.01 * abs($final)} { set last $t }
+    }
+    return [expr {$last - $edge}]
+}
+set settle_vref [settle vref $vref 1]
+set settle_unit [settle unit $unit 1]
+if {$settle_vref > $stop - $edge - 20e-9 || $settle_unit > $stop - $edge - 20e-9} {
+    puts stderr "vref: the bias had not settled by the end of the run"
+    exit 1
+}
+
+puts [format "vref.vref_mv = %.2f" [expr {$vref * 1e3}]]
+puts [format "vref.ratio = %.4f" [expr {$vref / $vdd}]]
+puts [format "vref.vbp_mv = %.2f" [expr {$vbp * 1e3}]]
+puts [format "vref.unit_ua = %.3f" [expr {$unit * 1e6}]]
+puts [format "vref.settle_vref_us = %.3f" [expr {$settle_vref * 1e6}]]
+puts [format "vref.settle_unit_us = %.3f" [expr {$settle_unit * 1e6}]]
+puts [format "vref.settle_us = %.3f" [expr {max($settle_vref, $settle_unit) * 1e6}]]
+puts [format "vref.power_uw = %.2f" [expr {$power * 1e6}]]
+puts [format "vref.off_vbp_mv = %.1f" [expr {$off_vbp * 1e3}]]
+puts [format "vref.off_unit_na = %.2f" [expr {$off_unit * 1e9}]]
