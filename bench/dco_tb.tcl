@@ -6,7 +6,11 @@ source [file join [file dirname [info script]] lib dco.tcl]
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
 set vdd [spice::vdd $corner]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set dir [file join $root build work dco $corner]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir [file join $env(SIGNOFF_DIR) dco]
+} else {
+    set dir [file join $root build work dco $corner]
+}
 file delete -force $dir
 file mkdir $dir
 puts "dco: corner $corner, vdd $vdd V, run folder $dir"
@@ -72,23 +76,23 @@ foreach result $runs {
 set td [dco::fit_td $pairs]
 puts "dco: [llength $runs] runs took [expr {([clock milliseconds] - $began) / 1000}] s"
 
-puts [format "dco.f_min_ghz = %.4f" [expr {$f_min / 1e9}]]
-puts [format "dco.f_max_ghz = %.4f" [expr {$f_max / 1e9}]]
-puts [format "dco.overlap_min_pct = %.2f" $overlap]
-puts [format "dco.td_ps = %.2f" [expr {$td * 1e12}]]
-puts [format "dco.c_timing_ff = %.2f" [expr {[measure::mean $capacitance] * 1e15}]]
-puts [format "dco.ck_disabled_max_mv = %.1f" [expr {$idle * 1e3}]]
-puts [format "dco.tail_vsd_mv = %.1f" [expr {$tail_vsd * 1e3}]]
-puts [format "dco.tail_gds_ratio = %.3f" $tail_ratio]
+puts [format "f_min_ghz = %.4f" [expr {$f_min / 1e9}]]
+puts [format "f_max_ghz = %.4f" [expr {$f_max / 1e9}]]
+puts [format "overlap_min_pct = %.2f" $overlap]
+puts [format "td_ps = %.2f" [expr {$td * 1e12}]]
+puts [format "c_timing_ff = %.2f" [expr {[measure::mean $capacitance] * 1e15}]]
+puts [format "ck_disabled_max_mv = %.1f" [expr {$idle * 1e3}]]
+puts [format "tail_vsd_mv = %.1f" [expr {$tail_vsd * 1e3}]]
+puts [format "tail_gds_ratio = %.3f" $tail_ratio]
 if {[llength $found]} {
-    puts [format "dco.band_3ghz = %d" $band]
-    puts [format "dco.fine_3ghz = %.1f" $code]
-    puts [format "dco.position_3ghz_pct = %.1f" [expr {100.0 * $code / 255.0}]]
-    puts [format "dco.kdco_mhz_per_code = %.4f" [expr {$kdco / 1e6}]]
-    puts [format "dco.f_3ghz_ghz = %.4f" [expr {[dict get $there frequency] / 1e9}]]
-    puts [format "dco.td_3ghz_ps = %.2f" [expr {(1.0 / [dict get $there frequency] - 1.0 / [dict get $there ideal]) * 1e12}]]
-    puts [format "dco.duty_pct = %.2f" [dict get $there duty]]
-    puts [format "dco.power_mw = %.3f" [expr {[dict get $there power] * 1e3}]]
+    puts [format "band_3ghz = %d" $band]
+    puts [format "fine_3ghz = %.1f" $code]
+    puts [format "position_3ghz_pct = %.1f" [expr {100.0 * $code / 255.0}]]
+    puts [format "kdco_mhz_per_code = %.4f" [expr {$kdco / 1e6}]]
+    puts [format "f_3ghz_ghz = %.4f" [expr {[dict get $there frequency] / 1e9}]]
+    puts [format "td_3ghz_ps = %.2f" [expr {(1.0 / [dict get $there frequency] - 1.0 / [dict get $there ideal]) * 1e12}]]
+    puts [format "duty_pct = %.2f" [dict get $there duty]]
+    puts [format "power_mw = %.3f" [expr {[dict get $there power] * 1e3}]]
 }
 
 # CK must rest low while DCO_EN is low

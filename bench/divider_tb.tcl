@@ -2,11 +2,16 @@
 # Divider testbench
 
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set dir [file join $root build work divider $corner]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir [file join $env(SIGNOFF_DIR) divider]
+} else {
+    set dir [file join $root build work divider $corner]
+}
 file mkdir $dir
 
 set cells {divider sync_flop tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
@@ -121,83 +126,43 @@ proc write_deck {path frequency stop} {
     return [list $period $release $rises]
 }
 
-# Times where a column crosses half the supply
-proc crossings {rows column direction} {
-    global vdd
-    set level [expr {$vdd / 2.0}]
-    set times {}
-    set previous {}
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$previous ne {}} {
-            lassign $previous old_time old_value
-            if {($direction > 0 && $old_value < $level && $value >= $level) ||
-                ($direction < 0 && $old_value > $level && $value <= $level)} {
-                lappend times [expr {$old_time + ($level - $old_value) * ($time - $old_time) / ($value - $old_value)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    return $times
-}
-
-proc count_between {times from to} {
-    set count 0
-    foreach time $times {
-        if {$time > $from && $time <= $to} { incr count }
-    }
-    return $count
-}
-
 # Check one run against its schedule
-proc judge {dir period release rises} {
-    # Skip the first 0.5 ns, where the nodes settle from their initial conditions
-    set handle [open [file join $dir wave.txt]]
-    gets $handle
-    set rows {}
-    while {[gets $handle line] >= 0} {
-        if {[llength $line] >= 4 && [lindex $line 0] > 0.5e-9} { lappend rows $line }
-    }
-    close $handle
-    if {[llength $rows] < 100} { fail "no waveform in $dir" }
+proc judge {dir period rises} {
+    global vdd
 
-    set ck [crossings $rows 1 1]
-    set div_rise [crossings $rows 2 1]
-    set div_fall [crossings $rows 2 -1]
-    set rstb [crossings $rows 3 1]
+    # Skip the first 0.5 ns, where the nodes settle from their initial conditions
+    if {[catch {measure::read_wrdata [file join $dir wave.txt] {ck div rstb}} data]} { fail $data }
+    if {[catch {measure::samples_after $data 0.5e-9} data]} { fail $data }
+    if {[llength [dict get $data time]] < 100} { fail "no waveform in $dir" }
+
+    set time [dict get $data time]
+    set half [expr {$vdd / 2.0}]
+    set ck [measure::crossings $time [dict get $data ck] $half rise]
+    set div_rise [measure::crossings $time [dict get $data div] $half rise]
+    set div_fall [measure::crossings $time [dict get $data div] $half fall]
+    set rstb [measure::crossings $time [dict get $data rstb] $half rise]
     if {[llength $rstb] != 1} { fail "DIV_RSTB did not rise once in $dir" }
     if {[llength $div_rise] < 2} { fail "DIV never ran in $dir" }
 
-    # Edges while held in reset are errors too
-    set errors [count_between $div_rise 0 [lindex $rstb 0]]
-    set running {}
-    foreach time $div_rise {
-        if {$time > [lindex $rstb 0]} { lappend running $time }
-    }
+    # Count edges while held in reset as errors too
+    set errors [measure::count_between $div_rise 0 [lindex $rstb 0]]
+    set running [lrange $div_rise $errors end]
+    if {[llength $running] == 0} { fail "DIV did not run after DIV_RSTB rose in $dir" }
 
-    set latency [count_between $ck [lindex $rstb 0] [lindex $running 0]]
-    set delay [expr {[lindex $running 0] - [lindex $ck [expr {[count_between $ck 0 [lindex $running 0]] - 1}]]}]
+    set latency [measure::count_between $ck [lindex $rstb 0] [lindex $running 0]]
+    if {[catch {measure::edge_delay $ck [lindex $running 0]} delay]} { fail $delay }
 
+    # Check each period against the ratio in force
+    set ratios [lmap rise [lrange $rises 0 end-1] { lindex $rise 1 }]
+    if {[catch {measure::period_errors $ck $running $ratios} count]} { fail $count }
+    incr errors $count
+
+    # Group the high times by ratio
+    if {[catch {measure::high_times [lrange $running 0 [llength $ratios]] $div_fall} times]} { fail "$dir: $times" }
     set high [dict create]
-    set expected [expr {[llength $rises] - 1}]
-    for {set index 0} {$index < $expected} {incr index} {
-        set ratio [lindex $rises $index 1]
-        if {$index + 1 >= [llength $running]} {
-            incr errors
-            continue
-        }
-        set rise [lindex $running $index]
-        set next [lindex $running [expr {$index + 1}]]
-        if {[count_between $ck $rise $next] != $ratio} { incr errors }
-        set fall {}
-        foreach time $div_fall {
-            if {$time > $rise} { set fall $time; break }
-        }
-        if {$fall eq {} || $fall > $next} { fail "DIV did not fall in period $index" }
-        dict lappend high $ratio [expr {($fall - $rise) / $period}]
+    foreach ratio $ratios width $times {
+        if {$width ne ""} { dict lappend high $ratio [expr {$width / $period}] }
     }
-    incr errors [expr {max(0, [llength $running] - $expected - 1)}]
     return [list $errors $latency $delay $high]
 }
 
@@ -216,22 +181,20 @@ foreach {name frequency stop} {fast 6.1e9 1e-9 slow 3.0e9 1e-9} {
     if {![file exists [file join $run start.ic]]} { fail "no stopped state in $run" }
     if {[catch {spice::run $run divider.sp} log]} { fail $log }
     puts "divider_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-    lassign [judge $run $period $release $rises] errors latency delay high
+    lassign [judge $run $period $rises] errors latency delay high
     incr total_errors $errors
     puts "divider_tb: $errors wrong periods at [format %.1f [expr {$frequency / 1e9}]] GHz"
 
     if {$name eq "fast"} {
-        puts "divider.release_cycles = $latency"
-        puts "divider.delay_ps = [format %.1f [expr {$delay * 1e12}]]"
-        foreach ratio [dict keys $high] {
-            set values [dict get $high $ratio]
-            set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-            puts "divider.high_cycles_n$ratio = [format %.2f $mean]"
+        puts "release_cycles = $latency"
+        puts "delay_ps = [format %.1f [expr {$delay * 1e12}]]"
+        dict for {ratio values} $high {
+            puts "high_cycles_n$ratio = [format %.2f [measure::mean $values]]"
         }
     } else {
         set values [spice::values $log]
         if {![dict exists $values supply_power]} { fail "supply power was not measured" }
-        puts "divider.power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
+        puts "power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
     }
 }
-puts "divider.count_errors = $total_errors"
+puts "count_errors = $total_errors"

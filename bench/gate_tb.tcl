@@ -2,11 +2,16 @@
 # Output gate testbench
 
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib measure.tcl]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set dir [file join $root build work outgate $corner]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir [file join $env(SIGNOFF_DIR) outgate]
+} else {
+    set dir [file join $root build work outgate $corner]
+}
 file mkdir $dir
 
 set cells {outgate sync_flop icg clkbuf gate_inv gate_inv_x4}
@@ -117,52 +122,20 @@ if {![file exists [file join $dir start.ic]]} { fail "no stopped state" }
 if {[catch {spice::run $dir outgate.sp} log]} { fail $log }
 puts "gate_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
-# Times where a column crosses a level
-proc crossings {rows column level direction} {
-    set times {}
-    set previous {}
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$previous ne {}} {
-            lassign $previous old_time old_value
-            if {($direction > 0 && $old_value < $level && $value >= $level) ||
-                ($direction < 0 && $old_value > $level && $value <= $level)} {
-                lappend times [expr {$old_time + ($level - $old_value) * ($time - $old_time) / ($value - $old_value)}]
-            }
-        }
-        set previous [list $time $value]
-    }
-    return $times
-}
-
-# Index of the CK rising edge that a time follows, counted from 1
-proc edge_index {edges time} {
-    set index 0
-    foreach edge $edges {
-        if {$edge > $time} break
-        incr index
-    }
-    return $index
-}
-
 # Skip the first 0.5 ns, where the nodes settle from their initial conditions
-set handle [open [file join $dir wave.txt]]
-gets $handle
-set rows {}
-while {[gets $handle line] >= 0} {
-    if {[llength $line] >= 5 && [lindex $line 0] > 0.5e-9} { lappend rows $line }
-}
-close $handle
-if {[llength $rows] < 100} { fail "no waveform" }
+if {[catch {measure::read_wrdata [file join $dir wave.txt] {ck ckout gate_en dco_en}} data]} { fail $data }
+if {[catch {measure::samples_after $data 0.5e-9} data]} { fail $data }
+set time [dict get $data time]
+if {[llength $time] < 100} { fail "no waveform" }
 
 set half [expr {$vdd / 2.0}]
-set ck [crossings $rows 1 $half 1]
-set out_rise [crossings $rows 2 $half 1]
-set out_fall [crossings $rows 2 $half -1]
-set enable_rise [crossings $rows 3 $half 1]
-set enable_fall [crossings $rows 3 $half -1]
-set dco [crossings $rows 4 $half 1]
+set ck [measure::crossings $time [dict get $data ck] $half rise]
+set out_rise [measure::crossings $time [dict get $data ckout] $half rise]
+set out_fall [measure::crossings $time [dict get $data ckout] $half fall]
+set enable_rise [measure::crossings $time [dict get $data gate_en] $half rise]
+set enable_fall [measure::crossings $time [dict get $data gate_en] $half fall]
+set dco [measure::crossings $time [dict get $data dco_en] $half rise]
+if {[llength $ck] == 0} { fail "CK never rose" }
 if {[llength $dco] != 1} { fail "DCO_EN did not rise once" }
 if {[llength $out_rise] == 0} { fail "CKOUT never rose" }
 
@@ -172,15 +145,15 @@ if {[llength $out_rise] == 0} { fail "CKOUT never rose" }
 # enable. Pulses are required from the fourth edge after the rise to the
 # second after the fall. At start the hold releases on the fourth edge after
 # DCO_EN, so the first pulse is due on exactly the seventh.
-set dco_edge [edge_index $ck [lindex $dco 0]]
+set dco_edge [measure::edge_index $ck [lindex $dco 0]]
 set windows {}
 set required {}
-set rises [linsert $enable_rise 0 [lindex $rows 0 0]]
+set rises [linsert $enable_rise 0 [lindex $time 0]]
 if {[llength $rises] != [llength $enable_fall]} { fail "GATE_EN edges do not pair up" }
 foreach rise $rises fall $enable_fall {
-    set first [expr {[edge_index $ck $rise] + 3}]
-    set last [expr {[edge_index $ck $fall] + 3}]
-    if {$rise == [lindex $rows 0 0]} {
+    set first [expr {[measure::edge_index $ck $rise] + 3}]
+    set last [expr {[measure::edge_index $ck $fall] + 3}]
+    if {$rise == [lindex $time 0]} {
         set first [expr {$dco_edge + 7}]
         lappend required [list $first [expr {$last - 1}]]
     } else {
@@ -189,88 +162,37 @@ foreach rise $rises fall $enable_fall {
     lappend windows [list $first $last]
 }
 
-proc inside {windows index} {
-    foreach window $windows {
-        lassign $window first last
-        if {$index >= $first && $index <= $last} { return 1 }
-    }
-    return 0
-}
+# Count edges while the gate is disabled, and pulses a working gate must pass
+if {[catch {
+    set early [measure::edges_outside $ck $windows [concat $out_rise $out_fall]]
+    set missing [measure::missing_pulses $ck $required $out_rise]
+} message]} { fail $message }
 
-# Edges while the gate is disabled
-set early 0
-set pulses {}
-foreach time [concat $out_rise $out_fall] {
-    if {![inside $windows [edge_index $ck $time]]} { incr early }
-}
-foreach time $out_rise {
-    lappend pulses [edge_index $ck $time]
-}
+# Count runts, high and low, against 40 % of the period
+if {[catch {
+    set runts [measure::runts $out_rise $out_fall [expr {0.4 * $period}]]
+    set shortest [expr {min($period, [measure::shortest_pulse $out_rise $out_fall])}]
+} message]} { fail $message }
 
-# Pulses that a working gate must pass
-set missing 0
-foreach window $required {
-    lassign $window first last
-    for {set index $first} {$index <= $last} {incr index} {
-        if {$index ni $pulses} { incr missing }
-    }
-}
+# Count CK edges after DCO_EN up to the first pulse
+set start_cycles [expr {[measure::edge_index $ck [lindex $out_rise 0]] - $dco_edge}]
 
-# Runts, high and low, against 40 % of the period
-set runts 0
-set limit [expr {0.4 * $period}]
-set shortest $period
-foreach rise $out_rise {
-    foreach fall $out_fall {
-        if {$fall > $rise} {
-            set width [expr {$fall - $rise}]
-            set shortest [expr {min($shortest, $width)}]
-            if {$width < $limit} { incr runts }
-            break
-        }
-    }
-}
-foreach fall $out_fall {
-    foreach rise $out_rise {
-        if {$rise > $fall} {
-            set width [expr {$rise - $fall}]
-            set shortest [expr {min($shortest, $width)}]
-            if {$width < $limit} { incr runts }
-            break
-        }
-    }
-}
-
-# First pulse after start, in CK edges after DCO_EN
-set start_cycles [expr {[lindex $pulses 0] - $dco_edge}]
-
-# Edge times, 10 to 90 %, over the power window
-proc transition {rows low high direction from to} {
-    set starts [crossings $rows 2 [expr {$direction > 0 ? $low : $high}] $direction]
-    set ends [crossings $rows 2 [expr {$direction > 0 ? $high : $low}] $direction]
-    set times {}
-    foreach begin $starts {
-        if {$begin < $from || $begin > $to} continue
-        foreach end $ends {
-            if {$end > $begin} { lappend times [expr {$end - $begin}]; break }
-        }
-    }
-    if {[llength $times] == 0} { fail "no CKOUT edge in the power window" }
-    return [expr {[tcl::mathop::+ {*}$times] / [llength $times]}]
-}
+# Average the 10 to 90 % edge times over the power window
 set low [expr {0.1 * $vdd}]
 set high [expr {0.9 * $vdd}]
-set rise_time [transition $rows $low $high 1 $from $to]
-set fall_time [transition $rows $low $high -1 $from $to]
+if {[catch {
+    set rise_time [measure::transition $time [dict get $data ckout] $low $high rise $from $to]
+    set fall_time [measure::transition $time [dict get $data ckout] $low $high fall $from $to]
+} message]} { fail "CKOUT: $message" }
 
 set values [spice::values $log]
 if {![dict exists $values supply_power]} { fail "supply power was not measured" }
 
-puts "gate.runts = $runts"
-puts "gate.edges_before_enable = $early"
-puts "gate.missing_pulses = $missing"
-puts "gate.shortest_pulse_pct = [format %.1f [expr {100 * $shortest / $period}]]"
-puts "gate.start_cycles = $start_cycles"
-puts "gate.rise_ps = [format %.1f [expr {$rise_time * 1e12}]]"
-puts "gate.fall_ps = [format %.1f [expr {$fall_time * 1e12}]]"
-puts "gate.power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
+puts "runts = $runts"
+puts "edges_before_enable = $early"
+puts "missing_pulses = $missing"
+puts "shortest_pulse_pct = [format %.1f [expr {100 * $shortest / $period}]]"
+puts "start_cycles = $start_cycles"
+puts "rise_ps = [format %.1f [expr {$rise_time * 1e12}]]"
+puts "fall_ps = [format %.1f [expr {$fall_time * 1e12}]]"
+puts "power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"

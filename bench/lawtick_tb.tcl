@@ -172,7 +172,11 @@ proc loop_deck {settings} {
     }
 
     # Run and write the waveforms
+    # Keep only the probed vectors, because storing every node of about a
+    # thousand devices at every time point costs memory and time
+    set probes [concat ckref div vdd#branch $tdc_nodes $fine_nodes]
     lappend lines ".options method=trap" ".control" \
+        "save [join $probes { }]" \
         "tran $sample_step $stop_time 0 $max_step" \
         "rusage totiter traniter tranpoints accept rejected time" \
         "wrdata edges.txt v(ckref) v(div) i(vdd)" \

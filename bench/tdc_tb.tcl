@@ -18,14 +18,6 @@ set first 1e-9
 set bits {}
 for {set k 15} {$k >= 0} {incr k -1} { lappend bits TDC$k }
 
-# Sweep offsets in ps, positive when DIV leads CKREF, after one warm-up cycle and
-# followed by the two saturation cases
-set step 5.3
-set offsets {0}
-for {set k -11} {$k <= 11} {incr k} { lappend offsets [expr {$k * $step}] }
-lappend offsets 1000 -1000
-set cycles [llength $offsets]
-
 proc fail {message} {
     puts stderr "tdc: $message"
     exit 1
@@ -77,34 +69,37 @@ proc divider_pwl {rises} {
     return [join $pwl { }]
 }
 
-# Measure the port delays of both drivers with the TDC inputs as load
-puts "tdc: calibrating the delays of REF_IN to CKREF and of the divider stage"
+# Measure the port delays of both drivers into the TDC, and the delay of its line
+puts "tdc: calibrating the driver delays and the stage delay"
 set deck [file join $dir calibrate.sp]
 set handle [open $deck w]
 puts $handle "* TDC testbench, driver delays
 [spice::header $corner]
-[spice::netlist_include {tdc_stage refbuf}]
+[spice::netlist_include {tdc_stage tdc_flop retime_flop refbuf tdc}]
 [stimulus [reference_pwl 2] [divider_pwl [list [expr {$first + $ref_edge / 2 + $period}]]]]
-* Input stages of the TDC as load
-Xdiv_load div div_load vtdc 0 tdc_stage
-Xref_load ckref ref_load vtdc 0 tdc_stage
-Xretime_load0 ckref retime_load vtdc 0 tdc_stage
-Xretime_load1 ckref retime_load vtdc 0 tdc_stage
+Xtdc div ckref [join $bits { }] vtdc 0 tdc
 
+* The sampler's latch rails float while it tracks, so give every node a path
+* for the operating point
+.options rshunt=1e12
 .tran 1p [format %g [expr {$first + 2 * $period}]] 0 2p
 .control
 run
 meas tran ref_cross when v(ckref)=$half rise=2
 meas tran div_cross when v(div)=$half rise=1
+meas tran first_tap when v(xtdc.line2)=$half rise=1
+meas tran last_tap when v(xtdc.line16)=$half rise=1
 print ref_cross
 print div_cross
+print first_tap
+print last_tap
 echo analysis_done
 .endc
 .end"
 close $handle
 if {[catch {spice::run $dir $deck} log]} { fail $log }
 set values [spice::values $log]
-foreach name {ref_cross div_cross} {
+foreach name {ref_cross div_cross first_tap last_tap} {
     if {![dict exists $values $name]} { fail "measurement $name failed" }
 }
 set source_mid [expr {$first + $ref_edge / 2 + $period}]
@@ -112,6 +107,17 @@ set ref_delay [expr {[dict get $values ref_cross] - $source_mid}]
 set div_delay [expr {[dict get $values div_cross] - $source_mid}]
 puts [format "tdc: CKREF lags its source by %.1f ps, DIV by %.1f ps" \
     [expr {$ref_delay * 1e12}] [expr {$div_delay * 1e12}]]
+set stage [expr {([dict get $values last_tap] - [dict get $values first_tap]) / 14 * 1e12}]
+puts [format "tdc: line stage delay %.2f ps" $stage]
+
+# Sweep offsets in ps, positive when DIV leads CKREF, in half-stage steps
+# over 9 stages either way, after one warm-up cycle and followed by the two
+# saturation cases
+set step [expr {$stage / 2}]
+set offsets {0}
+for {set k -18} {$k <= 18} {incr k} { lappend offsets [expr {$k * $step}] }
+lappend offsets 1000 -1000
+set cycles [llength $offsets]
 
 # Place each DIV edge against the CKREF edge of its cycle
 set rises {}
@@ -137,8 +143,10 @@ foreach bit $bits {
     puts $handle "Cinput_$bit $bit 0 {1f*cap_factor}"
 }
 # Hold the step at 2 ps because the kit's gate-current model stalls Newton
-# after a rejected step (see doc/notes/tdc-timestep.md)
+# after a rejected step (see doc/notes/tdc-timestep.md). The sampler's latch
+# rails float while it tracks, so every node gets a path for the operating point.
 puts $handle "
+.options rshunt=1e12
 .tran 1p [format %g $stop] 0 2p
 .control
 run"
@@ -234,7 +242,31 @@ set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
 set intercept [expr {($sy - $slope * $sx) / $n}]
 if {$slope <= 0} { fail "the code does not rise with the offset" }
 
+# Place each code boundary midway between the two offsets that straddle it
+set sorted [lsort -real -index 0 [lmap {x y} $points {list $x $y}]]
+set boundaries {}
+for {set j 1} {$j <= 16} {incr j} {
+    set below {}
+    set above {}
+    foreach point $sorted {
+        lassign $point x y
+        if {$y < $j} { set below $x } elseif {$above eq ""} { set above $x }
+    }
+    if {$below eq "" || $above eq ""} { fail "code boundary $j lies outside the sweep" }
+    lappend boundaries [expr {($below + $above) / 2}]
+}
+set step_min 1e9
+set step_max 0
+for {set j 1} {$j < 16} {incr j} {
+    set width [expr {[lindex $boundaries $j] - [lindex $boundaries [expr {$j - 1}]]}]
+    puts [format "tdc: code %2d spans %.2f ps" $j $width]
+    if {$width < $step_min} { set step_min $width }
+    if {$width > $step_max} { set step_max $width }
+}
+
 puts [format "tdc.tau_ps = %.3f" [expr {1.0 / $slope}]]
+puts [format "tdc.step_min_ps = %.2f" $step_min]
+puts [format "tdc.step_max_ps = %.2f" $step_max]
 puts [format "tdc.offset_steps = %.3f" [expr {$intercept - 8}]]
 puts "tdc.code_zero = $code_zero"
 puts "tdc.code_min = $code_min"

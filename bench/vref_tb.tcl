@@ -7,7 +7,11 @@ source [file join [file dirname [info script]] lib measure.tcl]
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
 set vdd [spice::vdd $corner]
 set root [file normalize [file join [file dirname [info script]] ..]]
-set dir [file join $root build work vref $corner]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir [file join $env(SIGNOFF_DIR) vref]
+} else {
+    set dir [file join $root build work vref $corner]
+}
 file mkdir $dir
 puts "vref: corner $corner, vdd $vdd V, run folder $dir"
 
@@ -108,13 +112,13 @@ if {$settle_vref > $stop - $edge - 20e-9 || $settle_unit > $stop - $edge - 20e-9
     exit 1
 }
 
-puts [format "vref.vref_mv = %.2f" [expr {$vref * 1e3}]]
-puts [format "vref.ratio = %.4f" [expr {$vref / $vdd}]]
-puts [format "vref.vbp_mv = %.2f" [expr {$vbp * 1e3}]]
-puts [format "vref.unit_ua = %.3f" [expr {$unit * 1e6}]]
-puts [format "vref.settle_vref_us = %.3f" [expr {$settle_vref * 1e6}]]
-puts [format "vref.settle_unit_us = %.3f" [expr {$settle_unit * 1e6}]]
-puts [format "vref.settle_us = %.3f" [expr {max($settle_vref, $settle_unit) * 1e6}]]
-puts [format "vref.power_uw = %.2f" [expr {$power * 1e6}]]
-puts [format "vref.off_vbp_mv = %.1f" [expr {$off_vbp * 1e3}]]
-puts [format "vref.off_unit_na = %.2f" [expr {$off_unit * 1e9}]]
+puts [format "vref_mv = %.2f" [expr {$vref * 1e3}]]
+puts [format "ratio = %.4f" [expr {$vref / $vdd}]]
+puts [format "vbp_mv = %.2f" [expr {$vbp * 1e3}]]
+puts [format "unit_ua = %.3f" [expr {$unit * 1e6}]]
+puts [format "settle_vref_us = %.3f" [expr {$settle_vref * 1e6}]]
+puts [format "settle_unit_us = %.3f" [expr {$settle_unit * 1e6}]]
+puts [format "settle_us = %.3f" [expr {max($settle_vref, $settle_unit) * 1e6}]]
+puts [format "power_uw = %.2f" [expr {$power * 1e6}]]
+puts [format "off_vbp_mv = %.1f" [expr {$off_vbp * 1e3}]]
+puts [format "off_unit_na = %.2f" [expr {$off_unit * 1e9}]]

@@ -179,6 +179,201 @@ test wrdata-short-row "a short row fails" -setup {
     measure::read_wrdata $path {a b}
 } -cleanup { removeFile short.txt } -returnCodes error -match glob -result {*fields*}
 
+test wrdata-single-scale "a table with a header and one time column" -setup {
+    set path [makeFile " time v(a) v(b)\n 0 0.1 1\n 1e-12 0.2 2\n" single.txt]
+} -body {
+    set data [measure::read_wrdata $path {a b}]
+    list [dict get $data time] [dict get $data a] [dict get $data b]
+} -cleanup { removeFile single.txt } -result {{0 1e-12} {0.1 0.2} {1 2}}
+
+test wrdata-header-count "a header with too few vectors fails" -setup {
+    set path [makeFile "time v(a) v(b)\n0 0.1 1\n1e-12 0.2 2\n" header.txt]
+} -body {
+    measure::read_wrdata $path {a b c}
+} -cleanup { removeFile header.txt } -returnCodes error -match glob -result {*header names 2 columns*}
+
+test samples-after "samples at or before the time are dropped" -body {
+    set data [measure::samples_after [dict create time {0 1 2 3} a {5 6 7 8}] 1]
+    list [dict get $data time] [dict get $data a]
+} -result {{2 3} {7 8}}
+
+test samples-after-end "a time near the end fails" -body {
+    measure::samples_after [dict create time {0 1 2 3} a {5 6 7 8}] 2.5
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+# Edge counts
+test count-between "the window is open at its start and closed at its end" -body {
+    list [measure::count_between {1 2 3 4} 1 3] [measure::count_between {1 2 3 4} 0 0.5]
+} -result {2 0}
+
+test count-between-reversed "a window that ends before it starts fails" -body {
+    measure::count_between {1 2 3} 3 1
+} -returnCodes error -match glob -result {*ends before it starts*}
+
+test edge-index "clock edges at or before a time" -body {
+    set clock {1e-9 2e-9 3e-9 4e-9 5e-9}
+    lmap time {0.5e-9 1e-9 2.5e-9 9e-9} { measure::edge_index $clock $time }
+} -result {0 1 2 5}
+
+test window-no-clock "no clock edge fails" -body {
+    measure::edges_outside {} {{1 2}} {1e-9}
+} -returnCodes error -match glob -result {*no clock edge*}
+
+test edge-delay "delay from the last clock edge before" -body {
+    set clock {1e-9 2e-9 3e-9}
+    list [near [measure::edge_delay $clock 2.038e-9] 38e-12 1e-18] [near [measure::edge_delay $clock 3.01e-9] 10e-12 1e-18]
+} -result {1 1}
+
+test edge-delay-early "an edge before every clock edge fails" -body {
+    measure::edge_delay {1e-9 2e-9} 0.5e-9
+} -returnCodes error -match glob -result {*no clock edge before*}
+
+# Divided clock
+test period-known "divide by 6 reads no error" -body {
+    lassign [square 1e-9 0.5 20e-12 32 10e-12] time values
+    set clock [measure::crossings $time $values 0.5 rise]
+    lassign [square 6e-9 0.5 20e-12 5 10e-12 30e-12] time values
+    set divided [measure::crossings $time $values 0.5 rise]
+    list [llength $divided] [measure::period_errors $clock $divided {6 6 6 6}]
+} -result {5 0}
+
+test period-wrong-ratio "a period checked against 7 is an error" -body {
+    lassign [square 1e-9 0.5 20e-12 32 10e-12] time values
+    set clock [measure::crossings $time $values 0.5 rise]
+    lassign [square 6e-9 0.5 20e-12 5 10e-12 30e-12] time values
+    set divided [measure::crossings $time $values 0.5 rise]
+    measure::period_errors $clock $divided {6 6 7 6}
+} -result 1
+
+test period-stretched "one period of 7 among periods of 6" -body {
+    lassign [square 1e-9 0.5 20e-12 32 10e-12] time values
+    set clock [measure::crossings $time $values 0.5 rise]
+    measure::period_errors $clock {0.04e-9 6.04e-9 13.04e-9 19.04e-9} {6 6 6}
+} -result 1
+
+test period-factor-two "divide by 12 is not divide by 6" -body {
+    lassign [square 1e-9 0.5 20e-12 32 10e-12] time values
+    set clock [measure::crossings $time $values 0.5 rise]
+    lassign [square 12e-9 0.5 20e-12 2.5 10e-12 30e-12] time values
+    measure::period_errors $clock [measure::crossings $time $values 0.5 rise] {6 6}
+} -result 2
+
+test period-missing-extra "missing and extra periods are errors" -body {
+    set clock {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9}
+    list [measure::period_errors $clock {0.5e-9 2.5e-9} {2 2 2}] [measure::period_errors $clock {0.5e-9 2.5e-9 4.5e-9 6.5e-9} {2}]
+} -result {2 2}
+
+test period-garbled-ratio "a ratio that is not a count fails" -body {
+    measure::period_errors {1e-9 2e-9 3e-9} {0.5e-9 2.5e-9} {2.0}
+} -returnCodes error -match glob -result {*not a count*}
+
+test period-unordered "divided-clock edges out of order fail" -body {
+    measure::period_errors {1e-9 2e-9 3e-9 4e-9} {2.5e-9 0.5e-9} {2}
+} -returnCodes error -match glob -result {*not in time order*}
+
+test period-garbled-edge "an edge that is not a time fails" -body {
+    measure::period_errors {1e-9 2e-9 3e-9 4e-9} {0.5e-9 nan} {2}
+} -returnCodes error -match glob -result {*not a time*}
+
+test high-known "divide by 7 is high for 3 cycles" -body {
+    lassign [square 7e-9 [expr {3.0 / 7}] 20e-12 3 10e-12 30e-12] time values
+    set rises [measure::crossings $time $values 0.5 rise]
+    set falls [measure::crossings $time $values 0.5 fall]
+    set highs [measure::high_times $rises $falls]
+    list [llength $highs] [near [lindex $highs 0] 3e-9 1e-12] [near [lindex $highs end] 3e-9 1e-12]
+} -result {2 1 1}
+
+test high-swapped "swapped edges read the low time" -body {
+    lassign [square 7e-9 [expr {3.0 / 7}] 20e-12 3 10e-12 30e-12] time values
+    set rises [measure::crossings $time $values 0.5 rise]
+    set falls [measure::crossings $time $values 0.5 fall]
+    near [lindex [measure::high_times $falls $rises] 0] 4e-9 1e-12
+} -result 1
+
+test high-no-fall "a period without a falling edge fails" -body {
+    measure::high_times {0 1e-9 2e-9} {0.5e-9}
+} -returnCodes error -match glob -result {*no falling edge*}
+
+# Runts
+test runt-short-first "a 30 % pulse before a 45 % one" -body {
+    set rises {0.1e-9 1.1e-9}
+    set falls {0.4e-9 1.55e-9}
+    list [measure::runts $rises $falls 0.4e-9] [near [measure::shortest_pulse $rises $falls] 0.3e-9 1e-18]
+} -result {1 1}
+
+test runt-long-first "a 45 % pulse before a 30 % one" -body {
+    set rises {0.1e-9 1.1e-9}
+    set falls {0.55e-9 1.4e-9}
+    list [measure::runts $rises $falls 0.4e-9] [near [measure::shortest_pulse $rises $falls] 0.3e-9 1e-18]
+} -result {1 1}
+
+test runt-low "a short low pulse is a runt" -body {
+    set rises {0 0.8e-9}
+    set falls {0.5e-9 1.3e-9}
+    list [measure::runts $rises $falls 0.4e-9] [near [measure::shortest_pulse $rises $falls] 0.3e-9 1e-18]
+} -result {1 1}
+
+test runt-clean "a 3.0 GHz clock has no runt" -body {
+    lassign [square 333.333e-12 0.5 10e-12 8 1e-12] time values
+    set rises [measure::crossings $time $values 0.5 rise]
+    set falls [measure::crossings $time $values 0.5 fall]
+    list [measure::runts $rises $falls 133.333e-12] [near [measure::shortest_pulse $rises $falls] 166.667e-12 1e-12]
+} -result {0 1}
+
+test runt-no-pulse "a lone edge gives no pulse" -body {
+    measure::runts {1e-9} {} 0.4e-9
+} -returnCodes error -match glob -result {*no whole pulse*}
+
+# Enable windows
+test window-outside "edges inside and outside a window" -body {
+    set clock {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9}
+    list [measure::edges_outside $clock {{3 5}} {2.5e-9 3.5e-9 5.5e-9 6.5e-9}] \
+        [measure::edges_outside $clock {{3 5}} {3e-9 4.5e-9 5.9e-9}] \
+        [measure::edges_outside $clock {} {4.5e-9}]
+} -result {2 0 1}
+
+test window-two "an edge between two windows is outside" -body {
+    set clock {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9}
+    list [measure::edges_outside $clock {{2 3} {6 7}} {4.5e-9}] [measure::edges_outside $clock {{6 7} {2 3}} {2.5e-9 6.5e-9}]
+} -result {1 0}
+
+test window-missing "a clock edge that no pulse follows is missing" -body {
+    set clock {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9 8e-9}
+    list [measure::missing_pulses $clock {{3 6}} {3.2e-9 4.2e-9 6.2e-9}] [measure::missing_pulses $clock {{3 6}} {3.2e-9 4.2e-9 5.2e-9 6.2e-9}]
+} -result {1 0}
+
+test window-reversed "a window that ends before it starts fails" -body {
+    measure::edges_outside {1e-9 2e-9 3e-9} {{3 1}} {1.5e-9}
+} -returnCodes error -match glob -result {*ends before it starts*}
+
+test window-garbled "a window of one index fails" -body {
+    measure::missing_pulses {1e-9 2e-9 3e-9} {{3}} {1.5e-9}
+} -returnCodes error -match glob -result {*not a first and a last*}
+
+# Edge rates
+test transition-known "10 to 90 % of a 10 ps rise and a 20 ps fall" -body {
+    set time {0 100e-12 110e-12 200e-12 220e-12 300e-12 400e-12 440e-12 500e-12}
+    set values {0 0 1 1 0 0 0 1 1}
+    set rise [measure::transition $time $values 0.1 0.9 rise 0 300e-12]
+    set fall [measure::transition $time $values 0.1 0.9 fall 0 300e-12]
+    list [near $rise 8e-12 1e-18] [near $fall 16e-12 1e-18]
+} -result {1 1}
+
+test transition-window "only edges that start in the window count" -body {
+    set time {0 100e-12 110e-12 200e-12 220e-12 300e-12 400e-12 440e-12 500e-12}
+    set values {0 0 1 1 0 0 0 1 1}
+    list [near [measure::transition $time $values 0.1 0.9 rise 0 500e-12] 20e-12 1e-18] \
+        [near [measure::transition $time $values 0.1 0.9 rise 300e-12 500e-12] 32e-12 1e-18]
+} -result {1 1}
+
+test transition-none "a window without an edge fails" -body {
+    measure::transition {0 1e-9 2e-9} {0 0 0} 0.1 0.9 rise 0 2e-9
+} -returnCodes error -match glob -result {*no rise edge*}
+
+test transition-levels "levels in the wrong order fail" -body {
+    measure::transition {0 1e-9 2e-9} {0 1 1} 0.9 0.1 rise 0 2e-9
+} -returnCodes error -match glob -result {*not in order*}
+
 # Report
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -1,31 +1,52 @@
 # Waveform measurements for Lawtick benches
 
-namespace eval measure {}
+namespace eval measure {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
 
 # Read a table written by ngspice's wrdata
 #
-# wrdata writes a time column before every vector, so a file of k vectors has
-# 2k numbers a row. Returns a dict with the key time and one key per name.
+# Plain wrdata writes a time column before every vector, so a file of k vectors
+# has 2k numbers a row. With wr_vecnames the first line names the columns, and
+# with wr_singlescale as well there is one time column and k + 1 numbers a row.
+# Returns a dict with the key time and one key per name.
 proc measure::read_wrdata {path names} {
     if {![file exists $path]} { error "measure: no waveform file $path" }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    variable number
     set columns [expr {2 * [llength $names]}]
+    set stride 2
     set time {}
     set data [dict create]
     foreach name $names { dict set data $name {} }
     set row 0
+    set header 0
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq ""} continue
-        incr row
         set fields [regexp -all -inline {\S+} $line]
+
+        # Take the layout from a header line
+        if {$row == 0 && !$header && ![regexp $number [lindex $fields 0]]} {
+            set header 1
+            if {[lindex $fields 0] ne "time"} { error "measure: $path header does not start with time" }
+            if {[llength $fields] == [llength $names] + 1} {
+                set columns [llength $fields]
+                set stride 1
+            } elseif {[llength $fields] != $columns} {
+                error "measure: $path header names [expr {[llength $fields] - 1}] columns for [llength $names] vectors"
+            }
+            continue
+        }
+
+        incr row
         if {[llength $fields] != $columns} {
             error "measure: $path row $row has [llength $fields] fields, not $columns"
         }
         foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+            if {![regexp $number $field]} {
                 error "measure: $path row $row holds '$field', not a number"
             }
         }
@@ -33,11 +54,25 @@ proc measure::read_wrdata {path names} {
         set index 1
         foreach name $names {
             dict lappend data $name [lindex $fields $index]
-            incr index 2
+            incr index $stride
         }
     }
     if {$row < 2} { error "measure: $path holds fewer than two rows" }
     dict set data time $time
+    return $data
+}
+
+# Keep the samples after a time
+proc measure::samples_after {data start} {
+    set time [dict get $data time]
+    set first [llength $time]
+    for {set index 0} {$index < [llength $time]} {incr index} {
+        if {[lindex $time $index] > $start} { set first $index; break }
+    }
+    if {[llength $time] - $first < 2} { error "measure: fewer than two samples after $start" }
+    dict for {name values} $data {
+        dict set data $name [lrange $values $first end]
+    }
     return $data
 }
 
@@ -195,4 +230,178 @@ proc measure::sample_index {time at} {
         if {[lindex $time $middle] <= $at} { set low $middle } else { set high [expr {$middle - 1}] }
     }
     return $low
+}
+
+# Fail unless edges are times in order
+proc measure::check_order {edges what} {
+    variable number
+    set previous {}
+    foreach edge $edges {
+        if {![regexp $number $edge]} { error "measure: $what holds '$edge', not a time" }
+        if {$previous ne "" && $edge < $previous} { error "measure: $what are not in time order" }
+        set previous $edge
+    }
+}
+
+# Edges after from and at or before to
+proc measure::count_between {edges from to} {
+    if {$to < $from} { error "measure: count window ends before it starts" }
+    set count 0
+    foreach edge $edges {
+        if {$edge > $from && $edge <= $to} { incr count }
+    }
+    return $count
+}
+
+# Edges at or before a time, which is the index from 1 of the edge it follows
+proc measure::edge_index {edges time} {
+    if {[llength $edges] == 0 || $time < [lindex $edges 0]} { return 0 }
+    if {$time >= [lindex $edges end]} { return [llength $edges] }
+    return [expr {[sample_index $edges $time] + 1}]
+}
+
+# Time from the last clock edge at or before an edge
+proc measure::edge_delay {clock edge} {
+    set index [edge_index $clock $edge]
+    if {$index == 0} { error "measure: no clock edge before $edge" }
+    return [expr {$edge - [lindex $clock [expr {$index - 1}]]}]
+}
+
+# Divided-clock periods of the wrong length
+#
+# ratios holds the expected count of clock edges for each period that starts at
+# a divided-clock edge. A missing or an extra period is an error too.
+proc measure::period_errors {clock divided ratios} {
+    if {[llength $clock] < 2} { error "measure: fewer than two clock edges" }
+    check_order $clock "clock edges"
+    check_order $divided "divided-clock edges"
+    foreach ratio $ratios {
+        if {![string is integer -strict $ratio] || $ratio < 1} { error "measure: ratio '$ratio' is not a count" }
+    }
+    if {[llength $ratios] == 0} { error "measure: no period to check" }
+
+    set errors 0
+    set index 0
+    foreach ratio $ratios {
+        if {$index + 1 >= [llength $divided]} {
+            incr errors
+        } elseif {[count_between $clock [lindex $divided $index] [lindex $divided $index+1]] != $ratio} {
+            incr errors
+        }
+        incr index
+    }
+    incr errors [expr {max(0, [llength $divided] - [llength $ratios] - 1)}]
+    return $errors
+}
+
+# High time of each period between successive rising edges
+proc measure::high_times {rises falls} {
+    if {[llength $rises] < 2} { error "measure: fewer than two rising edges for a high time" }
+    check_order $rises "rising edges"
+    check_order $falls "falling edges"
+    set times {}
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        set fall [lindex $falls [edge_index $falls $rise]]
+        if {$fall eq "" || $fall > $next} { error "measure: no falling edge between $rise and $next" }
+        lappend times [expr {$fall - $rise}]
+    }
+    return $times
+}
+
+# Widths of the high and the low pulses
+proc measure::pulse_widths {rises falls} {
+    check_order $rises "rising edges"
+    check_order $falls "falling edges"
+    set widths {}
+    foreach {starts ends} [list $rises $falls $falls $rises] {
+        foreach start $starts {
+            set index [edge_index $ends $start]
+            if {$index < [llength $ends]} {
+                lappend widths [expr {[lindex $ends $index] - $start}]
+            }
+        }
+    }
+    if {[llength $widths] == 0} { error "measure: no whole pulse" }
+    return $widths
+}
+
+# Pulses, high or low, shorter than a limit
+proc measure::runts {rises falls limit} {
+    set count 0
+    foreach width [pulse_widths $rises $falls] {
+        if {$width < $limit} { incr count }
+    }
+    return $count
+}
+
+# Shortest pulse, high or low
+proc measure::shortest_pulse {rises falls} {
+    return [tcl::mathfunc::min {*}[pulse_widths $rises $falls]]
+}
+
+# Fail unless a window holds a first and a last clock edge index
+proc measure::check_window {window} {
+    lassign $window first last
+    if {[llength $window] != 2 || ![string is integer -strict $first] || ![string is integer -strict $last]} {
+        error "measure: window '$window' is not a first and a last edge index"
+    }
+    if {$last < $first} { error "measure: window '$window' ends before it starts" }
+}
+
+# Whether a clock edge index lies in any window
+proc measure::inside {windows index} {
+    foreach window $windows {
+        check_window $window
+        lassign $window first last
+        if {$index >= $first && $index <= $last} { return 1 }
+    }
+    return 0
+}
+
+# Edges that follow a clock edge outside every window
+proc measure::edges_outside {clock windows edges} {
+    if {[llength $clock] == 0} { error "measure: no clock edge" }
+    check_order $clock "clock edges"
+    set count 0
+    foreach edge $edges {
+        if {![inside $windows [edge_index $clock $edge]]} { incr count }
+    }
+    return $count
+}
+
+# Clock edges in the windows that no rising edge follows
+proc measure::missing_pulses {clock windows rises} {
+    if {[llength $clock] == 0} { error "measure: no clock edge" }
+    check_order $clock "clock edges"
+    set pulses [lmap rise $rises { edge_index $clock $rise }]
+    set missing 0
+    foreach window $windows {
+        check_window $window
+        lassign $window first last
+        for {set index $first} {$index <= $last} {incr index} {
+            if {$index ni $pulses} { incr missing }
+        }
+    }
+    return $missing
+}
+
+# Mean transition time between two levels of the edges that start in a window
+proc measure::transition {time values low high direction from to} {
+    if {$high <= $low} { error "measure: transition levels $low and $high are not in order" }
+    if {$to < $from} { error "measure: transition window ends before it starts" }
+    if {$direction eq "rise"} {
+        set starts [crossings $time $values $low rise]
+        set ends [crossings $time $values $high rise]
+    } else {
+        set starts [crossings $time $values $high $direction]
+        set ends [crossings $time $values $low $direction]
+    }
+    set times {}
+    foreach begin $starts {
+        if {$begin < $from || $begin > $to} continue
+        set index [edge_index $ends $begin]
+        if {$index < [llength $ends]} { lappend times [expr {[lindex $ends $index] - $begin}] }
+    }
+    if {[llength $times] == 0} { error "measure: no $direction edge in the window" }
+    return [mean $times]
 }
