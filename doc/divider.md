@@ -61,3 +61,5 @@ The high time is measured at half the supply, so it reads a few hundredths of a 
 bench/divider_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). CK comes from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. DIV_N and DIV_RSTB come from pulses through one-fin inverters, which stand for the logic's output buffers. DIV is loaded with 3 fF, which stands for the TDC input and its wire.
 
 Each run starts from the operating point with CK low and DIV_RSTB low, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. DIV_RSTB rises 300 ps before the clock starts. The bench then steps the ratio from 6 to 12, three periods each, and writes each new ratio half a period after a DIV rising edge. It counts the CK rising edges between DIV rising edges and compares each period with the ratio in force. A DIV edge while reset is held, or a missing or extra period, counts as an error. The run is made at 6.1 GHz and again at 3.0 GHz, where the supply current is averaged over the three N = 12 periods. The two runs take about 90 s of CPU at tt.
+
+The bench prints each figure as a line such as `count_errors = 0`, and sign-off adds the bench name (divider.count_errors). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`).

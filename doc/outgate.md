@@ -59,3 +59,5 @@ bench/gate_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by
 The run starts from the operating point with CK low, DCO_EN low and GATE_EN high, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. DCO_EN rises 300 ps before the clock starts. GATE_EN then falls, and 33 bursts each open the gate for 8 cycles and close it for 6. The opening phases cover the CK period in 24 steps, and 9 more straddle the sampling edge of the first flop within 9 ps. The closing phases are the same set in another order. A last burst stays open for 24 cycles, over which the edges and the supply current are measured.
 
 The bench counts a CKOUT edge as early when it falls outside the window from the third CK edge after GATE_EN rises to the third after it falls, or before the seventh edge after DCO_EN rises. It counts every high or low CKOUT pulse shorter than 40 % of the period as a runt. It also counts the pulses missing from the window from the fourth edge after GATE_EN rises to the second after it falls, so that a gate that never opens can't pass.
+
+The bench prints each figure as a line such as `runts = 0`, and sign-off adds the bench name (gate.runts). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`).
