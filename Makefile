@@ -52,9 +52,10 @@ test-cosim:
 
 test: test-unit test-logic test-cosim
 
-# Closed loop on transistors at the typical corner
+# Closed loop on transistors, at the typical corner unless CORNER is given
+CORNER ?= tt
 loop: netlists
-	tclsh bench/lawtick_tb.tcl loop tt
+	tclsh bench/lawtick_tb.tcl loop $(CORNER)
 
 # Sign-off of every configuration
 signoff: netlists

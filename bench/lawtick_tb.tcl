@@ -14,8 +14,8 @@ set nominal_tau 6.0e-12
 set loop_gain 0.14
 set integral_gain 1.5e-3
 set step_taus 6.0
-set first_cycle 3
-set cycles 70
+set first_cycle 2
+set cycles 62
 set window 20
 set max_step 2e-12
 set sample_step 20e-12
@@ -41,6 +41,14 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $run_dir
 set vdd [spice::vdd $corner]
 progress "corner $corner, runs in $run_dir"
+
+# Run the whole transistor loop in sign-off at the typical corner only
+# At tt it takes about 50 minutes of CPU. Other corners need the two-run
+# substitute (behavioural settling run and ten transistor cycles in lock),
+# which is not built yet, so they fail here rather than pass unrun.
+if {$corner ne "tt" && [info exists env(SIGNOFF_CORNER)]} {
+    fail "the whole transistor loop at $corner is not run in sign-off: it takes about 50 minutes, and the two-run substitute is not built yet (make loop CORNER=$corner runs it)"
+}
 
 # Compile the loop filter for d_cosim
 set vvp [file join $run_dir lawtick_filter_cosim.vvp]
@@ -212,32 +220,79 @@ proc edge_times {dir} {
 set settings [dict create band $band ratio $ratio preset $preset kp $kp ki $ki \
     reference_period $reference_period reference_delay 1n max_step $max_step sample_step $sample_step]
 
-# Find where the first divided-clock edge falls, with the loop open
-progress "open-loop run for the start-up timing"
-set enable_time 2e-9
-set probe_stop [expr {$enable_time + ($first_cycle + 2) * $reference_period}]
-dict set settings enable_time $enable_time
-dict set settings release_time [expr {$probe_stop + 1e-9}]
-dict set settings stop_time $probe_stop
-if {[catch {run_loop timing $settings} result]} { fail $result }
-lassign $result timing_dir timing_log timing_seconds
-lassign [edge_times $timing_dir] data reference divided
-if {[llength $divided] < 1} { fail "no divided-clock edge in the open-loop run" }
-if {[llength $reference] < $first_cycle + 1} { fail "too few reference edges in the open-loop run" }
-progress [format "first divided-clock edge at %.1f ps, reference edge %d at %.1f ps" \
-    [expr {[lindex $divided 0] * 1e12}] $first_cycle [expr {[lindex $reference $first_cycle] * 1e12}]]
+# TDC code read by the filter at a reference edge
+proc tdc_code {dir edge} {
+    global vdd
+    set names {}
+    for {set k 15} {$k >= 0} {incr k -1} { lappend names tdc$k }
+    for {set k 7} {$k >= 0} {incr k -1} { lappend names fine$k }
+    set samples [measure::read_wrdata [file join $dir codes.txt] $names]
+    set index [measure::sample_index [dict get $samples time] [expr {$edge - 100e-12}]]
+    set code 0
+    for {set k 0} {$k < 16} {incr k} {
+        incr code [expr {[lindex [dict get $samples tdc$k] $index] > $vdd / 2.0}]
+    }
+    return $code
+}
 
-# Delay the enable so that the chosen edge lands the phase step late
-set wanted [expr {[lindex $reference $first_cycle] + $step_taus * $nominal_tau}]
-set shift [expr {$wanted - [lindex $divided 0]}]
-set shift [expr {$shift - $reference_period * floor($shift / $reference_period)}]
-set enable_time [expr {$enable_time + $shift}]
+# Move the enable so that every divided-clock edge moves by the same time
+proc shifted_enable {enable shift} {
+    global reference_period
+    set enable [expr {$enable + $shift}]
+    while {$enable < 1e-9} { set enable [expr {$enable + $reference_period}] }
+    while {$enable > 1e-9 + $reference_period} { set enable [expr {$enable - $reference_period}] }
+    return $enable
+}
+
+# Find the skew at which the TDC reads 8, with the loop open
+#
+# Each open run reads the code that the compared reference edge samples. A
+# saturated code moves the next run by more than half the line.
+set enable_time 2e-9
+set target ""
+set zero ""
+set compared_edge [expr {1e-9 + $first_cycle * $reference_period}]
+dict set settings stop_time [expr {$compared_edge + $reference_period + 0.5e-9}]
+dict set settings release_time [expr {$compared_edge + 2 * $reference_period}]
+for {set attempt 1} {$attempt <= 4 && $zero eq ""} {incr attempt} {
+    dict set settings enable_time $enable_time
+    progress [format "open-loop run %d, enable at %.1f ps" $attempt [expr {$enable_time * 1e12}]]
+    if {[catch {run_loop timing$attempt $settings} result]} { fail $result }
+    lassign $result timing_dir timing_log timing_seconds
+    lassign [edge_times $timing_dir] data reference divided
+    if {[llength $reference] < $first_cycle + 2} { fail "too few reference edges in the open-loop run" }
+    set skew ""
+    foreach edge $divided {
+        set difference [expr {$edge - [lindex $reference $first_cycle]}]
+        if {abs($difference) < $reference_period / 2.0} { set skew $difference }
+    }
+    if {$skew eq ""} { fail "no divided-clock edge near the compared reference edge" }
+    set code [tdc_code $timing_dir [lindex $reference [expr {$first_cycle + 1}]]]
+    progress [format "skew %.1f ps reads code %d" [expr {$skew * 1e12}] $code]
+    if {$code > 0 && $code < 16} {
+        set zero [expr {$skew + ($code - 8) * $nominal_tau}]
+        break
+    }
+    if {$target eq ""} {
+        set target 0.0
+    } elseif {$code == 0} {
+        set target [expr {$skew - 10 * $nominal_tau}]
+    } else {
+        set target [expr {$skew + 10 * $nominal_tau}]
+    }
+    set enable_time [shifted_enable $enable_time [expr {$target - $skew}]]
+}
+if {$zero eq ""} { fail "no open-loop run read an unsaturated code" }
+
+# Delay the enable so that the compared edge lands the phase step late
+set enable_time [shifted_enable $enable_time [expr {$zero + $step_taus * $nominal_tau - $skew}]]
+progress [format "TDC zero at a skew of %.1f ps" [expr {$zero * 1e12}]]
 
 # Release the filter after the first compared code is retimed
-set release_time [expr {[lindex $reference $first_cycle] + 0.6 * $reference_period}]
+set release_time [expr {$compared_edge + 0.6 * $reference_period}]
 
 # Close the loop
-set stop_time [expr {[lindex $reference $first_cycle] + ($cycles + 0.5) * $reference_period}]
+set stop_time [expr {$compared_edge + ($cycles + 0.5) * $reference_period}]
 dict set settings enable_time $enable_time
 dict set settings release_time $release_time
 dict set settings stop_time $stop_time
@@ -250,7 +305,8 @@ lassign [edge_times $loop_dir] data reference divided
 # Edge errors from the first compared cycle on
 set errors [measure::edge_errors [lrange $reference $first_cycle end] $divided]
 if {[llength $errors] < 2 * $window} { fail "only [llength $errors] edge errors were measured" }
-set step [lindex $errors 0]
+set lock_error [measure::mean [lrange $errors end-[expr {$window - 1}] end]]
+set step [expr {[lindex $errors 0] - $lock_error}]
 set drift [measure::lock_drift $errors $window]
 set spread [measure::lock_spread $errors $window]
 
@@ -310,7 +366,9 @@ puts [format "band = %d" $band]
 puts [format "preset_fine = %d" $preset]
 puts [format "kdco_mhz = %.4f" [expr {$kdco / 1e6}]]
 puts [format "gain_steps = %.4f" $gain_steps]
+puts [format "tdc_zero_ps = %.2f" [expr {$zero * 1e12}]]
 puts [format "step_tau = %.2f" [expr {$step / $nominal_tau}]]
+puts [format "lock_error_ps = %.2f" [expr {$lock_error * 1e12}]]
 puts [format "cycles = %d" [llength $errors]]
 puts [format "lock_drift_ps = %.3f" [expr {$drift * 1e12}]]
 puts [format "lock_spread_ps = %.3f" [expr {$spread * 1e12}]]
