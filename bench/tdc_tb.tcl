@@ -81,7 +81,7 @@ Xtdc div ckref [join $bits { }] vtdc 0 tdc
 
 * The sampler's latch rails float while it tracks, so give every node a path
 * for the operating point
-.options rshunt=1e12
+.options rshunt=1e9
 .tran 1p [format %g [expr {$first + 2 * $period}]] 0 2p
 .control
 run
@@ -112,10 +112,12 @@ puts [format "tdc: line stage delay %.2f ps" $stage]
 
 # Sweep offsets in ps, positive when DIV leads CKREF, in half-stage steps
 # over 9 stages either way, after one warm-up cycle and followed by the two
-# saturation cases
+# saturation cases. The grid is shifted by a quarter stage because code 8 is
+# centred half a stage off zero, so the boundaries of an even line fall
+# midway between offsets and not on them.
 set step [expr {$stage / 2}]
 set offsets {0}
-for {set k -18} {$k <= 18} {incr k} { lappend offsets [expr {$k * $step}] }
+for {set k -18} {$k < 18} {incr k} { lappend offsets [expr {($k + 0.5) * $step}] }
 lappend offsets 1000 -1000
 set cycles [llength $offsets]
 
@@ -146,7 +148,7 @@ foreach bit $bits {
 # after a rejected step (see doc/notes/tdc-timestep.md). The sampler's latch
 # rails float while it tracks, so every node gets a path for the operating point.
 puts $handle "
-.options rshunt=1e12
+.options rshunt=1e9
 .tran 1p [format %g $stop] 0 2p
 .control
 run"

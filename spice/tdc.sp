@@ -6,7 +6,7 @@
 Xdiv_in DIV DIV_N VDD VSS tdc_stage
 Xline0 DIV_N LINE0 VDD VSS tdc_stage
 
-* Run the line, 6 stages ahead of the first tap and one load stage past the last
+* Run the line, 2 stages ahead of the first tap and one load stage past the last
 Xline1 LINE0 LINE1 VDD VSS tdc_stage
 Xline2 LINE1 LINE2 VDD VSS tdc_stage
 Xline3 LINE2 LINE3 VDD VSS tdc_stage
@@ -25,17 +25,8 @@ Xline15 LINE14 LINE15 VDD VSS tdc_stage
 Xline16 LINE15 LINE16 VDD VSS tdc_stage
 Xline17 LINE16 LINE17 VDD VSS tdc_stage
 Xline18 LINE17 LINE18 VDD VSS tdc_stage
-Xline19 LINE18 LINE19 VDD VSS tdc_stage
-Xline20 LINE19 LINE20 VDD VSS tdc_stage
-Xline21 LINE20 LINE21 VDD VSS tdc_stage
-Xline22 LINE21 LINE22 VDD VSS tdc_stage
-Xline23 LINE22 LINE23 VDD VSS tdc_stage
 Xline_load0 LINE0 LINE_LOAD0 VDD VSS tdc_stage
 Xline_load1 LINE1 LINE_LOAD1 VDD VSS tdc_stage
-Xline_load2 LINE2 LINE_LOAD2 VDD VSS tdc_stage
-Xline_load3 LINE3 LINE_LOAD3 VDD VSS tdc_stage
-Xline_load4 LINE4 LINE_LOAD4 VDD VSS tdc_stage
-Xline_load5 LINE5 LINE_LOAD5 VDD VSS tdc_stage
 
 * Buffer CKREF exactly as DIV
 Xref_in CKREF REF_N VDD VSS tdc_stage
@@ -59,6 +50,17 @@ Xdelay_load5 DELAY5 DELAY_LOAD5 VDD VSS tdc_stage
 Xdelay_load6 DELAY6 DELAY_LOAD6 VDD VSS tdc_stage
 Xdelay_load7 DELAY7 DELAY_LOAD7 VDD VSS tdc_stage
 
+* Hold the mid-rail level
+* Stages with input tied to output set MID at the switching point of the line,
+* so rising and falling taps are judged at the same level. Six in parallel keep
+* MID still while the 16 pass gates close on it.
+Xmid0 MID MID VDD VSS tdc_stage
+Xmid1 MID MID VDD VSS tdc_stage
+Xmid2 MID MID VDD VSS tdc_stage
+Xmid3 MID MID VDD VSS tdc_stage
+Xmid4 MID MID VDD VSS tdc_stage
+Xmid5 MID MID VDD VSS tdc_stage
+
 * Drive the sense clock
 Xsample_n0 DELAY8 SAMPLE_N VDD VSS tdc_stage
 Xsample_n1 DELAY8 SAMPLE_N VDD VSS tdc_stage
@@ -69,27 +71,27 @@ Xsample3 SAMPLE_N SAMPLE VDD VSS tdc_stage
 Xsample4 SAMPLE_N SAMPLE VDD VSS tdc_stage
 Xsample5 SAMPLE_N SAMPLE VDD VSS tdc_stage
 
-* Sense each tap against the next, swapped on odd taps so every bit rises
-Xsense0 LINE6 LINE7 SAMPLE SENSE0 VDD VSS tdc_flop
-Xsense1 LINE8 LINE7 SAMPLE SENSE1 VDD VSS tdc_flop
-Xsense2 LINE8 LINE9 SAMPLE SENSE2 VDD VSS tdc_flop
-Xsense3 LINE10 LINE9 SAMPLE SENSE3 VDD VSS tdc_flop
-Xsense4 LINE10 LINE11 SAMPLE SENSE4 VDD VSS tdc_flop
-Xsense5 LINE12 LINE11 SAMPLE SENSE5 VDD VSS tdc_flop
-Xsense6 LINE12 LINE13 SAMPLE SENSE6 VDD VSS tdc_flop
-Xsense7 LINE14 LINE13 SAMPLE SENSE7 VDD VSS tdc_flop
-Xsense8 LINE14 LINE15 SAMPLE SENSE8 VDD VSS tdc_flop
-Xsense9 LINE16 LINE15 SAMPLE SENSE9 VDD VSS tdc_flop
-Xsense10 LINE16 LINE17 SAMPLE SENSE10 VDD VSS tdc_flop
-Xsense11 LINE18 LINE17 SAMPLE SENSE11 VDD VSS tdc_flop
-Xsense12 LINE18 LINE19 SAMPLE SENSE12 VDD VSS tdc_flop
-Xsense13 LINE20 LINE19 SAMPLE SENSE13 VDD VSS tdc_flop
-Xsense14 LINE20 LINE21 SAMPLE SENSE14 VDD VSS tdc_flop
-Xsense15 LINE22 LINE21 SAMPLE SENSE15 VDD VSS tdc_flop
+* Sample each tap against the mid-rail level, swapped on odd taps so every bit rises
+Xsense0 LINE2 MID SAMPLE SENSE0 VDD VSS tdc_flop
+Xsense1 MID LINE3 SAMPLE SENSE1 VDD VSS tdc_flop
+Xsense2 LINE4 MID SAMPLE SENSE2 VDD VSS tdc_flop
+Xsense3 MID LINE5 SAMPLE SENSE3 VDD VSS tdc_flop
+Xsense4 LINE6 MID SAMPLE SENSE4 VDD VSS tdc_flop
+Xsense5 MID LINE7 SAMPLE SENSE5 VDD VSS tdc_flop
+Xsense6 LINE8 MID SAMPLE SENSE6 VDD VSS tdc_flop
+Xsense7 MID LINE9 SAMPLE SENSE7 VDD VSS tdc_flop
+Xsense8 LINE10 MID SAMPLE SENSE8 VDD VSS tdc_flop
+Xsense9 MID LINE11 SAMPLE SENSE9 VDD VSS tdc_flop
+Xsense10 LINE12 MID SAMPLE SENSE10 VDD VSS tdc_flop
+Xsense11 MID LINE13 SAMPLE SENSE11 VDD VSS tdc_flop
+Xsense12 LINE14 MID SAMPLE SENSE12 VDD VSS tdc_flop
+Xsense13 MID LINE15 SAMPLE SENSE13 VDD VSS tdc_flop
+Xsense14 LINE16 MID SAMPLE SENSE14 VDD VSS tdc_flop
+Xsense15 MID LINE17 SAMPLE SENSE15 VDD VSS tdc_flop
 
 * Make the retime clocks
 * RETIME_CK and RETIME_CKN overlap by one inverter delay. That is safe because
-* each sense flop holds its output for the whole reference period around it.
+* each sampler drives its output until SAMPLE falls, about 12 stages after CKREF.
 Xretime_ck0 CKREF RETIME_CK VDD VSS tdc_stage
 Xretime_ck1 CKREF RETIME_CK VDD VSS tdc_stage
 Xretime_ckn0 RETIME_CK RETIME_CKN VDD VSS tdc_stage
