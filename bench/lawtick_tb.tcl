@@ -340,6 +340,9 @@ foreach edge [lrange $reference [expr {$first_cycle + 1}] end] {
 set handle [open [file join $run_dir codes.txt] w]
 puts $handle [join $trace \n]
 close $handle
+set handle [open [file join $run_dir fine.txt] w]
+puts $handle [join $fine_codes \n]
+close $handle
 progress "fine codes: [join $fine_codes { }]"
 
 # Logic power from its synthesised netlist with these codes
