@@ -27,7 +27,9 @@ Findings
      - The band plan is derived at ss from f_ideal = f_actual/(1 - Td f_actual):
        32 bands of 0.29 GHz ideal at tt spaced 0.16 GHz, fine LSB at most
        1.5 MHz at every corner, timing-node parasitics counted in C.
-     - DCO_TESTS
+     - The dco bench in sign-off (range_low, range_high and band_overlap at
+       tt, ss and ff). It also prints the band and fine code that hold
+       3.0 GHz at each corner.
    * - 2
      - A 64-cycle count resolves 47 MHz at 3.0 GHz while bands sit 89 MHz apart
        at ss, so band search could keep a band whose fine range misses the
@@ -72,7 +74,11 @@ Findings
      - CK rests low while DCO_EN is low. The gate's synchroniser uses static
        flops held in reset by DCO_EN and for 4 cycles after, and DIV_RSTB is
        driven.
-     - GATE_TESTS
+     - The gate bench starts from the operating point with CK stopped and
+       DCO_EN low, which stands for a stop of any length, and counts edges
+       before enable (gate_early_edges at tt, ss and ff). The loop bench
+       drives DIV_RSTB. A transient stop of 1 us with CK held high is not
+       simulated yet.
    * - 7
      - Presetting the transistor loop from the model's fit left it about 6 codes
        off, so an 80-cycle run failed lock and model agreement, and its CPU
@@ -81,7 +87,9 @@ Findings
      - The loop bench measures the transistor DCO at two fine codes, presets
        within half a code of 3.0 GHz, steps the phase by 5 to 7 tau, and
        records its CPU time.
-     - LOOP_TESTS
+     - The loop bench (lock_tt_drift and lock_tt_spread), which prints
+       its CPU time and time points. The model comparison is not built
+       yet (listed as pending).
    * - 8
      - The DCO jitter line grew to 0.65 to 0.70 ps a period with the charging
        current's noise, and with tau of 20 ps the TDC acted as a dead zone, so
@@ -89,14 +97,18 @@ Findings
      - major
      - Tau is at most 14 ps at ss, and the noise budget takes the TDC term from
        a fixed-seed simulation of the quantised loop.
-     - TDC_TESTS Not built yet: the jitter row (listed as pending).
+     - bench/tdc_tb.tcl, run outside sign-off at tt, ss and ff (tau 6.27,
+       8.80 and 4.82 ps). The jitter row is not built yet (listed as
+       pending).
    * - 9
      - With the TDC input registered as well as the output, the loop delay
        became two cycles and peaking rose well above the plan's figure.
      - minor
      - The delay from TDC sampling to the fine-code update is exactly one
        reference cycle.
-     - LOGIC_TESTS
+     - The loop filter testbench checks the one-cycle delay, and the
+       d_cosim run measures it. Peaking is not built yet (listed as
+       pending).
    * - 10
      - A loop locked at one corner runs out of fine range when temperature or
        supply then moves. At ss with the target midway between band centres,

@@ -121,4 +121,8 @@ test deck-range "a band past 31 fails" -body {
     dco::deck tt 32 0 1e-9
 } -returnCodes error -match glob -result {*out of range*}
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+puts "dco: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
