@@ -117,8 +117,10 @@ Findings
      - Still open. The rule is that the fine half-reach left after band choice
        must cover the drift of Td over temperature and supply, for example by
        more fine bits at the same LSB.
-     - Listed as pending: a model case that locks at one extreme and drifts to
-       the other.
+     - bench/dco_drift_tb.tcl shows it on the schematic at tt: from a lock at
+       25 C and 0.70 V, -40 C and 0.735 V needs 118 codes down against 106
+       available. Listed as pending with a model case that locks at one
+       extreme and drifts to the other.
    * - 11
      - Restart or disable while locked drops DCO_EN at once, which cuts a high
        CK pulse short and passes it through the open gate as a runt.
