@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop signoff
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop plot signoff
 .SECONDARY:
 
 all: netlists
@@ -56,6 +56,10 @@ test: test-unit test-logic test-cosim
 CORNER ?= tt
 loop: netlists
 	tclsh bench/lawtick_tb.tcl loop $(CORNER)
+
+# Lock transient plot from the last loop run at tt
+plot:
+	scripts/plot_lock.sh build/work/loop/tt doc/lock_transient.png
 
 # Sign-off of every configuration
 signoff: netlists

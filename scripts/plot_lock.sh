@@ -17,6 +17,7 @@ set terminal pngcairo size 720,480 font ",10"
 set output "$output"
 set multiplot layout 2,1 title "Lawtick closed loop on transistors, tt (schematic)"
 set grid
+set offsets 0, 0, 1, 1
 set ylabel "DIV - CKREF (ps)"
 unset xlabel
 plot "$run_dir/errors.txt" using 0:(\$1*1e12) with linespoints pt 7 ps 0.5 notitle
