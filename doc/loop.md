@@ -47,7 +47,7 @@ The plot is made by `make plot` (scripts/plot_lock.sh, with gnuplot) from the er
 |---|---|---|
 | band choice and preset (short DCO runs) | about 60 | |
 | two open-loop runs of 13.5 ns | 235 and 200 | 7,059 and 6,998 |
-| closed loop, 259 ns | 3,275 | 135,199 |
+| closed loop, 259 ns | 3,255 and 3,275 in two runs | 135,199 |
 | logic power | about 6 | |
 | total | about 3,780 (63 minutes) | |
 
