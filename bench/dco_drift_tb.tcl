@@ -3,9 +3,7 @@
 
 source [file join [file dirname [info script]] lib dco.tcl]
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set dir [file join $root build work dco_drift]
-file mkdir $dir
+set dir [spice::run_dir dco_drift tt]
 set band [expr {$argc > 0 ? [lindex $argv 0] : 14}]
 set fine [expr {$argc > 1 ? [lindex $argv 1] : 106}]
 

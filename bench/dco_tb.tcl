@@ -5,12 +5,7 @@ source [file join [file dirname [info script]] lib dco.tcl]
 
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
 set vdd [spice::vdd $corner]
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set dir [file join $env(SIGNOFF_DIR) dco]
-} else {
-    set dir [file join $root build work dco $corner]
-}
+set dir [spice::run_dir dco $corner]
 file delete -force $dir
 file mkdir $dir
 puts "dco: corner $corner, vdd $vdd V, run folder $dir"

@@ -6,13 +6,7 @@ source [file join [file dirname [info script]] lib measure.tcl]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set dir [file join $env(SIGNOFF_DIR) divider]
-} else {
-    set dir [file join $root build work divider $corner]
-}
-file mkdir $dir
+set dir [spice::run_dir divider $corner]
 
 set cells {divider sync_flop tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
 set ratios {6 7 8 9 10 11 12}

@@ -6,13 +6,7 @@ source [file join [file dirname [info script]] lib measure.tcl]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set dir [file join $env(SIGNOFF_DIR) outgate]
-} else {
-    set dir [file join $root build work outgate $corner]
-}
-file mkdir $dir
+set dir [spice::run_dir outgate $corner]
 
 set cells {outgate sync_flop icg clkbuf gate_inv gate_inv_x4}
 set frequency 3.0e9

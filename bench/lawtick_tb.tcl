@@ -33,12 +33,7 @@ proc progress {message} {
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "loop"}]
 if {$mode ne "loop"} { fail "unknown mode '$mode' (the model mode is not built yet)" }
 set corner [spice::corner_name [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set run_dir $env(SIGNOFF_DIR)
-} else {
-    set run_dir [file join $root build work loop $corner]
-}
-file mkdir $run_dir
+set run_dir [spice::run_dir loop $corner]
 set vdd [spice::vdd $corner]
 progress "corner $corner, runs in $run_dir"
 

@@ -6,9 +6,7 @@ source [file join [file dirname [info script]] lib spice.tcl]
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
 set vdd [spice::vdd $corner]
 set half [expr {$vdd / 2.0}]
-set root [file normalize [file join [file dirname [info script]] ..]]
-set dir [file join $root build work refbuf $corner]
-file mkdir $dir
+set dir [spice::run_dir refbuf $corner]
 puts "refbuf: corner $corner, vdd $vdd V, run folder $dir"
 
 # Reference clock for 5 cycles, then a slow triangle for the thresholds

@@ -6,13 +6,7 @@ source [file join [file dirname [info script]] lib measure.tcl]
 
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
 set vdd [spice::vdd $corner]
-set root [file normalize [file join [file dirname [info script]] ..]]
-if {[info exists env(SIGNOFF_DIR)]} {
-    set dir [file join $env(SIGNOFF_DIR) vref]
-} else {
-    set dir [file join $root build work vref $corner]
-}
-file mkdir $dir
+set dir [spice::run_dir vref $corner]
 puts "vref: corner $corner, vdd $vdd V, run folder $dir"
 
 # BIAS_EN rises at 10 ns with a 0.5 ns edge behind 1 kOhm

@@ -148,6 +148,7 @@ write_text $run_dir/tdc_words.hex "[join $words \n]\n"
 # Synthesise
 set env(TMPDIR) /tmp
 set env(POWER_RUN_DIR) $run_dir
+set env(POWER_LIBS) $libs
 run_tool yosys $run_dir/yosys.log yosys -c $root/flow/synth_filter.tcl
 set netlist $run_dir/lawtick_filter_netlist.v
 if {![file exists $netlist] || ![file exists $run_dir/synth_stat.txt]} {

@@ -5,18 +5,12 @@ yosys -import
 # Locate inputs and outputs
 set root [file dirname [file dirname [file normalize [info script]]]]
 set platform $::env(FLOW_HOME)/platforms/asap7
-set lib_dir $platform/lib/NLDM
 set run_dir [file normalize $::env(POWER_RUN_DIR)]
 set period_ps 4000
 
-# Typical-corner RVT libraries
-set libs [list \
-  $lib_dir/asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz \
-  $lib_dir/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz \
-  $lib_dir/asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz \
-  $lib_dir/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib \
-  $lib_dir/asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz]
-set seq_lib $lib_dir/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib
+# Typical-corner RVT libraries, from the power driver
+set libs $::env(POWER_LIBS)
+set seq_lib [lsearch -inline -glob $libs *_SEQ_*]
 
 set lib_args {}
 foreach lib $libs {

@@ -98,6 +98,19 @@ proc spice::netlist_include {{names {}}} {
     return [join $lines \n]
 }
 
+# Run folder of a bench, inside signoff's own folder when it runs the bench
+proc spice::run_dir {name corner} {
+    global env
+    variable root
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set dir [file join $env(SIGNOFF_DIR) $name]
+    } else {
+        set dir [file join $root build work $name $corner]
+    }
+    file mkdir $dir
+    return $dir
+}
+
 # Write .spiceinit so that ngspice loads the FinFET model on one thread
 proc spice::prepare {dir} {
     global env
