@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop plot signoff
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling drift tworun model plot signoff
 .SECONDARY:
 
 all: netlists
@@ -38,6 +38,7 @@ test-unit:
 	tclsh tests/wireload_test.tcl
 	tclsh tests/dco_test.tcl
 	tclsh tests/logic_power_test.tcl
+	tclsh tests/model_test.tcl
 
 # Loop filter testbench and d_cosim smoke run
 build/logic/lawtick_filter_tb.vvp: rtl/lawtick_filter.sv tb/lawtick_filter_tb.sv
@@ -49,13 +50,25 @@ test-logic: build/logic/lawtick_filter_tb.vvp
 
 test-cosim:
 	tclsh tb/cosim_smoke.tcl
+	tclsh tb/lawtick_ctrl_cosim_smoke.tcl
 
 test: test-unit test-logic test-cosim
 
-# Closed loop on transistors, at the typical corner unless CORNER is given
+# Whole transistor loop and the pulling run, at the typical corner unless CORNER is given
 CORNER ?= tt
 loop: netlists
 	tclsh bench/lawtick_tb.tcl loop $(CORNER)
+
+pulling: netlists
+	tclsh bench/lawtick_tb.tcl pulling $(CORNER)
+
+# DCO drift between the temperature and supply extremes of a process corner
+drift: netlists
+	tclsh bench/dco_drift_tb.tcl $(CORNER)
+
+# Either two-run bench alone, outside sign-off
+tworun model: netlists
+	tclsh bench/lawtick_tb.tcl $@ $(CORNER)
 
 # Lock transient plot from the last loop run at tt
 plot:
@@ -65,7 +78,9 @@ plot:
 signoff: netlists
 	signoff run signoff/lawtick.toml
 
-check: netlists test signoff
+# Run the tests beside the sign-off, which takes far longer
+check: netlists
+	$(MAKE) -j 2 test signoff
 
 clean:
 	rm -rf build

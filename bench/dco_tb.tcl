@@ -29,7 +29,7 @@ set ranges [dict create]
 set runs {}
 for {set band 0} {$band < 32} {incr band} {
     set low [run_code $band 0]
-    set high [run_code $band 255 [expr {$band == 31 ? 1e-9 : ""}]]
+    set high [run_code $band $dco::fine_top [expr {$band == 31 ? 1e-9 : ""}]]
     lappend runs $low $high
     dict set ranges $band [list [dict get $low frequency] [dict get $high frequency]]
 }
@@ -44,7 +44,7 @@ if {[llength $found]} {
     lassign $found band code
     set fine [expr {round($code)}]
     set below [expr {max(0, $fine - 16)}]
-    set above [expr {min(255, $fine + 16)}]
+    set above [expr {min($dco::fine_top, $fine + 16)}]
     set low [run_code $band $below]
     set high [run_code $band $above]
     set kdco [expr {([dict get $high frequency] - [dict get $low frequency]) / ($above - $below)}]
@@ -82,7 +82,7 @@ puts [format "tail_gds_ratio = %.3f" $tail_ratio]
 if {[llength $found]} {
     puts [format "band_3ghz = %d" $band]
     puts [format "fine_3ghz = %.1f" $code]
-    puts [format "position_3ghz_pct = %.1f" [expr {100.0 * $code / 255.0}]]
+    puts [format "position_3ghz_pct = %.1f" [expr {100.0 * $code / $dco::fine_top}]]
     puts [format "kdco_mhz_per_code = %.4f" [expr {$kdco / 1e6}]]
     puts [format "f_3ghz_ghz = %.4f" [expr {[dict get $there frequency] / 1e9}]]
     puts [format "td_3ghz_ps = %.2f" [expr {(1.0 / [dict get $there frequency] - 1.0 / [dict get $there ideal]) * 1e12}]]

@@ -164,8 +164,8 @@ set total_errors 0
 # Start each run from the operating point with CK low and DIV_RSTB low.
 # That is the state after a stop of any length, so no long stop is simulated.
 # A first deck finds it and the transient starts from its node voltages.
-# The fast run stands above the DCO's top band at every corner (6.44 GHz at ff).
-foreach {name frequency stop} {fast 6.6e9 1e-9 slow 3.0e9 1e-9} {
+# The fast run stands above the DCO's top band at every corner (7.35 GHz at ff).
+foreach {name frequency stop} {fast 7.6e9 1e-9 slow 3.0e9 1e-9} {
     set run [file join $dir $name]
     file mkdir $run
     puts "divider_tb: $corner, [format %.1f [expr {$frequency / 1e9}]] GHz, ratios [join $ratios {, }]"

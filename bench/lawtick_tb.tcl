@@ -1,377 +1,460 @@
 #!/usr/bin/env tclsh
-# Lawtick closed loop on transistors
+# Lawtick closed-loop benches
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench lib spice.tcl]
 source [file join $root bench lib measure.tcl]
 source [file join $root bench lib dco.tcl]
+source [file join $root bench lib model.tcl]
+source [file join $root bench lib loop.tcl]
 
 # Loop settings
 set target_hz 3.0e9
 set ratio 12
-set reference_period 4e-9
-set nominal_tau 6.0e-12
-set loop_gain 0.14
-set integral_gain 1.5e-3
+set reference_period $loop::reference_period
 set step_taus 6.0
-set first_cycle 2
-set cycles 62
+set hold_cycles 4
 set window 20
-set max_step 2e-12
-set sample_step 20e-12
+set settling_cycles 62
+set transistor_cycles 13
+set agreement_window 12
+set pulling_offset 20
+set pulling_cycles 15
 
 proc fail {message} {
-    puts "loop: $message"
+    puts "lawtick: $message"
     exit 1
 }
 
 proc progress {message} {
-    puts "loop: $message"
+    puts "lawtick: $message"
     flush stdout
 }
 
-set mode [expr {[llength $argv] ? [lindex $argv 0] : "loop"}]
-if {$mode ne "loop"} { fail "unknown mode '$mode' (the model mode is not built yet)" }
+set modes {tworun model loop pulling}
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "tworun"}]
+if {$mode ni $modes} { fail "unknown mode '$mode' (one of [join $modes {, }])" }
 set corner [spice::corner_name [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]]
-set run_dir [spice::run_dir loop $corner]
+set run_dir [spice::run_dir $mode $corner]
 set vdd [spice::vdd $corner]
-progress "corner $corner, runs in $run_dir"
+set loop::corner $corner
+set began [model::child_cpu]
+progress "$mode at $corner, runs in $run_dir"
 
-# Run the whole transistor loop in sign-off at the typical corner only
-# At tt it takes about 50 minutes of CPU. Other corners need the two-run
-# substitute (behavioural settling run and ten transistor cycles in lock),
-# which is not built yet, so they fail here rather than pass unrun.
-if {$corner ne "tt" && [info exists env(SIGNOFF_CORNER)]} {
-    fail "the whole transistor loop at $corner is not run in sign-off: it takes about 50 minutes, and the two-run substitute is not built yet (make loop CORNER=$corner runs it)"
+# Hand the model bench over to its own procedure
+if {$mode eq "model"} {
+    if {[catch {model::bench $corner $run_dir progress} message]} { fail $message }
+    exit 0
 }
 
-# Compile the loop filter for d_cosim
-set vvp [file join $run_dir lawtick_filter_cosim.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl lawtick_filter.sv] \
-        [file join $root rtl lawtick_filter_cosim.sv]} message]} {
-    fail "iverilog failed: $message"
-}
-
-# Choose the band and measure two fine codes on transistors
-progress "choosing the band for [expr {$target_hz / 1e9}] GHz"
+# Measure the DCO and the TDC at this corner
 if {[catch {
-    set band [dco::band_for $target_hz [file join $run_dir band]]
-    set low_code 64
-    set high_code 192
-    set f_low [dco::frequency [file join $run_dir fine_low] $band $low_code]
-    set f_high [dco::frequency [file join $run_dir fine_high] $band $high_code]
+    set dco [model::measure_dco [file join $run_dir dco] $corner $target_hz progress]
+    set band [dict get $dco kept]
+    progress "measuring the TDC"
+    set tdc [model::measure_tdc [file join $run_dir tdc] $corner]
 } message]} {
-    fail "DCO measurement failed: $message"
+    fail "block measurement failed: $message"
 }
-set kdco [expr {($f_high - $f_low) / ($high_code - $low_code)}]
-if {$kdco <= 0} { fail "the fine code does not raise the frequency (Kdco [expr {$kdco / 1e6}] MHz)" }
-set estimate [expr {round($low_code + ($target_hz - $f_low) / $kdco)}]
-progress [format "band %d: %.4f GHz at %d, %.4f GHz at %d, Kdco %.3f MHz" \
-    $band [expr {$f_low / 1e9}] $low_code [expr {$f_high / 1e9}] $high_code [expr {$kdco / 1e6}]]
+set tau [dict get $tdc tau]
+set zero [dict get $tdc zero]
+progress [format "TDC tau %.2f ps, code 8 at a DIV lead of %.2f ps" [expr {$tau * 1e12}] [expr {$zero * 1e12}]]
 
-# Refine the preset to the code nearest the target
+# Kdco from the two fine codes of the kept band
+set fine_points {}
+foreach point [dict get $dco points] {
+    if {[dict get $point band] == $band} { lappend fine_points $point }
+}
+lassign [lsort -command {apply {{a b} {expr {[dict get $a fine] - [dict get $b fine]}}}} $fine_points] low high
+set kdco [expr {([dict get $high frequency] - [dict get $low frequency]) / ([dict get $high fine] - [dict get $low fine])}]
+if {$kdco <= 0} { fail "the fine code does not raise the frequency in band $band" }
+
+# Preset the code nearest the target, measured on transistors
+# Codes are stepped towards the target until two adjacent codes bracket it,
+# and the nearer of the two is kept, so the preset is within half of the
+# local step, whatever the DAC's DNL there.
+set code [expr {round([model::fine_for [dict merge $dco {df 0.0}] $band $target_hz])}]
+set measured [dict create]
 set preset ""
-set best ""
-foreach code [list $estimate [expr {$estimate - 1}] [expr {$estimate + 1}]] {
-    if {$code < 0 || $code > 255} continue
-    set f [dco::frequency [file join $run_dir fine_$code] $band $code]
-    set miss [expr {abs($f - $target_hz)}]
-    progress [format "fine %d: %.5f GHz" $code [expr {$f / 1e9}]]
-    if {$best eq "" || $miss < $best} {
-        set best $miss
-        set preset $code
-        set preset_hz $f
+for {set run 1} {$run <= 8 && $preset eq ""} {incr run} {
+    if {$code < 0 || $code > 1023} { fail "the target lies outside band $band" }
+    if {[catch {dict get [dco::measure_code [file join $run_dir preset] $band $code $corner] frequency} f]} {
+        fail "DCO run failed: $f"
     }
+    dict set measured $code $f
+    progress [format "band %d fine %d: %.5f GHz" $band $code [expr {$f / 1e9}]]
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {![dict exists $measured $neighbour]} continue
+        set g [dict get $measured $neighbour]
+        if {($f - $target_hz) * ($g - $target_hz) <= 0} {
+            set preset [expr {abs($f - $target_hz) <= abs($g - $target_hz) ? $code : $neighbour}]
+            set preset_hz [dict get $measured $preset]
+            set local_step [expr {abs($g - $f)}]
+        }
+    }
+    set move [expr {round(($target_hz - $f) / $kdco)}]
+    if {$move == 0 || [dict exists $measured [expr {$code + $move}]]} { set move [expr {$target_hz > $f ? 1 : -1}] }
+    set code [expr {$code + $move}]
 }
-if {$preset eq ""} { fail "the target lies outside band $band" }
-if {$best > 0.5 * $kdco} {
-    fail [format "the nearest code %d misses the target by %.2f codes" $preset [expr {$best / $kdco}]]
-}
+if {$preset eq ""} { fail "no two adjacent codes of band $band bracket [expr {$target_hz / 1e9}] GHz" }
 
-# Scale the filter from the measured gain
-set gain_steps [expr {$kdco * $reference_period / ($target_hz * $nominal_tau)}]
-set kp [expr {round(256.0 * $loop_gain / $gain_steps)}]
-set ki [expr {round(32768.0 * $integral_gain / $gain_steps)}]
-if {$kp < 1 || $kp > 2047 || $ki < 1 || $ki > 4095} {
-    fail [format "G = %.4f gives gains outside the filter's range (kp %d, ki %d)" $gain_steps $kp $ki]
-}
-progress [format "preset fine %d (%.5f GHz), G %.4f, kp %d/256, ki %d/32768" \
-    $preset [expr {$preset_hz / 1e9}] $gain_steps $kp $ki]
+set gain_steps [expr {$kdco * $reference_period / ($target_hz * $tau)}]
+progress [format "preset band %d fine %d (%.5f GHz, local step %.3f MHz), Kdco %.3f MHz a code, G %.4f" \
+    $band $preset [expr {$preset_hz / 1e9}] [expr {$local_step / 1e6}] [expr {$kdco / 1e6}] $gain_steps]
 
-# Write the loop deck
-proc bits {value width} {
-    set result {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend result [expr {($value >> $bit) & 1}]
+# Oscillator of the model, fitted at this corner and matched at the preset
+set oscillator [dict create vdd $vdd fu [dict get $dco fu] base [dict get $dco base] \
+    dfi [dict get $dco dfi] td [dict get $dco td] df 0.0 \
+    tref $reference_period tref0 $loop::reference_start tau $tau zero $zero psi0 0.0 tedge 18e-12]
+dict set oscillator df [expr {$preset_hz - [model::frequency $oscillator $band $preset]}]
+
+set vvp [loop::compile_ctrl $run_dir]
+if {[catch {loop::compile_helpers [file join $run_dir va]} helpers]} { fail $helpers }
+if {[catch {model::compile [file join $run_dir osc]} osc_library]} { fail $osc_library }
+
+# Edge errors paired one for one with reference edges
+proc paired_errors {reference divided} {
+    set errors [measure::edge_errors $reference $divided]
+    if {[llength $errors] != [llength $reference]} {
+        fail "[expr {[llength $reference] - [llength $errors]}] reference edges have no DIV edge within half a period"
     }
-    return $result
-}
-
-proc loop_deck {settings} {
-    global vdd root vvp
-    dict with settings {}
-    set lines [list "Lawtick closed loop" [spice::header] [spice::netlist_include] ""]
-
-    # Supplies
-    lappend lines "Vdd vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}"
-
-    # Reference from off the block, behind its source resistance
-    lappend lines "Vref ref_source 0 pulse(0 {vdd} $reference_delay 100p 100p 1.9n 4n)" \
-        "Rref ref_source ref_in 1k"
-
-    # Static codes and enables from the logic
-    set static {}
-    foreach name {BAND4 BAND3 BAND2 BAND1 BAND0} value [bits $band 5] { lappend static $name $value }
-    foreach name {DIV_N3 DIV_N2 DIV_N1 DIV_N0} value [bits $ratio 4] { lappend static $name $value }
-    lappend static BIAS_EN 1
-    foreach {name value} $static {
-        set level [expr {$value ? "{vdd}" : "0"}]
-        lappend lines "V[string tolower $name] [string tolower $name]_x 0 $level" \
-            "X[string tolower $name] [string tolower $name]_x [string tolower $name] vlogic 0 logic_buf"
-    }
-    set enable_stop [expr {$enable_time + 20e-12}]
-    foreach name {dco_en div_rstb} {
-        lappend lines "V$name ${name}_x 0 pwl(0 0 $enable_time 0 $enable_stop {vdd})" \
-            "X$name ${name}_x $name vlogic 0 logic_buf"
-    }
-    set gate_time [expr {$enable_time + 5e-9}]
-    lappend lines "Vgate_en gate_en_x 0 pwl(0 0 $gate_time 0 [expr {$gate_time + 20e-12}] {vdd})" \
-        "Xgate_en gate_en_x gate_en vlogic 0 logic_buf" \
-        "Vrst_n rst_n 0 pwl(0 0 $release_time 0 [expr {$release_time + 20e-12}] {vdd})"
-
-    # Loop filter through d_cosim
-    set tdc_nodes {}
-    set tdc_digital {}
-    for {set k 15} {$k >= 0} {incr k -1} {
-        lappend tdc_nodes tdc$k
-        lappend tdc_digital tdc${k}_d
-    }
-    set fine_digital {}
-    set fine_analog {}
-    set fine_nodes {}
-    for {set k 7} {$k >= 0} {incr k -1} {
-        lappend fine_digital fine${k}_d
-        lappend fine_analog fine${k}_x
-        lappend fine_nodes fine$k
-    }
-    lappend lines \
-        ".model lawtick_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p" \
-        ".model lawtick_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p" \
-        ".model lawtick_filter d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"$vvp\" \"+fine_preset=$preset\" \"+kp=$kp\" \"+ki=$ki\"\]" \
-        "abridge_in \[ckref rst_n $tdc_nodes\] \[ckref_d rst_n_d $tdc_digital\] lawtick_to_digital" \
-        "afilter \[ckref_d rst_n_d $tdc_digital\] \[$fine_digital\] lawtick_filter" \
-        "abridge_out \[$fine_digital\] \[$fine_analog\] lawtick_to_analog"
-    foreach analog $fine_analog node $fine_nodes {
-        lappend lines "X$node $analog $node vlogic 0 logic_buf"
-    }
-
-    # Lawtick and its loads
-    set ports [list ref_in bias_en dco_en band4 band3 band2 band1 band0 {*}$fine_nodes \
-        div_n3 div_n2 div_n1 div_n0 div_rstb gate_en ckref div {*}$tdc_nodes ckout vdd 0]
-    lappend lines "Xlawtick $ports lawtick" "Ckout ckout 0 50f"
-    set index 0
-    foreach net [lrange $ports 0 end-3] {
-        lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
-    }
-
-    # Run and write the waveforms
-    # Keep only the probed vectors, because storing every node of about a
-    # thousand devices at every time point costs memory and time
-    set probes [concat ckref div vdd#branch $tdc_nodes $fine_nodes]
-    lappend lines ".options method=trap" ".control" \
-        "save [join $probes { }]" \
-        "tran $sample_step $stop_time 0 $max_step" \
-        "rusage totiter traniter tranpoints accept rejected time" \
-        "wrdata edges.txt v(ckref) v(div) i(vdd)" \
-        "linearize [join [lmap node [concat $tdc_nodes $fine_nodes] {string cat "v($node)"}] { }]" \
-        "wrdata codes.txt [join [lmap node [concat $tdc_nodes $fine_nodes] {string cat "v($node)"}] { }]" \
-        "echo analysis_done" ".endc" ".end"
-    return [join $lines \n]
+    return $errors
 }
 
-proc run_loop {name settings} {
-    global run_dir
-    set dir [file join $run_dir $name]
-    file mkdir $dir
-    set handle [open [file join $dir loop.sp] w]
-    puts $handle [loop_deck $settings]
-    close $handle
-    set started [clock milliseconds]
-    set log [spice::run $dir loop.sp]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    return [list $dir $log $seconds]
-}
-
-proc edge_times {dir} {
-    global vdd
-    set data [measure::read_wrdata [file join $dir edges.txt] {ckref div supply}]
-    set time [dict get $data time]
-    set half [expr {$vdd / 2.0}]
-    set reference [measure::crossings $time [dict get $data ckref] $half rise [expr {0.1 * $vdd}]]
-    set divided [measure::crossings $time [dict get $data div] $half rise [expr {0.1 * $vdd}]]
-    return [list $data $reference $divided]
-}
-
-set settings [dict create band $band ratio $ratio preset $preset kp $kp ki $ki \
-    reference_period $reference_period reference_delay 1n max_step $max_step sample_step $sample_step]
-
-# TDC code read by the filter at a reference edge
-proc tdc_code {dir edge} {
-    global vdd
-    set names {}
-    for {set k 15} {$k >= 0} {incr k -1} { lappend names tdc$k }
-    for {set k 7} {$k >= 0} {incr k -1} { lappend names fine$k }
-    set samples [measure::read_wrdata [file join $dir codes.txt] $names]
-    set index [measure::sample_index [dict get $samples time] [expr {$edge - 100e-12}]]
-    set code 0
-    for {set k 0} {$k < 16} {incr k} {
-        incr code [expr {[lindex [dict get $samples tdc$k] $index] > $vdd / 2.0}]
-    }
-    return $code
-}
-
-# Move the enable so that every divided-clock edge moves by the same time
-proc shifted_enable {enable shift} {
-    global reference_period
-    set enable [expr {$enable + $shift}]
-    while {$enable < 1e-9} { set enable [expr {$enable + $reference_period}] }
-    while {$enable > 1e-9 + $reference_period} { set enable [expr {$enable - $reference_period}] }
-    return $enable
-}
-
-# Find the skew at which the TDC reads 8, with the loop open
-#
-# Each open run reads the code that the compared reference edge samples. A
-# saturated code moves the next run by more than half the line.
-set enable_time 2e-9
-set target ""
-set zero ""
-set compared_edge [expr {1e-9 + $first_cycle * $reference_period}]
-dict set settings stop_time [expr {$compared_edge + $reference_period + 0.5e-9}]
-dict set settings release_time [expr {$compared_edge + 2 * $reference_period}]
-for {set attempt 1} {$attempt <= 4 && $zero eq ""} {incr attempt} {
-    dict set settings enable_time $enable_time
-    progress [format "open-loop run %d, enable at %.1f ps" $attempt [expr {$enable_time * 1e12}]]
-    if {[catch {run_loop timing$attempt $settings} result]} { fail $result }
-    lassign $result timing_dir timing_log timing_seconds
-    lassign [edge_times $timing_dir] data reference divided
-    if {[llength $reference] < $first_cycle + 2} { fail "too few reference edges in the open-loop run" }
-    set skew ""
+# DIV minus CKREF at one reference edge, from the nearest DIV edge
+proc skew_at {time divided} {
+    set best ""
     foreach edge $divided {
-        set difference [expr {$edge - [lindex $reference $first_cycle]}]
-        if {abs($difference) < $reference_period / 2.0} { set skew $difference }
+        if {$best eq "" || abs($edge - $time) < abs($best)} { set best [expr {$edge - $time}] }
     }
-    if {$skew eq ""} { fail "no divided-clock edge near the compared reference edge" }
-    set code [tdc_code $timing_dir [lindex $reference [expr {$first_cycle + 1}]]]
-    progress [format "skew %.1f ps reads code %d" [expr {$skew * 1e12}] $code]
-    if {$code > 0 && $code < 16} {
-        set zero [expr {$skew + ($code - 8) * $nominal_tau}]
-        break
-    }
-    if {$target eq ""} {
-        set target 0.0
-    } elseif {$code == 0} {
-        set target [expr {$skew - 10 * $nominal_tau}]
-    } else {
-        set target [expr {$skew + 10 * $nominal_tau}]
-    }
-    set enable_time [shifted_enable $enable_time [expr {$target - $skew}]]
+    if {$best eq "" || abs($best) > 2e-9} { fail "no DIV edge within 2 ns of [format %.3f [expr {$time * 1e9}]] ns" }
+    return $best
 }
-if {$zero eq ""} { fail "no open-loop run read an unsaturated code" }
 
-# Delay the enable so that the compared edge lands the phase step late
-set enable_time [shifted_enable $enable_time [expr {$zero + $step_taus * $nominal_tau - $skew}]]
-progress [format "TDC zero at a skew of %.1f ps" [expr {$zero * 1e12}]]
-
-# Release the filter after the first compared code is retimed
-set release_time [expr {$compared_edge + 0.6 * $reference_period}]
-
-# Close the loop
-set stop_time [expr {$compared_edge + ($cycles + 0.5) * $reference_period}]
-dict set settings enable_time $enable_time
-dict set settings release_time $release_time
-dict set settings stop_time $stop_time
-progress [format "closed-loop run to %.1f ns, enable at %.1f ps, reset released at %.1f ps" \
-    [expr {$stop_time * 1e9}] [expr {$enable_time * 1e12}] [expr {$release_time * 1e12}]]
-if {[catch {run_loop closed $settings} result]} { fail $result }
-lassign $result loop_dir loop_log loop_seconds
-lassign [edge_times $loop_dir] data reference divided
-
-# Edge errors from the first compared cycle on
-set errors [measure::edge_errors [lrange $reference $first_cycle end] $divided]
-if {[llength $errors] < 2 * $window} { fail "only [llength $errors] edge errors were measured" }
-set lock_error [measure::mean [lrange $errors end-[expr {$window - 1}] end]]
-set step [expr {[lindex $errors 0] - $lock_error}]
-set drift [measure::lock_drift $errors $window]
-set spread [measure::lock_spread $errors $window]
-
-# Transistor power over the last window
-set start [lindex $reference end-$window]
-set stop [lindex $reference end]
-set power [measure::average_power [dict get $data time] [dict get $data supply] $vdd $start $stop]
-
-# Codes that the filter read, sampled just before each reference edge
-set names {}
-for {set k 15} {$k >= 0} {incr k -1} { lappend names tdc$k }
-for {set k 7} {$k >= 0} {incr k -1} { lappend names fine$k }
-set samples [measure::read_wrdata [file join $loop_dir codes.txt] $names]
-set sample_time [dict get $samples time]
-set trace [list "# TDC bits that the filter read in the closed loop at $corner, tdc15 first" \
-    "kp = $kp" "ki = $ki" "fine_preset = $preset"]
-set fine_codes {}
-foreach edge [lrange $reference [expr {$first_cycle + 1}] end] {
-    set index [measure::sample_index $sample_time [expr {$edge - 100e-12}]]
-    set word ""
-    for {set k 15} {$k >= 0} {incr k -1} {
-        append word [expr {[lindex [dict get $samples tdc$k] $index] > $vdd / 2.0}]
+# Index of the first edge after a time
+proc first_after {edges time} {
+    set index 0
+    foreach edge $edges {
+        if {$edge > $time} { return $index }
+        incr index
     }
-    lappend trace $word
-    set fine 0
-    for {set k 7} {$k >= 0} {incr k -1} {
-        set fine [expr {2 * $fine + ([lindex [dict get $samples fine$k] $index] > $vdd / 2.0)}]
-    }
-    lappend fine_codes $fine
+    fail "no edge after [format %.3f [expr {$time * 1e9}]] ns"
 }
-set handle [open [file join $run_dir codes.txt] w]
-puts $handle [join $trace \n]
-close $handle
-set handle [open [file join $run_dir fine.txt] w]
-puts $handle [join $fine_codes \n]
-close $handle
-progress "fine codes: [join $fine_codes { }]"
 
-# Logic power from its synthesised netlist with these codes
-progress "logic power from the synthesised filter"
-if {[catch {exec tclsh [file join $root flow logic_power.tcl] [file join $run_dir codes.txt] \
-        [file join $run_dir logic_power] 2>@1} output]} {
+# Trace row of the cycle at a reference edge
+proc cycle_at {trace time} {
+    foreach row $trace {
+        if {abs([dict get $row time_ps] * 1e-12 - $time) < 0.5e-9} { return [dict get $row cycle] }
+    }
+    fail "no logic cycle at [format %.3f [expr {$time * 1e9}]] ns"
+}
+
+# First cycle after the preset start whose fine code left the preset, and its time
+proc first_correction {trace held} {
+    global dco_cycle
+    foreach row $trace {
+        if {[dict get $row cycle] > $dco_cycle && [dict get $row fine] != $held} { return [list [dict get $row cycle] [expr {[dict get $row time_ps] * 1e-12}]] }
+    }
+    fail "the fine code never left $held"
+}
+
+# Simulator effort from a log
+proc effort {log} {
+    if {![regexp {Transient timepoints\s*=\s*(\d+)} $log -> points]} { fail "no time-point count in a log" }
+    if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.]+)} $log -> seconds]} { fail "no analysis time in a log" }
+    return [list $seconds $points]
+}
+
+# Register writes of a preset start
+# GAIN and MANUAL go first, because the logic needs 16 cycles after a GAIN
+# write to scale its gains. CTRL then starts the loop from the preset at
+# N = 12: DCO_EN rises on the next edge and the fine code holds for hold cycles.
+set fast_edges 16
+set control_cycle 16
+proc preset_writes {band fine gain hold} {
+    global ratio control_cycle
+    set g [expr {round($gain * 65536)}]
+    if {$g < 1 || $g > 65535} { fail [format "G %.4f does not fit the GAIN register" $gain] }
+    if {$hold < 1 || $hold > 255} { fail "hold of $hold cycles does not fit CTRL" }
+    return [list [list 1 3 $g] [list 2 5 [expr {($band << 16) | $fine}]] \
+        [list $control_cycle 0 [expr {0x5 | ($ratio << 4) | ($hold << 8)}]]]
+}
+
+# Run a loop deck with its register script in its own folder
+proc run_with_script {dir deck text writes {osdi {}}} {
+    file mkdir $dir
+    loop::write_script [file join $dir script.txt] $writes
+    if {[catch {loop::run_deck $dir $deck $text $osdi} result]} { fail $result }
+    lassign $result dir log
+    if {[regexp -line {^.*Error:.*$} $log line]} { fail "[string trim $line] in $dir" }
+    lassign [effort $log] seconds points
+    progress [format "%s: %.0f s of analysis, %d time points" [file tail $dir] $seconds $points]
+    return [list $log $seconds $points]
+}
+
+# Write one value a line
+proc write_list {path values} {
+    set handle [open $path w]
+    puts $handle [join $values \n]
+    close $handle
+}
+
+# Timing of a preset start, in logic cycles
+# The CTRL write is taken on edge control_cycle, DCO_EN rises on the next edge,
+# and the first fine update is on edge control_cycle + 1 + hold, from the code
+# sampled one edge before.
+set release 0.5e-9
+set dco_cycle [expr {$control_cycle + 1}]
+set first_clean_cycle [expr {$dco_cycle + 2}]
+set skew_zero [expr {-$zero}]
+set skew_target [expr {$skew_zero + $step_taus * $tau}]
+set results [dict create]
+
+# Settling run with the model's oscillator and divider
+if {$mode eq "tworun"} {
+    set library [concat $osc_library $helpers]
+    set settling_dir [file join $run_dir settling]
+    set settling_hold [expr {$first_clean_cycle - $control_cycle}]
+    set compared_cycle [expr {$control_cycle + $settling_hold}]
+
+    # Find where DIV lands with the phase at zero
+    set edges [loop::reference_edges 40e-9 $fast_edges]
+    set stop [expr {[lindex $edges $compared_cycle-1] + 1e-9}]
+    set settings [dict create oscillator $oscillator script ./script.txt trace ./trace.txt \
+        release $release reference $fast_edges edges $edges stop $stop coarse_from [expr {$stop + 1e-9}]]
+    progress "settling run: placing the phase step"
+    run_with_script [file join $settling_dir place] settling.sp \
+        [loop::settling_deck $vvp $settings] [preset_writes $band $preset $gain_steps 255] $library
+    set ports [loop::port_edges [file join $settling_dir place] $vdd]
+    set compared_time [lindex [dict get $ports ckref] $compared_cycle-1]
+    set skew [skew_at $compared_time [dict get $ports div]]
+
+    # Move DIV so that the compared edge is the step late
+    set shift [expr {$skew_target - $skew}]
+    dict set oscillator psi0 [expr {-$shift / $reference_period}]
+    progress [format "DIV at %.1f ps against CKREF, moved %.1f ps to %.1f ps (%.1f tau late of code 8)" \
+        [expr {$skew * 1e12}] [expr {$shift * 1e12}] [expr {$skew_target * 1e12}] $step_taus]
+
+    # Run the loop to its end
+    set stop [expr {$compared_time + ($settling_cycles + 0.5) * $reference_period}]
+    set edges [loop::reference_edges $stop $fast_edges]
+    dict set settings oscillator $oscillator
+    dict set settings edges $edges
+    dict set settings stop $stop
+    dict set settings coarse_from [expr {[lindex $edges $first_clean_cycle-1] - 0.5e-9}]
+    progress [format "settling run: %d cycles to %.1f ns" $settling_cycles [expr {$stop * 1e9}]]
+    lassign [run_with_script [file join $settling_dir run] settling.sp \
+        [loop::settling_deck $vvp $settings] \
+        [preset_writes $band $preset $gain_steps $settling_hold] $library] log settling_seconds settling_points
+    set ports [loop::port_edges [file join $settling_dir run] $vdd]
+    set reference [lrange [dict get $ports ckref] $compared_cycle-1 end]
+    set errors [paired_errors $reference [dict get $ports div]]
+    if {[llength $errors] < 2 * $window} { fail "the settling run gave only [llength $errors] edge errors" }
+    set drift [measure::lock_drift $errors $window]
+    set spread [measure::lock_spread $errors $window]
+    set lock_error [measure::mean [lrange $errors end-[expr {$window - 1}] end]]
+    write_list [file join $run_dir settling_errors.txt] $errors
+    progress [format "settling run: step %.1f ps, settled at %.1f ps, drift %.3f ps, spread %.3f ps" \
+        [expr {([lindex $errors 0] - $lock_error) * 1e12}] [expr {$lock_error * 1e12}] \
+        [expr {$drift * 1e12}] [expr {$spread * 1e12}]]
+    dict set results lock_drift_ps [expr {$drift * 1e12}]
+    dict set results lock_spread_ps [expr {$spread * 1e12}]
+    dict set results settling_cycles [llength $errors]
+    dict set results settling_cpu_s $settling_seconds
+}
+
+# Transistor runs
+# An open run with the fine code held finds where DIV lands. The closed run
+# stretches one reference period so that the compared edge is the step late,
+# holds the preset for a few cycles to measure its own frequency offset, and
+# then lets the filter run.
+set transistor_dir [file join $run_dir transistor]
+set stretch_cycle $first_clean_cycle
+set compared_cycle [expr {$stretch_cycle + ($mode eq "pulling" ? 0 : $hold_cycles)}]
+set hold [expr {$compared_cycle - $control_cycle}]
+set settings [dict create script ./script.txt trace ./trace.txt release $release reference $fast_edges]
+if {$mode eq "pulling"} {
+    set preset [expr {$preset + $pulling_offset}]
+    set hold 255
+}
+
+if {$mode eq "pulling"} {
+    set skew $skew_target
+} else {
+    set edges [loop::reference_edges 40e-9 $fast_edges]
+    dict set settings edges $edges
+    dict set settings stop [expr {[lindex $edges $stretch_cycle-1] + 1e-9}]
+    progress "transistor run: finding where DIV lands"
+    run_with_script [file join $transistor_dir open] loop.sp [loop::transistor_deck $vvp $settings] \
+        [preset_writes $band $preset $gain_steps 255] $helpers
+    set waves [loop::edges [file join $transistor_dir open] $vdd]
+    set open_time [lindex [dict get $waves ckref] $stretch_cycle-1]
+    set skew [skew_at $open_time [dict get $waves div]]
+}
+
+# Stretch the reference so that the compared edge lands the step late
+set delay [expr {$skew - $skew_target}]
+while {$delay < 0.2e-9} { set delay [expr {$delay + $reference_period}] }
+if {$mode eq "pulling"} { set delay 0.0 }
+set cycles [expr {$mode eq "loop" ? $settling_cycles : ($mode eq "pulling" ? $pulling_cycles : $transistor_cycles)}]
+set stop_cycle [expr {$compared_cycle + 1 + $cycles}]
+set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $reference_period}] \
+    $fast_edges $stretch_cycle $delay]
+set stop [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}]
+dict set settings reference [list $fast_edges $stretch_cycle $delay]
+dict set settings stop $stop
+progress [format "DIV at %.1f ps against CKREF, reference stretched by %.1f ps, run to %.1f ns" \
+    [expr {$skew * 1e12}] [expr {$delay * 1e12}] [expr {$stop * 1e9}]]
+lassign [run_with_script [file join $transistor_dir closed] loop.sp [loop::transistor_deck $vvp $settings] \
+    [preset_writes $band $preset $gain_steps $hold] $helpers] log transistor_seconds transistor_points
+set closed_dir [file join $transistor_dir closed]
+set waves [loop::edges $closed_dir $vdd]
+set trace [loop::read_trace [file join $closed_dir trace.txt]]
+
+# Edge errors from the stretched edge on
+set reference [lrange [dict get $waves ckref] $stretch_cycle-1 end]
+set errors [paired_errors $reference [dict get $waves div]]
+write_list [file join $run_dir transistor_errors.txt] $errors
+
+# Pulling run: per-cycle drift and its ripple with the code held away
+if {$mode eq "pulling"} {
+    set steps {}
+    foreach a [lrange $errors 0 end-1] b [lrange $errors 1 end] { lappend steps [expr {$b - $a}] }
+    set low [tcl::mathfunc::min {*}$steps]
+    set high [tcl::mathfunc::max {*}$steps]
+    write_list [file join $run_dir pulling_steps.txt] $steps
+    puts [format "pulling_offset_codes = %d" $pulling_offset]
+    puts [format "drift_mean_ps = %.3f" [expr {[measure::mean $steps] * 1e12}]]
+    puts [format "drift_expected_ps = %.3f" [expr {-$pulling_offset * $gain_steps * $tau * 1e12}]]
+    puts [format "drift_ripple_ps = %.3f" [expr {($high - $low) * 1e12 / 2.0}]]
+    puts [format "cycles = %d" [llength $steps]]
+    exit 0
+}
+
+# Frequency offset from the drift while held
+set held [lrange $errors 0 [expr {$compared_cycle - $stretch_cycle}]]
+set drift_per_cycle [expr {([lindex $held end] - [lindex $held 0]) / ([llength $held] - 1)}]
+set offset_hz [expr {$ratio / ($reference_period + $drift_per_cycle) - $ratio / $reference_period}]
+progress [format "held %d cycles: DIV moved %.3f ps a cycle, %.3f MHz off %.3f GHz (%.2f codes)" \
+    [expr {[llength $held] - 1}] [expr {$drift_per_cycle * 1e12}] [expr {$offset_hz / 1e6}] \
+    [expr {$target_hz / 1e9}] [expr {$offset_hz / $kdco}]]
+
+# Count and sign of every cycle
+set ck [dict get $waves ck]
+set divided {}
+foreach edge [dict get $waves div] {
+    if {$edge > [lindex $reference 0] - $reference_period / 2} { lappend divided $edge }
+}
+set count_errors [measure::period_errors $ck $divided [lrepeat [expr {[llength $divided] - 1}] $ratio]]
+lassign [first_correction $trace $preset] correction_cycle correction_time
+if {$correction_cycle != $compared_cycle + 1} {
+    fail "the first fine update came on cycle $correction_cycle, not [expr {$compared_cycle + 1}]"
+}
+set signs {}
+foreach row $trace {
+    if {[dict get $row cycle] > $compared_cycle} { lappend signs [list [dict get $row code] [dict get $row fine]] }
+}
+lassign [measure::sign_errors $signs $preset] sign_errors judged
+progress "count errors $count_errors over [expr {[llength $divided] - 1}] DIV periods, sign errors $sign_errors over $judged judged cycles"
+
+# Transistor power near lock, over the last cycles
+set power_start [lindex $reference end-6]
+set power_stop [lindex $reference end]
+set data [dict get $waves data]
+set transistor_power [measure::average_power [dict get $data time] [dict get $data supply] $vdd $power_start $power_stop]
+
+# Trajectory after the first correction
+set after [first_after $reference $correction_time]
+set transistor_trajectory [lrange $errors $after end]
+set step [expr {[lindex $errors [expr {$compared_cycle - $stretch_cycle}]] - $skew_zero}]
+
+# Model run started the same way
+# The model starts from the same preset and hold, at the frequency offset
+# that the transistor run measured while held, with DIV placed where the
+# transistor run had it on the stretched edge.
+set model_dir [file join $run_dir model]
+set logic [model::compile_logic $model_dir]
+set model_oscillator [dict merge $oscillator [dict create tref0 $reference_period psi0 0.0 steps 0]]
+dict set model_oscillator df 0.0
+dict set model_oscillator df [expr {$ratio / ($reference_period + $drift_per_cycle) \
+    - [model::frequency $model_oscillator $band $preset]}]
+set model_stop [expr {($stop_cycle + 1) * $reference_period + $release}]
+set model_settings [dict create osc $model_oscillator library $osc_library clock 0 \
+    logic $logic release $release drift {} phases [list [list until $model_stop]] stop $model_stop]
+set model_writes [preset_writes $band $preset $gain_steps $hold]
+
+# Skew of the model at a logic cycle, from its DIV lead on the reference grid
+proc model_skews {result} {
+    set skews {}
+    foreach pair [dict get $result leads] {
+        lassign $pair time lead
+        lappend skews $time [expr {-$lead}]
+    }
+    return $skews
+}
+proc model_skew_at {result cycle} {
+    global reference_period
+    set time [expr {$cycle * $reference_period}]
+    foreach {t skew} [model_skews $result] {
+        if {abs($t - $time) < 1e-12} { return $skew }
+    }
+    fail "the model run has no DIV lead at cycle $cycle"
+}
+
+for {set pass 1} {$pass <= 2} {incr pass} {
+    if {[catch {model::run [file join $model_dir pass$pass] $model_settings $model_writes} model_result]} {
+        fail "model run failed: $model_result"
+    }
+    set model_skew [model_skew_at $model_result $stretch_cycle]
+    set shift [expr {[lindex $errors 0] - $model_skew}]
+    progress [format "model pass %d: DIV at %.2f ps on cycle %d, transistors at %.2f ps" \
+        $pass [expr {$model_skew * 1e12}] $stretch_cycle [expr {[lindex $errors 0] * 1e12}]]
+    dict set model_settings osc psi0 [expr {[dict get $model_settings osc psi0] - $shift / $reference_period}]
+}
+if {abs($shift) > 0.1 * $tau} { fail [format "the model's DIV could not be placed (%.2f ps off)" [expr {$shift * 1e12}]] }
+lassign [first_correction [dict get $model_result trace] $preset] model_correction_cycle model_correction_time
+if {$model_correction_cycle != $correction_cycle} {
+    fail "the model's first update came on cycle $model_correction_cycle, the transistors' on $correction_cycle"
+}
+set model_trajectory {}
+foreach {t skew} [model_skews $model_result] {
+    if {$t > $model_correction_time + 1e-12} { lappend model_trajectory $skew }
+}
+write_list [file join $run_dir model_errors.txt] $model_trajectory
+set agreement [measure::agreement_pct $model_trajectory $transistor_trajectory $step $agreement_window]
+progress [format "model against transistors: %.1f %% of a %.1f ps step over %d cycles" \
+    $agreement [expr {$step * 1e12}] $agreement_window]
+
+# Logic power from the synthesised netlist with this run's codes
+progress "logic power from the synthesised logic"
+if {[catch {exec tclsh [file join $root flow logic_power.tcl] --script [file join $closed_dir script.txt] --from $correction_cycle \
+        [file join $closed_dir trace.txt] [file join $run_dir logic_power] 2>@1} output]} {
     fail "logic power failed: [lindex [split [string trim $output] \n] end]"
 }
-if {![regexp -line {^logic_power_mw = ([-+0-9.eE]+)$} $output -> logic_mw]} {
-    fail "logic power printed no figure"
-}
+if {![regexp -line {^logic_power_mw = ([-+0-9.eE]+)$} $output -> logic_mw]} { fail "logic power printed no figure" }
 
-# Simulator effort
-if {![regexp {Transient timepoints\s*=\s*(\d+)} $loop_log -> points]} { fail "no time-point count in the log" }
-if {![regexp {Total analysis time \(seconds\)\s*=\s*([0-9.]+)} $loop_log -> analysis]} { fail "no analysis time in the log" }
-
-set handle [open [file join $run_dir errors.txt] w]
-foreach value $errors { puts $handle $value }
-close $handle
-
-progress [format "phase step %.1f ps (%.2f tau), %d cycles, %.0f s of analysis, %d time points" \
-    [expr {$step * 1e12}] [expr {$step / $nominal_tau}] [llength $errors] $analysis $points]
+# Figures
 puts [format "band = %d" $band]
 puts [format "preset_fine = %d" $preset]
 puts [format "kdco_mhz = %.4f" [expr {$kdco / 1e6}]]
+puts [format "tau_ps = %.3f" [expr {$tau * 1e12}]]
 puts [format "gain_steps = %.4f" $gain_steps]
-puts [format "tdc_zero_ps = %.2f" [expr {$zero * 1e12}]]
-puts [format "step_tau = %.2f" [expr {$step / $nominal_tau}]]
-puts [format "lock_error_ps = %.2f" [expr {$lock_error * 1e12}]]
-puts [format "cycles = %d" [llength $errors]]
-puts [format "lock_drift_ps = %.3f" [expr {$drift * 1e12}]]
-puts [format "lock_spread_ps = %.3f" [expr {$spread * 1e12}]]
-puts [format "transistor_power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "step_tau = %.2f" [expr {$step / $tau}]]
+puts [format "offset_mhz = %.4f" [expr {$offset_hz / 1e6}]]
+dict for {name value} $results { puts "$name = $value" }
+if {$mode eq "loop"} {
+    set drift [measure::lock_drift $errors $window]
+    set spread [measure::lock_spread $errors $window]
+    puts [format "lock_drift_ps = %.3f" [expr {$drift * 1e12}]]
+    puts [format "lock_spread_ps = %.3f" [expr {$spread * 1e12}]]
+}
+puts [format "count_errors = %d" $count_errors]
+puts [format "sign_errors = %d" $sign_errors]
+puts [format "sign_cycles = %d" $judged]
+puts [format "model_error_pct = %.2f" $agreement]
+puts [format "transistor_power_mw = %.4f" [expr {$transistor_power * 1e3}]]
 puts [format "logic_power_mw = %.4f" $logic_mw]
-puts [format "power_mw = %.3f" [expr {$power * 1e3 + $logic_mw}]]
-puts [format "cpu_s = %.0f" $analysis]
-puts [format "time_points = %d" $points]
+puts [format "power_mw = %.4f" [expr {$transistor_power * 1e3 + $logic_mw}]]
+puts [format "transistor_cpu_s = %.0f" $transistor_seconds]
+puts [format "transistor_points = %d" $transistor_points]
+puts [format "bench_cpu_s = %.0f" [expr {[model::child_cpu] - $began}]]

@@ -31,8 +31,8 @@ Cenable bias_en 0 {10f*cap_factor}
 
 Xbias bias_en vref vbp vbias 0 vref_bias
 
-* The DCO as the load on VREF and VBP, held off at band 16, fine 128
-Xdco vload 0 0 0 0 vload 0 0 0 0 0 0 0 0 vbp vref ck vload 0 dco
+* The DCO as the load on VREF and VBP, held off at band 16, fine 512
+Xdco vload 0 0 0 0 vload 0 0 0 0 0 0 0 0 0 0 vbp vref ck vload 0 dco
 
 * One DAC unit with its drain near the charging node
 Nunit unit vbp vload vload pmos_lvt l=20n nfin=1 nf=1

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 who received only the specification and the plan. They worked concrete cases
 through it by arithmetic and small loop calculations, without circuit
-simulation, and reported only faults that they could show. A second review of
-the plan added three cases. The plan was then fixed as below, and no limit of
-the specification was eased.
+simulation, and reported only faults that they could show. A review after the
+first closed loop on transistors added cases 10 to 20, from short runs of the
+landed netlists and one more reading of the plan. The plan was then fixed as
+below, and no limit of the specification was eased.
 
 Findings
 --------
@@ -38,16 +39,17 @@ Findings
      - The two bracketing bands are counted over 256 cycles and the nearer is
        kept. Half a band spacing plus the count resolution stays below the fine
        half-reach at every corner and ratio.
-     - Not built yet: logic bench cases at ss with residuals of 0.3 and 0.5
-       band and a tie, and cold_start at every corner (listed as pending).
+     - The logic bench (logic_bench) at ss with residuals of 0.3 and 0.5 band
+       and a tie, and cold_start from the model bench at tt, ss and ff.
    * - 3
      - Pull-in by cycle slips of a saturated TDC took about 34 us from a 69 MHz
        residual at ss, so cold start exceeded 20 us.
      - critical
      - A two-point count at fine codes 32 and 224 gives Kdco and preloads the
        integrator to within about 10 codes before the TDC loop closes.
-     - Not built yet: cold_start and relock_time at every corner, and a logic
-       bench case that starts 100 codes off (listed as pending).
+     - cold_start and relock_time from the model bench at tt, ss and ff, and
+       the logic bench case that starts 100 codes off. The two-point count
+       now brackets mid-code (finding 15).
    * - 4
      - Gain calibration with a fixed fine step saturated the TDC at ff and
        quantised coarsely at ss, so G read up to 2.9 times low and peaking rose
@@ -56,16 +58,16 @@ Findings
      - Sweeps are sized from the estimate of G to span 6 to 10 steps, saturated
        sweeps are discarded, the phase is re-centred between sweeps, and at
        least 100 steps are gathered with a dithered start.
-     - Not built yet: logic bench cases with G of 0.036, 0.3 and 0.6, and
-       peaking at every corner (listed as pending).
+     - The logic bench cases with G of 0.036, 0.3 and 0.6, each read within
+       5 %, and peaking from the model bench at tt, ss and ff.
    * - 5
      - The model computed the divider and TDC only at reference edges, so it had
        no DIV edges for band search and no CK or CKOUT for the gate rows.
      - major
      - The model's oscillator gives a clock waveform, and the divider, counter
        and gate function run on it in d_cosim at a twentieth of a DCO period.
-     - Not built yet: cold_start, model_runts and model_early_edges (listed as
-       pending).
+     - cold_start, model_runts and model_early_edges from the model bench at
+       tt, ss and ff.
    * - 6
      - With DCO_EN low, CK stood still and the TSPC flops of the gate and the
        divider kept only leaked charge, so at 125 C the gate could pass early
@@ -87,9 +89,9 @@ Findings
      - The loop bench measures the transistor DCO at two fine codes, presets
        within half a code of 3.0 GHz, steps the phase by 5 to 7 tau, and
        records its CPU time.
-     - The loop bench (lock_tt_drift and lock_tt_spread), which prints
-       its CPU time and time points. The model comparison is not built
-       yet (listed as pending).
+     - The tworun bench at tt, ss and ff (lock, lock_count, lock_sign,
+       model_agreement), which prints the CPU time and time points of its
+       transistor run.
    * - 8
      - The DCO jitter line grew to 0.65 to 0.70 ps a period with the charging
        current's noise, and with tau of 20 ps the TDC acted as a dead zone, so
@@ -106,33 +108,94 @@ Findings
      - minor
      - The delay from TDC sampling to the fine-code update is exactly one
        reference cycle.
-     - The loop filter testbench checks the one-cycle delay, and the
-       d_cosim run measures it. Peaking is not built yet (listed as
-       pending).
+     - The loop filter testbench checks the one-cycle delay, the d_cosim
+       run measures it, and the planted logic fault (a second register on
+       the TDC input) must fail the logic bench. Peaking from the model
+       bench at tt, ss and ff.
    * - 10
-     - A loop locked at one corner runs out of fine range when temperature or
-       supply then moves. At ss with the target midway between band centres,
-       2.8 ps more Td uses up the reach left after band choice.
+     - Locked at 25 C and 0.70 V, the DCO needs 118 codes down at -40 C and
+       0.735 V with 106 left, and moves 214 codes from 125 C at 0.665 V to
+       -40 C at 0.735 V. The fine code rails and lock is lost in service.
      - major
-     - Still open. The rule is that the fine half-reach left after band choice
-       must cover the drift of Td over temperature and supply, for example by
-       more fine bits at the same LSB.
-     - bench/dco_drift_tb.tcl shows it on the schematic at tt: from a lock at
-       25 C and 0.70 V, -40 C and 0.735 V needs 118 codes down against 106
-       available. Listed as pending with a model case that locks at one
-       extreme and drifts to the other.
+     - The fine DAC is FINE[9:0] at the same LSB, about 7.2 band units wide,
+       and band search keeps the band that puts the target nearest mid-code.
+     - bench/dco_drift_tb.tcl at the four temperature and supply extremes of
+       tt, ss and ff (make drift, results in dco.md), and the model bench's
+       drift case, whose least margin to a rail is the project's own row
+       fine_drift_margin.
    * - 11
      - Restart or disable while locked drops DCO_EN at once, which cuts a high
        CK pulse short and passes it through the open gate as a runt.
      - major
-     - Not built yet. On restart or disable the sequencer drops GATE_EN first
-       and keeps DCO_EN high for at least two more reference cycles.
-     - Listed as pending: both cases in the model's runt check.
+     - On restart or disable the sequencer drops GATE_EN first and keeps
+       DCO_EN high for at least two more reference cycles.
+     - The logic bench's restart and disable cases, and model_runts, which
+       counts both cases in the model bench at tt, ss and ff.
    * - 12
      - The model-agreement figure, an RMS over 80 cycles, passes with the loop
        gain wrong by a factor of two (12 % for half the gain, 9 % for twice).
      - major
-     - Not built yet. The RMS is taken only over the 12 reference cycles that
-       follow the first correction, where a factor of two either way reads
-       just over 20 %.
-     - Listed as pending: a test of the measurement with such a pair.
+     - The RMS is taken over the 12 reference cycles that follow the first
+       correction, as a share of the step.
+     - tests/measure_test.tcl: pairs with the gain halved and doubled (both
+       above 20 %), an identical pair, an offset given to both, and short or
+       garbled input.
+   * - 13
+     - A held fine code locked the DCO to the reference within about
+       0.25 MHz in the first transistor loop, so settled figures showed the
+       lock and not the loop.
+     - major
+     - The lock was numerical: the reference's PWL corners set breakpoints
+       that tie ngspice's time grid to the reference. The decks take the
+       reference from a source with no breakpoint (notes/loop-pulling.md).
+     - Scratch decks of notes/loop-pulling.md at tt. The pulling run
+       (make pulling) is built but was not run after the change.
+   * - 14
+     - The ddlc is two preamplifiers setting a separate latch, the
+       arrangement that the DDLC replaces.
+     - major
+     - Not built yet: the redraw after section IV of the oscillator paper.
+     - Listed as pending (ddlc_section_iv).
+   * - 15
+     - A two-point count at codes 32 and 224 extrapolates its count errors to
+       mid-code of the 10-bit DAC, so the preload misses by up to 55 codes.
+     - critical
+     - The two-point count is made at codes that bracket mid-code.
+     - The logic bench's start 100 codes off, and cold_start and relock_time
+       from the model bench at tt, ss and ff.
+   * - 16
+     - Fine fins of 40 nA in weak inversion gave 11.5 LSB of DNL sigma at the
+       mid-code carry of the 8-bit DAC.
+     - major
+     - Unary upper fine bits, fine sources of 1 fin at L = 5.12 um for each
+       LSB, and a fine bias of the same devices.
+     - The dac_dnl bench over 32 fixed seeds at tt, ss and ff, whose most
+       negative step is the project's own row fine_dac_dnl. The model has not
+       been run with the worst DAC (listed as pending, case_worst_dac).
+   * - 17
+     - The whole transistor loop in CI with block measurements and the model
+       would reach its time-out, and CI's CPU would not land on two cores.
+     - major
+     - Lock is judged by the tworun bench at every corner, and the whole
+       transistor loop is a make target (make loop).
+     - The tworun bench at tt, ss and ff. CI's CPU time is recorded with each
+       landing.
+   * - 18
+     - Presets within half a code let the model and the transistors start up
+       to a code apart, which alone reads 28 % at ff.
+     - major
+     - The transistor run holds its preset for four cycles, measures its own
+       frequency offset from the DIV drift, and the model starts with it.
+     - model_agreement from the tworun bench at tt, ss and ff, and the
+       measurement's test with an offset.
+   * - 19
+     - The bias network's noise reaches the charging current unfiltered and
+       dominates the jitter.
+     - critical
+     - Not built yet: VBP filtering and the noise budget.
+     - Listed as pending (jitter, noise_budget).
+   * - 20
+     - Duty at CKOUT over 32 seeds reached 53.2 %, above the limit.
+     - major
+     - Not built yet: the duty bench and the sizing of the dominant term.
+     - Listed as pending (duty_low, duty_high, duty_bench).

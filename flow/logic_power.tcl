@@ -1,16 +1,18 @@
 #!/usr/bin/env tclsh
-# Loop filter power from a trace
+# Control logic power from a run's trace
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 set period_ps 4000
 set retime_delay_ps 25
+set div_delay_ps 500
 set wire_load_ff 0.5
 set unannotated_limit 0.01
 set min_cycles 16
-set tool_timeout_s 120
-set defaults [dict create kp 211 ki 289 fine_preset 128]
-set limits [dict create kp 2047 ki 4095 fine_preset 255]
+set max_cycles [expr {1 << 20}]
+set max_writes 1024
+set tool_timeout_s 300
+set trace_columns {cycle time_ps state lock code fine band gate_en dco_en cal_failed}
 
 proc fail {message} {
     puts "logic_power: FAIL $message"
@@ -52,13 +54,20 @@ proc write_text {path text} {
     close $handle
 }
 
-# Parse a trace into one thermometer word per reference cycle
-# A line holds a decoded code (0 to 16), sixteen TDC bits with tdc[15] first,
-# or a setting (kp, ki, fine_preset). Anything else rejects the trace.
-proc parse_trace {path} {
-    global defaults limits
-    set settings $defaults
-    set words {}
+proc check_readable {kind path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$kind $path is missing"
+    }
+}
+
+# Parse a register script into writes
+# The rules are those of the d_cosim wrapper's +script: CYCLE ADDR DATA, cycles
+# rising from 1, DATA in decimal or 0x hex. A line the wrapper would refuse
+# fails here too.
+proc parse_script {path} {
+    global max_writes
+    set writes {}
+    set last_cycle 0
     set number 0
     foreach line [split [read_text $path] \n] {
         incr number
@@ -66,39 +75,112 @@ proc parse_trace {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^(kp|ki|fine_preset)\s*=\s*([0-9]+)$} $line -> key value]} {
-            scan $value %d value
-            if {$value > [dict get $limits $key]} {
-                fail "$path line $number: $key = $value is out of range"
-            }
-            dict set settings $key $value
-        } elseif {[regexp {^[0-9]{1,2}$} $line]} {
-            scan $line %d code
-            if {$code > 16} {
-                fail "$path line $number: code $code is above 16"
-            }
-            lappend words [format %04x [expr {(1 << $code) - 1}]]
-        } elseif {[regexp {^[01]{16}$} $line]} {
-            lappend words [format %04x [expr "0b$line"]]
-        } else {
+        if {![regexp {^([0-9]{1,9})\s+([0-9]{1,9})\s+(0[xX][0-9a-fA-F]{1,8}|[0-9]{1,10})$} \
+                $line -> cycle addr data]} {
             fail "$path line $number: cannot read \"$line\""
         }
+        scan $cycle %d cycle
+        scan $addr %d addr
+        if {[string match -nocase 0x* $data]} {
+            scan [string range $data 2 end] %x data
+        } else {
+            scan $data %lld data
+        }
+        if {$cycle <= $last_cycle} {
+            fail "$path line $number: cycle $cycle is not after the last write"
+        }
+        if {$addr > 7} {
+            fail "$path line $number: address $addr is outside 0 to 7"
+        }
+        if {$data > 0xFFFFFFFF} {
+            fail "$path line $number: data $data does not fit 32 bits"
+        }
+        if {[llength $writes] == $max_writes} {
+            fail "$path line $number: more than $max_writes writes"
+        }
+        lappend writes [list $cycle $addr $data]
+        set last_cycle $cycle
     }
-    return [list $settings $words]
+    return $writes
 }
 
-# Check the arguments and tools
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts "usage: tclsh flow/logic_power.tcl TRACE \[RUN_DIR\]"
+# Parse a wrapper trace into one row per reference cycle
+# Rows must run 1, 2, 3 and so on, and every column must be a number.
+proc parse_trace {path} {
+    global trace_columns max_cycles
+    set rows {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $trace_columns]} {
+            fail "$path line $number: cannot read \"$line\""
+        }
+        foreach field $fields {
+            if {![regexp {^[0-9]{1,15}$} $field]} {
+                fail "$path line $number: cannot read \"$line\""
+            }
+        }
+        set row [dict create]
+        foreach name $trace_columns field $fields {
+            scan $field %lld value
+            dict set row $name $value
+        }
+        set expected [expr {[llength $rows] + 1}]
+        if {[dict get $row cycle] != $expected} {
+            fail "$path line $number: cycle [dict get $row cycle] where $expected is due"
+        }
+        if {[dict get $row code] > 16} {
+            fail "$path line $number: code [dict get $row code] is above 16"
+        }
+        if {$expected > $max_cycles} {
+            fail "$path line $number: more than $max_cycles cycles"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Check the arguments
+set usage "usage: tclsh flow/logic_power.tcl --script SCRIPT \[--from CYCLE\] TRACE \[RUN_DIR\]"
+set script ""
+set dump_from 1
+set positional {}
+for {set k 0} {$k < [llength $argv]} {incr k} {
+    set argument [lindex $argv $k]
+    switch -- $argument {
+        --script {
+            incr k
+            if {$k >= [llength $argv]} { puts $usage; exit 2 }
+            set script [file normalize [lindex $argv $k]]
+        }
+        --from {
+            incr k
+            set dump_from [lindex $argv $k]
+            if {![regexp {^[1-9][0-9]{0,6}$} $dump_from]} { puts $usage; exit 2 }
+        }
+        default {
+            if {[string match -* $argument]} { puts $usage; exit 2 }
+            lappend positional $argument
+        }
+    }
+}
+if {$script eq "" || [llength $positional] < 1 || [llength $positional] > 2} {
+    puts $usage
     exit 2
 }
-set trace [file normalize [lindex $argv 0]]
-if {[llength $argv] == 2} {
-    set run_dir [file normalize [lindex $argv 1]]
+set trace [file normalize [lindex $positional 0]]
+if {[llength $positional] == 2} {
+    set run_dir [file normalize [lindex $positional 1]]
 } else {
     set run_dir $root/build/work/power/run
 }
 
+# Check the tools and the platform
 if {![info exists env(FLOW_HOME)]} {
     fail "FLOW_HOME is not set"
 }
@@ -128,49 +210,88 @@ foreach tool {yosys iverilog vvp sta timeout} {
     }
 }
 
-# Read the trace
-if {![file isfile $trace] || ![file readable $trace]} {
-    fail "trace $trace is missing"
+# List the logic sources
+# Every module in rtl/ except the d_cosim wrappers, read as it is at run time
+set sources {}
+foreach path [lsort [glob -nocomplain -directory $root/rtl *.sv]] {
+    if {![string match *_cosim.sv $path]} {
+        lappend sources $path
+    }
 }
-lassign [parse_trace $trace] settings words
-set cycles [llength $words]
-if {$cycles < $min_cycles} {
-    fail "trace $trace has $cycles cycles, fewer than $min_cycles"
+if {[lsearch -exact $sources $root/rtl/lawtick_ctrl.sv] < 0} {
+    fail "source $root/rtl/lawtick_ctrl.sv is missing"
 }
-step "trace $trace: $cycles cycles, kp [dict get $settings kp],\
-ki [dict get $settings ki], fine_preset [dict get $settings fine_preset]"
+set tb $root/tb/lawtick_ctrl_activity_tb.sv
+check_readable testbench $tb
+step "sources: [join [lmap path $sources {file tail $path}] {, }]"
 
-# Clear the run folder
+# Read the script and the trace
+check_readable script $script
+check_readable trace $trace
+set writes [parse_script $script]
+set rows [parse_trace $trace]
+set cycles [llength $rows]
+if {$dump_from > $cycles} {
+    fail "--from $dump_from is beyond the last cycle $cycles of the trace"
+}
+set window [expr {$cycles - $dump_from + 1}]
+if {$window < $min_cycles} {
+    fail "trace $trace gives $window cycles of activity, fewer than $min_cycles"
+}
+foreach write $writes {
+    if {[lindex $write 0] > $cycles} {
+        fail "script $script writes on cycle [lindex $write 0], after the last cycle $cycles of the trace"
+    }
+}
+step "trace $trace: $cycles cycles, activity from cycle $dump_from"
+step "script $script: [llength $writes] register writes"
+
+# Clear the run folder and write the stimulus
 file delete -force $run_dir
 file mkdir $run_dir
+set words {}
+foreach row $rows {
+    lappend words [format %04x [expr {(1 << [dict get $row code]) - 1}]]
+}
 write_text $run_dir/tdc_words.hex "[join $words \n]\n"
+set packed {}
+foreach write $writes {
+    lassign $write cycle addr data
+    lappend packed [format %06x%02x%08x $cycle $addr $data]
+}
+write_text $run_dir/writes.hex [expr {[llength $packed] ? "[join $packed \n]\n" : ""}]
+write_text $run_dir/sources.txt "[join $sources \n]\n"
 
 # Synthesise
 set env(TMPDIR) /tmp
 set env(POWER_RUN_DIR) $run_dir
 set env(POWER_LIBS) $libs
-run_tool yosys $run_dir/yosys.log yosys -c $root/flow/synth_filter.tcl
-set netlist $run_dir/lawtick_filter_netlist.v
+run_tool yosys $run_dir/yosys.log yosys -c $root/flow/synth_ctrl.tcl
+set netlist $run_dir/lawtick_ctrl_netlist.v
 if {![file exists $netlist] || ![file exists $run_dir/synth_stat.txt]} {
     fail "yosys wrote no netlist or statistics"
 }
-if {![regexp -line {^\s*([0-9]+)\s+[0-9.]+\s+cells$} [read_text $run_dir/synth_stat.txt] -> cells]} {
-    fail "no cell count in $run_dir/synth_stat.txt"
+set stat [read_text $run_dir/synth_stat.txt]
+if {![regexp -line {^\s*([0-9]+)\s+\S+\s+cells$} $stat -> cells]
+    || ![regexp -line {^\s*Chip area for module .*: ([0-9.]+)$} $stat -> area]} {
+    fail "no cell count or area in $run_dir/synth_stat.txt"
 }
-step "netlist has $cells cells"
+set flops 0
+foreach {line count} [regexp -all -inline -line {^\s*([0-9]+)\s+\S+\s+DFF\S+$} $stat] {
+    incr flops $count
+}
+step [format "netlist synthesised with %d cells (%d flip-flops), %.1f um2" $cells $flops $area]
 
 # Replay the trace into the RTL and the netlist
 # The cell models are simulated without delays, so glitches inside a cycle
 # carry no activity.
-set tb $root/tb/lawtick_filter_activity_tb.sv
 set plusargs [list +words=$run_dir/tdc_words.hex +cycles=$cycles \
-    +fine_preset=[dict get $settings fine_preset] \
-    +kp=[dict get $settings kp] +ki=[dict get $settings ki]]
+    +writes=$run_dir/writes.hex +write_count=[llength $writes] +dump_from=$dump_from]
 run_tool "iverilog (RTL)" $run_dir/iverilog_rtl.log \
-    iverilog -g2012 -Wall -o $run_dir/activity_rtl.vvp $root/rtl/lawtick_filter.sv $tb
+    iverilog -g2012 -Wall -o $run_dir/activity_rtl.vvp {*}$sources $tb
 run_tool "vvp (RTL)" $run_dir/vvp_rtl.log \
     vvp -n $run_dir/activity_rtl.vvp {*}$plusargs \
-    +vcd=$run_dir/activity_rtl.vcd +fine_log=$run_dir/fine_rtl.txt
+    +vcd=$run_dir/activity_rtl.vcd +log=$run_dir/outputs_rtl.txt
 
 # The cell models contain specify blocks that Icarus reports as unsupported.
 # They carry no delay here, so the messages are expected.
@@ -179,28 +300,58 @@ run_tool "iverilog (netlist)" $run_dir/iverilog_netlist.log \
     $tb $netlist {*}$models
 run_tool "vvp (netlist)" $run_dir/vvp_netlist.log \
     vvp -n $run_dir/activity_netlist.vvp {*}$plusargs \
-    +vcd=$run_dir/activity_netlist.vcd +fine_log=$run_dir/fine_netlist.txt
+    +vcd=$run_dir/activity_netlist.vcd +log=$run_dir/outputs_netlist.txt
+foreach log [list $run_dir/vvp_rtl.log $run_dir/vvp_netlist.log] {
+    foreach line [regexp -all -inline -line {^.*(?:Error|FATAL|fatal).*$} [read_text $log]] {
+        fail "replay: $line"
+    }
+}
 
 # Compare the netlist with the RTL
-set rtl_lines [split [string trim [read_text $run_dir/fine_rtl.txt]] \n]
-set netlist_lines [split [string trim [read_text $run_dir/fine_netlist.txt]] \n]
+# Each line holds the cycle, bus_rdata, bias_en, dco_en, div_rstb, gate_en,
+# div_n, band and fine, a quarter cycle after the rising edge.
+set output_pattern {^([0-9]+) ([0-9a-f]{8}) ([01]) ([01]) ([01]) ([01]) ([0-9]+) ([0-9]+) ([0-9]+)$}
+set rtl_lines [split [string trim [read_text $run_dir/outputs_rtl.txt]] \n]
+set netlist_lines [split [string trim [read_text $run_dir/outputs_netlist.txt]] \n]
 if {[llength $rtl_lines] != $cycles || [llength $netlist_lines] != $cycles} {
     fail "the replay logged [llength $rtl_lines] and [llength $netlist_lines]\
 lines for $cycles cycles"
 }
 foreach rtl_line $rtl_lines netlist_line $netlist_lines {
-    if {![regexp {^[0-9]+ [0-9]+ [0-9]+$} $netlist_line] || $rtl_line ne $netlist_line} {
-        fail "netlist and RTL differ: cycle, code, fine \"$rtl_line\" against \"$netlist_line\""
+    if {![regexp $output_pattern $rtl_line] || $rtl_line ne $netlist_line} {
+        fail "netlist and RTL differ: \"$rtl_line\" against \"$netlist_line\"\
+(cycle bus_rdata bias_en dco_en div_rstb gate_en div_n band fine)"
     }
 }
-step "netlist matches the RTL on every cycle of the trace"
+step "netlist matches the RTL on every output and cycle of the trace"
+
+# Compare the replay with the trace
+# The replay drives DIV at the reference rate, so a run that counts DIV
+# (band search, gain measurement) can part from its trace. That is reported,
+# not failed.
+set agree 0
+set first_apart ""
+foreach row $rows rtl_line $rtl_lines {
+    regexp $output_pattern $rtl_line -> cycle rdata bias dco rstb gate div_n band fine
+    if {$fine == [dict get $row fine] && $band == [dict get $row band]
+        && $gate == [dict get $row gate_en] && $dco == [dict get $row dco_en]} {
+        incr agree
+    } elseif {$first_apart eq ""} {
+        set first_apart $cycle
+    }
+}
+step "replay follows the trace's fine, band, gate_en and dco_en on $agree of $cycles cycles"
+if {$first_apart ne ""} {
+    step "replay first parts from the trace on cycle $first_apart"
+}
 
 # Compute the power at the typical corner
 set sta_script [string map [list \
     @LIBS@ $libs \
     @NETLIST@ $netlist \
     @PERIOD@ $period_ps \
-    @HALF@ [expr {$period_ps / 2}] \
+    @DIV_RISE@ $div_delay_ps \
+    @DIV_FALL@ [expr {$div_delay_ps + $period_ps / 2}] \
     @RETIME@ $retime_delay_ps \
     @WIRE@ $wire_load_ff \
     @VCD@ $run_dir/activity_netlist.vcd] {
@@ -209,13 +360,15 @@ foreach lib {@LIBS@} {
     read_liberty $lib
 }
 read_verilog @NETLIST@
-link_design lawtick_filter
+link_design lawtick_ctrl
 
 create_clock -name ckref -period @PERIOD@ [get_ports ckref]
-set_input_delay -clock ckref -clock_fall @RETIME@ [get_ports tdc*]
+create_clock -name div -period @PERIOD@ -waveform {@DIV_RISE@ @DIV_FALL@} [get_ports div]
+set_clock_groups -asynchronous -group ckref -group div
+set_input_delay -clock ckref -clock_fall @RETIME@ [get_ports {tdc* bus_write bus_addr* bus_wdata*}]
 set_load @WIRE@ [get_nets *]
 
-read_vcd -scope lawtick_filter_activity_tb/dut @VCD@
+read_vcd -scope lawtick_ctrl_activity_tb/dut @VCD@
 
 set pins 0
 set missing {}
@@ -237,6 +390,10 @@ foreach name [lrange $missing 0 9] {
 
 report_power -digits 4
 puts "power.design [sta::design_power [sta::cmd_scene]]"
+report_units
+foreach clock {ckref div} {
+    report_net -digits 4 $clock
+}
 }]
 write_text $run_dir/power.tcl $sta_script
 run_tool sta $run_dir/sta.log sta -no_splash -exit $run_dir/power.tcl
@@ -256,6 +413,9 @@ if {![regexp -line {^power\.pins ([0-9]+)$} $sta_log -> pins]
 foreach name [regexp -all -inline -line {^power\.missing_pin \S+$} $sta_log] {
     step "pin without activity: [lindex $name 1]"
 }
+if {$pins == 0} {
+    fail "sta found no pins"
+}
 set share [expr {double($missing) / $pins}]
 step [format "%d of %d pins without activity from the trace (%.2f %%)" \
     $missing $pins [expr {100.0 * $share}]]
@@ -273,7 +433,42 @@ foreach value [list $internal $switching $leakage $total] {
 if {$total <= 0} {
     fail "the total power is zero"
 }
+
+# Add the switching of the two clock nets
+# OpenSTA charges a net's switching to the cell that drives it, and the
+# clock nets are driven by ports, so each is added as C V^2 f from its load.
+# C is the middle of the rise and fall range that report_net gives.
+if {![regexp -line {^\s*capacitance 1fF$} $sta_log]} {
+    fail "sta does not report capacitance in fF"
+}
+if {![regexp -line {voltage_map\s*\(\s*VDD\s*,\s*([0-9.]+)\s*\)} \
+        [read_text [lsearch -inline -glob $libs *_SEQ_*]] -> supply_v]} {
+    fail "no VDD voltage in the sequential library"
+}
+set sta_lines [split $sta_log \n]
+set clock_switching 0.0
+foreach clock {ckref div} {
+    set first [lsearch -exact $sta_lines "Net $clock"]
+    set report [join [lrange $sta_lines $first [expr {$first + 6}]] \n]
+    if {$first < 0
+        || ![regexp -line {^ Total capacitance: ([0-9.]+)(?:-([0-9.]+))?$} $report -> low high]
+        || ![regexp -line {^ Number of loads: ([0-9]+)$} $report -> loads]} {
+        fail "no load of the $clock net in $run_dir/sta.log"
+    }
+    if {$high eq ""} {
+        set high $low
+    }
+    set load_ff [expr {($low + $high) / 2.0}]
+    set net_power [expr {$load_ff * 1e-15 * $supply_v ** 2 * 1e12 / $period_ps}]
+    step [format "%s net: %d loads, %.1f fF, %.5f mW" $clock $loads $load_ff [expr {1e3 * $net_power}]]
+    set clock_switching [expr {$clock_switching + $net_power}]
+}
+set switching [expr {$switching + $clock_switching}]
+
 set sum_mw [expr {1e3 * ($internal + $switching + $leakage)}]
-step [format "internal %.5f mW, switching %.5f mW, leakage %.6f mW" \
-    [expr {1e3 * $internal}] [expr {1e3 * $switching}] [expr {1e3 * $leakage}]]
+step [format "internal %.5f mW, switching %.5f mW (clock nets %.5f mW), leakage %.6f mW" \
+    [expr {1e3 * $internal}] [expr {1e3 * $switching}] [expr {1e3 * $clock_switching}] \
+    [expr {1e3 * $leakage}]]
+puts "logic_power_netlist = synthesised"
+puts "logic_power_cells = $cells"
 puts [format "logic_power_mw = %.5f" $sum_mw]

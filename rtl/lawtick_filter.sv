@@ -3,35 +3,38 @@
 `timescale 1ps / 1ps
 
 module lawtick_filter (
-    input  logic        ckref,
-    input  logic        rst_n,
-    input  logic [15:0] tdc,
-    input  logic [7:0]  fine_preset,
-    input  logic [10:0] kp,
-    input  logic [11:0] ki,
-    output logic [4:0]  code,
-    output logic [7:0]  fine
+    input  logic              ckref,
+    input  logic              rst_n,
+    input  logic [15:0]       tdc,
+    input  logic [9:0]        fine_preset,
+    input  logic [10:0]       kp,
+    input  logic [11:0]       ki,
+    input  logic              run,
+    input  logic              hold,
+    input  logic signed [7:0] offset,
+    output logic [4:0]        code,
+    output logic [9:0]        fine
 );
 
     localparam int Fraction = 15;
-    localparam logic [22:0] IntegMax = '1;
+    localparam logic [24:0] IntegMax = '1;
 
     logic [17:0] padded;
     logic [15:0] cleaned;
     logic signed [5:0] phase_error;
     logic signed [17:0] ki_term;
     logic signed [16:0] kp_term;
-    logic signed [23:0] kp_aligned;
-    logic [22:0] integ_base;
-    logic signed [24:0] integ_sum;
-    logic [22:0] integ_next;
-    logic signed [25:0] fine_sum;
-    logic signed [10:0] fine_whole;
-    logic [7:0] fine_next;
+    logic signed [26:0] step_aligned;
+    logic [24:0] integ_base;
+    logic signed [26:0] integ_sum;
+    logic [24:0] integ_next;
+    logic signed [27:0] fine_sum;
+    logic signed [12:0] fine_whole;
+    logic [9:0] fine_next;
 
     logic run_q;
-    logic [22:0] integ_q;
-    logic [7:0] fine_q;
+    logic [24:0] integ_q;
+    logic [9:0] fine_q;
 
     // Remove bubbles by a majority of three neighbours
     // The pads read as a one below tap 0 and a zero above tap 15, so clean
@@ -56,24 +59,25 @@ module lawtick_filter (
     // Phase error, positive when the divided clock is late
     assign phase_error = 6'sd8 - $signed({1'b0, code});
 
-    // Integrate from the preset until the first update after reset
+    // Integrate from the preset until the first update after a load
+    // While hold is high the integrator keeps its value.
     assign integ_base = run_q ? integ_q : {fine_preset, 15'd0};
-    assign ki_term = $signed({1'b0, ki}) * phase_error;
+    assign ki_term = hold ? 18'sd0 : $signed({1'b0, ki}) * phase_error;
     assign integ_sum = $signed({2'b00, integ_base}) + ki_term;
 
     assign integ_next = (integ_sum < 0) ? '0
                       : (integ_sum > $signed({2'b00, IntegMax})) ? IntegMax
-                      : integ_sum[22:0];
+                      : integ_sum[24:0];
 
-    // Add the proportional path and round to a whole code
+    // Add the proportional path, or the sweep offset while held, and round
     assign kp_term = $signed({1'b0, kp}) * phase_error;
-    assign kp_aligned = {kp_term, 7'd0};
-    assign fine_sum = $signed({3'b000, integ_next}) + kp_aligned + 26'sd16384;
-    assign fine_whole = fine_sum[25:Fraction];
+    assign step_aligned = hold ? {{4{offset[7]}}, offset, 15'd0} : {{3{kp_term[16]}}, kp_term, 7'd0};
+    assign fine_sum = $signed({3'b000, integ_next}) + step_aligned + 28'sd16384;
+    assign fine_whole = fine_sum[27:Fraction];
 
-    assign fine_next = (fine_whole < 0) ? 8'd0
-                     : (fine_whole > 11'sd255) ? 8'd255
-                     : fine_whole[7:0];
+    assign fine_next = (fine_whole < 0) ? 10'd0
+                     : (fine_whole > 13'sd1023) ? 10'd1023
+                     : fine_whole[9:0];
 
     // Register the output only
     always_ff @(posedge ckref or negedge rst_n) begin
@@ -82,7 +86,7 @@ module lawtick_filter (
             integ_q <= '0;
             fine_q <= '0;
         end else begin
-            run_q <= 1'b1;
+            run_q <= run;
             integ_q <= integ_next;
             fine_q <= fine_next;
         end

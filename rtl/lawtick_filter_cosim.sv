@@ -6,13 +6,13 @@
 // most significant bit, so the deck lists nodes in concatenation order.
 module lawtick_filter_cosim (
     input  logic [17:0] din,
-    output logic [7:0]  dout
+    output logic [9:0]  dout
 );
 
     logic        ckref;
     logic        rst_n;
     logic [15:0] tdc;
-    logic [7:0]  fine_preset;
+    logic [9:0]  fine_preset;
     logic [10:0] kp;
     logic [11:0] ki;
     logic [4:0]  code;
@@ -36,7 +36,7 @@ module lawtick_filter_cosim (
     endfunction
 
     initial begin
-        fine_preset = 8'(setting("fine_preset", 255));
+        fine_preset = 10'(setting("fine_preset", 1023));
         kp = 11'(setting("kp", 2047));
         ki = 12'(setting("ki", 4095));
         $display("lawtick_filter_cosim: fine_preset %0d, kp %0d/256, ki %0d/32768", fine_preset,
@@ -50,6 +50,9 @@ module lawtick_filter_cosim (
         .fine_preset,
         .kp,
         .ki,
+        .run(1'b1),
+        .hold(1'b0),
+        .offset(8'sd0),
         .code,
         .fine(dout)
     );

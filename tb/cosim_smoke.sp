@@ -20,21 +20,21 @@ abridge_in [ckref_v rst_n_v tdc_lower_v tdc_late_v tdc_early_v tdc_upper_v]
 
 * Loop filter
 .model filter d_cosim simulation="ivlng" delay=1p
-+ sim_args=["lawtick_filter_cosim.vvp" "+fine_preset=128" "+kp=211" "+ki=289"]
++ sim_args=["lawtick_filter_cosim.vvp" "+fine_preset=512" "+kp=211" "+ki=289"]
 afilter [ckref rst_n
 + tdc_upper tdc_upper tdc_upper tdc_upper tdc_upper tdc_early tdc_early tdc_early
 + tdc_late tdc_late tdc_late tdc_lower tdc_lower tdc_lower tdc_lower tdc_lower]
-+ [fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] filter
++ [fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] filter
 
 * Digital to analog
 .model to_analog dac_bridge out_low=0 out_high=0.7 out_undef=0.35 input_load=1f
 + t_rise=1p t_fall=1p
-abridge_out [fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0]
-+ [fine7_v fine6_v fine5_v fine4_v fine3_v fine2_v fine1_v fine0_v] to_analog
+abridge_out [fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0]
++ [fine9_v fine8_v fine7_v fine6_v fine5_v fine4_v fine3_v fine2_v fine1_v fine0_v] to_analog
 
 * Fine code as a voltage, one volt a code
 bcode code 0 v=(v(fine0_v) + 2*v(fine1_v) + 4*v(fine2_v) + 8*v(fine3_v) + 16*v(fine4_v)
-+ + 32*v(fine5_v) + 64*v(fine6_v) + 128*v(fine7_v)) / 0.7
++ + 32*v(fine5_v) + 64*v(fine6_v) + 128*v(fine7_v) + 256*v(fine8_v) + 512*v(fine9_v)) / 0.7
 
 .control
 tran 2p 40n 0 2p
@@ -50,7 +50,7 @@ meas tran fine_end find v(code) at=39n
 * Time the first move after the early code
 meas tran early_sample_at when v(ckref_v)=0.35 rise=6
 meas tran early_edge_at when v(ckref_v)=0.35 rise=7
-meas tran early_move_at when v(code)=127 fall=1 from=20n
+meas tran early_move_at when v(code)=511.5 fall=1 from=20n
 
 let update_delay_cycles = (early_move_at - early_sample_at) / 4n
 let update_lag_ps = (early_move_at - early_edge_at) * 1e12

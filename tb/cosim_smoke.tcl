@@ -25,9 +25,9 @@ proc check {ok name} {
 proc filter_step {integ code preset kp ki} {
     set error [expr {8 - $code}]
     if {$integ < 0} { set integ [expr {$preset << 15}] }
-    set integ [expr {min(max($integ + $ki * $error, 0), (1 << 23) - 1)}]
+    set integ [expr {min(max($integ + $ki * $error, 0), (1 << 25) - 1)}]
     set fine [expr {($integ + $kp * $error * 128 + 16384) >> 15}]
-    return [list $integ [expr {min(max($fine, 0), 255)}]]
+    return [list $integ [expr {min(max($fine, 0), 1023)}]]
 }
 
 # Compile the wrapper

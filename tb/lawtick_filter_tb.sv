@@ -5,16 +5,19 @@
 module lawtick_filter_tb;
 
     localparam int Period = 4000;
-    localparam int IntegMax = (1 << 23) - 1;
+    localparam int IntegMax = (1 << 25) - 1;
 
     logic        ckref = 1'b0;
     logic        rst_n = 1'b1;
     logic [15:0] tdc = 16'h00ff;
-    logic [7:0]  fine_preset = 8'd128;
+    logic [9:0]  fine_preset = 10'd512;
     logic [10:0] kp;
     logic [11:0] ki;
+    logic        run = 1'b1;
+    logic        hold = 1'b0;
+    logic signed [7:0] offset = 8'sd0;
     logic [4:0]  code;
-    logic [7:0]  fine;
+    logic [9:0]  fine;
 
     int passed = 0;
     int failed = 0;
@@ -31,6 +34,9 @@ module lawtick_filter_tb;
         .fine_preset,
         .kp,
         .ki,
+        .run,
+        .hold,
+        .offset,
         .code,
         .fine
     );
@@ -72,7 +78,7 @@ module lawtick_filter_tb;
         sum = base + int'(ki) * error;
         model_integ = sum < 0 ? 0 : (sum > IntegMax ? IntegMax : sum);
         sum = (model_integ + int'(kp) * error * 128 + 16384) >>> 15;
-        model_fine = sum < 0 ? 0 : (sum > 255 ? 255 : sum);
+        model_fine = sum < 0 ? 0 : (sum > 1023 ? 1023 : sum);
         model_run = 1'b1;
     endtask
 
@@ -83,7 +89,7 @@ module lawtick_filter_tb;
         @(posedge ckref);
         model_update(value);
         #1;
-        if (fine !== 8'(model_fine)) begin
+        if (fine !== 10'(model_fine)) begin
             mismatches++;
             if (mismatches <= 5) begin
                 $display("  at %0t ps code %0d gave fine %0d, model %0d", $time, value, fine,
@@ -97,7 +103,7 @@ module lawtick_filter_tb;
         @(posedge ckref);
         #(Period / 8);
         rst_n = 1'b0;
-        fine_preset = 8'(preset);
+        fine_preset = 10'(preset);
         kp = 11'(kp_code(g));
         ki = 12'(ki_code(g));
         model_run = 1'b0;
@@ -112,7 +118,7 @@ module lawtick_filter_tb;
         int value;
         theta = start;
         settled = 0;
-        restart(128, g);
+        restart(512, g);
         for (int n = 0; n < 200; n++) begin
             value = $rtoi($floor(theta + 0.5)) + 8;
             value = value < 0 ? 0 : (value > 16 ? 16 : value);
@@ -209,34 +215,34 @@ module lawtick_filter_tb;
         // Hold the preset in reset
         tdc = thermometer(8);
         #10;
-        check(fine == 8'd128, "fine is the preset in reset");
-        fine_preset = 8'd77;
+        check(fine == 10'd512, "fine is the preset in reset");
+        fine_preset = 10'd77;
         #10;
-        check(fine == 8'd77, "fine follows a preset changed in reset");
+        check(fine == 10'd77, "fine follows a preset changed in reset");
 
         // Release reset with zero error
-        restart(128, 0.17);
+        restart(512, 0.17);
         mismatches = 0;
         cycle(8, mismatches);
-        check(fine == 8'd128 && mismatches == 0, "zero error keeps the preset after release");
-        check(dut.integ_q == 23'(128 * 32768), "integrator starts from the preset");
+        check(fine == 10'd512 && mismatches == 0, "zero error keeps the preset after release");
+        check(dut.integ_q == 25'(512 * 32768), "integrator starts from the preset");
 
         // Step to an early code and check the delay
         @(negedge ckref);
         tdc = thermometer(11);
         #(Period / 2 - 1);
-        check(fine == 8'd128, "fine unchanged 1 ps before the next rising edge");
+        check(fine == 10'd512, "fine unchanged 1 ps before the next rising edge");
         @(posedge ckref);
         model_update(11);
         #1;
-        check(fine < 8'd128, $sformatf("early code 11 lowers fine to %0d", fine));
-        check(fine == 8'(model_fine), "early code matches the model");
+        check(fine < 10'd512, $sformatf("early code 11 lowers fine to %0d", fine));
+        check(fine == 10'(model_fine), "early code matches the model");
         check(fine_changed_at == $time - 1, "fine changes on the first rising edge after the code");
         previous = fine;
 
         // Step to a late code
         cycle(5, mismatches);
-        check(fine > 8'(previous), $sformatf("late code 5 raises fine to %0d", fine));
+        check(fine > 10'(previous), $sformatf("late code 5 raises fine to %0d", fine));
         check(mismatches == 0, "late code matches the model");
 
         // Compare with the model on random codes and gains
@@ -244,7 +250,7 @@ module lawtick_filter_tb;
         mismatches = 0;
         for (int n = 0; n < 4000; n++) begin
             if (n % 500 == 0) begin
-                value = $unsigned($random(seed)) % 256;
+                value = $unsigned($random(seed)) % 1024;
                 restart(value, 0.02 + 0.78 * ($unsigned($random(seed)) % 1000) / 1000.0);
             end
             value = $unsigned($random(seed)) % 17;
@@ -257,21 +263,21 @@ module lawtick_filter_tb;
                                          mismatches));
 
         // Drive the top rail
-        restart(250, 0.03);
+        restart(1010, 0.03);
         mismatches = 0;
         monotonic = 1'b1;
-        previous = 250;
+        previous = 1010;
         for (int n = 0; n < 300; n++) begin
             cycle(0, mismatches);
-            monotonic &= fine >= 8'(previous);
+            monotonic &= fine >= 10'(previous);
             previous = fine;
         end
-        check(fine == 8'd255 && monotonic, "fine rises to 255 and stays there without wrapping");
-        check(dut.integ_q == 23'(IntegMax), "integrator holds at its top rail");
+        check(fine == 10'd1023 && monotonic, "fine rises to 1023 and stays there without wrapping");
+        check(dut.integ_q == 25'(IntegMax), "integrator holds at its top rail");
         cycle(8, mismatches);
-        check(fine == 8'd255, "zero error at the top rail keeps 255");
+        check(fine == 10'd1023, "zero error at the top rail keeps 1023");
         cycle(16, mismatches);
-        check(fine < 8'd255 && fine > 8'd200, $sformatf("late rail leaves in one cycle (fine %0d)",
+        check(fine < 10'd1023 && fine > 10'd968, $sformatf("late rail leaves in one cycle (fine %0d)",
                                                         fine));
         check(mismatches == 0, "top rail matches the model");
 
@@ -282,13 +288,13 @@ module lawtick_filter_tb;
         previous = 5;
         for (int n = 0; n < 300; n++) begin
             cycle(16, mismatches);
-            monotonic &= fine <= 8'(previous);
+            monotonic &= fine <= 10'(previous);
             previous = fine;
         end
-        check(fine == 8'd0 && monotonic, "fine falls to 0 and stays there without wrapping");
-        check(dut.integ_q == 23'd0, "integrator holds at its bottom rail");
+        check(fine == 10'd0 && monotonic, "fine falls to 0 and stays there without wrapping");
+        check(dut.integ_q == 25'd0, "integrator holds at its bottom rail");
         cycle(0, mismatches);
-        check(fine > 8'd0 && fine < 8'd60, $sformatf("early rail leaves in one cycle (fine %0d)",
+        check(fine > 10'd0 && fine < 10'd60, $sformatf("early rail leaves in one cycle (fine %0d)",
                                                      fine));
         check(mismatches == 0, "bottom rail matches the model");
 
@@ -303,21 +309,71 @@ module lawtick_filter_tb;
         #(Period / 8);
         rst_n = 1'b0;
         #1;
-        check(previous != 100 && fine == 8'd100, "reset returns fine to the preset without a clock");
+        check(previous != 100 && fine == 10'd100, "reset returns fine to the preset without a clock");
         #(Period / 8);
         rst_n = 1'b1;
         model_run = 1'b0;
         cycle(10, mismatches);
-        check(mismatches == 0 && fine == 8'(model_fine),
+        check(mismatches == 0 && fine == 10'(model_fine),
               $sformatf("first update after reset starts from the preset (fine %0d)", fine));
 
         // Settle the closed loop from 6 steps of phase error
-        closed_loop(0.17, 6.0, 128.4, settled);
+        closed_loop(0.17, 6.0, 512.4, settled);
         check(settled <= 40, $sformatf("loop from +6 steps stays within one step after %0d cycles",
                                        settled));
-        closed_loop(0.17, -6.0, 127.7, settled);
+        closed_loop(0.17, -6.0, 511.7, settled);
         check(settled <= 40, $sformatf("loop from -6 steps stays within one step after %0d cycles",
                                        settled));
+
+        // Hold the integrator and step the fine code by an offset
+        restart(600, 0.17);
+        mismatches = 0;
+        for (int n = 0; n < 5; n++) begin
+            cycle(6, mismatches);
+        end
+        previous = (dut.integ_q + 16384) >>> 15;
+        seed = dut.integ_q;
+        @(negedge ckref);
+        hold = 1'b1;
+        offset = -8'sd5;
+        tdc = thermometer(0);
+        repeat (3) @(posedge ckref);
+        #1;
+        check(fine == 10'(previous - 5) && dut.integ_q == 25'(seed),
+              $sformatf("hold gives the rounded integrator minus 5 (fine %0d)", fine));
+        @(negedge ckref);
+        offset = 8'sd12;
+        @(posedge ckref);
+        #1;
+        check(fine == 10'(previous + 12), $sformatf("offset 12 applies on the next edge (fine %0d)", fine));
+        @(negedge ckref);
+        hold = 1'b0;
+        offset = 8'sd0;
+        tdc = thermometer(8);
+        @(posedge ckref);
+        #1;
+        check(fine == 10'(previous) && dut.integ_q == 25'(seed),
+              $sformatf("release of hold resumes from the same integrator (fine %0d)", fine));
+
+        // Hold the preset while run is low
+        @(negedge ckref);
+        run = 1'b0;
+        fine_preset = 10'd300;
+        tdc = thermometer(3);
+        repeat (3) @(posedge ckref);
+        #1;
+        check(fine == 10'd300, "run low puts the preset on fine");
+        @(negedge ckref);
+        run = 1'b1;
+        #(Period / 2 - 1);
+        check(fine == 10'd300, "fine stays at the preset until the first edge with run high");
+        @(posedge ckref);
+        model_run = 1'b0;
+        model_update(3);
+        #1;
+        mismatches = fine == 10'(model_fine) ? 0 : 1;
+        check(mismatches == 0 && fine > 10'd300,
+              $sformatf("first update with run high starts from the preset (fine %0d)", fine));
 
         // Exit non-zero through $fatal when a check failed
         $display("%0d passed, %0d failed", passed, failed);

@@ -75,7 +75,7 @@ test overlap-single "one band alone fails" -body {
 # Locating a frequency
 test locate-centre "the band nearer its centre is chosen" -body {
     lassign [dco::locate {13 {2.79e9 3.01e9} 14 {2.91e9 3.13e9}} 3.0e9] band code
-    list $band [near $code 104.32 0.01]
+    list $band [near $code 418.50 0.01]
 } -result {14 1}
 
 test locate-none "no band holds the frequency" -body {
@@ -102,24 +102,115 @@ test td-garbled "a zero frequency fails" -body {
 } -returnCodes error -match glob -result {*not positive*}
 
 # Deck
-test deck-code "band 5 and fine 3 set the right inputs" -setup {
+test deck-code "band 5 and fine 515 set the right inputs" -setup {
     set env(SIGNOFF_HEADER) /dev/null
     set env(SIGNOFF_NETLIST) /dev/null
 } -body {
-    set deck [dco::deck tt 5 3 1e-9]
+    set deck [dco::deck tt 5 515 1e-9]
     set levels {}
-    foreach pin {BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE2 FINE1 FINE0} {
+    foreach pin {BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE2 FINE1 FINE0} {
         regexp -line "^V$pin ${pin}_in 0 (\\S+)" $deck -> level
         lappend levels [expr {$level eq "0" ? 1 : 0}]
     }
     set levels
 } -cleanup {
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
-} -result {0 0 1 0 1 0 0 1 1}
+} -result {0 0 1 0 1 1 0 0 0 1 1}
 
 test deck-range "a band past 31 fails" -body {
     dco::deck tt 32 0 1e-9
 } -returnCodes error -match glob -result {*out of range*}
+
+test deck-fine-range "a fine code past 1023 fails" -body {
+    dco::deck tt 14 1024 1e-9
+} -returnCodes error -match glob -result {*out of range*}
+
+test deck-fine-garbled "a fine code that is not a number fails" -body {
+    dco::deck tt 14 5x2 1e-9
+} -returnCodes error -match glob -result {*out of range*}
+
+# DAC currents from cell currents
+# Ideal cells of one LSB a fin, with a leak of 0.01 LSB on every off cell
+proc ideal_values {lsb {changes {}}} {
+    set values [dict create output_bottom 1e-4]
+    set total 0.0
+    foreach source [dco::fine_sources] {
+        set fins [expr {[string match nfs* $source] ? 1 << [string range $source 3 end] : 64}]
+        dict set values cell_$source [expr {$fins * $lsb + 0.01 * $lsb}]
+        dict set values leak_$source [expr {0.01 * $lsb}]
+        set total [expr {$total + $fins * $lsb}]
+    }
+    dict set values output_top [expr {1e-4 + $total}]
+    return [dict merge $values $changes]
+}
+
+test currents-known "code 600 is 600 LSB above code 0" -body {
+    set currents [dco::code_currents [ideal_values 40e-9]]
+    list [llength $currents] [near [expr {[lindex $currents 600] - [lindex $currents 0]}] [expr {600 * 40e-9}] 1e-15]
+} -result {1024 1}
+
+test currents-missing "a cell that was not printed fails" -body {
+    dco::code_currents [dict remove [ideal_values 40e-9] cell_nfu7]
+} -returnCodes error -match glob -result {*cell_nfu7 was not printed*}
+
+test currents-garbled "a garbled value fails" -body {
+    dco::code_currents [ideal_values 40e-9 {leak_nfs2 1.2e-9x}]
+} -returnCodes error -match glob -result {*leak_nfs2 is*}
+
+test currents-sum "cells that do not add up to the output fail" -body {
+    dco::code_currents [ideal_values 40e-9 {output_top 1.2e-4}]
+} -returnCodes error -match glob -result {*add up*}
+
+# DNL over a range
+test dnl-ideal "an ideal DAC has no DNL" -body {
+    lassign [dco::range_dnl [dco::code_currents [ideal_values 40e-9]] 1 1023] low - high - lsb
+    list [near $low 0 1e-9] [near $high 0 1e-9] [near $lsb 40e-9 1e-15]
+} -result {1 1 1}
+
+test dnl-carry "a unary cell 1.5 LSB short gives -1.5 LSB at its carry" -body {
+    set values [ideal_values 40e-9]
+    dict set values cell_nfu8 [expr {[dict get $values cell_nfu8] - 1.5 * 40e-9}]
+    dict set values output_top [expr {[dict get $values output_top] - 1.5 * 40e-9}]
+    lassign [dco::range_dnl [dco::code_currents $values] 160 864] low low_code
+    list [near $low -1.5 0.01] $low_code
+} -result {1 512}
+
+test dnl-order "the worst of two faults is found in either order" -body {
+    set results {}
+    foreach {first second} {nfu4 nfu10 nfu10 nfu4} {
+        set values [ideal_values 40e-9]
+        dict set values cell_$first [expr {[dict get $values cell_$first] - 0.8 * 40e-9}]
+        dict set values cell_$second [expr {[dict get $values cell_$second] - 0.3 * 40e-9}]
+        dict set values output_top [expr {[dict get $values output_top] - 1.1 * 40e-9}]
+        lappend results [lindex [dco::range_dnl [dco::code_currents $values] 160 864] 1]
+    }
+    set results
+} -result {256 640}
+
+test dnl-range "a range past the codes fails" -body {
+    dco::range_dnl [dco::code_currents [ideal_values 40e-9]] 0 1023
+} -returnCodes error -match glob -result {*out of range*}
+
+test dnl-short "a list of the wrong length fails" -body {
+    dco::range_dnl {1 2 3} 1 2
+} -returnCodes error -match glob -result {*codes, not 1024*}
+
+# Fine code of a target
+test crossing-known "3.0 GHz halfway between two codes" -body {
+    near [dco::crossing 400 2.95e9 528 3.05e9 3.0e9] 464 1e-9
+} -result 1
+
+test crossing-down "a target below is reached by stepping down" -body {
+    near [dco::crossing 500 3.10e9 372 2.99e9 3.0e9] [expr {500 - 128 * 0.10 / 0.11}] 1e-9
+} -result 1
+
+test crossing-falling "a frequency that falls with the code fails" -body {
+    dco::crossing 400 3.05e9 528 2.95e9 3.0e9
+} -returnCodes error -match glob -result {*falls*}
+
+test crossing-flat "two equal frequencies fail" -body {
+    dco::crossing 400 3.0e9 528 3.0e9 3.0e9
+} -returnCodes error -match glob -result {*same frequency*}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -4,15 +4,17 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set driver $root/flow/logic_power.tcl
 set work $root/build/work/power/test
-set locked_trace $root/tests/cases/filter_codes_locked.txt
+set preset_script $root/tests/cases/logic_preset_script.txt
 
-# Band for the locked trace
-# About 2 fF is switched per cell toggle (pins, 0.5 fF of wire, internal) at
-# 0.7 V, so 1 fJ. A locked loop toggles each cell on 2 to 50 % of the cycles.
-set energy_fj 1.0
+# Clock cost of one flip-flop holding its data, DFFASRHQNx1 in the TT SEQ
+# library at 5 ps of clock slew: CLK internal energy of the VDD and VSS groups
+# together, about 1.29 fJ with the data at zero and 1.27 fJ at one, and a
+# clock pin of 0.334 (rise) to 0.463 fF (fall).
+set flop_clock_fj 1.28
+set clock_pin_ff [expr {(0.334 + 0.463) / 2}]
+set supply_v 0.7
 set reference_mhz 250.0
-set toggle_low 0.02
-set toggle_high 0.5
+set idle_tolerance 0.05
 
 set passed 0
 set failed 0
@@ -30,103 +32,243 @@ proc check {name condition {detail ""}} {
 }
 
 # Run the driver and keep its output
-proc run_driver {trace run_dir} {
-    global driver
-    puts "running logic_power.tcl on [file tail $trace]"
+proc run_driver {name args} {
+    global driver work
+    puts "running logic_power.tcl for $name"
     flush stdout
-    set status [catch {exec tclsh $driver $trace $run_dir 2>@1} output]
-    set log [file join [file dirname $run_dir] [file tail $run_dir].log]
-    set handle [open $log w]
+    set status [catch {exec tclsh $driver {*}$args 2>@1} output]
+    set handle [open $work/$name.log w]
     puts $handle $output
     close $handle
-    set power ""
-    set cells ""
-    regexp -line {^logic_power_mw = ([0-9.eE+-]+)$} $output -> power
-    regexp -line {netlist has ([0-9]+) cells$} $output -> cells
-    return [list $status $power $cells $output]
+    set result [dict create status $status output $output]
+    foreach {key pattern} {
+        power {^logic_power_mw = ([0-9.eE+-]+)$}
+        cells {^logic_power_cells = ([0-9]+)$}
+        netlist {^logic_power_netlist = (\S+)$}
+        flops {netlist synthesised with [0-9]+ cells \(([0-9]+) flip-flops\)}
+        agree {replay follows the trace's .* on ([0-9]+) of [0-9]+ cycles$}
+        clock_nets {\(clock nets ([0-9.]+) mW\)}
+    } {
+        set value ""
+        regexp -line $pattern $output -> value
+        dict set result $key $value
+    }
+    return $result
 }
 
-proc write_trace {path lines} {
+proc write_lines {path lines} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
 }
 
+proc read_lines {path} {
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return $lines
+}
+
+proc numbers {args} {
+    foreach value $args {
+        if {![string is double -strict $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 file delete -force $work
 file mkdir $work
 
-# Make the traces
-# The wide trace draws every code from 0 to 16 with a fixed seed, as a loop
-# far from lock or a TDC that reads noise would.
-expr {srand(11)}
-set wide {}
-for {set k 0} {$k < 256} {incr k} {
-    lappend wide [expr {int(rand() * 17)}]
-}
-write_trace $work/wide.txt $wide
-
-set words {}
-set handle [open $locked_trace r]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^[0-9]+$} $line]} {
-        set bits [string repeat 0 [expr {16 - $line}]][string repeat 1 $line]
-        lappend words $bits
-    } else {
-        lappend words $line
+# Make the locked trace
+# A preset start at tt through the d_cosim wrapper and the behavioural plant,
+# traced by the wrapper as in a transistor run.
+puts "making the locked trace with tb/lawtick_preset_tb.sv"
+flush stdout
+set sources {}
+foreach path [lsort [glob -directory $root/rtl *.sv]] {
+    if {![string match *_cosim.sv $path]} {
+        lappend sources $path
     }
 }
-close $handle
-write_trace $work/locked_words.txt $words
+if {[catch {
+    exec iverilog -g2012 -o $work/preset.vvp {*}$sources $root/model/lawtick_ctrl_cosim.sv \
+        $root/tb/lawtick_plant.sv $root/tb/lawtick_preset_tb.sv 2>@1
+    exec vvp -n $work/preset.vvp +script=$preset_script +trace=$work/locked.txt \
+        +corner=$root/tests/cases/logic_tt.txt > $work/preset.log 2>@1
+} message]} {
+    puts "FAIL the locked trace could not be made: $message"
+    exit 1
+}
+set locked_lines [read_lines $work/locked.txt]
+set locked_cycles [expr {[llength $locked_lines] - 1}]
+puts "locked trace: $locked_cycles cycles"
 
-write_trace $work/garbled.txt [list 8 8 8 7 "8?" 9 8 8 8 8 8 8 8 8 8 8 8 8]
-write_trace $work/above_range.txt [concat [lrepeat 20 8] 17]
-write_trace $work/short.txt [list 8 8 8 8]
+# Make the wide trace
+# After the first filter update the codes are drawn from 0 to 16 with a fixed
+# seed, as a loop far from lock or a TDC that reads noise would give.
+expr {srand(11)}
+set wide_lines {}
+foreach line $locked_lines {
+    if {[regexp {^([0-9]+ [0-9]+ [0-9]+ [0-9]+) ([0-9]+) (.*)$} $line -> head code tail]
+        && [lindex $head 0] > 30} {
+        set line "$head [expr {int(rand() * 17)}] $tail"
+    }
+    lappend wide_lines $line
+}
+write_lines $work/wide.txt $wide_lines
 
-# Locked trace within the band
-lassign [run_driver $locked_trace $work/run] status locked cells output
-check "locked trace runs" [expr {$status == 0 && $locked ne ""}] "($locked mW)"
-check "cell count reported" [string is integer -strict $cells] "($cells cells)"
-if {[string is double -strict $locked] && [string is integer -strict $cells]} {
-    set unit_mw [expr {$cells * $energy_fj * 1e-15 * $reference_mhz * 1e6 * 1e3}]
-    set low [expr {$toggle_low * $unit_mw}]
-    set high [expr {$toggle_high * $unit_mw}]
-    check "locked power within band" [expr {$locked >= $low && $locked <= $high}] \
-        [format "(%.5f mW in %.5f to %.5f mW)" $locked $low $high]
+# Make the idle trace
+# No writes, so the logic stays off and only the clocks toggle.
+set idle_lines [list "# cycle time_ps state lock code fine band gate_en dco_en cal_failed"]
+for {set cycle 1} {$cycle <= 100} {incr cycle} {
+    lappend idle_lines "$cycle [expr {2000 + 4000 * $cycle}] 0 0 0 512 16 0 0 0"
+}
+write_lines $work/idle.txt $idle_lines
+write_lines $work/no_writes.txt [list "# CYCLE ADDR DATA"]
+
+# Locked trace
+set locked [run_driver locked --script $preset_script $work/locked.txt $work/run]
+set locked_power [dict get $locked power]
+set cells [dict get $locked cells]
+check "locked trace runs" [expr {[dict get $locked status] == 0 && $locked_power ne ""}] \
+    "($locked_power mW)"
+check "netlist is synthesised" [expr {[dict get $locked netlist] eq "synthesised"}] \
+    "($cells cells, [dict get $locked flops] flip-flops)"
+check "replay follows the locked trace on every cycle" \
+    [expr {[dict get $locked agree] eq $locked_cycles}] "([dict get $locked agree] of $locked_cycles)"
+
+# Idle trace against the library's clock cost
+# Every flip-flop holds its data, so the figure is the clock energy of the
+# flip-flops and of their clock pins, with leakage and a little logic on top.
+set idle [run_driver idle --script $work/no_writes.txt $work/idle.txt $work/run]
+set idle_power [dict get $idle power]
+set flops [dict get $idle flops]
+check "idle trace runs" [expr {[dict get $idle status] == 0 && $idle_power ne ""}] "($idle_power mW)"
+if {[numbers $idle_power $flops [dict get $idle clock_nets]]} {
+    set pin_fj [expr {$clock_pin_ff * $supply_v ** 2}]
+    set clock_nets_mw [expr {$flops * $pin_fj * 1e-15 * $reference_mhz * 1e6 * 1e3}]
+    set expected [expr {$flops * ($flop_clock_fj + $pin_fj) * 1e-15 * $reference_mhz * 1e6 * 1e3}]
+    check "clock nets match the clock pins" \
+        [expr {abs([dict get $idle clock_nets] - $clock_nets_mw) < 0.02 * $clock_nets_mw}] \
+        [format "(%.5f mW against %.5f mW for %d pins)" [dict get $idle clock_nets] $clock_nets_mw $flops]
+    check "idle power matches the clock cost" \
+        [expr {abs($idle_power - $expected) < $idle_tolerance * $expected}] \
+        [format "(%.5f mW against %.5f mW)" $idle_power $expected]
 } else {
-    check "locked power within band" 0 "(no figure)"
+    check "idle power matches the clock cost" 0 "(missing figure)"
 }
 
 # Wide trace above the locked one, in both orders
-lassign [run_driver $work/wide.txt $work/run] status wide
-check "wide trace runs" [expr {$status == 0 && $wide ne ""}] "($wide mW)"
-lassign [run_driver $locked_trace $work/run] status locked_again
-check "locked trace runs after the wide one" [expr {$status == 0 && $locked_again ne ""}] \
-    "($locked_again mW)"
-if {[string is double -strict $locked] && [string is double -strict $wide]
-    && [string is double -strict $locked_again]} {
-    check "wide above locked run before it" [expr {$wide > $locked}] "($wide > $locked)"
-    check "wide above locked run after it" [expr {$wide > $locked_again}] \
-        "($wide > $locked_again)"
-    check "locked trace repeats exactly" [expr {$locked == $locked_again}]
+set wide [run_driver wide --script $preset_script $work/wide.txt $work/run]
+set wide_power [dict get $wide power]
+check "wide trace runs" [expr {[dict get $wide status] == 0 && $wide_power ne ""}] "($wide_power mW)"
+set again [run_driver locked_again --script $preset_script $work/locked.txt $work/run]
+set again_power [dict get $again power]
+check "locked trace runs after the wide one" \
+    [expr {[dict get $again status] == 0 && $again_power ne ""}] "($again_power mW)"
+if {[numbers $locked_power $wide_power $again_power $idle_power]} {
+    check "locked above idle" [expr {$locked_power > $idle_power}] "($locked_power > $idle_power)"
+    check "wide above locked run before it" [expr {$wide_power > $locked_power}] \
+        "($wide_power > $locked_power)"
+    check "wide above locked run after it" [expr {$wide_power > $again_power}] \
+        "($wide_power > $again_power)"
+    check "locked trace repeats exactly" [expr {$locked_power == $again_power}] \
+        "([dict get $again cells] cells against $cells)"
 } else {
     check "wide above locked in both orders" 0 "(missing figure)"
 }
 
-# TDC bits give the same figure as codes
-lassign [run_driver $work/locked_words.txt $work/run_words] status words_power
-check "TDC bits match decoded codes" [expr {$status == 0 && $words_power eq $locked}] \
-    "($words_power mW)"
-
-# Bad traces fail
-foreach {name trace message} [list \
-    "missing trace" $work/absent.txt "is missing" \
-    "garbled trace" $work/garbled.txt "cannot read" \
-    "code above 16" $work/above_range.txt "is above 16" \
-    "short trace" $work/short.txt "fewer than"] {
-    lassign [run_driver $trace $work/run_bad] status power _ output
-    check "$name fails" [expr {$status != 0 && $power eq ""
-        && [string match "*logic_power: FAIL*$message*" $output]}]
+# Window over the second half of the wide trace
+# Its codes are drawn alike throughout, so the window must give the figure
+# of the whole trace. A window averaged over the whole run instead would
+# lose about half of the data activity, near 8 % of the figure.
+set window [run_driver window --script $preset_script --from 301 $work/wide.txt $work/run]
+set window_power [dict get $window power]
+check "window from cycle 301 runs" [expr {[dict get $window status] == 0 && $window_power ne ""}] \
+    "($window_power mW)"
+if {[numbers $window_power $wide_power]} {
+    check "window matches the whole wide trace" \
+        [expr {abs($window_power - $wide_power) < 0.02 * $wide_power}] \
+        "($window_power mW against $wide_power mW)"
+} else {
+    check "window matches the whole wide trace" 0 "(missing figure)"
 }
+
+# Planted faults
+# Each power_*.patch of tests/faults/ is applied to a copy of the driver, its
+# synthesis script, the replay testbench and rtl/.
+proc faulty_copy {name} {
+    global root work
+    set copy $work/fault_$name
+    file mkdir $copy/flow $copy/tb $copy/rtl
+    foreach path {flow/logic_power.tcl flow/synth_ctrl.tcl tb/lawtick_ctrl_activity_tb.sv} {
+        file copy $root/$path $copy/$path
+    }
+    foreach path [glob -directory $root/rtl *.sv] {
+        file copy $path $copy/rtl
+    }
+    exec patch -p1 -s -d $copy -i $root/tests/faults/power_$name.patch
+    return $copy
+}
+
+set copy [faulty_copy netlist_gate_en]
+set driver $copy/flow/logic_power.tcl
+set result [run_driver fault_netlist_gate_en --script $preset_script $work/locked.txt $copy/run]
+check "a netlist that differs from the RTL fails" [expr {[dict get $result status] != 0
+    && [dict get $result power] eq ""
+    && [string match "*logic_power: FAIL netlist and RTL differ*" [dict get $result output]]}]
+
+set copy [faulty_copy vcd_top_only]
+set driver $copy/flow/logic_power.tcl
+set result [run_driver fault_vcd_top_only --script $preset_script $work/locked.txt $copy/run]
+check "cell pins without activity fail" [expr {[dict get $result status] != 0
+    && [dict get $result power] eq ""
+    && [string match "*logic_power: FAIL *have no activity*" [dict get $result output]]}]
+
+set copy [faulty_copy tdc_late]
+set driver $copy/flow/logic_power.tcl
+set result [run_driver fault_tdc_late --script $preset_script $work/locked.txt $copy/run]
+check "TDC words a cycle late part from the trace" [expr {[dict get $result agree] ne ""
+    && [dict get $result agree] < $locked_cycles}] "([dict get $result agree] of $locked_cycles)"
+set driver $root/flow/logic_power.tcl
+
+# Bad inputs fail
+set bad_traces [dict create \
+    garbled [lreplace $locked_lines 40 40 "40 158000 5 0 8? 579 11 0 1 0"] \
+    code_above_16 [lreplace $locked_lines 40 40 "40 158000 5 0 17 579 11 0 1 0"] \
+    missing_cycle [lreplace $locked_lines 40 40] \
+    short_row [lreplace $locked_lines 40 40 "40 158000 5 0 8 579 11 0 1"] \
+    short_trace [lrange $locked_lines 0 10]]
+dict for {name lines} $bad_traces {
+    write_lines $work/$name.txt $lines
+}
+write_lines $work/garbled_script.txt [list "1 3 12193" "2 5 0x000B0243 # band 11" "20 0 0x000008C5"]
+write_lines $work/late_script.txt [list "1 3 12193" "2 5 0x000B0243" "20 0 0x000008C5" "900 0 0"]
+write_lines $work/unordered_script.txt [list "1 3 12193" "20 0 0x000008C5" "2 5 0x000B0243"]
+write_lines $work/wide_data_script.txt [list "1 3 0x1000000000"]
+
+foreach {name arguments message} [list \
+    "missing trace" [list --script $preset_script $work/absent.txt] "is missing" \
+    "missing script" [list --script $work/absent.txt $work/locked.txt] "is missing" \
+    "garbled trace" [list --script $preset_script $work/garbled.txt] "cannot read" \
+    "code above 16" [list --script $preset_script $work/code_above_16.txt] "is above 16" \
+    "missing cycle" [list --script $preset_script $work/missing_cycle.txt] "where 40 is due" \
+    "short row" [list --script $preset_script $work/short_row.txt] "cannot read" \
+    "short trace" [list --script $preset_script $work/short_trace.txt] "fewer than" \
+    "garbled script" [list --script $work/garbled_script.txt $work/locked.txt] "cannot read" \
+    "write after the trace" [list --script $work/late_script.txt $work/locked.txt] "after the last cycle" \
+    "writes out of order" [list --script $work/unordered_script.txt $work/locked.txt] "not after the last write" \
+    "data wider than 32 bits" [list --script $work/wide_data_script.txt $work/locked.txt] "cannot read" \
+    "window past the trace" [list --script $preset_script --from 700 $work/locked.txt] "beyond the last cycle"] {
+    set result [run_driver bad {*}$arguments $work/run_bad]
+    check "$name fails" [expr {[dict get $result status] != 0 && [dict get $result power] eq ""
+        && [string match "*logic_power: FAIL*$message*" [dict get $result output]]}]
+}
+set result [run_driver usage $work/locked.txt]
+check "a run without --script fails" [expr {[dict get $result status] != 0
+    && [string match "usage:*" [dict get $result output]]}]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

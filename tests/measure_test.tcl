@@ -374,6 +374,86 @@ test transition-levels "levels in the wrong order fail" -body {
     measure::transition {0 1e-9 2e-9} {0 1 1} 0.9 0.1 rise 0 2e-9
 } -returnCodes error -match glob -result {*not in order*}
 
+# Sign of the corrections
+test sign-right "corrections that follow the error" -body {
+    measure::sign_errors {{14 100} {12 101} {8 103} {4 106} {2 108}} 104
+} -result {0 4}
+
+test sign-wrong "a late edge answered by a lower code" -body {
+    measure::sign_errors {{2 100} {3 101} {13 110}} 104
+} -result {3 3}
+
+test sign-dead-zone "codes next to 8 are not judged" -body {
+    measure::sign_errors {{7 90} {9 120} {8 50}} 104
+} -result {0 0}
+
+test sign-garbled "a code above 16 fails" -body {
+    measure::sign_errors {{17 100}} 104
+} -returnCodes error -match glob -result {*not 0 to 16*}
+
+# Agreement of two step responses
+# A PI loop with one cycle of delay, Kp G = 0.14 and Ki G = 1.5e-3, started
+# 6 steps late. The gains are scaled for G0 and the loop runs with G.
+proc step_response {gain {nominal 0.19} {offset 0.0} {count 20}} {
+    set kp [expr {0.14 / $nominal}]
+    set ki [expr {1.5e-3 / $nominal}]
+    set error [expr {6.0}]
+    set integral 0.0
+    set errors {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend errors $error
+        set integral [expr {$integral + $ki * $error}]
+        set fine [expr {$integral + $kp * $error}]
+        set error [expr {$error - $gain * $fine + $offset}]
+    }
+    return [lrange $errors 1 end]
+}
+
+test agreement-identical "an identical pair reads zero" -body {
+    set a [step_response 0.19]
+    near [measure::agreement_pct $a $a 6.0] 0.0 1e-9
+} -result 1
+
+test agreement-half-gain "half the loop gain reads above 20 %" -body {
+    expr {[measure::agreement_pct [step_response 0.095] [step_response 0.19] 6.0] > 20.0}
+} -result 1
+
+test agreement-double-gain "twice the loop gain reads above 20 %" -body {
+    expr {[measure::agreement_pct [step_response 0.38] [step_response 0.19] 6.0] > 20.0}
+} -result 1
+
+test agreement-both-orders "the figure does not depend on the order" -body {
+    set a [step_response 0.38]
+    set b [step_response 0.19]
+    near [measure::agreement_pct $a $b 6.0] [measure::agreement_pct $b $a 6.0] 1e-9
+} -result 1
+
+test agreement-offset-both "an offset given to both runs reads zero" -body {
+    set offset [expr {0.19 * 1.0}]
+    set a [step_response 0.19 0.19 $offset]
+    near [measure::agreement_pct $a $a 6.0] 0.0 1e-9
+} -result 1
+
+test agreement-offset-one "an offset of one code given to one run alone is seen" -body {
+    set a [step_response 0.34 0.34 0.34]
+    set b [step_response 0.34 0.34]
+    expr {[measure::agreement_pct $a $b 6.0] > 20.0}
+} -result 1
+
+test agreement-window "only the first twelve edges count" -body {
+    set a [concat [lrepeat 12 1.0] [lrepeat 5 9.0]]
+    set b [lrepeat 17 1.0]
+    near [measure::agreement_pct $a $b 6.0] 0.0 1e-9
+} -result 1
+
+test agreement-short "a trajectory shorter than the window fails" -body {
+    measure::agreement_pct {1 2 3} {1 2 3} 6.0
+} -returnCodes error -match glob -result {*fewer than the window*}
+
+test agreement-garbled "a garbled edge error fails" -body {
+    measure::agreement_pct [concat x [lrepeat 11 1.0]] [lrepeat 12 1.0] 6.0
+} -returnCodes error -match glob -result {*not a number*}
+
 # Report
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -7,6 +7,9 @@ namespace eval dco {
     variable cells {idac dco_core ddlc vref_bias dco}
     variable enable_at 50e-12
     variable periods 5
+    variable fine_top 1023
+    variable fine_middle 512
+    variable binary_bits 6
     # Operating-point settings, tried in turn (see doc/notes/dco-operating-point.md)
     variable settings {{rshunt=1e10 gminsteps=0} {rshunt=1e10}}
 }
@@ -28,7 +31,7 @@ proc dco::run_deck {dir name script} {
 
 # Rough frequency of a code at tt, used only to size a run
 proc dco::guess {band fine} {
-    set ideal [expr {1.0e9 + 0.16e9 * $band + 0.29e9 * $fine / 255.0}]
+    set ideal [expr {1.0e9 + 0.16e9 * $band + 1.14e6 * $fine}]
     return [expr {$ideal / (1.0 + 45e-12 * $ideal)}]
 }
 
@@ -38,8 +41,10 @@ proc dco::guess {band fine} {
 # starts settled. DCO_EN rises at enable_at through a small inverter.
 proc dco::deck {corner band fine stop {enable_at ""}} {
     variable cells
+    variable fine_top
     if {$enable_at eq ""} { set enable_at $::dco::enable_at }
-    if {$band < 0 || $band > 31 || $fine < 0 || $fine > 255} {
+    if {![string is integer -strict $band] || ![string is integer -strict $fine]
+        || $band < 0 || $band > 31 || $fine < 0 || $fine > $fine_top} {
         error "dco: code $band/$fine is out of range"
     }
     set lines [list "* DCO at band $band, fine $fine" [spice::header $corner] [spice::netlist_include $cells]]
@@ -49,7 +54,7 @@ proc dco::deck {corner band fine stop {enable_at ""}} {
     lappend lines "" "* Control inputs through small inverters"
     set inputs {}
     for {set k 4} {$k >= 0} {incr k -1} { lappend inputs BAND$k [expr {($band >> $k) & 1}] }
-    for {set k 7} {$k >= 0} {incr k -1} { lappend inputs FINE$k [expr {($fine >> $k) & 1}] }
+    for {set k 9} {$k >= 0} {incr k -1} { lappend inputs FINE$k [expr {($fine >> $k) & 1}] }
     foreach {pin level} $inputs {
         lappend lines "V$pin ${pin}_in 0 [expr {$level ? 0 : "{vdd}"}]"
         lappend lines "Ninv${pin}n $pin ${pin}_in 0 0 nmos_lvt l=20n nfin=1 nf=1"
@@ -62,7 +67,7 @@ proc dco::deck {corner band fine stop {enable_at ""}} {
 
     lappend lines "" "* Bias and oscillator"
     lappend lines "Xbias BIAS_EN vref vbp vdd 0 vref_bias"
-    lappend lines "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck vdd 0 dco"
+    lappend lines "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck vdd 0 dco"
 
     # Stand in for the divider and output gate inputs
     lappend lines "" "* Clock load"
@@ -196,18 +201,19 @@ proc dco::frequency {dir band fine} {
     return [dict get [measure_code $dir $band $fine] frequency]
 }
 
-# Band whose fine-range centre is nearest a frequency, by bisection at fine 128
+# Band whose mid-code is nearest a frequency, by bisection at mid-code
 proc dco::band_for {frequency dir} {
+    variable fine_middle
     set measured [dict create]
     set low 0
     set high 31
-    dict set measured $low [dco::frequency $dir $low 128]
-    dict set measured $high [dco::frequency $dir $high 128]
+    dict set measured $low [dco::frequency $dir $low $fine_middle]
+    dict set measured $high [dco::frequency $dir $high $fine_middle]
     if {$frequency <= [dict get $measured $low]} { return $low }
     if {$frequency >= [dict get $measured $high]} { return $high }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        dict set measured $middle [dco::frequency $dir $middle 128]
+        dict set measured $middle [dco::frequency $dir $middle $fine_middle]
         if {[dict get $measured $middle] < $frequency} { set low $middle } else { set high $middle }
     }
     return [nearest $measured $frequency]
@@ -227,7 +233,7 @@ proc dco::nearest {centres target} {
 
 # Least overlap of adjacent bands, in percent of the narrower band
 #
-# ranges is a dict of band to {f_fine0 f_fine255}. Bands that were not run are
+# ranges is a dict of band to {f_fine0 f_fine1023}. Bands that were not run are
 # skipped, so only bands one apart are compared.
 proc dco::overlap_pct {ranges} {
     set worst ""
@@ -247,18 +253,20 @@ proc dco::overlap_pct {ranges} {
     return $worst
 }
 
-# Band whose fine range holds a frequency nearest its centre, and the fine code
+# Band whose fine range holds a frequency nearest mid-code, and the fine code
 #
 # Returns {band code}, with the code interpolated linearly from the two ends,
 # or an empty list when no band holds the frequency.
 proc dco::locate {ranges target} {
+    variable fine_top
+    variable fine_middle
     set best {}
     set best_distance ""
     dict for {band range} $ranges {
         lassign $range low high
         if {$target < $low || $target > $high} continue
-        set code [expr {255.0 * ($target - $low) / ($high - $low)}]
-        set distance [expr {abs($code - 127.5)}]
+        set code [expr {$fine_top * ($target - $low) / ($high - $low)}]
+        set distance [expr {abs($code - $fine_middle)}]
         if {$best_distance eq "" || $distance < $best_distance} {
             set best [list $band $code]
             set best_distance $distance
@@ -280,4 +288,84 @@ proc dco::fit_td {pairs} {
         lappend differences [expr {1.0 / $actual - 1.0 / $ideal}]
     }
     return [measure::mean $differences]
+}
+
+# Sources of the fine cells: the binary bits from bit 0, then the unary cells
+proc dco::fine_sources {} {
+    variable binary_bits
+    variable fine_top
+    set names {}
+    for {set k 0} {$k < $binary_bits} {incr k} { lappend names nfs$k }
+    for {set cell 1} {$cell <= ($fine_top >> $binary_bits)} {incr cell} { lappend names nfu$cell }
+    return $names
+}
+
+# Output current of every code from one seed's printed values
+#
+# Fails when a value is missing or when the cells do not add up to the
+# output change from code 0 to 1023 within 1 %. The bias settles to a
+# slightly different VBP in each operating point, and the band units move
+# with it by up to about 0.5 % of the fine range.
+proc dco::code_currents {values} {
+    set names [list output_bottom output_top]
+    foreach source [fine_sources] { lappend names cell_$source leak_$source }
+    foreach name $names {
+        if {![dict exists $values $name]} { error "dco: $name was not printed" }
+        if {![string is double -strict [dict get $values $name]]} { error "dco: $name is [dict get $values $name]" }
+    }
+    set bottom [dict get $values output_bottom]
+    set top [dict get $values output_top]
+    variable binary_bits
+    set binary {}
+    set unary {}
+    foreach source [fine_sources] {
+        set step [expr {[dict get $values cell_$source] - [dict get $values leak_$source]}]
+        if {[string match nfs* $source]} { lappend binary $step } else { lappend unary $step }
+    }
+    set sum [expr {[tcl::mathop::+ {*}$binary] + [tcl::mathop::+ {*}$unary]}]
+    set lsb [expr {($top - $bottom) / double($::dco::fine_top)}]
+    if {$lsb <= 0} { error "dco: the fine range does not rise" }
+    if {abs($sum - ($top - $bottom)) > 0.01 * ($top - $bottom)} {
+        error "dco: the cells add up to [format %.4g $sum] A, not [format %.4g [expr {$top - $bottom}]] A"
+    }
+    set currents {}
+    for {set code 0} {$code <= $::dco::fine_top} {incr code} {
+        set current $bottom
+        for {set k 0} {$k < $binary_bits} {incr k} {
+            if {($code >> $k) & 1} { set current [expr {$current + [lindex $binary $k]}] }
+        }
+        for {set cell 1} {$cell <= ($code >> $binary_bits)} {incr cell} {
+            set current [expr {$current + [lindex $unary [expr {$cell - 1}]]}]
+        }
+        lappend currents $current
+    }
+    return $currents
+}
+
+# Worst DNL over a range of codes, with the LSB from the end points
+#
+# currents is the list of output currents by code. Returns
+# {low low_code high high_code lsb}, each DNL at the step into that code.
+proc dco::range_dnl {currents lowest highest} {
+    if {[llength $currents] != $::dco::fine_top + 1} { error "dco: [llength $currents] codes, not [expr {$::dco::fine_top + 1}]" }
+    if {$lowest < 1 || $highest > $::dco::fine_top || $lowest > $highest} { error "dco: codes $lowest to $highest are out of range" }
+    set lsb [expr {([lindex $currents end] - [lindex $currents 0]) / double($::dco::fine_top)}]
+    if {$lsb <= 0} { error "dco: the fine range does not rise" }
+    set low ""
+    set high ""
+    for {set code $lowest} {$code <= $highest} {incr code} {
+        set dnl [expr {([lindex $currents $code] - [lindex $currents [expr {$code - 1}]]) / $lsb - 1.0}]
+        if {$low eq "" || $dnl < $low} { set low $dnl; set low_code $code }
+        if {$high eq "" || $dnl > $high} { set high $dnl; set high_code $code }
+    }
+    return [list $low $low_code $high $high_code $lsb]
+}
+
+# Fine code where a line through two measured codes meets the target
+proc dco::crossing {code frequency other_code other_frequency target} {
+    if {$other_frequency == $frequency} { error "dco: codes $code and $other_code give the same frequency" }
+    if {($other_frequency - $frequency) * ($other_code - $code) < 0} {
+        error "dco: the frequency falls from code $code to $other_code"
+    }
+    return [expr {$code + ($target - $frequency) * ($other_code - $code) / ($other_frequency - $frequency)}]
 }

@@ -405,3 +405,52 @@ proc measure::transition {time values low high direction from to} {
     if {[llength $times] == 0} { error "measure: no $direction edge in the window" }
     return [mean $times]
 }
+
+# Corrections of the wrong sign against the phase error
+#
+# Each cycle is {code fine}: the TDC code that the logic read and the fine code
+# that it set from it. The correction is the fine code less the code held before
+# release. Only codes at least margin steps from 8 count, where the proportional
+# path outweighs the half code that the preset may be off.
+proc measure::sign_errors {cycles held {margin 2}} {
+    variable number
+    if {[llength $cycles] == 0} { error "measure: no cycle to check the sign of" }
+    if {![regexp $number $held]} { error "measure: held code '$held' is not a number" }
+    set errors 0
+    set judged 0
+    foreach cycle $cycles {
+        if {[llength $cycle] != 2} { error "measure: cycle '$cycle' is not a code and a fine code" }
+        lassign $cycle code fine
+        if {![string is integer -strict $code] || $code < 0 || $code > 16} {
+            error "measure: TDC code '$code' is not 0 to 16"
+        }
+        if {![regexp $number $fine]} { error "measure: fine code '$fine' is not a number" }
+        set phase_error [expr {8 - $code}]
+        if {abs($phase_error) < $margin} continue
+        incr judged
+        if {($fine - $held) * $phase_error < 0} { incr errors }
+    }
+    return [list $errors $judged]
+}
+
+# RMS difference of two edge-error trajectories, in percent of the step
+#
+# Both lists start at the first edge after the first correction, and the
+# window covers that many edges of each.
+proc measure::agreement_pct {model transistor step {window 12}} {
+    variable number
+    if {![regexp $number $step] || $step == 0} { error "measure: step '$step' is not a non-zero number" }
+    foreach list [list $model $transistor] what {model transistor} {
+        if {[llength $list] < $window} {
+            error "measure: [llength $list] $what edge errors, fewer than the window of $window"
+        }
+        foreach value [lrange $list 0 [expr {$window - 1}]] {
+            if {![regexp $number $value]} { error "measure: $what edge error '$value' is not a number" }
+        }
+    }
+    set sum 0.0
+    foreach a [lrange $model 0 [expr {$window - 1}]] b [lrange $transistor 0 [expr {$window - 1}]] {
+        set sum [expr {$sum + ($a - $b) ** 2}]
+    }
+    return [expr {100.0 * sqrt($sum / $window) / abs($step)}]
+}

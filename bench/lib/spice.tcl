@@ -111,19 +111,21 @@ proc spice::run_dir {name corner} {
     return $dir
 }
 
-# Write .spiceinit so that ngspice loads the FinFET model on one thread
-proc spice::prepare {dir} {
+# Write .spiceinit so that ngspice loads the FinFET model, and any other
+# compiled Verilog-A, on one thread
+proc spice::prepare {dir {osdi {}}} {
     global env
     file mkdir $dir
     set handle [open [file join $dir .spiceinit] w]
     puts $handle "set num_threads=1"
     puts $handle "osdi $env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+    foreach library $osdi { puts $handle "osdi $library" }
     close $handle
 }
 
 # Run one deck in batch mode and fail on any error or unfinished analysis
-proc spice::run {dir deck {log ""}} {
-    prepare $dir
+proc spice::run {dir deck {log ""} {osdi {}}} {
+    prepare $dir $osdi
     if {$log eq ""} { set log [file rootname [file tail $deck]].log }
     set here [pwd]
     cd $dir

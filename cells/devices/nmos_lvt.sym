@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist nmos_lvt l=@L nfin=@NFIN nf=@NF"
-template="name=N1 L=20n NFIN=2 NF=1"
+format="@name @pinlist nmos_lvt l=@L nfin=@NFIN nf=@NF delvtrand=\{ @VTMC * agauss(0, vt_sigma_mv * 1e-3 / sqrt( @NFIN * @NF * @L / 20n ), 1)\}"
+template="name=N1 L=20n NFIN=2 NF=1 VTMC=0"
 }
 V {}
 S {}

@@ -1,9 +1,8 @@
-# Loop filter synthesis
+# Control logic synthesis
 
 yosys -import
 
 # Locate inputs and outputs
-set root [file dirname [file dirname [file normalize [info script]]]]
 set platform $::env(FLOW_HOME)/platforms/asap7
 set run_dir [file normalize $::env(POWER_RUN_DIR)]
 set period_ps 4000
@@ -23,14 +22,19 @@ foreach pattern {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*} {
   lappend dont_use -dont_use $pattern
 }
 
+# Sources listed by the power driver
+set handle [open $run_dir/sources.txt r]
+set sources [split [string trim [read $handle]] \n]
+close $handle
+
 # Read the cells and the design
 read_liberty -overwrite -setattr liberty_cell -lib {*}$libs
-read_slang -D SYNTHESIS --top lawtick_filter $root/rtl/lawtick_filter.sv
+read_slang -D SYNTHESIS --top lawtick_ctrl {*}$sources
 setattr -unset init
-hierarchy -check -top lawtick_filter
+hierarchy -check -top lawtick_ctrl
 
 # Run the generic synthesis
-synth -flatten -top lawtick_filter -extra-map $::env(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
+synth -flatten -top lawtick_ctrl -extra-map $::env(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
 renames -wire
 opt -purge
 
@@ -63,4 +67,4 @@ insbuf -buf BUFx2_ASAP7_75t_R A Y
 tee -o $run_dir/synth_check.txt check
 check -assert -mapped
 tee -o $run_dir/synth_stat.txt stat {*}$lib_args
-write_verilog -noattr -noexpr -nohex -nodec $run_dir/lawtick_filter_netlist.v
+write_verilog -noattr -noexpr -nohex -nodec $run_dir/lawtick_ctrl_netlist.v

@@ -1,0 +1,340 @@
+# Closed-loop decks for Lawtick benches
+
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval loop {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable reference_period 4e-9
+    variable reference_start 1e-9
+    variable max_step 2e-12
+    variable coarse_step 40e-12
+    variable sample_step 20e-12
+    variable corner tt
+
+    # Outputs of lawtick_ctrl in the order of its d_cosim vector, MSB first
+    variable outputs {bias_en dco_en div_rstb gate_en div_n3 div_n2 div_n1 div_n0
+        band4 band3 band2 band1 band0
+        fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0}
+    variable tdc_nodes {tdc15 tdc14 tdc13 tdc12 tdc11 tdc10 tdc9 tdc8
+        tdc7 tdc6 tdc5 tdc4 tdc3 tdc2 tdc1 tdc0}
+
+    # Keep both on one line when they go into deck text
+    set outputs [list {*}$outputs]
+    set tdc_nodes [list {*}$tdc_nodes]
+}
+
+# Compile lawtick_ctrl and its d_cosim wrapper for Icarus
+proc loop::compile_ctrl {dir} {
+    variable root
+    set sources [lsort [glob -nocomplain [file join $root rtl *.sv]]]
+    set sources [lsearch -all -inline -not -glob $sources *_cosim.sv]
+    if {[llength $sources] == 0} { error "loop: no logic sources in rtl/" }
+    lappend sources [file join $root model lawtick_ctrl_cosim.sv]
+    set vvp [file join $dir lawtick_ctrl_cosim.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>@1} message]} {
+        error "loop: iverilog failed on lawtick_ctrl: $message"
+    }
+    return $vvp
+}
+
+# Write a register script for the d_cosim wrapper
+#
+# writes is a list of {cycle address data}, with cycles counted in CKREF
+# rising edges after reset.
+proc loop::write_script {path writes} {
+    set lines [list "# cycle address data"]
+    foreach write $writes {
+        lassign $write cycle address data
+        lappend lines [format "%d %d 0x%x" $cycle $address $data]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Rising edges of the reference
+#
+# The first fast_edges edges come every half nanosecond, while the registers are
+# written and the DCO is still held off, so that the 16 cycles that the logic
+# needs to scale its gains cost little simulated time. The reference then runs
+# at 250 MHz, and from edge stretch_edge on every edge is delay later, which
+# steps the phase of the reference against an oscillator that already runs.
+# Edges are counted from 1, as the logic counts its cycles.
+proc loop::reference_edges {stop fast_edges {stretch_edge ""} {delay 0.0}} {
+    variable reference_period
+    variable reference_start
+    set edges {}
+    set t $reference_start
+    for {set edge 1} {$t < $stop} {incr edge} {
+        set shift [expr {$stretch_edge ne "" && $edge >= $stretch_edge ? $delay : 0.0}]
+        lappend edges [expr {$t + $shift}]
+        set t [expr {$t + ($edge < $fast_edges ? 0.5e-9 : $reference_period)}]
+    }
+    return $edges
+}
+
+# Reference source with the same edges as reference_edges
+#
+# lawtick_ref makes the waveform from time alone, so it sets no breakpoint:
+# ngspice restarts its integration at every breakpoint, which ties the time
+# grid to the reference and pulls the DCO numerically (notes/loop-pulling.md).
+proc loop::reference_source {fast_edges {stretch_edge ""} {delay 0.0}} {
+    variable reference_period
+    variable reference_start
+    if {$stretch_edge eq ""} { set stretch_edge 0 }
+    if {$stretch_edge != 0 && $stretch_edge < $fast_edges + 2} {
+        error "loop: the reference can be stretched only from edge [expr {$fast_edges + 2}] on"
+    }
+    return [list [format ".model reference lawtick_ref vdd={vdd} first=%.6g fast=0.5e-9 fast_edges=%d period=%.6g stretch_edge=%d delay=%.6g" \
+        $reference_start $fast_edges $reference_period $stretch_edge $delay] "Nref ref_source reference"]
+}
+
+# Compile the bench's Verilog-A helpers: the reference shaper and the step bound
+proc loop::compile_helpers {dir} {
+    variable root
+    file mkdir $dir
+    set libraries {}
+    foreach name {lawtick_ref lawtick_step} {
+        set library [file join $dir $name.osdi]
+        if {[catch {exec openvaf [file join $root model $name.va] -o $library 2>@1} message]} {
+            error "loop: openvaf failed on $name.va: $message"
+        }
+        if {![file exists $library]} { error "loop: openvaf wrote no $library" }
+        lappend libraries $library
+    }
+    return $libraries
+}
+
+# d_cosim instance of lawtick_ctrl with its bridges and output buffers
+#
+# The logic reads CKREF, DIV and the TDC bits through adc_bridge and drives
+# every analog control through a dac_bridge and a logic_buf, so the blocks see
+# transistor edges.
+proc loop::ctrl_lines {vvp script trace div_node} {
+    variable outputs
+    variable tdc_nodes
+    set digital_in [list ckref_d rst_n_d div_d]
+    foreach node $tdc_nodes { lappend digital_in ${node}_d }
+    set digital_out {}
+    set analog_out {}
+    foreach name $outputs {
+        lappend digital_out ${name}_d
+        lappend analog_out ${name}_x
+    }
+    set lines [list \
+        ".model lawtick_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p" \
+        ".model lawtick_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p" \
+        ".model lawtick_ctrl d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"$vvp\" \"+script=$script\" \"+trace=$trace\"\]" \
+        "abridge_in \[ckref rst_n $div_node $tdc_nodes\] \[$digital_in\] lawtick_to_digital" \
+        "actrl \[$digital_in\] \[$digital_out\] lawtick_ctrl" \
+        "abridge_out \[$digital_out\] \[$analog_out\] lawtick_to_analog"]
+    foreach name $outputs {
+        lappend lines "X$name ${name}_x $name vlogic 0 logic_buf"
+    }
+    return $lines
+}
+
+# Deck of the whole transistor loop
+#
+# settings: reference (arguments of reference_source), script, trace, stop,
+# release (reset release)
+proc loop::transistor_deck {vvp settings} {
+    variable outputs
+    variable tdc_nodes
+    variable max_step
+    variable sample_step
+    dict with settings {}
+    variable corner
+    set lines [list "Lawtick loop on transistors" [spice::header $corner] [spice::netlist_include] ""]
+    lappend lines "* Supplies" "Vdd vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}" ""
+
+    # Reference from off the block, behind its source resistance
+    lappend lines "* Reference" {*}[reference_source {*}$reference] "Rref ref_source ref_in 1k" ""
+
+    # Logic
+    lappend lines "* Logic" "Vrst_n rst_n 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})"
+    lappend lines {*}[ctrl_lines $vvp $script $trace div] ""
+
+    # Lawtick and its loads
+    set fine_nodes [lrange $outputs 13 end]
+    set band_nodes [lrange $outputs 8 12]
+    # Hold BIAS_EN high from the start, so that the operating point has the
+    # bias settled. The bias needs about 0.2 us, which a deck that starts in
+    # lock does not simulate, and the logic's own BIAS_EN drives only its load.
+    lappend lines "* Bias enabled before the run" "Vbias_on bias_on_x 0 {vdd}" \
+        "Xbias_on bias_on_x bias_on vlogic 0 logic_buf" "Cbias_en bias_en 0 {wire_ff*1f}"
+    set ports [list ref_in bias_on dco_en {*}$band_nodes {*}$fine_nodes \
+        div_n3 div_n2 div_n1 div_n0 div_rstb gate_en ckref div {*}$tdc_nodes ckout vdd 0]
+    lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f"
+    set index 0
+    foreach net [lrange $ports 0 end-3] {
+        lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
+    }
+
+    # Keep only the probed vectors
+    # The control block quits when it is done, because batch mode would
+    # otherwise look for analyses in the netlist and report it empty.
+    # Storing every node of about a thousand devices at every time point costs
+    # memory and time.
+    set probes [list ckref div xlawtick.ck ckout dco_en gate_en vdd#branch]
+    # Currents converge to 0.1 nA rather than 1 pA, because at 1 pA Newton
+    # could stall on the supply and bridge currents after a cut step.
+    # run_deck puts the operating-point settings in place of @OPTIONS@.
+    lappend lines "" ".options method=trap abstol=1e-10 @OPTIONS@" ".control" \
+        "save [join $probes { }]" \
+        "tran $sample_step $stop 0 $max_step" \
+        "rusage totiter traniter tranpoints accept rejected time" \
+        "wrdata edges.txt v(ckref) v(div) v(xlawtick.ck) v(ckout) v(dco_en) v(gate_en) i(vdd)" \
+        "echo analysis_done" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Run a deck text in its own folder and return {dir log seconds}
+#
+# The operating point is tried with 1 GOhm from every node to ground, as the
+# TDC decks have it, by source stepping and then by gmin stepping. The
+# samplers' latch rails float while they track, and at ff the settling deck
+# finds no operating point with 10 GOhm or none.
+proc loop::run_deck {dir name text {osdi {}}} {
+    file mkdir $dir
+    set failures {}
+    foreach setting {{rshunt=1e9 gminsteps=0} {rshunt=1e9}} {
+        set handle [open [file join $dir $name] w]
+        puts $handle [string map [list @OPTIONS@ $setting] $text]
+        close $handle
+        set started [clock milliseconds]
+        if {![catch {spice::run $dir $name "" $osdi} log]} {
+            return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}]]
+        }
+        lappend failures "$setting: $log"
+        if {![regexp {operating point|op failed|gmin|source stepping|singular} $log]} break
+    }
+    error "loop: $name failed: [join $failures {; }]"
+}
+
+# Rising edges of the transistor waveforms
+proc loop::edges {dir vdd} {
+    set data [measure::read_wrdata [file join $dir edges.txt] {ckref div ck ckout dco_en gate_en supply}]
+    set time [dict get $data time]
+    set half [expr {$vdd / 2.0}]
+    set hysteresis [expr {0.1 * $vdd}]
+    set result [dict create data $data]
+    foreach name {ckref div ck ckout dco_en gate_en} {
+        dict set result $name [measure::crossings $time [dict get $data $name] $half rise $hysteresis]
+    }
+    return $result
+}
+
+# Read the wrapper's trace: one dict a reference cycle
+proc loop::read_trace {path} {
+    if {![file exists $path]} { error "loop: no logic trace $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set columns {}
+    set rows {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "#"} {
+            set columns [regexp -all -inline {\w+} $line]
+            continue
+        }
+        if {[llength $columns] == 0} { error "loop: trace $path has no header" }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            error "loop: trace $path line '$line' has [llength $fields] fields for [llength $columns] columns"
+        }
+        set row [dict create]
+        foreach column $columns field $fields {
+            if {![string is integer -strict $field]} { error "loop: trace $path holds '$field' in column $column" }
+            dict set row $column $field
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} { error "loop: trace $path holds no cycle" }
+    return $rows
+}
+
+# Deck of the settling run
+#
+# The model's oscillator and divider phase drive DIV through the divider's own
+# output stage, and the product's reference buffer, TDC and logic close the
+# loop. settings: oscillator (model parameters), reference (arguments of
+# reference_source), edges (its rising edges), script, trace, stop, release,
+# and coarse_from: the time from which the step may grow between
+# reference edges (the stop for a fine step throughout).
+proc loop::settling_deck {vvp settings} {
+    variable outputs
+    variable tdc_nodes
+    variable max_step
+    variable coarse_step
+    variable reference_period
+    variable sample_step
+    dict with settings {}
+    variable corner
+    set lines [list "Lawtick settling run" [spice::header $corner] [spice::netlist_include] ""]
+    lappend lines "* Supplies" "Vdd vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}" ""
+    lappend lines "* Reference" {*}[reference_source {*}$reference] "Rref ref_source ref_in 1k" ""
+    lappend lines "* Logic" "Vrst_n rst_n 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})"
+    lappend lines {*}[ctrl_lines $vvp $script $trace div] ""
+
+    # Oscillator and divider phase of the model
+    set nodes [dict create drift 0 ck ck_model div div_model lead lead]
+    foreach name [lrange $outputs 4 end] { dict set nodes $name $name }
+    dict set nodes dco_en dco_en
+    foreach node $tdc_nodes { dict set nodes $node model_$node }
+    lappend lines "* Oscillator" [model::osc_card oscillator [dict merge $oscillator {steps 0}]] \
+        [model::osc_instance oscillator oscillator $nodes] ""
+
+    # Bound the step near every reference edge from coarse_from on
+    # The slow reference edges follow the last of the fast ones every period.
+    set slow [lindex $edges end]
+    set tref0 [expr {$slow - $reference_period * floor(($slow - $coarse_from) / $reference_period)}]
+    lappend lines "* Time step" \
+        [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g fine=%.6g coarse=%.6g" \
+            $coarse_from $tref0 $reference_period $max_step $coarse_step] \
+        "Nstep step_node step_bound" ""
+
+    # Divider output stage, reference buffer and TDC
+    lappend lines "* Blocks on transistors" \
+        "Xdiv_drive div_model div_model_n vdd 0 gate_inv" \
+        "Xdiv_output div_model_n div vdd 0 gate_inv_x4" \
+        "Xrefbuf ref_in ckref vdd 0 refbuf" \
+        "Xtdc div ckref $tdc_nodes vdd 0 tdc"
+    set index 0
+    foreach net [concat ref_in ckref div div_model_n $tdc_nodes [lrange $outputs 0 end]] {
+        lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
+    }
+
+    # Quit from the control block, as in the transistor deck
+    lappend lines "" ".options method=trap abstol=1e-10 @OPTIONS@" ".control" \
+        "save ckref div lead" \
+        "tran $sample_step $stop 0 $coarse_step" \
+        "rusage totiter traniter tranpoints accept rejected time" \
+        "wrdata edges.txt v(ckref) v(div) v(lead)" \
+        "echo analysis_done" "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Rising edges of CKREF and DIV at the TDC's ports
+proc loop::port_edges {dir vdd} {
+    set data [measure::read_wrdata [file join $dir edges.txt] {ckref div lead}]
+    set time [dict get $data time]
+    set half [expr {$vdd / 2.0}]
+    set hysteresis [expr {0.1 * $vdd}]
+    return [dict create \
+        ckref [measure::crossings $time [dict get $data ckref] $half rise $hysteresis] \
+        div [measure::crossings $time [dict get $data div] $half rise $hysteresis]]
+}
+
+# Edge errors (DIV minus CKREF) at reference edges after a time
+proc loop::errors_after {reference divided after} {
+    set kept {}
+    foreach edge $reference {
+        if {$edge > $after} { lappend kept $edge }
+    }
+    if {[llength $kept] < 2} { error "loop: fewer than two reference edges after [format %.3g $after] s" }
+    return [list $kept [measure::edge_errors $kept $divided]]
+}

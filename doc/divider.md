@@ -32,7 +32,7 @@ When DIV_RSTB rises while CK is low, as in a cold start, DIV rises on the second
 
 ## Timing
 
-The critical path runs from CK through the last flop, the feedback gate and a mux to the entry flop, well inside a 152 ps period at 6.6 GHz. The TSPC output of the last flop dips by about 150 mV at each CK rising edge while it is high. The two inverters in front of DIV remove the dip, and DIV stays within 1 mV of the rails.
+The critical path runs from CK through the last flop, the feedback gate and a mux to the entry flop, inside a 132 ps period at 7.6 GHz. The TSPC output of the last flop dips by about 150 mV at each CK rising edge while it is high. The two inverters in front of DIV remove the dip, and DIV stays within 1 mV of the rails.
 
 ## Size
 
@@ -48,7 +48,7 @@ Every figure comes from the schematic netlists (with wire load) in bench/divider
 
 | Figure | Value |
 |---|---|
-| wrong output periods, N = 6 to 12 at 6.6 and 3.0 GHz (divider.count_errors) | 0 |
+| wrong output periods, N = 6 to 12 at 7.6 and 3.0 GHz (divider.count_errors) | 0 |
 | DIV high time for N = 6, 7, 8, 9, 10, 11, 12 (CK cycles) | 2.97, 2.96, 3.97, 3.97, 4.97, 4.96, 5.97 |
 | CK rising edges from DIV_RSTB rising (CK low) to DIV rising | 2 |
 | CK to DIV delay, rising | 37.9 ps |
@@ -60,6 +60,6 @@ The high time is measured at half the supply, so it reads a few hundredths of a 
 
 bench/divider_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). CK comes from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. DIV_N and DIV_RSTB come from pulses through one-fin inverters, which stand for the logic's output buffers. DIV is loaded with 3 fF, which stands for the TDC input and its wire.
 
-Each run starts from the operating point with CK low and DIV_RSTB low, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. DIV_RSTB rises 300 ps before the clock starts. The bench then steps the ratio from 6 to 12, three periods each, and writes each new ratio half a period after a DIV rising edge. It counts the CK rising edges between DIV rising edges and compares each period with the ratio in force. A DIV edge while reset is held, or a missing or extra period, counts as an error. The run is made at 6.6 GHz, above the DCO's top band at every corner (6.44 GHz at ff, from bench/dco_tb.tcl), and again at 3.0 GHz, where the supply current is averaged over the three N = 12 periods. The two runs take about 90 s of CPU at tt.
+Each run starts from the operating point with CK low and DIV_RSTB low, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. DIV_RSTB rises 300 ps before the clock starts. The bench then steps the ratio from 6 to 12, three periods each, and writes each new ratio half a period after a DIV rising edge. It counts the CK rising edges between DIV rising edges and compares each period with the ratio in force. A DIV edge while reset is held, or a missing or extra period, counts as an error. The run is made at 7.6 GHz, above the DCO's top band at every corner (7.35 GHz at ff, from bench/dco_tb.tcl), and again at 3.0 GHz, where the supply current is averaged over the three N = 12 periods. The two runs take about 90 s of CPU at tt.
 
 The bench prints each figure as a line such as `count_errors = 0`, and sign-off adds the bench name (divider.count_errors). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`).

@@ -1,73 +1,89 @@
 # Logic power
 
-The logic's share of the loop power is computed from the synthesised netlist of the loop filter (lawtick_filter) and the activity of a trace of TDC codes. Yosys maps the RTL to the ASAP7 standard cells of the flow's platform, Icarus replays the trace at 250 MHz into the netlist and writes a VCD, and OpenSTA reads that VCD and reports internal, switching and leakage power at the typical corner. The figure covers the filter only. The other logic modules add to it once they are written.
+The logic's share of the loop power is computed from the synthesised netlist of the whole control logic (lawtick_ctrl, every module in rtl/ except the d_cosim wrappers) and the activity of one run. Yosys maps the RTL to the ASAP7 standard cells of the flow's platform. Icarus replays the run's register writes and TDC codes at 250 MHz into the RTL and into the netlist, checks that every output agrees on every cycle, and writes a VCD of the netlist. OpenSTA reads that VCD and reports internal, switching and leakage power at the typical corner. The RTL is read from rtl/ at the time of the run, so the figure always belongs to the current logic.
 
 ## Running
 
 ```
-tclsh flow/logic_power.tcl TRACE [RUN_DIR]
+tclsh flow/logic_power.tcl --script SCRIPT [--from CYCLE] TRACE [RUN_DIR]
 ```
 
-RUN_DIR defaults to build/work/power/run and is cleared at the start. FLOW_HOME must point to the flow, and yosys, iverilog, vvp and sta must be on the path. A run takes about 6 s. The script prints each step and ends with the line
+| Argument | Meaning |
+|---|---|
+| --script SCRIPT | register script of the run, in the format of the wrapper's +script (required) |
+| --from CYCLE | first cycle of the activity window (default 1, the whole trace) |
+| TRACE | trace that the d_cosim wrapper wrote with +trace in the same run |
+| RUN_DIR | run folder, build/work/power/run by default, cleared at the start |
+
+FLOW_HOME must point to the flow, and yosys, iverilog, vvp, sta and timeout must be on the path. A run of the 600-cycle locked trace takes about 70 s of one core, 40 s of it in synthesis. The script prints each step and ends with
 
 ```
-logic_power_mw = 0.02348
+logic_power_netlist = synthesised
+logic_power_cells = 9275
+logic_power_mw = 0.38880
 ```
 
-which is the sum of internal, switching and leakage power. It exits with status 1 when the trace is missing or cannot be read, when a tool fails or runs for more than 120 s, when the netlist and the RTL disagree on any cycle of the trace, when OpenSTA prints an error or a warning, or when more than 1 % of the cell and port pins have no activity from the VCD. Pins clocked by ckref take their activity from the clock, which agrees with the VCD.
+where the last line is the sum of internal, switching and leakage power over the window. The script prints "logic_power: FAIL" and a reason and exits with status 1 when the trace or the script is missing or has a line it cannot read, when a tool fails or runs for more than 300 s, when the netlist and the RTL disagree on any output of any cycle, when OpenSTA prints an error or a warning, or when more than 1 % of the cell and port pins have no activity from the VCD. Pins clocked by CKREF or DIV take their activity from the clock, which agrees with the VCD. A wrong usage exits with status 2.
 
 | File in RUN_DIR | Contents |
 |---|---|
-| lawtick_filter_netlist.v | netlist from flow/synth_filter.tcl |
-| synth_stat.txt | cell count and area |
-| fine_rtl.txt, fine_netlist.txt | cycle, code and fine code of each replayed cycle |
-| activity_netlist.vcd | activity of every cell pin |
+| lawtick_ctrl_netlist.v | netlist from flow/synth_ctrl.tcl |
+| synth_stat.txt | cells and area |
+| tdc_words.hex, writes.hex | stimulus of the replay |
+| outputs_rtl.txt, outputs_netlist.txt | outputs of each replayed cycle |
+| activity_netlist.vcd | activity of every cell pin in the window |
 | power.tcl, sta.log | OpenSTA script and its report |
 
-## Trace format
+## Inputs
 
-A trace has one line per reference cycle, in the order the filter saw the codes. Blank lines and lines that begin with # are skipped.
+The trace has one line per rising edge of CKREF after reset, with the columns that the wrapper writes. Lines that begin with # are skipped.
 
-| Line | Meaning |
+| Column | Use |
 |---|---|
-| 0 to 16 | decoded TDC code, replayed as a clean thermometer code |
-| 16 binary digits | the TDC bits, tdc[15] first, replayed as they are (bubbles included) |
-| kp = N | proportional gain, 0 to 2047 (default 211) |
-| ki = N | integral gain, 0 to 4095 (default 289) |
-| fine_preset = N | preset, 0 to 255 (default 128) |
+| cycle | must run 1, 2, 3 and so on |
+| code | decoded TDC code read at that edge, 0 to 16, replayed |
+| fine, band, gate_en, dco_en | compared with the replay and reported |
+| time_ps, state, lock, cal_failed | read as numbers and not used |
 
-A trace needs at least 16 cycles. The defaults are the gains for G = 0.17. Each word is applied 25 ps after a falling edge of ckref, as the retiming flops deliver it, and reset is released on the falling edge before the first word.
+The script follows the rules of +script: one write a line as CYCLE ADDR DATA, cycles rising from 1, ADDR 0 to 7, DATA in decimal or 0x hex up to 32 bits, and # lines as comments. A write after the last cycle of the trace is refused. A trace must give at least 16 cycles of activity.
 
-## Libraries
+## Replay
 
-Synthesis and power both use the platform's typical-corner NLDM files of the RVT cells (asap7sc7p5t_AO, INVBUF, OA, SIMPLE and SEQ, TT, 0.7 V, 25 C), read from $FLOW_HOME/platforms/asap7/lib/NLDM where they lie. RVT is the platform's default threshold, and the power row is given at the typical corner, so the netlist is mapped and analysed with the same data. The script follows the platform's synthesis: the same cells are left out (x1p, xp, SDF and ICG cells), full adders are mapped with the platform's adder map, and abc runs the flow's speed script against a 4 ns clock. Note that the flow itself maps for timing at the slow corner. The cell names are the same at every corner, so its netlist can be analysed in the same way.
+The testbench tb/lawtick_ctrl_activity_tb.sv releases reset on a falling edge of CKREF, so the next rising edge is cycle 1. The TDC bits for cycle n are a clean thermometer of that cycle's code, applied 25 ps after the falling edge ahead of rising edge n, as the retiming flops deliver them. A write for cycle n is presented at the same time and sampled on edge n. Outside writes the bus reads STATUS, as in the wrapper. DIV runs at 250 MHz throughout, its rising edges 500 ps after those of CKREF, as in lock.
 
-The cell models for simulation are the platform's own (verilog/stdcell). Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for the flip-flop's specify block. The specify blocks carry no delay in this run, so the message is expected.
+Both models are compared a quarter cycle after each rising edge on bus_rdata, BIAS_EN, DCO_EN, DIV_RSTB, GATE_EN, DIV_N, BAND and FINE. The script also reports on how many cycles the replay reproduces the trace's FINE, BAND, GATE_EN and DCO_EN. After a preset start it must be every cycle. After a calibrated start it need not be, because the replay's DIV does not follow the band search, so this is reported and not failed.
 
-## Assumptions
+## Libraries and settings
+
+Synthesis and power both use the platform's typical-corner NLDM files of the RVT cells (asap7sc7p5t_AO, INVBUF, OA, SIMPLE and SEQ, TT, 0.7 V, 25 C), read from $FLOW_HOME/platforms/asap7/lib/NLDM where they lie. The synthesis script follows the platform's own: the same cells are left out (x1p, xp, SDF and ICG cells), full adders are mapped with the platform's adder map, and abc runs the flow's speed script against a 4 ns clock. Note that the flow itself maps for timing at the slow corner. The cell names are the same at every corner, so its netlist can be analysed in the same way.
 
 | Item | Value used |
 |---|---|
-| clock | 4 ns on ckref, tdc input delay 25 ps from the falling edge |
+| clocks | CKREF and DIV at 4 ns, asynchronous to each other |
+| input delay | 25 ps from the falling edge of CKREF on the TDC and bus inputs |
 | cell delays in simulation | none, so glitches carry no activity |
-| kp, ki, fine_preset | held at the trace's values, no toggles, duty from their bits |
-| rst_n | high throughout the window, no toggles |
 | wire load | 0.5 fF on every net, about 3 um of signal wire at the platform's 0.17 fF/um |
-| activity window | from reset release to the end of the last cycle |
+| activity window | from the falling edge ahead of cycle CYCLE (reset release for 1) to the end of the trace |
+| clock nets | C × V² × f added to the switching power, C from report_net |
 
-With no wire load the locked figure falls from 0.0235 mW to 0.0211 mW. Glitches in the multipliers and adders are not counted, because a timed run of the netlist does not work in Icarus (see the note power-icarus-sdf-timing).
+OpenSTA charges the switching of a net to the cell that drives it. The CKREF and DIV nets are driven by ports, so the script adds their switching itself, from the middle of the rise and fall load that report_net gives and the VDD of the libraries. There is no clock tree, so its buffers are not counted. OpenSTA adds the internal power of the VDD and the VSS groups of each pin, which in these libraries are about equal. Glitches in the adders and multipliers are not counted, because a timed run of the netlist does not work in Icarus (see the note power-icarus-sdf-timing).
+
+The cell models for simulation are the platform's own (verilog/stdcell). Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for the flip-flop's specify block. The specify blocks carry no delay in this run, so the message is expected.
 
 ## Results
 
+The figures below come from the RTL as it stood at this revision, with the traces of tests/logic_power_test.tcl. The locked trace is a preset start at tt (tests/cases/logic_preset_script.txt: band 11, fine 579, G = 0.186, hold 8) through the d_cosim wrapper and the behavioural plant of tb/lawtick_preset_tb.sv, 600 cycles with lock on cycle 93, so its activity comes from the model, not from transistors.
+
 | Figure | Value |
 |---|---|
-| cells | 1042, of which 32 are DFFASRHQNx1 |
-| cell area | 108.1 um² |
-| locked trace (tests/cases/filter_codes_locked.txt) | 0.0235 mW |
-| of which internal, switching, leakage | 0.0155, 0.0078, 0.0001 mW |
-| codes drawn at random from 0 to 16 | 0.0780 mW |
+| cells | 9275, of which 994 are DFFASRHQNx1 |
+| cell area | 1159 um² |
+| locked trace, whole | 0.389 mW |
+| of which internal, switching (clock nets), leakage | 0.330, 0.058 (0.049), 0.0012 mW |
+| idle trace (no writes, 100 cycles) | 0.378 mW |
+| codes drawn at random from 0 to 16 after cycle 30 | 0.447 mW |
 
-The locked trace is synthetic. It is a fixed-seed run of the quantised loop at G = 0.17 with the filter's own arithmetic, 256 cycles with codes 6 to 10 and most at 8.
+The clock sets almost all of it. Each flip-flop costs about 1.3 fJ of internal energy a cycle while it holds its data, and its clock pin 0.2 fJ more, which at 250 MHz and 994 flip-flops gives about 0.37 mW before any data moves. Lock adds about 3 % to the idle figure and a loop that reads noise about 18 %.
 
 ## Tests
 
@@ -75,14 +91,19 @@ The locked trace is synthetic. It is a fixed-seed run of the quantised loop at G
 tclsh tests/logic_power_test.tcl
 ```
 
-The test runs the driver on the locked trace, on a trace of codes drawn from 0 to 16 with a fixed seed, on the locked trace again, on the locked trace written as TDC bits, and on a missing, a garbled, an out-of-range and a short trace. It takes about 25 s and ends with a line "N passed, N failed".
+The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs the driver on the locked trace, an idle trace, a wide trace (the locked one with random codes from cycle 31), the locked trace again and a window of the wide trace. Three planted faults from tests/faults/ (power_netlist_gate_en, power_vcd_top_only, power_tdc_late) are applied to a copy of the driver, and 13 bad inputs are tried. The test takes about 8 minutes of one core and ends with a line "N passed, N failed".
 
 | Check | Passes when |
 |---|---|
-| locked band | 0.02 × C × 1 fJ × 250 MHz ≤ P ≤ 0.5 × C × 1 fJ × 250 MHz, C the cell count |
-| wide against locked | the wide figure is above the locked one run before it and after it |
+| locked trace | the run prints a figure, a synthesised netlist and a replay that follows the trace on every cycle |
+| idle against the library | within 5 % of F × (1.28 fJ + 0.398 fF × (0.7 V)²) × 250 MHz, F the flip-flops |
+| clock nets | within 2 % of F × 0.398 fF × (0.7 V)² × 250 MHz |
+| order | locked above idle, wide above the locked run before it and after it |
 | repeat | the two locked runs give exactly the same figure |
-| TDC bits | the locked trace as TDC bits gives the same figure as its codes |
-| bad traces | the driver exits non-zero and prints no figure |
+| window | the wide trace from cycle 301 within 2 % of the whole wide trace |
+| netlist fault | a netlist with GATE_EN tied low fails with "netlist and RTL differ" |
+| activity fault | a VCD without the cell pins fails for missing activity |
+| timing fault | TDC words one cycle late part from the trace on some cycles |
+| bad inputs | the driver exits non-zero and prints no figure |
 
-The band takes 1 fJ for one toggle of a cell, which is about 2 fF switched at 0.7 V (input pins, 0.5 fF of wire and the cell's internal nodes), and a locked loop that toggles each cell on 2 to 50 % of the cycles. For the present netlist the band is 0.0052 to 0.130 mW.
+The 1.28 fJ is the CLK internal energy of DFFASRHQNx1 holding its data, both groups together at 5 ps of slew, and 0.398 fF is the middle of its CLK capacitance (0.334 rise, 0.463 fall), both from the TT SEQ library. Note that the repeat check fails when rtl/ changes while the test runs, and the two cell counts then differ in its line.

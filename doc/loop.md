@@ -1,56 +1,48 @@
-# Closed loop on transistors
+# Closed loop
 
-bench/lawtick_tb.tcl closes the Lawtick loop in ngspice with every analog block as transistors: refbuf, tdc, vref_bias, dco, divider and outgate, connected by spice/lawtick.sp. The loop filter (rtl/lawtick_filter.sv) runs in Icarus through d_cosim. TDC bits and CKREF reach it through adc_bridge, and its fine code leaves through dac_bridge into small transistor buffers (logic_buf). BAND, DIV_N, DCO_EN, DIV_RSTB, GATE_EN and BIAS_EN come from sources behind the same buffers, because the sequencer that drives them is not built yet. REF_IN is a 250 MHz square wave with 100 ps edges behind 1 kOhm, CKOUT drives 50 fF, and every net of the top level carries the corner's wire load.
+Lawtick's loop is judged at every corner by two runs, because the whole loop on transistors costs about an hour of one core a corner. The settling run closes the loop through the product's reference buffer, TDC and logic around the model's oscillator and divider, fitted at that corner, and shows that lock is reached and held. The transistor run then starts the whole transistor deck from a preset near lock, steps the phase, and shows that every divided-clock period holds N oscillator periods and that every correction has the right sign. The model is started the same way, and its edge errors are compared with the transistor run's. One Tcl script, bench/lawtick_tb.tcl, does all of this (`tworun`), runs the model bench (`model`, see model.md), the whole transistor loop (`loop`) and the pulling run (`pulling`).
 
-## Procedure
+## Block measurements
 
-The bench runs these steps at one corner.
+Each run measures the blocks it needs at its own corner, because benches share no results.
 
-1. Choose the band for 3.0 GHz with short transistor runs of vref_bias and dco (bench/lib/dco.tcl), then measure the DCO at fine codes 64 and 192 of that band.
-2. Interpolate the fine code for 3.0 GHz, measure it and its two neighbours, and preset the code nearest 3.0 GHz. The bench fails if that code misses by more than half a code.
-3. Scale the filter from the measured Kdco and the nominal tau, so that Kp G = 0.14 and Ki G = 1.5e-3 with G = Kdco / (f0 fref tau).
-4. Run the whole deck open (filter held in reset) for three reference cycles, read the TDC code at the compared reference edge, and move the DCO enable until that code is not saturated. The skew at which the TDC reads 8 follows from the code and the nominal tau.
-5. Move the DCO enable once more so that the compared divided-clock edge lands 6 tau late, release the filter after that code is retimed, and run 62 reference cycles.
-6. Measure the divided-clock edge minus the reference edge at the TDC's ports for each cycle. Drift is the change of the mean between the last two windows of 20 cycles, and spread is the peak-to-peak over the last window. Power is the mean supply current of lawtick over the last window, plus the logic's share from flow/logic_power.tcl with the TDC codes that the filter read in the run.
+1. The DCO is run at fine code 512 in the band that the model's first guess gives for 3.0 GHz and for 1.5 GHz, then at codes 320 and 704 of the band that puts 3.0 GHz nearest mid-code. A least-squares fit of f = fi / (1 + Td fi), fi = fu (base + band) + dfi fine, gives the model's oscillator.
+2. A short run of the TDC with the reference buffer (ten offsets on a 5 ps grid) gives tau and the DIV lead at which the code reads 8.
+3. The preset is the code nearest 3.0 GHz on the transistor DCO. Codes are stepped towards the target until two adjacent codes bracket it, and the nearer is kept, so the preset is within half of the local step.
+4. G = Kdco / (f0 fref tau) is written into the logic's GAIN register, where Kdco is the mean gain between codes 320 and 704.
 
-The whole run is one transient at one corner with the largest time step held at 2 ps, because the kit's model stalls after a rejected time point at larger steps (notes/tdc-timestep.md). A step of 4 ps was tried on the open-loop deck. It ran, but the divided-clock edges drifted by 5 ps a reference cycle against the 2 ps run, which is a frequency error of about five fine codes.
+## Starting the loop
 
-## Results at tt
+Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives (DCO_EN, DIV_RSTB, GATE_EN, DIV_N, BAND, FINE) reaches the blocks through a dac_bridge and a logic_buf. BIAS_EN is the exception: the transistor deck holds it high from a source, so that its operating point has the bias settled, because the bias needs about 0.2 us and the deck starts near lock. The logic's own BIAS_EN drives only its wire load there. The logic starts through its registers: GAIN on cycle 1, MANUAL (band and preset code) on cycle 2, and CTRL with preset start, N = 12 and a hold count on cycle 16. The logic needs 16 cycles after a GAIN write to scale its gains, so the first 16 reference edges come every 0.5 ns, while the DCO is still held off. DCO_EN rises on edge 17, DIV_RSTB on edge 18, and from edge 17 on the reference runs at 250 MHz. The fine code holds the preset until the hold count has passed, and the filter's first update comes one edge after the first compared edge.
 
-All figures in this table come from one run of `tclsh bench/lawtick_tb.tcl loop tt` on the schematic netlists with wire load, the run that `make loop` and the loop bench of sign-off make. The run is deterministic, so both give the same figures.
-
-| Figure | Value |
+| Cycle | Event |
 |---|---|
-| Band, preset fine code | 14, 106 (2.99988 GHz measured) |
-| Kdco near 3.0 GHz | 0.851 MHz a code |
-| G, Kp, Ki | 0.189 steps a code, 189/256, 260/32768 |
-| Skew at which the TDC reads 8 (open-loop runs) | -5.0 ps |
-| First compared edge | 36 ps (6 nominal tau) late of that skew |
-| Phase step from where the loop settled | 43.7 ps, 7.3 nominal tau (7.0 tau at the 6.27 ps that the TDC bench measures) |
-| Cycles to settle within 1 ps | 14 |
-| Settled edge error (DIV minus CKREF) | -12.4 ps |
-| lock_drift_ps (limit 8) | 0.027 |
-| lock_spread_ps (limit 60) | 0.419 |
-| Transistor power over the last 20 cycles | 0.729 mW |
-| Logic power from the synthesised filter | 0.021 mW |
-| power_mw (limit 12) | 0.750 |
+| 1, 2 | GAIN and MANUAL written |
+| 16 | CTRL written (preset start, N = 12, hold) |
+| 17 | DCO_EN rises, FINE = preset |
+| 18 | DIV_RSTB rises |
+| 19 | first clean DIV edge; in the transistor run, the reference is stretched from here |
+| 19 to 23 | transistor run: preset held, frequency offset measured |
+| 23 (transistor), 19 (settling) | first compared edge, the phase step late of code 8 |
+| 24 (transistor), 20 (settling) | first fine update |
 
-The fine code jumps from 106 to 111 in the first two updates, comes back to 105 by cycle 12 and then holds. The loop settles where the TDC reads 8 throughout, so the settled error lies inside the code-8 step rather than at its centre, and the spread is far below one step. The nominal tau of 6.0 ps in the bench is 4 % below the TDC bench's figure at tt, so the gains are 4 % low.
+In the settling run the model's divided phase is set so that the first compared edge lands 6 tau late of the code-8 point. A short first run with the phase at zero finds where DIV lands. In the transistor run a short open run with the code held finds where DIV lands on edge 19, and the closed run stretches the reference period before edge 19 so that the DIV edge is 6 tau late there. The DCO keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be.
 
-![Lock transient](lock_transient.png)
+## Figures
 
-The plot is made by `make plot` (scripts/plot_lock.sh, with gnuplot) from the errors.txt and fine.txt that the run writes.
-
-## Run time
-
-| Part of the run | CPU seconds | Time points |
+| Figure | Run | Meaning |
 |---|---|---|
-| band choice and preset (short DCO runs) | about 60 | |
-| two open-loop runs of 13.5 ns | 235 and 200 | 7,059 and 6,998 |
-| closed loop, 259 ns | 3,255 and 3,275 in two runs | 135,199 |
-| logic power | about 6 | |
-| total | about 3,780 (63 minutes) | |
+| tworun.lock_drift_ps | settling | change of the mean DIV minus CKREF edge time at the TDC's ports between the last two windows of 20 reference cycles |
+| tworun.lock_spread_ps | settling | peak-to-peak of the same over the last 20 cycles |
+| tworun.count_errors | transistor | DIV periods, from the first clean edge on, that do not hold exactly 12 CK rising edges |
+| tworun.sign_errors | transistor | cycles whose TDC code is 2 or more steps from 8 and whose new fine code lies on the wrong side of the preset |
+| tworun.model_error_pct | transistor and model | RMS difference of the two edge-error trajectories over the 12 reference edges after the first fine update, as a share of the step |
+| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the first update on |
 
-The deck holds 1,212 FinFETs: 1,136 in lawtick (the TDC has 660 of them) and 76 in the 19 logic buffers. With the step held at 2 ps, each time point of the closed loop costs about 24 ms on one core. The whole loop at tt therefore takes over 30 minutes, and the bench's time-out in signoff/lawtick.toml is 100 minutes.
+A sign error is judged only where the code is two or more steps from 8, because there the proportional path alone (0.14 / G codes a step) outweighs the half code by which the preset may miss 3.0 GHz, and the code set from it must lie on the side of the preset that the error asks for.
 
-In sign-off the bench runs the whole loop at tt only. At ss and ff it stops with an error, because the whole loop there would also take close to an hour and the two-run substitute of the specification (a behavioural settling run and ten transistor cycles in lock) is not built yet. `make loop CORNER=ss` runs the whole loop at another corner outside sign-off.
+The model's DIV is placed on the stretched edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over four cycles, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
+
+## Time step
+
+FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 150 ps before to 450 ps after every rising and falling reference edge, and lets it grow to 40 ps between them. DIV stays within that window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps.

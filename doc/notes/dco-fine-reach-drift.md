@@ -2,7 +2,7 @@
 
 ## Symptom
 
-A loop locked at one temperature and supply keeps its band when they move. bench/dco_drift_tb.tcl holds band 14 and fine code 106, where the DCO gives 3.0 GHz at 25 C and 0.70 V on the typical process, and moves only temperature and supply (schematic netlists, typical passives).
+A loop locked at one temperature and supply keeps its band when they move. The 8-bit cut of bench/dco_drift_tb.tcl held band 14 and fine code 106, where the DCO gives 3.0 GHz at 25 C and 0.70 V on the typical process, and moves only temperature and supply (schematic netlists, typical passives).
 
 | Condition | Frequency | Fine codes to return to 3.0 GHz |
 |---|---|---|
@@ -20,4 +20,4 @@ The fine DAC spans one band (about 0.29 GHz ideal). The frequency moves by about
 
 ## Fix
 
-Not made yet. The fine half-reach left after band choice must cover this drift at every corner, for example with two more fine bits at the same LSB, and the band choice must leave the code near the middle. The case stays on the pending list (case_fine_reach_drift) until the model shows a lock that holds from one extreme to the other.
+The fine DAC now has ten bits at the same LSB, 1023 codes over about 7.2 units, and band search keeps the band that puts the target nearest mid-code 512 (doc/dco.md, Drift after lock). bench/dco_drift_tb.tcl now takes a process corner, chooses the band there at 25 C and 0.70 V, and finds the code each extreme of temperature and supply needs. The largest swing from one extreme to the other is 351 codes at ss (170 at tt, 119 at ff), against at least 475 codes of reach on each side of the lock code, so the fine code no longer rails. The case stays on the pending list until the model shows a lock that holds from one extreme to the other.
