@@ -183,7 +183,7 @@ proc preset_writes {band fine gain hold} {
 # Run a loop deck with its register script in its own folder
 proc run_with_script {dir deck text writes {osdi {}}} {
     file mkdir $dir
-    loop::write_script [file join $dir script.txt] $writes
+    model::write_script [file join $dir script.txt] $writes
     if {[catch {loop::run_deck $dir $deck $text $osdi} result]} { fail $result }
     lassign $result dir log
     if {[regexp -line {^.*Error:.*$} $log line]} { fail "[string trim $line] in $dir" }
@@ -309,7 +309,7 @@ lassign [run_with_script [file join $transistor_dir closed] loop.sp [loop::trans
     [preset_writes $band $preset $gain_steps $hold] $helpers] log transistor_seconds transistor_points
 set closed_dir [file join $transistor_dir closed]
 set waves [loop::edges $closed_dir $vdd]
-set trace [loop::read_trace [file join $closed_dir trace.txt]]
+set trace [model::read_trace [file join $closed_dir trace.txt]]
 
 # Edge errors from the stretched edge on
 set reference [lrange [dict get $waves ckref] $stretch_cycle-1 end]

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] model.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -36,21 +37,6 @@ proc loop::compile_ctrl {dir} {
         error "loop: iverilog failed on lawtick_ctrl: $message"
     }
     return $vvp
-}
-
-# Write a register script for the d_cosim wrapper
-#
-# writes is a list of {cycle address data}, with cycles counted in CKREF
-# rising edges after reset.
-proc loop::write_script {path writes} {
-    set lines [list "# cycle address data"]
-    foreach write $writes {
-        lassign $write cycle address data
-        lappend lines [format "%d %d 0x%x" $cycle $address $data]
-    }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
 }
 
 # Rising edges of the reference
@@ -226,37 +212,6 @@ proc loop::edges {dir vdd} {
     return $result
 }
 
-# Read the wrapper's trace: one dict a reference cycle
-proc loop::read_trace {path} {
-    if {![file exists $path]} { error "loop: no logic trace $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set columns {}
-    set rows {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        if {[string index $line 0] eq "#"} {
-            set columns [regexp -all -inline {\w+} $line]
-            continue
-        }
-        if {[llength $columns] == 0} { error "loop: trace $path has no header" }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            error "loop: trace $path line '$line' has [llength $fields] fields for [llength $columns] columns"
-        }
-        set row [dict create]
-        foreach column $columns field $fields {
-            if {![string is integer -strict $field]} { error "loop: trace $path holds '$field' in column $column" }
-            dict set row $column $field
-        }
-        lappend rows $row
-    }
-    if {[llength $rows] == 0} { error "loop: trace $path holds no cycle" }
-    return $rows
-}
-
 # Deck of the settling run
 #
 # The model's oscillator and divider phase drive DIV through the divider's own
@@ -329,12 +284,3 @@ proc loop::port_edges {dir vdd} {
         div [measure::crossings $time [dict get $data div] $half rise $hysteresis]]
 }
 
-# Edge errors (DIV minus CKREF) at reference edges after a time
-proc loop::errors_after {reference divided after} {
-    set kept {}
-    foreach edge $reference {
-        if {$edge > $after} { lappend kept $edge }
-    }
-    if {[llength $kept] < 2} { error "loop: fewer than two reference edges after [format %.3g $after] s" }
-    return [list $kept [measure::edge_errors $kept $divided]]
-}

@@ -139,7 +139,10 @@ proc spice::run {dir deck {log ""} {osdi {}}} {
         if {[regexp -line {(?i)^.*error.*$} $text line]} { set reason [string trim $line] }
         error "spice: ngspice failed on $deck in $dir: $reason"
     }
-    foreach pattern {{(?i)^\s*error.*$} {(?i)^.*timestep too small.*$} {(?i)^.*singular matrix.*$} {(?i)^.*no such file.*$} {(?i)^.*could not find.*$}} {
+    # A singular matrix while gmin stepping looks for the operating point is
+    # recovered from, so it counts only when the operating point then fails,
+    # which the first pattern catches
+    foreach pattern {{(?i)^\s*error.*$} {(?i)^.*timestep too small.*$} {(?i)^.*no such file.*$} {(?i)^.*could not find.*$}} {
         if {[regexp -line $pattern $text line]} {
             error "spice: $deck in $dir: [string trim $line]"
         }

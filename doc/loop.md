@@ -46,3 +46,7 @@ The model's DIV is placed on the stretched edge where the transistor run had it,
 ## Time step
 
 FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 150 ps before to 450 ps after every rising and falling reference edge, and lets it grow to 40 ps between them. DIV stays within that window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps.
+
+## Whole loop and pulling run
+
+`make loop CORNER=tt` runs the transistor deck of the tworun bench for 62 reference cycles after the first compared edge and prints the lock figures of the whole transistor loop beside the others. `make pulling CORNER=tt` holds the fine code 20 codes above the preset for 15 cycles with the filter held and prints the mean per-cycle drift of DIV, the drift that G predicts, and the ripple of the per-cycle drift, whose amplitude is the lock range of any pulling. Neither was run after the move to lawtick_ctrl, the 10-bit DAC and the breakpoint-free reference, so no figure of either is recorded here. The first loop on transistors (8-bit DAC, the filter alone) settled at tt with a drift of 0.027 ps and a spread of 0.419 ps over 62 cycles, and its held-code figures carried the numerical lock of notes/loop-pulling.md.
