@@ -427,7 +427,7 @@ progress [format "model against transistors: %.1f %% of a %.1f ps step over %d c
 
 # Logic power from the synthesised netlist with this run's codes
 progress "logic power from the synthesised logic"
-if {[catch {exec tclsh [file join $root flow logic_power.tcl] --script [file join $closed_dir script.txt] --from $correction_cycle \
+if {[catch {exec tclsh [file join $root flow logic_power.tcl] --script [file join $closed_dir script.txt] --from $stretch_cycle \
         [file join $closed_dir trace.txt] [file join $run_dir logic_power] 2>@1} output]} {
     fail "logic power failed: [lindex [split [string trim $output] \n] end]"
 }

@@ -37,7 +37,7 @@ In the settling run the model's divided phase is set so that the first compared 
 | tworun.count_errors | transistor | DIV periods, from the first clean edge on, that do not hold exactly 12 CK rising edges |
 | tworun.sign_errors | transistor | cycles whose TDC code is 2 or more steps from 8 and whose new fine code lies on the wrong side of the preset |
 | tworun.model_error_pct | transistor and model | RMS difference of the two edge-error trajectories over the 12 reference edges after the first fine update, as a share of the step |
-| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the first update on |
+| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the stretched edge on (19 cycles) |
 
 A sign error is judged only where the code is two or more steps from 8, because there the proportional path alone (0.14 / G codes a step) outweighs the half code by which the preset may miss 3.0 GHz, and the code set from it must lie on the side of the preset that the error asks for.
 
