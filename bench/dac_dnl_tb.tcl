@@ -26,7 +26,7 @@ proc fail {message} {
 # The seed goes ahead of the header, because the first .option seed wins.
 # With the drain held, each fine cell's current does not depend on the
 # others, so the output at any code is the output at code 0 plus, for each
-# cell that the code turns on, its source current on less its leakage off.
+# cell that the code turns on, its output switch's current on less its leakage off.
 # Operating points at codes 0 and 1023 give both for every cell, and their
 # outputs check the sum.
 proc deck {seed} {
@@ -45,13 +45,13 @@ proc deck {seed} {
     }
     lappend lines "Xidac [join $pins] vbp iout vdd 0 idac" "Vdrain iout 0 $drain"
     lappend lines ".options @SETTINGS@" ".control" "op" "let output_bottom = i(vdrain)" "print output_bottom"
-    foreach source [dco::fine_sources] {
-        lappend lines "let leak_$source = abs(@n.xidac.$source\[ids\])" "print leak_$source"
+    foreach switch [dco::fine_switches] {
+        lappend lines "let leak_$switch = -@n.xidac.$switch\[ids\]" "print leak_$switch"
     }
     for {set k 9} {$k >= 0} {incr k -1} { lappend lines "alter vfine$k [spice::vdd $corner]" }
     lappend lines "op" "let output_top = i(vdrain)" "print output_top"
-    foreach source [dco::fine_sources] {
-        lappend lines "let cell_$source = abs(@n.xidac.$source\[ids\])" "print cell_$source"
+    foreach switch [dco::fine_switches] {
+        lappend lines "let cell_$switch = -@n.xidac.$switch\[ids\]" "print cell_$switch"
     }
     lappend lines "echo analysis_done" ".endc" ".end"
     return [join $lines \n]

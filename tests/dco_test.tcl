@@ -134,10 +134,10 @@ test deck-fine-garbled "a fine code that is not a number fails" -body {
 proc ideal_values {lsb {changes {}}} {
     set values [dict create output_bottom 1e-4]
     set total 0.0
-    foreach source [dco::fine_sources] {
-        set fins [expr {[string match nfs* $source] ? 1 << [string range $source 3 end] : 64}]
-        dict set values cell_$source [expr {$fins * $lsb + 0.01 * $lsb}]
-        dict set values leak_$source [expr {0.01 * $lsb}]
+    foreach switch [dco::fine_switches] {
+        set fins [expr {[string match nfw* $switch] ? 1 << [string range $switch 3 end] : 64}]
+        dict set values cell_$switch [expr {$fins * $lsb + 0.01 * $lsb}]
+        dict set values leak_$switch [expr {0.01 * $lsb}]
         set total [expr {$total + $fins * $lsb}]
     }
     dict set values output_top [expr {1e-4 + $total}]
@@ -150,12 +150,12 @@ test currents-known "code 600 is 600 LSB above code 0" -body {
 } -result {1024 1}
 
 test currents-missing "a cell that was not printed fails" -body {
-    dco::code_currents [dict remove [ideal_values 40e-9] cell_nfu7]
-} -returnCodes error -match glob -result {*cell_nfu7 was not printed*}
+    dco::code_currents [dict remove [ideal_values 40e-9] cell_nuw7]
+} -returnCodes error -match glob -result {*cell_nuw7 was not printed*}
 
 test currents-garbled "a garbled value fails" -body {
-    dco::code_currents [ideal_values 40e-9 {leak_nfs2 1.2e-9x}]
-} -returnCodes error -match glob -result {*leak_nfs2 is*}
+    dco::code_currents [ideal_values 40e-9 {leak_nfw2 1.2e-9x}]
+} -returnCodes error -match glob -result {*leak_nfw2 is*}
 
 test currents-sum "cells that do not add up to the output fail" -body {
     dco::code_currents [ideal_values 40e-9 {output_top 1.2e-4}]
@@ -169,7 +169,7 @@ test dnl-ideal "an ideal DAC has no DNL" -body {
 
 test dnl-carry "a unary cell 1.5 LSB short gives -1.5 LSB at its carry" -body {
     set values [ideal_values 40e-9]
-    dict set values cell_nfu8 [expr {[dict get $values cell_nfu8] - 1.5 * 40e-9}]
+    dict set values cell_nuw8 [expr {[dict get $values cell_nuw8] - 1.5 * 40e-9}]
     dict set values output_top [expr {[dict get $values output_top] - 1.5 * 40e-9}]
     lassign [dco::range_dnl [dco::code_currents $values] 160 864] low low_code
     list [near $low -1.5 0.01] $low_code
@@ -177,7 +177,7 @@ test dnl-carry "a unary cell 1.5 LSB short gives -1.5 LSB at its carry" -body {
 
 test dnl-order "the worst of two faults is found in either order" -body {
     set results {}
-    foreach {first second} {nfu4 nfu10 nfu10 nfu4} {
+    foreach {first second} {nuw4 nuw10 nuw10 nuw4} {
         set values [ideal_values 40e-9]
         dict set values cell_$first [expr {[dict get $values cell_$first] - 0.8 * 40e-9}]
         dict set values cell_$second [expr {[dict get $values cell_$second] - 0.3 * 40e-9}]

@@ -6,12 +6,12 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval dco {
     variable cells {idac dco_core ddlc vref_bias dco}
     variable enable_at 50e-12
-    variable periods 5
+    variable periods 4
     variable fine_top 1023
     variable fine_middle 512
     variable binary_bits 6
     # Operating-point settings, tried in turn (see doc/notes/dco-operating-point.md)
-    variable settings {{rshunt=1e10 gminsteps=0} {rshunt=1e10}}
+    variable settings {{rshunt=1e10 gminsteps=0} {rshunt=1e10} {rshunt=1e9 gminsteps=0} {rshunt=1e9}}
 }
 
 # Run a deck written by a script, with each operating-point setting in turn
@@ -290,13 +290,16 @@ proc dco::fit_td {pairs} {
     return [measure::mean $differences]
 }
 
-# Sources of the fine cells: the binary bits from bit 0, then the unary cells
-proc dco::fine_sources {} {
+# Output switches of the fine cells: the binary bits from bit 0, then the
+# unary cells. Each fine source always conducts and its switch pair steers it
+# to IOUT or to VSS, so a cell's share of IOUT is the current of its output
+# switch.
+proc dco::fine_switches {} {
     variable binary_bits
     variable fine_top
     set names {}
-    for {set k 0} {$k < $binary_bits} {incr k} { lappend names nfs$k }
-    for {set cell 1} {$cell <= ($fine_top >> $binary_bits)} {incr cell} { lappend names nfu$cell }
+    for {set k 0} {$k < $binary_bits} {incr k} { lappend names nfw$k }
+    for {set cell 1} {$cell <= ($fine_top >> $binary_bits)} {incr cell} { lappend names nuw$cell }
     return $names
 }
 
@@ -308,7 +311,7 @@ proc dco::fine_sources {} {
 # with it by up to about 0.5 % of the fine range.
 proc dco::code_currents {values} {
     set names [list output_bottom output_top]
-    foreach source [fine_sources] { lappend names cell_$source leak_$source }
+    foreach switch [fine_switches] { lappend names cell_$switch leak_$switch }
     foreach name $names {
         if {![dict exists $values $name]} { error "dco: $name was not printed" }
         if {![string is double -strict [dict get $values $name]]} { error "dco: $name is [dict get $values $name]" }
@@ -318,9 +321,9 @@ proc dco::code_currents {values} {
     variable binary_bits
     set binary {}
     set unary {}
-    foreach source [fine_sources] {
-        set step [expr {[dict get $values cell_$source] - [dict get $values leak_$source]}]
-        if {[string match nfs* $source]} { lappend binary $step } else { lappend unary $step }
+    foreach switch [fine_switches] {
+        set step [expr {[dict get $values cell_$switch] - [dict get $values leak_$switch]}]
+        if {[string match nfw* $switch]} { lappend binary $step } else { lappend unary $step }
     }
     set sum [expr {[tcl::mathop::+ {*}$binary] + [tcl::mathop::+ {*}$unary]}]
     set lsb [expr {($top - $bottom) / double($::dco::fine_top)}]

@@ -32,7 +32,7 @@ The idac adds a base of 6 units, 5 binary band bits (1 to 16 units) and a 10-bit
 
 The fine DAC is segmented. FINE5 to FINE0 switch binary sources of 1 to 32 LSB, and FINE9 to FINE6 turn on 0 to 15 unary cells of 64 LSB in thermometer order. The decoder makes row signals from FINE9 and FINE8 and column signals from FINE7 and FINE6 (row j is on when FINE[9:8] is at least j), each as its complement by one static gate and then inverted. Unary cell 4r + c has its own gate, which pulls the cell's switch low when row r + 1 is on, or when row r and column c are. The cells of column 0 take the row complement directly.
 
-Every fine source is one fin per LSB at 5.12 um, biased from its own diode (VBPF). That diode is a bank of 141 such fins, fed with one unit through an NMOS mirror (16 to 1, at 640 nm) from 16 units at VBP, so one fine fin carries a 141st of a unit (about 41 nA at tt) and the LSB follows the band unit over the corners. The long fins work near moderate inversion, where the stated threshold spread gives about 1.5 % current sigma a fin at tt, against 53 % for the single 40 nm fin of the first cut. Each binary switch has one fin, at 40 nm for bit 5 and doubled in length for each bit below, and each unary switch has two fins at 40 nm. All switches then drop about the same voltage, and the switches below any carry leak about as much as the one above it (doc/notes/dac-switch-leakage.md).
+Every fine source is one fin per LSB at 5.12 um, biased from its own diode (VBPF). That diode is a bank of 141 such fins, fed with one unit through an NMOS mirror (16 to 1, at 640 nm) from 16 units at VBP, so one fine fin carries a 141st of a unit (about 41 nA at tt) and the LSB follows the band unit over the corners. The long fins work near moderate inversion, where the stated threshold spread gives about 1.5 % current sigma a fin at tt, against 53 % for the single 40 nm fin of the first cut. Each fine source always conducts, and a pair of equal PMOS switches steers it to IOUT or to VSS: NFW and NFD for the binary bits, NUW and NUD for the unary cells, the dump switch's gate driven by the complement of the output switch's. In the dump state the switch, with its gate at VSS, holds the source's drain about a threshold above ground, near IOUT's own level, so the source stays saturated whatever the code, and a code change moves little charge into IOUT or onto VBPF (doc/notes/dac-switching-glitch.md). Every output switch carries 8 LSB for each fin of 20 nm (bit 5 4 fins, bit 4 2 fins and bit 3 one fin at 20 nm, bits 2 to 0 one fin at 40, 80 and 160 nm, a unary cell 8 fins at 20 nm), so every source sees the same drop, which matters at ss, where a source has only about 190 mV across it (doc/notes/dac-switch-drop.md). The dump switches have one fin, at 40 nm for bit 5 and doubled in length for each bit below, and two fins at 40 nm in a unary cell. An off output switch, with its source near IOUT's level, leaks under 1 fA at tt (a DC operating point at band 11 with IOUT held at 0.35 V; doc/notes/dac-switch-leakage.md tells of the earlier switch, which leaked from near VDD).
 
 vref_bias divides VDD by 3/8 with a 70 kOhm ladder (10 uA) onto 2 pF. A PMOS-input amplifier drives VBP so that a 4-fin PMOS forces VREF across Rb (10.2 kOhm times res_factor). A 1 pF capacitor on VBP sets the dominant pole. The ratio 3/8 is kept because the comparator tails stay in saturation at ss, 0.665 V and -40 C (doc/notes/dco-tail-headroom.md).
 
@@ -96,7 +96,8 @@ Each device has its reason beside it in the schematic. The main ones are:
 | DAC fine unary cells | 15 cells of 64 fins at VBPF, L = 5.12 um | the DNL at a unary carry involves 127 fins |
 | Fine bias diode NFB4 | 141 fins, L = 5.12 um | one unit into 141 fins, so an LSB is a 141st of a unit |
 | Fine bias mirror NFB1, NFB2, NFB3 | 16 fins at VBP, NMOS 256 and 16 fins at 640 nm | keeps the spread of the fine range near 12 % over 32 seeds |
-| Fine switches | unary 2 fins, 40 nm; bit 5 to bit 0 1 fin, 40 nm to 1.28 um | equal drop, and leakage balanced at each carry |
+| Fine output switches | unary 8 fins, 20 nm; bit 5 to bit 0 4, 2, 1 fins at 20 nm, then 1 fin at 40, 80, 160 nm | 8 LSB a fin of 20 nm: the same drop for every source |
+| Fine dump switches | unary 2 fins, 40 nm; bit 5 to bit 0 1 fin, 40 nm to 1.28 um | hold an off source near IOUT's level, in saturation |
 | Ladder | 43.75 and 26.25 kOhm, 2 pF | 10 uA, 33 ns |
 | Rb | 10.2 kOhm | band spacing of 0.16 GHz ideal at tt |
 
@@ -127,16 +128,16 @@ Every figure comes from the schematic netlists with wire load, at tt.
 
 ## Fine DAC under mismatch
 
-Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with the LSB of each seed from its own end points (schematic netlists, idac at band 14, drain at 0.45 V).
+Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with the LSB of each seed from its own end points (schematic netlists, idac at band 14, drain at 0.45 V), run by hand on the steered DAC with equal switch drops. The CI run's own figures are in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| most negative DNL (seed, code) | -0.555 LSB (18, 640) | -0.658 LSB (17, 128) | -0.669 LSB (18, 640) |
-| most positive DNL (seed, code) | +0.437 LSB (23, 256) | +0.203 LSB (23, 256) | +0.627 LSB (21, 320) |
-| fine LSB over the seeds | 36.5 to 46.0 nA | 28.3 to 33.1 nA | 45.3 to 60.8 nA |
-| run time | 23 s | 18 s | 64 s |
+| most negative DNL (seed, code) | -0.550 LSB (17, 960) | -0.385 LSB (17, 960) | -0.721 LSB (17, 960) |
+| most positive DNL (seed, code) | +0.609 LSB (21, 768) | +0.432 LSB (21, 768) | +0.740 LSB (21, 768) |
+| fine LSB over the seeds | 36.8 to 46.5 nA | 29.2 to 34.4 nA | 45.5 to 61.2 nA |
+| worst step with vt_mismatch = 0 | -0.004 LSB | -0.003 LSB | -0.003 LSB |
 
-The DAC stays monotonic at every code that lock can reach, with about 0.33 LSB in hand. The worst steps are all at unary carries, where a cell of 64 fins replaces 63 binary fins. The DNL is widest at ff (-40 C), where the fine fins have the highest gm/I. The LSB spreads by about 12 % either way over the seeds, mostly from the fine bias mirror, against 23 to 62 nA in the 8-bit cut.
+The DAC stays monotonic at every code that lock can reach, with about 0.28 LSB in hand at ff. The worst steps are all at unary carries, where a cell of 64 fins replaces 63 binary fins. The DNL is widest at ff (-40 C), where the fine fins have the highest gm/I. The LSB spreads by about 12 % either way over the seeds, mostly from the fine bias mirror, against 23 to 62 nA in the 8-bit cut. Before the output switches were sized for equal drops, the same seeds gave -0.780 LSB at ss from a systematic -0.22 LSB at every carry (doc/notes/dac-switch-drop.md).
 
 ## Other corners
 
@@ -160,7 +161,7 @@ The top band at ff runs at 7.35 GHz, so the divider must count there. At ss the 
 
 ## Testbenches
 
-bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run lasts about five periods after the first, with the largest step held at 2 ps. The frequency comes from the CK rising edges after the first period. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
+bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run lasts about four periods after the first, with the largest step held at 2 ps. The frequency comes from the CK rising edges after the first period. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
 
 | Figure | Meaning |
 |---|---|
@@ -181,7 +182,7 @@ bench/lib/dco.tcl also serves other benches. `dco::frequency DIR BAND FINE` runs
 
 bench/dco_drift_tb.tcl takes a process corner (tt, ss or ff) and keeps that corner's passives. At 25 C and 0.70 V it runs the band search for 3.0 GHz and finds the fine code of the target from mid-code and a code 128 away. It then runs that band and code at the four corners of -40 and 125 C and 0.665 and 0.735 V, and at each finds the code that would return to 3.0 GHz from a second code 128 away. It prints the codes needed against the reach on each side (the lock code down, 1023 less the code up), and fails when an extreme needs more than the reach. It is a make target rather than a sign-off bench, and takes about 18 runs.
 
-bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed seeds (1 to 32). Each seed is a deck of vref_bias and the idac at band 14 with IOUT held at 0.45 V, where the idac's devices draw their threshold shifts. Because the drain is held, the cells do not interact, so the bench takes operating points at codes 0 and 1023 only, reads every fine source's current in both, and builds the output at each code from them (doc/notes/dac-dnl-operating-point.md). The LSB of each seed comes from its own end points, and the DNL is taken at every code from 64 to 960, the codes that lock can reach (see Lock range). It prints the lowest and highest DNL with the seed and code that gave them, and the spread of the LSB, and fails on a missing or garbled current or on cells that do not add up to the output. It takes about 35 s at tt.
+bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed seeds (1 to 32). Each seed is a deck of vref_bias and the idac at band 14 with IOUT held at 0.45 V, where the idac's devices draw their threshold shifts. Because the drain is held, the cells do not interact, so the bench takes operating points at codes 0 and 1023 only, reads every fine cell's output-switch current in both, and builds the output at each code from them (doc/notes/dac-dnl-operating-point.md). The LSB of each seed comes from its own end points, and the DNL is taken at every code from 64 to 960, the codes that lock can reach (see Lock range). It prints the lowest and highest DNL with the seed and code that gave them, and the spread of the LSB, and fails on a missing or garbled current or on cells that do not add up to the output. It takes about 35 s at tt.
 
 | Figure | Meaning |
 |---|---|
@@ -195,6 +196,6 @@ Every transistor symbol writes `delvtrand={VTMC * agauss(0, vt_sigma_mv * 1e-3 /
 
 ## Not done in this cut
 
-The comparator's input-referred noise has not been simulated, so the target of about 0.3 mV rms is open. The comparator tails draw 0.4 mA (0.28 mW at tt), well under the 3 mW allowed for noise. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.67 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac alone (bench/dac_dnl_tb.tcl). The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet.
+The comparator's input-referred noise has not been simulated, so the target of about 0.3 mV rms is open. The comparator tails draw 0.4 mA (0.28 mW at tt), well under the 3 mW allowed for noise. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac alone (bench/dac_dnl_tb.tcl). The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet.
 
 The crossings were run once on scratch decks of the same netlists before they were drawn in xschem, and those decks were not kept. The top band gave 3.96 GHz at ss, -40 C and 0.665 V, and 5.90 GHz at ff, 125 C and 0.665 V. The bottom band gave 0.79 and 1.28 GHz there. Band 16 at fine 128 of the 8-bit cut gave 3.24 GHz at tt and 125 C and 3.30 GHz at tt and -40 C. Passives at the opposite end from the transistors have not been run.

@@ -11,3 +11,7 @@ Newton does not converge on the full deck from its initial guess, and the gmin-s
 ## Fix
 
 Every DCO deck and bench/vref_tb.tcl set `rshunt=1e10 gminsteps=0`. gminsteps=0 goes straight to source stepping, which converged on all 84 decks tried (14 bands at both fine ends, tt, ss and ff). The 10 GOhm shunts carry at most 74 pA a node, under 0.2 % of one fine LSB (about 40 nA). The DCO decks hold BIAS_EN at VDD from a source, because the bias is static in those runs. bench/vref_tb.tcl drives BIAS_EN through 1 kOhm with a 0.5 ns edge and 10 fF of route.
+
+## Band 14, fine 0, at ff with the steered DAC
+
+With the fine sources steered to VSS, the CI run's DCO bench at ff stopped at band 14, fine 0 with "Transient op failed, timestep too small" under both settings above. The same deck ran to its end with 1 GOhm shunts (`rshunt=1e9`, with and without gminsteps=0), as the loop decks use, so the DCO decks now try those two settings after the two above. 1 GOhm carries at most 0.74 nA a node, under 3 % of one fine LSB at ss.
