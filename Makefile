@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling drift tworun model plot signoff
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff
 .SECONDARY:
 
 all: netlists
@@ -65,6 +65,10 @@ pulling: netlists
 # DCO drift between the temperature and supply extremes of a process corner
 drift: netlists
 	tclsh bench/dco_drift_tb.tcl $(CORNER)
+
+# The model locked across the worst fine step of the DNL bench's seeds
+worstdac: netlists
+	tclsh bench/lawtick_tb.tcl worstdac $(CORNER)
 
 # Either two-run bench alone, outside sign-off
 tworun model: netlists

@@ -13,7 +13,7 @@ set target_hz 3.0e9
 set ratio 12
 set reference_period $loop::reference_period
 set step_taus 6.0
-set hold_cycles 4
+set hold_cycles 3
 set window 20
 set settling_cycles 62
 set transistor_cycles 13
@@ -31,7 +31,7 @@ proc progress {message} {
     flush stdout
 }
 
-set modes {tworun model loop pulling}
+set modes {tworun model loop pulling worstdac}
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "tworun"}]
 if {$mode ni $modes} { fail "unknown mode '$mode' (one of [join $modes {, }])" }
 set corner [spice::corner_name [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]]
@@ -44,6 +44,32 @@ progress "$mode at $corner, runs in $run_dir"
 # Hand the model bench over to its own procedure
 if {$mode eq "model"} {
     if {[catch {model::bench $corner $run_dir progress} message]} { fail $message }
+    exit 0
+}
+
+# Lock of the model at the worst fine step of the mismatch run
+# The DNL bench runs its seeds at this corner, and the model then locks
+# across the step that it found most negative, beside an ideal step.
+if {$mode eq "worstdac"} {
+    if {[catch {exec tclsh [file join $root bench dac_dnl_tb.tcl] $corner 2>@1} output]} {
+        fail "the DNL run failed: [lindex [split [string trim $output] \n] end]"
+    }
+    foreach key {dnl_min_lsb dnl_min_code dnl_min_seed} {
+        if {![regexp -line "^$key = (\\S+)$" $output -> value]} { fail "the DNL run printed no $key" }
+        set $key $value
+    }
+    progress [format "worst step %+.4f LSB into fine %d, seed %d" $dnl_min_lsb $dnl_min_code $dnl_min_seed]
+    if {[catch {
+        set blocks [model::blocks $run_dir $corner]
+        set figures [model::dac_case $run_dir $blocks $dnl_min_lsb $dnl_min_code]
+    } message]} { fail $message }
+    puts [format "dnl_min_lsb = %.4f" $dnl_min_lsb]
+    puts "dnl_min_code = $dnl_min_code"
+    puts "dnl_min_seed = $dnl_min_seed"
+    dict for {name value} $figures {
+        puts [expr {[string is integer -strict $value] ? "$name = $value" : [format "%s = %.4f" $name $value]}]
+    }
+    puts [format "bench_cpu_s = %.0f" [expr {[model::child_cpu] - $began}]]
     exit 0
 }
 
@@ -221,7 +247,8 @@ if {$mode eq "tworun"} {
     set edges [loop::reference_edges 40e-9 $fast_edges]
     set stop [expr {[lindex $edges $compared_cycle-1] + 1e-9}]
     set settings [dict create oscillator $oscillator script ./script.txt trace ./trace.txt \
-        release $release reference $fast_edges edges $edges stop $stop coarse_from [expr {$stop + 1e-9}]]
+        release $release reference $fast_edges edges $edges stop $stop \
+        coarse_from [expr {[lindex $edges $dco_cycle-1] - 0.5e-9}]]
     progress "settling run: placing the phase step"
     run_with_script [file join $settling_dir place] settling.sp \
         [loop::settling_deck $vvp $settings] [preset_writes $band $preset $gain_steps 255] $library
@@ -241,7 +268,6 @@ if {$mode eq "tworun"} {
     dict set settings oscillator $oscillator
     dict set settings edges $edges
     dict set settings stop $stop
-    dict set settings coarse_from [expr {[lindex $edges $first_clean_cycle-1] - 0.5e-9}]
     progress [format "settling run: %d cycles to %.1f ns" $settling_cycles [expr {$stop * 1e9}]]
     lassign [run_with_script [file join $settling_dir run] settling.sp \
         [loop::settling_deck $vvp $settings] \
@@ -294,7 +320,7 @@ if {$mode eq "pulling"} {
 
 # Stretch the reference so that the compared edge lands the step late
 set delay [expr {$skew - $skew_target}]
-while {$delay < 0.2e-9} { set delay [expr {$delay + $reference_period}] }
+while {$delay < 0} { set delay [expr {$delay + $reference_period}] }
 if {$mode eq "pulling"} { set delay 0.0 }
 set cycles [expr {$mode eq "loop" ? $settling_cycles : ($mode eq "pulling" ? $pulling_cycles : $transistor_cycles)}]
 set stop_cycle [expr {$compared_cycle + 1 + $cycles}]

@@ -32,6 +32,11 @@ module lawtick_osc(band4, band3, band2, band1, band0,
     parameter real df = 0.0;
     parameter real fnom = 3e9 from (0:inf);
 
+    // One fine step off by dnl_lsb LSB, the step into dnl_code, for runs
+    // with the worst DAC of the mismatch run (none by default)
+    parameter real dnl_code = 0 from [0:1023];
+    parameter real dnl_lsb = 0.0;
+
     // Reference schedule and TDC
     parameter real tref = 4e-9 from (0:inf);
     parameter real tref0 = 1e-9;
@@ -76,6 +81,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
             ratio = (rounded == 14) ? 12.0 : 11.0;
 
         // Frequency from the codes, with the drift input in MHz per volt
+        fine = fine + dnl_lsb * level(fine, dnl_code - 0.5, 0.05);
         fideal = fu * (base + band) + dfi * fine;
         f = max(fideal / (1.0 + td * fideal) + df + 1e6 * V(drift), 1e6);
         fdiv = f / ratio;

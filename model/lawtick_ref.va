@@ -6,7 +6,11 @@
 // Rising edges come at first + k fast for the first fast_edges edges, then
 // every period, and from edge stretch_edge on (counted from 1) they are delay
 // later. The phase is linear between edges and the output is high for the
-// first half of each cycle with smooth edges.
+// first half of each cycle with smooth edges. The stretch holds the phase
+// for delay in the middle of the low half before edge stretch_edge, where the
+// output rests at zero, so that every edge keeps the shape of an unstretched
+// one: a slower phase through an edge would move the reference buffer's
+// output edge.
 //
 // The waveform is a function of time alone, so it sets no breakpoint. A
 // source with corners sets one at each, and ngspice restarts its integration
@@ -25,24 +29,24 @@ module lawtick_ref(out);
     parameter real delay = 0.0 from [0:inf);
     parameter real sharpness = 14.0 from (0:inf);
 
-    real last_fast, before, stretched, phase;
+    real last_fast, before, held, phase;
 
     analog begin
         last_fast = first + (fast_edges - 1) * fast;
         before = last_fast + (stretch_edge - fast_edges - 1) * period;
-        stretched = before + period + delay;
+        held = before + 0.75 * period;
 
         // Phase in cycles, zero at the first edge
         if ($abstime < first - 0.25 * fast)
             phase = -0.25;
         else if ($abstime < last_fast)
             phase = ($abstime - first) / fast;
-        else if (stretch_edge <= fast_edges || $abstime < before)
+        else if (stretch_edge <= fast_edges || $abstime < held)
             phase = fast_edges - 1 + ($abstime - last_fast) / period;
-        else if ($abstime < stretched)
-            phase = stretch_edge - 2 + ($abstime - before) / (period + delay);
+        else if ($abstime < held + delay)
+            phase = stretch_edge - 2 + 0.75;
         else
-            phase = stretch_edge - 1 + ($abstime - stretched) / period;
+            phase = stretch_edge - 2 + 0.75 + ($abstime - held - delay) / period;
 
         V(out) <+ 0.5 * vdd * (1.0 + tanh(sharpness * sin(2.0 * `M_PI * phase)));
     end

@@ -10,6 +10,11 @@ namespace eval loop {
     variable reference_start 1e-9
     variable max_step 2e-12
     variable coarse_step 40e-12
+    # Fine-step window about each reference edge of the settling deck: DIV
+    # meets CKREF within the TDC's range, and the samplers and the retiming
+    # flops settle within 300 ps of the edge
+    variable window_before 100e-12
+    variable window_after 300e-12
     variable sample_step 20e-12
     variable corner tt
 
@@ -225,6 +230,8 @@ proc loop::settling_deck {vvp settings} {
     variable tdc_nodes
     variable max_step
     variable coarse_step
+    variable window_before
+    variable window_after
     variable reference_period
     variable sample_step
     dict with settings {}
@@ -248,8 +255,8 @@ proc loop::settling_deck {vvp settings} {
     set slow [lindex $edges end]
     set tref0 [expr {$slow - $reference_period * floor(($slow - $coarse_from) / $reference_period)}]
     lappend lines "* Time step" \
-        [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g fine=%.6g coarse=%.6g" \
-            $coarse_from $tref0 $reference_period $max_step $coarse_step] \
+        [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g" \
+            $coarse_from $tref0 $reference_period $window_before $window_after $max_step $coarse_step] \
         "Nstep step_node step_bound" ""
 
     # Divider output stage, reference buffer and TDC

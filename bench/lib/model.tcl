@@ -44,6 +44,7 @@ proc model::compile {dir} {
 # Model card of the oscillator, with every parameter given
 proc model::osc_card {name values} {
     variable parameters
+    set optional {fnom steps dnl_code dnl_lsb}
     set fields {}
     foreach key $parameters {
         if {![dict exists $values $key]} { error "model: oscillator parameter $key is missing" }
@@ -52,8 +53,8 @@ proc model::osc_card {name values} {
         lappend fields "$key=[format %.10g $value]"
     }
     dict for {key value} $values {
-        if {$key ni $parameters && $key ni {fnom steps}} { error "model: unknown oscillator parameter $key" }
-        if {$key in {fnom steps}} { lappend fields "$key=[format %.10g $value]" }
+        if {$key ni $parameters && $key ni $optional} { error "model: unknown oscillator parameter $key" }
+        if {$key in $optional} { lappend fields "$key=[format %.10g $value]" }
     }
     return ".model $name lawtick_osc [join $fields { }]"
 }
@@ -152,7 +153,9 @@ proc model::write_script {path writes} {
 # drift (list of time and MHz pairs, empty for none) and phases. Each phase
 # runs until a condition: {until T}, {extra T} after the last phase,
 # {gate_open} or {gate_closed}. With clock set to 0 the divider and gate get
-# no clock, for runs that read only the loop. The reference rises at tref0 + k tref, and tref0
+# no clock, for runs that read only the loop. {gate_open T} ends at T after
+# the phase's start if the gate is still closed then, and skips the phases
+# after it. The reference rises at tref0 + k tref, and tref0
 # must be a whole number of periods so that the lead can be sampled on a
 # uniform grid. The register script, the logic trace and the edges of the
 # divider and gate are ./script.txt, ./trace.txt and ./edges.txt in the run
@@ -231,21 +234,37 @@ proc model::deck {settings} {
     # Run in phases, then sample the lead at every reference edge
     lappend lines "abridge_probe \[gate_en\] \[gate_en_a\] to_analog" ""
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save v(lead) v(gate_en_a)"
+    # A gate_open phase with a cap ends at the cap if the gate has not opened
+    # by then, and the phases after it are not run: going falls to 0.
     set first 1
+    set index 0
     foreach phase $phases {
         lassign $phase kind value
-        if {!$first} { lappend lines "delete all" }
+        incr index
+        if {!$first} { lappend lines "if going > 0.5" "delete all" }
         switch -- $kind {
             until { lappend lines [format "stop when time > %.6g" $value] }
             extra {
                 lappend lines [format "let phase_end = time\[length(time) - 1\] + %.6g" $value] \
                     "stop when time > \$&phase_end"
             }
-            gate_open { lappend lines [format "stop when v(gate_en_a) > %g" [expr {$vdd / 2}]] }
+            gate_open {
+                lappend lines [format "stop when v(gate_en_a) > %g" [expr {$vdd / 2}]]
+                if {$value ne ""} {
+                    lappend lines [format "let phase_cap = %s + %.6g" \
+                        [expr {$first ? "0" : "time\[length(time) - 1\]"}] $value] "stop when time > \$&phase_cap"
+                }
+            }
             gate_closed { lappend lines [format "stop when v(gate_en_a) < %g" [expr {$vdd / 2}]] }
             default { error "model: unknown run phase '$kind'" }
         }
         lappend lines [expr {$first ? [format "tran %.6g %.6g" $tref $stop] : "resume"}]
+        if {$first} { lappend lines "let going = 1" }
+        if {$kind eq "gate_open" && $value ne ""} {
+            lappend lines [format "if v(gate_en_a)\[length(time) - 1\] < %g" [expr {$vdd / 2}]] \
+                "let going = 0" "echo lawtick_model: phase $index reached its cap with the gate closed" "end"
+        }
+        if {!$first} { lappend lines "end" }
         set first 0
     }
     if {$first} { error "model: a run needs at least one phase" }
@@ -817,6 +836,18 @@ proc model::cold_starts {trace from to {bias_state ""}} {
     return $count
 }
 
+# Falls of lock after a time at which lock was set
+proc model::lock_losses {trace locked} {
+    set losses 0
+    set previous 1
+    foreach row $trace {
+        if {[dict get $row time_ps] * 1e-12 <= $locked} continue
+        if {$previous && ![dict get $row lock]} { incr losses }
+        set previous [dict get $row lock]
+    }
+    return $losses
+}
+
 # Least distance of the fine code to its rails over a window
 proc model::fine_margin {trace from to} {
     set least ""
@@ -962,8 +993,12 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
 
     # Cold start and both ratio changes
     progress "cold start at N = 12, then N = 6 and back, each $wait cycles after lock"
+    # Each wait for the gate to open ends 21 us after its start, beyond the
+    # 20 us of the cold-start and relock rows, so that a start or change that
+    # never locks ends the run there and fails its row
+    set cap 21e-6
     set settings [dict replace $base stop 80e-6 \
-        phases {{gate_open} {gate_closed} {gate_open} {gate_closed} {gate_open} {extra 0.4e-6}}]
+        phases [list [list gate_open $cap] {gate_closed} [list gate_open $cap] {gate_closed} [list gate_open $cap] {extra 0.4e-6}]]
     set result [run [file join $dir sequence] $settings [list [list 1 0 [ctrl_word 1 12]]] \
         [list [list $wait 0 [ctrl_word 1 6]] [list $wait 0 [ctrl_word 1 12]]]]
     set trace [dict get $result trace]
@@ -1109,13 +1144,7 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
         set trace [dict get $result trace]
         set locked [lock_time $trace 0]
         if {$locked eq "" || $locked > $ramp_start} { error "model: the preset at $from did not lock before the drift" }
-        set losses 0
-        set previous 1
-        foreach row $trace {
-            if {[dict get $row time_ps] * 1e-12 <= $locked} continue
-            if {$previous && ![dict get $row lock]} { incr losses }
-            set previous [dict get $row lock]
-        }
+        set losses [lock_losses $trace $locked]
         set least [fine_margin $trace $locked [dict get $result end]]
         set last [dict get [lindex $trace end] fine]
         progress "fine code from $drift_fine to $last, least margin $least codes, $losses losses of lock"
@@ -1136,6 +1165,64 @@ proc model::progress {message} {
         puts "model: $message"
         flush stdout
     }
+}
+
+# Lock at the worst fine step of the mismatch run
+#
+# The oscillator is moved so that 3.0 GHz lies midway across the step into
+# dnl_code, whose size is 1 + dnl_lsb LSB, and the loop starts from a preset
+# two codes below it, as close as the two-point count brings a cold start.
+# The same run with an ideal step shows what the DNL changes. Returns
+# figures for both: lock time after the preset start, losses of lock after
+# it, drift and spread of the DIV lead over the last two windows of 20
+# cycles, and the range of fine codes in the last 40 cycles.
+proc model::dac_case {dir blocks dnl_lsb dnl_code} {
+    set osc [dict get $blocks osc]
+    set target 3.0e9
+    set tref [dict get $osc tref]
+    set library [compile [file join $dir build]]
+    set logic [compile_logic [file join $dir build]]
+    if {$dnl_code < 2 || $dnl_code > 1023} { error "model: step into code $dnl_code is out of reach" }
+    lassign [band_for $osc $target] band -
+    set middle [expr {$dnl_code - 1 + (1.0 + $dnl_lsb) / 2.0}]
+    set values [dict replace $osc df [expr {$target - [frequency $osc $band $middle]}]]
+    set preset [expr {$dnl_code - 2}]
+    set g [block_g $values $band $preset]
+    set hold 16
+    set start 20
+    set cycles 250
+    set stop [expr {($start + $cycles) * $tref}]
+    set writes [list [list 1 3 [gain_word $g]] [list 2 5 [manual_word $band $preset]] \
+        [list $start 0 [ctrl_word 1 12 1 0 $hold]]]
+    set figures [dict create]
+    foreach {name step} [list worst $dnl_lsb ideal 0.0] {
+        progress [format "%s DAC: step into fine %d of %+.3f LSB, band %d, preset fine %d" \
+            $name $dnl_code $step $band $preset]
+        set card [dict merge $values [dict create dnl_code $dnl_code dnl_lsb $step]]
+        set settings [dict create osc $card library $library logic $logic release 2e-9 drift {} \
+            clock 0 stop $stop phases [list [list until $stop]]]
+        set result [run [file join $dir dac_$name] $settings $writes]
+        set trace [dict get $result trace]
+        set locked [lock_time $trace [expr {$start * $tref}]]
+        if {$locked eq ""} { error "model: the $name DAC never locked after the preset start" }
+        set losses [lock_losses $trace $locked]
+        set codes {}
+        foreach row $trace {
+            if {[dict get $row time_ps] * 1e-12 > $locked} { lappend codes [dict get $row fine] }
+        }
+        set codes [lrange $codes end-39 end]
+        set errors [lmap pair [dict get $result leads] { expr {-[lindex $pair 1]} }]
+        dict set figures ${name}_lock_us [expr {($locked - $start * $tref) * 1e6}]
+        dict set figures ${name}_lock_losses $losses
+        dict set figures ${name}_drift_ps [expr {[measure::lock_drift $errors 20] * 1e12}]
+        dict set figures ${name}_spread_ps [expr {[measure::lock_spread $errors 20] * 1e12}]
+        dict set figures ${name}_fine_low [tcl::mathfunc::min {*}$codes]
+        dict set figures ${name}_fine_high [tcl::mathfunc::max {*}$codes]
+        progress [format "%s DAC: locked %.2f us after the start, %d losses, spread %.3f ps, fine %d to %d" \
+            $name [dict get $figures ${name}_lock_us] $losses [dict get $figures ${name}_spread_ps] \
+            [dict get $figures ${name}_fine_low] [dict get $figures ${name}_fine_high]]
+    }
+    return $figures
 }
 
 # Model step response against the sampled loop

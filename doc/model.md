@@ -32,6 +32,7 @@ The DIV lead on the reference schedule is s = tref (frac(psi - r + 1/2) - 1/2), 
 | tref, tref0 | s | reference period and first rising edge |
 | tau, zero | s | TDC step, and the lead that reads code 8 |
 | psi0 | reference cycles | divided phase at time zero, which sets the phase step |
+| dnl_code, dnl_lsb | code, LSB | one fine step off by dnl_lsb, the step into dnl_code (none by default), for the worst DAC of the mismatch run |
 | tedge | s | edge time of ck and div ("edge" is a Verilog-A keyword) |
 | fnom | Hz | scale of the clock phase node only (default 3 GHz) |
 | steps | | time points a DCO period (default 20) |
@@ -53,7 +54,7 @@ ngspice evaluates a sim_args string of the form "+name=value" as an expression u
 
 ## Model deck
 
-`model::deck` writes the deck and `model::run` runs it in its own folder. The reference is an ideal 250 MHz pulse whose rising edges cross vdd/2 at tref0 + k tref. XSPICE flops sample the oscillator's TDC bits on the rising edge of CKREF and retime them on its falling edge, so the logic reads at edge n + 1 the code sampled at edge n, as in the product. Bridges and flops have 1 ps delays and the logic's analog controls 10 ps edges. The register writes go in ./script.txt and the logic writes ./trace.txt. A run is split into phases, each ending at a time, a time after the last phase, or when GATE_EN opens or closes. After the run, the lead is sampled at every reference edge. A run can also keep the clock from the divider and gate, which then stand still, for runs that read only the loop.
+`model::deck` writes the deck and `model::run` runs it in its own folder. The reference is an ideal 250 MHz pulse whose rising edges cross vdd/2 at tref0 + k tref. XSPICE flops sample the oscillator's TDC bits on the rising edge of CKREF and retime them on its falling edge, so the logic reads at edge n + 1 the code sampled at edge n, as in the product. Bridges and flops have 1 ps delays and the logic's analog controls 10 ps edges. The register writes go in ./script.txt and the logic writes ./trace.txt. A run is split into phases, each ending at a time, a time after the last phase, or when GATE_EN opens or closes. A wait for GATE_EN to open may carry a cap: if the gate is still closed that long after the wait began, the run ends there and the later phases are not run. The cold start and the two ratio changes of the model bench each wait at most 21 us, beyond the 20 us of the cold-start and relock rows, so a start or change that never locks ends the run and its figure, the time from the start or the write to the end of the run, fails its row. After the run, the lead is sampled at every reference edge. A run can also keep the clock from the divider and gate, which then stand still, for runs that read only the loop.
 
 ## Bench
 
@@ -92,27 +93,42 @@ The step check compares the model's own lead after the phase step with the same 
 
 ## Results
 
-Every figure below comes from the model with block parameters measured on the schematic netlists (with wire load) at the same corner, from `tclsh bench/lawtick_tb.tcl model CORNER`, which runs `model::bench`. The logic is lawtick_ctrl as it stood for these runs.
+Every figure below comes from the model with block parameters measured on the schematic netlists (with wire load) at the same corner, from `make model CORNER=...` (`tclsh bench/lawtick_tb.tcl model CORNER`, which runs `model::bench`), run by hand with the steered fine DAC, with eight runs sharing the machine's eight cores. The CI run's own figures of the rows are in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cold start, reset to lock (coldstart_us) | 13.78 us | 12.93 us | 12.56 us |
-| slower ratio change, write to lock (relock_us) | 12.55 us | 14.02 us | 13.72 us |
+| cold start, reset to lock (coldstart_us) | 13.23 us | 13.37 us | 12.60 us |
+| slower ratio change, write to lock (relock_us) | 14.12 us | 11.96 us | 11.91 us |
 | bias waits or DCO resets in the ratio changes | 0 | 0 | 0 |
 | runts at CKOUT | 0 | 0 | 0 |
 | CKOUT edges before lock | 0 | 0 | 0 |
 | GATE_EN ahead of DCO_EN on restart and disable | 12 ns | 12 ns | 12 ns |
-| peaking at N = 12 and N = 6 | 0.51 and 0.52 dB | 0.51 and 0.51 dB | 0.50 and 0.52 dB |
-| G read by the logic, and of the blocks | 0.2081, 0.2111 | 0.1089, 0.1100 | 0.3333, 0.3430 |
-| step check, model against sampled loop (resolution) | 2.5 % (26.4 %) | 3.8 % (26.4 %) | 3.7 % (26.5 %) |
-| drift of the DCO from 125 C and 0.665 V to -40 C and 0.735 V | 117.1 MHz | 206.5 MHz | 114.6 MHz |
-| least fine margin in the drifts | 378 codes | 162 codes | 381 codes |
-| fu, dfi, Td | 168.3 MHz, 1.320 MHz, 44.7 ps | 137.6 MHz, 1.110 MHz, 71.0 ps | 206.1 MHz, 1.524 MHz, 27.2 ps |
-| tau, zero | 6.25 ps, 3.59 ps | 8.33 ps, 4.49 ps | 5.00 ps, 2.75 ps |
-| CPU a simulated us of the sequence | 4.4 s | 4.4 s | 4.2 s |
-| CPU of the bench (blocks) | 394 s (172 s) | 412 s (165 s) | 413 s (181 s) |
+| peaking at N = 12 and N = 6 | 0.51 and 0.51 dB | 0.51 and 0.53 dB | 0.50 and 0.50 dB |
+| G read by the logic, and of the blocks | 0.1999, 0.2049 | 0.1098, 0.1120 | 0.3380, 0.3534 |
+| step check, model against sampled loop (resolution) | 3.9 % (26.5 %) | 4.7 % (26.5 %) | 5.0 % (26.6 %) |
+| DCO at fine 512 of the kept band: -40 C and 0.735 V, 125 C and 0.665 V, against the corner | +82.9, -43.8 MHz | +211.2, +1.3 MHz | +7.8, -77.5 MHz |
+| least fine margin in the drifts | 377 codes | 210 codes | 412 codes |
+| fu, dfi, Td | 164.9 MHz, 1.257 MHz, 41.9 ps | 136.3 MHz, 1.120 MHz, 69.8 ps | 204.7 MHz, 1.558 MHz, 25.9 ps |
+| tau, zero | 6.25 ps, 3.59 ps | 8.34 ps, 4.49 ps | 5.00 ps, 2.75 ps |
+| CPU a simulated us of the sequence | 2.0 s | 1.9 s | 2.0 s |
+| CPU of the bench (blocks) | 202 s (95 s) | 198 s (92 s) | 194 s (94 s) |
 
-The cold start and the relocks spend most of their time in the gain measurement (5.6 us of the 13.8 us cold start at tt, 4.5 us of 12.9 us at ss), against about 1 us in the plan. At ff the change to N = 6 locked at band 0, fine 119, so 1.5 GHz lies near the bottom of the range there.
+The cold start and the relocks spend most of their time in the gain measurement, against about 1 us in the plan. At ff the change to N = 6 locked at band 0, fine 123, so 1.5 GHz lies near the bottom of the range there.
+
+## Worst fine DAC
+
+`make worstdac CORNER=...` runs the DNL bench's 32 seeds at that corner, takes the most negative step it finds, and moves the model's oscillator (dnl_code, dnl_lsb, and df so that 3.0 GHz lies midway across that step) into the band that the model picks for 3.0 GHz. The loop then starts from a preset two codes below the step, with G from the blocks, and runs 250 reference cycles; the same run with an ideal step stands beside it. The figures are the lock time after the preset start, losses of lock after lock, the drift and spread of the DIV lead over the last two windows of 20 cycles (as the lock rows measure them) and the fine codes of the last 40 cycles. Runs by hand of the final DAC, model with blocks measured on the schematic netlists:
+
+| Corner | worst step (seed, code) | DAC | lock after start | losses | drift | spread | fine codes | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.550 LSB (17, 960) | worst | 0.376 us | 0 | 4.356 ps | 4.411 ps | 959 to 960 | 128 s |
+| tt | | ideal | 0.360 us | 0 | 0.121 ps | 1.926 ps | 959 to 960 | |
+| ss | -0.385 LSB (17, 960) | worst | 0.344 us | 0 | 4.744 ps | 5.165 ps | 959 to 961 | 117 s |
+| ss | | ideal | 0.340 us | 0 | 0.043 ps | 2.987 ps | 959 to 961 | |
+| ff | -0.721 LSB (17, 960) | worst | 0.516 us | 0 | 0.193 ps | 1.675 ps | 959 to 960 | 278 s |
+| ff | | ideal | 0.488 us | 0 | 0.618 ps | 2.947 ps | 959 to 960 | |
+
+The loop holds lock across the worst step at every corner. The short step makes the loop's dither between the two codes around it slower and less regular, which shows as a drift of up to 4.7 ps between the last two windows, against 8 ps allowed for lock drift. The bench is a make target and not a row, because its figure is a case of the DNL bench's worst seed, whose own row is fine_dac_dnl.
 
 ## Tests
 

@@ -11,3 +11,7 @@ Every stop followed a step cut by a breakpoint (a reference corner) while the DC
 ## Fix
 
 The loop decks put 1 GOhm from every node to ground, as the TDC decks do, and take the operating point by source stepping (gminsteps = 0), then by gmin stepping if that fails. At ff the settling deck found no operating point with 10 GOhm or with none. They set abstol to 1e-10 A, well under the DAC's fine LSB of about 40 nA. The open-loop transistor deck at tt that stopped at 18.5 ns then ran to its end with no rejected point (10,907 points, 425 s). The reference now comes from a source with no breakpoint at all (notes/loop-pulling.md).
+
+## A larger bound before DCO_EN
+
+Before DCO_EN rises, the transistor deck runs 16 fast reference edges with the DCO off, at the same 2 ps bound. A bound of 20 ps there (by the step module, up to 0.5 ns before DCO_EN rises) stopped the open run at tt with "Timestep too small" at 51 ps. A bound of 5 ps ran at tt (7,176 time points against 10,771, with DCO_EN 0.5 ps later) but stopped the open run at ff at 1.02 ns, the first reference edge, with and without gmin stepping. The transistor deck keeps 2 ps throughout.
