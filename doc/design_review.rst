@@ -148,8 +148,9 @@ Findings
      - The lock was numerical: the reference's PWL corners set breakpoints
        that tie ngspice's time grid to the reference. The decks take the
        reference from a source with no breakpoint (notes/loop-pulling.md).
-     - Scratch decks of notes/loop-pulling.md at tt. The pulling run
-       (make pulling) is built but was not run after the change.
+     - Scratch decks of notes/loop-pulling.md at tt, and make pulling at
+       tt, ss and ff: a code held 20 codes away drifts as G predicts within
+       1.3 %, with a ripple of 0.34 to 1.56 ps (doc/loop.md).
    * - 14
      - The ddlc is two preamplifiers setting a separate latch, the
        arrangement that the DDLC replaces.
@@ -170,24 +171,28 @@ Findings
      - Unary upper fine bits, fine sources of 1 fin at L = 5.12 um for each
        LSB, and a fine bias of the same devices.
      - The dac_dnl bench over 32 fixed seeds at tt, ss and ff, whose most
-       negative step is the project's own row fine_dac_dnl. The model has not
-       been run with the worst DAC (listed as pending, case_worst_dac).
+       negative step is the project's own row fine_dac_dnl, and make worstdac,
+       which locks the model across the worst step at tt, ss and ff
+       (doc/model.md). Equal switch drops took out a systematic step of
+       -0.22 LSB at ss (notes/dac-switch-drop.md).
    * - 17
      - The whole transistor loop in CI with block measurements and the model
        would reach its time-out, and CI's CPU would not land on two cores.
      - major
      - Lock is judged by the tworun bench at every corner, and the whole
        transistor loop is a make target (make loop).
-     - The tworun bench at tt, ss and ff. CI's CPU time is recorded with each
-       landing.
+     - The tworun bench at tt, ss and ff. Not met yet: the last CI run took
+       226 min of CPU, over the budget of about 180 min (doc/loop.md).
    * - 18
      - Presets within half a code let the model and the transistors start up
        to a code apart, which alone reads 28 % at ff.
      - major
-     - The transistor run holds its preset for four cycles, measures its own
+     - The transistor run holds its preset for three cycles, measures its own
        frequency offset from the DIV drift, and the model starts with it.
      - model_agreement from the tworun bench at tt, ss and ff, and the
-       measurement's test with an offset.
+       measurement's test with an offset. The offset exposed a glitch of the
+       fine DAC on every code change, fixed by steering the fine sources
+       (notes/dac-switching-glitch.md, notes/model-agreement.md).
    * - 19
      - The bias network's noise reaches the charging current unfiltered and
        dominates the jitter.

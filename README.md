@@ -18,37 +18,37 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from one run of `make check` on a clean clone at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
+Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 1.5 GHz | 1.001 GHz | 0.790 GHz | 1.304 GHz | bench/dco_tb.tcl, schematic |
-| Highest frequency (range_high) | at least 3.0 GHz | 5.591 GHz | 4.204 GHz | 7.352 GHz | bench/dco_tb.tcl, schematic |
-| Least band overlap (band_overlap) | at least 20 % | 87.1 % | 87.1 % | 87.0 % | bench/dco_tb.tcl, schematic |
+| Lowest frequency (range_low) | at most 1.5 GHz | 1.000 GHz | 0.788 GHz | 1.302 GHz | bench/dco_tb.tcl, schematic |
+| Highest frequency (range_high) | at least 3.0 GHz | 5.673 GHz | 4.295 GHz | 7.380 GHz | bench/dco_tb.tcl, schematic |
+| Least band overlap (band_overlap) | at least 20 % | 87.2 % | 87.2 % | 87.3 % | bench/dco_tb.tcl, schematic |
 | Duty cycle (duty_low, duty_high) | 47 to 53 % | not built | not built | not built | |
 | Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic |
 | Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 2.181 ps | 0.223 ps | 3.728 ps | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 1.892 ps | 0.810 ps | 3.351 ps | tworun, settling run |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.014 ps | 0.032 ps | 0.044 ps | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 1.576 ps | 1.425 ps | 2.856 ps | tworun, settling run |
 | DIV periods without 12 CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | not measured (the logic power step failed in that run; fixed since, not rerun) | | | tworun, transistor run (schematic) plus logic from its synthesised netlist |
-| Model against transistors (model_agreement) | at most 20 % | 353.7 % (unmet) | 247.1 % (unmet) | 297.8 % (unmet) | tworun, model and transistor runs |
-| Cold start (cold_start) | at most 20 us | 12.90 us | 12.83 us | 12.56 us | model bench, model |
-| Relock after a ratio change (relock_time) | at most 20 us | 12.80 us | 12.26 us | 13.72 us | model bench, model |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.079 mW | 0.966 mW (not a row) | 1.271 mW (not a row) | tworun, transistor run (schematic, 0.676 mW) plus logic from its synthesised netlist (0.403 mW) |
+| Model against transistors (model_agreement) | at most 20 % | 19.13 % | 14.68 % | 18.91 % | tworun, model and transistor runs, steps of 6.25, 6.35 and 5.27 tau |
+| Cold start (cold_start) | at most 20 us | 13.23 us | 13.37 us | 12.60 us | model bench, model |
+| Relock after a ratio change (relock_time) | at most 20 us | 14.12 us | 11.96 us | 11.91 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output edges before lock (model_early_edges) | 0 | 0 | 0 | 0 | model bench, model |
-| Jitter-transfer peaking (peaking) | at most 1 dB | 0.518 dB | 0.516 dB | 0.502 dB | model bench, model |
+| Jitter-transfer peaking (peaking) | at most 1 dB | 0.511 dB | 0.509 dB | 0.500 dB | model bench, model |
 | Random jitter (jitter) | at most 8 ps | not built | not built | not built | |
 | Logic bench failures (logic_bench) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Flow slack and routing (flow_setup, flow_hold, flow_route) | | not built | | | |
-| Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.555 | -0.658 | -0.669 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
-| Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 330 | 74 | 381 | model bench, model |
+| Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.550 | -0.385 | -0.721 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
+| Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 377 | 210 | 412 | model bench, model |
 
-The settling run starts from the preset code with the first compared edge 6 tau late of the TDC's code-8 point and runs 62 reference cycles. The transistor run starts the whole transistor deck from a preset within half a code of 3.0 GHz, steps the reference's phase so that the DIV edge is 6 tau late, holds the preset for four cycles and then runs the loop for 13 more (doc/loop.md). The model is started the same way and compared with it over the 12 cycles after the first correction.
+The settling run starts from the preset code with the first compared edge 6 tau late of the TDC's code-8 point and runs 62 reference cycles. The transistor run starts the whole transistor deck from a preset within half a code of 3.0 GHz, steps the reference's phase so that the DIV edge is 5 to 7 tau late, holds the preset for three cycles and then runs the loop for 13 more (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over the 12 cycles after the first correction. These figures come from the CI run of commit e3456a0, whose sources this commit keeps (only the README and doc/loop.md changed since). It ended SIGNOFF OPEN: every row failed is listed in signoff/pending. It took 62 min of wall time on 8 cores and 226 min of CPU (user plus sys), over the 180 min that CI on 2 cores allows.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 
@@ -66,6 +66,7 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | `make loop CORNER=tt` | the whole loop on transistors for 62 reference cycles, outside sign-off (about an hour of CPU) |
 | `make pulling CORNER=tt` | the whole transistor deck with the fine code held 20 codes from the preset for 15 cycles |
 | `make drift CORNER=tt` | the DCO at the four temperature and supply extremes of a process corner |
+| `make worstdac CORNER=tt` | the DNL bench's 32 seeds, then the model locked across the worst fine step it found, beside an ideal step |
 
 `make check` is the test command, and .ci/run calls it.
 

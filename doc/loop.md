@@ -22,11 +22,11 @@ Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives
 | 17 | DCO_EN rises, FINE = preset |
 | 18 | DIV_RSTB rises |
 | 19 | first clean DIV edge; in the transistor run, the reference is stretched from here |
-| 19 to 23 | transistor run: preset held, frequency offset measured |
-| 23 (transistor), 19 (settling) | first compared edge, the phase step late of code 8 |
-| 24 (transistor), 20 (settling) | first fine update |
+| 19 to 22 | transistor run: preset held, frequency offset measured |
+| 22 (transistor), 19 (settling) | first compared edge, the phase step late of code 8 |
+| 23 (transistor), 20 (settling) | first fine update |
 
-In the settling run the model's divided phase is set so that the first compared edge lands 6 tau late of the code-8 point. A short first run with the phase at zero finds where DIV lands. In the transistor run a short open run with the code held finds where DIV lands on edge 19, and the closed run stretches the reference period before edge 19 so that the DIV edge is 6 tau late there. The DCO keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be.
+In the settling run the model's divided phase is set so that the first compared edge lands 6 tau late of the code-8 point. A short first run with the phase at zero finds where DIV lands. In the transistor run a short open run with the code held finds where DIV lands on edge 19, and the closed run stretches the reference period before edge 19 so that the DIV edge is 6 tau late there; the stretch is the DIV skew less the target, plus a period if that is negative. The DCO keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be.
 
 ## Figures
 
@@ -41,12 +41,66 @@ In the settling run the model's divided phase is set so that the first compared 
 
 A sign error is judged only where the code is two or more steps from 8, because there the proportional path alone (0.14 / G codes a step) outweighs the half code by which the preset may miss 3.0 GHz, and the code set from it must lie on the side of the preset that the error asks for.
 
-The model's DIV is placed on the stretched edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over four cycles, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
+The model's DIV is placed on the stretched edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over three cycles, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
+
+## Results
+
+From the tworun bench in the CI run of commit e3456a0 (schematic netlists with wire load; the settling run with the model's oscillator and divider). An earlier CI run of the same loop sources gave the same figures with less CPU, because fewer other runs shared the machine. The model agreement's attempts are in notes/model-agreement.md.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, preset fine code, G | 11, 466, 0.2041 | 18, 506, 0.1120 | 6, 412, 0.3510 |
+| tau of the TDC | 6.25 ps | 8.34 ps | 5.00 ps |
+| settling run: lock drift, lock spread | 0.014 ps, 1.576 ps | 0.032 ps, 1.425 ps | 0.044 ps, 2.856 ps |
+| transistor run: phase step | 6.25 tau | 6.35 tau | 5.27 tau |
+| transistor run: offset while held | -0.395 MHz (-0.41 codes) | -0.730 MHz (-1.04 codes) | +0.924 MHz (+0.70 codes) |
+| count errors, sign errors (judged cycles) | 0, 0 (8) | 0, 0 (11) | 0, 0 (9) |
+| model against transistors | 19.13 % | 14.68 % | 18.91 % |
+| power: transistors, logic, total | 0.676, 0.403, 1.079 mW | 0.560, 0.406, 0.966 mW | 0.865, 0.406, 1.271 mW |
+| settling run: CPU, time points | 561 s, 39,393 | 591 s, 39,407 | 543 s, 39,353 |
+| transistor run, open and closed: CPU, time points | 330 s, 10,771; 1750 s, 44,639 | 332 s, 10,773; 1690 s, 44,656 | 327 s, 10,773; 1796 s, 44,814 |
+| whole bench CPU | 2834 s | 2790 s | 2879 s |
+
+The power row of the specification reads tt only. The model's step is a little slower than the transistors' over the first corrections: at tt the transistors' TDC read code 1 at a lead of about 35 ps where the model, with tau fitted over the central codes (leads of -22.5 to +22.5 ps), read 2, so the first correction was 5 codes on transistors and 4 in the model. A TDC fit over the whole range of codes would take that out; it was not made.
+
+The model runs a simulated microsecond in about 2 s of CPU (model bench, sequence of cold start and ratio changes), and the whole transistor deck in about 17,000 s (4730 s for 285 ns in make loop at tt), some 8,500 times as long.
+
+CI's whole run (.ci/run on a clean clone with an empty HOME, 8 cores) took 62 min of wall time and 13,297 s user plus 264 s sys, 226 min of CPU, over the 180 min that a 2-core machine allows; the tworun bench alone took 142 min of it at the three corners, each transistor deck of about 45,000 time points at the 2 ps step taking half of that.
 
 ## Time step
 
-FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 150 ps before to 450 ps after every rising and falling reference edge, and lets it grow to 40 ps between them. DIV stays within that window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps.
+FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 100 ps before to 300 ps after every rising and falling reference edge, and lets it grow to 40 ps between them, from 0.5 ns before the edge on which DCO_EN rises. DIV meets CKREF within the TDC's range of that window, and the samplers and retiming flops settle within 300 ps of an edge. Before that edge the reference edges come every 0.5 ns and the step stays at 2 ps. DIV stays within that window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps once it runs; a larger bound before DCO_EN rises stopped the runs (notes/loop-timestep-stall.md).
+
+The stretch of the transistor run holds the reference's phase still in the middle of the low half before edge 19, so that edge 18 and edge 19 keep the shape of unstretched edges (notes/loop-reference-stretch.md).
 
 ## Whole loop and pulling run
 
-`make loop CORNER=tt` runs the transistor deck of the tworun bench for 62 reference cycles after the first compared edge and prints the lock figures of the whole transistor loop beside the others. `make pulling CORNER=tt` holds the fine code 20 codes above the preset for 15 cycles with the filter held and prints the mean per-cycle drift of DIV, the drift that G predicts, and the ripple of the per-cycle drift, whose amplitude is the lock range of any pulling. Neither was run after the move to lawtick_ctrl, the 10-bit DAC and the breakpoint-free reference, so no figure of either is recorded here. The first loop on transistors (8-bit DAC, the filter alone) settled at tt with a drift of 0.027 ps and a spread of 0.419 ps over 62 cycles, and its held-code figures carried the numerical lock of notes/loop-pulling.md.
+`make loop CORNER=tt` runs the transistor deck of the tworun bench for 62 reference cycles after the first compared edge and prints the lock figures of the whole transistor loop beside the others. `make pulling CORNER=tt` holds the fine code 20 codes above the preset for 15 cycles with the filter held and prints the mean per-cycle drift of DIV, the drift that G predicts, and the ripple of the per-cycle drift (half its peak-to-peak), whose amplitude bounds the lock range of any pulling.
+
+### Whole loop
+
+`make loop CORNER=tt`, run by hand on the same sources as the CI run above, whole transistor deck (schematic netlists with wire load), with the same preset and step as the tworun bench's transistor run (band 11, fine 466, step 6.25 tau, offset while held -0.395 MHz) and 62 reference cycles after the first compared edge:
+
+| Figure | tt |
+|---|---|
+| lock drift (last two windows of 20 cycles) | 3.564 ps |
+| lock spread (last 20 cycles) | 3.902 ps |
+| count errors over 66 DIV periods, sign errors | 0, 0 |
+| power: transistors over the last 6 cycles, logic, total | 0.676, 0.389, 1.066 mW |
+| closed run: CPU, time points | 4730 s, 142,639 |
+
+The whole transistor loop holds lock within the rows' limits (8 ps drift, 60 ps spread); its drift and spread are larger than the settling run's (0.014 and 1.576 ps), which has the model's linear oscillator and ideal divider. It was not run at ss or ff.
+
+### Pulling run
+
+Runs by hand of `make pulling` with the steered fine DAC, whole transistor deck (schematic netlists with wire load); the pulling run has no stretch. 16 per-cycle drifts each.
+
+| Corner | preset (band, fine) | held code | mean drift a cycle | drift that G predicts | ripple | deck CPU, time points |
+|---|---|---|---|---|---|---|
+| tt | 11, 466 | 486 | -25.477 ps | -25.516 ps | 0.342 ps | 1283 s, 42,521 |
+| ss | 18, 506 | 526 | -18.830 ps | -18.670 ps | 1.558 ps | 1207 s, 42,521 |
+| ff | 6, 412 | 432 | -35.533 ps | -35.094 ps | 0.476 ps | 1305 s, 42,539 |
+
+A code held 20 codes away drifts as G predicts within 0.2 % at tt, 0.9 % at ss and 1.3 % at ff, with no approach to a fixed point, so the breakpoint-free reference leaves no numerical lock (notes/loop-pulling.md). The ripple comes from the reference cycle's own pattern on the DCO: in a top-level deck with ideal controls at tt, the DCO's frequency alternated by about 1 MHz between successive 2 ns windows. It stays well under the 19 to 36 ps a cycle of the drift.
+
+The first loop on transistors (8-bit DAC, the filter alone) settled at tt with a drift of 0.027 ps and a spread of 0.419 ps over 62 cycles, and its held-code figures carried the numerical lock of notes/loop-pulling.md.
