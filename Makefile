@@ -74,9 +74,9 @@ worstdac: netlists
 tworun model: netlists
 	tclsh bench/lawtick_tb.tcl $@ $(CORNER)
 
-# Lock transient plot from the last loop run at tt
+# Lock transient plot from the last loop run at CORNER
 plot:
-	scripts/plot_lock.sh build/work/loop/tt doc/lock_transient.png
+	scripts/plot_lock.sh build/work/loop/$(CORNER) doc/lock_transient.png
 
 # Sign-off of every configuration
 signoff: netlists

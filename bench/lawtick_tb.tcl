@@ -16,7 +16,7 @@ set step_taus 6.0
 set hold_cycles 3
 set window 20
 set settling_cycles 62
-set transistor_cycles 13
+set transistor_cycles 12
 set agreement_window 12
 set pulling_offset 20
 set pulling_cycles 15
@@ -195,7 +195,7 @@ proc effort {log} {
 # GAIN and MANUAL go first, because the logic needs 16 cycles after a GAIN
 # write to scale its gains. CTRL then starts the loop from the preset at
 # N = 12: DCO_EN rises on the next edge and the fine code holds for hold cycles.
-set fast_edges 16
+set fast_edges 17
 set control_cycle 16
 proc preset_writes {band fine gain hold} {
     global ratio control_cycle
@@ -208,9 +208,10 @@ proc preset_writes {band fine gain hold} {
 
 # Run a loop deck with its register script in its own folder
 proc run_with_script {dir deck text writes {osdi {}}} {
+    global vvp
     file mkdir $dir
     model::write_script [file join $dir script.txt] $writes
-    if {[catch {loop::run_deck $dir $deck $text $osdi} result]} { fail $result }
+    if {[catch {loop::run_deck $dir $deck $text $osdi [list $vvp]} result]} { fail $result }
     lassign $result dir log
     if {[regexp -line {^.*Error:.*$} $log line]} { fail "[string trim $line] in $dir" }
     lassign [effort $log] seconds points
@@ -225,63 +226,70 @@ proc write_list {path values} {
     close $handle
 }
 
+# Write edge errors a line each, after the logic cycle of their reference edge
+proc write_errors {path first_cycle errors} {
+    set handle [open $path w]
+    puts $handle "# cycle error_s (DIV minus CKREF at the TDC's ports)"
+    set cycle $first_cycle
+    foreach error $errors {
+        puts $handle [format "%d %.6e" $cycle $error]
+        incr cycle
+    }
+    close $handle
+}
+
 # Timing of a preset start, in logic cycles
 # The CTRL write is taken on edge control_cycle, DCO_EN rises on the next edge,
 # and the first fine update is on edge control_cycle + 1 + hold, from the code
-# sampled one edge before.
+# sampled one edge before. Both runs hold the preset from the first clean DIV
+# edge for hold_cycles cycles and stretch the reference period before the
+# compared edge, the last held one, so that DIV lands the step late there
+# (loop::placed_tran). The pulling run holds its code and has no stretch.
 set release 0.5e-9
 set dco_cycle [expr {$control_cycle + 1}]
 set first_clean_cycle [expr {$dco_cycle + 2}]
+set compared_cycle [expr {$first_clean_cycle + ($mode eq "pulling" ? 0 : $hold_cycles)}]
+set hold [expr {$compared_cycle - $control_cycle}]
 set skew_zero [expr {-$zero}]
 set skew_target [expr {$skew_zero + $step_taus * $tau}]
 set results [dict create]
+
+# Phase step placed within a run that ends stop_cycle edges in
+proc placement {stop_cycle} {
+    global fast_edges compared_cycle skew_target vdd
+    set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $loop::reference_period}] $fast_edges]
+    return [dict create fast_edges $fast_edges stretch $compared_cycle target $skew_target \
+        stop [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}] vth [expr {$vdd / 2.0}]]
+}
 
 # Settling run with the model's oscillator and divider
 if {$mode eq "tworun"} {
     set library [concat $osc_library $helpers]
     set settling_dir [file join $run_dir settling]
-    set settling_hold [expr {$first_clean_cycle - $control_cycle}]
-    set compared_cycle [expr {$control_cycle + $settling_hold}]
-
-    # Find where DIV lands with the phase at zero
-    set edges [loop::reference_edges 40e-9 $fast_edges]
-    set stop [expr {[lindex $edges $compared_cycle-1] + 1e-9}]
+    set stop_cycle [expr {$compared_cycle + $settling_cycles}]
+    set placement [placement $stop_cycle]
+    set edges [loop::reference_edges [expr {[dict get $placement stop] + $reference_period}] $fast_edges]
     set settings [dict create oscillator $oscillator script ./script.txt trace ./trace.txt \
-        release $release reference $fast_edges edges $edges stop $stop \
-        coarse_from [expr {[lindex $edges $dco_cycle-1] - 0.5e-9}]]
-    progress "settling run: placing the phase step"
-    run_with_script [file join $settling_dir place] settling.sp \
-        [loop::settling_deck $vvp $settings] [preset_writes $band $preset $gain_steps 255] $library
-    set ports [loop::port_edges [file join $settling_dir place] $vdd]
-    set compared_time [lindex [dict get $ports ckref] $compared_cycle-1]
-    set skew [skew_at $compared_time [dict get $ports div]]
-
-    # Move DIV so that the compared edge is the step late
-    set shift [expr {$skew_target - $skew}]
-    dict set oscillator psi0 [expr {-$shift / $reference_period}]
-    progress [format "DIV at %.1f ps against CKREF, moved %.1f ps to %.1f ps (%.1f tau late of code 8)" \
-        [expr {$skew * 1e12}] [expr {$shift * 1e12}] [expr {$skew_target * 1e12}] $step_taus]
-
-    # Run the loop to its end
-    set stop [expr {$compared_time + ($settling_cycles + 0.5) * $reference_period}]
-    set edges [loop::reference_edges $stop $fast_edges]
-    dict set settings oscillator $oscillator
-    dict set settings edges $edges
-    dict set settings stop $stop
-    progress [format "settling run: %d cycles to %.1f ns" $settling_cycles [expr {$stop * 1e9}]]
+        release $release reference [list $fast_edges $compared_cycle 0.0] edges $edges \
+        stop [dict get $placement stop] placement $placement \
+        coarse_from [expr {[lindex $edges $dco_cycle-1] - $loop::window_before}]]
+    progress [format "settling run: %d cycles after the compared edge, to %.1f ns and the stretch" \
+        $settling_cycles [expr {[dict get $placement stop] * 1e9}]]
     lassign [run_with_script [file join $settling_dir run] settling.sp \
         [loop::settling_deck $vvp $settings] \
-        [preset_writes $band $preset $gain_steps $settling_hold] $library] log settling_seconds settling_points
+        [preset_writes $band $preset $gain_steps $hold] $library] log settling_seconds settling_points
     set ports [loop::port_edges [file join $settling_dir run] $vdd]
+    if {[catch {loop::placed_delay $log $placement [dict get $ports ckref] [dict get $ports div]} delay]} { fail $delay }
     set reference [lrange [dict get $ports ckref] $compared_cycle-1 end]
     set errors [paired_errors $reference [dict get $ports div]]
     if {[llength $errors] < 2 * $window} { fail "the settling run gave only [llength $errors] edge errors" }
     set drift [measure::lock_drift $errors $window]
     set spread [measure::lock_spread $errors $window]
     set lock_error [measure::mean [lrange $errors end-[expr {$window - 1}] end]]
-    write_list [file join $run_dir settling_errors.txt] $errors
-    progress [format "settling run: step %.1f ps, settled at %.1f ps, drift %.3f ps, spread %.3f ps" \
-        [expr {([lindex $errors 0] - $lock_error) * 1e12}] [expr {$lock_error * 1e12}] \
+    write_errors [file join $run_dir settling_errors.txt] $compared_cycle $errors
+    progress [format "settling run: stretch %.1f ps, step %.1f ps (%.2f tau), settled at %.1f ps, drift %.3f ps, spread %.3f ps" \
+        [expr {$delay * 1e12}] [expr {([lindex $errors 0] - $lock_error) * 1e12}] \
+        [expr {([lindex $errors 0] - $skew_zero) / $tau}] [expr {$lock_error * 1e12}] \
         [expr {$drift * 1e12}] [expr {$spread * 1e12}]]
     dict set results lock_drift_ps [expr {$drift * 1e12}]
     dict set results lock_spread_ps [expr {$spread * 1e12}]
@@ -289,58 +297,44 @@ if {$mode eq "tworun"} {
     dict set results settling_cpu_s $settling_seconds
 }
 
-# Transistor runs
-# An open run with the fine code held finds where DIV lands. The closed run
-# stretches one reference period so that the compared edge is the step late,
-# holds the preset for a few cycles to measure its own frequency offset, and
-# then lets the filter run.
+# Transistor run
+# The closed run holds the preset, measures its own frequency offset from the
+# held DIV edges, is stretched before the compared edge so that DIV lands the
+# step late there, and then lets the filter run.
 set transistor_dir [file join $run_dir transistor]
-set stretch_cycle $first_clean_cycle
-set compared_cycle [expr {$stretch_cycle + ($mode eq "pulling" ? 0 : $hold_cycles)}]
-set hold [expr {$compared_cycle - $control_cycle}]
-set settings [dict create script ./script.txt trace ./trace.txt release $release reference $fast_edges]
+set settings [dict create script ./script.txt trace ./trace.txt release $release]
+set cycles [expr {$mode eq "loop" ? $settling_cycles : ($mode eq "pulling" ? $pulling_cycles : $transistor_cycles)}]
+set stop_cycle [expr {$compared_cycle + 1 + $cycles}]
 if {$mode eq "pulling"} {
     set preset [expr {$preset + $pulling_offset}]
     set hold 255
-}
-
-if {$mode eq "pulling"} {
-    set skew $skew_target
+    set placement {}
+    set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $reference_period}] $fast_edges]
+    dict set settings reference [list $fast_edges]
+    dict set settings stop [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}]
 } else {
-    set edges [loop::reference_edges 40e-9 $fast_edges]
-    dict set settings edges $edges
-    dict set settings stop [expr {[lindex $edges $stretch_cycle-1] + 1e-9}]
-    progress "transistor run: finding where DIV lands"
-    run_with_script [file join $transistor_dir open] loop.sp [loop::transistor_deck $vvp $settings] \
-        [preset_writes $band $preset $gain_steps 255] $helpers
-    set waves [loop::edges [file join $transistor_dir open] $vdd]
-    set open_time [lindex [dict get $waves ckref] $stretch_cycle-1]
-    set skew [skew_at $open_time [dict get $waves div]]
+    set placement [placement $stop_cycle]
+    dict set settings reference [list $fast_edges $compared_cycle 0.0]
+    dict set settings stop [dict get $placement stop]
 }
-
-# Stretch the reference so that the compared edge lands the step late
-set delay [expr {$skew - $skew_target}]
-while {$delay < 0} { set delay [expr {$delay + $reference_period}] }
-if {$mode eq "pulling"} { set delay 0.0 }
-set cycles [expr {$mode eq "loop" ? $settling_cycles : ($mode eq "pulling" ? $pulling_cycles : $transistor_cycles)}]
-set stop_cycle [expr {$compared_cycle + 1 + $cycles}]
-set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $reference_period}] \
-    $fast_edges $stretch_cycle $delay]
-set stop [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}]
-dict set settings reference [list $fast_edges $stretch_cycle $delay]
-dict set settings stop $stop
-progress [format "DIV at %.1f ps against CKREF, reference stretched by %.1f ps, run to %.1f ns" \
-    [expr {$skew * 1e12}] [expr {$delay * 1e12}] [expr {$stop * 1e9}]]
+dict set settings placement $placement
+progress [format "transistor run: to %.1f ns%s" [expr {[dict get $settings stop] * 1e9}] \
+    [expr {$mode eq "pulling" ? ", no stretch" : " and the stretch"}]]
 lassign [run_with_script [file join $transistor_dir closed] loop.sp [loop::transistor_deck $vvp $settings] \
     [preset_writes $band $preset $gain_steps $hold] $helpers] log transistor_seconds transistor_points
 set closed_dir [file join $transistor_dir closed]
 set waves [loop::edges $closed_dir $vdd]
 set trace [model::read_trace [file join $closed_dir trace.txt]]
+set delay 0.0
+if {[dict size $placement]} {
+    if {[catch {loop::placed_delay $log $placement [dict get $waves ckref] [dict get $waves div]} delay]} { fail $delay }
+    progress [format "transistor run: reference stretched by %.1f ps before edge %d" [expr {$delay * 1e12}] $compared_cycle]
+}
 
-# Edge errors from the stretched edge on
-set reference [lrange [dict get $waves ckref] $stretch_cycle-1 end]
+# Edge errors from the first held edge on
+set reference [lrange [dict get $waves ckref] $first_clean_cycle-1 end]
 set errors [paired_errors $reference [dict get $waves div]]
-write_list [file join $run_dir transistor_errors.txt] $errors
+write_errors [file join $run_dir transistor_errors.txt] $first_clean_cycle $errors
 
 # Pulling run: per-cycle drift and its ripple with the code held away
 if {$mode eq "pulling"} {
@@ -358,8 +352,10 @@ if {$mode eq "pulling"} {
 }
 
 # Frequency offset from the drift while held
-set held [lrange $errors 0 [expr {$compared_cycle - $stretch_cycle}]]
-set drift_per_cycle [expr {([lindex $held end] - [lindex $held 0]) / ([llength $held] - 1)}]
+# The compared edge is the last held one; its CKREF came the stretch late.
+set compared_index [expr {$compared_cycle - $first_clean_cycle}]
+set held [lrange $errors 0 $compared_index]
+set drift_per_cycle [expr {([lindex $held end] + $delay - [lindex $held 0]) / ([llength $held] - 1)}]
 set offset_hz [expr {$ratio / ($reference_period + $drift_per_cycle) - $ratio / $reference_period}]
 progress [format "held %d cycles: DIV moved %.3f ps a cycle, %.3f MHz off %.3f GHz (%.2f codes)" \
     [expr {[llength $held] - 1}] [expr {$drift_per_cycle * 1e12}] [expr {$offset_hz / 1e6}] \
@@ -392,12 +388,12 @@ set transistor_power [measure::average_power [dict get $data time] [dict get $da
 # Trajectory after the first correction
 set after [first_after $reference $correction_time]
 set transistor_trajectory [lrange $errors $after end]
-set step [expr {[lindex $errors [expr {$compared_cycle - $stretch_cycle}]] - $skew_zero}]
+set step [expr {[lindex $errors $compared_index] - $skew_zero}]
 
 # Model run started the same way
 # The model starts from the same preset and hold, at the frequency offset
 # that the transistor run measured while held, with DIV placed where the
-# transistor run had it on the stretched edge.
+# transistor run had it on the compared edge.
 set model_dir [file join $run_dir model]
 set logic [model::compile_logic $model_dir]
 set model_oscillator [dict merge $oscillator [dict create tref0 $reference_period psi0 0.0 steps 0]]
@@ -431,10 +427,10 @@ for {set pass 1} {$pass <= 2} {incr pass} {
     if {[catch {model::run [file join $model_dir pass$pass] $model_settings $model_writes} model_result]} {
         fail "model run failed: $model_result"
     }
-    set model_skew [model_skew_at $model_result $stretch_cycle]
-    set shift [expr {[lindex $errors 0] - $model_skew}]
+    set model_skew [model_skew_at $model_result $compared_cycle]
+    set shift [expr {[lindex $errors $compared_index] - $model_skew}]
     progress [format "model pass %d: DIV at %.2f ps on cycle %d, transistors at %.2f ps" \
-        $pass [expr {$model_skew * 1e12}] $stretch_cycle [expr {[lindex $errors 0] * 1e12}]]
+        $pass [expr {$model_skew * 1e12}] $compared_cycle [expr {[lindex $errors $compared_index] * 1e12}]]
     dict set model_settings osc psi0 [expr {[dict get $model_settings osc psi0] - $shift / $reference_period}]
 }
 if {abs($shift) > 0.1 * $tau} { fail [format "the model's DIV could not be placed (%.2f ps off)" [expr {$shift * 1e12}]] }
@@ -453,7 +449,7 @@ progress [format "model against transistors: %.1f %% of a %.1f ps step over %d c
 
 # Logic power from the synthesised netlist with this run's codes
 progress "logic power from the synthesised logic"
-if {[catch {exec tclsh [file join $root flow logic_power.tcl] --script [file join $closed_dir script.txt] --from $stretch_cycle \
+if {[catch {exec tclsh [file join $root flow logic_power.tcl] --script [file join $closed_dir script.txt] --from $first_clean_cycle \
         [file join $closed_dir trace.txt] [file join $run_dir logic_power] 2>@1} output]} {
     fail "logic power failed: [lindex [split [string trim $output] \n] end]"
 }

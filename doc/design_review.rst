@@ -187,7 +187,7 @@ Findings
      - Presets within half a code let the model and the transistors start up
        to a code apart, which alone reads 28 % at ff.
      - major
-     - The transistor run holds its preset for three cycles, measures its own
+     - The transistor run holds its preset for two cycles, measures its own
        frequency offset from the DIV drift, and the model starts with it.
      - model_agreement from the tworun bench at tt, ss and ff, and the
        measurement's test with an offset. The offset exposed a glitch of the

@@ -8,6 +8,10 @@ namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable reference_period 4e-9
     variable reference_start 1e-9
+    # Spacing of the first edges, while the DCO is held off: the reference
+    # buffer, the TDC and the logic follow 4 GHz, and each nanosecond of them
+    # costs 500 time points at the 2 ps step
+    variable fast_period 0.25e-9
     variable max_step 2e-12
     variable coarse_step 40e-12
     # Fine-step window about each reference edge of the settling deck: DIV
@@ -46,21 +50,22 @@ proc loop::compile_ctrl {dir} {
 
 # Rising edges of the reference
 #
-# The first fast_edges edges come every half nanosecond, while the registers are
+# The first fast_edges edges come every fast_period, while the registers are
 # written and the DCO is still held off, so that the 16 cycles that the logic
-# needs to scale its gains cost little simulated time. The reference then runs
-# at 250 MHz, and from edge stretch_edge on every edge is delay later, which
+# needs to scale its gains cost little simulated time. From the last of them
+# the reference runs at 250 MHz, and from edge stretch_edge on every edge is delay later, which
 # steps the phase of the reference against an oscillator that already runs.
 # Edges are counted from 1, as the logic counts its cycles.
 proc loop::reference_edges {stop fast_edges {stretch_edge ""} {delay 0.0}} {
     variable reference_period
     variable reference_start
+    variable fast_period
     set edges {}
     set t $reference_start
     for {set edge 1} {$t < $stop} {incr edge} {
         set shift [expr {$stretch_edge ne "" && $edge >= $stretch_edge ? $delay : 0.0}]
         lappend edges [expr {$t + $shift}]
-        set t [expr {$t + ($edge < $fast_edges ? 0.5e-9 : $reference_period)}]
+        set t [expr {$t + ($edge < $fast_edges ? $fast_period : $reference_period)}]
     }
     return $edges
 }
@@ -73,12 +78,13 @@ proc loop::reference_edges {stop fast_edges {stretch_edge ""} {delay 0.0}} {
 proc loop::reference_source {fast_edges {stretch_edge ""} {delay 0.0}} {
     variable reference_period
     variable reference_start
+    variable fast_period
     if {$stretch_edge eq ""} { set stretch_edge 0 }
     if {$stretch_edge != 0 && $stretch_edge < $fast_edges + 2} {
         error "loop: the reference can be stretched only from edge [expr {$fast_edges + 2}] on"
     }
-    return [list [format ".model reference lawtick_ref vdd={vdd} first=%.6g fast=0.5e-9 fast_edges=%d period=%.6g stretch_edge=%d delay=%.6g" \
-        $reference_start $fast_edges $reference_period $stretch_edge $delay] "Nref ref_source reference"]
+    return [list [format ".model reference lawtick_ref vdd={vdd} first=%.6g fast=%.6g fast_edges=%d period=%.6g stretch_edge=%d delay=%.6g" \
+        $reference_start $fast_period $fast_edges $reference_period $stretch_edge $delay] "Nref ref_source reference"]
 }
 
 # Compile the bench's Verilog-A helpers: the reference shaper and the step bound
@@ -101,7 +107,9 @@ proc loop::compile_helpers {dir} {
 #
 # The logic reads CKREF, DIV and the TDC bits through adc_bridge and drives
 # every analog control through a dac_bridge and a logic_buf, so the blocks see
-# transistor edges.
+# transistor edges. ngspice lowercases the model line, sim_args too, so the
+# deck names the compiled logic by its file name in the deck's own folder,
+# where run_deck copies it, and not by a path that may hold capitals.
 proc loop::ctrl_lines {vvp script trace div_node} {
     variable outputs
     variable tdc_nodes
@@ -116,7 +124,7 @@ proc loop::ctrl_lines {vvp script trace div_node} {
     set lines [list \
         ".model lawtick_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p" \
         ".model lawtick_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p" \
-        ".model lawtick_ctrl d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"$vvp\" \"+script=$script\" \"+trace=$trace\"\]" \
+        ".model lawtick_ctrl d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $vvp]\" \"+script=$script\" \"+trace=$trace\"\]" \
         "abridge_in \[ckref rst_n $div_node $tdc_nodes\] \[$digital_in\] lawtick_to_digital" \
         "actrl \[$digital_in\] \[$digital_out\] lawtick_ctrl" \
         "abridge_out \[$digital_out\] \[$analog_out\] lawtick_to_analog"]
@@ -126,10 +134,90 @@ proc loop::ctrl_lines {vvp script trace div_node} {
     return $lines
 }
 
+# Transient with the phase step placed within the run
+#
+# placement: fast_edges (of the reference), stretch (the reference edge whose
+# period is stretched), target (DIV minus CKREF wanted on it, at the TDC's
+# ports), stop (the run's end without the stretch) and vth. The run pauses 2.5 ns after edge stretch - 1,
+# before the reference starts to hold its phase (3 ns after that edge). It
+# reads the DIV edges nearest the two edges before the stretched one, takes
+# DIV's period from them, and predicts where DIV lands on the stretched edge;
+# the stretch is that less the target, plus a period if it would be negative.
+# The run then resumes to stop plus the stretch. step_tref0 is the step
+# bound's edge grid, which moves with the stretched edges, where the deck has
+# one. The log prints stretch_delay; the bench checks it against the
+# waveforms.
+proc loop::placed_tran {placement step max_step {step_tref0 ""}} {
+    variable reference_period
+    variable reference_start
+    dict with placement {}
+    set unstretched [reference_edges [expr {$stop + $reference_period}] $fast_edges]
+    set pause [expr {[lindex $unstretched $stretch-2] + 2.5e-9}]
+    set a [expr {$stretch - 2}]
+    set b [expr {$stretch - 1}]
+    set lines [list [format "stop when time > %.6g" $pause] \
+        [format "tran %s %.6g 0 %s" $step [expr {$stop + $reference_period}] $max_step] \
+        "meas tran probe_ck_a when v(ckref)=$vth rise=$a" \
+        "meas tran probe_ck_b when v(ckref)=$vth rise=$b" \
+        "let probe_from_a = probe_ck_a - 2e-9" \
+        "let probe_from_b = probe_ck_b - 2e-9" \
+        "meas tran probe_div_a when v(div)=$vth rise=1 td=\$&probe_from_a" \
+        "meas tran probe_div_b when v(div)=$vth rise=1 td=\$&probe_from_b" \
+        [format "let stretch_delay = 2 * probe_div_b - probe_div_a - 2 * probe_ck_b + probe_ck_a - %.6g" $target] \
+        "while stretch_delay < 0" \
+        [format "let stretch_delay = stretch_delay + %.6g" $reference_period] \
+        "end" \
+        "print stretch_delay" \
+        "delete all" \
+        "altermod reference delay=\$&stretch_delay"]
+    if {$step_tref0 ne ""} {
+        lappend lines [format "let step_tref0 = %.6g + stretch_delay" $step_tref0] \
+            "altermod step_bound tref0=\$&step_tref0"
+    }
+    lappend lines [format "let run_stop = %.6g + stretch_delay" $stop] \
+        "stop when time > \$&run_stop" "resume"
+    return $lines
+}
+
+# Stretch that a placed run printed, checked against its waveforms
+# ckref, div: rising edges at the TDC's ports. The stretch must be the one
+# that the same edges give here, and CKREF's stretched period must show it.
+proc loop::placed_delay {log placement ckref div} {
+    variable reference_period
+    dict with placement {}
+    if {![regexp -line {^stretch_delay\s*=\s*([-+0-9.eE]+)\s*$} $log -> delay]} {
+        error "loop: the run printed no stretch_delay"
+    }
+    if {$delay < 0 || $delay >= $reference_period} { error "loop: stretch_delay $delay is outside one period" }
+    if {[llength $ckref] < $stretch} { error "loop: the run has no CKREF edge $stretch" }
+    set seen [expr {[lindex $ckref $stretch-1] - [lindex $ckref $stretch-2] - $reference_period}]
+    if {abs($seen - $delay) > 0.5e-12} {
+        error [format "loop: CKREF edge %d came %.3f ps late, not the %.3f ps set" $stretch [expr {$seen * 1e12}] [expr {$delay * 1e12}]]
+    }
+    set probes {}
+    foreach index [list [expr {$stretch - 3}] [expr {$stretch - 2}]] {
+        set ck [lindex $ckref $index]
+        set found ""
+        foreach edge $div {
+            if {$edge > $ck - 2e-9} { set found $edge; break }
+        }
+        if {$found eq "" || $found > $ck + 2e-9} { error "loop: no DIV edge near CKREF edge [expr {$index + 1}]" }
+        lappend probes $ck $found
+    }
+    lassign $probes ck_a div_a ck_b div_b
+    set expected [expr {2 * $div_b - $div_a - 2 * $ck_b + $ck_a - $target}]
+    while {$expected < 0} { set expected [expr {$expected + $reference_period}] }
+    if {abs($expected - $delay) > 0.1e-12} {
+        error [format "loop: the run set a stretch of %.3f ps where its edges give %.3f ps" [expr {$delay * 1e12}] [expr {$expected * 1e12}]]
+    }
+    return $delay
+}
+
 # Deck of the whole transistor loop
 #
 # settings: reference (arguments of reference_source), script, trace, stop,
-# release (reset release)
+# release (reset release), and placement (see placed_tran; empty for a run
+# with no stretch or a fixed one)
 proc loop::transistor_deck {vvp settings} {
     variable outputs
     variable tdc_nodes
@@ -171,11 +259,17 @@ proc loop::transistor_deck {vvp settings} {
     set probes [list ckref div xlawtick.ck ckout dco_en gate_en vdd#branch]
     # Currents converge to 0.1 nA rather than 1 pA, because at 1 pA Newton
     # could stall on the supply and bridge currents after a cut step.
-    # run_deck puts the operating-point settings in place of @OPTIONS@.
-    lappend lines "" ".options method=trap abstol=1e-10 @OPTIONS@" ".control" \
-        "save [join $probes { }]" \
-        "tran $sample_step $stop 0 $max_step" \
-        "rusage totiter traniter tranpoints accept rejected time" \
+    # run_deck puts the operating-point settings in place of @OPTIONS@. KLU
+    # solves the same matrices as the default solver, to the same edges within
+    # 0.1 fs, in about five sixths of the time (notes/loop-cpu.md).
+    lappend lines "" ".options klu method=trap abstol=1e-10 @OPTIONS@" ".control" \
+        "save [join $probes { }]"
+    if {[dict exists $settings placement] && [dict size $placement]} {
+        lappend lines {*}[placed_tran $placement $sample_step $max_step]
+    } else {
+        lappend lines "tran $sample_step $stop 0 $max_step"
+    }
+    lappend lines "rusage totiter traniter tranpoints accept rejected time" \
         "wrdata edges.txt v(ckref) v(div) v(xlawtick.ck) v(ckout) v(dco_en) v(gate_en) i(vdd)" \
         "echo analysis_done" "quit" ".endc" ".end"
     return [join $lines \n]
@@ -183,12 +277,14 @@ proc loop::transistor_deck {vvp settings} {
 
 # Run a deck text in its own folder and return {dir log seconds}
 #
+# copies: files that the deck names in its own folder (the compiled logic).
 # The operating point is tried with 1 GOhm from every node to ground, as the
 # TDC decks have it, by source stepping and then by gmin stepping. The
 # samplers' latch rails float while they track, and at ff the settling deck
 # finds no operating point with 10 GOhm or none.
-proc loop::run_deck {dir name text {osdi {}}} {
+proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
     file mkdir $dir
+    foreach path $copies { file copy -force $path $dir }
     set failures {}
     foreach setting {{rshunt=1e9 gminsteps=0} {rshunt=1e9}} {
         set handle [open [file join $dir $name] w]
@@ -223,8 +319,9 @@ proc loop::edges {dir vdd} {
 # output stage, and the product's reference buffer, TDC and logic close the
 # loop. settings: oscillator (model parameters), reference (arguments of
 # reference_source), edges (its rising edges), script, trace, stop, release,
-# and coarse_from: the time from which the step may grow between
-# reference edges (the stop for a fine step throughout).
+# coarse_from: the time from which the step may grow between
+# reference edges (the stop for a fine step throughout), and placement (see
+# placed_tran; empty for none).
 proc loop::settling_deck {vvp settings} {
     variable outputs
     variable tdc_nodes
@@ -271,10 +368,14 @@ proc loop::settling_deck {vvp settings} {
     }
 
     # Quit from the control block, as in the transistor deck
-    lappend lines "" ".options method=trap abstol=1e-10 @OPTIONS@" ".control" \
-        "save ckref div lead" \
-        "tran $sample_step $stop 0 $coarse_step" \
-        "rusage totiter traniter tranpoints accept rejected time" \
+    lappend lines "" ".options klu method=trap abstol=1e-10 @OPTIONS@" ".control" \
+        "save ckref div lead"
+    if {[dict exists $settings placement] && [dict size $placement]} {
+        lappend lines {*}[placed_tran $placement $sample_step $coarse_step $tref0]
+    } else {
+        lappend lines "tran $sample_step $stop 0 $coarse_step"
+    }
+    lappend lines "rusage totiter traniter tranpoints accept rejected time" \
         "wrdata edges.txt v(ckref) v(div) v(lead)" \
         "echo analysis_done" "quit" ".endc" ".end"
     return [join $lines \n]

@@ -226,7 +226,7 @@ proc model::deck {settings} {
     set controls {bias_en dco_en div_rstb gate_en div_n3 div_n2 div_n1 div_n0 band4 band3 band2 band1 band0
         fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0}
     lappend lines "* Logic, divider and gate" \
-        ".model lawtick_model d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"$logic\" \"+script=./script.txt\" \"+trace=./trace.txt\" \"+edges=./edges.txt\" \"+after_lock=./after_lock.txt\"\]" \
+        ".model lawtick_model d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $logic]\" \"+script=./script.txt\" \"+trace=./trace.txt\" \"+edges=./edges.txt\" \"+after_lock=./after_lock.txt\"\]" \
         "alogic \[ckref_d rst_n_d ck_d [join $retimed]\] \[[join $controls] div_model ckout\] lawtick_model"
     set analog [lmap name $controls { expr {$name in {bias_en div_rstb gate_en} ? [continue] : $name} }]
     lappend lines "abridge_out \[[join $analog]\] \[[join [lmap name $analog {string cat $name _a}]]\] to_analog" ""
@@ -284,6 +284,9 @@ proc model::deck {settings} {
 # div_rises, cpu_s and points.
 proc model::run {dir settings writes {after_lock {}}} {
     file mkdir $dir
+    # The deck names the compiled logic in its own folder: ngspice lowercases
+    # sim_args, and a path may hold capitals
+    file copy -force [dict get $settings logic] $dir
     foreach name {trace.txt edges.txt lead.txt} { file delete -force [file join $dir $name] }
     write_script [file join $dir script.txt] $writes
     set lines {}

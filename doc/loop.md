@@ -13,7 +13,7 @@ Each run measures the blocks it needs at its own corner, because benches share n
 
 ## Starting the loop
 
-Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives (DCO_EN, DIV_RSTB, GATE_EN, DIV_N, BAND, FINE) reaches the blocks through a dac_bridge and a logic_buf. BIAS_EN is the exception: the transistor deck holds it high from a source, so that its operating point has the bias settled, because the bias needs about 0.2 us and the deck starts near lock. The logic's own BIAS_EN drives only its wire load there. The logic starts through its registers: GAIN on cycle 1, MANUAL (band and preset code) on cycle 2, and CTRL with preset start, N = 12 and a hold count on cycle 16. The logic needs 16 cycles after a GAIN write to scale its gains, so the first 16 reference edges come every 0.5 ns, while the DCO is still held off. DCO_EN rises on edge 17, DIV_RSTB on edge 18, and from edge 17 on the reference runs at 250 MHz. The fine code holds the preset until the hold count has passed, and the filter's first update comes one edge after the first compared edge.
+Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives (DCO_EN, DIV_RSTB, GATE_EN, DIV_N, BAND, FINE) reaches the blocks through a dac_bridge and a logic_buf. BIAS_EN is the exception: the transistor deck holds it high from a source, so that its operating point has the bias settled, because the bias needs about 0.2 us and the deck starts near lock. The logic's own BIAS_EN drives only its wire load there. The logic starts through its registers: GAIN on cycle 1, MANUAL (band and preset code) on cycle 2, and CTRL with preset start, N = 12 and a hold count on cycle 16. The logic needs 16 cycles after a GAIN write to scale its gains, so the first 17 reference edges come every 0.25 ns, while the DCO is still held off; the reference buffer, the TDC and the logic follow 4 GHz, and each nanosecond of them costs 500 time points at the 2 ps step. DCO_EN rises on edge 17, the last fast edge, DIV_RSTB on edge 18, and from edge 17 on the reference runs at 250 MHz. The fine code holds the preset until the hold count has passed, and the filter's first update comes one edge after the compared edge.
 
 | Cycle | Event |
 |---|---|
@@ -21,12 +21,13 @@ Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives
 | 16 | CTRL written (preset start, N = 12, hold) |
 | 17 | DCO_EN rises, FINE = preset |
 | 18 | DIV_RSTB rises |
-| 19 | first clean DIV edge; in the transistor run, the reference is stretched from here |
-| 19 to 22 | transistor run: preset held, frequency offset measured |
-| 22 (transistor), 19 (settling) | first compared edge, the phase step late of code 8 |
-| 23 (transistor), 20 (settling) | first fine update |
+| 19 | first clean DIV edge |
+| 19 to 21 | preset held; the transistor run measures its frequency offset |
+| 20 + 2.5 ns | the run pauses, reads DIV's edges at 19 and 20, sets the stretch before edge 21 and resumes |
+| 21 | compared edge, the phase step late of code 8 |
+| 22 | first fine update |
 
-In the settling run the model's divided phase is set so that the first compared edge lands 6 tau late of the code-8 point. A short first run with the phase at zero finds where DIV lands. In the transistor run a short open run with the code held finds where DIV lands on edge 19, and the closed run stretches the reference period before edge 19 so that the DIV edge is 6 tau late there; the stretch is the DIV skew less the target, plus a period if that is negative. The DCO keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be.
+Both runs place the phase step within the run (loop::placed_tran, notes/loop-cpu.md). The run pauses 2.5 ns after edge 20, before the reference would start to hold its phase, measures DIV's edges nearest CKREF edges 19 and 20 at the TDC's ports, predicts from DIV's last period where it lands on edge 21, and stretches the reference period before edge 21 so that DIV lands 6 tau late of the code-8 point there; the stretch is the predicted skew less the target, plus a period if that is negative. The stretch holds the reference's phase still in the middle of the low half, so that edge 20 and edge 21 keep the shape of unstretched edges (notes/loop-reference-stretch.md). The bench checks the stretch that the run printed against the one that the waveforms' edges give and against CKREF's stretched period, and fails if either differs. The oscillator keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be. The transistor run ends 12 cycles after the first fine update, the settling run 62 cycles after the compared edge.
 
 ## Figures
 
@@ -37,11 +38,11 @@ In the settling run the model's divided phase is set so that the first compared 
 | tworun.count_errors | transistor | DIV periods, from the first clean edge on, that do not hold exactly 12 CK rising edges |
 | tworun.sign_errors | transistor | cycles whose TDC code is 2 or more steps from 8 and whose new fine code lies on the wrong side of the preset |
 | tworun.model_error_pct | transistor and model | RMS difference of the two edge-error trajectories over the 12 reference edges after the first fine update, as a share of the step |
-| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the stretched edge on (19 cycles) |
+| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the first clean DIV edge on (edges 19 to 34) |
 
 A sign error is judged only where the code is two or more steps from 8, because there the proportional path alone (0.14 / G codes a step) outweighs the half code by which the preset may miss 3.0 GHz, and the code set from it must lie on the side of the preset that the error asks for.
 
-The model's DIV is placed on the stretched edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over three cycles, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
+The model's DIV is placed on the compared edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over the two cycles from edge 19 to edge 21, less the stretch, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
 
 ## Results
 
@@ -69,9 +70,8 @@ CI's whole run (.ci/run on a clean clone with an empty HOME, 8 cores) took 62 mi
 
 ## Time step
 
-FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 100 ps before to 300 ps after every rising and falling reference edge, and lets it grow to 40 ps between them, from 0.5 ns before the edge on which DCO_EN rises. DIV meets CKREF within the TDC's range of that window, and the samplers and retiming flops settle within 300 ps of an edge. Before that edge the reference edges come every 0.5 ns and the step stays at 2 ps. DIV stays within that window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps once it runs; a larger bound before DCO_EN rises stopped the runs (notes/loop-timestep-stall.md).
+FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 100 ps before to 300 ps after every rising and falling reference edge, and lets it grow to 40 ps between them, from 100 ps before the edge on which DCO_EN rises. DIV meets CKREF within the TDC's range of that window, and the samplers and retiming flops settle within 300 ps of an edge. Before that edge the reference edges come every 0.25 ns and the step stays at 2 ps. The window's edge grid moves with the stretch when the run resumes, and DIV stays within the window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps once it runs; a larger bound before DCO_EN rises stopped the runs (notes/loop-timestep-stall.md).
 
-The stretch of the transistor run holds the reference's phase still in the middle of the low half before edge 19, so that edge 18 and edge 19 keep the shape of unstretched edges (notes/loop-reference-stretch.md).
 
 ## Whole loop and pulling run
 

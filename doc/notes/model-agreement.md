@@ -18,6 +18,22 @@ Cause at tt: the reference's stretch slowed the second half of the edge before i
 
 Fix: the reference source holds its phase in the middle of the low half instead, and the bench stretches by less than a period where it can.
 
-## Attempt 3
+## Attempt 3: CI run of commit e3456a0
 
-See doc/loop.md, Results, for the figures of the runs after both fixes.
+Figures: 19.13 / 14.68 / 18.91 % at tt / ss / ff, with steps of 6.25, 6.35 and 5.27 tau. Met at every corner. This is the best figure. Its bench took 142 min of CI's 226 min of CPU, with an open transistor run at each corner to place the step.
+
+## Attempt 4: the step placed within the run
+
+To bring CI under its CPU budget, the step is now placed within the run, at edge 21 or 22, and the runs start sooner (notes/loop-cpu.md). Runs by hand of the tworun bench, one folder a corner:
+
+| Placement | tt | ss | ff |
+|---|---|---|---|
+| held edges 19 to 22, first 16 edges every 0.5 ns, 13 cycles after the compared edge | 12.93 % | 19.11 % | 19.91 % |
+| held edges 19 to 21, first 17 edges every 0.25 ns, 12 cycles after the first update | 13.36 % | 21.91 % | 18.99 % |
+| held edges 19 to 22, first 17 edges every 0.25 ns, 12 cycles after the first update (kept) | 12.24 % | 20.98 % | 18.80 % |
+
+The kept placement misses the row at ss by 0.98 points. Across placements the figure at ss and ff moves between 18.8 and 21.9 %, so the row has no margin there.
+
+Cause, from the runs' own figures: the transistor loop locks where the transistor TDC's uneven codes put it, not at the centre of code 8 that the model's linear TDC has. The settling runs, whose TDC, reference buffer and logic are the product's, settle 2.5 ps before CKREF at tt, 16.3 ps at ss and 9.8 ps at ff, where the TDC sweep puts code 8's centre at 3.6, 4.5 and 2.8 ps. At ss code 8 spans about 15 ps of lead and code 9 about 5 ps (notes/tdc-uneven-steps.md). Over the agreement window the transistor run heads for its own lock point and the model for its own, 12 ps apart at ss (a fifth of the 61 ps step) and 7 ps at ff. A fit of tau over the whole range of codes (12 leads 10 ps apart) moved tau at ss only from 8.33 to 8.46 ps and the code-8 point from 4.49 to 4.69 ps, so it would not close the gap, and was not kept.
+
+Next: a model TDC with its own threshold for each code, measured finely enough to place code 8's edges, or an even TDC.

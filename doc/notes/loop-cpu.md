@@ -1,0 +1,24 @@
+# Loop decks: CI's CPU time over its budget
+
+## Symptom
+
+CI's whole run (commit e3456a0 of the steered DAC, a clean clone, 8 cores) took 226 min of CPU, over the 180 min within which a 2-core machine lands in 120 min. The tworun bench alone took 142 min of it: at each corner a settling run (39,400 time points), a short first run of the settling deck that found where the model's DIV lands (7,300 points), an open transistor run that found where DIV lands with the code held (10,800 points) and the closed transistor run (44,600 points), each at 2 ps near the FinFETs' edges.
+
+## Cause
+
+Two of the four runs at each corner did nothing but find where DIV lands before the phase step, and both repeated the first part of the run that followed. The loop decks' matrices, about 1,300 FinFETs with their wire loads, were solved by the default sparse solver.
+
+## Fix
+
+- The phase step is placed within the run (loop::placed_tran). Both runs hold the preset from the first clean DIV edge (19) to the compared edge (21). The run pauses 2.5 ns after edge 20, before the reference starts to hold its phase, reads DIV's edges near CKREF edges 19 and 20, predicts where DIV lands on edge 21 from its last period, sets the reference's stretch before edge 21 (altermod of the reference model) so that DIV lands there 6 tau late, and resumes. The settling deck's step bound moves its edge grid by the same stretch. The bench checks the printed stretch against the one that the waveforms' own edges give (within 0.1 ps) and against CKREF's stretched period (within 0.5 ps), and fails otherwise. The two placing runs are gone.
+- The loop decks use KLU. On the open transistor deck at tt it ran the same 10,771 time points in 249 s against 297 s with the default solver, and every DIV and CKREF edge agreed within 0.1 fs. The DCO bench's decks stay on the default solver: a DCO deck (band 0, fine 512, tt) took 12.7 s with KLU against 8.7 s without.
+
+## Tried and left
+
+- A largest step of 4 ps in the transistor decks (the open run took 198 s for 5,499 points against 297 s for 10,771). With the code held 20 codes off at tt (`make pulling`), DIV drifted -17.27 ps a cycle against -25.48 ps at 2 ps, and the ripple doubled to 0.654 ps: the DCO ran about 0.2 %, 6.5 codes, slow of the DCO bench at the same code. The preset, the model's oscillator and Kdco all come from DCO decks at 2 ps, so the transistor decks keep 2 ps. On edge 19 of the open run DIV lay 214.4 ps after CKREF at 2 ps, 223.2 ps at 3 ps and 228.3 ps at 4 ps, so 3 ps was not pursued either.
+- The first 17 reference edges come every 0.25 ns instead of the first 16 every 0.5 ns, so DCO_EN rises at 5 ns instead of 12.5 ns. Before DCO_EN rises only the reference buffer, the TDC and the logic move, and they follow 4 GHz.
+- The preset is held for two cycles (edges 19 to 21) instead of three, which is the fewest that leave two DIV edges to predict the third from, and the transistor run ends 12 cycles after the first fine update, the last edge of the agreement window.
+
+## Result
+
+Runs by hand of the tworun bench on this machine, one folder a corner, three corners at once: 1314 / 1277 / 1327 s of CPU at tt / ss / ff, against 2276 s at tt for the bench before these changes (run alone beside two other benches). The settling run took 334 / 346 / 333 s and the transistor run 875 / 836 / 890 s (38,900 time points). With the code held 20 codes off at tt (`make pulling`), DIV drifted -25.429 ps a cycle against -25.516 ps that G predicts, with a ripple of 0.429 ps, so the earlier DCO start leaves no pulling.
