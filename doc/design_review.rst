@@ -181,18 +181,23 @@ Findings
      - major
      - Lock is judged by the tworun bench at every corner, and the whole
        transistor loop is a make target (make loop).
-     - The tworun bench at tt, ss and ff. Not met yet: the last CI run took
-       226 min of CPU, over the budget of about 180 min (doc/loop.md).
+     - The tworun bench at tt, ss and ff. CI's run of commit e7688ba took
+       140 min of CPU on 8 cores, 71 of them in the tworun bench, under the
+       budget of about 180 min; it was not repeated on 2 cores (doc/loop.md,
+       notes/loop-cpu.md).
    * - 18
      - Presets within half a code let the model and the transistors start up
        to a code apart, which alone reads 28 % at ff.
      - major
-     - The transistor run holds its preset for two cycles, measures its own
+     - The transistor run holds its preset for three cycles, measures its own
        frequency offset from the DIV drift, and the model starts with it.
      - model_agreement from the tworun bench at tt, ss and ff, and the
        measurement's test with an offset. The offset exposed a glitch of the
        fine DAC on every code change, fixed by steering the fine sources
-       (notes/dac-switching-glitch.md, notes/model-agreement.md).
+       (notes/dac-switching-glitch.md, notes/model-agreement.md). In CI's
+       run of commit e7688ba the row read 12.24 / 20.98 / 18.80 % at tt / ss
+       / ff and stays unmet at ss (attempt 4): the transistor TDC's uneven
+       codes put the transistor loop's lock point 12 ps from the model's.
    * - 19
      - The bias network's noise reaches the charging current unfiltered and
        dominates the jitter.

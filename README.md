@@ -29,12 +29,12 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic |
 | Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.014 ps | 0.032 ps | 0.044 ps | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 1.576 ps | 1.425 ps | 2.856 ps | tworun, settling run |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.051 ps | 0.130 ps | 0.136 ps | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 1.573 ps | 1.289 ps | 2.870 ps | tworun, settling run |
 | DIV periods without 12 CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | 1.079 mW | 0.966 mW (not a row) | 1.271 mW (not a row) | tworun, transistor run (schematic, 0.676 mW) plus logic from its synthesised netlist (0.403 mW) |
-| Model against transistors (model_agreement) | at most 20 % | 19.13 % | 14.68 % | 18.91 % | tworun, model and transistor runs, steps of 6.25, 6.35 and 5.27 tau |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.078 mW | 0.965 mW (not a row) | 1.271 mW (not a row) | tworun, transistor run (schematic, 0.676 mW) plus logic from its synthesised netlist (0.402 mW) |
+| Model against transistors (model_agreement) | at most 20 % | 12.24 % | 20.98 % (unmet) | 18.80 % | tworun, model and transistor runs, steps of 5.99, 5.96 and 5.96 tau; unmet after four attempts, best 19.13 / 14.68 / 18.91 % (doc/notes/model-agreement.md) |
 | Cold start (cold_start) | at most 20 us | 13.23 us | 13.37 us | 12.60 us | model bench, model |
 | Relock after a ratio change (relock_time) | at most 20 us | 14.12 us | 11.96 us | 11.91 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
@@ -48,7 +48,7 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.550 | -0.385 | -0.721 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 377 | 210 | 412 | model bench, model |
 
-The settling run starts from the preset code with the first compared edge 6 tau late of the TDC's code-8 point and runs 62 reference cycles. The transistor run starts the whole transistor deck from a preset within half a code of 3.0 GHz, steps the reference's phase so that the DIV edge is 5 to 7 tau late, holds the preset for three cycles and then runs the loop for 13 more (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over the 12 cycles after the first correction. These figures come from the CI run of commit e3456a0, whose sources this commit keeps (only the README and doc/loop.md changed since). It ended SIGNOFF OPEN: every row failed is listed in signoff/pending. It took 62 min of wall time on 8 cores and 226 min of CPU (user plus sys), over the 180 min that CI on 2 cores allows.
+The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. These figures come from the CI run of commit e7688ba, whose sources this commit keeps (only the README and doc/ changed since). It ended SIGNOFF OPEN: every row failed is listed in signoff/pending. It took 32.7 min of wall time on 8 cores and 140 min of CPU (user plus sys), under the 180 min within which CI lands in 120 min on 2 cores.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 

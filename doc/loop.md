@@ -22,12 +22,12 @@ Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives
 | 17 | DCO_EN rises, FINE = preset |
 | 18 | DIV_RSTB rises |
 | 19 | first clean DIV edge |
-| 19 to 21 | preset held; the transistor run measures its frequency offset |
-| 20 + 2.5 ns | the run pauses, reads DIV's edges at 19 and 20, sets the stretch before edge 21 and resumes |
-| 21 | compared edge, the phase step late of code 8 |
-| 22 | first fine update |
+| 19 to 22 | preset held; the transistor run measures its frequency offset |
+| 21 + 2.5 ns | the run pauses, reads DIV's edges at 20 and 21, sets the stretch before edge 22 and resumes |
+| 22 | compared edge, the phase step late of code 8 |
+| 23 | first fine update |
 
-Both runs place the phase step within the run (loop::placed_tran, notes/loop-cpu.md). The run pauses 2.5 ns after edge 20, before the reference would start to hold its phase, measures DIV's edges nearest CKREF edges 19 and 20 at the TDC's ports, predicts from DIV's last period where it lands on edge 21, and stretches the reference period before edge 21 so that DIV lands 6 tau late of the code-8 point there; the stretch is the predicted skew less the target, plus a period if that is negative. The stretch holds the reference's phase still in the middle of the low half, so that edge 20 and edge 21 keep the shape of unstretched edges (notes/loop-reference-stretch.md). The bench checks the stretch that the run printed against the one that the waveforms' edges give and against CKREF's stretched period, and fails if either differs. The oscillator keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be. The transistor run ends 12 cycles after the first fine update, the settling run 62 cycles after the compared edge.
+Both runs place the phase step within the run (loop::placed_tran, notes/loop-cpu.md). The run pauses 2.5 ns after edge 21, before the reference would start to hold its phase, measures DIV's edges nearest CKREF edges 20 and 21 at the TDC's ports, predicts from DIV's last period where it lands on edge 22, and stretches the reference period before edge 22 so that DIV lands 6 tau late of the code-8 point there; the stretch is the predicted skew less the target, plus a period if that is negative. The stretch holds the reference's phase still in the middle of the low half, so that edge 21 and edge 22 keep the shape of unstretched edges (notes/loop-reference-stretch.md). The bench checks the stretch that the run printed against the one that the waveforms' edges give and against CKREF's stretched period, and fails if either differs. The oscillator keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be. The transistor run ends 12 cycles after the first fine update, the settling run 62 cycles after the compared edge.
 
 ## Figures
 
@@ -38,35 +38,37 @@ Both runs place the phase step within the run (loop::placed_tran, notes/loop-cpu
 | tworun.count_errors | transistor | DIV periods, from the first clean edge on, that do not hold exactly 12 CK rising edges |
 | tworun.sign_errors | transistor | cycles whose TDC code is 2 or more steps from 8 and whose new fine code lies on the wrong side of the preset |
 | tworun.model_error_pct | transistor and model | RMS difference of the two edge-error trajectories over the 12 reference edges after the first fine update, as a share of the step |
-| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the first clean DIV edge on (edges 19 to 34) |
+| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the first clean DIV edge on (edges 19 to 35) |
 
 A sign error is judged only where the code is two or more steps from 8, because there the proportional path alone (0.14 / G codes a step) outweighs the half code by which the preset may miss 3.0 GHz, and the code set from it must lie on the side of the preset that the error asks for.
 
-The model's DIV is placed on the compared edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over the two cycles from edge 19 to edge 21, less the stretch, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
+The model's DIV is placed on the compared edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over the three cycles from edge 19 to edge 22, less the stretch, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
 
 ## Results
 
-From the tworun bench in the CI run of commit e3456a0 (schematic netlists with wire load; the settling run with the model's oscillator and divider). An earlier CI run of the same loop sources gave the same figures with less CPU, because fewer other runs shared the machine. The model agreement's attempts are in notes/model-agreement.md.
+From the tworun bench in the CI run of commit e7688ba (.ci/run on a clean clone with an empty HOME; schematic netlists with wire load; the settling run with the model's oscillator and divider). Runs by hand of the same bench on the same sources gave the same figures, with the CPU times of notes/loop-cpu.md. The model agreement's attempts are in notes/model-agreement.md.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, preset fine code, G | 11, 466, 0.2041 | 18, 506, 0.1120 | 6, 412, 0.3510 |
 | tau of the TDC | 6.25 ps | 8.34 ps | 5.00 ps |
-| settling run: lock drift, lock spread | 0.014 ps, 1.576 ps | 0.032 ps, 1.425 ps | 0.044 ps, 2.856 ps |
-| transistor run: phase step | 6.25 tau | 6.35 tau | 5.27 tau |
-| transistor run: offset while held | -0.395 MHz (-0.41 codes) | -0.730 MHz (-1.04 codes) | +0.924 MHz (+0.70 codes) |
-| count errors, sign errors (judged cycles) | 0, 0 (8) | 0, 0 (11) | 0, 0 (9) |
-| model against transistors | 19.13 % | 14.68 % | 18.91 % |
-| power: transistors, logic, total | 0.676, 0.403, 1.079 mW | 0.560, 0.406, 0.966 mW | 0.865, 0.406, 1.271 mW |
-| settling run: CPU, time points | 561 s, 39,393 | 591 s, 39,407 | 543 s, 39,353 |
-| transistor run, open and closed: CPU, time points | 330 s, 10,771; 1750 s, 44,639 | 332 s, 10,773; 1690 s, 44,656 | 327 s, 10,773; 1796 s, 44,814 |
-| whole bench CPU | 2834 s | 2790 s | 2879 s |
+| settling run: stretch, phase step | 3999.9 ps, 6.09 tau | 3988.5 ps, 5.95 tau | 3997.9 ps, 5.88 tau |
+| settling run: lock drift, lock spread | 0.051 ps, 1.573 ps | 0.130 ps, 1.289 ps | 0.136 ps, 2.870 ps |
+| settling run: where it settles (DIV minus CKREF) | -2.5 ps | -16.3 ps | -9.8 ps |
+| transistor run: stretch, phase step | 183.5 ps, 5.99 tau | 202.5 ps, 5.96 tau | 171.8 ps, 5.96 tau |
+| transistor run: offset while held | -0.404 MHz (-0.42 codes) | -0.778 MHz (-1.11 codes) | +0.834 MHz (+0.63 codes) |
+| count errors, sign errors (judged cycles) | 0, 0 (9) | 0, 0 (10) | 0, 0 (8) |
+| model against transistors | 12.24 % | 20.98 % (unmet) | 18.80 % |
+| power: transistors, logic, total | 0.676, 0.402, 1.078 mW | 0.560, 0.404, 0.965 mW | 0.865, 0.405, 1.271 mW |
+| settling run: CPU, time points | 408 s, 37,763 | 430 s, 37,752 | 392 s, 37,729 |
+| transistor run: CPU, time points | 910 s, 38,889 | 853 s, 38,903 | 924 s, 38,899 |
+| whole bench CPU | 1424 s | 1383 s | 1455 s |
 
-The power row of the specification reads tt only. The model's step is a little slower than the transistors' over the first corrections: at tt the transistors' TDC read code 1 at a lead of about 35 ps where the model, with tau fitted over the central codes (leads of -22.5 to +22.5 ps), read 2, so the first correction was 5 codes on transistors and 4 in the model. A TDC fit over the whole range of codes would take that out; it was not made.
+The power row of the specification reads tt only. The settling run's stretch is nearly a whole period because the model's DIV lands just short of the target on edge 22, and a stretch is never negative. The model agreement misses its row at ss by 0.98 points: the transistor loop heads for the lock point that the transistor TDC's uneven codes give (the settling run's, 16.3 ps before CKREF at ss), and the model for the centre of its linear TDC's code 8 (4.5 ps), 12 ps apart (notes/model-agreement.md, attempt 4).
 
 The model runs a simulated microsecond in about 2 s of CPU (model bench, sequence of cold start and ratio changes), and the whole transistor deck in about 17,000 s (4730 s for 285 ns in make loop at tt), some 8,500 times as long.
 
-CI's whole run (.ci/run on a clean clone with an empty HOME, 8 cores) took 62 min of wall time and 13,297 s user plus 264 s sys, 226 min of CPU, over the 180 min that a 2-core machine allows; the tworun bench alone took 142 min of it at the three corners, each transistor deck of about 45,000 time points at the 2 ps step taking half of that.
+CI's whole run of commit e7688ba (.ci/run on a clean clone with an empty HOME, 8 cores) took 32.7 min of wall time and 8,104 s user plus 316 s sys, 140 min of CPU, under the 180 min within which a 2-core machine lands in 120 min; the tworun bench took 71 min of it at the three corners. The CI run of commit e3456a0, before the step was placed within the run, took 226 min, 142 of them in the tworun bench (notes/loop-cpu.md).
 
 ## Time step
 
@@ -79,7 +81,7 @@ FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The
 
 ### Whole loop
 
-`make loop CORNER=tt`, run by hand on the same sources as the CI run above, whole transistor deck (schematic netlists with wire load), with the same preset and step as the tworun bench's transistor run (band 11, fine 466, step 6.25 tau, offset while held -0.395 MHz) and 62 reference cycles after the first compared edge:
+`make loop CORNER=tt`, run by hand on the sources of commit e3456a0, before the step was placed within the run: whole transistor deck (schematic netlists with wire load), with the preset and step of that commit's tworun transistor run (band 11, fine 466, step 6.25 tau, offset while held -0.395 MHz) and 62 reference cycles after the first compared edge. It was not run again on the present sources, so the lock transient plot (doc/lock_transient.png, from the first loop with the 8-bit DAC) is out of date:
 
 | Figure | tt |
 |---|---|
@@ -93,7 +95,7 @@ The whole transistor loop holds lock within the rows' limits (8 ps drift, 60 ps 
 
 ### Pulling run
 
-Runs by hand of `make pulling` with the steered fine DAC, whole transistor deck (schematic netlists with wire load); the pulling run has no stretch. 16 per-cycle drifts each.
+Runs by hand of `make pulling` with the steered fine DAC, whole transistor deck (schematic netlists with wire load), on the sources of commit e3456a0 (first 16 reference edges every 0.5 ns); the pulling run has no stretch. 16 per-cycle drifts each. On the sources of commit e7688ba (first 17 edges every 0.25 ns) the run at tt gave -25.429 ps against -25.516 ps, with a ripple of 0.429 ps (875 s, 38,771 time points).
 
 | Corner | preset (band, fine) | held code | mean drift a cycle | drift that G predicts | ripple | deck CPU, time points |
 |---|---|---|---|---|---|---|

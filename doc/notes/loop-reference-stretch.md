@@ -12,4 +12,4 @@ The reference source stretched the whole period from edge 18 to edge 19: its pha
 
 model/lawtick_ref.va now holds the phase still for the stretch in the middle of the low half before the stretched edge (three quarters of the way through the cycle), where the output rests at zero, so every edge has the shape of an unstretched one. The bench takes the stretch as the DIV skew less the target, adding a period only when that is negative; before, it added a period whenever the stretch was under 0.2 ns, which made the long stretch of this run.
 
-The phase step is now placed within the run, before edge 21, three edges after DIV_RSTB rises (notes/loop-cpu.md).
+The phase step is now placed within the run, before edge 22, four edges after DIV_RSTB rises (notes/loop-cpu.md).
