@@ -77,21 +77,21 @@ FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The
 
 ## Whole loop and pulling run
 
-`make loop CORNER=tt` runs the transistor deck of the tworun bench for 62 reference cycles after the first compared edge and prints the lock figures of the whole transistor loop beside the others. `make pulling CORNER=tt` holds the fine code 20 codes above the preset for 15 cycles with the filter held and prints the mean per-cycle drift of DIV, the drift that G predicts, and the ripple of the per-cycle drift (half its peak-to-peak), whose amplitude bounds the lock range of any pulling.
+`make loop CORNER=tt` runs the transistor deck of the tworun bench for 62 reference cycles after the first fine update and prints the lock figures of the whole transistor loop beside the others. `make pulling CORNER=tt` holds the fine code 20 codes above the preset for 15 cycles with the filter held and prints the mean per-cycle drift of DIV, the drift that G predicts, and the ripple of the per-cycle drift (half its peak-to-peak), whose amplitude bounds the lock range of any pulling.
 
 ### Whole loop
 
-`make loop CORNER=tt`, run by hand on the sources of commit e3456a0, before the step was placed within the run: whole transistor deck (schematic netlists with wire load), with the preset and step of that commit's tworun transistor run (band 11, fine 466, step 6.25 tau, offset while held -0.395 MHz) and 62 reference cycles after the first compared edge. It was not run again on the present sources, so the lock transient plot (doc/lock_transient.png, from the first loop with the 8-bit DAC) is out of date:
+`make loop CORNER=tt`, run by hand, whole transistor deck (schematic netlists with wire load), 62 reference cycles after the first fine update, with the preset and step of the tworun bench's transistor run on the same sources. The run on the sources of commit e7688ba placed the step within the run (stretch 183.5 ps before edge 22, step 5.99 tau, offset while held -0.404 MHz); the run on the sources of commit e3456a0 had an open run place it (step 6.25 tau, offset while held -0.395 MHz). doc/lock_transient.png (`make plot`) is from the e7688ba run.
 
-| Figure | tt |
-|---|---|
-| lock drift (last two windows of 20 cycles) | 3.564 ps |
-| lock spread (last 20 cycles) | 3.902 ps |
-| count errors over 66 DIV periods, sign errors | 0, 0 |
-| power: transistors over the last 6 cycles, logic, total | 0.676, 0.389, 1.066 mW |
-| closed run: CPU, time points | 4730 s, 142,639 |
+| Figure | e3456a0 | e7688ba |
+|---|---|---|
+| lock drift (last two windows of 20 cycles) | 3.564 ps | 3.394 ps |
+| lock spread (last 20 cycles) | 3.902 ps | 3.955 ps |
+| count errors over DIV periods, sign errors (judged cycles) | 0 over 66, 0 | 0 over 66, 0 (9) |
+| power: transistors over the last 6 cycles, logic, total | 0.676, 0.389, 1.066 mW | 0.676, 0.389, 1.065 mW |
+| closed run: CPU, time points | 4730 s, 142,639 | 3120 s, 138,889 |
 
-The whole transistor loop holds lock within the rows' limits (8 ps drift, 60 ps spread); its drift and spread are larger than the settling run's (0.014 and 1.576 ps), which has the model's linear oscillator and ideal divider. It was not run at ss or ff.
+The whole transistor loop holds lock within the rows' limits (8 ps drift, 60 ps spread); its drift and spread are larger than the settling run's, which has the model's linear oscillator and ideal divider. It was not run at ss or ff.
 
 ### Pulling run
 
