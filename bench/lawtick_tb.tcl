@@ -147,16 +147,6 @@ proc paired_errors {reference divided} {
     return $errors
 }
 
-# DIV minus CKREF at one reference edge, from the nearest DIV edge
-proc skew_at {time divided} {
-    set best ""
-    foreach edge $divided {
-        if {$best eq "" || abs($edge - $time) < abs($best)} { set best [expr {$edge - $time}] }
-    }
-    if {$best eq "" || abs($best) > 2e-9} { fail "no DIV edge within 2 ns of [format %.3f [expr {$time * 1e9}]] ns" }
-    return $best
-}
-
 # Index of the first edge after a time
 proc first_after {edges time} {
     set index 0
@@ -165,14 +155,6 @@ proc first_after {edges time} {
         incr index
     }
     fail "no edge after [format %.3f [expr {$time * 1e9}]] ns"
-}
-
-# Trace row of the cycle at a reference edge
-proc cycle_at {trace time} {
-    foreach row $trace {
-        if {abs([dict get $row time_ps] * 1e-12 - $time) < 0.5e-9} { return [dict get $row cycle] }
-    }
-    fail "no logic cycle at [format %.3f [expr {$time * 1e9}]] ns"
 }
 
 # First cycle after the preset start whose fine code left the preset, and its time
@@ -254,12 +236,18 @@ set skew_zero [expr {-$zero}]
 set skew_target [expr {$skew_zero + $step_taus * $tau}]
 set results [dict create]
 
+# End of a run, half a nanosecond after unstretched reference edge stop_cycle
+proc run_stop {stop_cycle} {
+    global fast_edges
+    set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $loop::reference_period}] $fast_edges]
+    return [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}]
+}
+
 # Phase step placed within a run that ends stop_cycle edges in
 proc placement {stop_cycle} {
     global fast_edges compared_cycle skew_target vdd
-    set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $loop::reference_period}] $fast_edges]
     return [dict create fast_edges $fast_edges stretch $compared_cycle target $skew_target \
-        stop [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}] vth [expr {$vdd / 2.0}]]
+        stop [run_stop $stop_cycle] vth [expr {$vdd / 2.0}]]
 }
 
 # Settling run with the model's oscillator and divider
@@ -309,9 +297,8 @@ if {$mode eq "pulling"} {
     set preset [expr {$preset + $pulling_offset}]
     set hold 255
     set placement {}
-    set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $reference_period}] $fast_edges]
     dict set settings reference [list $fast_edges]
-    dict set settings stop [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}]
+    dict set settings stop [run_stop $stop_cycle]
 } else {
     set placement [placement $stop_cycle]
     dict set settings reference [list $fast_edges $compared_cycle 0.0]
