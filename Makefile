@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc
 .SECONDARY:
 
 all: netlists
@@ -35,10 +35,17 @@ build/spice/%.sp: spice/%.sp scripts/wireload.tcl
 # Unit tests of the project's own measurements and scripts
 test-unit:
 	tclsh tests/measure_test.tcl
+	tclsh tests/duty_test.tcl
 	tclsh tests/wireload_test.tcl
 	tclsh tests/dco_test.tcl
 	tclsh tests/logic_power_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/wireload_report_test.tcl
+	tclsh tests/corners_test.tcl
+	tclsh tests/noise_test.tcl
+	tclsh tests/jitter_test.tcl
+	python3 tests/noise_budget_test.py
+	tclsh tests/ddlc_test.tcl
 
 # Loop filter testbench and d_cosim smoke run
 build/logic/lawtick_filter_tb.vvp: rtl/lawtick_filter.sv tb/lawtick_filter_tb.sv
@@ -57,7 +64,7 @@ test: test-unit test-logic test-cosim
 # Whole transistor loop and the pulling run, at the typical corner unless CORNER is given
 CORNER ?= tt
 loop: netlists
-	tclsh bench/lawtick_tb.tcl loop $(CORNER)
+	tclsh scripts/run_log.tcl build/work/loop/$(CORNER)/loop.log tclsh bench/lawtick_tb.tcl loop $(CORNER)
 
 pulling: netlists
 	tclsh bench/lawtick_tb.tcl pulling $(CORNER)
@@ -65,6 +72,14 @@ pulling: netlists
 # DCO drift between the temperature and supply extremes of a process corner
 drift: netlists
 	tclsh bench/dco_drift_tb.tcl $(CORNER)
+
+# Noise of the charging current at the code nearest 3.0 GHz, by contributor
+bias_noise: netlists
+	tclsh bench/bias_noise_tb.tcl $(CORNER)
+
+# Comparator trip levels, noise, offset over seeds, and its power in the DCO
+ddlc: netlists
+	tclsh bench/ddlc_tb.tcl $(CORNER)
 
 # The model locked across the worst fine step of the DNL bench's seeds
 worstdac: netlists
@@ -74,9 +89,35 @@ worstdac: netlists
 tworun model: netlists
 	tclsh bench/lawtick_tb.tcl $@ $(CORNER)
 
+# Impulse sensitivity of the DCO to charge into IOUT, against the noise budget's di/I
+isf: netlists
+	tclsh bench/isf_tb.tcl $(CORNER)
+
+# Phase noise by source at the worst corner of the last model runs (make model CORNER=...)
+phase-noise:
+	scripts/plot_phase_noise.sh doc/phase_noise.png $(wildcard build/work/model/*/noise/budget.txt)
+
 # Lock transient plot from the last loop run at CORNER
 plot:
 	scripts/plot_lock.sh build/work/loop/$(CORNER) doc/lock_transient.png
+
+# Each block's shortest bench once at every crossing of the specification's ranges
+# BENCHES and CROSSINGS choose fewer runs, and the page lists every bench
+CROSSING_BENCHES := dco dac_dnl divider gate tdc refbuf vref duty
+BENCHES ?=
+CROSSINGS ?=
+crossings: netlists
+	tclsh scripts/crossings.tcl $(CROSSING_BENCHES) $(if $(BENCHES),--only "$(BENCHES)") \
+	  $(if $(CROSSINGS),--crossings "$(CROSSINGS)")
+
+# Sign-off benches and the whole loop with every wire load doubled, beside
+# the figures of the last sign-off run in this tree
+CORNERS ?= tt ss ff
+LOOP ?= yes
+VALUES ?= build/signoff/lawtick/spec/values.csv
+wireload: netlists
+	tclsh scripts/wireload_runs.tcl --corners "$(CORNERS)" --loop $(LOOP) --values $(VALUES) \
+	  $(if $(BENCHES),--benches "$(BENCHES)")
 
 # Sign-off of every configuration
 signoff: netlists

@@ -108,12 +108,125 @@ set handle [open [file join $dir outgate.sp] w]
 puts $handle [join $deck \n]
 close $handle
 
+# Plan the stop cases
+# The clock restarts at the start of each segment and stops at its end for at
+# least 1 us, at the level that its edge count leaves. The enables change at
+# times given in CK periods from the restart. The run starts from the same
+# stopped state as the sweep, with GATE_EN high and DCO_EN low.
+#   hold 1: CK high, gate enabled, DCO_EN high (the oscillator stalls high)
+#   hold 2: CK low, gate enabled, DCO_EN high (the oscillator stalls low)
+#   hold 3: CK low, gate disabled, DCO_EN low (a stop, and the bias wait of a restart)
+#   hold 4: CK high, gate disabled, DCO_EN high
+set segments {
+    {low 25 {{dco -0.9 1}}}
+    {high 13 {}}
+    {low 18 {{gate 3.4 0} {dco 9.2 0}}}
+    {low 37 {{dco -0.9 1} {gate 8.3 1} {gate 13.6 0}}}
+    {high 33 {{gate 8.4 1}}}
+}
+set hold_levels {high low low high}
+set hold_time 1e-6
+set segment_cycles 18
+set settle 0.5e-9
+set lead 0.5e-9
+set span [expr {$segment_cycles * $period + $hold_time}]
+set tail_cycles 18
+
+# Place every clock edge and enable change
+set ck_edges {}
+set enable_events {dco {} gate {}}
+set holds {}
+set index 0
+foreach segment $segments {
+    lassign $segment level count events
+    set restart [expr {$start + $index * $span}]
+    set value [expr {$level eq "high"}]
+    if {$index > 0 && $level ne [lindex $hold_levels $index-1]} { fail "segment $index starts from the wrong level" }
+    for {set edge_number 0} {$edge_number < $count} {incr edge_number} {
+        set value [expr {!$value}]
+        lappend ck_edges [list [expr {$restart + $edge_number * $period / 2}] $value]
+    }
+    set last [expr {$restart + ($count - 1) * $period / 2}]
+    if {$last > $restart + $segment_cycles * $period} { fail "segment $index runs past its window" }
+    if {$index < [llength $hold_levels]} {
+        if {$value != ([lindex $hold_levels $index] eq "high")} { fail "segment $index stops at the wrong level" }
+        lappend holds [list [expr {$last + $settle}] [expr {$restart + $span}]]
+    }
+    foreach event $events {
+        lassign $event name at level
+        dict lappend enable_events $name [list [expr {$restart + $at * $period}] $level]
+    }
+    incr index
+}
+set stop_end [expr {$start + ($index - 1) * $span + $tail_cycles * $period}]
+
+# Piecewise-linear source from {time level} changes, inverted when asked
+proc pwl {changes initial inverted} {
+    global vdd edge
+    set level $initial
+    set points [list 0 [expr {($level ^ $inverted) ? $vdd : 0}]]
+    foreach change [lsort -real -index 0 $changes] {
+        lassign $change time value
+        lappend points [ps $time] [expr {($level ^ $inverted) ? $vdd : 0}] \
+            [ps [expr {$time + $edge}]] [expr {($value ^ $inverted) ? $vdd : 0}]
+        set level $value
+    }
+    return "pwl([join $points])"
+}
+
+# Write the stop deck
+# The step bound of the loop decks keeps the step at 2 ps from before each
+# restart to after the segment's last edge, and lets it grow to 1 ns over the
+# held clock, where nothing switches.
+set coarse_step 1e-9
+set stops {}
+lappend stops "* Output gate with the clock held high and low, $corner"
+lappend stops [spice::header $corner]
+lappend stops [spice::netlist_include $cells]
+lappend stops "Vbench vdd 0 {vdd}" "Vdut vdd_dut 0 {vdd}" "Vss vss 0 0"
+lappend stops "Vck ck_src 0 [pwl $ck_edges 0 0]"
+lappend stops "Xck_buf1 ck_src ck_mid vdd vss gate_inv" "Xck_buf2 ck_mid ck vdd vss gate_inv_x4"
+lappend stops "Vdco dco_src 0 [pwl [dict get $enable_events dco] 0 1]"
+lappend stops "Xdco_buf dco_src dco_en vdd vss gate_inv"
+lappend stops "Vgate gate_src 0 [pwl [dict get $enable_events gate] 1 1]"
+lappend stops "Xgate_buf gate_src gate_en vdd vss gate_inv"
+lappend stops "Xdut ck gate_en dco_en ckout vdd_dut vss outgate"
+lappend stops "Cload ckout vss 50f"
+lappend stops [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g" \
+    [expr {$start - $lead}] $start [expr {2 * $span}] $lead [expr {$segment_cycles * $period + $settle}] 2e-12 $coarse_step]
+lappend stops "Nstep step_node step_bound"
+lappend stops ".include start.ic"
+lappend stops ".tran 1p [ps $stop_end] 0 [ps $coarse_step] uic"
+lappend stops ".control" "run" "set wr_singlescale" "set wr_vecnames"
+lappend stops "wrdata stops.txt v(ck) v(ckout) v(gate_en) v(dco_en)"
+lappend stops "echo analysis_done" ".endc" ".end"
+
+set handle [open [file join $dir stops.sp] w]
+puts $handle [join $stops \n]
+close $handle
+
+# Compile the step bound
+set step_library [file join $dir lawtick_step.osdi]
+if {[catch {exec openvaf [file join [file dirname [info script]] .. model lawtick_step.va] -o $step_library 2>@1} message]} {
+    fail "openvaf failed on lawtick_step.va: $message"
+}
+if {![file exists $step_library]} { fail "openvaf wrote no $step_library" }
+
 puts "gate_tb: $corner, 3.0 GHz, [llength $phases] enable phases, clock stopped before start"
 set started [clock milliseconds]
+set cpu_started [spice::child_cpu]
 file delete -force [file join $dir start.ic]
 if {[catch {spice::run $dir start.sp} log]} { fail $log }
 if {![file exists [file join $dir start.ic]]} { fail "no stopped state" }
 if {[catch {spice::run $dir outgate.sp} log]} { fail $log }
+set sweep_cpu [expr {[spice::child_cpu] - $cpu_started}]
+puts "gate_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+
+puts "gate_tb: [llength $holds] stops of the clock for [format %.0f [expr {$hold_time * 1e9}]] ns, high and low, enabled and disabled"
+set started [clock milliseconds]
+set cpu_started [spice::child_cpu]
+if {[catch {spice::run $dir stops.sp stops.log [list $step_library]} message]} { fail $message }
+set stop_cpu [expr {[spice::child_cpu] - $cpu_started}]
 puts "gate_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
 # Skip the first 0.5 ns, where the nodes settle from their initial conditions
@@ -182,11 +295,70 @@ if {[catch {
 set values [spice::values $log]
 if {![dict exists $values supply_power]} { fail "supply power was not measured" }
 
-puts "runts = $runts"
-puts "edges_before_enable = $early"
-puts "missing_pulses = $missing"
-puts "shortest_pulse_pct = [format %.1f [expr {100 * $shortest / $period}]]"
+# Read the stop run
+if {[catch {measure::read_wrdata [file join $dir stops.txt] {ck ckout gate_en dco_en}} data]} { fail $data }
+if {[catch {measure::samples_after $data 0.5e-9} data]} { fail $data }
+set time [dict get $data time]
+if {[llength $time] < 100} { fail "no waveform of the stop run" }
+set stop_ck [measure::crossings $time [dict get $data ck] $half rise]
+set stop_rise [measure::crossings $time [dict get $data ckout] $half rise]
+set stop_fall [measure::crossings $time [dict get $data ckout] $half fall]
+set stop_enable_rise [measure::crossings $time [dict get $data gate_en] $half rise]
+set stop_enable_fall [measure::crossings $time [dict get $data gate_en] $half fall]
+set stop_dco [measure::crossings $time [dict get $data dco_en] $half rise]
+set planned [llength [lsearch -all -index 1 $ck_edges 1]]
+if {[llength $stop_ck] != $planned} { fail "the stop run has [llength $stop_ck] CK rising edges, not $planned" }
+if {[llength $stop_dco] != 2} { fail "DCO_EN did not rise twice in the stop run" }
+if {[llength $stop_rise] == 0} { fail "CKOUT never rose in the stop run" }
+
+# Open windows of the stop run, as in the sweep
+# GATE_EN is high from the start, so the first window opens on the seventh
+# edge after DCO_EN rises. GATE_EN later rises well after the second rise of
+# DCO_EN, so the hold has ended by then.
+set stop_windows {}
+set stop_required {}
+set rises [linsert $stop_enable_rise 0 [lindex $time 0]]
+if {[llength $rises] != [llength $stop_enable_fall] + 1} { fail "GATE_EN edges of the stop run do not pair up" }
+lappend stop_enable_fall [lindex $time end]
+foreach rise $rises fall $stop_enable_fall {
+    set last [expr {[measure::edge_index $stop_ck $fall] + 3}]
+    if {$rise == [lindex $time 0]} {
+        set first [expr {[measure::edge_index $stop_ck [lindex $stop_dco 0]] + 7}]
+        lappend stop_required [list $first [expr {$last - 1}]]
+    } else {
+        set first [expr {[measure::edge_index $stop_ck $rise] + 3}]
+        if {$first < [measure::edge_index $stop_ck [lindex $stop_dco end]] + 7} { fail "GATE_EN rises too soon after DCO_EN" }
+        lappend stop_required [list [expr {$first + 1}] [expr {min($last - 1, [llength $stop_ck])}]]
+    }
+    lappend stop_windows [list $first $last]
+}
+
+# Count early edges, missing pulses and runts of the stop run, and CKOUT
+# edges while the clock is held
+if {[catch {
+    set stop_early [measure::edges_outside $stop_ck $stop_windows [concat $stop_rise $stop_fall]]
+    set stop_missing [measure::missing_pulses $stop_ck $stop_required $stop_rise]
+    set stop_runts [measure::runts $stop_rise $stop_fall [expr {0.4 * $period}]]
+    set stop_shortest [expr {min($period, [measure::shortest_pulse $stop_rise $stop_fall])}]
+    set hold_edges 0
+    foreach hold $holds {
+        lassign $hold from to
+        incr hold_edges [measure::count_between [concat $stop_rise $stop_fall] $from $to]
+    }
+} message]} { fail $message }
+
+puts "runts = [expr {$runts + $stop_runts}]"
+puts "edges_before_enable = [expr {$early + $stop_early}]"
+puts "missing_pulses = [expr {$missing + $stop_missing}]"
+puts "shortest_pulse_pct = [format %.1f [expr {100 * min($shortest, $stop_shortest) / $period}]]"
+puts "stop_runts = $stop_runts"
+puts "stop_edges_before_enable = $stop_early"
+puts "stop_missing_pulses = $stop_missing"
+puts "stop_hold_edges = $hold_edges"
+puts "stop_pulses = [llength $stop_rise]"
 puts "start_cycles = $start_cycles"
 puts "rise_ps = [format %.1f [expr {$rise_time * 1e12}]]"
 puts "fall_ps = [format %.1f [expr {$fall_time * 1e12}]]"
 puts "power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
+puts "sweep_cpu_s = [format %.0f $sweep_cpu]"
+puts "stop_cpu_s = [format %.0f $stop_cpu]"

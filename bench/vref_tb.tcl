@@ -11,7 +11,9 @@ puts "vref: corner $corner, vdd $vdd V, run folder $dir"
 
 # BIAS_EN rises at 10 ns with a 0.5 ns edge behind 1 kOhm
 set enable_at 10e-9
-set stop 0.61e-6
+# The run covers the bias filter's bypass opening, about 0.5 us after the edge,
+# and ends past the sequencer's 1 us bias wait
+set stop 1.21e-6
 set probe_drain 0.45
 
 set deck [file join $dir vref_tb.sp]
@@ -44,7 +46,7 @@ Vunit unit 0 $probe_drain
 .tran 10p [format %g $stop] 0 10p
 .control
 run
-wrdata vref.txt v(vref) v(vbp) i(vunit) i(vbias) v(bias_en)
+wrdata vref.txt v(vref) v(vbp) i(vunit) i(vbias) v(bias_en) v(xbias.byp)
 echo analysis_done
 .endc
 .end"
@@ -57,7 +59,7 @@ if {[catch {spice::run $dir $deck} log]} {
     exit 1
 }
 puts "vref: ngspice took [expr {([clock milliseconds] - $start) / 1000.0}] s"
-set data [measure::read_wrdata [file join $dir vref.txt] {vref vbp unit ibias enable}]
+set data [measure::read_wrdata [file join $dir vref.txt] {vref vbp unit ibias enable bypass}]
 set time [dict get $data time]
 if {[lindex $time end] < $stop * 0.999} {
     puts stderr "vref: the run ended at [lindex $time end] s"
@@ -99,6 +101,13 @@ proc settle {name final sign} {
     }
     return [expr {$last - $edge}]
 }
+# Bias filter's bypass opening
+set opened [lindex [measure::crossings $time [dict get $data bypass] [expr {$vdd / 2}] fall] 0]
+if {$opened eq ""} {
+    puts stderr "vref: the bias filter's bypass never opened"
+    exit 1
+}
+
 set settle_vref [settle vref $vref 1]
 set settle_unit [settle unit $unit 1]
 if {$settle_vref > $stop - $edge - 20e-9 || $settle_unit > $stop - $edge - 20e-9} {
@@ -113,6 +122,7 @@ puts [format "unit_ua = %.3f" [expr {$unit * 1e6}]]
 puts [format "settle_vref_us = %.3f" [expr {$settle_vref * 1e6}]]
 puts [format "settle_unit_us = %.3f" [expr {$settle_unit * 1e6}]]
 puts [format "settle_us = %.3f" [expr {max($settle_vref, $settle_unit) * 1e6}]]
+puts [format "bypass_open_us = %.3f" [expr {($opened - $edge) * 1e6}]]
 puts [format "power_uw = %.2f" [expr {$power * 1e6}]]
 puts [format "off_vbp_mv = %.1f" [expr {$off_vbp * 1e3}]]
 puts [format "off_unit_na = %.2f" [expr {$off_unit * 1e9}]]

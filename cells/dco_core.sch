@@ -15,32 +15,32 @@ C {opin.sym} -300 20 0 0 {name=p7 lab=V2}
 C {iopin.sym} -300 40 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 60 0 0 {name=p9 lab=VSS}
 T {enable inverter} -40 -140 0 0 0.4 0.4 {}
-C {nmos_lvt.sym} 0 0 0 0 {name=NEN L=20n NFIN=1 NF=1}
+C {nmos_lvt.sym} 0 0 0 0 {name=NEN L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 20 -30 2 1 {name=l1 lab=ENB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=DCO_EN}
 C {lab_pin.sym} 20 30 2 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 2 1 {name=l4 lab=VSS}
 T {minimum, local load} 50 35 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 0 100 0 0 {name=NEP L=20n NFIN=1 NF=1}
+C {pmos_lvt.sym} 0 100 0 0 {name=NEP L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 20 70 2 1 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=DCO_EN}
 C {lab_pin.sym} 20 130 2 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 100 2 1 {name=l8 lab=VDD}
 T {minimum, local load} 50 135 0 0 0.2 0.2 {}
 T {cascode and steering} 380 -140 0 0 0.4 0.4 {}
-C {pmos_lvt.sym} 420 0 0 0 {name=NCAS L=20n NFIN=40 NF=1}
+C {pmos_lvt.sym} 420 0 0 0 {name=NCAS L=20n NFIN=40 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 440 -30 2 1 {name=l9 lab=STEER}
 C {lab_pin.sym} 400 0 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 440 30 2 1 {name=l11 lab=IOUT}
 C {lab_pin.sym} 440 0 2 1 {name=l12 lab=VDD}
 T {gate at VSS: 5 uA a fin at the top band keeps the DAC 0.25 V from VDD} 470 35 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 420 100 0 0 {name=NST1 L=20n NFIN=24 NF=1}
+C {nmos_lvt.sym} 420 100 0 0 {name=NST1 L=20n NFIN=24 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 440 70 2 1 {name=l13 lab=STEER}
 C {lab_pin.sym} 400 100 0 0 {name=l14 lab=R}
 C {lab_pin.sym} 440 130 2 1 {name=l15 lab=V1}
 C {lab_pin.sym} 440 100 2 1 {name=l16 lab=VSS}
 T {24 fins: 60 mV drop at 200 uA with 0.4 V of drive} 470 135 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 420 200 0 0 {name=NST2 L=20n NFIN=24 NF=1}
+C {nmos_lvt.sym} 420 200 0 0 {name=NST2 L=20n NFIN=24 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 440 170 2 1 {name=l17 lab=STEER}
 C {lab_pin.sym} 400 200 0 0 {name=l18 lab=S}
 C {lab_pin.sym} 440 230 2 1 {name=l19 lab=V2}
@@ -56,52 +56,54 @@ C {lab_pin.sym} 840 70 2 1 {name=l23 lab=V2}
 C {lab_pin.sym} 840 130 2 1 {name=l24 lab=VSS}
 T {as C1} 870 135 0 0 0.2 0.2 {}
 T {reset switches} 1220 -140 0 0 0.4 0.4 {}
-C {nmos_lvt.sym} 1260 0 0 0 {name=ND1 L=20n NFIN=32 NF=1}
+C {nmos_lvt.sym} 1260 0 0 0 {name=ND1 L=20n NFIN=32 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1280 -30 2 1 {name=l25 lab=V1}
 C {lab_pin.sym} 1240 0 0 0 {name=l26 lab=S}
 C {lab_pin.sym} 1280 30 2 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1280 0 2 1 {name=l28 lab=VSS}
 T {32 fins: reset time constant under 20 ps at ss} 1310 35 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1260 100 0 0 {name=ND2 L=20n NFIN=32 NF=1}
+C {nmos_lvt.sym} 1260 100 0 0 {name=ND2 L=20n NFIN=32 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1280 70 2 1 {name=l29 lab=V2}
 C {lab_pin.sym} 1240 100 0 0 {name=l30 lab=R}
 C {lab_pin.sym} 1280 130 2 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1280 100 2 1 {name=l32 lab=VSS}
 T {as ND1} 1310 135 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1260 200 0 0 {name=NE1 L=20n NFIN=8 NF=1}
+C {nmos_lvt.sym} 1260 200 0 0 {name=NE1 L=20n NFIN=8 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1280 170 2 1 {name=l33 lab=V1}
 C {lab_pin.sym} 1240 200 0 0 {name=l34 lab=ENB}
 C {lab_pin.sym} 1280 230 2 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1280 200 2 1 {name=l36 lab=VSS}
 T {holds C1 at ground with the DAC current flowing} 1310 235 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1260 300 0 0 {name=NE2 L=20n NFIN=8 NF=1}
+C {nmos_lvt.sym} 1260 300 0 0 {name=NE2 L=20n NFIN=8 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1280 270 2 1 {name=l37 lab=V2}
 C {lab_pin.sym} 1240 300 0 0 {name=l38 lab=ENB}
 C {lab_pin.sym} 1280 330 2 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1280 300 2 1 {name=l40 lab=VSS}
 T {as NE1} 1310 335 0 0 0.2 0.2 {}
 T {clock buffer} 1640 -140 0 0 0.4 0.4 {}
-C {nmos_lvt.sym} 1680 0 0 0 {name=NO1N L=40n NFIN=1 NF=1}
+C {nmos_lvt.sym} 1680 0 0 0 {name=NO1N L=60n NFIN=4 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1700 -30 2 1 {name=l41 lab=CKB}
 C {lab_pin.sym} 1660 0 0 0 {name=l42 lab=S}
 C {lab_pin.sym} 1700 30 2 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1700 0 2 1 {name=l44 lab=VSS}
-T {long and weak: delays the rising CK edge to match the latch} 1730 35 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1680 100 0 0 {name=NO1P L=20n NFIN=2 NF=1}
+T {long: delays the rising CK edge to match the latch; 4 fins at 60 nm for 7 mV of offset sigma} 1730 35 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1680 100 0 0 {name=NO1P L=20n NFIN=4 NF=2 VTMC=vt_mismatch}
 C {lab_pin.sym} 1700 70 2 1 {name=l45 lab=CKB}
 C {lab_pin.sym} 1660 100 0 0 {name=l46 lab=S}
 C {lab_pin.sym} 1700 130 2 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1700 100 2 1 {name=l48 lab=VDD}
-T {2 fins} 1730 135 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 1680 200 0 0 {name=NO2N L=20n NFIN=3 NF=1}
+T {8 fins: drives NO2 as fast as 2 fins drove the 3-fin stage} 1730 135 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1680 200 0 0 {name=NO2N L=20n NFIN=4 NF=3 VTMC=vt_mismatch}
 C {lab_pin.sym} 1700 170 2 1 {name=l49 lab=CK}
 C {lab_pin.sym} 1660 200 0 0 {name=l50 lab=CKB}
 C {lab_pin.sym} 1700 230 2 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1700 200 2 1 {name=l52 lab=VSS}
-T {drives 3 fF and one inverter} 1730 235 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 1680 300 0 0 {name=NO2P L=20n NFIN=3 NF=1}
+T {12 fins: CK drives the divider and the output gate with edges near 10 ps, so their thresholds and its own offset move the duty little} 1730 235 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1680 300 0 0 {name=NO2P L=20n NFIN=4 NF=3 VTMC=vt_mismatch}
 C {lab_pin.sym} 1700 270 2 1 {name=l53 lab=CK}
 C {lab_pin.sym} 1660 300 0 0 {name=l54 lab=CKB}
 C {lab_pin.sym} 1700 330 2 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 1700 300 2 1 {name=l56 lab=VDD}
 T {as NO2N} 1730 335 0 0 0.2 0.2 {}
+C {code_shown.sym} -300 400 0 0 {name=DEFAULTS only_toplevel=false place=header value=".param vt_mismatch=0"}
+T {mismatch runs set vt_mismatch=1 after this netlist} -300 480 0 0 0.2 0.2 {}

@@ -78,9 +78,10 @@ Findings
        driven.
      - The gate bench starts from the operating point with CK stopped and
        DCO_EN low, which stands for a stop of any length, and counts edges
-       before enable (gate_early_edges at tt, ss and ff). The loop bench
-       drives DIV_RSTB. A transient stop of 1 us with CK held high is not
-       simulated yet.
+       before enable (gate_early_edges at tt, ss and ff). Its stop run
+       holds CK for 1 us high and low with the gate open and closed, at every
+       corner and so at ss and 125 C, and adds its runts and early edges to
+       gate_runts and gate_early_edges. The loop bench drives DIV_RSTB.
    * - 7
      - Presetting the transistor loop from the model's fit left it about 6 codes
        off, so an 80-cycle run failed lock and model agreement, and its CPU
@@ -152,11 +153,22 @@ Findings
        tt, ss and ff: a code held 20 codes away drifts as G predicts within
        1.3 %, with a ripple of 0.34 to 1.56 ps (doc/loop.md).
    * - 14
-     - The ddlc is two preamplifiers setting a separate latch, the
-       arrangement that the DDLC replaces.
+     - The ddlc is two preamplifiers, each with a one-fin regeneration
+       device, setting a separate set-reset latch through NSET and NRST:
+       the arrangement of comparators and a latch that the DDLC replaces,
+       with one more stage in Td.
      - major
-     - Not built yet: the redraw after section IV of the oscillator paper.
-     - Listed as pending (ddlc_section_iv).
+     - Redrawn after section IV of the oscillator paper: two single
+       latching comparators whose own nodes (SL, RL) drive S and R, cleared
+       by three-transistor dynamic NANDs, with M5 driven from the buffered
+       output so that the trip stays at VREF (notes/ddlc-section-iv.md).
+     - The dco bench in sign-off (range_low, range_high and band_overlap at
+       tt, ss and ff), and bench/ddlc_tb.tcl (make ddlc) at tt for the
+       comparison of both cells. The latch resistors were then cut to
+       0.25 kOhm with 2 fF on SB and RB for noise (notes/ddlc-section-iv.md):
+       in CI of commit dbe2175 Vn reads 0.44 / 0.51 / 0.31 mV at tt / ss /
+       ff and the jitter row is met. The whole transistor deck then found
+       no operating point at ff, which is open.
    * - 15
      - A two-point count at codes 32 and 224 extrapolates its count errors to
        mid-code of the 10-bit DAC, so the preload misses by up to 55 codes.
@@ -202,10 +214,26 @@ Findings
      - The bias network's noise reaches the charging current unfiltered and
        dominates the jitter.
      - critical
-     - Not built yet: VBP filtering and the noise budget.
-     - Listed as pending (jitter, noise_budget).
+     - VBP follows the amplifier through 5 MOhm onto 10 pF, with the reference
+       PMOS behind the filter, so the bias loop's bandwidth falls to about
+       0.2 MHz. A timer in vref_bias opens the filter's start-up bypass about
+       0.7 us after BIAS_EN. At tt and the 3.0 GHz code the charging current's
+       jitter through the loop's high-pass fell from 9.29 to 3.80 ps
+       (notes/bias-noise.md). The noise budget (noise.md) estimates the
+       jitter at every corner from device noise and simulated sensitivities.
+     - The jitter row from the model bench at tt, ss and ff (CI of commit
+       dbe2175: 6.43 / 7.61 / 5.61 ps, met), with the
+       charging current's line in phase_noise.png; bench/bias_noise_tb.tcl
+       (make bias_noise) and tests/noise_test.tcl; the vref, DCO, DNL and
+       model benches after the change. make isf checks the charging
+       current's conversion by the impulse sensitivity.
    * - 20
      - Duty at CKOUT over 32 seeds reached 53.2 %, above the limit.
      - major
-     - Not built yet: the duty bench and the sizing of the dominant term.
-     - Listed as pending (duty_low, duty_high, duty_bench).
+     - bench/duty_tb.tcl over 32 seeds at 3.0 and 1.5 GHz. The CK buffer and
+       clock gate were sized for matching (notes/duty-matching.md), and the
+       section IV comparator halved the half-to-half offset.
+     - duty_high is met in CI of commit dbe2175 (52.87 / 52.69 / 52.60 %);
+       duty_low is unmet at ss (46.83 %, attempt 2) and listed as pending.
+       The planted fault tests/faults/outbuf_pulldown_fingers.patch must
+       fail duty_high.

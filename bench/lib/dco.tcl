@@ -175,6 +175,9 @@ proc dco::measure_code {dir band fine {corner ""} {enable_at ""}} {
 #
 # Returns {vsd ratio}: the tail's source-drain voltage, and gds*Vsd/Id, which
 # is near 1 in triode and about 0.2 well into saturation for these devices.
+# EN is held low, so that the latches are set and the operating point is not
+# taken at the balance of two regenerative loops; the tail sees the same
+# inputs either way.
 proc dco::tail_headroom {dir {corner ""}} {
     if {$corner eq ""} { set corner [spice::corner_name] }
     set run [file join $dir tail]
@@ -183,7 +186,7 @@ proc dco::tail_headroom {dir {corner ""}} {
         [spice::netlist_include {vref_bias ddlc}] \
         "Vdd vdd 0 {vdd}" \
         "Xbias vdd vref vbp vdd 0 vref_bias" \
-        "Xddlc vref vref vref s r vdd vbp vdd 0 ddlc" \
+        "Xddlc vref vref vref s r 0 vbp vdd 0 ddlc" \
         ".options @SETTINGS@" \
         ".control" "op" \
         "let tail_vsd = v(vdd) - v(xddlc.t1)" \

@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] dco.tcl]
+source [file join [file dirname [info script]] jitter.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -13,19 +14,9 @@ namespace eval model {
         tdc3 tdc2 tdc1 tdc0 lead}
 }
 
-# CPU seconds of every finished child process, from the kernel's count
+# CPU seconds of every finished child process
 proc model::child_cpu {} {
-    variable ticks
-    if {![info exists ticks]} {
-        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
-            error "model: no clock tick rate for the CPU count"
-        }
-    }
-    set handle [open /proc/self/stat]
-    set fields [split [lindex [split [read $handle] )] end]]
-    close $handle
-    # Take cutime and cstime, fields 16 and 17 of the line
-    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
+    return [spice::child_cpu]
 }
 
 # Compile the oscillator into a run folder and return the library
@@ -930,6 +921,24 @@ proc model::bench {corner {dir ""} {reporter ""}} {
     progress "corner $corner, runs in $dir"
     set blocks [blocks $dir $corner]
     set figures [cases $dir $blocks]
+
+    # Jitter at the code and gains of the cold start's lock
+    if {[dict exists $figures loop_kp]} {
+        # A failed estimate prints no rj_ps, which fails the jitter row, and
+        # leaves the other figures standing
+        set noise_started [child_cpu]
+        if {[catch {jitter::estimate [file join $dir noise] $corner [dict get $blocks osc] \
+            [dict get $blocks tdc_points] [dict get $blocks tdc_file] [dict get $figures lock_band] \
+            [dict get $figures lock_fine] [dict get $figures loop_g] [dict get $figures loop_kp] \
+            [dict get $figures loop_ki] [list model::progress]} jitter]} {
+            progress "the jitter estimate failed, so no rj_ps: $jitter"
+        } else {
+            set figures [dict merge $figures $jitter]
+        }
+        dict set figures noise_cpu_s [expr {[child_cpu] - $noise_started}]
+    } else {
+        progress "no lock, so no jitter estimate"
+    }
     dict set figures cpu_s [expr {[child_cpu] - $started}]
     report $figures
     return $figures
@@ -972,7 +981,8 @@ proc model::blocks {dir corner} {
         [expr {[dict get $osc td] * 1e12}] [expr {[dict get $osc tau] * 1e12}] [expr {[dict get $osc zero] * 1e12}]]
     progress [format "3.0 GHz at band %d, fine %.1f, G %.4f; %.1f s of CPU for the blocks" \
         $band $fine [dict get $figures block_g] $cpu]
-    return [dict create osc $osc drift $drift figures $figures]
+    return [dict create osc $osc drift $drift figures $figures tdc_points [dict get $tdc points] \
+        tdc_file [file join $dir tdc tdc.txt]]
 }
 
 # Run the model cases from measured blocks
@@ -1026,6 +1036,8 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
     set gains [chosen_gains $log $lock]
     set true_g [block_g $osc $lock_band $lock_fine]
     dict set figures peaking_db [peaking_db $true_g [dict get $gains kp] [dict get $gains ki]]
+    foreach {name value} [list lock_band $lock_band lock_fine $lock_fine loop_kp [dict get $gains kp] \
+        loop_ki [dict get $gains ki] loop_g $true_g] { dict set figures $name $value }
     dict set figures logic_g [dict get $gains g]
     dict set figures g_error_pct [expr {100.0 * ([dict get $gains g] / $true_g - 1)}]
     set early [edges_in $rises 0 $lock]
@@ -1279,10 +1291,11 @@ proc model::step_check {values result step_cycle g gains} {
 # Print the figures as "name = value" lines, in a fixed order
 proc model::report {figures} {
     set order {coldstart_us relock_us relock_cold_starts restart_gate_lead_ns disable_gate_lead_ns runts
-        edges_before_lock peaking_db peaking_n6_db logic_g g_error_pct step_steps step_error_pct
+        edges_before_lock peaking_db peaking_n6_db rj_ps rj_dco_ps rj_comparator_ps rj_bias_ps rj_reset_ps
+        rj_tdc_ps rj_fine_ps rj_reference_ps rj_divider_ps rj_gate_ps logic_g g_error_pct step_steps step_error_pct
         step_resolution_pct step_undershoot_pct step_undershoot_loop_pct fine_margin_codes drift_lock_losses
         fu_mhz dfi_khz td_ps tau_ps zero_ps kdco_mhz block_g drift_cold_high_mhz drift_hot_low_mhz
-        cpu_s_per_us sequence_us sequence_cpu_s loop_runs_cpu_s block_cpu_s cpu_s}
+        cpu_s_per_us sequence_us sequence_cpu_s loop_runs_cpu_s block_cpu_s noise_cpu_s cpu_s}
     foreach name [concat $order [lsort [dict keys $figures]]] {
         if {![dict exists $figures $name] || [info exists printed($name)]} continue
         set value [dict get $figures $name]

@@ -35,7 +35,46 @@ proc spice::corners {} {
         dict set corners [dict get $corner name] $corner
     }
     if {[dict size $corners] == 0} { error "spice: no corner in the limits file" }
+
+    # Merge the extra corners, which may not shadow a corner of the limits file
+    variable extra_corners
+    if {![info exists extra_corners]} {
+        source [file join $root bench lib corners.tcl]
+    }
+    dict for {name corner} $extra_corners {
+        if {[dict exists $corners $name]} { error "spice: extra corner '$name' is also in the limits file" }
+        foreach key {process vdd temp params} {
+            if {![dict exists $corner $key]} { error "spice: extra corner '$name' has no $key" }
+        }
+        dict set corners $name [dict merge [dict create name $name] $corner]
+    }
+
+    # Scale every wire load for the doubled-load runs
+    set scale [wire_scale]
+    if {$scale != 1} {
+        dict for {name corner} $corners {
+            if {![dict exists $corner params wire_ff]} { error "spice: corner '$name' has no wire_ff" }
+            dict set corners $name params wire_ff [expr {$scale * [dict get $corner params wire_ff]}]
+        }
+    }
     return $corners
+}
+
+# Factor on wire_ff from LAWTICK_WIRE_SCALE, 1 when it is not set
+#
+# A run under signoff takes its header from signoff, which would not see the
+# factor, so the two are never combined.
+proc spice::wire_scale {} {
+    global env
+    if {![info exists env(LAWTICK_WIRE_SCALE)] || $env(LAWTICK_WIRE_SCALE) eq ""} { return 1 }
+    set scale $env(LAWTICK_WIRE_SCALE)
+    if {![string is double -strict $scale] || $scale <= 0} {
+        error "spice: LAWTICK_WIRE_SCALE '$scale' is not a positive number"
+    }
+    if {[info exists env(SIGNOFF_CORNER)]} {
+        error "spice: LAWTICK_WIRE_SCALE is set in a run under signoff, whose header would ignore it"
+    }
+    return $scale
 }
 
 # Header of models and parameters, from signoff when it runs the bench
@@ -105,6 +144,9 @@ proc spice::run_dir {name corner} {
     if {[info exists env(SIGNOFF_DIR)]} {
         set dir [file join $env(SIGNOFF_DIR) $name]
     } else {
+        # Keep a run with scaled wire load apart from the normal one
+        set scale [wire_scale]
+        if {$scale != 1} { append corner _wire[format %g $scale] }
         set dir [file join $root build work $name $corner]
     }
     file mkdir $dir
@@ -160,4 +202,19 @@ proc spice::values {text} {
         dict set values $name $value
     }
     return $values
+}
+
+# CPU seconds of the finished child processes, ngspice runs included
+proc spice::child_cpu {} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
+            error "spice: no clock tick rate for the CPU count"
+        }
+    }
+    set handle [open /proc/self/stat]
+    set fields [split [lindex [split [read $handle] )] end]]
+    close $handle
+    # Take cutime and cstime, fields 16 and 17 of the line
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
 }

@@ -1,0 +1,2 @@
+include = "tests/cases/wireload/limits.toml"
+this line is not toml

@@ -1,0 +1,126 @@
+#!/usr/bin/env tclsh
+# Wire load report tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+set argv0 test
+source [file join $root scripts wireload_report.tcl]
+configure -verbose {pass error}
+
+set cases tests/cases/wireload
+set work [file join $root build work wireload_test]
+file mkdir $work
+cd $root
+
+proc settings {args} {
+    global cases work
+    return [dict merge [dict create config $cases/config.toml root $::root values $cases/values.csv \
+        runs $cases/runs loop_normal $work/no_loop.log output $work/wire_load.md] $args]
+}
+
+proc report {args} {
+    wirereport::write [settings {*}$args]
+    set handle [open [dict get [settings {*}$args] output]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc near {a b} { expr {abs($a - $b) < 1e-9} }
+
+# Margins of a min and a max row
+test margin-min "a min row's margin is the value less the limit" -body {
+    near [wirereport::margin {min 3.0 max {}} 3.3] 0.3
+} -result 1
+
+test margin-max "a max row's margin is the limit less the value" -body {
+    near [wirereport::margin {min {} max 20} 12] 8
+} -result 1
+
+test margin-fails "a value beyond a max row has a negative margin" -body {
+    near [wirereport::margin {min {} max 20} 25] -5
+} -result 1
+
+# Known answers of the whole report
+test report-min-row "the min row at tt, normal and doubled" -body {
+    string match "*| speed | at least 3 GHz | tt | 3.3 | +0.3 | 2.9 | -0.1 | tt/blk.log, 0000000 |*" [report]
+} -result 1
+
+test report-max-row "the max row at tt, normal and doubled" -body {
+    string match "*| delay | at most 20 ps | tt | 12 | +8 | 25 | -5 | tt/blk.log, 0000000 |*" [report]
+} -result 1
+
+test report-own-row "a row of the project's own is reported" -body {
+    string match "*| own_margin | at least 32 | tt | 40 | +8 | 36 | +4 |*" [report]
+} -result 1
+
+test report-tt-only "a row limited to tt has no ss line" -body {
+    string match "*| delay | at most 20 ps | ss |*" [report]
+} -result 0
+
+test report-findings "both rows that fail at double load are findings" -body {
+    set text [report]
+    list [string match "*- speed at tt: 2.9 doubled, 3.3 normal (binding).*" $text] \
+        [string match "*- delay at tt: 25 doubled, 12 normal (binding).*" $text] \
+        [string match "*- own_margin*" $text]
+} -result {1 1 0}
+
+test report-unfinished "a log without an exit line did not finish" -body {
+    set text [report]
+    list [string match "*| speed | at least 3 GHz | ss | 3.1 | +0.1 | did not finish |*" $text] \
+        [string match "*- ss/blk.log: did not finish.*" $text]
+} -result {1 1}
+
+test report-no-corner "a bench with no corner is not rerun" -body {
+    string match "*| checks | at most 0 | tt | 0 | +0 | not rerun: no corner |*" [report]
+} -result 1
+
+test report-loop "the whole loop's doubled figure beside a normal run that is missing" -body {
+    set text [report]
+    list [string match "*| lock | at most 8 ps | not run |  | 9.5 | -1.5 |*" $text] \
+        [string match "*- lock (whole loop) at tt: 9.5 doubled, not run normal (binding).*" $text] \
+        [string match "*| lock | at most 8 ps | tt | not in the report |  | not run |*" $text]
+} -result {1 1 1}
+
+# Run logs
+test log-figures "figures with and without a bench prefix, the last value kept" -body {
+    dict get [runlog::parse $cases/figures.log] figures
+} -result {tdc.code_zero 8 f_ghz 3.1}
+
+test log-failed "a failed run keeps its exit and last line" -body {
+    set run [runlog::parse $cases/failed.log]
+    list [dict get $run exit] [dict get $run reason]
+} -result {1 {blk: no band holds 3.0 GHz}}
+
+test log-not-a-log "a file without a command line is not a run log" -body {
+    runlog::parse $cases/values.csv
+} -returnCodes error -match glob -result {*not a run log*}
+
+# Inputs that must fail
+test values-missing "a missing sign-off report fails" -body {
+    report values $cases/no_values.csv
+} -returnCodes error -match glob -result {*no sign-off report*}
+
+test values-garbled "a value that is not a number fails" -body {
+    report values $cases/values_garbled.csv
+} -returnCodes error -match glob -result {*not a number*}
+
+test values-header "a report with another header fails" -body {
+    report values $cases/values_header.csv
+} -returnCodes error -match glob -result {*header*}
+
+test config-garbled "a configuration line that is not TOML fails" -body {
+    report config $cases/bad_config.toml
+} -returnCodes error -match glob -result {*not a header or a key*}
+
+test config-missing "a missing configuration fails" -body {
+    report config $cases/no_config.toml
+} -returnCodes error -match glob -result {*no file*}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "wireload_report: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -22,33 +22,37 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 1.5 GHz | 1.000 GHz | 0.788 GHz | 1.302 GHz | bench/dco_tb.tcl, schematic |
-| Highest frequency (range_high) | at least 3.0 GHz | 5.673 GHz | 4.295 GHz | 7.380 GHz | bench/dco_tb.tcl, schematic |
-| Least band overlap (band_overlap) | at least 20 % | 87.2 % | 87.2 % | 87.3 % | bench/dco_tb.tcl, schematic |
-| Duty cycle (duty_low, duty_high) | 47 to 53 % | not built | not built | not built | |
+| Lowest frequency (range_low) | at most 1.5 GHz | 0.998 GHz | 0.773 GHz | 1.316 GHz | bench/dco_tb.tcl, schematic |
+| Highest frequency (range_high) | at least 3.0 GHz | 5.200 GHz | 3.940 GHz | 6.684 GHz | bench/dco_tb.tcl, schematic |
+| Least band overlap (band_overlap) | at least 20 % | 87.5 % | 87.3 % | 87.5 % | bench/dco_tb.tcl, schematic |
+| Lowest duty cycle (duty_low) | at least 47 % | 48.45 % | 46.83 % (unmet) | 48.76 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
+| Highest duty cycle (duty_high) | at most 53 % | 52.87 % | 52.69 % | 52.60 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz |
 | Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic |
-| Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
+| Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.051 ps | 0.130 ps | 0.136 ps | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 1.573 ps | 1.289 ps | 2.870 ps | tworun, settling run |
-| DIV periods without 12 CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | 1.078 mW | 0.965 mW (not a row) | 1.271 mW (not a row) | tworun, transistor run (schematic, 0.676 mW) plus logic from its synthesised netlist (0.402 mW) |
-| Model against transistors (model_agreement) | at most 20 % | 12.24 % | 20.98 % (unmet) | 18.80 % | tworun, model and transistor runs, steps of 5.99, 5.96 and 5.96 tau; unmet after four attempts, best 19.13 / 14.68 / 18.91 % (doc/notes/model-agreement.md) |
-| Cold start (cold_start) | at most 20 us | 13.23 us | 13.37 us | 12.60 us | model bench, model |
-| Relock after a ratio change (relock_time) | at most 20 us | 14.12 us | 11.96 us | 11.91 us | model bench, model |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 2.461 ps | 0.304 ps | no figure (failed) | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 2.372 ps | 0.814 ps | no figure (failed) | tworun, settling run |
+| DIV periods without 12 CK periods (lock_count) | 0 | 0 | 0 | no figure (failed) | tworun, transistor run, schematic |
+| Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | no figure (failed) | tworun, transistor run, schematic |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.575 mW | 1.328 mW (not a row) | no figure (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
+| Model against transistors (model_agreement) | at most 20 % | 14.31 % | 16.18 % | no figure (failed) | tworun, model and transistor runs |
+| Cold start (cold_start) | at most 20 us | 12.79 us | 13.09 us | 14.40 us | model bench, model |
+| Relock after a ratio change (relock_time) | at most 20 us | 12.59 us | 12.90 us | 13.37 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output edges before lock (model_early_edges) | 0 | 0 | 0 | 0 | model bench, model |
-| Jitter-transfer peaking (peaking) | at most 1 dB | 0.511 dB | 0.509 dB | 0.500 dB | model bench, model |
-| Random jitter (jitter) | at most 8 ps | not built | not built | not built | |
+| Jitter-transfer peaking (peaking) | at most 1 dB | 0.517 dB | 0.517 dB | 0.508 dB | model bench, model |
+| Random jitter (jitter) | at most 8 ps | 6.43 ps | 7.61 ps | 5.61 ps | model bench, an estimate from device noise and simulated sensitivities, not the jitter of a simulated waveform (doc/noise.md) |
+| Random jitter, stretch (jitter_stretch) | at most 6 ps | 6.43 ps (missed) | 7.61 ps (missed) | 5.61 ps | model bench, printed and not gating |
 | Logic bench failures (logic_bench) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Flow slack and routing (flow_setup, flow_hold, flow_route) | | not built | | | |
-| Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.550 | -0.385 | -0.721 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
-| Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 377 | 210 | 412 | model bench, model |
+| Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.703 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
+| Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 354 | 160 | 466 | model bench, model |
 
-The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. These figures come from the CI run of commit e7688ba, whose sources this commit keeps (only the README and doc/ changed since). It ended SIGNOFF OPEN: every row failed is listed in signoff/pending. It took 32.7 min of wall time on 8 cores and 140 min of CPU (user plus sys), under the 180 min within which CI lands in 120 min on 2 cores.
+With every wire load doubled, the whole transistor loop at tt still locks (drift 0.51 ps, spread 3.63 ps, no count or sign errors, 1.561 mW); the other sign-off benches were not run at double load yet (doc/wire_load.md). The block benches at the crossings of the specification's ranges are in doc/crossings.md, and its findings and the runs that did not finish are listed in signoff/pending.
+
+The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. These figures come from the CI run of commit dbe2175 (`.ci/run` on a clean clone, 8 cores shared with other runs), which ended SIGNOFF FAIL. The transistor run of the tworun bench found no operating point at ff with the section IV comparator, so lock_drift, lock_spread, lock_count, lock_sign and model_agreement have no figure at ff. More iterations (itl1=2000) and the default solver in place of KLU did not make that operating point converge; a 10 MOhm shunt on every node did, and was not tried in the whole run. This is open and stops the design from signing off. The duty bench and its fault make CI's CPU time larger than the 180 min within which CI lands in 120 min on 2 cores.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 
@@ -63,10 +67,15 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | `make netlists` | netlists the leaf cells with xschem and adds the wire load |
 | `make tworun CORNER=ss` | the two-run lock bench alone at one corner (tt by default) |
 | `make model CORNER=ss` | the model bench alone at one corner |
-| `make loop CORNER=tt` | the whole loop on transistors for 62 reference cycles, outside sign-off (about an hour of CPU) |
+| `make loop CORNER=tt` | the whole loop on transistors for 62 reference cycles, outside sign-off (about an hour of CPU), logged in build/work/loop/CORNER/loop.log |
 | `make pulling CORNER=tt` | the whole transistor deck with the fine code held 20 codes from the preset for 15 cycles |
 | `make drift CORNER=tt` | the DCO at the four temperature and supply extremes of a process corner |
+| `make bias_noise CORNER=tt` | the charging current's noise at the 3.0 GHz code, by contributor, and its jitter through the loop's high-pass |
 | `make worstdac CORNER=tt` | the DNL bench's 32 seeds, then the model locked across the worst fine step it found, beside an ideal step |
+| `make crossings` | each block's shortest bench once at every crossing of the specification's ranges, written to doc/crossings.md (about two hours of CPU, estimated from the benches' times at the corners; BENCHES and CROSSINGS run fewer) |
+| `make wireload` | every sign-off bench with corners at tt, ss and ff and the whole loop at tt with every wire load doubled, written to doc/wire_load.md beside the last sign-off run in this tree (about four hours of CPU, estimated from the benches' times in CI; BENCHES, CORNERS and LOOP=no run fewer, and VALUES names another values.csv, such as one that `signoff sim` left) |
+| `make isf CORNER=tt` | the DCO's impulse sensitivity to charge into IOUT, from 30 kicks in one transient, against the jitter budget's di/I |
+| `make phase-noise` | doc/phase_noise.png, the phase noise by source at the worst corner of the last `make model` runs |
 
 `make check` is the test command, and .ci/run calls it.
 
@@ -81,6 +90,8 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | OpenVAF | compiling the model's oscillator and the benches' reference source |
 | Yosys and OpenSTA | the logic's power from its synthesised netlist |
 | tclsh with tcllib | benches, measurements and tests |
+| python3 with NumPy | the jitter noise budget (model/noise_budget.py) and its tests |
+| gnuplot | the lock transient and phase noise plots |
 
 `signoff run signoff/lawtick.toml` judges every row of the specification at the tt, ss and ff corners. While rows stay in signoff/pending its last line reads SIGNOFF OPEN, which is not a sign-off.
 
@@ -91,8 +102,12 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | doc/dco.md | DCO, current DAC and bias |
 | doc/tdc.md | TDC and reference buffer |
 | doc/divider.md, doc/outgate.md | divider and output gate |
+| doc/duty.md | duty cycle under mismatch and its bench |
 | doc/logic.md, doc/logic_power.md | control logic, its registers, and its power |
 | doc/model.md | behavioural model and the model bench |
 | doc/loop.md | lock at every corner: the settling run, the transistor run and the model beside it |
+| doc/crossings.md | block benches at the crossings of the specification's ranges (generated) |
+| doc/wire_load.md | every margin with the wire loads doubled (generated) |
+| doc/noise.md | the jitter noise budget, its sources by corner and the impulse-sensitivity check |
 | doc/design_review.rst | findings of the design review and what covers each |
 | doc/notes/ | design failures met on the way, with cause and fix |

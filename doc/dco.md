@@ -18,15 +18,19 @@ vref_bias forces VREF across Rb, and the DAC mirrors VREF/Rb. I is then a multip
 | dco_core | IOUT S R DCO_EN CK V1 V2 VDD VSS |
 | ddlc | V1 V2 VREF S R EN VBP VDD VSS |
 
-The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, pulls VBP to VDD and lets VREF rise to VDD. DCO_EN low discharges both capacitors, forces the latch so that C1 charges first, and holds CK low.
+The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, pulls VBP to VDD and lets VREF rise to VDD. DCO_EN low discharges both capacitors, sets the comparator so that C1 charges first, and holds CK low.
 
 ## Operation
 
-In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 60 fF times cap_factor. The DDLC inputs, switches and wiring add about 6 fF at tt, which the DCO bench measures as part of C.
+In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 60 fF times cap_factor. The DDLC inputs, switches and wiring add about 4 fF at tt, which the DCO bench measures as part of C.
 
-In the ddlc, each capacitor has its own comparator: a PMOS pair against VREF with a 200 uA tail, an NMOS mirror load and a one-fin regeneration device. The comparator outputs (X1, X2) set and reset a cross-coupled latch directly. When V1 reaches VREF, X1 pulls QB low, so S rises and steers the current into C2 and resets C1. The latch holds the state once C1 is reset and X1 falls again. S and R are the latch nodes buffered by one inverter each.
+The ddlc is the double-differential latching comparator of section IV of the oscillator paper: two single latching comparators whose own latching nodes are SL (for V1) and RL (for V2), and cross pull-downs that clear one node when the other latches. There is no separate set-reset latch. In the V1 half, a PMOS pair (NI1 on V1, NR1 on VREF) shares a 400 uA tail (NT1). The V1 side feeds a diode (NA1), and the mirror device NMS, whose gate is joined to the diode through the latch resistor RFS (0.25 kOhm), pulls SL low while V1 is below VREF. When V1 passes VREF, SL rises, the first inverter switches near 0.3 V and S rises. S turns on NFS, which pulls the mirror's gate low through RFS, so SL stays high after C1 has been reset and V1 is at ground. A 1-fin keeper (NKS) holds SL there. The V2 half is the same, with RL, R, NMR, RFR, NFR and NKR.
 
-The latch pulls one node low at once and the other rises about 5 ps later, so S stays high about 5 ps longer than R. The first inverter of the CK buffer has a long, weak NMOS that delays the rising CK edge by about the same time (doc/notes/dco-clock-duty.md).
+When SL latches, a three-transistor dynamic NAND clears RL: its stack (NCRA with gate SL, NCRB with gate R) pulls the NAND output low, and an inverter turns on NCR, which pulls RL low. The NAND takes R from after two inverters, so the pull-down stays on until R itself has fallen, and then NCRP precharges the NAND output again. NCSA, NCSB, NCSP and NCS clear SL the same way when RL latches. SL and RL each carry one NMOS gate of their first inverter (which has a static PMOS load) and one NMOS gate of the other side's NAND. The second inverters drive S and R, which carry the 56 fins of switch gates in dco_core.
+
+With EN low, NES clears SL, NEG turns NMR off and NER sets RL, and NCSE and NCRE precharge both NAND outputs, so S is low and R high. In the paper's figure 8, M5 takes its gate from the latching node. An earlier draw that did so latched about 11 mV below VREF at tt and 23 mV below at ss, so NFS and NFR take theirs from S and R instead, after the first inverter (doc/notes/ddlc-early-trip.md).
+
+S rises two inverters after SL latches, but falls only after RL has latched and the NAND has cleared SL, so S is high longer than R. The second inverters have a 6-fin PMOS against a 10-fin NMOS, which delays the rising edges of S and R, and the first CK inverter's long NMOS (NO1N) delays the rising edge of CK (doc/notes/dco-clock-duty.md). The CK duty over both fine ends of all bands is 49.62 to 50.47 % at tt.
 
 The idac adds a base of 6 units, 5 binary band bits (1 to 16 units) and a 10-bit fine DAC of 1023 LSB, where one LSB is a 141st of a unit, so the fine range is about 7.2 units. A unit is one fin at VBP. Every band source has a series PMOS switch of the same size, and the base has an always-on one, so that every unit sees the same drop.
 
@@ -34,7 +38,11 @@ The fine DAC is segmented. FINE5 to FINE0 switch binary sources of 1 to 32 LSB, 
 
 Every fine source is one fin per LSB at 5.12 um, biased from its own diode (VBPF). That diode is a bank of 141 such fins, fed with one unit through an NMOS mirror (16 to 1, at 640 nm) from 16 units at VBP, so one fine fin carries a 141st of a unit (about 41 nA at tt) and the LSB follows the band unit over the corners. The long fins work near moderate inversion, where the stated threshold spread gives about 1.5 % current sigma a fin at tt, against 53 % for the single 40 nm fin of the first cut. Each fine source always conducts, and a pair of equal PMOS switches steers it to IOUT or to VSS: NFW and NFD for the binary bits, NUW and NUD for the unary cells, the dump switch's gate driven by the complement of the output switch's. In the dump state the switch, with its gate at VSS, holds the source's drain about a threshold above ground, near IOUT's own level, so the source stays saturated whatever the code, and a code change moves little charge into IOUT or onto VBPF (doc/notes/dac-switching-glitch.md). Every output switch carries 8 LSB for each fin of 20 nm (bit 5 4 fins, bit 4 2 fins and bit 3 one fin at 20 nm, bits 2 to 0 one fin at 40, 80 and 160 nm, a unary cell 8 fins at 20 nm), so every source sees the same drop, which matters at ss, where a source has only about 190 mV across it (doc/notes/dac-switch-drop.md). The dump switches have one fin, at 40 nm for bit 5 and doubled in length for each bit below, and two fins at 40 nm in a unary cell. An off output switch, with its source near IOUT's level, leaks under 1 fA at tt (a DC operating point at band 11 with IOUT held at 0.35 V; doc/notes/dac-switch-leakage.md tells of the earlier switch, which leaked from near VDD).
 
-vref_bias divides VDD by 3/8 with a 70 kOhm ladder (10 uA) onto 2 pF. A PMOS-input amplifier drives VBP so that a 4-fin PMOS forces VREF across Rb (10.2 kOhm times res_factor). A 1 pF capacitor on VBP sets the dominant pole. The ratio 3/8 is kept because the comparator tails stay in saturation at ss, 0.665 V and -40 C (doc/notes/dco-tail-headroom.md).
+vref_bias divides VDD by 3/8 with a 70 kOhm ladder (10 uA) onto 2 pF. A PMOS-input amplifier drives an internal node VBPI, and VBP follows it through RF (5 MOhm times res_factor) onto CF (10 pF times cap_factor, to VDD). A 4-fin PMOS (NMB1) with its gate at VBP forces VREF across Rb (10.2 kOhm times res_factor), so the RC is the dominant pole of the bias loop and its bandwidth is about 0.2 MHz. The ratio 3/8 is kept because the comparator tails stay in saturation at ss, 0.665 V and -40 C (doc/notes/dco-tail-headroom.md).
+
+The filter keeps the amplifier's, Rb's and NMB1's noise out of the charging current above about 0.2 MHz, far below the PLL's bandwidth of about 6 MHz, and the PLL's own high-pass removes what passes below it. Unlike the ladder's noise, that noise moves I alone and does not cancel in f_ideal (doc/notes/bias-noise.md). Because NMB1 sits behind RF, the bias loop also corrects any DC current into VBP, which through 5 MOhm would otherwise move VBP by millivolts (doc/notes/bias-filter-leakage.md).
+
+A bypass across RF (an NMOS of 8 fins and a PMOS of 4) is on while BIAS_EN is low and at start-up. A timer inside the cell opens it: the timer node is cleared while BIAS_EN is low, and once the bias is on a PMOS of 640 nm at VBPI charges 0.4 pF with about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN, after VBP has settled and within the sequencer's bias wait of 250 reference cycles (1 us). The amplifier's tail has 4 fins (about 20 uA) so that it slews CF through the bypass in about 0.25 us. NOFF pulls VBPI to VDD while BIAS_EN is low, and the bypass takes VBP with it. Every device of vref_bias carries VTMC=vt_mismatch, and its netlist defines `.param vt_mismatch=0` as the idac's does.
 
 ## Band plan
 
@@ -54,22 +62,22 @@ The fine range is 7.2 units of current with the DAC's drain held at 0.45 V. In t
 
 ## Drift after lock
 
-bench/dco_drift_tb.tcl chooses the band at 25 C and 0.70 V for each process corner (with that corner's passives), locks the fine code to 3.0 GHz there and then finds the code that each temperature and supply extreme needs. Figures are from the schematic netlists.
+bench/dco_drift_tb.tcl chooses the band at 25 C and 0.70 V for each process corner (with that corner's passives), locks the fine code to 3.0 GHz there and then finds the code that each temperature and supply extreme needs. Figures are from the schematic netlists. The tt column is from `make drift CORNER=tt` on commit 5ffb789 with the section IV comparator. The ss and ff columns were run with the previous comparator and not again.
 
-| Figure | tt | ss | ff |
+| Figure | tt | ss (previous comparator) | ff (previous comparator) |
 |---|---|---|---|
-| band, lock code at 25 C and 0.70 V | 11, 483 | 17, 523 | 6, 475 |
-| Kdco at the lock code | 0.936 MHz | 0.709 MHz | 1.259 MHz |
-| reach down, up | 483, 540 | 523, 500 | 475, 548 |
-| codes needed at -40 C, 0.665 V | +48.5 | +33.1 | +45.5 |
-| codes needed at -40 C, 0.735 V | -91.6 | -161.3 | -56.6 |
-| codes needed at 125 C, 0.665 V | +78.4 | +189.4 | +31.4 |
-| codes needed at 125 C, 0.735 V | -77.1 | -55.2 | -73.0 |
-| swing between extremes | 169.9 | 350.7 | 118.5 |
-| least margin to a rail | 391 | 311 | 402 |
+| band, lock code at 25 C and 0.70 V | 12, 460 | 17, 523 | 6, 475 |
+| Kdco at the lock code | 0.890 MHz | 0.709 MHz | 1.259 MHz |
+| reach down, up | 460, 563 | 523, 500 | 475, 548 |
+| codes needed at -40 C, 0.665 V | +55.1 | +33.1 | +45.5 |
+| codes needed at -40 C, 0.735 V | -87.7 | -161.3 | -56.6 |
+| codes needed at 125 C, 0.665 V | +31.2 | +189.4 | +31.4 |
+| codes needed at 125 C, 0.735 V | -103.6 | -55.2 | -73.0 |
+| swing between extremes | 158.7 | 350.7 | 118.5 |
+| least margin to a rail | 356 | 311 | 402 |
 | run | bench/dco_drift_tb.tcl tt | bench/dco_drift_tb.tcl ss | bench/dco_drift_tb.tcl ff |
 
-Supply moves the frequency more than temperature, and the slow corner most (about 2.4 % a 70 mV step at 125 C). A lock made at one extreme and carried to the opposite one needs at most the swing, 351 codes at ss, while band search leaves the lock code within about 86 codes of mid-code, so at least 75 codes stay in hand at every corner.
+Supply moves the frequency more than temperature, and the slow corner most (about 2.4 % a 70 mV step at 125 C with the previous comparator). A lock made at one extreme and carried to the opposite one needs at most the swing, 351 codes at ss, while band search leaves the lock code within about 86 codes of mid-code, so at least 75 codes stay in hand at every corner.
 
 ## Lock range
 
@@ -82,12 +90,19 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Device | Size | Reason |
 |---|---|---|
 | Timing capacitors C1, C2 | 60 fF each, times cap_factor | top band near 200 uA at tt |
-| Comparator tails NT1, NT2 | 200 fins, 200 uA | 1 uA a fin, weak inversion, so the tail saturates with about 0.1 V |
-| Comparator inputs NI, NR | 96 fins | low source-gate voltage for tail headroom |
-| Comparator loads NA, NS | 24 fins | keep the input device out of triode at ss, 125 C |
-| Latch PMOS and NMOS | 4 and 2 fins | latch delay near 5 ps |
-| Set and reset NSET, NRST | 12 fins | overpower the latch from X near 0.4 V |
-| Switch drivers | 8 + 8 fins | 56 fins of switch gates |
+| Comparator tails NT1, NT2 | 400 fins, 400 uA | 1 uA a fin, weak inversion, so the tail saturates with about 0.14 V |
+| Comparator inputs NI, NR | 128 fins | 2.2 mV threshold sigma a device, in weak inversion |
+| Diodes and mirrors NA, NMS, NMR | 48 fins | 8 uA a fin at the full tail keeps the diode below the tail node (doc/notes/ddlc-diode-headroom.md) |
+| Latch resistors RFS, RFR | 0.25 kOhm | low, because their noise reaches SL with the mirror's gm (doc/notes/ddlc-latch-resistor-noise.md) |
+| Latch devices NFS, NFR | 48 fins, gate at S or R | hold the mirror off against the resistor |
+| Keepers NKS, NKR | 1 fin | hold SL or RL while its capacitor is at ground |
+| First inverters | NMOS 20 fins, PMOS 4 fins with gate at VSS | one NMOS load on SL or RL, switching near 0.3 V |
+| Capacitors CSB, CRB on SB and RB | 2 fF, times cap_factor | band-limit the comparator's noise, about 4.5 ps of Td at tt a fF |
+| Output inverters | NMOS 10 fins, PMOS 6 fins | 56 fins of switch gates; the slower rise evens the duty |
+| Clearing NANDs and their inverters | 4 fins | one 4-fin gate on the other latching node |
+| Pull-downs NCS, NCR | 12 fins | clear SL or RL against the keeper in a few ps |
+| Enable devices NES, NEG, NER | 8, 16, 16 fins | set both latches outright, so the operating point converges (doc/notes/ddlc-enable-state.md) |
+| CK buffer NO1N, NO1P, NO2N, NO2P | 4 fins at 60 nm, 8, 12 and 12 fins | CK edges near 10 ps into the divider and output gate, sized for matching (doc/notes/duty-matching.md); the CK duty figures below predate it |
 | Cascode NCAS | 40 fins, gate at VSS | the DAC stays 0.25 V or more below VDD at the top band |
 | Steering switches NST | 24 fins | about 60 mV drop at 200 uA |
 | Reset switches ND | 32 fins | reset time constant under 20 ps at ss |
@@ -100,64 +115,82 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Fine dump switches | unary 2 fins, 40 nm; bit 5 to bit 0 1 fin, 40 nm to 1.28 um | hold an off source near IOUT's level, in saturation |
 | Ladder | 43.75 and 26.25 kOhm, 2 pF | 10 uA, 33 ns |
 | Rb | 10.2 kOhm | band spacing of 0.16 GHz ideal at tt |
+| Amplifier tail NTAIL, its switch NTS | 4 fins at 40 nm, 4 fins | about 20 uA, which slews CF through the bypass in about 0.3 us |
+| Bias filter RF, CF | 5 MOhm, 10 pF | dominant pole of the bias loop, whose bandwidth falls to about 0.2 MHz |
+| Bypass NBYP, NBYPP | 8 and 4 fins | a few kOhm on CF at start-up, and VBP to VDD while BIAS_EN is low |
+| Timer NTC, CT | 1 fin at 640 nm, 0.4 pF | about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN |
 
 ## Results at tt
 
-Every figure comes from the schematic netlists with wire load, at tt.
+Every figure comes from the schematic netlists with wire load, at tt, from `signoff sim signoff/lawtick.toml dco --corner tt` (bench/dco_tb.tcl) on commit 9edead3 unless the row names another run.
 
 | Figure | Value | Run |
 |---|---|---|
-| lowest band, fine 0 | 1.0010 GHz | bench/dco_tb.tcl tt |
-| top band, fine 1023 | 5.5910 GHz | bench/dco_tb.tcl tt |
-| least overlap of adjacent bands | 87.1 % of the narrower band | bench/dco_tb.tcl tt |
-| band that holds 3.0 GHz nearest mid-code | 11, fine 493.2 (48 % of the range) | bench/dco_tb.tcl tt |
-| Kdco near 3.0 GHz | 0.934 MHz a code | bench/dco_tb.tcl tt |
-| Td fitted over all 67 runs | 41.8 ps | bench/dco_tb.tcl tt |
-| Td at 3.0 GHz | 43.5 ps | bench/dco_tb.tcl tt |
-| timing capacitance with parasitics | 64.7 fF | bench/dco_tb.tcl tt |
-| CK duty at 3.0 GHz | 49.75 % | bench/dco_tb.tcl tt |
-| CK duty over all bands | 49.51 to 49.96 % | bench/dco_tb.tcl tt |
-| supply power of DCO and bias at 3.0 GHz | 0.572 mW | bench/dco_tb.tcl tt |
+| lowest band, fine 0 | 1.000 GHz | bench/dco_tb.tcl tt |
+| top band, fine 1023 | 5.216 GHz | bench/dco_tb.tcl tt |
+| least overlap of adjacent bands | 87.5 % of the narrower band | bench/dco_tb.tcl tt |
+| band that holds 3.0 GHz nearest mid-code | 12, fine 454.1 (44 % of the range) | bench/dco_tb.tcl tt |
+| Kdco near 3.0 GHz | 0.861 MHz a code | bench/dco_tb.tcl tt |
+| Td fitted over all 67 runs | 54.4 ps | bench/dco_tb.tcl tt |
+| Td at 3.0 GHz | 57.9 ps | bench/dco_tb.tcl tt |
+| timing capacitance with parasitics | 62.7 fF | bench/dco_tb.tcl tt |
+| CK duty at 3.0 GHz | 50.68 % | bench/dco_tb.tcl tt |
+| CK duty over all bands | 49.62 to 50.47 % | bench/dco_tb.tcl tt, commit fd9e1c0 |
+| supply power of DCO and bias at 3.0 GHz | 1.082 mW | bench/dco_tb.tcl tt |
+| comparator alone at 3.0 GHz | 0.848 mW | bench/ddlc_tb.tcl tt, commit 5ffb789, before the 0.25k latch resistors |
 | CK with DCO_EN low for 1 ns | 0.0 mV | bench/dco_tb.tcl tt |
-| comparator tail VSD at the switching point | 158 mV | bench/dco_tb.tcl tt |
-| VREF | 264.5 mV (0.378 VDD) | bench/vref_tb.tcl tt |
-| VBP | 317.3 mV | bench/vref_tb.tcl tt |
-| unit current, drain at 0.45 V | 5.77 uA | bench/vref_tb.tcl tt |
-| settling from BIAS_EN to 1 % | 0.18 us | bench/vref_tb.tcl tt |
-| bias supply power | 28.4 uW | bench/vref_tb.tcl tt |
+| comparator tail VSD at the switching point | 144.4 mV | bench/dco_tb.tcl tt |
+| VREF | 264.5 mV (0.378 VDD) | bench/vref_tb.tcl tt, previous comparator |
+| VBP | 317.3 mV | bench/vref_tb.tcl tt, previous comparator |
+| unit current, drain at 0.45 V | 5.77 uA | bench/vref_tb.tcl tt, previous comparator |
+| settling from BIAS_EN to 1 % | 0.18 us | bench/vref_tb.tcl tt, previous comparator |
+| bias supply power | 28.4 uW | bench/vref_tb.tcl tt, previous comparator |
+| bias filter's bypass opens after BIAS_EN | 0.67 us | bench/vref_tb.tcl tt, commit fbab8d9 |
+| charging current's noise at band 11, fine 502, 1 MHz and 10 MHz | 6.9 and 3.8 pA/rtHz | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
+| its jitter through the loop's high-pass, 10 kHz to 125 MHz | 3.81 ps | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
+
+The VREF, VBP and settling figures come from the previous comparator without the bias filter, and the noise and bypass figures from the bias filter with the previous comparator (commit fbab8d9); they were not run again after the comparator was redrawn. The comparator loads VREF with 256 fins of input gates instead of 192, which the bias bench's settling time would show.
+
+Before the bias filter the unit current settled to 1 % in 0.18 us and the bias drew 28.4 uW, the charging current's noise was 16.7 and 10.4 pA/rtHz at 1 and 10 MHz, and its jitter through the loop was 9.29 ps (doc/notes/bias-noise.md has the contributors).
 
 ## Fine DAC under mismatch
 
-Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with the LSB of each seed from its own end points (schematic netlists, idac at band 14, drain at 0.45 V), run by hand on the steered DAC with equal switch drops. The CI run's own figures are in the README.
+Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with the LSB of each seed from its own end points (schematic netlists, idac at band 14, drain at 0.45 V), from `signoff sim signoff/lawtick.toml dac_dnl --corner C` on commit fbab8d9. Since commit 1315955 the devices of vref_bias draw their own threshold shifts in these decks too, and the seeds' draws for the idac moved with them. The CI run's own figures are in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| most negative DNL (seed, code) | -0.550 LSB (17, 960) | -0.385 LSB (17, 960) | -0.721 LSB (17, 960) |
-| most positive DNL (seed, code) | +0.609 LSB (21, 768) | +0.432 LSB (21, 768) | +0.740 LSB (21, 768) |
-| fine LSB over the seeds | 36.8 to 46.5 nA | 29.2 to 34.4 nA | 45.5 to 61.2 nA |
-| worst step with vt_mismatch = 0 | -0.004 LSB | -0.003 LSB | -0.003 LSB |
+| most negative DNL (seed, code) | -0.500 LSB (20, 832) | -0.356 LSB (20, 832) | -0.703 LSB (32, 576) |
+| most positive DNL (seed, code) | +0.556 LSB (12, 576) | +0.416 LSB (12, 576) | +0.864 LSB (12, 448) |
+| fine LSB over the seeds | 29.5 to 51.6 nA | 24.6 to 37.6 nA | 34.8 to 67.8 nA |
 
-The DAC stays monotonic at every code that lock can reach, with about 0.28 LSB in hand at ff. The worst steps are all at unary carries, where a cell of 64 fins replaces 63 binary fins. The DNL is widest at ff (-40 C), where the fine fins have the highest gm/I. The LSB spreads by about 12 % either way over the seeds, mostly from the fine bias mirror, against 23 to 62 nA in the 8-bit cut. Before the output switches were sized for equal drops, the same seeds gave -0.780 LSB at ss from a systematic -0.22 LSB at every carry (doc/notes/dac-switch-drop.md).
+The DAC stays monotonic at every code that lock can reach, with about 0.05 LSB in hand at ff against the row's -0.75 LSB, which is the least margin of any corner. The worst steps are at unary carries, where a cell of 64 fins replaces 63 binary fins. The DNL is widest at ff (-40 C), where the fine fins have the highest gm/I. The LSB now spreads by about 27 % either way over the seeds, against 12 % with vref_bias free of mismatch, because the reference PMOS NMB1 (4 fins at 20 nm, about 12 mV of threshold sigma) sets VBP for every DAC source and its shift scales all of them alike. On the cells before the bias filter, with vref_bias free of mismatch, the same bench gave -0.550, -0.385 and -0.721 LSB, and -0.004 LSB with vt_mismatch = 0. Before the output switches were sized for equal drops, the seeds of that time gave -0.780 LSB at ss from a systematic -0.22 LSB at every carry (doc/notes/dac-switch-drop.md).
 
 ## Other corners
 
+From `signoff sim signoff/lawtick.toml dco --corner ss` and `--corner ff` (bench/dco_tb.tcl) on commit 9edead3, except the rows that name commit 7eb58e2.
+
 | Figure | ss | ff | Run |
 |---|---|---|---|
-| lowest band, fine 0 | 0.790 GHz | 1.304 GHz | bench/dco_tb.tcl |
-| top band, fine 1023 | 4.204 GHz | 7.352 GHz | bench/dco_tb.tcl |
-| least overlap | 87.1 % | 87.0 % | bench/dco_tb.tcl |
-| band and fine code for 3.0 GHz | 19, 488.6 | 5, 564.2 | bench/dco_tb.tcl |
-| Kdco near 3.0 GHz | 0.653 MHz a code | 1.246 MHz a code | bench/dco_tb.tcl |
-| Td fitted, and at 3.0 GHz | 57.9 and 62.4 ps | 30.4 and 27.1 ps | bench/dco_tb.tcl |
-| CK duty at 3.0 GHz | 49.07 % | 50.15 % | bench/dco_tb.tcl |
-| CK duty over all bands | 48.64 to 49.77 % | 50.05 to 50.27 % | bench/dco_tb.tcl |
-| power at 3.0 GHz | 0.479 mW | 0.714 mW | bench/dco_tb.tcl |
-| timing capacitance with parasitics | 69.4 fF | 59.5 fF | bench/dco_tb.tcl |
-| comparator tail VSD at the switching point | 177 mV | 153 mV | bench/dco_tb.tcl |
-| VREF, unit current | 251.7 mV, 4.56 uA | 277.5 mV, 7.22 uA | bench/vref_tb.tcl |
-| settling to 1 % | 0.23 us | 0.14 us | bench/vref_tb.tcl |
+| lowest band, fine 0 | 0.773 GHz | 1.319 GHz | bench/dco_tb.tcl |
+| top band, fine 1023 | 3.955 GHz | 6.710 GHz | bench/dco_tb.tcl |
+| least overlap | 87.3 % | 87.6 % | bench/dco_tb.tcl |
+| band and fine code for 3.0 GHz | 21, 465.2 | 6, 474.0 | bench/dco_tb.tcl |
+| Kdco near 3.0 GHz | 0.627 MHz a code | 1.206 MHz a code | bench/dco_tb.tcl |
+| Td fitted, and at 3.0 GHz | 76.9 and 92.3 ps | 40.3 and 35.0 ps | bench/dco_tb.tcl |
+| CK duty at 3.0 GHz | 49.35 % | 50.88 % | bench/dco_tb.tcl |
+| CK duty over all bands | 48.55 to 49.42 % | 49.94 to 51.48 % | bench/dco_tb.tcl, commit 7eb58e2 |
+| power at 3.0 GHz | 0.853 mW | 1.421 mW | bench/dco_tb.tcl |
+| timing capacitance with parasitics | 66.4 fF | 58.4 fF | bench/dco_tb.tcl |
+| comparator tail VSD at the switching point | 160.7 mV | 143.3 mV | bench/dco_tb.tcl |
+| VREF, unit current | 251.7 mV, 4.56 uA | 277.5 mV, 7.22 uA | bench/vref_tb.tcl, previous comparator |
+| settling to 1 % | 0.23 us | 0.14 us | bench/vref_tb.tcl, previous comparator |
+| settling to 1 %, bypass opening, with the bias filter | 0.64 us, 0.88 us | not run | bench/vref_tb.tcl, commit fbab8d9 |
+The DCO and noise rows come from the cells with the bias filter (`signoff sim signoff/lawtick.toml dco --corner C` on commit fbab8d9, and bench/bias_noise_tb.tcl). The rows marked "before the bias filter" come from an earlier run of the cells without it.
+| charging current's jitter through the loop at the 3.0 GHz code | 3.46 ps | 4.42 ps | bench/bias_noise_tb.tcl |
 
-The top band at ff runs at 7.35 GHz, so the divider must count there. At ss the top band reaches 4.20 GHz, 40 % above 3.0 GHz. The bench takes about 13 minutes of CPU at tt (12 at ss, 14 at ff), most of it in the idac's 172 transistors, which every time point evaluates although the code is static (doc/notes/dac-decoder-size.md).
+The top band at ff runs at 6.71 GHz, so the divider must count there. At ss the top band reaches 3.96 GHz, 32 % above 3.0 GHz. On commit 9edead3 the bench took 6.5 minutes of CPU at tt, 6.6 at ss and 10.7 at ff (each run shared the machine with other runs), most of it in the idac's 172 transistors, which every time point evaluates although the code is static (doc/notes/dac-decoder-size.md). With the previous comparator it took 6.9 minutes at tt.
+
+At ss with the bias filter the bias settles to 0.1 % by 0.80 us and the bypass opens at 0.88 us, 0.12 us inside the bias wait. That is the least margin of the start-up, because the amplifier's tail and the timer's current both fall at ss.
 
 ## Testbenches
 
@@ -176,11 +209,34 @@ bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by 
 | dco.ck_disabled_max_mv | highest CK level with DCO_EN low; the bench fails above 10 % of VDD |
 | dco.tail_vsd_mv, dco.tail_gds_ratio | comparator tail headroom at the switching point |
 
-bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 0.6 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the bias supply power, and VBP and the unit current before BIAS_EN rose. It takes about four minutes, most of it in the idac of the DCO that loads the bias.
+bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the time at which the bias filter's bypass opens (bypass_open_us), the bias supply power, and VBP and the unit current before BIAS_EN rose. The run ends past the bias wait, so that the bypass's opening falls inside it, and fails if the bypass never opens. It takes about five minutes, most of it in the idac of the DCO that loads the bias.
+
+bench/bias_noise_tb.tcl (`make bias_noise CORNER=tt`) measures the charging current's noise with .noise on the default solver. Its deck is vref_bias feeding the idac at the code nearest 3.0 GHz (band 11, fine 502 at tt; 19, 505 at ss; 5, 569 at ff, from the DCO bench with the bias filter), with IOUT held at 0.45 V. It prints the current, the output noise density at 10 kHz, 100 kHz, 1, 10 and 100 MHz, each split by contributor group (the bias filter, the amplifier, Rb, the reference PMOS NMB1, the ladder, the fine bias mirror, the DAC's other devices), the flicker corner (where the summed flicker sources of every device fall to the rest), and the rms jitter of that current alone through the loop's high-pass from 10 kHz to 125 MHz, in total and for each group. It takes about 5 s.
+
+bench/lib/noise.tcl holds its measurement, which other benches can call at their own corner:
+
+| Procedure | Returns |
+|---|---|
+| `noise::charging_current DIR CORNER BAND FINE FREQUENCIES` | {f1 d1 f2 d2 ...}, the idac's output noise current at IOUT in A/rtHz, with vref_bias feeding it, at each frequency asked |
+| `noise::charging_spectrum DIR CORNER BAND FINE ?START STOP POINTS?` | a dict of frequency, total, flicker, white, the groups' densities and the DC current, over a sweep |
+| `noise::flicker_corner FREQUENCY FLICKER WHITE` | the highest frequency at which flicker reaches the white share, or nothing |
+| `noise::loop_jitter PAIRS CURRENT KP KI FREF DELAY START STOP` | rms time jitter in s of a DCO whose frequency follows the current, through a sampled PI loop with that delay in cycles |
+
+A noise run fails on an ngspice error, on a noise plot that was not written or has the wrong frequency, and when the devices' densities do not add up to the total within 1 %. tests/noise_test.tcl checks them against the thermal noise of a resistor alone (sqrt(4kT/R), and 5 kOhm told apart from 10 kOhm), a deck without the held output, an analysis that aborts, a garbled table, a flicker corner with a known answer and its inputs swapped, and the jitter of white noise without a loop against its closed form.
 
 bench/lib/dco.tcl also serves other benches. `dco::frequency DIR BAND FINE` runs one code at the current corner and returns the CK frequency in Hz. `dco::band_for FREQUENCY DIR` bisects the bands at mid-code 512 (6 or 7 runs) and returns the band whose mid-code frequency is nearest. tests/dco_test.tcl checks the measurements on signals with known answers.
 
 bench/dco_drift_tb.tcl takes a process corner (tt, ss or ff) and keeps that corner's passives. At 25 C and 0.70 V it runs the band search for 3.0 GHz and finds the fine code of the target from mid-code and a code 128 away. It then runs that band and code at the four corners of -40 and 125 C and 0.665 and 0.735 V, and at each finds the code that would return to 3.0 GHz from a second code 128 away. It prints the codes needed against the reach on each side (the lock code down, 1023 less the code up), and fails when an extreme needs more than the reach. It is a make target rather than a sign-off bench, and takes about 18 runs.
+
+bench/ddlc_tb.tcl (`make ddlc CORNER=tt`) measures the comparator. Its trip decks hold V2 above VREF for the first 1.5 ns, so that R is set and S clear, then ramp V1 from 0.15 to 0.40 V at 10 mV/ns with V2 low, and then V2 with V1 at ground. The trip levels are V1 and V2 where S and R cross VDD/2, against VREF. Vn is taken with V1 2 mV below the nominal trip and V2 at ground: the output noise on the latching node (SL), integrated from 1 MHz to 1 THz by .noise with the default solver, over the gain from V1 to that node at 1 MHz. The cell holds more than one state below the trip, so the operating point is taken by gmin and source stepping and checked to have S low, or else by a DC sweep along a path that sets R first (doc/notes/ddlc-noise-operating-point.md). The bench then repeats the trip deck over 12 fixed seeds with `vt_mismatch=1`, finds the codes nearest 3.0 and 1.5 GHz with `dco::band_for` and a line through fine codes 256 and 768, and runs the DCO there, once as usual and once with the comparator on its own supply. An optional second argument names the latching node, for a cell whose node is not SL. It takes about 5 minutes at tt, and is a make target, not a sign-off bench. tests/ddlc_test.tcl checks its noise, spread, node and nodeset helpers.
+
+| Figure | Meaning |
+|---|---|
+| ddlc trip_v1_mv, trip_v2_mv | nominal trip of each half against VREF |
+| ddlc vn_mv, noise_gain | input-referred noise just below the trip, and the gain there |
+| ddlc offset_sigma_mv, offset_mean_mv | spread and mean of the V1 half's trip less the V2 half's over 12 seeds |
+| ddlc f_3ghz_ghz, td_3ghz_ps, duty_3ghz_pct, power_3ghz_mw | the DCO at the code nearest 3.0 GHz, and the comparator's own supply power |
+| ddlc f_1p5ghz_ghz, td_1p5ghz_ps, duty_1p5ghz_pct, power_1p5ghz_mw | the same at the code nearest 1.5 GHz |
 
 bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed seeds (1 to 32). Each seed is a deck of vref_bias and the idac at band 14 with IOUT held at 0.45 V, where the idac's devices draw their threshold shifts. Because the drain is held, the cells do not interact, so the bench takes operating points at codes 0 and 1023 only, reads every fine cell's output-switch current in both, and builds the output at each code from them (doc/notes/dac-dnl-operating-point.md). The LSB of each seed comes from its own end points, and the DNL is taken at every code from 64 to 960, the codes that lock can reach (see Lock range). It prints the lowest and highest DNL with the seed and code that gave them, and the spread of the LSB, and fails on a missing or garbled current or on cells that do not add up to the output. It takes about 35 s at tt.
 
@@ -192,10 +248,10 @@ bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed se
 
 ## Mismatch
 
-Every transistor symbol writes `delvtrand={VTMC * agauss(0, vt_sigma_mv * 1e-3 / sqrt(nfin * nf * L / 20n), 1)}`, the stated threshold spread. VTMC is 0 unless an instance sets it, so cells that do not use it are unchanged. The idac's devices set VTMC to vt_mismatch, and the idac netlist defines `.param vt_mismatch=0` ahead of its subcircuit, so every nominal run, under the project's header or the sign-off header, stays nominal. A mismatch run puts its own `.option seed=K` ahead of the header, because the first seed wins, and `.param vt_mismatch=1` after the netlists, because the last .param wins. Each instance then draws its own shift.
+Every transistor symbol writes `delvtrand={VTMC * agauss(0, vt_sigma_mv * 1e-3 / sqrt(nfin * nf * L / 20n), 1)}`, the stated threshold spread. VTMC is 0 unless an instance sets it, so cells that do not use it are unchanged. The idac's and the ddlc's devices set VTMC to vt_mismatch, and both netlists define `.param vt_mismatch=0` ahead of their subcircuits, so every nominal run, under the project's header or the sign-off header, stays nominal. A mismatch run puts its own `.option seed=K` ahead of the header, because the first seed wins, and `.param vt_mismatch=1` after the netlists, because the last .param wins. Each instance then draws its own shift.
 
 ## Not done in this cut
 
-The comparator's input-referred noise has not been simulated, so the target of about 0.3 mV rms is open. The comparator tails draw 0.4 mA (0.28 mW at tt), well under the 3 mW allowed for noise. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac alone (bench/dac_dnl_tb.tcl). The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet.
+The comparator's half-to-half offset is 5.2 mV sigma over seeds 1 to 12 at tt on commit 9edead3 (the trip decks of bench/lib/ddlc.tcl, run from a script outside the bench), against the plan's 5 mV. On that commit bench/ddlc_tb.tcl stops at its noise step, because neither of its ways finds an operating point with S low (the path deck's first step fails with "Transient op failed"), so its 1.88 mV of Vn at tt is from commit 5ffb789. The jitter bench's Vn, taken 5 mV below the trip, is 0.44 mV at tt and 0.51 mV at ss (doc/notes/ddlc-section-iv.md). The comparator draws 0.85 mW at 3.0 GHz at tt. Mismatch has been run on the comparator alone at tt, not in the DCO, so the duty rows stay open. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac (bench/dac_dnl_tb.tcl) and on the comparator (bench/ddlc_tb.tcl), each alone. The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet. After the bias filter, the charging current's noise is led by the DAC's own devices (3.19 ps through the loop at tt, mostly the band sources at 20 nm) and the fine bias mirror (1.48 ps), which has no filter because the fine gates' leakage rules out a large resistor on VBPF (doc/notes/bias-noise.md).
 
 The crossings were run once on scratch decks of the same netlists before they were drawn in xschem, and those decks were not kept. The top band gave 3.96 GHz at ss, -40 C and 0.665 V, and 5.90 GHz at ff, 125 C and 0.665 V. The bottom band gave 0.79 and 1.28 GHz there. Band 16 at fine 128 of the 8-bit cut gave 3.24 GHz at tt and 125 C and 3.30 GHz at tt and -40 C. Passives at the opposite end from the transistors have not been run.

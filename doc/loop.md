@@ -91,7 +91,23 @@ FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The
 | power: transistors over the last 6 cycles, logic, total | 0.676, 0.389, 1.066 mW | 0.676, 0.389, 1.065 mW |
 | closed run: CPU, time points | 4730 s, 142,639 | 3120 s, 138,889 |
 
-The whole transistor loop holds lock within the rows' limits (8 ps drift, 60 ps spread); its drift and spread are larger than the settling run's, which has the model's linear oscillator and ideal divider. It was not run at ss or ff.
+The whole transistor loop holds lock within the rows' limits (8 ps drift, 60 ps spread); its drift and spread are larger than the settling run's, which has the model's linear oscillator and ideal divider.
+
+With the section IV comparator, the filtered bias and the CK buffer sized for matching (commit 2515196, before the comparator's noise change), `make loop CORNER=tt` read a drift of 5.470 ps and a spread of 3.621 ps, with no count or sign errors over 38 judged cycles, a model agreement of 15.33 % and 1.551 mW. The same run with every wire load doubled (doc/wire_load.md) read 0.510 ps and 3.631 ps, no errors over 23 judged cycles, 16.46 % and 1.561 mW, with the TDC's tau at 8.34 ps against 6.25 ps.
+
+The same target was run once at ss and at ff (`tclsh bench/lawtick_tb.tcl loop ss` and `loop ff`, the commands of `make loop CORNER=ss` and `CORNER=ff`) on the sources of commit ed9fa24, which has the comparator with a separate latch and the unfiltered bias. Both hold lock within the rows' limits.
+
+| Figure | ss | ff |
+|---|---|---|
+| preset (band, fine), Kdco, G | 18, 506, 0.700 MHz a code, 0.112 | 6, 412, 1.316 MHz a code, 0.351 |
+| TDC tau, stretch before edge 22, step | 8.33 ps, 202.5 ps, 5.96 tau | 5.00 ps, 171.8 ps, 5.96 tau |
+| offset while held | -0.778 MHz (-1.11 codes) | 0.834 MHz (0.63 codes) |
+| lock drift (last two windows of 20 cycles) | 3.586 ps | 0.397 ps |
+| lock spread (last 20 cycles) | 2.831 ps | 0.341 ps |
+| count errors over DIV periods, sign errors (judged cycles) | 0 over 66, 0 (56) | 0 over 66, 0 (58) |
+| model against transistors over 12 cycles | 20.98 % | 18.80 % |
+| power: transistors, logic, total | 0.561, 0.400, 0.961 mW | 0.865, 0.393, 1.258 mW |
+| closed run: CPU, time points | 3084 s, 138,948 | 3467 s, 138,949 |
 
 ### Pulling run
 

@@ -66,6 +66,8 @@ One sequence run then takes the loop through cold start at N = 12, the change to
 
 The phase step and the drifts read only the loop, so they run with the divider and gate standing still and no bound on the oscillator's step, which makes them cheap. The phase step is a 1 ns pulse on the drift input that moves DIV by 6 tau. Each drift starts from a preset lock at one end of temperature and supply, with the band that puts 3.0 GHz nearest mid-code there, and ramps df to the other end slowly enough to hold the error near 2 TDC steps (60 us at most).
 
+Last, the bench estimates the random jitter at the band and fine code where the cold start locked, with the blocks' G there and the Kp and Ki that the logic reported (`jitter::estimate` in bench/lib/jitter.tcl, and model/noise_budget.py). It runs the DCO at that code, .noise of the comparator at the levels of that run and .noise of the charging current, and takes the TDC's code boundaries from the TDC run above. doc/noise.md describes the budget. The estimate runs in its own folder (noise/) and adds about 40 s of CPU. If it fails, the bench says so in a progress line and prints no rj_ps, which fails the jitter row, while the other figures stand.
+
 | Figure | Meaning |
 |---|---|
 | coldstart_us | reset release to the first lock |
@@ -80,6 +82,9 @@ The phase step and the drifts read only the loop, so they run with the divider a
 | step_undershoot_pct, step_undershoot_loop_pct | largest swing past the lock level after the step, model and sampled loop |
 | fine_margin_codes | least distance of the fine code to its rails in either drift |
 | drift_lock_losses | losses of lock during the drifts |
+| rj_ps | random jitter at 3.0 GHz from 10 kHz to 125 MHz, an estimate from device noise and simulated sensitivities (doc/noise.md) |
+| rj_comparator_ps, rj_bias_ps, rj_reset_ps, rj_tdc_ps, rj_fine_ps, rj_reference_ps, rj_divider_ps, rj_gate_ps | the same by source, and rj_dco_ps for the first three together |
+| noise_cpu_s | CPU seconds of the jitter estimate |
 | cpu_s_per_us | CPU seconds a simulated microsecond of the sequence |
 | cpu_s | CPU seconds of the whole bench |
 
@@ -112,6 +117,21 @@ Every figure below comes from the model with block parameters measured on the sc
 | tau, zero | 6.25 ps, 3.59 ps | 8.34 ps, 4.49 ps | 5.00 ps, 2.75 ps |
 | CPU a simulated us of the sequence | 2.0 s | 1.9 s | 2.0 s |
 | CPU of the bench (blocks) | 202 s (95 s) | 198 s (92 s) | 194 s (94 s) |
+
+The table predates the section IV comparator (doc/notes/ddlc-section-iv.md). With it, `signoff sim signoff/lawtick.toml model --corner tt` on commit 5ffb789 gave these figures at tt. The bench was not run again at ss and ff.
+
+| Figure | tt, section IV comparator |
+|---|---|
+| cold start, reset to lock (coldstart_us) | 13.09 us |
+| slower ratio change, write to lock (relock_us) | 11.21 us |
+| bias waits or DCO resets in the ratio changes, runts, CKOUT edges before lock | 0, 0, 0 |
+| peaking at N = 12 and N = 6 | 0.50 and 0.52 dB |
+| G read by the logic, and of the blocks | 0.1826, 0.19 |
+| step check, model against sampled loop (resolution) | 3.6 % (26.6 %) |
+| DCO at fine 512 of the kept band: -40 C and 0.735 V, 125 C and 0.665 V, against the corner | +79.0, -27.4 MHz |
+| least fine margin in the drifts | 371 codes |
+| fu, dfi, Td | 167.1 MHz, 1.287 MHz, 56.1 ps |
+| CPU of the bench (blocks) | 213 s (88 s) |
 
 The cold start and the relocks spend most of their time in the gain measurement, against about 1 us in the plan. At ff the change to N = 6 locked at band 0, fine 123, so 1.5 GHz lies near the bottom of the range there.
 

@@ -1,0 +1,69 @@
+# Duty cycle under mismatch
+
+CKOUT is high while CK is high, and CK is high while the DCO's S is high, from the moment V1 reaches the first comparator's threshold until V2 reaches the second's. One charging current serves both timing capacitors, so the DAC's own mismatch moves the frequency and not the duty. What moves the duty is the difference between the two halves of the oscillator cycle: the two comparators' offsets against VREF (a share of the ramp) and their delays, the latch's set and reset edges, the CK buffer in dco_core, and the clock gate and output buffer. The specification's rows duty_low and duty_high hold the duty at CKOUT between 47 and 53 % with no trim, over a fixed-seed mismatch run at tt, ss and ff.
+
+## Mismatch
+
+Every transistor of vref_bias, idac, dco_core, ddlc, sync_flop, icg, clkbuf, gate_inv and gate_inv_x4 draws a threshold offset (DELVTRAND) with sigma = vt_sigma_mv / sqrt(fins x fingers x L / 20 nm), where vt_sigma_mv is 25 mV at every corner. A one-fin device at 20 nm therefore has 25 mV of sigma, and a 96-fin comparator input 2.6 mV. Each of these cells sets VTMC=vt_mismatch on its devices and defines `.param vt_mismatch=0` ahead of its subcircuit, so every other bench stays nominal. The duty bench puts `.option seed=K` ahead of the header, because the first seed wins, and `.param vt_mismatch=1` after the netlists, because the last .param wins. The seeds are 1 to 32.
+
+## Testbench
+
+bench/duty_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER. Each deck holds vref_bias, the dco (idac, dco_core, ddlc), the divider at N = 12, which is CK's other load, and the output gate (spice/outgate.sp) into the specified 50 fF. Every code input and enable comes from a small inverter. DCO_EN rises at 50 ps from an operating point with DCO_EN low and the bias settled. The output gate's flops start set through initial conditions on their master and output nodes, with the gate's own DCO_EN input held high, so CKOUT follows CK from the first pulse. The opening sequence itself, which would take seven CK periods here, is covered by the gate bench.
+
+Each seed runs at 3.0 and 1.5 GHz. Mismatch moves the frequency of one code by tens of percent, so the bench sets the code of every seed from its own charging current:
+
+1. A nominal run (vt_mismatch = 0) takes DC operating points with DCO_EN low, where the DAC's whole current flows through the cascode into C1's reset switch: at the base code, with each band bit alone, and with the whole fine range. It picks a code for each target, runs a transient there, and fits 1/f = a / I + b to the two frequencies and currents. It also keeps, for each target, the ratio of the code's current to the sum of its bits' currents, because the band units lose a little current as the cascode's source rises with the total.
+2. For each seed, the same operating points give that seed's bit currents. They come from a deck of the bias and the DCO alone, which draws the same offsets because those instances come first in the netlist. The band nearest mid-code (512) and the fine code for the target current follow, as band search would choose them.
+3. The transient stops about 1.6 periods after DCO_EN. The duty of CK and CKOUT is taken over one whole period from the first edge after start, rising or falling, because a seed whose latch starts set gives a falling edge first. The bench fails when the charging current at the transient's operating point is more than 3 % from the one predicted for the code, which shows a deck whose offsets differ from those of its operating points.
+
+The duty measurement is duty::measure in bench/lib/duty.tcl, and duty::extremes picks the lowest and highest duty over the runs. tests/duty_test.tcl (in `make test-unit`) checks them on clocks of known duty and frequency, on a clock that starts high, on unequal duties in both orders, and on empty, garbled, short and glitched input, each of which must fail.
+
+Run it at one corner with `signoff sim signoff/lawtick.toml duty --corner tt`, or with `tclsh bench/duty_tb.tcl tt` outside sign-off. To find which block moves the duty, list the cells that keep their mismatch after the corner (for example `tclsh bench/duty_tb.tcl tt ddlc`). The bench then copies the other cells' netlists into its run folder with their draws multiplied by 0, so every seed keeps the same offsets in the listed cells. This works outside sign-off only.
+
+| Figure | Meaning |
+|---|---|
+| duty.min_pct, min_seed, min_ghz | lowest CKOUT duty over the seeds and both targets, and where |
+| duty.max_pct, max_seed, max_ghz | highest CKOUT duty, and where |
+| duty.frequency_error_min_pct, frequency_error_max_pct | spread of the CK frequency about its target over all runs |
+| duty.cpu_s | CPU time of the bench and its ngspice runs |
+
+## Results
+
+Every figure is from the schematic netlists with wire load, over the 32 seeds at 3.0 and 1.5 GHz, from the sign-off run of `.ci/run` on commit dbe2175 (the section IV comparator with the 0.25 kOhm latch resistors, the filtered bias, and the CK buffer and clock gate sized for matching).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lowest CKOUT duty (seed, target) | 48.45 % (31, 1.5 GHz) | 46.83 % (31, 1.5 GHz), unmet | 48.76 % (31, 1.5 GHz) |
+| highest CKOUT duty (seed, target) | 52.87 % (12, 3.0 GHz) | 52.69 % (18, 3.0 GHz) | 52.60 % (12, 3.0 GHz) |
+| nominal CKOUT duty at the two nominal codes | 50.86 and 50.10 % | 49.96 and 48.74 % | 50.84 and 50.25 % |
+| frequency against the target | -6.8 to +4.1 % | -6.8 to +3.9 % | -9.5 to +15.1 % |
+| seeds whose currents deck failed, so their codes came from trial runs | 4 | 2 | 7 |
+| CPU time | 1037 s | 797 s | 1441 s |
+
+duty_high is met at every corner, with 0.13 % of margin at tt. duty_low is unmet at ss, where seed 31 at 1.5 GHz reads 46.83 %. The previous comparator gave 46.01 % there (attempt 1, commit 240af9a, 30 seeds), so the redraw, which halved the half-to-half offset, moved the lowest seed by less than a percent. At ss the nominal duty at 1.5 GHz is 48.74 %, already 1.3 % below 50 %, because the comparator's two edges differ in delay there. That systematic term, not the spread, is what the next attempt must remove.
+
+A seed's currents deck (bias and DCO only, with DCO_EN low) sometimes has no operating point with the first setting. The bench then takes a trial run at the nominal code, scales the nominal currents by what that run drew, and runs the code they give. Each duty run starts its operating point from the nominal solution at the same code, which converges where gmin and source stepping fail (doc/notes/duty-operating-point.md).
+
+## Contributions at tt
+
+Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cells, bench/duty_tb.tcl tt CELLS. The "before" column is the CK buffer and clock gate of commit 1f00937, the "after" column those of commit 581b355 (doc/notes/duty-matching.md).
+
+| Mismatch in | before, 3.0 / 1.5 GHz | after, 3.0 / 1.5 GHz |
+|---|---|---|
+| every cell | 1.27 / 1.05 % | 1.01 / 0.96 % |
+| ddlc | 0.99 / 0.98 % | not rerun |
+| ddlc comparator halves only | 0.91 / 0.92 % | not rerun |
+| ddlc latch only | 0.28 / 0.21 % | not rerun |
+| dco_core | 0.41 / 0.20 % | 0.13 / 0.07 % |
+| sync_flop, icg, clkbuf | 0.46 / 0.23 % | 0.15 / 0.08 % |
+
+## Open items
+
+- duty_low is unmet at ss (46.83 %, seed 31 at 1.5 GHz). The comparator halves dominate the spread at tt (0.91 % sigma alone with the previous comparator), and at ss the nominal duty sits 1.3 % low at 1.5 GHz.
+- The contributions table above was measured with the previous comparator and was not rerun.
+- The bench takes about 13 to 17 minutes of CPU a corner on a loaded machine, over the 8 minutes aimed at, and the fault runs it again at every corner.
+- At the crossings the duty bench fails at ss and -40 C (no nominal operating point) and reads 53.25 % at ss with the low resistor and capacitor spread (doc/crossings.md).
+
+## Planted fault
+
+tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Applied to a copy of commit 240af9a and built with `make netlists`, the duty bench at tt read 53.19 to 62.86 % (seed 4 at 3.0 GHz highest, 61.43 % nominal), so duty_high fails at tt with the fault and passes there without it. The fault was not run at ss or ff, and the gate bench was not run with it.

@@ -1,0 +1,82 @@
+# Jitter noise budget
+
+The random jitter of the locked loop at 3.0 GHz is an estimate from device noise and simulated sensitivities. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here is the jitter of a simulated waveform. The model bench measures each noise source on the schematic netlists at its corner, in the same run as the loop model, and model/noise_budget.py takes every source through the loop with the gains that calibration chose there and integrates the phase noise from 10 kHz to 125 MHz. The bench prints the total as `rj_ps`, which the specification's jitter row reads, with one line a source.
+
+## Loop
+
+The loop is the sampled PI loop of the model bench (doc/model.md), at the reference rate with one cycle from TDC sample to fine-code update:
+
+L(z) = G (Kp + Ki / (1 - z^-1)) z^-2 / (1 - z^-1), with z = exp(j 2 pi f / fref).
+
+G is the blocks' G at the code where the cold start locked, and Kp and Ki are the gains that the logic reported there. The DCO's own noise reaches CK through the high-pass |1 / (1 + L)|^2, and noise on the reference or DIV edges through the low-pass |L / (1 + L)|^2. These are evaluated at the frequency itself, which leaves out the DCO noise above fref / 2 that sampling folds into the band. The band ends at fref / 2 (125 MHz).
+
+## Sources
+
+Each source is a one-sided spectrum S_x(f) of time error at CK in s^2/Hz, and the phase noise is L(f) = (2 pi f0)^2 S_x(f) / 2. The jitter of a source is the square root of the integral of S_x from 10 kHz to 125 MHz, and the total adds the sources' variances.
+
+| Source | Figure | Taken from | Spectrum before the loop |
+|---|---|---|---|
+| comparator | rj_comparator_ps | .noise of the ddlc at the levels of the DCO's own transient when each input reaches VREF, and the ramp slope S there | white period jitter sigma = alpha sqrt(6) Vn / S, alpha = 1 |
+| charging current | rj_bias_ps | `noise::charging_current` (bench/lib/noise.tcl), .noise of the idac fed by vref_bias at the lock code | S_x = (i_n(f) / I)^2 / (2 pi f)^2 |
+| capacitor reset | rj_reset_ps | C (current over the mean ramp slope, parasitics included) and S from the DCO transient | white period jitter sigma = sqrt(2 kT / C) / S |
+| TDC | rj_tdc_ps | fixed-seed simulation of the quantised loop with the TDC run's code boundaries | the TDC's error against a linear TDC, through the low-pass |
+| fine code | rj_fine_ps | fine LSB (Hz) at the lock code, from the model's oscillator | rounding of LSB^2 / 12 a reference cycle, accumulated |
+| reference buffer | rj_reference_ps | edge rates of REF_IN and CKREF in the TDC run | white on the reference edges, through the low-pass |
+| divider | rj_divider_ps | edge rate of DIV in the TDC run | white on the DIV edges, through the low-pass |
+| output gate | rj_gate_ps | edge rate of CK in the DCO transient, and the output gate's 20 ps edge into 50 fF | white on every CK edge, not filtered |
+
+A white period jitter sigma a period grows as a random walk of sigma^2 f0 t, so S_x(f) = sigma^2 f0 / (2 pi^2 f^2), and L(f) = f0^3 sigma^2 / f^2 before the loop.
+
+The comparator's noise follows section V of A 1.2-um CMOS Current-Controlled Oscillator, which takes Abidi and Meyer's relation with the circuit's noise referred to one source Vn in series with the capacitor voltage. alpha lies between 0.5 and 1 there, and 1 is taken. The ddlc is held at the DCO run's VREF and VBP, dco_core loads S and R, and the other input sits at its level when the input under test crosses VREF. The cell holds two states below its trip, so a DC sweep first takes it along the cycle's own path: EN rises with both inputs low, the other input rises through its own trip and falls back, and the input under test ramps through VREF. The trip is the first step at which S, R or a node of the cell jumps, and the noise is taken 5 mV below it with every node set to the sweep's values (doc/notes/noise-comparator-branch.md). An AC run there finds the node of most gain from the input (X1 and X2 in the cell measured here), so the method does not depend on the cell's node names. Vn is the output noise at that node, integrated from 10 kHz to 1 THz, over the gain at 10 kHz. The bench fails if the ramp never trips the cell, if S or R leaves the sweep's branch, if no node gains more than 2, or if the output noise has not fallen by 20 dB at 1 THz. The two halves are averaged in power. VREF is held by an ideal source in these runs, so the ladder's noise on the threshold is left out. The .noise runs use the default solver, because KLU breaks .noise.
+
+The charging current's density at IOUT becomes frequency noise df/f = di/I. The impulse-sensitivity run below shows that this overstates the DCO's phase noise by 1.3 dB at tt and 2.2 dB at ss, because charge that arrives during the comparator's delay moves the edge less.
+
+Each capacitor is released from its reset switch once a period with kT/C of noise, which moves its crossing of VREF by that voltage over S. The two capacitors give two independent resets a period.
+
+## TDC term
+
+The TDC acts as a dead zone where its step is large against the DCO's jitter a reference cycle, so its error is neither white nor independent of the DCO. The budget therefore runs the loop cycle by cycle in Python for 131072 reference cycles (seed 1). The DCO's time steps a cycle are shaped from the sum of the comparator, charging current and reset spectra. The TDC reads the lead against 16 code boundaries taken from the model bench's TDC run: each boundary is placed midway between the two leads that straddle it, and codes beyond the run are spaced by tau. The run steps the lead by 5 ps, so a single code width is known only to about one step (doc/tdc.md). The TDC's error against a linear TDC through the centre of code 8 is taken through the low-pass, like an error on the DIV edge. The same simulation with a linear TDC must meet the DCO spectra through the high-pass, and the bench prints both (rj_dco_sim_ps against rj_dco_ps, and rj_loop_sim_ps for the quantised loop as a whole).
+
+## Edges
+
+The reference buffer, divider and output gate are short estimates from their edge rates, not from .noise. A node of capacitance C crossing its threshold at slope S jitters by sqrt(kT/C) / S. The reference buffer takes REF_IN (2 fF of route, the 100 ps edge of the pad receiver's source) and CKREF (28 fF, its measured 10 to 90 % rise). The divider takes DIV at its measured rise with 1 fF, the load of one TDC bit, which overstates the noise of the larger DIV net. The gate takes CK (3 fF, its measured rise) and CKOUT at the output gate's 20 ps edge into 50 fF. After the loop each of them gives less than 0.1 ps.
+
+## Results
+
+These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from the sign-off run of `.ci/run` on commit dbe2175. The comparator there is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, and VBP is filtered (doc/dco.md).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps, total | 6.43 ps | 7.61 ps | 5.61 ps |
+| rj_comparator_ps, comparator | 4.89 ps | 6.19 ps | 3.33 ps |
+| rj_bias_ps, charging current | 3.64 ps | 3.23 ps | 4.16 ps |
+| rj_reset_ps, capacitor reset | 1.63 ps | 2.07 ps | 1.42 ps |
+| rj_tdc_ps, TDC | 1.01 ps | 2.12 ps | 0.45 ps |
+| rj_fine_ps, fine code | 0.70 ps | 0.50 ps | 0.96 ps |
+| Vn of the comparator | 0.440 mV | 0.513 mV | 0.314 mV |
+
+The row is met at every corner, ss being the worst with 0.39 ps of margin. The stretch row (6 ps) is missed at tt and ss. The comparator leads at tt and ss, and the charging current at ff, where the fine bias mirror, which has no filter, gives about half of it.
+
+Earlier attempts, by hand with `make model`: with the previous comparator and the unfiltered bias (commit 3b38ce1), 10.66 / 12.02 / 9.20 ps at tt / ss / ff; with the section IV comparator at 1.5 kOhm and the filtered bias (commit ad5328b), 6.91 ps at tt and 9.75 ps at ss, where the comparator gave 8.80 ps, and the estimate failed at ff because the comparator's path sweep found no operating point.
+
+doc/phase_noise.png shows the phase noise by source at ss from a run before the comparator's noise change (`make phase-noise`, from the model runs of `make model CORNER=...`), and was not redrawn.
+
+## Impulse sensitivity
+
+`make isf CORNER=tt` (bench/isf_tb.tcl) cross-checks the charging current's path. It finds the code of 3.0 GHz as the model bench does, then runs one DCO transient with 30 kicks of 0.2 fC into IOUT, each 2 ps long, in every third cycle at phases spread across the cycle. Each kick's advance of the CK edges against the clean periods either side, times the charging current, gives the impulse sensitivity by phase in build/work/isf/CORNER/isf.txt. It is 1 where the charge goes straight onto the ramping capacitor, and the budget's df/f = di/I assumes 1 at every phase. The mean square over the cycle scales the charging current's phase noise.
+
+| Figure | tt | ss |
+|---|---|---|
+| code, charging current | band 11, fine 468, 118.7 uA | band 18, fine 508, 125.7 uA |
+| impulse sensitivity times I, lowest and highest | 0.36, 1.05 | 0.53, 0.88 |
+| mean square over the cycle (isf_ratio) | 0.745 (-1.28 dB) | 0.601 (-2.21 dB) |
+| charging current noise at 1 MHz | 16.6 pA/rtHz | 17.6 pA/rtHz |
+| L(1 MHz) before the loop from the charging current, budget and impulse sensitivity | -70.58, -71.86 dBc/Hz | -70.54, -72.74 dBc/Hz |
+| CPU | 120 s | 100 s |
+| run | `make isf CORNER=tt` at commit 1387cd7 | `make isf CORNER=ss` at commit 8f7dca5 |
+
+The sensitivity is near 1 through most of each ramp and falls to about half in the part of the cycle where the comparator switches. Charge that arrives during the comparator's delay Td is shared with the capacitor that is about to be reset, so it moves the edge less. The relation f_actual = f_ideal / (1 + Td f_ideal) gives the same drop for a slow change of I, (1 - Td f_actual)^2 = 0.76 at tt (Td of 41.9 ps). At ss the sensitivity never reaches 1 (0.88 at most), and the budget's df/f = di/I overstates the charging current's phase noise by 2.2 dB. The budget keeps di/I, so its charging current lines are high by about 16 % at tt (9.10 against 7.86 ps) and 29 % at ss (8.66 against 6.71 ps). The comparator, reset and edge terms are not cross-checked by this run, because it kicks IOUT only.
+
+## Tests
+
+tests/noise_budget_test.py checks white period jitter without a loop against its closed form, the phase noise of 1 ps a period at 3 GHz, the charging current's conversion against the equivalent period jitter, kT/C, the places of the high-pass and low-pass, the linear loop with Ki = 0 and G Kp = 0.5 against the variance of its AR(2) recursion (2.4 times the step variance), the simulated loop against the spectra, the TDC term's growth with tau, the fixed seed, the choice of the worst corner in both orders, and missing, garbled and short inputs (tests/cases/noise_budget_*.txt). tests/jitter_test.tcl checks the TDC boundaries, the comparator's trip and bias point on a made-up path, the choice of its node of most gain in both orders, its input-referred noise on a single pole, the edge estimate, the interpolation of densities, the reading of tables and the budget's command. Both run in `make test-unit`.
