@@ -8,11 +8,14 @@ source [file join [file dirname [info script]] lib duty.tcl]
 # points of this deck to fail slowly through every code before the next try
 set dco::settings {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e10 gminsteps=0} {rshunt=1e10}}
 
-# Arguments: corner, then optionally the cells whose devices draw mismatch
+# Arguments: -nominal for the nominal runs alone, then the corner, then
+# optionally the cells whose devices draw mismatch
+set nominal_only [expr {[lindex $argv 0] eq "-nominal"}]
+if {$nominal_only} { set argv [lrange $argv 1 end]; incr argc -1 }
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set mismatch_cells [expr {$argc > 1 ? [lrange $argv 1 end] : "all"}]
 set vdd [spice::vdd $corner]
-set dir [spice::run_dir [expr {$mismatch_cells eq "all" ? "duty" : "duty_[join $mismatch_cells _]"}] $corner]
+set dir [spice::run_dir [expr {$nominal_only ? "duty_nominal" : $mismatch_cells eq "all" ? "duty" : "duty_[join $mismatch_cells _]"}] $corner]
 
 set cells {vref_bias idac dco_core ddlc dco sync_flop icg clkbuf outgate
     divider tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
@@ -259,7 +262,7 @@ proc measure_run {run seed band fine frequency {slow 0.92}} {
     return [dict create duty $duty ck_duty $ck_duty frequency $measured current $current]
 }
 
-puts "duty_tb: corner $corner, [llength $seeds] seeds, [join [lmap f $targets { format "%.1f GHz" [expr {$f / 1e9}] }] { and }], mismatch in $mismatch_cells, run folder $dir"
+puts "duty_tb: corner $corner, [expr {$nominal_only ? "nominal runs" : "[llength $seeds] seeds"}], [join [lmap f $targets { format "%.1f GHz" [expr {$f / 1e9}] }] { and }], mismatch in $mismatch_cells, run folder $dir"
 set began [clock milliseconds]
 
 # Fit the relation on nominal runs near each target
@@ -275,6 +278,7 @@ if {[catch {
         set result [measure_run $folder nominal $band $fine $frequency 0.8]
 
         lappend pairs [list [dict get $result frequency] [dict get $result current]]
+        lappend nominal_duties [dict get $result duty]
         dict set compression $frequency [expr {[dict get $result current] / [code_current $nominal_currents $band $fine]}]
         puts [format "duty_tb: nominal, band %d fine %d: %.3f GHz, CK duty %.2f %%, CKOUT duty %.2f %%" \
             $band $fine [expr {[dict get $result frequency] / 1e9}] [dict get $result ck_duty] [dict get $result duty]]
@@ -291,6 +295,35 @@ if {[catch {
         puts [format "duty_tb: at %.1f GHz the code draws %.2f %% of the sum of its bits" [expr {$frequency / 1e9}] [expr {100 * $ratio}]]
     }
 } message]} { fail "nominal: $message" }
+
+# The nominal runs alone: the systematic duty, without mismatch
+#
+# The first nominal runs take their codes from the starting relation, which
+# is fitted at tt, so at ss and ff they land up to about 10 % from the
+# target. Each target is run again at the code that the fitted relation
+# gives, and those runs are the ones reported.
+if {$nominal_only} {
+    set nominal_duties {}
+    set errors {}
+    foreach frequency $targets {
+        set ratio [dict get $compression $frequency]
+        lassign [code_for $nominal_currents [expr {[current_for $frequency] / $ratio}]] band fine
+        set folder [file join $dir nominal [expr {round($frequency / 1e8)}]-fitted]
+        if {[catch {measure_run $folder nominal $band $fine $frequency} result]} { fail "nominal at the fitted code: $result" }
+        lappend nominal_duties [dict get $result duty]
+        lappend errors [expr {100.0 * ([dict get $result frequency] / $frequency - 1.0)}]
+        puts [format "duty_tb: nominal at the fitted code, band %d fine %d: %.3f GHz, CK duty %.2f %%, CKOUT duty %.2f %%" \
+            $band $fine [expr {[dict get $result frequency] / 1e9}] [dict get $result ck_duty] [dict get $result duty]]
+    }
+    set cpu [spice::child_cpu]
+    puts [format "duty_tb: nominal runs took %.0f s, %.0f s of CPU" [expr {([clock milliseconds] - $began) / 1000.0}] $cpu]
+    puts [format "min_pct = %.3f" [tcl::mathfunc::min {*}$nominal_duties]]
+    puts [format "max_pct = %.3f" [tcl::mathfunc::max {*}$nominal_duties]]
+    puts [format "frequency_error_min_pct = %.2f" [tcl::mathfunc::min {*}$errors]]
+    puts [format "frequency_error_max_pct = %.2f" [tcl::mathfunc::max {*}$errors]]
+    puts [format "cpu_s = %.0f" $cpu]
+    exit 0
+}
 
 # Run every seed at each target
 set runs {}

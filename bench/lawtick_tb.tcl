@@ -194,10 +194,10 @@ proc run_with_script {dir deck text writes {osdi {}}} {
     file mkdir $dir
     model::write_script [file join $dir script.txt] $writes
     if {[catch {loop::run_deck $dir $deck $text $osdi [list $vvp]} result]} { fail $result }
-    lassign $result dir log
+    lassign $result dir log - setting
     if {[regexp -line {^.*Error:.*$} $log line]} { fail "[string trim $line] in $dir" }
     lassign [effort $log] seconds points
-    progress [format "%s: %.0f s of analysis, %d time points" [file tail $dir] $seconds $points]
+    progress [format "%s: %.0f s of analysis, %d time points, operating point with %s" [file tail $dir] $seconds $points $setting]
     return [list $log $seconds $points]
 }
 

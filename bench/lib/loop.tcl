@@ -275,24 +275,27 @@ proc loop::transistor_deck {vvp settings} {
     return [join $lines \n]
 }
 
-# Run a deck text in its own folder and return {dir log seconds}
+# Run a deck text in its own folder and return {dir log seconds setting}
 #
 # copies: files that the deck names in its own folder (the compiled logic).
 # The operating point is tried with 1 GOhm from every node to ground, as the
 # TDC decks have it, by source stepping and then by gmin stepping. The
 # samplers' latch rails float while they track, and at ff the settling deck
-# finds no operating point with 10 GOhm or none.
+# finds no operating point with 10 GOhm or none. At ff the whole transistor
+# deck with the section IV comparator finds none with 1 GOhm either, and
+# source stepping reaches it with 100 MOhm (doc/notes/loop-ff-operating-point.md),
+# so that is the last setting tried.
 proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
     file mkdir $dir
     foreach path $copies { file copy -force $path $dir }
     set failures {}
-    foreach setting {{rshunt=1e9 gminsteps=0} {rshunt=1e9}} {
+    foreach setting {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e8 gminsteps=0} {rshunt=1e8}} {
         set handle [open [file join $dir $name] w]
         puts $handle [string map [list @OPTIONS@ $setting] $text]
         close $handle
         set started [clock milliseconds]
         if {![catch {spice::run $dir $name "" $osdi} log]} {
-            return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}]]
+            return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}] $setting]
         }
         lappend failures "$setting: $log"
         if {![regexp {operating point|op failed|gmin|source stepping|singular} $log]} break
