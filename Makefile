@@ -111,13 +111,17 @@ crossings: netlists
 	  $(if $(CROSSINGS),--crossings "$(CROSSINGS)")
 
 # Sign-off benches and the whole loop with every wire load doubled, beside
-# the figures of the last sign-off run in this tree
+# the figures of the last sign-off run in this tree. LOOP=only runs the loop
+# alone; REPORT=no runs and logs without writing the page, so that runs can be
+# split over processes, and RUN=no then writes the page from their logs.
 CORNERS ?= tt ss ff
 LOOP ?= yes
+REPORT ?= yes
+RUN ?= yes
 VALUES ?= build/signoff/lawtick/spec/values.csv
 wireload: netlists
 	tclsh scripts/wireload_runs.tcl --corners "$(CORNERS)" --loop $(LOOP) --values $(VALUES) \
-	  $(if $(BENCHES),--benches "$(BENCHES)")
+	  --report $(REPORT) --run $(RUN) $(if $(BENCHES),--benches "$(BENCHES)")
 
 # Sign-off of every configuration
 signoff: netlists

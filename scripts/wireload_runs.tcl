@@ -16,13 +16,29 @@ proc progress {message} {
 set corners {tt ss ff}
 set only {}
 set loop 1
+set report 1
+set run 1
 set scale 2
 set values build/signoff/lawtick/spec/values.csv
 foreach {option value} $argv {
     switch -- $option {
         --corners { set corners $value }
         --benches { set only $value }
-        --loop { set loop [expr {$value in {yes 1}}] }
+        --loop {
+            # yes: the benches and the whole loop at tt; no: the benches; only: the loop
+            if {$value ni {yes no only}} { puts stderr "wireload: --loop takes yes, no or only"; exit 2 }
+            set loop $value
+        }
+        --report {
+            # no: run and log only, for runs split over several processes;
+            # a last call with --run no writes the page from their logs
+            if {$value ni {yes no}} { puts stderr "wireload: --report takes yes or no"; exit 2 }
+            set report [expr {$value eq "yes"}]
+        }
+        --run {
+            if {$value ni {yes no}} { puts stderr "wireload: --run takes yes or no"; exit 2 }
+            set run [expr {$value eq "yes"}]
+        }
         --values { set values $value }
         default { puts stderr "wireload: unknown option $option"; exit 2 }
     }
@@ -37,10 +53,11 @@ set config [file join $root signoff lawtick.toml]
 if {[catch {config::read_all $config $root} tables]} { puts stderr $tables; exit 1 }
 set benches {}
 foreach bench [config::entries $tables bench] {
-    if {[dict exists $bench no_corners]} continue
+    if {[dict exists $bench no_corners] || $loop eq "only"} continue
     if {[llength $only] && [dict get $bench name] ni $only} continue
     lappend benches $bench
 }
+if {$loop eq "only" && [llength $only]} { puts stderr "wireload: --loop only runs no bench"; exit 2 }
 foreach name $only {
     if {$name ni [lmap bench $benches { dict get $bench name }]} {
         puts stderr "wireload: no bench with corners named $name in $config"
@@ -53,7 +70,7 @@ foreach corner $corners {
 }
 
 # Fail on a missing sign-off report or bench script, before anything runs
-if {[catch {wirereport::read_values [file join $root $values]} message]} { puts stderr $message; exit 1 }
+if {$report && [catch {wirereport::read_values [file join $root $values]} message]} { puts stderr $message; exit 1 }
 foreach bench $benches {
     set command [dict get $bench command]
     set script [lindex $command 1]
@@ -67,6 +84,7 @@ foreach bench $benches {
 set env(LAWTICK_WIRE_SCALE) $scale
 set runs [file join $root build work wireload]
 set failures 0
+if {!$run} { set corners {}; set loop no }
 foreach corner $corners {
     foreach bench $benches {
         set name [dict get $bench name]
@@ -79,7 +97,7 @@ foreach corner $corners {
         }
     }
 }
-if {$loop} {
+if {$loop ne "no"} {
     set log [file join $runs tt loop.log]
     progress "whole transistor loop at tt with wire_ff times $scale, log $log"
     if {[runlog::run $root $log [list tclsh bench/lawtick_tb.tcl loop tt] [list "wire scale: $scale"]] != 0} {
@@ -88,6 +106,10 @@ if {$loop} {
     }
 }
 unset env(LAWTICK_WIRE_SCALE)
+if {!$report} {
+    progress "$failures runs failed; no page written"
+    exit [expr {$failures > 0}]
+}
 
 # Write the report from every log in the folder
 set settings [dict create config $config root $root values $values \

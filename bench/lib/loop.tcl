@@ -283,13 +283,14 @@ proc loop::transistor_deck {vvp settings} {
 # samplers' latch rails float while they track, and at ff the settling deck
 # finds no operating point with 10 GOhm or none. At ff the whole transistor
 # deck with the section IV comparator finds none with 1 GOhm either, and
-# source stepping reaches it with 100 MOhm (doc/notes/loop-ff-operating-point.md),
-# so that is the last setting tried.
+# source stepping reaches it with 100 MOhm (doc/notes/loop-ff-operating-point.md).
+# Source stepping at 100 MOhm is tried before gmin stepping at 1 GOhm, which
+# takes about four minutes to fail there.
 proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
     file mkdir $dir
     foreach path $copies { file copy -force $path $dir }
     set failures {}
-    foreach setting {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e8 gminsteps=0} {rshunt=1e8}} {
+    foreach setting {{rshunt=1e9 gminsteps=0} {rshunt=1e8 gminsteps=0} {rshunt=1e9} {rshunt=1e8}} {
         set handle [open [file join $dir $name] w]
         puts $handle [string map [list @OPTIONS@ $setting] $text]
         close $handle

@@ -30,7 +30,7 @@ When SL latches, a three-transistor dynamic NAND clears RL: its stack (NCRA with
 
 With EN low, NES clears SL, NEG turns NMR off and NER sets RL, and NCSE and NCRE precharge both NAND outputs, so S is low and R high. In the paper's figure 8, M5 takes its gate from the latching node. An earlier draw that did so latched about 11 mV below VREF at tt and 23 mV below at ss, so NFS and NFR take theirs from S and R instead, after the first inverter (doc/notes/ddlc-early-trip.md).
 
-S rises two inverters after SL latches, but falls only after RL has latched and the NAND has cleared SL, so S is high longer than R. The second inverters have a 6-fin PMOS against a 10-fin NMOS, which delays the rising edges of S and R, and the first CK inverter's long NMOS (NO1N) delays the rising edge of CK (doc/notes/dco-clock-duty.md). The CK duty over both fine ends of all bands is 49.62 to 50.47 % at tt.
+S rises two inverters after SL latches, but falls only after RL has latched and the NAND has cleared SL, so S is high longer than R, by an amount that changes with the ramp's slope (6.7 ps at 1.5 GHz and 14.8 ps at 3.0 GHz at ss). CK therefore does not follow S. A set-reset latch of two NAND gates in dco_core takes both inputs: its output Q rises when R falls and falls when S falls, so both of CK's edges come through the clearing path of one half or the other, and the difference of the two halves' paths drops out (doc/notes/duty-ck-from-s.md). The falling edge of Q takes one more gate than its rising edge; the first CK inverter's weak, long NMOS (NO1N, 3 fins at 40 nm) delays the rising edge of CK by about as much.
 
 The idac adds a base of 6 units, 5 binary band bits (1 to 16 units) and a 10-bit fine DAC of 1023 LSB, where one LSB is a 141st of a unit, so the fine range is about 7.2 units. A unit is one fin at VBP. Every band source has a series PMOS switch of the same size, and the base has an always-on one, so that every unit sees the same drop.
 
@@ -102,7 +102,8 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Clearing NANDs and their inverters | 4 fins | one 4-fin gate on the other latching node |
 | Pull-downs NCS, NCR | 12 fins | clear SL or RL against the keeper in a few ps |
 | Enable devices NES, NEG, NER | 8, 16, 16 fins | set both latches outright, so the operating point converges (doc/notes/ddlc-enable-state.md) |
-| CK buffer NO1N, NO1P, NO2N, NO2P | 4 fins at 60 nm, 8, 12 and 12 fins | CK edges near 10 ps into the divider and output gate, sized for matching (doc/notes/duty-matching.md); the CK duty figures below predate it |
+| Set-reset latch NL1 and NL2 (two NANDs of S, R and each other's output) | 4 fins each | 12.5 mV of offset sigma; S and R each carry one 4-fin pair, so both see the same load |
+| CK buffer NO1N, NO1P, NO2N, NO2P | 3 fins at 40 nm, 8, 12 and 12 fins | NO1N delays the rising CK edge by the latch's extra stage; CK edges near 10 ps into the divider and output gate, sized for matching (doc/notes/duty-matching.md); the CK duty figures below predate the latch |
 | Cascode NCAS | 40 fins, gate at VSS | the DAC stays 0.25 V or more below VDD at the top band |
 | Steering switches NST | 24 fins | about 60 mV drop at 200 uA |
 | Reset switches ND | 32 fins | reset time constant under 20 ps at ss |

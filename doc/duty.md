@@ -20,6 +20,8 @@ The duty measurement is duty::measure in bench/lib/duty.tcl, and duty::extremes 
 
 Run it at one corner with `signoff sim signoff/lawtick.toml duty --corner tt`, or with `tclsh bench/duty_tb.tcl tt` outside sign-off. To find which block moves the duty, list the cells that keep their mismatch after the corner (for example `tclsh bench/duty_tb.tcl tt ddlc`). The bench then copies the other cells' netlists into its run folder with their draws multiplied by 0, so every seed keeps the same offsets in the listed cells. This works outside sign-off only.
 
+`tclsh bench/duty_tb.tcl -nominal CORNER` runs the nominal part alone: the nominal runs above, and then one more run at each target at the code that the fitted relation gives, so that these land within about 1.5 % of 3.0 and 1.5 GHz at every corner. Sign-off runs it as the bench duty_nominal, whose figures duty_nominal.min_pct and duty_nominal.max_pct (the lower and higher CKOUT duty of those two runs) the project's rows duty_nominal_low and duty_nominal_high hold within the specification's 47 to 53 %. The systematic duty of the devices as drawn must meet the window on its own, and the rows judge it in about half a minute of CPU a corner, where the 32 seeds take 13 to 24.
+
 | Figure | Meaning |
 |---|---|
 | duty.min_pct, min_seed, min_ghz | lowest CKOUT duty over the seeds and both targets, and where |
@@ -40,7 +42,17 @@ Every figure is from the schematic netlists with wire load, over the 32 seeds at
 | seeds whose currents deck failed, so their codes came from trial runs | 4 | 2 | 7 |
 | CPU time | 1037 s | 797 s | 1441 s |
 
-duty_high is met at every corner, with 0.13 % of margin at tt. duty_low is unmet at ss, where seed 31 at 1.5 GHz reads 46.83 %. The previous comparator gave 46.01 % there (attempt 1, commit 240af9a, 30 seeds), so the redraw, which halved the half-to-half offset, moved the lowest seed by less than a percent. At ss the nominal duty at 1.5 GHz is 48.74 %, already 1.3 % below 50 %, because the comparator's two edges differ in delay there. That systematic term, not the spread, is what the next attempt must remove.
+duty_high is met at every corner, with 0.13 % of margin at tt. duty_low is unmet at ss, where seed 31 at 1.5 GHz reads 46.83 %. The previous comparator gave 46.01 % there (attempt 1, commit 240af9a, 30 seeds), so the redraw (attempt 2), which halved the half-to-half offset, moved the lowest seed by less than a percent. At ss the nominal duty at 1.5 GHz is 48.74 %, already 1.3 % below 50 %.
+
+Attempt 3 matched the comparator's enable devices between its halves, against their leakage at 125 C, and left the nominal duty at ss where it was (48.86 against 48.87 % at 1.5 GHz), so it was not kept and the seeds were not rerun. The edges of the nominal runs then showed the cause: CK follows both edges of S, whose rising edge comes through two inverters after SL and whose falling edge through the other half's decision and the clearing of SL. The difference changes with the ramp's slope (6.7 ps at 1.5 GHz, 14.8 ps at 3.0 GHz at ss) while the CK buffer's asymmetry is a fixed 16.3 ps, so no buffer size centres both targets (doc/notes/duty-ck-from-s.md). The two halves' own decisions are matched to 0.3 % of the period; a CK taken from the rising edges of S and R through matched paths would take its duty from them. That change of the DCO's output stage was not made, so duty_low stays unmet after three attempts, with 46.83 % at ss as its best figure.
+
+Without mismatch (`tclsh bench/duty_tb.tcl -nominal CORNER` on commit 9e2892b, at the fitted codes, schematic netlists with wire load):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| nominal CKOUT duty at 3.0 GHz | 50.90 % (3.005 GHz) | 50.20 % (2.960 GHz) | 50.80 % (2.999 GHz) |
+| nominal CKOUT duty at 1.5 GHz | 50.09 % (1.500 GHz) | 48.87 % (1.498 GHz) | 50.23 % (1.499 GHz) |
+| CPU time | 34 s | 29 s | 33 s |
 
 A seed's currents deck (bias and DCO only, with DCO_EN low) sometimes has no operating point with the first setting. The bench then takes a trial run at the nominal code, scales the nominal currents by what that run drew, and runs the code they give. Each duty run starts its operating point from the nominal solution at the same code, which converges where gmin and source stepping fail (doc/notes/duty-operating-point.md).
 
@@ -59,11 +71,11 @@ Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cel
 
 ## Open items
 
-- duty_low is unmet at ss (46.83 %, seed 31 at 1.5 GHz). The comparator halves dominate the spread at tt (0.91 % sigma alone with the previous comparator), and at ss the nominal duty sits 1.3 % low at 1.5 GHz.
+- duty_low is unmet at ss (46.83 %, seed 31 at 1.5 GHz) after three attempts. The comparator halves dominate the spread at tt (0.91 % sigma alone with the previous comparator), and at ss the nominal duty sits 1.1 % low at 1.5 GHz, because CK takes its two edges from different paths.
 - The contributions table above was measured with the previous comparator and was not rerun.
-- The bench takes about 13 to 17 minutes of CPU a corner on a loaded machine, over the 8 minutes aimed at, and the fault runs it again at every corner.
+- The bench takes about 13 to 24 minutes of CPU a corner (835 s at tt on commit 9e2892b on a quiet machine, 1441 s at ff in the CI run of dbe2175), over the 8 minutes aimed at.
 - At the crossings the duty bench fails at ss and -40 C (no nominal operating point) and reads 53.25 % at ss with the low resistor and capacitor spread (doc/crossings.md).
 
 ## Planted fault
 
-tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Applied to a copy of commit 240af9a and built with `make netlists`, the duty bench at tt read 53.19 to 62.86 % (seed 4 at 3.0 GHz highest, 61.43 % nominal), so duty_high fails at tt with the fault and passes there without it. The fault was not run at ss or ff, and the gate bench was not run with it.
+tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Sign-off applies it to a copy, builds it with `make netlists` and expects the row duty_nominal_high to fail; it reruns the nominal runs at every corner, about half a minute each, rather than the 32 seeds. Applied to a copy of commit 9e2892b, `tclsh bench/duty_tb.tcl -nominal tt` read 55.68 and 62.11 %, against 50.09 and 50.90 % without it. Applied to a copy of commit 240af9a, the whole duty bench at tt read 53.19 to 62.86 %, so duty_high fails with it too. The gate bench was not run with the fault.
