@@ -168,7 +168,8 @@ Findings
        0.25 kOhm with 2 fF on SB and RB for noise (notes/ddlc-section-iv.md):
        in CI of commit dbe2175 Vn reads 0.44 / 0.51 / 0.31 mV at tt / ss /
        ff and the jitter row is met. The whole transistor deck then found
-       no operating point at ff, which is open.
+       no operating point at ff with KLU; the loop decks now fall back to the
+       default solver, which finds it (notes/loop-ff-operating-point.md).
    * - 15
      - A two-point count at codes 32 and 224 extrapolates its count errors to
        mid-code of the 10-bit DAC, so the preload misses by up to 55 codes.
@@ -232,8 +233,13 @@ Findings
      - major
      - bench/duty_tb.tcl over 32 seeds at 3.0 and 1.5 GHz. The CK buffer and
        clock gate were sized for matching (notes/duty-matching.md), and the
-       section IV comparator halved the half-to-half offset.
-     - duty_high is met in CI of commit dbe2175 (52.87 / 52.69 / 52.60 %);
-       duty_low is unmet at ss (46.83 %, attempt 2) and listed as pending.
-       The planted fault tests/faults/outbuf_pulldown_fingers.patch must
-       fail duty_high.
+       section IV comparator halved the half-to-half offset. CK followed both
+       edges of S, which come through different paths, so the nominal duty
+       sat 1.1 % low at ss and 1.5 GHz; CK now comes from a set-reset latch
+       of S and R, forced while DCO_EN is low, and both of its edges come
+       through a clearing path (notes/duty-ck-from-s.md).
+     - duty_low and duty_high from the duty bench at tt, ss and ff, and the
+       project's rows duty_nominal_low and duty_nominal_high from its
+       nominal runs. The planted fault
+       tests/faults/outbuf_pulldown_fingers.patch must fail
+       duty_nominal_high.

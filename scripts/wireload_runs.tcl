@@ -20,6 +20,7 @@ set report 1
 set run 1
 set scale 2
 set values build/signoff/lawtick/spec/values.csv
+set values_source ""
 foreach {option value} $argv {
     switch -- $option {
         --corners { set corners $value }
@@ -40,6 +41,7 @@ foreach {option value} $argv {
             set run [expr {$value eq "yes"}]
         }
         --values { set values $value }
+        --values-source { set values_source $value }
         default { puts stderr "wireload: unknown option $option"; exit 2 }
     }
 }
@@ -112,7 +114,7 @@ if {!$report} {
 }
 
 # Write the report from every log in the folder
-set settings [dict create config $config root $root values $values \
+set settings [dict create config $config root $root values $values values_source $values_source \
     runs build/work/wireload loop_normal build/work/loop/tt/loop.log output [file join $root doc wire_load.md]]
 cd $root
 if {[catch {wirereport::write $settings} findings]} {

@@ -259,10 +259,11 @@ proc loop::transistor_deck {vvp settings} {
     set probes [list ckref div xlawtick.ck ckout dco_en gate_en vdd#branch]
     # Currents converge to 0.1 nA rather than 1 pA, because at 1 pA Newton
     # could stall on the supply and bridge currents after a cut step.
-    # run_deck puts the operating-point settings in place of @OPTIONS@. KLU
-    # solves the same matrices as the default solver, to the same edges within
-    # 0.1 fs, in about five sixths of the time (notes/loop-cpu.md).
-    lappend lines "" ".options klu method=trap abstol=1e-10 @OPTIONS@" ".control" \
+    # run_deck puts the solver and the operating-point settings in place of
+    # @OPTIONS@. KLU solves the same matrices as the default solver, to the
+    # same edges within 0.1 fs, in about five sixths of the time
+    # (notes/loop-cpu.md), and is tried first.
+    lappend lines "" ".options method=trap abstol=1e-10 @OPTIONS@" ".control" \
         "save [join $probes { }]"
     if {[dict exists $settings placement] && [dict size $placement]} {
         lappend lines {*}[placed_tran $placement $sample_step $max_step]
@@ -281,16 +282,19 @@ proc loop::transistor_deck {vvp settings} {
 # The operating point is tried with 1 GOhm from every node to ground, as the
 # TDC decks have it, by source stepping and then by gmin stepping. The
 # samplers' latch rails float while they track, and at ff the settling deck
-# finds no operating point with 10 GOhm or none. At ff the whole transistor
-# deck with the section IV comparator finds none with 1 GOhm either, and
-# source stepping reaches it with 100 MOhm (doc/notes/loop-ff-operating-point.md).
-# Source stepping at 100 MOhm is tried before gmin stepping at 1 GOhm, which
-# takes about four minutes to fail there.
+# finds no operating point with 10 GOhm or none. Each setting names the
+# linear solver too. At ff the whole transistor deck finds no operating point
+# by source stepping with KLU, with 1 GOhm or 100 MOhm, and finds it with the
+# default solver (Sparse 1.3), which pivots for accuracy at every step
+# (doc/notes/loop-ff-operating-point.md). That run then takes about a fifth
+# longer. Source stepping is tried before gmin stepping, which takes minutes
+# to fail there.
 proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
     file mkdir $dir
     foreach path $copies { file copy -force $path $dir }
     set failures {}
-    foreach setting {{rshunt=1e9 gminsteps=0} {rshunt=1e8 gminsteps=0} {rshunt=1e9} {rshunt=1e8}} {
+    foreach setting {{klu rshunt=1e9 gminsteps=0} {rshunt=1e9 gminsteps=0} {klu rshunt=1e8 gminsteps=0}
+        {rshunt=1e8 gminsteps=0} {klu rshunt=1e9} {rshunt=1e9}} {
         set handle [open [file join $dir $name] w]
         puts $handle [string map [list @OPTIONS@ $setting] $text]
         close $handle
@@ -372,7 +376,7 @@ proc loop::settling_deck {vvp settings} {
     }
 
     # Quit from the control block, as in the transistor deck
-    lappend lines "" ".options klu method=trap abstol=1e-10 @OPTIONS@" ".control" \
+    lappend lines "" ".options method=trap abstol=1e-10 @OPTIONS@" ".control" \
         "save ckref div lead"
     if {[dict exists $settings placement] && [dict size $placement]} {
         lappend lines {*}[placed_tran $placement $sample_step $coarse_step $tref0]

@@ -24,6 +24,36 @@ The edges of the nominal runs at ss were then read from the transient (V1, V2, S
 
 The two ramps and the two halves' decisions are matched to 0.1 % of the period. S, and so CK, is high from S's rising edge to its falling edge, and those come through different paths: the rising edge through the two inverters after SL, the falling edge through the other half's decision and the clearing of SL, whose first inverter pulls SB up through its static 4-fin load and 2 fF. That difference is 6.7 ps at 1.5 GHz and 14.8 ps at 3.0 GHz, because the latching nodes' edges are slower on the slower ramp. The CK buffer in dco_core, whose weak first NMOS (4 fins at 60 nm) was sized at tt against this term, takes a fixed 16.3 ps off the high time at ss. The two terms do not track over frequency, so one buffer size cannot centre both targets: the 1.5 GHz duty sits 1.3 % low at ss, and moving the buffer to centre it would raise the 3.0 GHz runs by about 2 %, where the highest seed at ss already reads 52.69 %.
 
-## What would remove it
+## Attempt 4: CK from a set-reset latch of S and R
 
-The intervals between the two halves' own rising edges (SL to RL and back) are equal to 0.3 %. A CK that rises on S's rising edge and falls on R's rising edge, through matched paths, would take its duty from them and leave out the clearing path and the buffer's asymmetry. S and R are both high for 5 to 8 ps after each decision, so a set-reset latch on their levels follows S alone; it needs edge pulses or a matched pair of paths. That is a change of the DCO's output stage and its Td, and it was not made in this work.
+The intervals between the two halves' own decisions (SL rising to RL rising and back) are equal to 0.3 %, so CK should take its edges from events of the same kind in both halves. S and R are both high for 5 to 8 ps after each decision, so a latch on their levels that sets on S and resets on R follows S alone. Their falling edges, though, are both clearing events: R falls when the S half has cleared RL, and S falls when the R half has cleared SL. dco_core therefore takes CK from a latch of two NAND gates, Q = NAND(R, QB) and QB = NAND(S, Q): Q rises one gate after R falls and falls two gates after S falls. The first CK inverter's NMOS (NO1N) is weak and long, so that it delays CK's rising edge by about the second gate. S and R each drive one 4-fin pair of the latch, so both now see the same load, where S alone used to drive the CK buffer.
+
+The latch's sizes were screened with `tclsh bench/duty_tb.tcl -nominal CORNER` on scratch netlists of commit 6395141, each changing NO1N (NO1P 8 fins, latch devices 4 fins unless stated). Each cell gives the CKOUT duty of the nominal runs at the two targets (1.5 and 3.0 GHz, at the fitted codes):
+
+| NO1N | tt | ss |
+|---|---|---|
+| 20 nm, 4 fins | 50.76, 51.43 % | 51.17, 52.06 % |
+| 40 nm, 4 fins | 50.59, 51.08 % | 50.88, 51.47 % |
+| 40 nm, 4 fins, latch devices 8 fins | 50.46, 50.76 % | 50.73, 51.19 % |
+| 60 nm, 8 fins | 51.32, 52.52 % | 51.73, 53.09 % |
+| 60 nm, 6 fins | 50.96, 51.80 % | 51.29, 52.23 % |
+| 40 nm, 3 fins | 50.22, 50.34 % | 50.40, 50.55 % |
+| 60 nm, 3 fins | 49.85, 49.97 % | 49.82, 50.04 % |
+| 20 nm, 2 fins | 49.74, 49.91 % | 49.97, 50.10 % |
+| 40 nm, 2 fins | 49.00, 49.55 % | 48.89, 49.56 % |
+
+The difference between the two targets fell from 1.3 % to 0.1 to 0.2 % with the smaller NO1N sizes, which shows that the slope-dependent term has gone and the latch leaves a fixed delay that NO1N can take out. The larger NO1N devices load Q and slow its edges, so their duty is higher despite the weaker drive.
+
+With NO1N at 40 nm and 3 fins, the whole duty bench (32 seeds) at ss read 48.64 to 53.16 %: duty_low met, duty_high missed by 0.16 %. At ff the nominal deck at 1.5 GHz and the currents deck found no operating point with any of the bench's settings, and neither did the operating point alone with 100 MOhm or 10 MOhm shunts, more source steps or KLU. The same deck converged without the divider and output gate, with the latch present but not driving the CK buffer, or with the buffer's input tied to ground, and with an initial condition of Q at 0 V. With DCO_EN low, S is low and R high, so Q is 0 and the latch has one state, but source stepping passes through supply levels where S and R are both partly high and the latch holds either state, and CK then flips the divider's and output gate's dynamic nodes.
+
+The latch is therefore forced while DCO_EN is low: NLEP, a PMOS in series with Q's pull-up, opens, and NLE (2 fins) holds Q low. The series device slows Q's rising edge, so NLEP has 16 fins and NO1N was resized once more (nominal runs, 1.5 and 3.0 GHz, scratch netlists of commit 6395141):
+
+| NLEP, NO1N | tt | ss | ff |
+|---|---|---|---|
+| 8 fins, 60 nm 3 fins | 48.98, 49.56 % | 48.59, 49.43 % | 49.33, 49.75 % |
+| 16 fins, 60 nm 3 fins | 49.42, 49.77 % | 49.22, 49.74 % | 49.69, 49.89 % |
+| 8 fins, 40 nm 3 fins | 49.52, 49.83 % | 49.40, 49.84 % | 49.68, 49.92 % |
+| 16 fins, 40 nm 3 fins (kept) | 49.93, 50.03 % | 49.98, 50.13 % | 50.01, 50.06 % |
+
+Every deck converged at ff with the forced latch, and the currents deck at ff gave the same charging currents as with the previous CK buffer. The kept cell is commit 8aac8ec.
+

@@ -21,4 +21,21 @@ At the operating point the logic is in reset, so DCO_EN and every code input are
 
 ## Fix
 
-loop::run_deck tries 100 MOhm by source stepping after 1 GOhm by source stepping fails, and then 1 GOhm and 100 MOhm with gmin stepping. The bench prints the setting that each run's operating point took. With 100 MOhm and the deck's transient, the whole transistor deck at ff runs: a 3 ns transient from the operating point took 63 s of analysis. 100 MOhm to ground draws 7 nA from a node at 0.735 V. The smallest dynamic nodes of the deck hold about 1 fF and are refreshed every CK period (333 ps), where 7 nA moves them by about 2 mV, and the timing capacitors charge with about 100 uA, so the shunt is expected to move the measured edges by far less than a TDC step; that was estimated, not checked by a run at tt with 100 MOhm. tt and ss keep 1 GOhm, because their first setting converges.
+loop::run_deck tries 100 MOhm by source stepping after 1 GOhm by source stepping fails. The bench prints the setting that each run's operating point took. On commit 6395141 the whole transistor deck at ff converged that way and ran to the end (`tclsh bench/lawtick_tb.tcl tworun ff`: drift 0.021 ps, spread 3.089 ps, 0 count and 0 sign errors, model against transistors 4.10 %, 1630 s of CPU). 100 MOhm to ground draws 7 nA from a node at 0.735 V. The smallest dynamic nodes of the deck hold about 1 fF and are refreshed every CK period (333 ps), where 7 nA moves them by about 2 mV, and the timing capacitors charge with about 100 uA, so the shunt is expected to move the measured edges by far less than a TDC step; that was estimated, not checked by a run at tt with 100 MOhm.
+
+## Again with the CK latch
+
+With the set-reset latch that CK now comes from (commit 8aac8ec, doc/notes/duty-ck-from-s.md), the deck at ff failed with every setting again, 1 GOhm and 100 MOhm, source and gmin stepping, all with KLU. On that deck's operating point alone:
+
+| Change | Result at ff |
+|---|---|
+| KLU, 10 MOhm | fails |
+| KLU, 100 MOhm, .nodeset of the latch (Q low, QB high) and CK | fails |
+| KLU, 100 MOhm, gear | fails |
+| KLU, 1 GOhm, Q held at 0 V by an initial condition | converges |
+| KLU, 100 MOhm, Q held at 0 V by an initial condition | fails |
+| default solver (Sparse 1.3), 1 GOhm | converges |
+| default solver, 100 MOhm | converges, and the transient starts |
+| KLU, 1 GOhm, the same deck at tt and at ss | converges |
+
+The linear solver, not the shunt, decides it here. The two solvers choose and reuse their pivots differently; why KLU's Newton steps fail on this deck was not found. Each setting of loop::run_deck now names the solver: KLU with 1 GOhm first, then the default solver with 1 GOhm, then both with 100 MOhm, then gmin stepping. tt and ss keep KLU with 1 GOhm, as before. A run on the default solver takes about a fifth longer (notes/loop-cpu.md).
