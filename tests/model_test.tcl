@@ -390,8 +390,13 @@ test tdc-fast "a fast DCO leads more at each edge and raises the code" -body {
 # DCO_EN rises at 2 ns with GATE_EN already high, DIV_RSTB at 3 ns while CK
 # is low, the ratio goes from 12 to 6 at 30 ns, GATE_EN falls at 50 ns and
 # DCO_EN at 60 ns.
+# ngspice lowercases the model line with its sim_args, so the compiled
+# divider lies in the run folder and the deck names it relative to it, as the
+# benches do: a path to it may hold capitals.
 progress "compiling the divider and gate"
-set divider [file join $run_dir lawtick_div_cosim.vvp]
+set dir [file join $run_dir divider]
+file mkdir $dir
+set divider [file join $dir lawtick_div_cosim.vvp]
 exec iverilog -g2012 -o $divider [file join $model::root model lawtick_div_cosim.sv]
 set lines [list "Divider and gate test" ".control" "pre_osdi $library" ".endc" \
     "Vhigh high 0 $vdd" "Vlow low 0 0" "Vdrift drift 0 0" \
@@ -407,13 +412,11 @@ foreach port $model::outputs { dict set nodes $port $port }
 lappend lines [model::osc_card card $values] [model::osc_instance osc card $nodes] \
     ".model to_digital adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p" \
     "abridge \[ck en rstb gate n3 high n1 low\] \[ck_d en_d rstb_d gate_d n3_d n2_d n1_d n0_d\] to_digital" \
-    ".model divgate d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"$divider\" \"+edges=./edges.txt\"\]" \
+    ".model divgate d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $divider]\" \"+edges=./edges.txt\"\]" \
     "adiv \[ck_d en_d rstb_d gate_d n3_d n2_d n1_d n0_d\] \[div_model ckout\] divgate" \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "tran 2p 70n 0 2p" \
     "wrdata waves.txt v(ck)" "echo analysis_done" ".endc" ".end"
 progress "running the divider and gate for 70 ns"
-set dir [file join $run_dir divider]
-file mkdir $dir
 set handle [open [file join $dir model.sp] w]
 puts $handle [join $lines \n]
 close $handle
