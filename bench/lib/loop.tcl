@@ -303,7 +303,9 @@ proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
             return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}] $setting]
         }
         lappend failures "$setting: $log"
-        if {![regexp {operating point|op failed|gmin|source stepping|singular} $log]} break
+        # A transient that stalls is tried again with the next setting too,
+        # as the settling deck did with KLU at ss with the wire load doubled
+        if {![regexp {operating point|op failed|gmin|source stepping|singular|Timestep too small} $log]} break
     }
     error "loop: $name failed: [join $failures {; }]"
 }
