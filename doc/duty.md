@@ -1,6 +1,6 @@
 # Duty cycle under mismatch
 
-CKOUT is high while CK is high, and CK is high while the DCO's S is high, from the moment V1 reaches the first comparator's threshold until V2 reaches the second's. One charging current serves both timing capacitors, so the DAC's own mismatch moves the frequency and not the duty. What moves the duty is the difference between the two halves of the oscillator cycle: the two comparators' offsets against VREF (a share of the ramp) and their delays, the latch's set and reset edges, the CK buffer in dco_core, and the clock gate and output buffer. The specification's rows duty_low and duty_high hold the duty at CKOUT between 47 and 53 % with no trim, over a fixed-seed mismatch run at tt, ss and ff.
+CKOUT is high while CK is high. CK comes from a set-reset latch of the comparator's outputs S and R in dco_core: it rises when R is cleared after V1 reaches the first comparator's threshold, and falls when S is cleared after V2 reaches the second's. One charging current serves both timing capacitors, so the DAC's own mismatch moves the frequency and not the duty. What moves the duty is the difference between the two halves of the oscillator cycle: the two comparators' offsets against VREF (a share of the ramp) and their delays, the latch's set and reset edges, the CK buffer in dco_core, and the clock gate and output buffer. The specification's rows duty_low and duty_high hold the duty at CKOUT between 47 and 53 % with no trim, over a fixed-seed mismatch run at tt, ss and ff.
 
 ## Mismatch
 
@@ -31,30 +31,42 @@ Run it at one corner with `signoff sim signoff/lawtick.toml duty --corner tt`, o
 
 ## Results
 
-Every figure is from the schematic netlists with wire load, over the 32 seeds at 3.0 and 1.5 GHz, from the sign-off run of `.ci/run` on commit dbe2175 (the section IV comparator with the 0.25 kOhm latch resistors, the filtered bias, and the CK buffer and clock gate sized for matching).
+Every figure is from the schematic netlists with wire load, over the 32 seeds at 3.0 and 1.5 GHz, from `tclsh bench/duty_tb.tcl CORNER` on the netlists of commit 8aac8ec (the CK latch, the section IV comparator with the 0.25 kOhm latch resistors, the filtered bias, and the CK buffer and clock gate sized for matching), run by hand on a machine shared with other runs. The README gives the figures of the CI run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lowest CKOUT duty (seed, target) | 48.45 % (31, 1.5 GHz) | 46.83 % (31, 1.5 GHz), unmet | 48.76 % (31, 1.5 GHz) |
-| highest CKOUT duty (seed, target) | 52.87 % (12, 3.0 GHz) | 52.69 % (18, 3.0 GHz) | 52.60 % (12, 3.0 GHz) |
-| nominal CKOUT duty at the two nominal codes | 50.86 and 50.10 % | 49.96 and 48.74 % | 50.84 and 50.25 % |
-| frequency against the target | -6.8 to +4.1 % | -6.8 to +3.9 % | -9.5 to +15.1 % |
-| seeds whose currents deck failed, so their codes came from trial runs | 4 | 2 | 7 |
-| CPU time | 1037 s | 797 s | 1441 s |
+| lowest CKOUT duty (seed, target) | 48.02 % (8, 3.0 GHz) | 47.68 % (8, 3.0 GHz) | 48.26 % (8, 3.0 GHz) |
+| highest CKOUT duty (seed, target) | 51.81 % (29, 1.5 GHz) | 52.47 % (29, 1.5 GHz) | 51.46 % (29, 1.5 GHz) |
+| sigma over the seeds, 3.0 / 1.5 GHz | 0.81 / 0.81 % | 1.04 / 1.00 % | 0.69 / 0.67 % |
+| nominal CKOUT duty at the two nominal codes | 49.95 and 50.05 % | 50.01 and 50.16 % | 49.99 and 50.08 % |
+| frequency against the target | -3.0 to +2.4 % | -4.8 to +3.7 % | -9.8 to +18.4 % |
+| seeds whose currents deck failed, so their codes came from trial runs | 3 | 2 | 15 |
+| CPU time | 868 s | 856 s | 2580 s |
 
-duty_high is met at every corner, with 0.13 % of margin at tt. duty_low is unmet at ss, where seed 31 at 1.5 GHz reads 46.83 %. The previous comparator gave 46.01 % there (attempt 1, commit 240af9a, 30 seeds), so the redraw (attempt 2), which halved the half-to-half offset, moved the lowest seed by less than a percent. At ss the nominal duty at 1.5 GHz is 48.74 %, already 1.3 % below 50 %.
+duty_low and duty_high are met at every corner. The least margin is 0.53 % to duty_high at ss and 0.68 % to duty_low at ss.
 
-Attempt 3 matched the comparator's enable devices between its halves, against their leakage at 125 C, and left the nominal duty at ss where it was (48.86 against 48.87 % at 1.5 GHz), so it was not kept and the seeds were not rerun. The edges of the nominal runs then showed the cause: CK follows both edges of S, whose rising edge comes through two inverters after SL and whose falling edge through the other half's decision and the clearing of SL. The difference changes with the ramp's slope (6.7 ps at 1.5 GHz, 14.8 ps at 3.0 GHz at ss) while the CK buffer's asymmetry is a fixed 16.3 ps, so no buffer size centres both targets (doc/notes/duty-ck-from-s.md). The two halves' own decisions are matched to 0.3 % of the period; a CK taken from the rising edges of S and R through matched paths would take its duty from them. That change of the DCO's output stage was not made, so duty_low stays unmet after three attempts, with 46.83 % at ss as its best figure.
+The attempts, all at 32 seeds unless stated:
 
-Without mismatch (`tclsh bench/duty_tb.tcl -nominal CORNER` on commit 9e2892b, at the fitted codes, schematic netlists with wire load):
+| Attempt | Change | Lowest and highest duty at ss | Run |
+|---|---|---|---|
+| 1 | CK buffer and clock gate sized for matching (doc/notes/duty-matching.md) | 46.01 % (30 seeds), not recorded | commit 240af9a |
+| 2 | section IV comparator, half-to-half offset halved | 46.83, 52.69 % | CI of commit dbe2175 |
+| 3 | comparator's enable devices matched between halves | nominal duty unchanged (48.86 against 48.87 % at 1.5 GHz), seeds not run, not kept | scratch netlists |
+| 4 | CK from a set-reset latch of S and R | 47.68, 52.47 % | commit 8aac8ec |
+
+Up to attempt 3 CK followed both edges of S, whose rising edge comes through two inverters after SL and whose falling edge through the other half's decision and the clearing of SL. That difference changes with the ramp's slope (6.7 ps at 1.5 GHz and 14.8 ps at 3.0 GHz at ss) while the CK buffer's asymmetry is fixed, so the nominal duty at ss sat 1.3 % lower at 1.5 GHz than at 3.0 GHz. The latch takes both of CK's edges from clearing events, one in each half, and the nominal duty is now within 0.15 % of 50 % at both targets and every corner (doc/notes/duty-ck-from-s.md).
+
+Without mismatch (`tclsh bench/duty_tb.tcl -nominal CORNER`, at the fitted codes, schematic netlists with wire load, on the netlists of commit 8aac8ec):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| nominal CKOUT duty at 3.0 GHz | 50.90 % (3.005 GHz) | 50.20 % (2.960 GHz) | 50.80 % (2.999 GHz) |
-| nominal CKOUT duty at 1.5 GHz | 50.09 % (1.500 GHz) | 48.87 % (1.498 GHz) | 50.23 % (1.499 GHz) |
-| CPU time | 34 s | 29 s | 33 s |
+| nominal CKOUT duty at 3.0 GHz | 49.93 % (3.007 GHz) | 49.98 % (2.960 GHz) | 50.01 % (2.997 GHz) |
+| nominal CKOUT duty at 1.5 GHz | 50.03 % (1.499 GHz) | 50.13 % (1.498 GHz) | 50.06 % (1.498 GHz) |
+| CPU time | 30 s | 30 s | 31 s |
 
-A seed's currents deck (bias and DCO only, with DCO_EN low) sometimes has no operating point with the first setting. The bench then takes a trial run at the nominal code, scales the nominal currents by what that run drew, and runs the code they give. Each duty run starts its operating point from the nominal solution at the same code, which converges where gmin and source stepping fail (doc/notes/duty-operating-point.md).
+Before the latch (commit 9e2892b) the same runs gave 50.90 and 50.09 % at tt, 50.20 and 48.87 % at ss, and 50.80 and 50.23 % at ff.
+
+A seed's currents deck (bias and DCO only, with DCO_EN low) sometimes has no operating point with the first setting. The bench then takes a trial run at the nominal code, scales the nominal currents by what that run drew, and runs the code they give. Each duty run starts its operating point from the nominal solution at the same code, which converges where gmin and source stepping fail (doc/notes/duty-operating-point.md). With the latch, 15 of the 32 currents decks at ff fail, against 7 before, and each grinds through its codes for about four minutes before the trial runs take over, so the bench takes 2580 s at ff against 1441 s before. Four variants of the latch's enable devices were tried on the currents deck of seed 23 at ff: the one without the series PMOS converged there and failed for seeds 6, 9, 13 and 17, and the other three failed for seed 23, so none was kept. The same deck with the CK buffer of commit 6395141 converges in 4 s.
 
 ## Contributions at tt
 
@@ -71,11 +83,10 @@ Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cel
 
 ## Open items
 
-- duty_low is unmet at ss (46.83 %, seed 31 at 1.5 GHz) after three attempts. The comparator halves dominate the spread at tt (0.91 % sigma alone with the previous comparator), and at ss the nominal duty sits 1.1 % low at 1.5 GHz, because CK takes its two edges from different paths.
-- The contributions table above was measured with the previous comparator and was not rerun.
-- The bench takes about 13 to 24 minutes of CPU a corner (835 s at tt on commit 9e2892b on a quiet machine, 1441 s at ff in the CI run of dbe2175), over the 8 minutes aimed at.
-- At the crossings the duty bench fails at ss and -40 C (no nominal operating point) and reads 53.25 % at ss with the low resistor and capacitor spread (doc/crossings.md).
+- The bench takes about 14 minutes of CPU at tt and ss and 43 at ff (868, 856 and 2580 s on commit 8aac8ec), over the 8 minutes aimed at, most of it at ff in the currents decks that fail.
+- The contributions table above was measured with the previous comparator and CK buffer and was not rerun with the latch.
+- At the crossings the duty bench fails at ss and -40 C (no nominal operating point) and reads 53.25 % at ss with the low resistor and capacitor spread (doc/crossings.md); those runs predate the CK latch and were not repeated.
 
 ## Planted fault
 
-tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Sign-off applies it to a copy, builds it with `make netlists` and expects the row duty_nominal_high to fail; it reruns the nominal runs at every corner, about half a minute each, rather than the 32 seeds. Applied to a copy of commit 9e2892b, `tclsh bench/duty_tb.tcl -nominal tt` read 55.68 and 62.11 %, against 50.09 and 50.90 % without it. Applied to a copy of commit 240af9a, the whole duty bench at tt read 53.19 to 62.86 %, so duty_high fails with it too. The gate bench was not run with the fault.
+tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Sign-off applies it to a copy, builds it with `make netlists` and expects the row duty_nominal_high to fail; it reruns the nominal runs at every corner, about half a minute each, rather than the 32 seeds. Applied to a copy of commit 8aac8ec, `tclsh bench/duty_tb.tcl -nominal tt` read 55.62 and 61.16 %, against 49.93 and 50.03 % without it (55.68 and 62.11 % on commit 9e2892b, before the latch). Applied to a copy of commit 240af9a, the whole duty bench at tt read 53.19 to 62.86 %, so duty_high fails with it too. The gate bench was not run with the fault.
