@@ -209,8 +209,10 @@ Findings
        fine DAC on every code change, fixed by steering the fine sources
        (notes/dac-switching-glitch.md, notes/model-agreement.md). In CI's
        run of commit e7688ba the row read 12.24 / 20.98 / 18.80 % at tt / ss
-       / ff and stays unmet at ss (attempt 4): the transistor TDC's uneven
-       codes put the transistor loop's lock point 12 ps from the model's.
+       / ff, unmet at ss (attempt 4): the transistor TDC's uneven codes put
+       the transistor loop's lock point 12 ps from the model's. With the
+       section IV comparator and the CK latch, runs of the tworun bench on
+       commit 58a3fa8 read 15.23 / 19.77 / 4.25 %, met at every corner.
    * - 19
      - The bias network's noise reaches the charging current unfiltered and
        dominates the jitter.
@@ -240,6 +242,9 @@ Findings
        through a clearing path (notes/duty-ck-from-s.md).
      - duty_low and duty_high from the duty bench at tt, ss and ff, and the
        project's rows duty_nominal_low and duty_nominal_high from its
-       nominal runs. The planted fault
+       nominal runs. On the netlists of commit 8aac8ec the seeds read 48.02
+       to 51.81 % at tt, 47.68 to 52.47 % at ss and 48.26 to 51.46 % at ff
+       (doc/duty.md), met; before the latch duty_low read 46.83 % at ss
+       after three attempts. The planted fault
        tests/faults/outbuf_pulldown_fingers.patch must fail
        duty_nominal_high.

@@ -303,8 +303,9 @@ proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
             return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}] $setting]
         }
         lappend failures "$setting: $log"
-        # A transient that stalls is tried again with the next setting too,
-        # as the settling deck did with KLU at ss with the wire load doubled
+        # A transient that stalls is tried again with the next setting too.
+        # With the wire load doubled at ss the settling deck stalled at
+        # 27.3 ns with every setting (doc/wire_load.md).
         if {![regexp {operating point|op failed|gmin|source stepping|singular|Timestep too small} $log]} break
     }
     error "loop: $name failed: [join $failures {; }]"

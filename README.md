@@ -50,9 +50,13 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.703 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 354 | 160 | 466 | model bench, model |
 
-With every wire load doubled, the whole transistor loop at tt still locks (drift 0.51 ps, spread 3.63 ps, no count or sign errors, 1.561 mW); the other sign-off benches were not run at double load yet (doc/wire_load.md). The block benches at the crossings of the specification's ranges are in doc/crossings.md, and its findings and the runs that did not finish are listed in signoff/pending.
+With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md). The whole loop at tt still locks (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). The tworun bench's settling run at ss stalls at 27.3 ns with every solver and shunt setting, which is listed in signoff/pending.
 
-The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. These figures come from the CI run of commit dbe2175 (`.ci/run` on a clean clone, 8 cores shared with other runs), which ended SIGNOFF FAIL. The transistor run of the tworun bench found no operating point at ff with the section IV comparator, so lock_drift, lock_spread, lock_count, lock_sign and model_agreement have no figure at ff. More iterations (itl1=2000) and the default solver in place of KLU did not make that operating point converge; a 10 MOhm shunt on every node did, and was not tried in the whole run. This is open and stops the design from signing off. The duty bench and its fault make CI's CPU time larger than the 180 min within which CI lands in 120 min on 2 cores.
+The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. At ff the whole transistor deck's operating point comes from ngspice's default solver, because KLU finds none there (doc/notes/loop-ff-operating-point.md).
+
+CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path, and the duty rows are met at every corner over the 32 seeds (doc/duty.md, doc/notes/duty-ck-from-s.md). The project's rows duty_nominal_low and duty_nominal_high hold the duty of the nominal runs alone within the same window, in about half a minute a corner, and the output buffer's planted fault is aimed at them.
+
+CI's CPU time is over the 180 min within which it lands in 120 min on 2 cores: the duty bench takes about 72 min of it at the three corners, 43 of them at ff, where 15 of the 32 seeds' currents decks find no operating point and grind for minutes before their trial runs (doc/duty.md).
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 

@@ -121,6 +121,23 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Bypass NBYP, NBYPP | 8 and 4 fins | a few kOhm on CF at start-up, and VBP to VDD while BIAS_EN is low |
 | Timer NTC, CT | 1 fin at 640 nm, 0.4 pF | about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN |
 
+## Results with the CK latch
+
+`tclsh bench/dco_tb.tcl CORNER` on the netlists of commit 8aac8ec, with the set-reset latch that CK now comes from (schematic netlists with wire load, run by hand on a shared machine). The tables below it come from earlier commits, as each says.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lowest band, fine 0; top band, fine 1023 | 0.998, 5.203 GHz | 0.773, 3.941 GHz | 1.317, 6.696 GHz |
+| least overlap | 87.5 % | 87.3 % | 87.6 % |
+| band and fine code for 3.0 GHz, Kdco | 12, 462.5, 0.858 MHz a code | 21, 479.4, 0.620 MHz a code | 6, 477.7, 1.197 MHz a code |
+| Td fitted, and at 3.0 GHz | 55.5 and 59.2 ps | 78.3 and 93.7 ps | 41.3 and 36.0 ps |
+| timing capacitance with parasitics | 62.6 fF | 66.3 fF | 58.2 fF |
+| CK duty at 3.0 GHz; over both fine ends of all bands | 49.73 %; 49.44 to 49.97 % | 49.29 %; 48.96 to 50.25 % | 49.97 %; 49.79 to 50.03 % |
+| DCO and bias supply power at 3.0 GHz | 1.089 mW | 0.859 mW | 1.429 mW |
+| CPU of the bench | 472 s | 443 s | 822 s |
+
+The DCO bench loads CK with 3 fF and a minimum inverter, where the duty bench has the divider and output gate, so its CK duty differs a little from the duty bench's nominal figures.
+
 ## Results at tt
 
 Every figure comes from the schematic netlists with wire load, at tt, from `signoff sim signoff/lawtick.toml dco --corner tt` (bench/dco_tb.tcl) on commit 9edead3 unless the row names another run.

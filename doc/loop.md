@@ -46,25 +46,28 @@ The model's DIV is placed on the compared edge where the transistor run had it, 
 
 ## Results
 
-From the tworun bench in the CI run of commit e7688ba (.ci/run on a clean clone with an empty HOME; schematic netlists with wire load; the settling run with the model's oscillator and divider). Runs by hand of the same bench on the same sources gave the same figures, with the CPU times of notes/loop-cpu.md. The model agreement's attempts are in notes/model-agreement.md.
+From runs by hand of the tworun bench (`tclsh bench/lawtick_tb.tcl tworun CORNER`) on the sources of commit 58a3fa8, with the CK latch in dco_core (schematic netlists with wire load; the settling run with the model's oscillator and divider), on a machine shared with other runs. The README gives the figures of the CI run. The model agreement's attempts are in notes/model-agreement.md.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset fine code, G | 11, 466, 0.2041 | 18, 506, 0.1120 | 6, 412, 0.3510 |
+| band, preset fine code, G | 12, 446, 0.1854 | 19, 626, 0.1012 | 6, 462, 0.3178 |
 | tau of the TDC | 6.25 ps | 8.34 ps | 5.00 ps |
-| settling run: stretch, phase step | 3999.9 ps, 6.09 tau | 3988.5 ps, 5.95 tau | 3997.9 ps, 5.88 tau |
-| settling run: lock drift, lock spread | 0.051 ps, 1.573 ps | 0.130 ps, 1.289 ps | 0.136 ps, 2.870 ps |
-| settling run: where it settles (DIV minus CKREF) | -2.5 ps | -16.3 ps | -9.8 ps |
-| transistor run: stretch, phase step | 183.5 ps, 5.99 tau | 202.5 ps, 5.96 tau | 171.8 ps, 5.96 tau |
-| transistor run: offset while held | -0.404 MHz (-0.42 codes) | -0.778 MHz (-1.11 codes) | +0.834 MHz (+0.63 codes) |
-| count errors, sign errors (judged cycles) | 0, 0 (9) | 0, 0 (10) | 0, 0 (8) |
-| model against transistors | 12.24 % | 20.98 % (unmet) | 18.80 % |
-| power: transistors, logic, total | 0.676, 0.402, 1.078 mW | 0.560, 0.404, 0.965 mW | 0.865, 0.405, 1.271 mW |
-| settling run: CPU, time points | 408 s, 37,763 | 430 s, 37,752 | 392 s, 37,729 |
-| transistor run: CPU, time points | 910 s, 38,889 | 853 s, 38,903 | 924 s, 38,899 |
-| whole bench CPU | 1424 s | 1383 s | 1455 s |
+| settling run: stretch, phase step | 3999.0 ps, 6.07 tau | 3989.3 ps, 5.98 tau | 0.9 ps, 5.99 tau |
+| settling run: lock drift, lock spread | 0.013 ps, 1.811 ps | 0.489 ps, 1.290 ps | 0.009 ps, 2.992 ps |
+| settling run: where it settles (DIV minus CKREF) | -2.7 ps | -16.2 ps | -2.0 ps |
+| transistor run: stretch, phase step | 204.1 ps, 5.98 tau | 229.2 ps, 5.97 tau | 194.5 ps, 6.00 tau |
+| transistor run: offset while held | +0.600 MHz (0.69 codes) | +0.273 MHz (0.43 codes) | +1.436 MHz (1.20 codes) |
+| count errors, sign errors (judged cycles) | 0, 0 (13) | 0, 0 (8) | 0, 0 (10) |
+| model against transistors | 15.23 % | 19.77 % | 4.25 % |
+| power: transistors, logic, total | 1.178, 0.397, 1.575 mW | 0.926, 0.411, 1.336 mW | 1.558, 0.408, 1.965 mW |
+| transistor run's operating point | KLU, 1 GOhm | KLU, 1 GOhm | default solver, 1 GOhm |
+| settling run: CPU, time points | 397 s, 37,744 | 423 s, 37,752 | 380 s, 37,174 |
+| transistor run: CPU, time points | 1151 s, 38,890 | 1096 s, 38,928 | 1211 s, 38,898 |
+| whole bench CPU | 1611 s | 1562 s | 1697 s |
 
-The power row of the specification reads tt only. The settling run's stretch is nearly a whole period because the model's DIV lands just short of the target on edge 22, and a stretch is never negative. The model agreement misses its row at ss by 0.98 points: the transistor loop heads for the lock point that the transistor TDC's uneven codes give (the settling run's, 16.3 ps before CKREF at ss), and the model for the centre of its linear TDC's code 8 (4.5 ps), 12 ps apart (notes/model-agreement.md, attempt 4).
+The power row of the specification reads tt only; power is higher than in the earlier runs because the section IV comparator draws about twice the previous cell's current. The model agreement meets its row at every corner, with 0.23 points in hand at ss: the transistor loop heads for the lock point that the transistor TDC's uneven codes give (the settling run's, 16.2 ps before CKREF at ss), and the model for the centre of its linear TDC's code 8 (notes/model-agreement.md). At ff the transistor run's operating point comes from the default solver, because KLU finds none there (notes/loop-ff-operating-point.md); the run then took 1211 s against 1151 s at tt on KLU.
+
+Before the latch, on commit 6395141 and with KLU at 100 MOhm, the tworun bench at ff read a drift of 0.021 ps, a spread of 3.089 ps, 0 count and 0 sign errors, 4.10 % against the model and 1.972 mW, in 1630 s of CPU. The CI run of commit dbe2175, with the section IV comparator before the latch, read 14.31 % against the model at tt and 16.18 % at ss, and found no operating point at ff.
 
 The model runs a simulated microsecond in about 2 s of CPU (model bench, sequence of cold start and ratio changes), and the whole transistor deck in about 17,000 s (4730 s for 285 ns in make loop at tt), some 8,500 times as long.
 
@@ -81,7 +84,7 @@ FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The
 
 ### Whole loop
 
-`make loop CORNER=tt`, run by hand, whole transistor deck (schematic netlists with wire load), 62 reference cycles after the first fine update, with the preset and step of the tworun bench's transistor run on the same sources. The run on the sources of commit e7688ba placed the step within the run (stretch 183.5 ps before edge 22, step 5.99 tau, offset while held -0.404 MHz); the run on the sources of commit e3456a0 had an open run place it (step 6.25 tau, offset while held -0.395 MHz). doc/lock_transient.png (`make plot`) is from the e7688ba run.
+`make loop CORNER=tt`, run by hand, whole transistor deck (schematic netlists with wire load), 62 reference cycles after the first fine update, with the preset and step of the tworun bench's transistor run on the same sources. The run on the sources of commit e7688ba placed the step within the run (stretch 183.5 ps before edge 22, step 5.99 tau, offset while held -0.404 MHz); the run on the sources of commit e3456a0 had an open run place it (step 6.25 tau, offset while held -0.395 MHz). doc/lock_transient.png (`make plot`) is from the run of commit 58a3fa8 with the CK latch, below.
 
 | Figure | e3456a0 | e7688ba |
 |---|---|---|
@@ -94,6 +97,8 @@ FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The
 The whole transistor loop holds lock within the rows' limits (8 ps drift, 60 ps spread); its drift and spread are larger than the settling run's, which has the model's linear oscillator and ideal divider.
 
 With the section IV comparator, the filtered bias and the CK buffer sized for matching (commit 2515196, before the comparator's noise change), `make loop CORNER=tt` read a drift of 5.470 ps and a spread of 3.621 ps, with no count or sign errors over 38 judged cycles, a model agreement of 15.33 % and 1.551 mW. The same run with every wire load doubled (doc/wire_load.md) read 0.510 ps and 3.631 ps, no errors over 23 judged cycles, 16.46 % and 1.561 mW, with the TDC's tau at 8.34 ps against 6.25 ps.
+
+With the CK latch, `make loop CORNER=tt` on the sources of commit 58a3fa8 (run by hand on a shared machine) read a drift of 5.587 ps and a spread of 5.429 ps, with no count errors over 66 DIV periods and no sign errors over 41 judged cycles, a model agreement of 15.23 % and 1.576 mW (1.178 mW transistors, 0.398 mW logic), in 5706 s of analysis and 138,948 time points. The same run with every wire load doubled is in doc/wire_load.md.
 
 The same target was run once at ss and at ff (`tclsh bench/lawtick_tb.tcl loop ss` and `loop ff`, the commands of `make loop CORNER=ss` and `CORNER=ff`) on the sources of commit ed9fa24, which has the comparator with a separate latch and the unfiltered bias. Both hold lock within the rows' limits.
 

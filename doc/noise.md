@@ -59,7 +59,7 @@ The row is met at every corner, ss being the worst with 0.39 ps of margin. The s
 
 Earlier attempts, by hand with `make model`: with the previous comparator and the unfiltered bias (commit 3b38ce1), 10.66 / 12.02 / 9.20 ps at tt / ss / ff; with the section IV comparator at 1.5 kOhm and the filtered bias (commit ad5328b), 6.91 ps at tt and 9.75 ps at ss, where the comparator gave 8.80 ps, and the estimate failed at ff because the comparator's path sweep found no operating point.
 
-doc/phase_noise.png shows the phase noise by source at ss from a run before the comparator's noise change (`make phase-noise`, from the model runs of `make model CORNER=...`), and was not redrawn.
+doc/phase_noise.png shows the phase noise by source and in total at ss, the corner with the most jitter, from the model bench's noise folder of `tclsh bench/lawtick_tb.tcl model ss` on the sources of commit 58a3fa8 with the CK latch (7.64 ps, an estimate from device noise and simulated sensitivities). It was drawn by scripts/plot_phase_noise.sh, as `make phase-noise` does from the model runs in build/work/model.
 
 ## Impulse sensitivity
 

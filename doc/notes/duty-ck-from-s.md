@@ -57,3 +57,14 @@ The latch is therefore forced while DCO_EN is low: NLEP, a PMOS in series with Q
 
 Every deck converged at ff with the forced latch, and the currents deck at ff gave the same charging currents as with the previous CK buffer. The kept cell is commit 8aac8ec.
 
+## Result
+
+With the latch forced while DCO_EN is low (NLEP 16 fins, NLE 2 fins, NO1N 3 fins at 40 nm), `tclsh bench/duty_tb.tcl CORNER` on the netlists of commit 8aac8ec read, over the 32 seeds at both targets:
+
+| Corner | lowest CKOUT duty | highest | sigma at 3.0 / 1.5 GHz |
+|---|---|---|---|
+| tt | 48.02 % (seed 8, 3.0 GHz) | 51.81 % (seed 29, 1.5 GHz) | 0.81 / 0.81 % |
+| ss | 47.68 % (seed 8, 3.0 GHz) | 52.47 % (seed 29, 1.5 GHz) | 1.04 / 1.00 % |
+| ff | 48.26 % (seed 8, 3.0 GHz) | 51.46 % (seed 29, 1.5 GHz) | 0.69 / 0.67 % |
+
+duty_low and duty_high are met at every corner. The DCO bench on the same netlists gave the same range and overlap as before the latch (0.998 to 5.203 GHz and 87.5 % at tt, 0.773 to 3.941 GHz and 87.3 % at ss, 1.317 to 6.696 GHz and 87.6 % at ff), since the latch only observes S and R. The whole transistor deck then needed the default solver at ff (doc/notes/loop-ff-operating-point.md), and the duty bench's currents decks at ff fail for 15 seeds instead of 7 (doc/duty.md).
