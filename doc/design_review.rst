@@ -197,7 +197,8 @@ Findings
      - The tworun bench at tt, ss and ff. CI's run of commit e7688ba took
        140 min of CPU on 8 cores, 71 of them in the tworun bench, under the
        budget of about 180 min; it was not repeated on 2 cores (doc/loop.md,
-       notes/loop-cpu.md).
+       notes/loop-cpu.md). The CI run of commit 01a17eb, with the duty bench
+       added, took 197.5 min of CPU, over the budget (doc/duty.md).
    * - 18
      - Presets within half a code let the model and the transistors start up
        to a code apart, which alone reads 28 % at ff.
@@ -225,7 +226,8 @@ Findings
        (notes/bias-noise.md). The noise budget (noise.md) estimates the
        jitter at every corner from device noise and simulated sensitivities.
      - The jitter row from the model bench at tt, ss and ff (CI of commit
-       dbe2175: 6.43 / 7.61 / 5.61 ps, met), with the
+       dbe2175: 6.43 / 7.61 / 5.61 ps; with the CK latch, 6.62 / 7.64 / 5.68 ps
+       in the model bench of commit 3463c8a, met), with the
        charging current's line in phase_noise.png; bench/bias_noise_tb.tcl
        (make bias_noise) and tests/noise_test.tcl; the vref, DCO, DNL and
        model benches after the change. make isf checks the charging

@@ -18,45 +18,46 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
+Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit 01a17eb with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency (range_low) | at most 1.5 GHz | 0.998 GHz | 0.773 GHz | 1.316 GHz | bench/dco_tb.tcl, schematic |
-| Highest frequency (range_high) | at least 3.0 GHz | 5.200 GHz | 3.940 GHz | 6.684 GHz | bench/dco_tb.tcl, schematic |
-| Least band overlap (band_overlap) | at least 20 % | 87.5 % | 87.3 % | 87.5 % | bench/dco_tb.tcl, schematic |
-| Lowest duty cycle (duty_low) | at least 47 % | 48.45 % | 46.83 % (unmet) | 48.76 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
-| Highest duty cycle (duty_high) | at most 53 % | 52.87 % | 52.69 % | 52.60 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz |
+| Lowest frequency (range_low) | at most 1.5 GHz | 0.998 GHz | 0.773 GHz | 1.317 GHz | bench/dco_tb.tcl, schematic |
+| Highest frequency (range_high) | at least 3.0 GHz | 5.203 GHz | 3.941 GHz | 6.696 GHz | bench/dco_tb.tcl, schematic |
+| Least band overlap (band_overlap) | at least 20 % | 87.5 % | 87.3 % | 87.6 % | bench/dco_tb.tcl, schematic |
+| Lowest duty cycle (duty_low) | at least 47 % | 48.02 % | 47.68 % | 48.26 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
+| Highest duty cycle (duty_high) | at most 53 % | 51.81 % | 52.47 % | 51.46 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz |
+| Nominal duty, lower and higher of 3.0 and 1.5 GHz (duty_nominal_low, duty_nominal_high, own rows) | 47 to 53 % | 49.93, 50.03 % | 49.98, 50.13 % | 50.01, 50.06 % | bench/duty_tb.tcl -nominal, schematic, no mismatch |
 | Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic |
 | Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 2.461 ps | 0.304 ps | no figure (failed) | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 2.372 ps | 0.814 ps | no figure (failed) | tworun, settling run |
-| DIV periods without 12 CK periods (lock_count) | 0 | 0 | 0 | no figure (failed) | tworun, transistor run, schematic |
-| Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | no figure (failed) | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | 1.575 mW | 1.328 mW (not a row) | no figure (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
-| Model against transistors (model_agreement) | at most 20 % | 14.31 % | 16.18 % | no figure (failed) | tworun, model and transistor runs |
-| Cold start (cold_start) | at most 20 us | 12.79 us | 13.09 us | 14.40 us | model bench, model |
-| Relock after a ratio change (relock_time) | at most 20 us | 12.59 us | 12.90 us | 13.37 us | model bench, model |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.013 ps | 0.489 ps | 0.009 ps | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 1.811 ps | 1.290 ps | 2.992 ps | tworun, settling run |
+| DIV periods without 12 CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
+| Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.575 mW | 1.336 mW (not a row) | 1.965 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
+| Model against transistors (model_agreement) | at most 20 % | 15.23 % | 19.77 % | 4.25 % | tworun, model and transistor runs |
+| Cold start (cold_start) | at most 20 us | 12.76 us | 14.15 us | 11.61 us | model bench, model |
+| Relock after a ratio change (relock_time) | at most 20 us | 11.47 us | 12.72 us | 11.11 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output edges before lock (model_early_edges) | 0 | 0 | 0 | 0 | model bench, model |
-| Jitter-transfer peaking (peaking) | at most 1 dB | 0.517 dB | 0.517 dB | 0.508 dB | model bench, model |
-| Random jitter (jitter) | at most 8 ps | 6.43 ps | 7.61 ps | 5.61 ps | model bench, an estimate from device noise and simulated sensitivities, not the jitter of a simulated waveform (doc/noise.md) |
-| Random jitter, stretch (jitter_stretch) | at most 6 ps | 6.43 ps (missed) | 7.61 ps (missed) | 5.61 ps | model bench, printed and not gating |
+| Jitter-transfer peaking (peaking) | at most 1 dB | 0.523 dB | 0.522 dB | 0.514 dB | model bench, model |
+| Random jitter (jitter) | at most 8 ps | 6.62 ps | 7.64 ps | 5.68 ps | model bench, an estimate from device noise and simulated sensitivities, not the jitter of a simulated waveform (doc/noise.md) |
+| Random jitter, stretch (jitter_stretch) | at most 6 ps | 6.62 ps (missed) | 7.64 ps (missed) | 5.68 ps | model bench, printed and not gating |
 | Logic bench failures (logic_bench) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Flow slack and routing (flow_setup, flow_hold, flow_route) | | not built | | | |
 | Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.703 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
-| Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 354 | 160 | 466 | model bench, model |
+| Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 350 | 161 | 463 | model bench, model |
 
-With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md). The whole loop at tt still locks (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). The tworun bench's settling run at ss stalls at 27.3 ns with every solver and shunt setting, which is listed in signoff/pending.
+With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md). The whole loop at tt still locks (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Two findings are listed in signoff/pending: the tworun bench's settling run at ss stalls at 27.3 ns with every solver and shunt setting, and the divider bench at ss counts one wrong period at its 7.6 GHz clock, twice the top band there (none at 3.0 GHz). The block benches at the crossings of the specification's ranges are in doc/crossings.md, from runs before the CK latch; their findings and the runs that did not finish are listed in signoff/pending.
 
 The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. At ff the whole transistor deck's operating point comes from ngspice's default solver, because KLU finds none there (doc/notes/loop-ff-operating-point.md).
 
 CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path, and the duty rows are met at every corner over the 32 seeds (doc/duty.md, doc/notes/duty-ck-from-s.md). The project's rows duty_nominal_low and duty_nominal_high hold the duty of the nominal runs alone within the same window, in about half a minute a corner, and the output buffer's planted fault is aimed at them.
 
-CI's CPU time is over the 180 min within which it lands in 120 min on 2 cores: the duty bench takes about 72 min of it at the three corners, 43 of them at ff, where 15 of the 32 seeds' currents decks find no operating point and grind for minutes before their trial runs (doc/duty.md).
+The CI run of commit 01a17eb ended SIGNOFF OPEN (exit 0), with only the flow rows open among the specification's rows and the three faults caught. It took 43 min of wall time on 8 cores and 197.5 min of CPU (11,566 s user and 284 s system), over the 180 min within which CI lands in 120 min on 2 cores; it was not run on 2 cores. The duty bench takes about 72 min of it at the three corners, 43 of them at ff, where 15 of the 32 seeds' currents decks find no operating point and grind for minutes before their trial runs (doc/duty.md).
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 

@@ -43,19 +43,19 @@ The reference buffer, divider and output gate are short estimates from their edg
 
 ## Results
 
-These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from the sign-off run of `.ci/run` on commit dbe2175. The comparator there is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, and VBP is filtered (doc/dco.md).
+These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from the model bench in the sign-off run of `.ci/run` on commit 3463c8a (the run stopped later at the duty bench's time-out at ff; the README gives the figures of the CI run of commit 01a17eb). The comparator is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, CK comes from the set-reset latch, and VBP is filtered (doc/dco.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, total | 6.43 ps | 7.61 ps | 5.61 ps |
-| rj_comparator_ps, comparator | 4.89 ps | 6.19 ps | 3.33 ps |
-| rj_bias_ps, charging current | 3.64 ps | 3.23 ps | 4.16 ps |
-| rj_reset_ps, capacitor reset | 1.63 ps | 2.07 ps | 1.42 ps |
-| rj_tdc_ps, TDC | 1.01 ps | 2.12 ps | 0.45 ps |
-| rj_fine_ps, fine code | 0.70 ps | 0.50 ps | 0.96 ps |
-| Vn of the comparator | 0.440 mV | 0.513 mV | 0.314 mV |
+| rj_ps, total | 6.62 ps | 7.64 ps | 5.68 ps |
+| rj_comparator_ps, comparator | 4.99 ps | 6.22 ps | 3.36 ps |
+| rj_bias_ps, charging current | 3.82 ps | 3.25 ps | 4.21 ps |
+| rj_reset_ps, capacitor reset | 1.68 ps | 2.08 ps | 1.43 ps |
+| rj_tdc_ps, TDC | 1.02 ps | 2.12 ps | 0.45 ps |
+| rj_fine_ps, fine code | 0.71 ps | 0.51 ps | 0.97 ps |
+| Vn of the comparator | 0.439 mV | 0.513 mV | 0.314 mV |
 
-The row is met at every corner, ss being the worst with 0.39 ps of margin. The stretch row (6 ps) is missed at tt and ss. The comparator leads at tt and ss, and the charging current at ff, where the fine bias mirror, which has no filter, gives about half of it.
+The row is met at every corner, ss being the worst with 0.36 ps of margin. The stretch row (6 ps) is missed at tt and ss. The comparator leads at tt and ss, and the charging current at ff, where the fine bias mirror, which has no filter, gives about half of it. Before the CK latch, the CI run of commit dbe2175 gave 6.43 / 7.61 / 5.61 ps.
 
 Earlier attempts, by hand with `make model`: with the previous comparator and the unfiltered bias (commit 3b38ce1), 10.66 / 12.02 / 9.20 ps at tt / ss / ff; with the section IV comparator at 1.5 kOhm and the filtered bias (commit ad5328b), 6.91 ps at tt and 9.75 ps at ss, where the comparator gave 8.80 ps, and the estimate failed at ff because the comparator's path sweep found no operating point.
 
