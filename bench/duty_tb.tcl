@@ -270,7 +270,6 @@ if {[catch {
     set run [file join $dir nominal]
     file mkdir $run
     set nominal_currents [currents [dco::run_deck $run currents.sp {deck nominal 0 0 [current_control] 0}]]
-    set currents_nodeset [nominal_nodeset [file join $run op] 0 0 0]
     set pairs {}
     foreach frequency $targets {
         lassign [code_for $nominal_currents [current_for $frequency]] band fine
@@ -325,7 +324,9 @@ if {$nominal_only} {
     exit 0
 }
 
-# Run every seed at each target
+# Run every seed at each target, each currents deck starting from the
+# nominal one's operating point
+if {[catch {nominal_nodeset [file join $dir nominal op] 0 0 0} currents_nodeset]} { fail "nominal: $currents_nodeset" }
 set runs {}
 set errors {}
 foreach seed $seeds {

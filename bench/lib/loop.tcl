@@ -285,8 +285,7 @@ proc loop::transistor_deck {vvp settings} {
 # finds no operating point with 10 GOhm or none. Each setting names the
 # linear solver too. At ff the whole transistor deck finds no operating point
 # by source stepping with KLU, with 1 GOhm or 100 MOhm, and finds it with the
-# default solver (Sparse 1.3), which pivots for accuracy at every step
-# (doc/notes/loop-ff-operating-point.md). That run then takes about a fifth
+# default solver (Sparse 1.3; doc/notes/loop-ff-operating-point.md). That run then takes about a fifth
 # longer. Source stepping is tried before gmin stepping, which takes minutes
 # to fail there.
 proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
@@ -303,10 +302,7 @@ proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
             return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}] $setting]
         }
         lappend failures "$setting: $log"
-        # A transient that stalls is tried again with the next setting too.
-        # With the wire load doubled at ss the settling deck stalled at
-        # 27.3 ns with every setting (doc/wire_load.md).
-        if {![regexp {operating point|op failed|gmin|source stepping|singular|Timestep too small} $log]} break
+        if {![regexp {operating point|op failed|gmin|source stepping|singular} $log]} break
     }
     error "loop: $name failed: [join $failures {; }]"
 }
