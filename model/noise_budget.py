@@ -15,8 +15,8 @@ REQUIRED = {
     "g": float, "kp": float, "ki": float, "delay": int,
     "alpha": float, "vn_v": float, "slope_v_s": float,
     "current_a": float, "capacitance_f": float, "kdco_hz": float,
-    "tau_s": float, "thresholds_s": list, "bias_density": list,
-    "reference_s": float, "divider_s": float, "gate_s": float,
+    "tau_s": float, "thresholds_s": list, "bias_relative_density": list,
+    "fine_target": float, "reference_s": float, "divider_s": float, "gate_s": float,
     "seed": int, "cycles": int,
 }
 
@@ -56,14 +56,14 @@ def read_input(path):
     for key in ("ki", "vn_v", "kdco_hz", "reference_s", "divider_s", "gate_s", "delay"):
         if values[key] < 0:
             raise ValueError(f"{path}: {key} must not be negative")
-    curve = values["bias_density"]
+    curve = values["bias_relative_density"]
     if len(curve) < 4 or len(curve) % 2:
-        raise ValueError(f"{path}: bias_density needs pairs of frequency and density")
+        raise ValueError(f"{path}: bias_relative_density needs pairs of frequency and density")
     frequency = np.array(curve[0::2])
     if np.any(np.diff(frequency) <= 0) or np.any(np.array(curve[1::2]) < 0):
-        raise ValueError(f"{path}: bias_density frequencies must rise and densities be positive")
+        raise ValueError(f"{path}: bias_relative_density frequencies must rise and densities be positive")
     if frequency[0] > BAND[0] or frequency[-1] < BAND[1]:
-        raise ValueError(f"{path}: bias_density covers {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
+        raise ValueError(f"{path}: bias_relative_density covers {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
     if len(values["thresholds_s"]) != 16 or np.any(np.diff(values["thresholds_s"]) < 0):
         raise ValueError(f"{path}: thresholds_s needs 16 rising TDC thresholds")
     return values
@@ -102,10 +102,10 @@ def reset_sigma(values):
 
 
 def bias_spectrum(values, f):
-    curve = np.array(values["bias_density"])
+    # The density is df/f from the bias deck already, and time error x integrates -df/f
+    curve = np.array(values["bias_relative_density"])
     density = np.exp(np.interp(np.log(f), np.log(curve[0::2]), np.log(np.maximum(curve[1::2], 1e-300))))
-    # df/f = di/I, and time error x integrates -df/f
-    return (density / values["current_a"]) ** 2 / (2.0 * np.pi * f) ** 2
+    return density ** 2 / (2.0 * np.pi * f) ** 2
 
 
 def dco_spectra(values, f):
@@ -172,6 +172,58 @@ def simulate(values, increments, quantise):
     return leads - leads.mean(), errors - errors.mean()
 
 
+# Quantised loop with every source, rounded as the product rounds
+#
+# The DCO's own noise, the TDC's codes, the fine code rounded to whole codes
+# about its fractional target, the reference and divider edges and the gate
+# all act in one run. Returns the time error of CK at each reference edge in
+# seconds.
+def simulate_all(values, increments, edges):
+    tau = values["tau_s"]
+    thresholds = list(values["thresholds_s"])
+    g, kp, ki = values["g"], values["kp"], values["ki"]
+    target = values["fine_target"]
+    centre = 0.5 * (thresholds[7] + thresholds[8])
+    pending = [math.floor(target + 0.5)] * (1 + values["delay"])
+    integral = target
+    phase = 0.0
+    phases = np.empty(len(increments))
+    reading = (edges["divider"] - edges["reference"]).tolist()
+    for n, increment in enumerate(increments.tolist()):
+        phases[n] = phase
+        fine = pending.pop(0)
+        error = 8 - bisect.bisect_right(thresholds, centre + phase + reading[n])
+        integral += ki * error
+        pending.append(math.floor(integral + kp * error + 0.5))
+        phase += tau * g * (fine - target) + increment
+    output = phases + edges["gate"]
+    return output - output.mean()
+
+
+def edge_noise(values):
+    # White edges, one sample a reference cycle. The gate acts at every CK
+    # edge, so only its share below fref / 2 is drawn.
+    cycles = values["cycles"]
+    random = np.random.default_rng([values["seed"], 1])
+    gate = values["gate_s"] * math.sqrt(values["fref_hz"] / values["f0_hz"])
+    return {
+        "reference": values["reference_s"] * random.standard_normal(cycles),
+        "divider": values["divider_s"] * random.standard_normal(cycles),
+        "gate": gate * random.standard_normal(cycles),
+    }
+
+
+def loop_simulation(values, increments):
+    output = simulate_all(values, increments, edge_noise(values))
+    return math.sqrt(integrate(*periodogram(output, values["fref_hz"])))
+
+
+def larger(sum_ps, loop_ps):
+    if not (math.isfinite(sum_ps) and math.isfinite(loop_ps)) or sum_ps < 0 or loop_ps < 0:
+        raise ValueError(f"jitter figures {sum_ps} and {loop_ps} are not both finite and positive")
+    return max(sum_ps, loop_ps)
+
+
 def periodogram(series, rate):
     window = np.hanning(len(series))
     spectrum = np.abs(np.fft.rfft(series * window)) ** 2 * 2.0 / (rate * np.sum(window ** 2))
@@ -202,7 +254,7 @@ def tdc_term(values):
     spectrum = spectrum * reference_transfer(values, f)
     quantised = integrate(*periodogram(leads, fref))
     linear = integrate(*periodogram(simulate(values, increments, False)[0], fref))
-    return (f, spectrum), math.sqrt(quantised), math.sqrt(linear)
+    return (f, spectrum), math.sqrt(quantised), math.sqrt(linear), loop_simulation(values, increments)
 
 
 def smooth(f, spectrum, grid, ratio=1.1):
@@ -218,15 +270,18 @@ def smooth(f, spectrum, grid, ratio=1.1):
 def budget(values):
     f = frequency_grid()
     spectra = output_spectra(values, f)
-    (tdc_f, tdc_spectrum), quantised, linear = tdc_term(values)
+    (tdc_f, tdc_spectrum), quantised, linear, whole = tdc_term(values)
     variance = {name: integrate(f, spectrum) for name, spectrum in spectra.items()}
     variance["tdc"] = integrate(tdc_f, tdc_spectrum)
     spectra["tdc"] = smooth(tdc_f, tdc_spectrum, f)
     figures = {f"rj_{name}_ps": math.sqrt(v) * 1e12 for name, v in variance.items()}
     figures["rj_dco_ps"] = math.sqrt(sum(variance[name] for name in ("comparator", "reset", "bias"))) * 1e12
     figures["rj_dco_sim_ps"] = linear * 1e12
-    figures["rj_loop_sim_ps"] = quantised * 1e12
-    figures["rj_ps"] = math.sqrt(sum(variance.values())) * 1e12
+    figures["rj_loop_dco_sim_ps"] = quantised * 1e12
+    figures["rj_loop_sim_ps"] = whole * 1e12
+    figures["rj_sum_ps"] = math.sqrt(sum(variance.values())) * 1e12
+    figures["rj_ps"] = larger(figures["rj_sum_ps"], figures["rj_loop_sim_ps"])
+    figures["rj_seed"] = values["seed"]
     figures["sigma_comparator_ps"] = comparator_sigma(values) * 1e12
     figures["sigma_reset_ps"] = reset_sigma(values) * 1e12
     return figures, f, spectra
@@ -276,7 +331,7 @@ def main(argv):
     figures, f, spectra = budget(values)
     write_curves(argv[1], values, f, spectra)
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 

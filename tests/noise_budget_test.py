@@ -26,7 +26,7 @@ def case(name):
 def quiet(values, **changes):
     # Every source off but those named
     result = dict(values, vn_v=0.0, kdco_hz=0.0, reference_s=0.0, divider_s=0.0, gate_s=0.0,
-                  capacitance_f=1.0, bias_density=[1e3, 0.0, 1e9, 0.0])
+                  capacitance_f=1.0, bias_relative_density=[1e3, 0.0, 1e9, 0.0])
     result.update(changes)
     return result
 
@@ -50,11 +50,11 @@ class Spectra(unittest.TestCase):
         self.assertAlmostEqual(budget.phase_noise_dbc(spectrum, 3e9)[0], 10 * math.log10(2.7e-8), places=3)
 
     def test_current_noise_matches_period_jitter(self):
-        # White di/I of d gives the same spectrum as sigma^2 = d^2 / (2 f0) a period
-        density = 10e-12
-        values = quiet(self.values, bias_density=[1e3, density, 1e9, density])
+        # White df/f of d gives the same spectrum as sigma^2 = d^2 / (2 f0) a period
+        density = 8e-8
+        values = quiet(self.values, bias_relative_density=[1e3, density, 1e9, density])
         f = np.array([1e5, 1e7])
-        sigma = density / values["current_a"] / math.sqrt(2.0 * values["f0_hz"])
+        sigma = density / math.sqrt(2.0 * values["f0_hz"])
         ratio = budget.bias_spectrum(values, f) / budget.white_fm(sigma, values["f0_hz"], f)
         self.assertTrue(np.allclose(ratio, 1.0, rtol=1e-9))
 
@@ -112,6 +112,67 @@ class Loop(unittest.TestCase):
         self.assertEqual(first["rj_tdc_ps"], second["rj_tdc_ps"])
 
 
+class WholeLoop(unittest.TestCase):
+    def setUp(self):
+        # Codes a hundred times finer than tau keep the TDC linear, and a tenth
+        # of g with ten times the filter gains keeps the rounding small
+        values = budget.read_input(case("noise_budget_tt.txt"))
+        self.values = dict(values, tau_s=values["tau_s"] * 1e-2,
+                           thresholds_s=[t * 1e-2 for t in values["thresholds_s"]], cycles=1 << 16,
+                           g=values["g"] / 10, kp=values["kp"] * 10, ki=values["ki"] * 10, fine_target=0.0)
+
+    def whole_and_term(self, name, **changes):
+        figures = budget.budget(quiet(self.values, **changes))[0]
+        return figures["rj_loop_sim_ps"], figures[f"rj_{name}_ps"]
+
+    def test_reference_edges(self):
+        whole, term = self.whole_and_term("reference", reference_s=0.05e-12)
+        self.assertAlmostEqual(whole / term, 1.0, delta=0.05)
+
+    def test_divider_edges(self):
+        whole, term = self.whole_and_term("divider", divider_s=0.05e-12)
+        self.assertAlmostEqual(whole / term, 1.0, delta=0.05)
+
+    def test_gate_edges(self):
+        whole, term = self.whole_and_term("gate", gate_s=0.05e-12)
+        self.assertAlmostEqual(whole / term, 1.0, delta=0.05)
+
+    def test_fine_code_between_codes(self):
+        # With no noise the loop rests on a whole code, and dithers between two otherwise
+        values = quiet(self.values, g=0.2, kp=0.7, ki=0.0075)
+        on_code = budget.budget(values)[0]["rj_loop_sim_ps"]
+        between = budget.budget(dict(values, fine_target=0.37))[0]["rj_loop_sim_ps"]
+        print(f"fine code dither: {on_code:.2e} ps on a code, {between:.2e} ps between codes", flush=True)
+        self.assertGreater(between, 1e-3)
+        self.assertGreater(between, 100 * on_code)
+
+    def test_dead_zone_lifts_the_figure(self):
+        # A TDC of the real tau makes the whole loop exceed the sum
+        values = budget.read_input(case("noise_budget_tt.txt"))
+        values = quiet(dict(values, cycles=1 << 15), vn_v=0.1e-3)
+        figures = budget.budget(values)[0]
+        self.assertGreater(figures["rj_loop_sim_ps"], figures["rj_sum_ps"])
+        self.assertEqual(figures["rj_ps"], figures["rj_loop_sim_ps"])
+
+
+class Larger(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(budget.larger(6.6, 8.1), 8.1)
+        self.assertEqual(budget.larger(8.1, 6.6), 8.1)
+
+    def test_not_a_number(self):
+        with self.assertRaises(ValueError):
+            budget.larger(float("nan"), 6.6)
+        with self.assertRaises(ValueError):
+            budget.larger(6.6, -1.0)
+
+    def test_budget_takes_the_larger(self):
+        values = dict(budget.read_input(case("noise_budget_tt.txt")), cycles=1 << 14)
+        figures = budget.budget(values)[0]
+        self.assertEqual(figures["rj_ps"], max(figures["rj_sum_ps"], figures["rj_loop_sim_ps"]))
+        self.assertEqual(figures["rj_seed"], values["seed"])
+
+
 class Worst(unittest.TestCase):
     def test_both_orders(self):
         low, high = case("noise_budget_result_low.txt"), case("noise_budget_result_high.txt")
@@ -136,8 +197,12 @@ class Inputs(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "slope_v_s"):
             budget.read_input(case("noise_budget_missing.txt"))
 
+    def test_old_current_density(self):
+        with self.assertRaisesRegex(ValueError, "unknown key 'bias_density'"):
+            budget.read_input(case("noise_budget_current_density.txt"))
+
     def test_bias_short_of_band(self):
-        with self.assertRaisesRegex(ValueError, "bias_density"):
+        with self.assertRaisesRegex(ValueError, "bias_relative_density"):
             budget.read_input(case("noise_budget_short_bias.txt"))
 
     def test_absent_file(self):

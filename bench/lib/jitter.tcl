@@ -355,7 +355,7 @@ proc jitter::run_budget {dir input} {
         }
         dict set figures $name $value
     }
-    foreach name {rj_ps rj_comparator_ps rj_reset_ps rj_bias_ps rj_fine_ps rj_tdc_ps rj_reference_ps rj_divider_ps rj_gate_ps} {
+    foreach name {rj_ps rj_sum_ps rj_loop_sim_ps rj_seed rj_comparator_ps rj_reset_ps rj_bias_ps rj_fine_ps rj_tdc_ps rj_reference_ps rj_divider_ps rj_gate_ps} {
         if {![dict exists $figures $name]} { error "jitter: the noise budget printed no $name" }
     }
     return $figures
@@ -393,18 +393,25 @@ proc jitter::estimate {dir corner osc tdc_points tdc_file band fine g kp ki prog
     }
     set vn [expr {sqrt([measure::mean $squares])}]
 
-    # Charging current noise at IOUT
-    set density [noise::charging_current [file join $dir bias] $corner $band $fine $bias_frequencies]
+    # Frequency noise of the charging current and VREF's threshold together
+    set td [dict get $osc td]
+    set factor [expr {1.0 - $td * [dict get $bias frequency]}]
+    set density [noise::frequency_noise [file join $dir bias] $corner $band $fine $factor $bias_frequencies]
     if {[llength $density] != 2 * [llength $bias_frequencies]} {
-        error "jitter: the charging current's noise has [llength $density] values for [llength $bias_frequencies] frequencies"
+        error "jitter: the frequency noise has [llength $density] values for [llength $bias_frequencies] frequencies"
     }
     foreach {f d} $density {
         if {![string is double -strict $f] || ![string is double -strict $d] || $d < 0} {
-            error "jitter: the charging current's noise holds '$f $d'"
+            error "jitter: the frequency noise holds '$f $d'"
         }
     }
-    {*}$progress [format "charging current noise at IOUT: %.2f pA/rtHz at 10 kHz, %.2f pA/rtHz at 10 MHz" \
-        [expr {[density_at $density 1e4] * 1e12}] [expr {[density_at $density 1e7] * 1e12}]]
+    set alone [noise::charging_current [file join $dir current] $corner $band $fine {1e4 1e7}]
+    {*}$progress [format "frequency noise df/f with 1 - Td f = %.3f (Td %.1f ps): %.3g /rtHz at 10 kHz, %.3g /rtHz at 10 MHz; current alone %.2f and %.2f pA/rtHz" \
+        $factor [expr {$td * 1e12}] [density_at $density 1e4] [density_at $density 1e7] \
+        [expr {[lindex $alone 1] * 1e12}] [expr {[lindex $alone 3] * 1e12}]]
+
+    # Fractional fine code that puts the DCO at 3.0 GHz, about the lock code
+    set target [expr {[model::fine_for $osc $band 3.0e9] - $fine}]
 
     # Edges of the reference, divider and gate, from their edge rates
     set edges [tdc_edges $tdc_file $vdd]
@@ -421,16 +428,19 @@ proc jitter::estimate {dir corner osc tdc_points tdc_file band fine g kp ki prog
     set input [dict create corner $corner temp_c $temp f0_hz 3.0e9 fref_hz [expr {1.0 / [dict get $osc tref]}] \
         g $g kp $kp ki $ki delay 0 alpha $alpha vn_v $vn slope_v_s [dict get $bias slope] \
         current_a [dict get $bias current] capacitance_f [dict get $bias capacitance] kdco_hz $kdco \
-        tau_s $tau thresholds_s [tdc_thresholds $tdc_points $tau] bias_density $density \
+        tau_s $tau thresholds_s [tdc_thresholds $tdc_points $tau] bias_relative_density $density fine_target $target \
         reference_s $reference divider_s $divider gate_s $gate seed $seed cycles $cycles]
     set path [file join $dir budget_input.txt]
     write_input $path $input
     set figures [run_budget $dir $path]
     dict set figures vn_mv [expr {$vn * 1e3}]
     dict set figures ramp_slope_v_ns [expr {[dict get $bias slope] * 1e-9}]
-    {*}$progress [format "jitter estimate (model, device noise and simulated sensitivities): %.2f ps rms, of which comparator %.2f, charging current %.2f, reset %.2f, TDC %.2f, fine code %.2f ps" \
-        [dict get $figures rj_ps] [dict get $figures rj_comparator_ps] [dict get $figures rj_bias_ps] \
-        [dict get $figures rj_reset_ps] [dict get $figures rj_tdc_ps] [dict get $figures rj_fine_ps]]
+    {*}$progress [format "jitter estimate (model, device noise and simulated sensitivities): %.2f ps rms, the larger of the sum %.2f and the quantised loop with every source %.2f (seed %d)" \
+        [dict get $figures rj_ps] [dict get $figures rj_sum_ps] [dict get $figures rj_loop_sim_ps] [dict get $figures rj_seed]]
+    {*}$progress [format "sum by source: comparator %.2f, charging current and threshold %.2f, reset %.2f, TDC %.2f, fine code %.2f, reference %.2f, divider %.2f, gate %.2f ps" \
+        [dict get $figures rj_comparator_ps] [dict get $figures rj_bias_ps] [dict get $figures rj_reset_ps] \
+        [dict get $figures rj_tdc_ps] [dict get $figures rj_fine_ps] [dict get $figures rj_reference_ps] \
+        [dict get $figures rj_divider_ps] [dict get $figures rj_gate_ps]]
     return $figures
 }
 

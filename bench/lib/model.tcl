@@ -1291,7 +1291,8 @@ proc model::step_check {values result step_cycle g gains} {
 # Print the figures as "name = value" lines, in a fixed order
 proc model::report {figures} {
     set order {coldstart_us relock_us relock_cold_starts restart_gate_lead_ns disable_gate_lead_ns runts
-        edges_before_lock peaking_db peaking_n6_db rj_ps rj_dco_ps rj_comparator_ps rj_bias_ps rj_reset_ps
+        edges_before_lock peaking_db peaking_n6_db rj_ps rj_sum_ps rj_loop_sim_ps rj_seed rj_loop_dco_sim_ps
+        rj_dco_ps rj_comparator_ps rj_bias_ps rj_reset_ps
         rj_tdc_ps rj_fine_ps rj_reference_ps rj_divider_ps rj_gate_ps logic_g g_error_pct step_steps step_error_pct
         step_resolution_pct step_undershoot_pct step_undershoot_loop_pct fine_margin_codes drift_lock_losses
         fu_mhz dfi_khz td_ps tau_ps zero_ps kdco_mhz block_g drift_cold_high_mhz drift_hot_low_mhz

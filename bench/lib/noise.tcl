@@ -15,6 +15,7 @@ namespace eval noise {
         ladder    {*.xbias.rtop *.xbias.rbot *.xbias.nls}
         fine_bias {*.xidac.nfb*}
         dac       {*.xidac.*}
+        load      {*.xddlc.* *.xcore.*}
         other     {*}
     }
 }
@@ -23,13 +24,13 @@ namespace eval noise {
 #
 # Vout holds IOUT, and the noiseless Hsense turns its current into a voltage,
 # so the output density in V/rtHz is the current density in A/rtHz.
-proc noise::idac_body {corner band fine} {
+proc noise::idac_body {corner band fine {cells {idac vref_bias}}} {
     variable drain
     if {![string is integer -strict $band] || ![string is integer -strict $fine]
         || $band < 0 || $band > 31 || $fine < 0 || $fine > 1023} {
         error "noise: code $band/$fine is out of range"
     }
-    set lines [list [spice::netlist_include {idac vref_bias}] "Vdd vdd 0 {vdd} ac 1" \
+    set lines [list [spice::netlist_include $cells] "Vdd vdd 0 {vdd} ac 1" \
         "Xbias vdd vref vbp vdd 0 vref_bias"]
     set pins {}
     for {set k 4} {$k >= 0} {incr k -1} {
@@ -44,14 +45,100 @@ proc noise::idac_body {corner band fine} {
     return [join $lines \n]
 }
 
+# Deck of idac_body with VREF loaded by the comparator as in the DCO
+#
+# The comparator's own noise is counted apart, so only its coupling into VREF
+# shows here. Both capacitor nodes are held low, where the latch has one
+# state and the operating point needs no help.
+proc noise::threshold_body {corner band fine} {
+    set lines [list [idac_body $corner $band $fine {idac vref_bias ddlc dco_core}] \
+        "Ven en 0 {vdd}" "Vv1 v1 0 0" "Vv2 v2 0 0" \
+        "Xddlc v1 v2 vref s r en vbp vdd 0 ddlc" \
+        "Xcore core_iout s r en ck v1 v2 vdd 0 dco_core" "Vcore core_iout 0 {0.6 * vdd}"]
+    return [join $lines \n]
+}
+
+# DC current in Vout and the level of VREF of a body
+proc noise::operating_point {dir name corner body} {
+    set deck [join [list "* Operating point, $name" [spice::header $corner] $body ".options @SETTINGS@" \
+        ".control" "op" "let output_current = i(vout)" "let reference_level = v(vref)" \
+        "print output_current reference_level" "echo analysis_done" ".endc" ".end"] \n]
+    file mkdir $dir
+    set values [spice::values [dco::run_deck $dir ${name}_op.sp {set deck}]]
+    foreach key {output_current reference_level} {
+        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+            error "noise: the operating point of $name printed no $key"
+        }
+    }
+    set current [dict get $values output_current]
+    set level [dict get $values reference_level]
+    if {$current == 0 || $level <= 0} { error "noise: $name holds [format %g $current] A at VREF [format %g $level] V" }
+    return [dict create current $current vref $level]
+}
+
+# Relative frequency noise of a DCO whose current and threshold share noise
+#
+# The period is 2 C VREF / I + Td, so df/f = (1 - Td f) (dI/I - dVREF/VREF).
+# A noiseless B source forms that sum from the held current and V(VREF),
+# weighted from the operating point. Returns the sweeps' results as analyse
+# does, each in 1/rtHz, with vref added.
+proc noise::relative_analyse {dir name corner body factor sweeps} {
+    if {![string is double -strict $factor] || $factor <= 0 || $factor > 1} {
+        error "noise: delay factor '$factor' is not in (0, 1]"
+    }
+    set point [operating_point $dir $name $corner $body]
+    set current [dict get $point current]
+    set level [dict get $point vref]
+    set combine [format "Brel rel 0 v = %.9e * v(sense) - %.9e * v(vref)" \
+        [expr {$factor / $current}] [expr {$factor / $level}]]
+    set results {}
+    foreach result [analyse $dir $name $corner "$body\n$combine" $sweeps rel] {
+        if {abs([dict get $result current] / $current - 1.0) > 1e-4} {
+            error "noise: $name moved from its operating point between runs"
+        }
+        dict set result vref $level
+        lappend results $result
+    }
+    return $results
+}
+
+# Relative frequency noise of the DCO at one code, VREF's threshold included
+#
+# Returns {f1 d1 f2 d2 ...}, each density df/f in 1/rtHz.
+proc noise::frequency_noise {dir corner band fine factor frequencies} {
+    if {[llength $frequencies] == 0} { error "noise: no frequency asked" }
+    set sweeps {}
+    foreach f $frequencies {
+        if {![string is double -strict $f] || $f <= 0} { error "noise: frequency '$f' is not a positive number" }
+        lappend sweeps [list lin 1 $f $f]
+    }
+    set results [relative_analyse $dir frequency $corner [threshold_body $corner $band $fine] $factor $sweeps]
+    set pairs {}
+    foreach f $frequencies result $results {
+        check_sum $result
+        set got [lindex [dict get $result frequency] 0]
+        if {abs($got / $f - 1.0) > 1e-6} { error "noise: asked for $f Hz, the analysis ran at $got Hz" }
+        lappend pairs $f [lindex [dict get $result total] 0]
+    }
+    return $pairs
+}
+
+# Spectrum of the relative frequency noise, with groups and flicker share
+proc noise::frequency_spectrum {dir corner band fine factor {start 1e3} {stop 1e9} {points 10}} {
+    set result [lindex [relative_analyse $dir frequency_spectrum $corner [threshold_body $corner $band $fine] \
+        $factor [list [list dec $points $start $stop]]] 0]
+    return [spectrum_parts $result]
+}
+
 # Write and run a noise deck, one analysis for each sweep
 #
 # body holds the circuit, with an input source Vdd that has an AC value and
 # the held output Vout. Each sweep is an ngspice noise sweep such as
 # {dec 10 1e3 1e9}. Returns a list with one dict a sweep: frequency, total,
-# flicker and one density list for each device (devices), in A/rtHz, and the
-# DC output current (current) in A.
-proc noise::analyse {dir name corner body sweeps} {
+# flicker and one density list for each device (devices), in A/rtHz at the
+# default output node sense, and the DC output current (current) in A.
+proc noise::analyse {dir name corner body sweeps {output sense}} {
+    if {![regexp {^\w+$} $output]} { error "noise: output node '$output' is not a node name" }
     set lines [list "* Output noise current, $name" [spice::header $corner] $body \
         "Hsense sense 0 Vout 1" ".options @SETTINGS@" ".control" "set wr_vecnames" "set wr_singlescale" \
         "op" "let output_current = i(vout)" "print output_current"]
@@ -66,7 +153,7 @@ proc noise::analyse {dir name corner body sweeps} {
             || $points < 1 || $start <= 0 || $stop < $start} {
             error "noise: sweep '$sweep' is not {dec|lin|oct points start stop}"
         }
-        lappend lines "noise v(sense) vdd $sweep 1" "setplot noise$plot" "wrdata ${name}_$index.txt all"
+        lappend lines "noise v($output) vdd $sweep 1" "setplot noise$plot" "wrdata ${name}_$index.txt all"
         incr plot [expr {$start == $stop ? 1 : 2}]
         incr index
     }
@@ -223,6 +310,11 @@ proc noise::charging_current {dir corner band fine frequencies} {
 proc noise::charging_spectrum {dir corner band fine {start 1e3} {stop 1e9} {points 10}} {
     set result [lindex [analyse $dir spectrum $corner [idac_body $corner $band $fine] \
         [list [list dec $points $start $stop]]] 0]
+    return [spectrum_parts $result]
+}
+
+# Add white share and groups to one sweep's result, dropping the devices
+proc noise::spectrum_parts {result} {
     check_sum $result
     set white {}
     foreach total [dict get $result total] flicker [dict get $result flicker] {
