@@ -99,6 +99,54 @@ test corner-short "spectra of unequal length fail" -body {
     noise::flicker_corner {1 2 3} {1 1} {1 1 1}
 } -returnCodes error -match glob -result {*unequal*}
 
+# Current and threshold read together
+#
+# VREF sits at vdd / 2 between two 10 kOhm resistors, and the held current
+# follows it as the body asks. Each case asks the same sweep.
+proc threshold_body {current} {
+    return "Vdd vdd 0 {vdd} ac 1\nR1 vdd vref 10k\nR2 vref 0 10k\n$current\nVout held 0 0.3"
+}
+proc threshold_density {name current {factor 1.0}} {
+    set result [lindex [noise::relative_analyse $::work $name tt [threshold_body $current] $factor {{lin 1 1e6 1e6}}] 0]
+    noise::check_sum $result
+    return [lindex [dict get $result total] 0]
+}
+set lone [expr {[resistor_density 5e3] * 5e3 / ([spice::vdd tt] / 2.0)}]
+
+test threshold-alone "VREF alone gives its own relative noise" -body {
+    near [threshold_density alone "Icur 0 held 0.2m"] $lone 0.02
+} -result 1
+
+test threshold-equal "equal relative noise on I and VREF cancels" -body {
+    expr {[threshold_density equal "Gcur 0 held vref 0 1m"] < 0.01 * $lone}
+} -result 1
+
+test threshold-swapped "a current that falls as VREF rises doubles the noise" -body {
+    near [threshold_density swapped "Gcur 0 held vdd vref 1m"] [expr {2.0 * $lone}] 0.02
+} -result 1
+
+test threshold-factor "the delay factor scales the output" -body {
+    near [threshold_density factor "Icur 0 held 0.2m" 0.7] [expr {0.7 * $lone}] 0.02
+} -result 1
+
+test threshold-bad-factor "a delay factor outside (0, 1] fails before any run" -body {
+    threshold_density bad "Icur 0 held 0.2m" 1.3
+} -returnCodes error -match glob -result {*not in (0, 1]*}
+
+test threshold-no-vref "a body without VREF fails" -body {
+    noise::relative_analyse $work novref tt "Vdd vdd 0 {vdd} ac 1\nR1 vdd held 10k\nVout held 0 0.3" 1.0 {{lin 1 1e6 1e6}}
+} -returnCodes error -match glob -result {*v(vref)*invalid*}
+
+test threshold-bad-code "a code out of range fails before any run" -body {
+    noise::frequency_noise $work tt 11 1024 0.8 {1e6}
+} -returnCodes error -match glob -result {*out of range*}
+
+test threshold-load-group "the comparator's devices land in load" -body {
+    set result [dict create frequency {1e6} devices [dict create n.xddlc.nr1 {3.0} n.xbias.rtop {4.0}]]
+    set groups [noise::by_group $result]
+    list [lindex [dict get $groups load] 0] [lindex [dict get $groups ladder] 0]
+} -result {3.0 4.0}
+
 # Jitter through the loop
 test jitter-open "white noise with no loop gives its closed form" -body {
     set pairs {1e3 1e-11 1e9 1e-11}
