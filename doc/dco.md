@@ -6,7 +6,7 @@ With the switching delay Td per cycle, the frequency is
 
 f_actual = f_ideal / (1 + Td f_ideal), with f_ideal = I / (2 C VREF).
 
-vref_bias forces VREF across Rb, and the DAC mirrors VREF/Rb. I is then a multiple of VREF/Rb, so f_ideal depends on the product of Rb and C and not on VDD or the thresholds, to first order.
+vref_bias forces VREF across Rb, and the DAC mirrors VREF/Rb. At DC and below the bias loop's bandwidth, I is then a multiple of VREF/Rb, so f_ideal depends on the product of Rb and C and not on VDD or the thresholds, to first order. A faster change of VREF does not reach I, so it is not cancelled.
 
 ## Ports
 
@@ -40,7 +40,7 @@ Every fine source is one fin per LSB at 5.12 um, biased from its own diode (VBPF
 
 vref_bias divides VDD by 3/8 with a 70 kOhm ladder (10 uA) onto 2 pF. A PMOS-input amplifier drives an internal node VBPI, and VBP follows it through RF (5 MOhm times res_factor) onto CF (10 pF times cap_factor, to VDD). A 4-fin PMOS (NMB1) with its gate at VBP forces VREF across Rb (10.2 kOhm times res_factor), so the RC is the dominant pole of the bias loop and its bandwidth is about 0.2 MHz. The ratio 3/8 is kept because the comparator tails stay in saturation at ss, 0.665 V and -40 C (doc/notes/dco-tail-headroom.md).
 
-The filter keeps the amplifier's, Rb's and NMB1's noise out of the charging current above about 0.2 MHz, far below the PLL's bandwidth of about 6 MHz, and the PLL's own high-pass removes what passes below it. Unlike the ladder's noise, that noise moves I alone and does not cancel in f_ideal (doc/notes/bias-noise.md). Because NMB1 sits behind RF, the bias loop also corrects any DC current into VBP, which through 5 MOhm would otherwise move VBP by millivolts (doc/notes/bias-filter-leakage.md).
+The filter keeps the amplifier's, Rb's and NMB1's noise out of the charging current above about 0.2 MHz, far below the PLL's bandwidth of about 6 MHz, and the PLL's own high-pass removes what passes below it. That noise moves I alone. The ladder's noise cancels in f_ideal only below the bias loop's bandwidth, where the current follows VREF. Above it the current no longer follows, while VREF goes from the ladder (about 16.4 kOhm onto 2 pF and the comparator's input gates) straight to the comparator's reference inputs, so the threshold noise moves the frequency by itself, df/f = -(1 - Td f) dVREF/VREF. The jitter budget counts it with the charging current from one .noise deck (doc/noise.md, doc/notes/bias-noise.md). Because NMB1 sits behind RF, the bias loop also corrects any DC current into VBP, which through 5 MOhm would otherwise move VBP by millivolts (doc/notes/bias-filter-leakage.md).
 
 A bypass across RF (an NMOS of 8 fins and a PMOS of 4) is on while BIAS_EN is low and at start-up. A timer inside the cell opens it: the timer node is cleared while BIAS_EN is low, and once the bias is on a PMOS of 640 nm at VBPI charges 0.4 pF with about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN, after VBP has settled and within the sequencer's bias wait of 250 reference cycles (1 us). The amplifier's tail has 4 fins (about 20 uA) so that it slews CF through the bypass in about 0.25 us. NOFF pulls VBPI to VDD while BIAS_EN is low, and the bypass takes VBP with it. Every device of vref_bias carries VTMC=vt_mismatch, and its netlist defines `.param vt_mismatch=0` as the idac's does.
 
@@ -229,7 +229,7 @@ bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by 
 
 bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the time at which the bias filter's bypass opens (bypass_open_us), the bias supply power, and VBP and the unit current before BIAS_EN rose. The run ends past the bias wait, so that the bypass's opening falls inside it, and fails if the bypass never opens. It takes about five minutes, most of it in the idac of the DCO that loads the bias.
 
-bench/bias_noise_tb.tcl (`make bias_noise CORNER=tt`) measures the charging current's noise with .noise on the default solver. Its deck is vref_bias feeding the idac at the code nearest 3.0 GHz (band 11, fine 502 at tt; 19, 505 at ss; 5, 569 at ff, from the DCO bench with the bias filter), with IOUT held at 0.45 V. It prints the current, the output noise density at 10 kHz, 100 kHz, 1, 10 and 100 MHz, each split by contributor group (the bias filter, the amplifier, Rb, the reference PMOS NMB1, the ladder, the fine bias mirror, the DAC's other devices), the flicker corner (where the summed flicker sources of every device fall to the rest), and the rms jitter of that current alone through the loop's high-pass from 10 kHz to 125 MHz, in total and for each group. It takes about 5 s.
+bench/bias_noise_tb.tcl (`make bias_noise CORNER=tt`) measures the DCO's frequency noise from its charging current and VREF together, with .noise on the default solver. Its deck is vref_bias feeding the idac at the code nearest 3.0 GHz (band 12, fine 462 at tt, 21, 479 at ss and 6, 478 at ff, from the DCO bench with the CK latch), with IOUT held at 0.45 V, and the ddlc with dco_core on S and R loading VREF as in the DCO. A noiseless B source forms (1 - Td f) (dI/I - dVREF/VREF) from the operating point, with Td at 3.0 GHz from the same DCO bench table (59.2, 93.7 and 36.0 ps). The bench prints the current, VREF, the current's own density and the relative frequency noise at 10 kHz, 100 kHz, 1, 10 and 100 MHz, the latter split by contributor group (the bias filter, the amplifier, Rb, the reference PMOS NMB1, the ladder, the fine bias mirror, the DAC's other devices, the comparator's load on VREF), the flicker corner, and the rms jitter through the loop's high-pass from 10 kHz to 125 MHz, in total and for each group.
 
 bench/lib/noise.tcl holds its measurement, which other benches can call at their own corner:
 
@@ -237,6 +237,8 @@ bench/lib/noise.tcl holds its measurement, which other benches can call at their
 |---|---|
 | `noise::charging_current DIR CORNER BAND FINE FREQUENCIES` | {f1 d1 f2 d2 ...}, the idac's output noise current at IOUT in A/rtHz, with vref_bias feeding it, at each frequency asked |
 | `noise::charging_spectrum DIR CORNER BAND FINE ?START STOP POINTS?` | a dict of frequency, total, flicker, white, the groups' densities and the DC current, over a sweep |
+| `noise::frequency_noise DIR CORNER BAND FINE FACTOR FREQUENCIES` | {f1 d1 f2 d2 ...}, the relative frequency noise FACTOR (dI/I - dVREF/VREF) in 1/rtHz, with VREF loaded by the ddlc, at each frequency asked |
+| `noise::frequency_spectrum DIR CORNER BAND FINE FACTOR ?START STOP POINTS?` | as charging_spectrum, for the relative frequency noise, with VREF's level added |
 | `noise::flicker_corner FREQUENCY FLICKER WHITE` | the highest frequency at which flicker reaches the white share, or nothing |
 | `noise::loop_jitter PAIRS CURRENT KP KI FREF DELAY START STOP` | rms time jitter in s of a DCO whose frequency follows the current, through a sampled PI loop with that delay in cycles |
 

@@ -1,6 +1,6 @@
 # Jitter noise budget
 
-The random jitter of the locked loop at 3.0 GHz is an estimate from device noise and simulated sensitivities. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here is the jitter of a simulated waveform. The model bench measures each noise source on the schematic netlists at its corner, in the same run as the loop model, and model/noise_budget.py takes every source through the loop with the gains that calibration chose there and integrates the phase noise from 10 kHz to 125 MHz. The bench prints the total as `rj_ps`, which the specification's jitter row reads, with one line a source.
+The random jitter of the locked loop at 3.0 GHz is an estimate from device noise and simulated sensitivities. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here is the jitter of a simulated waveform. The model bench measures each noise source on the schematic netlists at its corner, in the same run as the loop model, and model/noise_budget.py takes every source through the loop with the gains that calibration chose there and integrates the phase noise from 10 kHz to 125 MHz. The bench prints `rj_ps`, which the specification's jitter row reads, as the larger of the sum of independent terms (`rj_sum_ps`) and a cycle-by-cycle simulation of the quantised loop with every source (`rj_loop_sim_ps`), with one line a source and the simulation's seed (`rj_seed`).
 
 ## Loop
 
@@ -17,7 +17,7 @@ Each source is a one-sided spectrum S_x(f) of time error at CK in s^2/Hz, and th
 | Source | Figure | Taken from | Spectrum before the loop |
 |---|---|---|---|
 | comparator | rj_comparator_ps | .noise of the ddlc at the levels of the DCO's own transient when each input reaches VREF, and the ramp slope S there | white period jitter sigma = alpha sqrt(6) Vn / S, alpha = 1 |
-| charging current | rj_bias_ps | `noise::charging_current` (bench/lib/noise.tcl), .noise of the idac fed by vref_bias at the lock code | S_x = (i_n(f) / I)^2 / (2 pi f)^2 |
+| charging current and threshold | rj_bias_ps | `noise::frequency_noise` (bench/lib/noise.tcl), one .noise deck of vref_bias, the idac at the lock code and the ddlc on VREF | S_x = n(f)^2 / (2 pi f)^2, n = (1 - Td f) (dI/I - dVREF/VREF) |
 | capacitor reset | rj_reset_ps | C (current over the mean ramp slope, parasitics included) and S from the DCO transient | white period jitter sigma = sqrt(2 kT / C) / S |
 | TDC | rj_tdc_ps | fixed-seed simulation of the quantised loop with the TDC run's code boundaries | the TDC's error against a linear TDC, through the low-pass |
 | fine code | rj_fine_ps | fine LSB (Hz) at the lock code, from the model's oscillator | rounding of LSB^2 / 12 a reference cycle, accumulated |
@@ -27,15 +27,37 @@ Each source is a one-sided spectrum S_x(f) of time error at CK in s^2/Hz, and th
 
 A white period jitter sigma a period grows as a random walk of sigma^2 f0 t, so S_x(f) = sigma^2 f0 / (2 pi^2 f^2), and L(f) = f0^3 sigma^2 / f^2 before the loop.
 
-The comparator's noise follows section V of A 1.2-um CMOS Current-Controlled Oscillator, which takes Abidi and Meyer's relation with the circuit's noise referred to one source Vn in series with the capacitor voltage. alpha lies between 0.5 and 1 there, and 1 is taken. The ddlc is held at the DCO run's VREF and VBP, dco_core loads S and R, and the other input sits at its level when the input under test crosses VREF. The cell holds two states below its trip, so a DC sweep first takes it along the cycle's own path: EN rises with both inputs low, the other input rises through its own trip and falls back, and the input under test ramps through VREF. The trip is the first step at which S, R or a node of the cell jumps, and the noise is taken 5 mV below it with every node set to the sweep's values (doc/notes/noise-comparator-branch.md). An AC run there finds the node of most gain from the input (X1 and X2 in the cell measured here), so the method does not depend on the cell's node names. Vn is the output noise at that node, integrated from 10 kHz to 1 THz, over the gain at 10 kHz. The bench fails if the ramp never trips the cell, if S or R leaves the sweep's branch, if no node gains more than 2, or if the output noise has not fallen by 20 dB at 1 THz. The two halves are averaged in power. VREF is held by an ideal source in these runs, so the ladder's noise on the threshold is left out. The .noise runs use the default solver, because KLU breaks .noise.
+The comparator's noise follows section V of A 1.2-um CMOS Current-Controlled Oscillator, which takes Abidi and Meyer's relation with the circuit's noise referred to one source Vn in series with the capacitor voltage. alpha lies between 0.5 and 1 there, and 1 is taken. The ddlc is held at the DCO run's VREF and VBP, dco_core loads S and R, and the other input sits at its level when the input under test crosses VREF. The cell holds two states below its trip, so a DC sweep first takes it along the cycle's own path: EN rises with both inputs low, the other input rises through its own trip and falls back, and the input under test ramps through VREF. The trip is the first step at which S, R or a node of the cell jumps, and the noise is taken 5 mV below it with every node set to the sweep's values (doc/notes/noise-comparator-branch.md). An AC run there finds the node of most gain from the input (X1 and X2 in the cell measured here), so the method does not depend on the cell's node names. Vn is the output noise at that node, integrated from 10 kHz to 1 THz, over the gain at 10 kHz. The bench fails if the ramp never trips the cell, if S or R leaves the sweep's branch, if no node gains more than 2, or if the output noise has not fallen by 20 dB at 1 THz. The two halves are averaged in power. VREF is held by an ideal source in these runs, and its own noise on the threshold is counted in the charging current's line instead. The .noise runs use the default solver, because KLU breaks .noise.
 
-The charging current's density at IOUT becomes frequency noise df/f = di/I. The impulse-sensitivity run below shows that this overstates the DCO's phase noise by 1.3 dB at tt and 2.2 dB at ss, because charge that arrives during the comparator's delay moves the edge less.
+## Charging current and threshold
+
+Each half period is a ramp of C VREF / I followed by the switching delay, so 1/f = 2 C VREF / I + Td, which is f = f_ideal / (1 + Td f_ideal) with f_ideal = I / (2 C VREF). For a change of I or VREF slow against a period, with Td fixed,
+
+df/f = (1 - Td f) (dI/I - dVREF/VREF),
+
+where f is the actual frequency. The current and the threshold carry the same factor, because both enter only through f_ideal. Noise that moves I and VREF by the same fraction cancels. The ladder's noise does so only below the bias loop's bandwidth of about 0.2 MHz, because VBP is filtered and the current no longer follows VREF above it. VREF itself goes from the ladder (about 16.4 kOhm onto 2 pF at tt) straight to the comparator's reference inputs, so between about 0.3 MHz and the ladder's pole the threshold noise stands alone.
+
+`noise::frequency_noise` reads both from one .noise deck, so that their correlation is kept. The deck holds vref_bias, the idac at the lock code with IOUT held at 0.45 V, and the ddlc with dco_core on S and R, so that VREF carries the comparator's input gates as in the DCO. EN is high and both capacitor inputs are held at ground, where the latch has a single state. An operating point first gives I0 and VREF0, and a noiseless B source then forms (1 - Td f) (i(Vout) / I0 - V(VREF) / VREF0) as the deck's only output. Td is the model's fitted Td and f the DCO transient's frequency at the lock code. The comparator's own devices appear here only through their coupling into VREF (the load group), because their noise at the threshold is the comparator's line. The deck uses the cell's VREF port, so it holds whether or not the cell filters VREF inside.
+
+Td is taken as fixed. A delay that changes with the ramp slope or with VREF would change both factors. The impulse-sensitivity run below checks the current's side.
 
 Each capacitor is released from its reset switch once a period with kT/C of noise, which moves its crossing of VREF by that voltage over S. The two capacitors give two independent resets a period.
 
-## TDC term
+## TDC term and the whole loop
 
-The TDC acts as a dead zone where its step is large against the DCO's jitter a reference cycle, so its error is neither white nor independent of the DCO. The budget therefore runs the loop cycle by cycle in Python for 131072 reference cycles (seed 1). The DCO's time steps a cycle are shaped from the sum of the comparator, charging current and reset spectra. The TDC reads the lead against 16 code boundaries taken from the model bench's TDC run: each boundary is placed midway between the two leads that straddle it, and codes beyond the run are spaced by tau. The run steps the lead by 5 ps, so a single code width is known only to about one step (doc/tdc.md). The TDC's error against a linear TDC through the centre of code 8 is taken through the low-pass, like an error on the DIV edge. The same simulation with a linear TDC must meet the DCO spectra through the high-pass, and the bench prints both (rj_dco_sim_ps against rj_dco_ps, and rj_loop_sim_ps for the quantised loop as a whole).
+The TDC acts as a dead zone where its step is large against the DCO's jitter a reference cycle, so its error is neither white nor independent of the DCO. The budget therefore runs the loop cycle by cycle in Python for 131072 reference cycles (seed 1). The DCO's time steps a cycle are shaped from the sum of the comparator, charging current and reset spectra. The TDC reads the lead against 16 code boundaries taken from the model bench's TDC run: each boundary is placed midway between the two leads that straddle it, and codes beyond the run are spaced by tau. The run steps the lead by 5 ps, so a single code width is known only to about one step (doc/tdc.md). The TDC's error against a linear TDC through the centre of code 8 is taken through the low-pass, like an error on the DIV edge, and gives rj_tdc_ps in the sum. The same simulation with a linear TDC must meet the DCO spectra through the high-pass (rj_dco_sim_ps against rj_dco_ps).
+
+Because the dead zone is correlated with the DCO's drift, the sum can understate the loop. A second run of the same loop carries every source at once and gives rj_loop_sim_ps:
+
+| Source | In the whole-loop run |
+|---|---|
+| comparator, charging current and threshold, reset | the same shaped DCO steps as above |
+| TDC | the 16 code boundaries |
+| fine code | rounded to whole codes as the filter rounds them (floor of the sum plus one half), about the fractional code of 3.0 GHz from the model's oscillator, with the integrator starting there |
+| reference and divider | one white sample a reference edge, added to the lead that the TDC reads |
+| output gate | white on CK, drawn once a reference cycle with sigma sqrt(fref / f0), which is its share below fref / 2 |
+
+The edges use their own random stream of the same seed. rj_ps is the larger of rj_sum_ps and rj_loop_sim_ps, and rj_loop_dco_sim_ps keeps the quantised run with the DCO's sources alone for comparison with earlier runs.
 
 ## Edges
 
@@ -43,23 +65,28 @@ The reference buffer, divider and output gate are short estimates from their edg
 
 ## Results
 
-These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from the model bench in the sign-off run of `.ci/run` on commit 3463c8a (the run stopped later at the duty bench's time-out at ff; the README gives the figures of the CI run of commit 01a17eb). The comparator is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, CK comes from the set-reset latch, and VBP is filtered (doc/dco.md).
+These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from `signoff sim signoff/lawtick.toml model --corner C` with the bench code of commit e8b7eca on the cells of commit 99f050e. The comparator is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, CK comes from the set-reset latch, VBP is filtered and VREF is not (doc/dco.md). doc/notes/jitter-attempts.md keeps every line of these runs as attempt 0.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, total | 6.62 ps | 7.64 ps | 5.68 ps |
+| rj_ps, the larger of the two below | 7.06 ps | 8.52 ps | 6.10 ps |
+| rj_sum_ps, sum of independent terms | 7.06 ps | 8.07 ps | 6.10 ps |
+| rj_loop_sim_ps, whole quantised loop (seed 1) | 6.47 ps | 8.52 ps | 6.10 ps |
 | rj_comparator_ps, comparator | 4.99 ps | 6.22 ps | 3.36 ps |
-| rj_bias_ps, charging current | 3.82 ps | 3.25 ps | 4.21 ps |
+| rj_bias_ps, charging current and threshold | 4.53 ps | 4.18 ps | 4.76 ps |
 | rj_reset_ps, capacitor reset | 1.68 ps | 2.08 ps | 1.43 ps |
-| rj_tdc_ps, TDC | 1.02 ps | 2.12 ps | 0.45 ps |
+| rj_tdc_ps, TDC | 1.06 ps | 2.09 ps | 0.45 ps |
 | rj_fine_ps, fine code | 0.71 ps | 0.51 ps | 0.97 ps |
+| 1 - Td f at the lock code | 0.821 | 0.723 | 0.891 |
 | Vn of the comparator | 0.439 mV | 0.513 mV | 0.314 mV |
 
-The row is met at every corner, ss being the worst with 0.36 ps of margin. The stretch row (6 ps) is missed at tt and ss. The comparator leads at tt and ss, and the charging current at ff, where the fine bias mirror, which has no filter, gives about half of it. Before the CK latch, the CI run of commit dbe2175 gave 6.43 / 7.61 / 5.61 ps.
+The row is missed at ss by 0.52 ps, where the whole-loop run sets the figure, and met at tt and ff. The stretch row (6 ps) is missed at every corner. The comparator leads at tt and ss, and the charging current and threshold at ff.
+
+Before the threshold and the whole loop were counted, the sign-off run of `.ci/run` on commit 3463c8a gave 6.62 / 7.64 / 5.68 ps at tt / ss / ff, with the charging current alone at 3.82 / 3.25 / 4.21 ps and no delay factor. Before the CK latch, the CI run of commit dbe2175 gave 6.43 / 7.61 / 5.61 ps.
 
 Earlier attempts, by hand with `make model`: with the previous comparator and the unfiltered bias (commit 3b38ce1), 10.66 / 12.02 / 9.20 ps at tt / ss / ff; with the section IV comparator at 1.5 kOhm and the filtered bias (commit ad5328b), 6.91 ps at tt and 9.75 ps at ss, where the comparator gave 8.80 ps, and the estimate failed at ff because the comparator's path sweep found no operating point.
 
-doc/phase_noise.png shows the phase noise by source and in total at ss, the corner with the most jitter, from the model bench's noise folder of `tclsh bench/lawtick_tb.tcl model ss` on the sources of commit 58a3fa8 with the CK latch (7.64 ps, an estimate from device noise and simulated sensitivities). It was drawn by scripts/plot_phase_noise.sh, as `make phase-noise` does from the model runs in build/work/model.
+doc/phase_noise.png shows the phase noise by source and in total at ss, the corner with the most jitter, from the model bench's noise folder of `tclsh bench/lawtick_tb.tcl model ss` on the sources of commit 58a3fa8 with the CK latch (7.64 ps, an estimate from device noise and simulated sensitivities), before VREF's threshold noise was counted. It was not drawn again. It was drawn by scripts/plot_phase_noise.sh, as `make phase-noise` does from the model runs in build/work/model.
 
 ## Impulse sensitivity
 
@@ -75,8 +102,10 @@ doc/phase_noise.png shows the phase noise by source and in total at ss, the corn
 | CPU | 120 s | 100 s |
 | run | `make isf CORNER=tt` at commit 1387cd7 | `make isf CORNER=ss` at commit 8f7dca5 |
 
-The sensitivity is near 1 through most of each ramp and falls to about half in the part of the cycle where the comparator switches. Charge that arrives during the comparator's delay Td is shared with the capacitor that is about to be reset, so it moves the edge less. The relation f_actual = f_ideal / (1 + Td f_ideal) gives the same drop for a slow change of I, (1 - Td f_actual)^2 = 0.76 at tt (Td of 41.9 ps). At ss the sensitivity never reaches 1 (0.88 at most), and the budget's df/f = di/I overstates the charging current's phase noise by 2.2 dB. The budget keeps di/I, so its charging current lines are high by about 16 % at tt (9.10 against 7.86 ps) and 29 % at ss (8.66 against 6.71 ps). The comparator, reset and edge terms are not cross-checked by this run, because it kicks IOUT only.
+The sensitivity is near 1 through most of each ramp and falls to about half in the part of the cycle where the comparator switches. Charge that arrives during the comparator's delay Td is shared with the capacitor that is about to be reset, so it moves the edge less. The relation f_actual = f_ideal / (1 + Td f_ideal) gives the same drop for a slow change of I, (1 - Td f_actual)^2 = 0.76 at tt (Td of 41.9 ps). At ss the sensitivity never reaches 1 (0.88 at most), and df/f = di/I alone would overstate the charging current's phase noise by 2.2 dB. The budget now applies (1 - Td f) with the Td of its own run. These runs were made on earlier cells and were not repeated on the present ones, so they support the factor's form rather than its value at each corner. The comparator, reset and edge terms are not cross-checked by this run, because it kicks IOUT only.
 
 ## Tests
 
-tests/noise_budget_test.py checks white period jitter without a loop against its closed form, the phase noise of 1 ps a period at 3 GHz, the charging current's conversion against the equivalent period jitter, kT/C, the places of the high-pass and low-pass, the linear loop with Ki = 0 and G Kp = 0.5 against the variance of its AR(2) recursion (2.4 times the step variance), the simulated loop against the spectra, the TDC term's growth with tau, the fixed seed, the choice of the worst corner in both orders, and missing, garbled and short inputs (tests/cases/noise_budget_*.txt). tests/jitter_test.tcl checks the TDC boundaries, the comparator's trip and bias point on a made-up path, the choice of its node of most gain in both orders, its input-referred noise on a single pole, the edge estimate, the interpolation of densities, the reading of tables and the budget's command. Both run in `make test-unit`.
+tests/noise_budget_test.py checks white period jitter without a loop against its closed form, the phase noise of 1 ps a period at 3 GHz, the relative frequency noise against the equivalent period jitter, kT/C, the places of the high-pass and low-pass, the linear loop with Ki = 0 and G Kp = 0.5 against the variance of its AR(2) recursion (2.4 times the step variance), the simulated loop against the spectra, the TDC term's growth with tau, the fixed seed, and the choice of the worst corner in both orders. For the whole-loop run it checks the reference, divider and gate edges alone against their terms in the sum (within 5 %, with the TDC's codes a hundred times finer), a loop that dithers between two codes when its target lies between them and rests on one otherwise, a dead zone that lifts rj_loop_sim_ps above rj_sum_ps, and rj_ps as the larger of the two in both orders. Missing, garbled and short inputs fail, and so does an input that still gives the current in A/rtHz (tests/cases/noise_budget_*.txt).
+
+tests/noise_test.tcl checks the threshold deck's combination on resistors with a known answer: VREF alone gives sqrt(4kT 5 kOhm) / VREF0, a current that follows VREF in proportion cancels to under 1 %, a current that falls as VREF rises gives exactly twice the lone figure, so a swapped sign is caught, and the delay factor scales the output. A factor outside (0, 1], a deck without VREF and a code out of range fail. tests/jitter_test.tcl checks the TDC boundaries, the comparator's trip and bias point on a made-up path, the choice of its node of most gain in both orders, its input-referred noise on a single pole, the edge estimate, the interpolation of densities, the reading of tables and the budget's command. All three run in `make test-unit`.

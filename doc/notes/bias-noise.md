@@ -6,7 +6,7 @@ The charging current carried the bias network's noise. With vref_bias feeding th
 
 ## Cause
 
-The error amplifier, Rb and the reference PMOS (NMB1) drove VBP directly, with only the 1 pF compensation capacitor on it. The bias loop's bandwidth was some tens of MHz, so their noise moved VBP at every frequency that the PLL passes, and every band source and the fine bias mirror copied it, with a gain of about 4.3 from the reference current to the charging current at this code. Unlike the ladder's noise, which moves both I and VREF and so cancels to first order in f = I / (2 C VREF), the noise of VBP moves I alone. At 10 MHz the amplifier gave 7.2 pA/rtHz, NMB1 4.9 and Rb 3.8. Below 1 MHz the flicker noise of NMB1 (4 fins at 20 nm) led.
+The error amplifier, Rb and the reference PMOS (NMB1) drove VBP directly, with only the 1 pF compensation capacitor on it. The bias loop's bandwidth was some tens of MHz, so their noise moved VBP at every frequency that the PLL passes, and every band source and the fine bias mirror copied it, with a gain of about 4.3 from the reference current to the charging current at this code. The noise of VBP moves I alone, so nothing cancels it in f = I / (2 C VREF). At 10 MHz the amplifier gave 7.2 pA/rtHz, NMB1 4.9 and Rb 3.8. Below 1 MHz the flicker noise of NMB1 (4 fins at 20 nm) led.
 
 ## Fix
 
@@ -41,7 +41,38 @@ From `make bias_noise CORNER=tt` (bench/bias_noise_tb.tcl, schematic netlists, t
 | of which the fine bias mirror (NFB1 to NFB4) | 1.48 ps | 1.48 ps |
 | of which the DAC's sources and switches | 3.18 ps | 3.19 ps |
 
-Below about 0.2 MHz the densities hardly change, and the loop's high-pass removes that part. The ladder's share is of the current alone and cancels further in the frequency. What remains is the DAC's own: the band sources at 20 nm (NCS3, NBASE, NCS1, NCS0 lead at 1 MHz) and the fine bias mirror (NFB3 and NFB4).
+Below about 0.2 MHz the densities hardly change, and the loop's high-pass removes that part. The ladder's share in this table is of the current alone. It does not cancel in the frequency above the bias loop's bandwidth, because VREF's own noise reaches the comparator's threshold there while the filtered current no longer follows it (see Threshold noise). What remains is the DAC's own: the band sources at 20 nm (NCS3, NBASE, NCS1, NCS0 lead at 1 MHz) and the fine bias mirror (NFB3 and NFB4).
+
+## Threshold noise
+
+### Symptom
+
+The jitter budget took the charging current's dI/I alone, and its comparator runs held VREF with an ideal source, so VREF's own noise on the comparator's threshold was counted nowhere.
+
+### Cause
+
+With VBP filtered, the current follows VREF only below the bias loop's bandwidth of about 0.2 MHz, where the ladder's noise cancels in f_ideal = I / (2 C VREF). Above it, VREF goes from the ladder straight to the comparator's reference inputs and moves the frequency by itself, df/f = -(1 - Td f) dVREF/VREF. The same deck shows that Rb's noise also reaches the frequency above the bias loop's bandwidth, where the current alone carries almost none of it (0.08 pA/rtHz at 10 MHz in the table above), so it arrives through VREF. The likely path is the amplifier, whose input NIB and tail NTAIL both take their gates from VREF, into the ladder's source impedance. That path was not traced further.
+
+### Fix
+
+The budget now reads (1 - Td f) (dI/I - dVREF/VREF) from one .noise deck in which the ddlc loads VREF as in the DCO (doc/noise.md). No circuit was changed for this. The figures below are from `make bias_noise CORNER=C` at tt, ss and ff (bench/bias_noise_tb.tcl, schematic netlists with wire load, commit 291aa07) at the DCO bench's codes of 3.0 GHz with the CK latch. The relative densities include the delay factor, and the jitter is taken through the bench's own loop (Kp G = 0.14, Ki G = 1.5e-3).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| code, charging current, VREF | band 12, fine 462, 114.6 uA, 264.5 mV | band 21, fine 479, 119.7 uA, 251.7 mV | band 6, fine 478, 107.1 uA, 277.5 mV |
+| 1 - Td f | 0.822 | 0.719 | 0.892 |
+| current alone at 10 MHz | 3.89 pA/rtHz (3.39e-8 /rtHz relative) | 4.11 pA/rtHz (3.43e-8 /rtHz relative) | 3.78 pA/rtHz (3.53e-8 /rtHz relative) |
+| df/f at 1 MHz, with the threshold | 6.96e-8 /rtHz | 6.67e-8 /rtHz | 7.69e-8 /rtHz |
+| df/f at 10 MHz, with the threshold | 3.56e-8 /rtHz | 3.22e-8 /rtHz | 3.90e-8 /rtHz |
+| of which Rb, the ladder and the DAC at 10 MHz | 1.74, 1.38, 2.74e-8 /rtHz | 1.62, 1.29, 2.45e-8 /rtHz | 1.81, 1.43, 3.04e-8 /rtHz |
+| jitter through the loop | 4.19 ps | 3.90 ps | 4.55 ps |
+| of which Rb | 2.30 ps | 2.41 ps | 2.12 ps |
+| of which the ladder | 1.81 ps | 1.92 ps | 1.63 ps |
+| of which the DAC's sources and switches | 2.58 ps | 2.25 ps | 2.86 ps |
+| of which the fine bias mirror | 1.10 ps | 0.70 ps | 1.60 ps |
+| of which the comparator's load on VREF | 0.012 ps | 0.017 ps | 0.008 ps |
+
+Against the current alone, Rb and the ladder now lead after the DAC, because both reach the threshold. A filter between the ladder and the comparator's reference inputs, with its pole far below the loop's bandwidth, would take both off the threshold. That was not run here. The deck uses the cell's VREF port, so it measures such a filter unchanged.
 
 ## What did not work
 
