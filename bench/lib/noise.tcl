@@ -48,8 +48,8 @@ proc noise::idac_body {corner band fine {cells {idac vref_bias}}} {
 # Deck of idac_body with VREF loaded by the comparator as in the DCO
 #
 # The comparator's own noise is counted apart, so only its coupling into VREF
-# shows here. Both capacitor nodes are held low, where the latch has one
-# state and the operating point needs no help.
+# shows here. Both capacitor nodes are held low, where the operating point
+# converges without a nodeset.
 proc noise::threshold_body {corner band fine} {
     set lines [list [idac_body $corner $band $fine {idac vref_bias ddlc dco_core}] \
         "Ven en 0 {vdd}" "Vv1 v1 0 0" "Vv2 v2 0 0" \

@@ -31,13 +31,13 @@ The comparator's noise follows section V of A 1.2-um CMOS Current-Controlled Osc
 
 ## Charging current and threshold
 
-Each half period is a ramp of C VREF / I followed by the switching delay, so 1/f = 2 C VREF / I + Td, which is f = f_ideal / (1 + Td f_ideal) with f_ideal = I / (2 C VREF). For a change of I or VREF slow against a period, with Td fixed,
+Each half period is a ramp of C VREF / I followed by a switching delay, so 1/f = 2 C VREF / I + Td, with Td the two delays of a period together, which is f = f_ideal / (1 + Td f_ideal) with f_ideal = I / (2 C VREF). For a change of I or VREF slow against a period, with Td fixed,
 
 df/f = (1 - Td f) (dI/I - dVREF/VREF),
 
 where f is the actual frequency. The current and the threshold carry the same factor, because both enter only through f_ideal. Noise that moves I and VREF by the same fraction cancels. The ladder's noise does so only below the bias loop's bandwidth of about 0.2 MHz, because VBP is filtered and the current no longer follows VREF above it. VREF itself goes from the ladder (about 16.4 kOhm onto 2 pF at tt) straight to the comparator's reference inputs, so between about 0.3 MHz and the ladder's pole the threshold noise stands alone.
 
-`noise::frequency_noise` reads both from one .noise deck, so that their correlation is kept. The deck holds vref_bias, the idac at the lock code with IOUT held at 0.45 V, and the ddlc with dco_core on S and R, so that VREF carries the comparator's input gates as in the DCO. EN is high and both capacitor inputs are held at ground, where the latch has a single state. An operating point first gives I0 and VREF0, and a noiseless B source then forms (1 - Td f) (i(Vout) / I0 - V(VREF) / VREF0) as the deck's only output. Td is the model's fitted Td and f the DCO transient's frequency at the lock code. The comparator's own devices appear here only through their coupling into VREF (the load group), because their noise at the threshold is the comparator's line. The deck uses the cell's VREF port, so it holds whether or not the cell filters VREF inside.
+`noise::frequency_noise` reads both from one .noise deck, so that their correlation is kept. The deck holds vref_bias, the idac at the lock code with IOUT held at 0.45 V, and the ddlc with dco_core on S and R, so that VREF carries the comparator's input gates as in the DCO. EN is high and both capacitor inputs are held at ground, where the operating point converges without a nodeset. The latch's state there was not checked. An operating point first gives I0 and VREF0, and a noiseless B source then forms (1 - Td f) (i(Vout) / I0 - V(VREF) / VREF0) as the deck's only output. Td is the model's fitted Td and f the DCO transient's frequency at the lock code. The comparator's own devices appear here only through their coupling into VREF (the load group), because their noise at the threshold is the comparator's line. The deck uses the cell's VREF port, so it holds whether or not the cell filters VREF inside.
 
 Td is taken as fixed. A delay that changes with the ramp slope or with VREF would change both factors. The impulse-sensitivity run below checks the current's side.
 
