@@ -146,8 +146,9 @@ proc parse_trace {path} {
 }
 
 # Check the arguments
-set usage "usage: tclsh flow/logic_power.tcl --script SCRIPT \[--from CYCLE\] TRACE \[RUN_DIR\]"
+set usage "usage: tclsh flow/logic_power.tcl --script SCRIPT \[--from CYCLE\] \[--netlist SYNTH_DIR\] TRACE \[RUN_DIR\]"
 set script ""
+set synth_dir ""
 set dump_from 1
 set positional {}
 for {set k 0} {$k < [llength $argv]} {incr k} {
@@ -157,6 +158,11 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
             incr k
             if {$k >= [llength $argv]} { puts $usage; exit 2 }
             set script [file normalize [lindex $argv $k]]
+        }
+        --netlist {
+            incr k
+            if {$k >= [llength $argv]} { puts $usage; exit 2 }
+            set synth_dir [file normalize [lindex $argv $k]]
         }
         --from {
             incr k
@@ -225,6 +231,32 @@ set tb $root/tb/lawtick_ctrl_activity_tb.sv
 check_readable testbench $tb
 step "sources: [join [lmap path $sources {file tail $path}] {, }]"
 
+# Fingerprint the synthesis inputs
+# A netlist from an earlier run is taken only when it was made from sources
+# and a synthesis script of exactly this content.
+proc synth_key {sources libs} {
+    global root
+    set key {}
+    foreach line [split [string trim [exec sha256sum {*}$sources $root/flow/synth_ctrl.tcl]] \n] {
+        lappend key [lindex $line 0]
+    }
+    return [concat $key [lmap lib $libs {file tail $lib}]]
+}
+set key [synth_key $sources $libs]
+set synth_files {lawtick_ctrl_netlist.v synth_stat.txt synth_key.txt}
+if {$synth_dir ne ""} {
+    if {$synth_dir eq $run_dir} {
+        fail "--netlist $synth_dir is the run folder, which is cleared"
+    }
+    foreach name $synth_files {
+        check_readable "synthesis file" $synth_dir/$name
+    }
+    if {[string trim [read_text $synth_dir/synth_key.txt]] ne $key} {
+        fail "the netlist in $synth_dir was synthesised from other sources or another synthesis script"
+    }
+    step "netlist taken from $synth_dir"
+}
+
 # Read the script and the trace
 check_readable script $script
 check_readable trace $trace
@@ -262,11 +294,18 @@ foreach write $writes {
 write_text $run_dir/writes.hex [expr {[llength $packed] ? "[join $packed \n]\n" : ""}]
 write_text $run_dir/sources.txt "[join $sources \n]\n"
 
-# Synthesise
-set env(TMPDIR) /tmp
-set env(POWER_RUN_DIR) $run_dir
-set env(POWER_LIBS) $libs
-run_tool yosys $run_dir/yosys.log yosys -c $root/flow/synth_ctrl.tcl
+# Synthesise, or copy the earlier run's netlist
+if {$synth_dir eq ""} {
+    set env(TMPDIR) /tmp
+    set env(POWER_RUN_DIR) $run_dir
+    set env(POWER_LIBS) $libs
+    run_tool yosys $run_dir/yosys.log yosys -c $root/flow/synth_ctrl.tcl
+    write_text $run_dir/synth_key.txt "$key\n"
+} else {
+    foreach name $synth_files {
+        file copy $synth_dir/$name $run_dir/$name
+    }
+}
 set netlist $run_dir/lawtick_ctrl_netlist.v
 if {![file exists $netlist] || ![file exists $run_dir/synth_stat.txt]} {
     fail "yosys wrote no netlist or statistics"
@@ -280,7 +319,8 @@ set flops 0
 foreach {line count} [regexp -all -inline -line {^\s*([0-9]+)\s+\S+\s+DFF\S+$} $stat] {
     incr flops $count
 }
-step [format "netlist synthesised with %d cells (%d flip-flops), %.1f um2" $cells $flops $area]
+step [format "netlist %s with %d cells (%d flip-flops), %.1f um2" \
+    [expr {$synth_dir eq "" ? "synthesised" : "taken"}] $cells $flops $area]
 
 # Replay the trace into the RTL and the netlist
 # The cell models are simulated without delays, so glitches inside a cycle
@@ -469,6 +509,6 @@ set sum_mw [expr {1e3 * ($internal + $switching + $leakage)}]
 step [format "internal %.5f mW, switching %.5f mW (clock nets %.5f mW), leakage %.6f mW" \
     [expr {1e3 * $internal}] [expr {1e3 * $switching}] [expr {1e3 * $clock_switching}] \
     [expr {1e3 * $leakage}]]
-puts "logic_power_netlist = synthesised"
+puts "logic_power_netlist = [expr {$synth_dir eq "" ? "synthesised" : "taken"}]"
 puts "logic_power_cells = $cells"
 puts [format "logic_power_mw = %.5f" $sum_mw]

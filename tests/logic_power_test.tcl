@@ -45,7 +45,7 @@ proc run_driver {name args} {
         power {^logic_power_mw = ([0-9.eE+-]+)$}
         cells {^logic_power_cells = ([0-9]+)$}
         netlist {^logic_power_netlist = (\S+)$}
-        flops {netlist synthesised with [0-9]+ cells \(([0-9]+) flip-flops\)}
+        flops {netlist (?:synthesised|taken) with [0-9]+ cells \(([0-9]+) flip-flops\)}
         agree {replay follows the trace's .* on ([0-9]+) of [0-9]+ cycles$}
         clock_nets {\(clock nets ([0-9.]+) mW\)}
     } {
@@ -129,7 +129,10 @@ write_lines $work/idle.txt $idle_lines
 write_lines $work/no_writes.txt [list "# CYCLE ADDR DATA"]
 
 # Locked trace
-set locked [run_driver locked --script $preset_script $work/locked.txt $work/run]
+# Its run folder keeps the synthesised netlist, which the runs below take
+# unless they test the synthesis itself.
+set synthesis $work/synthesis
+set locked [run_driver locked --script $preset_script $work/locked.txt $synthesis]
 set locked_power [dict get $locked power]
 set cells [dict get $locked cells]
 check "locked trace runs" [expr {[dict get $locked status] == 0 && $locked_power ne ""}] \
@@ -142,10 +145,12 @@ check "replay follows the locked trace on every cycle" \
 # Idle trace against the library's clock cost
 # Every flip-flop holds its data, so the figure is the clock energy of the
 # flip-flops and of their clock pins, with leakage and a little logic on top.
-set idle [run_driver idle --script $work/no_writes.txt $work/idle.txt $work/run]
+set idle [run_driver idle --script $work/no_writes.txt --netlist $synthesis $work/idle.txt $work/run]
 set idle_power [dict get $idle power]
 set flops [dict get $idle flops]
 check "idle trace runs" [expr {[dict get $idle status] == 0 && $idle_power ne ""}] "($idle_power mW)"
+check "idle trace takes the locked run's netlist" [expr {[dict get $idle netlist] eq "taken"
+    && $flops eq [dict get $locked flops]}] "([dict get $idle netlist], $flops flip-flops)"
 if {[numbers $idle_power $flops [dict get $idle clock_nets]]} {
     set pin_fj [expr {$clock_pin_ff * $supply_v ** 2}]
     set clock_nets_mw [expr {$flops * $pin_fj * 1e-15 * $reference_mhz * 1e6 * 1e3}]
@@ -161,13 +166,16 @@ if {[numbers $idle_power $flops [dict get $idle clock_nets]]} {
 }
 
 # Wide trace above the locked one, in both orders
-set wide [run_driver wide --script $preset_script $work/wide.txt $work/run]
+set wide [run_driver wide --script $preset_script --netlist $synthesis $work/wide.txt $work/run]
 set wide_power [dict get $wide power]
 check "wide trace runs" [expr {[dict get $wide status] == 0 && $wide_power ne ""}] "($wide_power mW)"
-set again [run_driver locked_again --script $preset_script $work/locked.txt $work/run]
+set again [run_driver locked_again --script $preset_script $work/locked.txt $work/run_again]
 set again_power [dict get $again power]
 check "locked trace runs after the wide one" \
     [expr {[dict get $again status] == 0 && $again_power ne ""}] "($again_power mW)"
+check "synthesis repeats exactly" [expr {[dict get $again netlist] eq "synthesised"
+    && [file exists $work/run_again/lawtick_ctrl_netlist.v]
+    && [read_lines $work/run_again/lawtick_ctrl_netlist.v] eq [read_lines $synthesis/lawtick_ctrl_netlist.v]}]
 if {[numbers $locked_power $wide_power $again_power $idle_power]} {
     check "locked above idle" [expr {$locked_power > $idle_power}] "($locked_power > $idle_power)"
     check "wide above locked run before it" [expr {$wide_power > $locked_power}] \
@@ -184,7 +192,7 @@ if {[numbers $locked_power $wide_power $again_power $idle_power]} {
 # Its codes are drawn alike throughout, so the window must give the figure
 # of the whole trace. A window averaged over the whole run instead would
 # lose about half of the data activity, near 8 % of the figure.
-set window [run_driver window --script $preset_script --from 301 $work/wide.txt $work/run]
+set window [run_driver window --script $preset_script --from 301 --netlist $synthesis $work/wide.txt $work/run]
 set window_power [dict get $window power]
 check "window from cycle 301 runs" [expr {[dict get $window status] == 0 && $window_power ne ""}] \
     "($window_power mW)"
@@ -198,7 +206,9 @@ if {[numbers $window_power $wide_power]} {
 
 # Planted faults
 # Each power_*.patch of tests/faults/ is applied to a copy of the driver, its
-# synthesis script, the replay testbench and rtl/.
+# synthesis script, the replay testbench and rtl/. The faults in the replay
+# testbench take the locked run's netlist, and the fault in the synthesis
+# script synthesises its own.
 proc faulty_copy {name} {
     global root work
     set copy $work/fault_$name
@@ -222,14 +232,14 @@ check "a netlist that differs from the RTL fails" [expr {[dict get $result statu
 
 set copy [faulty_copy vcd_top_only]
 set driver $copy/flow/logic_power.tcl
-set result [run_driver fault_vcd_top_only --script $preset_script $work/locked.txt $copy/run]
+set result [run_driver fault_vcd_top_only --script $preset_script --netlist $synthesis $work/locked.txt $copy/run]
 check "cell pins without activity fail" [expr {[dict get $result status] != 0
     && [dict get $result power] eq ""
     && [string match "*logic_power: FAIL *have no activity*" [dict get $result output]]}]
 
 set copy [faulty_copy tdc_late]
 set driver $copy/flow/logic_power.tcl
-set result [run_driver fault_tdc_late --script $preset_script $work/locked.txt $copy/run]
+set result [run_driver fault_tdc_late --script $preset_script --netlist $synthesis $work/locked.txt $copy/run]
 check "TDC words a cycle late part from the trace" [expr {[dict get $result agree] ne ""
     && [dict get $result agree] < $locked_cycles}] "([dict get $result agree] of $locked_cycles)"
 set driver $root/flow/logic_power.tcl
@@ -261,7 +271,11 @@ foreach {name arguments message} [list \
     "write after the trace" [list --script $work/late_script.txt $work/locked.txt] "after the last cycle" \
     "writes out of order" [list --script $work/unordered_script.txt $work/locked.txt] "not after the last write" \
     "data wider than 32 bits" [list --script $work/wide_data_script.txt $work/locked.txt] "cannot read" \
-    "window past the trace" [list --script $preset_script --from 700 $work/locked.txt] "beyond the last cycle"] {
+    "window past the trace" [list --script $preset_script --from 700 $work/locked.txt] "beyond the last cycle" \
+    "missing netlist" [list --script $preset_script --netlist $work/absent $work/locked.txt] "is missing" \
+    "netlist from another synthesis script" \
+        [list --script $preset_script --netlist $work/fault_netlist_gate_en/run $work/locked.txt] "other sources" \
+    "netlist in the run folder" [list --script $preset_script --netlist $work/run_bad $work/locked.txt] "is the run folder"] {
     set result [run_driver bad {*}$arguments $work/run_bad]
     check "$name fails" [expr {[dict get $result status] != 0 && [dict get $result power] eq ""
         && [string match "*logic_power: FAIL*$message*" [dict get $result output]]}]
