@@ -134,20 +134,48 @@ proc deck {seed band fine control {loads 1}} {
     return [join $lines \n]
 }
 
-# Operating points with DCO_EN low: the base, each band bit alone, and the
-# whole fine range. With DCO_EN low the charging current flows into C1's
-# reset switch, and the cascode's current is that of the DAC at the code.
-proc current_control {} {
-    global vdd
-    set lines {.control op "let current_base = @n.xdco.xcore.ncas\[ids\]" "print current_base"}
-    foreach {name band fine} {band0 1 0 band1 2 0 band2 4 0 band3 8 0 band4 16 0 fine 0 1023} {
-        foreach {pin level} [code_sources $band $fine] {
-            lappend lines "alter v$pin [string map [list {{vdd}} $vdd] $level]"
+# Codes of the currents decks: the base, each band bit alone, and the whole
+# fine range
+set current_codes {base 0 0 band0 1 0 band1 2 0 band2 4 0 band3 8 0 band4 16 0 fine 0 1023}
+
+# Operating points with DCO_EN low at every code of current_codes, each
+# altered in turn from the one before. With DCO_EN low the charging current
+# flows into C1's reset switch, and the cascode's current is that of the DAC
+# at the code. With tables, each solution is also written to op_NAME.txt.
+proc current_control {{tables 0}} {
+    global vdd current_codes
+    set lines {.control}
+    if {$tables} { lappend lines "set wr_vecnames" }
+    foreach {name band fine} $current_codes {
+        if {$name ne "base"} {
+            foreach {pin level} [code_sources $band $fine] {
+                lappend lines "alter v$pin [string map [list {{vdd}} $vdd] $level]"
+            }
         }
         lappend lines op "let current_$name = @n.xdco.xcore.ncas\[ids\]" "print current_$name"
+        if {$tables} { lappend lines "wrdata op_$name.txt all" }
     }
     lappend lines "echo analysis_done" ".endc"
     return $lines
+}
+
+# Currents of one seed, one deck a code, each from the nominal solution at
+# its code
+#
+# An operating point after alter starts again without a guess and falls back
+# to source stepping, which finds no solution for some seeds, most of them at
+# ff. A deck that starts beside its own solution converges without stepping.
+proc seed_currents {run seed} {
+    global current_codes current_nodesets
+    set logs {}
+    foreach {name band fine} $current_codes {
+        set ::nodeset [dict get $current_nodesets $name]
+        set control [list .control op "let current_$name = @n.xdco.xcore.ncas\[ids\]" "print current_$name" \
+            "echo analysis_done" .endc]
+        append logs [dco::run_deck $run currents_$name.sp {deck $seed $band $fine $control 0}] \n
+    }
+    set ::nodeset {}
+    return [currents $logs]
 }
 
 # Charging current of every code of one deck, as base, band bits and the
@@ -196,6 +224,28 @@ proc current_for {frequency} {
     return [expr {$a / $time}]
 }
 
+# Node voltages of an operating point table from wrdata, as .nodeset lines
+proc nodeset_lines {table} {
+    set handle [open $table]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set names [regexp -all -inline {\S+} [lindex $rows 0]]
+    set values [regexp -all -inline {\S+} [lindex $rows 1]]
+    if {[llength $rows] != 2 || [llength $names] != [llength $values] || [llength $names] % 2} {
+        error "the operating point's table $table is not one row of name and value pairs"
+    }
+    set pairs {}
+    foreach {scale name} $names {scale_value value} $values {
+        if {[string first # $name] >= 0 || [string first ( $name] >= 0 || [string index $name 0] eq "@"} continue
+        if {![string is double -strict $value]} { error "the operating point's table $table gives '$value' for $name" }
+        lappend pairs "v($name)=$value"
+    }
+    if {[llength $pairs] < 100} { error "the operating point's table $table gives only [llength $pairs] node voltages" }
+    set lines {}
+    for {set k 0} {$k < [llength $pairs]} {incr k 8} { lappend lines ".nodeset [join [lrange $pairs $k [expr {$k + 7}]]]" }
+    return $lines
+}
+
 # Node voltages of the nominal operating point at one code, as .nodeset lines
 #
 # With mismatch at ss the divider's and gate's flops leave the operating point
@@ -205,24 +255,7 @@ proc nominal_nodeset {run band fine {loads 1}} {
     file mkdir $run
     set ::nodeset {}
     dco::run_deck $run op.sp {deck nominal $band $fine [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc] $loads}
-    set handle [open [file join $run op.txt]]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
-    set names [regexp -all -inline {\S+} [lindex $rows 0]]
-    set values [regexp -all -inline {\S+} [lindex $rows 1]]
-    if {[llength $rows] != 2 || [llength $names] != [llength $values] || [llength $names] % 2} {
-        error "the nominal operating point's table in $run is not one row of name and value pairs"
-    }
-    set pairs {}
-    foreach {scale name} $names {scale_value value} $values {
-        if {[string first # $name] >= 0 || [string first ( $name] >= 0 || [string index $name 0] eq "@"} continue
-        if {![string is double -strict $value]} { error "the nominal operating point gives '$value' for $name" }
-        lappend pairs "v($name)=$value"
-    }
-    if {[llength $pairs] < 100} { error "the nominal operating point gives only [llength $pairs] node voltages" }
-    set lines {}
-    for {set k 0} {$k < [llength $pairs]} {incr k 8} { lappend lines ".nodeset [join [lrange $pairs $k [expr {$k + 7}]]]" }
-    return $lines
+    return [nodeset_lines [file join $run op.txt]]
 }
 
 # Transient of one code up to a stop time
@@ -269,7 +302,7 @@ set began [clock milliseconds]
 if {[catch {
     set run [file join $dir nominal]
     file mkdir $run
-    set nominal_currents [currents [dco::run_deck $run currents.sp {deck nominal 0 0 [current_control] 0}]]
+    set nominal_currents [currents [dco::run_deck $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}]]
     set pairs {}
     foreach frequency $targets {
         lassign [code_for $nominal_currents [current_for $frequency]] band fine
@@ -325,23 +358,28 @@ if {$nominal_only} {
 }
 
 # Run every seed at each target, each currents deck starting from the
-# nominal one's operating point
-if {[catch {nominal_nodeset [file join $dir nominal op] 0 0 0} currents_nodeset]} { fail "nominal: $currents_nodeset" }
+# nominal solution at its code
+set current_nodesets [dict create]
+foreach {name band fine} $current_codes {
+    if {[catch {nodeset_lines [file join $dir nominal op_$name.txt]} lines]} { fail "nominal: $lines" }
+    dict set current_nodesets $name $lines
+}
 set runs {}
 set errors {}
+set fallbacks 0
 foreach seed $seeds {
     set run [file join $dir seed$seed]
     file mkdir $run
-    # Give a seed's currents deck one setting, because a failing one grinds
-    # through every code at ff and the trial runs below serve in its place
-    set nodeset $currents_nodeset
+    # Give each currents deck one setting, because a failing one would grind
+    # through every setting and the trial runs below serve in its place
     set all_settings $dco::settings
     set dco::settings [lrange $all_settings 0 0]
-    set status [catch {currents [dco::run_deck $run currents.sp {deck $seed 0 0 [current_control] 0}]} seed_currents]
+    set status [catch {seed_currents $run $seed} seed_currents]
     set dco::settings $all_settings
     if {$status} {
-        puts "duty_tb: seed $seed: the operating points of its currents deck failed, so each target takes a trial run first"
+        puts "duty_tb: seed $seed: the operating points of its currents decks failed, so each target takes a trial run first ($seed_currents)"
         set seed_currents ""
+        incr fallbacks
     }
     set line [format "duty_tb: seed %2d:" $seed]
     foreach frequency $targets {
@@ -383,6 +421,7 @@ lassign [dict get $extremes max_run] max_seed max_ghz
 set cpu [spice::child_cpu]
 puts [format "duty_tb: frequency within %+.1f to %+.1f %% of the target" \
     [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]]
+puts "duty_tb: $fallbacks of [llength $seeds] seeds took their codes from trial runs"
 puts [format "duty_tb: %d runs took %.0f s, %.0f s of CPU" [llength $runs] \
     [expr {([clock milliseconds] - $began) / 1000.0}] $cpu]
 
