@@ -13,7 +13,7 @@ bench/duty_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER. Each 
 Each seed runs at 3.0 and 1.5 GHz. Mismatch moves the frequency of one code by tens of percent, so the bench sets the code of every seed from its own charging current:
 
 1. A nominal run (vt_mismatch = 0) takes DC operating points with DCO_EN low, where the DAC's whole current flows through the cascode into C1's reset switch: at the base code, with each band bit alone, and with the whole fine range. It picks a code for each target, runs a transient there, and fits 1/f = a / I + b to the two frequencies and currents. It also keeps, for each target, the ratio of the code's current to the sum of its bits' currents, because the band units lose a little current as the cascode's source rises with the total.
-2. For each seed, the same operating points give that seed's bit currents. They come from a deck of the bias and the DCO alone, which draws the same offsets because those instances come first in the netlist. The band nearest mid-code (512) and the fine code for the target current follow, as band search would choose them.
+2. For each seed, the same operating points give that seed's bit currents. They come from decks of the bias and the DCO alone, which draw the same offsets because those instances come first in the netlist. Each code has its own deck, which takes the nominal run's solution at that code as .nodeset lines, so Newton's method starts beside the seed's solution and needs no source stepping (doc/notes/duty-currents-operating-point.md). The band nearest mid-code (512) and the fine code for the target current follow, as band search would choose them. Where a seed's currents decks still find no operating point, the bench takes a trial run at the nominal code for each target and scales the nominal currents by what it drew, and it prints how many seeds did so.
 3. The transient stops about 1.6 periods after DCO_EN. The duty of CK and CKOUT is taken over one whole period from the first edge after start, rising or falling, because a seed whose latch starts set gives a falling edge first. The bench fails when the charging current at the transient's operating point is more than 3 % from the one predicted for the code, which shows a deck whose offsets differ from those of its operating points.
 
 The duty measurement is duty::measure in bench/lib/duty.tcl, and duty::extremes picks the lowest and highest duty over the runs. tests/duty_test.tcl (in `make test-unit`) checks them on clocks of known duty and frequency, on a clock that starts high, on unequal duties in both orders, and on empty, garbled, short and glitched input, each of which must fail.
@@ -66,7 +66,24 @@ Without mismatch (`tclsh bench/duty_tb.tcl -nominal CORNER`, at the fitted codes
 
 Before the latch (commit 9e2892b) the same runs gave 50.90 and 50.09 % at tt, 50.20 and 48.87 % at ss, and 50.80 and 50.23 % at ff.
 
-A seed's currents deck (bias and DCO only, with DCO_EN low) sometimes has no operating point with the first setting. The bench then takes a trial run at the nominal code, scales the nominal currents by what that run drew, and runs the code they give. Each duty run starts its operating point from the nominal solution at the same code, which converges where gmin and source stepping fail (doc/notes/duty-operating-point.md). With the latch, 15 of the 32 currents decks at ff fail, against 7 before, and each grinds through its codes for about four minutes before the trial runs take over, so the bench takes 2580 s at ff against 1441 s before. Four variants of the latch's enable devices were tried on the currents deck of seed 23 at ff: the one without the series PMOS converged there and failed for seeds 6, 9, 13 and 17, and the other three failed for seed 23, so none was kept. The same deck with the CK buffer of commit 6395141 converges in 4 s.
+## Operating points and CPU time
+
+Each duty run starts its operating point from the nominal solution at the same code, which converges where gmin and source stepping fail (doc/notes/duty-operating-point.md). Up to commit 99f050e a seed's currents were the operating points of one deck that altered the code six times, and each altered point fell back to source stepping, which found no solution for some seeds. The bench then took a trial run at the nominal code for each target and ran the code that the scaled nominal currents gave. With the latch, 15 of the 32 currents decks at ff failed, against 7 before, and each failing deck ground through its codes for minutes before the trial runs took over. Four variants of the latch's enable devices were tried on the currents deck of seed 23 at ff: the one without the series PMOS converged there and failed for seeds 6, 9, 13 and 17, and the other three failed for seed 23, so none was kept. Since commit f4ff805 every code has its own currents deck, which starts from the nominal solution at that code and converges without stepping (doc/notes/duty-currents-operating-point.md).
+
+The runs below are `signoff sim signoff/lawtick.toml duty --corner CORNER` on the schematic netlists with wire load, "before" on the bench of commit 99f050e and "after" on that of commit f4ff805 (the netlists are those of commit 8aac8ec in both). They ran two at a time on the shared 8-core machine at a load average of 5 to 10, so the CPU times are higher than those of the runs by hand above.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| seeds that took trial runs | 3 | 0 | 2 | 0 | 15 | 0 |
+| lowest CKOUT duty (seed, target) | 48.023 % (8, 3.0 GHz) | 48.023 % (8, 3.0 GHz) | 47.684 % (8, 3.0 GHz) | 47.684 % (8, 3.0 GHz) | 48.260 % (8, 3.0 GHz) | 48.252 % (8, 3.0 GHz) |
+| highest CKOUT duty (seed, target) | 51.806 % (29, 1.5 GHz) | 51.806 % (29, 1.5 GHz) | 52.469 % (29, 1.5 GHz) | 52.469 % (29, 1.5 GHz) | 51.464 % (29, 1.5 GHz) | 51.467 % (29, 3.0 GHz) |
+| frequency against the target | -3.04 to +2.43 % | -2.94 to +2.43 % | -4.76 to +3.67 % | -4.76 to +2.86 % | -9.78 to +18.40 % | -3.10 to +18.40 % |
+| CPU time (cpu_s) | 1204 s | 682 s | 1156 s | 642 s | 3352 s | 779 s |
+
+At tt the lowest and highest CKOUT duty of every seed agree within 0.05 % before and after. The 29 seeds whose currents decks converged before keep their codes within 3 fine codes and their duty within 0.01 %, because two converged solutions from different starts agree only to the solver's tolerance. Seeds 13, 18 and 22, which took trial runs before, now take codes from their own currents, and their duty moves by at most 0.05 % (seed 13's highest, 51.44 to 51.39 %).
+ At ss every seed's lowest and highest duty agree within 0.03 %.
+
+At ff the 15 seeds that took trial runs before now take codes from their own currents, and their frequencies land nearer the target. Their lowest and highest duty move by at most 0.07 % (seed 25's lowest, 50.82 to 50.75 %, whose 1.5 GHz run moved from 1.622 to 1.502 GHz), and those of the other seeds by at most 0.01 %. The highest duty of the bench is still seed 29's, now at 3.0 GHz (51.467 %) where it was at 1.5 GHz (51.464 %). The highest frequency error at ff comes from seeds that run their 1.5 GHz target at the lowest code (band 0, fine 0), seven seeds in both runs, of which seed 9 reaches no lower than 1.776 GHz.
 
 ## Contributions at tt
 
@@ -83,7 +100,7 @@ Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cel
 
 ## Open items
 
-- The bench takes about 14 minutes of CPU at tt and ss and 43 at ff (868, 856 and 2580 s on commit 8aac8ec), over the 8 minutes aimed at, most of it at ff in the currents decks that fail.
+- The bench still takes more than the 8 minutes of CPU a corner aimed at. Most of a seed's time is in its two transients, and a nominal operating point with the divider and output gate at each run's code, which steps the sources, takes about a fifth of it at ff. At tt the transients end 100 to 190 ps after the last edge that the measurement needs, and the stop time was left as it is because a run that ends short is made again two periods longer.
 - The contributions table above was measured with the previous comparator and CK buffer and was not rerun with the latch.
 - At the crossings the duty bench fails at ss and -40 C (no nominal operating point) and reads 53.25 % at ss with the low resistor and capacitor spread (doc/crossings.md); those runs predate the CK latch and were not repeated.
 
