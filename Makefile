@@ -43,6 +43,7 @@ test-unit:
 	tclsh tests/wireload_report_test.tcl
 	tclsh tests/corners_test.tcl
 	tclsh tests/noise_test.tcl
+	tclsh tests/vref_test.tcl
 	tclsh tests/jitter_test.tcl
 	python3 tests/noise_budget_test.py
 	tclsh tests/ddlc_test.tcl
