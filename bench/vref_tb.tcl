@@ -159,9 +159,7 @@ echo analysis_done
         fail "the bias had not settled, or the bypass had not opened, within the 1 us bias wait"
     }
 
-    # Take the DC drop across the filter resistor with the bias settled.
-    # The shunts stay at 1 TOhm or above because 10 GOhm on VREF would draw
-    # 25 pA, a large share of the gate leakage being measured.
+    # Take the DC drop across the filter resistor with the bias settled
     puts "vref: running the operating point for the filter's drop"
     set text "* Filter drop at the operating point
 [spice::header $corner]
@@ -180,16 +178,36 @@ print drop comparator_current filter_ohm
 echo analysis_done
 .endc
 .end"
-    if {[catch {run_settings $dir drop $text {{gmin=1e-15} {rshunt=1e12}}} outcome]} { fail $outcome }
-    lassign $outcome setting log
-    set values [spice::values $log]
-    foreach key {drop comparator_current filter_ohm} {
-        if {![dict exists $values $key]} { fail "the operating point printed no $key" }
+    proc drop_values {log} {
+        set values [spice::values $log]
+        foreach key {drop comparator_current filter_ohm} {
+            if {![dict exists $values $key]} { fail "the operating point printed no $key" }
+        }
+        return $values
+    }
+
+    # A 10 GOhm shunt on each node at VREF draws about 28 pA, as much as the
+    # leakage being measured. Where the operating point needs shunts (ff at
+    # -40 C), take it at 10 and 5 GOhm and extrapolate to no shunt, because
+    # the shunts' share is linear in their conductance.
+    if {![catch {run_settings $dir drop $text {{gmin=1e-15}}} outcome]} {
+        set values [drop_values [lindex $outcome 1]]
+        puts "vref: operating point without shunts"
+    } else {
+        puts "vref: the operating point needs shunts, extrapolating from 10 and 5 GOhm"
+        set pair {}
+        foreach shunt {1e10 5e9} {
+            if {[catch {run_settings $dir drop_$shunt $text [list "rshunt=$shunt gminsteps=0"]} outcome]} { fail $outcome }
+            lappend pair [drop_values [lindex $outcome 1]]
+        }
+        set values [dict create filter_ohm [dict get [lindex $pair 0] filter_ohm]]
+        foreach key {drop comparator_current} {
+            dict set values $key [vref::no_shunt [dict get [lindex $pair 0] $key] [dict get [lindex $pair 1] $key]]
+        }
     }
     set drop [dict get $values drop]
     set comparator [dict get $values comparator_current]
     set resistance [dict get $values filter_ohm]
-    puts "vref: operating point with $setting"
     puts [format "filter_drop_mv = %.3f" [expr {$drop * 1e3}]]
     puts [format "filter_current_pa = %.2f" [expr {$drop / $resistance * 1e12}]]
     puts [format "comparator_leak_pa = %.2f" [expr {$comparator * 1e12}]]

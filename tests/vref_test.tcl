@@ -76,6 +76,19 @@ test drop-garbled "a missing resistance fails" -body {
     vref::scaled_drop 1e-3 40e-12 {} 4
 } -returnCodes error -match glob -result {*not a number*}
 
+# Extrapolation to no shunt
+test shunt-known "1.0 mV at 10 GOhm and 2.17 mV at 5 GOhm give -0.16 mV" -body {
+    near [vref::no_shunt 1.0e-3 2.16e-3] -0.16e-3 1e-9
+} -result 1
+
+test shunt-order "the runs taken in the other order give another answer" -body {
+    near [vref::no_shunt 2.16e-3 1.0e-3] -0.16e-3 1e-3
+} -result 0
+
+test shunt-garbled "a missing value fails" -body {
+    vref::no_shunt 1e-3 {}
+} -returnCodes error -match glob -result {*not a number*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

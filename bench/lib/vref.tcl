@@ -41,3 +41,14 @@ proc vref::scaled_drop {drop load resistance scale} {
     if {$resistance <= 0 || $scale < 1} { error "vref: resistance $resistance or scale $scale out of range" }
     return [expr {$drop + ($scale - 1) * $load * $resistance}]
 }
+
+# Value without shunts from runs with shunts of R and R/2
+#
+# A shunt's current is linear in its conductance, so the value at no shunt
+# is 2 a - b, with a taken at R and b at R/2.
+proc vref::no_shunt {a b} {
+    foreach value [list $a $b] {
+        if {![string is double -strict $value]} { error "vref: '$value' is not a number" }
+    }
+    return [expr {2.0 * $a - $b}]
+}
