@@ -265,7 +265,8 @@ bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit 
 | settle_vref_us, settle_ladder_us, settle_unit_us, settle_us | settling to 1 % after the BIAS_EN edge |
 | settle_vref_fine_us, settle_unit_fine_us | settling to 0.1 % |
 | bypass_open_us, vref_error_at_open_pct | bypass opening and VREF's error then |
-| filter_drop_mv, filter_drop_x4_mv, comparator_leak_pa | DC drop across RFREF (LADDER less VREF), with the comparator scaled by four, and its gate current |
+| filter_drop_mv, filter_drop_x4_mv | DC drop across RFREF (LADDER less VREF), and with the comparator's gate current scaled by four |
+| filter_current_pa, comparator_leak_pa | current through RFREF, and the comparator's share of it |
 | noise_current_F, noise_threshold_F, noise_difference_F | dI/I, dVREF/VREF and dI/I - dVREF/VREF at F (100k, 1meg, 10meg) |
 | noise_ratio_1meg, noise_ratio_10meg | dVREF/VREF over dI/I |
 
