@@ -54,7 +54,7 @@ Start-up from the same bench, on commit 252dd05 for ff and fa37e44 for tt and ss
 | VREF's error when the bypass opens | 0.005 % | 0.002 % | 0.008 % |
 | bias supply power | 35.2 uW | 27.5 uW | 48.1 uW |
 
-`signoff sim signoff/lawtick.toml dco --corner ss` on commit fa37e44 gives range_high 3.939 GHz and a least band overlap of 87.3 %, against 3.941 GHz and 87.3 % on commit 8aac8ec, with 3.0 GHz at band 21, fine 479.9. At tt the same bench on commit 252dd05 gives 5.202 GHz and 87.5 % (5.203 GHz and 87.5 % before), with 3.0 GHz at band 12, fine 461.8. `signoff sim signoff/lawtick.toml duty_nominal --corner tt` on commit 252dd05 gives 49.93 to 50.05 %.
+`signoff sim signoff/lawtick.toml dco --corner ss` on commit fa37e44 gives range_high 3.939 GHz and a least band overlap of 87.3 %, against 3.941 GHz and 87.3 % on commit 8aac8ec, with 3.0 GHz at band 21, fine 479.9. At tt the same bench on commit 252dd05 gives 5.202 GHz and 87.5 % (5.203 GHz and 87.5 % before), with 3.0 GHz at band 12, fine 461.8. At ff on commit 252dd05 it gives 6.695 GHz and 87.6 % (6.696 GHz and 87.6 % before), with 3.0 GHz at band 6, fine 477.9. `signoff sim signoff/lawtick.toml duty_nominal --corner C` gives 49.93 to 50.05 % at tt (commit 252dd05), 49.98 to 50.16 % at ss (commit a1ebc0b) and 50.01 to 50.06 % at ff (commit 1bdabd6). Commits after fa37e44 change only the bench and the documents.
 
 ## What went wrong on the way
 
