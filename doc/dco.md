@@ -200,7 +200,15 @@ The comparator's gate leakage sets the DC drop across RFREF, which the bench tak
 
 The ff operating point converges only with shunts, so the bench extrapolates it from runs at 10 and 5 GOhm (doc/notes/vref-filter.md).
 
-`signoff sim signoff/lawtick.toml dco --corner ss` on commit fa37e44 gives range_high 3.939 GHz and a least band overlap of 87.3 % (3.941 GHz and 87.3 % on commit 8aac8ec), with 3.0 GHz at band 21, fine 479.9. `signoff sim signoff/lawtick.toml duty_nominal --corner C` gives 49.93 to 50.05 % at tt (commit 252dd05), 49.98 to 50.16 % at ss (commit a1ebc0b) and 50.01 to 50.06 % at ff (commit 1bdabd6). Commits after fa37e44 change only the bench and the documents. `signoff sim signoff/lawtick.toml dco --corner tt` on commit 252dd05 gives range_high 5.202 GHz and 87.5 % (5.203 GHz and 87.5 % on commit 8aac8ec), with 3.0 GHz at band 12, fine 461.8, and at ff on commit 252dd05 6.695 GHz and 87.6 % (6.696 GHz and 87.6 % before), with 3.0 GHz at band 6, fine 477.9.
+The DCO and nominal duty benches on the filtered VREF give these figures (`signoff sim signoff/lawtick.toml dco --corner C` and `signoff sim signoff/lawtick.toml duty_nominal --corner C`). The cells are those of commit fa37e44 in every run, and the later commits change only the bench and the documents. The DCO figures before the filter are those of commit 8aac8ec.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range_high, before and after | 5.203, 5.202 GHz | 3.941, 3.939 GHz | 6.696, 6.695 GHz |
+| least band overlap, before and after | 87.5, 87.5 % | 87.3, 87.3 % | 87.6, 87.6 % |
+| band and fine code for 3.0 GHz after | 12, 461.8 | 21, 479.9 | 6, 477.9 |
+| nominal CK duty, lowest and highest | 49.93, 50.05 % | 49.98, 50.16 % | 50.01, 50.06 % |
+| commit of the DCO run, of the duty run | 252dd05, 252dd05 | fa37e44, a1ebc0b | 252dd05, 1bdabd6 |
 
 ## Fine DAC under mismatch
 
