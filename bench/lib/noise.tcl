@@ -8,7 +8,7 @@ namespace eval noise {
 
     # Contributor groups by instance path, first match wins
     variable groups {
-        filter    {*.xbias.rf* *.xbias.cf* *.xbias.nbyp* *.xidac.rff* *.xidac.nfby*}
+        filter    {*.xbias.rf* *.xbias.cf* *.xbias.cref* *.xbias.nbyp* *.xbias.nbyref* *.xidac.rff* *.xidac.nfby*}
         ota       {*.xbias.ntail *.xbias.nts *.xbias.nia *.xbias.nib *.xbias.nma *.xbias.nmb *.xbias.nofa}
         rb        {*.xbias.rb*}
         mirror    {*.xbias.nmb1*}
