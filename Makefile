@@ -46,6 +46,7 @@ test-unit:
 	tclsh tests/jitter_test.tcl
 	python3 tests/noise_budget_test.py
 	tclsh tests/ddlc_test.tcl
+	tclsh tests/tdc_codes_test.tcl
 
 # Loop filter testbench and d_cosim smoke run
 build/logic/lawtick_filter_tb.vvp: rtl/lawtick_filter.sv tb/lawtick_filter_tb.sv
