@@ -57,7 +57,7 @@ proc divider_pwl {rises} {
 
 # REF_IN and DIV drivers, the TDC and its loads, as in the TDC testbench
 proc circuit {ref_pwl div_pwl} {
-    global bits
+    global bits vdd
     set text "* Supplies
 Vtdc vtdc 0 {vdd}
 Vbuffer vbuffer 0 {vdd}
@@ -82,6 +82,10 @@ Xtdc div ckref [join $bits { }] vtdc 0 tdc
 * One digital input on each bit
 "
     foreach bit $bits { append text "Cinput_$bit $bit 0 {1f*cap_factor}\n" }
+
+    # Start the sampling clocks in their state with CKREF low. Without this
+    # guess the operating point at ff fails through gmin and source stepping.
+    append text "\n.nodeset v(xtdc.delay8)=0 v(xtdc.sample_n)=$vdd v(xtdc.sample)=0 v(xtdc.sample_match)=0 v(xtdc.sample_b)=$vdd\n"
     return $text
 }
 
