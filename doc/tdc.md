@@ -35,7 +35,7 @@ The input loads are twice a charge measurement on a minimum inverter at tt.
 
 ## Results
 
-The code widths below come from the schematic netlists (with wire load) of the cells of commit e105891, each column from `signoff sim signoff/lawtick.toml tdc_codes --corner X` at its corner. The ff column was run with the bench of commit 3187642, which adds the nodeset of the sampling clocks, and the tt and ss columns with the bench of commit e105891, whose decks converged without it.
+The code widths below come from the schematic netlists (with wire load) of the cells of commit e105891, each column from `signoff sim signoff/lawtick.toml tdc_codes --corner X` at its corner. The ff and tt columns were run with the bench of commit 3187642, which adds a nodeset of the sampling clocks, and the ss column with the bench of commit e105891, whose decks converged without it. At tt both benches gave the same figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

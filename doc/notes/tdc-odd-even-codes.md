@@ -28,7 +28,7 @@ A scratch deck of one sampler, with its tap driven through four line stages and 
 | PMOS gate through an always-on pass gate inside the sampler | 3.57 ps | 2.66 ps |
 | sampler's CKN inverter of three fins | 5.06 ps | 3.90 ps |
 
-Moving the NMOS gate one stage early reverses the sign, and an NMOS alone makes it three times larger. In the TDC the SAMPLE driver carries all 16 samplers, so its edge is slower than in this deck and the difference was larger (about 1.5 ps at tt against 0.4 ps here).
+Moving the NMOS gate one stage early reverses the sign, and an NMOS alone makes it three times larger. In the TDC the SAMPLE driver carries all 16 samplers against one here, and the difference there was larger (about 1.5 ps at tt from the code widths, against 0.35 ps here).
 
 ## Fix
 
