@@ -35,7 +35,7 @@ The input loads are twice a charge measurement on a minimum inverter at tt.
 
 ## Results
 
-The code widths below come from the schematic netlists (with wire load) of the cells of commit e105891, each column from `signoff sim signoff/lawtick.toml tdc_codes --corner X` at its corner. The ff and tt columns were run with the bench of commit 3187642, which adds a nodeset of the sampling clocks, and the ss column with the bench of commit e105891, whose decks converged without it. At tt both benches gave the same figures.
+The code widths below come from the schematic netlists (with wire load) of the cells of commit e105891, each column from `signoff sim signoff/lawtick.toml tdc_codes --corner X` at its corner. Every column was run with the bench of commit 3187642, which adds a nodeset of the sampling clocks. At tt and ss the bench of commit e105891, whose decks converged without it, gave the same figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -46,7 +46,7 @@ The code widths below come from the schematic netlists (with wire load) of the c
 | narrowest code, share of tau (width_min_pct, at least 70) | 94.6 % (code 6) | 93.5 % (code 5) | 83.7 % (code 4) |
 | ngspice wall time of the sweep | 403 s | 507 s | 291 s |
 
-Every code from 4 to 12 is within 30 % of tau at the three corners. At ss, even codes still read 1 ps wider than odd ones, which is the step of the sweep. Before SAMPLE_B (commit 99f050e, same bench), odd codes read 5.0 ps against 7.0 to 8.0 ps at tt (77.6 to 124.1 % of tau) and 6.0 ps against 11.0 ps at ss (67.4 to 123.8 %). The cause and the attempts are in notes/tdc-odd-even-codes.md. The whole loop at ss on these cells (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit 3187642) meets its lock rows, but model_agreement reads 21.94 % against 20 %, which is not yet traced.
+Every code from 4 to 12 is within 30 % of tau at the three corners. At ss, even codes still read 1 ps wider than odd ones, which is the step of the sweep. Before SAMPLE_B (commit 99f050e, same bench), odd codes read 5.0 ps against 7.0 to 8.0 ps at tt (77.6 to 124.1 % of tau) and 6.0 ps against 11.0 ps at ss (67.4 to 123.8 %). The cause and the attempts are in notes/tdc-odd-even-codes.md. The whole loop at ss on these cells (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit e105891) meets its lock rows, but model_agreement reads 21.94 % against 20 %, which is not yet traced.
 
 The figures below come from bench/tdc_tb.tcl at each corner on the schematic netlists before SAMPLE_B, and that bench has not been rerun on the present cells. The SAMPLE_B driver adds six stages and the samplers lose their own inverters, so the power will differ.
 

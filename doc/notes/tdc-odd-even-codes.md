@@ -47,4 +47,4 @@ The pass gate inside each sampler only delays CK to a weak CKN, and it did not h
 
 The widths are known to 1 ps, the step of the sweep, which is 21 % of tau at ff. The matching pass gate tracks the two SAMPLE_N stages over the three corners, and it was not checked under mismatch.
 
-The whole loop at ss with SAMPLE_B (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit 3187642, 2070 s of bench CPU) meets every lock row (lock_drift 0.12 ps, lock_spread 0.76 ps, no count or sign errors), but model_agreement reads 21.94 % against its limit of 20 %, where it read 19.77 % before. The model's TDC takes tau (8.69 ps) and its zero from a sweep in 5 ps steps. Why the agreement moved has not been traced, and the model was not changed.
+The whole loop at ss with SAMPLE_B (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit e105891, 2070 s of bench CPU) meets every lock row (lock_drift 0.12 ps, lock_spread 0.76 ps, no count or sign errors), but model_agreement reads 21.94 % against its limit of 20 %, where it read 19.77 % before. The model's TDC takes tau (8.69 ps) and its zero from a sweep in 5 ps steps. Why the agreement moved has not been traced, and the model was not changed.
