@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise
 .SECONDARY:
 
 all: netlists
@@ -45,6 +45,7 @@ test-unit:
 	tclsh tests/noise_test.tcl
 	tclsh tests/jitter_test.tcl
 	python3 tests/noise_budget_test.py
+	tclsh tests/dco_noise_test.tcl
 	tclsh tests/ddlc_test.tcl
 
 # Loop filter testbench and d_cosim smoke run
@@ -92,6 +93,10 @@ tworun model: netlists
 # Impulse sensitivity of the DCO to charge into IOUT, against the noise budget's di/I
 isf: netlists
 	tclsh bench/isf_tb.tcl $(CORNER)
+
+# Fixed-seed noise transient of the DCO against the comparator's jitter formula
+dco-noise: netlists
+	tclsh bench/dco_noise_tb.tcl $(CORNER)
 
 # Phase noise by source at the worst corner of the last model runs (make model CORNER=...)
 phase-noise:

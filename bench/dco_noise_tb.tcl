@@ -75,15 +75,15 @@ proc dco_noise::pwl_source {name plus minus start interval samples} {
 # The gain at each frequency is the output over the input-referred density,
 # and the band is the integral of its square over the square at the first
 # point, so that Vn^2 / band is the white density that gives Vn.
-proc dco_noise::noise_band {path} {
-    set data [measure::read_wrdata $path {onoise inoise}]
-    set frequency [dict get $data time]
-    set onoise [dict get $data onoise]
-    set inoise [dict get $data inoise]
-    if {[llength $frequency] < 100} { error "dco_noise: $path holds [llength $frequency] noise points" }
+proc dco_noise::noise_band {frequency onoise inoise} {
+    if {[llength $frequency] < 100 || [llength $onoise] != [llength $frequency] || [llength $inoise] != [llength $frequency]} {
+        error "dco_noise: [llength $frequency] noise points, [llength $onoise] output and [llength $inoise] input densities"
+    }
     set gains {}
     foreach o $onoise i $inoise {
-        if {$i <= 0} { error "dco_noise: $path holds an input density of $i" }
+        if {![string is double -strict $o] || ![string is double -strict $i] || $i <= 0} {
+            error "dco_noise: a noise point holds output '$o' and input '$i'"
+        }
         lappend gains [expr {$o / $i}]
     }
     set reference [lindex $gains 0]
@@ -97,6 +97,33 @@ proc dco_noise::noise_band {path} {
         error "dco_noise: the comparator's gain has not fallen by 20 dB at [format %g [lindex $frequency end]] Hz"
     }
     return $band
+}
+
+proc dco_noise::noise_file_band {path} {
+    set data [measure::read_wrdata $path {onoise inoise}]
+    return [noise_band [dict get $data time] [dict get $data onoise] [dict get $data inoise]]
+}
+
+# Edge times, one a line
+proc dco_noise::write_edges {path edges} {
+    set handle [open $path w]
+    puts $handle [join [lmap edge $edges {format %.12e $edge}] \n]
+    close $handle
+}
+
+proc dco_noise::read_edges {path} {
+    if {![file exists $path]} { error "dco_noise: no edge file $path" }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set edges {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {![string is double -strict $line]} { error "dco_noise: $path holds '$line', not a time" }
+        lappend edges $line
+    }
+    if {[llength $edges] < 2} { error "dco_noise: $path holds fewer than two edges" }
+    return $edges
 }
 
 # Rms period of rising edges
@@ -144,9 +171,9 @@ proc dco_noise::nearest_reading {measured readings} {
 }
 
 # The dco level with a source in series with each comparator input
-proc dco_noise::subcircuit {sources} {
+proc dco_noise::subcircuit {sources {path ""}} {
     variable root
-    set path [file join $root build spice dco.sp]
+    if {$path eq ""} { set path [file join $root build spice dco.sp] }
     if {![file exists $path]} { error "dco_noise: no $path (run make netlists)" }
     set handle [open $path]
     set text [read $handle]
@@ -207,7 +234,9 @@ proc dco_noise::transient {dir name corner band fine stop step start sizes scale
     set vdd [spice::vdd $corner]
     set rises [measure::crossings [dict get $data time] [dict get $data ck] [expr {$vdd / 2}] rise [expr {$vdd / 10}]]
     if {[llength $rises] <= $settle} { error "dco_noise: the $name run gave [llength $rises] CK edges" }
-    return [period_jitter [lrange $rises $settle end] $least]
+    set path [file join $run edges.txt]
+    write_edges $path [lrange $rises $settle end]
+    return [period_jitter [read_edges $path] $least]
 }
 
 proc dco_noise::progress {message} {
@@ -244,7 +273,7 @@ proc dco_noise::main {corner} {
     foreach side {v1 v2} {
         set noise [jitter::comparator_vn $dir $corner $bias $side]
         set vn [dict get $noise vn]
-        set band_hz [noise_band [file join $dir comparator_$side noise.txt]]
+        set band_hz [noise_file_band [file join $dir comparator_$side noise.txt]]
         lassign [source_size $vn $band_hz $step] interval sigma
         dict set sizes $side [list $interval $sigma]
         lappend squares [expr {$vn ** 2}]
