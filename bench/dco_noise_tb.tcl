@@ -99,9 +99,26 @@ proc dco_noise::noise_band {frequency onoise inoise} {
     return $band
 }
 
-proc dco_noise::noise_file_band {path} {
+# Share of Vn that the source gives through the comparator
+#
+# Samples joined linearly roll off as sinc^4 of frequency times interval, so
+# the comparator's band is weighted by it. Returns the square root of the
+# weighted band over the whole band.
+proc dco_noise::source_share {frequency onoise inoise interval} {
+    if {![string is double -strict $interval] || $interval < 0} { error "dco_noise: interval '$interval' is not a time" }
+    set pi [expr {acos(-1)}]
+    set whole [noise_band $frequency $onoise $inoise]
+    set weighted {}
+    foreach f $frequency o $onoise {
+        set x [expr {$pi * $f * $interval}]
+        lappend weighted [expr {$x == 0 ? $o : $o * (sin($x) / $x) ** 2}]
+    }
+    return [expr {sqrt([noise_band $frequency $weighted $inoise] / $whole)}]
+}
+
+proc dco_noise::noise_file {path} {
     set data [measure::read_wrdata $path {onoise inoise}]
-    return [noise_band [dict get $data time] [dict get $data onoise] [dict get $data inoise]]
+    return [list [dict get $data time] [dict get $data onoise] [dict get $data inoise]]
 }
 
 # Edge times, one a line
@@ -270,16 +287,19 @@ proc dco_noise::main {corner} {
     set start [expr {$::dco::enable_at + 0.1e-9}]
     set sizes [dict create]
     set squares {}
+    set shares {}
     foreach side {v1 v2} {
         set noise [jitter::comparator_vn $dir $corner $bias $side]
         set vn [dict get $noise vn]
-        set band_hz [noise_file_band [file join $dir comparator_$side noise.txt]]
+        set spectrum [noise_file [file join $dir comparator_$side noise.txt]]
+        set band_hz [noise_band {*}$spectrum]
         lassign [source_size $vn $band_hz $step] interval sigma
         dict set sizes $side [list $interval $sigma]
         lappend squares [expr {$vn ** 2}]
-        progress [format "%s: Vn %.4f mV over a noise band of %.2f GHz (%.2f nV/rtHz), samples of %.4f mV rms every %.3f ps, seed %d" \
+        lappend shares [source_share {*}$spectrum $interval]
+        progress [format "%s: Vn %.4f mV over a noise band of %.2f GHz (%.2f nV/rtHz), samples of %.4f mV rms every %.3f ps, seed %d, %.3f of Vn through the comparator" \
             [string toupper $side] [expr {$vn * 1e3}] [expr {$band_hz * 1e-9}] [expr {$vn / sqrt($band_hz) * 1e9}] \
-            [expr {$sigma * 1e3}] [expr {$interval * 1e12}] [dict get $seeds $side]]
+            [expr {$sigma * 1e3}] [expr {$interval * 1e12}] [dict get $seeds $side] [lindex $shares end]]
     }
     set vn [expr {sqrt([measure::mean $squares])}]
 
@@ -310,11 +330,13 @@ proc dco_noise::main {corner} {
     puts [format "dco_noise_fine = %d" $fine]
     puts [format "dco_noise_f_ghz = %.4f" [expr {$frequency * 1e-9}]]
     puts [format "dco_noise_vn_mv = %.4f" [expr {$vn * 1e3}]]
+    puts [format "dco_noise_source_share = %.3f" [measure::mean $shares]]
     puts [format "dco_noise_slope_v_ns = %.4f" [expr {$slope * 1e-9}]]
     puts [format "dco_noise_periods = %d" $count]
     puts [format "dco_noise_noisy_ps = %.4f" [expr {$noisy * 1e12}]]
     puts [format "dco_noise_floor_ps = %.4f" [expr {$floor * 1e12}]]
     puts [format "dco_noise_comparator_ps = %.4f" [expr {$measured * 1e12}]]
+    puts [format "dco_noise_comparator_whole_vn_ps = %.4f" [expr {$measured / [measure::mean $shares] * 1e12}]]
     puts [format "dco_noise_statistical_pct = %.1f" [expr {100.0 / sqrt(2.0 * $count)}]]
     puts [format "formula_once_a_period_ps = %.4f" [expr {$formula * 1e12}]]
     puts [format "formula_per_crossing_ps = %.4f" [expr {sqrt(2.0) * $formula * 1e12}]]

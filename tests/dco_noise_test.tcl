@@ -159,6 +159,16 @@ test band-short "a short sweep fails" -body {
     dco_noise::noise_band {1e4 1e5} {1e-8 1e-9} {1e-9 1e-9}
 } -returnCodes error -match glob -result {*noise points*}
 
+test share-zero "a source sampled without interval gives the whole of Vn" -body {
+    format %.4f [dco_noise::source_share {*}[single_pole 10e9] 0]
+} -result 1.0000
+
+test share-falls "a longer interval gives less of Vn" -body {
+    set short [dco_noise::source_share {*}[single_pole 10e9] 5e-12]
+    set long [dco_noise::source_share {*}[single_pole 10e9] 20e-12]
+    list [expr {$short < 1 && $short > 0.8}] [expr {$long < $short}]
+} -result {1 1}
+
 # Deck of the DCO with the sources in series
 test subcircuit-inputs "the comparator takes its inputs behind the sources" -body {
     set text [dco_noise::subcircuit "Vnoise_v1 V1N V1 0\nVnoise_v2 V2N V2 0" [file join $cases dco_noise_level.sp]]
