@@ -42,8 +42,8 @@ proc dco_noise::gaussian_samples {seed count sigma} {
 #
 # Samples of rms sigma every interval, joined linearly, have a one-sided
 # density of 2 sigma^2 interval below their band of 1 / (2 interval). The
-# interval is a whole number of transient steps, so that the source adds no
-# breakpoints between them.
+# interval is a whole number of transient steps, because every sample is a
+# breakpoint that cuts the step.
 proc dco_noise::source_size {vn band step} {
     variable oversample
     foreach value [list $vn $band $step] {
