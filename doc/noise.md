@@ -1,6 +1,6 @@
 # Jitter noise budget
 
-The random jitter of the locked loop at 3.0 GHz is an estimate from device noise and simulated sensitivities. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here is the jitter of a simulated waveform. The model bench measures each noise source on the schematic netlists at its corner, in the same run as the loop model, and model/noise_budget.py takes every source through the loop with the gains that calibration chose there and integrates the phase noise from 10 kHz to 125 MHz. The bench prints the total as `rj_ps`, which the specification's jitter row reads, with one line a source.
+The random jitter of the locked loop at 3.0 GHz is an estimate from device noise and simulated sensitivities. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure of the budget is the jitter of a simulated waveform. The model bench measures each noise source on the schematic netlists at its corner, in the same run as the loop model, and model/noise_budget.py takes every source through the loop with the gains that calibration chose there and integrates the phase noise from 10 kHz to 125 MHz. The bench prints the total as `rj_ps`, which the specification's jitter row reads, with one line a source.
 
 ## Loop
 
@@ -76,6 +76,50 @@ doc/phase_noise.png shows the phase noise by source and in total at ss, the corn
 | run | `make isf CORNER=tt` at commit 1387cd7 | `make isf CORNER=ss` at commit 8f7dca5 |
 
 The sensitivity is near 1 through most of each ramp and falls to about half in the part of the cycle where the comparator switches. Charge that arrives during the comparator's delay Td is shared with the capacitor that is about to be reset, so it moves the edge less. The relation f_actual = f_ideal / (1 + Td f_ideal) gives the same drop for a slow change of I, (1 - Td f_actual)^2 = 0.76 at tt (Td of 41.9 ps). At ss the sensitivity never reaches 1 (0.88 at most), and the budget's df/f = di/I overstates the charging current's phase noise by 2.2 dB. The budget keeps di/I, so its charging current lines are high by about 16 % at tt (9.10 against 7.86 ps) and 29 % at ss (8.66 against 6.71 ps). The comparator, reset and edge terms are not cross-checked by this run, because it kicks IOUT only.
+
+## Noise transient of the DCO
+
+`make dco-noise CORNER=tt` (bench/dco_noise_tb.tcl) measures the period jitter that the comparator's noise gives in the oscillator itself, so that you can see how the comparator's formula applies. The bench finds the code of 3.0 GHz as the model bench does, and takes the ramp slope S at VREF and each input's Vn exactly as the budget does. It then runs the DCO deck of the oscillator bench with its own dco level (dco_noise), which is the built dco level with its wire load and a voltage source between each timing capacitor node (V1, V2) and the matching ddlc input. The two sources are the only noise in the run, because ngspice's devices are silent in transient. They belong to the bench and never to the design.
+
+Each source is a PWL of Gaussian samples joined linearly, drawn by Tcl's generator from its own seed (1 for V1, 2 for V2). The comparator's noise band B is the integral of |H(f) / H(10 kHz)|^2 over the .noise sweep, where H is the output density over the input-referred density, so Vn^2 / B is the white density that gives Vn. Samples of rms sigma every dt have a one-sided density of 2 sigma^2 dt below 1 / (2 dt), and sigma = Vn / sqrt(2 B dt) makes the source a band-limited white source of rms Vn over B. The interval dt is the largest whole number of time steps not above 1 / (8 B), which keeps the source within 0.5 dB of flat across B. Its sinc^4 roll-off still cuts the tail of the comparator's response above 4 B, so the source gives a little less than Vn at the comparator's output. The bench prints that share from the same .noise runs, and the table gives the measured jitter divided by it as well.
+
+The transient uses trap integration with the maximum step fixed at a 200th of the measured period. CK's rising edges are taken at VDD / 2 after 20 periods to settle, and the period jitter is the rms of at least 1000 periods. The same deck with the sources at zero gives the simulator's floor, which is not random jitter and is taken off in power. That run has 300 periods, because the floor is a small term, and it keeps the sources' breakpoints, so its time points fall where the noisy run's do (doc/notes/dco-noise-breakpoints.md). The bench prints the comparator's period jitter beside three readings of the formula and names the nearest on a log scale.
+
+| Reading | Period jitter |
+|---|---|
+| once a period (the budget) | sqrt(6) Vn / S |
+| once a crossing | sqrt(2) sqrt(6) Vn / S |
+| once a crossing, without the carry-over | sqrt(2) Vn / S |
+
+### Results
+
+These figures come from the schematic netlists with wire load, on the cells of commit 99f050e. Each corner was run as `make dco-noise CORNER=tt` (and `CORNER=ss`), that is `tclsh bench/dco_noise_tb.tcl tt`, with the bench of commit cf77900. The later commits of the bench write the CK edges to a file and print the source's share. Their measurement, rerun on the two runs' own CK waveforms, gives the same periods and rms to the last digit printed, and the shares were computed by the same code from the runs' .noise output.
+
+| Figure | tt | ss |
+|---|---|---|
+| code, frequency | band 12, fine 449, 3.0012 GHz | band 20, fine 508, 2.9998 GHz |
+| ramp slope S at VREF | 1.5936 V/ns | 1.4665 V/ns |
+| Vn (V1, V2), power mean | 0.4415, 0.4362, 0.4389 mV | 0.5133, 0.5118, 0.5125 mV |
+| noise band B (V1, V2) | 13.74, 13.41 GHz | 8.06, 7.99 GHz |
+| white density Vn / sqrt(B) | 3.77 nV/rtHz | 5.72 nV/rtHz |
+| sample interval dt, sample rms (V1) | 8.330 ps, 0.923 mV | 15.001 ps, 1.044 mV |
+| share of Vn at the comparator's output | 0.922 | 0.945 |
+| period jitter with the sources, periods | 0.3753 ps, 1008 | 0.5681 ps, 1007 |
+| floor with the sources at zero, periods | 0.0415 ps, 302 | 0.0364 ps, 302 |
+| comparator period jitter (floor taken off) | 0.373 ps | 0.567 ps |
+| the same over the share (whole Vn) | 0.405 ps | 0.600 ps |
+| sqrt(6) Vn / S, the budget | 0.675 ps | 0.856 ps |
+| sqrt(2) sqrt(6) Vn / S | 0.954 ps | 1.211 ps |
+| sqrt(2) Vn / S | 0.390 ps | 0.494 ps |
+| measured over the budget's figure (raw, whole Vn) | 0.553, 0.600 | 0.662, 0.701 |
+| measured over sqrt(2) Vn / S (raw, whole Vn) | 0.958, 1.039 | 1.147, 1.214 |
+| CPU of the bench (noisy run, floor run) | 2909 s (2142 s, 700 s) | 2435 s (1835 s, 534 s) |
+
+The circuit does not follow the budget's reading. Its comparator period jitter is 0.55 to 0.70 of sqrt(6) Vn / S applied once a period, and 0.39 to 0.50 of the per-crossing reading with the sqrt(6), which is ruled out. The nearest reading at both corners is two independent crossings a period without the carry-over, sqrt(2) Vn / S, which the tt run meets within 4 % and the ss run exceeds by 15 to 21 %. This fits a grounded-capacitor oscillator whose capacitors are reset every half cycle, so that no crossing's error is carried into the next one. The budget's comparator line (rj_comparator_ps) is therefore high by a factor of about 1.4 to 1.8. The budget and the specification's row still use sqrt(6) Vn / S once a period, and the run does not change them.
+
+The rms of 1000 periods is known to about 2.2 % (1 / sqrt(2N)), and the floor takes less than 1 % off. Note that one seed pair was run at each corner, so the spread between seeds was not measured. VREF comes from vref_bias in this run and carries no noise, as in the budget. The source is white, so the flicker part of Vn, a negligible share of the integral up to 1 THz, is spread across the band. The ff corner was not run.
+
+The tests in tests/dco_noise_test.tcl check the period jitter on made-up edges with periods of 333.5 and 332.5 ps in turn (0.5 ps rms) and on edges with twice the deviation, and check that a swapped edge, a garbled edge, a missing edge file, a repeated edge and too few periods fail (tests/cases/dco_noise_edges*.txt). They also check the floor taken off in power, the nearest reading in both orders, the rms, mean and seed repeatability of the Gaussian samples, the source's density against Vn^2 / B, the PWL's points, the noise band and the share on a single pole, and the dco_noise subcircuit made from a small netlist (tests/cases/dco_noise_level*.sp). They run in `make test-unit`.
 
 ## Tests
 

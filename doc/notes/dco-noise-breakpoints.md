@@ -2,7 +2,7 @@
 
 ## Symptom
 
-A short run of the DCO noise transient at tt (62 periods, 27.8 ns, maximum step 1.666 ps) wrote 26664 time points where 200 steps a cycle give about 16700, and took 198 s of CPU with the noise and 158 s with the sources at zero. At that rate a run of 1000 periods takes about 40 minutes of CPU.
+A short run of the DCO noise transient at tt (62 periods, 27.8 ns, maximum step 1.666 ps) wrote 26664 time points where 200 steps a cycle give about 16700, and took 198 s of CPU with the noise and 158 s with the sources at zero. The runs of 1000 periods then took 2142 s of CPU at tt and 1835 s at ss.
 
 ## Cause
 
