@@ -155,6 +155,8 @@ The DCO bench loads CK with 3 fF and a minimum inverter, where the duty bench ha
 
 The fitted Td at ss fell from 78.3 to 49.7 ps while the fitted capacitance rose from 66.3 to 69.4 fF, because the fit splits the larger gate capacitance near VREF between the two. Td at the code of 3.0 GHz is the direct figure, and it fell from 93.7 to 78.4 ps.
 
+The scaled cell's frequency at a fixed code moves about 315 MHz at ss from 125 C and 0.665 V to -40 C and 0.735 V, against about 217 MHz before, so `signoff sim signoff/lawtick.toml model --corner ss` on 9f51055 misses fine_drift_margin with 19 codes against 32 (doc/notes/ddlc-scaled.md).
+
 ## Results at tt
 
 Every figure comes from the schematic netlists with wire load, at tt, from `signoff sim signoff/lawtick.toml dco --corner tt` (bench/dco_tb.tcl) on commit 9edead3 unless the row names another run.
