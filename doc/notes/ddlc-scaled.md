@@ -1,14 +1,34 @@
-# Comparator scaled by four for its noise
+# Comparator scaled by three for its noise
 
 ## Design
 
-The comparator's input-referred noise (Vn) sets the largest term of the jitter budget, sigma_T = alpha sqrt(6) Vn / S once a period. Every device of the ddlc except the static enable inputs NEN and NEP now has 4 fingers where it had 1, at the same fin count and length, so each half's tail carries 1.6 mA instead of 400 uA. The latch resistors RFS and RFR fall to a quarter (62.5 Ohm times res_factor), and CSB, CRB and CBT grow four times (8, 8 and 80 fF times cap_factor). Each internal node then sees a quarter of the impedance and four times the capacitance, so its time constant holds, while the noise currents grow by 2 and the transconductances by 4. Vn halves and Td does not grow. Td in fact falls, because the wire load and the next stage in dco_core are not scaled.
+The comparator's input-referred noise (Vn) sets the largest term of the jitter budget, sigma_T = alpha sqrt(6) Vn / S once a period. Every device of the ddlc except the static enable inputs NEN and NEP now has 3 fingers where it had 1, at the same fin count and length, so each half's tail carries 1.2 mA instead of 400 uA. The latch resistors RFS and RFR fall to a third (83.3 Ohm times res_factor), and CSB, CRB and CBT grow three times (6, 6 and 60 fF times cap_factor). Each internal node then sees a third of the impedance and three times the capacitance, so its time constant holds, while the noise currents grow by the square root of 3 and the transconductances by 3. Vn falls by the square root of 3 and Td does not grow. Td in fact falls, because the wire load and the next stage in dco_core are not scaled.
 
-The input pair's gates load V1 and V2 four times as much. With the capacitors unchanged, the DCO bench's timing capacitance (charging current over the mean slope from 0.2 to 0.8 VREF) rose by 5.2 fF at tt, so C1 and C2 in dco_core are 55 fF instead of 60 fF times cap_factor. Near VREF the pair is balanced and its source no longer follows the gate, so the gate capacitance there is larger than its mean over the ramp. The slope at VREF (0.9 VREF to VREF), which the budget's formula reads, is therefore 9 % lower at tt, 8 % at ss and 14 % at ff, while the mean capacitance and the frequency range stay near where they were. Keeping the slope at VREF instead would take about 13 fF off each capacitor at tt and raise every frequency by about 12 %, which would bring the lowest frequency at ff (1.30 GHz) near the specification's 1.5 GHz. That was not tried.
+The input pair's gates load V1 and V2 three times as much. C1 and C2 in dco_core are 56.5 fF instead of 60 fF times cap_factor, which keeps the DCO bench's timing capacitance (charging current over the mean slope from 0.2 to 0.8 VREF) within 0.4 fF of the cell before at tt. Near VREF the pair is balanced and its source no longer follows the gate, so the gate capacitance there is larger than its mean over the ramp, and the slope at VREF (0.9 VREF to VREF), which the budget's formula reads, falls by several percent while the frequency range holds. Keeping the slope at VREF instead would raise every frequency, which would bring the lowest frequency at ff (1.30 GHz) nearer the specification's 1.5 GHz. That was not tried.
+
+A scale of 4 was tried first (attempt 3 below). It met every row that was run except fine_drift_margin at ss, because its frequency at a fixed code moved about 100 MHz more over temperature and supply. A scale of 3 keeps that row.
 
 ## Results
 
-Every figure is from the schematic netlists with wire load. "Before" is the cell of commit 99f050e and "after" the cell of commit 9f51055.
+Every figure is from the schematic netlists with wire load. "Before" is the cell of commit 99f050e and "after" the three-finger cell of commit e490b36.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Vn, both halves (mV rms) | 0.439 | 0.257 | 0.513 | 0.300 | 0.314 | not run |
+| rj_comparator_ps | 4.99 | 3.11, scaled | 6.22 | 3.93 | 3.36 | not run |
+| rj_ps | 6.62 | not run | 7.64 | 6.15 | 5.68 | not run |
+| fine_drift_margin (codes) | 350 | not run | 161 | 97 | 463 | not run |
+| Td at the code nearest 3.0 GHz (ps) | 59.2 | 52.4 at 3.107 GHz, scratch | 93.7 | 79.3 | 36.0 | 29.8 |
+| range_low, range_high (GHz) | 0.998, 5.203 | not run | 0.773, 3.941 | 0.781, 4.085 | 1.317, 6.696 | 1.315, 6.931 |
+| band_overlap (%) | 87.5 | not run | 87.3 | 87.2 | 87.6 | 87.4 |
+| duty_nominal, lower and higher (%) | 49.93, 50.03 | 49.84, 50.01 | 49.98, 50.13 | 49.89, 50.05 | 50.01, 50.06 | not run |
+| comparator power at 3.0 GHz (mW) | 0.865 | 2.578 | 0.663 | not run | 1.167 | not run |
+
+At ss the Vn, jitter and drift figures after come from `signoff sim signoff/lawtick.toml model --corner ss` on scratch netlists that differ from those of e490b36 only in RFS and RFR written as 83.3333 Ohm, where the commit has 83.33. The jitter row is met at ss (6.15 against 8 ps) and the stretch row of 6 ps is missed by 0.15 ps. Its lines are comparator 3.93, charging current 3.25, reset 2.22, TDC 2.56 and fine code 0.53 ps, the slope at VREF is 1.343 V/ns at band 19, fine 506, and the model's Td is 77.5 ps. The DCO figures come from `signoff sim signoff/lawtick.toml dco --corner X` and the duty figures from `signoff sim signoff/lawtick.toml duty_nominal --corner X` on e490b36. At tt, Vn and the comparator's power come from the scratch driver described under attempt 3, and rj_comparator_ps there is the figure before times the ratio of sqrt(6) Vn / S. The figures before are those of the table of attempt 3, and rj_ps and fine_drift_margin before are the README's figures of the CI run. Td at tt after is from `dco::measure_code` at band 12, fine 475, because the DCO bench was not run at tt on e490b36.
+
+## Attempt 3: four fingers, commit 9f51055
+
+Every figure is from the schematic netlists with wire load. "Before" is the cell of commit 99f050e and "after" the four-finger cell of commit 9f51055, with C1 and C2 at 55 fF.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -48,12 +68,13 @@ The model's drift runs hold a lock while the DCO moves from one end of temperatu
 |---|---|---|---|
 | 99f050e | 2.9298 GHz, Td 93.5 ps, C 62.6 fF | 3.1465 GHz, Td 61.0 ps, C 69.8 fF | 216.7 MHz |
 | 9f51055 | 2.9976 GHz, Td 78.5 ps, C 64.5 fF | 3.3122 GHz, Td 56.1 ps, C 66.9 fF | 314.6 MHz |
+| three fingers (scratch netlists of e490b36) | 3.0021 GHz, Td 79.6 ps, C 64.1 fF | 3.2856 GHz, Td 54.6 ps, C 67.9 fF | 283.5 MHz |
 
-The scaled cell drifts about 98 MHz more, which at 0.65 MHz a code is the 142 codes of margin that fine_drift_margin lost. The timing capacitance of the older cell rises by 7.3 fF towards cold and high supply and partly offsets its falling Td, while that of the scaled cell rises by 2.4 fF. The input pair's share of C is larger now and changes with the tail's operating point over temperature and supply. The cause was not traced further and the row is not mended on this branch.
+The scaled cell drifts about 98 MHz more, which at 0.65 MHz a code is the 142 codes of margin that fine_drift_margin lost. The timing capacitance of the older cell rises by 7.3 fF towards cold and high supply and partly offsets its falling Td, while that of the scaled cell rises by 2.4 fF. The input pair's share of C is larger now and changes with the tail's operating point over temperature and supply. The cause was not traced further. The three-finger cell drifts 67 MHz more than the cell before, and the model bench at ss puts its margin at 97 codes, partly because its drift from cold and high supply starts from band 16 rather than 15.
 
 ## Reference input leakage
 
-VREF now carries 1,024 fins of input gate (NR1 and NR2, 512 each) against 256 before, and the model's gate tunnelling (igcmod = 1) makes a DC current flow into it. A DC operating point of the ddlc alone (EN low, VBP at 0.31 V, VREF from a source) gives:
+With four fingers VREF carried 1,024 fins of input gate (NR1 and NR2, 512 each) against 256 before, and the model's gate tunnelling (igcmod = 1) makes a DC current flow into it. A DC operating point of the ddlc alone (EN low, VBP at 0.31 V, VREF from a source) gives:
 
 | Corner | 99f050e, inputs at ground, at VREF, V1 5 mV below | 9f51055, same points |
 |---|---|---|
@@ -61,11 +82,11 @@ VREF now carries 1,024 fins of input gate (NR1 and NR2, 512 each) against 256 be
 | ss | 73, 151, 95 pA | 294, 603, 380 pA |
 | ff | 18, 49, 27 pA | 75, 195, 108 pA |
 
-On a resistor of a few megohms in series with VREF this current moves the threshold by its product with the resistance, 0.6 mV a megohm at the worst point at ss. The current changes with the comparator's state during each period, and its mean moves VREF by a fixed amount that the loop absorbs, while its change over temperature and corner adds to the drift. VBP carries under 6 pA of the tail bias gate at every corner.
+On a resistor of a few megohms in series with VREF this current moves the threshold by its product with the resistance, 0.6 mV a megohm at the worst point at ss. The current changes with the comparator's state during each period, and its mean moves VREF by a fixed amount that the loop absorbs, while its change over temperature and corner adds to the drift. VBP carries under 6 pA of the tail bias gate at every corner. The three-finger cell has 768 fins on VREF and was not run here. Gate tunnelling scales with gate area, so its figures should be near three quarters of the four-finger ones (about 450 pA at the worst point at ss).
 
 ## Nominal duty at ff
 
-duty_nominal at ff stops at the bench's currents deck, whose operating point at one of the band codes fails with "Transient op failed, timestep too small" under every setting. The same deck with the last of the bench's settings (rshunt=1e10), run with ngspice on the comparator and dco_core of 99f050e, failed at 3 of its 7 operating points, and on those of 9f51055 at 1, so the failure does not come from the scaling. It is the operating-point problem at ff of finding 28 of the Lawtick design review, where a latch holds either state during source stepping. No duty figure at ff is available for 9f51055.
+duty_nominal at ff stops at the bench's currents deck, whose operating point at one of the band codes fails with "Transient op failed, timestep too small" under every setting. The same deck with the last of the bench's settings (rshunt=1e10), run with ngspice on the comparator and dco_core of 99f050e, failed at 3 of its 7 operating points, and on those of 9f51055 at 1, so the failure does not come from the scaling. It is the operating-point problem at ff of finding 28 of the Lawtick design review, where a latch holds either state during source stepping. No duty figure at ff is available for either scaled cell, and duty_nominal was not run at ff on e490b36.
 
 ## Attempts
 
@@ -73,8 +94,9 @@ duty_nominal at ff stops at the bench's currents deck, whose operating point at 
 |---|---|---|---|
 | 1 | 2 fingers throughout, C1 and C2 at 60 fF | `dco::measure_code` at band 12, fine 475 | Td 51.5 ps against 59.5, timing capacitance 65.3 fF against 63.2. Not taken further, because 4 fingers fit the power. |
 | 2 | 4 fingers throughout, C1 and C2 at 60 fF | as attempt 1 | Td 49.8 ps, timing capacitance 68.3 fF, 2.917 GHz against 3.025 GHz |
-| 3, kept | 4 fingers throughout, C1 and C2 at 55 fF | the runs above | 3.109 GHz, Td 53.9 ps, timing capacitance 62.4 fF |
+| 3 | 4 fingers throughout, C1 and C2 at 55 fF, commit 9f51055 | the runs of attempt 3 above | 3.109 GHz, Td 53.9 ps, timing capacitance 62.4 fF; fine_drift_margin missed at ss |
+| 4, kept | 3 fingers throughout, C1 and C2 at 56.5 fF, commit e490b36 | the runs of the results above | 3.107 GHz, Td 52.4 ps, timing capacitance 62.8 fF |
 
 ## Not run
 
-The model bench was not run at tt or ff on 9f51055. The duty bench with its 32 seeds, the loop, tworun and power benches, and the vref bench with the larger gate load on VREF were not run. `make ddlc` was not run, and its noise step is known to find no operating point with S low on the cell of 9edead3 (doc/notes/ddlc-section-iv.md).
+The model bench was not run at tt or ff on either scaled cell. The DCO bench at tt, the scratch driver at ss and ff, and the leakage points were not run on the three-finger cell. The duty bench with its 32 seeds, the loop, tworun and power benches, and the vref bench with the larger gate load on VREF were not run. `make ddlc` was not run, and its noise step is known to find no operating point with S low on the cell of 9edead3 (doc/notes/ddlc-section-iv.md).
