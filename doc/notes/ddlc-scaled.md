@@ -76,13 +76,13 @@ The scaled cell drifts about 98 MHz more, which at 0.65 MHz a code is the 142 co
 
 With four fingers VREF carried 1,024 fins of input gate (NR1 and NR2, 512 each) against 256 before, and the model's gate tunnelling (igcmod = 1) makes a DC current flow into it. A DC operating point of the ddlc alone (EN low, VBP at 0.31 V, VREF from a source) gives:
 
-| Corner | 99f050e, inputs at ground, at VREF, V1 5 mV below | 9f51055, same points |
-|---|---|---|
-| tt | 31, 81, 45 pA | 126, 324, 182 pA |
-| ss | 73, 151, 95 pA | 294, 603, 380 pA |
-| ff | 18, 49, 27 pA | 75, 195, 108 pA |
+| Corner | 99f050e, inputs at ground, at VREF, V1 5 mV below | three fingers, same points | 9f51055, same points |
+|---|---|---|---|
+| tt | 31, 81, 45 pA | 95, 243, 136 pA | 126, 324, 182 pA |
+| ss | 73, 151, 95 pA | 220, 453, 285 pA | 294, 603, 380 pA |
+| ff | 18, 49, 27 pA | 56, 146, 81 pA | 75, 195, 108 pA |
 
-On a resistor of a few megohms in series with VREF this current moves the threshold by its product with the resistance, 0.6 mV a megohm at the worst point at ss. The current changes with the comparator's state during each period, and its mean moves VREF by a fixed amount that the loop absorbs, while its change over temperature and corner adds to the drift. VBP carries under 6 pA of the tail bias gate at every corner. The three-finger cell has 768 fins on VREF and was not run here. Gate tunnelling scales with gate area, so its figures should be near three quarters of the four-finger ones (about 450 pA at the worst point at ss).
+On a resistor of a few megohms in series with VREF this current moves the threshold by its product with the resistance, 0.45 mV a megohm at the worst point at ss for the three-finger cell. The current changes with the comparator's state during each period, and its mean moves VREF by a fixed amount that the loop absorbs, while its change over temperature and corner adds to the drift. VBP carries under 6 pA of the tail bias gate at every corner. The three-finger cell has 768 fins on VREF, and its points were run on scratch netlists of e490b36.
 
 ## Nominal duty at ff
 
@@ -99,4 +99,4 @@ duty_nominal at ff stops at the bench's currents deck, whose operating point at 
 
 ## Not run
 
-The model bench was not run at tt or ff on either scaled cell. The DCO bench at tt, the scratch driver at ss and ff, and the leakage points were not run on the three-finger cell. The duty bench with its 32 seeds, the loop, tworun and power benches, and the vref bench with the larger gate load on VREF were not run. `make ddlc` was not run, and its noise step is known to find no operating point with S low on the cell of 9edead3 (doc/notes/ddlc-section-iv.md).
+The model bench was not run at tt or ff on either scaled cell. The DCO bench at tt and the scratch driver at ss and ff were not run on the three-finger cell. The duty bench with its 32 seeds, the loop, tworun and power benches, and the vref bench with the larger gate load on VREF were not run. `make ddlc` was not run, and its noise step is known to find no operating point with S low on the cell of 9edead3 (doc/notes/ddlc-section-iv.md).
