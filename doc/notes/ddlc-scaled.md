@@ -24,7 +24,7 @@ Every figure is from the schematic netlists with wire load. "Before" is the cell
 | duty_nominal, lower and higher (%) | 49.93, 50.03 | 49.84, 50.01 | 49.98, 50.13 | 49.89, 50.05 | 50.01, 50.06 | not run |
 | comparator power at 3.0 GHz (mW) | 0.865 | 2.578 | 0.663 | not run | 1.167 | not run |
 
-At ss the Vn, jitter and drift figures after come from `signoff sim signoff/lawtick.toml model --corner ss` on scratch netlists that differ from those of e490b36 only in RFS and RFR written as 83.3333 Ohm, where the commit has 83.33. The jitter row is met at ss (6.15 against 8 ps) and the stretch row of 6 ps is missed by 0.15 ps. Its lines are comparator 3.93, charging current 3.25, reset 2.22, TDC 2.56 and fine code 0.53 ps, the slope at VREF is 1.343 V/ns at band 19, fine 506, and the model's Td is 77.5 ps. The DCO figures come from `signoff sim signoff/lawtick.toml dco --corner X` and the duty figures from `signoff sim signoff/lawtick.toml duty_nominal --corner X` on e490b36. At tt, Vn and the comparator's power come from the scratch driver described under attempt 3, and rj_comparator_ps there is the figure before times the ratio of sqrt(6) Vn / S. The figures before are those of the table of attempt 3, and rj_ps and fine_drift_margin before are the README's figures of the CI run. Td at tt after is from `dco::measure_code` at band 12, fine 475, because the DCO bench was not run at tt on e490b36.
+At ss the Vn, jitter and drift figures after come from `signoff sim signoff/lawtick.toml model --corner ss` on scratch netlists that differ from those of e490b36 only in RFS and RFR written as 83.3333 Ohm, where the commit has 83.33. The jitter row is met at ss (6.15 against 8 ps) and the stretch row of 6 ps is missed by 0.15 ps. Its lines are comparator 3.93, charging current 3.25, reset 2.22, TDC 2.56 and fine code 0.53 ps, the slope at VREF is 1.343 V/ns at band 19, fine 506, and the model's Td is 77.5 ps. The DCO figures come from `signoff sim signoff/lawtick.toml dco --corner X` and the duty figures from `signoff sim signoff/lawtick.toml duty_nominal --corner X` on e490b36. At tt, Vn and the comparator's power come from the scratch driver described under attempt 3, and rj_comparator_ps there is the figure before times the ratio of sqrt(6) Vn / S. The figures before are those of the table of attempt 3, and rj_ps and fine_drift_margin before are the README's figures of the CI run. Td at tt after is from `dco::measure_code` at band 12, fine 475, because the DCO bench was not run at tt on e490b36. The comparator's power grows by 1.7 mW at tt, which puts the whole loop near 3.3 mW against the specification's 8 mW stretch row. That sum adds the growth to the CI run's 1.575 mW and is not a run of the power bench.
 
 ## Attempt 3: four fingers, commit 9f51055
 
@@ -70,7 +70,7 @@ The model's drift runs hold a lock while the DCO moves from one end of temperatu
 | 9f51055 | 2.9976 GHz, Td 78.5 ps, C 64.5 fF | 3.3122 GHz, Td 56.1 ps, C 66.9 fF | 314.6 MHz |
 | three fingers (scratch netlists of e490b36) | 3.0021 GHz, Td 79.6 ps, C 64.1 fF | 3.2856 GHz, Td 54.6 ps, C 67.9 fF | 283.5 MHz |
 
-The scaled cell drifts about 98 MHz more, which at 0.65 MHz a code is the 142 codes of margin that fine_drift_margin lost. The timing capacitance of the older cell rises by 7.3 fF towards cold and high supply and partly offsets its falling Td, while that of the scaled cell rises by 2.4 fF. The input pair's share of C is larger now and changes with the tail's operating point over temperature and supply. The cause was not traced further. The three-finger cell drifts 67 MHz more than the cell before, and the model bench at ss puts its margin at 97 codes, partly because its drift from cold and high supply starts from band 16 rather than 15.
+The four-finger cell drifts about 98 MHz more, which at 0.65 MHz a code is the 142 codes of margin that fine_drift_margin lost. The timing capacitance of the older cell rises by 7.3 fF towards cold and high supply and partly offsets its falling Td, while that of the four-finger cell rises by 2.4 fF. The input pair's share of C is larger now and changes with the tail's operating point over temperature and supply. The cause was not traced further. The three-finger cell drifts 67 MHz more than the cell before, and the model bench at ss puts its margin at 97 codes, partly because its drift from cold and high supply starts from band 16 rather than 15.
 
 ## Reference input leakage
 
