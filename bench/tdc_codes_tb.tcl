@@ -85,7 +85,7 @@ Xtdc div ckref [join $bits { }] vtdc 0 tdc
 
     # Start the sampling clocks in their state with CKREF low. Without this
     # guess the operating point at ff fails through gmin and source stepping.
-    append text "\n.nodeset v(xtdc.delay8)=0 v(xtdc.sample_n)=$vdd v(xtdc.sample)=0 v(xtdc.sample_match)=0 v(xtdc.sample_b)=$vdd\n"
+    append text "\n[spice::tdc_nodeset xtdc $vdd]\n"
     return $text
 }
 

@@ -45,7 +45,7 @@ Ndivn div div_source 0 0 nmos_lvt l=20n nfin=2 nf=1
 
 * Start the sampling clocks in their state with CKREF low, which the
 * operating point at ff does not find on its own
-.nodeset v(xtdc.delay8)=0 v(xtdc.sample_n)=$vdd v(xtdc.sample)=0 v(xtdc.sample_match)=0 v(xtdc.sample_b)=$vdd
+[spice::tdc_nodeset xtdc $vdd]
 "
 }
 
