@@ -47,11 +47,11 @@ C {lab_pin.sym} 440 230 2 1 {name=l19 lab=V2}
 C {lab_pin.sym} 440 200 2 1 {name=l20 lab=VSS}
 T {as NST1} 470 235 0 0 0.2 0.2 {}
 T {timing capacitors} 800 -140 0 0 0.4 0.4 {}
-C {capa.sym} 840 0 0 0 {name=C1 value="\{56.5f*cap_factor\}" m=1}
+C {capa.sym} 840 0 0 0 {name=C1 value="\{60f*cap_factor\}" m=1}
 C {lab_pin.sym} 840 -30 2 1 {name=l21 lab=V1}
 C {lab_pin.sym} 840 30 2 1 {name=l22 lab=VSS}
-T {timing capacitor: 3.5 fF off for the comparator's 3-finger input pair} 870 35 0 0 0.2 0.2 {}
-C {capa.sym} 840 100 0 0 {name=C2 value="\{56.5f*cap_factor\}" m=1}
+T {timing capacitor, 6 fF of parasitics add to it} 870 35 0 0 0.2 0.2 {}
+C {capa.sym} 840 100 0 0 {name=C2 value="\{60f*cap_factor\}" m=1}
 C {lab_pin.sym} 840 70 2 1 {name=l23 lab=V2}
 C {lab_pin.sym} 840 130 2 1 {name=l24 lab=VSS}
 T {as C1} 870 135 0 0 0.2 0.2 {}

@@ -22,9 +22,9 @@ The code inputs and the enables are active high with full-swing levels. CK drive
 
 ## Operation
 
-In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 56.5 fF times cap_factor. The DDLC inputs, switches and wiring add about 7 fF at tt on average over the ramp, which the DCO bench measures as part of C. Near VREF they add more, because the comparator's input pair is balanced there and its source no longer follows the gate.
+In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 60 fF times cap_factor. The DDLC inputs, switches and wiring add about 4 fF at tt, which the DCO bench measures as part of C.
 
-The ddlc is the double-differential latching comparator of section IV of the oscillator paper: two single latching comparators whose own latching nodes are SL (for V1) and RL (for V2), and cross pull-downs that clear one node when the other latches. There is no separate set-reset latch. In the V1 half, a PMOS pair (NI1 on V1, NR1 on VREF) shares a 1.2 mA tail (NT1). The V1 side feeds a diode (NA1), and the mirror device NMS, whose gate is joined to the diode through the latch resistor RFS (83.3 Ohm), pulls SL low while V1 is below VREF. When V1 passes VREF, SL rises, the first inverter switches near 0.3 V and S rises. S turns on NFS, which pulls the mirror's gate low through RFS, so SL stays high after C1 has been reset and V1 is at ground. A 1-fin keeper (NKS) holds SL there. The V2 half is the same, with RL, R, NMR, RFR, NFR and NKR. Every device but the static enable inputs has 3 fingers, and the latch resistors and the capacitors on SB, RB and VBT are scaled with them, which divides the input-referred noise by about the square root of 3 at the same Td (doc/notes/ddlc-scaled.md).
+The ddlc is the double-differential latching comparator of section IV of the oscillator paper: two single latching comparators whose own latching nodes are SL (for V1) and RL (for V2), and cross pull-downs that clear one node when the other latches. There is no separate set-reset latch. In the V1 half, a PMOS pair (NI1 on V1, NR1 on VREF) shares a 400 uA tail (NT1). The V1 side feeds a diode (NA1), and the mirror device NMS, whose gate is joined to the diode through the latch resistor RFS (0.25 kOhm), pulls SL low while V1 is below VREF. When V1 passes VREF, SL rises, the first inverter switches near 0.3 V and S rises. S turns on NFS, which pulls the mirror's gate low through RFS, so SL stays high after C1 has been reset and V1 is at ground. A 1-fin keeper (NKS) holds SL there. The V2 half is the same, with RL, R, NMR, RFR, NFR and NKR.
 
 When SL latches, a three-transistor dynamic NAND clears RL: its stack (NCRA with gate SL, NCRB with gate R) pulls the NAND output low, and an inverter turns on NCR, which pulls RL low. The NAND takes R from after two inverters, so the pull-down stays on until R itself has fallen, and then NCRP precharges the NAND output again. NCSA, NCSB, NCSP and NCS clear SL the same way when RL latches. SL and RL each carry one NMOS gate of their first inverter (which has a static PMOS load) and one NMOS gate of the other side's NAND. The second inverters drive S and R, which carry the 56 fins of switch gates in dco_core.
 
@@ -91,19 +91,19 @@ Each device has its reason beside it in the schematic. The main ones are:
 
 | Device | Size | Reason |
 |---|---|---|
-| Timing capacitors C1, C2 | 56.5 fF each, times cap_factor | top band near 200 uA at tt, with 3.5 fF taken off for the comparator's 3-finger input pair |
-| Comparator tails NT1, NT2 | 400 fins, 3 fingers, 1.2 mA | 1 uA a fin, weak inversion, so the tail saturates with about 0.14 V |
-| Comparator inputs NI, NR | 128 fins, 3 fingers | 1.3 mV threshold sigma a device, in weak inversion; three times the current for a Vn lower by the square root of 3 |
-| Diodes and mirrors NA, NMS, NMR | 48 fins, 3 fingers | 8 uA a fin at the full tail keeps the diode below the tail node (doc/notes/ddlc-diode-headroom.md) |
-| Latch resistors RFS, RFR | 83.3 Ohm | low, because their noise reaches SL with the mirror's gm (doc/notes/ddlc-latch-resistor-noise.md) |
-| Latch devices NFS, NFR | 48 fins, 3 fingers, gate at S or R | hold the mirror off against the resistor |
-| Keepers NKS, NKR | 1 fin, 3 fingers | hold SL or RL while its capacitor is at ground |
-| First inverters | NMOS 20 fins, PMOS 4 fins with gate at VSS, 3 fingers each | one NMOS load on SL or RL, switching near 0.3 V |
-| Capacitors CSB, CRB on SB and RB | 6 fF, times cap_factor | band-limit the comparator's noise, 2 fF for each finger of the first inverter |
-| Output inverters | NMOS 10 fins, PMOS 6 fins, 3 fingers each | 56 fins of switch gates; the slower rise evens the duty |
-| Clearing NANDs and their inverters | 4 fins, 3 fingers | one 4-fin gate on the other latching node |
-| Pull-downs NCS, NCR | 12 fins, 3 fingers | clear SL or RL against the keeper in a few ps |
-| Enable devices NES, NEG, NER | 8, 16, 16 fins, 3 fingers | set both latches outright, so the operating point converges (doc/notes/ddlc-enable-state.md) |
+| Timing capacitors C1, C2 | 60 fF each, times cap_factor | top band near 200 uA at tt |
+| Comparator tails NT1, NT2 | 400 fins, 400 uA | 1 uA a fin, weak inversion, so the tail saturates with about 0.14 V |
+| Comparator inputs NI, NR | 128 fins | 2.2 mV threshold sigma a device, in weak inversion |
+| Diodes and mirrors NA, NMS, NMR | 48 fins | 8 uA a fin at the full tail keeps the diode below the tail node (doc/notes/ddlc-diode-headroom.md) |
+| Latch resistors RFS, RFR | 0.25 kOhm | low, because their noise reaches SL with the mirror's gm (doc/notes/ddlc-latch-resistor-noise.md) |
+| Latch devices NFS, NFR | 48 fins, gate at S or R | hold the mirror off against the resistor |
+| Keepers NKS, NKR | 1 fin | hold SL or RL while its capacitor is at ground |
+| First inverters | NMOS 20 fins, PMOS 4 fins with gate at VSS | one NMOS load on SL or RL, switching near 0.3 V |
+| Capacitors CSB, CRB on SB and RB | 2 fF, times cap_factor | band-limit the comparator's noise, about 4.5 ps of Td at tt a fF |
+| Output inverters | NMOS 10 fins, PMOS 6 fins | 56 fins of switch gates; the slower rise evens the duty |
+| Clearing NANDs and their inverters | 4 fins | one 4-fin gate on the other latching node |
+| Pull-downs NCS, NCR | 12 fins | clear SL or RL against the keeper in a few ps |
+| Enable devices NES, NEG, NER | 8, 16, 16 fins | set both latches outright, so the operating point converges (doc/notes/ddlc-enable-state.md) |
 | Set-reset latch NL1 and NL2 (two NANDs of S, R and each other's output) | 4 fins each | 12.5 mV of offset sigma; S and R each carry one 4-fin pair, so both see the same load |
 | CK buffer NO1N, NO1P, NO2N, NO2P | 3 fins at 40 nm, 8, 12 and 12 fins | NO1N delays the rising CK edge by the latch's extra stage; CK edges near 10 ps into the divider and output gate, sized for matching (doc/notes/duty-matching.md); the CK duty figures below predate the latch |
 | Cascode NCAS | 40 fins, gate at VSS | the DAC stays 0.25 V or more below VDD at the top band |
@@ -142,24 +142,6 @@ Each device has its reason beside it in the schematic. The main ones are:
 
 The DCO bench loads CK with 3 fF and a minimum inverter, where the duty bench has the divider and output gate, so its CK duty differs a little from the duty bench's nominal figures.
 
-## Results with the scaled comparator
-
-The comparator has 3 fingers on every device but its static enable inputs, and C1 and C2 are 56.5 fF. `signoff sim signoff/lawtick.toml dco --corner X` on commit e490b36 gives the figures below (schematic netlists with wire load). doc/notes/ddlc-scaled.md compares them with the cell before, gives the comparator's noise and records the four-finger attempt.
-
-| Figure | ss | ff |
-|---|---|---|
-| lowest band, fine 0; top band, fine 1023 | 0.781, 4.085 GHz | 1.315, 6.931 GHz |
-| least overlap | 87.2 % | 87.4 % |
-| band and fine code for 3.0 GHz, Kdco | 20, 462.1, 0.652 MHz a code | 5, 568.7, 1.287 MHz a code |
-| Td fitted, and at 3.0 GHz | 53.8 and 79.3 ps | 34.8 and 29.8 ps |
-| timing capacitance with parasitics | 68.7 fF | 58.1 fF |
-| CK duty at 3.0 GHz | 49.18 % | 49.90 % |
-| DCO and bias supply power at 3.0 GHz | 2.169 mW | 3.727 mW |
-
-The bench was not run at tt on this commit. The four-finger cell of commit 9f51055 gave 0.991 to 5.404 GHz and 87.4 % there, with Td 52.7 ps at 3.0 GHz.
-
-The scaled cell's frequency at a fixed code moves more over temperature and supply than the cell before: at ss, band 19, fine 512, from 125 C and 0.665 V to -40 C and 0.735 V, about 284 MHz against 217 MHz. `signoff sim signoff/lawtick.toml model --corner ss` on the three-finger cell gives fine_drift_margin 97 codes against the row's 32 (161 before). The four-finger cell drifted 315 MHz and missed it with 19 codes.
-
 ## Results at tt
 
 Every figure comes from the schematic netlists with wire load, at tt, from `signoff sim signoff/lawtick.toml dco --corner tt` (bench/dco_tb.tcl) on commit 9edead3 unless the row names another run.
@@ -189,7 +171,7 @@ Every figure comes from the schematic netlists with wire load, at tt, from `sign
 | charging current's noise at band 11, fine 502, 1 MHz and 10 MHz | 6.9 and 3.8 pA/rtHz | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
 | its jitter through the loop's high-pass, 10 kHz to 125 MHz | 3.81 ps | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
 
-The bias rows come from the cells with the VREF filter (commit fa37e44) and the previous comparator, and the noise rows from the bias filter with the previous comparator (commit fbab8d9), which were not run again. The three-finger comparator loads VREF with 768 fins of input gates instead of 256, so its gate current on the filter resistor is about three times that in the VREF filter's table.
+The bias rows come from the cells with the VREF filter (commit fa37e44), and the noise rows from the bias filter with the previous comparator (commit fbab8d9), which were not run again.
 
 Before the bias filter the unit current settled to 1 % in 0.18 us and the bias drew 28.4 uW, the charging current's noise was 16.7 and 10.4 pA/rtHz at 1 and 10 MHz, and its jitter through the loop was 9.29 ps (doc/notes/bias-noise.md has the contributors).
 
@@ -339,6 +321,6 @@ Every transistor symbol writes `delvtrand={VTMC * agauss(0, vt_sigma_mv * 1e-3 /
 
 ## Not done in this cut
 
-The comparator's half-to-half offset is 5.2 mV sigma over seeds 1 to 12 at tt on commit 9edead3 (the trip decks of bench/lib/ddlc.tcl, run from a script outside the bench), against the plan's 5 mV. On that commit bench/ddlc_tb.tcl stops at its noise step, because neither of its ways finds an operating point with S low (the path deck's first step fails with "Transient op failed"), so its 1.88 mV of Vn at tt is from commit 5ffb789. With every device at 3 fingers (commit e490b36), the jitter bench's Vn, taken 5 mV below the trip, is 0.26 mV at tt and 0.30 mV at ss, against 0.44 and 0.51 mV before, and the comparator draws 2.58 mW at 3.0 GHz at tt, against 0.87 mW (doc/notes/ddlc-scaled.md). The offset and mismatch figures in this paragraph are from the cell before the scaling. Mismatch has been run on the comparator alone at tt, not in the DCO, so the duty rows stay open. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac (bench/dac_dnl_tb.tcl) and on the comparator (bench/ddlc_tb.tcl), each alone. The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet. After the bias filter, the charging current's noise is led by the DAC's own devices (3.19 ps through the loop at tt, mostly the band sources at 20 nm) and the fine bias mirror (1.48 ps), which has no filter because the fine gates' leakage rules out a large resistor on VBPF (doc/notes/bias-noise.md).
+The comparator's half-to-half offset is 5.2 mV sigma over seeds 1 to 12 at tt on commit 9edead3 (the trip decks of bench/lib/ddlc.tcl, run from a script outside the bench), against the plan's 5 mV. On that commit bench/ddlc_tb.tcl stops at its noise step, because neither of its ways finds an operating point with S low (the path deck's first step fails with "Transient op failed"), so its 1.88 mV of Vn at tt is from commit 5ffb789. The jitter bench's Vn, taken 5 mV below the trip, is 0.44 mV at tt and 0.51 mV at ss (doc/notes/ddlc-section-iv.md). The comparator draws 0.85 mW at 3.0 GHz at tt. Mismatch has been run on the comparator alone at tt, not in the DCO, so the duty rows stay open. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac (bench/dac_dnl_tb.tcl) and on the comparator (bench/ddlc_tb.tcl), each alone. The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet. After the bias filter, the charging current's noise is led by the DAC's own devices (3.19 ps through the loop at tt, mostly the band sources at 20 nm) and the fine bias mirror (1.48 ps), which has no filter because the fine gates' leakage rules out a large resistor on VBPF (doc/notes/bias-noise.md).
 
 The crossings were run once on scratch decks of the same netlists before they were drawn in xschem, and those decks were not kept. The top band gave 3.96 GHz at ss, -40 C and 0.665 V, and 5.90 GHz at ff, 125 C and 0.665 V. The bottom band gave 0.79 and 1.28 GHz there. Band 16 at fine 128 of the 8-bit cut gave 3.24 GHz at tt and 125 C and 3.30 GHz at tt and -40 C. Passives at the opposite end from the transistors have not been run.
