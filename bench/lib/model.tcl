@@ -565,7 +565,7 @@ proc model::measure_tdc {dir corner} {
         "Xdiv_output div_n div vdivider 0 gate_inv_x4" "" \
         "Xtdc div ckref [join $bits { }] vtdc 0 tdc"]
     foreach bit $bits { lappend lines "Cinput_$bit $bit 0 {1f*cap_factor}" }
-    lappend lines [spice::tdc_nodeset xtdc $vdd]
+    lappend lines [spice::tdc_nodeset xtdc $vdd] ".nodeset v(ckref)=0 v(div)=0 v(div_n)=$vdd"
 
     # The sampler's latch rails float while it tracks, so every node gets a
     # path for the operating point. The step is held at 2 ps, as in the TDC
