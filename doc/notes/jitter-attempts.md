@@ -41,3 +41,53 @@ The cells are those of commit 99f050e, unchanged. The bench code is that of comm
 | row | met | missed | met |
 
 The row is missed at ss by 0.52 ps, and the stretch row is missed at every corner. At ss the whole-loop simulation sets the figure, 0.45 ps above the sum. The quantised loop with the DCO's sources alone already gives 8.49 ps there, so the rounded fine code and the edges add little, and the excess over the sum comes from the TDC's codes, whose centre code is wide at ss against a tau of 8.34 ps. At tt the sum is the larger, and at ff the two agree within 0.01 ps (6.095 and 6.103 ps). The charging current's line rose from 3.82 to 4.53 ps at tt, from 3.25 to 4.18 ps at ss and from 4.21 to 4.76 ps at ff against the sign-off run of commit 3463c8a, and leads at ff, with VREF's threshold noise counted and the delay factor (1 - Td f) applied to both dI/I and dVREF/VREF. Without that factor, which the earlier budget left out, the line would be 1/0.821, 1/0.723 and 1/0.891 times higher at tt, ss and ff.
+
+## Attempt 1, the VREF filter
+
+### Change
+
+The comparator's reference inputs and the bias amplifier's reference input now take one RC-filtered copy of the ladder's voltage, 12.5 MOhm onto 4 pF (a pole near 3.2 kHz), with a start-up bypass from the bias timer (doc/notes/vref-filter.md). The current and the threshold then follow the same node, so the ladder's noise cancels in the frequency below the bias loop's 0.2 MHz and is filtered above it. The comparator, TDC and DAC are unchanged.
+
+The runs are `signoff sim signoff/lawtick.toml model --corner C --out build/signoff/att1_C` on commit 020c8b5, run side by side at the three corners.
+
+### Results
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps, the row's figure | 6.31 ps | 7.83 ps | 5.46 ps |
+| rj_sum_ps | 6.31 ps | 7.35 ps | 5.44 ps |
+| rj_loop_sim_ps | 5.76 ps | 7.83 ps | 5.46 ps |
+| rj_loop_dco_sim_ps | 5.69 ps | 7.77 ps | 5.26 ps |
+| rj_comparator_ps | 4.96 ps | 6.16 ps | 3.39 ps |
+| rj_bias_ps, charging current and threshold | 3.30 ps | 2.61 ps | 3.86 ps |
+| rj_reset_ps | 1.67 ps | 2.06 ps | 1.43 ps |
+| rj_tdc_ps | 0.99 ps | 2.18 ps | 0.45 ps |
+| rj_fine_ps | 0.70 ps | 0.50 ps | 0.97 ps |
+| row | met | met | met |
+
+The charging current's line fell by 1.2, 1.6 and 0.9 ps at tt, ss and ff, to below its value before the threshold was counted. The row is met at every corner, with 0.17 ps in hand at ss, where the whole quantised loop still sets the figure, 0.47 ps above the sum. The stretch row is missed at tt and ss.
+
+## Attempt 2, an even TDC
+
+### Change
+
+Each TDC sampler made its own inverted clock, so the NMOS of its pass gate closed one inverter delay after the PMOS and kept tracking falling taps longer. Odd codes came out narrow and even codes wide (doc/notes/tdc-odd-even-codes.md). Both pass gates of every sampler now close together on SAMPLE and SAMPLE_B from the TDC level. The tdc_codes bench holds every code from 4 to 12 within 30 % of tau on a 1 ps sweep (rows tdc_code_width_max and tdc_code_width_min).
+
+The loop decks had no load on CKREF, where the TDC benches and the model's TDC sweep carry the logic clock's 28 fF. The loop therefore locked several picoseconds of lead away from the code-8 point that the model takes, and the model agreement read 21.9 % at ss with the even TDC. The loop decks now carry the same load, and the model's sweep drives DIV through the divider's output stage (doc/notes/model-agreement.md).
+
+The figures of this attempt are those of the CI run named in the README, on the cells of attempt 1 with the even TDC.
+
+## Attempt 3, the comparator scaled
+
+### Change
+
+Every device of the ddlc but its static enable inputs was given three (and, first, four) fingers, with the latch resistors a third and its internal capacitors three times, so that Vn falls by about the square root of the scale at the same Td. C1 and C2 lost the input pair's added gate capacitance. This was built and run on a branch of its own from commit 99f050e, and then together with attempts 1 and 2. It is not in the design.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Vn, before, three fingers, four fingers | 0.439, 0.257, 0.223 mV | 0.513, 0.300, 0.261 mV | 0.314, not run, 0.159 mV |
+| rj_comparator_ps, before, three fingers | 4.99, 3.17 ps | 6.22, 3.93 ps | 3.36 ps, not run |
+| fine_drift_margin, before, three fingers, four fingers | 350, not run, not run | 161, 97, 19 codes | 463, not run, not run |
+| comparator power at 3.0 GHz, before, three fingers | 0.865, 2.578 mW | 0.663 mW, not run | 1.167 mW, not run |
+
+With four fingers the DCO moved about 100 MHz more over temperature and supply at ss, and fine_drift_margin read 19 codes against its 32, so three fingers were kept on that branch. Run with the VREF filter and the even TDC (`signoff sim signoff/lawtick.toml model --corner C` on the merged sources of commit 07381e0), the three-finger cell gave rj_ps 5.82 ps at tt (sum 5.25, whole loop 5.82, comparator 3.17 ps) and a model agreement of 3.34 % at tt and 11.92 % at ss, with 3.24 mW of power at tt. At ss the model bench's comparator path sweep for V2 found no operating point, so no jitter figure came out there, and at ff the duty bench's nominal currents deck failed three of its solver settings and had not finished the fourth when the bench's 10 minutes ran out. A deck by hand with KLU at 10 GOhm shunts converged there through source stepping, at a base current 3 % from that of 1 GOhm shunts. The comparator scaled by three was therefore taken out again, and the operating points of the larger cell are left to mend before it can land. The jitter row is met without it (attempt 2), and the stretch row stays missed at tt and ss.

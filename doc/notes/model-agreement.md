@@ -37,3 +37,15 @@ The kept placement misses the row at ss by 0.98 points. Across placements the fi
 Cause, from the runs' own figures: the transistor loop locks where the transistor TDC's uneven codes put it, not at the centre of code 8 that the model's linear TDC has. The settling runs, whose TDC, reference buffer and logic are the product's, settle 2.5 ps before CKREF at tt, 16.3 ps at ss and 9.8 ps at ff, where the TDC sweep puts code 8's centre at 3.6, 4.5 and 2.8 ps. At ss code 8 spans about 15 ps of lead and code 9 about 5 ps (notes/tdc-uneven-steps.md). Over the agreement window the transistor run heads for its own lock point and the model for its own, 12 ps apart at ss (a fifth of the 61 ps step) and 7 ps at ff. A fit of tau over the whole range of codes (12 leads 10 ps apart) moved tau at ss only from 8.33 to 8.46 ps and the code-8 point from 4.49 to 4.69 ps, so it would not close the gap, and was not kept.
 
 Next: a model TDC with its own threshold for each code, measured finely enough to place code 8's edges, or an even TDC.
+
+## Attempt 5: an even TDC, and CKREF loaded in the loop decks
+
+With the even TDC (doc/notes/tdc-odd-even-codes.md), the tworun bench at ss still read 21.94 % (`signoff sim signoff/lawtick.toml tworun --corner ss` on the cells of commit e105891). The TDC sweep put code 8 at a lead of 0.70 ps, and the settling run settled at -11.8 ps, so the gap of about 12 ps was not the uneven codes.
+
+Cause: the loop decks left CKREF with nothing but its wire load, because the d_cosim logic reads it through a bridge, while the TDC benches and the model's TDC sweep load it with the logic clock's 28 fF. The same sweep deck with CKREF unloaded (a copy of that run's deck by hand, at ss) put code 8 at 6.8 ps instead of 0.7 ps, so the loop and the model worked from two different TDCs. The sweep's DIV also came from a two-fin inverter, where the loop's DIV comes from the divider's output stage. Driving the sweep through gate_inv and gate_inv_x4 moved its code-8 point by 0.4 ps at ss.
+
+Fix: the settling and transistor decks load CKREF with the logic clock and REF_IN with its route, as the TDC benches do (loop::clock_load), and the model's sweep drives DIV through the divider's output stage. The settling run at ss then settled at -4.5 ps, against a code-8 point of 1.1 ps.
+
+Figures: 3.34 % at tt and 11.92 % at ss (`signoff sim signoff/lawtick.toml tworun --corner C` on the merged sources of commit 07381e0, with the comparator scaled by three, which was later taken out), and those of the CI run named in the README on the final cells.
+
+The even TDC's sampling clocks need a guess for the operating point at ff (doc/notes/tdc-ff-operating-point.md). The model's sweep at ff also needed CKREF and DIV guessed low, because the divider's output stage there failed gmin and source stepping without it.
