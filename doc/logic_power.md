@@ -12,6 +12,7 @@ tclsh flow/logic_power.tcl --script SCRIPT [--from CYCLE] TRACE [RUN_DIR]
 |---|---|
 | --script SCRIPT | register script of the run, in the format of the wrapper's +script (required) |
 | --from CYCLE | first cycle of the activity window (default 1, the whole trace) |
+| --netlist SYNTH_DIR | take the synthesised netlist of an earlier run folder instead of synthesising again; it is refused if it was made from other sources or another synthesis script, or if it is the run folder itself |
 | TRACE | trace that the d_cosim wrapper wrote with +trace in the same run |
 | RUN_DIR | run folder, build/work/power/run by default, cleared at the start |
 
@@ -91,7 +92,7 @@ The clock sets almost all of it. Each flip-flop costs about 1.3 fJ of internal e
 tclsh tests/logic_power_test.tcl
 ```
 
-The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs the driver on the locked trace, an idle trace, a wide trace (the locked one with random codes from cycle 31), the locked trace again and a window of the wide trace. Three planted faults from tests/faults/ (power_netlist_gate_en, power_vcd_top_only, power_tdc_late) are applied to a copy of the driver, and 13 bad inputs are tried. The test takes about 8 minutes of one core and ends with a line "N passed, N failed".
+The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs the driver on the locked trace, an idle trace, a wide trace (the locked one with random codes from cycle 31), the locked trace again and a window of the wide trace. Three planted faults from tests/faults/ (power_netlist_gate_en, power_vcd_top_only, power_tdc_late) are applied to a copy of the driver, and bad inputs are tried, among them a missing netlist, one made from other sources and one in the run folder. Every run but the repeat and the synthesis fault takes the locked run's netlist through --netlist, so Yosys runs three times. The test takes about 3 minutes of one core and ends with a line "N passed, N failed".
 
 | Check | Passes when |
 |---|---|
