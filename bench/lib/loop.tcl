@@ -245,8 +245,7 @@ proc loop::transistor_deck {vvp settings} {
         "Xbias_on bias_on_x bias_on vlogic 0 logic_buf" "Cbias_en bias_en 0 {wire_ff*1f}"
     set ports [list ref_in bias_on dco_en {*}$band_nodes {*}$fine_nodes \
         div_n3 div_n2 div_n1 div_n0 div_rstb gate_en ckref div {*}$tdc_nodes ckout vdd 0]
-    lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f" {*}[clock_load] \
-        [spice::tdc_nodeset xlawtick.xtdc [spice::vdd $corner]]
+    lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f" {*}[clock_load]
     set index 0
     foreach net [lrange $ports 0 end-3] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
@@ -369,7 +368,7 @@ proc loop::settling_deck {vvp settings} {
         "Xdiv_drive div_model div_model_n vdd 0 gate_inv" \
         "Xdiv_output div_model_n div vdd 0 gate_inv_x4" \
         "Xrefbuf ref_in ckref vdd 0 refbuf" {*}[clock_load] \
-        "Xtdc div ckref $tdc_nodes vdd 0 tdc" [spice::tdc_nodeset xtdc [spice::vdd $corner]]
+        "Xtdc div ckref $tdc_nodes vdd 0 tdc"
     set index 0
     foreach net [concat ref_in ckref div div_model_n $tdc_nodes [lrange $outputs 0 end]] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
@@ -394,7 +393,7 @@ proc loop::settling_deck {vvp settings} {
 # The d_cosim logic reads CKREF through a bridge that loads nothing, so the
 # deck adds the clock tree's load that the TDC benches and the model's TDC
 # sweep put on CKREF. Without it CKREF rises faster than in the sweep, which
-# moved the code-8 point of the sweep by 6.1 ps of lead at ss.
+# moved the code-8 point of the sweep by 6.1 ps of lead at ss (doc/notes/model-agreement.md).
 proc loop::clock_load {} {
     return [list "Croute ref_in 0 {2f*cap_factor}" "Cclock ckref 0 {28f*cap_factor}"]
 }
