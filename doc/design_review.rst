@@ -250,3 +250,62 @@ Findings
        after three attempts. The planted fault
        tests/faults/outbuf_pulldown_fingers.patch must fail
        duty_nominal_high.
+   * - 21
+     - The jitter budget left out VREF's noise on the comparator's threshold.
+       With VBP filtered, the current follows VREF only below the bias
+       loop's 0.2 MHz, so between about 0.3 and 10 MHz the ladder's noise
+       moved the threshold alone. Counted, the jitter row read 8.52 ps at ss
+       (attempt 0 in notes/jitter-attempts.md).
+     - critical
+     - One .noise deck of vref_bias, the idac and the ddlc reads
+       (1 - Td f)(dI/I - dVREF/VREF), which follows from
+       1/f = 2 C VREF / I + Td. The comparator's and the amplifier's
+       reference inputs take one copy of the ladder's voltage through
+       12.5 MOhm onto 4 pF, with a start-up bypass from the bias timer
+       (notes/vref-filter.md). The charging current's line fell to 3.30 /
+       2.61 / 3.86 ps at tt / ss / ff (attempt 1).
+     - The jitter row at every corner (@RJ@ ps in the CI run named in the
+       README); tests/noise_test.tcl, where equal relative noise on I and
+       VREF cancels, VREF alone does not and a swapped sign reads twice;
+       the vref bench's settling and noise runs (tests/vref_test.tcl).
+   * - 22
+     - The row read the sum of independent terms while the quantised loop
+       with the same sources read more, and the TDC's odd codes were narrow
+       and its even codes wide, which both widened the centre code into a
+       dead zone and put the transistor loop's lock point 12 ps from the
+       model's code-8 centre at ss.
+     - major
+     - rj_ps is the larger of rj_sum_ps and rj_loop_sim_ps, the whole
+       quantised loop with every source, the rounded fine code and the
+       edges. The loop decks load CKREF with the logic clock as the TDC
+       benches do, which moved the loop's lock point toward the model's
+       (notes/model-agreement.md, attempt 5). An even TDC, whose samplers
+       close both pass gates together, met every code within 30 % of tau at
+       tt, ss and ff, but the model then found no relock to N = 6 at ff, so
+       it was taken out again (notes/tdc-odd-even-codes.md) and stays
+       listed in signoff/pending as tdc_even_codes.
+     - The jitter row; model_agreement (@AGREE@ % in the CI run named in
+       the README); tests/noise_budget_test.py takes the larger figure in
+       both orders.
+   * - 23
+     - Whether sigma_T = alpha sqrt(6) Vn / S holds once a period or at
+       each crossing was open.
+     - major
+     - The row keeps the specification's formula, once a period. A
+       fixed-seed noise transient of the DCO at 3.0 GHz with a seeded source
+       in series with each comparator input, sized from that input's .noise,
+       measures the comparator's own period jitter.
+     - make dco-noise at tt and ss (doc/noise.md): 0.405 and 0.600 ps
+       against 0.675 and 0.856 ps from the formula, nearest sqrt(2) Vn / S,
+       so the formula's comparator line is high by a factor of 1.4 to 1.7.
+       tests/dco_noise_test.tcl.
+   * - 28
+     - CI's CPU was 191.6 minutes, over the 150 within which a 2-core
+       machine lands in 120. 15 of 32 seeds' currents decks at ff found no
+       operating point and ground through every solver setting.
+     - major
+     - Each seed's currents decks start from the nominal solution at the
+       same code (notes/duty-currents-operating-point.md). The logic power
+       tests share one synthesised netlist.
+     - The duty bench's CPU at tt, ss and ff and CI's CPU time, recorded in
+       doc/loop.md (@CPU@ minutes in the CI run named in the README).

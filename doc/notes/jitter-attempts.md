@@ -67,15 +67,29 @@ The runs are `signoff sim signoff/lawtick.toml model --corner C --out build/sign
 
 The charging current's line fell by 1.2, 1.6 and 0.9 ps at tt, ss and ff, to below its value before the threshold was counted. The row is met at every corner, with 0.17 ps in hand at ss, where the whole quantised loop still sets the figure, 0.47 ps above the sum. The stretch row is missed at tt and ss.
 
-## Attempt 2, an even TDC
+## Attempt 2, an even TDC, taken out again
 
 ### Change
 
-Each TDC sampler made its own inverted clock, so the NMOS of its pass gate closed one inverter delay after the PMOS and kept tracking falling taps longer. Odd codes came out narrow and even codes wide (doc/notes/tdc-odd-even-codes.md). Both pass gates of every sampler now close together on SAMPLE and SAMPLE_B from the TDC level. The tdc_codes bench holds every code from 4 to 12 within 30 % of tau on a 1 ps sweep (rows tdc_code_width_max and tdc_code_width_min).
+Each TDC sampler made its own inverted clock, so the NMOS of its pass gate closed one inverter delay after the PMOS and kept tracking falling taps longer. Odd codes came out narrow and even codes wide (doc/notes/tdc-odd-even-codes.md). Both pass gates of every sampler were made to close together on SAMPLE and SAMPLE_B from the TDC level, and a tdc_codes bench held every code from 4 to 12 within 30 % of tau on a 1 ps sweep.
 
-The loop decks had no load on CKREF, where the TDC benches and the model's TDC sweep carry the logic clock's 28 fF. The loop therefore locked several picoseconds of lead away from the code-8 point that the model takes, and the model agreement read 21.9 % at ss with the even TDC. The loop decks now carry the same load, and the model's sweep drives DIV through the divider's output stage (doc/notes/model-agreement.md).
+The loop decks had no load on CKREF, where the TDC benches and the model's TDC sweep carry the logic clock's 28 fF. The loop therefore locked several picoseconds of lead away from the code-8 point that the model takes, and the model agreement read 21.9 % at ss with the even TDC. The loop decks now carry the same load (doc/notes/model-agreement.md). That change stays in the design.
 
-The figures of this attempt are those of the CI run named in the README, on the cells of attempt 1 with the even TDC.
+### Results
+
+From the sign-off run of `.ci/run` on a clean clone of commit f27cbd2 (stopped after its benches, before the faults):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps, the row's figure | 6.75 ps | 7.17 ps | 5.74 ps |
+| rj_sum_ps | 6.43 ps | 7.17 ps | 5.51 ps |
+| rj_loop_sim_ps | 6.75 ps | 7.17 ps | 5.74 ps |
+| rj_tdc_ps | 1.19 ps | 1.08 ps | 0.66 ps |
+| tdc_codes widest and narrowest code, share of tau | 110.4, 94.6 % | 105.3, 93.5 % | 105.7, 83.7 % |
+| model_agreement | 13.73 % | 16.96 % | not finished |
+| relock_time | 11.54 us | 12.46 us | 21 us, no relock to N = 6 |
+
+At ss the whole quantised loop came down to the sum (7.17 ps), so the dead zone's excess was gone. At ff the model's TDC sweep read tau 4.24 ps, against 5.00 ps with the earlier TDC, over a window of codes 0 to 10, and the model found no lock after the change to N = 6 by the end of its run. The even TDC was therefore taken out, and it stays listed in signoff/pending.
 
 ## Attempt 3, the comparator scaled
 
@@ -90,4 +104,4 @@ Every device of the ddlc but its static enable inputs was given three (and, firs
 | fine_drift_margin, before, three fingers, four fingers | 350, not run, not run | 161, 97, 19 codes | 463, not run, not run |
 | comparator power at 3.0 GHz, before, three fingers | 0.865, 2.578 mW | 0.663 mW, not run | 1.167 mW, not run |
 
-With four fingers the DCO moved about 100 MHz more over temperature and supply at ss, and fine_drift_margin read 19 codes against its 32, so three fingers were kept on that branch. Run with the VREF filter and the even TDC (`signoff sim signoff/lawtick.toml model --corner C` on the merged sources of commit 07381e0), the three-finger cell gave rj_ps 5.82 ps at tt (sum 5.25, whole loop 5.82, comparator 3.17 ps) and a model agreement of 3.34 % at tt and 11.92 % at ss, with 3.24 mW of power at tt. At ss the model bench's comparator path sweep for V2 found no operating point, so no jitter figure came out there, and at ff the duty bench's nominal currents deck failed three of its solver settings and had not finished the fourth when the bench's 10 minutes ran out. A deck by hand with KLU at 10 GOhm shunts converged there through source stepping, at a base current 3 % from that of 1 GOhm shunts. The comparator scaled by three was therefore taken out again, and the operating points of the larger cell are left to mend before it can land. The jitter row is met without it (attempt 2), and the stretch row stays missed at tt and ss.
+With four fingers the DCO moved about 100 MHz more over temperature and supply at ss, and fine_drift_margin read 19 codes against its 32, so three fingers were kept on that branch. Run with the VREF filter, the even TDC and CKREF loaded (`signoff sim signoff/lawtick.toml model --corner C` on the merged sources of commit 07381e0), the three-finger cell gave rj_ps 5.82 ps at tt (sum 5.25, whole loop 5.82, comparator 3.17 ps) and a model agreement of 3.34 % at tt and 11.92 % at ss, with 3.24 mW of power at tt. At ss the model bench's comparator path sweep for V2 found no operating point, so no jitter figure came out there, and at ff the duty bench's nominal currents deck failed three of its solver settings and had not finished the fourth when the bench's 10 minutes ran out. A deck by hand with KLU at 10 GOhm shunts converged there through source stepping, at a base current 3 % from that of 1 GOhm shunts. The comparator scaled by three was therefore taken out again, and the operating points of the larger cell are left to mend before it can land. The jitter row is met without it, and the stretch row stays missed at tt and ss.

@@ -46,6 +46,4 @@ Cause: the loop decks left CKREF with nothing but its wire load, because the d_c
 
 Fix: the settling and transistor decks load CKREF with the logic clock and REF_IN with its route, as the TDC benches do (loop::clock_load), and the model's sweep drives DIV through the divider's output stage. The settling run at ss then settled at -4.5 ps, against a code-8 point of 1.1 ps.
 
-Figures: 3.34 % at tt and 11.92 % at ss (`signoff sim signoff/lawtick.toml tworun --corner C` on the merged sources of commit 07381e0, with the comparator scaled by three, which was later taken out), and those of the CI run named in the README on the final cells.
-
-The even TDC's sampling clocks need a guess for the operating point at ff (doc/notes/tdc-ff-operating-point.md). The model's sweep at ff also needed CKREF and DIV guessed low, because the divider's output stage there failed gmin and source stepping without it.
+Figures: 3.34 % at tt and 11.92 % at ss (`signoff sim signoff/lawtick.toml tworun --corner C` on the merged sources of commit 07381e0, with the comparator scaled by three, which was later taken out), and 13.73 % at tt and 16.96 % at ss in the sign-off run of commit f27cbd2 with the even TDC and the comparator as it was. The even TDC was taken out again (doc/notes/tdc-odd-even-codes.md), and CKREF stays loaded in the loop decks. The figures of the design as it stands, with the earlier TDC and CKREF loaded, are those of the CI run named in the README.
