@@ -44,6 +44,6 @@ With the even TDC (doc/notes/tdc-odd-even-codes.md), the tworun bench at ss stil
 
 Cause: the loop decks left CKREF with nothing but its wire load, because the d_cosim logic reads it through a bridge, while the TDC benches and the model's TDC sweep load it with the logic clock's 28 fF. The same sweep deck with CKREF unloaded (a copy of that run's deck by hand, at ss) put code 8 at 6.8 ps instead of 0.7 ps, so the loop and the model worked from two different TDCs. The sweep's DIV also came from a two-fin inverter, where the loop's DIV comes from the divider's output stage. Driving the sweep through gate_inv and gate_inv_x4 moved its code-8 point by 0.4 ps at ss.
 
-Fix: the settling and transistor decks load CKREF with the logic clock and REF_IN with its route, as the TDC benches do (loop::clock_load), and the model's sweep drives DIV through the divider's output stage. The settling run at ss then settled at -4.5 ps, against a code-8 point of 1.1 ps.
+Fix: the settling and transistor decks load CKREF with the logic clock and REF_IN with its route, as the TDC benches do (loop::clock_load). With the even TDC and a sweep driven through the divider's output stage, the settling run at ss then settled at -4.5 ps, against a code-8 point of 1.1 ps. The sweep's DIV driver went back to the two-fin inverter with the earlier TDC, because the operating point of the sweep at ff converges with it.
 
 Figures: 3.34 % at tt and 11.92 % at ss (`signoff sim signoff/lawtick.toml tworun --corner C` on the merged sources of commit 07381e0, with the comparator scaled by three, which was later taken out), and 13.73 % at tt and 16.96 % at ss in the sign-off run of commit f27cbd2 with the even TDC and the comparator as it was. The even TDC was taken out again (doc/notes/tdc-odd-even-codes.md), and CKREF stays loaded in the loop decks. The figures of the design as it stands, with the earlier TDC and CKREF loaded, are those of the CI run named in the README.
