@@ -79,6 +79,7 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | `make worstdac CORNER=tt` | the DNL bench's 32 seeds, then the model locked across the worst fine step it found, beside an ideal step |
 | `make crossings` | each block's shortest bench once at every crossing of the specification's ranges, written to doc/crossings.md (about two hours of CPU, estimated from the benches' times at the corners; BENCHES and CROSSINGS run fewer) |
 | `make wireload` | every sign-off bench with corners at tt, ss and ff and the whole loop at tt with every wire load doubled, written to doc/wire_load.md beside the last sign-off run in this tree (about four hours of CPU, estimated from the benches' times in CI; BENCHES, CORNERS and LOOP=no run fewer, LOOP=only the loop alone; REPORT=no runs and logs without writing the page, so that runs can be split over processes, and RUN=no then writes it from their logs; VALUES names another values.csv, such as one that `signoff sim` left) |
+| `make dco-noise CORNER=tt` | a fixed-seed noise transient of the DCO at 3.0 GHz with a seeded source at each comparator input, sized from its .noise, against the jitter budget's formula (about 45 minutes of CPU, doc/noise.md) |
 | `make isf CORNER=tt` | the DCO's impulse sensitivity to charge into IOUT, from 30 kicks in one transient, against the jitter budget's di/I |
 | `make phase-noise` | doc/phase_noise.png, the phase noise by source at the worst corner of the last `make model` runs |
 
