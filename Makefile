@@ -43,7 +43,6 @@ test-unit:
 	tclsh tests/wireload_report_test.tcl
 	tclsh tests/corners_test.tcl
 	tclsh tests/noise_test.tcl
-	tclsh tests/vref_test.tcl
 	tclsh tests/jitter_test.tcl
 	python3 tests/noise_budget_test.py
 	tclsh tests/dco_noise_test.tcl

@@ -26,10 +26,10 @@ T {minimum, local load} 50 135 0 0 0.2 0.2 {}
 T {reference ladder} 380 -140 0 0 0.4 0.4 {}
 C {res.sym} 420 0 0 0 {name=RTOP value="\{43.75k*res_factor\}" m=1}
 C {lab_pin.sym} 420 -30 2 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 420 30 2 1 {name=l10 lab=LADDER}
+C {lab_pin.sym} 420 30 2 1 {name=l10 lab=VREF}
 T {5/8 of 70 kOhm, 10 uA ladder} 450 35 0 0 0.2 0.2 {}
 C {res.sym} 420 100 0 0 {name=RBOT value="\{26.25k*res_factor\}" m=1}
-C {lab_pin.sym} 420 70 2 1 {name=l11 lab=LADDER}
+C {lab_pin.sym} 420 70 2 1 {name=l11 lab=VREF}
 C {lab_pin.sym} 420 130 2 1 {name=l12 lab=LB}
 T {3/8 of 70 kOhm} 450 135 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 420 200 0 0 {name=NLS L=20n NFIN=16 NF=1 VTMC=vt_mismatch}
@@ -38,10 +38,10 @@ C {lab_pin.sym} 400 200 0 0 {name=l14 lab=BIAS_EN}
 C {lab_pin.sym} 440 230 2 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 440 200 2 1 {name=l16 lab=VSS}
 T {16 fins: 3 mV drop, ladder off when BIAS_EN is low} 470 235 0 0 0.2 0.2 {}
-C {capa.sym} 420 300 0 0 {name=CREF value="\{4p*cap_factor\}" m=1}
+C {capa.sym} 420 300 0 0 {name=CREF value="\{2p*cap_factor\}" m=1}
 C {lab_pin.sym} 420 270 2 1 {name=l17 lab=VREF}
 C {lab_pin.sym} 420 330 2 1 {name=l18 lab=VSS}
-T {4 pF on the filtered VREF: 3.2 kHz with RFREF, and under 0.1 us through the bypass from the 16.4 kOhm ladder at tt} 450 335 0 0 0.2 0.2 {}
+T {2 pF, 33 ns with the ladder} 450 335 0 0 0.2 0.2 {}
 T {error amplifier} 800 -140 0 0 0.4 0.4 {}
 C {pmos_lvt.sym} 840 0 0 0 {name=NTS L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 860 -30 2 1 {name=l19 lab=TS}
@@ -51,10 +51,10 @@ C {lab_pin.sym} 860 0 2 1 {name=l22 lab=VDD}
 T {cuts the amplifier when BIAS_EN is low, 4 fins for the 20 uA tail} 890 35 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 840 100 0 0 {name=NTAIL L=40n NFIN=4 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 860 70 2 1 {name=l23 lab=TAIL}
-C {lab_pin.sym} 820 100 0 0 {name=l24 lab=LADDER}
+C {lab_pin.sym} 820 100 0 0 {name=l24 lab=VREF}
 C {lab_pin.sym} 860 130 2 1 {name=l25 lab=TS}
 C {lab_pin.sym} 860 100 2 1 {name=l26 lab=VDD}
-T {4 fins, gate on the ladder: about 20 uA, slews CF through the bypass in about 0.2 us, and its gate leakage stays off the filtered VREF} 890 135 0 0 0.2 0.2 {}
+T {4 fins, gate at VREF: about 20 uA, slews CF through the bypass in about 0.2 us} 890 135 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 840 200 0 0 {name=NIA L=40n NFIN=8 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 860 170 2 1 {name=l27 lab=OA}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=X}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 860 270 2 1 {name=l31 lab=VBPI}
 C {lab_pin.sym} 820 300 0 0 {name=l32 lab=VREF}
 C {lab_pin.sym} 860 330 2 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} 860 300 2 1 {name=l34 lab=VDD}
-T {matches NIA, gate on the filtered VREF, so the current follows the comparator threshold} 890 335 0 0 0.2 0.2 {}
+T {matches NIA} 890 335 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 840 400 0 0 {name=NMA L=40n NFIN=2 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 860 370 2 1 {name=l35 lab=OA}
 C {lab_pin.sym} 820 400 0 0 {name=l36 lab=OA}
@@ -155,20 +155,3 @@ C {lab_pin.sym} 2500 400 0 0 {name=l86 lab=TB}
 C {lab_pin.sym} 2540 430 2 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 2540 400 2 1 {name=l88 lab=VDD}
 T {minimum inverter: bypass on while TB is low} 2570 435 0 0 0.2 0.2 {}
-T {reference filter} 2900 -140 0 0 0.4 0.4 {}
-C {res.sym} 2940 0 0 0 {name=RFREF value="\{12.5meg*res_factor\}" m=1}
-C {lab_pin.sym} 2940 -30 2 1 {name=l89 lab=LADDER}
-C {lab_pin.sym} 2940 30 2 1 {name=l90 lab=VREF}
-T {12.5 MOhm: about 65 pA of gate leakage drops under 1 mV at ss and 125 C, and a larger drop moves I and VREF alike} 2970 35 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2940 100 0 0 {name=NBYREF L=20n NFIN=8 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 70 2 1 {name=l91 lab=VREF}
-C {lab_pin.sym} 2920 100 0 0 {name=l92 lab=BYP}
-C {lab_pin.sym} 2960 130 2 1 {name=l93 lab=LADDER}
-C {lab_pin.sym} 2960 100 2 1 {name=l94 lab=VSS}
-T {shorts RFREF at start-up: 8 fins, a few kOhm against the ladder's 16.4 kOhm} 2990 135 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2940 200 0 0 {name=NBYREFP L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 170 2 1 {name=l95 lab=VREF}
-C {lab_pin.sym} 2920 200 0 0 {name=l96 lab=TB}
-C {lab_pin.sym} 2960 230 2 1 {name=l97 lab=LADDER}
-C {lab_pin.sym} 2960 200 2 1 {name=l98 lab=VDD}
-T {PMOS half of the bypass: takes VREF up to VDD with the ladder while BIAS_EN is low} 2990 235 0 0 0.2 0.2 {}

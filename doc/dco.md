@@ -18,7 +18,7 @@ vref_bias forces VREF across Rb, and the DAC mirrors VREF/Rb. At DC and below th
 | dco_core | IOUT S R DCO_EN CK V1 V2 VDD VSS |
 | ddlc | V1 V2 VREF S R EN VBP VDD VSS |
 
-The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, and pulls VBP and VREF to VDD. DCO_EN low discharges both capacitors, sets the comparator so that C1 charges first, and holds CK low.
+The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, pulls VBP to VDD and lets VREF rise to VDD. DCO_EN low discharges both capacitors, sets the comparator so that C1 charges first, and holds CK low.
 
 ## Operation
 
@@ -38,13 +38,11 @@ The fine DAC is segmented. FINE5 to FINE0 switch binary sources of 1 to 32 LSB, 
 
 Every fine source is one fin per LSB at 5.12 um, biased from its own diode (VBPF). That diode is a bank of 141 such fins, fed with one unit through an NMOS mirror (16 to 1, at 640 nm) from 16 units at VBP, so one fine fin carries a 141st of a unit (about 41 nA at tt) and the LSB follows the band unit over the corners. The long fins work near moderate inversion, where the stated threshold spread gives about 1.5 % current sigma a fin at tt, against 53 % for the single 40 nm fin of the first cut. Each fine source always conducts, and a pair of equal PMOS switches steers it to IOUT or to VSS: NFW and NFD for the binary bits, NUW and NUD for the unary cells, the dump switch's gate driven by the complement of the output switch's. In the dump state the switch, with its gate at VSS, holds the source's drain about a threshold above ground, near IOUT's own level, so the source stays saturated whatever the code, and a code change moves little charge into IOUT or onto VBPF (doc/notes/dac-switching-glitch.md). Every output switch carries 8 LSB for each fin of 20 nm (bit 5 4 fins, bit 4 2 fins and bit 3 one fin at 20 nm, bits 2 to 0 one fin at 40, 80 and 160 nm, a unary cell 8 fins at 20 nm), so every source sees the same drop, which matters at ss, where a source has only about 190 mV across it (doc/notes/dac-switch-drop.md). The dump switches have one fin, at 40 nm for bit 5 and doubled in length for each bit below, and two fins at 40 nm in a unary cell. An off output switch, with its source near IOUT's level, leaks under 1 fA at tt (a DC operating point at band 11 with IOUT held at 0.35 V; doc/notes/dac-switch-leakage.md tells of the earlier switch, which leaked from near VDD).
 
-vref_bias divides VDD by 3/8 with a 70 kOhm ladder (10 uA) onto an internal node, LADDER. The port VREF is LADDER through RFREF (12.5 MOhm times res_factor) onto CREF (4 pF times cap_factor, to VSS), a pole near 3.2 kHz. The comparator's reference inputs and the amplifier's reference input (NIB) both take VREF. A PMOS-input amplifier drives an internal node VBPI, and VBP follows it through RF (5 MOhm times res_factor) onto CF (10 pF times cap_factor, to VDD). A 4-fin PMOS (NMB1) with its gate at VBP forces VREF across Rb (10.2 kOhm times res_factor), so the RC is the dominant pole of the bias loop and its bandwidth is about 0.2 MHz. The ratio 3/8 is kept because the comparator tails stay in saturation at ss, 0.665 V and -40 C (doc/notes/dco-tail-headroom.md).
+vref_bias divides VDD by 3/8 with a 70 kOhm ladder (10 uA) onto 2 pF. A PMOS-input amplifier drives an internal node VBPI, and VBP follows it through RF (5 MOhm times res_factor) onto CF (10 pF times cap_factor, to VDD). A 4-fin PMOS (NMB1) with its gate at VBP forces VREF across Rb (10.2 kOhm times res_factor), so the RC is the dominant pole of the bias loop and its bandwidth is about 0.2 MHz. The ratio 3/8 is kept because the comparator tails stay in saturation at ss, 0.665 V and -40 C (doc/notes/dco-tail-headroom.md).
 
 The filter keeps the amplifier's, Rb's and NMB1's noise out of the charging current above about 0.2 MHz, far below the PLL's bandwidth of about 6 MHz, and the PLL's own high-pass removes what passes below it. That noise moves I alone. The ladder's noise cancels in f_ideal only below the bias loop's bandwidth, where the current follows VREF. Above it the current no longer follows, while VREF goes from the ladder (about 16.4 kOhm onto 2 pF and the comparator's input gates) straight to the comparator's reference inputs, so the threshold noise moves the frequency by itself, df/f = -(1 - Td f) dVREF/VREF. The jitter budget counts it with the charging current from one .noise deck (doc/noise.md, doc/notes/bias-noise.md). Because NMB1 sits behind RF, the bias loop also corrects any DC current into VBP, which through 5 MOhm would otherwise move VBP by millivolts (doc/notes/bias-filter-leakage.md).
 
-The VREF filter keeps the ladder's noise off the threshold. Because the current and the threshold take the same node, noise on VREF cancels in f_ideal below the bias loop's bandwidth, and above it the filter has removed it. Without the filter the ladder's pole sat near 4.9 MHz, and from about 0.3 to 10 MHz the ladder moved the threshold alone, as much as the current's own noise at 1 MHz. Note that the comparator's gate leakage flows through RFREF and sets VREF up to 1.2 mV above LADDER at ss and 125 C, and 4.8 mV with a comparator four times larger. That offset is common to I and VREF, so the frequency does not see it (doc/notes/vref-filter.md).
-
-A bypass across RF (an NMOS of 8 fins and a PMOS of 4), and one of the same sizes across RFREF, are on while BIAS_EN is low and at start-up. A timer inside the cell opens both: the timer node is cleared while BIAS_EN is low, and once the bias is on a PMOS of 640 nm at VBPI charges 0.4 pF with about 0.3 uA, so the bypasses open about 0.7 us after BIAS_EN at tt, after VREF and VBP have settled and within the sequencer's bias wait of 250 reference cycles (1 us). Through its bypass, the ladder's 16.4 kOhm charges CREF with a time constant of about 0.1 us, which is why CREF is only 4 pF. The amplifier's tail (NTAIL) takes its gate from LADDER, so its leakage stays off the filtered node. The amplifier's tail has 4 fins (about 20 uA) so that it slews CF through the bypass in about 0.25 us. NOFF pulls VBPI to VDD while BIAS_EN is low, and the bypasses take VBP and VREF with it and with the ladder. Every device of vref_bias carries VTMC=vt_mismatch, and its netlist defines `.param vt_mismatch=0` as the idac's does.
+A bypass across RF (an NMOS of 8 fins and a PMOS of 4) is on while BIAS_EN is low and at start-up. A timer inside the cell opens it: the timer node is cleared while BIAS_EN is low, and once the bias is on a PMOS of 640 nm at VBPI charges 0.4 pF with about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN, after VBP has settled and within the sequencer's bias wait of 250 reference cycles (1 us). The amplifier's tail has 4 fins (about 20 uA) so that it slews CF through the bypass in about 0.25 us. NOFF pulls VBPI to VDD while BIAS_EN is low, and the bypass takes VBP with it. Every device of vref_bias carries VTMC=vt_mismatch, and its netlist defines `.param vt_mismatch=0` as the idac's does.
 
 ## Band plan
 
@@ -116,13 +114,11 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Fine bias mirror NFB1, NFB2, NFB3 | 16 fins at VBP, NMOS 256 and 16 fins at 640 nm | keeps the spread of the fine range near 12 % over 32 seeds |
 | Fine output switches | unary 8 fins, 20 nm; bit 5 to bit 0 4, 2, 1 fins at 20 nm, then 1 fin at 40, 80, 160 nm | 8 LSB a fin of 20 nm: the same drop for every source |
 | Fine dump switches | unary 2 fins, 40 nm; bit 5 to bit 0 1 fin, 40 nm to 1.28 um | hold an off source near IOUT's level, in saturation |
-| Ladder RTOP, RBOT | 43.75 and 26.25 kOhm | 10 uA, 16.4 kOhm seen from LADDER |
-| VREF filter RFREF, CREF | 12.5 MOhm, 4 pF | a pole near 3.2 kHz, with CREF small enough for the ladder to settle it within the bias wait |
-| VREF bypass NBYREF, NBYREFP | 8 and 4 fins | a few kOhm against the ladder's 16.4 kOhm, and VREF to VDD while BIAS_EN is low |
+| Ladder | 43.75 and 26.25 kOhm, 2 pF | 10 uA, 33 ns |
 | Rb | 10.2 kOhm | band spacing of 0.16 GHz ideal at tt |
 | Amplifier tail NTAIL, its switch NTS | 4 fins at 40 nm, 4 fins | about 20 uA, which slews CF through the bypass in about 0.3 us |
 | Bias filter RF, CF | 5 MOhm, 10 pF | dominant pole of the bias loop, whose bandwidth falls to about 0.2 MHz |
-| VBP bypass NBYP, NBYPP | 8 and 4 fins | a few kOhm on CF at start-up, and VBP to VDD while BIAS_EN is low |
+| Bypass NBYP, NBYPP | 8 and 4 fins | a few kOhm on CF at start-up, and VBP to VDD while BIAS_EN is low |
 | Timer NTC, CT | 1 fin at 640 nm, 0.4 pF | about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN |
 
 ## Results with the CK latch
@@ -162,53 +158,18 @@ Every figure comes from the schematic netlists with wire load, at tt, from `sign
 | comparator alone at 3.0 GHz | 0.848 mW | bench/ddlc_tb.tcl tt, commit 5ffb789, before the 0.25k latch resistors |
 | CK with DCO_EN low for 1 ns | 0.0 mV | bench/dco_tb.tcl tt |
 | comparator tail VSD at the switching point | 144.4 mV | bench/dco_tb.tcl tt |
-| VREF | 264.5 mV (0.378 VDD) | bench/vref_tb.tcl tt, commit fa37e44 |
-| VBP | 318.0 mV | bench/vref_tb.tcl tt, commit fa37e44 |
-| unit current, drain at 0.45 V | 5.72 uA | bench/vref_tb.tcl tt, commit fa37e44 |
-| settling from BIAS_EN to 1 % | 0.40 us | bench/vref_tb.tcl tt, commit fa37e44 |
-| bias supply power | 35.2 uW | bench/vref_tb.tcl tt, commit fa37e44 |
-| bypasses open after BIAS_EN | 0.74 us | bench/vref_tb.tcl tt, commit fa37e44 |
+| VREF | 264.5 mV (0.378 VDD) | bench/vref_tb.tcl tt, previous comparator |
+| VBP | 317.3 mV | bench/vref_tb.tcl tt, previous comparator |
+| unit current, drain at 0.45 V | 5.77 uA | bench/vref_tb.tcl tt, previous comparator |
+| settling from BIAS_EN to 1 % | 0.18 us | bench/vref_tb.tcl tt, previous comparator |
+| bias supply power | 28.4 uW | bench/vref_tb.tcl tt, previous comparator |
+| bias filter's bypass opens after BIAS_EN | 0.67 us | bench/vref_tb.tcl tt, commit fbab8d9 |
 | charging current's noise at band 11, fine 502, 1 MHz and 10 MHz | 6.9 and 3.8 pA/rtHz | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
 | its jitter through the loop's high-pass, 10 kHz to 125 MHz | 3.81 ps | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
 
-The bias rows come from the cells with the VREF filter (commit fa37e44), and the noise rows from the bias filter with the previous comparator (commit fbab8d9), which were not run again.
+The VREF, VBP and settling figures come from the previous comparator without the bias filter, and the noise and bypass figures from the bias filter with the previous comparator (commit fbab8d9); they were not run again after the comparator was redrawn. The comparator loads VREF with 256 fins of input gates instead of 192, which the bias bench's settling time would show.
 
 Before the bias filter the unit current settled to 1 % in 0.18 us and the bias drew 28.4 uW, the charging current's noise was 16.7 and 10.4 pA/rtHz at 1 and 10 MHz, and its jitter through the loop was 9.29 ps (doc/notes/bias-noise.md has the contributors).
-
-## VREF filter
-
-The figures below come from `tclsh bench/vref_tb.tcl CORNER` on the schematic netlists with wire load. The noise decks hold the idac at band 11, fine 493 (tt), band 18, fine 508 (ss) or band 5, fine 569 (ff), near 3.0 GHz, with IOUT at 0.45 V. Each density is relative, in 1/rtHz. The before figures are the bench's noise decks alone (`tclsh bench/vref_tb.tcl -noise CORNER`) on the cells of commit 99f050e, and the after figures are the cells of commit fa37e44.
-
-| Corner | Figure | 100 kHz | 1 MHz | 10 MHz |
-|---|---|---|---|---|
-| tt | dI/I before, after | 2.68e-7, 2.66e-7 | 6.21e-8, 6.11e-8 | 3.46e-8, 3.46e-8 |
-| tt | dVREF/VREF before, after | 6.24e-8, 5.45e-8 | 6.11e-8, 5.45e-9 | 2.70e-8, 5.49e-10 |
-| ss | dI/I before, after | 1.71e-7, 1.69e-7 | 5.27e-8, 5.26e-8 | 3.61e-8, 3.61e-8 |
-| ss | dVREF/VREF before, after | 8.13e-8, 5.63e-8 | 7.86e-8, 5.63e-9 | 2.89e-8, 5.64e-10 |
-| ff | dI/I before, after | 2.69e-7, 2.70e-7 | 8.01e-8, 7.76e-8 | 3.62e-8, 3.62e-8 |
-| ff | dVREF/VREF before, after | 4.85e-8, 5.54e-8 | 4.79e-8, 5.54e-9 | 2.58e-8, 5.59e-10 |
-
-Above the bias loop's bandwidth the threshold's relative noise now lies about a tenth of the current's at 1 MHz and about a sixtieth at 10 MHz, where before it was equal to or above it at 1 MHz. The bench fails when the ratio exceeds 0.3 at 1 or 10 MHz. The 100 kHz figure after the filter is RFREF's own thermal noise, which is common to I and VREF there.
-
-The comparator's gate leakage sets the DC drop across RFREF, which the bench takes from an operating point with the bias settled and the DCO held off. A negative drop means that VREF sits above LADDER.
-
-| Corner | Comparator's gate current | Drop across RFREF | Drop with the comparator scaled by 4 |
-|---|---|---|---|
-| tt, 25 C | -33.5 pA | -0.43 mV | -1.69 mV |
-| ss, 125 C | -83.4 pA | -1.24 mV | -4.83 mV |
-| ff, -40 C | -16.8 pA | -0.16 mV | -0.70 mV |
-
-The ff operating point converges only with shunts, so the bench extrapolates it from runs at 10 and 5 GOhm (doc/notes/vref-filter.md).
-
-The DCO and nominal duty benches on the filtered VREF give these figures (`signoff sim signoff/lawtick.toml dco --corner C` and `signoff sim signoff/lawtick.toml duty_nominal --corner C`). The cells are those of commit fa37e44 in every run, and the later commits change only the bench and the documents. The DCO figures before the filter are those of commit 8aac8ec.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| range_high, before and after | 5.203, 5.202 GHz | 3.941, 3.939 GHz | 6.696, 6.695 GHz |
-| least band overlap, before and after | 87.5, 87.5 % | 87.3, 87.3 % | 87.6, 87.6 % |
-| band and fine code for 3.0 GHz after | 12, 461.8 | 21, 479.9 | 6, 477.9 |
-| nominal CK duty, lowest and highest | 49.93, 50.05 % | 49.98, 50.16 % | 50.01, 50.06 % |
-| commit of the DCO run, of the duty run | 252dd05, 252dd05 | fa37e44, a1ebc0b | 252dd05, 1bdabd6 |
 
 ## Fine DAC under mismatch
 
@@ -239,14 +200,15 @@ From `signoff sim signoff/lawtick.toml dco --corner ss` and `--corner ff` (bench
 | power at 3.0 GHz | 0.853 mW | 1.421 mW | bench/dco_tb.tcl |
 | timing capacitance with parasitics | 66.4 fF | 58.4 fF | bench/dco_tb.tcl |
 | comparator tail VSD at the switching point | 160.7 mV | 143.3 mV | bench/dco_tb.tcl |
-| VREF, unit current | 251.7 mV, 4.47 uA | 277.5 mV, 7.18 uA | bench/vref_tb.tcl, commits fa37e44 (ss) and 252dd05 (ff) |
-| settling to 1 %, bypass opening | 0.69 us, 0.95 us | 0.29 us, 0.54 us | bench/vref_tb.tcl, commits fa37e44 (ss) and 252dd05 (ff) |
+| VREF, unit current | 251.7 mV, 4.56 uA | 277.5 mV, 7.22 uA | bench/vref_tb.tcl, previous comparator |
+| settling to 1 % | 0.23 us | 0.14 us | bench/vref_tb.tcl, previous comparator |
+| settling to 1 %, bypass opening, with the bias filter | 0.64 us, 0.88 us | not run | bench/vref_tb.tcl, commit fbab8d9 |
 The DCO and noise rows come from the cells with the bias filter (`signoff sim signoff/lawtick.toml dco --corner C` on commit fbab8d9, and bench/bias_noise_tb.tcl). The rows marked "before the bias filter" come from an earlier run of the cells without it.
 | charging current's jitter through the loop at the 3.0 GHz code | 3.46 ps | 4.42 ps | bench/bias_noise_tb.tcl |
 
 The top band at ff runs at 6.71 GHz, so the divider must count there. At ss the top band reaches 3.96 GHz, 32 % above 3.0 GHz. On commit 9edead3 the bench took 6.5 minutes of CPU at tt, 6.6 at ss and 10.7 at ff (each run shared the machine with other runs), most of it in the idac's 172 transistors, which every time point evaluates although the code is static (doc/notes/dac-decoder-size.md). With the previous comparator it took 6.9 minutes at tt.
 
-At ss with the VREF filter the unit current settles to 0.1 % by 0.84 us and the bypasses open at 0.95 us, 0.05 us inside the bias wait. That is the least margin of the start-up, because the amplifier's tail and the timer's current both fall at ss, and the timer starts only once VBPI has fallen behind the filtered VREF. With the VBP filter alone the bypass opened at 0.88 us there.
+At ss with the bias filter the bias settles to 0.1 % by 0.80 us and the bypass opens at 0.88 us, 0.12 us inside the bias wait. That is the least margin of the start-up, because the amplifier's tail and the timer's current both fall at ss.
 
 ## Testbenches
 
@@ -265,18 +227,7 @@ bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by 
 | dco.ck_disabled_max_mv | highest CK level with DCO_EN low; the bench fails above 10 % of VDD |
 | dco.tail_vsd_mv, dco.tail_gds_ratio | comparator tail headroom at the switching point |
 
-bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, LADDER, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF, LADDER and the unit current stay within 1 % (and VREF and the unit current within 0.1 %) of their final values, the time at which the bypasses open (bypass_open_us), VREF's error at that time, the bias supply power, and VREF, VBP and the unit current before BIAS_EN rose. The run ends past the bias wait and fails if the bias has not settled to 1 % or the bypasses have not opened within 1 us. It then takes a DC operating point of the same circuit with a sense source between VREF and the DCO, and prints the drop across RFREF, the comparator's gate current and the drop with that current scaled by four. Last, it runs .noise on the default solver with vref_bias feeding the idac at the 3.0 GHz code and prints dI/I, dVREF/VREF and their difference at 100 kHz, 1 MHz and 10 MHz, and fails when dVREF/VREF exceeds 0.3 of dI/I at 1 or 10 MHz. `-noise` ahead of the corner runs the noise decks alone, which need only the cell's ports. The bench takes about 11 minutes, most of it in the idac of the DCO that loads the bias. tests/vref_test.tcl checks its settling, density, drop and shunt helpers.
-
-| Figure | Meaning |
-|---|---|
-| vref_mv, ladder_mv, vbp_mv, unit_ua | final levels |
-| settle_vref_us, settle_ladder_us, settle_unit_us, settle_us | settling to 1 % after the BIAS_EN edge |
-| settle_vref_fine_us, settle_unit_fine_us | settling to 0.1 % |
-| bypass_open_us, vref_error_at_open_pct | bypass opening and VREF's error then |
-| filter_drop_mv, filter_drop_x4_mv | DC drop across RFREF (LADDER less VREF), and with the comparator's gate current scaled by four |
-| filter_current_pa, comparator_leak_pa | current through RFREF, and the comparator's share of it |
-| noise_current_F, noise_threshold_F, noise_difference_F | dI/I, dVREF/VREF and dI/I - dVREF/VREF at F (100k, 1meg, 10meg) |
-| noise_ratio_1meg, noise_ratio_10meg | dVREF/VREF over dI/I |
+bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the time at which the bias filter's bypass opens (bypass_open_us), the bias supply power, and VBP and the unit current before BIAS_EN rose. The run ends past the bias wait, so that the bypass's opening falls inside it, and fails if the bypass never opens. It takes about five minutes, most of it in the idac of the DCO that loads the bias.
 
 bench/bias_noise_tb.tcl (`make bias_noise CORNER=tt`) measures the DCO's frequency noise from its charging current and VREF together, with .noise on the default solver. Its deck is vref_bias feeding the idac at the code nearest 3.0 GHz (band 12, fine 462 at tt, 21, 479 at ss and 6, 478 at ff, from the DCO bench with the CK latch), with IOUT held at 0.45 V, and the ddlc with dco_core on S and R loading VREF as in the DCO. A noiseless B source forms (1 - Td f) (dI/I - dVREF/VREF) from the operating point, with Td at 3.0 GHz from the same DCO bench table (59.2, 93.7 and 36.0 ps). The bench prints the current, VREF, the current's own density and the relative frequency noise at 10 kHz, 100 kHz, 1, 10 and 100 MHz, the latter split by contributor group (the bias filter, the amplifier, Rb, the reference PMOS NMB1, the ladder, the fine bias mirror, the DAC's other devices, the comparator's load on VREF), the flicker corner, and the rms jitter through the loop's high-pass from 10 kHz to 125 MHz, in total and for each group.
 

@@ -1,5 +1,7 @@
 # VREF filter for the comparator threshold
 
+This filter was built and run, and then taken out of the design again. In the sign-off run of `.ci/run` on commit d865fa9 it met the jitter row at every corner (6.31 / 7.83 / 5.46 ps at tt / ss / ff), but duty_low read 46.66 % at ss against the specification's 47 % (32 seeds, 47.68 % without the filter) and fine_dac_dnl read -0.964 LSB at ff against -0.75 (-0.703 LSB without it). Neither was traced before it was taken out. The text below describes the cell as it was with the filter.
+
 ## Symptom
 
 The ladder in vref_bias (16.4 kOhm onto 2 pF, a pole near 4.9 MHz) drove the comparator's reference inputs directly. The charging current follows VREF only below the bias loop's bandwidth of about 0.2 MHz, so from about 0.3 to 10 MHz the ladder's noise moved the threshold alone, and it did not cancel in f = I / (2 C VREF). At 1 MHz the threshold's relative noise was as large as the current's at tt (6.1e-8 against 6.2e-8 /rtHz) and 1.5 times the current's at ss, and the jitter budget's charging-current line rose from 3.8 to 5.2 ps at tt and from 3.2 to 5.2 ps at ss, which took the total over the specification's 8 ps at ss.
