@@ -254,20 +254,19 @@ Findings
      - The jitter budget left out VREF's noise on the comparator's threshold.
        With VBP filtered, the current follows VREF only below the bias
        loop's 0.2 MHz, so between about 0.3 and 10 MHz the ladder's noise
-       moved the threshold alone. Counted, the jitter row read 8.52 ps at ss
+       moved the threshold alone. Counted, the jitter row reads 8.52 ps at ss
        (attempt 0 in notes/jitter-attempts.md).
      - critical
      - One .noise deck of vref_bias, the idac and the ddlc reads
        (1 - Td f)(dI/I - dVREF/VREF), which follows from
-       1/f = 2 C VREF / I + Td. The comparator's and the amplifier's
-       reference inputs take one copy of the ladder's voltage through
-       12.5 MOhm onto 4 pF, with a start-up bypass from the bias timer
-       (notes/vref-filter.md). The charging current's line fell to 3.30 /
-       2.61 / 3.86 ps at tt / ss / ff (attempt 1).
-     - The jitter row at every corner (@RJ@ ps in the CI run named in the
-       README); tests/noise_test.tcl, where equal relative noise on I and
-       VREF cancels, VREF alone does not and a swapped sign reads twice;
-       the vref bench's settling and noise runs (tests/vref_test.tcl).
+       1/f = 2 C VREF / I + Td. A filtered copy of VREF for the comparator
+       and the amplifier (12.5 MOhm onto 4 pF with a start-up bypass) met
+       the row at 7.83 ps at ss, but duty_low then read 46.66 % at ss and
+       fine_dac_dnl -0.964 LSB at ff, so it was taken out again
+       (notes/vref-filter.md). The row stays listed in signoff/pending.
+     - The jitter row at every corner, unmet at ss; tests/noise_test.tcl,
+       where equal relative noise on I and VREF cancels, VREF alone does
+       not and a swapped sign reads twice.
    * - 22
      - The row read the sum of independent terms while the quantised loop
        with the same sources read more, and the TDC's odd codes were narrow
@@ -284,9 +283,8 @@ Findings
        tt, ss and ff, but the model then found no relock to N = 6 at ff, so
        it was taken out again (notes/tdc-odd-even-codes.md) and stays
        listed in signoff/pending as tdc_even_codes.
-     - The jitter row; model_agreement (@AGREE@ % in the CI run named in
-       the README); tests/noise_budget_test.py takes the larger figure in
-       both orders.
+     - The jitter row; model_agreement; tests/noise_budget_test.py takes
+       the larger figure in both orders.
    * - 23
      - Whether sigma_T = alpha sqrt(6) Vn / S holds once a period or at
        each crossing was open.
@@ -308,4 +306,5 @@ Findings
        same code (notes/duty-currents-operating-point.md). The logic power
        tests share one synthesised netlist.
      - The duty bench's CPU at tt, ss and ff and CI's CPU time, recorded in
-       doc/loop.md (@CPU@ minutes in the CI run named in the README).
+       doc/duty.md (682 / 642 / 779 s at tt / ss / ff, against 1204 / 1156 /
+       3352 s before, on a shared machine).

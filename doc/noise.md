@@ -65,28 +65,30 @@ The reference buffer, divider and output gate are short estimates from their edg
 
 ## Results
 
-These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from the model bench in the sign-off run of `.ci/run` on a clean clone of commit d865fa9. The comparator is the section IV cell with 0.25 kOhm latch resistors, CK comes from the set-reset latch, and VBP and VREF are filtered (doc/dco.md). doc/notes/jitter-attempts.md keeps the attempts that led here.
+These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from `signoff sim signoff/lawtick.toml model --corner C` with the bench code of commit e8b7eca on the cells of commit 99f050e. The comparator is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, CK comes from the set-reset latch, VBP is filtered and VREF is not (doc/dco.md). doc/notes/jitter-attempts.md keeps every line of these runs as attempt 0.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, the larger of the two below | 6.31 ps | 7.83 ps | 5.46 ps |
-| rj_sum_ps, sum of independent terms | 6.31 ps | 7.35 ps | 5.44 ps |
-| rj_loop_sim_ps, whole quantised loop (seed 1) | 5.76 ps | 7.83 ps | 5.46 ps |
-| rj_comparator_ps, comparator | 4.96 ps | 6.16 ps | 3.39 ps |
-| rj_bias_ps, charging current and threshold | 3.30 ps | 2.61 ps | 3.86 ps |
-| rj_reset_ps, capacitor reset | 1.67 ps | 2.06 ps | 1.43 ps |
-| rj_tdc_ps, TDC | 0.99 ps | 2.18 ps | 0.45 ps |
-| rj_fine_ps, fine code | 0.70 ps | 0.50 ps | 0.97 ps |
-| Td of the model's fit | 59.5 ps | 92.5 ps | 35.9 ps |
-| Vn of the comparator | 0.438 mV | 0.513 mV | 0.318 mV |
+| rj_ps, the larger of the two below | 7.06 ps | 8.52 ps | 6.10 ps |
+| rj_sum_ps, sum of independent terms | 7.06 ps | 8.07 ps | 6.10 ps |
+| rj_loop_sim_ps, whole quantised loop (seed 1) | 6.47 ps | 8.52 ps | 6.10 ps |
+| rj_comparator_ps, comparator | 4.99 ps | 6.22 ps | 3.36 ps |
+| rj_bias_ps, charging current and threshold | 4.53 ps | 4.18 ps | 4.76 ps |
+| rj_reset_ps, capacitor reset | 1.68 ps | 2.08 ps | 1.43 ps |
+| rj_tdc_ps, TDC | 1.06 ps | 2.09 ps | 0.45 ps |
+| rj_fine_ps, fine code | 0.71 ps | 0.51 ps | 0.97 ps |
+| 1 - Td f at the lock code | 0.821 | 0.723 | 0.891 |
+| Vn of the comparator | 0.439 mV | 0.513 mV | 0.314 mV |
 
-The row is met at every corner, with 0.17 ps in hand at ss, where the whole quantised loop sets the figure 0.47 ps above the sum. The stretch row (6 ps) is missed at tt and ss. The comparator leads at tt and ss, and the charging current and threshold at ff.
+The row is missed at ss by 0.52 ps, where the whole-loop run sets the figure, and met at tt and ff. The stretch row (6 ps) is missed at every corner. The comparator leads at tt and ss, and the charging current and threshold at ff.
 
-Counted in full before the VREF filter (attempt 0), the row read 7.06 / 8.52 / 6.10 ps at tt / ss / ff and was missed at ss. Before the threshold and the whole loop were counted, the sign-off run of `.ci/run` on commit 3463c8a gave 6.62 / 7.64 / 5.68 ps, with the charging current alone at 3.82 / 3.25 / 4.21 ps and no delay factor.
+Before the threshold and the whole loop were counted, the sign-off run of `.ci/run` on commit 3463c8a gave 6.62 / 7.64 / 5.68 ps at tt / ss / ff, with the charging current alone at 3.82 / 3.25 / 4.21 ps and no delay factor. Before the CK latch, the CI run of commit dbe2175 gave 6.43 / 7.61 / 5.61 ps.
 
-The comparator's line comes from the specification's formula once a period. The noise transient below gives the comparator's own period jitter as 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the formula, so this line is high by a factor of 1.4 to 1.7. The model bench does not run the transient, which takes about 45 minutes of CPU a corner, and the row keeps the formula.
+Earlier attempts, by hand with `make model`: with the previous comparator and the unfiltered bias (commit 3b38ce1), 10.66 / 12.02 / 9.20 ps at tt / ss / ff; with the section IV comparator at 1.5 kOhm and the filtered bias (commit ad5328b), 6.91 ps at tt and 9.75 ps at ss, where the comparator gave 8.80 ps, and the estimate failed at ff because the comparator's path sweep found no operating point.
 
-doc/phase_noise.png shows the phase noise by source and in total at ss, the corner with the most jitter, drawn by `scripts/plot_phase_noise.sh` (as `make phase-noise` does) from the model bench's noise folders of that CI run. Its bias line holds the charging current and the threshold together. The total on its title is rj_ps (7.83 ps), the whole quantised loop, while the curves add up to the sum of independent terms.
+doc/phase_noise.png shows the phase noise by source and in total at ss, the corner with the most jitter, drawn by scripts/plot_phase_noise.sh (as `make phase-noise` does) from the model bench's noise folders of these runs (8.52 ps, an estimate from device noise and simulated sensitivities). Its bias line holds the charging current and the threshold together, and the total on its title is rj_ps, the whole quantised loop, while the curves add up to the sum of independent terms.
+
+The comparator's line comes from the specification's formula once a period. The noise transient below gives the comparator's own period jitter as 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the formula, so this line is high by a factor of 1.4 to 1.7. The model bench does not run the transient, which takes about 45 minutes of CPU a corner, and the row keeps the formula. The circuit changes tried against the miss at ss, and why each was taken out again, are in doc/notes/jitter-attempts.md.
 
 ## Impulse sensitivity
 
@@ -101,7 +103,7 @@ doc/phase_noise.png shows the phase noise by source and in total at ss, the corn
 | charging current noise at 1 MHz | 6.66 pA/rtHz | 5.88 pA/rtHz |
 | L(1 MHz) before the loop from the charging current, di/I and impulse sensitivity | -78.73, -80.66 dBc/Hz | -80.44, -83.54 dBc/Hz |
 | CPU | 174 s | 172 s |
-| run | `tclsh bench/isf_tb.tcl tt` (as `make isf`) at commit f27cbd2 | the same at ss |
+| run | `tclsh bench/isf_tb.tcl tt` (as `make isf`) at commit f27cbd2, with the VREF filter and the even TDC that were later taken out | the same at ss |
 
 The sensitivity is near 1 through most of each ramp and falls to about half in the part of the cycle where the comparator switches. Charge that arrives during the comparator's delay Td is shared with the capacitor that is about to be reset, so it moves the edge less. The relation f_actual = f_ideal / (1 + Td f_ideal) gives the same drop for a slow change of I, (1 - Td f_actual)^2. At ss the sensitivity never reaches 1 (0.85 at most), and df/f = di/I alone would overstate the charging current's phase noise by 3.1 dB. The budget now applies (1 - Td f) with the Td of its own run. On the present cells the mean square over the cycle lies within 7 % of (1 - Td f)^2 at tt and ss (5 and 6 % below it), with Td from attempt 0 of the model bench (doc/notes/jitter-attempts.md), so the factor that the budget applies is the one that this run measures. The comparator, reset and edge terms are not cross-checked by this run, because it kicks IOUT only.
 
