@@ -42,7 +42,7 @@ The cells are those of commit 99f050e, unchanged. The bench code is that of comm
 
 The row is missed at ss by 0.52 ps, and the stretch row is missed at every corner. At ss the whole-loop simulation sets the figure, 0.45 ps above the sum. The quantised loop with the DCO's sources alone already gives 8.49 ps there, so the rounded fine code and the edges add little, and the excess over the sum comes from the TDC's codes, whose centre code is wide at ss against a tau of 8.34 ps. At tt the sum is the larger, and at ff the two agree within 0.01 ps (6.095 and 6.103 ps). The charging current's line rose from 3.82 to 4.53 ps at tt, from 3.25 to 4.18 ps at ss and from 4.21 to 4.76 ps at ff against the sign-off run of commit 3463c8a, and leads at ff, with VREF's threshold noise counted and the delay factor (1 - Td f) applied to both dI/I and dVREF/VREF. Without that factor, which the earlier budget left out, the line would be 1/0.821, 1/0.723 and 1/0.891 times higher at tt, ss and ff.
 
-## Attempt 1, the VREF filter
+## Attempt 1, the VREF filter, taken out again
 
 ### Change
 
@@ -66,6 +66,8 @@ The runs are `signoff sim signoff/lawtick.toml model --corner C --out build/sign
 | row | met | met | met |
 
 The charging current's line fell by 1.2, 1.6 and 0.9 ps at tt, ss and ff, to below its value before the threshold was counted. The row is met at every corner, with 0.17 ps in hand at ss, where the whole quantised loop still sets the figure, 0.47 ps above the sum. The stretch row is missed at tt and ss.
+
+The sign-off run of `.ci/run` on commit d865fa9, with the filter and the earlier TDC, gave the same jitter figures, but duty_low read 46.66 % at ss (47.68 % without the filter) and fine_dac_dnl -0.964 LSB at ff (-0.703 LSB without it). Neither was traced, and the filter was taken out again (doc/notes/vref-filter.md).
 
 ## Attempt 2, an even TDC, taken out again
 
@@ -104,4 +106,8 @@ Every device of the ddlc but its static enable inputs was given three (and, firs
 | fine_drift_margin, before, three fingers, four fingers | 350, not run, not run | 161, 97, 19 codes | 463, not run, not run |
 | comparator power at 3.0 GHz, before, three fingers | 0.865, 2.578 mW | 0.663 mW, not run | 1.167 mW, not run |
 
-With four fingers the DCO moved about 100 MHz more over temperature and supply at ss, and fine_drift_margin read 19 codes against its 32, so three fingers were kept on that branch. Run with the VREF filter, the even TDC and CKREF loaded (`signoff sim signoff/lawtick.toml model --corner C` on the merged sources of commit 07381e0), the three-finger cell gave rj_ps 5.82 ps at tt (sum 5.25, whole loop 5.82, comparator 3.17 ps) and a model agreement of 3.34 % at tt and 11.92 % at ss, with 3.24 mW of power at tt. At ss the model bench's comparator path sweep for V2 found no operating point, so no jitter figure came out there, and at ff the duty bench's nominal currents deck failed three of its solver settings and had not finished the fourth when the bench's 10 minutes ran out. A deck by hand with KLU at 10 GOhm shunts converged there through source stepping, at a base current 3 % from that of 1 GOhm shunts. The comparator scaled by three was therefore taken out again, and the operating points of the larger cell are left to mend before it can land. The jitter row is met without it, and the stretch row stays missed at tt and ss.
+With four fingers the DCO moved about 100 MHz more over temperature and supply at ss, and fine_drift_margin read 19 codes against its 32, so three fingers were kept on that branch. Run with the VREF filter, the even TDC and CKREF loaded (`signoff sim signoff/lawtick.toml model --corner C` on the merged sources of commit 07381e0), the three-finger cell gave rj_ps 5.82 ps at tt (sum 5.25, whole loop 5.82, comparator 3.17 ps) and a model agreement of 3.34 % at tt and 11.92 % at ss, with 3.24 mW of power at tt. At ss the model bench's comparator path sweep for V2 found no operating point, so no jitter figure came out there, and at ff the duty bench's nominal currents deck failed three of its solver settings and had not finished the fourth when the bench's 10 minutes ran out. A deck by hand with KLU at 10 GOhm shunts converged there through source stepping, at a base current 3 % from that of 1 GOhm shunts. The comparator scaled by three was therefore taken out again, and the operating points of the larger cell are left to mend before it can land. 
+
+## The design as it stands
+
+Every circuit change above was taken out again, so the cells are those of attempt 0, and the row reads 7.06 / 8.52 / 6.10 ps at tt / ss / ff, missed at ss and listed in signoff/pending. The best figure at ss is 7.17 ps (attempt 2, with the VREF filter). The loop decks keep CKREF loaded as the TDC benches load it, which does not touch the model bench.
