@@ -18,7 +18,7 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit 01a17eb with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
+Every figure below but the two jitter rows comes from the run of `.ci/run` (`make check`) on a clean clone of commit 01a17eb with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -43,8 +43,8 @@ Every figure below comes from the run of `.ci/run` (`make check`) on a clean clo
 | Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output edges before lock (model_early_edges) | 0 | 0 | 0 | 0 | model bench, model |
 | Jitter-transfer peaking (peaking) | at most 1 dB | 0.523 dB | 0.522 dB | 0.514 dB | model bench, model |
-| Random jitter (jitter) | at most 8 ps | 6.62 ps | 7.64 ps | 5.68 ps | model bench, an estimate from device noise and simulated sensitivities, not the jitter of a simulated waveform (doc/noise.md) |
-| Random jitter, stretch (jitter_stretch) | at most 6 ps | 6.62 ps (missed) | 7.64 ps (missed) | 5.68 ps | model bench, printed and not gating |
+| Random jitter (jitter) | at most 8 ps | 7.06 ps | 8.52 ps (missed, listed in signoff/pending) | 6.10 ps | model bench, an estimate from device noise and simulated sensitivities, counted in full: VREF's threshold noise with the charging current, and the larger of the sum and the whole quantised loop (`signoff sim signoff/lawtick.toml model --corner C` on the cells of commit 99f050e, doc/noise.md) |
+| Random jitter, stretch (jitter_stretch) | at most 6 ps | 7.06 ps (missed) | 8.52 ps (missed) | 6.10 ps (missed) | the same runs, printed and not gating |
 | Logic bench failures (logic_bench) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Flow slack and routing (flow_setup, flow_hold, flow_route) | | not built | | | |
@@ -56,6 +56,10 @@ With every wire load doubled, every sign-off bench ran at tt, ss and ff and the 
 The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. At ff the whole transistor deck's operating point comes from ngspice's default solver, because KLU finds none there (doc/notes/loop-ff-operating-point.md).
 
 CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path, and the duty rows are met at every corner over the 32 seeds (doc/duty.md, doc/notes/duty-ck-from-s.md). The project's rows duty_nominal_low and duty_nominal_high hold the duty of the nominal runs alone within the same window, in about half a minute a corner, and the output buffer's planted fault is aimed at them.
+
+The jitter row is missed at ss once every source is counted. Three circuit changes met or nearly met it and were taken out again, each because it broke a row that was met (doc/notes/jitter-attempts.md): a filtered copy of VREF for the comparator and the bias amplifier (7.83 ps at ss, but duty_low 46.66 % at ss and fine_dac_dnl -0.964 LSB at ff), an even TDC (7.17 ps at ss, but no relock to N = 6 at ff), and the comparator scaled by three (no operating point in the comparator's path sweep at ss and in the duty bench's currents deck at ff). The loop decks now load CKREF with the logic clock as the TDC benches do (doc/notes/model-agreement.md). The noise transient of `make dco-noise` puts the comparator's own period jitter at 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the specification's formula, which the row keeps.
+
+The duty bench's currents decks now start each seed from the nominal solution at its code, so no seed grinds through the solver settings. The bench took 573 / 583 / 600 s of CPU at tt / ss / ff in the sign-off run of `.ci/run` on commit d865fa9, against 868 / 856 / 2580 s before, and `make test` shares one synthesised netlist among the logic power tests (about 200 s of CPU against 300 s). That run held the VREF filter, which was taken out after it, and it was not repeated on the final commit.
 
 The CI run of commit 01a17eb ended SIGNOFF OPEN (exit 0), with only the flow rows open among the specification's rows and the three faults caught. It took 43 min of wall time on 8 cores and 197.5 min of CPU (11,566 s user and 284 s system), over the 180 min within which CI lands in 120 min on 2 cores; it was not run on 2 cores. The duty bench takes about 72 min of it at the three corners, 43 of them at ff, where 15 of the 32 seeds' currents decks find no operating point and grind for minutes before their trial runs (doc/duty.md).
 
