@@ -47,3 +47,5 @@ Cause: the loop decks left CKREF with nothing but its wire load, because the d_c
 Fix: the settling and transistor decks load CKREF with the logic clock and REF_IN with its route, as the TDC benches do (loop::clock_load). With the even TDC and a sweep driven through the divider's output stage, the settling run at ss then settled at -4.5 ps, against a code-8 point of 1.1 ps. The sweep's DIV driver went back to the two-fin inverter with the earlier TDC, because the operating point of the sweep at ff converges with it.
 
 Figures: 3.34 % at tt and 11.92 % at ss (`signoff sim signoff/lawtick.toml tworun --corner C` on the merged sources of commit 07381e0, with the comparator scaled by three, which was later taken out), and 13.73 % at tt and 16.96 % at ss in the sign-off run of commit f27cbd2 with the even TDC and the comparator as it was. The even TDC was taken out again (doc/notes/tdc-odd-even-codes.md), and CKREF stays loaded in the loop decks. The figures of the design as it stands, with the earlier TDC and CKREF loaded, are those of the CI run named in the README.
+
+With the earlier TDC and CKREF loaded, the sign-off run of `.ci/run` on commit d865fa9 (which still held the VREF filter, since taken out) read 11.15 / 15.90 / 8.59 % at tt / ss / ff, against 15.23 / 19.77 / 4.25 % in the CI run of commit 01a17eb without the load. Its settling runs settled at 0.8, -9.1 and 0.7 ps, every lock row was met, and power read 1.561 mW at tt. The final commit was not run through CI.
