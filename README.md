@@ -57,7 +57,7 @@ The settling run starts from the preset code, holds it for three cycles, stretch
 
 CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path, and the duty rows are met at every corner over the 32 seeds (doc/duty.md, doc/notes/duty-ck-from-s.md). The project's rows duty_nominal_low and duty_nominal_high hold the duty of the nominal runs alone within the same window, in about half a minute a corner, and the output buffer's planted fault is aimed at them.
 
-The jitter row is missed at ss once every source is counted. Three circuit changes met or nearly met it and were taken out again, each because it broke a row that was met (doc/notes/jitter-attempts.md): a filtered copy of VREF for the comparator and the bias amplifier (7.83 ps at ss, but duty_low 46.66 % at ss and fine_dac_dnl -0.964 LSB at ff), an even TDC (7.17 ps at ss, but no relock to N = 6 at ff), and the comparator scaled by three (no operating point in the comparator's path sweep at ss and in the duty bench's currents deck at ff). The loop decks now load CKREF with the logic clock as the TDC benches do (doc/notes/model-agreement.md). The noise transient of `make dco-noise` puts the comparator's own period jitter at 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the specification's formula, which the row keeps.
+The jitter row is missed at ss once every source is counted. Three circuit changes met or nearly met it and were taken out again, each because it broke a row that was met (doc/notes/jitter-attempts.md): a filtered copy of VREF for the comparator and the bias amplifier (7.83 ps at ss, but duty_low 46.66 % at ss and fine_dac_dnl -0.964 LSB at ff), an even TDC (7.17 ps at ss, but no relock to N = 6 at ff), and the comparator scaled by three (no operating point in the comparator's path sweep at ss and in the duty bench's currents deck at ff). The loop decks now load CKREF with the logic clock as the TDC benches do, and the sign-off run of commit d865fa9 (which still held the VREF filter) read the model agreement at 11.15 / 15.90 / 8.59 % at tt / ss / ff with every lock row met (doc/notes/model-agreement.md). The noise transient of `make dco-noise` puts the comparator's own period jitter at 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the specification's formula, which the row keeps.
 
 The duty bench's currents decks now start each seed from the nominal solution at its code, so no seed grinds through the solver settings. The bench took 573 / 583 / 600 s of CPU at tt / ss / ff in the sign-off run of `.ci/run` on commit d865fa9, against 868 / 856 / 2580 s before, and `make test` shares one synthesised netlist among the logic power tests (about 200 s of CPU against 300 s). That run held the VREF filter, which was taken out after it, and it was not repeated on the final commit.
 
