@@ -107,20 +107,9 @@ proc noise::relative_analyse {dir name corner body factor sweeps} {
 # Returns {f1 d1 f2 d2 ...}, each density df/f in 1/rtHz.
 proc noise::frequency_noise {dir corner band fine factor frequencies} {
     if {[llength $frequencies] == 0} { error "noise: no frequency asked" }
-    set sweeps {}
-    foreach f $frequencies {
-        if {![string is double -strict $f] || $f <= 0} { error "noise: frequency '$f' is not a positive number" }
-        lappend sweeps [list lin 1 $f $f]
-    }
+    set sweeps [point_sweeps $frequencies]
     set results [relative_analyse $dir frequency $corner [threshold_body $corner $band $fine] $factor $sweeps]
-    set pairs {}
-    foreach f $frequencies result $results {
-        check_sum $result
-        set got [lindex [dict get $result frequency] 0]
-        if {abs($got / $f - 1.0) > 1e-6} { error "noise: asked for $f Hz, the analysis ran at $got Hz" }
-        lappend pairs $f [lindex [dict get $result total] 0]
-    }
-    return $pairs
+    return [point_pairs $frequencies $results]
 }
 
 # Spectrum of the relative frequency noise, with groups and flicker share
@@ -236,6 +225,28 @@ proc noise::read_table {path} {
     return $result
 }
 
+# One noise sweep of a single point at each frequency
+proc noise::point_sweeps {frequencies} {
+    set sweeps {}
+    foreach f $frequencies {
+        if {![string is double -strict $f] || $f <= 0} { error "noise: frequency '$f' is not a positive number" }
+        lappend sweeps [list lin 1 $f $f]
+    }
+    return $sweeps
+}
+
+# Densities of point sweeps as {f1 d1 f2 d2 ...}, each checked against its frequency
+proc noise::point_pairs {frequencies results} {
+    set pairs {}
+    foreach f $frequencies result $results {
+        check_sum $result
+        set got [lindex [dict get $result frequency] 0]
+        if {abs($got / $f - 1.0) > 1e-6} { error "noise: asked for $f Hz, the analysis ran at $got Hz" }
+        lappend pairs $f [lindex [dict get $result total] 0]
+    }
+    return $pairs
+}
+
 # Root-sum-square of the device densities in each contributor group
 proc noise::by_group {result} {
     variable groups
@@ -287,20 +298,9 @@ proc noise::check_sum {result} {
 # Returns {f1 d1 f2 d2 ...}, each density in A/rtHz at the frequency asked.
 proc noise::charging_current {dir corner band fine frequencies} {
     if {[llength $frequencies] == 0} { error "noise: no frequency asked" }
-    set sweeps {}
-    foreach f $frequencies {
-        if {![string is double -strict $f] || $f <= 0} { error "noise: frequency '$f' is not a positive number" }
-        lappend sweeps [list lin 1 $f $f]
-    }
+    set sweeps [point_sweeps $frequencies]
     set results [analyse $dir charging $corner [idac_body $corner $band $fine] $sweeps]
-    set pairs {}
-    foreach f $frequencies result $results {
-        check_sum $result
-        set got [lindex [dict get $result frequency] 0]
-        if {abs($got / $f - 1.0) > 1e-6} { error "noise: asked for $f Hz, the analysis ran at $got Hz" }
-        lappend pairs $f [lindex [dict get $result total] 0]
-    }
-    return $pairs
+    return [point_pairs $frequencies $results]
 }
 
 # Spectrum of the charging current's noise, with groups and flicker share
