@@ -193,3 +193,4 @@ foreach {name frequency stop} {fast 7.6e9 1e-9 slow 3.0e9 1e-9} {
     }
 }
 puts "count_errors = $total_errors"
+puts [format "cpu_s = %.0f" [spice::child_cpu]]
