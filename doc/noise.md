@@ -96,16 +96,16 @@ The comparator's line comes from the specification's formula once a period. The 
 
 | Figure | tt | ss |
 |---|---|---|
-| code, charging current | band 12, fine 448, 122.1 uA | band 20, fine 508, 131.1 uA |
-| impulse sensitivity times I, lowest and highest | 0.24, 1.02 | 0.46, 0.85 |
-| mean square over the cycle (isf_ratio) | 0.642 (-1.93 dB) | 0.490 (-3.10 dB) |
+| code, charging current | band 12, fine 449, 122.4 uA | band 20, fine 508, 131.0 uA |
+| impulse sensitivity times I, lowest and highest | 0.31, 1.01 | 0.48, 0.85 |
+| mean square over the cycle (isf_ratio) | 0.670 (-1.74 dB) | 0.496 (-3.05 dB) |
 | (1 - Td f)^2 with the model bench's Td at the lock code | 0.674 | 0.523 |
-| charging current noise at 1 MHz | 6.66 pA/rtHz | 5.88 pA/rtHz |
-| L(1 MHz) before the loop from the charging current, di/I and impulse sensitivity | -78.73, -80.66 dBc/Hz | -80.44, -83.54 dBc/Hz |
-| CPU | 174 s | 172 s |
-| run | `tclsh bench/isf_tb.tcl tt` (as `make isf`) at commit f27cbd2, with the VREF filter and the even TDC that were later taken out | the same at ss |
+| charging current noise at 1 MHz | 6.81 pA/rtHz | 5.90 pA/rtHz |
+| L(1 MHz) before the loop from the charging current, di/I and impulse sensitivity | -78.57, -80.30 dBc/Hz | -80.40, -83.45 dBc/Hz |
+| CPU | 119 s | 115 s |
+| run | `tclsh bench/isf_tb.tcl tt` (as `make isf`) on the DCO cells of commit b58a13a, schematic netlists with wire load | the same at ss |
 
-The sensitivity is near 1 through most of each ramp and falls to about half in the part of the cycle where the comparator switches. Charge that arrives during the comparator's delay Td is shared with the capacitor that is about to be reset, so it moves the edge less. The relation f_actual = f_ideal / (1 + Td f_ideal) gives the same drop for a slow change of I, (1 - Td f_actual)^2. At ss the sensitivity never reaches 1 (0.85 at most), and df/f = di/I alone would overstate the charging current's phase noise by 3.1 dB. The budget now applies (1 - Td f) with the Td of its own run. On the present cells the mean square over the cycle lies within 7 % of (1 - Td f)^2 at tt and ss (5 and 6 % below it), with Td from attempt 0 of the model bench (doc/notes/jitter-attempts.md), so the factor that the budget applies is the one that this run measures. The comparator, reset and edge terms are not cross-checked by this run, because it kicks IOUT only.
+The sensitivity is near 1 through most of each ramp and falls to 0.3 to 0.5 in the part of the cycle where the comparator switches. Charge that arrives during the comparator's delay Td is shared with the capacitor that is about to be reset, so it moves the edge less. The relation f_actual = f_ideal / (1 + Td f_ideal) gives the same drop for a slow change of I, (1 - Td f_actual)^2. At ss the sensitivity never reaches 1 (0.85 at most), and df/f = di/I alone would overstate the charging current's phase noise by 3.0 dB. The budget now applies (1 - Td f) with the Td of its own run. On the present cells the mean square over the cycle lies within 6 % of (1 - Td f)^2 at tt and ss (1 and 5 % below it), with Td from attempt 0 of the model bench (doc/notes/jitter-attempts.md), so the factor that the budget applies is the one that this run measures. The comparator, reset and edge terms are not cross-checked by this run, because it kicks IOUT only.
 
 ## Noise transient of the DCO
 
