@@ -50,6 +50,16 @@ if {[llength $found]} {
     set kdco [expr {([dict get $high frequency] - [dict get $low frequency]) / ($above - $below)}]
     set there [run_code $band $fine]
     lappend runs $low $high $there
+
+    # Steps across the unary carry nearest the lock code, in the running DCO
+    set carry_codes [dco::carry_codes $fine]
+    set carry_frequencies {}
+    foreach code $carry_codes {
+        set result [run_code $band $code]
+        lappend runs $result
+        lappend carry_frequencies [dict get $result frequency]
+    }
+    set carry_dnl [dco::step_dnl $carry_codes $carry_frequencies $kdco]
 } else {
     puts "dco: no band holds [expr {$target / 1e9}] GHz, so the figures there are not measured"
 }
@@ -85,6 +95,9 @@ if {[llength $found]} {
     puts [format "fine_3ghz = %.1f" $code]
     puts [format "position_3ghz_pct = %.1f" [expr {100.0 * $code / $dco::fine_top}]]
     puts [format "kdco_mhz_per_code = %.4f" [expr {$kdco / 1e6}]]
+    puts [format "carry_code = %d" [lindex $carry_codes 2]]
+    puts [format "carry_dnl_min_lsb = %.3f" [tcl::mathfunc::min {*}$carry_dnl]]
+    puts [format "carry_dnl_max_lsb = %.3f" [tcl::mathfunc::max {*}$carry_dnl]]
     puts [format "f_3ghz_ghz = %.4f" [expr {[dict get $there frequency] / 1e9}]]
     puts [format "td_3ghz_ps = %.2f" [expr {(1.0 / [dict get $there frequency] - 1.0 / [dict get $there ideal]) * 1e12}]]
     puts [format "duty_pct = %.2f" [dict get $there duty]]

@@ -132,6 +132,20 @@ progress [format "preset band %d fine %d (%.5f GHz, local step %.3f MHz), Kdco %
 set oscillator [dict create vdd $vdd fu [dict get $dco fu] base [dict get $dco base] \
     dfi [dict get $dco dfi] td [dict get $dco td] df 0.0 \
     tref $reference_period tref0 $loop::reference_start tau $tau zero $zero psi0 0.0 tedge 18e-12]
+
+# Weights of the fine bits at the preset, from the running DCO
+proc preset_frequency {code} {
+    global band corner measured run_dir
+    if {[dict exists $measured $code]} { return [dict get $measured $code] }
+    if {[catch {dict get [dco::measure_code [file join $run_dir weights] $band $code $corner] frequency} f]} {
+        fail "DCO run failed: $f"
+    }
+    dict set measured $code $f
+    return $f
+}
+if {[catch {model::fine_weights $oscillator $band $preset preset_frequency} weights]} { fail $weights }
+progress "fine weights at the preset in LSB: [join [lmap {name value} $weights {format %s=%.3f $name $value}] {, }]"
+set oscillator [dict merge $oscillator $weights]
 dict set oscillator df [expr {$preset_hz - [model::frequency $oscillator $band $preset]}]
 
 set vvp [loop::compile_ctrl $run_dir]
@@ -450,6 +464,7 @@ puts [format "tau_ps = %.3f" [expr {$tau * 1e12}]]
 puts [format "gain_steps = %.4f" $gain_steps]
 puts [format "step_tau = %.2f" [expr {$step / $tau}]]
 puts [format "offset_mhz = %.4f" [expr {$offset_hz / 1e6}]]
+dict for {name value} $weights { puts [format "fine_%s_lsb = %.3f" $name $value] }
 dict for {name value} $results { puts "$name = $value" }
 if {$mode eq "loop"} {
     set drift [measure::lock_drift $errors $window]

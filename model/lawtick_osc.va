@@ -37,6 +37,16 @@ module lawtick_osc(band4, band3, band2, band1, band0,
     parameter real dnl_code = 0 from [0:1023];
     parameter real dnl_lsb = 0.0;
 
+    // Weight of each fine bit and of each unary cell in LSB, as the running
+    // DCO gives them (binary by default)
+    parameter real weight0 = 1.0;
+    parameter real weight1 = 2.0;
+    parameter real weight2 = 4.0;
+    parameter real weight3 = 8.0;
+    parameter real weight4 = 16.0;
+    parameter real weight5 = 32.0;
+    parameter real weight_unary = 64.0;
+
     // Reference schedule and TDC
     parameter real tref = 4e-9 from (0:inf);
     parameter real tref0 = 1e-9;
@@ -48,7 +58,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
     parameter real tedge = 18e-12 from (0:inf);
     parameter real steps = 20 from [0:inf);
 
-    real logic_width, en, band, fine, ratio, fideal, f, fdiv, started;
+    real logic_width, en, band, fine, fine_code, ratio, fideal, f, fdiv, started;
     real phase, psi, excess, lead_time, code, gain;
     integer rounded;
 
@@ -65,11 +75,16 @@ module lawtick_osc(band4, band3, band2, band1, band0,
         band = 16 * level(V(band4), vdd / 2, logic_width) + 8 * level(V(band3), vdd / 2, logic_width)
             + 4 * level(V(band2), vdd / 2, logic_width) + 2 * level(V(band1), vdd / 2, logic_width)
             + level(V(band0), vdd / 2, logic_width);
-        fine = 512 * level(V(fine9), vdd / 2, logic_width) + 256 * level(V(fine8), vdd / 2, logic_width)
+        fine_code = 512 * level(V(fine9), vdd / 2, logic_width) + 256 * level(V(fine8), vdd / 2, logic_width)
             + 128 * level(V(fine7), vdd / 2, logic_width) + 64 * level(V(fine6), vdd / 2, logic_width)
             + 32 * level(V(fine5), vdd / 2, logic_width) + 16 * level(V(fine4), vdd / 2, logic_width)
             + 8 * level(V(fine3), vdd / 2, logic_width) + 4 * level(V(fine2), vdd / 2, logic_width)
             + 2 * level(V(fine1), vdd / 2, logic_width) + level(V(fine0), vdd / 2, logic_width);
+        fine = weight_unary * (8 * level(V(fine9), vdd / 2, logic_width) + 4 * level(V(fine8), vdd / 2, logic_width)
+            + 2 * level(V(fine7), vdd / 2, logic_width) + level(V(fine6), vdd / 2, logic_width))
+            + weight5 * level(V(fine5), vdd / 2, logic_width) + weight4 * level(V(fine4), vdd / 2, logic_width)
+            + weight3 * level(V(fine3), vdd / 2, logic_width) + weight2 * level(V(fine2), vdd / 2, logic_width)
+            + weight1 * level(V(fine1), vdd / 2, logic_width) + weight0 * level(V(fine0), vdd / 2, logic_width);
         ratio = 8 * level(V(div_n3), vdd / 2, logic_width) + 4 * level(V(div_n2), vdd / 2, logic_width)
             + 2 * level(V(div_n1), vdd / 2, logic_width) + level(V(div_n0), vdd / 2, logic_width);
 
@@ -81,7 +96,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
             ratio = (rounded == 14) ? 12.0 : 11.0;
 
         // Frequency from the codes, with the drift input in MHz per volt
-        fine = fine + dnl_lsb * level(fine, dnl_code - 0.5, 0.05);
+        fine = fine + dnl_lsb * level(fine_code, dnl_code - 0.5, 0.05);
         fideal = fu * (base + band) + dfi * fine;
         f = max(fideal / (1.0 + td * fideal) + df + 1e6 * V(drift), 1e6);
         fdiv = f / ratio;

@@ -212,6 +212,39 @@ test crossing-flat "two equal frequencies fail" -body {
     dco::crossing 400 3.0e9 528 3.0e9 3.0e9
 } -returnCodes error -match glob -result {*same frequency*}
 
+# Steps across a carry
+test step-known "a carry that gives no step reads -1 LSB" -body {
+    lmap value [dco::step_dnl {447 448 449} {3.0010e9 3.0010e9 3.0019e9} 0.9e6] { format %.3f $value }
+} -result {-1.000 0.000}
+
+test step-sign "a step twice the mean reads +1 LSB, and a fall reads below -1" -body {
+    lmap value [dco::step_dnl {10 11 12} {1.0e9 1.0018e9 1.0009e9} 0.9e6] { format %.3f $value }
+} -result {1.000 -2.000}
+
+test step-gaps "codes that skip fail" -body {
+    dco::step_dnl {10 12} {1.0e9 1.0018e9} 0.9e6
+} -returnCodes error -match glob -result {*not consecutive*}
+
+test step-short "one code gives no step" -body {
+    dco::step_dnl {10} {1.0e9} 0.9e6
+} -returnCodes error -match glob -result {*give no steps*}
+
+test step-garbled "a garbled frequency fails" -body {
+    dco::step_dnl {10 11} {1.0e9 nan} 0.9e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test step-gain "a gain of zero fails" -body {
+    dco::step_dnl {10 11} {1.0e9 1.0009e9} 0
+} -returnCodes error -match glob -result {*not a positive gain*}
+
+test carry-codes "codes either side of the carry nearest 462" -body {
+    dco::carry_codes 462
+} -result {446 447 448 449}
+
+test carry-codes-low "the lowest carry is 64" -body {
+    dco::carry_codes 10
+} -result {62 63 64 65}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

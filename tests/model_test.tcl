@@ -499,6 +499,50 @@ test deck-garbled "a word for tau in the card stops ngspice" -body {
 } -returnCodes error -match glob -result {*spice:*}
 
 # Report
+# Fine bits with measured weights
+set weighted [dict merge $values {weight0 1.9 weight1 2.7 weight2 4.0 weight3 8.0 weight4 16.0 weight5 32.0 weight_unary 61.0}]
+
+test weighted-known "code 185 is two unary cells, bits 5, 4, 3 and 0" -body {
+    format %.2f [model::weighted_fine $weighted 185]
+} -result 179.90
+
+test weighted-binary "without weights the code is its own value" -body {
+    model::weighted_fine $values 185
+} -result 185
+
+test weighted-fraction "a code between codes fails when weights are given" -body {
+    model::weighted_fine $weighted 184.5
+} -returnCodes error -match glob -result {*not a code*}
+
+test weighted-missing "a missing bit weight fails" -body {
+    model::weighted_fine [dict remove $weighted weight3] 185
+} -returnCodes error -match glob -result {*weight3 is missing*}
+
+proc linear_dco {values band fine} { model::frequency $values $band $fine }
+
+test weights-recovered "toggled bits give back the weights of a DCO with known ones" -body {
+    set truth [dict merge $weighted {weight2 3.5 weight5 33.0}]
+    set found [model::fine_weights $values 14 184 [list linear_dco $truth 14]]
+    lmap name {weight0 weight1 weight2 weight3 weight4 weight5 weight_unary} { format %.2f [dict get $found $name] }
+} -result {1.90 2.70 3.50 8.00 16.00 33.00 61.00}
+
+test weights-top "the unary cell is toggled downwards at the top of the range" -body {
+    format %.2f [dict get [model::fine_weights $values 14 1000 [list linear_dco $weighted 14]] weight_unary]
+} -result 61.00
+
+test weights-twice "values that already hold weights fail" -body {
+    model::fine_weights $weighted 14 184 [list linear_dco $weighted 14]
+} -returnCodes error -match glob -result {*already hold*}
+
+progress "running 100 ns at fine 185 with bit weights"
+lassign [run_deck frequency_weighted [test_deck [list [list a $weighted 14 185 12]] "100p 100n" {a_ck a_div}] {a_ck a_div}] data log
+set f_weighted [measure::frequency [lrange [rises $data a_ck] 1 end]]
+
+test frequency-weighted "the oscillator gives the weighted code's frequency" -body {
+    list [near [expr {$f_weighted / [model::frequency $weighted 14 185]}] 1.0 1e-4] \
+        [near [expr {$f_weighted / $f_next}] 1.0 1e-4]
+} -result {1 0}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -375,3 +375,30 @@ proc dco::crossing {code frequency other_code other_frequency target} {
     }
     return [expr {$code + ($target - $frequency) * ($other_code - $code) / ($other_frequency - $frequency)}]
 }
+
+# Steps across a carry of the fine code, in LSB less one
+#
+# codes and frequencies run over consecutive codes; kdco is the mean step in
+# Hz a code. Returns the list of DNL values, one per step.
+proc dco::step_dnl {codes frequencies kdco} {
+    if {[llength $codes] < 2 || [llength $codes] != [llength $frequencies]} {
+        error "dco: [llength $codes] codes and [llength $frequencies] frequencies give no steps"
+    }
+    if {![string is double -strict $kdco] || $kdco <= 0} { error "dco: Kdco '$kdco' is not a positive gain" }
+    set steps {}
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] fa [lrange $frequencies 0 end-1] fb [lrange $frequencies 1 end] {
+        if {$b != $a + 1} { error "dco: codes $a and $b are not consecutive" }
+        foreach value [list $fa $fb] {
+            if {![string is double -strict $value] || $value != $value} { error "dco: frequency '$value' is not a number" }
+        }
+        lappend steps [expr {($fb - $fa) / $kdco - 1.0}]
+    }
+    return $steps
+}
+
+# Codes either side of the unary carry nearest a code
+proc dco::carry_codes {fine} {
+    set carry [expr {64 * round($fine / 64.0)}]
+    set carry [expr {max(64, min($carry, 960))}]
+    return [list [expr {$carry - 2}] [expr {$carry - 1}] $carry [expr {$carry + 1}]]
+}

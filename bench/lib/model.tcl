@@ -35,7 +35,7 @@ proc model::compile {dir} {
 # Model card of the oscillator, with every parameter given
 proc model::osc_card {name values} {
     variable parameters
-    set optional {fnom steps dnl_code dnl_lsb}
+    set optional {fnom steps dnl_code dnl_lsb weight0 weight1 weight2 weight3 weight4 weight5 weight_unary}
     set fields {}
     foreach key $parameters {
         if {![dict exists $values $key]} { error "model: oscillator parameter $key is missing" }
@@ -78,11 +78,49 @@ proc model::bits {value width} {
     return $result
 }
 
+# Fine code in LSB with the measured weights of its bits, when the values hold them
+proc model::weighted_fine {values fine} {
+    if {![dict exists $values weight_unary]} { return $fine }
+    if {![string is integer -strict $fine] || $fine < 0 || $fine > 1023} {
+        error "model: weighted fine code '$fine' is not a code from 0 to 1023"
+    }
+    set sum [expr {[dict get $values weight_unary] * ($fine >> 6)}]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        if {![dict exists $values weight$bit]} { error "model: fine weight$bit is missing" }
+        if {($fine >> $bit) & 1} { set sum [expr {$sum + [dict get $values weight$bit]}] }
+    }
+    return $sum
+}
+
 # Frequency of a code from the oscillator's parameters
 proc model::frequency {values band fine} {
+    set fine [weighted_fine $values $fine]
     dict with values {}
     set ideal [expr {$fu * ($base + $band) + $dfi * $fine}]
     return [expr {$ideal / (1.0 + $td * $ideal) + $df}]
+}
+
+# Weights of the fine bits at a code, from DCO runs with each bit toggled
+#
+# measure is a command prefix that returns the frequency of a fine code.
+# Each bit of 0 to 5 and one unary cell is toggled from the code, and its
+# weight is the step it makes in the model's own codes, read back through the
+# model's curve so that the curve's bend over a unary cell drops out.
+proc model::fine_weights {values band fine measure} {
+    if {[dict exists $values weight_unary]} { error "model: the values already hold fine weights" }
+    if {[frequency $values $band [expr {$fine + 0.5}]] <= [frequency $values $band [expr {$fine - 0.5}]]} {
+        error "model: the fine code does not raise the model's frequency at $fine"
+    }
+    set here [fine_for $values $band [{*}$measure $fine]]
+    set weights [dict create]
+    foreach {name toggled} [list \
+            weight0 [expr {$fine ^ 1}] weight1 [expr {$fine ^ 2}] weight2 [expr {$fine ^ 4}] \
+            weight3 [expr {$fine ^ 8}] weight4 [expr {$fine ^ 16}] weight5 [expr {$fine ^ 32}] \
+            weight_unary [expr {$fine < 960 ? $fine + 64 : $fine - 64}]] {
+        set other [fine_for $values $band [{*}$measure $toggled]]
+        dict set weights $name [expr {$toggled > $fine ? $other - $here : $here - $other}]
+    }
+    return $weights
 }
 
 # Fine code that puts the oscillator at a frequency, not rounded
