@@ -8,6 +8,8 @@ The frequency follows the relaxation oscillator's relation with the codes:
 
 f = fi / (1 + td fi) + df + 1 MHz * V(drift), with fi = fu (base + band) + dfi fine.
 
+Here fine is the code in LSB, the sum of its bits' weights: weight0 to weight5 for FINE0 to FINE5 and weight_unary for each of the FINE[9:6] unary cells that are on. The weights are binary by default. The running DCO does not give binary weights, because every DAC cell that is on trades charge with the ramp through IOUT (doc/notes/dco-fine-steps-in-situ.md), so the tworun, loop and pulling runs of bench/lawtick_tb.tcl measure them at the preset. Each weight is read by toggling its bit (or adding one unary cell) in a DCO run and taking the step through the model's own curve (model::fine_weights). The model bench keeps binary weights.
+
 Only excess phases are integrated, each on an internal node scaled by 1e-9 cycles a volt. dph holds the clock phase beyond fnom t, and dpsi holds the divided phase psi beyond the reference schedule r(t) = (t - tref0) / tref, integrated from f / N. A node that carried the whole phase would reach thousands of volts, where reltol lets it slip by cycles. Because psi integrates f / N, a ratio change bends the divided phase without a jump. The phase sources are off at the operating point, so both nodes start at zero without uic.
 
 The clock rises when its phase passes a whole number, and DIV rises when psi passes a whole number and stays high for half a divided period. Both are tanh-shaped with a 10 to 90 % edge of tedge. While DCO_EN is low, both phases stop and CK is held low, so a pulse that DCO_EN cuts short is cut at CK, as in the product. The model bounds its own time step to 1 / (steps f) while the clock runs.
@@ -33,6 +35,7 @@ The DIV lead on the reference schedule is s = tref (frac(psi - r + 1/2) - 1/2), 
 | tau, zero | s | TDC step, and the lead that reads code 8 |
 | psi0 | reference cycles | divided phase at time zero, which sets the phase step |
 | dnl_code, dnl_lsb | code, LSB | one fine step off by dnl_lsb, the step into dnl_code (none by default), for the worst DAC of the mismatch run |
+| weight0 ... weight5, weight_unary | LSB | weight of each binary fine bit and of each unary cell (1 to 32 and 64 by default) |
 | tedge | s | edge time of ck and div ("edge" is a Verilog-A keyword) |
 | fnom | Hz | scale of the clock phase node only (default 3 GHz) |
 | steps | | time points a DCO period (default 20) |

@@ -49,3 +49,27 @@ Fix: the settling and transistor decks load CKREF with the logic clock and REF_I
 Figures: 3.34 % at tt and 11.92 % at ss (`signoff sim signoff/lawtick.toml tworun --corner C` on the merged sources of commit 07381e0, with the comparator scaled by three, which was later taken out), and 13.73 % at tt and 16.96 % at ss in the sign-off run of commit f27cbd2 with the even TDC and the comparator as it was. The even TDC was taken out again (doc/notes/tdc-odd-even-codes.md), and CKREF stays loaded in the loop decks. The figures of the design as it stands, with the earlier TDC and CKREF loaded, are those of the CI run named in the README.
 
 With the earlier TDC and CKREF loaded, the sign-off run of `.ci/run` on commit d865fa9 (which still held the VREF filter, since taken out) read 11.15 / 15.90 / 8.59 % at tt / ss / ff, against 15.23 / 19.77 / 4.25 % in the CI run of commit 01a17eb without the load. Its settling runs settled at 0.8, -9.1 and 0.7 ps, every lock row was met, and power read 1.561 mW at tt. The final commit was not run through CI.
+
+## Attempt 6: the model takes the running DCO's fine weights
+
+The CI run of commit b58a13a, with the earlier TDC, CKREF loaded and the VREF filter out, read 24.28 % at tt (the same figure by hand with `signoff sim signoff/lawtick.toml tworun --corner tt`). Both runs left the step on the same fine codes, but at fine 448 the transistors' DIV closed in by about 1.0 ps a cycle and the model's by 3.1 ps.
+
+Cause: the running DCO does not give the fine bits binary weights. Every DAC cell that is on trades charge with the ramp through IOUT, so at tt FINE0 was worth 1.9 LSB and the carry from 447 to 448 stepped the frequency down by 2 LSB (doc/notes/dco-fine-steps-in-situ.md). The model's linear Kdco put 448 two codes above 446, where the transistors ran it 0.2 codes above.
+
+Fix: the bench measures the weight of each fine bit and of one unary cell at the preset (seven DCO runs, each with one bit toggled) and gives them to the model's oscillator (model::fine_weights). At the presets the weights read, in LSB:
+
+| Corner | FINE0 | FINE1 | FINE2 | FINE3 | FINE4 | FINE5 | unary cell |
+|---|---|---|---|---|---|---|---|
+| tt | 1.943 | 2.767 | 4.710 | 8.337 | 16.422 | 32.371 | 63.978 |
+| ss | 1.333 | 2.189 | 4.139 | 7.944 | 15.581 | 31.111 | 61.654 |
+| ff | 1.648 | 2.332 | 4.171 | 8.303 | 16.024 | 32.044 | 64.550 |
+
+Figures, `signoff sim signoff/lawtick.toml tworun --corner C` on commit 00dfff7, one worktree a corner:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model against transistors | 3.73 % | 10.88 % | 2.64 % |
+| settling run: lock drift, lock spread | 7.068 ps, 8.236 ps | 0.012 ps, 1.086 ps | 0.127 ps, 2.483 ps |
+| bench CPU | 1781 s | 1755 s | 1857 s |
+
+The settling run's oscillator is the model's, so it now carries the weights too. At tt it sat for about 30 cycles at fine 448 and 449 with the TDC reading 5 and 6, 12 to 15 ps from code 8, because 448 runs no faster than 446, and it had not settled by the end of the run. lock_drift reads 7.07 ps against its 8 ps there. This is the lock that the DCO's steps give, which the earlier binary model did not show.
