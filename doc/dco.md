@@ -183,6 +183,12 @@ Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with
 
 The DAC stays monotonic at every code that lock can reach, with about 0.05 LSB in hand at ff against the row's -0.75 LSB, which is the least margin of any corner. The worst steps are at unary carries, where a cell of 64 fins replaces 63 binary fins. The DNL is widest at ff (-40 C), where the fine fins have the highest gm/I. The LSB now spreads by about 27 % either way over the seeds, against 12 % with vref_bias free of mismatch, because the reference PMOS NMB1 (4 fins at 20 nm, about 12 mV of threshold sigma) sets VBP for every DAC source and its shift scales all of them alike. On the cells before the bias filter, with vref_bias free of mismatch, the same bench gave -0.550, -0.385 and -0.721 LSB, and -0.004 LSB with vt_mismatch = 0. Before the output switches were sized for equal drops, the seeds of that time gave -0.780 LSB at ss from a systematic -0.22 LSB at every carry (doc/notes/dac-switch-drop.md).
 
+## Fine steps in the running DCO
+
+The DAC bench holds IOUT at a fixed voltage, and there the fine DAC is monotonic. In the running DCO, IOUT swings by about 56 mV every half period, and every cell that is on trades charge with the ramp through its switch node, so each bit weighs more than its share. At tt near 3.0 GHz FINE0 gave 1.9 LSB, and the carry from 447 to 448 stepped the frequency down by about 2 LSB (40-period runs at band 12, doc/notes/dco-fine-steps-in-situ.md).
+
+The DCO bench runs the four codes around the unary carry nearest the 3.0 GHz code and prints the most and least steps there, in LSB of DNL against the mean step of the 32 codes of its Kdco (dco.carry_code, dco.carry_dnl_min_lsb, dco.carry_dnl_max_lsb). At tt it read -3.02 and +1.01 LSB at the carry into 448 (`signoff sim signoff/lawtick.toml dco --corner tt`, commit 00dfff7). The row fine_carry_dnl of the project's own asks for at least -0.75 LSB and is not met. A capacitor on IOUT removed the steps but stalled the oscillator at band 0, because the comparator's clearing path relies on IOUT's jump at the flip, and it was taken out. The loop benches give the model the weights that the running DCO has at the preset (doc/model.md), so the model follows these steps.
+
 ## Other corners
 
 From `signoff sim signoff/lawtick.toml dco --corner ss` and `--corner ff` (bench/dco_tb.tcl) on commit 9edead3, except the rows that name commit 7eb58e2.
@@ -212,7 +218,7 @@ At ss with the bias filter the bias settles to 0.1 % by 0.80 us and the bypass o
 
 ## Testbenches
 
-bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run lasts about four periods after the first, with the largest step held at 2 ps. The frequency comes from the CK rising edges after the first period. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
+bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run lasts about four periods after the first, with the largest step held at 2 ps. The frequency comes from the CK rising edges after the first period. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco, and the four codes around the unary carry nearest it. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
 
 | Figure | Meaning |
 |---|---|
@@ -226,6 +232,7 @@ bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by 
 | dco.duty_pct, dco.power_mw, dco.f_3ghz_ghz | at the code nearest 3.0 GHz |
 | dco.ck_disabled_max_mv | highest CK level with DCO_EN low; the bench fails above 10 % of VDD |
 | dco.tail_vsd_mv, dco.tail_gds_ratio | comparator tail headroom at the switching point |
+| dco.carry_code, dco.carry_dnl_min_lsb, dco.carry_dnl_max_lsb | unary carry nearest the 3.0 GHz code, and the least and most DNL of the three steps from two codes below it to one above |
 
 bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the time at which the bias filter's bypass opens (bypass_open_us), the bias supply power, and VBP and the unit current before BIAS_EN rose. The run ends past the bias wait, so that the bypass's opening falls inside it, and fails if the bypass never opens. It takes about five minutes, most of it in the idac of the DCO that loads the bias.
 
