@@ -23,6 +23,7 @@ proc fail {message} {
 
 # Stimulus shared by both decks
 proc stimulus {ref_pwl div_pwl} {
+    global vdd
     return "* Supplies
 Vtdc vtdc 0 {vdd}
 Vbuffer vbuffer 0 {vdd}
@@ -41,6 +42,10 @@ Cclock ckref 0 {28f*cap_factor}
 Vdivsource div_source 0 pwl($div_pwl)
 Ndivp div div_source vdivider vdivider pmos_lvt l=20n nfin=2 nf=1
 Ndivn div div_source 0 0 nmos_lvt l=20n nfin=2 nf=1
+
+* Start the sampling clocks in their state with CKREF low, which the
+* operating point at ff does not find on its own
+[spice::tdc_nodeset xtdc $vdd]
 "
 }
 

@@ -7,21 +7,10 @@ E {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=INN}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=CK}
-C {opin.sym} -200 120 0 0 {name=p4 lab=Q}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
-C {pmos_lvt.sym} 200 0 0 0 {name=N1 L=20n NFIN=1 NF=1}
-C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=CKN}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=CK}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-T {NFIN=1: local clock inverter, drives two gates and two headers} 240 40 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 600 0 0 0 {name=N2 L=20n NFIN=1 NF=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=CKN}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=CK}
-C {lab_pin.sym} 620 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VSS}
-T {matches N1} 640 40 0 0 0.2 0.2 {}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=CKN}
+C {opin.sym} -200 160 0 0 {name=p5 lab=Q}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
 C {nmos_lvt.sym} 1000 0 0 0 {name=N3 L=20n NFIN=1 NF=1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=LEFT}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=CKN}
@@ -33,7 +22,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l13 lab=LEFT}
 C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=CK}
 C {lab_pin.sym} 1420 30 0 0 {name=l15 lab=INP}
 C {lab_pin.sym} 1420 0 0 0 {name=l16 lab=VDD}
-T {NFIN=1: completes N3 so rise and fall track alike} 1440 40 0 0 0.2 0.2 {}
+T {NFIN=1: completes N3 so rise and fall track alike. CK and CKN must switch together, because the device that closes last favours one direction of the tap} 1440 40 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 200 200 0 0 {name=N5 L=20n NFIN=1 NF=1}
 C {lab_pin.sym} 220 170 0 0 {name=l17 lab=RIGHT}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=CKN}

@@ -71,23 +71,37 @@ Xsample3 SAMPLE_N SAMPLE VDD VSS tdc_stage
 Xsample4 SAMPLE_N SAMPLE VDD VSS tdc_stage
 Xsample5 SAMPLE_N SAMPLE VDD VSS tdc_stage
 
+* Drive its complement
+* SAMPLE_B must fall as SAMPLE rises. An always-on pass gate stands in for the
+* inverter of SAMPLE_N, so that both clocks pass the same number of stages.
+* NFIN=2: with Nmatch_p, a delay near that of the two SAMPLE_N stages
+Nmatch_n SAMPLE_MATCH VDD DELAY8 VSS nmos_lvt l=20n nfin=2 nf=1
+* NFIN=2: matches Nmatch_n
+Nmatch_p SAMPLE_MATCH VSS DELAY8 VDD pmos_lvt l=20n nfin=2 nf=1
+Xsample_b0 SAMPLE_MATCH SAMPLE_B VDD VSS tdc_stage
+Xsample_b1 SAMPLE_MATCH SAMPLE_B VDD VSS tdc_stage
+Xsample_b2 SAMPLE_MATCH SAMPLE_B VDD VSS tdc_stage
+Xsample_b3 SAMPLE_MATCH SAMPLE_B VDD VSS tdc_stage
+Xsample_b4 SAMPLE_MATCH SAMPLE_B VDD VSS tdc_stage
+Xsample_b5 SAMPLE_MATCH SAMPLE_B VDD VSS tdc_stage
+
 * Sample each tap against the mid-rail level, swapped on odd taps so every bit rises
-Xsense0 LINE2 MID SAMPLE SENSE0 VDD VSS tdc_flop
-Xsense1 MID LINE3 SAMPLE SENSE1 VDD VSS tdc_flop
-Xsense2 LINE4 MID SAMPLE SENSE2 VDD VSS tdc_flop
-Xsense3 MID LINE5 SAMPLE SENSE3 VDD VSS tdc_flop
-Xsense4 LINE6 MID SAMPLE SENSE4 VDD VSS tdc_flop
-Xsense5 MID LINE7 SAMPLE SENSE5 VDD VSS tdc_flop
-Xsense6 LINE8 MID SAMPLE SENSE6 VDD VSS tdc_flop
-Xsense7 MID LINE9 SAMPLE SENSE7 VDD VSS tdc_flop
-Xsense8 LINE10 MID SAMPLE SENSE8 VDD VSS tdc_flop
-Xsense9 MID LINE11 SAMPLE SENSE9 VDD VSS tdc_flop
-Xsense10 LINE12 MID SAMPLE SENSE10 VDD VSS tdc_flop
-Xsense11 MID LINE13 SAMPLE SENSE11 VDD VSS tdc_flop
-Xsense12 LINE14 MID SAMPLE SENSE12 VDD VSS tdc_flop
-Xsense13 MID LINE15 SAMPLE SENSE13 VDD VSS tdc_flop
-Xsense14 LINE16 MID SAMPLE SENSE14 VDD VSS tdc_flop
-Xsense15 MID LINE17 SAMPLE SENSE15 VDD VSS tdc_flop
+Xsense0 LINE2 MID SAMPLE SAMPLE_B SENSE0 VDD VSS tdc_flop
+Xsense1 MID LINE3 SAMPLE SAMPLE_B SENSE1 VDD VSS tdc_flop
+Xsense2 LINE4 MID SAMPLE SAMPLE_B SENSE2 VDD VSS tdc_flop
+Xsense3 MID LINE5 SAMPLE SAMPLE_B SENSE3 VDD VSS tdc_flop
+Xsense4 LINE6 MID SAMPLE SAMPLE_B SENSE4 VDD VSS tdc_flop
+Xsense5 MID LINE7 SAMPLE SAMPLE_B SENSE5 VDD VSS tdc_flop
+Xsense6 LINE8 MID SAMPLE SAMPLE_B SENSE6 VDD VSS tdc_flop
+Xsense7 MID LINE9 SAMPLE SAMPLE_B SENSE7 VDD VSS tdc_flop
+Xsense8 LINE10 MID SAMPLE SAMPLE_B SENSE8 VDD VSS tdc_flop
+Xsense9 MID LINE11 SAMPLE SAMPLE_B SENSE9 VDD VSS tdc_flop
+Xsense10 LINE12 MID SAMPLE SAMPLE_B SENSE10 VDD VSS tdc_flop
+Xsense11 MID LINE13 SAMPLE SAMPLE_B SENSE11 VDD VSS tdc_flop
+Xsense12 LINE14 MID SAMPLE SAMPLE_B SENSE12 VDD VSS tdc_flop
+Xsense13 MID LINE15 SAMPLE SAMPLE_B SENSE13 VDD VSS tdc_flop
+Xsense14 LINE16 MID SAMPLE SAMPLE_B SENSE14 VDD VSS tdc_flop
+Xsense15 MID LINE17 SAMPLE SAMPLE_B SENSE15 VDD VSS tdc_flop
 
 * Make the retime clocks
 * RETIME_CK and RETIME_CKN overlap by one inverter delay. That is safe because

@@ -245,7 +245,8 @@ proc loop::transistor_deck {vvp settings} {
         "Xbias_on bias_on_x bias_on vlogic 0 logic_buf" "Cbias_en bias_en 0 {wire_ff*1f}"
     set ports [list ref_in bias_on dco_en {*}$band_nodes {*}$fine_nodes \
         div_n3 div_n2 div_n1 div_n0 div_rstb gate_en ckref div {*}$tdc_nodes ckout vdd 0]
-    lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f" {*}[clock_load]
+    lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f" {*}[clock_load] \
+        [spice::tdc_nodeset xlawtick.xtdc [spice::vdd $corner]]
     set index 0
     foreach net [lrange $ports 0 end-3] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
@@ -368,7 +369,7 @@ proc loop::settling_deck {vvp settings} {
         "Xdiv_drive div_model div_model_n vdd 0 gate_inv" \
         "Xdiv_output div_model_n div vdd 0 gate_inv_x4" \
         "Xrefbuf ref_in ckref vdd 0 refbuf" {*}[clock_load] \
-        "Xtdc div ckref $tdc_nodes vdd 0 tdc"
+        "Xtdc div ckref $tdc_nodes vdd 0 tdc" [spice::tdc_nodeset xtdc [spice::vdd $corner]]
     set index 0
     foreach net [concat ref_in ckref div div_model_n $tdc_nodes [lrange $outputs 0 end]] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"

@@ -539,13 +539,13 @@ proc model::measure_tdc {dir corner} {
         lappend ref_points [format %.6g $start] 0 [format %.6g [expr {$start + $ref_edge}]] $vdd \
             [format %.6g [expr {$start + $period / 2}]] $vdd [format %.6g [expr {$start + $period / 2 + $ref_edge}]] 0
     }
-    set div_points [list 0 $vdd]
+    set div_points [list 0 0]
     set k 0
     foreach offset $offsets {
         set rise [expr {$first + $ref_edge / 2 + $k * $period + $ref_delay - $offset}]
         set start [expr {$rise - $div_edge / 2}]
-        lappend div_points [format %.6g $start] $vdd [format %.6g [expr {$start + $div_edge}]] 0 \
-            [format %.6g [expr {$start + $period / 2}]] 0 [format %.6g [expr {$start + $period / 2 + $div_edge}]] $vdd
+        lappend div_points [format %.6g $start] 0 [format %.6g [expr {$start + $div_edge}]] $vdd \
+            [format %.6g [expr {$start + $period / 2}]] $vdd [format %.6g [expr {$start + $period / 2 + $div_edge}]] 0
         incr k
     }
     set bits {}
@@ -553,18 +553,19 @@ proc model::measure_tdc {dir corner} {
     set stop [expr {$first + ($cycles + 0.3) * $period}]
 
     set lines [list "* TDC with the reference buffer, short sweep" [spice::header $corner] \
-        [spice::netlist_include {tdc_stage tdc_flop retime_flop refbuf tdc}] "" \
+        [spice::netlist_include {tdc_stage tdc_flop retime_flop refbuf gate_inv gate_inv_x4 tdc}] "" \
         "* Supplies" "Vtdc vtdc 0 {vdd}" "Vbuffer vbuffer 0 {vdd}" "Vdivider vdivider 0 {vdd}" "" \
         "* Reference from the pad receiver over its route" \
         "Vsource source 0 pwl([join $ref_points { }])" \
         "Rsource source ref_in {1k*res_factor}" "Croute ref_in 0 {2f*cap_factor}" \
         "Xrefbuf ref_in ckref vbuffer 0 refbuf" "Cclock ckref 0 {28f*cap_factor}" "" \
-        "* Divider output stage" \
+        "* Divider output stage, as the divider and the loop decks have it" \
         "Vdivsource div_source 0 pwl([join $div_points { }])" \
-        "Ndivp div div_source vdivider vdivider pmos_lvt l=20n nfin=2 nf=1" \
-        "Ndivn div div_source 0 0 nmos_lvt l=20n nfin=2 nf=1" "" \
+        "Xdiv_drive div_source div_n vdivider 0 gate_inv" \
+        "Xdiv_output div_n div vdivider 0 gate_inv_x4" "" \
         "Xtdc div ckref [join $bits { }] vtdc 0 tdc"]
     foreach bit $bits { lappend lines "Cinput_$bit $bit 0 {1f*cap_factor}" }
+    lappend lines [spice::tdc_nodeset xtdc $vdd] ".nodeset v(ckref)=0 v(div)=0 v(div_n)=$vdd"
 
     # The sampler's latch rails float while it tracks, so every node gets a
     # path for the operating point. The step is held at 2 ps, as in the TDC

@@ -137,6 +137,19 @@ proc spice::netlist_include {{names {}}} {
     return [join $lines \n]
 }
 
+# Guess of the TDC's sampling clocks with CKREF low
+#
+# instance is the TDC's path in the deck, such as xtdc or xlawtick.xtdc.
+# Without this guess the operating point at ff fails through gmin and source
+# stepping.
+proc spice::tdc_nodeset {instance vdd} {
+    set pairs {}
+    foreach {node level} [list delay8 0 sample_n $vdd sample 0 sample_match 0 sample_b $vdd] {
+        lappend pairs "v($instance.$node)=$level"
+    }
+    return ".nodeset [join $pairs { }]"
+}
+
 # Run folder of a bench, inside signoff's own folder when it runs the bench
 proc spice::run_dir {name corner} {
     global env

@@ -1,8 +1,8 @@
 # TDC and reference buffer
 
-The TDC measures the time from the rising edge of CKREF to the rising edge of DIV in steps of one inverter delay (tau). DIV runs down a line of single-inverter stages (tdc_stage). Sixteen sampling latches (tdc_flop) each compare one tap with MID, a mid-rail level held by six stages with input tied to output. Rising taps go to INP and falling taps to INN, so every bit rises as the edge passes. CKREF passes through the same input stages and 8 line stages, each loaded by a dummy stage, and then through a two-inverter driver to the sampling clock (SAMPLE). Two loaded stages on the DIV side ahead of the first tap carry the delay of that driver, so code 8 is zero phase error. Static master-slave flops (retime_flop) take the bits on the falling edge of CKREF.
+The TDC measures the time from the rising edge of CKREF to the rising edge of DIV in steps of one inverter delay (tau). DIV runs down a line of single-inverter stages (tdc_stage). Sixteen sampling latches (tdc_flop) each compare one tap with MID, a mid-rail level held by six stages with input tied to output. Rising taps go to INP and falling taps to INN, so every bit rises as the edge passes. CKREF passes through the same input stages and 8 line stages, each loaded by a dummy stage, and then through a two-inverter driver to the sampling clock (SAMPLE). A second driver makes its complement (SAMPLE_B) through an always-on pass gate in place of the first inverter, so that SAMPLE_B falls as SAMPLE rises. Two loaded stages on the DIV side ahead of the first tap carry the delay of that driver, so code 8 is zero phase error. Static master-slave flops (retime_flop) take the bits on the falling edge of CKREF.
 
-Each sampler tracks its two inputs through pass gates while SAMPLE is low. When SAMPLE rises, the pass gates close and a cross-coupled pair resolves the held voltages, so the decision belongs to that instant whichever way the tap moves. An earlier sense amplifier that compared each tap with the next one made adjacent bits switch in pairs (see notes/tdc-uneven-steps.md).
+Each sampler tracks its two inputs through pass gates while SAMPLE is low. When SAMPLE rises, the pass gates close and a cross-coupled pair resolves the held voltages, so the decision belongs to that instant whichever way the tap moves. The PMOS and NMOS of each pass gate must close together. Whichever closes last keeps tracking one direction of the tap for longer, which made odd codes narrower than even ones while each sampler drove its NMOS from its own inverter (see notes/tdc-odd-even-codes.md). An earlier sense amplifier that compared each tap with the next one made adjacent bits switch in pairs (see notes/tdc-uneven-steps.md).
 
 The reference buffer (refbuf) is a six-transistor Schmitt trigger followed by three inverters. It squares the slow REF_IN edges and drives CKREF into the TDC, the logic clock tree and the retime clocks.
 
@@ -13,10 +13,10 @@ The reference buffer (refbuf) is a six-transistor Schmitt trigger followed by th
 | tdc | DIV CKREF TDC15 ... TDC0 VDD VSS |
 | refbuf | REF_IN CKREF VDD VSS |
 | tdc_stage | IN OUT VDD VSS |
-| tdc_flop | INP INN CK Q VDD VSS |
+| tdc_flop | INP INN CK CKN Q VDD VSS |
 | retime_flop | D CK CKN Q VDD VSS |
 
-tdc_flop drives Q high when INP is above INN at the rising edge of CK, and holds Q until CK falls. While CK is low, Q is the complement of INN and carries no decision. retime_flop takes D on the rising edge of CK, and CKN must be its complement. Inside the tdc, CK is CKREF inverted, so the bits change on the falling edge of CKREF.
+tdc_flop drives Q high when INP is above INN at the rising edge of CK, and holds Q until CK falls. CKN must be the complement of CK and must cross it with no skew. While CK is low, Q is the complement of INN and carries no decision. retime_flop takes D on the rising edge of CK, and CKN must be its complement. Inside the tdc, CK is CKREF inverted, so the bits change on the falling edge of CKREF.
 
 ## Operation
 
@@ -26,7 +26,7 @@ The bits change about 20 ps after the falling edge of CKREF and hold until the n
 
 | Size | Value |
 |---|---|
-| Transistors in tdc | 660 (58 tdc_stage, 16 tdc_flop of 18, 16 retime_flop of 16) |
+| Transistors in tdc | 642 (64 tdc_stage, 2 in the matching pass gate, 16 tdc_flop of 16, 16 retime_flop of 16) |
 | Transistors in refbuf | 12 |
 | Load on DIV | one stage of two fins per device, about 0.24 fF |
 | Load on CKREF from the tdc | three stages of two fins per device, about 0.7 fF |
@@ -35,7 +35,20 @@ The input loads are twice a charge measurement on a minimum inverter at tt.
 
 ## Results
 
-Every figure below comes from the schematic netlists (with wire load), each column from bench/tdc_tb.tcl at its corner.
+The code widths below come from the schematic netlists (with wire load) of the cells of commit e105891, each column from `signoff sim signoff/lawtick.toml tdc_codes --corner X` at its corner. Every column was run with the bench of commit 3187642, which adds a nodeset of the sampling clocks. At tt and ss the bench of commit e105891, whose decks converged without it, gave the same figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tau, mean width of codes 4 to 12 | 6.33 ps | 8.56 ps | 4.78 ps |
+| stage delay of the line (calibration run) | 6.25 ps | 8.55 ps | 4.79 ps |
+| widths of codes 4 to 12 | 7.0, 6.0, 6.0, 6.0, 7.0, 6.1, 6.9, 6.1, 6.0 ps | 9.0, 8.0, 9.0, 8.0, 9.0, 8.0, 9.0, 8.0, 9.0 ps | 4.0, 4.9, 5.0, 5.1, 4.9, 4.0, 5.0, 5.0, 5.0 ps |
+| widest code, share of tau (width_max_pct, at most 130) | 110.4 % (code 4) | 105.3 % (code 12) | 105.7 % (code 7) |
+| narrowest code, share of tau (width_min_pct, at least 70) | 94.6 % (code 6) | 93.5 % (code 5) | 83.7 % (code 4) |
+| ngspice wall time of the sweep | 403 s | 507 s | 291 s |
+
+Every code from 4 to 12 is within 30 % of tau at the three corners. At ss, even codes still read 1 ps wider than odd ones, which is the step of the sweep. Before SAMPLE_B (commit 99f050e, same bench), odd codes read 5.0 ps against 7.0 to 8.0 ps at tt (77.6 to 124.1 % of tau) and 6.0 ps against 11.0 ps at ss (67.4 to 123.8 %). The cause and the attempts are in notes/tdc-odd-even-codes.md. The whole loop at ss on these cells (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit e105891) meets its lock rows, but model_agreement reads 21.94 % against 20 %, which is not yet traced.
+
+The figures below come from bench/tdc_tb.tcl at each corner on the schematic netlists before SAMPLE_B, and that bench has not been rerun on the present cells. The SAMPLE_B driver adds six stages and the samplers lose their own inverters, so the power will differ.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -48,15 +61,7 @@ Every figure below comes from the schematic netlists (with wire load), each colu
 | codes that were not a clean thermometer | 0 of 38 | 0 of 38 | 0 of 38 |
 | TDC supply power | 77 uW | 61 uW | 113 uW |
 
-The offset nearest zero is a quarter stage from it, and zero falls close to the boundary of codes 7 and 8, so either code can be read there. The code widths are known only to half a stage. At tt every code reads one stage, which puts each within a quarter of tau of the mean. At ss and ff some boundaries fall on the offsets of the grid, and the codes there read as half and one and a half stages, which the bench cannot tell from an even line. Sweeps in 1 ps steps over four codes each (scratch decks with a 0.6 ns reference period and the clock driven straight into CKREF) gave these widths.
-
-| Corner | Code widths |
-|---|---|
-| tt | 5.1, 7.9, 5.0 and 7.0 ps (codes 9 to 12) |
-| ss | 5.9, 11.0 and 7.0 ps (codes 9 to 11) |
-| ff | 5.0, 4.0, 6.0 and 4.0 ps (codes 10 to 13) |
-
-Odd codes are still narrower than even ones, by up to about 30 % of tau at ss. Most of the power goes into the six MID stages and into the sampler output inverters whose input sits at MID while they track.
+The offset nearest zero is a quarter stage from it, and zero falls close to the boundary of codes 7 and 8, so either code can be read there. The code widths of this bench are known only to half a stage, so its narrowest and widest codes do not show the odd and even widths that the 1 ps sweep measures. Most of the power goes into the six MID stages and into the sampler output inverters whose input sits at MID while they track.
 
 The reference buffer figures come from bench/refbuf_tb.tcl at tt.
 
@@ -73,6 +78,8 @@ The reference buffer figures come from bench/refbuf_tb.tcl at tt.
 
 bench/tdc_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). REF_IN is a 0.7 V pulse with 100 ps edges behind 1 kOhm and 2 fF of route, which stands for the reference clock from the pad receiver. The refbuf drives CKREF with 28 fF standing for the logic clock tree. DIV comes from a pulse with 15 ps edges through an inverter of two fins, which stands for the divider's output stage. Each bit carries 1 fF for the digital input that reads it. A short first run with the TDC as load measures the delays of both drivers, so that the DIV edges land at the wanted offsets, and the stage delay of the line. The sweep then places one offset in each reference cycle, in steps of half a stage over 9 stages either way, then +1 ns and -1 ns. The grid is shifted by a quarter stage, so the code boundaries of an even line fall midway between two offsets. Each code is read on the next rising edge of CKREF and again 300 ps later, and both reads must agree. A code boundary is placed midway between the two offsets that straddle it, and the narrowest and widest codes from 1 to 15 are reported. Because of the half-stage grid, a code width is known only to one step, and a width that reads tau means the code is within a quarter of tau of even.
 
+bench/tdc_codes_tb.tcl (sign-off bench tdc_codes) measures the code widths near the lock code. It uses the drivers and loads of bench/tdc_tb.tcl with a reference period of 0.6 ns, calibrates the driver delays and the stage delay in the same way, and then steps the lead of DIV by 1 ps a reference cycle over 6 stages either way of zero. The lead is measured at the TDC pins, and the code is read 50 ps after the next rising edge of CKREF, where every bit must be beyond 20 % or 80 % of the supply and the word must be a thermometer code. Each boundary is placed midway between the two leads that straddle it, and the code must never fall as the lead rises. The bench prints each width of codes 4 to 12 (width_4_ps to width_12_ps), tau as their mean (tau_ps), and the widest and narrowest of them as a share of tau (width_max_pct and width_min_pct). The rows tdc_code_width_max and tdc_code_width_min hold these to at most 130 % and at least 70 %. Because the step is 1 ps, each width is known to about 1 ps. The measurement is in bench/lib/tdc_codes.tcl, and tests/tdc_codes_test.tcl checks it on the sweeps in tests/cases, which tests/make_tdc_codes_cases.tcl writes.
+
 bench/refbuf_tb.tcl drives REF_IN in the same way into 30 fF, then ramps REF_IN slowly up and down to find the two thresholds.
 
-Both benches hold the largest time step at 2 ps (see doc/notes/tdc-timestep.md). The TDC sweep takes about 10 minutes of CPU at each corner. The TDC decks also put 1 GOhm from every node to ground, because the rails of each sampler's latch float while it tracks and the operating point does not converge at ff without a path.
+Both benches hold the largest time step at 2 ps (see doc/notes/tdc-timestep.md). The TDC sweep takes about 10 minutes of CPU at each corner. The TDC decks also put 1 GOhm from every node to ground, because the rails of each sampler's latch float while it tracks and the operating point does not converge at ff without a path. They also give the sampling clocks a nodeset in their state with CKREF low, because the operating point at ff is not found without it (see notes/tdc-ff-operating-point.md). Any other deck that contains the TDC may need the same nodeset at ff.

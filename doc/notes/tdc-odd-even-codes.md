@@ -1,7 +1,5 @@
 # TDC: odd codes narrower than even ones
 
-This fix was built and run, and then taken out of the design again, because with it the model bench at ff found no relock after the change to N = 6 (relock_time 21 us, the run's end, in the CI run of commit f27cbd2). Its TDC sweep at ff read tau 4.24 ps against 5.00 ps before, over a window of codes 0 to 10 instead of one centred on code 8, so G at N = 6 came out near 0.75. That was not traced further. The TDC in the design is still the one of doc/notes/tdc-uneven-steps.md, and the cause and fix below are kept for the next change of the TDC. The sampling clocks of the changed TDC also needed a nodeset at ff (v(xtdc.delay8)=0, v(xtdc.sample_n)=vdd, v(xtdc.sample)=0, v(xtdc.sample_match)=0, v(xtdc.sample_b)=vdd) in every deck that holds it.
-
 ## Symptom
 
 The sampling latch of the TDC removed the paired switching of adjacent taps, but odd codes still read narrower than even ones. bench/tdc_codes_tb.tcl, which steps the lead of DIV over CKREF by 1 ps a reference cycle over codes 4 to 12, gave these widths on the cells of commit 99f050e (schematic netlists with wire load).

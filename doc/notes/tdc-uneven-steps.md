@@ -25,4 +25,4 @@ The sampler loads a tap more than the two sense inputs did, so the stage went to
 
 ## Limits
 
-The bench steps the offset by tau/2, so each code width it prints is known only to one step. When a code boundary falls on an offset of the grid, an even line can read as alternating widths of tau/2 and 3 tau/2. bench/tdc_tb.tcl at ss and ff reads that pattern, and at tt it reads every code as one stage. Sweeps in 1 ps steps over a few codes (scratch decks with a 0.6 ns reference period) still show odd codes narrower than even ones, 5.0 against 7.9 ps at tt and 5.9 against 11.0 ps at ss. The residue is not yet traced. A finer bench grid is needed to settle it within the CPU budget of one sweep.
+The bench steps the offset by tau/2, so each code width it prints is known only to one step. When a code boundary falls on an offset of the grid, an even line can read as alternating widths of tau/2 and 3 tau/2. bench/tdc_tb.tcl at ss and ff reads that pattern, and at tt it reads every code as one stage. Sweeps in 1 ps steps over a few codes (scratch decks with a 0.6 ns reference period) still show odd codes narrower than even ones, 5.0 against 7.9 ps at tt and 5.9 against 11.0 ps at ss. That residue came from the order in which the two devices of each pass gate closed, and bench/tdc_codes_tb.tcl now measures it in 1 ps steps (see tdc-odd-even-codes.md).

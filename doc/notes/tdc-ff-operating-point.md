@@ -1,0 +1,13 @@
+# TDC: no operating point at ff with SAMPLE_B
+
+## Symptom
+
+With SAMPLE_B driving the samplers (commit e105891), the calibration deck of bench/tdc_codes_tb.tcl at ff found no operating point. Dynamic gmin stepping, true gmin stepping and source stepping all failed, and the transient stopped with "Transient op failed, timestep too small" (`signoff sim signoff/lawtick.toml tdc_codes --corner ff`). The same deck with the cells of commit 99f050e converged at once, and the decks at tt and ss converged with the new cells.
+
+## Cause
+
+The cause is not fully traced. A scratch copy of the deck with the always-on pass gate of SAMPLE_B replaced by a 1 kOhm resistor failed in the same way, so that pass gate is not the cause. A scratch copy with 100 MOhm shunts in place of 1 GOhm also failed, as did one that gave a nodeset to the floating rails of every sampler's latch. A nodeset of the sampling clocks in their state with CKREF low (DELAY8, SAMPLE and SAMPLE_MATCH low, SAMPLE_N and SAMPLE_B high) converged through source stepping.
+
+## Fix
+
+bench/tdc_codes_tb.tcl and bench/tdc_tb.tcl give that nodeset in their decks. Note that every other deck that contains the TDC at ff (the model's TDC sweep and the whole transistor loop) may need the same nodeset. Those decks were not run at ff with SAMPLE_B.
