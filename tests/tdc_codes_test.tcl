@@ -5,6 +5,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. bench lib tdc_codes.tcl]
+source [file join $here .. bench lib model.tcl]
 configure -verbose {pass error}
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
@@ -88,6 +89,72 @@ test read-missing "a missing table fails" -body {
 test widths-empty "no points fail" -body {
     tdc_codes::widths {} 4 12
 } -returnCodes error -match glob -result {*outside the sweep*}
+
+# Window of the model's TDC sweep
+# staircase gives {lead code} pairs at the pins and the skews of edges placed
+# at the given source leads, for a TDC with code 8 centred on zero.
+proc staircase {offsets skew zero tau} {
+    set points {}
+    set skews {}
+    foreach offset $offsets {
+        set lead [expr {$offset + $skew}]
+        lappend points [list $lead [expr {min(16, max(0, 8 + round(($lead - $zero) / $tau)))}]]
+        lappend skews $skew
+    }
+    return [dict create points $points skews $skews]
+}
+
+test window-centre "a window of ten 5 ps steps about zero less skew, zero 3 ps, skew -15 ps" -body {
+    set coarse [staircase {-5e-12 10e-12 25e-12 40e-12} -15e-12 3e-12 6e-12]
+    set offsets [model::tdc_window $coarse 5e-12 10]
+    list [llength $offsets] [near [measure::mean $offsets] 18e-12 1.5e-12] \
+        [near [expr {[lindex $offsets 1] - [lindex $offsets 0]}] 5e-12 1e-18] \
+        [near [lindex $offsets 0] [expr {18e-12 - 22.5e-12}] 1.5e-12]
+} -result {10 1 1 1}
+
+test window-skew-sign "a positive skew moves the window the other way" -body {
+    set coarse [staircase {-30e-12 -15e-12 0 15e-12} 15e-12 3e-12 6e-12]
+    near [measure::mean [model::tdc_window $coarse 5e-12 10]] -12e-12 1.5e-12
+} -result 1
+
+test window-saturated "a coarse pass of saturated codes fails" -body {
+    model::tdc_window [staircase {-5e-12 10e-12 25e-12 40e-12} 100e-12 3e-12 6e-12] 5e-12 10
+} -returnCodes error -match glob -result {*inside the range*}
+
+test window-garbled "a garbled skew fails" -body {
+    set coarse [staircase {-5e-12 10e-12 25e-12 40e-12} -15e-12 3e-12 6e-12]
+    dict set coarse skews {-15e-12 -15e-12 late -15e-12}
+    model::tdc_window $coarse 5e-12 10
+} -returnCodes error -match glob -result {*skew 'late'*}
+
+test window-skews-missing "fewer skews than points fail" -body {
+    set coarse [staircase {-5e-12 10e-12 25e-12 40e-12} -15e-12 3e-12 6e-12]
+    dict set coarse skews {-15e-12 -15e-12}
+    model::tdc_window $coarse 5e-12 10
+} -returnCodes error -match glob -result {*2 skews for 4 points*}
+
+test window-check-centred "code 8 half a step off the middle passes" -body {
+    set points [dict get [staircase {-20e-12 -10e-12 0 10e-12 20e-12} 0 2.5e-12 6e-12] points]
+    model::check_window [model::fit_tdc $points] $points 5e-12
+} -result {}
+
+test window-check-early "code 8 three steps below the middle fails" -body {
+    set points [dict get [staircase {-20e-12 -10e-12 0 10e-12 20e-12 30e-12} 0 -10e-12 6e-12] points]
+    model::check_window {tau 6e-12 zero -10e-12} $points 5e-12
+} -returnCodes error -match glob -result {*-15.0 ps off the middle*}
+
+test window-check-late "code 8 three steps above the middle fails" -body {
+    set points [dict get [staircase {-30e-12 -20e-12 -10e-12 0 10e-12 20e-12} 0 10e-12 6e-12] points]
+    model::check_window {tau 6e-12 zero 10e-12} $points 5e-12
+} -returnCodes error -match glob -result {*+15.0 ps off the middle*}
+
+test window-merge "coarse points inside the span join the window, in order of lead" -body {
+    model::in_window {{-10 6} {0 8} {10 9}} {{-20 4} {-5 7} {5 8} {30 12}}
+} -result {{-10 6} {-5 7} {0 8} {5 8} {10 9}}
+
+test window-merge-edges "coarse points on the window's edges stay out" -body {
+    model::in_window {{-10 6} {10 9}} {{-10 6} {10 9}}
+} -result {{-10 6} {10 9}}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

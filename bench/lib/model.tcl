@@ -514,13 +514,85 @@ proc model::measure_dco {dir corner target progress} {
 # Measure tau and the zero of the TDC with the reference buffer
 #
 # Inputs and loads are those of the TDC testbench: REF_IN behind 1 kOhm and
-# 2 fF into the refbuf, 28 fF on CKREF, DIV from a pulse through an inverter of
-# two fins, 1 fF on every bit. The reference period is 0.7 ns to keep the run
-# short, and each cycle places one DIV edge, in 5 ps steps from 22.5 ps late
-# to 22.5 ps early, after one cycle to settle. The lead is measured at the TDC
-# pins, the code is read on the next rising edge of CKREF, and a line fitted
-# through the unsaturated codes gives tau and the lead that reads 8.
+# 2 fF into the refbuf, 28 fF on CKREF, 1 fF on every bit. DIV comes through
+# the divider's output stage, as in the loop decks. The lead is measured at the
+# TDC pins, and the code is read on the next rising edge of CKREF.
+#
+# The divider's output stage and the refbuf move the lead at the pins from the
+# one placed at the sources by 10 to 20 ps, depending on the corner, so a
+# coarse pass of four edges 15 ps apart finds the lead of code 8 first. The
+# window of ten edges in 5 ps steps is then centred on that lead, and a line
+# through the codes read inside it gives tau and the zero.
 proc model::measure_tdc {dir corner} {
+    set step 5e-12
+    set started [child_cpu]
+    set coarse [tdc_sweep $dir coarse $corner {-5e-12 10e-12 25e-12 40e-12}]
+    set window [tdc_sweep $dir tdc $corner [tdc_window $coarse $step 10]]
+    set points [in_window [dict get $window points] [dict get $coarse points]]
+    set fit [fit_tdc $points]
+    check_window $fit $points $step
+    dict set fit points $points
+    dict set fit coarse_points [dict get $coarse points]
+    dict set fit cpu_s [expr {[child_cpu] - $started}]
+    return $fit
+}
+
+# Source leads of a window of count edges centred on the coarse zero
+#
+# coarse holds the coarse pass's {lead code} pairs at the TDC pins and the
+# skew of each edge, its lead at the pins less its lead at the sources.
+proc model::tdc_window {coarse step count} {
+    set points [dict get $coarse points]
+    set skews [dict get $coarse skews]
+    if {[llength $skews] != [llength $points]} {
+        error "model: the coarse TDC pass has [llength $skews] skews for [llength $points] points"
+    }
+    foreach skew $skews {
+        if {![string is double -strict $skew]} { error "model: the coarse TDC pass holds a skew '$skew'" }
+    }
+    set centre [expr {[dict get [fit_tdc $points] zero] - [measure::mean $skews]}]
+    set offsets {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend offsets [expr {$centre + ($k - ($count - 1) / 2.0) * $step}]
+    }
+    return $offsets
+}
+
+# Window's points with those of the coarse pass that fall inside its span
+#
+# A line through codes sampled on one 5 ps grid misses tau by up to 7 % at tt,
+# where the grid beats with the 6.3 ps codes. The coarse points lie at other
+# phases of the codes, so they are kept where they fall in the window.
+proc model::in_window {window coarse} {
+    set leads [lmap point $window {lindex $point 0}]
+    set low [tcl::mathfunc::min {*}$leads]
+    set high [tcl::mathfunc::max {*}$leads]
+    set points $window
+    foreach point $coarse {
+        set lead [lindex $point 0]
+        if {$lead > $low && $lead < $high} { lappend points $point }
+    }
+    return [lsort -real -index 0 $points]
+}
+
+# Fail unless code 8 lies within one step of the middle of the window
+proc model::check_window {fit points step} {
+    set leads [lmap point $points {lindex $point 0}]
+    set middle [expr {([tcl::mathfunc::min {*}$leads] + [tcl::mathfunc::max {*}$leads]) / 2.0}]
+    set off [expr {[dict get $fit zero] - $middle}]
+    if {abs($off) > $step} {
+        error [format "model: code 8 of the TDC lies at a lead of %.1f ps, %+.1f ps off the middle of its window" \
+            [expr {[dict get $fit zero] * 1e12}] [expr {$off * 1e12}]]
+    }
+}
+
+# Run the TDC with one DIV edge in each reference cycle
+#
+# offsets holds the wanted lead of each edge at the sources, and the first
+# cycle has an edge at zero lead to settle. The reference period is 0.7 ns to
+# keep the run short. Returns the {lead code} pairs at the TDC pins and the
+# skew of each edge, its lead at the pins less its lead at the sources.
+proc model::tdc_sweep {dir name corner offsets} {
     set vdd [spice::vdd $corner]
     set half [expr {$vdd / 2.0}]
     set period 0.7e-9
@@ -528,8 +600,7 @@ proc model::measure_tdc {dir corner} {
     set ref_edge 100e-12
     set div_edge 15e-12
     set ref_delay 60e-12
-    set offsets {0}
-    for {set k -4} {$k <= 5} {incr k} { lappend offsets [expr {($k - 0.5) * 5e-12}] }
+    set offsets [linsert $offsets 0 0]
     set cycles [llength $offsets]
 
     # Reference and DIV sources
@@ -572,25 +643,24 @@ proc model::measure_tdc {dir corner} {
     # testbench.
     lappend lines "" ".options rshunt=1e9" ".tran 1p [format %.6g $stop] 0 2p" ".control" \
         "set wr_singlescale" "set wr_vecnames" "run" \
-        "wrdata tdc.txt v(ckref) v(div) [join [lmap bit $bits {string cat v( $bit )}] { }]" \
+        "wrdata $name.txt v(ckref) v(div) [join [lmap bit $bits {string cat v( $bit )}] { }]" \
         "echo analysis_done" ".endc" ".end"
     file mkdir $dir
-    set handle [open [file join $dir tdc.sp] w]
+    set handle [open [file join $dir $name.sp] w]
     puts $handle [join $lines \n]
     close $handle
-    set started [child_cpu]
-    spice::run $dir tdc.sp
-    set cpu [expr {[child_cpu] - $started}]
+    spice::run $dir $name.sp
 
     # Lead at each cycle and the code read on the next reference edge
-    set data [measure::read_wrdata [file join $dir tdc.txt] [concat ckref div $bits]]
+    set data [measure::read_wrdata [file join $dir $name.txt] [concat ckref div $bits]]
     set time [dict get $data time]
     set refs [measure::crossings $time [dict get $data ckref] $half rise [expr {0.1 * $vdd}]]
     set divs [measure::crossings $time [dict get $data div] $half rise [expr {0.1 * $vdd}]]
     if {[llength $refs] < $cycles + 1 || [llength $divs] < $cycles} {
-        error "model: the TDC run gave [llength $refs] reference and [llength $divs] DIV edges for $cycles cycles"
+        error "model: the TDC run $name gave [llength $refs] reference and [llength $divs] DIV edges for $cycles cycles"
     }
     set points {}
+    set skews {}
     for {set k 1} {$k < $cycles} {incr k} {
         set lead [expr {[lindex $refs $k] - [lindex $divs $k]}]
         set index [measure::sample_index $time [expr {[lindex $refs [expr {$k + 1}]] + 50e-12}]]
@@ -598,11 +668,9 @@ proc model::measure_tdc {dir corner} {
         foreach bit $bits { append word [expr {[lindex [dict get $data $bit] $index] > $half}] }
         if {![regexp {^0*1*$} $word]} { error "model: TDC bits $word at a lead of [format %.1f [expr {$lead * 1e12}]] ps are not a thermometer code" }
         lappend points [list $lead [regexp -all 1 $word]]
+        lappend skews [expr {$lead - [lindex $offsets $k]}]
     }
-    set fit [fit_tdc $points]
-    dict set fit points $points
-    dict set fit cpu_s $cpu
-    return $fit
+    return [dict create points $points skews $skews]
 }
 
 # Frequency of one code at two ends of temperature and supply
