@@ -245,8 +245,14 @@ proc loop::transistor_deck {vvp settings} {
         "Xbias_on bias_on_x bias_on vlogic 0 logic_buf" "Cbias_en bias_en 0 {wire_ff*1f}"
     set ports [list ref_in bias_on dco_en {*}$band_nodes {*}$fine_nodes \
         div_n3 div_n2 div_n1 div_n0 div_rstb gate_en ckref div {*}$tdc_nodes ckout vdd 0]
-    lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f" {*}[clock_load] \
-        [spice::tdc_nodeset xlawtick.xtdc [spice::vdd $corner]]
+    lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f" {*}[clock_load]
+
+    # Guess the TDC's clocks together with its inputs and the divider's output
+    # stage. With the clocks alone the operating point at ff failed through
+    # gmin and source stepping.
+    set vdd_level [spice::vdd $corner]
+    lappend lines [spice::tdc_nodeset xlawtick.xtdc $vdd_level] \
+        ".nodeset v(ref_in)=0 v(ckref)=0 v(div)=0 v(xlawtick.xdivider.a6b)=$vdd_level"
     set index 0
     foreach net [lrange $ports 0 end-3] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
