@@ -35,7 +35,7 @@ The input loads are twice a charge measurement on a minimum inverter at tt.
 
 ## Results
 
-The code widths below come from the schematic netlists (with wire load) of the cells of commit e105891, each column from `signoff sim signoff/lawtick.toml tdc_codes --corner X` at its corner. Every column was run with the bench of commit 3187642, which adds a nodeset of the sampling clocks. At tt and ss the bench of commit e105891, whose decks converged without it, gave the same figures.
+The code widths below come from the schematic netlists (with wire load) of the cells of commit e105891, each column from `signoff sim signoff/lawtick.toml tdc_codes --corner X` at its corner. Every column was run with the bench of commit 3187642, which adds a nodeset of the sampling clocks. At tt and ss the bench of commit e105891, whose decks converged without it, gave the same figures, and the same bench on commit d85b5fa, which brought this TDC back, gave the same figures at all three corners.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -46,22 +46,40 @@ The code widths below come from the schematic netlists (with wire load) of the c
 | narrowest code, share of tau (width_min_pct, at least 70) | 94.6 % (code 6) | 93.5 % (code 5) | 83.7 % (code 4) |
 | ngspice wall time of the sweep | 403 s | 507 s | 291 s |
 
-Every code from 4 to 12 is within 30 % of tau at the three corners. At ss, even codes still read 1 ps wider than odd ones, which is the step of the sweep. Before SAMPLE_B (commit 99f050e, same bench), odd codes read 5.0 ps against 7.0 to 8.0 ps at tt (77.6 to 124.1 % of tau) and 6.0 ps against 11.0 ps at ss (67.4 to 123.8 %). The cause and the attempts are in notes/tdc-odd-even-codes.md. The whole loop at ss on these cells (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit e105891) meets its lock rows, but model_agreement reads 21.94 % against 20 %, which is not yet traced.
+Every code from 4 to 12 is within 30 % of tau at the three corners. At ss, even codes still read 1 ps wider than odd ones, which is the step of the sweep. Before SAMPLE_B (commit 99f050e, same bench), odd codes read 5.0 ps against 7.0 to 8.0 ps at tt (77.6 to 124.1 % of tau) and 6.0 ps against 11.0 ps at ss (67.4 to 123.8 %). The cause and the attempts are in notes/tdc-odd-even-codes.md.
 
-The figures below come from bench/tdc_tb.tcl at each corner on the schematic netlists before SAMPLE_B, and that bench has not been rerun on the present cells. The SAMPLE_B driver adds six stages and the samplers lose their own inverters, so the power will differ.
+The behavioural model takes tau and the lead of code 8 (zero) from its own short sweep of this TDC with the refbuf and the divider's output stage (model::measure_tdc). A coarse pass of four edges finds code 8, and ten edges in 5 ps steps are then centred on it (see notes/tdc-odd-even-codes.md for why). The figures below come from `signoff sim signoff/lawtick.toml model --corner X` on commit fe6cafc, with the schematic netlists and wire load, and the model's loop figures in the last rows.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tau (linear fit over the sweep) | 6.27 ps | 8.80 ps | 4.82 ps |
-| narrowest and widest code, 1 to 15 | 6.20 and 6.30 ps | 4.27 and 12.84 ps | 2.35 and 7.20 ps |
-| fitted code at zero offset minus 8 | -0.50 | -0.63 | -0.25 |
-| code read nearest zero offset | 7 | 7 | 8 |
+| tau of the model's sweep (tau_ps) | 6.13 ps | 8.60 ps | 4.84 ps |
+| lead of code 8 (zero_ps) | -0.01 ps | 0.74 ps | -0.96 ps |
+| codes read inside the window | 4 to 12 | 5 to 10 | 3 to 13 |
+| loop gain G at 3.0 GHz (block_g) | 0.1882 | 0.0962 | 0.3300 |
+| relock after a ratio change (relock_time) | 11.45 us | 12.78 us | 11.10 us |
+| cold start (cold_start) | 12.78 us | 14.20 us | 11.77 us |
+| random jitter (rj_ps), the larger of the sum (rj_sum_ps) and the quantised loop (rj_loop_sim_ps) | 7.46 ps (7.03, 7.46) | 7.78 ps (7.78, 7.64) | 6.19 ps (6.08, 6.19) |
+| CPU of the blocks' runs (block_cpu_s) | 120.4 s | 123.1 s | 133.6 s |
+
+Every row of the model bench is met at the three corners, except the stretch goal jitter_stretch (at most 6 ps), which is missed at each as before. With the TDC of commit 99f050e the jitter row read 7.06 / 8.52 / 6.10 ps at tt / ss / ff (`signoff sim signoff/lawtick.toml model --corner C`), missed at ss through the quantised loop. The model's tau is within 3.2 % of the tdc_codes bench at every corner.
+
+The whole loop with this TDC (`signoff sim signoff/lawtick.toml tworun --corner X` on commit d2063e9) meets every lock row and the power row at the three corners. model_agreement reads 24.97 / 13.70 / 8.66 % at tt / ss / ff, missed at tt as it was with the earlier TDC (notes/model-agreement.md, attempt 6).
+
+The figures below come from `tclsh bench/tdc_tb.tcl X` at each corner on the schematic netlists (with wire load) of commit d2063e9, whose cells are those of commit e105891.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tau (linear fit over the sweep) | 6.28 ps | 8.60 ps | 4.80 ps |
+| narrowest and widest code, 1 to 15 | 6.17 and 6.31 ps | 8.55 and 8.60 ps | 4.70 and 4.90 ps |
+| fitted code at zero offset minus 8 | 0.00 | 0.00 | 0.00 |
+| code read nearest zero offset | 8 | 8 | 8 |
 | codes over the sweep | 0 to 16 | 0 to 16 | 0 to 16 |
 | all ones with DIV 1 ns early, all zeros 1 ns late | yes | yes | yes |
 | codes that were not a clean thermometer | 0 of 38 | 0 of 38 | 0 of 38 |
-| TDC supply power | 77 uW | 61 uW | 113 uW |
+| TDC supply power | 77 uW | 61 uW | 112 uW |
+| ngspice wall time of the sweep | 767 s | 632 s | 698 s |
 
-The offset nearest zero is a quarter stage from it, and zero falls close to the boundary of codes 7 and 8, so either code can be read there. The code widths of this bench are known only to half a stage, so its narrowest and widest codes do not show the odd and even widths that the 1 ps sweep measures. Most of the power goes into the six MID stages and into the sampler output inverters whose input sits at MID while they track.
+The code widths of this bench are known only to half a stage, so its narrowest and widest codes do not show the odd and even widths that the 1 ps sweep measures. Before SAMPLE_B (cells of commit 99f050e) the same bench read the narrowest and widest codes as 4.27 and 12.84 ps at ss and 2.35 and 7.20 ps at ff, and code 8 sat half a stage from zero offset at tt and ss. Most of the power goes into the six MID stages and into the sampler output inverters whose input sits at MID while they track.
 
 The reference buffer figures come from bench/refbuf_tb.tcl at tt.
 
@@ -82,4 +100,4 @@ bench/tdc_codes_tb.tcl (sign-off bench tdc_codes) measures the code widths near 
 
 bench/refbuf_tb.tcl drives REF_IN in the same way into 30 fF, then ramps REF_IN slowly up and down to find the two thresholds.
 
-Both benches hold the largest time step at 2 ps (see doc/notes/tdc-timestep.md). The TDC sweep takes about 10 minutes of CPU at each corner. The TDC decks also put 1 GOhm from every node to ground, because the rails of each sampler's latch float while it tracks and the operating point does not converge at ff without a path. They also give the sampling clocks a nodeset in their state with CKREF low, because the operating point at ff is not found without it (see notes/tdc-ff-operating-point.md). Any other deck that contains the TDC may need the same nodeset at ff.
+Both benches hold the largest time step at 2 ps (see doc/notes/tdc-timestep.md). The TDC sweep takes about 10 minutes of CPU at each corner. The TDC decks also put 1 GOhm from every node to ground, because the rails of each sampler's latch float while it tracks and the operating point does not converge at ff without a path. They also give the sampling clocks a nodeset in their state with CKREF low, because the operating point at ff is not found without it (see notes/tdc-ff-operating-point.md). The model's TDC sweep and the loop decks give the same nodeset, from spice::tdc_nodeset.

@@ -49,3 +49,24 @@ Fix: the settling and transistor decks load CKREF with the logic clock and REF_I
 Figures: 3.34 % at tt and 11.92 % at ss (`signoff sim signoff/lawtick.toml tworun --corner C` on the merged sources of commit 07381e0, with the comparator scaled by three, which was later taken out), and 13.73 % at tt and 16.96 % at ss in the sign-off run of commit f27cbd2 with the even TDC and the comparator as it was. The even TDC was taken out again (doc/notes/tdc-odd-even-codes.md), and CKREF stays loaded in the loop decks. The figures of the design as it stands, with the earlier TDC and CKREF loaded, are those of the CI run named in the README.
 
 With the earlier TDC and CKREF loaded, the sign-off run of `.ci/run` on commit d865fa9 (which still held the VREF filter, since taken out) read 11.15 / 15.90 / 8.59 % at tt / ss / ff, against 15.23 / 19.77 / 4.25 % in the CI run of commit 01a17eb without the load. Its settling runs settled at 0.8, -9.1 and 0.7 ps, every lock row was met, and power read 1.561 mW at tt. The final commit was not run through CI.
+
+## Attempt 6: the even TDC again, with the model's sweep centred on code 8
+
+The even TDC came back in commit d85b5fa, with CKREF still loaded in the loop decks. The model's TDC sweep now finds code 8 in a coarse pass and centres its window of 5 ps steps on it, because the divider's output stage had moved the window to codes 0 to 10 at ff (doc/notes/tdc-odd-even-codes.md). The transistor deck at ff then found no operating point with the nodeset of the TDC's clocks alone ("Transient op failed, timestep too small" after gmin and source stepping, in `signoff sim signoff/lawtick.toml tworun --corner ff` on commit fe6cafc). It converged once CKREF, DIV and REF_IN were guessed low and the divider's output stage high as well (commit d2063e9). A copy of the deck with no nodeset at all also converged, to the same state.
+
+Figures from `signoff sim signoff/lawtick.toml tworun --corner C` on commit d2063e9, one folder a corner, schematic netlists with wire load:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model_error_pct (model_agreement, at most 20 %) | 24.97 % (missed) | 13.70 % | 8.66 % |
+| settling run settled at | 2.2 ps | -6.0 ps | 2.0 ps |
+| code 8 of the model's sweep (zero_ps) | -0.01 ps | 0.74 ps | -0.96 ps |
+| tau of the model's sweep | 6.13 ps | 8.60 ps | 4.84 ps |
+| lock_drift, lock_spread | 0.065, 1.722 ps | 0.013, 1.237 ps | 0.066, 1.309 ps |
+| lock_count, lock_sign | 0, 0 | 0, 0 | 0, 0 |
+| power | 1.579 mW | 1.340 mW | 1.971 mW |
+| bench CPU (bench_cpu_s) | 1780 s | 1771 s | 2096 s |
+
+Every lock row and power row is met at the three corners. The runs at tt and ss on commit fe6cafc, whose decks converged without the added guesses, gave the same figures.
+
+The row is missed at tt, where the design before this attempt read 24.28 %. The cause is not traced. In the run's edge errors (transistor_errors.txt and model_errors.txt in the bench's folder) the transistor loop closes the step more slowly than the model: twelve cycles after the compared edge the transistors are still 9.8 ps from CKREF, while the model has passed its lock point and reads -2.9 ps.

@@ -10,4 +10,4 @@ The cause is not fully traced. A scratch copy of the deck with the always-on pas
 
 ## Fix
 
-bench/tdc_codes_tb.tcl and bench/tdc_tb.tcl give that nodeset in their decks. Note that every other deck that contains the TDC at ff (the model's TDC sweep and the whole transistor loop) may need the same nodeset. Those decks were not run at ff with SAMPLE_B.
+Every deck that holds the TDC gives that nodeset, from spice::tdc_nodeset: bench/tdc_codes_tb.tcl, bench/tdc_tb.tcl, the model's TDC sweep and the settling and transistor decks of the loop. The sweep also guesses CKREF and DIV low and the node between the two stages of the divider's output stage high, because its operating point at ff failed through that stage without them. With these guesses the sweep converges at tt, ss and ff (`signoff sim signoff/lawtick.toml model --corner C`, commit fe6cafc). The transistor deck of the loop at ff failed in the same way with the clocks alone (`signoff sim signoff/lawtick.toml tworun --corner ff`, commit fe6cafc), and converges since commit d2063e9, which guesses CKREF, DIV and REF_IN low and the divider's output stage high beside them.

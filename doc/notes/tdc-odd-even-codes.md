@@ -43,8 +43,24 @@ Short sweeps over codes 7 to 9 at ss (scratch copies of the bench with the varia
 
 The pass gate inside each sampler only delays CK to a weak CKN, and it did not help. The results of the built cells at every corner are in the TDC design page.
 
+## Relock at ff in the model
+
+With this TDC the model bench at ff found no relock after the change to N = 6 (relock_time 21 us, the end of its run) in the sign-off run of commit f27cbd2, so the TDC was taken out in commit d865fa9. It came back in commit d85b5fa, and the failure came back with it: `signoff sim signoff/lawtick.toml model --corner ff` on commit d85b5fa read relock_time 21 us, and the model's TDC sweep read tau 4.24 ps with code 8 at a lead of -2.33 ps.
+
+The TDC was not at fault. The sweep placed its DIV edges at leads of -22.5 to +22.5 ps at the sources and read the lead at the TDC pins. DIV comes through the divider's output stage, and at ff the refbuf is faster than the sweep allows for, so the leads at the pins ran from -42.0 to +3.0 ps. The window held codes 0 to 9 instead of being centred on code 8, and the line through codes 1 to 9 gave tau 4.24 ps, where the tdc_codes bench reads 4.78 ps over codes 4 to 12. The model's G at 3.0 GHz came out 14 % high (0.3765 against 0.3300), and the loop at N = 6, where G is largest, did not settle within the run.
+
+The sweep now runs a coarse pass of four edges 15 ps apart first. A line through them gives the lead of code 8 and the skew from sources to pins, and the ten 5 ps steps are centred on that lead. The fit takes every code read inside the window, from both passes, because a line through one 5 ps grid alone read tau 7 % low at tt, where the grid beats with the 6.3 ps codes. The sweep fails if the fitted code 8 lies more than one step from the middle of its window. The points at ff, from a driver that calls model::measure_tdc in a scratch folder (lead in ps at the pins, then code):
+
+| Sweep | Points |
+|---|---|
+| before, commit d85b5fa | -42.0 0, -37.0 0, -32.0 1, -27.0 2, -22.0 3, -17.0 5, -12.0 6, -7.0 7, -2.0 8, 3.0 9 |
+| coarse pass, commit fe6cafc | -24.5 3, -9.6 6, 5.5 9, 20.5 12 |
+| window, commit fe6cafc | -22.0 3, -17.0 5, -12.0 6, -7.0 7, -2.0 8, 3.0 9, 8.0 10, 13.0 11, 18.0 12, 23.1 13 |
+
+With the centred window the model bench at ff (`signoff sim signoff/lawtick.toml model --corner ff`, commit fe6cafc) read tau 4.84 ps, G 0.3300 and relock_time 11.10 us, and every row of the bench was met at tt, ss and ff except jitter_stretch, a stretch goal missed at every corner as before. The figures by corner are in the TDC design page. The two passes take about 30 s more CPU than the single sweep at each corner (block_cpu_s 133.6 s against 99.4 s at ff).
+
 ## Limits
 
 The widths are known to 1 ps, the step of the sweep, which is 21 % of tau at ff. The matching pass gate tracks the two SAMPLE_N stages over the three corners, and it was not checked under mismatch.
 
-The whole loop at ss with SAMPLE_B (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit e105891, 2070 s of bench CPU) meets every lock row (lock_drift 0.12 ps, lock_spread 0.76 ps, no count or sign errors), but model_agreement reads 21.94 % against its limit of 20 %, where it read 19.77 % before. The model's TDC takes tau (8.69 ps) and its zero from a sweep in 5 ps steps. Why the agreement moved has not been traced, and the model was not changed.
+The whole loop at ss with SAMPLE_B (`signoff sim signoff/lawtick.toml tworun --corner ss`, commit e105891, 2070 s of bench CPU) met every lock row, but model_agreement read 21.94 % against its limit of 20 %. Most of that gap came from CKREF, which the loop decks left unloaded while the sweep loaded it (notes/model-agreement.md, attempt 5). The tworun figures on the present cells and sweep are in attempt 6 of that note.
