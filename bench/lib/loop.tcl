@@ -246,6 +246,13 @@ proc loop::transistor_deck {vvp settings} {
     set ports [list ref_in bias_on dco_en {*}$band_nodes {*}$fine_nodes \
         div_n3 div_n2 div_n1 div_n0 div_rstb gate_en ckref div {*}$tdc_nodes ckout vdd 0]
     lappend lines "* Lawtick" "Xlawtick $ports lawtick" "Ckout ckout 0 50f" {*}[clock_load]
+
+    # Guess the TDC's clocks together with its inputs and the divider's output
+    # stage. With the clocks alone the operating point at ff failed through
+    # gmin and source stepping.
+    set vdd_level [spice::vdd $corner]
+    lappend lines [spice::tdc_nodeset xlawtick.xtdc $vdd_level] \
+        ".nodeset v(ref_in)=0 v(ckref)=0 v(div)=0 v(xlawtick.xdivider.a6b)=$vdd_level"
     set index 0
     foreach net [lrange $ports 0 end-3] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
@@ -368,7 +375,7 @@ proc loop::settling_deck {vvp settings} {
         "Xdiv_drive div_model div_model_n vdd 0 gate_inv" \
         "Xdiv_output div_model_n div vdd 0 gate_inv_x4" \
         "Xrefbuf ref_in ckref vdd 0 refbuf" {*}[clock_load] \
-        "Xtdc div ckref $tdc_nodes vdd 0 tdc"
+        "Xtdc div ckref $tdc_nodes vdd 0 tdc" [spice::tdc_nodeset xtdc [spice::vdd $corner]]
     set index 0
     foreach net [concat ref_in ckref div div_model_n $tdc_nodes [lrange $outputs 0 end]] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
