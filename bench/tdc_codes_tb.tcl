@@ -211,3 +211,4 @@ puts [format "width_max_pct = %.1f" [dict get $result max_pct]]
 puts [format "width_min_pct = %.1f" [dict get $result min_pct]]
 puts "widest_code = [dict get $result widest]"
 puts "narrowest_code = [dict get $result narrowest]"
+puts [format "cpu_s = %.0f" [spice::child_cpu]]
