@@ -63,7 +63,7 @@ ngspice evaluates a sim_args string of the form "+name=value" as an expression u
 
 `model::bench CORNER ?DIR? ?REPORTER?` measures the blocks, runs the cases below, prints the figures as `name = value` lines and returns them as a dict. bench/lawtick_tb.tcl calls it in its model mode (`tclsh bench/lawtick_tb.tcl model CORNER`).
 
-The blocks are measured on transistors at the corner. The DCO runs through `dco::measure_code` at mid-code of the bands nearest 3.0 and 1.5 GHz, which give the band unit, and then at fine codes 320 and 704 of the band that puts 3.0 GHz nearest mid-code. Td comes from those two codes, every measured frequency is turned into an ideal one with it, and fu, base and dfi are fitted to the four, so the model meets the measured frequencies of the kept band. The TDC runs with the reference buffer, inputs and loads as in its testbench, for 11 cycles of 0.7 ns with the DIV edge 22.5 ps late to 22.5 ps early in 5 ps steps, and a line through the unsaturated codes gives tau and zero. The DCO also runs at the kept band's mid-code at -40 C and 0.735 V and at 125 C and 0.665 V, with the corner's process and passives, which gives the drift.
+The blocks are measured on transistors at the corner. The DCO runs through `dco::measure_code` at mid-code of the bands nearest 3.0 and 1.5 GHz, which give the band unit, and then at fine codes 320 and 704 of the band that puts 3.0 GHz nearest mid-code. Td comes from those two codes, every measured frequency is turned into an ideal one with it, and fu, base and dfi are fitted to the four, so the model meets the measured frequencies of the kept band. The TDC runs with the reference buffer, the divider's output stage, inputs and loads as in its testbench, in two transients with a reference period of 0.7 ns. A coarse pass of four DIV edges finds the lead that reads code 8 at the TDC's pins, and a second pass of ten edges in 5 ps steps is centred there, because the divider's output stage and the reference buffer move the lead at the pins by up to 20 ps from the sources (doc/notes/tdc-odd-even-codes.md). A line through the unsaturated codes of both passes that fall inside the window gives tau and zero, and the bench fails if code 8 lies more than one step from the window's middle. The DCO also runs at the kept band's mid-code at -40 C and 0.735 V and at 125 C and 0.665 V, with the corner's process and passives, which gives the drift.
 
 One sequence run then takes the loop through cold start at N = 12, the change to N = 6 and the change back, each written 100 reference cycles after the loop locked. Writes timed from lock come from a file that lawtick_model_cosim reads (+after_lock, lines of DELAY ADDR DATA), because the times to lock are not known ahead. It places each write on the wrapper's bus 1 ps after a rising edge of CKREF, after the wrapper's own update, and the logic takes it on the next edge. Restart and disable while locked each run from a preset lock at the cold start's band and fine code and the G that the logic measured, written 60 cycles after lock. These runs keep the clock at a twentieth of the DCO period.
 
