@@ -263,8 +263,9 @@ Findings
        and the amplifier (12.5 MOhm onto 4 pF with a start-up bypass) met
        the row at 7.83 ps at ss, but duty_low then read 46.66 % at ss and
        fine_dac_dnl -0.964 LSB at ff, so it was taken out again
-       (notes/vref-filter.md). The row stays listed in signoff/pending.
-     - The jitter row at every corner, unmet at ss; tests/noise_test.tcl,
+       (notes/vref-filter.md). With the even TDC of row 22 the row is met
+       at every corner, 7.78 ps at ss.
+     - The jitter row at every corner; tests/noise_test.tcl,
        where equal relative noise on I and VREF cancels, VREF alone does
        not and a swapped sign reads twice.
    * - 22
@@ -278,13 +279,17 @@ Findings
        quantised loop with every source, the rounded fine code and the
        edges. The loop decks load CKREF with the logic clock as the TDC
        benches do, which moved the loop's lock point toward the model's
-       (notes/model-agreement.md, attempt 5). An even TDC, whose samplers
-       close both pass gates together, met every code within 30 % of tau at
-       tt, ss and ff, but the model then found no relock to N = 6 at ff, so
-       it was taken out again (notes/tdc-odd-even-codes.md) and stays
-       listed in signoff/pending as tdc_even_codes.
-     - The jitter row; model_agreement; tests/noise_budget_test.py takes
-       the larger figure in both orders.
+       (notes/model-agreement.md, attempt 5). The TDC's samplers close
+       both pass gates together, which holds every code from 4 to 12
+       within 30 % of tau at tt, ss and ff. The model's TDC sweep finds
+       code 8 in a coarse pass and centres its window there, which it
+       missed at ff before (notes/tdc-odd-even-codes.md). The model takes
+       the running DCO's fine weights at the preset, whose steps had kept
+       the transistor loop from the model at tt (notes/model-agreement.md,
+       attempt 7).
+     - The jitter row; model_agreement; the tdc_codes bench and its two
+       rows of the project's own; tests/noise_budget_test.py takes the
+       larger figure in both orders; tests/tdc_codes_test.tcl.
    * - 23
      - Whether sigma_T = alpha sqrt(6) Vn / S holds once a period or at
        each crossing was open.
