@@ -46,32 +46,49 @@ The model's DIV is placed on the compared edge where the transistor run had it, 
 
 ## Results
 
-From runs by hand of the tworun bench (`tclsh bench/lawtick_tb.tcl tworun CORNER`) on the sources of commit 58a3fa8, with the CK latch in dco_core (schematic netlists with wire load; the settling run with the model's oscillator and divider), on a machine shared with other runs. The README gives the figures of the CI run. The model agreement's attempts are in notes/model-agreement.md.
+From the sign-off run of `.ci/run` on a clean clone of commit f0776e0 with an empty HOME (tworun bench, schematic netlists with wire load; the settling run with the model's oscillator and divider). The model's oscillator takes the running DCO's fine weights at the preset (doc/model.md). The model agreement's attempts are in notes/model-agreement.md.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset fine code, G | 12, 446, 0.1854 | 19, 626, 0.1012 | 6, 462, 0.3178 |
-| tau of the TDC | 6.25 ps | 8.34 ps | 5.00 ps |
-| settling run: stretch, phase step | 3999.0 ps, 6.07 tau | 3989.3 ps, 5.98 tau | 0.9 ps, 5.99 tau |
-| settling run: lock drift, lock spread | 0.013 ps, 1.811 ps | 0.489 ps, 1.290 ps | 0.009 ps, 2.992 ps |
-| settling run: where it settles (DIV minus CKREF) | -2.7 ps | -16.2 ps | -2.0 ps |
-| transistor run: stretch, phase step | 204.1 ps, 5.98 tau | 229.2 ps, 5.97 tau | 194.5 ps, 6.00 tau |
-| transistor run: offset while held | +0.600 MHz (0.69 codes) | +0.273 MHz (0.43 codes) | +1.436 MHz (1.20 codes) |
-| count errors, sign errors (judged cycles) | 0, 0 (13) | 0, 0 (8) | 0, 0 (10) |
-| model against transistors | 15.23 % | 19.77 % | 4.25 % |
-| power: transistors, logic, total | 1.178, 0.397, 1.575 mW | 0.926, 0.411, 1.336 mW | 1.558, 0.408, 1.965 mW |
+| band, preset fine code, G | 12, 446, 0.1891 | 19, 626, 0.0981 | 6, 462, 0.3285 |
+| tau of the model's TDC sweep | 6.13 ps | 8.60 ps | 4.84 ps |
+| fine weights at the preset, FINE0, FINE1, unary cell | 1.943, 2.767, 63.978 LSB | 1.333, 2.189, 61.654 LSB | 1.648, 2.332, 64.550 LSB |
+| settling run: stretch, phase step | 3995.1 ps, 6.07 tau | 3984.7 ps, 5.98 tau | 3998.1 ps, 6.03 tau |
+| settling run: lock drift, lock spread | 4.482 ps, 10.535 ps | 0.094 ps, 1.045 ps | 0.003 ps, 2.340 ps |
+| settling run: where it settles (DIV minus CKREF) | 10.7 ps | -6.1 ps | 1.4 ps |
+| transistor run: stretch, phase step | 200.3 ps, 5.97 tau | 224.5 ps, 5.98 tau | 196.0 ps, 5.99 tau |
+| transistor run: offset while held | +0.613 MHz (0.70 codes) | +0.267 MHz (0.42 codes) | +0.848 MHz (0.71 codes) |
+| count errors, sign errors (judged cycles) | 0, 0 (13) | 0, 0 (7) | 0, 0 (8) |
+| model against transistors | 8.47 % | 11.46 % | 6.26 % |
+| power: transistors, logic, total | 1.181, 0.398, 1.579 mW | 0.929, 0.411, 1.340 mW | 1.560, 0.411, 1.971 mW |
 | transistor run's operating point | KLU, 1 GOhm | KLU, 1 GOhm | default solver, 1 GOhm |
-| settling run: CPU, time points | 397 s, 37,744 | 423 s, 37,752 | 380 s, 37,174 |
-| transistor run: CPU, time points | 1151 s, 38,890 | 1096 s, 38,928 | 1211 s, 38,898 |
-| whole bench CPU | 1611 s | 1562 s | 1697 s |
+| settling run: CPU, time points | 490 s, 37,764 | 537 s, 37,763 | 505 s, 37,702 |
+| transistor run: CPU, time points | 1123 s, 38,895 | 1111 s, 38,921 | 1320 s, 38,904 |
+| whole bench CPU | 1867 s | 1879 s | 2236 s |
 
-The power row of the specification reads tt only; power is higher than in the earlier runs because the section IV comparator draws about twice the previous cell's current. The model agreement meets its row at every corner, with 0.23 points in hand at ss: the transistor loop heads for the lock point that the transistor TDC's uneven codes give (the settling run's, 16.2 ps before CKREF at ss), and the model for the centre of its linear TDC's code 8 (notes/model-agreement.md). At ff the transistor run's operating point comes from the default solver, because KLU finds none there (notes/loop-ff-operating-point.md); the run then took 1211 s against 1151 s at tt on KLU.
+The power row of the specification reads tt only. At tt the settling run sits at fine 448 and 449, with the TDC reading 5 and 6, for about 30 cycles, because the running DCO's carry into 448 steps down (notes/dco-fine-steps-in-situ.md), which the model now carries. Its drift of 4.48 ps is within the row's 8 ps, with less in hand than at the other corners. At ff the transistor run's operating point comes from the default solver, because KLU finds none there (notes/loop-ff-operating-point.md).
 
 Before the latch, on commit 6395141 and with KLU at 100 MOhm, the tworun bench at ff read a drift of 0.021 ps, a spread of 3.089 ps, 0 count and 0 sign errors, 4.10 % against the model and 1.972 mW, in 1630 s of CPU. The CI run of commit dbe2175, with the section IV comparator before the latch, read 14.31 % against the model at tt and 16.18 % at ss, and found no operating point at ff.
 
 The model runs a simulated microsecond in about 2 s of CPU (model bench, sequence of cold start and ratio changes), and the whole transistor deck in about 17,000 s (4730 s for 285 ns in make loop at tt), some 8,500 times as long.
 
-CI's whole run of commit e7688ba (.ci/run on a clean clone with an empty HOME, 8 cores) took 32.7 min of wall time and 8,104 s user plus 316 s sys, 140 min of CPU, under the 180 min within which a 2-core machine lands in 120 min; the tworun bench took 71 min of it at the three corners. The CI run of commit e3456a0, before the step was placed within the run, took 226 min, 142 of them in the tworun bench (notes/loop-cpu.md).
+## CI's CPU time
+
+The sign-off run of `.ci/run` on a clean clone of commit f0776e0 with an empty HOME, 8 cores, took 57.5 min of wall time and 15,202 s of CPU (14,971 s user and 231 s system), 253 min. That is over the 150 min within which a 2-core machine can be expected to land in 120 min, and the run was not repeated on 2 cores. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep and stop runs), in seconds:
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| tworun | 1867 | 1879 | 2236 | 5982 |
+| dco | 567 | 540 | 980 | 2087 |
+| duty | 560 | 569 | 585 | 1714 |
+| tdc_codes | 386 | 538 | 304 | 1228 |
+| model | 310 | 328 | 330 | 967 |
+| gate | 253 | 272 | 257 | 782 |
+| divider | 111 | 112 | 108 | 331 |
+| dac_dnl | 19 | 19 | 206 | 244 |
+| duty_nominal | 40 | 44 | 52 | 136 |
+
+The benches add up to 13,471 s. The three planted faults, which rerun the benches of the rows they aim at, took 618 s of wall time, and the logic bench and `make test` the rest. The tworun bench alone takes 100 min, and the DCO, duty and TDC code benches another 84 min, so the budget cannot be met by trimming. It stands as an open item in signoff/pending. Earlier CI runs took 140 min (commit e7688ba) and 191.6 min (commit 99f050e). Since then the TDC code bench, the carry runs of the DCO bench, the loop benches' fine weights and the model's coarse TDC pass were added, and the duty bench's seeds no longer grind through the solver settings.
 
 ## Time step
 
