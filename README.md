@@ -18,50 +18,53 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below but the two jitter rows comes from the run of `.ci/run` (`make check`) on a clean clone of commit 01a17eb with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
+Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit f0776e0 with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | Lowest frequency (range_low) | at most 1.5 GHz | 0.998 GHz | 0.773 GHz | 1.317 GHz | bench/dco_tb.tcl, schematic |
 | Highest frequency (range_high) | at least 3.0 GHz | 5.203 GHz | 3.941 GHz | 6.696 GHz | bench/dco_tb.tcl, schematic |
 | Least band overlap (band_overlap) | at least 20 % | 87.5 % | 87.3 % | 87.6 % | bench/dco_tb.tcl, schematic |
-| Lowest duty cycle (duty_low) | at least 47 % | 48.02 % | 47.68 % | 48.26 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
-| Highest duty cycle (duty_high) | at most 53 % | 51.81 % | 52.47 % | 51.46 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz |
+| Lowest duty cycle (duty_low) | at least 47 % | 48.02 % | 47.68 % | 48.25 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
+| Highest duty cycle (duty_high) | at most 53 % | 51.81 % | 52.47 % | 51.47 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz |
 | Nominal duty, lower and higher of 3.0 and 1.5 GHz (duty_nominal_low, duty_nominal_high, own rows) | 47 to 53 % | 49.93, 50.03 % | 49.98, 50.13 % | 50.01, 50.06 % | bench/duty_tb.tcl -nominal, schematic, no mismatch |
 | Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic |
 | Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.013 ps | 0.489 ps | 0.009 ps | tworun, settling run: model oscillator and divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 1.811 ps | 1.290 ps | 2.992 ps | tworun, settling run |
-| DIV periods without 12 CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 4.482 ps | 0.094 ps | 0.003 ps | tworun, settling run: model oscillator with the running DCO's fine weights and the model's divider, schematic TDC, reference buffer and logic |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 10.535 ps | 1.045 ps | 2.340 ps | tworun, settling run |
+| DIV periods without N CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | 1.575 mW | 1.336 mW (not a row) | 1.965 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
-| Model against transistors (model_agreement) | at most 20 % | 15.23 % | 19.77 % | 4.25 % | tworun, model and transistor runs |
-| Cold start (cold_start) | at most 20 us | 12.76 us | 14.15 us | 11.61 us | model bench, model |
-| Relock after a ratio change (relock_time) | at most 20 us | 11.47 us | 12.72 us | 11.11 us | model bench, model |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.579 mW | 1.340 mW (not a row) | 1.971 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
+| Power, stretch (power_stretch) | at most 8 mW | 1.579 mW | | | the same run |
+| Model against transistors (model_agreement) | at most 20 % | 8.47 % | 11.46 % | 6.26 % | tworun, model and transistor runs |
+| Cold start (cold_start) | at most 20 us | 12.78 us | 14.20 us | 11.77 us | model bench, model |
+| Relock after a ratio change (relock_time) | at most 20 us | 11.45 us | 12.78 us | 11.10 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model |
 | Output edges before lock (model_early_edges) | 0 | 0 | 0 | 0 | model bench, model |
-| Jitter-transfer peaking (peaking) | at most 1 dB | 0.523 dB | 0.522 dB | 0.514 dB | model bench, model |
-| Random jitter (jitter) | at most 8 ps | 7.06 ps | 8.52 ps (missed, listed in signoff/pending) | 6.10 ps | model bench, an estimate from device noise and simulated sensitivities, counted in full: VREF's threshold noise with the charging current, and the larger of the sum and the whole quantised loop (`signoff sim signoff/lawtick.toml model --corner C` on the cells of commit 99f050e, doc/noise.md) |
-| Random jitter, stretch (jitter_stretch) | at most 6 ps | 7.06 ps (missed) | 8.52 ps (missed) | 6.10 ps (missed) | the same runs, printed and not gating |
+| Jitter-transfer peaking (peaking) | at most 1 dB | 0.514 dB | 0.512 dB | 0.511 dB | model bench, model |
+| Random jitter (jitter) | at most 8 ps | 7.46 ps | 7.78 ps | 6.19 ps | model bench, an estimate from device noise and simulated sensitivities, counted in full: VREF's threshold noise with the charging current, and the larger of the sum and the whole quantised loop (doc/noise.md) |
+| Random jitter, stretch (jitter_stretch) | at most 6 ps | 7.46 ps (missed) | 7.78 ps (missed) | 6.19 ps (missed) | the same runs, printed and not gating |
 | Logic bench failures (logic_bench) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Flow slack and routing (flow_setup, flow_hold, flow_route) | | not built | | | |
 | Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.703 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
+| Running DCO, most negative step at the carry nearest 3.0 GHz (fine_carry_dnl, own row) | at least -0.75 LSB | -3.02 (missed) | -1.45 (missed) | -1.79 (missed) | bench/dco_tb.tcl, schematic, listed in signoff/pending |
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 350 | 161 | 463 | model bench, model |
+| Widest and narrowest TDC code from 4 to 12, share of tau (tdc_code_width_max, tdc_code_width_min, own rows) | 70 to 130 % | 110.4, 94.6 % | 105.3, 93.5 % | 105.7, 83.7 % | bench/tdc_codes_tb.tcl, schematic, 1 ps sweep |
 
-With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md). The whole loop at tt still locks (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Two findings are listed in signoff/pending: the tworun bench's settling run at ss stalls at 27.3 ns with every solver and shunt setting, and the divider bench at ss counts one wrong period at its 7.6 GHz clock, twice the top band there (none at 3.0 GHz). The block benches at the crossings of the specification's ranges are in doc/crossings.md, from runs before the CK latch; their findings and the runs that did not finish are listed in signoff/pending.
+With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Two findings are listed in signoff/pending: the tworun bench's settling run at ss stalls at 27.3 ns with every solver and shunt setting, and the divider bench at ss counts one wrong period at its 7.6 GHz clock, twice the top band there (none at 3.0 GHz). The block benches at the crossings of the specification's ranges are in doc/crossings.md, from runs before the CK latch; their findings and the runs that did not finish are listed in signoff/pending.
 
-The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held, and compared with it over those 12 cycles. At ff the whole transistor deck's operating point comes from ngspice's default solver, because KLU finds none there (doc/notes/loop-ff-operating-point.md).
+The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck's operating point comes from ngspice's default solver, because KLU finds none there (doc/notes/loop-ff-operating-point.md).
 
 CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path, and the duty rows are met at every corner over the 32 seeds (doc/duty.md, doc/notes/duty-ck-from-s.md). The project's rows duty_nominal_low and duty_nominal_high hold the duty of the nominal runs alone within the same window, in about half a minute a corner, and the output buffer's planted fault is aimed at them.
 
-The jitter row is missed at ss once every source is counted. Three circuit changes met or nearly met it and were taken out again, each because it broke a row that was met (doc/notes/jitter-attempts.md): a filtered copy of VREF for the comparator and the bias amplifier (7.83 ps at ss, but duty_low 46.66 % at ss and fine_dac_dnl -0.964 LSB at ff), an even TDC (7.17 ps at ss, but no relock to N = 6 at ff), and the comparator scaled by three (no operating point in the comparator's path sweep at ss and in the duty bench's currents deck at ff). The loop decks now load CKREF with the logic clock as the TDC benches do, and the sign-off run of commit d865fa9 (which still held the VREF filter) read the model agreement at 11.15 / 15.90 / 8.59 % at tt / ss / ff with every lock row met (doc/notes/model-agreement.md). The noise transient of `make dco-noise` puts the comparator's own period jitter at 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the specification's formula, which the row keeps.
+The jitter row is met at every corner once every source is counted, with 0.22 ps in hand at ss, and the 6 ps stretch row is missed at every corner. The TDC's samplers close both pass gates together, which keeps every code from 4 to 12 within 30 % of tau, and the model's TDC sweep centres its window on code 8 from a coarse pass (doc/tdc.md, doc/notes/tdc-odd-even-codes.md). The other circuit changes tried against the jitter row, a filtered copy of VREF and a scaled comparator, were taken out again (doc/notes/jitter-attempts.md). The noise transient of `make dco-noise` puts the comparator's own period jitter at 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the specification's formula, which the row keeps.
 
-The duty bench's currents decks now start each seed from the nominal solution at its code, so no seed grinds through the solver settings. The bench took 573 / 583 / 600 s of CPU at tt / ss / ff in the sign-off run of `.ci/run` on commit d865fa9, against 868 / 856 / 2580 s before, and `make test` shares one synthesised netlist among the logic power tests (about 200 s of CPU against 300 s). That run held the VREF filter, which was taken out after it, and it was not repeated on the final commit.
+The running DCO's fine steps are not binary. Every DAC cell that is on trades charge with the ramp through IOUT, so at tt FINE0 is worth 1.9 LSB and the frequency steps down by 2 LSB at the carry into 448 (doc/notes/dco-fine-steps-in-situ.md). The DAC bench, which holds IOUT at a fixed voltage, does not see it, so the DCO bench measures the carry nearest 3.0 GHz for the row fine_carry_dnl, which is missed at every corner and listed in signoff/pending. A capacitor on IOUT removed the steps but stalled the oscillator at band 0, because the comparator's clearing path relies on IOUT's jump at the flip, so it was taken out. The loop benches give the model the weights that the running DCO has at the preset, which brought the model agreement at tt from 24.28 % to 8.47 %. At tt the settling run then holds fine 448 and 449 with the TDC two to three codes from 8 for about 30 cycles, which the lock drift of 4.48 ps shows.
 
-The CI run of commit 01a17eb ended SIGNOFF OPEN (exit 0), with only the flow rows open among the specification's rows and the three faults caught. It took 43 min of wall time on 8 cores and 197.5 min of CPU (11,566 s user and 284 s system), over the 180 min within which CI lands in 120 min on 2 cores; it was not run on 2 cores. The duty bench takes about 72 min of it at the three corners, 43 of them at ff, where 15 of the 32 seeds' currents decks find no operating point and grind for minutes before their trial runs (doc/duty.md).
+The CI run took 57.5 min of wall time on 8 cores and 253 min of CPU (14,971 s user and 231 s system), over the 150 min within which CI can be expected to land in 120 min on 2 cores; it was not run on 2 cores. The tworun bench takes 100 min of it, and doc/loop.md gives every bench's CPU time. It ended SIGNOFF OPEN (exit 0), with the flow rows and fine_carry_dnl open among the rows and the three faults caught.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 
