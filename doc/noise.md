@@ -65,28 +65,30 @@ The reference buffer, divider and output gate are short estimates from their edg
 
 ## Results
 
-These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from `signoff sim signoff/lawtick.toml model --corner C` with the bench code of commit e8b7eca on the cells of commit 99f050e. The comparator is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, CK comes from the set-reset latch, VBP is filtered and VREF is not (doc/dco.md). doc/notes/jitter-attempts.md keeps every line of these runs as attempt 0.
+These are model figures (an estimate from device noise and simulated sensitivities), with every source measured on the schematic netlists with wire load at the corner, from the sign-off run of `.ci/run` on a clean clone of commit f0776e0 (model bench). The comparator is the section IV cell with 0.25 kOhm latch resistors and 2 fF on SB and RB, CK comes from the set-reset latch, VBP is filtered and VREF is not, and the TDC's samplers close both pass gates together (doc/dco.md, doc/tdc.md).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, the larger of the two below | 7.06 ps | 8.52 ps | 6.10 ps |
-| rj_sum_ps, sum of independent terms | 7.06 ps | 8.07 ps | 6.10 ps |
-| rj_loop_sim_ps, whole quantised loop (seed 1) | 6.47 ps | 8.52 ps | 6.10 ps |
-| rj_comparator_ps, comparator | 4.99 ps | 6.22 ps | 3.36 ps |
-| rj_bias_ps, charging current and threshold | 4.53 ps | 4.18 ps | 4.76 ps |
-| rj_reset_ps, capacitor reset | 1.68 ps | 2.08 ps | 1.43 ps |
-| rj_tdc_ps, TDC | 1.06 ps | 2.09 ps | 0.45 ps |
-| rj_fine_ps, fine code | 0.71 ps | 0.51 ps | 0.97 ps |
+| rj_ps, the larger of the two below | 7.46 ps | 7.78 ps | 6.19 ps |
+| rj_sum_ps, sum of independent terms | 7.03 ps | 7.78 ps | 6.09 ps |
+| rj_loop_sim_ps, whole quantised loop (seed 1) | 7.46 ps | 7.64 ps | 6.19 ps |
+| rj_comparator_ps, comparator | 4.95 ps | 6.16 ps | 3.35 ps |
+| rj_bias_ps, charging current and threshold | 4.47 ps | 4.12 ps | 4.74 ps |
+| rj_reset_ps, capacitor reset | 1.67 ps | 2.06 ps | 1.43 ps |
+| rj_tdc_ps, TDC | 1.31 ps | 1.06 ps | 0.58 ps |
+| rj_fine_ps, fine code | 0.70 ps | 0.50 ps | 0.97 ps |
 | 1 - Td f at the lock code | 0.821 | 0.723 | 0.891 |
 | Vn of the comparator | 0.439 mV | 0.513 mV | 0.314 mV |
 
-The row is missed at ss by 0.52 ps, where the whole-loop run sets the figure, and met at tt and ff. The stretch row (6 ps) is missed at every corner. The comparator leads at tt and ss, and the charging current and threshold at ff.
+The row is met at every corner, with 0.22 ps in hand at ss, where the sum of independent terms sets the figure. The stretch row (6 ps) is missed at every corner. The comparator leads at tt and ss, and the charging current and threshold at ff. The model bench's oscillator has binary fine weights, so the whole-loop run does not carry the running DCO's fine steps (doc/notes/dco-fine-steps-in-situ.md).
+
+Attempt 0 of doc/notes/jitter-attempts.md, the same count on the earlier TDC (cells of commit 99f050e), read 7.06 / 8.52 / 6.10 ps at tt / ss / ff, where at ss the whole-loop run set the figure through the TDC's wide centre code.
 
 Before the threshold and the whole loop were counted, the sign-off run of `.ci/run` on commit 3463c8a gave 6.62 / 7.64 / 5.68 ps at tt / ss / ff, with the charging current alone at 3.82 / 3.25 / 4.21 ps and no delay factor. Before the CK latch, the CI run of commit dbe2175 gave 6.43 / 7.61 / 5.61 ps.
 
 Earlier attempts, by hand with `make model`: with the previous comparator and the unfiltered bias (commit 3b38ce1), 10.66 / 12.02 / 9.20 ps at tt / ss / ff; with the section IV comparator at 1.5 kOhm and the filtered bias (commit ad5328b), 6.91 ps at tt and 9.75 ps at ss, where the comparator gave 8.80 ps, and the estimate failed at ff because the comparator's path sweep found no operating point.
 
-doc/phase_noise.png shows the phase noise by source and in total at ss, the corner with the most jitter, drawn by scripts/plot_phase_noise.sh (as `make phase-noise` does) from the model bench's noise folders of these runs (8.52 ps, an estimate from device noise and simulated sensitivities). Its bias line holds the charging current and the threshold together, and the total on its title is rj_ps, the whole quantised loop, while the curves add up to the sum of independent terms.
+doc/phase_noise.png shows the phase noise by source and in total at ss, the corner with the most jitter, drawn by scripts/plot_phase_noise.sh (as `make phase-noise` does) from the model bench's noise folder of the sign-off run above at ss (7.78 ps, an estimate from device noise and simulated sensitivities). Its bias line holds the charging current and the threshold together, and the total on its title is rj_ps, while the curves add up to the sum of independent terms.
 
 The comparator's line comes from the specification's formula once a period. The noise transient below gives the comparator's own period jitter as 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the formula, so this line is high by a factor of 1.4 to 1.7. The model bench does not run the transient, which takes about 45 minutes of CPU a corner, and the row keeps the formula. The circuit changes tried against the miss at ss, and why each was taken out again, are in doc/notes/jitter-attempts.md.
 
