@@ -88,7 +88,7 @@ The sign-off run of `.ci/run` on a clean clone of commit f0776e0 with an empty H
 | dac_dnl | 19 | 19 | 206 | 244 |
 | duty_nominal | 40 | 44 | 52 | 136 |
 
-The benches add up to 13,471 s. The three planted faults, which rerun the benches of the rows they aim at, took 618 s of wall time, and the logic bench and `make test` the rest. The tworun bench alone takes 100 min, and the DCO, duty and TDC code benches another 84 min, so the budget cannot be met by trimming. It stands as an open item in signoff/pending. Earlier CI runs took 140 min (commit e7688ba) and 191.6 min (commit 99f050e). Since then the TDC code bench, the carry runs of the DCO bench, the loop benches' fine weights and the model's coarse TDC pass were added, and the duty bench's seeds no longer grind through the solver settings.
+The benches add up to 13,471 s. The three planted faults, which rerun the benches of the rows they aim at, took 618 s of wall time, and the logic bench and `make test` the rest. The tworun bench alone takes 100 min, and the DCO, duty and TDC code benches another 84 min, so the budget cannot be met by trimming. It stands as an open item in signoff/pending (notes/ci-cpu-budget.md). Earlier CI runs took 140 min (commit e7688ba) and 191.6 min (commit 99f050e). Since then the TDC code bench, the carry runs of the DCO bench, the loop benches' fine weights and the model's coarse TDC pass were added, and the duty bench's seeds no longer grind through the solver settings.
 
 ## Time step
 
