@@ -16,6 +16,6 @@ Nothing was changed for this. Ways that remain open, each needing a sign-off run
 
 - an operating point for the DCO decks at ff that converges on the first setting, as the duty bench's currents decks got (notes/duty-currents-operating-point.md);
 - a shorter reference period in the TDC code sweep, whose 0.6 ns holds about 100 cycles at ss;
-- fewer time points in the whole transistor deck before DCO_EN rises and after the agreement window.
+- fewer time points in the whole transistor deck between DCO_EN rising and the first held edge.
 
 None of these reaches 150 min on its own, because the tworun bench at three corners is 100 min. The item stands in signoff/pending as ci_cpu_budget.
