@@ -254,8 +254,8 @@ Findings
      - The jitter budget left out VREF's noise on the comparator's threshold.
        With VBP filtered, the current follows VREF only below the bias
        loop's 0.2 MHz, so between about 0.3 and 10 MHz the ladder's noise
-       moved the threshold alone. Counted, the jitter row reads 8.52 ps at ss
-       (attempt 0 in notes/jitter-attempts.md).
+       moved the threshold alone. Counted, the jitter row read 8.52 ps at ss
+       on the earlier TDC (attempt 0 in notes/jitter-attempts.md).
      - critical
      - One .noise deck of vref_bias, the idac and the ddlc reads
        (1 - Td f)(dI/I - dVREF/VREF), which follows from

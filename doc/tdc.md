@@ -63,7 +63,7 @@ The behavioural model takes tau and the lead of code 8 (zero) from its own short
 
 Every row of the model bench is met at the three corners, except the stretch goal jitter_stretch (at most 6 ps), which is missed at each as before. With the TDC of commit 99f050e the jitter row read 7.06 / 8.52 / 6.10 ps at tt / ss / ff (`signoff sim signoff/lawtick.toml model --corner C`), missed at ss through the quantised loop. The model's tau is within 3.2 % of the tdc_codes bench at every corner.
 
-The whole loop with this TDC (`signoff sim signoff/lawtick.toml tworun --corner X` on commit d2063e9) meets every lock row and the power row at the three corners. model_agreement reads 24.97 / 13.70 / 8.66 % at tt / ss / ff, missed at tt as it was with the earlier TDC (notes/model-agreement.md, attempt 6).
+The whole loop with this TDC (`signoff sim signoff/lawtick.toml tworun --corner X` on commit d2063e9) meets every lock row and the power row at the three corners. model_agreement reads 24.97 / 13.70 / 8.66 % at tt / ss / ff, missed at tt as it was with the earlier TDC (notes/model-agreement.md, attempt 6). Once the model took the running DCO's fine weights (attempt 7), the sign-off run of `.ci/run` on commit f0776e0 read 8.47 / 11.46 / 6.26 %.
 
 The figures below come from `tclsh bench/tdc_tb.tcl X` at each corner on the schematic netlists (with wire load) of commit d2063e9, whose cells are those of commit e105891.
 
