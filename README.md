@@ -64,7 +64,7 @@ The jitter row is met at every corner once every source is counted, with 0.22 ps
 
 The running DCO's fine steps are not binary. Every DAC cell that is on trades charge with the ramp through IOUT, so at tt FINE0 is worth 1.9 LSB and the frequency steps down by 2 LSB at the carry into 448 (doc/notes/dco-fine-steps-in-situ.md). The DAC bench, which holds IOUT at a fixed voltage, does not see it, so the DCO bench measures the carry nearest 3.0 GHz for the row fine_carry_dnl, which is missed at every corner and listed in signoff/pending. A capacitor on IOUT removed the steps but stalled the oscillator at band 0, because the comparator's clearing path relies on IOUT's jump at the flip, so it was taken out. The loop benches give the model the weights that the running DCO has at the preset, which brought the model agreement at tt from 24.28 % to 8.47 %. At tt the settling run then holds fine 448 and 449 with the TDC two to three codes from 8 for about 30 cycles, which the lock drift of 4.48 ps shows.
 
-The CI run took 57.5 min of wall time on 8 cores and 253 min of CPU (14,971 s user and 231 s system), over the 150 min within which CI can be expected to land in 120 min on 2 cores; it was not run on 2 cores. The tworun bench takes 100 min of it, and doc/loop.md gives every bench's CPU time. It ended SIGNOFF OPEN (exit 0), with the flow rows and fine_carry_dnl open among the rows and the three faults caught.
+The CI run of commit f0776e0 took 57.5 min of wall time on 8 cores and 253 min of CPU with other simulations on the machine, and the run of commit 87ff660, the same code alone on the machine, 48.1 min and 215 min (12,728 s user and 189 s system). Both are over the 150 min within which CI can be expected to land in 120 min on 2 cores, and neither was run on 2 cores. The tworun bench takes 81 min of it, and doc/loop.md gives every bench's CPU time (doc/notes/ci-cpu-budget.md). Both runs ended SIGNOFF OPEN (exit 0), with the flow rows and fine_carry_dnl open among the rows and the three faults caught, and gave the same figures.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 

@@ -74,21 +74,21 @@ The model runs a simulated microsecond in about 2 s of CPU (model bench, sequenc
 
 ## CI's CPU time
 
-The sign-off run of `.ci/run` on a clean clone of commit f0776e0 with an empty HOME, 8 cores, took 57.5 min of wall time and 15,202 s of CPU (14,971 s user and 231 s system), 253 min. That is over the 150 min within which a 2-core machine can be expected to land in 120 min, and the run was not repeated on 2 cores. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep and stop runs), in seconds:
+The sign-off run of `.ci/run` on a clean clone of commit 87ff660 with an empty HOME, 8 cores and no other load, took 48.1 min of wall time and 12,917 s of CPU (12,728 s user and 189 s system), 215 min. That is over the 150 min within which a 2-core machine can be expected to land in 120 min, and the run was not repeated on 2 cores. The same code on commit f0776e0, run while other simulations shared the machine, took 57.5 min and 253 min of CPU, so the CPU time grows by about a sixth under load. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep and stop runs), in seconds, from the run of commit 87ff660:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| tworun | 1867 | 1879 | 2236 | 5982 |
-| dco | 567 | 540 | 980 | 2087 |
-| duty | 560 | 569 | 585 | 1714 |
-| tdc_codes | 386 | 538 | 304 | 1228 |
-| model | 310 | 328 | 330 | 967 |
-| gate | 253 | 272 | 257 | 782 |
-| divider | 111 | 112 | 108 | 331 |
-| dac_dnl | 19 | 19 | 206 | 244 |
-| duty_nominal | 40 | 44 | 52 | 136 |
+| tworun | 1559 | 1520 | 1790 | 4869 |
+| dco | 535 | 503 | 871 | 1909 |
+| duty | 511 | 516 | 528 | 1555 |
+| tdc_codes | 299 | 406 | 227 | 932 |
+| model | 258 | 260 | 264 | 782 |
+| gate | 237 | 247 | 231 | 715 |
+| divider | 109 | 112 | 100 | 321 |
+| dac_dnl | 15 | 14 | 167 | 196 |
+| duty_nominal | 38 | 33 | 38 | 109 |
 
-The benches add up to 13,471 s. The three planted faults, which rerun the benches of the rows they aim at, took 618 s of wall time, and the logic bench and `make test` the rest. The tworun bench alone takes 100 min, and the DCO, duty and TDC code benches another 84 min, so the budget cannot be met by trimming. It stands as an open item in signoff/pending (notes/ci-cpu-budget.md). Earlier CI runs took 140 min (commit e7688ba) and 191.6 min (commit 99f050e). Since then the TDC code bench, the carry runs of the DCO bench, the loop benches' fine weights and the model's coarse TDC pass were added, and the duty bench's seeds no longer grind through the solver settings.
+The benches add up to 11,388 s. The three planted faults, which rerun the benches of the rows they aim at, took 549 s of wall time, and the logic bench and `make test` the rest. The tworun bench alone takes 81 min, and the DCO, duty and TDC code benches another 73 min, so the budget cannot be met by trimming. It stands as an open item in signoff/pending (notes/ci-cpu-budget.md). Earlier CI runs took 140 min (commit e7688ba) and 191.6 min (commit 99f050e). Since then the TDC code bench, the carry runs of the DCO bench, the loop benches' fine weights and the model's coarse TDC pass were added, and the duty bench's seeds no longer grind through the solver settings.
 
 ## Time step
 
