@@ -58,25 +58,7 @@ proc divider_pwl {rises} {
 # REF_IN and DIV drivers, the TDC and its loads, as in the TDC testbench
 proc circuit {ref_pwl div_pwl} {
     global bits vdd
-    set text "* Supplies
-Vtdc vtdc 0 {vdd}
-Vbuffer vbuffer 0 {vdd}
-Vdivider vdivider 0 {vdd}
-
-* Reference clock from the pad receiver over its route
-Vsource source 0 pwl($ref_pwl)
-Rsource source ref_in {1k*res_factor}
-Croute ref_in 0 {2f*cap_factor}
-Xrefbuf ref_in ckref vbuffer 0 refbuf
-
-* Logic clock tree on CKREF
-Cclock ckref 0 {28f*cap_factor}
-
-* Divider output stage
-Vdivsource div_source 0 pwl($div_pwl)
-Ndivp div div_source vdivider vdivider pmos_lvt l=20n nfin=2 nf=1
-Ndivn div div_source 0 0 nmos_lvt l=20n nfin=2 nf=1
-
+    set text "[spice::tdc_drivers $ref_pwl $div_pwl]
 Xtdc div ckref [join $bits { }] vtdc 0 tdc
 
 * One digital input on each bit

@@ -150,6 +150,30 @@ proc spice::tdc_nodeset {instance vdd} {
     return ".nodeset [join $pairs { }]"
 }
 
+# Drivers of a TDC deck: REF_IN over its route into the reference buffer,
+# CKREF's clock load, and DIV from the divider's output stage
+proc spice::tdc_drivers {ref_pwl div_pwl} {
+    return "* Supplies
+Vtdc vtdc 0 {vdd}
+Vbuffer vbuffer 0 {vdd}
+Vdivider vdivider 0 {vdd}
+
+* Reference clock from the pad receiver over its route
+Vsource source 0 pwl($ref_pwl)
+Rsource source ref_in {1k*res_factor}
+Croute ref_in 0 {2f*cap_factor}
+Xrefbuf ref_in ckref vbuffer 0 refbuf
+
+* Logic clock tree on CKREF
+Cclock ckref 0 {28f*cap_factor}
+
+* Divider output stage
+Vdivsource div_source 0 pwl($div_pwl)
+Ndivp div div_source vdivider vdivider pmos_lvt l=20n nfin=2 nf=1
+Ndivn div div_source 0 0 nmos_lvt l=20n nfin=2 nf=1
+"
+}
+
 # Run folder of a bench, inside signoff's own folder when it runs the bench
 proc spice::run_dir {name corner} {
     global env
