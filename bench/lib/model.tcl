@@ -1059,7 +1059,7 @@ proc model::blocks {dir corner} {
     set target 3.0e9
     set tref 4e-9
     set dco [measure_dco [file join $dir dco] $corner $target $progress]
-    progress "TDC with the reference buffer, 11 cycles"
+    progress "TDC with the reference buffer, a coarse pass and a window centred on code 8"
     set tdc [measure_tdc [file join $dir tdc] $corner]
     set osc [dict create vdd [spice::vdd $corner] df 0.0 tref $tref tref0 $tref psi0 0.0 tedge 18e-12]
     foreach key {fu base dfi td} { dict set osc $key [dict get $dco $key] }
