@@ -10,7 +10,8 @@ set dir [spice::run_dir divider $corner]
 
 set cells {divider sync_flop tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
 set ratios {6 7 8 9 10 11 12}
-set periods 3
+set periods 2
+set end_periods 3
 set edge 15e-12
 
 proc fail {message} {
@@ -21,9 +22,13 @@ proc fail {message} {
 # Plan the ratio schedule
 # DIV rises on the second CK rising edge after DIV_RSTB rises while CK is low.
 # Each ratio is written half a DIV period after a rising edge of DIV, the way
-# the logic writes it, and takes effect at the next terminal count.
+# the logic writes it, and takes effect at the next terminal count. So the
+# first period of a ratio follows its load and the second holds the write of
+# the next one. The first and last ratios run a third period, because the
+# high time of the first period after the release is longer (by 1.3 ps at tt
+# and 7.6 GHz), and the power is averaged over three periods of the last.
 proc schedule {period start} {
-    global ratios periods
+    global ratios periods end_periods
     set rises {}
     set changes {}
     set index 1
@@ -34,7 +39,8 @@ proc schedule {period start} {
             lappend changes [list [expr {$start + ($last + $previous / 2.0 + 0.25) * $period}] $ratio]
             set index [expr {$last + $previous}]
         }
-        for {set count 0} {$count < $periods} {incr count} {
+        set repeats [expr {$ratio == [lindex $ratios 0] || $ratio == [lindex $ratios end] ? $end_periods : $periods}]
+        for {set count 0} {$count < $repeats} {incr count} {
             lappend rises [list $index $ratio]
             incr index $ratio
         }
@@ -51,15 +57,15 @@ proc ps {time} {
     return [format %.2fp [expr {$time * 1e12}]]
 }
 
-proc write_deck {path frequency stop} {
-    global corner vdd cells edge ratios periods
+proc write_deck {path frequency stop {start_path ""}} {
+    global corner vdd cells edge ratios end_periods
     # Round times to 10 fs, because ngspice can stall on breakpoints a rounding error apart
     set period [expr {round(1e14 / $frequency) * 1e-14}]
     set start [expr {$stop + 100e-12}]
     lassign [schedule $period $start] rises changes
     set release [expr {$start - 300e-12}]
     set last [lindex $rises end 0]
-    set finish [expr {$start + ($last + 4) * $period}]
+    set finish [expr {$start + ($last + 1) * $period}]
 
     set deck {}
     lappend deck "* Divider at [format %.2f [expr {$frequency / 1e9}]] GHz, $corner"
@@ -95,19 +101,21 @@ proc write_deck {path frequency stop} {
 
     # Average the supply current over the whole N = 12 periods
     set to [expr {$start + [lindex $rises end 0] * $period}]
-    set from [expr {$to - $periods * 12 * $period}]
+    set from [expr {$to - $end_periods * [lindex $ratios end] * $period}]
 
     # Find the stopped state at a loose tolerance, because the operating
     # point does not converge at ff and -40 C with the default one
-    set start_deck [concat $deck [list ".control" "option reltol=0.01" "op" "wrnodev start.ic" "echo analysis_done" ".endc" ".end"]]
-    set handle [open [file join [file dirname $path] start.sp] w]
-    puts $handle [join $start_deck \n]
-    close $handle
+    if {$start_path ne ""} {
+        set start_deck [concat $deck [list ".control" "option reltol=0.01" "op" "wrnodev start.ic" "echo analysis_done" ".endc" ".end"]]
+        set handle [open $start_path w]
+        puts $handle [join $start_deck \n]
+        close $handle
+    }
 
     # Step at most 3 ps, because longer steps stall on the ASAP7 edges
     lappend deck ".include start.ic"
     lappend deck ".tran 1p [ps $finish] 0 3p uic"
-    lappend deck ".control" "run" "set wr_singlescale" "set wr_vecnames"
+    lappend deck ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
     lappend deck "wrdata wave.txt v(ck) v(div) v(rstb)"
     lappend deck "meas tran supply_current avg i(Vdut) from=[ps $from] to=[ps $to]"
     lappend deck "let supply_power = -supply_current * $vdd"
@@ -164,16 +172,22 @@ set total_errors 0
 # Start each run from the operating point with CK low and DIV_RSTB low.
 # That is the state after a stop of any length, so no long stop is simulated.
 # A first deck finds it and the transient starts from its node voltages.
+# Both runs hold the same sources at time 0, so they share that deck.
 # The fast run stands above the DCO's top band at every corner (7.35 GHz at ff).
+set start_ic [file join $dir start.ic]
+file delete -force $start_ic
 foreach {name frequency stop} {fast 7.6e9 1e-9 slow 3.0e9 1e-9} {
     set run [file join $dir $name]
     file mkdir $run
     puts "divider_tb: $corner, [format %.1f [expr {$frequency / 1e9}]] GHz, ratios [join $ratios {, }]"
-    lassign [write_deck [file join $run divider.sp] $frequency $stop] period release rises
+    set start_path [expr {[file exists $start_ic] ? "" : [file join $dir start.sp]}]
+    lassign [write_deck [file join $run divider.sp] $frequency $stop $start_path] period release rises
     set started [clock milliseconds]
-    file delete -force [file join $run start.ic]
-    if {[catch {spice::run $run start.sp} log]} { fail $log }
-    if {![file exists [file join $run start.ic]]} { fail "no stopped state in $run" }
+    if {$start_path ne ""} {
+        if {[catch {spice::run $dir start.sp} log]} { fail $log }
+        if {![file exists $start_ic]} { fail "no stopped state in $dir" }
+    }
+    file copy -force $start_ic [file join $run start.ic]
     if {[catch {spice::run $run divider.sp} log]} { fail $log }
     puts "divider_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     lassign [judge $run $period $rises] errors latency delay high

@@ -27,7 +27,9 @@ proc ps {time} {
 # hold after DCO_EN. Then each burst opens and closes the gate at a new phase.
 # The coarse phases cover a whole period and the fine ones straddle the
 # sampling edge of the first flop, which a coarse run placed near 0.97 of a
-# period after the clock source's edge.
+# period after the clock source's edge. Open for 5 cycles and closed for 4,
+# every burst still holds at least 3 required pulses and 3 CK edges with the
+# gate closed.
 set phases {}
 for {set step 0} {$step < 24} {incr step} {
     lappend phases [expr {$step / 24.0}]
@@ -35,21 +37,23 @@ for {set step 0} {$step < 24} {incr step} {
 foreach offset {-9 -6 -4 -2 0 2 4 6 9} {
     lappend phases [expr {0.97 + $offset * 1e-12 / $period}]
 }
-set events [list [list 14.3 0]]
-set cycle 20
+set events [list [list 10.3 0]]
+set cycle 15
 set count [llength $phases]
 for {set index 0} {$index < $count} {incr index} {
     set rise [lindex $phases $index]
     set fall [lindex $phases [expr {($index * 7 + 5) % $count}]]
-    lappend events [list [expr {$cycle + $rise}] 1] [list [expr {$cycle + 8 + $fall}] 0]
-    incr cycle 14
+    lappend events [list [expr {$cycle + $rise}] 1] [list [expr {$cycle + 5 + $fall}] 0]
+    incr cycle 9
 }
 
 # Leave the gate open at the end to measure edges and power
-set power_from [expr {$cycle + 12}]
+# The window starts two cycles after the latest first pulse. The run ends
+# 5.5 cycles after GATE_EN falls, so the edges after the last window are seen.
+set power_from [expr {$cycle + 6}]
 set power_to [expr {$power_from + 12}]
-lappend events [list [expr {$cycle + 0.5}] 1] [list [expr {$power_to + 4.5}] 0]
-set finish_cycles [expr {$power_to + 10}]
+lappend events [list [expr {$cycle + 0.5}] 1] [list [expr {$power_to + 0.5}] 0]
+set finish_cycles [expr {$power_to + 6}]
 
 # Write the deck
 # The pulse source behind two inverters stands in for the DCO output buffer,
@@ -95,7 +99,7 @@ close $handle
 # Step at most 2 ps, because longer steps stall on the ASAP7 edges
 lappend deck ".include start.ic"
 lappend deck ".tran 1p [ps [expr {$start + $finish_cycles * $period}]] 0 2p uic"
-lappend deck ".control" "run" "set wr_singlescale" "set wr_vecnames"
+lappend deck ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
 lappend deck "wrdata wave.txt v(ck) v(ckout) v(gate_en) v(dco_en)"
 set from [expr {$start + $power_from * $period}]
 set to [expr {$start + $power_to * $period}]
@@ -128,7 +132,7 @@ set hold_levels {high low low high}
 set hold_time 1e-6
 set segment_cycles 18
 set settle 0.5e-9
-set lead 0.5e-9
+set lead 0.1e-9
 set span [expr {$segment_cycles * $period + $hold_time}]
 set tail_cycles 18
 
@@ -136,6 +140,7 @@ set tail_cycles 18
 set ck_edges {}
 set enable_events {dco {} gate {}}
 set holds {}
+set busy {}
 set index 0
 foreach segment $segments {
     lassign $segment level count events
@@ -152,13 +157,30 @@ foreach segment $segments {
         if {$value != ([lindex $hold_levels $index] eq "high")} { fail "segment $index stops at the wrong level" }
         lappend holds [list [expr {$last + $settle}] [expr {$restart + $span}]]
     }
+    set first $restart
     foreach event $events {
         lassign $event name at level
-        dict lappend enable_events $name [list [expr {$restart + $at * $period}] $level]
+        set time [expr {$restart + $at * $period}]
+        dict lappend enable_events $name [list $time $level]
+        set first [expr {min($first, $time)}]
+        set last [expr {max($last, $time + $edge)}]
     }
+    lappend busy [list $first $last]
     incr index
 }
 set stop_end [expr {$start + ($index - 1) * $span + $tail_cycles * $period}]
+lset busy end 1 $stop_end
+
+# Fail on a change outside the busy spans, where the step may be coarse
+foreach change [concat $ck_edges {*}[dict values $enable_events]] {
+    set time [lindex $change 0]
+    set inside 0
+    foreach span_times $busy {
+        lassign $span_times opens closes
+        if {$time >= $opens && $time <= $closes} { set inside 1 }
+    }
+    if {!$inside} { fail "a source change at [ps $time] lies outside the busy spans of the stop run" }
+}
 
 # Piecewise-linear source from {time level} changes, inverted when asked
 proc pwl {changes initial inverted} {
@@ -175,10 +197,11 @@ proc pwl {changes initial inverted} {
 }
 
 # Write the stop deck
-# The step bound of the loop decks keeps the step at 2 ps from before each
-# restart to after the segment's last edge, and lets it grow to 1 ns over the
-# held clock, where nothing switches.
-set coarse_step 1e-9
+# One step bound of the loop decks a segment keeps the step at 2 ps from just
+# before its first edge to the end of its settling, and lets it grow to 20 ns
+# over the held clock, where nothing switches. The first bound also holds 2 ps
+# from time 0, while the nodes settle from their initial conditions.
+set coarse_step 20e-9
 set stops {}
 lappend stops "* Output gate with the clock held high and low, $corner"
 lappend stops [spice::header $corner]
@@ -192,12 +215,20 @@ lappend stops "Vgate gate_src 0 [pwl [dict get $enable_events gate] 1 1]"
 lappend stops "Xgate_buf gate_src gate_en vdd vss gate_inv"
 lappend stops "Xdut ck gate_en dco_en ckout vdd_dut vss outgate"
 lappend stops "Cload ckout vss 50f"
-lappend stops [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g" \
-    [expr {$start - $lead}] $start [expr {2 * $span}] $lead [expr {$segment_cycles * $period + $settle}] 2e-12 $coarse_step]
-lappend stops "Nstep step_node step_bound"
+set index 0
+foreach window $busy {
+    lassign $window opens closes
+    set opens [expr {$opens - $lead}]
+    set closes [expr {$closes + $settle}]
+    set first [expr {$index == 0 ? $opens : 0}]
+    lappend stops [format ".model step_bound$index lawtick_step start=%.6g tref0=%.6g tref=1 before=0 after=%.6g fine=2e-12 coarse=%.6g" \
+        $first $opens [expr {$closes - $opens}] $coarse_step]
+    lappend stops "Nstep$index step_node$index step_bound$index"
+    incr index
+}
 lappend stops ".include start.ic"
 lappend stops ".tran 1p [ps $stop_end] 0 [ps $coarse_step] uic"
-lappend stops ".control" "run" "set wr_singlescale" "set wr_vecnames"
+lappend stops ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
 lappend stops "wrdata stops.txt v(ck) v(ckout) v(gate_en) v(dco_en)"
 lappend stops "echo analysis_done" ".endc" ".end"
 
