@@ -44,12 +44,12 @@ The critical path runs from CK through the last flop, the feedback gate and a mu
 
 ## Results at tt
 
-Every figure comes from the schematic netlists (with wire load) in bench/divider_tb.tcl tt.
+Every figure comes from the schematic netlists (with wire load), from `signoff sim signoff/lawtick.toml divider --corner tt` on commit 2c1865c.
 
 | Figure | Value |
 |---|---|
 | wrong output periods, N = 6 to 12 at 7.6 and 3.0 GHz (divider.count_errors) | 0 |
-| DIV high time for N = 6, 7, 8, 9, 10, 11, 12 (CK cycles) | 2.97, 2.96, 3.97, 3.97, 4.97, 4.96, 5.97 |
+| DIV high time for N = 6, 7, 8, 9, 10, 11, 12 (CK cycles) | 2.97, 2.96, 3.96, 3.96, 4.96, 4.96, 5.96 |
 | CK rising edges from DIV_RSTB rising (CK low) to DIV rising | 2 |
 | CK to DIV delay, rising | 37.9 ps |
 | supply power at 3.0 GHz, N = 12 | 6.0 uW |
@@ -60,6 +60,20 @@ The high time is measured at half the supply, so it reads a few hundredths of a 
 
 bench/divider_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). CK comes from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. DIV_N and DIV_RSTB come from pulses through one-fin inverters, which stand for the logic's output buffers. DIV is loaded with 3 fF, which stands for the TDC input and its wire.
 
-Each run starts from the operating point with CK low and DIV_RSTB low, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. DIV_RSTB rises 300 ps before the clock starts. The bench then steps the ratio from 6 to 12, three periods each, and writes each new ratio half a period after a DIV rising edge. It counts the CK rising edges between DIV rising edges and compares each period with the ratio in force. A DIV edge while reset is held, or a missing or extra period, counts as an error. The run is made at 7.6 GHz, above the DCO's top band at every corner (7.35 GHz at ff, from bench/dco_tb.tcl), and again at 3.0 GHz, where the supply current is averaged over the three N = 12 periods. The two runs take about 90 s of CPU at tt.
+Each run starts from the operating point with CK low and DIV_RSTB low, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. Both runs hold the same sources at time 0, so one deck finds that operating point for both. DIV_RSTB rises 300 ps before the clock starts. The bench then steps the ratio from 6 to 12 and writes each new ratio half a period after a DIV rising edge. Each ratio runs two periods: the first follows its load and the second holds the write of the next ratio. N = 6 runs a third period, because the first period after the release is high 1.3 ps longer at tt and 7.6 GHz and the high time is averaged over all three. N = 12 runs a third period for the power. The bench counts the CK rising edges between DIV rising edges and compares each period with the ratio in force. A DIV edge while reset is held, or a missing or extra period, counts as an error. The run ends one period after the last DIV rising edge. It is made at 7.6 GHz, above the DCO's top band at every corner (7.35 GHz at ff, from bench/dco_tb.tcl), and again at 3.0 GHz, where the supply current is averaged over the three N = 12 periods.
 
 The bench prints each figure as a line such as `count_errors = 0`, and sign-off adds the bench name (divider.count_errors). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`).
+
+## Run time
+
+Almost all of the bench's CPU time goes into the kit's FinFET model at each Newton iteration, so it follows the count of time points, with the step held at 3 ps. Commit 2c1865c runs the operating-point deck once instead of twice, ends each run one period after the last DIV edge instead of four, and runs two periods of N = 7 to 11 instead of three (notes/gate-divider-cpu.md).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CPU time, CI's run of commit 87ff660 | 109 s | 112 s | 100 s |
+| CPU time, commit 2c1865c | 88 s | 99 s | 85 s |
+| time points at 7.6 and 3.0 GHz, before | 11,285 and 24,477 | 11,285 and 24,477 | 11,285 and 24,477 |
+| time points at 7.6 and 3.0 GHz, after | 8,597 and 18,525 | 8,597 and 18,525 | 8,597 and 18,525 |
+| Newton iterations at 7.6 and 3.0 GHz, after | 29,575 and 50,869 | 28,900 and 52,374 | 29,204 and 49,424 |
+
+The times after come from `signoff sim signoff/lawtick.toml divider --corner CORNER`, run one corner after another on a shared machine at a load of 6 to 7 on 8 cores, against CI's run with nothing else on the machine, so they overstate the CPU time that CI will see. The counts do not depend on load. The decks before the change, run at tt with rusage added, took 38,959 and 67,153 Newton iterations, so the two runs now take 76 % of theirs. Each transient deck prints its time points and iterations into its log (divider.log).

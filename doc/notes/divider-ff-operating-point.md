@@ -10,6 +10,6 @@ At -40 C the leakage currents that set the stacked internal nodes of the flops a
 
 ## Fix
 
-Each bench first runs a short deck that finds the stopped state (CK low, reset asserted) with reltol = 0.01 and writes its node voltages with wrnodev. The transient deck includes them as .ic and starts with uic at the default tolerances. This is done at every corner.
+Each bench first runs a short deck that finds the stopped state (CK low, reset asserted) with reltol = 0.01 and writes its node voltages with wrnodev. The transient deck includes them as .ic and starts with uic at the default tolerances. This is done at every corner. The divider's two runs hold the same sources at time 0, so they share one such deck.
 
 The nodes jump at the first time point after uic (CK read 0.48 V instead of 0, and GATE_EN 0.11 V instead of 0.70 V), because the FinFET charges are not started from the .ic voltages. Every node is driven while the reset is asserted, so the circuit settles within about 20 ps, and both benches ignore the first 0.5 ns, well before DCO_EN or DIV_RSTB rises. This start no longer shows the effect of leakage over a long stop on an undriven node. That check now rests on the operating point at reltol = 0.01.
