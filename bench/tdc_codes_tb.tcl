@@ -14,8 +14,7 @@ puts "tdc_codes: corner $corner, vdd $vdd V, run folder $dir"
 set period 0.6e-9
 set ref_edge 100e-12
 set div_edge 15e-12
-set first 0.5e-9
-set step 1.0
+set first 0.1e-9
 set first_code 4
 set last_code 12
 set bits {}
@@ -32,27 +31,47 @@ proc write_deck {path text} {
     close $handle
 }
 
-proc reference_pwl {cycles} {
-    global period ref_edge first vdd
-    set pwl {0 0}
-    for {set k 0} {$k <= $cycles} {incr k} {
-        set start [expr {$first + $k * $period}]
-        lappend pwl [format %.6g $start] 0 [format %.6g [expr {$start + $ref_edge}]] $vdd \
-            [format %.6g [expr {$start + $period / 2}]] $vdd [format %.6g [expr {$start + $period / 2 + $ref_edge}]] 0
+# Time points and Newton iterations from a log of rusage
+proc counts {log} {
+    if {![regexp {Transient timepoints = (\d+)} $log -> points] || ![regexp {Total iterations = (\d+)} $log -> iterations]} {
+        fail "no time point or iteration count in the log"
     }
-    return [join $pwl { }]
+    return "$points time points, $iterations Newton iterations"
 }
 
-# DIV rises at each given time and stays high for half a reference period
-proc divider_pwl {rises} {
-    global period div_edge vdd
-    set pwl [list 0 $vdd]
-    foreach rise $rises {
-        set start [expr {$rise - $div_edge / 2}]
-        lappend pwl [format %.6g $start] $vdd [format %.6g [expr {$start + $div_edge}]] 0 \
-            [format %.6g [expr {$start + $period / 2}]] 0 [format %.6g [expr {$start + $period / 2 + $div_edge}]] $vdd
+# Join PWL corners after the level at time zero, failing unless they run
+# forward in time
+proc pwl {level corners} {
+    set text "0 $level"
+    set last 0
+    foreach {time value} $corners {
+        if {$time <= $last} { fail "PWL corner at [format %.4g $time] s does not follow [format %.4g $last] s" }
+        append text " [format %.9g $time] $value"
+        set last $time
     }
-    return [join $pwl { }]
+    return $text
+}
+
+# REF_IN rises at each start and stays high for the given time
+proc reference_pwl {starts high} {
+    global ref_edge vdd
+    set corners {}
+    foreach start $starts {
+        lappend corners $start 0 [expr {$start + $ref_edge}] $vdd \
+            [expr {$start + $high}] $vdd [expr {$start + $high + $ref_edge}] 0
+    }
+    return [pwl 0 $corners]
+}
+
+# DIV rises and falls at the given times, at the midpoint of each source edge
+proc divider_pwl {rises falls} {
+    global div_edge vdd
+    set corners {}
+    foreach rise $rises fall $falls {
+        lappend corners [expr {$rise - $div_edge / 2}] $vdd [expr {$rise + $div_edge / 2}] 0 \
+            [expr {$fall - $div_edge / 2}] 0 [expr {$fall + $div_edge / 2}] $vdd
+    }
+    return [pwl $vdd $corners]
 }
 
 # REF_IN and DIV drivers, the TDC and its loads, as in the TDC testbench
@@ -71,57 +90,81 @@ Xtdc div ckref [join $bits { }] vtdc 0 tdc
     return $text
 }
 
-# Measure both driver delays and the stage delay of the line
+# Go straight to source stepping for the operating point. Newton from the
+# guess and both kinds of gmin stepping fail on this deck, and took most of
+# its time before source stepping found the same point.
+set operating_point ".options noopiter gminsteps=0"
+
+# Measure both driver delays, the stage delay of the line, the delay to
+# SAMPLE and the taps that decide codes 4 and 13
 puts "tdc_codes: calibrating the driver delays and the stage delay"
 set source_mid [expr {$first + $ref_edge / 2 + $period}]
 set deck [file join $dir calibrate.sp]
 write_deck $deck "* TDC code width testbench, driver delays
 [spice::header $corner]
 [spice::netlist_include {tdc_stage tdc_flop retime_flop refbuf tdc}]
-[circuit [reference_pwl 2] [divider_pwl [list $source_mid]]]
+[circuit [reference_pwl [list $first [expr {$first + $period}]] [expr {$period / 2}]] \
+    [divider_pwl [list $source_mid] [list [expr {$source_mid + $period / 2}]]]]
 * The sampler's latch rails float while it tracks, so give every node a path
 * for the operating point
 .options rshunt=1e9
-.tran 1p [format %g [expr {$first + 2 * $period}]] 0 2p
+$operating_point
+.tran 1p [format %g [expr {$source_mid + 300e-12}]] 0 2p
 .control
 run
 meas tran ref_cross when v(ckref)=$half rise=2
 meas tran div_cross when v(div)=$half rise=1
 meas tran first_tap when v(xtdc.line2)=$half rise=1
 meas tran last_tap when v(xtdc.line16)=$half rise=1
+meas tran sample_cross when v(xtdc.sample)=$half rise=2
+meas tran low_tap when v(xtdc.line5)=$half fall=1
+meas tran high_tap when v(xtdc.line14)=$half rise=1
 print ref_cross
 print div_cross
 print first_tap
 print last_tap
+print sample_cross
+print low_tap
+print high_tap
+rusage tranpoints totiter
 echo analysis_done
 .endc
 .end"
 if {[catch {spice::run $dir $deck} log]} { fail $log }
 set values [spice::values $log]
-foreach name {ref_cross div_cross first_tap last_tap} {
+foreach name {ref_cross div_cross first_tap last_tap sample_cross low_tap high_tap} {
     if {![dict exists $values $name]} { fail "measurement $name failed" }
 }
 set ref_delay [expr {[dict get $values ref_cross] - $source_mid}]
 set div_delay [expr {[dict get $values div_cross] - $source_mid}]
 set stage [expr {([dict get $values last_tap] - [dict get $values first_tap]) / 14 * 1e12}]
+set sample_delay [expr {([dict get $values sample_cross] - [dict get $values ref_cross]) * 1e12}]
 puts [format "tdc_codes: CKREF lags its source by %.1f ps, DIV by %.1f ps, stage delay %.2f ps" \
     [expr {$ref_delay * 1e12}] [expr {$div_delay * 1e12}] $stage]
+puts [format "tdc_codes: SAMPLE lags CKREF by %.1f ps" $sample_delay]
+puts "tdc_codes: calibration [counts $log]"
 if {$stage <= 0} { fail "the line has no stage delay" }
 
-# Sweep the lead in 1 ps steps over 6 stages either way of zero, one step a
-# reference cycle after a cycle to settle. Codes 4 to 12 lie within 4.5
-# stages of code 8, and code 8 may sit up to a stage off zero.
-set reach [expr {int(ceil(6 * $stage))}]
-set leads {0}
-for {set lead -$reach} {$lead <= $reach} {set lead [expr {$lead + $step}]} { lappend leads $lead }
-set cycles [llength $leads]
-set rises {}
-set k 0
-foreach lead $leads {
-    lappend rises [expr {$first + $ref_edge / 2 + $k * $period + $ref_delay - $lead * 1e-12 - $div_delay}]
-    incr k
+# Sweep the lead in 1 ps steps over codes 3 to 13, one step a reference
+# cycle, after a cycle at zero to settle
+if {[catch {
+    lassign [tdc_codes::window $stage $sample_delay \
+        [expr {([dict get $values low_tap] - [dict get $values div_cross]) * 1e12}] \
+        [expr {([dict get $values high_tap] - [dict get $values div_cross]) * 1e12}]] lowest highest
+    set leads {0}
+    for {set lead $lowest} {$lead <= $highest} {incr lead} { lappend leads $lead }
+    set plan [tdc_codes::cycles $leads $stage $sample_delay [expr {$ref_edge * 1e12}]]
+} message]} {
+    fail $message
 }
-set stop [expr {$first + ($cycles + 0.3) * $period}]
+set cycles [llength $leads]
+
+# Place the source edges, with the first CKREF edge at zero
+set zero [expr {$first + $ref_edge / 2 + $ref_delay}]
+set starts [lmap edge [dict get $plan edges] {expr {$first + $edge * 1e-12}}]
+set rises [lmap edge [dict get $plan rises] {expr {$zero + $edge * 1e-12 - $div_delay}}]
+set falls [lmap edge [dict get $plan falls] {expr {$zero + $edge * 1e-12 - $div_delay}}]
+set stop [expr {$zero + [lindex [dict get $plan edges] end] * 1e-12 + 70e-12}]
 
 # Hold the step at 2 ps, as in the TDC testbench, because the kit's
 # gate-current model stalls Newton after a rejected step
@@ -129,22 +172,26 @@ set deck [file join $dir tdc_codes.sp]
 write_deck $deck "* TDC code width testbench, 1 ps sweep
 [spice::header $corner]
 [spice::netlist_include {tdc_stage tdc_flop retime_flop refbuf tdc}]
-[circuit [reference_pwl $cycles] [divider_pwl $rises]]
+[circuit [reference_pwl $starts [expr {[dict get $plan high] * 1e-12}]] [divider_pwl $rises $falls]]
 .options rshunt=1e9
-.tran 1p [format %g $stop] 0 2p
+$operating_point
+.tran 1p [format %.9g $stop] 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata codes.txt v(ckref) v(div) [join [lmap bit $bits {string cat v( $bit )}] { }]
-rusage totcputime
+rusage tranpoints totiter
 echo analysis_done
 .endc
 .end"
-puts "tdc_codes: running $cycles reference cycles, leads -$reach to $reach ps"
+set edges [dict get $plan edges]
+puts [format "tdc_codes: running %d reference cycles of %.0f to %.0f ps, CKREF high %.0f ps, leads %d to %d ps" \
+    $cycles [expr {[lindex $edges 1] - [lindex $edges 0]}] [expr {[lindex $edges end-1] - [lindex $edges end-2]}] \
+    [dict get $plan high] $lowest $highest]
 set start [clock milliseconds]
 if {[catch {spice::run $dir $deck} log]} { fail $log }
-puts "tdc_codes: ngspice took [expr {([clock milliseconds] - $start) / 1000.0}] s"
+puts "tdc_codes: ngspice took [expr {([clock milliseconds] - $start) / 1000.0}] s, [counts $log]"
 
 # Read the lead at the TDC pins and the code on the next CKREF edge
 set names [concat ckref div $bits]

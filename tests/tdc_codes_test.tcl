@@ -90,6 +90,56 @@ test widths-empty "no points fail" -body {
     tdc_codes::widths {} 4 12
 } -returnCodes error -match glob -result {*outside the sweep*}
 
+# Lead window from the calibration
+test leads-known "taps 50 and 128 ps, SAMPLE 96 ps, stages of 8 ps" -body {
+    tdc_codes::window 8.0 96.0 50.0 128.0
+} -result {-41 43}
+
+test leads-rounding "window ends round outwards" -body {
+    tdc_codes::window 6.0 70.0 37.5 94.2
+} -result {-29 33}
+
+test leads-swapped "taps in the wrong order fail" -body {
+    tdc_codes::window 8.0 96.0 128.0 50.0
+} -returnCodes error -match glob -result {*does not follow*}
+
+test leads-garbled "a stage delay that is not a number fails" -body {
+    tdc_codes::window fast 96.0 50.0 128.0
+} -returnCodes error -match glob -result {*stage 'fast' is not a number*}
+
+test leads-no-stage "a line with no stage delay fails" -body {
+    tdc_codes::window 0 96.0 50.0 128.0
+} -returnCodes error -match glob -result {*not positive*}
+
+# Edges of the sweep
+test cycles-gap "each DIV edge comes eight stages after SAMPLE falls" -body {
+    set plan [tdc_codes::cycles {-20 0 30} 10.0 100.0 100.0]
+    list [dict get $plan high] [dict get $plan edges] [dict get $plan rises] [dict get $plan falls]
+} -result {160.0 {0.0 340.0 710.0 980.0} {20.0 340.0 680.0} {120.0 460.0 830.0}}
+
+test cycles-shortest "the REF_IN edges set the shortest cycle and the least high time" -body {
+    set plan [tdc_codes::cycles {0 10} 5.0 50.0 100.0]
+    list [dict get $plan high] [dict get $plan edges]
+} -result {110.0 {0.0 220.0 440.0}}
+
+test cycles-order "a late lead then an early one, and the reverse" -body {
+    set late_first [dict get [tdc_codes::cycles {-80 30} 10.0 100.0 100.0] edges]
+    set early_first [dict get [tdc_codes::cycles {30 -80} 10.0 100.0 100.0] edges]
+    list $late_first $early_first
+} -result {{0.0 370.0 640.0} {0.0 270.0 540.0}}
+
+test cycles-empty "no leads fail" -body {
+    tdc_codes::cycles {} 10.0 100.0 100.0
+} -returnCodes error -match glob -result {*no leads*}
+
+test cycles-garbled "a lead that is not a number fails" -body {
+    tdc_codes::cycles {0 early} 10.0 100.0 100.0
+} -returnCodes error -match glob -result {*lead 'early'*}
+
+test cycles-no-sample "a missing SAMPLE delay fails" -body {
+    tdc_codes::cycles {0 1} 10.0 {} 100.0
+} -returnCodes error -match glob -result {*sample_delay '' is not a positive number*}
+
 # Window of the model's TDC sweep
 # staircase gives {lead code} pairs at the pins and the skews of edges placed
 # at the given source leads, for a TDC with code 8 centred on zero.

@@ -96,3 +96,59 @@ proc tdc_codes::read_points {path} {
     if {[llength $points] == 0} { error "tdc_codes: $path holds no points" }
     return $points
 }
+
+# Leads in whole ps that take in codes 3 to 13, from a single DIV edge
+#
+# low_tap and high_tap are the delays from DIV to the taps that decide codes 4
+# and 13 (LINE5 and LINE14), and sample_delay the delay from CKREF to SAMPLE,
+# all in ps. A tap is read as passed when it crosses about one stage ahead of
+# SAMPLE, and the window keeps a third of a stage to spare at either end.
+proc tdc_codes::window {stage sample_delay low_tap high_tap} {
+    foreach name {stage sample_delay low_tap high_tap} {
+        if {![string is double -strict [set $name]]} { error "tdc_codes: $name '[set $name]' is not a number" }
+    }
+    if {$stage <= 0} { error "tdc_codes: stage delay $stage ps is not positive" }
+    if {$high_tap <= $low_tap} {
+        error "tdc_codes: the tap of code 13 ($high_tap ps) does not follow the tap of code 4 ($low_tap ps)"
+    }
+    set first [expr {int(floor($low_tap - $sample_delay + 2 * $stage / 3.0))}]
+    set last [expr {int(ceil($high_tap - $sample_delay + 4 * $stage / 3.0))}]
+    return [list $first $last]
+}
+
+# Reference and DIV edges of a sweep, in ps from the first CKREF edge
+#
+# CKREF stays high for six stages past SAMPLE, which lets the samplers resolve
+# and the retime flops take the bits. Each DIV edge comes eight stages after
+# SAMPLE has fallen, because the pass gates kick the taps as they reopen and
+# an edge that runs into that kick moves the late codes by up to 0.9 ps. The
+# 100 ps REF_IN edges set the shortest cycle. DIV falls two stages after
+# SAMPLE rises. Returns a dict of high, edges (one CKREF edge per lead and one
+# more to read the last code), rises and falls (DIV, one per lead).
+proc tdc_codes::cycles {leads stage sample_delay ref_edge} {
+    foreach name {stage sample_delay ref_edge} {
+        if {![string is double -strict [set $name]] || [set $name] <= 0} {
+            error "tdc_codes: $name '[set $name]' is not a positive number"
+        }
+    }
+    if {[llength $leads] == 0} { error "tdc_codes: no leads to place" }
+    foreach lead $leads {
+        if {![string is double -strict $lead]} { error "tdc_codes: lead '$lead' is not a number" }
+    }
+    set high [expr {max($sample_delay + 6 * $stage, $ref_edge + 10)}]
+    set gap [expr {$high + $sample_delay + 8 * $stage}]
+    set shortest [expr {$high + $ref_edge + 10}]
+
+    set edges {}
+    set rises {}
+    set falls {}
+    set edge 0.0
+    foreach lead $leads {
+        if {[llength $edges]} { set edge [expr {$edge + max($gap + $lead, $shortest)}] }
+        lappend edges $edge
+        lappend rises [expr {$edge - $lead}]
+        lappend falls [expr {$edge + $sample_delay + 2 * $stage}]
+    }
+    lappend edges [expr {$edge + $shortest}]
+    return [dict create high $high edges $edges rises $rises falls $falls]
+}
