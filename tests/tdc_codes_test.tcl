@@ -115,18 +115,18 @@ test leads-no-stage "a line with no stage delay fails" -body {
 test cycles-gap "each DIV edge comes eight stages after SAMPLE falls" -body {
     set plan [tdc_codes::cycles {-20 0 30} 10.0 100.0 100.0]
     list [dict get $plan high] [dict get $plan edges] [dict get $plan rises] [dict get $plan falls]
-} -result {160.0 {0.0 340.0 710.0 980.0} {20.0 340.0 680.0} {120.0 460.0 830.0}}
+} -result {160.0 {0.0 340.0 710.0 990.0} {20.0 340.0 680.0} {120.0 460.0 830.0}}
 
 test cycles-shortest "the REF_IN edges set the shortest cycle and the least high time" -body {
     set plan [tdc_codes::cycles {0 10} 5.0 50.0 100.0]
     list [dict get $plan high] [dict get $plan edges]
-} -result {110.0 {0.0 220.0 440.0}}
+} -result {110.0 {0.0 230.0 460.0}}
 
 test cycles-order "a late lead then an early one, and the reverse" -body {
     set late_first [dict get [tdc_codes::cycles {-80 30} 10.0 100.0 100.0] edges]
     set early_first [dict get [tdc_codes::cycles {30 -80} 10.0 100.0 100.0] edges]
     list $late_first $early_first
-} -result {{0.0 370.0 640.0} {0.0 270.0 540.0}}
+} -result {{0.0 370.0 650.0} {0.0 280.0 560.0}}
 
 test cycles-empty "no leads fail" -body {
     tdc_codes::cycles {} 10.0 100.0 100.0

@@ -122,9 +122,10 @@ proc tdc_codes::window {stage sample_delay low_tap high_tap} {
 # and the retime flops take the bits. Each DIV edge comes eight stages after
 # SAMPLE has fallen, because the pass gates kick the taps as they reopen and
 # an edge that runs into that kick moves the late codes by up to 0.9 ps. The
-# 100 ps REF_IN edges set the shortest cycle. DIV falls two stages after
-# SAMPLE rises. Returns a dict of high, edges (one CKREF edge per lead and one
-# more to read the last code), rises and falls (DIV, one per lead).
+# REF_IN edges of 100 ps set the least high time and the shortest cycle. DIV
+# falls two stages after SAMPLE rises. Returns a dict of high, edges (one
+# CKREF edge per lead and one more to read the last code), rises and falls
+# (DIV, one per lead).
 proc tdc_codes::cycles {leads stage sample_delay ref_edge} {
     foreach name {stage sample_delay ref_edge} {
         if {![string is double -strict [set $name]] || [set $name] <= 0} {
@@ -137,7 +138,7 @@ proc tdc_codes::cycles {leads stage sample_delay ref_edge} {
     }
     set high [expr {max($sample_delay + 6 * $stage, $ref_edge + 10)}]
     set gap [expr {$high + $sample_delay + 8 * $stage}]
-    set shortest [expr {$high + $ref_edge + 10}]
+    set shortest [expr {$high + $ref_edge + 20}]
 
     set edges {}
     set rises {}
