@@ -105,6 +105,42 @@ test trip-early "a trip within the margin of the ramp's start fails" -body {
     jitter::trip_point [path_table 0.2015] v1 xddlc 0.7 5e-3 3.0
 } -returnCodes error -match glob -result {*less than 5.0 mV below*}
 
+# Sources of the comparator path, read back as Tcl expressions at points of the sweep
+proc path_levels {side lead_in points} {
+    set lines [jitter::path_sources $side 0.26 0.001 $lead_in]
+    set result {}
+    foreach point $points {
+        set levels {}
+        foreach line [lrange $lines 1 end] {
+            regexp {^B(\w+) \S+ 0 v = (.*)$} $line -> node expression
+            set expression [string map [list v(path) $point "{vdd}" 0.7] $expression]
+            lappend levels $node [format %.5f [expr $expression]]
+        }
+        lappend result $levels
+    }
+    return $result
+}
+
+test path-known "EN, the other input's rise and fall, then the ramp from VREF / 2 to 40 mV above VREF" -body {
+    path_levels v1 0.1 {0 0.05 0.1 0.2 0.3 0.8 1.3 1.5}
+} -result {{en 0.00000 v2 0.00100 v1 0.13000} {en 0.35000 v2 0.00100 v1 0.13000} {en 0.70000 v2 0.00100 v1 0.13000} {en 0.70000 v2 0.41000 v1 0.13000} {en 0.70000 v2 0.00100 v1 0.13000} {en 0.70000 v2 0.00100 v1 0.21500} {en 0.70000 v2 0.00100 v1 0.30000} {en 0.70000 v2 0.00100 v1 0.30000}}
+
+test path-ramp-step "a sweep step of 1 mV moves the ramp by a thousandth of its span whatever the lead-in" -body {
+    lmap lead_in {0.1 1.0} {
+        set start [expr {3 * $lead_in}]
+        lassign [path_levels v2 $lead_in [list [expr {$start + 0.5}] [expr {$start + 0.501}]]] a b
+        format %.6f [expr {[dict get $b v2] - [dict get $a v2]}]
+    }
+} -result {0.000170 0.000170}
+
+test path-side "on the other side V2 ramps and V1 rises and falls" -body {
+    path_levels v2 0.1 {0.2 0.8}
+} -result {{en 0.70000 v1 0.41000 v2 0.13000} {en 0.70000 v1 0.00100 v2 0.21500}}
+
+test path-garbled "a lead-in that is not a length fails" -body {
+    jitter::path_sources v1 0.26 0.001 none
+} -returnCodes error -match glob -result {*not a length*}
+
 # Tables of wrdata
 test table-read "a named table reads by lower-case name" -body {
     set path [file join $model::root build work jitter_test table.txt]

@@ -97,6 +97,26 @@ test band-choice "the band that puts 3.0 GHz nearest mid-code" -body {
     list $band [expr {abs($fine - 512) < 71}] [near [model::frequency $known $band $fine] 3.0e9 1]
 } -result {12 1 1}
 
+# Sources of the TDC sweep
+proc pwl_times {points} { lmap {time level} $points { format %.4f [expr {$time * 1e9}] } }
+
+test tdc-schedule-known "reference edges every 0.5 ns from 0.1 ns, DIV 10 ps ahead, stop 210 ps after the last" -body {
+    lassign [model::tdc_schedule {0 10e-12} 0.7] ref div stop
+    list [lrange [pwl_times $ref] 1 end] [lrange [pwl_times $div] 5 end] [format %.4f [expr {$stop * 1e9}]]
+} -result {{0.1000 0.2000 0.3500 0.4500 0.6000 0.7000 0.8500 0.9500 1.1000 1.2000 1.3500 1.4500} {0.6925 0.7075 0.9425 0.9575} 1.3100}
+
+test tdc-schedule-read "the last code, read 50 ps after the buffered reference edge, falls before the stop" -body {
+    lmap count {1 5 11} {
+        lassign [model::tdc_schedule [lrepeat $count 0.0] 0.7] ref div stop
+        set last [expr {[lindex $ref end-7] + 50e-12 + 60e-12 + 50e-12}]
+        expr {$last < $stop && $stop - $last < 100e-12}
+    }
+} -result {1 1 1}
+
+test tdc-schedule-garbled "a garbled offset, one beyond a quarter period, or none fails" -body {
+    lmap offsets {{0 ten} {0 200e-12} {}} { catch {model::tdc_schedule $offsets 0.7} }
+} -result {1 1 1}
+
 # Event figures on a made-up trace
 set trace {}
 foreach {cycle lock dco_en fine} {1 0 0 512 2 0 1 600 3 1 1 1000 4 1 1 1010 5 0 0 1010 6 0 1 20 7 1 1 15 8 1 1 300} {

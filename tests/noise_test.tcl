@@ -43,6 +43,48 @@ test resistor-groups "a resistor outside the groups' cells lands in other" -body
     list [near [lindex [dict get $groups other] 0] [resistor_density 10e3] 0.02] [lindex [dict get $groups rb] 0]
 } -result {1 0.0}
 
+# Frequencies on a decade grid run as one sweep
+test grid-decade "61 points from 1 kHz to 1 GHz are one sweep of 10 a decade" -body {
+    set frequencies {}
+    for {set k 0} {$k <= 60} {incr k} { lappend frequencies [expr {1e3 * pow(10, $k / 10.0)}] }
+    noise::grid_sweeps $frequencies
+} -result {{dec 10 1000.0 1000000000.0}}
+
+test grid-one-a-decade "decades alone are one sweep of 1 a decade" -body {
+    noise::grid_sweeps {1e4 1e5 1e6 1e7 1e8}
+} -result {{dec 1 1e4 1e8}}
+
+test grid-irregular "frequencies off the grid run one a sweep" -body {
+    list [noise::grid_sweeps {1e4 1e7}] [noise::grid_sweeps {1e3 2e3 3e3}] [noise::grid_sweeps {1e4 1.0001e5 1e6}] \
+        [noise::grid_sweeps {1e6 1e5 1e4}] [noise::grid_sweeps {1e6}]
+} -result {{{lin 1 1e4 1e4} {lin 1 1e7 1e7}} {{lin 1 1e3 1e3} {lin 1 2e3 2e3} {lin 1 3e3 3e3}} {{lin 1 1e4 1e4} {lin 1 1.0001e5 1.0001e5} {lin 1 1e6 1e6}} {{lin 1 1e6 1e6} {lin 1 1e5 1e5} {lin 1 1e4 1e4}} {{lin 1 1e6 1e6}}}
+
+test grid-garbled "a frequency that is not a number fails" -body {
+    noise::grid_sweeps {1e4 ten 1e6}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+proc made_up_result {frequencies totals} {
+    return [dict create frequency $frequencies total $totals devices [dict create r1 $totals]]
+}
+
+test grid-pairs "each frequency asked takes its own density, in the order asked" -body {
+    noise::grid_pairs {1e5 1e3} [list [made_up_result {1e3 1e4 1e5} {3.0 2.0 1.0}]]
+} -result {1e5 1.0 1e3 3.0}
+
+test grid-pairs-missing "a frequency that no sweep ran fails" -body {
+    noise::grid_pairs {1e3 2e3} [list [made_up_result {1e3 1e4} {3.0 2.0}]]
+} -returnCodes error -match glob -result {*asked for 2e3 Hz*}
+
+test grid-pairs-sum "devices that do not add up to the total fail" -body {
+    noise::grid_pairs {1e3} [list [dict create frequency {1e3} total {3.0} devices [dict create r1 {1.5}]]]
+} -returnCodes error -match glob -result {*add up*}
+
+test grid-resistor "10 kOhm over a decade grid gives sqrt(4kT/R) at every point" -body {
+    set frequencies {1e3 1e4 1e5 1e6}
+    set results [noise::analyse $work grid tt [resistor_body 10k] [noise::grid_sweeps $frequencies]]
+    list [llength $results] [lmap {f d} [noise::grid_pairs $frequencies $results] { near $d [resistor_density 10e3] 0.02 }]
+} -result {1 {1 1 1 1}}
+
 # Missing or broken inputs
 test missing-output "a deck without the held output fails" -body {
     noise::analyse $work broken tt "Vdd vdd 0 {vdd} ac 1\nR1 vdd 0 10k" {{lin 1 1e6 1e6}}

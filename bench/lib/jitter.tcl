@@ -14,9 +14,12 @@ namespace eval jitter {
     # The comparator's noise is taken 5 mV below its trip, where the operating
     # point keeps the branch that the path sweep holds
     variable trip_margin 5e-3
-    # Charging current noise is asked from 1 kHz to 1 GHz, 10 points a decade
+    # Each of the comparator path's first three parts takes 100 steps of its sweep
+    variable path_lead_in 0.1
+    # Charging current noise is asked from 1 kHz to 1 GHz, 10 points a decade,
+    # on the exact grid of one decade sweep
     variable bias_frequencies {}
-    for {set k 0} {$k <= 60} {incr k} { lappend bias_frequencies [format %.6g [expr {1e3 * pow(10, $k / 10.0)}]] }
+    for {set k 0} {$k <= 60} {incr k} { lappend bias_frequencies [expr {1e3 * pow(10, $k / 10.0)}] }
 }
 
 # DCO at one code, with its comparator inputs and bias kept
@@ -88,6 +91,7 @@ proc jitter::dco_deck {corner band fine stop probes} {
 # solver is kept, because KLU breaks .noise.
 proc jitter::comparator_vn {dir corner bias side} {
     variable trip_margin
+    variable path_lead_in
     if {$side ni {v1 v2}} { error "jitter: comparator side '$side' is not v1 or v2" }
     set other_side [expr {$side eq "v1" ? "v2" : "v1"}]
     set run [file join $dir comparator_$side]
@@ -106,22 +110,16 @@ proc jitter::comparator_vn {dir corner bias side} {
         ".options rshunt=1e10"]
 
     # Sweep along the cycle's path
-    set low [expr {0.5 * $vref}]
-    set high [expr {$vref + 0.04}]
-    set swing [expr {$vref + 0.15 - $other}]
-    set lines [concat [list "* Comparator path, [string toupper $side] through VREF"] $circuit [list \
-        "Vpath path 0 dc 0" \
-        "Ben en 0 v = {vdd} * min(v(path), 1)" \
-        [format "B%s %s 0 v = %.6g + %.6g * (min(max(v(path) - 1, 0), 1) - min(max(v(path) - 2, 0), 1))" \
-            $other_side $other_side $other $swing] \
-        [format "B%s %s 0 v = %.6g + (%.6g - %.6g) * min(max(v(path) - 3, 0), 1)" $side $side $low $high $low] \
-        ".control" "set wr_vecnames" "set wr_singlescale" "dc vpath 0 4 0.001" "wrdata path.txt all" \
-        "echo analysis_done" ".endc" ".end"]]
+    set ramp_start [expr {3 * $path_lead_in}]
+    set lines [concat [list "* Comparator path, [string toupper $side] through VREF"] $circuit \
+        [path_sources $side $vref $other $path_lead_in] \
+        [list ".control" "set wr_vecnames" "set wr_singlescale" [format "dc vpath 0 %g 0.001" [expr {$ramp_start + 1}]] \
+        "wrdata path.txt all" "echo analysis_done" ".endc" ".end"]]
     set handle [open [file join $run path.sp] w]
     puts $handle [join $lines \n]
     close $handle
     spice::run $run path.sp
-    lassign [trip_point [read_table [file join $run path.txt]] $side xddlc $vdd $trip_margin 3.0] level trip nodes
+    lassign [trip_point [read_table [file join $run path.txt]] $side xddlc $vdd $trip_margin $ramp_start] level trip nodes
 
     # Node of most gain at the bias point
     set nodeset ".nodeset [join [lmap {node value} $nodes {format "v(%s)=%.9g" $node $value}]]"
@@ -151,6 +149,29 @@ proc jitter::comparator_vn {dir corner bias side} {
     set data [measure::read_wrdata [file join $run noise.txt] {onoise inoise}]
     lassign [referred_noise [dict get $data time] [dict get $data onoise] [dict get $data inoise]] vn low_gain
     return [dict create vn $vn node $best gain $low_gain trip [expr {$trip - $vref}]]
+}
+
+# Sources that take the comparator along the cycle's path as V(path) rises
+#
+# EN rises over the first lead_in of the path, the other input rises through
+# its own trip to 0.15 V above VREF over the next, and falls back to its level
+# at the crossing over the third. This input then ramps from VREF / 2 to 40 mV
+# above VREF as the path rises by 1, so the 1 mV steps of the sweep put 1000
+# levels on the ramp, which alone sets the bias point. The first three parts
+# only carry the latch's state, so they take 100 steps each.
+proc jitter::path_sources {side vref other lead_in} {
+    if {$side ni {v1 v2}} { error "jitter: comparator side '$side' is not v1 or v2" }
+    if {![string is double -strict $lead_in] || $lead_in <= 0} { error "jitter: path lead-in '$lead_in' is not a length" }
+    set other_side [expr {$side eq "v1" ? "v2" : "v1"}]
+    set low [expr {0.5 * $vref}]
+    set high [expr {$vref + 0.04}]
+    set swing [expr {$vref + 0.15 - $other}]
+    return [list "Vpath path 0 dc 0" \
+        [format "Ben en 0 v = {vdd} * min(v(path) / %g, 1)" $lead_in] \
+        [format "B%s %s 0 v = %.6g + %.6g * (min(max(v(path) / %g - 1, 0), 1) - min(max(v(path) / %g - 2, 0), 1))" \
+            $other_side $other_side $other $swing $lead_in $lead_in] \
+        [format "B%s %s 0 v = %.6g + (%.6g - %.6g) * min(max(v(path) - %g, 0), 1)" \
+            $side $side $low $high $low [expr {3 * $lead_in}]]]
 }
 
 # Table written by "wrdata ... all" with vector names: a dict of name to list

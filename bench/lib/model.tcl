@@ -12,6 +12,9 @@ namespace eval model {
         fine1 fine0 dco_en div_n3 div_n2 div_n1 div_n0 drift}
     variable outputs {ck div tdc15 tdc14 tdc13 tdc12 tdc11 tdc10 tdc9 tdc8 tdc7 tdc6 tdc5 tdc4
         tdc3 tdc2 tdc1 tdc0 lead}
+    # Reference period and first edge of the TDC sweeps
+    variable tdc_period 0.5e-9
+    variable tdc_first 0.1e-9
 }
 
 # CPU seconds of every finished child process
@@ -624,42 +627,60 @@ proc model::check_window {fit points step} {
     }
 }
 
-# Run the TDC with one DIV edge in each reference cycle
+# Sources of a TDC sweep: {ref_points div_points stop}
 #
-# offsets holds the wanted lead of each edge at the sources, and the first
-# cycle has an edge at zero lead to settle. The reference period is 0.7 ns to
-# keep the run short. Returns the {lead code} pairs at the TDC pins and the
-# skew of each edge, its lead at the pins less its lead at the sources.
-proc model::tdc_sweep {dir name corner offsets} {
-    set vdd [spice::vdd $corner]
-    set half [expr {$vdd / 2.0}]
-    set period 0.7e-9
-    set first 0.5e-9
+# The reference source has one more rising edge than there are offsets, so
+# that the code of the last DIV edge is read. Its edges take 100 ps and start
+# 0.1 ns in and then every 0.5 ns, which keeps the run short, and the run
+# stops 210 ps after the start of the last one, once that code has been read.
+# Each DIV edge of 15 ps crosses mid-rail offset ahead of the reference's
+# mid-point delayed by 60 ps, near the reference buffer's own delay.
+proc model::tdc_schedule {offsets vdd} {
+    variable tdc_period
+    variable tdc_first
+    set tail 210e-12
     set ref_edge 100e-12
     set div_edge 15e-12
     set ref_delay 60e-12
-    set offsets [linsert $offsets 0 0]
     set cycles [llength $offsets]
-
-    # Reference and DIV sources
+    if {$cycles == 0} { error "model: a TDC sweep needs at least one offset" }
+    foreach offset $offsets {
+        if {![string is double -strict $offset] || abs($offset) > $tdc_period / 4} {
+            error "model: TDC offset '$offset' is not a lead within a quarter of the period"
+        }
+    }
     set ref_points {0 0}
     for {set k 0} {$k <= $cycles} {incr k} {
-        set start [expr {$first + $k * $period}]
+        set start [expr {$tdc_first + $k * $tdc_period}]
         lappend ref_points [format %.6g $start] 0 [format %.6g [expr {$start + $ref_edge}]] $vdd \
-            [format %.6g [expr {$start + $period / 2}]] $vdd [format %.6g [expr {$start + $period / 2 + $ref_edge}]] 0
+            [format %.6g [expr {$start + $tdc_period / 2}]] $vdd [format %.6g [expr {$start + $tdc_period / 2 + $ref_edge}]] 0
     }
     set div_points [list 0 0]
     set k 0
     foreach offset $offsets {
-        set rise [expr {$first + $ref_edge / 2 + $k * $period + $ref_delay - $offset}]
+        set rise [expr {$tdc_first + $ref_edge / 2 + $k * $tdc_period + $ref_delay - $offset}]
         set start [expr {$rise - $div_edge / 2}]
         lappend div_points [format %.6g $start] 0 [format %.6g [expr {$start + $div_edge}]] $vdd \
-            [format %.6g [expr {$start + $period / 2}]] $vdd [format %.6g [expr {$start + $period / 2 + $div_edge}]] 0
+            [format %.6g [expr {$start + $tdc_period / 2}]] $vdd [format %.6g [expr {$start + $tdc_period / 2 + $div_edge}]] 0
         incr k
     }
+    return [list $ref_points $div_points [expr {$tdc_first + $cycles * $tdc_period + $tail}]]
+}
+
+# Run the TDC with one DIV edge in each reference cycle
+#
+# offsets holds the wanted lead of each edge at the sources, and the first
+# cycle has an edge at zero lead to settle. Returns the {lead code} pairs at
+# the TDC pins and the skew of each edge, its lead at the pins less its lead
+# at the sources.
+proc model::tdc_sweep {dir name corner offsets} {
+    set vdd [spice::vdd $corner]
+    set half [expr {$vdd / 2.0}]
+    set offsets [linsert $offsets 0 0]
+    set cycles [llength $offsets]
+    lassign [tdc_schedule $offsets $vdd] ref_points div_points stop
     set bits {}
     for {set k 15} {$k >= 0} {incr k -1} { lappend bits tdc$k }
-    set stop [expr {$first + ($cycles + 0.3) * $period}]
 
     set lines [list "* TDC with the reference buffer, short sweep" [spice::header $corner] \
         [spice::netlist_include {tdc_stage tdc_flop retime_flop refbuf gate_inv gate_inv_x4 tdc}] "" \
@@ -677,10 +698,11 @@ proc model::tdc_sweep {dir name corner offsets} {
     lappend lines [spice::tdc_nodeset xtdc $vdd] ".nodeset v(ckref)=0 v(div)=0 v(div_n)=$vdd"
 
     # The sampler's latch rails float while it tracks, so every node gets a
-    # path for the operating point. The step is held at 2 ps, as in the TDC
-    # testbench.
-    lappend lines "" ".options rshunt=1e9" ".tran 1p [format %.6g $stop] 0 2p" ".control" \
-        "set wr_singlescale" "set wr_vecnames" "run" \
+    # path for the operating point. Gmin stepping fails on this deck at every
+    # corner before source stepping finds the point, so it is skipped. The
+    # step is held at 2 ps, as in the TDC testbench.
+    lappend lines "" ".options rshunt=1e9 gminsteps=0" ".tran 1p [format %.6g $stop] 0 2p" ".control" \
+        "set wr_singlescale" "set wr_vecnames" "run" "rusage totiter traniter tranpoints" \
         "wrdata $name.txt v(ckref) v(div) [join [lmap bit $bits {string cat v( $bit )}] { }]" \
         "echo analysis_done" ".endc" ".end"
     file mkdir $dir

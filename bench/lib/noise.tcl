@@ -107,9 +107,9 @@ proc noise::relative_analyse {dir name corner body factor sweeps} {
 # Returns {f1 d1 f2 d2 ...}, each density df/f in 1/rtHz.
 proc noise::frequency_noise {dir corner band fine factor frequencies} {
     if {[llength $frequencies] == 0} { error "noise: no frequency asked" }
-    set sweeps [point_sweeps $frequencies]
+    set sweeps [grid_sweeps $frequencies]
     set results [relative_analyse $dir frequency $corner [threshold_body $corner $band $fine] $factor $sweeps]
-    return [point_pairs $frequencies $results]
+    return [grid_pairs $frequencies $results]
 }
 
 # Spectrum of the relative frequency noise, with groups and flicker share
@@ -233,6 +233,50 @@ proc noise::point_sweeps {frequencies} {
         lappend sweeps [list lin 1 $f $f]
     }
     return $sweeps
+}
+
+# Sweeps that cover the frequencies asked
+#
+# Frequencies on a logarithmic grid with a whole number of points a decade
+# are run as one decade sweep. Each noise analysis solves its own operating
+# point and writes its own table, so the 61 single points of the jitter
+# estimate took about 20 times as long as one sweep over them. Any other set
+# of frequencies is run one point a sweep.
+proc noise::grid_sweeps {frequencies} {
+    set sweeps [point_sweeps $frequencies]
+    if {[llength $frequencies] < 2} { return $sweeps }
+    set start [lindex $frequencies 0]
+    set stop [lindex $frequencies end]
+    if {$stop <= $start} { return $sweeps }
+    set points [expr {([llength $frequencies] - 1) / log10($stop / $start)}]
+    if {abs($points - round($points)) > 1e-6 || round($points) < 1} { return $sweeps }
+    set points [expr {round($points)}]
+    set k 0
+    foreach f $frequencies {
+        if {abs($f / ($start * pow(10, double($k) / $points)) - 1.0) > 1e-9} { return $sweeps }
+        incr k
+    }
+    return [list [list dec $points $start $stop]]
+}
+
+# Densities of the frequencies asked as {f1 d1 f2 d2 ...}, from the sweeps'
+# results, each frequency found within 1e-6 in one of them
+proc noise::grid_pairs {frequencies results} {
+    set rows {}
+    foreach result $results {
+        check_sum $result
+        foreach f [dict get $result frequency] total [dict get $result total] { lappend rows [list $f $total] }
+    }
+    set pairs {}
+    foreach f $frequencies {
+        set found ""
+        foreach row $rows {
+            if {abs([lindex $row 0] / $f - 1.0) <= 1e-6} { set found [lindex $row 1]; break }
+        }
+        if {$found eq ""} { error "noise: asked for $f Hz, which no analysis ran" }
+        lappend pairs $f $found
+    }
+    return $pairs
 }
 
 # Densities of point sweeps as {f1 d1 f2 d2 ...}, each checked against its frequency
