@@ -206,9 +206,8 @@ if {[numbers $window_power $wide_power]} {
 
 # Planted faults
 # Each power_*.patch of tests/faults/ is applied to a copy of the driver, its
-# synthesis script, the replay testbench and rtl/. The faults in the replay
-# testbench take the locked run's netlist, and the fault in the synthesis
-# script synthesises its own.
+# synthesis script, the replay testbench and rtl/. Every fault takes the
+# locked run's netlist.
 proc faulty_copy {name} {
     global root work
     set copy $work/fault_$name
@@ -223,12 +222,36 @@ proc faulty_copy {name} {
     return $copy
 }
 
+# The synthesis fault ties the netlist's gate_en low. Synthesising the patched
+# script costs a Yosys run, so the same fault is made in a copy of the locked
+# run's netlist, which keeps the key of its sources and script, and the
+# driver itself runs on it: the cells that drove gate_en drive a net of their
+# own, and the port is tied low.
 set copy [faulty_copy netlist_gate_en]
-set driver $copy/flow/logic_power.tcl
-set result [run_driver fault_netlist_gate_en --script $preset_script $work/locked.txt $copy/run]
-check "a netlist that differs from the RTL fails" [expr {[dict get $result status] != 0
+set tied $work/tied_gate_en
+file mkdir $tied
+foreach name {synth_stat.txt synth_key.txt} { file copy -force $synthesis/$name $tied/$name }
+set text [join [read_lines $synthesis/lawtick_ctrl_netlist.v] \n]
+set count [regsub -all {\(gate_en\)} $text {(gate_en_tied)} text]
+set count [expr {$count + [regsub {\n(\s*)wire gate_en;\n} $text "\n\\1wire gate_en;\n\\1wire gate_en_tied;\n" text]}]
+set count [expr {$count + [regsub {\nendmodule\s*$} $text "\n  assign gate_en = 1'b0;\nendmodule" text]}]
+write_lines $tied/lawtick_ctrl_netlist.v [list $text]
+set result [run_driver fault_netlist_gate_en --script $preset_script --netlist $tied $work/locked.txt $work/run_tied]
+check "a netlist that differs from the RTL fails" [expr {$count >= 3 && [dict get $result status] != 0
     && [dict get $result power] eq ""
-    && [string match "*logic_power: FAIL netlist and RTL differ*" [dict get $result output]]}]
+    && [string match "*logic_power: FAIL netlist and RTL differ*" [dict get $result output]]}] \
+    "($count edits of the netlist)"
+
+# A netlist from the patched synthesis script
+# Its key differs from the locked run's in the script's hash alone.
+set other $work/other_script
+file mkdir $other
+foreach name {lawtick_ctrl_netlist.v synth_stat.txt} { file copy -force $synthesis/$name $other/$name }
+set script_hash [lindex [exec sha256sum $root/flow/synth_ctrl.tcl] 0]
+set patched_hash [lindex [exec sha256sum $copy/flow/synth_ctrl.tcl] 0]
+set key [string trim [join [read_lines $synthesis/synth_key.txt] \n]]
+check "the patched script hashes apart" [expr {$script_hash ne $patched_hash && [lsearch -exact $key $script_hash] >= 0}]
+write_lines $other/synth_key.txt [list [lreplace $key [lsearch -exact $key $script_hash] [lsearch -exact $key $script_hash] $patched_hash]]
 
 set copy [faulty_copy vcd_top_only]
 set driver $copy/flow/logic_power.tcl
@@ -274,7 +297,7 @@ foreach {name arguments message} [list \
     "window past the trace" [list --script $preset_script --from 700 $work/locked.txt] "beyond the last cycle" \
     "missing netlist" [list --script $preset_script --netlist $work/absent $work/locked.txt] "is missing" \
     "netlist from another synthesis script" \
-        [list --script $preset_script --netlist $work/fault_netlist_gate_en/run $work/locked.txt] "other sources" \
+        [list --script $preset_script --netlist $other $work/locked.txt] "other sources" \
     "netlist in the run folder" [list --script $preset_script --netlist $work/run_bad $work/locked.txt] "is the run folder"] {
     set result [run_driver bad {*}$arguments $work/run_bad]
     check "$name fails" [expr {[dict get $result status] != 0 && [dict get $result power] eq ""

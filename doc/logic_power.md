@@ -92,7 +92,7 @@ The clock sets almost all of it. Each flip-flop costs about 1.3 fJ of internal e
 tclsh tests/logic_power_test.tcl
 ```
 
-The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs the driver on the locked trace, an idle trace, a wide trace (the locked one with random codes from cycle 31), the locked trace again and a window of the wide trace. Three planted faults from tests/faults/ (power_netlist_gate_en, power_vcd_top_only, power_tdc_late) are applied to a copy of the driver, and bad inputs are tried, among them a missing netlist, one made from other sources and one in the run folder. Every run but the repeat and the synthesis fault takes the locked run's netlist through --netlist, so Yosys runs three times. The test takes about 3 minutes of one core and ends with a line "N passed, N failed".
+The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs the driver on the locked trace, an idle trace, a wide trace (the locked one with random codes from cycle 31), the locked trace again and a window of the wide trace. Three planted faults from tests/faults/ (power_netlist_gate_en, power_vcd_top_only, power_tdc_late) are applied to a copy of the driver, and bad inputs are tried, among them a missing netlist, one made from other sources and one in the run folder. The synthesis fault ties gate_en low, and the test makes the same fault in a copy of the locked run's netlist rather than synthesising the patched script, while the patched script's hash gives the key of the netlist "from another synthesis script". Every run but the repeat takes the locked run's netlist through --netlist, so Yosys runs twice. The test takes about 2.7 minutes of one core and ends with a line "N passed, N failed".
 
 | Check | Passes when |
 |---|---|
