@@ -100,10 +100,10 @@ test band-choice "the band that puts 3.0 GHz nearest mid-code" -body {
 # Sources of the TDC sweep
 proc pwl_times {points} { lmap {time level} $points { format %.4f [expr {$time * 1e9}] } }
 
-test tdc-schedule-known "reference edges every 0.5 ns from 0.1 ns, DIV 10 ps ahead, stop 210 ps after the last" -body {
+test tdc-schedule-known "reference edges every 0.7 ns from 0.5 ns, DIV 10 ps ahead, stop 210 ps after the last" -body {
     lassign [model::tdc_schedule {0 10e-12} 0.7] ref div stop
     list [lrange [pwl_times $ref] 1 end] [lrange [pwl_times $div] 5 end] [format %.4f [expr {$stop * 1e9}]]
-} -result {{0.1000 0.2000 0.3500 0.4500 0.6000 0.7000 0.8500 0.9500 1.1000 1.2000 1.3500 1.4500} {0.6925 0.7075 0.9425 0.9575} 1.3100}
+} -result {{0.5000 0.6000 0.8500 0.9500 1.2000 1.3000 1.5500 1.6500 1.9000 2.0000 2.2500 2.3500} {1.2925 1.3075 1.6425 1.6575} 2.1100}
 
 test tdc-schedule-read "the last code, read 50 ps after the buffered reference edge, falls before the stop" -body {
     lmap count {1 5 11} {

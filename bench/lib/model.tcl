@@ -13,8 +13,8 @@ namespace eval model {
     variable outputs {ck div tdc15 tdc14 tdc13 tdc12 tdc11 tdc10 tdc9 tdc8 tdc7 tdc6 tdc5 tdc4
         tdc3 tdc2 tdc1 tdc0 lead}
     # Reference period and first edge of the TDC sweeps
-    variable tdc_period 0.5e-9
-    variable tdc_first 0.1e-9
+    variable tdc_period 0.7e-9
+    variable tdc_first 0.5e-9
 }
 
 # CPU seconds of every finished child process
@@ -631,10 +631,12 @@ proc model::check_window {fit points step} {
 #
 # The reference source has one more rising edge than there are offsets, so
 # that the code of the last DIV edge is read. Its edges take 100 ps and start
-# 0.1 ns in and then every 0.5 ns, which keeps the run short, and the run
+# 0.5 ns in and then every 0.7 ns, which keeps the run short, and the run
 # stops 210 ps after the start of the last one, once that code has been read.
 # Each DIV edge of 15 ps crosses mid-rail offset ahead of the reference's
-# mid-point delayed by 60 ps, near the reference buffer's own delay.
+# mid-point delayed by 60 ps, near the reference buffer's own delay. A shorter
+# period or first edge moves the zero by up to 0.02 ps at ss, which is enough
+# to change the G that the model's logic reads there.
 proc model::tdc_schedule {offsets vdd} {
     variable tdc_period
     variable tdc_first
