@@ -63,13 +63,13 @@ ngspice evaluates a sim_args string of the form "+name=value" as an expression u
 
 `model::bench CORNER ?DIR? ?REPORTER?` measures the blocks, runs the cases below, prints the figures as `name = value` lines and returns them as a dict. bench/lawtick_tb.tcl calls it in its model mode (`tclsh bench/lawtick_tb.tcl model CORNER`).
 
-The blocks are measured on transistors at the corner. The DCO runs through `dco::measure_code` at mid-code of the bands nearest 3.0 and 1.5 GHz, which give the band unit, and then at fine codes 320 and 704 of the band that puts 3.0 GHz nearest mid-code. Td comes from those two codes, every measured frequency is turned into an ideal one with it, and fu, base and dfi are fitted to the four, so the model meets the measured frequencies of the kept band. The TDC runs with the reference buffer, the divider's output stage, inputs and loads as in its testbench, in two transients with a reference period of 0.7 ns. A coarse pass of four DIV edges finds the lead that reads code 8 at the TDC's pins, and a second pass of ten edges in 5 ps steps is centred there, because the divider's output stage and the reference buffer move the lead at the pins by up to 20 ps from the sources (doc/notes/tdc-odd-even-codes.md). A line through the unsaturated codes of both passes that fall inside the window gives tau and zero, and the bench fails if code 8 lies more than one step from the window's middle. The DCO also runs at the kept band's mid-code at -40 C and 0.735 V and at 125 C and 0.665 V, with the corner's process and passives, which gives the drift.
+The blocks are measured on transistors at the corner. The DCO runs through `dco::measure_code` at mid-code of the bands nearest 3.0 and 1.5 GHz, which give the band unit, and then at fine codes 320 and 704 of the band that puts 3.0 GHz nearest mid-code. Td comes from those two codes, every measured frequency is turned into an ideal one with it, and fu, base and dfi are fitted to the four, so the model meets the measured frequencies of the kept band. The TDC runs with the reference buffer, the divider's output stage, inputs and loads as in its testbench, in two transients with a reference period of 0.7 ns, each with one edge at zero lead first to settle the line. A coarse pass of four DIV edges finds the lead that reads code 8 at the TDC's pins, and a second pass of ten edges in 5 ps steps is centred there, because the divider's output stage and the reference buffer move the lead at the pins by up to 20 ps from the sources (doc/notes/tdc-odd-even-codes.md). A line through the unsaturated codes of both passes that fall inside the window gives tau and zero, and the bench fails if code 8 lies more than one step from the window's middle. The DCO also runs at the kept band's mid-code at -40 C and 0.735 V and at 125 C and 0.665 V, with the corner's process and passives, which gives the drift.
 
 One sequence run then takes the loop through cold start at N = 12, the change to N = 6 and the change back, each written 100 reference cycles after the loop locked. Writes timed from lock come from a file that lawtick_model_cosim reads (+after_lock, lines of DELAY ADDR DATA), because the times to lock are not known ahead. It places each write on the wrapper's bus 1 ps after a rising edge of CKREF, after the wrapper's own update, and the logic takes it on the next edge. Restart and disable while locked each run from a preset lock at the cold start's band and fine code and the G that the logic measured, written 60 cycles after lock. These runs keep the clock at a twentieth of the DCO period.
 
 The phase step and the drifts read only the loop, so they run with the divider and gate standing still and no bound on the oscillator's step, which makes them cheap. The phase step is a 1 ns pulse on the drift input that moves DIV by 6 tau. Each drift starts from a preset lock at one end of temperature and supply, with the band that puts 3.0 GHz nearest mid-code there, and ramps df to the other end slowly enough to hold the error near 2 TDC steps (60 us at most).
 
-Last, the bench estimates the random jitter at the band and fine code where the cold start locked, with the blocks' G there and the Kp and Ki that the logic reported (`jitter::estimate` in bench/lib/jitter.tcl, and model/noise_budget.py). It runs the DCO at that code, .noise of the comparator at the levels of that run and .noise of the charging current, and takes the TDC's code boundaries from the TDC run above. doc/noise.md describes the budget. The estimate runs in its own folder (noise/) and adds about 40 s of CPU. If it fails, the bench says so in a progress line and prints no rj_ps, which fails the jitter row, while the other figures stand.
+Last, the bench estimates the random jitter at the band and fine code where the cold start locked, with the blocks' G there and the Kp and Ki that the logic reported (`jitter::estimate` in bench/lib/jitter.tcl, and model/noise_budget.py). It runs the DCO at that code, .noise of the comparator at the levels of that run and .noise of the charging current, and takes the TDC's code boundaries from the TDC run above. doc/noise.md describes the budget. The charging current's noise at its 61 frequencies (10 a decade from 1 kHz to 1 GHz) comes from one decade sweep. The estimate runs in its own folder (noise/) and adds 17 to 24 s of CPU on a loaded machine. If it fails, the bench says so in a progress line and prints no rj_ps, which fails the jitter row, while the other figures stand.
 
 | Figure | Meaning |
 |---|---|
@@ -138,6 +138,23 @@ The table predates the section IV comparator (doc/notes/ddlc-section-iv.md). Wit
 
 The cold start and the relocks spend most of their time in the gain measurement, against about 1 us in the plan. At ff the change to N = 6 locked at band 0, fine 123, so 1.5 GHz lies near the bottom of the range there.
 
+### CPU
+
+The TDC sweeps skip gmin stepping, which failed at every corner before source stepping found their operating point, and the jitter estimate runs its 61 frequencies of the charging current's noise as one decade sweep and its comparator path sweeps with 1,301 steps instead of 4,001 (doc/notes/model-cpu.md). The table sets CI's run of commit 87ff660 against `signoff sim signoff/lawtick.toml model --corner C` on commit cd962b3, run on this machine one corner after another beside five other jobs (load average about 8 on 8 cores). The sequence and the loop runs did not change, so their CPU shows the load: it read 1.26, 1.36 and 1.31 times CI's at tt, ss and ff.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| CPU of the bench, CI on 87ff660 | 258.4 s | 260.5 s | 263.6 s |
+| CPU of the bench, cd962b3 under load | 269.2 s | 297.6 s | 293.9 s |
+| the same divided by the sequence's load factor | 213 s | 219 s | 224 s |
+| CPU of the blocks, CI / cd962b3 under load | 130.5 / 137.1 s | 125.1 / 142.3 s | 134.1 / 159.5 s |
+| CPU of the jitter estimate, CI / cd962b3 under load | 38.4 / 18.0 s | 35.1 / 17.2 s | 46.4 / 24.0 s |
+| Newton iterations of the two TDC sweeps, before / after | 25,108 / 19,870 | 25,436 / 20,648 | 25,511 / 20,337 |
+| time points of the two TDC sweeps | 6,727 | 6,734 | 6,690 |
+| noise analyses of the jitter estimate, before / after | 63 / 3 | 63 / 3 | 63 / 3 |
+
+Every figure that the bench prints came out the same as in CI's run at the three corners, except the rj_* figures, which moved by 0.3 % at most (rj_ps 7.464, 7.781 and 6.187 ps against 7.463, 7.782 and 6.186 ps), because the noise is now taken at the exact frequencies of the grid rather than at frequencies rounded to six digits. The iterations before the cut at ss and ff add to the sweeps' own count the operating point's iterations with gmin stepping, from the coarse deck alone (2,691 and 3,370 against 297 and 783).
+
 ## Worst fine DAC
 
 `make worstdac CORNER=...` runs the DNL bench's 32 seeds at that corner, takes the most negative step it finds, and moves the model's oscillator (dnl_code, dnl_lsb, and df so that 3.0 GHz lies midway across that step) into the band that the model picks for 3.0 GHz. The loop then starts from a preset two codes below the step, with G from the blocks, and runs 250 reference cycles; the same run with an ideal step stands beside it. The figures are the lock time after the preset start, losses of lock after lock, the drift and spread of the DIV lead over the last two windows of 20 cycles (as the lock rows measure them) and the fine codes of the last 40 cycles. Runs by hand of the final DAC, model with blocks measured on the schematic netlists:
@@ -155,4 +172,4 @@ The loop holds lock across the worst step at every corner. The short step makes 
 
 ## Tests
 
-tests/model_test.tcl checks the oscillator's frequency within 1e-4 over 100 ns at a 2 ps step and at its own step, DIV edges at N = 12 and 6, a ratio change and a stop of DCO_EN, the TDC code at known leads and with a frequency offset, the divider and gate on the model's clock, the peaking and step responses against closed forms, the block fits and the event figures on made-up data, and garbled inputs. It takes about 20 s.
+tests/model_test.tcl checks the oscillator's frequency within 1e-4 over 100 ns at a 2 ps step and at its own step, DIV edges at N = 12 and 6, a ratio change and a stop of DCO_EN, the TDC code at known leads and with a frequency offset, the divider and gate on the model's clock, the peaking and step responses against closed forms, the block fits and the event figures on made-up data, the sources of the TDC sweeps, and garbled inputs. It takes about 10 s.
