@@ -22,16 +22,40 @@ set cells {vref_bias idac dco_core ddlc dco sync_flop icg clkbuf outgate
 set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32}
 set targets {3.0e9 1.5e9}
 set periods 1
-set enable_at 50e-12
+set enable_at 4e-12
 set nodeset {}
-
-# Starting guess of 1/f = a / I + b, from the DCO bench at tt
-set relation {3.44e-14 43e-12}
 
 # The band units lose current as the cascode's source rises with the total
 # current, so a code draws a little less than the sum of its bits' currents
-# measured alone. The nominal run at each target gives the ratio.
-set compression [dict create]
+# measured alone. The nominal run at each target measures the ratio
+# (compression).
+#
+# The nominal runs start from a guess of 1/f = a / I + b and of the
+# compression. For the seeds the guess is the DCO bench's relation at tt
+# with no compression. Every seed's code follows from the fit of these
+# runs, and a seed whose current lies between two bands' mid-codes goes to
+# the other band when the fit moves, which moves its duty by up to 0.07 %.
+# The nominal runs alone start from the fits of the nominal runs in CI at
+# commit 87ff660, so that they land on their targets at once, with those of
+# tt at any other corner.
+set relation {3.44e-14 43e-12}
+set compression {3.0e9 1.0 1.5e9 1.0}
+set start_guesses {
+    tt {3.292e-14 66.2e-12 {3.0e9 0.9931 1.5e9 1.0012}}
+    ss {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
+    ff {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
+}
+# Size the first runs' stop times for a clock this share of its target: the
+# DCO bench's relation leaves them up to 11 % slow at ss
+set first_slow 0.85
+if {$nominal_only} {
+    set first_slow 0.97
+    lassign [dict get $start_guesses [expr {[dict exists $start_guesses $corner] ? $corner : "tt"}]] a b compression
+    set relation [list $a $b]
+}
+
+# The nominal runs alone keep a first run this close to its target, in percent
+set kept_error_pct 1.5
 
 proc fail {message} {
     puts stderr "duty_tb: $message"
@@ -224,8 +248,8 @@ proc current_for {frequency} {
     return [expr {$a / $time}]
 }
 
-# Node voltages of an operating point table from wrdata, as .nodeset lines
-proc nodeset_lines {table} {
+# Node voltages of an operating point table from wrdata, as a dict
+proc op_table {table} {
     set handle [open $table]
     set rows [split [string trim [read $handle]] \n]
     close $handle
@@ -234,13 +258,20 @@ proc nodeset_lines {table} {
     if {[llength $rows] != 2 || [llength $names] != [llength $values] || [llength $names] % 2} {
         error "the operating point's table $table is not one row of name and value pairs"
     }
-    set pairs {}
+    set voltages [dict create]
     foreach {scale name} $names {scale_value value} $values {
         if {[string first # $name] >= 0 || [string first ( $name] >= 0 || [string index $name 0] eq "@"} continue
         if {![string is double -strict $value]} { error "the operating point's table $table gives '$value' for $name" }
-        lappend pairs "v($name)=$value"
+        dict set voltages $name $value
     }
-    if {[llength $pairs] < 100} { error "the operating point's table $table gives only [llength $pairs] node voltages" }
+    if {[dict size $voltages] < 100} { error "the operating point's table $table gives only [dict size $voltages] node voltages" }
+    return $voltages
+}
+
+# Node voltages as .nodeset lines
+proc nodeset_lines {voltages} {
+    set pairs {}
+    dict for {name value} $voltages { lappend pairs "v($name)=$value" }
     set lines {}
     for {set k 0} {$k < [llength $pairs]} {incr k 8} { lappend lines ".nodeset [join [lrange $pairs $k [expr {$k + 7}]]]" }
     return $lines
@@ -251,11 +282,16 @@ proc nodeset_lines {table} {
 # With mismatch at ss the divider's and gate's flops leave the operating point
 # without a solution from gmin or source stepping in some seeds. The nominal
 # solution at the same code is close to every seed's and lets it converge.
-proc nominal_nodeset {run band fine {loads 1}} {
+# It is taken without the divider and gate, which halves the cost of its
+# source stepping, and their nodes come from the nominal solution with loads
+# at the base code (load_voltages), because they do not depend on the code
+# while DCO_EN is low.
+proc nominal_nodeset {run band fine} {
+    global load_voltages
     file mkdir $run
     set ::nodeset {}
-    dco::run_deck $run op.sp {deck nominal $band $fine [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc] $loads}
-    return [nodeset_lines [file join $run op.txt]]
+    dco::run_deck $run op.sp {deck nominal $band $fine [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc] 0}
+    return [nodeset_lines [dict merge $load_voltages [op_table [file join $run op.txt]]]]
 }
 
 # Transient of one code up to a stop time
@@ -266,17 +302,18 @@ proc tran_control {stop} {
 }
 
 # Run one code and measure CK and CKOUT over whole periods from the first
-# CK rising edge
+# CK edge
 #
-# The run stops soon after the last edge that is needed, if the frequency is
-# within slow of the target. A seed whose latch starts in the other state
-# rises half a period later, so a run that ends short is made again once,
-# two periods longer. Returns a dict: CKOUT duty, CK duty, CK frequency and
-# the charging current at the operating point.
-proc measure_run {run seed band fine frequency {slow 0.92}} {
+# CKOUT's last needed edge comes 1.63 to 1.80 target periods after DCO_EN in
+# the 32 seeds at tt, ss and ff, so the run stops 1.8 periods after DCO_EN
+# at slow times the target frequency, and 5 ps later for the samples past
+# the edge. A run that ends short is made again once, a period longer.
+# Returns a dict: CKOUT duty, CK duty, CK frequency and the charging current
+# at the operating point.
+proc measure_run {run seed band fine frequency {slow 0.97}} {
     global vdd periods enable_at
     file mkdir $run
-    set stop [expr {$enable_at + 0.12e-9 + ($periods + 0.6) / ($slow * $frequency)}]
+    set stop [expr {$enable_at + 5e-12 + ($periods + 0.8) / ($slow * $frequency)}]
     set ::nodeset {}
     if {$seed ne "nominal"} { set ::nodeset [nominal_nodeset [file join $run op] $band $fine] }
     foreach attempt {1 2} {
@@ -288,7 +325,7 @@ proc measure_run {run seed band fine frequency {slow 0.92}} {
             lassign [duty::measure $time [dict get $data ckout] $vdd 0 $periods] duty
         } message]} break
         if {$attempt == 2 || ![string match "*whole periods*" $message]} { error $message }
-        set stop [expr {$stop + 2.0 / $frequency}]
+        set stop [expr {$stop + 1.0 / $frequency}]
     }
     set current [expr {-[lindex [dict get $data current] 0]}]
     if {$current <= 0} { error "no charging current at the operating point" }
@@ -305,10 +342,11 @@ if {[catch {
     set nominal_currents [currents [dco::run_deck $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}]]
     set pairs {}
     foreach frequency $targets {
-        lassign [code_for $nominal_currents [current_for $frequency]] band fine
+        lassign [code_for $nominal_currents [expr {[current_for $frequency] / [dict get $compression $frequency]}]] band fine
         set folder [file join $run [expr {round($frequency / 1e8)}]]
-        set result [measure_run $folder nominal $band $fine $frequency 0.8]
+        set result [measure_run $folder nominal $band $fine $frequency $first_slow]
 
+        dict set first_runs $frequency [list $band $fine $result]
         lappend pairs [list [dict get $result frequency] [dict get $result current]]
         lappend nominal_duties [dict get $result duty]
         dict set compression $frequency [expr {[dict get $result current] / [code_current $nominal_currents $band $fine]}]
@@ -330,22 +368,26 @@ if {[catch {
 
 # The nominal runs alone: the systematic duty, without mismatch
 #
-# The first nominal runs take their codes from the starting relation, which
-# is fitted at tt, so at ss and ff they land up to about 10 % from the
-# target. Each target is run again at the code that the fitted relation
-# gives, and those runs are the ones reported.
+# A first run more than kept_error_pct from its target, as at a corner whose
+# starting relation has drifted from the design, is run again at the code
+# that the fitted relation gives, and that run is the one reported.
 if {$nominal_only} {
     set nominal_duties {}
     set errors {}
     foreach frequency $targets {
-        set ratio [dict get $compression $frequency]
-        lassign [code_for $nominal_currents [expr {[current_for $frequency] / $ratio}]] band fine
-        set folder [file join $dir nominal [expr {round($frequency / 1e8)}]-fitted]
-        if {[catch {measure_run $folder nominal $band $fine $frequency} result]} { fail "nominal at the fitted code: $result" }
+        lassign [dict get $first_runs $frequency] band fine result
+        set kind "first run kept"
+        if {abs([dict get $result frequency] / $frequency - 1.0) > $kept_error_pct / 100.0} {
+            set ratio [dict get $compression $frequency]
+            lassign [code_for $nominal_currents [expr {[current_for $frequency] / $ratio}]] band fine
+            set folder [file join $dir nominal [expr {round($frequency / 1e8)}]-fitted]
+            if {[catch {measure_run $folder nominal $band $fine $frequency} result]} { fail "nominal at the fitted code: $result" }
+            set kind "at the fitted code"
+        }
         lappend nominal_duties [dict get $result duty]
         lappend errors [expr {100.0 * ([dict get $result frequency] / $frequency - 1.0)}]
-        puts [format "duty_tb: nominal at the fitted code, band %d fine %d: %.3f GHz, CK duty %.2f %%, CKOUT duty %.2f %%" \
-            $band $fine [expr {[dict get $result frequency] / 1e9}] [dict get $result ck_duty] [dict get $result duty]]
+        puts [format "duty_tb: nominal %s, band %d fine %d: %.3f GHz, CK duty %.2f %%, CKOUT duty %.2f %%" \
+            $kind $band $fine [expr {[dict get $result frequency] / 1e9}] [dict get $result ck_duty] [dict get $result duty]]
     }
     set cpu [spice::child_cpu]
     puts [format "duty_tb: nominal runs took %.0f s, %.0f s of CPU" [expr {([clock milliseconds] - $began) / 1000.0}] $cpu]
@@ -361,9 +403,19 @@ if {$nominal_only} {
 # nominal solution at its code
 set current_nodesets [dict create]
 foreach {name band fine} $current_codes {
-    if {[catch {nodeset_lines [file join $dir nominal op_$name.txt]} lines]} { fail "nominal: $lines" }
+    if {[catch {nodeset_lines [op_table [file join $dir nominal op_$name.txt]]} lines]} { fail "nominal: $lines" }
     dict set current_nodesets $name $lines
 }
+
+# Take the divider's and gate's nodes for every seed from one nominal
+# operating point with loads
+if {[catch {
+    set run [file join $dir nominal loads]
+    file mkdir $run
+    set nodeset {}
+    dco::run_deck $run op.sp {deck nominal 0 0 [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc]}
+    set load_voltages [op_table [file join $run op.txt]]
+} message]} { fail "nominal with loads: $message" }
 set runs {}
 set errors {}
 set fallbacks 0
@@ -390,7 +442,7 @@ foreach seed $seeds {
         # Scale the nominal currents by what a trial at the nominal code drew
         if {$used eq ""} {
             lassign [code_for $nominal_currents [expr {[current_for $frequency] / $ratio}]] band fine
-            if {[catch {measure_run [file join $run $name-trial] $seed $band $fine $frequency} trial]} {
+            if {[catch {measure_run [file join $run $name-trial] $seed $band $fine $frequency 0.7} trial]} {
                 fail "seed $seed at $name GHz, trial: $trial"
             }
             set scale [expr {[dict get $trial current] / ($ratio * [code_current $nominal_currents $band $fine])}]
