@@ -8,6 +8,17 @@ source [file join [file dirname [info script]] lib duty.tcl]
 # points of this deck to fail slowly through every code before the next try
 set dco::settings {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e10 gminsteps=0} {rshunt=1e10}}
 
+# Run a deck that has no nodeset, with the first setting going straight to
+# source stepping: Newton's method from no guess fails on these decks at
+# every code, after 100 iterations
+proc run_unguessed {run name script} {
+    set all_settings $dco::settings
+    set dco::settings [lreplace $all_settings 0 0 "[lindex $all_settings 0] noopiter"]
+    set status [catch {uplevel 1 [list dco::run_deck $run $name $script]} result]
+    set dco::settings $all_settings
+    return -code $status $result
+}
+
 # Arguments: -nominal for the nominal runs alone, then the corner, then
 # optionally the cells whose devices draw mismatch
 set nominal_only [expr {[lindex $argv 0] eq "-nominal"}]
@@ -290,7 +301,7 @@ proc nominal_nodeset {run band fine} {
     global load_voltages
     file mkdir $run
     set ::nodeset {}
-    dco::run_deck $run op.sp {deck nominal $band $fine [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc] 0}
+    run_unguessed $run op.sp {deck nominal $band $fine [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc] 0}
     return [nodeset_lines [dict merge $load_voltages [op_table [file join $run op.txt]]]]
 }
 
@@ -304,20 +315,24 @@ proc tran_control {stop} {
 # Run one code and measure CK and CKOUT over whole periods from the first
 # CK edge
 #
-# CKOUT's last needed edge comes 1.63 to 1.80 target periods after DCO_EN in
-# the 32 seeds at tt, ss and ff, so the run stops 1.8 periods after DCO_EN
-# at slow times the target frequency, and 5 ps later for the samples past
-# the edge. A run that ends short is made again once, a period longer.
+# Over the 32 seeds at tt, ss and ff, CKOUT's last needed edge comes at most
+# 47 ps and 1.66 target periods after DCO_EN (seed 28 at both targets). The
+# run stops 50 ps and 1.66 periods at slow times the target frequency after
+# DCO_EN, and a run that ends short is made again once, a period longer.
 # Returns a dict: CKOUT duty, CK duty, CK frequency and the charging current
 # at the operating point.
 proc measure_run {run seed band fine frequency {slow 0.97}} {
     global vdd periods enable_at
     file mkdir $run
-    set stop [expr {$enable_at + 5e-12 + ($periods + 0.8) / ($slow * $frequency)}]
+    set stop [expr {$enable_at + 50e-12 + ($periods + 0.66) / ($slow * $frequency)}]
     set ::nodeset {}
     if {$seed ne "nominal"} { set ::nodeset [nominal_nodeset [file join $run op] $band $fine] }
     foreach attempt {1 2} {
-        dco::run_deck $run duty.sp {deck $seed $band $fine [tran_control $stop]}
+        if {$seed eq "nominal"} {
+            run_unguessed $run duty.sp {deck $seed $band $fine [tran_control $stop]}
+        } else {
+            dco::run_deck $run duty.sp {deck $seed $band $fine [tran_control $stop]}
+        }
         set data [measure::read_wrdata [file join $run duty.txt] {ck ckout current}]
         set time [dict get $data time]
         if {![catch {
@@ -339,7 +354,7 @@ set began [clock milliseconds]
 if {[catch {
     set run [file join $dir nominal]
     file mkdir $run
-    set nominal_currents [currents [dco::run_deck $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}]]
+    set nominal_currents [currents [run_unguessed $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}]]
     set pairs {}
     foreach frequency $targets {
         lassign [code_for $nominal_currents [expr {[current_for $frequency] / [dict get $compression $frequency]}]] band fine
@@ -413,7 +428,7 @@ if {[catch {
     set run [file join $dir nominal loads]
     file mkdir $run
     set nodeset {}
-    dco::run_deck $run op.sp {deck nominal 0 0 [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc]}
+    run_unguessed $run op.sp {deck nominal 0 0 [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc]}
     set load_voltages [op_table [file join $run op.txt]]
 } message]} { fail "nominal with loads: $message" }
 set runs {}
