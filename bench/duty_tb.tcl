@@ -8,9 +8,9 @@ source [file join [file dirname [info script]] lib duty.tcl]
 # points of this deck to fail slowly through every code before the next try
 set dco::settings {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e10 gminsteps=0} {rshunt=1e10}}
 
-# Run a deck that has no nodeset, with the first setting going straight to
-# source stepping: Newton's method from no guess fails on these decks at
-# every code, after 100 iterations
+# Run a deck that has no nodeset with source stepping from the start, since
+# Newton's method from no guess fails on these decks at every code after 100
+# iterations
 proc run_unguessed {run name script} {
     set all_settings $dco::settings
     set dco::settings [lreplace $all_settings 0 0 "[lindex $all_settings 0] noopiter"]
@@ -56,6 +56,7 @@ set start_guesses {
     ss {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
     ff {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
 }
+
 # Size the first runs' stop times for a clock this share of its target: the
 # DCO bench's relation leaves them up to 11 % slow at ss
 set first_slow 0.85
@@ -293,10 +294,10 @@ proc nodeset_lines {voltages} {
 # With mismatch at ss the divider's and gate's flops leave the operating point
 # without a solution from gmin or source stepping in some seeds. The nominal
 # solution at the same code is close to every seed's and lets it converge.
-# It is taken without the divider and gate, which halves the cost of its
-# source stepping, and their nodes come from the nominal solution with loads
-# at the base code (load_voltages), because they do not depend on the code
-# while DCO_EN is low.
+# It is taken without the divider and gate, whose source stepping costs more
+# than twice as much with them. Their nodes come from the nominal solution
+# with loads at the base code (load_voltages), because they do not depend on
+# the code while DCO_EN is low.
 proc nominal_nodeset {run band fine} {
     global load_voltages
     file mkdir $run
