@@ -8,19 +8,19 @@ Every transistor of vref_bias, idac, dco_core, ddlc, sync_flop, icg, clkbuf, gat
 
 ## Testbench
 
-bench/duty_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER. Each deck holds vref_bias, the dco (idac, dco_core, ddlc), the divider at N = 12, which is CK's other load, and the output gate (spice/outgate.sp) into the specified 50 fF. Every code input and enable comes from a small inverter. DCO_EN rises at 50 ps from an operating point with DCO_EN low and the bias settled. The output gate's flops start set through initial conditions on their master and output nodes, with the gate's own DCO_EN input held high, so CKOUT follows CK from the first pulse. The opening sequence itself, which would take seven CK periods here, is covered by the gate bench.
+bench/duty_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER. Each deck holds vref_bias, the dco (idac, dco_core, ddlc), the divider at N = 12, which is CK's other load, and the output gate (spice/outgate.sp) into the specified 50 fF. Every code input and enable comes from a small inverter. DCO_EN rises at 4 ps from an operating point with DCO_EN low and the bias settled. The output gate's flops start set through initial conditions on their master and output nodes, with the gate's own DCO_EN input held high, so CKOUT follows CK from the first pulse. The opening sequence itself, which would take seven CK periods here, is covered by the gate bench.
 
 Each seed runs at 3.0 and 1.5 GHz. Mismatch moves the frequency of one code by tens of percent, so the bench sets the code of every seed from its own charging current:
 
 1. A nominal run (vt_mismatch = 0) takes DC operating points with DCO_EN low, where the DAC's whole current flows through the cascode into C1's reset switch: at the base code, with each band bit alone, and with the whole fine range. It picks a code for each target, runs a transient there, and fits 1/f = a / I + b to the two frequencies and currents. It also keeps, for each target, the ratio of the code's current to the sum of its bits' currents, because the band units lose a little current as the cascode's source rises with the total.
 2. For each seed, the same operating points give that seed's bit currents. They come from decks of the bias and the DCO alone, which draw the same offsets because those instances come first in the netlist. Each code has its own deck, which takes the nominal run's solution at that code as .nodeset lines, so Newton's method starts beside the seed's solution and needs no source stepping (doc/notes/duty-currents-operating-point.md). The band nearest mid-code (512) and the fine code for the target current follow, as band search would choose them. Where a seed's currents decks still find no operating point, the bench takes a trial run at the nominal code for each target and scales the nominal currents by what it drew, and it prints how many seeds did so.
-3. The transient stops about 1.6 periods after DCO_EN. The duty of CK and CKOUT is taken over one whole period from the first edge after start, rising or falling, because a seed whose latch starts set gives a falling edge first. The bench fails when the charging current at the transient's operating point is more than 3 % from the one predicted for the code, which shows a deck whose offsets differ from those of its operating points.
+3. The transient stops 50 ps and 1.66 periods at 97 % of the target frequency after DCO_EN, just past the last edge that the measurement needs (CKOUT's second rising edge comes at most 47 ps and 1.66 target periods after DCO_EN over the 32 seeds at tt, ss and ff). A run that ends short is made again, a period longer. The duty of CK and CKOUT is taken over one whole period from the first edge after start, rising or falling, because a seed whose latch starts set gives a falling edge first. The bench fails when the charging current at the transient's operating point is more than 3 % from the one predicted for the code, which shows a deck whose offsets differ from those of its operating points.
 
 The duty measurement is duty::measure in bench/lib/duty.tcl, and duty::extremes picks the lowest and highest duty over the runs. tests/duty_test.tcl (in `make test-unit`) checks them on clocks of known duty and frequency, on a clock that starts high, on unequal duties in both orders, and on empty, garbled, short and glitched input, each of which must fail.
 
 Run it at one corner with `signoff sim signoff/lawtick.toml duty --corner tt`, or with `tclsh bench/duty_tb.tcl tt` outside sign-off. To find which block moves the duty, list the cells that keep their mismatch after the corner (for example `tclsh bench/duty_tb.tcl tt ddlc`). The bench then copies the other cells' netlists into its run folder with their draws multiplied by 0, so every seed keeps the same offsets in the listed cells. This works outside sign-off only.
 
-`tclsh bench/duty_tb.tcl -nominal CORNER` runs the nominal part alone: the nominal runs above, and then one more run at each target at the code that the fitted relation gives, so that these land within about 1.5 % of 3.0 and 1.5 GHz at every corner. Sign-off runs it as the bench duty_nominal, whose figures duty_nominal.min_pct and duty_nominal.max_pct (the lower and higher CKOUT duty of those two runs) the project's rows duty_nominal_low and duty_nominal_high hold within the specification's 47 to 53 %. The systematic duty of the devices as drawn must meet the window on its own, and the rows judge it in about half a minute of CPU a corner, where the 32 seeds take 13 to 24.
+`tclsh bench/duty_tb.tcl -nominal CORNER` runs the nominal part alone. Its nominal runs start from the relation and compression that CI's nominal runs at commit 87ff660 fitted at that corner (those of tt at any other corner), so they land within about 1.5 % of 3.0 and 1.5 GHz. A target whose first run is more than 1.5 % off is run again at the code that the fitted relation gives, and that run is reported. The seeds' nominal runs keep the DCO bench's relation, because every seed's code follows from their fit (doc/notes/duty-cpu.md). Sign-off runs it as the bench duty_nominal, whose figures duty_nominal.min_pct and duty_nominal.max_pct (the lower and higher CKOUT duty of those two runs) the project's rows duty_nominal_low and duty_nominal_high hold within the specification's 47 to 53 %. The systematic duty of the devices as drawn must meet the window on its own, and the rows judge it in about 20 s of CPU a corner, where the 32 seeds take several minutes.
 
 | Figure | Meaning |
 |---|---|
@@ -85,6 +85,21 @@ At tt the lowest and highest CKOUT duty of every seed agree within 0.05 % before
 
 At ff the 15 seeds that took trial runs before now take codes from their own currents, and their frequencies land nearer the target. Their lowest and highest duty move by at most 0.07 % (seed 25's lowest, 50.82 to 50.75 %, whose 1.5 GHz run moved from 1.622 to 1.502 GHz), and those of the other seeds by at most 0.01 %. The highest duty of the bench is still seed 29's, now at 3.0 GHz (51.467 %) where it was at 1.5 GHz (51.464 %). The highest frequency error at ff comes from seeds that run their 1.5 GHz target at the lowest code (band 0, fine 0), seven seeds in both runs, of which seed 9 reaches no lower than 1.776 GHz.
 
+Since commit c5b5238 the nominal operating point that gives a seed run its nodeset is taken on the bias and DCO alone, with the divider's and gate's nodes from one nominal operating point with loads at the base code, and decks without a nodeset go straight to source stepping. Each transient stops just past CKOUT's last needed edge, and DCO_EN rises at 4 ps (doc/notes/duty-cpu.md). The runs below are `signoff sim signoff/lawtick.toml BENCH --corner CORNER` on the schematic netlists with wire load. "Before" is CI's run of commit 87ff660 on a machine to itself. "After" is the bench of commit c7369d4 for duty at tt and of commit fbfa62d, which differs only in comments, for the others, run one at a time on the shared 8-core machine at a load average of 4 to 8, so its CPU times read high against CI's.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| duty: lowest CKOUT duty (seed, target) | 48.023 % (8, 3.0 GHz) | 48.023 % (8, 3.0 GHz) | 47.684 % (8, 3.0 GHz) | 47.684 % (8, 3.0 GHz) | 48.252 % (8, 3.0 GHz) | 48.252 % (8, 3.0 GHz) |
+| duty: highest CKOUT duty (seed, target) | 51.806 % (29, 1.5 GHz) | 51.806 % (29, 1.5 GHz) | 52.469 % (29, 1.5 GHz) | 52.469 % (29, 1.5 GHz) | 51.467 % (29, 3.0 GHz) | 51.467 % (29, 3.0 GHz) |
+| duty: frequency against the target | -2.94 to +2.43 % | -2.94 to +2.43 % | -4.76 to +2.86 % | -4.76 to +2.86 % | -3.10 to +18.40 % | -3.10 to +18.41 % |
+| duty: decks, transient time points | 355, 35,440 | 356, 31,108 | 355, 35,440 | 356, 31,108 | 355, 35,440 | 356, 31,108 |
+| duty: CPU time (cpu_s) | 511 s | 485 s | 516 s | 497 s | 528 s | 430 s |
+| duty_nominal: lower and higher CKOUT duty | 49.932, 50.030 % | 49.932, 50.030 % | 49.983, 50.128 % | 49.986, 50.128 % | 50.009, 50.057 % | 50.009, 50.057 % |
+| duty_nominal: decks, transient time points | 5, 2,270 | 3, 939 | 5, 2,270 | 3, 939 | 5, 2,270 | 3, 939 |
+| duty_nominal: CPU time (cpu_s) | 38 s | 16 s | 33 s | 17 s | 38 s | 20 s |
+
+The tolerance held was 0.05 % on every seed's CKOUT duty at each target. Against CI's run of commit 87ff660, every seed's duty agrees within 0.0001 % at tt (scratch run of the same bench) and ss, and within 0.001 % at ff (seed 15). At ss duty_nominal reports its first run at 3.0 GHz (band 20, fine 461, 2.961 GHz), where the run before reported the fitted code (band 20, fine 460, 2.960 GHz), so its lower duty reads 49.986 % against 49.983 %. No seed took trial runs at any corner. On the shared machine, scratch runs at tt with every ngspice run counted took 640 s of CPU and 132,115 Newton iterations before, and 490 s and 113,415 iterations after.
+
 ## Contributions at tt
 
 Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cells, bench/duty_tb.tcl tt CELLS. The "before" column is the CK buffer and clock gate of commit 1f00937, the "after" column those of commit 581b355 (doc/notes/duty-matching.md).
@@ -100,10 +115,10 @@ Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cel
 
 ## Open items
 
-- The bench still takes more than the 8 minutes of CPU a corner aimed at. Most of a seed's time is in its two transients, and a nominal operating point with the divider and output gate at each run's code, which steps the sources, takes about a fifth of it at ff. At tt the transients end 100 to 190 ps after the last edge that the measurement needs, and the stop time was left as it is because a run that ends short is made again two periods longer.
+- The duty bench still takes more than the 900 s of CPU over the three corners aimed at: about 1,200 s in CI by the ratio of the scratch runs at tt. Nearly all of it is in the 64 transients, whose 2 ps steps and 3 to 3.4 Newton iterations a time point are set by the deck. The cuts that were tried and left are in doc/notes/duty-cpu.md.
 - The contributions table above was measured with the previous comparator and CK buffer and was not rerun with the latch.
 - At the crossings the duty bench fails at ss and -40 C (no nominal operating point) and reads 53.25 % at ss with the low resistor and capacitor spread (doc/crossings.md); those runs predate the CK latch and were not repeated.
 
 ## Planted fault
 
-tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Sign-off applies it to a copy, builds it with `make netlists` and expects the row duty_nominal_high to fail; it reruns the nominal runs at every corner, about half a minute each, rather than the 32 seeds. Applied to a copy of commit 8aac8ec, `tclsh bench/duty_tb.tcl -nominal tt` read 55.62 and 61.16 %, against 49.93 and 50.03 % without it (55.68 and 62.11 % on commit 9e2892b, before the latch). Applied to a copy of commit 240af9a, the whole duty bench at tt read 53.19 to 62.86 %, so duty_high fails with it too. The gate bench was not run with the fault.
+tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Sign-off applies it to a copy, builds it with `make netlists` and expects the row duty_nominal_high to fail; it reruns the nominal runs at every corner, about 20 s of CPU each, rather than the 32 seeds. Applied to a copy of commit 8aac8ec, `tclsh bench/duty_tb.tcl -nominal tt` read 55.62 and 61.16 %, against 49.93 and 50.03 % without it (55.68 and 62.11 % on commit 9e2892b, before the latch). Applied to a copy of commit 240af9a, the whole duty bench at tt read 53.19 to 62.86 %, so duty_high fails with it too. The gate bench was not run with the fault.
