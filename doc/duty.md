@@ -121,4 +121,4 @@ Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cel
 
 ## Planted fault
 
-tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Sign-off applies it to a copy, builds it with `make netlists` and expects the row duty_nominal_high to fail; it reruns the nominal runs at every corner, about 20 s of CPU each, rather than the 32 seeds. Applied to a copy of commit 8aac8ec, `tclsh bench/duty_tb.tcl -nominal tt` read 55.62 and 61.16 %, against 49.93 and 50.03 % without it (55.68 and 62.11 % on commit 9e2892b, before the latch). Applied to a copy of commit 240af9a, the whole duty bench at tt read 53.19 to 62.86 %, so duty_high fails with it too. The gate bench was not run with the fault.
+tests/faults/outbuf_pulldown_fingers.patch draws the output buffer's last NMOS with 3 fingers instead of 32. Sign-off applies it to a copy, builds it with `make netlists` and expects the row duty_nominal_high to fail; it reruns the nominal runs at every corner, about 20 s of CPU each, rather than the 32 seeds. Applied to a copy of commit fbfa62d, `tclsh bench/duty_tb.tcl -nominal tt` read 55.62 and 61.15 % in 17 s of CPU, where it kept both first runs. Applied to a copy of commit 8aac8ec, it read 55.62 and 61.16 %, against 49.93 and 50.03 % without it (55.68 and 62.11 % on commit 9e2892b, before the latch). Applied to a copy of commit 240af9a, the whole duty bench at tt read 53.19 to 62.86 %, so duty_high fails with it too. The gate bench was not run with the fault.
