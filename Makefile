@@ -48,6 +48,7 @@ test-unit:
 	tclsh tests/dco_noise_test.tcl
 	tclsh tests/ddlc_test.tcl
 	tclsh tests/tdc_codes_test.tcl
+	tclsh tests/loop_test.tcl
 
 # Loop filter testbench and d_cosim smoke run
 build/logic/lawtick_filter_tb.vvp: rtl/lawtick_filter.sv tb/lawtick_filter_tb.sv

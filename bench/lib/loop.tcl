@@ -13,11 +13,12 @@ namespace eval loop {
     # costs 500 time points at the 2 ps step
     variable fast_period 0.25e-9
     variable max_step 2e-12
-    variable coarse_step 40e-12
-    # Fine-step window about each reference edge of the settling deck: DIV
-    # meets CKREF within the TDC's range, and the samplers and the retiming
-    # flops settle within 300 ps of the edge
-    variable window_before 100e-12
+    variable coarse_step 100e-12
+    # Fine-step window about each rising and falling reference edge of the
+    # settling deck. At ss the reference buffer starts to move 30 ps before
+    # the edge and the TDC's sense amplifiers come to rest 310 ps after a
+    # falling one, both at 1 % of the supply in 10 ps (notes/loop-settling-windows.md).
+    variable window_before 60e-12
     variable window_after 300e-12
     variable sample_step 20e-12
     variable corner tt
@@ -213,6 +214,17 @@ proc loop::placed_delay {log placement ckref div} {
     return $delay
 }
 
+# Guess of the bias's reference tap and of the node that the bias regulates to it
+#
+# Both sit at the tap's share of the supply, 26.25k of 70k, less a few mV.
+# Without them source stepping with KLU ends with no operating point at ff
+# (notes/loop-ff-operating-point.md).
+proc loop::bias_nodeset {instance vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "loop: no supply for the bias guess ($vdd)" }
+    set level [format %.4g [expr {$vdd * 26.25 / 70.0}]]
+    return ".nodeset v($instance.vref)=$level v($instance.xbias.x)=$level"
+}
+
 # Deck of the whole transistor loop
 #
 # settings: reference (arguments of reference_source), script, trace, stop,
@@ -252,7 +264,8 @@ proc loop::transistor_deck {vvp settings} {
     # gmin and source stepping.
     set vdd_level [spice::vdd $corner]
     lappend lines [spice::tdc_nodeset xlawtick.xtdc $vdd_level] \
-        ".nodeset v(ref_in)=0 v(ckref)=0 v(div)=0 v(xlawtick.xdivider.a6b)=$vdd_level"
+        ".nodeset v(ref_in)=0 v(ckref)=0 v(div)=0 v(xlawtick.xdivider.a6b)=$vdd_level" \
+        [bias_nodeset xlawtick $vdd_level]
     set index 0
     foreach net [lrange $ports 0 end-3] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
@@ -290,11 +303,11 @@ proc loop::transistor_deck {vvp settings} {
 # TDC decks have it, by source stepping and then by gmin stepping. The
 # samplers' latch rails float while they track, and at ff the settling deck
 # finds no operating point with 10 GOhm or none. Each setting names the
-# linear solver too. At ff the whole transistor deck finds no operating point
-# by source stepping with KLU, with 1 GOhm or 100 MOhm, and finds it with the
-# default solver (Sparse 1.3; doc/notes/loop-ff-operating-point.md). That run then takes about a fifth
-# longer. Source stepping is tried before gmin stepping, which takes minutes
-# to fail there.
+# linear solver too. The default solver (Sparse 1.3) stays in the list for a
+# deck whose operating point KLU misses: the whole transistor deck at ff did
+# until it had the bias guess of bias_nodeset, and a run on the default solver
+# takes about a tenth longer (doc/notes/loop-ff-operating-point.md). Source
+# stepping is tried before gmin stepping, which takes minutes to fail there.
 proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
     file mkdir $dir
     foreach path $copies { file copy -force $path $dir }

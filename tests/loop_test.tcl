@@ -1,0 +1,97 @@
+#!/usr/bin/env tclsh
+# Loop deck tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench lib loop.tcl]
+configure -verbose {pass error}
+
+proc progress {message} {
+    puts "loop_test: $message"
+    flush stdout
+}
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+set run_dir [file join $loop::root build work loop_test]
+file mkdir $run_dir
+
+# Bias guess
+progress "bias guess"
+test bias-nodeset-level "both nodes sit at 26.25 / 70 of the supply" -body {
+    regexp {^\.nodeset v\(x\.vref\)=(\S+) v\(x\.xbias\.x\)=(\S+)$} [loop::bias_nodeset x 0.7] -> vref x
+    list [near $vref 0.2625 1e-4] [near $x 0.2625 1e-4]
+} -result {1 1}
+
+test bias-nodeset-supply "the guess follows the supply" -body {
+    regexp {vref\)=(\S+)} [loop::bias_nodeset xlawtick 0.735] -> level
+    near $level 0.2756 1e-4
+} -result 1
+
+test bias-nodeset-garbled "a missing or garbled supply fails" -body {
+    list [catch {loop::bias_nodeset x ""}] [catch {loop::bias_nodeset x 0.7V}] [catch {loop::bias_nodeset x 0}]
+} -result {1 1 1}
+
+# Step bound of the settling deck
+# A resistor deck with the bound alone: every step inside a window about a
+# rising or falling reference edge must be the fine one, and the step must
+# grow between windows.
+progress "compiling the step bound"
+set helpers [loop::compile_helpers [file join $run_dir va]]
+set tref0 5e-9
+set stop 21e-9
+set dir [file join $run_dir step]
+file mkdir $dir
+set handle [open [file join $dir step.sp] w]
+puts $handle [join [list "Step bound test" "V1 a 0 pwl(0 0 1n 1)" "R1 a b 1k" "C1 b 0 1f" \
+    [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g" \
+        [expr {$tref0 - $loop::window_before}] $tref0 $loop::reference_period $loop::window_before \
+        $loop::window_after $loop::max_step $loop::coarse_step] \
+    "Nstep step_node step_bound" ".control" \
+    [format "tran %.6g %.6g 0 %.6g" $loop::sample_step $stop $loop::coarse_step] \
+    "wrdata step.txt v(b)" "echo analysis_done" "quit" ".endc" ".end"] \n]
+close $handle
+progress "running the step bound deck"
+spice::run $dir step.sp "" $helpers
+set times {}
+set handle [open [file join $dir step.txt]]
+foreach line [split [read $handle] \n] {
+    if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} { lappend times [lindex $line 0] }
+}
+close $handle
+
+proc in_window {a b} {
+    global tref0 stop
+    set half [expr {$loop::reference_period / 2.0}]
+    for {set edge $tref0} {$edge < $stop} {set edge [expr {$edge + $half}]} {
+        if {$a >= $edge - $loop::window_before && $b <= $edge + $loop::window_after} { return 1 }
+    }
+    return 0
+}
+
+test step-windows "steps within every window are the fine step" -body {
+    set inside 0
+    set worst 0.0
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        if {$a < $tref0 - $loop::window_before || ![in_window $a $b]} continue
+        incr inside
+        set worst [expr {max($worst, $b - $a)}]
+    }
+    list [expr {$inside > 0.9 * 8 * ($loop::window_before + $loop::window_after) / $loop::max_step}] \
+        [expr {$worst <= 1.001 * $loop::max_step}]
+} -result {1 1}
+
+test step-between "the step grows to the coarse one between windows" -body {
+    set largest 0.0
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        if {$a > $tref0} { set largest [expr {max($largest, $b - $a)}] }
+    }
+    near $largest $loop::coarse_step [expr {0.01 * $loop::coarse_step}]
+} -result 1
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "loop: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
