@@ -66,7 +66,7 @@ From the sign-off run of `.ci/run` on a clean clone of commit f0776e0 with an em
 | transistor run: CPU, time points | 1123 s, 38,895 | 1111 s, 38,921 | 1320 s, 38,904 |
 | whole bench CPU | 1867 s | 1879 s | 2236 s |
 
-The power row of the specification reads tt only. At tt the settling run sits at fine 448 and 449, with the TDC reading 5 and 6, for about 30 cycles, because the running DCO's carry into 448 steps down (notes/dco-fine-steps-in-situ.md), which the model now carries. Its drift of 4.48 ps is within the row's 8 ps, with less in hand than at the other corners. At ff the transistor run's operating point comes from the default solver, because KLU finds none there (notes/loop-ff-operating-point.md).
+The power row of the specification reads tt only. At tt the settling run sits at fine 448 and 449, with the TDC reading 5 and 6, for about 30 cycles, because the running DCO's carry into 448 steps down (notes/dco-fine-steps-in-situ.md), which the model now carries. Its drift of 4.48 ps is within the row's 8 ps, with less in hand than at the other corners. At ff the transistor run's operating point came from the default solver, because KLU found none there. Since commit 92b0da3 the transistor deck guesses the bias's reference tap, and KLU finds the operating point at ff too (notes/loop-ff-operating-point.md).
 
 Before the latch, on commit 6395141 and with KLU at 100 MOhm, the tworun bench at ff read a drift of 0.021 ps, a spread of 3.089 ps, 0 count and 0 sign errors, 4.10 % against the model and 1.972 mW, in 1630 s of CPU. The CI run of commit dbe2175, with the section IV comparator before the latch, read 14.31 % against the model at tt and 16.18 % at ss, and found no operating point at ff.
 
@@ -92,8 +92,29 @@ The benches add up to 11,388 s. The three planted faults, which rerun the benche
 
 ## Time step
 
-FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 100 ps before to 300 ps after every rising and falling reference edge, and lets it grow to 40 ps between them, from 100 ps before the edge on which DCO_EN rises. DIV meets CKREF within the TDC's range of that window, and the samplers and retiming flops settle within 300 ps of an edge. Before that edge the reference edges come every 0.25 ns and the step stays at 2 ps. The window's edge grid moves with the stretch when the run resumes, and DIV stays within the window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps once it runs; a larger bound before DCO_EN rises stopped the runs (notes/loop-timestep-stall.md).
+FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 60 ps before to 300 ps after every rising and falling reference edge, and lets it grow to 100 ps between them, from 60 ps before the edge on which DCO_EN rises. DIV meets CKREF within the TDC's range of that window. At ss the reference buffer starts to move 30 ps before an edge and the TDC's sense amplifiers come to rest 308 ps after a falling one (notes/loop-settling-windows.md). Before that edge the reference edges come every 0.25 ns and the step stays at 2 ps. The window's edge grid moves with the stretch when the run resumes, and DIV stays within the window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps once it runs; a larger bound before DCO_EN rises stopped the runs (notes/loop-timestep-stall.md).
 
+
+## Cost of the tworun bench
+
+The settling run's windows were narrowed and the transistor deck's operating point at ff moved to KLU on commit 92b0da3 (notes/loop-settling-windows.md, notes/loop-ff-operating-point.md). The table compares runs of `signoff sim signoff/lawtick.toml tworun --corner C` on that commit, the three corners at once beside other simulations (load average about 8 on 8 cores), with CI's run of commit 87ff660, which had the machine to itself. Schematic netlists with wire load; Newton iterations include the operating point.
+
+| Count | tt | ss | ff |
+|---|---|---|---|
+| settling run: time points | 37,764 to 32,713 | 37,763 to 32,712 | 37,702 to 32,651 |
+| settling run: Newton iterations | 100,629 to 91,327 | 103,352 to 94,356 | 99,008 to 89,659 |
+| transistor run: time points | 38,895, unchanged | 38,921, unchanged | 38,904, unchanged |
+| transistor run: Newton iterations | 133,063 to 133,067 | 128,874 to 128,872 | 137,482 to 134,093 |
+| transistor run: settings tried for the operating point | 1, KLU | 1, KLU | 6, the last on the default solver, to 1, KLU |
+| settling run: CPU | 388 to 486 s | 390 to 506 s | 386 to 413 s |
+| transistor run: CPU | 975 to 1223 s | 953 to 1214 s | 1076 to 1245 s |
+| whole bench: CPU | 1559 to 1970 s | 1520 to 1945 s | 1790 to 1927 s |
+
+The CPU seconds of the new runs are not comparable with CI's, because the transistor run, unchanged at tt and ss to the iteration, took a quarter more CPU under that load. Under the same load the transistor run at ff now costs what it costs at tt (1245 s against 1223 s), where in CI it took a tenth more. The settling decks of CI's run at tt, the old windows beside the new, took 464 s and 429 s of user CPU at once on the same machine, 8 % less. From the counts and CI's own times, the cuts should save about 30 s a corner in the settling run and, at ff, about 225 s more in the transistor run's operating point and solver, some 315 s of the bench's 4869 s in CI. That is an estimate, because CI was not rerun.
+
+Every figure of the bench is CI's at tt and ss in its printed digits, except the offset while held at tt (0.6124 against 0.6126 MHz). At ff the settling run is unchanged, and the transistor run on KLU moved DIV's edges by 0.06 to 0.22 ps against the default solver's from the first clean edge on. That moved the offset while held from 0.848 to 0.866 MHz, the step from 5.99 to 5.96 tau and the model agreement from 6.26 to 5.75 %. Count and sign errors (0, 0 over 8 judged cycles), power (1.971 mW), drift and spread are unchanged.
+
+The transistor run is 77.5 ns of the whole deck at 2 ps, 38,900 points that hold the preset's three cycles and the 12 cycles after the first correction, and it is three fifths of the bench at every corner. The bench cannot come near 3600 s over the three corners while that run keeps its cycles and its step.
 
 ## Whole loop and pulling run
 

@@ -25,3 +25,16 @@ Two of the four runs at each corner did nothing but find where DIV lands before 
 Runs by hand of the tworun bench on this machine, one folder a corner, three corners at once: 1314 / 1277 / 1327 s of CPU at tt / ss / ff, against 2276 s at tt for the bench before these changes (run alone beside two other benches). The settling run took 334 / 346 / 333 s and the transistor run 875 / 836 / 890 s (38,900 time points). With the code held 20 codes off at tt (`make pulling`), DIV drifted -25.429 ps a cycle against -25.516 ps that G predicts, with a ripple of 0.429 ps, so the earlier DCO start leaves no pulling.
 
 In CI's run of commit e7688ba (a clean clone, 8 cores) the tworun bench took 1424 / 1383 / 1455 s at tt / ss / ff, 71 min in all against 142 min in the CI run of commit e3456a0, and the whole run took 140 min of CPU (8,104 s user plus 316 s sys) and 32.7 min of wall time. The run was not repeated on 2 cores.
+
+## Second cut
+
+CI's run of commit 87ff660 still spent 4869 s of CPU on the tworun bench over the three corners. Two cuts were kept (commit 92b0da3):
+
+- The settling run's fine-step window starts 60 ps before each reference edge instead of 100 ps, and the step grows to 100 ps between windows instead of 40 ps. That saves 13 % of the run's time points and 9 % of its Newton iterations at every corner, with the same edge errors within 1 fs (notes/loop-settling-windows.md).
+- The transistor deck guesses the bias's reference tap, so KLU finds its operating point at ff with the first setting, where it went through five failed settings to the default solver (notes/loop-ff-operating-point.md).
+
+These were looked at and left:
+
+- The settling run's 62 cycles after the compared edge stay, because at tt the loop still wanders by 8 ps in the first of the two windows of 20 cycles.
+- The preset search and the fine weights already share their DCO runs: a fine weight's code that the search measured is not run again. No other block deck of the bench repeats one.
+- The transistor run is 38,900 points at 2 ps that hold the preset's three cycles and the 12 cycles after the first correction, about 975 s a corner in CI. It is unchanged, so the bench stays well above 3600 s over the three corners.

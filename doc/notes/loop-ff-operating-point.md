@@ -39,3 +39,25 @@ With the set-reset latch that CK now comes from (commit 8aac8ec, doc/notes/duty-
 | KLU, 1 GOhm, the same deck at tt and at ss | converges |
 
 The linear solver, not the shunt, decides it here. The two solvers choose and reuse their pivots differently; why KLU's Newton steps fail on this deck was not found. Each setting of loop::run_deck now names the solver: KLU with 1 GOhm first, then the default solver with 1 GOhm, then both with 100 MOhm, then gmin stepping. tt and ss keep KLU with 1 GOhm, as before. A run on the default solver takes about a fifth longer (notes/loop-cpu.md).
+
+## KLU again, with a guess of the bias
+
+In CI's run of commit 87ff660 the transistor run at ff went through five settings before the default solver with gmin stepping found its operating point, and its transient took 1076 s against 975 s at tt with KLU. On an operating-point copy of that deck (build/signoff/lawtick/spec/tworun/ff/tworun/transistor/closed/loop.sp):
+
+| Change | Result at ff |
+|---|---|
+| KLU, 1 GOhm, source stepping | fails, then grinds in the transient operating point |
+| default solver, 1 GOhm, source stepping | fails the same way |
+| default solver, 1 GOhm, gmin then source stepping | converges, 36 s |
+| KLU, every node guessed from the operating point at tt (710 nodes) | converges at once, 12 iterations |
+| KLU, the TDC's nodes alone, or the latches alone (retime flops, sense amplifiers, divider latches) | fails |
+| KLU, the DCO's, the divider's or the output gate's nodes alone | fails |
+| KLU, the bias's 11 nodes | converges by source stepping |
+| KLU, VREF alone, or VREF and the bias amplifier's input X | converges by source stepping, 466 iterations, 3.7 s |
+| KLU, X alone, or VBP and VBPI | fails |
+
+VREF is the tap of the bias's resistor divider on its 2 pF capacitor, and the bias amplifier regulates X to it. The solver's warnings named the TDC's sense amplifiers and retime flops, which were not the nodes that decided it. With the guess the operating point is the default solver's: no node of the deck differs by more than 0.06 mV.
+
+The whole transistor deck now guesses VREF and X at the divider's share of the supply (26.25k of 70k, loop::bias_nodeset), and KLU with 1 GOhm, the first setting of loop::run_deck, finds the operating point at ff as at tt and ss. The default solver stays in the list of settings for a deck that KLU still misses.
+
+`signoff sim signoff/lawtick.toml tworun --corner ff` on commit 92b0da3 took the operating point with the first setting and ran the transistor deck on KLU in 133,627 transient iterations against 133,620 on the default solver in CI's run of commit 87ff660. DIV's edges moved by 0.06 to 0.22 ps from the first clean edge on, which is the two solvers' numerical difference on this deck (the operating points agree within 0.06 mV, and a bias node behind the 50 us filter keeps such a difference through the run). The offset while held moved from 0.848 to 0.866 MHz, and with it the model agreement from 6.26 to 5.75 %. Count and sign errors, power, drift and spread did not change (doc/loop.md, cost of the tworun bench).
