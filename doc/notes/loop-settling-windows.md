@@ -31,4 +31,4 @@ Stretch, drift and spread are unchanged in the last digit at every corner. Run s
 
 ## Cycles after the compared edge
 
-The two windows of 20 cycles at the end of the run must sit on a settled loop. At tt in CI's run the edge error wandered between 13 and 17 ps up to cycle 69 and fell to 8 ps by cycle 75, inside the first window. The settling run keeps its 62 cycles after the compared edge, because a shorter run would move the windows onto that wander and change the drift by more than the figures' 0.5 ps.
+The two windows of 20 cycles at the end of the run must sit on a settled loop. At tt in CI's run the edge error wandered between 13 and 17 ps up to cycle 69 and fell to 8 ps by cycle 75, inside the first window. A shorter run would move the windows onto that wander. CI's edge errors cut 5 cycles early give a drift of 2.790 ps at tt against 4.482 ps, and cut 10 cycles early 1.217 ps at tt and 0.538 ps at ss against 0.094 ps, so the settling run keeps its 62 cycles after the compared edge.
