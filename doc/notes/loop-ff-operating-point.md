@@ -60,4 +60,4 @@ VREF is the tap of the bias's resistor divider on its 2 pF capacitor, and the bi
 
 The whole transistor deck now guesses VREF and X at the divider's share of the supply (26.25k of 70k, loop::bias_nodeset), and KLU with 1 GOhm, the first setting of loop::run_deck, finds the operating point at ff as at tt and ss. The default solver stays in the list of settings for a deck that KLU still misses.
 
-`signoff sim signoff/lawtick.toml tworun --corner ff` on commit 92b0da3 took the operating point with the first setting and ran the transistor deck on KLU in 133,627 transient iterations against 133,620 on the default solver in CI's run of commit 87ff660. DIV's edges moved by 0.06 to 0.22 ps from the first clean edge on, which is the two solvers' numerical difference on this deck (the operating points agree within 0.06 mV, and a bias node behind the 50 us filter keeps such a difference through the run). The offset while held moved from 0.848 to 0.866 MHz, and with it the model agreement from 6.26 to 5.75 %. Count and sign errors, power, drift and spread did not change (doc/loop.md, cost of the tworun bench).
+`signoff sim signoff/lawtick.toml tworun --corner ff` on commit 92b0da3 took the operating point with the first setting and ran the transistor deck on KLU in 133,627 transient iterations against 133,620 on the default solver in CI's run of commit 87ff660. DIV's edges moved by 0.06 to 0.22 ps from the first clean edge on. The same deck with the guess on the default solver, run to 35.5 ns, put every DIV edge within 0.023 ps of CI's and set the same stretch (195.997 ps, against 196.017 ps on KLU), so the linear solver of the transient, not the operating point, moves the edges by that much. The offset while held moved from 0.848 to 0.866 MHz, and with it the model agreement from 6.26 to 5.75 %. Count and sign errors, power, drift and spread did not change (doc/loop.md, cost of the tworun bench).
