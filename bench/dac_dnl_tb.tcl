@@ -44,7 +44,7 @@ proc deck {seed} {
         lappend pins fine$k
     }
     lappend lines "Xidac [join $pins] vbp iout vdd 0 idac" "Vdrain iout 0 $drain"
-    lappend lines ".options @SETTINGS@" ".control" "op" "let output_bottom = i(vdrain)" "print output_bottom"
+    lappend lines ".options @SETTINGS@" ".control" "@OPTRAN@" "op" "let output_bottom = i(vdrain)" "print output_bottom"
     foreach switch [dco::fine_switches] {
         lappend lines "let leak_$switch = -@n.xidac.$switch\[ids\]" "print leak_$switch"
     }

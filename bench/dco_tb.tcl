@@ -11,13 +11,21 @@ file mkdir $dir
 puts "dco: corner $corner, vdd $vdd V, run folder $dir"
 set target 3.0e9
 set began [clock milliseconds]
+set measured [dict create]
 
+# Run one code, or reuse its result when the same code was run before
+#
+# The lock code is also one of the codes either side of the unary carry.
 proc run_code {band fine {enable_at ""}} {
-    global dir corner
-    if {[catch {dco::measure_code $dir $band $fine $corner $enable_at} result]} {
+    global dir corner measured
+    set key [list $band $fine $enable_at]
+    if {[dict exists $measured $key]} {
+        set result [dict get $measured $key]
+    } elseif {[catch {dco::measure_code $dir $band $fine $corner $enable_at} result]} {
         puts stderr "dco: band $band fine $fine: $result"
         exit 1
     }
+    dict set measured $key $result
     puts [format "dco: band %2d fine %3d: %.4f GHz, ideal %.4f GHz, duty %.2f %%" $band $fine \
         [expr {[dict get $result frequency] / 1e9}] [expr {[dict get $result ideal] / 1e9}] \
         [dict get $result duty]]
@@ -79,7 +87,7 @@ foreach result $runs {
     lappend capacitance [dict get $result capacitance]
 }
 set td [dco::fit_td $pairs]
-puts "dco: [llength $runs] runs took [expr {([clock milliseconds] - $began) / 1000}] s"
+puts "dco: [llength $runs] runs of [dict size $measured] decks took [expr {([clock milliseconds] - $began) / 1000}] s"
 
 puts [format "f_min_ghz = %.4f" [expr {$f_min / 1e9}]]
 puts [format "f_max_ghz = %.4f" [expr {$f_max / 1e9}]]

@@ -129,6 +129,25 @@ test deck-fine-garbled "a fine code that is not a number fails" -body {
     dco::deck tt 14 5x2 1e-9
 } -returnCodes error -match glob -result {*out of range*}
 
+# Transient operating point turned off
+test optran-source "source stepping alone keeps gmin stepping off" -body {
+    dco::optran_off {rshunt=1e10 gminsteps=0}
+} -result {optran 1 0 1 0 1n 0}
+
+test optran-gmin "a setting without gminsteps=0 keeps gmin stepping on" -body {
+    dco::optran_off {rshunt=1e9}
+} -result {optran 1 1 1 0 1n 0}
+
+test optran-deck "the deck asks for the command ahead of the run" -setup {
+    set env(SIGNOFF_HEADER) /dev/null
+    set env(SIGNOFF_NETLIST) /dev/null
+} -body {
+    set lines [split [dco::deck tt 5 515 1e-9] \n]
+    expr {[lsearch -exact $lines @OPTRAN@] >= 0 && [lsearch -exact $lines @OPTRAN@] < [lsearch -exact $lines run]}
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+} -result 1
+
 # DAC currents from cell currents
 # Ideal cells of one LSB a fin, with a leak of 0.01 LSB on every off cell
 proc ideal_values {lsb {changes {}}} {

@@ -15,18 +15,32 @@ namespace eval dco {
 }
 
 # Run a deck written by a script, with each operating-point setting in turn
+#
+# The setting goes in place of @SETTINGS@, and a command that turns off the
+# transient operating point in place of @OPTRAN@.
 proc dco::run_deck {dir name script} {
     variable settings
     set failures {}
     foreach setting $settings {
         set deck [file join $dir $name]
         set handle [open $deck w]
-        puts $handle [string map [list @SETTINGS@ $setting] [uplevel 1 $script]]
+        puts $handle [string map [list @SETTINGS@ $setting @OPTRAN@ [optran_off $setting]] [uplevel 1 $script]]
         close $handle
         if {![catch {spice::run $dir $deck} log]} { return $log }
         lappend failures "$setting: $log"
     }
     error "dco: $name failed with every setting: [join $failures {; }]"
+}
+
+# Command that turns off ngspice's transient operating point for a setting
+#
+# That last fallback never found an operating point in these decks, and at ff
+# it spent up to 40 s on each failed setting before the next one was tried
+# (doc/notes/dco-operating-point.md). The command's first three flags replace
+# noopiter, gminsteps and srcsteps, so they restate the setting's own.
+proc dco::optran_off {setting} {
+    set gmin_stepping [expr {[lsearch -exact $setting gminsteps=0] < 0}]
+    return "optran 1 $gmin_stepping 1 0 1n 0"
 }
 
 # Rough frequency of a code at tt, used only to size a run
@@ -80,9 +94,9 @@ proc dco::deck {corner band fine stop {enable_at ""}} {
     # run_deck puts the operating-point settings in place of @SETTINGS@.
     lappend lines "" ".options method=trap @SETTINGS@"
     lappend lines ".tran 1p [format %g $stop] 0 2p"
-    lappend lines ".control" "save all @n.xdco.xcore.ncas\[ids\]" "run"
+    lappend lines ".control" "@OPTRAN@" "save all @n.xdco.xcore.ncas\[ids\]" "run"
     lappend lines "wrdata dco.txt v(ck) v(xdco.V1) v(vref) i(vdd) @n.xdco.xcore.ncas\[ids\]"
-    lappend lines "echo analysis_done" ".endc" ".end"
+    lappend lines "rusage totiter traniter tranpoints" "echo analysis_done" ".endc" ".end"
     return [join $lines \n]
 }
 
