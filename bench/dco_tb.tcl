@@ -62,8 +62,8 @@ if {[llength $found]} {
     # Steps across the unary carry nearest the lock code, in the running DCO
     set carry_codes [dco::carry_codes $fine]
     set carry_frequencies {}
-    foreach code $carry_codes {
-        set result [run_code $band $code]
+    foreach carry $carry_codes {
+        set result [run_code $band $carry]
         lappend runs $result
         lappend carry_frequencies [dict get $result frequency]
     }

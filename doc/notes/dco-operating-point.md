@@ -15,3 +15,5 @@ Every DCO deck and bench/vref_tb.tcl set `rshunt=1e10 gminsteps=0`. gminsteps=0 
 ## Band 14, fine 0, at ff with the steered DAC
 
 With the fine sources steered to VSS, the CI run's DCO bench at ff stopped at band 14, fine 0 with "Transient op failed, timestep too small" under both settings above. The same deck ran to its end with 1 GOhm shunts (`rshunt=1e9`, with and without gminsteps=0), as the loop decks use, so the DCO decks now try those two settings after the two above. 1 GOhm carries at most 0.74 nA a node, under 3 % of one fine LSB at ss.
+
+A failed setting stops after its own stepping, without ngspice's transient operating point, which never converged these decks and cost up to 40 s a setting at ff (doc/notes/dco-transient-op-fallback.md).
