@@ -15,8 +15,8 @@ set measured [dict create]
 
 # Run one code, or reuse its result when the same code was run before
 #
-# A code can come up twice: at tt the Kdco code below the 3.0 GHz code is
-# also a carry code.
+# At tt the Kdco code below the 3.0 GHz code is also a carry code, and it
+# runs once.
 proc run_code {band fine {enable_at ""}} {
     global dir corner measured
     set key [list $band $fine $enable_at]

@@ -265,13 +265,32 @@ bench/ddlc_tb.tcl (`make ddlc CORNER=tt`) measures the comparator. Its trip deck
 | ddlc f_3ghz_ghz, td_3ghz_ps, duty_3ghz_pct, power_3ghz_mw | the DCO at the code nearest 3.0 GHz, and the comparator's own supply power |
 | ddlc f_1p5ghz_ghz, td_1p5ghz_ps, duty_1p5ghz_pct, power_1p5ghz_mw | the same at the code nearest 1.5 GHz |
 
-bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed seeds (1 to 32). Each seed is a deck of vref_bias and the idac at band 14 with IOUT held at 0.45 V, where the idac's devices draw their threshold shifts. Because the drain is held, the cells do not interact, so the bench takes operating points at codes 0 and 1023 only, reads every fine cell's output-switch current in both, and builds the output at each code from them (doc/notes/dac-dnl-operating-point.md). The LSB of each seed comes from its own end points, and the DNL is taken at every code from 64 to 960, the codes that lock can reach (see Lock range). It prints the lowest and highest DNL with the seed and code that gave them, and the spread of the LSB, and fails on a missing or garbled current or on cells that do not add up to the output. It takes about 35 s at tt.
+bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed seeds (1 to 32). Each seed is a deck of vref_bias and the idac at band 14 with IOUT held at 0.45 V, where the idac's devices draw their threshold shifts. Because the drain is held, the cells do not interact, so the bench takes operating points at codes 0 and 1023 only, reads every fine cell's output-switch current in both, and builds the output at each code from them (doc/notes/dac-dnl-operating-point.md). The LSB of each seed comes from its own end points, and the DNL is taken at every code from 64 to 960, the codes that lock can reach (see Lock range). It prints the lowest and highest DNL with the seed and code that gave them, and the spread of the LSB, and fails on a missing or garbled current or on cells that do not add up to the output. It takes about 15 s of CPU at tt and ss and about 40 s at ff (see CPU of the benches).
 
 | Figure | Meaning |
 |---|---|
 | dac_dnl.dnl_min_lsb, dnl_min_seed, dnl_min_code | most negative DNL over the seeds and codes, and where |
 | dac_dnl.dnl_max_lsb, dnl_max_seed, dnl_max_code | most positive DNL, and where |
 | dac_dnl.lsb_min_na, lsb_max_na | spread of the fine LSB over the seeds |
+
+## CPU of the benches
+
+The table compares the CI run of commit 87ff660, which had the machine to itself, with `signoff sim signoff/lawtick.toml BENCH --corner C` on commit 88f5bf3 (the DCO bench at tt on b5115e6, which differs only in a comment; schematic netlists with wire load), run one corner after another on a machine shared with about seven other simulations. The load alone raised the CPU of the same work by about 10 % (tt and ss, below). Time points and Newton iterations are summed over the DCO decks' transient runs, from `rusage` in each deck's log, and for the CI run from the rows of its waveform files. A failed setting is one operating-point setting of dco::run_deck that failed before the next one was tried.
+
+| Bench | Corner | CPU before | CPU after | Decks before, after | Failed settings | Time points before, after | Newton iterations after |
+|---|---|---|---|---|---|---|---|
+| dco | tt | 535 s | 594 s | 71, 70 | 0 | 97,547, 96,223 | 315,261 |
+| dco | ss | 503 s | 555 s | 71, 71 | 0 | 95,335, 95,335 | 301,438 |
+| dco | ff | 871 s | 835 s | 71, 71 | 53 | 100,410, 100,410 | 388,852 |
+| dac_dnl | tt | 15 s | 19 s | 32, 32 | 0 | | |
+| dac_dnl | ss | 14 s | 21 s | 32, 32 | 0 | | |
+| dac_dnl | ff | 167 s | 39 s | 32, 32 | 5 | | |
+
+Two changes were made. ngspice's transient operating point is turned off in both benches' decks, so a failed setting at ff gives up after about 1.4 s instead of up to 40 s (doc/notes/dco-transient-op-fallback.md). The DCO bench runs each code once, which saves one deck at tt, where the Kdco code below the 3.0 GHz code is also a carry code. Every deck converges with the same setting as before, and every DCO waveform file is byte-identical to the CI run's at all three corners, as are the DAC DNL bench's per-seed lines. The figures are therefore unchanged, except that dco.fine_3ghz and dco.position_3ghz_pct now give the interpolated code (462.5, 479.4 and 477.7 at tt, ss and ff). Before, the carry loop overwrote that code, and both figures gave the top carry code, 449, at every corner.
+
+At ff most of the remaining excess over tt is in the 15 decks that converge with gmin stepping (about 51,000 more operating-point iterations than at tt) and in 4 % more time points, because the runs are sized from the tt frequencies.
+
+The DCO bench measures every CK rising edge after the first up to the end of the run, so the run does not go on past what is measured by more than the last part of a period. That part is 3.9 % of the simulated time at tt, 4.9 % at ss and 3.4 % at ff, from the CI run's waveforms. Ending a run from the .control block with `stop` and `resume` does not keep the waveform, because ngspice restarts with a small step after the stop. Measuring four whole periods after the first, at every corner, would cut the simulated time by 25 % at tt and 42 % at ff. On the CI run's waveforms it moves the frequency by up to 1.0e-4 at tt and 3.4e-4 at ff, the duty by up to 6.5e-4 and the power by up to 8.2e-4, and the carry DNL with the frequency (a shift of 1e-4 at 3.0 GHz is about 0.35 LSB at tt). That change has not been made.
 
 ## Mismatch
 

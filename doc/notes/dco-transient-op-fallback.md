@@ -12,7 +12,7 @@ When source stepping fails, ngspice-45 goes on to a transient operating point (o
 
 The DCO deck (dco::deck) and the DAC DNL deck turn optran off in their .control block ahead of the analysis, with `optran 1 G 1 0 1n 0`, where the step of 0 turns it off. The command's first three flags replace noopiter, gminsteps and srcsteps, so run_deck writes the setting's own: G is 0 with gminsteps=0 and 1 otherwise. A failed setting now gives up after about 1.4 s of source stepping, and the next setting starts.
 
-Every deck still converges with the setting it took before, along the same path, so the waveforms are unchanged. The check was `cmp` of each deck's dco.txt against the CI run's file at all three corners, and a diff of the DAC DNL bench's per-seed lines at ff (doc/dco.md, CPU of the benches).
+Every deck still converges with the setting it took before, along the same path, so the waveforms are unchanged. The check was `cmp` of each deck's dco.txt against the CI run's file at all three corners, a diff of the DAC DNL bench's per-seed lines at all three corners, and `cmp` of six decks of the model and two-run benches (ff band 6 at fine 320, 474 and 526, tt band 12 at fine 414, ss band 19 at fine 626, and the model bench's cold drift deck at ss, band 19 at fine 512, which needs the second setting). The CPU before and after is in doc/dco.md, CPU of the benches.
 
 ## What did not work
 
