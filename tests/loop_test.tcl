@@ -34,9 +34,10 @@ test bias-nodeset-garbled "a missing or garbled supply fails" -body {
 } -result {1 1 1}
 
 # Step bound of the settling deck
-# A resistor deck with the bound alone: every step inside a window about a
-# rising or falling reference edge must be the fine one, and the step must
-# grow between windows.
+# A resistor deck with the bound alone: every step from the start of a window
+# about a rising or falling reference edge to its hold must be the fine one,
+# the step may grow no faster than the window's growth in its tail, and it
+# must grow between windows.
 progress "compiling the step bound"
 set helpers [loop::compile_helpers [file join $run_dir va]]
 set tref0 5e-9
@@ -45,9 +46,9 @@ set dir [file join $run_dir step]
 file mkdir $dir
 set handle [open [file join $dir step.sp] w]
 puts $handle [join [list "Step bound test" "V1 a 0 pwl(0 0 1n 1)" "R1 a b 1k" "C1 b 0 1f" \
-    [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g" \
+    [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g hold=%.6g growth=%.6g" \
         [expr {$tref0 - $loop::window_before}] $tref0 $loop::reference_period $loop::window_before \
-        $loop::window_after $loop::max_step $loop::coarse_step] \
+        $loop::window_after $loop::max_step $loop::coarse_step $loop::window_hold $loop::window_growth] \
     "Nstep step_node step_bound" ".control" \
     [format "tran %.6g %.6g 0 %.6g" $loop::sample_step $stop $loop::coarse_step] \
     "wrdata step.txt v(b)" "echo analysis_done" "quit" ".endc" ".end"] \n]
@@ -65,9 +66,21 @@ proc in_window {a b} {
     global tref0 stop
     set half [expr {$loop::reference_period / 2.0}]
     for {set edge $tref0} {$edge < $stop} {set edge [expr {$edge + $half}]} {
-        if {$a >= $edge - $loop::window_before && $b <= $edge + $loop::window_after} { return 1 }
+        if {$a >= $edge - $loop::window_before && $b <= $edge + $loop::window_hold} { return 1 }
     }
     return 0
+}
+
+# Time since the last edge when a step starts in a window's tail, else empty
+proc in_tail {a b} {
+    global tref0 stop
+    set half [expr {$loop::reference_period / 2.0}]
+    for {set edge $tref0} {$edge < $stop} {set edge [expr {$edge + $half}]} {
+        if {$a >= $edge + $loop::window_hold && $b <= $edge + $loop::window_after} {
+            return [expr {$a - $edge}]
+        }
+    }
+    return ""
 }
 
 test step-windows "steps within every window are the fine step" -body {
@@ -78,8 +91,21 @@ test step-windows "steps within every window are the fine step" -body {
         incr inside
         set worst [expr {max($worst, $b - $a)}]
     }
-    list [expr {$inside > 0.9 * 8 * ($loop::window_before + $loop::window_after) / $loop::max_step}] \
+    list [expr {$inside > 0.9 * 8 * ($loop::window_before + $loop::window_hold) / $loop::max_step}] \
         [expr {$worst <= 1.001 * $loop::max_step}]
+} -result {1 1}
+
+test step-tail "steps in a window's tail grow, no faster than the growth" -body {
+    set largest 0.0
+    set excess 0.0
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        set since [in_tail $a $b]
+        if {$since eq ""} continue
+        set bound [expr {$loop::max_step + $loop::window_growth * ($since - $loop::window_hold)}]
+        set largest [expr {max($largest, $b - $a)}]
+        set excess [expr {max($excess, ($b - $a) - 1.001 * $bound)}]
+    }
+    list [expr {$largest > 1.5 * $loop::max_step}] [expr {$excess <= 0.0}]
 } -result {1 1}
 
 test step-between "the step grows to the coarse one between windows" -body {

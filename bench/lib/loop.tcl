@@ -20,6 +20,9 @@ namespace eval loop {
     # falling one, both at 1 % of the supply in 10 ps (notes/loop-settling-windows.md).
     variable window_before 60e-12
     variable window_after 300e-12
+    # Step growth in the tail of each window, from hold after the edge on
+    variable window_hold 150e-12
+    variable window_growth 0.02
     variable sample_step 20e-12
     variable corner tt
 
@@ -356,6 +359,8 @@ proc loop::settling_deck {vvp settings} {
     variable coarse_step
     variable window_before
     variable window_after
+    variable window_hold
+    variable window_growth
     variable reference_period
     variable sample_step
     dict with settings {}
@@ -379,8 +384,9 @@ proc loop::settling_deck {vvp settings} {
     set slow [lindex $edges end]
     set tref0 [expr {$slow - $reference_period * floor(($slow - $coarse_from) / $reference_period)}]
     lappend lines "* Time step" \
-        [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g" \
-            $coarse_from $tref0 $reference_period $window_before $window_after $max_step $coarse_step] \
+        [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g hold=%.6g growth=%.6g" \
+            $coarse_from $tref0 $reference_period $window_before $window_after $max_step $coarse_step \
+            $window_hold $window_growth] \
         "Nstep step_node step_bound" ""
 
     # Divider output stage, reference buffer and TDC

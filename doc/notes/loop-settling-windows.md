@@ -32,3 +32,16 @@ Stretch, drift and spread are unchanged in the last digit at every corner. Run s
 ## Cycles after the compared edge
 
 The two windows of 20 cycles at the end of the run must sit on a settled loop. At tt in CI's run the edge error wandered between 13 and 17 ps up to cycle 69 and fell to 8 ps by cycle 75, inside the first window. A shorter run would move the windows onto that wander. CI's edge errors cut 5 cycles early give a drift of 2.790 ps at tt against 4.482 ps, and cut 10 cycles early 1.217 ps at tt and 0.538 ps at ss against 0.094 ps, so the settling run keeps its 62 cycles after the compared edge.
+
+## Step growth in the tail of a window
+
+The nodes that are still moving 150 ps after an edge are slow tails, which the step control follows by itself. The step bound (model/lawtick_step.va) now holds 2 ps from 60 ps before an edge to 150 ps after it, and then lets the bound grow by 0.02 ps a picosecond to the window's end at 300 ps, where it reaches 5 ps. The settling decks of CI's run of commit 87ff660 with the windows above were rerun with only this change, six runs at once on an otherwise idle machine, against the same decks without it:
+
+| Corner | time points | rejected points | user CPU | largest change of an edge error |
+|---|---|---|---|---|
+| tt | 32,713 to 28,728 | 968 to 973 | 416 to 363 s | 0.11 fs |
+| ss | 32,712 to 28,720 | 947 to 952 | 437 to 372 s | 0.02 fs |
+| ff | 32,651 to 28,660 | 957 to 953 | 405 to 368 s | 0.64 fs |
+
+Every one of the 63 edge errors from the compared edge on moved by less than 1 fs, so drift, spread and stretch are unchanged. A faster growth, 0.1 ps a picosecond from 120 ps after the edge, stopped every corner with "Timestep too small" (at 23.2, 7.2 and 25.2 ns at tt, ss and ff), and was not kept.
+
