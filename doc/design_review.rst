@@ -309,7 +309,10 @@ Findings
      - major
      - Each seed's currents decks start from the nominal solution at the
        same code (notes/duty-currents-operating-point.md). The logic power
-       tests share one synthesised netlist.
-     - The duty bench's CPU at tt, ss and ff and CI's CPU time, recorded in
-       doc/duty.md (682 / 642 / 779 s at tt / ss / ff, against 1204 / 1156 /
-       3352 s before, on a shared machine).
+       tests share one synthesised netlist. Every bench was then cut where
+       its runs did work that no figure reads (notes/ci-cpu-budget.md).
+       Unmet: CI's CPU stays over 150 minutes after three attempts, and is
+       listed in signoff/pending as ci_cpu_budget.
+     - CI of commit b9db915 held to 2 cores: 106.8 minutes of wall time,
+       within the 120, and 197.5 minutes of CPU, over the 150. Every
+       bench's CPU time is recorded in doc/loop.md.

@@ -18,7 +18,7 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit f0776e0 with an empty HOME at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
+Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit b9db915 with an empty HOME, held to 2 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the run of `.ci/run` (`make check`) on a clean clo
 | Least band overlap (band_overlap) | at least 20 % | 87.5 % | 87.3 % | 87.6 % | bench/dco_tb.tcl, schematic |
 | Lowest duty cycle (duty_low) | at least 47 % | 48.02 % | 47.68 % | 48.25 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
 | Highest duty cycle (duty_high) | at most 53 % | 51.81 % | 52.47 % | 51.47 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz |
-| Nominal duty, lower and higher of 3.0 and 1.5 GHz (duty_nominal_low, duty_nominal_high, own rows) | 47 to 53 % | 49.93, 50.03 % | 49.98, 50.13 % | 50.01, 50.06 % | bench/duty_tb.tcl -nominal, schematic, no mismatch |
+| Nominal duty, lower and higher of 3.0 and 1.5 GHz (duty_nominal_low, duty_nominal_high, own rows) | 47 to 53 % | 49.93, 50.03 % | 49.99, 50.13 % | 50.01, 50.06 % | bench/duty_tb.tcl -nominal, schematic, no mismatch |
 | Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic |
 | Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
@@ -37,7 +37,7 @@ Every figure below comes from the run of `.ci/run` (`make check`) on a clean clo
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
 | Power at 3.0 GHz (power) | at most 12 mW | 1.579 mW | 1.340 mW (not a row) | 1.971 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
 | Power, stretch (power_stretch) | at most 8 mW | 1.579 mW | | | the same run |
-| Model against transistors (model_agreement) | at most 20 % | 8.47 % | 11.46 % | 6.26 % | tworun, model and transistor runs |
+| Model against transistors (model_agreement) | at most 20 % | 8.47 % | 11.46 % | 5.75 % | tworun, model and transistor runs |
 | Cold start (cold_start) | at most 20 us | 12.78 us | 14.20 us | 11.77 us | model bench, model |
 | Relock after a ratio change (relock_time) | at most 20 us | 11.45 us | 12.78 us | 11.10 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
@@ -52,11 +52,11 @@ Every figure below comes from the run of `.ci/run` (`make check`) on a clean clo
 | Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.703 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
 | Running DCO, most negative step at the carry nearest 3.0 GHz (fine_carry_dnl, own row) | at least -0.75 LSB | -3.02 (missed) | -1.45 (missed) | -1.79 (missed) | bench/dco_tb.tcl, schematic, listed in signoff/pending |
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 350 | 161 | 463 | model bench, model |
-| Widest and narrowest TDC code from 4 to 12, share of tau (tdc_code_width_max, tdc_code_width_min, own rows) | 70 to 130 % | 110.4, 94.6 % | 105.3, 93.5 % | 105.7, 83.7 % | bench/tdc_codes_tb.tcl, schematic, 1 ps sweep |
+| Widest and narrowest TDC code from 4 to 12, share of tau (tdc_code_width_max, tdc_code_width_min, own rows) | 70 to 130 % | 110.7, 93.1 % | 115.5, 92.4 % | 105.6, 84.0 % | bench/tdc_codes_tb.tcl, schematic, 1 ps sweep |
 
 With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Two findings are listed in signoff/pending: the tworun bench's settling run at ss stalls at 27.3 ns with every solver and shunt setting, and the divider bench at ss counts one wrong period at its 7.6 GHz clock, twice the top band there (none at 3.0 GHz). The block benches at the crossings of the specification's ranges are in doc/crossings.md, from runs before the CK latch; their findings and the runs that did not finish are listed in signoff/pending.
 
-The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck's operating point comes from ngspice's default solver, because KLU finds none there (doc/notes/loop-ff-operating-point.md).
+The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck finds its operating point with KLU once the bias's reference tap is guessed (doc/notes/loop-ff-operating-point.md).
 
 CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path, and the duty rows are met at every corner over the 32 seeds (doc/duty.md, doc/notes/duty-ck-from-s.md). The project's rows duty_nominal_low and duty_nominal_high hold the duty of the nominal runs alone within the same window, in about half a minute a corner, and the output buffer's planted fault is aimed at them.
 
@@ -64,7 +64,7 @@ The jitter row is met at every corner once every source is counted, with 0.22 ps
 
 The running DCO's fine steps are not binary. Every DAC cell that is on trades charge with the ramp through IOUT, so at tt FINE0 is worth 1.9 LSB and the frequency steps down by 2 LSB at the carry into 448 (doc/notes/dco-fine-steps-in-situ.md). The DAC bench, which holds IOUT at a fixed voltage, does not see it, so the DCO bench measures the carry nearest 3.0 GHz for the row fine_carry_dnl, which is missed at every corner and listed in signoff/pending. A capacitor on IOUT removed the steps but stalled the oscillator at band 0, because the comparator's clearing path relies on IOUT's jump at the flip, so it was taken out. The loop benches give the model the weights that the running DCO has at the preset, which brought the model agreement at tt from 24.28 % to 8.47 %. At tt the settling run then holds fine 448 and 449 with the TDC two to three codes from 8 for about 30 cycles, which the lock drift of 4.48 ps shows.
 
-The CI run of commit f0776e0 took 57.5 min of wall time on 8 cores and 253 min of CPU with other simulations on the machine, and the run of commit 87ff660, the same code alone on the machine, 48.1 min and 215 min (12,728 s user and 189 s system). Both are over the 150 min within which CI can be expected to land in 120 min on 2 cores, and neither was run on 2 cores. The tworun bench takes 81 min of it, and doc/loop.md gives every bench's CPU time (doc/notes/ci-cpu-budget.md). Both runs ended SIGNOFF OPEN (exit 0), with the flow rows and fine_carry_dnl open among the rows and the three faults caught, and gave the same figures.
+The CI run of commit b9db915, held to 2 cores by `taskset -c 0,1`, took 106.8 min of wall time and 197.5 min of CPU (11,674 s user and 178 s system). It landed within the 120 min that CI has on a 2-core machine, and is over the 150 min of CPU that this asks for, so the item is listed in signoff/pending after three recorded attempts (doc/notes/ci-cpu-budget.md, with every bench's CPU time in doc/loop.md). The machine ran slower than in the run of commit 87ff660 on 8 cores (215 min of CPU, 48.1 min of wall time). The run ended SIGNOFF OPEN (exit 0), with the flow rows and fine_carry_dnl open among the rows and the three faults caught. Its figures are those of the run of commit 87ff660 within their measurement error, except the TDC code widths, where a boundary near a 1 ps grid lead moved by one step after the sweep's cycles were shortened (doc/tdc.md), and the model agreement at ff, which moved with the transistor run's linear solver.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 

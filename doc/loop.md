@@ -74,21 +74,21 @@ The model runs a simulated microsecond in about 2 s of CPU (model bench, sequenc
 
 ## CI's CPU time
 
-The sign-off run of `.ci/run` on a clean clone of commit 87ff660 with an empty HOME, 8 cores and no other load, took 48.1 min of wall time and 12,917 s of CPU (12,728 s user and 189 s system), 215 min. That is over the 150 min within which a 2-core machine can be expected to land in 120 min, and the run was not repeated on 2 cores. The same code on commit f0776e0, run while other simulations shared the machine, took 57.5 min and 253 min of CPU, so the CPU time grows by about a sixth under load. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep and stop runs), in seconds, from the run of commit 87ff660:
+CI must land within 120 min on a machine that may have 2 cores, which asks for about 150 min of CPU. The run of `.ci/run` on a clean clone of commit b9db915 with an empty HOME, held to 2 cores by `taskset -c 0,1`, took 106.8 min of wall time and 11,852 s of CPU (11,674 s user and 178 s system), 197.5 min, and ended SIGNOFF OPEN with exit 0. It landed within the 120 min, and its CPU is over the budget, which stands in signoff/pending as ci_cpu_budget (notes/ci-cpu-budget.md). Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep and stop runs), in seconds, from that run:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| tworun | 1559 | 1520 | 1790 | 4869 |
-| dco | 535 | 503 | 871 | 1909 |
-| duty | 511 | 516 | 528 | 1555 |
-| tdc_codes | 299 | 406 | 227 | 932 |
-| model | 258 | 260 | 264 | 782 |
-| gate | 237 | 247 | 231 | 715 |
-| divider | 109 | 112 | 100 | 321 |
-| dac_dnl | 15 | 14 | 167 | 196 |
-| duty_nominal | 38 | 33 | 38 | 109 |
+| tworun | 1684 | 1696 | 1619 | 4999 |
+| dco | 534 | 517 | 1011 | 2062 |
+| duty | 570 | 624 | 552 | 1746 |
+| model | 229 | 231 | 237 | 697 |
+| gate | 157 | 155 | 145 | 457 |
+| tdc_codes | 123 | 194 | 97 | 414 |
+| divider | 100 | 87 | 82 | 269 |
+| dac_dnl | 17 | 14 | 37 | 68 |
+| duty_nominal | 16 | 16 | 19 | 51 |
 
-The benches add up to 11,388 s. The three planted faults, which rerun the benches of the rows they aim at, took 549 s of wall time, and the logic bench and `make test` the rest. The tworun bench alone takes 81 min, and the DCO, duty and TDC code benches another 73 min, so the budget cannot be met by trimming. It stands as an open item in signoff/pending (notes/ci-cpu-budget.md). Earlier CI runs took 140 min (commit e7688ba) and 191.6 min (commit 99f050e). Since then the TDC code bench, the carry runs of the DCO bench, the loop benches' fine weights and the model's coarse TDC pass were added, and the duty bench's seeds no longer grind through the solver settings.
+The benches add up to 10,763 s. The three planted faults, which rerun the model and duty_nominal benches and the logic bench, took 779 s of wall time, and the logic bench and `make test` the rest. The machine ran slower than during the run of commit 87ff660 on 8 cores (215 min of CPU, 48.1 min of wall time, benches 11,388 s): the tworun bench's transistor run did the same work at tt to the Newton iteration in 1152 s against 975 s. notes/ci-cpu-budget.md gives both runs bench by bench and the three attempts.
 
 ## Time step
 

@@ -2,20 +2,53 @@
 
 ## Symptom
 
-The sign-off run of `.ci/run` on a clean clone of commit 87ff660 (8 cores, empty HOME, no other load) took 215 min of CPU and 48.1 min of wall time, and the run of commit f0776e0, with other simulations on the machine, 253 min and 57.5 min. CI may run on 2 cores and must land there within 120 min, which asks for about 150 min of CPU. doc/loop.md gives each bench's CPU time from that run.
+CI may run on a machine with 2 cores and must land there within 120 min, which asks for about 150 min of CPU. The sign-off run of `.ci/run` on a clean clone of commit 87ff660 (8 cores, empty HOME, no other load) took 215 min of CPU and 48.1 min of wall time.
+
+The run of `.ci/run` on a clean clone of commit b9db915, held to cores 0 and 1 by `taskset -c 0,1` (so that `make -j 2` and signoff both saw 2 cores), with an empty HOME, ended SIGNOFF OPEN with exit 0 in 106.8 min of wall time and 11,852 s of CPU (11,674 s user and 178 s system), 197.5 min. It landed within the 120 min, with 13 min in hand, and its CPU is still over the 150 min.
 
 ## Cause
 
-In the run of commit f0776e0 the benches alone took 224 min. The tworun bench took 100 min of it, 31 to 37 min a corner, of which the whole transistor deck was 19 to 22 min (38,900 time points at a largest step of 2 ps) and the settling run 8 to 9 min. The DCO bench took 35 min, the duty bench 29 min and the TDC code bench 20 min. In the run of commit 87ff660 the benches took 190 min, the tworun bench 81 min of it.
+The benches cost in proportion to the kit's FinFET model evaluations: a profile of a DCO deck spent 85 % of ngspice's time in the BSIM-CMG code, so a deck costs devices times Newton iterations times time points. Every FinFET deck holds the largest step at 2 ps (notes/tdc-timestep.md, notes/loop-timestep-stall.md). The tworun bench's transistor run holds the preset's three cycles and the 12 cycles after the first correction that model_agreement is judged over, 38,900 time points of about 1,300 FinFETs, and costs about 1,000 s a corner whatever else is cut. With its block runs and settling run, the tworun bench is close to 5,000 s of the run.
 
-The DCO bench at ff took 980 s against 540 to 567 s at tt and ss. Its decks try the operating-point settings of dco::run_deck in turn, and at ff 34 of its 71 decks needed a later setting: 15 ran with gmin stepping at 10 GOhm and 19 with 1 GOhm after two failed tries, while every deck at tt took the first setting.
+## Attempts
 
-## Not mended
+| Attempt | Change | CI's CPU | Run |
+|---|---|---|---|
+| 1 | phase step placed within the run, KLU in the loop decks, faster first reference edges (notes/loop-cpu.md) | 226 to 140 min | CI of commits e3456a0 and e7688ba, 8 cores |
+| 2 | duty currents decks from the nominal solution, logic power tests on one netlist (notes/duty-currents-operating-point.md) | 191.6 min before; the run of commit 87ff660 took 215 min with the benches added since | CI of commits 99f050e and 87ff660, 8 cores |
+| 3 | every bench cut without moving its figures, below | 197.5 min | CI of commit b9db915, 2 cores |
 
-Nothing was changed for this. Ways that remain open, each needing a sign-off run to confirm that no figure moves beyond its measurement error:
+Attempt 3 cut each bench where its runs did work that no figure reads:
 
-- an operating point for the DCO decks at ff that converges on the first setting, as the duty bench's currents decks got (notes/duty-currents-operating-point.md);
-- a shorter reference period in the TDC code sweep, whose 0.6 ns holds about 100 cycles at ss;
-- fewer time points in the whole transistor deck between DCO_EN rising and the first held edge.
+- The DCO and DAC DNL decks turn off ngspice's transient operating point, which never converged and ground for up to 40 s on every setting that failed at ff (notes/dco-transient-op-fallback.md).
+- The duty benches stop each run closer to its last measured edge and take the seeds' operating points without the divider and gate (notes/duty-cpu.md).
+- The TDC code sweep sizes its cycles and lead window from its calibration (notes/tdc-codes-cpu.md).
+- The gate and divider benches run shorter bursts and settles (notes/gate-divider-cpu.md).
+- The model bench's TDC sweeps skip gmin stepping and its noise decks run one sweep instead of one analysis a frequency (notes/model-cpu.md).
+- The tworun bench's transistor deck finds its operating point with KLU at ff (notes/loop-ff-operating-point.md), and its settling deck's step windows are narrower and grow in their tails (notes/loop-settling-windows.md).
 
-None of these reaches 150 min on its own, because the tworun bench at three corners is 81 to 100 min. The item stands in signoff/pending as ci_cpu_budget.
+Every figure of the run of commit b9db915 is that of commit 87ff660 within its measurement error, except the TDC code widths at ss and tt, where a boundary that sat within 0.2 ps of a grid lead moved by one 1 ps step (widest code at ss 105.3 to 115.5 % of tau, doc/tdc.md), and the model agreement at ff (6.26 to 5.75 %), which moved with the linear solver of the transistor run.
+
+## Results
+
+CPU of each bench in the run of commit b9db915 on 2 cores, against the run of commit 87ff660 on 8 cores, in seconds:
+
+| Bench | 87ff660, tt / ss / ff | b9db915, tt / ss / ff | Sum, before and after |
+|---|---|---|---|
+| tworun | 1559 / 1520 / 1790 | 1684 / 1696 / 1619 | 4869, 4999 |
+| dco | 535 / 503 / 871 | 534 / 517 / 1011 | 1909, 2062 |
+| duty | 511 / 516 / 528 | 570 / 624 / 552 | 1555, 1746 |
+| model | 258 / 260 / 264 | 229 / 231 / 237 | 782, 697 |
+| gate | 237 / 247 / 231 | 157 / 155 / 145 | 715, 457 |
+| tdc_codes | 299 / 406 / 227 | 123 / 194 / 97 | 932, 414 |
+| divider | 109 / 112 / 100 | 100 / 87 / 82 | 321, 269 |
+| dac_dnl | 15 / 14 / 167 | 17 / 14 / 37 | 196, 68 |
+| duty_nominal | 38 / 33 / 38 | 16 / 16 / 19 | 109, 51 |
+
+The benches took 10,763 s against 11,388 s. The planted faults took 779 s of wall time, of which the model bench's reruns were 741 s of CPU.
+
+The machine ran slower during the run of commit b9db915 than during that of commit 87ff660. The tworun bench's transistor run did the same work at tt to the Newton iteration (133,067 iterations) in 1152 s against 975 s. The DCO bench of commit 87ff660 and that of the cut, run side by side at ff on two idle cores after the sign-off run, took 959 s and 854 s, where the same bench of commit 87ff660 had taken 871 s in its own sign-off run. Scaled by the transistor run's ratio, 1.18, the run of commit b9db915 would have taken about 167 min of CPU on the machine as it was for commit 87ff660. That scaling is an estimate, and the recorded figure is the 197.5 min that was measured.
+
+## Open
+
+The budget is missed after three recorded attempts, and the item stands in signoff/pending as ci_cpu_budget. The 2-core run landed within 120 min with 13 min in hand, so a bench added to CI must come with an equal cut. The levers that remain change what is checked and were not taken: fewer periods in the DCO decks (which moves frequencies by up to 3.4e-4 and the carry DNL by about 1 LSB, doc/dco.md), fewer seeds, or fewer cycles in the transistor run.
