@@ -46,9 +46,7 @@ set dir [file join $run_dir step]
 file mkdir $dir
 set handle [open [file join $dir step.sp] w]
 puts $handle [join [list "Step bound test" "V1 a 0 pwl(0 0 1n 1)" "R1 a b 1k" "C1 b 0 1f" \
-    [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g hold=%.6g growth=%.6g" \
-        [expr {$tref0 - $loop::window_before}] $tref0 $loop::reference_period $loop::window_before \
-        $loop::window_after $loop::max_step $loop::coarse_step $loop::window_hold $loop::window_growth] \
+    [loop::step_card [expr {$tref0 - $loop::window_before}] $tref0] \
     "Nstep step_node step_bound" ".control" \
     [format "tran %.6g %.6g 0 %.6g" $loop::sample_step $stop $loop::coarse_step] \
     "wrdata step.txt v(b)" "echo analysis_done" "quit" ".endc" ".end"] \n]

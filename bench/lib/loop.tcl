@@ -343,6 +343,20 @@ proc loop::edges {dir vdd} {
     return $result
 }
 
+# Model card of the step bound, windows from start on about edges at tref0
+proc loop::step_card {start tref0} {
+    variable reference_period
+    variable window_before
+    variable window_after
+    variable window_hold
+    variable window_growth
+    variable max_step
+    variable coarse_step
+    return [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g hold=%.6g growth=%.6g" \
+        $start $tref0 $reference_period $window_before $window_after $max_step $coarse_step \
+        $window_hold $window_growth]
+}
+
 # Deck of the settling run
 #
 # The model's oscillator and divider phase drive DIV through the divider's own
@@ -355,12 +369,7 @@ proc loop::edges {dir vdd} {
 proc loop::settling_deck {vvp settings} {
     variable outputs
     variable tdc_nodes
-    variable max_step
     variable coarse_step
-    variable window_before
-    variable window_after
-    variable window_hold
-    variable window_growth
     variable reference_period
     variable sample_step
     dict with settings {}
@@ -383,11 +392,7 @@ proc loop::settling_deck {vvp settings} {
     # The slow reference edges follow the last of the fast ones every period.
     set slow [lindex $edges end]
     set tref0 [expr {$slow - $reference_period * floor(($slow - $coarse_from) / $reference_period)}]
-    lappend lines "* Time step" \
-        [format ".model step_bound lawtick_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g coarse=%.6g hold=%.6g growth=%.6g" \
-            $coarse_from $tref0 $reference_period $window_before $window_after $max_step $coarse_step \
-            $window_hold $window_growth] \
-        "Nstep step_node step_bound" ""
+    lappend lines "* Time step" [step_card $coarse_from $tref0] "Nstep step_node step_bound" ""
 
     # Divider output stage, reference buffer and TDC
     lappend lines "* Blocks on transistors" \
