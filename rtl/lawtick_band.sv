@@ -14,7 +14,8 @@ module lawtick_band (
     output logic        done,
     output logic        failed,
     output logic [9:0]  fine_target,
-    output logic [15:0] kdco_count
+    output logic [15:0] kdco_count,
+    output logic [11:0] div_count
 );
 
     localparam int CountWidth = 12;
@@ -63,7 +64,6 @@ module lawtick_band (
     // Synchronise to CKREF and decode
     logic [CountWidth-1:0] sync_first_q;
     logic [CountWidth-1:0] sync_second_q;
-    logic [CountWidth-1:0] div_count;
 
     always_ff @(posedge ckref or negedge rst_n) begin
         if (!rst_n) begin

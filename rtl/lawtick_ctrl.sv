@@ -60,6 +60,7 @@ module lawtick_ctrl (
     logic [9:0] search_fine;
     logic [9:0] fine_target;
     logic [15:0] kdco_count;
+    logic [11:0] div_count;
 
     // Gain calibration
     logic [10:0] kp;
@@ -176,7 +177,8 @@ module lawtick_ctrl (
         .done(band_done),
         .failed(band_failed),
         .fine_target,
-        .kdco_count
+        .kdco_count,
+        .div_count
     );
 
     lawtick_gain gain_calibration (
@@ -224,6 +226,7 @@ module lawtick_ctrl (
         .active(lock_active),
         .code,
         .fine,
+        .div_count,
         .lock,
         .lost
     );

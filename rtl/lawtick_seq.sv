@@ -107,6 +107,7 @@ module lawtick_seq (
     logic [9:0] preset_fine_d;
     logic [4:0] stop_band_q;
     logic [9:0] stop_fine_q;
+    logic [3:0] div_n_q;
     logic [1:0] cause_d;
     logic [7:0] loss_count_d;
     logic closed_d;
@@ -114,10 +115,12 @@ module lawtick_seq (
     logic dco_on;
     logic running;
     logic centred;
+    logic mode_changed;
 
     assign centred = code >= 5'd7 && code <= 5'd9;
     assign dco_on = state_q != Off && state_q != Bias && state_q != Failed;
     assign running = state_q != Off;
+    assign mode_changed = manual != manual_mode_q || (preset && !manual) != preset_mode_q;
 
     // Next state
     always_comb begin
@@ -135,7 +138,7 @@ module lawtick_seq (
         cause_d = fail_cause;
         loss_count_d = loss_count;
 
-        if (running && (!enable || restart)) begin
+        if (running && !enable) begin
             // Close the gate first, then stop the DCO
             if (dco_on && state_q != Stop) begin
                 state_d = Stop;
@@ -144,11 +147,27 @@ module lawtick_seq (
                 state_d = Off;
             end
             after_stop_d = Off;
+        end else if (running && (restart || mode_changed)) begin
+            // Start again in the mode written, with BIAS_EN kept high
+            // A one-cycle drop of BIAS_EN would half clear the bias timer.
+            preset_mode_d = preset && !manual;
+            manual_mode_d = manual;
+            if (dco_on && state_q != Stop) begin
+                state_d = Stop;
+                timer_d = 13'(StopCycles - 1);
+            end else if (!dco_on) begin
+                state_d = Bias;
+                timer_d = preset && !manual ? '0 : 13'(BiasCycles - 1);
+                cause_d = '0;
+            end
+            after_stop_d = Bias;
         end else if (running && ratio != ratio_q && state_q != Stop) begin
             // Repeat calibration at a new ratio without the bias wait
             ratio_d = ratio;
             if (state_q == Failed) begin
-                state_d = Off;
+                state_d = Bias;
+                timer_d = preset_mode_q ? '0 : 13'(BiasCycles - 1);
+                cause_d = '0;
             end else if (state_q != Manual && state_q != Bias) begin
                 state_d = Stop;
                 timer_d = 13'(StopCycles - 1);
@@ -180,6 +199,11 @@ module lawtick_seq (
                 Bias: begin
                     if (timer_q == '0 && manual_mode_q) begin
                         state_d = Manual;
+                    end else if (timer_q == '0 && preset_mode_q) begin
+                        state_d = Hold;
+                        kept_band_d = manual_band;
+                        preset_fine_d = manual_fine;
+                        timer_d = hold_cycles == '0 ? 13'd1 : 13'(hold_cycles);
                     end else if (timer_q == '0) begin
                         state_d = Search;
                     end
@@ -242,7 +266,7 @@ module lawtick_seq (
                 Locking: begin
                     if (lock) begin
                         state_d = Locked;
-                    end else if (timer_q == '0 && !preset_mode_q) begin
+                    end else if (timer_q == '0) begin
                         state_d = Stop;
                         timer_d = 13'(StopCycles - 1);
                         after_stop_d = Failed;
@@ -250,12 +274,13 @@ module lawtick_seq (
                     end
                 end
 
-                // On loss of lock, calibrate again, or in preset mode wait for lock
+                // On loss of lock, calibrate again, or in preset mode wait for lock again
                 Locked: begin
                     if (lost) begin
                         loss_count_d = loss_count == 8'hff ? loss_count : loss_count + 1'b1;
                         if (preset_mode_q) begin
                             state_d = Locking;
+                            timer_d = 13'(LockingLimit);
                         end else begin
                             state_d = Stop;
                             timer_d = 13'(StopCycles - 1);
@@ -271,11 +296,17 @@ module lawtick_seq (
                     end
                 end
 
+                // Take a preset ratio change's codes from MANUAL
                 Stop: begin
                     if (timer_q == '0) begin
                         state_d = after_stop_q;
                         if (after_stop_q == Hold) begin
+                            kept_band_d = manual_band;
+                            preset_fine_d = manual_fine;
                             timer_d = hold_cycles == '0 ? 13'd1 : 13'(hold_cycles);
+                        end else if (after_stop_q == Bias) begin
+                            timer_d = preset_mode_q ? '0 : 13'(BiasCycles - 1);
+                            cause_d = '0;
                         end
                     end
                 end
@@ -318,7 +349,7 @@ module lawtick_seq (
             dco_en <= 1'b0;
             div_rstb <= 1'b0;
             gate_en <= 1'b0;
-            div_n <= 4'd12;
+            div_n_q <= 4'd12;
         end else begin
             state_q <= state_d;
             after_stop_q <= after_stop_d;
@@ -347,10 +378,21 @@ module lawtick_seq (
             div_rstb <= dco_en && state_d != Off && state_d != Bias && state_d != Failed;
             gate_en <= state_d == Locked || (state_d == Manual && manual_gate);
             if (state_d == Search) begin
-                div_n <= SearchRatio;
+                div_n_q <= SearchRatio;
             end else if (state_d != Stop) begin
-                div_n <= ratio_d;
+                div_n_q <= ratio_d;
             end
+        end
+    end
+
+    // DIV_N changes on CKREF's falling edge, 2 ns after the rising edge that
+    // decides it, to keep it away from DIV's rising edge, which lock aligns
+    // with CKREF's rising edge.
+    always_ff @(negedge ckref or negedge rst_n) begin
+        if (!rst_n) begin
+            div_n <= 4'd12;
+        end else begin
+            div_n <= div_n_q;
         end
     end
 

@@ -91,6 +91,10 @@ module lawtick_ctrl_tb;
     int kept_band = -1;
     int preload = -1;
     int losses = 0;
+    int bias_drops = 0;
+    int lock_rises = 0;
+    bit previous_bias = 1'b0;
+    bit previous_lock = 1'b0;
 
     always @(posedge ckref) begin
         #1;
@@ -102,9 +106,6 @@ module lawtick_ctrl_tb;
             cycles_in[dut.state]++;
             if (bias_en && !dco_en && dut.state == StateBias) begin
                 bias_only++;
-            end
-            if (dut.state == StateSearch && div_n != 4'd12) begin
-                search_ratio_bad = 1'b1;
             end
             if (last_state == StateSearch && dut.state == StateAcquire) begin
                 kept_band = band;
@@ -125,9 +126,43 @@ module lawtick_ctrl_tb;
             if (dut.lost) begin
                 losses++;
             end
+            if (previous_bias && !bias_en) begin
+                bias_drops++;
+            end
+            if (!previous_lock && dut.lock) begin
+                lock_rises++;
+            end
+            previous_bias = bias_en;
+            previous_lock = dut.lock;
             previous_gate = gate_en;
             previous_dco = dco_en;
             last_state = dut.state;
+        end
+    end
+
+    // Check DIV_N after the falling edge, where it changes
+    always @(negedge ckref) begin
+        #1;
+        if (rst_n && dut.state == StateSearch && div_n != 4'd12) begin
+            search_ratio_bad = 1'b1;
+        end
+    end
+
+    // Time every change of DIV_N from CKREF's falling edge
+    realtime last_fall = 0;
+    int ratio_changes = 0;
+    int ratio_changes_off_edge = 0;
+
+    always @(negedge ckref) begin
+        last_fall = $realtime;
+    end
+
+    always @(div_n) begin
+        if (rst_n) begin
+            ratio_changes++;
+            if (ckref !== 1'b0 || $realtime - last_fall > 10.0) begin
+                ratio_changes_off_edge++;
+            end
         end
     end
 
@@ -197,6 +232,10 @@ module lawtick_ctrl_tb;
         rst_n = 1'b0;
         #100;
         rst_n = 1'b1;
+        clear_monitor();
+    endtask
+
+    task automatic clear_monitor;
         cycle = 0;
         for (int k = 0; k < 16; k++) begin
             first_in[k] = -1;
@@ -214,6 +253,10 @@ module lawtick_ctrl_tb;
         kept_band = -1;
         preload = -1;
         losses = 0;
+        bias_drops = 0;
+        lock_rises = 0;
+        previous_bias = 1'b0;
+        previous_lock = 1'b0;
     endtask
 
     task automatic start(input string corner);
@@ -231,6 +274,9 @@ module lawtick_ctrl_tb;
         search_ratio_bad = 1'b0;
         kept_band = -1;
         preload = -1;
+        bias_drops = 0;
+        lock_rises = 0;
+        runts = 0;
     endtask
 
     // Run until a state or a number of cycles
@@ -447,6 +493,128 @@ module lawtick_ctrl_tb;
                 return;
             end
         end
+    endtask
+
+    localparam int ModeAutomatic = 0;
+    localparam int ModePreset = 1;
+    localparam int ModeManual = 2;
+
+    function automatic string mode_name(input int mode);
+        return mode == ModeAutomatic ? "automatic" : mode == ModePreset ? "preset" : "manual";
+    endfunction
+
+    // Codes and G that put the plant at a ratio's target
+    task automatic target_codes(input int ratio, output int band_code, output int fine_code,
+                                output int gain_code);
+        real target;
+        target = ratio * Fref;
+        band_code = nearest_band(target);
+        fine_code = $rtoi(plant.fine_for(band_code, target) + 0.5);
+        gain_code = $rtoi(plant.gain(band_code, fine_code, ratio) * 65536.0 + 0.5);
+    endtask
+
+    // Write GAIN and MANUAL for a ratio's target
+    task automatic write_target_codes(input int ratio, input bit gate = 1'b0);
+        int band_code;
+        int fine_code;
+        int gain_code;
+        target_codes(ratio, band_code, fine_code, gain_code);
+        write_register(3, 32'(gain_code));
+        write_register(5, (32'(gate) << 24) | (32'(band_code) << 16) | 32'(fine_code));
+    endtask
+
+    // Start in preset mode from off and wait for lock
+    task automatic preset_start(input int ratio, output int locked_at);
+        write_target_codes(ratio);
+        run_cycles(16);
+        write_register(0, control(1'b1, ratio, 8, 1'b1));
+        run_until(StateLocked, 3000, locked_at);
+    endtask
+
+    // Check the end of a sequence in a mode
+    task automatic check_mode(input int mode, input int ratio, input int reached, input string what);
+        real mean_hz;
+        if (mode == ModeManual) begin
+            run_cycles(2);
+            mean_frequency(16, mean_hz);
+            check(reached > 0 && dut.state == StateManual && band == dut.manual_band
+                  && fine == dut.manual_fine && div_n == 4'(ratio) && gate_en == dut.manual_gate
+                  && $abs(mean_hz / plant.actual(band, fine) - 1.0) < 1e-9,
+                  $sformatf("%s: open loop at band %0d, fine %0d, N %0d, gate %0b (state %0d)", what,
+                            band, fine, div_n, gate_en, dut.state));
+        end else begin
+            check(reached > 0, $sformatf("%s: lock on cycle %0d (state %0d, cause %0d)", what, reached,
+                                         dut.state, dut.fail_cause));
+            check_locked(ratio, what);
+        end
+    endtask
+
+    // Write a mode and a ratio while running, and follow it to its end
+    // Preset and manual modes take MANUAL's codes, written before CTRL. A gate
+    // open in manual mode is closed by MANUAL first, so that new codes never
+    // reach an open gate.
+    task automatic change_mode(input int mode, input int ratio, input bit restart = 1'b0);
+        int gate_low_at;
+        int change_at;
+        int dco_low_at;
+        int reached;
+        int from_state;
+        bit gate_open;
+        string what;
+        from_state = dut.state;
+        what = $sformatf("%s to %s at N = %0d", from_state == StateManual ? "manual"
+                         : dut.seq.preset_mode_q ? "preset" : "automatic", mode_name(mode), ratio);
+        if (restart) begin
+            what = {what, " with restart"};
+        end
+        if (from_state == StateManual && gate_en) begin
+            write_register(5, (32'(dut.manual_band) << 16) | 32'(dut.manual_fine));
+            run_cycles(4);
+        end
+        if (mode != ModeAutomatic) begin
+            write_target_codes(ratio, mode == ModeManual);
+        end
+        gate_open = gate_en;
+        clear_states();
+        write_register(0, control(1'b1, ratio, 8, mode == ModePreset, mode == ModeManual, restart));
+        watch_gate(20000, mode == ModeManual ? StateManual : StateLocked, gate_low_at, change_at,
+                   dco_low_at, reached);
+        if (gate_open) begin
+            check(gate_low_at > 0 && (change_at < 0 || change_at - gate_low_at >= 2)
+                  && (dco_low_at < 0 || dco_low_at - gate_low_at >= 2) && runts == 0,
+                  $sformatf("%s: GATE_EN fell on cycle %0d, codes or N changed on %0d, DCO_EN fell on %0d",
+                            what, gate_low_at, change_at, dco_low_at));
+        end
+        check(bias_drops == 0 && bias_en, $sformatf("%s: BIAS_EN stayed high", what));
+        if (mode == ModeAutomatic) begin
+            check(first_in[StateSearch] > 0 && !search_ratio_bad,
+                  $sformatf("%s: calibrated again, band search at N = 12", what));
+        end else if (mode == ModePreset) begin
+            check(first_in[StateHold] > 0 && first_in[StateMeasure] < 0
+                  && cycles_in[StateSearch] <= (from_state == StateSearch ? 2 : 0),
+                  $sformatf("%s: held at MANUAL's codes, no calibration", what));
+        end
+        check_mode(mode, ratio, reached, what);
+    endtask
+
+    // Assert rst_n a time after a rising edge, and release it between edges
+    task automatic reset_at(input int offset_ps);
+        @(posedge ckref);
+        #(offset_ps);
+        rst_n = 1'b0;
+        @(negedge ckref);
+        #100;
+        rst_n = 1'b1;
+        clear_monitor();
+    endtask
+
+    // Check every output and STATUS at their reset values
+    task automatic check_reset_outputs(input string what);
+        logic [31:0] data;
+        read_register(1, data);
+        check(!bias_en && !dco_en && !div_rstb && !gate_en && div_n == 4'd12 && band == 5'd16
+              && fine == 10'd512 && data == 32'h0000_0800 && dut.state == StateOff,
+              $sformatf("%s: outputs and STATUS (0x%08h) at their reset values", what, data));
     endtask
 
     initial begin
@@ -677,6 +845,7 @@ module lawtick_ctrl_tb;
         check(gate_low_at > 0 && dco_low_at - gate_low_at >= 2 && runts == 0,
               $sformatf("GATE_EN fell on cycle %0d, DCO_EN on %0d", gate_low_at, dco_low_at));
         check(bias_only == 250, $sformatf("bias wait of %0d cycles repeated", bias_only));
+        check(bias_drops == 0 && bias_en, "BIAS_EN high throughout the restart");
         check(reached > 0, "lock again after the restart");
         check_locked(12, "after the restart");
         end_case();
@@ -850,6 +1019,172 @@ module lawtick_ctrl_tb;
         #1;
         check(fine > 10'(previous), $sformatf("code 5 raises fine from %0d to %0d", previous, fine));
         forcing = 1'b0;
+        end_case();
+
+        // Preset ratio changes
+        begin_case("preset ratio change from 12 to 6, codes from MANUAL");
+        start("tt");
+        preset_start(12, locked_at);
+        check_mode(ModePreset, 12, locked_at, "preset start at N = 12");
+        change_mode(ModePreset, 6);
+        end_case();
+
+        begin_case("preset ratio change from 6 to 12, codes from MANUAL");
+        start("tt");
+        preset_start(6, locked_at);
+        check_mode(ModePreset, 6, locked_at, "preset start at N = 6");
+        change_mode(ModePreset, 12);
+        end_case();
+
+        // DCO at twice and half the target
+        // MANUAL keeps the codes of the old ratio, so the DCO runs at the
+        // old frequency and the divided clock at a multiple of the reference.
+        for (int k = 0; k < 3; k++) begin
+            int from_ratio;
+            int to_ratio;
+            from_ratio = k == 1 ? 6 : 12;
+            to_ratio = k == 1 ? 12 : 6;
+            if (k == 0) begin
+                begin_case("preset ratio change from 12 to 6 with MANUAL left at 3.0 GHz: no lock, failure");
+            end else if (k == 1) begin
+                begin_case("preset ratio change from 6 to 12 with MANUAL left at 1.5 GHz: no lock, failure");
+            end else begin
+                begin_case("preset start at N = 6 with MANUAL at 3.0 GHz: no lock, failure");
+            end
+            start("tt");
+            if (k < 2) begin
+                preset_start(from_ratio, locked_at);
+                check(locked_at > 0, $sformatf("preset lock at N = %0d on cycle %0d", from_ratio, locked_at));
+                clear_states();
+                gate_rises = 0;
+                write_register(0, control(1'b1, to_ratio, 8, 1'b1));
+            end else begin
+                write_target_codes(12);
+                run_cycles(16);
+                write_register(0, control(1'b1, 6, 8, 1'b1));
+            end
+            previous = cycle;
+            run_until(StateLocking, 100, reached);
+            held = 0;
+            for (int j = 0; j < 1000; j++) begin
+                @(posedge ckref);
+                #2;
+                held += dut.code >= 5'd6 && dut.code <= 5'd10;
+            end
+            wanted = plant.frequency;
+            run_until(StateFailed, 10000, reached);
+            read_register(1, data);
+            check(lock_rises == 0 && gate_rises == 0,
+                  $sformatf("DCO at %.3f GHz, DIV at %.0f MHz for N = %0d, %0d of 1000 codes within 2 steps: never read as lock",
+                            wanted / 1e9, wanted / to_ratio / 1e6, to_ratio, held));
+            check(reached > 0 && data[5] && data[7:6] == 2'd3 && !gate_en && !dco_en && bias_en,
+                  $sformatf("calibration failure by time-out %0d cycles after the write (STATUS 0x%08h)",
+                            reached - previous, data));
+            write_target_codes(to_ratio);
+            clear_states();
+            write_register(0, control(1'b1, to_ratio, 8, 1'b1, 1'b0, 1'b1));
+            run_until(StateLocked, 3000, reached);
+            check(bias_drops == 0 && first_in[StateBias] > 0, "restart from the failure with BIAS_EN high");
+            check_mode(ModePreset, to_ratio, reached, "after new MANUAL codes and a restart");
+            end_case();
+        end
+
+        // Every mode change while running
+        // Automatic, preset and manual each follow each of the others once.
+        begin_case("mode changes while running: automatic, preset, manual and back, each to each");
+        start("tt");
+        write_register(0, control(1'b1, 12));
+        run_until(StateLocked, 20000, reached);
+        check_mode(ModeAutomatic, 12, reached, "cold start at N = 12");
+        change_mode(ModePreset, 6);
+        change_mode(ModeManual, 8);
+        change_mode(ModeAutomatic, 10);
+        change_mode(ModeManual, 7);
+        change_mode(ModePreset, 9);
+        change_mode(ModeAutomatic, 12);
+        end_case();
+
+        begin_case("ratio change, restart and disable in manual and preset modes");
+        start("tt");
+        write_target_codes(8, 1'b1);
+        write_register(0, control(1'b1, 8, 8, 1'b0, 1'b1));
+        run_until(StateManual, 400, reached);
+        check_mode(ModeManual, 8, reached, "manual start at N = 8");
+        clear_states();
+        write_register(0, control(1'b1, 11, 8, 1'b0, 1'b1));
+        run_cycles(2);
+        check(first_in[StateStop] < 0 && dut.state == StateManual && div_n == 4'd11 && gate_en,
+              "manual ratio change: DIV_N only, no stop");
+        change_mode(ModeManual, 11, 1'b1);
+        check(first_in[StateBias] > 0, "manual restart: bias wait repeated");
+        preset_start(9, reached);
+        change_mode(ModePreset, 9, 1'b1);
+        check(first_in[StateBias] > 0 && cycles_in[StateBias] == 1, "preset restart: DCO_EN low one cycle");
+        write_register(0, control(1'b0, 9, 8, 1'b1));
+        watch_gate(100, StateOff, gate_low_at, change_at, dco_low_at, reached);
+        check(gate_low_at > 0 && dco_low_at - gate_low_at >= 2 && runts == 0 && dut.state == StateOff,
+              $sformatf("preset disable: GATE_EN fell on cycle %0d, DCO_EN on %0d", gate_low_at, dco_low_at));
+        end_case();
+
+        // Changes in the middle of a sequence
+        begin_case("mode and ratio changes in the middle of a sequence");
+        start("tt");
+        write_register(0, control(1'b1, 12));
+        run_until(StateSearch, 400, reached);
+        run_cycles(40);
+        change_mode(ModePreset, 6);
+        write_target_codes(9);
+        write_register(0, control(1'b1, 9, 8, 1'b1));
+        run_until(StateHold, 100, reached);
+        change_mode(ModeAutomatic, 9);
+        write_register(0, control(1'b1, 9) | 32'h8);
+        run_until(StateMeasure, 20000, reached);
+        run_cycles(100);
+        change_mode(ModeAutomatic, 7);
+        write_register(0, control(1'b1, 7) | 32'h8);
+        run_until(StateBias, 100, reached);
+        run_cycles(50);
+        change_mode(ModeManual, 7);
+        end_case();
+
+        // Reset at several instants
+        // The reset is asserted at a different point of the reference cycle each
+        // time, and a start follows it at once.
+        begin_case("reset in every state of a cold start and of a preset start, then lock");
+        start("tt");
+        for (int k = 0; k < 8; k++) begin
+            int target_state;
+            target_state = k == 0 ? StateBias : k == 1 ? StateSearch : k == 2 ? StateAcquire
+                         : k == 3 ? StateMeasure : k == 4 ? StateLocking : k == 5 ? StateLocked
+                         : k == 6 ? StateHold : StateLocking;
+            if (k < 6) begin
+                write_register(0, control(1'b1, 12));
+            end else begin
+                write_target_codes(12);
+                run_cycles(16);
+                write_register(0, control(1'b1, 12, 8, 1'b1));
+            end
+            run_until(target_state, 20000, reached);
+            run_cycles(k == 6 ? 2 : k * 3);
+            held = dut.state;
+            reset_at(1 + 571 * k);
+            check(reached > 0, $sformatf("reached state %0d, reset %0d ps after an edge in state %0d",
+                                         target_state, 1 + 571 * k, held));
+            check_reset_outputs($sformatf("reset in state %0d", held));
+        end
+        write_register(0, control(1'b1, 12));
+        run_until(StateLocked, 20000, reached);
+        check_mode(ModeAutomatic, 12, reached, "cold start after the resets");
+        reset_at(3000);
+        check_reset_outputs("reset while locked");
+        preset_start(6, reached);
+        check_mode(ModePreset, 6, reached, "preset start after the reset");
+        end_case();
+
+        begin_case("DIV_N changes on the falling edge of CKREF only");
+        check(ratio_changes > 20 && ratio_changes_off_edge == 0,
+              $sformatf("%0d of %0d changes of DIV_N away from the falling edge", ratio_changes_off_edge,
+                        ratio_changes));
         end_case();
 
         foreach (misses[k]) begin
