@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic (lawtick_ctrl, in rtl/lawtick_ctrl.sv) starts the PLL, closes its loop and watches its lock. It is synthesisable SystemVerilog clocked by the rising edge of CKREF, with an active-low asynchronous reset. One small Gray-coded counter is clocked by DIV and read through a two-flop synchroniser, and nothing else crosses a clock domain. A simple register bus sets it up and reads its state.
+The control logic (lawtick_ctrl, in rtl/lawtick_ctrl.sv) starts the PLL, closes its loop and watches its lock. It is synthesisable SystemVerilog clocked by the rising edge of CKREF, except for the four DIV_N flops on its falling edge, with an active-low asynchronous reset. One small Gray-coded counter is clocked by DIV and read through a two-flop synchroniser, and nothing else crosses a clock domain. A simple register bus sets it up and reads its state.
 
 | Module | File | Function |
 |---|---|---|
@@ -9,7 +9,7 @@ The control logic (lawtick_ctrl, in rtl/lawtick_ctrl.sv) starts the PLL, closes 
 | lawtick_band | rtl/lawtick_band.sv | DIV counter, band search, nearer-band choice, two-point count and preload |
 | lawtick_gain | rtl/lawtick_gain.sv | first estimate of G, open-loop sweeps that measure G, Kp and Ki from G |
 | lawtick_filter | rtl/lawtick_filter.sv | TDC decoder and PI filter with a saturating 10-bit fine code |
-| lawtick_lock | rtl/lawtick_lock.sv | lock and loss-of-lock detection |
+| lawtick_lock | rtl/lawtick_lock.sv | lock and loss-of-lock detection from TDC codes and the DIV count |
 | lawtick_regs | rtl/lawtick_regs.sv | registers and bus read multiplexer |
 | lawtick_divide | rtl/lawtick_divide.sv | sequential divider, one quotient bit a cycle |
 
@@ -29,11 +29,11 @@ The control logic (lawtick_ctrl, in rtl/lawtick_ctrl.sv) starts the PLL, closes 
 | dco_en | out | 1 | DCO_EN |
 | div_rstb | out | 1 | DIV_RSTB, rises one cycle after DCO_EN and falls with it |
 | gate_en | out | 1 | GATE_EN, output clock gate |
-| div_n | out | 4 | DIV_N, divide ratio 6 to 12 |
+| div_n | out | 4 | DIV_N, divide ratio 6 to 12, changing on the falling edge of CKREF |
 | band | out | 5 | BAND[4:0] |
 | fine | out | 10 | FINE[9:0], mid-code 512 |
 
-Every output except bus_rdata, band and fine comes straight from a flop. BAND and FINE are multiplexers of flops (for FINE the filter's output register, its preset, or the band search's code), so they change only at the rising edge.
+Every output except bus_rdata, band and fine comes straight from a flop. BAND and FINE are multiplexers of flops (for FINE the filter's output register, its preset, or the band search's code), so they change only at the rising edge. DIV_N alone comes from a flop clocked by the falling edge (see Timing).
 
 ## Registers
 
@@ -53,7 +53,7 @@ A write takes effect on the rising edge at which bus_write is high. Reads are co
 | CTRL | 0 | enable | 0 | start on a rise, stop on a fall |
 | CTRL | 1 | manual | 0 | open loop from MANUAL |
 | CTRL | 2 | preset | 0 | closed loop from MANUAL's codes and GAIN's G, no bias wait, no calibration |
-| CTRL | 3 | restart | 0 | writing 1 stops and starts again; reads 0 |
+| CTRL | 3 | restart | 0 | writing 1 stops and starts again with BIAS_EN high; reads 0 |
 | CTRL | 7:4 | ratio | 12 | N, 6 to 12; a write of another value leaves the ratio unchanged |
 | CTRL | 15:8 | hold | 16 | preset hold in reference cycles, 0 acts as 1 |
 | STATUS | 3:0 | state | 0 | sequencer state, in the table below |
@@ -98,7 +98,7 @@ Write CTRL with enable set and the ratio, for example 0x0000_10C1 for N = 12. Th
 3. Two-point count. The kept band is counted at fine codes 320 and 704 over 256 cycles each. Their difference gives Kdco, and a line through these two counts and the band's count at 512 gives the fine code for the target. A code outside 8 to 1015 stops calibration with cause 1.
 4. Acquire. DIV_N takes the ratio, the filter's integrator is preloaded with that code, and the loop closes with gains from the estimate of G from Kdco and the nominal tau in LOOP. The step ends after 32 cycles in a row with codes 7 to 9, or fails with cause 3 after 4095 cycles.
 5. Measure G in open loop, with loss of lock masked (see below).
-6. Kp and Ki are scaled by the measured G. Lock is declared after 64 cycles in a row with codes 6 to 10, and GATE_EN rises on the same edge. Without lock within 8191 cycles calibration fails with cause 3.
+6. Kp and Ki are scaled by the measured G. Lock is declared after 64 cycles in a row with codes 6 to 10 in which DIV also gave one edge a cycle (see Lock detection), and GATE_EN rises on the same edge. Without lock within 8191 cycles calibration fails with cause 3.
 
 A count is the number of DIV edges in M reference cycles, so f = count × 12 × fref / M. Every count starts 8 cycles after its codes change. The target count is M × N / 12, and the logic compares 12 × count with M × N to stay in integers. Each count has an error of up to one edge (11.7 MHz at M = 256), and the mean of three counts at 320, 512 and 704 puts the preload within about 3 codes at tt.
 
@@ -138,21 +138,45 @@ The filter uses kp = round(kp_g × 8192 / G) in units of 1/256 and ki = round(ki
 
 ## Relock, loss of lock, restart and disable
 
-A write of a new ratio to CTRL while enabled closes the gate and repeats steps 2 to 6 without the bias wait. DCO_EN and BIAS_EN stay high, and GATE_EN reopens at lock. In preset mode a new ratio repeats the hold instead, and in manual mode it only changes DIV_N.
+A write of a new ratio to CTRL while enabled closes the gate and repeats steps 2 to 6 without the bias wait. DCO_EN and BIAS_EN stay high, and GATE_EN reopens at lock. In preset mode a new ratio repeats the hold from MANUAL's codes instead (see below), and in manual mode it only changes DIV_N.
 
-Lock is lost when 4 of the last 16 codes are 0 or 16, or FINE is 0 or 1023. The detector runs only in states 5 and 6, so it is masked during calibration. On a loss GATE_EN falls, the loss count rises, and the sequencer calibrates again from step 2 (or, in preset mode, waits for lock again without calibration).
+Every exit from a running state passes the stop state. GATE_EN falls on the first edge, the codes and DIV_N are frozen for 3 cycles, and only then does DCO_EN fall (disable, restart, failure) or do the codes change (relock). GATE_EN is therefore low for at least two reference cycles before DCO_EN falls, so the last CK pulse is never cut at the output.
 
-Every exit from a running state passes the stop state. GATE_EN falls on the first edge, the codes and DIV_N are frozen for 3 cycles, and only then does DCO_EN fall (disable, restart, failure) or does band search change the codes (relock). GATE_EN is therefore low for at least two reference cycles before DCO_EN falls, so the last CK pulse is never cut at the output. A restart then runs the whole cold start, the bias wait included. Calibration failure leaves GATE_EN and DCO_EN low, STATUS bit 5 set and the cause in bits 7:6, until enable is cleared, restart is written or a new ratio is written. After a failed measurement of G, GAIN keeps the estimate of step 4.
+A restart runs the whole cold start, the bias wait included, but BIAS_EN stays high throughout. The sequencer goes from the stop state straight to the bias wait, because a one-cycle drop of BIAS_EN half clears the bias timer in vref_bias and moves the unit current by about 2 % for a microsecond. A write that changes the mode bits (manual, or preset with manual clear) while enabled acts as a restart in the new mode. The mode is otherwise read only when the logic starts.
+
+| Write while enabled | Sequence | Ends in |
+|---|---|---|
+| new ratio, automatic mode | stop, band search, steps 3 to 6 | lock at the new ratio, or calibration failure |
+| new ratio, preset mode | stop, hold on MANUAL's codes, locking | lock at the new ratio, or failure by time-out |
+| new ratio, manual mode | DIV_N changes on the next falling edge | manual |
+| restart, or a new mode | stop, bias wait (1 cycle in preset mode), then the mode's own start | as for a start in that mode |
+| enable cleared | stop, off | off |
+| new ratio or restart in calibration failure | bias wait, then the mode's own start | as for a start in that mode |
+
+Calibration failure leaves GATE_EN and DCO_EN low, BIAS_EN high, STATUS bit 5 set and the cause in bits 7:6, until enable is cleared, restart is written or a new ratio is written. After a failed measurement of G, GAIN keeps the estimate of step 4.
+
+## Lock detection
+
+Lock needs two things over one window of 64 reference cycles: every TDC code within 2 steps of code 8 (codes 6 to 10), and exactly one DIV edge a reference cycle. The second condition is a frequency check. A DCO at twice the target with MANUAL's codes left at the old ratio gives a DIV at twice the reference, whose every other edge sits at the TDC's centre, so the codes alone read as lock. The detector counts DIV edges with the Gray counter of the band search. The synchronised count can gain or lose one edge at each end of the window, because in lock DIV's edge sits on CKREF's edge, so 63 to 65 edges pass. A DIV at twice or half the reference gives 128 or 32.
+
+Before lock a code outside 6 to 10 starts the window again. In lock the windows run back to back. Lock is lost when any of the following holds, and the detector runs only in states 5 and 6, so it is masked during calibration:
+
+- 4 of the last 16 codes are 0 or 16,
+- FINE is 0 or 1023,
+- a window of 64 cycles holds fewer than 63 or more than 65 DIV edges.
+
+On a loss GATE_EN falls, the loss count rises, and the sequencer calibrates again from step 2. In preset mode it waits for lock again without calibration, and fails with cause 3 if there is no lock within 8191 cycles.
 
 ## Manual and preset modes
 
-In manual mode (CTRL bits 0 and 1) the bias wait runs, and then BAND and FINE follow MANUAL in open loop, with GATE_EN from MANUAL bit 24.
+In manual mode (CTRL bits 0 and 1) the bias wait runs, and then BAND and FINE follow MANUAL in open loop, with GATE_EN from MANUAL bit 24. A new MANUAL applies on the next edge, so clear bit 24 first (with the old codes) when the output gate is open.
 
 In preset mode (CTRL bits 0 and 2, bit 1 clear) the loop closes at once from MANUAL's band and fine code with the G written into GAIN. There is no bias wait and no calibration. With the CTRL write taken on rising edge w:
 
 - on edge w + 1, BIAS_EN and DCO_EN rise and BAND and FINE take MANUAL's codes (state 9), and DIV_RSTB rises on edge w + 2;
 - FINE holds the preset for max(HOLD, 1) cycles, and the filter's first update is on edge w + 1 + max(HOLD, 1), from the preset with the code sampled on the edge before;
-- lock detection then runs (state 5) and GATE_EN rises with lock (state 6).
+- lock detection then runs (state 5) and GATE_EN rises with lock (state 6);
+- without lock within 8191 cycles of the first update, the sequencer stops in calibration failure with cause 3.
 
 The first update waits until Kp and Ki are ready, so write GAIN at least 17 cycles before it. A script for N = 12, band 11, fine 579, G = 0.186 and a hold of 8 cycles is tests/cases/logic_preset_script.txt:
 
@@ -161,6 +185,8 @@ The first update waits until Kp and Ki are ready, so write GAIN at least 17 cycl
 2 5 0x000B0243
 20 0 0x000008C5
 ```
+
+To change the ratio in preset mode, write GAIN and MANUAL with the G and the codes of the new target, and then CTRL with the new ratio. The sequencer closes the gate, freezes the codes for 3 cycles, loads MANUAL's band and fine code on the edge that leaves the stop state, holds them for max(HOLD, 1) cycles and runs the loop until lock. DCO_EN, BIAS_EN and DIV_RSTB stay high, and DIV_N takes the new ratio on the falling edge after the load. MANUAL is read on that edge, not when CTRL is written, so it must hold the new codes by then. When MANUAL still holds the codes of the old ratio, the DCO runs at the old frequency, lock is never declared, and the sequencer fails by time-out. Write the new codes and a restart to leave the failure.
 
 ## Loop filter
 
@@ -189,6 +215,15 @@ Both fields hold the gains down to G = 0.02 (kp 1793, ki 2456). Over G = 0.03 to
 ## Timing
 
 The TDC samples on rising edge n and its retiming flops change on the falling edge. The filter computes from the retimed bits and registers only its output, so FINE changes on rising edge n + 1, exactly one reference cycle after the sample. Never register the TDC input, because a second cycle of delay raises the loop's peaking when G is misread, and the sweeps would read G 13 to 41 % low. The path from tdc to the filter's flops has half a reference period (2 ns) less the retiming flop's delay, so give tdc an input delay from the falling edge of CKREF (set_input_delay with -clock_fall).
+
+DIV_N is decided on a rising edge of CKREF, like every other output, and is passed through a flop clocked by the falling edge, so it changes on the falling edge that follows, half a reference period (2 ns) after the deciding edge, plus that flop's clock-to-output delay. In lock DIV's rising edge sits on CKREF's rising edge, where the divider's ratio latches close, so a DIV_N that changed on the rising edge would move within picoseconds of them. On the falling edge it moves half a period away from them whenever the ratio changes out of lock (into band search, or into the preset hold). In band search and acquisition DIV's phase is arbitrary, and the divider must take DIV_N at any instant. The path from the deciding flops to the DIV_N flop has half a period, which is ample at 250 MHz.
+
+| Event, with the CTRL write taken on rising edge w | Edge |
+|---|---|
+| GATE_EN falls | rising edge w + 1 |
+| codes and DIV_N frozen (stop) | rising edges w + 1 to w + 3 |
+| new codes (band search, or MANUAL in preset mode) | rising edge w + 4 |
+| DIV_N changes (12 for band search, the new ratio in preset mode) | falling edge after rising edge w + 4 |
 
 The Gray counter runs at up to 550 MHz (band 31 at ff divided by 12). Only one of its bits changes at each DIV edge, so the synchronised value is always one of two neighbouring counts, and a count over a window has the same two-cycle latency at both ends.
 
@@ -229,7 +264,7 @@ lawtick_filter_cosim (rtl/lawtick_filter_cosim.sv) runs the filter alone, with d
 
 ## Verification
 
-tb/logic_bench.tcl compiles and runs every logic testbench in Icarus and prints the figures `failures` and `reset_unknowns`. It runs in about 20 s of CPU and exits with status 1 when a tool fails or a figure is missing. Logs go to $SIGNOFF_DIR, or build/work/logic_bench.
+tb/logic_bench.tcl compiles and runs every logic testbench in Icarus and prints the figures `failures` and `reset_unknowns`. It runs in about 25 s of CPU and exits with status 1 when a tool fails or a figure is missing. Logs go to $SIGNOFF_DIR, or build/work/logic_bench.
 
 ```
 tclsh tb/logic_bench.tcl
@@ -249,12 +284,19 @@ tb/lawtick_ctrl_tb.sv closes the loop around a behavioural plant (tb/lawtick_pla
 | G with the nominal tau in LOOP at half and twice the true tau | pass, −1.4 and 1.0 % |
 | calibration failure: no band reaches the target, G above 0.8 | pass, causes 1 and 2 in STATUS, gate never opened |
 | ratio change 12 to 6 and back | pass, relock in 10.4 and 11.5 us, no bias wait, gate first |
-| restart and disable while locked | pass, GATE_EN low 3 cycles before DCO_EN |
+| restart and disable while locked | pass, GATE_EN low 3 cycles before DCO_EN, BIAS_EN high throughout the restart |
 | fine DAC step down of 6 codes next to the lock code | pass, no loss of lock in 2000 cycles |
 | loss of lock on a 3 % step and on a fine code at its rail, and recovery | pass |
 | manual mode, and disable from it with the gate open | pass |
 | preset start with hold 8, with G written late, loss in preset mode | pass |
 | one cycle from TDC code to FINE | pass |
+| preset ratio change 12 to 6 and 6 to 12, MANUAL written first | pass, lock at 1.5 and 3.0 GHz 98 and 381 cycles after the gate closed |
+| preset ratio change 12 to 6 and 6 to 12 with MANUAL left at the old codes, and a preset start at N = 6 with the codes of 3.0 GHz | pass, never read as lock (DIV at 500 MHz with all of 1000 codes in 6 to 10, or at 125 MHz), failure with cause 3 about 8200 cycles after the write, then lock after new codes and a restart |
+| automatic, preset and manual modes, each changed to each of the others while running (N from 6 to 12) | pass, each ends in lock at the new ratio or in manual at MANUAL's codes, BIAS_EN never low, gate first |
+| ratio change, restart and disable in manual and preset modes | pass, DCO_EN low for one cycle on a preset restart |
+| mode and ratio changes during band search, the preset hold, the measurement of G and the bias wait | pass |
+| reset asserted at 8 points of the reference cycle, in each of states 1 to 6 and 9, then starts | pass, outputs and STATUS at their reset values, then lock |
+| DIV_N against CKREF over the whole bench | pass, all 78 changes on the falling edge |
 
 The smoke run tb/lawtick_ctrl_cosim_smoke.tcl runs the wrapper in ngspice through d_cosim (tb/lawtick_ctrl_cosim_smoke.sp, in build/work/logic_cosim) with tests/cases/logic_preset_script.txt, and checks FINE, BAND, DIV_N, the rise of DCO_EN at 93 ns (cycle 21) and the trace (hold on cycles 21 to 28, locking from 29). It then runs the malformed script, which must stop ngspice. It takes about 2 s and exits with status 1 on any failure.
 
