@@ -333,11 +333,26 @@ run_tool "vvp (RTL)" $run_dir/vvp_rtl.log \
     vvp -n $run_dir/activity_rtl.vvp {*}$plusargs \
     +vcd=$run_dir/activity_rtl.vcd +log=$run_dir/outputs_rtl.txt
 
+# Compile the netlist replay, or take the earlier run's
+# The earlier run's is taken only when it was compiled from exactly this
+# testbench, netlist and cell models.
 # The cell models contain specify blocks that Icarus reports as unsupported.
 # They carry no delay here, so the messages are expected.
-run_tool "iverilog (netlist)" $run_dir/iverilog_netlist.log \
-    iverilog -g2012 -Wall -Wno-timescale -o $run_dir/activity_netlist.vvp \
-    $tb $netlist {*}$models
+set replay_key {}
+foreach line [split [string trim [exec sha256sum $tb $netlist {*}$models]] \n] {
+    lappend replay_key [lindex $line 0]
+}
+if {$synth_dir ne "" && [file isfile $synth_dir/activity_netlist.vvp]
+        && [file isfile $synth_dir/replay_key.txt]
+        && [string trim [read_text $synth_dir/replay_key.txt]] eq $replay_key} {
+    file copy $synth_dir/activity_netlist.vvp $run_dir/activity_netlist.vvp
+    step "netlist replay taken from $synth_dir"
+} else {
+    run_tool "iverilog (netlist)" $run_dir/iverilog_netlist.log \
+        iverilog -g2012 -Wall -Wno-timescale -o $run_dir/activity_netlist.vvp \
+        $tb $netlist {*}$models
+}
+write_text $run_dir/replay_key.txt "$replay_key\n"
 run_tool "vvp (netlist)" $run_dir/vvp_netlist.log \
     vvp -n $run_dir/activity_netlist.vvp {*}$plusargs \
     +vcd=$run_dir/activity_netlist.vcd +log=$run_dir/outputs_netlist.txt

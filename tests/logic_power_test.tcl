@@ -48,6 +48,7 @@ proc run_driver {name args} {
         flops {netlist (?:synthesised|taken) with [0-9]+ cells \(([0-9]+) flip-flops\)}
         agree {replay follows the trace's .* on ([0-9]+) of [0-9]+ cycles$}
         clock_nets {\(clock nets ([0-9.]+) mW\)}
+        replay {^logic_power: netlist replay (taken) from }
     } {
         set value ""
         regexp -line $pattern $output -> value
@@ -105,6 +106,24 @@ set locked_lines [read_lines $work/locked.txt]
 set locked_cycles [expr {[llength $locked_lines] - 1}]
 puts "locked trace: $locked_cycles cycles"
 
+# Cut the locked trace 30 cycles after lock for the planted faults
+# Each fault shows by then: GATE_EN rises with lock, and the TDC words
+# matter from the first filter update.
+set lock_cycle ""
+foreach line $locked_lines {
+    if {[regexp {^([0-9]+) [0-9]+ [0-9]+ 1 } $line -> cycle]} {
+        set lock_cycle $cycle
+        break
+    }
+}
+if {$lock_cycle eq "" || $lock_cycle + 30 > $locked_cycles} {
+    puts "FAIL the locked trace shows no lock 30 cycles before its end"
+    exit 1
+}
+set short_cycles [expr {$lock_cycle + 30}]
+write_lines $work/short.txt [lrange $locked_lines 0 $short_cycles]
+puts "short trace: $short_cycles cycles, lock on cycle $lock_cycle"
+
 # Make the wide trace
 # After the first filter update the codes are drawn from 0 to 16 with a fixed
 # seed, as a loop far from lock or a TDC that reads noise would give.
@@ -149,8 +168,9 @@ set idle [run_driver idle --script $work/no_writes.txt --netlist $synthesis $wor
 set idle_power [dict get $idle power]
 set flops [dict get $idle flops]
 check "idle trace runs" [expr {[dict get $idle status] == 0 && $idle_power ne ""}] "($idle_power mW)"
-check "idle trace takes the locked run's netlist" [expr {[dict get $idle netlist] eq "taken"
-    && $flops eq [dict get $locked flops]}] "([dict get $idle netlist], $flops flip-flops)"
+check "idle trace takes the locked run's netlist and replay" [expr {[dict get $idle netlist] eq "taken"
+    && [dict get $idle replay] eq "taken" && $flops eq [dict get $locked flops]}] \
+    "([dict get $idle netlist], $flops flip-flops)"
 if {[numbers $idle_power $flops [dict get $idle clock_nets]]} {
     set pin_fj [expr {$clock_pin_ff * $supply_v ** 2}]
     set clock_nets_mw [expr {$flops * $pin_fj * 1e-15 * $reference_mhz * 1e6 * 1e3}]
@@ -236,7 +256,7 @@ set count [regsub -all {\(gate_en\)} $text {(gate_en_tied)} text]
 set count [expr {$count + [regsub {\n(\s*)wire gate_en;\n} $text "\n\\1wire gate_en;\n\\1wire gate_en_tied;\n" text]}]
 set count [expr {$count + [regsub {\nendmodule\s*$} $text "\n  assign gate_en = 1'b0;\nendmodule" text]}]
 write_lines $tied/lawtick_ctrl_netlist.v [list $text]
-set result [run_driver fault_netlist_gate_en --script $preset_script --netlist $tied $work/locked.txt $work/run_tied]
+set result [run_driver fault_netlist_gate_en --script $preset_script --netlist $tied $work/short.txt $work/run_tied]
 check "a netlist that differs from the RTL fails" [expr {$count >= 3 && [dict get $result status] != 0
     && [dict get $result power] eq ""
     && [string match "*logic_power: FAIL netlist and RTL differ*" [dict get $result output]]}] \
@@ -255,16 +275,17 @@ write_lines $other/synth_key.txt [list [lreplace $key [lsearch -exact $key $scri
 
 set copy [faulty_copy vcd_top_only]
 set driver $copy/flow/logic_power.tcl
-set result [run_driver fault_vcd_top_only --script $preset_script --netlist $synthesis $work/locked.txt $copy/run]
-check "cell pins without activity fail" [expr {[dict get $result status] != 0
+set result [run_driver fault_vcd_top_only --script $preset_script --netlist $synthesis $work/short.txt $copy/run]
+check "cell pins without activity fail" [expr {[dict get $result status] != 0 && [dict get $result replay] eq ""
     && [dict get $result power] eq ""
     && [string match "*logic_power: FAIL *have no activity*" [dict get $result output]]}]
 
 set copy [faulty_copy tdc_late]
 set driver $copy/flow/logic_power.tcl
-set result [run_driver fault_tdc_late --script $preset_script --netlist $synthesis $work/locked.txt $copy/run]
+set result [run_driver fault_tdc_late --script $preset_script --netlist $synthesis $work/short.txt $copy/run]
 check "TDC words a cycle late part from the trace" [expr {[dict get $result agree] ne ""
-    && [dict get $result agree] < $locked_cycles}] "([dict get $result agree] of $locked_cycles)"
+    && [dict get $result agree] < $short_cycles && [dict get $result replay] eq ""}] \
+    "([dict get $result agree] of $short_cycles, the replay compiled again from the patched testbench)"
 set driver $root/flow/logic_power.tcl
 
 # Bad inputs fail

@@ -12,7 +12,7 @@ tclsh flow/logic_power.tcl --script SCRIPT [--from CYCLE] TRACE [RUN_DIR]
 |---|---|
 | --script SCRIPT | register script of the run, in the format of the wrapper's +script (required) |
 | --from CYCLE | first cycle of the activity window (default 1, the whole trace) |
-| --netlist SYNTH_DIR | take the synthesised netlist of an earlier run folder instead of synthesising again; it is refused if it was made from other sources or another synthesis script, or if it is the run folder itself |
+| --netlist SYNTH_DIR | take the synthesised netlist of an earlier run folder instead of synthesising again; it is refused if it was made from other sources or another synthesis script, or if it is the run folder itself. The folder's compiled netlist replay is taken too when it was compiled from the same testbench, netlist and cell models |
 | TRACE | trace that the d_cosim wrapper wrote with +trace in the same run |
 | RUN_DIR | run folder, build/work/power/run by default, cleared at the start |
 
@@ -20,8 +20,8 @@ FLOW_HOME must point to the flow, and yosys, iverilog, vvp, sta and timeout must
 
 ```
 logic_power_netlist = synthesised
-logic_power_cells = 9275
-logic_power_mw = 0.38880
+logic_power_cells = 9300
+logic_power_mw = 0.39799
 ```
 
 where the last line is the sum of internal, switching and leakage power over the window. The script prints "logic_power: FAIL" and a reason and exits with status 1 when the trace or the script is missing or has a line it cannot read, when a tool fails or runs for more than 300 s, when the netlist and the RTL disagree on any output of any cycle, when OpenSTA prints an error or a warning, or when more than 1 % of the cell and port pins have no activity from the VCD. Pins clocked by CKREF or DIV take their activity from the clock, which agrees with the VCD. A wrong usage exits with status 2.
@@ -32,6 +32,7 @@ where the last line is the sum of internal, switching and leakage power over the
 | synth_stat.txt | cells and area |
 | tdc_words.hex, writes.hex | stimulus of the replay |
 | outputs_rtl.txt, outputs_netlist.txt | outputs of each replayed cycle |
+| activity_netlist.vvp, replay_key.txt | compiled netlist replay and the hashes of its testbench, netlist and cell models |
 | activity_netlist.vcd | activity of every cell pin in the window |
 | power.tcl, sta.log | OpenSTA script and its report |
 
@@ -73,18 +74,18 @@ The cell models for simulation are the platform's own (verilog/stdcell). Icarus 
 
 ## Results
 
-The figures below come from the RTL as it stood at this revision, with the traces of tests/logic_power_test.tcl. The locked trace is a preset start at tt (tests/cases/logic_preset_script.txt: band 11, fine 579, G = 0.186, hold 8) through the d_cosim wrapper and the behavioural plant of tb/lawtick_preset_tb.sv, 600 cycles with lock on cycle 93, so its activity comes from the model, not from transistors.
+The figures below come from the RTL of commit 5d6bd97, with the traces of tests/logic_power_test.tcl run on this machine. The locked trace is a preset start at tt (tests/cases/logic_preset_script.txt: band 11, fine 579, G = 0.186, hold 8) through the d_cosim wrapper and the behavioural plant of tb/lawtick_preset_tb.sv, 600 cycles with lock on cycle 93, so its activity comes from the model, not from transistors.
 
 | Figure | Value |
 |---|---|
-| cells | 9275, of which 994 are DFFASRHQNx1 |
-| cell area | 1159 um² |
-| locked trace, whole | 0.389 mW |
-| of which internal, switching (clock nets), leakage | 0.330, 0.058 (0.049), 0.0012 mW |
-| idle trace (no writes, 100 cycles) | 0.378 mW |
-| codes drawn at random from 0 to 16 after cycle 30 | 0.447 mW |
+| cells | 9300, with 1009 flip-flops |
+| cell area | 1175 um² |
+| locked trace, whole | 0.398 mW |
+| of which internal, switching (clock nets), leakage | 0.336, 0.060 (0.049), 0.0012 mW |
+| idle trace (no writes, 100 cycles) | 0.385 mW |
+| codes drawn at random from 0 to 16 after cycle 30 | 0.454 mW |
 
-The clock sets almost all of it. Each flip-flop costs about 1.3 fJ of internal energy a cycle while it holds its data, and its clock pin 0.2 fJ more, which at 250 MHz and 994 flip-flops gives about 0.37 mW before any data moves. Lock adds about 3 % to the idle figure and a loop that reads noise about 18 %.
+The clock sets almost all of it. Each flip-flop costs about 1.3 fJ of internal energy a cycle while it holds its data, and its clock pin 0.2 fJ more, which at 250 MHz and 1009 flip-flops gives about 0.37 mW before any data moves. Lock adds about 3 % to the idle figure and a loop that reads noise about 18 %. The DIV count of the lock detector and the falling-edge DIV_N register added 15 flip-flops and 0.009 mW to the locked figure (0.389 mW with 994 flip-flops before).
 
 ## Tests
 
@@ -92,11 +93,12 @@ The clock sets almost all of it. Each flip-flop costs about 1.3 fJ of internal e
 tclsh tests/logic_power_test.tcl
 ```
 
-The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs the driver on the locked trace, an idle trace, a wide trace (the locked one with random codes from cycle 31), the locked trace again and a window of the wide trace. Three planted faults from tests/faults/ (power_netlist_gate_en, power_vcd_top_only, power_tdc_late) are applied to a copy of the driver, and bad inputs are tried, among them a missing netlist, one made from other sources and one in the run folder. The synthesis fault ties gate_en low, and the test makes the same fault in a copy of the locked run's netlist rather than synthesising the patched script, while the patched script's hash gives the key of the netlist "from another synthesis script". Every run but the repeat takes the locked run's netlist through --netlist, so Yosys runs twice. The test takes about 2.7 minutes of one core and ends with a line "N passed, N failed".
+The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs the driver on the locked trace, an idle trace, a wide trace (the locked one with random codes from cycle 31), the locked trace again and a window of the wide trace. Three planted faults from tests/faults/ (power_netlist_gate_en, power_vcd_top_only, power_tdc_late) are applied to a copy of the driver and run on the locked trace cut 30 cycles after lock (123 cycles), which shows each of them, and bad inputs are tried, among them a missing netlist, one made from other sources and one in the run folder. The synthesis fault ties gate_en low, and the test makes the same fault in a copy of the locked run's netlist rather than synthesising the patched script, while the patched script's hash gives the key of the netlist "from another synthesis script". Every run but the repeat takes the locked run's netlist through --netlist, so Yosys runs twice, and the idle, wide and window runs also take its compiled netlist replay. The two faults that patch the replay testbench must compile their own, and the test checks that they do. The test ends with a line "N passed, N failed".
 
 | Check | Passes when |
 |---|---|
 | locked trace | the run prints a figure, a synthesised netlist and a replay that follows the trace on every cycle |
+| reuse | the idle run takes the locked run's netlist and compiled replay, the TDC fault compiles its own |
 | idle against the library | within 5 % of F × (1.28 fJ + 0.398 fF × (0.7 V)²) × 250 MHz, F the flip-flops |
 | clock nets | within 2 % of F × 0.398 fF × (0.7 V)² × 250 MHz |
 | order | locked above idle, wide above the locked run before it and after it |
@@ -104,7 +106,7 @@ The test first makes the locked trace with tb/lawtick_preset_tb.sv. It then runs
 | window | the wide trace from cycle 301 within 2 % of the whole wide trace |
 | netlist fault | a netlist with GATE_EN tied low fails with "netlist and RTL differ" |
 | activity fault | a VCD without the cell pins fails for missing activity |
-| timing fault | TDC words one cycle late part from the trace on some cycles |
+| timing fault | TDC words one cycle late part from the short trace on some cycles |
 | bad inputs | the driver exits non-zero and prints no figure |
 
 The 1.28 fJ is the CLK internal energy of DFFASRHQNx1 holding its data, both groups together at 5 ps of slew, and 0.398 fF is the middle of its CLK capacitance (0.334 rise, 0.463 fall), both from the TT SEQ library. Note that the repeat check fails when rtl/ changes while the test runs, and the two cell counts then differ in its line.
