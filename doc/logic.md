@@ -157,7 +157,7 @@ Calibration failure leaves GATE_EN and DCO_EN low, BIAS_EN high, STATUS bit 5 se
 
 ## Lock detection
 
-Lock needs two things over one window of 64 reference cycles: every TDC code within 2 steps of code 8 (codes 6 to 10), and exactly one DIV edge a reference cycle. The second condition is a frequency check. A DCO at twice the target with MANUAL's codes left at the old ratio gives a DIV at twice the reference, whose every other edge sits at the TDC's centre, so the codes alone read as lock. The detector counts DIV edges with the Gray counter of the band search. The synchronised count can gain or lose one edge at each end of the window, because in lock DIV's edge sits on CKREF's edge, so 63 to 65 edges pass. A DIV at twice or half the reference gives 128 or 32.
+Lock needs two things over one window of 64 reference cycles: every TDC code within 2 steps of code 8 (codes 6 to 10), and exactly one DIV edge a reference cycle. The second condition is a frequency check. A DCO at twice the target with MANUAL's codes left at the old ratio gives a DIV at twice the reference, whose every other edge sits at the TDC's centre, so the codes alone read as lock. The detector counts DIV edges with the Gray counter of the band search. The synchronised count can gain or lose one edge at each end of the window, because in lock DIV's edge sits on CKREF's edge, so 63 to 65 edges pass. A DIV at twice or half the reference gives 128 or 32. Without DIV edges lock is never declared, so a deck that leaves out the divider must still bring a DIV to the logic (for example the behavioural oscillator's own).
 
 Before lock a code outside 6 to 10 starts the window again. In lock the windows run back to back. Lock is lost when any of the following holds, and the detector runs only in states 5 and 6, so it is masked during calibration:
 
