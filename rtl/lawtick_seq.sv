@@ -385,14 +385,12 @@ module lawtick_seq (
         end
     end
 
-    // DIV_N changes on CKREF's falling edge, 2 ns after the rising edge that
-    // decides it, to keep it away from DIV's rising edge, which lock aligns
-    // with CKREF's rising edge.
+    // Keep DIV_N away from DIV's rising edge, which lock puts on CKREF's
     always_ff @(negedge ckref or negedge rst_n) begin
         if (!rst_n) begin
             div_n <= 4'd12;
         end else begin
-            div_n <= div_n_q;
+            div_n <= div_n_q;  // DIV_N changes on CKREF's falling edge, 2 ns after the deciding rising edge
         end
     end
 

@@ -264,7 +264,7 @@ lawtick_filter_cosim (rtl/lawtick_filter_cosim.sv) runs the filter alone, with d
 
 ## Verification
 
-tb/logic_bench.tcl compiles and runs every logic testbench in Icarus and prints the figures `failures` and `reset_unknowns`. It runs in about 25 s of CPU and exits with status 1 when a tool fails or a figure is missing. Logs go to $SIGNOFF_DIR, or build/work/logic_bench.
+tb/logic_bench.tcl compiles and runs every logic testbench in Icarus and prints the figures `failures` and `reset_unknowns`. It runs in about 22 s of CPU and exits with status 1 when a tool fails or a figure is missing. Logs go to $SIGNOFF_DIR, or build/work/logic_bench.
 
 ```
 tclsh tb/logic_bench.tcl
