@@ -19,8 +19,13 @@ module lawtick_model_cosim (
 
     assign {ckref, rst_n, ck, tdc} = din;
 
+    // Without the clock the deck brings the oscillator's own DIV on the ck
+    // input (+div_from_ck), so the logic still counts DIV edges
+    logic div_from_ck;
+    initial div_from_ck = $test$plusargs("div_from_ck");
+
     lawtick_ctrl_cosim ctrl (
-        .din({ckref, rst_n, div_model, tdc}),
+        .din({ckref, rst_n, div_from_ck ? ck : div_model, tdc}),
         .dout(controls)
     );
 

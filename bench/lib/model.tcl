@@ -222,12 +222,14 @@ proc model::deck {settings} {
     lappend lines "* Oscillator" [osc_card osc_card $osc] [osc_instance osc osc_card $nodes] ""
 
     # Bridges
-    # Without the clock, the divider and gate stand still and cost nothing
+    # Without the clock, the oscillator's own DIV stands in on the ck input, so
+    # lock still counts DIV edges while the divider and gate cost little
+    set div_arg ""
     if {![dict exists $settings clock] || [dict get $settings clock]} {
         set clock ck
     } else {
-        set clock idle
-        lappend lines "Vidle idle 0 0"
+        set clock div
+        set div_arg " \"+div_from_ck\""
     }
     set tdc {}
     set tdc_digital {}
@@ -258,7 +260,7 @@ proc model::deck {settings} {
     set controls {bias_en dco_en div_rstb gate_en div_n3 div_n2 div_n1 div_n0 band4 band3 band2 band1 band0
         fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0}
     lappend lines "* Logic, divider and gate" \
-        ".model lawtick_model d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $logic]\" \"+script=./script.txt\" \"+trace=./trace.txt\" \"+edges=./edges.txt\" \"+after_lock=./after_lock.txt\"\]" \
+        ".model lawtick_model d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $logic]\" \"+script=./script.txt\" \"+trace=./trace.txt\" \"+edges=./edges.txt\" \"+after_lock=./after_lock.txt\"$div_arg\]" \
         "alogic \[ckref_d rst_n_d ck_d [join $retimed]\] \[[join $controls] div_model ckout\] lawtick_model"
     set analog [lmap name $controls { expr {$name in {bias_en div_rstb gate_en} ? [continue] : $name} }]
     lappend lines "abridge_out \[[join $analog]\] \[[join [lmap name $analog {string cat $name _a}]]\] to_analog" ""
