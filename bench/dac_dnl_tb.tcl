@@ -21,44 +21,88 @@ proc fail {message} {
     exit 1
 }
 
-# Deck of one seed: the idac at band 14 with its drain held, fed by vref_bias
+# Deck of one operating point: the idac at band 14 with its drain held, fed
+# by vref_bias, at fine code 0 or at the top code
 #
 # The seed goes ahead of the header, because the first .option seed wins.
 # With the drain held, each fine cell's current does not depend on the
 # others, so the output at any code is the output at code 0 plus, for each
 # cell that the code turns on, its output switch's current on less its leakage off.
 # Operating points at codes 0 and 1023 give both for every cell, and their
-# outputs check the sum.
-proc deck {seed} {
+# outputs check the sum. An empty seed gives the nominal deck, which prints
+# every node for the seeds' nodesets.
+proc deck {seed side nodesets} {
     global corner band drain
-    set lines [list "* Fine DAC DNL, seed $seed" ".option seed=$seed" [spice::header $corner] \
-        [spice::netlist_include {idac vref_bias}] ".param vt_mismatch=1" \
-        "Vdd vdd 0 {vdd}" "Xbias vdd vref vbp vdd 0 vref_bias"]
+    set level [expr {$side eq "top" ? [spice::vdd $corner] : 0}]
+    set title [expr {$seed eq "" ? "nominal" : "seed $seed"}]
+    set lines [list "* Fine DAC DNL, $title, code $side"]
+    if {$seed ne ""} { lappend lines ".option seed=$seed" }
+    lappend lines [spice::header $corner] [spice::netlist_include {idac vref_bias}]
+    if {$seed ne ""} { lappend lines ".param vt_mismatch=1" }
+    lappend lines "Vdd vdd 0 {vdd}" "Xbias vdd vref vbp vdd 0 vref_bias"
     set pins {}
     for {set k 4} {$k >= 0} {incr k -1} {
         lappend lines "Vband$k band$k 0 [expr {($band >> $k) & 1 ? "{vdd}" : 0}]"
         lappend pins band$k
     }
     for {set k 9} {$k >= 0} {incr k -1} {
-        lappend lines "Vfine$k fine$k 0 0"
+        lappend lines "Vfine$k fine$k 0 $level"
         lappend pins fine$k
     }
     lappend lines "Xidac [join $pins] vbp iout vdd 0 idac" "Vdrain iout 0 $drain"
-    lappend lines ".options @SETTINGS@" ".control" "@OPTRAN@" "op" "let output_bottom = i(vdrain)" "print output_bottom"
-    foreach switch [dco::fine_switches] {
-        lappend lines "let leak_$switch = -@n.xidac.$switch\[ids\]" "print leak_$switch"
-    }
-    for {set k 9} {$k >= 0} {incr k -1} { lappend lines "alter vfine$k [spice::vdd $corner]" }
-    lappend lines "op" "let output_top = i(vdrain)" "print output_top"
-    foreach switch [dco::fine_switches] {
-        lappend lines "let cell_$switch = -@n.xidac.$switch\[ids\]" "print cell_$switch"
+    dict for {node value} $nodesets { lappend lines ".nodeset v($node)=$value" }
+    lappend lines ".options @SETTINGS@" ".control" "@OPTRAN@" "op"
+    if {$seed eq ""} {
+        lappend lines "print all"
+    } else {
+        set prefix [expr {$side eq "top" ? "cell" : "leak"}]
+        lappend lines "let output_$side = i(vdrain)" "print output_$side"
+        foreach switch [dco::fine_switches] {
+            lappend lines "let ${prefix}_$switch = -@n.xidac.$switch\[ids\]" "print ${prefix}_$switch"
+        }
     }
     lappend lines "echo analysis_done" ".endc" ".end"
     return [join $lines \n]
 }
 
+# Nodesets from the nominal operating point
+#
+# Without them Newton fails from its own initial guess at -40 C, and source
+# stepping then takes about 2 s an operating point at the cold crossings,
+# against 0.1 s from these. Nodes that a source drives are left out.
+proc nodesets {values} {
+    set nodes [dict create]
+    dict for {name value} $values {
+        if {[string first . $name] < 0 && $name ni {vbp vref}} continue
+        dict set nodes $name $value
+    }
+    foreach node {vbp vref xidac.vbpf} {
+        if {![dict exists $nodes $node]} { error "the nominal operating point did not print $node" }
+    }
+    return $nodes
+}
+
+# Run one deck and note when it needed source or gmin stepping
+proc run_op {run name script} {
+    global stepped
+    set log [uplevel 1 [list dco::run_deck $run $name $script]]
+    if {[regexp {stepping completed} $log]} { incr stepped }
+    return $log
+}
+
 puts "dac_dnl: corner $corner, $seeds seeds, band $band, drain at $drain V, codes $lowest to $highest, run folder $dir"
 set began [clock milliseconds]
+
+# Nominal operating points at both codes
+set stepped 0
+set starts [dict create]
+foreach side {bottom top} {
+    set run [file join $dir nominal]
+    file mkdir $run
+    if {[catch {run_op $run $side.sp {deck "" $side {}}} log]} { fail "nominal, code $side: $log" }
+    if {[catch {nodesets [spice::values $log]} nodes]} { fail "nominal, code $side: $nodes" }
+    dict set starts $side $nodes
+}
 
 # Run every seed and keep the worst at each end
 set worst_low ""
@@ -67,8 +111,14 @@ set lsbs {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     set run [file join $dir seed$seed]
     file mkdir $run
-    if {[catch {dco::run_deck $run dnl.sp {deck $seed}} log]} { fail "seed $seed: $log" }
-    if {[catch {dco::range_dnl [dco::code_currents [spice::values $log]] $lowest $highest} result]} {
+    set values [dict create]
+    foreach side {bottom top} {
+        if {[catch {run_op $run $side.sp {deck $seed $side [dict get $starts $side]}} log]} {
+            fail "seed $seed, code $side: $log"
+        }
+        set values [dict merge $values [spice::values $log]]
+    }
+    if {[catch {dco::range_dnl [dco::code_currents $values] $lowest $highest} result]} {
         fail "seed $seed: $result"
     }
     lassign $result low low_code high high_code lsb
@@ -78,7 +128,7 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     if {$worst_low eq "" || $low < $worst_low} { set worst_low $low; set worst_low_at [list $seed $low_code] }
     if {$worst_high eq "" || $high > $worst_high} { set worst_high $high; set worst_high_at [list $seed $high_code] }
 }
-puts "dac_dnl: $seeds seeds took [expr {([clock milliseconds] - $began) / 1000}] s"
+puts "dac_dnl: $seeds seeds took [expr {([clock milliseconds] - $began) / 1000}] s, $stepped of [expr {2 * $seeds + 2}] operating points needed stepping"
 
 puts [format "dnl_min_lsb = %.4f" $worst_low]
 puts [format "dnl_min_seed = %d" [lindex $worst_low_at 0]]
