@@ -173,15 +173,24 @@ Before the bias filter the unit current settled to 1 % in 0.18 us and the bias d
 
 ## Fine DAC under mismatch
 
-Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with the LSB of each seed from its own end points (schematic netlists, idac at band 14, drain at 0.45 V), from `signoff sim signoff/lawtick.toml dac_dnl --corner C` on commit fbab8d9. Since commit 1315955 the devices of vref_bias draw their own threshold shifts in these decks too, and the seeds' draws for the idac moved with them. The CI run's own figures are in the README.
+Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with the LSB of each seed from its own end points (schematic netlists with wire load, idac at band 14, drain at 0.45 V). The corners come from `signoff sim signoff/lawtick.toml dac_dnl --corner C`, which also runs the row fine_dac_dnl_temp at -40 and 125 C, and the crossings from `make crossings BENCHES=dac_dnl`, all on commit 264ef0c. The ss corner at -40 C is the ss_cold crossing, and gives the same figures. The devices of vref_bias draw their own threshold shifts in these decks too.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| most negative DNL (seed, code) | -0.500 LSB (20, 832) | -0.356 LSB (20, 832) | -0.703 LSB (32, 576) |
-| most positive DNL (seed, code) | +0.556 LSB (12, 576) | +0.416 LSB (12, 576) | +0.864 LSB (12, 448) |
-| fine LSB over the seeds | 29.5 to 51.6 nA | 24.6 to 37.6 nA | 34.8 to 67.8 nA |
+| Run | Most negative DNL (seed, code) | Most positive DNL (seed, code) | Fine LSB over the seeds | CPU |
+|---|---|---|---|---|
+| tt | -0.500 LSB (20, 832) | +0.561 LSB (12, 576) | 29.5 to 51.6 nA | 3 s |
+| tt, -40 C | -0.617 LSB (20, 832) | +0.691 LSB (17, 448) | 27.5 to 52.9 nA | 5 s |
+| tt, 125 C | -0.383 LSB (20, 832) | +0.436 LSB (12, 576) | 31.9 to 49.7 nA | 3 s |
+| ss (125 C) | -0.356 LSB (20, 832) | +0.415 LSB (12, 576) | 24.6 to 37.6 nA | 3 s |
+| ss, -40 C | -0.584 LSB (20, 832) | +0.670 LSB (17, 448) | 22.1 to 41.7 nA | 4 s |
+| ff (-40 C) | -0.657 LSB (20, 832) | +0.716 LSB (12, 576) | 34.8 to 67.8 nA | 7 s |
+| ff, 125 C | -0.411 LSB (20, 832) | +0.460 LSB (12, 576) | 41.4 to 65.3 nA | 4 s |
+| ff_hot | -0.420 LSB (20, 832) | +0.469 LSB (12, 576) | 34.2 to 54.8 nA | 3 s |
+| ss_rc_low | -0.320 LSB (20, 832) | +0.360 LSB (12, 576) | 32.1 to 45.7 nA | 3 s |
+| ff_rc_high | -0.732 LSB (20, 832) | +0.824 LSB (17, 448) | 24.5 to 52.6 nA | 5 s |
 
-The DAC stays monotonic at every code that lock can reach, with about 0.05 LSB in hand at ff against the row's -0.75 LSB, which is the least margin of any corner. The worst steps are at unary carries, where a cell of 64 fins replaces 63 binary fins. The DNL is widest at ff (-40 C), where the fine fins have the highest gm/I. The LSB now spreads by about 27 % either way over the seeds, against 12 % with vref_bias free of mismatch, because the reference PMOS NMB1 (4 fins at 20 nm, about 12 mV of threshold sigma) sets VBP for every DAC source and its shift scales all of them alike. On the cells before the bias filter, with vref_bias free of mismatch, the same bench gave -0.550, -0.385 and -0.721 LSB, and -0.004 LSB with vt_mismatch = 0. Before the output switches were sized for equal drops, the seeds of that time gave -0.780 LSB at ss from a systematic -0.22 LSB at every carry (doc/notes/dac-switch-drop.md).
+The DAC stays monotonic at every code that lock can reach. The least margin against the row's -0.75 LSB is 0.019 LSB, at ff_rc_high, and the margin on the corners that CI runs is 0.093 LSB, at ff. The worst steps are at unary carries, where a cell of 64 fins replaces 63 binary fins, and seed 20 at code 832 gives the worst step in every run. The DNL is widest cold and with the smallest unit current. Both put the fine fins nearer weak inversion, where a given threshold shift moves the current most. The LSB spreads by about 27 % either way over the seeds, because the reference PMOS NMB1 of vref_bias (4 fins at 20 nm, about 12 mV of threshold sigma) sets VBP for every DAC source and its shift scales all of them alike.
+
+Each seed starts Newton from the nominal operating point at its code, through .nodeset. Until commit 264ef0c the seeds' points came through source or gmin stepping, which stopped within reltol of the solution and moved a seed's DNL by up to 0.41 LSB at ff. Those runs gave -0.703 LSB at ff and -0.792 LSB at ff_rc_high (doc/notes/dac-dnl-crossing.md). Doubling the fine length would halve the DNL in every run but lower the fine LSB by up to about 12 %, and its effect on the DCO's range and the duty has not been run at every corner, so the cell keeps 5.12 um. With vt_mismatch = 0 the bench gave -0.004 LSB at tt on an earlier cell. Before the output switches were sized for equal drops, a systematic -0.22 LSB appeared at every carry (doc/notes/dac-switch-drop.md).
 
 ## Fine steps in the running DCO
 
