@@ -43,7 +43,7 @@ proc write_doc {root benches crossings corners output} {
     lappend lines "The crossings are defined in bench/lib/corners.tcl, which bench/lib/spice.tcl merges with the corners of the limits file, so any bench runs at one by name (for example `tclsh bench/refbuf_tb.tcl ss_cold`). `make crossings` runs every bench of CROSSING_BENCHES in the Makefile at every crossing. Set BENCHES or CROSSINGS on the command line to run fewer (for example `make crossings BENCHES=gate CROSSINGS=ss_cold`), and the page still lists every bench, with the logs of earlier runs. Each run has its own bench folder under build/work/ and its log in build/work/crossings/CROSSING/BENCH.log, and build/work/crossings/summary.csv lists every figure." ""
     # List the rows that judge a figure at both ends of a range
     lappend lines "## Rows in sign-off" ""
-    lappend lines "These rows of signoff/lawtick.toml take `at`, so CI judges their figure at every combination of the listed values on each of its corners. Those combinations take in slow and cold and fast and hot at the low supply, but not the passives' spread against the process, which only the runs below cover." ""
+    lappend lines "These rows of signoff/lawtick.toml take `at`, so CI judges their figure at every combination of the listed values on each of its corners. With temperature and supply both listed, the combinations take in slow and cold and fast and hot at the low supply. They never take in the passives' spread against the process, which only the runs below cover." ""
     set held {}
     foreach spec [config::entries $tables spec] {
         if {![dict exists $spec at]} continue
