@@ -67,9 +67,10 @@ proc deck {seed side nodesets} {
 
 # Nodesets from the nominal operating point
 #
-# Without them Newton fails from its own initial guess at -40 C, and source
-# stepping then takes about 2 s an operating point at the cold crossings,
-# against 0.1 s from these. Nodes that a source drives are left out.
+# Newton fails from its own initial guess at every corner. A point found by
+# source or gmin stepping stops within reltol of the solution, which moved a
+# seed's DNL by up to 0.4 LSB at ff and cost up to 2 s cold. From these the
+# seeds converge at once. Nodes that a source drives are left out.
 proc nodesets {values} {
     set nodes [dict create]
     dict for {name value} $values {
