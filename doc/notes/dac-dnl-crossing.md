@@ -30,4 +30,15 @@ Figures are dac_dnl.dnl_min_lsb over 32 seeds from the schematic netlists with w
 
 With attempt 1 the row is met at every corner and crossing, with 0.019 LSB in hand at ff_rc_high. The seeds' own lines moved by up to 0.045 LSB at tt, 0.014 LSB at ss and 0.41 LSB at ff (seed 32 at ff went from -0.703 to -0.311 LSB at code 576). Those moves are the error of the stepped points, so the old figures cannot be matched more closely by a change of how the points converge. The earlier trial of nodesets on the bias nodes alone (doc/notes/dco-transient-op-fallback.md) gave dnl_max_lsb = 0.716 LSB at ff, the figure that attempt 1 gives, so it had found the same solution.
 
-Attempt 2 doubles the length of every fine source and of the fine diode NFB4 (FINE_LENGTH in scripts/idac_sch.py). It halves the DNL everywhere, because the threshold sigma falls by the square root of two and the fins run further into inversion. It also lowers the fine LSB by about 12 % (21.6 nA least at ss, against 24.6 nA), which shortens the fine reach. It was run in the DNL bench and in the DCO bench at tt and ff only (see below), so it is not in the cell.
+Attempt 2 doubles the length of every fine source and of the fine diode NFB4 (FINE_LENGTH in scripts/idac_sch.py). It halves the DNL everywhere, because the threshold sigma falls by the square root of two and the fins run further into inversion. It also lowers the fine LSB by about 12 % (21.6 nA least at ss, against 24.6 nA), which shortens the fine reach. It was run in the DNL bench at every corner and crossing, in the DCO bench at tt, ss and ff, and in the nominal duty runs at tt, each with `tclsh bench/BENCH_tb.tcl` on commit 98a9ab0 with the change in the working tree. The before figures are the CI run of commit b9db915, whose cells are the same as those of 98a9ab0.
+
+| Figure | tt before | tt attempt 2 | ss before | ss attempt 2 | ff before | ff attempt 2 |
+|---|---|---|---|---|---|---|
+| lowest band, fine 0 | 0.998 GHz | 0.998 GHz | 0.773 GHz | 0.773 GHz | 1.317 GHz | 1.317 GHz |
+| top band, fine 1023 | 5.203 GHz | 5.256 GHz | 3.941 GHz | 3.967 GHz | 6.696 GHz | 6.832 GHz |
+| least band overlap | 87.5 % | 86.9 % | 87.3 % | 86.6 % | 87.6 % | 87.3 % |
+| Kdco near 3.0 GHz | 0.858 MHz | 0.869 MHz | 0.620 MHz | 0.504 MHz | 1.197 MHz | 1.218 MHz |
+| DCO and bias power at 3.0 GHz | 1.089 mW | 1.084 mW | 0.859 mW | 0.857 mW | 1.429 mW | 1.428 mW |
+| nominal duty at 3.0 and 1.5 GHz | 49.93, 50.03 % | 50.09, 50.13 % | | | | |
+
+The range, the overlap and the power hold. Kdco falls by 19 % at ss, where the longer sources need more headroom than the 0.665 V supply leaves them, so the fine reach that must cover the drift after lock shrinks by as much. The model's fine_drift_margin, the duty under mismatch and the bias settling with twice the gate load on VBPF were not run with it. The cell therefore keeps 5.12 um, and attempt 2 stands as the first lever if the DNL margin must grow.
