@@ -190,7 +190,7 @@ Figures from bench/dac_dnl_tb.tcl, 32 seeds each, over the codes 64 to 960, with
 
 The DAC stays monotonic at every code that lock can reach. The least margin against the row's -0.75 LSB is 0.019 LSB, at ff_rc_high, and the margin on the corners that CI runs is 0.093 LSB, at ff. The worst steps are at unary carries, where a cell of 64 fins replaces 63 binary fins, and seed 20 at code 832 gives the worst step in every run. The DNL is widest cold and with the smallest unit current. Both put the fine fins nearer weak inversion, where a given threshold shift moves the current most. The LSB spreads by about 27 % either way over the seeds, because the reference PMOS NMB1 of vref_bias (4 fins at 20 nm, about 12 mV of threshold sigma) sets VBP for every DAC source and its shift scales all of them alike.
 
-Each seed starts Newton from the nominal operating point at its code, through .nodeset. Until commit 264ef0c the seeds' points came through source or gmin stepping, which stopped within reltol of the solution and moved a seed's DNL by up to 0.41 LSB at ff. Those runs gave -0.703 LSB at ff and -0.792 LSB at ff_rc_high (doc/notes/dac-dnl-crossing.md). Doubling the fine length would halve the DNL in every run but lower the fine LSB by up to about 12 %, and its effect on the DCO's range and the duty has not been run at every corner, so the cell keeps 5.12 um. With vt_mismatch = 0 the bench gave -0.004 LSB at tt on an earlier cell. Before the output switches were sized for equal drops, a systematic -0.22 LSB appeared at every carry (doc/notes/dac-switch-drop.md).
+Each seed starts Newton from the nominal operating point at its code, through .nodeset. Until commit 264ef0c the seeds' points came through source or gmin stepping, which stopped within reltol of the solution and moved a seed's DNL by up to 0.41 LSB at ff. Those runs gave -0.703 LSB at ff and -0.792 LSB at ff_rc_high (doc/notes/dac-dnl-crossing.md). Doubling the fine length halves the DNL in every run and holds the range, the overlap and the power, but it lowers Kdco by 19 % at ss, and the drift margin and the duty under mismatch were not run with it, so the cell keeps 5.12 um. With vt_mismatch = 0 the bench gave -0.004 LSB at tt on an earlier cell. Before the output switches were sized for equal drops, a systematic -0.22 LSB appeared at every carry (doc/notes/dac-switch-drop.md).
 
 ## Fine steps in the running DCO
 

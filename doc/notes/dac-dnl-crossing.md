@@ -41,4 +41,4 @@ Attempt 2 doubles the length of every fine source and of the fine diode NFB4 (FI
 | DCO and bias power at 3.0 GHz | 1.089 mW | 1.084 mW | 0.859 mW | 0.857 mW | 1.429 mW | 1.428 mW |
 | nominal duty at 3.0 and 1.5 GHz | 49.93, 50.03 % | 50.09, 50.13 % | | | | |
 
-The range, the overlap and the power hold. Kdco falls by 19 % at ss, where the longer sources need more headroom than the 0.665 V supply leaves them, so the fine reach that must cover the drift after lock shrinks by as much. The model's fine_drift_margin, the duty under mismatch and the bias settling with twice the gate load on VBPF were not run with it. The cell therefore keeps 5.12 um, and attempt 2 stands as the first lever if the DNL margin must grow.
+The range, the overlap and the power hold. Kdco falls by 19 % at ss, so the fine reach that must cover the drift after lock shrinks by as much. That points to the longer sources running short of headroom at 0.665 V, but their VSD was not measured. The model's fine_drift_margin, the duty under mismatch and the bias settling with twice the gate load on VBPF were not run with it. The cell therefore keeps 5.12 um, and attempt 2 stands as the first lever if the DNL margin must grow.
