@@ -2,11 +2,11 @@
 
 ## Symptom
 
-`make crossings BENCHES=dac_dnl` gave dac_dnl.dnl_min_lsb = -0.7922 LSB at ff_rc_high (seed 31, code 896), beyond the -0.75 LSB of fine_dac_dnl, on commit 2515196 and again on commit 51531f6. The bench took 80 s of CPU at ss_cold and 63 s at ff_rc_high on 51531f6, against 18 s at the other two crossings (410 s and 268 s on 2515196).
+`make crossings BENCHES=dac_dnl` gave dac_dnl.dnl_min_lsb = -0.7922 LSB at ff_rc_high (seed 31, code 896), beyond the -0.75 LSB of fine_dac_dnl, on commit 2515196 and again on commit 51531f6. The bench took 80 s of CPU at ss_cold and 63 s at ff_rc_high on 51531f6, against about 18 s at the other two crossings (410 s and 268 s on 2515196).
 
 ## Cause
 
-The bench, not the cell. Every seed deck found its operating point at codes 0 and 1023 through source stepping, and at the cold corners a third of the seeds failed source stepping and fell back to gmin stepping. A stepped operating point stops once Newton's updates fall within reltol (1e-3), and here that left single cell currents off by a few tenths of an LSB, unevenly from cell to cell. At seed 31 on ff_rc_high the stepped point read the six binary cells together at 63.345 LSB and unary cell 14 at 63.553 LSB, so the step into 896 was 0.208 LSB (DNL -0.792). Newton started from the nominal operating point reads 63.006 and 63.595 LSB, a step of 0.589 LSB (DNL -0.411). That solution moves by at most 41 pA a cell (0.001 LSB) when reltol is tightened to 1e-4, while the stepped deck finds no operating point at all at 1e-4. At seed 31 on tt the stepped point put every unary cell 0.10 to 0.18 LSB below the started one.
+The bench, not the cell. Every seed deck found its operating point at codes 0 and 1023 through source stepping, and in the cold runs 5 to 12 of the 32 seeds failed source stepping and fell back to gmin stepping. A stepped operating point stops once Newton's updates fall within reltol (1e-3), and here that left single cell currents off by a few tenths of an LSB, unevenly from cell to cell. At seed 31 on ff_rc_high the stepped point read the six binary cells together at 63.345 LSB and unary cell 14 at 63.553 LSB, so the step into 896 was 0.208 LSB (DNL -0.792). Newton started from the nominal operating point reads 63.006 and 63.595 LSB, a step of 0.589 LSB (DNL -0.411). That solution moves by at most 41 pA a cell (0.001 LSB) when reltol is tightened to 1e-4, while the stepped deck finds no operating point at all at 1e-4. At seed 31 on tt the stepped point put every unary cell 0.10 to 0.18 LSB below the started one.
 
 The real spread is still widest at ff_rc_high. The high resistors lower VREF/Rb, so the fine LSB is smallest there among the fast runs (24.5 nA least, against 34.8 nA at ff), and at -40 C the fine fins are nearest weak inversion, where a given threshold shift moves the current most. The worst true step is -0.7315 LSB at seed 20, code 832, where unary cell 13 reads 63.399 LSB against 63.131 LSB for the binary cells. The same seed and code give the worst step at every corner and crossing.
 
@@ -30,7 +30,7 @@ Figures are dac_dnl.dnl_min_lsb over 32 seeds from the schematic netlists with w
 
 With attempt 1 the row is met at every corner and crossing, with 0.019 LSB in hand at ff_rc_high. The seeds' own lines moved by up to 0.045 LSB at tt, 0.014 LSB at ss and 0.41 LSB at ff (seed 32 at ff went from -0.703 to -0.311 LSB at code 576). Those moves are the error of the stepped points, so the old figures cannot be matched more closely by a change of how the points converge. The earlier trial of nodesets on the bias nodes alone (doc/notes/dco-transient-op-fallback.md) gave dnl_max_lsb = 0.716 LSB at ff, the figure that attempt 1 gives, so it had found the same solution.
 
-Attempt 2 doubles the length of every fine source and of the fine diode NFB4 (FINE_LENGTH in scripts/idac_sch.py). It halves the DNL everywhere, because the threshold sigma falls by the square root of two and the fins run further into inversion. It also lowers the fine LSB by about 12 % (21.6 nA least at ss, against 24.6 nA), which shortens the fine reach. It was run in the DNL bench at every corner and crossing, in the DCO bench at tt, ss and ff, and in the nominal duty runs at tt, each with `tclsh bench/BENCH_tb.tcl` on commit 98a9ab0 with the change in the working tree. The before figures are the CI run of commit b9db915, whose cells are the same as those of 98a9ab0.
+Attempt 2 doubles the length of every fine source and of the fine diode NFB4 (FINE_LENGTH in scripts/idac_sch.py). It halves the DNL everywhere, because the threshold sigma falls by the square root of two and the fins run further into inversion. It also lowers the fine LSB by about 12 % (21.6 nA least at ss, against 24.6 nA), which shortens the fine reach. It was run in the DNL bench at every corner and crossing, in the DCO bench at tt, ss and ff, and in the nominal duty runs at tt, each with `tclsh bench/BENCH_tb.tcl` with the change in the working tree, on commits 264ef0c to 98a9ab0, which differ only in the DNL bench and documents. The before figures are the CI run of commit b9db915, whose cells are the same.
 
 | Figure | tt before | tt attempt 2 | ss before | ss attempt 2 | ff before | ff attempt 2 |
 |---|---|---|---|---|---|---|
