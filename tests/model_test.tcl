@@ -256,6 +256,32 @@ test step-bound "the model holds its step to a twentieth of the period" -body {
     expr {$step_coarse <= 1.001 / (20 * $f_expected) && $step_coarse > 0.9 / (20 * $f_expected)}
 } -result 1
 
+# Stop early in a high phase and late in a low phase
+# The first fall lands a tenth of a period into a high phase, where stopping
+# at once would leave a pulse of a tenth of a period. The second lands after
+# the latch has closed, so exactly one more whole pulse follows.
+foreach {case share} {high 0.1 low 0.95} {
+    set fall [expr {(10 + $share) / $f_expected}]
+    set source [format "pwl(0 %g %.6g %g %.6g 0)" $vdd $fall $vdd [expr {$fall + 10e-12}]]
+    progress [format "DCO_EN falling at %.3f ns, %s phase" [expr {$fall * 1e9}] $case]
+    lassign [run_deck stop_$case [test_deck [list [list a $values 14 184 12]] "1p 5n 0 2p" {a_ck} \
+        [dict create dco_en $source]] {a_ck}] data log
+    set time [dict get $data time]
+    set up [measure::crossings $time [dict get $data a_ck] [expr {$vdd / 2}] rise]
+    set down [measure::crossings $time [dict get $data a_ck] [expr {$vdd / 2}] fall]
+    set stop_$case [dict create after [llength [lmap t $up { expr {$t > $fall ? $t : [continue]} }]] \
+        width [expr {([lindex $down end] - [lindex $up end]) * $f_expected}] \
+        level [lindex [dict get $data a_ck] end]]
+}
+
+test stop-high "a stop early in a high phase keeps the whole pulse and ends low" -body {
+    list [dict get $stop_high after] [near [dict get $stop_high width] 0.5 0.05] [expr {[dict get $stop_high level] < 0.01}]
+} -result {0 1 1}
+
+test stop-low "a stop after the latch closes lets one more whole pulse through" -body {
+    list [dict get $stop_low after] [near [dict get $stop_low width] 0.5 0.05] [expr {[dict get $stop_low level] < 0.01}]
+} -result {1 1 1}
+
 # DIV rising edges where the divided phase passes a whole number
 foreach ratio {12 6} {
     progress "running DIV at N = $ratio"
