@@ -173,7 +173,7 @@ C {lab_pin.sym} 2500 -30 2 1 {name=l97 lab=XS}
 C {lab_pin.sym} 2460 0 0 0 {name=l98 lab=DCO_EN}
 C {lab_pin.sym} 2500 30 2 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 2500 0 2 1 {name=l100 lab=VDD}
-T {2 fins each in series: STOP rises within 10 ps onto the RUN inverter} 2530 35 0 0 0.2 0.2 {}
+T {2 fins each in series, to charge the 6 fins of the RUN inverter} 2530 35 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2480 100 0 0 {name=NSP2 L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 2500 70 2 1 {name=l101 lab=STOP}
 C {lab_pin.sym} 2460 100 0 0 {name=l102 lab=S}
