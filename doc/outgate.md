@@ -80,11 +80,12 @@ A third part of the bench drives the gate from the transistor DCO (vref_bias and
 | earliest and latest fall of DCO_EN after a CK rise | 2.6 and 301.3 ps | 4.8 and 299.7 ps | 0.9 and 299.0 ps |
 | CPU of this part (dco_stop_cpu_s) | 83 s | 58 s | 85 s |
 
-The same part run on a copy of the tree with the DCO of commit 51531f6, which has no stop latch, counted runts at every corner it was run at (`tclsh bench/gate_tb.tcl CORNER` with the bench of commit 7364567):
+The same part run on a copy of the tree with the DCO of commit 51531f6, which has no stop latch, counted runts at all three corners (`tclsh bench/gate_tb.tcl CORNER` with the bench of commit 7364567):
 
 | Corner | runts | CKOUT pulses of the runts | DCO_EN fall after the CK rise |
 |---|---|---|---|
 | tt | 3 | 68.3, 101.8 and 32.5 ps | 7.7, 41.0 and 304.4 ps |
+| ss | 3 | 90.8, 122.4 and 57.3 ps | 11.9, 45.0 and 305.4 ps |
 | ff | 4 | 53.0, 86.4, 119.4 and 14.9 ps | 4.9, 38.2, 71.3 and 301.8 ps |
 
 ## Testbench
