@@ -152,7 +152,7 @@ With the stop latch in the oscillator and the reset while locked added, `signoff
 | rj_ps | 7.464 ps | 7.403 ps |
 | CPU of the bench (user and system) | 329 s | 317 s |
 
-The model's CKOUT edges fall on the time points of the clock, which the model holds to a twentieth of the period, so its pulse widths vary by about one step (high pulses from 0.6 us to the reset were 152 to 173 ps). On the old oscillator, which stopped at once, the same reset would have cut the pulse 45 ps after its rise. tests/model_test.tcl checks that the oscillator keeps a whole pulse when DCO_EN falls a tenth of a period into a high phase and lets exactly one more whole pulse through when it falls after the latch has closed. Run on the oscillator of commit 51531f6, both tests fail.
+The model's CKOUT edges fall on the time points of the clock, which the model holds to a twentieth of the period, so its pulse widths vary by about one step (high pulses from 0.6 us to the reset were 152 to 173 ps). The same bench of commit cf14255, run on a copy of the tree with the oscillator and cells of commit 51531f6 (which stop at once), counted 1 runt (model.runts = 1): DCO_EN fell 45.0 ps after the last CKOUT rise and that pulse lasted 54.0 ps. Its other figures matched the column of 51531f6. tests/model_test.tcl checks that the oscillator keeps a whole pulse when DCO_EN falls a tenth of a period into a high phase and lets exactly one more whole pulse through when it falls after the latch has closed. Run on the oscillator of commit 51531f6, both tests fail.
 
 The cold start and the relocks spend most of their time in the gain measurement, against about 1 us in the plan. At ff the change to N = 6 locked at band 0, fine 123, so 1.5 GHz lies near the bottom of the range there.
 
