@@ -26,8 +26,8 @@ puts [format "ddlc: nominal trip against VREF (%.1f mV): V1 %+.2f mV, V2 %+.2f m
 # Noise just below the V1 trip
 set level [expr {$vref + $trip_v1 - $ddlc::noise_margin}]
 if {[catch {ddlc::noise $dir $corner $node $level} result]} { fail $result }
-lassign $result vn gain way
-puts [format "ddlc: noise at V1 = %.2f mV (operating point by %s): gain %.2f, Vn %.3f mV rms" [expr {$level * 1e3}] $way $gain [expr {$vn * 1e3}]]
+lassign $result vn gain r_level
+puts [format "ddlc: noise at V1 = %.2f mV, R at %.3f V: gain %.2f, Vn %.3f mV rms" [expr {$level * 1e3}] $r_level $gain [expr {$vn * 1e3}]]
 
 # Half against half over fixed seeds
 set differences {}

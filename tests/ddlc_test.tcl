@@ -89,6 +89,30 @@ test nodeset-dot "a dot in a name is not a wildcard" -body {
     ddlc::nodeset "v(xcxx)\[last\] = 0.3\n" {xc.x}
 } -returnCodes error -match glob -result {*no operating point value*}
 
+# Noise figures from a .noise log
+set noise_log "v(xddlc.sl) = 3.22e-01\nv(s) = 7.09e-04\nv(r) = 5.79e-07\ngain_low = 4.0\nonoise_total = 6.0e-03\n"
+
+test noise-result-known "output noise over the gain, with R's level" -body {
+    lassign [ddlc::noise_result $noise_log 0.7] vn gain r
+    list [expr {abs($vn - 1.5e-3) < 1e-9}] $gain $r
+} -result {1 4.0 5.79e-07}
+
+test noise-result-s-high "a point with S high fails" -body {
+    ddlc::noise_result [string map {"v(s) = 7.09e-04" "v(s) = 6.99e-01"} $noise_log] 0.7
+} -returnCodes error -match glob -result {*S at 6.99e-01 V, not low*}
+
+test noise-result-no-s "a log without S's level fails" -body {
+    ddlc::noise_result [string map {"v(s) = 7.09e-04\n" ""} $noise_log] 0.7
+} -returnCodes error -match glob -result {*no S level*}
+
+test noise-result-garbled-r "a garbled R level fails" -body {
+    ddlc::noise_result [string map {"v(r) = 5.79e-07" "v(r) = nan"} $noise_log] 0.7
+} -returnCodes error -match glob -result {*no R level*}
+
+test noise-result-no-gain "a log without the gain fails" -body {
+    ddlc::noise_result [string map {"gain_low = 4.0\n" ""} $noise_log] 0.7
+} -returnCodes error -match glob -result {*no gain_low*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -11,6 +11,8 @@ namespace eval ddlc {
     # Input below the nominal trip at which .noise is taken
     variable noise_margin 2e-3
     variable noise_band {1e6 1e12}
+    # Length of the transient that sets the state for .noise
+    variable settle_time 20e-9
 }
 
 # Internal nodes of subcircuit netlists, as the instance sees them
@@ -153,54 +155,40 @@ proc ddlc::trips {dir corner {seed ""}} {
 # Input-referred noise of the V1 half at a given input level
 #
 # The cell holds more than one state at any V1 below the trip, and the
-# operating point must be the one with S low. It is tried two ways in turn.
-# The first steps gmin and then the sources up from zero (noopiter). The
-# second moves the inputs along a path in one DC sweep, which keeps the
-# branch it starts on: EN rises with V2 above VREF, so that R is set and S
-# clear, then V2 falls to ground and V1 rises to its level. Its last point
-# is then set on every node with .nodeset, an exact DC solution, for the
-# .noise run. Returns {vn gain way}.
+# operating point must be the one with S low. A short transient takes the
+# cell along the cycle's own path from the state with EN low, which every
+# corner converges to: EN rises with V2 above VREF, V2 falls to ground and V1
+# rises to its level. Every node at its last point then goes into .nodeset
+# for the operating point of the .noise run. Returns {vn gain r_level}.
 proc ddlc::noise {dir corner node v1} {
-    set failures {}
-    foreach way {stepping path} {
-        set run [file join $dir noise_$way]
-        file mkdir $run
-        if {[catch {noise_run $run $corner $node $v1 $way} result]} {
-            lappend failures "$way: $result"
-            continue
-        }
-        return [concat $result $way]
-    }
-    error "ddlc: no operating point with S low: [join $failures {; }]"
-}
-
-proc ddlc::noise_run {run corner node v1 way} {
     variable noise_band
     variable ramp_low
     variable ramp_high
+    variable settle_time
+    set run [file join $dir noise]
+    file mkdir $run
     set cell [list "Xddlc v1 v2 vref s r en vbp vdd 0 ddlc"]
-    set fixed [list "Ven en 0 dc \{vdd\}" "Vin v1 0 dc $v1 ac 1" "Vin2 v2 0 dc 0"]
-    if {$way eq "stepping"} {
-        set extra [list ".options rshunt=1e10 noopiter"]
-    } else {
-        set nodes [concat [internal_nodes [list [netlist ddlc] xddlc [netlist vref_bias] xbias]] {s r vref vbp}]
-        set lines [concat [preamble "Comparator operating point" $corner] $cell [list ".options rshunt=1e10"]]
-        lappend lines "Vpath path 0 dc 0" \
-            "Ben en 0 v = \{vdd\} * min(v(path), 1)" \
-            "Bin2 v2 0 v = $ramp_high * (1 - min(max(v(path) - 1, 0), 1))" \
-            "Bin1 v1 0 v = $ramp_low + min(max(v(path) - 2, 0), 1) * ($v1 - $ramp_low)"
-        lappend lines ".control" "dc vpath 0 3 0.01" "let last = length(v(s)) - 1"
-        foreach name $nodes { lappend lines "print v($name)\[last\]" }
-        lappend lines "echo analysis_done" ".endc" ".end"
-        set handle [open [file join $run point.sp] w]
-        puts $handle [join $lines \n]
-        close $handle
-        set extra [list ".options rshunt=1e10" [nodeset [spice::run $run [file join $run point.sp]] $nodes]]
-    }
 
+    # Walk the cell into its state below the trip
+    set nodes [concat [internal_nodes [list [netlist ddlc] xddlc [netlist vref_bias] xbias]] {s r vref vbp}]
+    set lines [concat [preamble "Comparator state below the trip" $corner] $cell [list ".options method=trap rshunt=1e10"]]
+    lappend lines "Ven en 0 pwl(0 0 1n 0 1.02n \{vdd\})" \
+        [format "Vin2 v2 0 pwl(0 %g 1.5n %g 1.6n 0)" $ramp_high $ramp_high] \
+        [format "Vin1 v1 0 pwl(0 %g 2n %g 4n %g)" $ramp_low $ramp_low $v1] \
+        [format ".tran 1p %g 0 2p" $settle_time]
+    lappend lines ".control" "run" "let last = length(v(s)) - 1"
+    foreach name $nodes { lappend lines "print v($name)\[last\]" }
+    lappend lines "echo analysis_done" ".endc" ".end"
+    set handle [open [file join $run state.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set nodeset [nodeset [spice::run $run [file join $run state.sp]] $nodes]
+
+    # Take the operating point there and run .noise
     lassign $noise_band low high
-    set lines [concat [preamble "Comparator noise" $corner] $cell $fixed $extra]
-    lappend lines ".control" "op" "print v(xddlc.$node) v(s)" \
+    set lines [concat [preamble "Comparator noise" $corner] $cell \
+        [list "Ven en 0 dc \{vdd\}" "Vin v1 0 dc $v1 ac 1" "Vin2 v2 0 dc 0" ".options rshunt=1e10" $nodeset]]
+    lappend lines ".control" "op" "print v(xddlc.$node) v(s) v(r)" \
         "noise v(xddlc.$node) vin dec 20 [format %g $low] [format %g $high]" \
         "setplot noise1" "let gain_spectrum = sqrt(onoise_spectrum / inoise_spectrum)" \
         "let gain_low = gain_spectrum\[0\]" "print gain_low" \
@@ -209,14 +197,23 @@ proc ddlc::noise_run {run corner node v1 way} {
     puts $handle [join $lines \n]
     close $handle
     set log [spice::run $run [file join $run noise.sp]]
+    return [noise_result $log [spice::vdd $corner]]
+}
+
+# Noise figures from the .noise run's log, failing on a point with S high
+proc ddlc::noise_result {log vdd} {
     set values [spice::values $log]
     foreach key {gain_low onoise_total} {
-        if {![dict exists $values $key]} { error "the noise run gave no $key" }
+        if {![dict exists $values $key]} { error "ddlc: the noise run gave no $key" }
     }
-    if {![regexp -line {^v\(s\)\s*=\s*(\S+)} $log -> s_level]} { error "the noise run printed no S level" }
-    if {$s_level > 0.1} { error "the operating point has S at $s_level V, not low" }
+    foreach name {s r} {
+        if {![regexp -line "^v\\($name\\)\\s*=\\s*(\\S+)\\s*$" $log -> level($name)] || ![regexp $measure::number $level($name)]} {
+            error "ddlc: the noise run printed no [string toupper $name] level"
+        }
+    }
+    if {$level(s) > 0.1 * $vdd} { error "ddlc: the operating point has S at $level(s) V, not low" }
     set gain [dict get $values gain_low]
-    return [list [input_noise [dict get $values onoise_total] $gain] $gain]
+    return [list [input_noise [dict get $values onoise_total] $gain] $gain $level(r)]
 }
 
 # Supply power of the comparator alone in the DCO at one code
