@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib ratio_timing.tcl]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
@@ -206,5 +207,116 @@ foreach {name frequency stop} {fast 7.6e9 1e-9 slow 3.0e9 1e-9} {
         puts "power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
     }
 }
+# Ratio changes at the logic's own instants
+# In lock, CKREF rises with DIV, and the logic writes DIV_N on CKREF's falling
+# edge, half a reference period later. Each run starts locked at its first
+# ratio, writes the second at that instant, and writes the first back 20 ps
+# after the next DIV rising edge, which is where a write on CKREF's rising
+# edge used to land.
+set reference 4e-9
+set early 20e-12
+if {![info exists delay]} { fail "no CK to DIV delay for the ratio change runs" }
+
+proc write_change_deck {path frequency first second stop} {
+    global corner vdd cells edge reference early delay
+    set period [expr {round(1e14 / $frequency) * 1e-14}]
+    set start [expr {$stop + 100e-12}]
+    set release [expr {$start - 300e-12}]
+    set rises [list [list 1 $first] [list [expr {1 + $first}] $second] \
+        [list [expr {1 + $first + $second}] $first] [list [expr {1 + 2 * $first + $second}] 0]]
+    set writes [list \
+        [list [expr {$start + $period + $delay + $reference / 2}] $second real] \
+        [list [expr {$start + (1 + $first) * $period + $delay + $early}] $first early]]
+    set finish [expr {$start + (2 + 2 * $first + $second) * $period}]
+
+    set deck {}
+    lappend deck "* Divider ratio change $first to $second at [format %.2f [expr {$frequency / 1e9}]] GHz, $corner"
+    lappend deck [spice::header $corner]
+    lappend deck [spice::netlist_include $cells]
+    lappend deck "Vbench vdd 0 {vdd}" "Vdut vdd_dut 0 {vdd}" "Vss vss 0 0"
+    set high [expr {$period / 2 - $edge}]
+    lappend deck "Vck ck_src 0 pulse(0 {vdd} [ps $start] [ps $edge] [ps $edge] [ps $high] [ps $period])"
+    lappend deck "Xck_buf1 ck_src ck_mid vdd vss gate_inv" "Xck_buf2 ck_mid ck vdd vss gate_inv_x4"
+    lappend deck "Vrst rst_src 0 pwl(0 {vdd} [ps $release] {vdd} [ps [expr {$release + $edge}]] 0)"
+    lappend deck "Xrst_buf rst_src rstb vdd vss gate_inv"
+
+    # Hold N = 6 at time zero, as the shared stopped state has it, and load
+    # the first ratio while the reset keeps the latches open
+    set loads [concat [list [list [expr {$release - 200e-12}] $first]] $writes]
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set value [expr {(6 >> $bit) & 1}]
+        set points [list 0 [expr {$value ? 0 : $vdd}]]
+        foreach load $loads {
+            lassign $load time ratio
+            set next [expr {($ratio >> $bit) & 1}]
+            if {$next == $value} continue
+            lappend points [ps $time] [expr {$value ? 0 : $vdd}] [ps [expr {$time + $edge}]] [expr {$next ? 0 : $vdd}]
+            set value $next
+        }
+        lappend deck "Vn$bit n${bit}_src 0 pwl($points)"
+        lappend deck "Xn${bit}_buf n${bit}_src div_n$bit vdd vss gate_inv"
+    }
+    lappend deck "Xdut ck div_n3 div_n2 div_n1 div_n0 rstb div vdd_dut vss divider"
+    lappend deck "Cload div vss {3f*cap_factor}"
+    lappend deck ".include start.ic"
+    lappend deck ".tran 1p [ps $finish] 0 3p uic"
+    lappend deck ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
+    lappend deck "wrdata wave.txt v(ck) v(div) v(rstb)"
+    lappend deck "wrdata latch.txt v(xdut.tc) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(div_n0)"
+    lappend deck "echo analysis_done" ".endc" ".end"
+    set handle [open $path w]
+    puts $handle [join $deck \n]
+    close $handle
+    return [list $period $rises $writes]
+}
+
+set cpu_before [spice::child_cpu]
+set change_errors 0
+set hold_real {}
+set setup_real {}
+set hold_early {}
+foreach {name frequency first second} {lock12 3.0e9 12 6 lock6 1.5e9 6 12} {
+    set run [file join $dir $name]
+    file mkdir $run
+    puts "divider_tb: $corner, locked at N = $first, [format %.1f [expr {$frequency / 1e9}]] GHz, N = $second written on CKREF's falling edge, N = $first written back 20 ps after DIV"
+    lassign [write_change_deck [file join $run divider.sp] $frequency $first $second 1e-9] period rises writes
+    set started [clock milliseconds]
+    file copy -force $start_ic [file join $run start.ic]
+    if {[catch {spice::run $run divider.sp} log]} { fail $log }
+    puts "divider_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    set errors [lindex [judge $run $period $rises] 0]
+    incr change_errors $errors
+    puts "divider_tb: $errors wrong periods across the ratio changes"
+
+    # Measure each write against the latch enable
+    if {[catch {measure::read_wrdata [file join $run latch.txt] {tc n2 n3 n4 n0}} data]} { fail $data }
+    set time [dict get $data time]
+    set half [expr {$vdd / 2.0}]
+    set closes [measure::crossings $time [dict get $data tc] $half fall]
+    set opens [measure::crossings $time [dict get $data tc] $half rise]
+    set inputs [lmap name {n2 n3 n4 n0} { dict get $data $name }]
+    foreach write $writes {
+        lassign $write at ratio kind
+        if {[catch {
+            set change [ratio_timing::first_change $time $inputs $half $at]
+            ratio_timing::margins $closes $opens $change
+        } result]} { fail "$name: $result" }
+        lassign $result hold setup
+        puts [format "divider_tb: N = %d written %s: latch input moves %.1f ps after the latches close and %.1f ps before they open" \
+            $ratio $kind [expr {$hold * 1e12}] [expr {$setup * 1e12}]]
+        if {$kind eq "real"} {
+            lappend hold_real $hold
+            lappend setup_real $setup
+        } else {
+            lappend hold_early $hold
+        }
+    }
+}
+incr total_errors $change_errors
+puts [format "divider_tb: the ratio change runs took %.0f s of CPU" [expr {[spice::child_cpu] - $cpu_before}]]
+puts "change_errors = $change_errors"
+puts [format "change_hold_ps = %.1f" [expr {[tcl::mathfunc::min {*}$hold_real] * 1e12}]]
+puts [format "change_setup_ps = %.1f" [expr {[tcl::mathfunc::min {*}$setup_real] * 1e12}]]
+puts [format "early_hold_ps = %.1f" [expr {[tcl::mathfunc::min {*}$hold_early] * 1e12}]]
 puts "count_errors = $total_errors"
 puts [format "cpu_s = %.0f" [spice::child_cpu]]
