@@ -47,6 +47,7 @@ test-unit:
 	python3 tests/noise_budget_test.py
 	tclsh tests/dco_noise_test.tcl
 	tclsh tests/ddlc_test.tcl
+	tclsh tests/ratio_timing_test.tcl
 	tclsh tests/tdc_codes_test.tcl
 	tclsh tests/loop_test.tcl
 

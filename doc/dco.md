@@ -44,6 +44,18 @@ The filter keeps the amplifier's, Rb's and NMB1's noise out of the charging curr
 
 A bypass across RF (an NMOS of 8 fins and a PMOS of 4) is on while BIAS_EN is low and at start-up. A timer inside the cell opens it: the timer node is cleared while BIAS_EN is low, and once the bias is on a PMOS of 640 nm at VBPI charges 0.4 pF with about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN, after VBP has settled and within the sequencer's bias wait of 250 reference cycles (1 us). The amplifier's tail has 4 fins (about 20 uA) so that it slews CF through the bypass in about 0.25 us. NOFF pulls VBPI to VDD while BIAS_EN is low, and the bypass takes VBP with it. Every device of vref_bias carries VTMC=vt_mismatch, and its netlist defines `.param vt_mismatch=0` as the idac's does.
 
+BIAS_EN must stay high across a restart. A drop of a single reference cycle half-clears the timer, closes the bypass for a short time and lets VBP move, and the bias filter then takes about a microsecond to recover, so band search after the restart would count a drifting frequency. The vref bench's restart case shows this. It starts from the settled bias with BIAS_EN high, drops BIAS_EN for 4 ns, and reads the unit current at the end of the 1 us bias wait that follows.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| unit current error at the end of the bias wait (restart_unit_error_pct) | +0.885 % | -0.012 % | FF_END |
+| largest unit current error after the drop (restart_unit_peak_pct) | +2.549 % | -0.112 % | FF_PEAK |
+| largest VREF change (restart_vref_mv) | +18.46 mV | +13.76 mV | FF_VREF |
+| timer node, settled and lowest (restart_timer_settled_mv, restart_timer_low_mv) | 699.9, 300.2 mV | 663.9, 408.5 mV | FF_TIMER |
+| time the bypass was closed (restart_bypass_closed_us) | 0.054 us | 0 (stayed open) | FF_BYP |
+
+The figures come from `tclsh bench/vref_tb.tcl C` on commit 7482a7a, with the schematic netlists and wire load.
+
 ## Band plan
 
 All figures in this table are ideal frequencies at tt, from bench/dco_tb.tcl tt.
@@ -155,19 +167,19 @@ Every figure comes from the schematic netlists with wire load, at tt, from `sign
 | CK duty at 3.0 GHz | 50.68 % | bench/dco_tb.tcl tt |
 | CK duty over all bands | 49.62 to 50.47 % | bench/dco_tb.tcl tt, commit fd9e1c0 |
 | supply power of DCO and bias at 3.0 GHz | 1.082 mW | bench/dco_tb.tcl tt |
-| comparator alone at 3.0 GHz | 0.848 mW | bench/ddlc_tb.tcl tt, commit 5ffb789, before the 0.25k latch resistors |
+| comparator alone at 3.0 GHz | 0.865 mW | `make ddlc CORNER=tt`, commit fc99f4a |
 | CK with DCO_EN low for 1 ns | 0.0 mV | bench/dco_tb.tcl tt |
 | comparator tail VSD at the switching point | 144.4 mV | bench/dco_tb.tcl tt |
-| VREF | 264.5 mV (0.378 VDD) | bench/vref_tb.tcl tt, previous comparator |
-| VBP | 317.3 mV | bench/vref_tb.tcl tt, previous comparator |
-| unit current, drain at 0.45 V | 5.77 uA | bench/vref_tb.tcl tt, previous comparator |
-| settling from BIAS_EN to 1 % | 0.18 us | bench/vref_tb.tcl tt, previous comparator |
-| bias supply power | 28.4 uW | bench/vref_tb.tcl tt, previous comparator |
-| bias filter's bypass opens after BIAS_EN | 0.67 us | bench/vref_tb.tcl tt, commit fbab8d9 |
+| VREF | 264.5 mV (0.378 VDD) | bench/vref_tb.tcl tt, commit 7482a7a |
+| VBP | 318.0 mV | bench/vref_tb.tcl tt, commit 7482a7a |
+| unit current, drain at 0.45 V | 5.72 uA | bench/vref_tb.tcl tt, commit 7482a7a |
+| settling from BIAS_EN to 1 % | 0.35 us | bench/vref_tb.tcl tt, commit 7482a7a |
+| bias supply power | 35.2 uW | bench/vref_tb.tcl tt, commit 7482a7a |
+| bias filter's bypass opens after BIAS_EN | 0.67 us | bench/vref_tb.tcl tt, commit 7482a7a |
 | charging current's noise at band 11, fine 502, 1 MHz and 10 MHz | 6.9 and 3.8 pA/rtHz | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
 | its jitter through the loop's high-pass, 10 kHz to 125 MHz | 3.81 ps | bench/bias_noise_tb.tcl tt, cells of commit fbab8d9 |
 
-The VREF, VBP and settling figures come from the previous comparator without the bias filter, and the noise and bypass figures from the bias filter with the previous comparator (commit fbab8d9); they were not run again after the comparator was redrawn. The comparator loads VREF with 256 fins of input gates instead of 192, which the bias bench's settling time would show.
+The VREF, VBP, settling, power and bypass figures come from the current cells. The noise figures come from the bias filter with the previous comparator (commit fbab8d9) and were not run again after the comparator was redrawn.
 
 Before the bias filter the unit current settled to 1 % in 0.18 us and the bias drew 28.4 uW, the charging current's noise was 16.7 and 10.4 pA/rtHz at 1 and 10 MHz, and its jitter through the loop was 9.29 ps (doc/notes/bias-noise.md has the contributors).
 
@@ -234,7 +246,7 @@ bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by 
 | dco.tail_vsd_mv, dco.tail_gds_ratio | comparator tail headroom at the switching point |
 | dco.carry_code, dco.carry_dnl_min_lsb, dco.carry_dnl_max_lsb | unary carry nearest the 3.0 GHz code, and the least and most DNL of the three steps from two codes below it to one above |
 
-bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the time at which the bias filter's bypass opens (bypass_open_us), the bias supply power, and VBP and the unit current before BIAS_EN rose. The run ends past the bias wait, so that the bypass's opening falls inside it, and fails if the bypass never opens. It takes about five minutes, most of it in the idac of the DCO that loads the bias.
+bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the time at which the bias filter's bypass opens (bypass_open_us), the bias supply power, and VBP and the unit current before BIAS_EN rose. The run ends past the bias wait, so that the bypass's opening falls inside it, and fails if the bypass never opens. A second run, the restart case, starts from the operating point with BIAS_EN high, drops BIAS_EN for 4 ns at 20 ns and ends 10 ns after the bias wait. It fails if its settled unit current differs from the first run's final one by more than 1 %, or if the bypass closes and never opens again. The two runs took 8 and 10 minutes at tt on a shared machine, most of it in the idac of the DCO that loads the bias.
 
 bench/bias_noise_tb.tcl (`make bias_noise CORNER=tt`) measures the DCO's frequency noise from its charging current and VREF together, with .noise on the default solver. Its deck is vref_bias feeding the idac at the code nearest 3.0 GHz (band 12, fine 462 at tt, 21, 479 at ss and 6, 478 at ff, from the DCO bench with the CK latch), with IOUT held at 0.45 V, and the ddlc with dco_core on S and R loading VREF as in the DCO. A noiseless B source forms (1 - Td f) (dI/I - dVREF/VREF) from the operating point, with Td at 3.0 GHz from the same DCO bench table (59.2, 93.7 and 36.0 ps). The bench prints the current, VREF, the current's own density and the relative frequency noise at 10 kHz, 100 kHz, 1, 10 and 100 MHz, the latter split by contributor group (the bias filter, the amplifier, Rb, the reference PMOS NMB1, the ladder, the fine bias mirror, the DAC's other devices, the comparator's load on VREF), the flicker corner, and the rms jitter through the loop's high-pass from 10 kHz to 125 MHz, in total and for each group.
 
@@ -255,7 +267,7 @@ bench/lib/dco.tcl also serves other benches. `dco::frequency DIR BAND FINE` runs
 
 bench/dco_drift_tb.tcl takes a process corner (tt, ss or ff) and keeps that corner's passives. At 25 C and 0.70 V it runs the band search for 3.0 GHz and finds the fine code of the target from mid-code and a code 128 away. It then runs that band and code at the four corners of -40 and 125 C and 0.665 and 0.735 V, and at each finds the code that would return to 3.0 GHz from a second code 128 away. It prints the codes needed against the reach on each side (the lock code down, 1023 less the code up), and fails when an extreme needs more than the reach. It is a make target rather than a sign-off bench, and takes about 18 runs.
 
-bench/ddlc_tb.tcl (`make ddlc CORNER=tt`) measures the comparator. Its trip decks hold V2 above VREF for the first 1.5 ns, so that R is set and S clear, then ramp V1 from 0.15 to 0.40 V at 10 mV/ns with V2 low, and then V2 with V1 at ground. The trip levels are V1 and V2 where S and R cross VDD/2, against VREF. Vn is taken with V1 2 mV below the nominal trip and V2 at ground: the output noise on the latching node (SL), integrated from 1 MHz to 1 THz by .noise with the default solver, over the gain from V1 to that node at 1 MHz. The cell holds more than one state below the trip, so the operating point is taken by gmin and source stepping and checked to have S low, or else by a DC sweep along a path that sets R first (doc/notes/ddlc-noise-operating-point.md). The bench then repeats the trip deck over 12 fixed seeds with `vt_mismatch=1`, finds the codes nearest 3.0 and 1.5 GHz with `dco::band_for` and a line through fine codes 256 and 768, and runs the DCO there, once as usual and once with the comparator on its own supply. An optional second argument names the latching node, for a cell whose node is not SL. It takes about 5 minutes at tt, and is a make target, not a sign-off bench. tests/ddlc_test.tcl checks its noise, spread, node and nodeset helpers.
+bench/ddlc_tb.tcl (`make ddlc CORNER=tt`) measures the comparator. Its trip decks hold V2 above VREF for the first 1.5 ns, so that R is set and S clear, then ramp V1 from 0.15 to 0.40 V at 10 mV/ns with V2 low, and then V2 with V1 at ground. The trip levels are V1 and V2 where S and R cross VDD/2, against VREF. Vn is taken with V1 2 mV below the nominal trip and V2 at ground: the output noise on the latching node (SL), integrated from 1 MHz to 1 THz by .noise with the default solver, over the gain from V1 to that node at 1 MHz. The cell holds more than one state below the trip, so a 20 ns transient first takes it from the state with EN low along the cycle's path (EN rises with V2 above VREF, V2 falls to ground, V1 rises to its level in 4 ns), and every node at its last point goes into a .nodeset for the .noise run's operating point. The bench fails if S is above 10 % of VDD there, and it prints R's level, which is low because the R half is cleared as SL nears its trip (doc/notes/ddlc-noise-state-from-transient.md). The bench then repeats the trip deck over 12 fixed seeds with `vt_mismatch=1`, finds the codes nearest 3.0 and 1.5 GHz with `dco::band_for` and a line through fine codes 256 and 768, and runs the DCO there, once as usual and once with the comparator on its own supply. An optional second argument names the latching node, for a cell whose node is not SL. It takes about 9 minutes of CPU at tt, and is a make target, not a sign-off bench. tests/ddlc_test.tcl checks its noise, spread, node and nodeset helpers and the reading of the .noise log.
 
 | Figure | Meaning |
 |---|---|
@@ -264,6 +276,18 @@ bench/ddlc_tb.tcl (`make ddlc CORNER=tt`) measures the comparator. Its trip deck
 | ddlc offset_sigma_mv, offset_mean_mv | spread and mean of the V1 half's trip less the V2 half's over 12 seeds |
 | ddlc f_3ghz_ghz, td_3ghz_ps, duty_3ghz_pct, power_3ghz_mw | the DCO at the code nearest 3.0 GHz, and the comparator's own supply power |
 | ddlc f_1p5ghz_ghz, td_1p5ghz_ps, duty_1p5ghz_pct, power_1p5ghz_mw | the same at the code nearest 1.5 GHz |
+
+The comparator's figures below come from `make ddlc CORNER=C` on commit fc99f4a, with the schematic netlists and wire load. CPU is user time of the whole bench on a machine shared with other runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trip of V1 and V2 against VREF | +1.62, +1.74 mV | SS_TRIP | FF_TRIP |
+| Vn just below the trip, gain to SL | 1.589 mV, 3.99 | SS_VN | FF_VN |
+| R at the noise point | 0.000 V | SS_R | FF_R |
+| half-to-half offset over 12 seeds, sigma and mean | 5.22, 2.00 mV | SS_OFF | FF_OFF |
+| DCO near 3.0 GHz: frequency, Td, duty | 3.0036 GHz, 58.65 ps, 49.72 % | SS_3G | FF_3G |
+| comparator power at 3.0 and 1.5 GHz | 0.865, 0.852 mW | SS_P | FF_P |
+| CPU | 538 s | SS_CPU | FF_CPU |
 
 bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed seeds (1 to 32). Each seed is a deck of vref_bias and the idac at band 14 with IOUT held at 0.45 V, where the idac's devices draw their threshold shifts. Because the drain is held, the cells do not interact, so the bench takes operating points at codes 0 and 1023 only, reads every fine cell's output-switch current in both, and builds the output at each code from them (doc/notes/dac-dnl-operating-point.md). The LSB of each seed comes from its own end points, and the DNL is taken at every code from 64 to 960, the codes that lock can reach (see Lock range). It prints the lowest and highest DNL with the seed and code that gave them, and the spread of the LSB, and fails on a missing or garbled current or on cells that do not add up to the output. It takes about 15 s of CPU at tt and ss and about 40 s at ff (see CPU of the benches).
 
@@ -298,6 +322,6 @@ Every transistor symbol writes `delvtrand={VTMC * agauss(0, vt_sigma_mv * 1e-3 /
 
 ## Not done in this cut
 
-The comparator's half-to-half offset is 5.2 mV sigma over seeds 1 to 12 at tt on commit 9edead3 (the trip decks of bench/lib/ddlc.tcl, run from a script outside the bench), against the plan's 5 mV. On that commit bench/ddlc_tb.tcl stops at its noise step, because neither of its ways finds an operating point with S low (the path deck's first step fails with "Transient op failed"), so its 1.88 mV of Vn at tt is from commit 5ffb789. The jitter bench's Vn, taken 5 mV below the trip, is 0.44 mV at tt and 0.51 mV at ss (doc/notes/ddlc-section-iv.md). The comparator draws 0.85 mW at 3.0 GHz at tt. Mismatch has been run on the comparator alone at tt, not in the DCO, so the duty rows stay open. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac (bench/dac_dnl_tb.tcl) and on the comparator (bench/ddlc_tb.tcl), each alone. The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet. After the bias filter, the charging current's noise is led by the DAC's own devices (3.19 ps through the loop at tt, mostly the band sources at 20 nm) and the fine bias mirror (1.48 ps), which has no filter because the fine gates' leakage rules out a large resistor on VBPF (doc/notes/bias-noise.md).
+The comparator's half-to-half offset is 5.2 mV sigma over seeds 1 to 12 at tt on commit 9edead3 (the trip decks of bench/lib/ddlc.tcl, run from a script outside the bench), against the plan's 5 mV. The jitter bench's Vn, taken 5 mV below the trip, is 0.44 mV at tt and 0.51 mV at ss (doc/notes/ddlc-section-iv.md). Mismatch has been run on the comparator alone at tt, not in the DCO, so the duty rows stay open. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac (bench/dac_dnl_tb.tcl) and on the comparator (bench/ddlc_tb.tcl), each alone. The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet. After the bias filter, the charging current's noise is led by the DAC's own devices (3.19 ps through the loop at tt, mostly the band sources at 20 nm) and the fine bias mirror (1.48 ps), which has no filter because the fine gates' leakage rules out a large resistor on VBPF (doc/notes/bias-noise.md).
 
 The crossings were run once on scratch decks of the same netlists before they were drawn in xschem, and those decks were not kept. The top band gave 3.96 GHz at ss, -40 C and 0.665 V, and 5.90 GHz at ff, 125 C and 0.665 V. The bottom band gave 0.79 and 1.28 GHz there. Band 16 at fine 128 of the 8-bit cut gave 3.24 GHz at tt and 125 C and 3.30 GHz at tt and -40 C. Passives at the opposite end from the transistors have not been run.

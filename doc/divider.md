@@ -20,7 +20,9 @@ Each TSPC flop inverts, so odd positions of the ring hold the complement of the 
 
 A decoder turns DIV_N into the three entry selects and the odd bit, and four static latches hold them. The latches are transparent for one CK cycle, the terminal count, while the second-last flop is high and the last flop is low. That is the cycle just before DIV rises. In that cycle the ring state is the same for every ratio, so the period that starts at the next DIV rising edge has exactly the new ratio and the period before it the old one.
 
-DIV_N must be stable from one CK cycle before a DIV rising edge until one CK cycle after it. The logic changes DIV_N half a reference period away from that edge.
+DIV_N must be stable from one CK cycle before a DIV rising edge until one CK cycle after it. The logic changes DIV_N on the falling edge of CKREF. In lock the TDC holds DIV's rising edge on CKREF's rising edge (code 8 is zero phase error), so DIV_N moves about half a reference period (2 ns) after a DIV rising edge. The loop's static phase offset (a TDC step or two) and the logic's clock-to-output delay (tens of picoseconds) move that instant by far less than the margins below. The new ratio is loaded in the terminal count cycle before the next DIV rising edge, so the period after it has the new ratio.
+
+Note that an earlier logic wrote DIV_N on CKREF's rising edge, which placed the change tens of picoseconds after a DIV rising edge, just after the ratio latches close. The divider bench still runs that instant to show its margin (see Ratio change timing below).
 
 Codes outside 6 to 12 give a valid ratio: 0, 2 and 4 divide by 6, 1, 3 and 5 by 7, 13 and 15 by 11, and 14 by 12.
 
@@ -33,6 +35,21 @@ When DIV_RSTB rises while CK is low, as in a cold start, DIV rises on the second
 ## Timing
 
 The critical path runs from CK through the last flop, the feedback gate and a mux to the entry flop, inside a 132 ps period at 7.6 GHz. The TSPC output of the last flop dips by about 150 mV at each CK rising edge while it is high. The two inverters in front of DIV remove the dip, and DIV stays within 1 mV of the rails.
+
+## Ratio change timing
+
+The divider bench runs both ratio changes of the specification from lock, at the CK frequency of the old ratio. Each write of the new ratio is placed half a reference period (2 ns) after the CK edge that makes DIV rise plus the CK to DIV delay that the 3.0 GHz run of the same bench measured. The old ratio is then written back 20 ps after the next DIV rising edge, the instant of the earlier logic, and the period after the one that follows must hold it again. The hold margin runs from the ratio latches closing (the fall of their enable TC) to the first change at a latch input, and the setup margin from that change to the latches opening again. Both are read at half the supply.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| wrong periods across the four changes (change_errors, also counted in count_errors) | 0 | 0 | 0 |
+| 12 to 6 at 3.0 GHz, hold and setup (ps) | 2009.3, 1656.5 | 2015.1, 1649.0 | 2005.6, 1660.6 |
+| 6 to 12 at 1.5 GHz, hold and setup (ps) | 2011.6, 1323.1 | 2017.6, 1315.6 | 2007.8, 1327.2 |
+| written 20 ps after DIV, 6 to 12 at 3.0 GHz, hold (ps) | 30.0 | 35.9 | 26.9 |
+| written 20 ps after DIV, 12 to 6 at 1.5 GHz, hold (ps) | 27.8 | 33.2 | 24.7 |
+| CPU time of the two runs | 32 s | 33 s | 26.9PU |
+
+Every figure comes from the schematic netlists with wire load, from `tclsh bench/divider_tb.tcl CORNER` on commit d0042fa. The bench prints the smallest of each kind as change_hold_ps, change_setup_ps and early_hold_ps. The CPU times were taken on a machine shared with other runs. A write 20 ps after DIV reached the latch inputs 25 to 36 ps after the latches closed, so the earlier instant counted right at every corner but kept only that much hold margin, against about 2 ns at the falling edge of CKREF. The whole bench took 125, 124 and 147 s of CPU at tt, ss and ff in the same runs.
 
 ## Size
 
@@ -58,11 +75,13 @@ The high time is measured at half the supply, so it reads a few hundredths of a 
 
 ## Testbench
 
-bench/divider_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). CK comes from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. DIV_N and DIV_RSTB come from pulses through one-fin inverters, which stand for the logic's output buffers. DIV is loaded with 3 fF, which stands for the TDC input and its wire.
+bench/divider_tb.tcl takes the corner as its argument or from SIGNO26.9ORNER (tt by default). CK comes from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. DIV_N and DIV_RSTB come from pulses through one-fin inverters, which stand for the logic's output buffers. DIV is loaded with 3 fF, which stands for the TDC input and its wire.
 
 Each run starts from the operating point with CK low and DIV_RSTB low, which is the state after a stop of any length, and ignores the first 0.5 ns while the nodes settle from it. Both runs hold the same sources at time 0, so one deck finds that operating point for both. DIV_RSTB rises 300 ps before the clock starts. The bench then steps the ratio from 6 to 12 and writes each new ratio half a period after a DIV rising edge. Each ratio runs two periods: the first follows its load and the second holds the write of the next ratio. N = 6 runs a third period, because the first period after the release is high 1.3 ps longer at tt and 7.6 GHz and the high time is averaged over all three. N = 12 runs a third period for the power. The bench counts the CK rising edges between DIV rising edges and compares each period with the ratio in force. A DIV edge while reset is held, or a missing or extra period, counts as an error. The run ends one period after the last DIV rising edge. It is made at 7.6 GHz, above the DCO's top band at every corner (7.35 GHz at ff, from bench/dco_tb.tcl), and again at 3.0 GHz, where the supply current is averaged over the three N = 12 periods.
 
-The bench prints each figure as a line such as `count_errors = 0`, and sign-off adds the bench name (divider.count_errors). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`).
+Two more runs change the ratio from lock at the logic's own instants, as described under Ratio change timing. They start from the same stopped state, load their first ratio while DIV_RSTB is low, and add about 30 s of CPU at each corner.
+
+The bench prints each figure as a line such as `count_errors = 0`, and sign-off adds the bench name (divider.count_errors). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`). The latch margins are procs in bench/lib/ratio_timing.tcl, tested by tests/ratio_timing_test.tcl.
 
 ## Run time
 
