@@ -4,6 +4,9 @@
 source [file join [file dirname [info script]] lib ddlc.tcl]
 
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
+# Give the corner to the DCO helpers, which otherwise search the bands at tt
+# when the bench runs outside signoff
+set env(SIGNOFF_CORNER) $corner
 set node [expr {$argc > 1 ? [lindex $argv 1] : "sl"}]
 set seeds 12
 set dir [spice::run_dir ddlc $corner]
