@@ -48,13 +48,13 @@ BIAS_EN must stay high across a restart. A drop of a single reference cycle half
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unit current error at the end of the bias wait (restart_unit_error_pct) | +0.885 % | -0.012 % | FF_END |
-| largest unit current error after the drop (restart_unit_peak_pct) | +2.549 % | -0.112 % | FF_PEAK |
-| largest VREF change (restart_vref_mv) | +18.46 mV | +13.76 mV | FF_VREF |
-| timer node, settled and lowest (restart_timer_settled_mv, restart_timer_low_mv) | 699.9, 300.2 mV | 663.9, 408.5 mV | FF_TIMER |
-| time the bypass was closed (restart_bypass_closed_us) | 0.054 us | 0 (stayed open) | FF_BYP |
+| unit current error at the end of the bias wait (restart_unit_error_pct) | +0.885 % | -0.012 % | +0.001 % |
+| largest unit current error after the drop (restart_unit_peak_pct) | +2.549 % | -0.112 % | -13.832 % |
+| largest VREF change (restart_vref_mv) | +18.46 mV | +13.76 mV | +25.24 mV |
+| timer node, settled and lowest (restart_timer_settled_mv, restart_timer_low_mv) | 699.9, 300.2 mV | 663.9, 408.5 mV | 735.0, 151.0 mV |
+| time the bypass was closed (restart_bypass_closed_us) | 0.054 us | 0 (stayed open) | 0.193 us |
 
-The figures come from `tclsh bench/vref_tb.tcl C` on commit 7482a7a, with the schematic netlists and wire load.
+The figures come from `tclsh bench/vref_tb.tcl C` on commit 7482a7a, with the schematic netlists and wire load. At tt the drop leaves the unit current 0.9 % high when band search would start. At ss the timer stays above the bypass's threshold, so the bypass never closes and the current moves by only 0.1 %. At ff the bypass closes for 0.19 us and the current falls by 14 %, but the bypass also drives VBP back, so it has recovered by the end of the wait. The drop therefore harms most near tt, where the bypass closes only briefly and the filter is left to recover on its own.
 
 ## Band plan
 
@@ -218,9 +218,9 @@ From `signoff sim signoff/lawtick.toml dco --corner ss` and `--corner ff` (bench
 | power at 3.0 GHz | 0.853 mW | 1.421 mW | bench/dco_tb.tcl |
 | timing capacitance with parasitics | 66.4 fF | 58.4 fF | bench/dco_tb.tcl |
 | comparator tail VSD at the switching point | 160.7 mV | 143.3 mV | bench/dco_tb.tcl |
-| VREF, unit current | 251.7 mV, 4.56 uA | 277.5 mV, 7.22 uA | bench/vref_tb.tcl, previous comparator |
-| settling to 1 % | 0.23 us | 0.14 us | bench/vref_tb.tcl, previous comparator |
-| settling to 1 %, bypass opening, with the bias filter | 0.64 us, 0.88 us | not run | bench/vref_tb.tcl, commit fbab8d9 |
+| VREF, unit current | 251.8 mV, 4.47 uA | 277.5 mV, 7.18 uA | bench/vref_tb.tcl, commit 7482a7a |
+| settling to 1 % | 0.64 us | 0.21 us | bench/vref_tb.tcl, commit 7482a7a |
+| bias filter's bypass opening | 0.88 us | 0.48 us | bench/vref_tb.tcl, commit 7482a7a |
 The DCO and noise rows come from the cells with the bias filter (`signoff sim signoff/lawtick.toml dco --corner C` on commit fbab8d9, and bench/bias_noise_tb.tcl). The rows marked "before the bias filter" come from an earlier run of the cells without it.
 | charging current's jitter through the loop at the 3.0 GHz code | 3.46 ps | 4.42 ps | bench/bias_noise_tb.tcl |
 
@@ -281,10 +281,10 @@ The comparator's figures below come from `make ddlc CORNER=C` on commit fc99f4a,
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trip of V1 and V2 against VREF | +1.62, +1.74 mV | SS_TRIP | FF_TRIP |
-| Vn just below the trip, gain to SL | 1.589 mV, 3.99 | SS_VN | FF_VN |
-| R at the noise point | 0.000 V | SS_R | FF_R |
-| half-to-half offset over 12 seeds, sigma and mean | 5.22, 2.00 mV | SS_OFF | FF_OFF |
+| trip of V1 and V2 against VREF | +1.62, +1.74 mV | -0.70, -0.66 mV | +2.26, +2.43 mV |
+| Vn just below the trip, gain to SL | 1.589 mV, 3.99 | 1.727 mV, 3.80 | 1.383 mV, 4.17 |
+| R at the noise point | 0.000 V | 0.000 V | 0.000 V |
+| half-to-half offset over 12 seeds, sigma and mean | 5.22, 2.00 mV | 5.66, 2.09 mV | 5.00, 1.93 mV |
 | DCO near 3.0 GHz: frequency, Td, duty | 3.0036 GHz, 58.65 ps, 49.72 % | SS_3G | FF_3G |
 | comparator power at 3.0 and 1.5 GHz | 0.865, 0.852 mW | SS_P | FF_P |
 | CPU | 538 s | SS_CPU | FF_CPU |
