@@ -54,7 +54,7 @@ BIAS_EN must stay high across a restart. A drop of a single reference cycle half
 | timer node, settled and lowest (restart_timer_settled_mv, restart_timer_low_mv) | 699.9, 300.2 mV | 663.9, 408.5 mV | 735.0, 151.0 mV |
 | time the bypass was closed (restart_bypass_closed_us) | 0.054 us | 0 (stayed open) | 0.193 us |
 
-The figures come from `tclsh bench/vref_tb.tcl C` on commit 7482a7a, with the schematic netlists and wire load. At tt the drop leaves the unit current 0.9 % high when band search would start. At ss the timer stays above the bypass's threshold, so the bypass never closes and the current moves by only 0.1 %. At ff the bypass closes for 0.19 us and the current falls by 14 %, but the bypass also drives VBP back, so it has recovered by the end of the wait. The drop therefore harms most near tt, where the bypass closes only briefly and the filter is left to recover on its own.
+The figures come from `tclsh bench/vref_tb.tcl C` on commit 7482a7a, with the schematic netlists and wire load. At tt the drop leaves the unit current 0.9 % high when band search would start. At ss the timer stays above the bypass's threshold, so the bypass never closes and the current moves by only 0.1 %. At ff the bypass closes for 0.19 us and the current falls by 14 %, but the bypass also drives VBP back, so it has recovered by the end of the wait. Of the three corners the drop harms most at tt, where the bypass closes only briefly and the filter is left to recover on its own.
 
 ## Band plan
 
@@ -277,7 +277,7 @@ bench/ddlc_tb.tcl (`make ddlc CORNER=tt`) measures the comparator. Its trip deck
 | ddlc f_3ghz_ghz, td_3ghz_ps, duty_3ghz_pct, power_3ghz_mw | the DCO at the code nearest 3.0 GHz, and the comparator's own supply power |
 | ddlc f_1p5ghz_ghz, td_1p5ghz_ps, duty_1p5ghz_pct, power_1p5ghz_mw | the same at the code nearest 1.5 GHz |
 
-The comparator's figures below come from `make ddlc CORNER=C` on commit fc99f4a, with the schematic netlists and wire load. CPU is user time of the whole bench on a machine shared with other runs.
+The comparator's figures below come from `make ddlc CORNER=C`, with the schematic netlists and wire load, on commit fc99f4a at tt and on commit fbcb154 at ss and ff, where the band search first ran at the bench's own corner (doc/notes/ddlc-bench-corner.md). CPU is user time of the whole bench on a machine shared with other runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -285,9 +285,11 @@ The comparator's figures below come from `make ddlc CORNER=C` on commit fc99f4a,
 | Vn just below the trip, gain to SL | 1.589 mV, 3.99 | 1.727 mV, 3.80 | 1.383 mV, 4.17 |
 | R at the noise point | 0.000 V | 0.000 V | 0.000 V |
 | half-to-half offset over 12 seeds, sigma and mean | 5.22, 2.00 mV | 5.66, 2.09 mV | 5.00, 1.93 mV |
-| DCO near 3.0 GHz: frequency, Td, duty | 3.0036 GHz, 58.65 ps, 49.72 % | SS_3G | FF_3G |
-| comparator power at 3.0 and 1.5 GHz | 0.865, 0.852 mW | SS_P | FF_P |
-| CPU | 538 s | SS_CPU | FF_CPU |
+| DCO near 3.0 GHz: frequency, Td, duty | 3.0036 GHz, 58.65 ps, 49.72 % | 3.0103 GHz, 94.13 ps, 49.30 % | 3.0065 GHz, 35.75 ps, 49.97 % |
+| comparator power at 3.0 and 1.5 GHz | 0.865, 0.852 mW | 0.663, 0.653 mW | 1.167, 1.148 mW |
+| CPU | 538 s | 646 s | 604 s |
+
+At ff the code nearest 1.5 GHz is band 0, fine 116 (1.4881 GHz), and its Td reads -14.26 ps. That Td comes from the ideal frequency of the DAC's current at a code so near the bottom of the lowest band, and it has not been traced.
 
 bench/dac_dnl_tb.tcl measures the fine DAC's DNL under mismatch over 32 fixed seeds (1 to 32). Each seed is a deck of vref_bias and the idac at band 14 with IOUT held at 0.45 V, where the idac's devices draw their threshold shifts. Because the drain is held, the cells do not interact, so the bench takes operating points at codes 0 and 1023 only, reads every fine cell's output-switch current in both, and builds the output at each code from them (doc/notes/dac-dnl-operating-point.md). The LSB of each seed comes from its own end points, and the DNL is taken at every code from 64 to 960, the codes that lock can reach (see Lock range). It prints the lowest and highest DNL with the seed and code that gave them, and the spread of the LSB, and fails on a missing or garbled current or on cells that do not add up to the output. It takes about 15 s of CPU at tt and ss and about 40 s at ff (see CPU of the benches).
 
