@@ -20,6 +20,12 @@ namespace eval loop {
     # falling one, both at 1 % of the supply in 10 ps (notes/loop-settling-windows.md).
     variable window_before 60e-12
     variable window_after 300e-12
+    # Window after the edges of the stretched period, which the reference
+    # skips. DIV then runs down the TDC line with every sampler open, which
+    # slows it to 214 ps for the 18 stages at ss with doubled wire load, and
+    # it enters 138 ps after the edge, so the line ends 341 ps after it
+    # (notes/loop-stretch-window.md).
+    variable window_after_stretch 450e-12
     # Step growth in the tail of each window, from hold after the edge on
     variable window_hold 150e-12
     variable window_growth 0.02
@@ -154,6 +160,9 @@ proc loop::ctrl_lines {vvp script trace div_node} {
 proc loop::placed_tran {placement step max_step {step_tref0 ""}} {
     variable reference_period
     variable reference_start
+    variable window_before
+    variable window_after
+    variable window_after_stretch
     dict with placement {}
     set unstretched [reference_edges [expr {$stop + $reference_period}] $fast_edges]
     set pause [expr {[lindex $unstretched $stretch-2] + 2.5e-9}]
@@ -174,9 +183,17 @@ proc loop::placed_tran {placement step max_step {step_tref0 ""}} {
         "print stretch_delay" \
         "delete all" \
         "altermod reference delay=\$&stretch_delay"]
+    # Widen the step windows up to half a period after the stretched edge
+    # A stop condition stays armed after it fires, so each is deleted before
+    # the next is set.
     if {$step_tref0 ne ""} {
+        set restore [expr {[lindex $unstretched $stretch-1] + $reference_period / 2.0 - $window_before}]
         lappend lines [format "let step_tref0 = %.6g + stretch_delay" $step_tref0] \
-            "altermod step_bound tref0=\$&step_tref0"
+            "altermod step_bound tref0=\$&step_tref0" \
+            [format "altermod step_bound after=%.6g" $window_after_stretch] \
+            [format "let step_restore = %.6g + stretch_delay" $restore] \
+            "stop when time > \$&step_restore" "resume" "delete all" \
+            [format "altermod step_bound after=%.6g" $window_after]
     }
     lappend lines [format "let run_stop = %.6g + stretch_delay" $stop] \
         "stop when time > \$&run_stop" "resume"
