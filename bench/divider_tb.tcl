@@ -7,6 +7,8 @@ source [file join [file dirname [info script]] lib measure.tcl]
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
 set dir [spice::run_dir divider $corner]
+set fast_hz 7.6e9
+set clocks {fast slow}
 
 set cells {divider sync_flop tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
 set ratios {6 7 8 9 10 11 12}
@@ -17,6 +19,28 @@ set edge 15e-12
 proc fail {message} {
     puts stderr "divider_tb: $message"
     exit 1
+}
+
+# Take the fast clock from the command line
+# The wire-load runs clock the divider at the top band that the DCO bench
+# measured with the same load, and the margin sweep runs the fast clock alone.
+foreach {option value} [lrange $argv 1 end] {
+    switch -- $option {
+        --fast {
+            if {![string is double -strict $value] || $value < 1e9 || $value > 20e9} {
+                fail "--fast takes a clock in Hz from 1e9 to 20e9, not '$value'"
+            }
+            set fast_hz $value
+        }
+        --runs {
+            if {$value ni {both fast}} { fail "--runs takes both or fast, not '$value'" }
+            set clocks [expr {$value eq "both" ? {fast slow} : {fast}}]
+        }
+        default { fail "unknown option '$option'" }
+    }
+}
+if {[info exists env(SIGNOFF_CORNER)] && ($fast_hz != 7.6e9 || $clocks ne {fast slow})} {
+    fail "the clocks are fixed in a run under signoff"
 }
 
 # Plan the ratio schedule
@@ -176,10 +200,11 @@ set total_errors 0
 # The fast run stands above the DCO's top band at every corner (7.35 GHz at ff).
 set start_ic [file join $dir start.ic]
 file delete -force $start_ic
-foreach {name frequency stop} {fast 7.6e9 1e-9 slow 3.0e9 1e-9} {
+foreach {name frequency stop} [list fast $fast_hz 1e-9 slow 3.0e9 1e-9] {
+    if {$name ni $clocks} continue
     set run [file join $dir $name]
     file mkdir $run
-    puts "divider_tb: $corner, [format %.1f [expr {$frequency / 1e9}]] GHz, ratios [join $ratios {, }]"
+    puts "divider_tb: $corner, [format %.2f [expr {$frequency / 1e9}]] GHz, ratios [join $ratios {, }]"
     set start_path [expr {[file exists $start_ic] ? "" : [file join $dir start.sp]}]
     lassign [write_deck [file join $run divider.sp] $frequency $stop $start_path] period release rises
     set started [clock milliseconds]
@@ -192,7 +217,7 @@ foreach {name frequency stop} {fast 7.6e9 1e-9 slow 3.0e9 1e-9} {
     puts "divider_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     lassign [judge $run $period $rises] errors latency delay high
     incr total_errors $errors
-    puts "divider_tb: $errors wrong periods at [format %.1f [expr {$frequency / 1e9}]] GHz"
+    puts "divider_tb: $errors wrong periods at [format %.2f [expr {$frequency / 1e9}]] GHz"
 
     if {$name eq "fast"} {
         puts "release_cycles = $latency"

@@ -66,6 +66,52 @@ proc wirereport::from_log {row log} {
     return [list [number $value] [margin $row $value]]
 }
 
+# Top band in Hz from a finished DCO run log (f_max_ghz)
+proc wirereport::top_band_hz {log} {
+    if {![file exists $log]} { error "wireload: no DCO run $log, so the divider has no top band to run at" }
+    set run [runlog::parse $log]
+    if {[dict get $run exit] eq ""} { error "wireload: the DCO run $log did not finish" }
+    if {[dict get $run exit] != 0} { error "wireload: the DCO run $log failed: [dict get $run reason]" }
+    if {![dict exists $run figures f_max_ghz]} { error "wireload: the DCO run $log printed no f_max_ghz" }
+    set ghz [dict get $run figures f_max_ghz]
+    if {$ghz < 1.0 || $ghz > 20.0} { error "wireload: the DCO run $log gives a top band of $ghz GHz" }
+    return [expr {$ghz * 1e9}]
+}
+
+# Fast clock of a divider run log in GHz, empty when it ran the bench's own
+proc wirereport::fast_clock_ghz {log} {
+    set run [runlog::parse $log]
+    set command [dict get $run command]
+    set index [lsearch -exact $command --fast]
+    if {$index < 0} { return "" }
+    set hz [lindex $command $index+1]
+    if {![string is double -strict $hz]} { error "wireload: $log runs with --fast '$hz'" }
+    return [format %.4g [expr {$hz / 1e9}]]
+}
+
+# Divider sweep above the top band: a list of {ghz errors commit} sorted by
+# clock, from every log in folder, and the highest clock below which every
+# clock of the sweep counted right
+proc wirereport::sweep {folder} {
+    set points {}
+    foreach log [glob -nocomplain -directory $folder *.log] {
+        set run [runlog::parse $log]
+        set ghz [fast_clock_ghz $log]
+        if {$ghz eq ""} { error "wireload: sweep log $log names no --fast clock" }
+        if {[dict get $run exit] eq ""} { error "wireload: sweep run $log did not finish" }
+        if {[dict get $run exit] != 0} { error "wireload: sweep run $log failed: [dict get $run reason]" }
+        if {![dict exists $run figures count_errors]} { error "wireload: sweep run $log printed no count_errors" }
+        lappend points [list $ghz [dict get $run figures count_errors] [dict get $run commit]]
+    }
+    set points [lsort -real -index 0 $points]
+    set highest ""
+    foreach point $points {
+        if {[lindex $point 1] != 0} break
+        set highest [lindex $point 0]
+    }
+    return [list $points $highest]
+}
+
 proc wirereport::commit_of {log} {
     if {![file exists $log]} { return "" }
     set run [runlog::parse $log]
@@ -126,6 +172,9 @@ proc wirereport::write {settings} {
                 lassign [from_log $row $log] double_text margin_value
                 lassign [cell $double_text $margin_value] double_text double_margin
                 set run [expr {[file exists $log] ? "$corner/$bench.log, [commit_of $log]" : ""}]
+                if {[file exists $log] && [set clock [fast_clock_ghz $log]] ne ""} {
+                    append run ", clocked at $clock GHz"
+                }
                 if {$margin_value ne "" && $margin_value < 0} {
                     lappend findings [list $name $corner $double_text $normal_text [dict get $row stretch]]
                 }
@@ -165,6 +214,36 @@ proc wirereport::write {settings} {
         lappend lines "| $label | [limit $row] | $normal_text | $normal_margin | $double_text | $double_margin |"
     }
     lappend lines ""
+
+    # Divider above its top band
+    set sweeps [lsort [glob -nocomplain -type d [file join $runs * divider_sweep]]]
+    if {[llength $sweeps]} {
+        lappend lines "## Divider above the top band" ""
+        lappend lines "The doubled divider runs take their fast clock from the top band that the doubled DCO run measured at the same corner, because that is the fastest clock the divider must count with this load. The sign-off bench keeps its fixed 7.6 GHz. The sweeps below run the fast clock alone (`tclsh scripts/wireload_divider.tcl CORNER GHZ ...`) and show how far above the top band the divider still counts every ratio right." ""
+        foreach folder $sweeps {
+            set corner [file tail [file dirname $folder]]
+            lassign [sweep $folder] points highest
+            set dco_log [file join $runs $corner dco.log]
+            if {[catch {top_band_hz $dco_log} top]} {
+                set top_text "The doubled top band at $corner is not known ($top)."
+                set top ""
+            } else {
+                set top_text "The doubled top band at $corner is [format %.4g [expr {$top / 1e9}]] GHz ($corner/dco.log, [commit_of $dco_log])."
+            }
+            if {$highest eq ""} {
+                lappend lines "$top_text The divider miscounted at every clock of the sweep." ""
+            } else {
+                lappend lines "$top_text Every clock of the sweep up to $highest GHz counted every ratio right." ""
+            }
+            lappend lines "| Clock | Above the top band | Wrong periods | Commit |" "|---|---|---|---|"
+            foreach point $points {
+                lassign $point ghz errors commit
+                set above [expr {$top eq "" ? "" : [format "%+.0f %%" [expr {100.0 * ($ghz * 1e9 / $top - 1.0)}]]}]
+                lappend lines "| $ghz GHz | $above | [number $errors] | $commit |"
+            }
+            lappend lines ""
+        }
+    }
 
     # Findings and runs that failed
     lappend lines "## Findings" ""

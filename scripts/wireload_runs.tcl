@@ -91,8 +91,29 @@ foreach corner $corners {
     foreach bench $benches {
         set name [dict get $bench name]
         set log [file join $runs $corner $name.log]
+        set command [concat [dict get $bench command] $corner]
+        set notes [list "wire scale: $scale"]
+
+        # Clock the divider at the top band of the doubled DCO run
+        if {$name eq "divider"} {
+            set dco_log [file join $runs $corner dco.log]
+            if {[catch {wirereport::top_band_hz $dco_log} top]} {
+                progress "divider at $corner not run: $top"
+                set handle [open $log w]
+                puts $handle "# command: $command"
+                puts $handle "# commit: [runlog::commit $root]"
+                puts $handle "# reason: $top"
+                puts $handle "# exit: 1"
+                close $handle
+                incr failures
+                continue
+            }
+            lappend command --fast [format %.6g $top]
+            lappend notes "fast clock: top band of $corner/dco.log"
+        }
+
         progress "$name at $corner with wire_ff times $scale, log $log"
-        set status [runlog::run $root $log [concat [dict get $bench command] $corner] [list "wire scale: $scale"]]
+        set status [runlog::run $root $log $command $notes]
         if {$status != 0} {
             progress "$name at $corner failed with exit $status"
             incr failures

@@ -84,6 +84,13 @@ test report-loop "the whole loop's doubled figure beside a normal run that is mi
         [string match "*| lock | at most 8 ps | tt | not in the report |  | not run |*" $text]
 } -result {1 1 1}
 
+test report-sweep "the divider sweep's table and margin, with no top band known" -body {
+    set text [report]
+    list [string match "*The doubled top band at ss is not known (wireload: no DCO run*" $text] \
+        [string match "*Every clock of the sweep up to 5 GHz counted every ratio right.*" $text] \
+        [string match "*| 4 GHz |  | 0 | 0000000 |\n| 5 GHz |  | 0 | 0000000 |*" $text]
+} -result {1 1 1}
+
 # Run logs
 test log-figures "figures with and without a bench prefix, the last value kept" -body {
     dict get [runlog::parse $cases/figures.log] figures
@@ -97,6 +104,49 @@ test log-failed "a failed run keeps its exit and last line" -body {
 test log-not-a-log "a file without a command line is not a run log" -body {
     runlog::parse $cases/values.csv
 } -returnCodes error -match glob -result {*not a run log*}
+
+# Top band of a DCO run, the divider's fast clock
+test top-band "the top band in Hz from f_max_ghz" -body {
+    near [wirereport::top_band_hz $cases/dco/top.log] 3.845e9
+} -result 1
+
+test top-band-failed "a failed DCO run gives no top band" -body {
+    wirereport::top_band_hz $cases/dco/failed.log
+} -returnCodes error -match glob -result {*failed: dco: no operating point*}
+
+test top-band-unfinished "an unfinished DCO run gives no top band" -body {
+    wirereport::top_band_hz $cases/dco/unfinished.log
+} -returnCodes error -match glob -result {*did not finish*}
+
+test top-band-garbled "a garbled f_max_ghz is not read" -body {
+    wirereport::top_band_hz $cases/dco/no_top.log
+} -returnCodes error -match glob -result {*printed no f_max_ghz*}
+
+test top-band-unit "a top band in MHz is refused" -body {
+    wirereport::top_band_hz $cases/dco/mhz.log
+} -returnCodes error -match glob -result {*top band of 3845 GHz*}
+
+test top-band-missing "a missing DCO run gives no top band" -body {
+    wirereport::top_band_hz $cases/dco/none.log
+} -returnCodes error -match glob -result {*no DCO run*}
+
+test fast-clock "the fast clock of a divider log in GHz" -body {
+    list [wirereport::fast_clock_ghz $cases/sweep/c.log] [wirereport::fast_clock_ghz $cases/failed.log]
+} -result {6 {}}
+
+# Divider sweeps
+test sweep-highest "a miss in the middle stops the sweep's margin there" -body {
+    lassign [wirereport::sweep $cases/sweep] points highest
+    list [lmap point $points { lindex $point 0 }] $highest
+} -result {{4 5 6 7} 5}
+
+test sweep-low-miss "a miss at the lowest clock leaves no margin" -body {
+    lindex [wirereport::sweep $cases/sweep_low] 1
+} -result {}
+
+test sweep-garbled "a sweep log without count_errors fails" -body {
+    wirereport::sweep $cases/sweep_garbled
+} -returnCodes error -match glob -result {*printed no count_errors*}
 
 # Inputs that must fail
 test values-missing "a missing sign-off report fails" -body {
