@@ -114,6 +114,75 @@ test step-between "the step grows to the coarse one between windows" -body {
     near $largest $loop::coarse_step [expr {0.01 * $loop::coarse_step}]
 } -result 1
 
+# Wider windows in the stretched period
+# A resistor deck with the reference source, a DIV pulse 40 ps after each
+# slow reference edge and the settling deck's placed transient. Steps from
+# window_after to window_after_stretch after an edge must stay in the tail's
+# growth from the pause to the restore, and grow past it before and after.
+progress "running the placed step bound deck"
+set fast_edges 17
+set stretch 22
+set placement [dict create fast_edges $fast_edges stretch $stretch target 50e-12 stop 40e-9 vth 0.35]
+set dir [file join $run_dir placed]
+file mkdir $dir
+set handle [open [file join $dir placed.sp] w]
+puts $handle [join [concat [list "Placed step bound test" ".param vdd=0.7"] \
+    [loop::reference_source $fast_edges $stretch 0.0] \
+    [list "Rref ref_source ckref 1k" "Cref ckref 0 1f" \
+        "Vdiv div 0 pulse(0 0.7 9.04n 10p 10p 1.99n 4n)" \
+        [loop::step_card [expr {$tref0 - $loop::window_before}] $tref0] \
+        "Nstep step_node step_bound" ".control"] \
+    [loop::placed_tran $placement $loop::sample_step $loop::coarse_step $tref0] \
+    [list "print step_restore" "wrdata placed.txt v(ckref)" "echo analysis_done" "quit" ".endc" ".end"]] \n]
+close $handle
+set log [spice::run $dir placed.sp "" $helpers]
+regexp -line {^stretch_delay\s*=\s*(\S+)} $log -> stretch_delay
+regexp -line {^step_restore\s*=\s*(\S+)} $log -> step_restore
+set times {}
+set handle [open [file join $dir placed.txt]]
+foreach line [split [read $handle] \n] {
+    if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} { lappend times [lindex $line 0] }
+}
+close $handle
+set pause [expr {[lindex [loop::reference_edges 50e-9 $fast_edges] $stretch-2] + 2.5e-9}]
+
+# Largest step from window_after to window_after_stretch after an edge, from
+# and to the given times, on the edge grid that starts at origin
+proc late_tail {origin from to} {
+    global times
+    set half [expr {$loop::reference_period / 2.0}]
+    set largest 0.0
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        if {$a < $from || $b > $to} continue
+        set since [expr {$a - $origin - floor(($a - $origin) / $half) * $half}]
+        if {$since >= $loop::window_after && $since + ($b - $a) <= $loop::window_after_stretch} {
+            set largest [expr {max($largest, $b - $a)}]
+        }
+    }
+    return $largest
+}
+
+test stretch-window-restore "the deck restores the window half a period after the stretched edge" -body {
+    set edge [expr {[lindex [loop::reference_edges 50e-9 $fast_edges] $stretch-1] + $stretch_delay}]
+    near $step_restore [expr {$edge + $loop::reference_period / 2.0 - $loop::window_before}] 1e-15
+} -result 1
+
+test stretch-window-held "the step stays in the tail's growth up to the wider window's end" -body {
+    set bound [expr {$loop::max_step + $loop::window_growth * ($loop::window_after_stretch - $loop::window_hold)}]
+    set largest [late_tail [expr {$tref0 + $stretch_delay}] $pause $step_restore]
+    list [expr {$largest > 0.0}] [expr {$largest <= 1.001 * $bound}]
+} -result {1 1}
+
+test stretch-window-outside "the step grows past the tail before the pause and after the restore" -body {
+    set bound [expr {$loop::max_step + $loop::window_growth * ($loop::window_after_stretch - $loop::window_hold)}]
+    list [expr {[late_tail $tref0 $tref0 $pause] > 1.5 * $bound}] \
+        [expr {[late_tail [expr {$tref0 + $stretch_delay}] $step_restore 50e-9] > 1.5 * $bound}]
+} -result {1 1}
+
+test stretch-window-transistor "the transistor deck, with no step bound, alters none" -body {
+    string match "*step_bound*" [join [loop::placed_tran $placement $loop::sample_step $loop::max_step] \n]
+} -result 0
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
