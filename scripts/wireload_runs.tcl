@@ -21,6 +21,7 @@ set run 1
 set scale 2
 set values build/signoff/lawtick/spec/values.csv
 set values_source ""
+set keep ""
 foreach {option value} $argv {
     switch -- $option {
         --corners { set corners $value }
@@ -42,6 +43,7 @@ foreach {option value} $argv {
         }
         --values { set values $value }
         --values-source { set values_source $value }
+        --keep { set keep $value }
         default { puts stderr "wireload: unknown option $option"; exit 2 }
     }
 }
@@ -72,7 +74,12 @@ foreach corner $corners {
 }
 
 # Fail on a missing sign-off report or bench script, before anything runs
-if {$report && [catch {wirereport::read_values [file join $root $values]} message]} { puts stderr $message; exit 1 }
+# A page kept from runs not redone stands in for a sign-off report that is not here
+if {$report && $keep ne ""} {
+    if {[catch {wirereport::read_page [file join $root $keep]} message]} { puts stderr $message; exit 1 }
+}
+if {$report && ($keep eq "" || [file exists [file join $root $values]])
+    && [catch {wirereport::read_values [file join $root $values]} message]} { puts stderr $message; exit 1 }
 foreach bench $benches {
     set command [dict get $bench command]
     set script [lindex $command 1]
@@ -136,7 +143,7 @@ if {!$report} {
 
 # Write the report from every log in the folder
 set settings [dict create config $config root $root values $values values_source $values_source \
-    runs build/work/wireload loop_normal build/work/loop/tt/loop.log output [file join $root doc wire_load.md]]
+    runs build/work/wireload loop_normal build/work/loop/tt/loop.log output [file join $root doc wire_load.md] keep $keep]
 cd $root
 if {[catch {wirereport::write $settings} findings]} {
     puts stderr $findings

@@ -91,6 +91,53 @@ test report-sweep "the divider sweep's table and margin, with no top band known"
         [string match "*| 4 GHz |  | 0 | 0000000 |\n| 5 GHz |  | 0 | 0000000 |*" $text]
 } -result {1 1 1}
 
+# Rows kept from an earlier page
+proc kept_report {args} {
+    global cases work
+    report keep $cases/kept.md values $cases/no_values.csv runs $cases/runs_partial \
+        loop_normal $work/no_loop.log {*}$args
+}
+
+test kept-normal "normal figures come from the kept page when the report is missing" -body {
+    set text [kept_report]
+    list [string match "*| speed | at least 3 GHz | tt | 3.5 | +0.5 | 2.9 | -0.1 | tt/blk.log, 0000000 |*" $text] \
+        [string match "*commit 1111111, written 2026-12-01 10:00 UTC. They are kept from the earlier page*" $text]
+} -result {1 1}
+
+test kept-doubled "a run not redone keeps its doubled figure and its commit" -body {
+    string match "*| speed | at least 3 GHz | ss | 3.2 | +0.2 | 2.95 | -0.05 | ss/blk.log, 1111111 |*" [kept_report]
+} -result 1
+
+test kept-findings "a kept figure beyond its limit is a finding, one within it is not" -body {
+    set text [kept_report]
+    list [string match "*- speed at ss: 2.95 doubled, 3.2 normal (binding).*" $text] \
+        [string match "*- speed at tt: 2.9 doubled, 3.5 normal (binding).*" $text] \
+        [string match "*- own_margin*" $text]
+} -result {1 1 0}
+
+test kept-failed "a kept failure stays until its run is redone" -body {
+    set text [kept_report]
+    list [string match "*- ss/blk.log: exit 1, blk: no band.*" $text] [string match "*an old failure*" $text]
+} -result {1 0}
+
+test kept-loop "the whole loop's rows are kept when neither log is here" -body {
+    set text [kept_report]
+    list [string match "*| lock | at most 8 ps | 5 | +3 | 7 | +1 |*" $text] \
+        [string match "*(make wireload, commit 1111111). They are kept from the earlier page*" $text]
+} -result {1 1}
+
+test kept-values-first "a sign-off report that is here still gives the normal figures" -body {
+    string match "*| speed | at least 3 GHz | tt | 3.3 | +0.3 | 2.9 | -0.1 |*" [kept_report values $cases/values.csv]
+} -result 1
+
+test kept-garbled "a kept page with a short row fails" -body {
+    kept_report keep $cases/kept_garbled.md
+} -returnCodes error -match glob -result {*row of 6 cells, not 8*}
+
+test kept-missing "a kept page that is missing fails" -body {
+    kept_report keep $cases/no_page.md
+} -returnCodes error -match glob -result {*no earlier page*}
+
 # Run logs
 test log-figures "figures with and without a bench prefix, the last value kept" -body {
     dict get [runlog::parse $cases/figures.log] figures
