@@ -197,10 +197,8 @@ proc wirereport::write {settings} {
     } else {
         set normal_sentence "The normal figures come from the sign-off report $values $values_source, written [clock format [file mtime $values] -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
     }
-    if {$kept ne ""} {
-        append normal_sentence " A row whose doubled run was not redone keeps the doubled figure of the earlier page, with the commit that it ran on."
-    }
-    lappend lines "$normal_sentence Each doubled figure comes from the run log named in its row, in $runs, with the commit that it ran on (+changes marks files that differed from it). A margin is the distance to the limit, positive when the row is met. Figures of the dco, dac_dnl, divider and gate benches and the transistor run of tworun come from the schematic, and those of the model bench and the settling run from the model with block parameters measured on the same netlists. The dac_dnl bench reads DC operating points, where the wire capacitors carry no current, so its figures are not expected to move." ""
+    set kept_sentence [expr {$kept eq "" ? "" : " A row whose doubled run was not redone in this tree keeps the doubled figure of the earlier page, with the commit that it ran on."}]
+    lappend lines "$normal_sentence Each doubled figure comes from the run log named in its row, in $runs, with the commit that it ran on (+changes marks files that differed from it). A margin is the distance to the limit, positive when the row is met. Figures of the dco, dac_dnl, divider and gate benches and the transistor run of tworun come from the schematic, and those of the model bench and the settling run from the model with block parameters measured on the same netlists. The dac_dnl bench reads DC operating points, where the wire capacitors carry no current, so its figures are not expected to move.$kept_sentence" ""
 
     lappend lines "## Rows" ""
     lappend lines "| Row | Limit | Corner | Normal | Margin | Doubled | Margin | Doubled run |"
