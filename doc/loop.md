@@ -92,7 +92,7 @@ The benches add up to 10,763 s. The three planted faults, which rerun the model 
 
 ## Time step
 
-FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 60 ps before to 150 ps after every rising and falling reference edge, lets the bound grow slowly to 5 ps by 300 ps after it, and lets it grow to 100 ps between the windows, from 60 ps before the edge on which DCO_EN rises. DIV meets CKREF within the TDC's range of that window. At ss the reference buffer starts to move 30 ps before an edge and the TDC's sense amplifiers come to rest 308 ps after a falling one (notes/loop-settling-windows.md). Before that edge the reference edges come every 0.25 ns and the step stays at 2 ps. The window's edge grid moves with the stretch when the run resumes, and DIV stays within the window once the phase is placed, because the step is 6 tau. The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps once it runs; a larger bound before DCO_EN rises stopped the runs (notes/loop-timestep-stall.md).
+FinFET decks of the kit need a largest step of 2 ps (notes/tdc-timestep.md). The settling run has no FinFET that switches away from the reference edges, so a small Verilog-A module (model/lawtick_step.va) bounds the step at 2 ps within a window from 60 ps before to 150 ps after every rising and falling reference edge, lets the bound grow slowly to 5 ps by 300 ps after it, and lets it grow to 100 ps between the windows, from 60 ps before the edge on which DCO_EN rises. DIV meets CKREF within the TDC's range of that window. At ss the reference buffer starts to move 30 ps before an edge and the TDC's sense amplifiers come to rest 308 ps after a falling one (notes/loop-settling-windows.md). Before that edge the reference edges come every 0.25 ns and the step stays at 2 ps. The window's edge grid moves with the stretch when the run resumes, and DIV stays within the window once the phase is placed, because the step is 6 tau. In the stretched period itself DIV runs down the TDC line with every sampler open and no CKREF behind it, which is slower, so the windows reach 450 ps after each edge from the pause to half a period after the stretched edge (notes/loop-stretch-window.md). The transistor run keeps 2 ps throughout, because its DCO switches every 167 ps once it runs; a larger bound before DCO_EN rises stopped the runs (notes/loop-timestep-stall.md).
 
 
 ## Cost of the tworun bench

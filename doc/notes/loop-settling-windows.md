@@ -45,3 +45,4 @@ The nodes that are still moving 150 ps after an edge are slow tails, which the s
 
 Every one of the 63 edge errors from the compared edge on moved by less than 1 fs, so drift, spread and stretch are unchanged. A faster growth, 0.1 ps a picosecond from 120 ps after the edge, stopped every corner with "Timestep too small" (at 23.2, 7.2 and 25.2 ns at tt, ss and ff), and was not kept.
 
+In the stretched period the window after each edge is 450 ps, because DIV then runs down the TDC line with every sampler open (loop-stretch-window.md).
