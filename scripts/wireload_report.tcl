@@ -292,7 +292,7 @@ proc wirereport::write {settings} {
     set sweeps [lsort [glob -nocomplain -type d [file join $runs * divider_sweep]]]
     if {[llength $sweeps]} {
         lappend lines "## Divider above the top band" ""
-        lappend lines "The doubled divider runs take their fast clock from the top band that the doubled DCO run measured at the same corner, because that is the fastest clock the divider must count with this load. The sign-off bench keeps its fixed 7.6 GHz. The sweeps below run the fast clock alone (`tclsh scripts/wireload_divider.tcl CORNER GHZ ...`) and show how far above the top band the divider still counts every ratio right." ""
+        lappend lines "The doubled divider runs take their fast clock from the top band that the doubled DCO run measured at the same corner, because that is the fastest clock the divider must count with this load. The sign-off bench keeps its fixed 7.6 GHz, and a divider row whose run names no clock was run at it. The sweeps below run the fast clock alone (`tclsh scripts/wireload_divider.tcl CORNER GHZ ...`) and show how far above the top band the divider still counts every ratio right." ""
         foreach folder $sweeps {
             set corner [file tail [file dirname $folder]]
             lassign [sweep $folder] points highest

@@ -16,7 +16,7 @@ At ss with doubled load and the fast clock at 3.8445 GHz, the divider counted ev
 
 ## Margin above the top band
 
-`tclsh scripts/wireload_divider.tcl ss GHZ ...` runs the fast clock alone with doubled load. On commit d3cad2b at ss:
+`tclsh scripts/wireload_divider.tcl ss GHZ ...` runs the fast clock alone with doubled load. On commit 93c89e4 at ss:
 
 | Clock | Above the top band | Wrong periods |
 |---|---|---|

@@ -18,4 +18,15 @@ The settling deck widens the window after every edge to 450 ps (loop::window_aft
 
 tests/loop_test.tcl runs a resistor deck with the reference source, a DIV pulse and the placed transient. It checks that the steps from 300 to 450 ps after an edge stay within the tail's growth from the pause to the restore, and that they grow past it before the pause and after the restore. Each check fails when the deck leaves out the widening or the restore.
 
-The copy of the stalled deck with this change ran through the stretched period to the restore at 30.93 ns, where it was stopped, and the line's last stage switched at 25.340 ns and 27.343 ns, inside the wider windows. The results of the whole doubled tworun run at ss are given in the wire-load report.
+The copy of the stalled deck with this change ran through the stretched period to the restore at 30.93 ns, where it was stopped, and the line's last stage switched at 25.340 ns and 27.343 ns, inside the wider windows. The whole tworun bench at ss with doubled wire load then ran to its end (`make wireload CORNERS=ss BENCHES=tworun LOOP=no REPORT=no`, commit d3cad2b). The settling run comes from the model with the product's TDC, reference buffer and logic, and the rest from the schematic:
+
+| Figure | Doubled load | Limit |
+|---|---|---|
+| lock_drift_ps | 1.232 | at most 8 |
+| lock_spread_ps | 1.714 | at most 60 |
+| count_errors | 0 | at most 0 |
+| sign_errors | 0 | at most 0 |
+| model_error_pct | 7.27 | at most 20 |
+| power_mw | 1.349 | at most 12 |
+
+Its settling run took 28,785 time points (952 rejected) and 535 s of analysis, and the bench 1,807 s of CPU.
