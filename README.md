@@ -54,7 +54,7 @@ Every figure below comes from the run of `.ci/run` (`make check`) on a clean clo
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 350 | 161 | 463 | model bench, model |
 | Widest and narrowest TDC code from 4 to 12, share of tau (tdc_code_width_max, tdc_code_width_min, own rows) | 70 to 130 % | 110.7, 93.1 % | 115.5, 92.4 % | 105.6, 84.0 % | bench/tdc_codes_tb.tcl, schematic, 1 ps sweep |
 
-With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Two findings are listed in signoff/pending: the tworun bench's settling run at ss stalls at 27.3 ns with every solver and shunt setting, and the divider bench at ss counts one wrong period at its 7.6 GHz clock, twice the top band there (none at 3.0 GHz). The block benches at the crossings of the specification's ranges are in doc/crossings.md, from runs before the CK latch; their findings and the runs that did not finish are listed in signoff/pending.
+With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). At ss the tworun bench now runs to its end with doubled load (drift 1.232 ps, spread 1.714 ps, no count or sign errors, model error 7.27 %, commit d3cad2b), after its settling deck's step windows were widened in the stretched period (doc/notes/loop-stretch-window.md). The doubled divider runs are clocked at the doubled DCO's top band at their corner, where the divider counts right at ss (3.845 GHz), and a sweep at ss shows it counting right up to 6.8 GHz (doc/notes/divider-wire-load-clock.md). Rows whose runs were not redone keep the figures of earlier commits, each named in its row (`tclsh scripts/wireload_runs.tcl --run no --report yes --keep doc/wire_load.md`). The block benches at the crossings of the specification's ranges are in doc/crossings.md, from runs before the CK latch; their findings and the runs that did not finish are listed in signoff/pending.
 
 The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck finds its operating point with KLU once the bias's reference tap is guessed (doc/notes/loop-ff-operating-point.md).
 
