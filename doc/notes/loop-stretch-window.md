@@ -33,4 +33,4 @@ Its settling run took 28,785 time points (952 rejected) and 535 s of analysis, a
 
 ## Cost at normal load
 
-The settling deck of `tclsh bench/lawtick_tb.tcl tworun ss` at normal load on commit 08e48bf was run as written and again with the widening taken out, side by side on the shared machine. The wider windows added 69 time points to 28,720 (0.24 %) and 126 Newton iterations to 85,207. No rising edge of CKREF or DIV moved by more than 0.02 fs, so drift (0.094 ps) and spread (1.045 ps) are unchanged. The analysis times of the two runs (382 s and 468 s) differ by the machine's load, not by the deck. tests/loop_test.tcl took 0.65 s of CPU against 0.51 s before.
+The settling deck of `tclsh bench/lawtick_tb.tcl tworun ss` at normal load on commit 93c89e4 was run as written and again with the widening taken out, side by side on the shared machine. The wider windows added 69 time points to 28,720 (0.24 %) and 126 Newton iterations to 85,207. No rising edge of CKREF or DIV moved by more than 0.02 fs, so drift (0.094 ps) and spread (1.045 ps) are unchanged. The analysis times of the two runs (382 s and 468 s) differ by the machine's load, not by the deck. tests/loop_test.tcl took 0.65 s of CPU against 0.51 s before.
