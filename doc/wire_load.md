@@ -34,25 +34,25 @@ The normal figures come from the sign-off report build/signoff/lawtick/spec/valu
 | gate_early_edges | at most 0 | tt | 0 | +0 | 0 | +0 | tt/gate.log, 0852181 |
 | gate_early_edges | at most 0 | ss | 0 | +0 | 0 | +0 | ss/gate.log, 0852181 |
 | gate_early_edges | at most 0 | ff | 0 | +0 | 0 | +0 | ff/gate.log, 0852181 |
-| lock_tt_drift | at most 8 ps | tt | 0.01268 | +7.987 | 0.7305 | +7.269 | tt/tworun.log, 58a3fa8 |
-| lock_tt_spread | at most 60 ps | tt | 1.811 | +58.19 | 1.456 | +58.54 | tt/tworun.log, 58a3fa8 |
-| lock_drift | at most 8 ps | tt | 0.01268 | +7.987 | 0.7305 | +7.269 | tt/tworun.log, 58a3fa8 |
+| lock_tt_drift | at most 8 ps | tt | 0.01268 | +7.987 | 0.07795 | +7.922 | tt/tworun.log, 357edbc |
+| lock_tt_spread | at most 60 ps | tt | 1.811 | +58.19 | 3.701 | +56.3 | tt/tworun.log, 357edbc |
+| lock_drift | at most 8 ps | tt | 0.01268 | +7.987 | 0.07795 | +7.922 | tt/tworun.log, 357edbc |
 | lock_drift | at most 8 ps | ss | 0.4887 | +7.511 | 1.232 | +6.768 | ss/tworun.log, d3cad2b |
-| lock_drift | at most 8 ps | ff | 0.008728 | +7.991 | 0.04216 | +7.958 | ff/tworun.log, 58a3fa8 |
-| lock_spread | at most 60 ps | tt | 1.811 | +58.19 | 1.456 | +58.54 | tt/tworun.log, 58a3fa8 |
+| lock_drift | at most 8 ps | ff | 0.008728 | +7.991 | 0.04202 | +7.958 | ff/tworun.log, 357edbc |
+| lock_spread | at most 60 ps | tt | 1.811 | +58.19 | 3.701 | +56.3 | tt/tworun.log, 357edbc |
 | lock_spread | at most 60 ps | ss | 1.29 | +58.71 | 1.714 | +58.29 | ss/tworun.log, d3cad2b |
-| lock_spread | at most 60 ps | ff | 2.992 | +57.01 | 2.306 | +57.69 | ff/tworun.log, 58a3fa8 |
-| lock_count | at most 0 | tt | 0 | +0 | 0 | +0 | tt/tworun.log, 58a3fa8 |
+| lock_spread | at most 60 ps | ff | 2.992 | +57.01 | 4.405 | +55.6 | ff/tworun.log, 357edbc |
+| lock_count | at most 0 | tt | 0 | +0 | 0 | +0 | tt/tworun.log, 357edbc |
 | lock_count | at most 0 | ss | 0 | +0 | 0 | +0 | ss/tworun.log, d3cad2b |
-| lock_count | at most 0 | ff | 0 | +0 | 0 | +0 | ff/tworun.log, 58a3fa8 |
-| lock_sign | at most 0 | tt | 0 | +0 | 0 | +0 | tt/tworun.log, 58a3fa8 |
+| lock_count | at most 0 | ff | 0 | +0 | 0 | +0 | ff/tworun.log, 357edbc |
+| lock_sign | at most 0 | tt | 0 | +0 | 0 | +0 | tt/tworun.log, 357edbc |
 | lock_sign | at most 0 | ss | 0 | +0 | 0 | +0 | ss/tworun.log, d3cad2b |
-| lock_sign | at most 0 | ff | 0 | +0 | 0 | +0 | ff/tworun.log, 58a3fa8 |
-| power | at most 12 mW | tt | 1.575 | +10.43 | 1.599 | +10.4 | tt/tworun.log, 58a3fa8 |
-| power_stretch (stretch) | at most 8 mW | tt | 1.575 | +6.425 | 1.599 | +6.401 | tt/tworun.log, 58a3fa8 |
-| model_agreement | at most 20 % | tt | 15.23 | +4.77 | 10.68 | +9.32 | tt/tworun.log, 58a3fa8 |
+| lock_sign | at most 0 | ff | 0 | +0 | 0 | +0 | ff/tworun.log, 357edbc |
+| power | at most 12 mW | tt | 1.575 | +10.43 | 1.6 | +10.4 | tt/tworun.log, 357edbc |
+| power_stretch (stretch) | at most 8 mW | tt | 1.575 | +6.425 | 1.6 | +6.4 | tt/tworun.log, 357edbc |
+| model_agreement | at most 20 % | tt | 15.23 | +4.77 | 3.87 | +16.13 | tt/tworun.log, 357edbc |
 | model_agreement | at most 20 % | ss | 19.77 | +0.23 | 7.27 | +12.73 | ss/tworun.log, d3cad2b |
-| model_agreement | at most 20 % | ff | 4.25 | +15.75 | 15.77 | +4.23 | ff/tworun.log, 58a3fa8 |
+| model_agreement | at most 20 % | ff | 4.25 | +15.75 | 9.21 | +10.79 | ff/tworun.log, 357edbc |
 | cold_start | at most 20 us | tt | 12.76 | +7.24 | 13.17 | +6.83 | tt/model.log, 0852181 |
 | cold_start | at most 20 us | ss | 14.15 | +5.85 | 13.36 | +6.64 | ss/model.log, 0852181 |
 | cold_start | at most 20 us | ff | 11.61 | +8.39 | 12.61 | +7.39 | ff/model.log, 0852181 |
@@ -106,7 +106,7 @@ The normal figures come from the sign-off report build/signoff/lawtick/spec/valu
 
 ## Whole transistor loop at tt
 
-The normal figures come from build/work/loop/tt/loop.log (make loop, commit 58a3fa8). The doubled figures come from build/work/wireload/tt/loop.log (make wireload, commit 58a3fa8). Each row of the tworun bench at tt is shown with the figure of the same name that the whole loop prints, from the schematic. They are kept from the earlier page, because neither log is in this tree.
+The normal figures come from build/work/loop/tt/loop.log (make loop, commit 58a3fa8). The doubled figures come from build/work/wireload/tt/loop.log (make wireload, commit 58a3fa8). Each row of the tworun bench at tt is shown with the figure of the same name that the whole loop prints, from the schematic. They are kept from the earlier page, because neither log is in this tree. They are kept from the earlier page, because neither log is in this tree.
 
 | Row | Limit | Normal | Margin | Doubled | Margin |
 |---|---|---|---|---|---|
