@@ -21,6 +21,7 @@ set run 1
 set scale 2
 set values build/signoff/lawtick/spec/values.csv
 set values_source ""
+set keep ""
 foreach {option value} $argv {
     switch -- $option {
         --corners { set corners $value }
@@ -42,6 +43,7 @@ foreach {option value} $argv {
         }
         --values { set values $value }
         --values-source { set values_source $value }
+        --keep { set keep $value }
         default { puts stderr "wireload: unknown option $option"; exit 2 }
     }
 }
@@ -72,7 +74,12 @@ foreach corner $corners {
 }
 
 # Fail on a missing sign-off report or bench script, before anything runs
-if {$report && [catch {wirereport::read_values [file join $root $values]} message]} { puts stderr $message; exit 1 }
+# A page kept from runs not redone stands in for a sign-off report that is not here
+if {$report && $keep ne ""} {
+    if {[catch {wirereport::read_page [file join $root $keep]} message]} { puts stderr $message; exit 1 }
+}
+if {$report && ($keep eq "" || [file exists [file join $root $values]])
+    && [catch {wirereport::read_values [file join $root $values]} message]} { puts stderr $message; exit 1 }
 foreach bench $benches {
     set command [dict get $bench command]
     set script [lindex $command 1]
@@ -91,8 +98,29 @@ foreach corner $corners {
     foreach bench $benches {
         set name [dict get $bench name]
         set log [file join $runs $corner $name.log]
+        set command [concat [dict get $bench command] $corner]
+        set notes [list "wire scale: $scale"]
+
+        # Clock the divider at the top band of the doubled DCO run
+        if {$name eq "divider"} {
+            set dco_log [file join $runs $corner dco.log]
+            if {[catch {wirereport::top_band_hz $dco_log} top]} {
+                progress "divider at $corner not run: $top"
+                set handle [open $log w]
+                puts $handle "# command: $command"
+                puts $handle "# commit: [runlog::commit $root]"
+                puts $handle "# reason: $top"
+                puts $handle "# exit: 1"
+                close $handle
+                incr failures
+                continue
+            }
+            lappend command --fast [format %.6g $top]
+            lappend notes "fast clock: top band of $corner/dco.log"
+        }
+
         progress "$name at $corner with wire_ff times $scale, log $log"
-        set status [runlog::run $root $log [concat [dict get $bench command] $corner] [list "wire scale: $scale"]]
+        set status [runlog::run $root $log $command $notes]
         if {$status != 0} {
             progress "$name at $corner failed with exit $status"
             incr failures
@@ -115,7 +143,7 @@ if {!$report} {
 
 # Write the report from every log in the folder
 set settings [dict create config $config root $root values $values values_source $values_source \
-    runs build/work/wireload loop_normal build/work/loop/tt/loop.log output [file join $root doc wire_load.md]]
+    runs build/work/wireload loop_normal build/work/loop/tt/loop.log output [file join $root doc wire_load.md] keep $keep]
 cd $root
 if {[catch {wirereport::write $settings} findings]} {
     puts stderr $findings
