@@ -302,6 +302,64 @@ Findings
        against 0.675 and 0.856 ps from the formula, nearest sqrt(2) Vn / S,
        so the formula's comparator line is high by a factor of 1.4 to 1.7.
        tests/dco_noise_test.tcl.
+   * - 24
+     - In preset mode a ratio change went from the stop state to the hold on
+       the old band and fine code, and lock was judged from TDC codes alone.
+       Preset at N = 12 and locked, a write of N = 6 locked again at twice
+       the target, the TDC comparing every other DIV edge. From N = 6, a write
+       of N = 12 stayed in Locking with the gate closed and no failure.
+     - critical
+     - A preset ratio change loads MANUAL's codes on leaving the stop state,
+       so MANUAL is written before CTRL. Lock also needs 63 to 65 DIV edges in
+       its 64-cycle window, counted with the band search's Gray counter.
+       Locking has a time-out in preset mode that sets calibration failure
+       with cause 3 (notes/logic-preset-ratio-change.md).
+     - The logic bench (logic_bench): preset 12 to 6 and 6 to 12 lock at
+       1.5 and 3.0 GHz, and a DCO at twice the target with MANUAL left at
+       the old codes never reads as lock and fails with cause 3. Every mode
+       changed to each other mode, ratio changes in every state, and a reset
+       at 8 instants of a cycle. Run on a copy of the logic before the fix,
+       the bench failed 22 checks.
+   * - 25
+     - An asynchronous reset while locked dropped DCO_EN and GATE_EN
+       together. DCO_EN cut CK at once, while GATE_EN needs two or three CK
+       edges through the gate's synchroniser, so a fall in the first 70 ps
+       of a high phase left a runt on CKOUT.
+     - major
+     - DCO_EN's fall passes a latch in dco_core clocked by S, which rises
+       three gates ahead of CK, so the comparator stops only while CK is
+       low. A rising DCO_EN clears the latch at once, so start-up is
+       unchanged (notes/dco-stop-runt.md). The model's oscillator stops the
+       same way.
+     - gate_runts: the gate bench stops the running DCO at 10 phases of CK
+       with the gate open, at tt, ss and ff, 0 runts (the old cell, run on a
+       copy, gave 3, 3 and 4). model_runts: the model bench's reset while
+       locked (the old oscillator gave 1).
+   * - 26
+     - A restart dropped BIAS_EN for one reference cycle, which half cleared
+       the bias timer, so the unit current was still 0.82 % high at the end
+       of the bias wait at tt.
+     - minor
+     - A restart, a mode change while enabled and a new ratio after a
+       failure go straight to the bias wait with BIAS_EN held high
+       (notes/logic-restart-bias-drop.md).
+     - The logic bench's restart case checks that BIAS_EN never falls. The
+       vref bench's restart case, run by hand (tclsh bench/vref_tb.tcl),
+       reads the current after a one-cycle drop: +0.885, -0.012 and +0.001 %
+       at the end of the wait at tt, ss and ff.
+   * - 27
+     - DIV_N changed on CKREF's rising edge, which lock aligns with DIV's, so
+       DIV_N moved tens of picoseconds after the ratio latches closed, an
+       instant the divider bench never simulated.
+     - minor
+     - DIV_N comes from a flop on CKREF's falling edge, 2 ns after the edge
+       that decides it (notes/logic-div-n-edge.md). doc/divider.md states
+       the timing as built.
+     - The divider bench (divider_count) writes each ratio change, 12 to 6
+       and 6 to 12, at the logic's own instant and back at the old one, at
+       tt, ss and ff: 0 wrong periods, with about 2 ns of hold at the new
+       instant against 25 to 33 ps at the old. The logic bench times every
+       DIV_N change against CKREF.
    * - 28
      - CI's CPU was 191.6 minutes, over the 150 within which a 2-core
        machine lands in 120. 15 of 32 seeds' currents decks at ff found no
