@@ -36,6 +36,8 @@ build/spice/%.sp: spice/%.sp scripts/wireload.tcl
 test-unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/duty_test.tcl
+	tclsh tests/dco_start_test.tcl
+	tclsh tests/op_test.tcl
 	tclsh tests/wireload_test.tcl
 	tclsh tests/dco_test.tcl
 	tclsh tests/logic_power_test.tcl
@@ -110,7 +112,7 @@ plot:
 
 # Each block's shortest bench once at every crossing of the specification's ranges
 # BENCHES and CROSSINGS choose fewer runs, and the page lists every bench
-CROSSING_BENCHES := dco dac_dnl divider gate tdc refbuf vref duty
+CROSSING_BENCHES := dco dco_start dac_dnl divider gate tdc refbuf vref duty
 BENCHES ?=
 CROSSINGS ?=
 crossings: netlists

@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] lib dco.tcl]
 source [file join [file dirname [info script]] lib duty.tcl]
+source [file join [file dirname [info script]] lib op.tcl]
 
 # Try the 1 GOhm shunt first: at ff the 10 GOhm one leaves the operating
 # points of this deck to fail slowly through every code before the next try
@@ -11,11 +12,23 @@ set dco::settings {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e10 gminsteps=
 # Run a deck that has no nodeset with source stepping from the start, since
 # Newton's method from no guess fails on these decks at every code after 100
 # iterations
+#
+# Where every setting fails, as at ss and -40 C, the deck starts again from
+# its own circuit solved with 100 MOhm shunts, which converges there.
 proc run_unguessed {run name script} {
     set all_settings $dco::settings
     set dco::settings [lreplace $all_settings 0 0 "[lindex $all_settings 0] noopiter"]
     set status [catch {uplevel 1 [list dco::run_deck $run $name $script]} result]
     set dco::settings $all_settings
+    if {!$status} { return $result }
+
+    puts "duty_tb: $name found no operating point, so it starts from the solution with 100 MOhm shunts"
+    set saved $::nodeset
+    set status [catch {
+        set ::nodeset [op::rough_nodeset [file join $run rough] [uplevel 1 $script]]
+        uplevel 1 [list dco::run_deck $run $name $script]
+    } result]
+    set ::nodeset $saved
     return -code $status $result
 }
 
@@ -166,6 +179,9 @@ proc deck {seed band fine control {loads 1}} {
     }
     foreach line $::nodeset { lappend lines $line }
 
+    # Turn the transient operating point off, because it never converged
+    # these decks and ground for minutes before the next setting was tried
+    set control [linsert $control [expr {[lsearch -exact $control .control] + 1}] @OPTRAN@]
     lappend lines "" ".options method=trap @SETTINGS@" {*}$control ".end"
     return [join $lines \n]
 }
@@ -214,6 +230,27 @@ proc seed_currents {run seed} {
     return [currents $logs]
 }
 
+# Nominal currents of every code, one deck a code, each from its own
+# solution with 100 MOhm shunts
+#
+# At ss and -40 C the altered operating points of the currents deck fail even
+# from the rough solution at the base code. The shunted deck writes the tables
+# that the seeds take their nodesets from.
+proc rough_currents {run} {
+    global current_codes current_nodesets
+    puts "duty_tb: nominal currents: one deck a code, each from its solution with 100 MOhm shunts"
+    set all_settings $dco::settings
+    set dco::settings [list "rshunt=$op::rough_shunt gminsteps=0"]
+    set status [catch {dco::run_deck $run rough_currents.sp {deck nominal 0 0 [current_control 1] 0}} message]
+    set dco::settings $all_settings
+    if {$status} { error "the currents deck with 100 MOhm shunts: $message" }
+    set current_nodesets [dict create]
+    foreach {name band fine} $current_codes {
+        dict set current_nodesets $name [op::nodeset_lines [op::table [file join $run op_$name.txt]]]
+    }
+    return [seed_currents $run nominal]
+}
+
 # Charging current of every code of one deck, as base, band bits and the
 # fine range, from the printed operating points
 proc currents {log} {
@@ -260,35 +297,6 @@ proc current_for {frequency} {
     return [expr {$a / $time}]
 }
 
-# Node voltages of an operating point table from wrdata, as a dict
-proc op_table {table} {
-    set handle [open $table]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
-    set names [regexp -all -inline {\S+} [lindex $rows 0]]
-    set values [regexp -all -inline {\S+} [lindex $rows 1]]
-    if {[llength $rows] != 2 || [llength $names] != [llength $values] || [llength $names] % 2} {
-        error "the operating point's table $table is not one row of name and value pairs"
-    }
-    set voltages [dict create]
-    foreach {scale name} $names {scale_value value} $values {
-        if {[string first # $name] >= 0 || [string first ( $name] >= 0 || [string index $name 0] eq "@"} continue
-        if {![string is double -strict $value]} { error "the operating point's table $table gives '$value' for $name" }
-        dict set voltages $name $value
-    }
-    if {[dict size $voltages] < 100} { error "the operating point's table $table gives only [dict size $voltages] node voltages" }
-    return $voltages
-}
-
-# Node voltages as .nodeset lines
-proc nodeset_lines {voltages} {
-    set pairs {}
-    dict for {name value} $voltages { lappend pairs "v($name)=$value" }
-    set lines {}
-    for {set k 0} {$k < [llength $pairs]} {incr k 8} { lappend lines ".nodeset [join [lrange $pairs $k [expr {$k + 7}]]]" }
-    return $lines
-}
-
 # Node voltages of the nominal operating point at one code, as .nodeset lines
 #
 # With mismatch at ss the divider's and gate's flops leave the operating point
@@ -303,7 +311,7 @@ proc nominal_nodeset {run band fine} {
     file mkdir $run
     set ::nodeset {}
     run_unguessed $run op.sp {deck nominal $band $fine [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc] 0}
-    return [nodeset_lines [dict merge $load_voltages [op_table [file join $run op.txt]]]]
+    return [op::nodeset_lines [dict merge $load_voltages [op::table [file join $run op.txt]]]]
 }
 
 # Transient of one code up to a stop time
@@ -355,7 +363,12 @@ set began [clock milliseconds]
 if {[catch {
     set run [file join $dir nominal]
     file mkdir $run
-    set nominal_currents [currents [run_unguessed $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}]]
+    if {[catch {run_unguessed $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}} log]} {
+        puts "duty_tb: nominal currents: $log"
+        set nominal_currents [rough_currents $run]
+    } else {
+        set nominal_currents [currents $log]
+    }
     set pairs {}
     foreach frequency $targets {
         lassign [code_for $nominal_currents [expr {[current_for $frequency] / [dict get $compression $frequency]}]] band fine
@@ -419,7 +432,7 @@ if {$nominal_only} {
 # nominal solution at its code
 set current_nodesets [dict create]
 foreach {name band fine} $current_codes {
-    if {[catch {nodeset_lines [op_table [file join $dir nominal op_$name.txt]]} lines]} { fail "nominal: $lines" }
+    if {[catch {op::nodeset_lines [op::table [file join $dir nominal op_$name.txt]]} lines]} { fail "nominal: $lines" }
     dict set current_nodesets $name $lines
 }
 
@@ -430,7 +443,7 @@ if {[catch {
     file mkdir $run
     set nodeset {}
     run_unguessed $run op.sp {deck nominal 0 0 [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc]}
-    set load_voltages [op_table [file join $run op.txt]]
+    set load_voltages [op::table [file join $run op.txt]]
 } message]} { fail "nominal with loads: $message" }
 set runs {}
 set errors {}

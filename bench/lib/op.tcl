@@ -1,0 +1,67 @@
+# Operating-point starts for Lawtick decks
+
+source [file join [file dirname [info script]] spice.tcl]
+
+namespace eval op {
+    # Shunt of the rough solution that seeds a deck which finds no operating
+    # point on its own (doc/notes/crossing-cold-operating-point.md)
+    variable rough_shunt 1e8
+}
+
+# Node voltages of an operating point table from wrdata, as a dict
+proc op::table {table} {
+    set handle [open $table]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set names [regexp -all -inline {\S+} [lindex $rows 0]]
+    set values [regexp -all -inline {\S+} [lindex $rows 1]]
+    if {[llength $rows] != 2 || [llength $names] != [llength $values] || [llength $names] % 2} {
+        error "the operating point's table $table is not one row of name and value pairs"
+    }
+    set voltages [dict create]
+    foreach {scale name} $names {scale_value value} $values {
+        if {[string first # $name] >= 0 || [string first ( $name] >= 0 || [string index $name 0] eq "@"} continue
+        if {![string is double -strict $value]} { error "the operating point's table $table gives '$value' for $name" }
+        dict set voltages $name $value
+    }
+    if {[dict size $voltages] < 100} { error "the operating point's table $table gives only [dict size $voltages] node voltages" }
+    return $voltages
+}
+
+# Node voltages as .nodeset lines
+proc op::nodeset_lines {voltages} {
+    set pairs {}
+    dict for {name value} $voltages { lappend pairs "v($name)=$value" }
+    set lines {}
+    for {set k 0} {$k < [llength $pairs]} {incr k 8} { lappend lines ".nodeset [join [lrange $pairs $k [expr {$k + 7}]]]" }
+    return $lines
+}
+
+# Circuit of a deck, up to its analysis options
+#
+# text is a deck whose options line begins with ".options method=trap"; the
+# analysis and control that follow it are dropped.
+proc op::circuit {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match ".options method=trap*" $line]} { return [join $lines \n] }
+        lappend lines $line
+    }
+    error "the deck has no '.options method=trap' line"
+}
+
+# Node voltages of a deck's circuit solved with low shunts, as .nodeset lines
+#
+# The 100 MOhm shunts move the bias by about 0.2 %, so the solution serves
+# only as the start of the deck's own operating point.
+proc op::rough_nodeset {dir text} {
+    variable rough_shunt
+    file mkdir $dir
+    set deck [file join $dir rough_op.sp]
+    set handle [open $deck w]
+    puts $handle [join [list [circuit $text] ".options method=trap rshunt=$rough_shunt gminsteps=0" \
+        .control "optran 1 0 1 0 1n 0" op "set wr_vecnames" "wrdata rough_op.txt all" "echo analysis_done" .endc .end] \n]
+    close $handle
+    spice::run $dir $deck
+    return [nodeset_lines [table [file join $dir rough_op.txt]]]
+}
