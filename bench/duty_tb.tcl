@@ -64,10 +64,29 @@ set nodeset {}
 # tt at any other corner.
 set relation {3.44e-14 43e-12}
 set compression {3.0e9 1.0 1.5e9 1.0}
+#
+# Each start is kept under its models, temperature, supply and res_factor,
+# so that a row judged at another temperature or supply starts near its own
+# target. Those at -40 C and 0.665 V on ss come from the nominal runs at
+# commit 2e45b07 (bench/duty_tb.tcl -nominal ss_cold).
 set start_guesses {
-    tt {3.292e-14 66.2e-12 {3.0e9 0.9931 1.5e9 1.0012}}
-    ss {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
-    ff {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
+    {tt 25 0.700 1.00} {3.292e-14 66.2e-12 {3.0e9 0.9931 1.5e9 1.0012}}
+    {ss 125 0.665 1.15} {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
+    {ff -40 0.735 0.85} {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
+    {ss -40 0.665 1.15} {3.372e-14 80.3e-12 {3.0e9 0.9938 1.5e9 0.9997}}
+}
+
+# Models, temperature, supply and res_factor of this run
+proc conditions {corner} {
+    global env
+    if {[info exists env(SIGNOFF_PROCESS)] && [info exists env(SIGNOFF_TEMP)]} {
+        set process $env(SIGNOFF_PROCESS)
+        set temp $env(SIGNOFF_TEMP)
+    } else {
+        set process [dict get [spice::corners] $corner process]
+        set temp [dict get [spice::corners] $corner temp]
+    }
+    return [list $process [format %g $temp] [format %.3f [spice::vdd $corner]] [format %.2f [spice::param res_factor $corner]]]
 }
 
 # Size the first runs' stop times for a clock this share of its target: the
@@ -75,7 +94,9 @@ set start_guesses {
 set first_slow 0.85
 if {$nominal_only} {
     set first_slow 0.97
-    lassign [dict get $start_guesses [expr {[dict exists $start_guesses $corner] ? $corner : "tt"}]] a b compression
+    set key [conditions $corner]
+    if {![dict exists $start_guesses $key]} { set key {tt 25 0.700 1.00} }
+    lassign [dict get $start_guesses $key] a b compression
     set relation [list $a $b]
 }
 
