@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] lib dco.tcl]
 source [file join [file dirname [info script]] lib dco_start.tcl]
 source [file join [file dirname [info script]] lib op.tcl]
+op::rough_fallback dco_start
 
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
 set vdd [spice::vdd $corner]
@@ -25,25 +26,15 @@ proc fail {message} {
 }
 
 # Run one code from DCO_EN low, with DCO_EN written out beside CK
-#
-# Where every setting fails, the deck starts again from its own circuit
-# solved with 100 MOhm shunts.
 proc run_code {name band fine stop} {
     global dir corner
     set run [file join $dir $name]
     file mkdir $run
-    set nodeset {}
-    set script {
+    dco::run_deck $run start.sp {
         set text [dco::deck $corner $band $fine $stop]
         set probe "wrdata dco.txt v(ck)"
         if {[string first $probe $text] < 0} { error "the DCO deck has no line '$probe'" }
-        set options ".options method=trap"
-        string map [list $probe "wrdata start.txt v(dco_en) v(ck)" $options [join [list {*}$nodeset $options] \n]] $text
-    }
-    if {[catch {dco::run_deck $run start.sp $script} message]} {
-        puts "dco_start: band $band fine $fine found no operating point, so it starts from the solution with 100 MOhm shunts"
-        set nodeset [op::rough_nodeset [file join $run rough] [eval $script]]
-        dco::run_deck $run start.sp $script
+        string map [list $probe "wrdata start.txt v(dco_en) v(ck)"] $text
     }
     return [measure::read_wrdata [file join $run start.txt] {enable ck v1 vref idd icharge}]
 }

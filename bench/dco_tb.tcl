@@ -2,6 +2,11 @@
 # DCO testbench
 
 source [file join [file dirname [info script]] lib dco.tcl]
+source [file join [file dirname [info script]] lib op.tcl]
+
+# Start a deck that fails every setting from its circuit solved with 100 MOhm
+# shunts, which the crossing at ss and -40 C needs (band 27, fine 0)
+op::rough_fallback dco
 
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
 set vdd [spice::vdd $corner]

@@ -65,3 +65,20 @@ proc op::rough_nodeset {dir text} {
     spice::run $dir $deck
     return [nodeset_lines [table [file join $dir rough_op.txt]]]
 }
+
+# Let every DCO deck that fails each setting start again from the rough
+# solution of its own circuit
+#
+# Wraps dco::run_deck of bench/lib/dco.tcl, which must be sourced first.
+proc op::rough_fallback {prefix} {
+    if {[info commands ::dco::run_deck_settings] ne ""} return
+    rename ::dco::run_deck ::dco::run_deck_settings
+    proc ::dco::run_deck {dir name script} [string map [list @PREFIX@ $prefix] {
+        if {![catch {uplevel 1 [list dco::run_deck_settings $dir $name $script]} log]} { return $log }
+        puts "@PREFIX@: $name in $dir found no operating point, so it starts from the solution with 100 MOhm shunts"
+        set nodeset [op::rough_nodeset [file join $dir rough] [uplevel 1 $script]]
+        set options ".options method=trap"
+        set wrapped "[list string map [list $options [join [list {*}$nodeset $options] \n]]] \[$script\]"
+        return [uplevel 1 [list dco::run_deck_settings $dir $name $wrapped]]
+    }]
+}
