@@ -39,7 +39,7 @@ proc run_code {name band fine stop} {
     return [measure::read_wrdata [file join $run start.txt] {enable ck v1 vref idd icharge}]
 }
 
-# Size each run from the rough frequency at tt, a period longer on a retry
+# Size each run from the rough frequency at tt, two periods longer on a retry
 set results {}
 foreach {name code} $codes {
     lassign $code band fine

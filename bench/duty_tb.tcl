@@ -13,22 +13,30 @@ set dco::settings {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e10 gminsteps=
 # Newton's method from no guess fails on these decks at every code after 100
 # iterations
 #
-# Where every setting fails, as at ss and -40 C, the deck starts again from
-# its own circuit solved with 100 MOhm shunts, which converges there.
+# Where the first setting fails, as at -40 C and 0.665 V, the deck starts
+# again from its own circuit solved with low shunts, which converges there
+# and costs about 2 s, where each further failed setting costs about 11 s.
+# The other settings remain for a deck whose rough solution fails.
 proc run_unguessed {run name script} {
     set all_settings $dco::settings
-    set dco::settings [lreplace $all_settings 0 0 "[lindex $all_settings 0] noopiter"]
+    set dco::settings [list "[lindex $all_settings 0] noopiter"]
     set status [catch {uplevel 1 [list dco::run_deck $run $name $script]} result]
     set dco::settings $all_settings
     if {!$status} { return $result }
 
-    puts "duty_tb: $name found no operating point, so it starts from the solution with 100 MOhm shunts"
+    puts "duty_tb: $name found no operating point with its first setting, so it starts from the solution with low shunts"
     set saved $::nodeset
     set status [catch {
         set ::nodeset [op::rough_nodeset [file join $run rough] [uplevel 1 $script]]
         uplevel 1 [list dco::run_deck $run $name $script]
     } result]
     set ::nodeset $saved
+    if {!$status} { return $result }
+
+    puts "duty_tb: $name: $result"
+    set dco::settings [lrange $all_settings 1 end]
+    set status [catch {uplevel 1 [list dco::run_deck $run $name $script]} result]
+    set dco::settings $all_settings
     return -code $status $result
 }
 
@@ -67,13 +75,17 @@ set compression {3.0e9 1.0 1.5e9 1.0}
 #
 # Each start is kept under its models, temperature, supply and res_factor,
 # so that a row judged at another temperature or supply starts near its own
-# target. Those at -40 C and 0.665 V on ss come from the nominal runs at
-# commit 2e45b07 (bench/duty_tb.tcl -nominal ss_cold).
+# target. The one of ss at -40 C comes from the nominal runs at commit
+# 2e45b07 (bench/duty_tb.tcl -nominal ss_cold), and the other ones at 0.665 V
+# from those of `signoff sim signoff/lawtick.toml duty_nominal` at fb54576.
 set start_guesses {
     {tt 25 0.700 1.00} {3.292e-14 66.2e-12 {3.0e9 0.9931 1.5e9 1.0012}}
     {ss 125 0.665 1.15} {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
     {ff -40 0.735 0.85} {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
     {ss -40 0.665 1.15} {3.372e-14 80.3e-12 {3.0e9 0.9938 1.5e9 0.9997}}
+    {tt 125 0.665 1.00} {3.242e-14 60.4e-12 {3.0e9 0.9843 1.5e9 1.0015}}
+    {ff -40 0.665 0.85} {2.807e-14 60.7e-12 {3.0e9 0.9954 1.5e9 1.0011}}
+    {ff 125 0.665 0.85} {3.000e-14 46.9e-12 {3.0e9 0.9933 1.5e9 1.0014}}
 }
 
 # Models, temperature, supply and res_factor of this run
@@ -252,22 +264,22 @@ proc seed_currents {run seed} {
 }
 
 # Nominal currents of every code, one deck a code, each from its own
-# solution with 100 MOhm shunts
+# solution with low shunts
 #
-# At ss and -40 C the altered operating points of the currents deck fail even
-# from the rough solution at the base code. The shunted deck writes the tables
-# that the seeds take their nodesets from.
+# At -40 C and 0.665 V the altered operating points of the currents deck fail
+# even from the rough solution at the base code, because each starts again
+# without a guess. The rough tables stand in for the nominal ones that the
+# seeds take their nodesets from.
 proc rough_currents {run} {
     global current_codes current_nodesets
-    puts "duty_tb: nominal currents: one deck a code, each from its solution with 100 MOhm shunts"
-    set all_settings $dco::settings
-    set dco::settings [list "rshunt=$op::rough_shunt gminsteps=0"]
-    set status [catch {dco::run_deck $run rough_currents.sp {deck nominal 0 0 [current_control 1] 0}} message]
-    set dco::settings $all_settings
-    if {$status} { error "the currents deck with 100 MOhm shunts: $message" }
+    puts "duty_tb: nominal currents: one deck a code, each from its solution with low shunts"
     set current_nodesets [dict create]
     foreach {name band fine} $current_codes {
-        dict set current_nodesets $name [op::nodeset_lines [op::table [file join $run op_$name.txt]]]
+        set ::nodeset {}
+        set folder [file join $run rough_$name]
+        set text [deck nominal $band $fine [list .control op "echo analysis_done" .endc] 0]
+        dict set current_nodesets $name [op::rough_nodeset $folder $text]
+        file copy -force [file join $folder rough_op.txt] [file join $run op_$name.txt]
     }
     return [seed_currents $run nominal]
 }

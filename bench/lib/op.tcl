@@ -3,9 +3,9 @@
 source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval op {
-    # Shunt of the rough solution that seeds a deck which finds no operating
-    # point on its own (doc/notes/crossing-cold-operating-point.md)
-    variable rough_shunt 1e8
+    # Shunts of the rough solution that seeds a deck which finds no operating
+    # point on its own, tried in turn (doc/notes/crossing-cold-operating-point.md)
+    variable rough_shunts {1e8 1e7}
 }
 
 # Node voltages of an operating point table from wrdata, as a dict
@@ -53,17 +53,25 @@ proc op::circuit {text} {
 # Node voltages of a deck's circuit solved with low shunts, as .nodeset lines
 #
 # The 100 MOhm shunts move the bias by about 0.2 %, so the solution serves
-# only as the start of the deck's own operating point.
+# only as the start of the deck's own operating point. 10 MOhm is tried where
+# 100 MOhm fails, as at tt, -40 C and 0.665 V with every source off. The
+# table is left in dir as rough_op.txt.
 proc op::rough_nodeset {dir text} {
-    variable rough_shunt
+    variable rough_shunts
     file mkdir $dir
     set deck [file join $dir rough_op.sp]
-    set handle [open $deck w]
-    puts $handle [join [list [circuit $text] ".options method=trap rshunt=$rough_shunt gminsteps=0" \
-        .control "optran 1 0 1 0 1n 0" op "set wr_vecnames" "wrdata rough_op.txt all" "echo analysis_done" .endc .end] \n]
-    close $handle
-    spice::run $dir $deck
-    return [nodeset_lines [table [file join $dir rough_op.txt]]]
+    set failures {}
+    foreach shunt $rough_shunts {
+        set handle [open $deck w]
+        puts $handle [join [list [circuit $text] ".options method=trap rshunt=$shunt gminsteps=0" \
+            .control "optran 1 0 1 0 1n 0" op "set wr_vecnames" "wrdata rough_op.txt all" "echo analysis_done" .endc .end] \n]
+        close $handle
+        if {![catch {spice::run $dir $deck} message]} {
+            return [nodeset_lines [table [file join $dir rough_op.txt]]]
+        }
+        lappend failures "rshunt=$shunt: $message"
+    }
+    error "no rough operating point: [join $failures {; }]"
 }
 
 # Let every DCO deck that fails each setting start again from the rough
