@@ -77,12 +77,14 @@ set compression {3.0e9 1.0 1.5e9 1.0}
 # so that a row judged at another temperature or supply starts near its own
 # target. The one of ss at -40 C comes from the nominal runs at commit
 # 2e45b07 (bench/duty_tb.tcl -nominal ss_cold), and the other ones at 0.665 V
-# from those of `signoff sim signoff/lawtick.toml duty_nominal` at fb54576.
+# from those of `signoff sim signoff/lawtick.toml duty_nominal` at fb54576
+# and, for tt at -40 C, at dffd5f9.
 set start_guesses {
     {tt 25 0.700 1.00} {3.292e-14 66.2e-12 {3.0e9 0.9931 1.5e9 1.0012}}
     {ss 125 0.665 1.15} {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
     {ff -40 0.735 0.85} {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
     {ss -40 0.665 1.15} {3.372e-14 80.3e-12 {3.0e9 0.9938 1.5e9 0.9997}}
+    {tt -40 0.665 1.00} {3.083e-14 69.6e-12 {3.0e9 0.9917 1.5e9 1.0010}}
     {tt 125 0.665 1.00} {3.242e-14 60.4e-12 {3.0e9 0.9843 1.5e9 1.0015}}
     {ff -40 0.665 0.85} {2.807e-14 60.7e-12 {3.0e9 0.9954 1.5e9 1.0011}}
     {ff 125 0.665 0.85} {3.000e-14 46.9e-12 {3.0e9 0.9933 1.5e9 1.0014}}
@@ -267,8 +269,8 @@ proc seed_currents {run seed} {
 # solution with low shunts
 #
 # At -40 C and 0.665 V the altered operating points of the currents deck fail
-# even from the rough solution at the base code, because each starts again
-# without a guess. The rough tables stand in for the nominal ones that the
+# with every setting and even from the rough solution at the base code,
+# because each starts again without a guess. The rough tables stand in for the nominal ones that the
 # seeds take their nodesets from.
 proc rough_currents {run} {
     global current_codes current_nodesets
@@ -396,7 +398,13 @@ set began [clock milliseconds]
 if {[catch {
     set run [file join $dir nominal]
     file mkdir $run
-    if {[catch {run_unguessed $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}} log]} {
+    # Give the currents deck one setting: its altered operating points fail
+    # from any start where the first one does
+    set all_settings $dco::settings
+    set dco::settings [list "[lindex $all_settings 0] noopiter"]
+    set status [catch {dco::run_deck $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}} log]
+    set dco::settings $all_settings
+    if {$status} {
         puts "duty_tb: nominal currents: $log"
         set nominal_currents [rough_currents $run]
     } else {

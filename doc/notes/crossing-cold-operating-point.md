@@ -12,7 +12,9 @@ Source stepping stalls near 12 % of the supply. The last iterations of a failed 
 
 With 100 MOhm shunts on every node (`rshunt=1e8 gminsteps=0`) the same circuit converges in about 1.4 s. That solution moves VBP by 0.18 % (263.95 against 264.42 mV), so it serves only as a start. Given as .nodeset lines, it lets the deck's own setting (10 GOhm shunts) converge at once, with no stepping, to VREF and VBP within 1 uV of the bias alone.
 
-bench/lib/op.tcl holds the step (op::rough_nodeset). The duty bench's decks without a nodeset and the DCO start-up bench's decks take it when every setting fails. Where the duty bench's currents deck still fails after the rough start at the base code, it solves every code with 100 MOhm shunts and then runs one deck a code from those solutions, as the seeds do. The duty decks also turn ngspice's transient operating point off (`optran` with a step of 0), as the DCO decks do (doc/notes/dco-transient-op-fallback.md), so a failed setting gives up after its own stepping.
+At tt, -40 C and 0.665 V the base code of the duty bench (every DAC source off) found no operating point even with 100 MOhm shunts. 10 MOhm converged it in 1.3 s, and its solution as a nodeset let the 1 GOhm setting converge in 0.06 s, so the rough step tries 100 MOhm and then 10 MOhm.
+
+bench/lib/op.tcl holds the step (op::rough_nodeset). The DCO and start-up benches take it when every setting fails (op::rough_fallback). The duty bench's decks without a nodeset take it after their first setting, because each further failed setting cost about 11 s of CPU there, and keep the other settings for a deck whose rough solution fails. Where the duty bench's nominal currents deck still fails after the rough start at the base code, because each altered operating point starts again without a guess, every code is solved on its own with low shunts and then run as one deck a code from that solution, as the seeds are. The duty decks also turn ngspice's transient operating point off (`optran` with a step of 0), as the DCO decks do (doc/notes/dco-transient-op-fallback.md), so a failed setting gives up after its own stepping.
 
 ## Result
 
