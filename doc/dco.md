@@ -216,6 +216,36 @@ The top band at ff runs at 6.71 GHz, so the divider must count there. At ss the 
 
 At ss with the bias filter the bias settles to 0.1 % by 0.80 us and the bypass opens at 0.88 us, 0.12 us inside the bias wait. That is the least margin of the start-up, because the amplifier's tail and the timer's current both fall at ss.
 
+## Start-up
+
+DCO_EN low discharges both timing capacitors, forces the comparator's latches and holds CK low. When DCO_EN rises, C1 ramps from ground to VREF, so the first CK rising edge comes about half a period after DCO_EN, and every period after it is a settled one. bench/dco_start_tb.tcl shows this at both ends of the range, band 0 at fine 0 (the least charging current) and band 31 at fine 1023 (the most). Each run starts from the operating point with the bias settled and DCO_EN low, raises DCO_EN 50 ps later through a small inverter, and runs 4.5 periods of the tt band plan's frequency, less 20 %, past it. A run that ends before the last two periods agree within 1 % is made again two periods longer, and the bench fails if that run falls short too. The deck is the DCO bench's, with DCO_EN written out beside CK.
+
+CK counts as started at the first rising edge from which every period is within 1 % of the mean of the last two. The time is taken from DCO_EN's own rising edge at VDD/2.
+
+| Figure | Meaning |
+|---|---|
+| dco_start.start_ns, start_band | latest start over the two codes, from DCO_EN to the first edge of the settled run, and the band that gave it |
+| dco_start.f_low_ghz | CK frequency over the settled periods at band 0, fine 0 |
+| dco_start.f_high_ghz | the same at band 31, fine 1023 |
+| dco_start.ck_disabled_max_mv | highest CK level before DCO_EN rose; the bench fails above 10 % of VDD |
+
+The measurement is dco_start::measure in bench/lib/dco_start.tcl, and dco_start::latest picks the latest start. tests/dco_start_test.tcl (in `make test-unit`) checks them on clocks of known start and frequency, on a long first period, on a 1.5 GHz clock that must not read as 3.0 GHz, on starts in both orders, and on empty, garbled, unequal, stalled and unsettled input, each of which must fail.
+
+The project's rows start_time (at most 2 ns, two periods of the lowest band), start_range_low (at most 1.5 GHz) and start_range_high (at least 3.0 GHz) judge it at -40 and 125 C with 0.665 V on each corner, so the slow models run cold and the fast ones hot. `signoff sim signoff/lawtick.toml dco_start -j 2` on commit fb54576 (schematic netlists with wire load) gave:
+
+| Corner | Temperature | start_ns | f_low_ghz | f_high_ghz | CPU |
+|---|---|---|---|---|---|
+| tt | -40 C | 0.569 | 0.996 | 5.158 | 38 s |
+| tt | 125 C | 0.562 | 0.976 | 4.974 | 22 s |
+| ss | -40 C | 0.698 | 0.795 | 4.177 | 42 s |
+| ss | 125 C | 0.693 | 0.773 | 3.951 | 30 s |
+| ff | -40 C | 0.456 | 1.277 | 6.438 | 33 s |
+| ff | 125 C | 0.450 | 1.256 | 6.301 | 27 s |
+
+Every row is met, and the six runs take 192 s of CPU. At every point the latest start is band 0's first edge, and the top band settles by its second or third period. At ss and -40 C the deck at band 0 finds its operating point only with the fourth setting of dco::run_deck. Where every setting fails, the DCO and start-up benches start the deck from its own circuit solved with 100 MOhm shunts (op::rough_fallback in bench/lib/op.tcl, doc/notes/crossing-cold-operating-point.md), which the DCO bench needs at ss_cold for band 27, fine 0.
+
+The passives' spread against the process cannot be set in a row, so `make crossings` runs the start-up bench at the four crossings of doc/crossings.md. On commit b47295a (`make crossings BENCHES=dco_start`) the latest start was 0.698 ns at ss_cold, 0.450 ns at ff_hot, 0.488 ns at ss_rc_low (the top band's third edge) and 0.675 ns at ff_rc_high, band 0 ran at 0.795 to 1.256 GHz and band 31 at 4.176 to 6.301 GHz, in 27 to 53 s of CPU a crossing. The DCO bench ran to its end at ss_cold on commit fb54576 (`make crossings BENCHES=dco CROSSINGS=ss_cold`, 815 s of CPU), with the top band at 4.173 GHz, band 19 at fine 518 for 3.0 GHz and 87.0 % of least overlap. There the comparator tail's VSD at the switching point reads 98.3 mV, against 160.7 mV at ss, and the carry DNL reads -3.44 LSB, against the -3.02 LSB at tt that keeps fine_carry_dnl open.
+
 ## Testbenches
 
 bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run ends 0.1 ns plus 5.5 periods of a rough guess of the frequency (the tt band plan, less 25 %) after DCO_EN rises, with the largest step held at 2 ps. That gives three to eight whole periods after the first, fewer at ss and more at ff. The frequency comes from every CK rising edge after the first, up to the end of the run. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco, and the four codes around the unary carry nearest it. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
@@ -300,4 +330,4 @@ Every transistor symbol writes `delvtrand={VTMC * agauss(0, vt_sigma_mv * 1e-3 /
 
 The comparator's half-to-half offset is 5.2 mV sigma over seeds 1 to 12 at tt on commit 9edead3 (the trip decks of bench/lib/ddlc.tcl, run from a script outside the bench), against the plan's 5 mV. On that commit bench/ddlc_tb.tcl stops at its noise step, because neither of its ways finds an operating point with S low (the path deck's first step fails with "Transient op failed"), so its 1.88 mV of Vn at tt is from commit 5ffb789. The jitter bench's Vn, taken 5 mV below the trip, is 0.44 mV at tt and 0.51 mV at ss (doc/notes/ddlc-section-iv.md). The comparator draws 0.85 mW at 3.0 GHz at tt. Mismatch has been run on the comparator alone at tt, not in the DCO, so the duty rows stay open. The top band now draws about 245 uA at tt (band 31, fine 1023), against about 200 uA before the fine range grew, and the headroom of the cascode and the band units there has not been measured again, although every band runs. The worst DNL over 32 seeds is -0.72 LSB at ff. A DAC with 31 unary cells of 32 LSB reached -0.39 LSB at tt, but its decoder made every DCO run about three times slower (doc/notes/dac-decoder-size.md). Mismatch has been run on the idac (bench/dac_dnl_tb.tcl) and on the comparator (bench/ddlc_tb.tcl), each alone. The band units are single fins at the minimum length and keep about 30 % current sigma each, which the fine range of about seven bands absorbs but which no bench measures yet. After the bias filter, the charging current's noise is led by the DAC's own devices (3.19 ps through the loop at tt, mostly the band sources at 20 nm) and the fine bias mirror (1.48 ps), which has no filter because the fine gates' leakage rules out a large resistor on VBPF (doc/notes/bias-noise.md).
 
-The crossings were run once on scratch decks of the same netlists before they were drawn in xschem, and those decks were not kept. The top band gave 3.96 GHz at ss, -40 C and 0.665 V, and 5.90 GHz at ff, 125 C and 0.665 V. The bottom band gave 0.79 and 1.28 GHz there. Band 16 at fine 128 of the 8-bit cut gave 3.24 GHz at tt and 125 C and 3.30 GHz at tt and -40 C. Passives at the opposite end from the transistors have not been run.
+The crossings of temperature and supply against the process, and of the passives against the process, are covered by the start-up bench and by `make crossings` (see Start-up and doc/crossings.md).

@@ -66,6 +66,32 @@ Without mismatch (`tclsh bench/duty_tb.tcl -nominal CORNER`, at the fitted codes
 
 Before the latch (commit 9e2892b) the same runs gave 50.90 and 50.09 % at tt, 50.20 and 48.87 % at ss, and 50.80 and 50.23 % at ff.
 
+## Crossings
+
+The whole bench, 32 seeds at both targets, ran to its end at each crossing of doc/crossings.md with `make crossings BENCHES=duty CROSSINGS=NAME`, on the schematic netlists with wire load. Every crossing meets duty_low and duty_high.
+
+| Crossing | Lowest CKOUT duty (seed, target) | Highest CKOUT duty (seed, target) | Frequency against the target | CPU | Commit |
+|---|---|---|---|---|---|
+| ss_cold | 48.033 % (8, 3.0 GHz) | 51.741 % (29, 3.0 GHz) | -3.88 to +2.22 % | 696 s | fb54576 |
+| ff_hot | 47.750 % (4, 3.0 GHz) | 52.680 % (29, 3.0 GHz) | -2.95 to +6.50 % | 633 s | 2e45b07 |
+| ss_rc_low | 47.676 % (4, 1.5 GHz) | 52.653 % (29, 3.0 GHz) | -3.27 to +3.28 % | 538 s | 51531f6 |
+| ff_rc_high | 48.330 % (4, 1.5 GHz) | 51.650 % (29, 1.5 GHz) | -6.22 to +2.69 % | 462 s | 6c288f4 |
+
+The log of ss_cold names its commit with +changes, because the crossings page, which the runs before it had rewritten, differed from the commit. At ss_rc_low the bench read 53.25 % on commit 9663dd4, before the CK latch and the comparator's noise change, and the run above has the same bench with the current cells. No clock-path cell was changed. At ff_hot seeds that run 1.5 GHz at the lowest code reach no lower than 1.597 GHz, as at ff. At ss_cold the nominal currents deck finds no operating point with any setting and starts from its own circuit solved with 100 MOhm shunts (doc/notes/crossing-cold-operating-point.md).
+
+The nominal runs alone are also judged at -40 and 125 C with 0.665 V on each corner, by the rows duty_nominal_low_crossing and duty_nominal_high_crossing, which hold the same 47 to 53 % as duty_nominal_low and duty_nominal_high.
+
+`signoff sim signoff/lawtick.toml duty_nominal -j 1 --corner ss,ff` on commit b47295a (schematic netlists with wire load) gave:
+
+| Corner | Temperature | Lower CKOUT duty | Higher CKOUT duty | CPU |
+|---|---|---|---|---|
+| ss | -40 C | 49.902 % | 49.997 % | 57 s |
+| ss | 125 C | 49.986 % | 50.128 % | 25 s |
+| ff | -40 C | 49.995 % | 50.037 % | 53 s |
+| ff | 125 C | 50.196 % | 50.372 % | 32 s |
+
+The four runs take 167 s of CPU, and the runs at the corners' own temperature and supply are as fast as before (29 s at ss and 31 s at ff). At -40 C the first setting finds no operating point, and the decks start from their own circuits solved with low shunts (doc/notes/crossing-cold-operating-point.md). The nominal runs start from relations fitted at each temperature, so they land within 1.5 % of their targets at once. The rows leave tt out to hold CI's time. On commit dffd5f9 the same bench at tt gave 49.953 and 50.016 % at -40 C, and 50.062 and 50.281 % at 125 C, at 0.665 V.
+
 ## Operating points and CPU time
 
 Each duty run starts its operating point from the nominal solution at the same code, which converges where gmin and source stepping fail (doc/notes/duty-operating-point.md). Up to commit 99f050e a seed's currents were the operating points of one deck that altered the code six times, and each altered point fell back to source stepping, which found no solution for some seeds. The bench then took a trial run at the nominal code for each target and ran the code that the scaled nominal currents gave. With the latch, 15 of the 32 currents decks at ff failed, against 7 before, and each failing deck ground through its codes for minutes before the trial runs took over. Four variants of the latch's enable devices were tried on the currents deck of seed 23 at ff: the one without the series PMOS converged there and failed for seeds 6, 9, 13 and 17, and the other three failed for seed 23, so none was kept. Since commit f4ff805 every code has its own currents deck, which starts from the nominal solution at that code and converges without stepping (doc/notes/duty-currents-operating-point.md).
@@ -117,7 +143,6 @@ Sigma of the CKOUT duty over the 32 seeds with mismatch kept in one group of cel
 
 - The duty bench still takes more than the 900 s of CPU over the three corners aimed at: about 1,200 s in CI by the ratio of the scratch runs at tt. Nearly all of it is in the 64 transients, whose 2 ps steps and 3 to 3.4 Newton iterations a time point are set by the deck. The cuts that were tried and left are in doc/notes/duty-cpu.md.
 - The contributions table above was measured with the previous comparator and CK buffer and was not rerun with the latch.
-- At the crossings the duty bench fails at ss and -40 C (no nominal operating point) and reads 53.25 % at ss with the low resistor and capacitor spread (doc/crossings.md); those runs predate the CK latch and were not repeated.
 
 ## Planted fault
 
