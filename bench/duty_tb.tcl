@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] lib dco.tcl]
 source [file join [file dirname [info script]] lib duty.tcl]
+source [file join [file dirname [info script]] lib op.tcl]
 
 # Try the 1 GOhm shunt first: at ff the 10 GOhm one leaves the operating
 # points of this deck to fail slowly through every code before the next try
@@ -11,9 +12,29 @@ set dco::settings {{rshunt=1e9 gminsteps=0} {rshunt=1e9} {rshunt=1e10 gminsteps=
 # Run a deck that has no nodeset with source stepping from the start, since
 # Newton's method from no guess fails on these decks at every code after 100
 # iterations
+#
+# Where the first setting fails, as at -40 C and 0.665 V, the deck starts
+# again from its own circuit solved with low shunts, which converges there
+# and costs about 2 s, where each further failed setting costs about 11 s.
+# The other settings remain for a deck whose rough solution fails.
 proc run_unguessed {run name script} {
     set all_settings $dco::settings
-    set dco::settings [lreplace $all_settings 0 0 "[lindex $all_settings 0] noopiter"]
+    set dco::settings [list "[lindex $all_settings 0] noopiter"]
+    set status [catch {uplevel 1 [list dco::run_deck $run $name $script]} result]
+    set dco::settings $all_settings
+    if {!$status} { return $result }
+
+    puts "duty_tb: $name found no operating point with its first setting, so it starts from the solution with low shunts"
+    set saved $::nodeset
+    set status [catch {
+        set ::nodeset [op::rough_nodeset [file join $run rough] [uplevel 1 $script]]
+        uplevel 1 [list dco::run_deck $run $name $script]
+    } result]
+    set ::nodeset $saved
+    if {!$status} { return $result }
+
+    puts "duty_tb: $name: $result"
+    set dco::settings [lrange $all_settings 1 end]
     set status [catch {uplevel 1 [list dco::run_deck $run $name $script]} result]
     set dco::settings $all_settings
     return -code $status $result
@@ -51,10 +72,35 @@ set nodeset {}
 # tt at any other corner.
 set relation {3.44e-14 43e-12}
 set compression {3.0e9 1.0 1.5e9 1.0}
+#
+# Each start is kept under its models, temperature, supply and res_factor,
+# so that a row judged at another temperature or supply starts near its own
+# target. The one of ss at -40 C comes from the nominal runs at commit
+# 2e45b07 (bench/duty_tb.tcl -nominal ss_cold), and the other ones at 0.665 V
+# from those of `signoff sim signoff/lawtick.toml duty_nominal` at fb54576
+# and, for tt at -40 C, at dffd5f9.
 set start_guesses {
-    tt {3.292e-14 66.2e-12 {3.0e9 0.9931 1.5e9 1.0012}}
-    ss {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
-    ff {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
+    {tt 25 0.700 1.00} {3.292e-14 66.2e-12 {3.0e9 0.9931 1.5e9 1.0012}}
+    {ss 125 0.665 1.15} {3.537e-14 71.4e-12 {3.0e9 0.9897 1.5e9 0.9992}}
+    {ff -40 0.735 0.85} {3.106e-14 55.8e-12 {3.0e9 0.9970 1.5e9 1.0027}}
+    {ss -40 0.665 1.15} {3.372e-14 80.3e-12 {3.0e9 0.9938 1.5e9 0.9997}}
+    {tt -40 0.665 1.00} {3.083e-14 69.6e-12 {3.0e9 0.9917 1.5e9 1.0010}}
+    {tt 125 0.665 1.00} {3.242e-14 60.4e-12 {3.0e9 0.9843 1.5e9 1.0015}}
+    {ff -40 0.665 0.85} {2.807e-14 60.7e-12 {3.0e9 0.9954 1.5e9 1.0011}}
+    {ff 125 0.665 0.85} {3.000e-14 46.9e-12 {3.0e9 0.9933 1.5e9 1.0014}}
+}
+
+# Models, temperature, supply and res_factor of this run
+proc conditions {corner} {
+    global env
+    if {[info exists env(SIGNOFF_PROCESS)] && [info exists env(SIGNOFF_TEMP)]} {
+        set process $env(SIGNOFF_PROCESS)
+        set temp $env(SIGNOFF_TEMP)
+    } else {
+        set process [dict get [spice::corners] $corner process]
+        set temp [dict get [spice::corners] $corner temp]
+    }
+    return [list $process [format %g $temp] [format %.3f [spice::vdd $corner]] [format %.2f [spice::param res_factor $corner]]]
 }
 
 # Size the first runs' stop times for a clock this share of its target: the
@@ -62,7 +108,9 @@ set start_guesses {
 set first_slow 0.85
 if {$nominal_only} {
     set first_slow 0.97
-    lassign [dict get $start_guesses [expr {[dict exists $start_guesses $corner] ? $corner : "tt"}]] a b compression
+    set key [conditions $corner]
+    if {![dict exists $start_guesses $key]} { set key {tt 25 0.700 1.00} }
+    lassign [dict get $start_guesses $key] a b compression
     set relation [list $a $b]
 }
 
@@ -166,6 +214,9 @@ proc deck {seed band fine control {loads 1}} {
     }
     foreach line $::nodeset { lappend lines $line }
 
+    # Turn the transient operating point off, because it never converged
+    # these decks and ground for minutes before the next setting was tried
+    set control [linsert $control [expr {[lsearch -exact $control .control] + 1}] @OPTRAN@]
     lappend lines "" ".options method=trap @SETTINGS@" {*}$control ".end"
     return [join $lines \n]
 }
@@ -214,6 +265,27 @@ proc seed_currents {run seed} {
     return [currents $logs]
 }
 
+# Nominal currents of every code, one deck a code, each from its own
+# solution with low shunts
+#
+# At -40 C and 0.665 V the altered operating points of the currents deck fail
+# with every setting and even from the rough solution at the base code,
+# because each starts again without a guess. The rough tables stand in for the nominal ones that the
+# seeds take their nodesets from.
+proc rough_currents {run} {
+    global current_codes current_nodesets
+    puts "duty_tb: nominal currents: one deck a code, each from its solution with low shunts"
+    set current_nodesets [dict create]
+    foreach {name band fine} $current_codes {
+        set ::nodeset {}
+        set folder [file join $run rough_$name]
+        set text [deck nominal $band $fine [list .control op "echo analysis_done" .endc] 0]
+        dict set current_nodesets $name [op::rough_nodeset $folder $text]
+        file copy -force [file join $folder rough_op.txt] [file join $run op_$name.txt]
+    }
+    return [seed_currents $run nominal]
+}
+
 # Charging current of every code of one deck, as base, band bits and the
 # fine range, from the printed operating points
 proc currents {log} {
@@ -260,35 +332,6 @@ proc current_for {frequency} {
     return [expr {$a / $time}]
 }
 
-# Node voltages of an operating point table from wrdata, as a dict
-proc op_table {table} {
-    set handle [open $table]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
-    set names [regexp -all -inline {\S+} [lindex $rows 0]]
-    set values [regexp -all -inline {\S+} [lindex $rows 1]]
-    if {[llength $rows] != 2 || [llength $names] != [llength $values] || [llength $names] % 2} {
-        error "the operating point's table $table is not one row of name and value pairs"
-    }
-    set voltages [dict create]
-    foreach {scale name} $names {scale_value value} $values {
-        if {[string first # $name] >= 0 || [string first ( $name] >= 0 || [string index $name 0] eq "@"} continue
-        if {![string is double -strict $value]} { error "the operating point's table $table gives '$value' for $name" }
-        dict set voltages $name $value
-    }
-    if {[dict size $voltages] < 100} { error "the operating point's table $table gives only [dict size $voltages] node voltages" }
-    return $voltages
-}
-
-# Node voltages as .nodeset lines
-proc nodeset_lines {voltages} {
-    set pairs {}
-    dict for {name value} $voltages { lappend pairs "v($name)=$value" }
-    set lines {}
-    for {set k 0} {$k < [llength $pairs]} {incr k 8} { lappend lines ".nodeset [join [lrange $pairs $k [expr {$k + 7}]]]" }
-    return $lines
-}
-
 # Node voltages of the nominal operating point at one code, as .nodeset lines
 #
 # With mismatch at ss the divider's and gate's flops leave the operating point
@@ -303,7 +346,7 @@ proc nominal_nodeset {run band fine} {
     file mkdir $run
     set ::nodeset {}
     run_unguessed $run op.sp {deck nominal $band $fine [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc] 0}
-    return [nodeset_lines [dict merge $load_voltages [op_table [file join $run op.txt]]]]
+    return [op::nodeset_lines [dict merge $load_voltages [op::table [file join $run op.txt]]]]
 }
 
 # Transient of one code up to a stop time
@@ -355,7 +398,18 @@ set began [clock milliseconds]
 if {[catch {
     set run [file join $dir nominal]
     file mkdir $run
-    set nominal_currents [currents [run_unguessed $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}]]
+    # Give the currents deck one setting: its altered operating points fail
+    # from any start where the first one does
+    set all_settings $dco::settings
+    set dco::settings [list "[lindex $all_settings 0] noopiter"]
+    set status [catch {dco::run_deck $run currents.sp {deck nominal 0 0 [current_control [expr {!$nominal_only}]] 0}} log]
+    set dco::settings $all_settings
+    if {$status} {
+        puts "duty_tb: nominal currents: $log"
+        set nominal_currents [rough_currents $run]
+    } else {
+        set nominal_currents [currents $log]
+    }
     set pairs {}
     foreach frequency $targets {
         lassign [code_for $nominal_currents [expr {[current_for $frequency] / [dict get $compression $frequency]}]] band fine
@@ -419,7 +473,7 @@ if {$nominal_only} {
 # nominal solution at its code
 set current_nodesets [dict create]
 foreach {name band fine} $current_codes {
-    if {[catch {nodeset_lines [op_table [file join $dir nominal op_$name.txt]]} lines]} { fail "nominal: $lines" }
+    if {[catch {op::nodeset_lines [op::table [file join $dir nominal op_$name.txt]]} lines]} { fail "nominal: $lines" }
     dict set current_nodesets $name $lines
 }
 
@@ -430,7 +484,7 @@ if {[catch {
     file mkdir $run
     set nodeset {}
     run_unguessed $run op.sp {deck nominal 0 0 [list .control op "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc]}
-    set load_voltages [op_table [file join $run op.txt]]
+    set load_voltages [op::table [file join $run op.txt]]
 } message]} { fail "nominal with loads: $message" }
 set runs {}
 set errors {}
