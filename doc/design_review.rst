@@ -374,3 +374,24 @@ Findings
      - CI of commit b9db915 held to 2 cores: 106.8 minutes of wall time,
        within the 120, and 197.5 minutes of CPU, over the 150. Every
        bench's CPU time is recorded in doc/loop.md.
+   * - 29
+     - At the crossings the DCO found no operating point at ss, -40 C,
+       0.665 V, so its start there was not shown, and the duty bench failed
+       there too. Duty read 53.25 % at ss with the low resistor and
+       capacitor spread, and the fine DAC's DNL -0.792 LSB at ff with the
+       high spread. The duty bench had not run to its end at ff_hot and
+       ff_rc_high.
+     - major
+     - No cell changed. At ss and -40 C source stepping stalled on stacked
+       inner nodes of the DCO, so a deck that finds no operating point
+       starts from its own circuit solved with 100 MOhm shunts
+       (notes/crossing-cold-operating-point.md). The DAC's -0.792 LSB was
+       the error of gmin-stepped operating points, and each seed now starts
+       from the nominal point at its code (notes/dac-dnl-crossing.md). The
+       duty miss at ss with the low spread was gone on the present
+       comparator (52.65 %).
+     - Rows of the project's own: start_time, start_range_low and
+       start_range_high (a start-up transient from DCO_EN) and the nominal
+       duty at -40 and 125 C and 0.665 V on ss and ff, and
+       fine_dac_dnl_temp at -40 and 125 C. make crossings runs the passives'
+       spread against the process, which signoff can't set (doc/crossings.md).
