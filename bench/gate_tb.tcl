@@ -3,14 +3,12 @@
 
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
-source [file join [file dirname [info script]] lib dco.tcl]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
 set dir [spice::run_dir outgate $corner]
 
 set cells {outgate sync_flop icg clkbuf gate_inv gate_inv_x4}
-set dco_cells {vref_bias idac dco_core ddlc dco}
 set frequency 3.0e9
 set edge 15e-12
 set period [expr {round(1e14 / $frequency) * 1e-14}]
@@ -380,127 +378,11 @@ if {[catch {
     }
 } message]} { fail $message }
 
-# Stop the DCO at phases across one CK period with the gate open
-# One deck starts the DCO at the code nearest 3.0 GHz and runs until the gate
-# has opened, and each phase deck continues from its last solution with
-# DCO_EN falling at its own instant. The codes are the DCO bench's at each
-# process corner.
-set dco_codes {tt {12 462} ss {21 479} ff {6 478}}
-set process [string range $corner 0 1]
-if {![dict exists $dco_codes $process]} { fail "no 3.0 GHz code for corner $corner" }
-lassign [dict get $dco_codes $process] dco_band dco_fine
-set dco_phases 10
-set snapshot 3.0e-9
-
-# Describe the DCO and the gate, with GATE_EN high throughout
-proc dco_body {corner band fine} {
-    global cells dco_cells
-    set lines [list [spice::header $corner] [spice::netlist_include [concat $cells $dco_cells]]]
-    lappend lines "Vdd vdd 0 {vdd}" "Vss vss 0 0" "Vbias_en bias_en 0 {vdd}"
-    set codes {}
-    for {set k 4} {$k >= 0} {incr k -1} { lappend codes band$k [expr {($band >> $k) & 1}] }
-    for {set k 9} {$k >= 0} {incr k -1} { lappend codes fine$k [expr {($fine >> $k) & 1}] }
-    foreach {pin level} $codes {
-        lappend lines "V$pin ${pin}_src 0 [expr {$level ? 0 : "{vdd}"}]" "X${pin}_buf ${pin}_src $pin vdd vss gate_inv"
-    }
-    lappend lines "Xbias bias_en vref vbp vdd vss vref_bias"
-    lappend lines "Xosc band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dco_en vbp vref ck vdd vss dco"
-    lappend lines "Vgate gate_src 0 0" "Xgate_buf gate_src gate_en vdd vss gate_inv" "Xdco_buf dco_src dco_en vdd vss gate_inv"
-    lappend lines "Xdut ck gate_en dco_en ckout vdd vss outgate" "Cload ckout vss 50f"
-    return [join $lines \n]
-}
-
-puts "gate_tb: DCO at band $dco_band, fine $dco_fine, stopped at $dco_phases phases of CK with the gate open"
-set started [clock milliseconds]
-set cpu_started [spice::child_cpu]
-set dco_dir [file join $dir dco_stop]
-file mkdir $dco_dir
-file delete -force [file join $dco_dir snapshot.ic]
-if {[catch {dco::run_deck $dco_dir start.sp {join [list "* DCO start into the output gate, $corner" \
-    [dco_body $corner $dco_band $dco_fine] "Vdco dco_src 0 pwl(0 {vdd} 50p {vdd} 65p 0)" \
-    ".options method=trap @SETTINGS@" ".tran 1p [ps $snapshot] 0 2p" \
-    ".control" "@OPTRAN@" "run" "set wr_singlescale" "set wr_vecnames" "wrdata start.txt v(ck) v(ckout)" \
-    "wrnodev snapshot.ic" "echo analysis_done" ".endc" ".end"] \n}} message]} { fail $message }
-if {![file exists [file join $dco_dir snapshot.ic]]} { fail "the DCO start wrote no final state" }
-
-# Time the next CK rises from the start run
-if {[catch {measure::read_wrdata [file join $dco_dir start.txt] {ck ckout}} data]} { fail $data }
-set time [dict get $data time]
-set ck [measure::crossings $time [dict get $data ck] $half rise]
-set out_rise [measure::crossings $time [dict get $data ckout] $half rise]
-if {[llength $ck] < 6} { fail "the DCO gave [llength $ck] CK rises in its start" }
-if {[llength $out_rise] < 2} { fail "the gate had not opened by the end of the DCO start" }
-set dco_period [expr {([lindex $ck end] - [lindex $ck end-4]) / 4.0}]
-if {abs($dco_period * $frequency - 1) > 0.1} { fail "the DCO runs at [format %.3f [expr {1e-9 / $dco_period}]] GHz, not near 3.0" }
-set next [expr {[lindex $ck end] + $dco_period - $snapshot}]
-while {$next < 50e-12} { set next [expr {$next + $dco_period}] }
-
-# Run each phase from the saved state
-# The forced nodes give the operating point, so the run continues the start
-# without a jump. The source leads the fall at the DCO by its buffer delay.
-set buffer_delay 20e-12
-set dco_runts 0
-set dco_shortest $dco_period
-set dco_leads {}
-for {set index 0} {$index < $dco_phases} {incr index} {
-    set fall [expr {$next + ($index + 0.05) * $dco_period / $dco_phases - $buffer_delay}]
-    set stop [expr {$fall + $dco_period + 0.15e-9}]
-    set phase_dir [file join $dco_dir phase$index]
-    file mkdir $phase_dir
-    file copy -force [file join $dco_dir snapshot.ic] $phase_dir
-    if {[catch {dco::run_deck $phase_dir phase.sp {join [list "* DCO stopped with the gate open, $corner" \
-        [dco_body $corner $dco_band $dco_fine] \
-        "Vdco dco_src 0 pwl(0 0 [ps $fall] 0 [ps [expr {$fall + $edge}]] {vdd})" ".include snapshot.ic" \
-        ".options method=trap @SETTINGS@" ".tran 1p [ps $stop] 0 2p" \
-        ".control" "@OPTRAN@" "run" "set wr_singlescale" "set wr_vecnames" "wrdata phase.txt v(ck) v(ckout) v(dco_en)" \
-        "echo analysis_done" ".endc" ".end"] \n}} message]} { fail $message }
-
-    # Read the edges of this phase
-    if {[catch {measure::read_wrdata [file join $phase_dir phase.txt] {ck ckout dco_en}} data]} { fail $data }
-    set time [dict get $data time]
-    set ck_rise [measure::crossings $time [dict get $data ck] $half rise]
-    set ck_fall [measure::crossings $time [dict get $data ck] $half fall]
-    set out_rise [measure::crossings $time [dict get $data ckout] $half rise]
-    set out_fall [measure::crossings $time [dict get $data ckout] $half fall]
-    set dco_fall [measure::crossings $time [dict get $data dco_en] $half fall]
-    if {[llength $dco_fall] != 1} { fail "DCO_EN did not fall once in phase $index" }
-    set dco_fall [lindex $dco_fall 0]
-    set before [lmap rise $ck_rise { expr {$rise < $dco_fall ? $rise : [continue]} }]
-    if {[llength $before] == 0} { fail "no CK rise before DCO_EN fell in phase $index" }
-    set lead [expr {$dco_fall - [lindex $before end]}]
-    lappend dco_leads $lead
-
-    # Fail a DCO that runs on or stops high
-    # A fall after the latch has closed lets exactly one more pulse start, a
-    # quarter period after it at most.
-    set after [lmap rise $ck_rise { expr {$rise > $dco_fall ? $rise : [continue]} }]
-    if {[llength $after] > 1 || ([llength $after] == 1 && [lindex $after 0] > $dco_fall + 0.25 * $dco_period)} {
-        fail "CK ran on after DCO_EN fell in phase $index"
-    }
-    if {[lindex [dict get $data ck] end] > 0.1 * $vdd} { fail "CK did not stop low in phase $index" }
-    if {[lindex [dict get $data ckout] end] > 0.1 * $vdd} { fail "CKOUT did not stop low in phase $index" }
-    if {[llength $out_rise] == 0} { fail "no CKOUT pulse in phase $index" }
-
-    # Count runts against the DCO's own period
-    if {[catch {
-        incr dco_runts [measure::runts $out_rise $out_fall [expr {0.4 * $dco_period}]]
-        set dco_shortest [expr {min($dco_shortest, [measure::shortest_pulse $out_rise $out_fall])}]
-    } message]} { fail "phase $index: $message" }
-    puts [format "gate_tb: DCO_EN fell %.1f ps after a CK rise, last CKOUT pulse %.1f ps" \
-        [expr {$lead * 1e12}] [expr {([lindex $out_fall end] - [lindex $out_rise end]) * 1e12}]]
-}
-set dco_cpu [expr {[spice::child_cpu] - $cpu_started}]
-puts "gate_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-
-puts "runts = [expr {$runts + $stop_runts + $dco_runts}]"
+puts "runts = [expr {$runts + $stop_runts}]"
 puts "edges_before_enable = [expr {$early + $stop_early}]"
 puts "missing_pulses = [expr {$missing + $stop_missing}]"
 puts "shortest_pulse_pct = [format %.1f [expr {100 * min($shortest, $stop_shortest) / $period}]]"
 puts "stop_runts = $stop_runts"
-puts "dco_stop_runts = $dco_runts"
-puts "dco_stop_shortest_pct = [format %.1f [expr {100 * $dco_shortest / $dco_period}]]"
-puts "dco_stop_first_lead_ps = [format %.1f [expr {1e12 * [tcl::mathfunc::min {*}$dco_leads]}]]"
-puts "dco_stop_last_lead_ps = [format %.1f [expr {1e12 * [tcl::mathfunc::max {*}$dco_leads]}]]"
 puts "stop_edges_before_enable = $stop_early"
 puts "stop_missing_pulses = $stop_missing"
 puts "stop_hold_edges = $hold_edges"
@@ -511,4 +393,3 @@ puts "fall_ps = [format %.1f [expr {$fall_time * 1e12}]]"
 puts "power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
 puts "sweep_cpu_s = [format %.0f $sweep_cpu]"
 puts "stop_cpu_s = [format %.0f $stop_cpu]"
-puts "dco_stop_cpu_s = [format %.0f $dco_cpu]"

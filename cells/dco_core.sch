@@ -10,7 +10,6 @@ C {ipin.sym} -300 -80 0 0 {name=p2 lab=S}
 C {ipin.sym} -300 -60 0 0 {name=p3 lab=R}
 C {ipin.sym} -300 -40 0 0 {name=p4 lab=DCO_EN}
 C {opin.sym} -300 -20 0 0 {name=p5 lab=CK}
-C {opin.sym} -300 80 0 0 {name=p10 lab=RUN}
 C {opin.sym} -300 0 0 0 {name=p6 lab=V1}
 C {opin.sym} -300 20 0 0 {name=p7 lab=V2}
 C {iopin.sym} -300 40 0 0 {name=p8 lab=VDD}
@@ -18,13 +17,13 @@ C {iopin.sym} -300 60 0 0 {name=p9 lab=VSS}
 T {enable inverter} -40 -140 0 0 0.4 0.4 {}
 C {nmos_lvt.sym} 0 0 0 0 {name=NEN L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 20 -30 2 1 {name=l1 lab=ENB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RUN}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=DCO_EN}
 C {lab_pin.sym} 20 30 2 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 2 1 {name=l4 lab=VSS}
 T {minimum, local load} 50 35 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 0 100 0 0 {name=NEP L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 20 70 2 1 {name=l5 lab=ENB}
-C {lab_pin.sym} -20 100 0 0 {name=l6 lab=RUN}
+C {lab_pin.sym} -20 100 0 0 {name=l6 lab=DCO_EN}
 C {lab_pin.sym} 20 130 2 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 100 2 1 {name=l8 lab=VDD}
 T {minimum, local load} 50 135 0 0 0.2 0.2 {}
@@ -167,48 +166,5 @@ C {lab_pin.sym} 2060 900 0 0 {name=l94 lab=ENB}
 C {lab_pin.sym} 2100 930 2 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2100 900 2 1 {name=l96 lab=VSS}
 T {2 fins: holds Q low while DCO_EN is low, so CK starts low and the operating point has one solution} 2130 935 0 0 0.2 0.2 {}
-T {stop latch: DCO_EN falls through to RUN only while S is low} 2440 -140 0 0 0.4 0.4 {}
-C {pmos_lvt.sym} 2480 0 0 0 {name=NSP1 L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2500 -30 2 1 {name=l97 lab=XS}
-C {lab_pin.sym} 2460 0 0 0 {name=l98 lab=DCO_EN}
-C {lab_pin.sym} 2500 30 2 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 2500 0 2 1 {name=l100 lab=VDD}
-T {2 fins each in series, to charge the 6 fins of the RUN inverter} 2530 35 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2480 100 0 0 {name=NSP2 L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2500 70 2 1 {name=l101 lab=STOP}
-C {lab_pin.sym} 2460 100 0 0 {name=l102 lab=S}
-C {lab_pin.sym} 2500 130 2 1 {name=l103 lab=XS}
-C {lab_pin.sym} 2500 100 2 1 {name=l104 lab=VDD}
-T {as NSP1; S rather than CK closes the latch, so a stop decided before S rises holds R high and no CK pulse starts} 2530 135 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2480 200 0 0 {name=NSN L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2500 170 2 1 {name=l105 lab=STOP}
-C {lab_pin.sym} 2460 200 0 0 {name=l106 lab=DCO_EN}
-C {lab_pin.sym} 2500 230 2 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 2500 200 2 1 {name=l108 lab=VSS}
-T {1 fin: DCO_EN rising clears STOP at once, so start-up does not wait for S} 2530 235 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2480 300 0 0 {name=NSK1 L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2500 270 2 1 {name=l109 lab=STOP}
-C {lab_pin.sym} 2460 300 0 0 {name=l110 lab=RUN}
-C {lab_pin.sym} 2500 330 2 1 {name=l111 lab=XK}
-C {lab_pin.sym} 2500 300 2 1 {name=l112 lab=VSS}
-T {1 fin keeper: holds STOP low while S is high} 2530 335 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2480 400 0 0 {name=NSK2 L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2500 370 2 1 {name=l113 lab=XK}
-C {lab_pin.sym} 2460 400 0 0 {name=l114 lab=S}
-C {lab_pin.sym} 2500 430 2 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 2500 400 2 1 {name=l116 lab=VSS}
-T {as NSK1; 1 fin each on S, against the 56 fins of switches it drives} 2530 435 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2480 500 0 0 {name=NRN L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2500 470 2 1 {name=l117 lab=RUN}
-C {lab_pin.sym} 2460 500 0 0 {name=l118 lab=STOP}
-C {lab_pin.sym} 2500 530 2 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 2500 500 2 1 {name=l120 lab=VSS}
-T {4 fins: RUN carries the comparator's enable, about 20 fins of gate, and its fall stops the DCO} 2530 535 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2480 600 0 0 {name=NRP L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2500 570 2 1 {name=l121 lab=RUN}
-C {lab_pin.sym} 2460 600 0 0 {name=l122 lab=STOP}
-C {lab_pin.sym} 2500 630 2 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 2500 600 2 1 {name=l124 lab=VDD}
-T {2 fins: start-up edge, as the logic buffer drove it before} 2530 635 0 0 0.2 0.2 {}
 C {code_shown.sym} -300 400 0 0 {name=DEFAULTS only_toplevel=false place=header value=".param vt_mismatch=0"}
 T {mismatch runs set vt_mismatch=1 after this netlist} -300 480 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
     electrical ck, div, lead;
     electrical tdc15, tdc14, tdc13, tdc12, tdc11, tdc10, tdc9, tdc8;
     electrical tdc7, tdc6, tdc5, tdc4, tdc3, tdc2, tdc1, tdc0;
-    electrical dph, dpsi, run;
+    electrical dph, dpsi;
 
     // Supply and oscillator
     parameter real vdd = 0.7 from (0:inf);
@@ -58,7 +58,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
     parameter real tedge = 18e-12 from (0:inf);
     parameter real steps = 20 from [0:inf);
 
-    real logic_width, en, run_level, follow, band, fine, fine_code, ratio, fideal, f, fdiv, started;
+    real logic_width, en, band, fine, fine_code, ratio, fideal, f, fdiv, started;
     real phase, psi, excess, lead_time, code, gain;
     integer rounded;
 
@@ -106,35 +106,24 @@ module lawtick_osc(band4, band3, band2, band1, band0,
         // reach thousands of volts, where reltol lets it slip by cycles.
         // dph is the clock phase beyond fnom * t, dpsi the divided phase
         // beyond the reference schedule, both in units of 1e9 cycles. Both
-        // stop with the clock. The sources are off at the operating point,
+        // stop when DCO_EN is low. The sources are off at the operating point,
         // so the leak puts both nodes at zero there.
         started = ($abstime > 0) ? 1.0 : 0.0;
-        run_level = min(max(V(run), 0.0), 1.0);
-        I(dph) <+ ddt(V(dph)) - started * (run_level * f - fnom) * 1e-9 + 1e-9 * V(dph);
-        I(dpsi) <+ ddt(V(dpsi)) - started * (run_level * fdiv - 1.0 / tref) * 1e-9 + 1e-9 * V(dpsi);
+        I(dph) <+ ddt(V(dph)) - started * (en * f - fnom) * 1e-9 + 1e-9 * V(dph);
+        I(dpsi) <+ ddt(V(dpsi)) - started * (en * fdiv - 1.0 / tref) * 1e-9 + 1e-9 * V(dpsi);
+
+        // Clock from the phase, low while DCO_EN is low
         phase = fnom * $abstime + 1e9 * V(dph);
-
-        // Stop latch of the DCO core
-        // run follows DCO_EN at once while it is high, and falls only in the
-        // part of the low phase before the latch closes, a twelfth of a period
-        // ahead of the rising edge, as S closes the cell's latch. Its time
-        // constant of 0.04 periods lets the phase advance 0.04 cycles at most
-        // once the window closes, so the clock always stops low. The leak
-        // gives the node its operating point.
-        follow = max(level(-sin(`M_TWO_PI * phase), 0.5, 0.05), en);
-        I(run) <+ 1e-12 * ddt(V(run)) + 1e-12 * (25.0 * f * follow + 1e3) * (V(run) - en);
-
-        // Clock from the phase, low while stopped
         gain = 0.35 / (f * tedge);
-        V(ck) <+ run_level * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * phase)));
+        V(ck) <+ en * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * phase)));
 
         // DIV, high for the first half of each divided period
         excess = psi0 + tref0 / tref + 1e9 * V(dpsi);
         psi = ($abstime - tref0) / tref + excess;
         gain = 0.35 / (fdiv * tedge);
-        // Hold DIV low while stopped, so that a deck's operating point
+        // Hold DIV low while DCO_EN is low, so that a deck's operating point
         // never finds it at mid-rail whatever psi0 is
-        V(div) <+ run_level * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * psi)));
+        V(div) <+ en * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * psi)));
 
         // DIV lead on the reference schedule, within half a reference period
         lead_time = tref * (excess + 0.5 - floor(excess + 0.5) - 0.5);
@@ -161,7 +150,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
 
         // Hold the step under 1 / (steps f) while the clock runs
         // Runs that use only the lead and the TDC bits set steps to 0.
-        if (max(en, run_level) > 1e-3 && steps > 0)
+        if (en > 1e-3 && steps > 0)
             $bound_step(1.0 / (steps * f));
     end
 endmodule

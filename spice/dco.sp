@@ -10,9 +10,8 @@ Xidac BAND4 BAND3 BAND2 BAND1 BAND0
 + VBP IOUT VDD VSS idac
 
 * Steer the current into the timing capacitors
-* RUN is DCO_EN let through only while S is low, so a stop never cuts a CK pulse
-Xcore IOUT S R DCO_EN CK RUN V1 V2 VDD VSS dco_core
+Xcore IOUT S R DCO_EN CK V1 V2 VDD VSS dco_core
 
 * Compare each capacitor with VREF and latch the steering state
-Xddlc V1 V2 VREF S R RUN VBP VDD VSS ddlc
+Xddlc V1 V2 VREF S R DCO_EN VBP VDD VSS ddlc
 .ends

@@ -256,32 +256,6 @@ test step-bound "the model holds its step to a twentieth of the period" -body {
     expr {$step_coarse <= 1.001 / (20 * $f_expected) && $step_coarse > 0.9 / (20 * $f_expected)}
 } -result 1
 
-# Stop early in a high phase and late in a low phase
-# The first fall lands a tenth of a period into a high phase, where stopping
-# at once would leave a pulse of a tenth of a period. The second lands after
-# the latch has closed, so exactly one more whole pulse follows.
-foreach {case share} {high 0.1 low 0.95} {
-    set fall [expr {(10 + $share) / $f_expected}]
-    set source [format "pwl(0 %g %.6g %g %.6g 0)" $vdd $fall $vdd [expr {$fall + 10e-12}]]
-    progress [format "DCO_EN falling at %.3f ns, %s phase" [expr {$fall * 1e9}] $case]
-    lassign [run_deck stop_$case [test_deck [list [list a $values 14 184 12]] "1p 5n 0 2p" {a_ck} \
-        [dict create dco_en $source]] {a_ck}] data log
-    set time [dict get $data time]
-    set up [measure::crossings $time [dict get $data a_ck] [expr {$vdd / 2}] rise]
-    set down [measure::crossings $time [dict get $data a_ck] [expr {$vdd / 2}] fall]
-    set stop_$case [dict create after [llength [lmap t $up { expr {$t > $fall ? $t : [continue]} }]] \
-        width [expr {([lindex $down end] - [lindex $up end]) * $f_expected}] \
-        level [lindex [dict get $data a_ck] end]]
-}
-
-test stop-high "a stop early in a high phase keeps the whole pulse and ends low" -body {
-    list [dict get $stop_high after] [near [dict get $stop_high width] 0.5 0.05] [expr {[dict get $stop_high level] < 0.01}]
-} -result {0 1 1}
-
-test stop-low "a stop after the latch closes lets one more whole pulse through" -body {
-    list [dict get $stop_low after] [near [dict get $stop_low width] 0.5 0.05] [expr {[dict get $stop_low level] < 0.01}]
-} -result {1 1 1}
-
 # DIV rising edges where the divided phase passes a whole number
 foreach ratio {12 6} {
     progress "running DIV at N = $ratio"
@@ -326,11 +300,7 @@ foreach t [dict get $data time] v [dict get $data a_ck] {
 }
 
 # Divided phase at the change, then count on at N = 6
-# Both phases stop together, so the cycles lost while stopped are read from
-# the first CK rise after the restart, where the clock phase is 31.
-set resumed [lindex [lmap t $change_ck { expr {$t > 15.1e-9 ? $t : [continue]} }] 0]
-set lost [expr {$f_expected * $resumed - 31}]
-set psi_change [expr {0.25 + ($f_expected * 20.1005e-9 - $lost) / 12}]
+set psi_change [expr {0.25 + $f_expected * (20.1005e-9 - 5e-9) / 12}]
 set predicted {}
 for {set k [expr {int(ceil($psi_change))}]} {1} {incr k} {
     set edge [expr {20.1005e-9 + ($k - $psi_change) * 6 / $f_expected}]
@@ -346,13 +316,15 @@ test ratio-change "DIV counts at N = 6 from the change without a jump" -body {
     list [llength $change_div] [llength $predicted] [expr {[tcl::mathfunc::max {*}$misses] < 1e-12}]
 } -result {13 9 1}
 
-# DCO_EN falls at 30.30 periods, where CK is high, so the pulse ends whole and
-# the phase stops early in the low half, 30.58 to 30.62 periods. CK then rises
-# when the phase reaches 31 after DCO_EN rises again.
-test enable-holds "CK ends its pulse, rests low while DCO_EN is low and the phase waits" -body {
+# The phase stops at 30.30 periods, where CK is high, so CK rises with
+# DCO_EN and next when the phase reaches 31
+test enable-holds "CK rests low while DCO_EN is low and the phase waits" -body {
+    set before [measure::count_between $change_ck 0 10.1e-9]
     set during [measure::count_between $change_ck 10.15e-9 15.1e-9]
-    set stopped_at [expr {31 - ($resumed - 15.1005e-9) * $f_expected}]
-    list $during [expr {$held_high < 0.01 * $vdd}] [expr {$stopped_at > 30.55 && $stopped_at < 30.65}]
+    set phase_before [expr {$f_expected * 10.1005e-9}]
+    set resumed [expr {15.1005e-9 + (ceil($phase_before) - $phase_before) / $f_expected}]
+    set miss [expr {abs([lindex $change_ck [expr {$before + 1}]] - $resumed)}]
+    list $during [expr {$held_high < 0.01 * $vdd}] [expr {$miss < 1e-12}]
 } -result {0 1 1}
 
 # TDC bits against known leads, at exactly N times the reference

@@ -103,7 +103,7 @@ proc jitter::comparator_vn {dir corner bias side} {
         "Vdd vdd 0 {vdd}" "Vref vref 0 [format %.6g $vref]" "Vvbp vbp 0 [format %.6g [dict get $bias vbp]]" \
         "Xddlc v1 v2 vref s r en vbp vdd 0 ddlc" \
         "* Next stage on S and R, its own capacitor nodes held apart" \
-        "Xcore iout s r en ck core_run c1 c2 vdd 0 dco_core" \
+        "Xcore iout s r en ck c1 c2 vdd 0 dco_core" \
         "Viout iout 0 [format %.6g [expr {0.6 * $vdd}]]" \
         "Vc[string index $side 1] c[string index $side 1] 0 [format %.6g $vref]" \
         "Vc[string index $other_side 1] c[string index $other_side 1] 0 [format %.6g $other]" \

@@ -209,9 +209,7 @@ proc model::deck {settings} {
     lappend lines "* Reference and reset" \
         [format "Vckref ckref 0 pulse(0 %g %.6g %g %g %.6g %.6g)" $vdd [expr {$tref0 - $rise / 2}] \
             $rise $rise [expr {$tref / 2 - $rise}] $tref] \
-        [format "Vrst_n rst_n 0 pwl(0 0 %.6g 0 %.6g %g%s)" $release [expr {$release + 20e-12}] $vdd \
-            [expr {[dict exists $settings reset_at] ? [format " %.6g %g %.6g 0" [dict get $settings reset_at] $vdd \
-                [expr {[dict get $settings reset_at] + 20e-12}]] : ""}]]
+        [format "Vrst_n rst_n 0 pwl(0 0 %.6g 0 %.6g %g)" $release [expr {$release + 20e-12}] $vdd]
     set points {0 0}
     foreach {time mhz} $drift { lappend points [format %.6g $time] [format %.6g $mhz] }
     lappend lines "Vdrift drift 0 pwl([join $points { }])" ""
@@ -1219,7 +1217,6 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
     set preset [list [list 1 3 [gain_word [dict get $gains g]]] [list 2 5 [manual_word $lock_band $lock_fine]] \
         [list $start 0 [ctrl_word 1 12 1 0 $hold]]]
     set locked_osc [dict replace $osc psi0 [expr {[dict get $osc zero] / $tref - 1.0}]]
-    set runs {}
     foreach {name word} [list restart [ctrl_word 1 12 0 1] disable [ctrl_word 0 12]] {
         progress "$name while locked, from a preset at band $lock_band, fine $lock_fine"
         set settings [dict replace $base osc $locked_osc stop 5e-6 phases {{gate_open} {gate_closed} {extra 0.6e-6}}]
@@ -1236,36 +1233,8 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
         incr runts [runts $osc $trace [dict get $result ckout_rises] [dict get $result ckout_falls] 0 [dict get $result end]]
         incr early [edges_in [dict get $result ckout_rises] [expr {$closed + 3.5 * [period_at $osc $trace $closed]}] [dict get $result end]]
         dict set figures ${name}_gate_lead_ns [expr {($stopped - $closed) * 1e9}]
-        dict set runs $name [dict create ckout_rises [dict get $result ckout_rises] written $written trace $trace]
         progress [format "%s: GATE_EN fell %.1f ns before DCO_EN" $name [expr {($stopped - $closed) * 1e9}]]
     }
-
-    # Reset while locked, early in a CK high phase
-    # The run repeats the restart run up to its write, so the reset is placed
-    # a tenth of a period after one of that run's CKOUT rises, ten reference
-    # cycles before the write. A DCO that stopped at once would cut that pulse.
-    set restart_rises [dict get [dict get $runs restart] ckout_rises]
-    set restart_written [dict get $runs restart written]
-    set rise [first_after $restart_rises [expr {$restart_written - 10 * $tref}]]
-    if {$rise eq ""} { error "model: no CKOUT rise before the restart to place the reset" }
-    set reset_at [expr {$rise + 0.1 * [period_at $osc [dict get $runs restart trace] $rise]}]
-    progress [format "reset while locked at %.4f ns, a tenth of a period after a CKOUT rise" [expr {$reset_at * 1e9}]]
-    set settings [dict replace $base osc $locked_osc stop 5e-6 reset_at $reset_at phases {{gate_open} {gate_closed} {extra 0.2e-6}}]
-    set result [run [file join $dir reset] $settings $preset]
-    set loop_cpu [expr {$loop_cpu + [dict get $result cpu_s]}]
-    set trace [dict get $result trace]
-    set stopped [first_after [dict get $result dco_en_falls] [expr {$reset_at - 1e-12}]]
-    set closed [first_after [dict get $result gate_en_falls] [expr {$reset_at - 1e-12}]]
-    if {$stopped eq "" || $closed eq ""} { error "model: the reset did not close the gate and stop the DCO" }
-    if {[first_after [dict get $result ckout_rises] $stopped] ne ""} { error "model: CKOUT rose after DCO_EN fell on the reset" }
-    set reset_runts [runts $osc $trace [dict get $result ckout_rises] [dict get $result ckout_falls] 0 [dict get $result end]]
-    incr runts $reset_runts
-    set last [lindex [dict get $result ckout_rises] end]
-    set width [expr {[first_after [dict get $result ckout_falls] $last] - $last}]
-    dict set figures reset_last_pulse_pct [expr {100.0 * $width / [period_at $osc $trace $last]}]
-    progress [format "reset: DCO_EN fell %.1f ps after the last CKOUT rise, whose pulse lasted %.1f ps, %d runts" \
-        [expr {($stopped - $last) * 1e12}] [expr {$width * 1e12}] $reset_runts]
-
     dict set figures runts $runts
     dict set figures edges_before_lock $early
 

@@ -54,7 +54,7 @@ proc noise::threshold_body {corner band fine} {
     set lines [list [idac_body $corner $band $fine {idac vref_bias ddlc dco_core}] \
         "Ven en 0 {vdd}" "Vv1 v1 0 0" "Vv2 v2 0 0" \
         "Xddlc v1 v2 vref s r en vbp vdd 0 ddlc" \
-        "Xcore core_iout s r en ck core_run v1 v2 vdd 0 dco_core" "Vcore core_iout 0 {0.6 * vdd}"]
+        "Xcore core_iout s r en ck v1 v2 vdd 0 dco_core" "Vcore core_iout 0 {0.6 * vdd}"]
     return [join $lines \n]
 }
 

@@ -15,10 +15,10 @@ vref_bias forces VREF across Rb, and the DAC mirrors VREF/Rb. At DC and below th
 | dco (spice/dco.sp) | BAND4 ... BAND0 FINE9 ... FINE0 DCO_EN VBP VREF CK VDD VSS |
 | vref_bias | BIAS_EN VREF VBP VDD VSS |
 | idac | BAND4 ... BAND0 FINE9 ... FINE0 VBP IOUT VDD VSS |
-| dco_core | IOUT S R DCO_EN CK RUN V1 V2 VDD VSS |
+| dco_core | IOUT S R DCO_EN CK V1 V2 VDD VSS |
 | ddlc | V1 V2 VREF S R EN VBP VDD VSS |
 
-The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, pulls VBP to VDD and lets VREF rise to VDD. DCO_EN low discharges both capacitors, sets the comparator so that C1 charges first, and holds CK low. A fall of DCO_EN takes effect only while CK is low, so the last CK pulse is always whole. RUN is the latched enable that dco_core gives the comparator's EN.
+The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, pulls VBP to VDD and lets VREF rise to VDD. DCO_EN low discharges both capacitors, sets the comparator so that C1 charges first, and holds CK low.
 
 ## Operation
 
@@ -31,8 +31,6 @@ When SL latches, a three-transistor dynamic NAND clears RL: its stack (NCRA with
 With EN low, NES clears SL, NEG turns NMR off and NER sets RL, and NCSE and NCRE precharge both NAND outputs, so S is low and R high. In the paper's figure 8, M5 takes its gate from the latching node. An earlier draw that did so latched about 11 mV below VREF at tt and 23 mV below at ss, so NFS and NFR take theirs from S and R instead, after the first inverter (doc/notes/ddlc-early-trip.md).
 
 S rises two inverters after SL latches, but falls only after RL has latched and the NAND has cleared SL, so S is high longer than R, by an amount that changes with the ramp's slope (6.7 ps at 1.5 GHz and 14.8 ps at 3.0 GHz at ss). CK therefore does not follow S. A set-reset latch of two NAND gates in dco_core takes both inputs: its output Q rises when R falls and falls when S falls, so both of CK's edges come through the clearing path of one half or the other, and the difference of the two halves' paths drops out (doc/notes/duty-ck-from-s.md). The falling edge of Q takes one more gate than its rising edge; the first CK inverter's weak, long NMOS (NO1N, 3 fins at 40 nm) delays the rising edge of CK by about as much.
-
-DCO_EN does not act on the core directly. It passes a latch in dco_core whose output RUN drives the comparator's EN and the core's enable inverter (ENB). STOP, the latch's node, is pulled high through two series PMOS (NSP1 with its gate on DCO_EN, NSP2 on S) and low by NSN on DCO_EN, and a keeper (NSK1 on RUN in series with NSK2 on S) holds it low while S is high. An inverter (NRN, NRP) turns STOP into RUN. A fall of DCO_EN is therefore taken only while S is low and held while S is high, and a rise clears STOP at once, so start-up is the same as before. S rises about three gates before R falls and Q rises, and falls just before Q falls, so the latch closes before a CK pulse can start and opens only once the pulse's end is committed. A stop that is latched just before S rises sets RL through the comparator's EN and holds R high, so no CK pulse starts. The latch takes S rather than CK as its clock, because a latch clocked by CK would still let a stop in while Q is already rising. The old cell shows what such a late stop does: a fall of DCO_EN 27.6 ps before a CK rise left a CKOUT pulse of 32.5 ps (doc/notes/dco-stop-runt.md). CK therefore carries no extra load, and S carries 2 more fins.
 
 The idac adds a base of 6 units, 5 binary band bits (1 to 16 units) and a 10-bit fine DAC of 1023 LSB, where one LSB is a 141st of a unit, so the fine range is about 7.2 units. A unit is one fin at VBP. Every band source has a series PMOS switch of the same size, and the base has an always-on one, so that every unit sees the same drop.
 
@@ -116,8 +114,6 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Clearing NANDs and their inverters | 4 fins | one 4-fin gate on the other latching node |
 | Pull-downs NCS, NCR | 12 fins | clear SL or RL against the keeper in a few ps |
 | Enable devices NES, NEG, NER | 8, 16, 16 fins | set both latches outright, so the operating point converges (doc/notes/ddlc-enable-state.md) |
-| Stop latch NSP1, NSP2, NSN, NSK1, NSK2 | 2, 2, 1, 1, 1 fins | the series pair charges the RUN inverter's 6 fins of gate; 1 fin each on S, against its 56 fins of switches |
-| RUN inverter NRN, NRP | 4 and 2 fins | RUN carries the comparator's enable, about 20 fins of gate, and its fall stops the DCO |
 | Set-reset latch NL1 and NL2 (two NANDs of S, R and each other's output) | 4 fins each | 12.5 mV of offset sigma; S and R each carry one 4-fin pair, so both see the same load |
 | CK buffer NO1N, NO1P, NO2N, NO2P | 3 fins at 40 nm, 8, 12 and 12 fins | NO1N delays the rising CK edge by the latch's extra stage; CK edges near 10 ps into the divider and output gate, sized for matching (doc/notes/duty-matching.md); the CK duty figures below predate the latch |
 | Cascode NCAS | 40 fins, gate at VSS | the DAC stays 0.25 V or more below VDD at the top band |
@@ -136,24 +132,6 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Bias filter RF, CF | 5 MOhm, 10 pF | dominant pole of the bias loop, whose bandwidth falls to about 0.2 MHz |
 | Bypass NBYP, NBYPP | 8 and 4 fins | a few kOhm on CF at start-up, and VBP to VDD while BIAS_EN is low |
 | Timer NTC, CT | 1 fin at 640 nm, 0.4 pF | about 0.3 uA, so the bypass opens about 0.7 us after BIAS_EN |
-
-## Results with the stop latch
-
-The stop latch changes the DCO's range and duty very little. Both columns come from the schematic netlists with wire load at tt, from `signoff sim signoff/lawtick.toml dco --corner tt` and `signoff sim signoff/lawtick.toml duty_nominal --corner tt`. The column before is commit 51531f6, without the latch, and the column after is commit 9ce1aff.
-
-| Figure | before | after |
-|---|---|---|
-| lowest band, fine 0; top band, fine 1023 | 0.9981, 5.2025 GHz | 0.9979, 5.2015 GHz |
-| band and fine code for 3.0 GHz, Kdco | 12, 462.5, 0.8584 MHz a code | 12, 464.2, 0.8654 MHz a code |
-| frequency at that code, and Td there | 3.0128 GHz, 59.16 ps | 3.0126 GHz, 58.94 ps |
-| Td fitted | 55.67 ps | 55.77 ps |
-| CK duty at 3.0 GHz (DCO bench) | 49.73 % | 49.75 % |
-| CKOUT duty, nominal, 3.0 and 1.5 GHz (duty_nominal) | 49.932 to 50.030 % | 49.990 to 50.072 % |
-| DCO and bias supply power at 3.0 GHz | 1.089 mW | 1.089 mW |
-| carry DNL, least and most | -3.022, 1.005 LSB | -2.962, 0.882 LSB |
-| CPU of the DCO bench | 726 s | 571 s |
-
-The carry DNL misses the fine_carry_dnl row before and after, so the latch is not its cause. The CPU of the DCO bench reflects the load of the shared machine more than the deck. The stop itself is measured by the gate bench (doc/outgate.md) at tt, ss and ff.
 
 ## Results with the CK latch
 

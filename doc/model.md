@@ -12,7 +12,7 @@ Here fine is the code in LSB, the sum of its bits' weights: weight0 to weight5 f
 
 Only excess phases are integrated, each on an internal node scaled by 1e-9 cycles a volt. dph holds the clock phase beyond fnom t, and dpsi holds the divided phase psi beyond the reference schedule r(t) = (t - tref0) / tref, integrated from f / N. A node that carried the whole phase would reach thousands of volts, where reltol lets it slip by cycles. Because psi integrates f / N, a ratio change bends the divided phase without a jump. The phase sources are off at the operating point, so both nodes start at zero without uic.
 
-The clock rises when its phase passes a whole number, and DIV rises when psi passes a whole number and stays high for half a divided period. Both are tanh-shaped with a 10 to 90 % edge of tedge. DCO_EN reaches the phases through a stop latch, as in dco_core. An internal node (run) follows DCO_EN at once while DCO_EN is high, so a start is immediate. After DCO_EN falls, run follows it only in the part of the low phase where sin(2 pi phase) is below -0.5, which closes a twelfth of a period ahead of the rising edge, as S closes the cell's latch. Its time constant is 0.04 periods, so the phase advances at most 0.04 cycles once the window closes and the clock always stops low. Both phases, CK and DIV scale with run, so a stop never cuts a pulse. The model bounds its own time step to 1 / (steps f) while the clock runs.
+The clock rises when its phase passes a whole number, and DIV rises when psi passes a whole number and stays high for half a divided period. Both are tanh-shaped with a 10 to 90 % edge of tedge. While DCO_EN is low, both phases stop and CK is held low, so a pulse that DCO_EN cuts short is cut at CK, as in the product. The model bounds its own time step to 1 / (steps f) while the clock runs.
 
 The DIV lead on the reference schedule is s = tref (frac(psi - r + 1/2) - 1/2), positive when DIV is early. The TDC code is code = 8 + round((s - zero) / tau), clipped to 0 to 16, and bit k is high when the code is above k. The code therefore saturates with the right sign up to half a reference period, and bridge jitter never reaches it. The lead itself is an output, in ns a volt.
 
@@ -65,7 +65,7 @@ ngspice evaluates a sim_args string of the form "+name=value" as an expression u
 
 The blocks are measured on transistors at the corner. The DCO runs through `dco::measure_code` at mid-code of the bands nearest 3.0 and 1.5 GHz, which give the band unit, and then at fine codes 320 and 704 of the band that puts 3.0 GHz nearest mid-code. Td comes from those two codes, every measured frequency is turned into an ideal one with it, and fu, base and dfi are fitted to the four, so the model meets the measured frequencies of the kept band. The TDC runs with the reference buffer, the divider's output stage, inputs and loads as in its testbench, in two transients with a reference period of 0.7 ns, each with one edge at zero lead first to settle the line. A coarse pass of four DIV edges finds the lead that reads code 8 at the TDC's pins, and a second pass of ten edges in 5 ps steps is centred there, because the divider's output stage and the reference buffer move the lead at the pins by up to 20 ps from the sources (doc/notes/tdc-odd-even-codes.md). A line through the unsaturated codes of both passes that fall inside the window gives tau and zero, and the bench fails if code 8 lies more than one step from the window's middle. The DCO also runs at the kept band's mid-code at -40 C and 0.735 V and at 125 C and 0.665 V, with the corner's process and passives, which gives the drift.
 
-One sequence run then takes the loop through cold start at N = 12, the change to N = 6 and the change back, each written 100 reference cycles after the loop locked. Writes timed from lock come from a file that lawtick_model_cosim reads (+after_lock, lines of DELAY ADDR DATA), because the times to lock are not known ahead. It places each write on the wrapper's bus 1 ps after a rising edge of CKREF, after the wrapper's own update, and the logic takes it on the next edge. Restart and disable while locked each run from a preset lock at the cold start's band and fine code and the G that the logic measured, written 60 cycles after lock. A reset while locked runs from the same preset. Its run matches the restart run up to that run's write, so RST_N falls a tenth of a period after a CKOUT rise of the restart run, ten reference cycles before its write. There DCO_EN and GATE_EN fall together early in a high phase, where an oscillator that stopped at once would cut the pulse. These runs keep the clock at a twentieth of the DCO period.
+One sequence run then takes the loop through cold start at N = 12, the change to N = 6 and the change back, each written 100 reference cycles after the loop locked. Writes timed from lock come from a file that lawtick_model_cosim reads (+after_lock, lines of DELAY ADDR DATA), because the times to lock are not known ahead. It places each write on the wrapper's bus 1 ps after a rising edge of CKREF, after the wrapper's own update, and the logic takes it on the next edge. Restart and disable while locked each run from a preset lock at the cold start's band and fine code and the G that the logic measured, written 60 cycles after lock. These runs keep the clock at a twentieth of the DCO period.
 
 The phase step and the drifts read only the loop, so they run with the divider and gate standing still and no bound on the oscillator's step, which makes them cheap. The phase step is a 1 ns pulse on the drift input that moves DIV by 6 tau. Each drift starts from a preset lock at one end of temperature and supply, with the band that puts 3.0 GHz nearest mid-code there, and ramps df to the other end slowly enough to hold the error near 2 TDC steps (60 us at most).
 
@@ -76,8 +76,7 @@ Last, the bench estimates the random jitter at the band and fine code where the 
 | coldstart_us | reset release to the first lock |
 | relock_us | slower of the two ratio changes, from the write to lock |
 | relock_cold_starts | falls of DCO_EN and entries to the bias wait during the ratio changes |
-| runts | CKOUT pulses, high or low, shorter than 40 % of the CK period that the codes give, over the sequence, restart, disable and reset |
-| reset_last_pulse_pct | the last CKOUT pulse of the reset run, as a share of the period (the bench also stops on a CKOUT rise after DCO_EN fell) |
+| runts | CKOUT pulses, high or low, shorter than 40 % of the CK period that the codes give, over the sequence, restart and disable |
 | edges_before_lock | CKOUT rising edges before the first lock, and after each change, restart and disable from 3.5 CK periods past the close of the gate until lock or the end |
 | restart_gate_lead_ns, disable_gate_lead_ns | time from GATE_EN falling to DCO_EN falling (the bench stops below two reference cycles, or on a CKOUT edge after DCO_EN fell) |
 | peaking_db, peaking_n6_db | jitter-transfer peaking at N = 12 and N = 6 |
@@ -137,23 +136,6 @@ The table predates the section IV comparator (doc/notes/ddlc-section-iv.md). Wit
 | fu, dfi, Td | 167.1 MHz, 1.287 MHz, 56.1 ps |
 | CPU of the bench (blocks) | 213 s (88 s) |
 
-With the stop latch in the oscillator and the reset while locked added, `signoff sim signoff/lawtick.toml model --corner tt` gave the figures below, against the same command on commit 51531f6. The DCO bench's codes moved a little with the latch in dco_core, and the loop locked in band 12 instead of 11, which moves the lock and G figures. The bench was not run at ss and ff.
-
-| Figure | 51531f6 | cf14255 |
-|---|---|---|
-| cold start, reset to lock (coldstart_us) | 12.78 us | 13.30 us |
-| slower ratio change, write to lock (relock_us) | 11.45 us | 11.64 us |
-| band and fine code at lock | 11, 580 | 12, 450 |
-| runts, over sequence, restart, disable (and reset after) | 0 | 0 |
-| CKOUT edges before lock | 0 | 0 |
-| last CKOUT pulse of the reset, DCO_EN falling 45.0 ps after its rise | not run | 152.0 ps, 45.6 % |
-| peaking at N = 12 and N = 6 | 0.514 and 0.516 dB | 0.525 and 0.507 dB |
-| G read by the logic, error against the blocks | 0.1873, -0.45 % | 0.1906, +1.29 % |
-| rj_ps | 7.464 ps | 7.403 ps |
-| CPU of the bench (user and system) | 329 s | 317 s |
-
-The model's CKOUT edges fall on the time points of the clock, which the model holds to a twentieth of the period, so its pulse widths vary by about one step (high pulses from 0.6 us to the reset were 152 to 173 ps). The same bench of commit cf14255, run on a copy of the tree with the oscillator and cells of commit 51531f6 (which stop at once), counted 1 runt (model.runts = 1): DCO_EN fell 45.0 ps after the last CKOUT rise and that pulse lasted 54.0 ps. Its other figures matched the column of 51531f6. tests/model_test.tcl checks that the oscillator keeps a whole pulse when DCO_EN falls a tenth of a period into a high phase and lets exactly one more whole pulse through when it falls after the latch has closed. Run on the oscillator of commit 51531f6, both tests fail.
-
 The cold start and the relocks spend most of their time in the gain measurement, against about 1 us in the plan. At ff the change to N = 6 locked at band 0, fine 123, so 1.5 GHz lies near the bottom of the range there.
 
 ### CPU
@@ -190,4 +172,4 @@ The loop holds lock across the worst step at every corner. The short step makes 
 
 ## Tests
 
-tests/model_test.tcl checks the oscillator's frequency within 1e-4 over 100 ns at a 2 ps step and at its own step, DIV edges at N = 12 and 6, a ratio change, a stop of DCO_EN and its restart, stops early in a high phase and late in a low phase, the TDC code at known leads and with a frequency offset, the divider and gate on the model's clock, the peaking and step responses against closed forms, the block fits and the event figures on made-up data, the sources of the TDC sweeps, and garbled inputs. It takes about 10 s.
+tests/model_test.tcl checks the oscillator's frequency within 1e-4 over 100 ns at a 2 ps step and at its own step, DIV edges at N = 12 and 6, a ratio change and a stop of DCO_EN, the TDC code at known leads and with a frequency offset, the divider and gate on the model's clock, the peaking and step responses against closed forms, the block fits and the event figures on made-up data, the sources of the TDC sweeps, and garbled inputs. It takes about 10 s.

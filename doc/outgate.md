@@ -28,7 +28,7 @@ The latency from GATE_EN to CKOUT is given in CK rising edges after GATE_EN chan
 
 The choice between two edges depends on where GATE_EN changes within the CK period. Metastability of the first flop can only move that choice, because the second flop resolves it before the clock gate.
 
-While DCO_EN is low CK rests low, the flops are held in reset and every node is driven, so the gate keeps its state for any length of stop. The logic closes the gate before it drops DCO_EN on a restart or disable. An asynchronous reset drops both at once, and the gate then still passes two or three CK pulses, so the DCO itself finishes its pulse: a fall of DCO_EN takes effect in dco_core only while CK is low (doc/dco.md). The bench stops the running DCO at ten phases of CK with the gate open to show that the last pulse stays whole.
+While DCO_EN is low CK rests low, the flops are held in reset and every node is driven, so the gate keeps its state for any length of stop. Close the gate (GATE_EN low) before you drop DCO_EN, because a DCO that stops mid-cycle can shorten its last pulse and the gate will pass it.
 
 An oscillator that stalls with DCO_EN high leaves CK at either level. Every flop and the clock gate's latch are static, so the gate holds its state then as well. With the gate open CKOUT follows CK and holds its level, and with the gate closed CKOUT stays low. When CK restarts, the pulses continue whole from the first edge.
 
@@ -68,26 +68,6 @@ The stop run of the same bench holds CK for 1 us four times (see Testbench). Eve
 
 At the crossing ff_hot (ff models at 125 C and 0.665 V, where the leakage is higher than at ss) the bench counted no runt, early edge, missing pulse or edge while held either (doc/crossings.md, `make crossings BENCHES=gate CROSSINGS=ff_hot`).
 
-## Results with the DCO stopped
-
-A third part of the bench drives the gate from the transistor DCO (vref_bias and dco at the code nearest 3.0 GHz) and stops it with the gate open, at ten phases of one CK period. Every figure comes from the schematic netlists (with wire load), each column from `signoff sim signoff/lawtick.toml gate --corner CORNER` on commit cf14255.
-
-| Figure | tt | ss (125 C) | ff (-40 C) |
-|---|---|---|---|
-| code (band, fine) | 12, 462 | 21, 479 | 6, 478 |
-| runts in the ten stops (dco_stop_runts) | 0 | 0 | 0 |
-| shortest CKOUT pulse, high or low (dco_stop_shortest_pct) | 49.8 % | 45.3 % | 49.6 % |
-| earliest and latest fall of DCO_EN after a CK rise | 2.6 and 301.3 ps | 4.8 and 299.7 ps | 0.9 and 299.0 ps |
-| CPU of this part (dco_stop_cpu_s) | 83 s | 58 s | 85 s |
-
-The same part run on a copy of the tree with the DCO of commit 51531f6, which has no stop latch, counted runts at all three corners (`tclsh bench/gate_tb.tcl CORNER` with the bench of commit 7364567):
-
-| Corner | runts | CKOUT pulses of the runts | DCO_EN fall after the CK rise |
-|---|---|---|---|
-| tt | 3 | 68.3, 101.8 and 32.5 ps | 7.7, 41.0 and 304.4 ps |
-| ss | 3 | 90.8, 122.4 and 57.3 ps | 11.9, 45.0 and 305.4 ps |
-| ff | 4 | 53.0, 86.4, 119.4 and 14.9 ps | 4.9, 38.2, 71.3 and 301.8 ps |
-
 ## Testbench
 
 bench/gate_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). CK runs at 3.0 GHz from a pulse with 15 ps edges through a one-fin and a four-fin inverter, which stand for the DCO output buffer. GATE_EN and DCO_EN come from pulses through one-fin inverters, which stand for the logic's output buffers. CKOUT drives 50 fF.
@@ -109,9 +89,7 @@ The bench counts a CKOUT edge as early when it falls outside the window from the
 
 The stop run is counted with the same windows. GATE_EN is high from its start, so its first window opens on the seventh edge after DCO_EN rises. Its runts, early edges and missing pulses are added to the sweep's in runts, edges_before_enable and missing_pulses, which the rows read, and are also printed alone (stop_runts, stop_edges_before_enable, stop_missing_pulses). The bench also counts CKOUT edges from 0.5 ns after the last CK edge of a segment to the restart (stop_hold_edges), which must be 0 because CKOUT holds its level while CK is held. No row reads that figure.
 
-The DCO part starts the DCO at its code nearest 3.0 GHz (band 12, fine 462 at tt, 21, 479 at ss and 6, 478 at ff, from the DCO bench) into the gate and 50 fF, with BIAS_EN and GATE_EN high from the operating point and DCO_EN rising at 50 ps. The start deck runs 3.0 ns, by which the gate has opened, and saves its final node voltages with `wrnodev`. Each of the ten phase decks includes them as .ic lines and finds its operating point with every node forced to them, so it continues the start without a jump. With `uic` instead, the device models' internal nodes started from zero and the DCO stalled with CK high. DCO_EN falls at the tenths of one CK period, each 0.05 period past the tenth, and each deck ends 0.15 ns after one more period. The bench fails if the DCO's period is more than 10 % from that of 3.0 GHz, if DCO_EN does not fall once, if CK rises more than once after DCO_EN falls or later than a quarter period after it, or if CK or CKOUT is not low at the end. The runts of the ten decks are counted against 40 % of the DCO's own period and added to runts. They are also printed alone (dco_stop_runts), with the shortest pulse and the earliest and latest fall of DCO_EN after a CK rise.
-
-The bench prints each figure as a line such as `runts = 0`, and sign-off adds the bench name (gate.runts). It also prints the CPU time of each run (sweep_cpu_s, stop_cpu_s, dco_stop_cpu_s). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`).
+The bench prints each figure as a line such as `runts = 0`, and sign-off adds the bench name (gate.runts). It also prints the CPU time of each run (sweep_cpu_s, stop_cpu_s). Its edge measurements are procs in bench/lib/measure.tcl, and tests/measure_test.tcl tests them (run `tclsh tests/measure_test.tcl`).
 
 ## Run time
 
@@ -124,7 +102,5 @@ Almost all of the bench's CPU time goes into the kit's FinFET model at each Newt
 | sweep time points, before and after | 92,748 and 60,720 | 92,748 and 60,720 | 92,748 and 60,720 |
 | stop run time points, before and after | 22,465 and 13,671 | 22,469 and 13,671 | 22,468 and 13,671 |
 | Newton iterations after, sweep and stop run | 156,631 and 33,904 | 158,216 and 34,211 | 154,036 and 33,448 |
-
-The DCO part adds 83, 58 and 85 s of CPU at tt, ss and ff (dco_stop_cpu_s, commit cf14255, on a machine shared with about seven other simulations), about 20 s of it in the start deck. In the same runs the whole bench took 295, 249 and 331 s (user and system time of `signoff sim`), and the sweep and stop run, whose decks did not change, 167 and 41 s, 155 and 33 s, and 196 and 45 s.
 
 The times after come from `signoff sim signoff/lawtick.toml gate --corner CORNER`, run one corner after another on a shared machine at a load of 6 to 7 on 8 cores, against CI's run with nothing else on the machine, so they overstate the CPU time that CI will see. The counts do not depend on load. The decks before the change, run at tt with rusage added, took 237,540 and 51,389 Newton iterations, so the sweep now takes 66 % of its iterations and the stop run 66 %. Each transient deck prints its time points and iterations into its log (outgate.log, stops.log).
