@@ -326,15 +326,15 @@ Findings
        edges through the gate's synchroniser, so a fall in the first 70 ps
        of a high phase left a runt on CKOUT.
      - major
-     - DCO_EN's fall passes a latch in dco_core clocked by S, which rises
-       three gates ahead of CK, so the comparator stops only while CK is
-       low. A rising DCO_EN clears the latch at once, so start-up is
-       unchanged (notes/dco-stop-runt.md). The model's oscillator stops the
-       same way.
-     - gate_runts: the gate bench stops the running DCO at 10 phases of CK
-       with the gate open, at tt, ss and ff, 0 runts (the old cell, run on a
-       copy, gave 3, 3 and 4). model_runts: the model bench's reset while
-       locked (the old oscillator gave 1).
+     - Open. A latch in dco_core, closed by S, let DCO_EN's fall through
+       only while CK was low, and the model's oscillator stopped the same
+       way. The gate bench's new case counted 0 runts with it at tt, ss and
+       ff (3, 3 and 4 with the old cell). In CI of commit a533a45 the whole
+       transistor loop then found no operating point at ff with any solver
+       setting, and the model's reset case read one CKOUT pulse of 133.0 ps
+       at ff, under the 133.3 ps of 40 %. The latch, the gate case and the
+       model case were taken out again (notes/dco-stop-latch.md).
+     - Not covered yet: gate_runts and model_runts hold no reset case.
    * - 26
      - A restart dropped BIAS_EN for one reference cycle, which half cleared
        the bias timer, so the unit current was still 0.82 % high at the end
