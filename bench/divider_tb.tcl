@@ -82,6 +82,25 @@ proc ps {time} {
     return [format %.2fp [expr {$time * 1e12}]]
 }
 
+# DIV_N sources from the logic, inverted by its buffers
+proc ratio_sources {initial changes vdd edge} {
+    set lines {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set value [expr {($initial >> $bit) & 1}]
+        set points [list 0 [expr {$value ? 0 : $vdd}]]
+        foreach change $changes {
+            lassign $change time ratio
+            set next [expr {($ratio >> $bit) & 1}]
+            if {$next == $value} continue
+            lappend points [ps $time] [expr {$value ? 0 : $vdd}] [ps [expr {$time + $edge}]] [expr {$next ? 0 : $vdd}]
+            set value $next
+        }
+        lappend lines "Vn$bit n${bit}_src 0 pwl($points)" "Xn${bit}_buf n${bit}_src div_n$bit vdd vss gate_inv"
+    }
+    return $lines
+}
+
+
 proc write_deck {path frequency stop {start_path ""}} {
     global corner vdd cells edge ratios end_periods
     # Round times to 10 fs, because ngspice can stall on breakpoints a rounding error apart
@@ -106,19 +125,7 @@ proc write_deck {path frequency stop {start_path ""}} {
     lappend deck "* Reset and ratio from the logic, inverted by its buffers"
     lappend deck "Vrst rst_src 0 pwl(0 {vdd} [ps $release] {vdd} [ps [expr {$release + $edge}]] 0)"
     lappend deck "Xrst_buf rst_src rstb vdd vss gate_inv"
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set value [expr {([lindex $ratios 0] >> $bit) & 1}]
-        set points [list 0 [expr {$value ? 0 : $vdd}]]
-        foreach change $changes {
-            lassign $change time ratio
-            set next [expr {($ratio >> $bit) & 1}]
-            if {$next == $value} continue
-            lappend points [ps $time] [expr {$value ? 0 : $vdd}] [ps [expr {$time + $edge}]] [expr {$next ? 0 : $vdd}]
-            set value $next
-        }
-        lappend deck "Vn$bit n${bit}_src 0 pwl($points)"
-        lappend deck "Xn${bit}_buf n${bit}_src div_n$bit vdd vss gate_inv"
-    }
+    lappend deck {*}[ratio_sources [lindex $ratios 0] $changes $vdd $edge]
 
     lappend deck "* Divider, loaded by the TDC input (2 fF) and its wire (1 fF)"
     lappend deck "Xdut ck div_n3 div_n2 div_n1 div_n0 rstb div vdd_dut vss divider"
@@ -268,19 +275,7 @@ proc write_change_deck {path frequency first second stop} {
     # Hold N = 6 at time zero, as the shared stopped state has it, and load
     # the first ratio while the reset keeps the latches open
     set loads [concat [list [list [expr {$release - 200e-12}] $first]] $writes]
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set value [expr {(6 >> $bit) & 1}]
-        set points [list 0 [expr {$value ? 0 : $vdd}]]
-        foreach load $loads {
-            lassign $load time ratio
-            set next [expr {($ratio >> $bit) & 1}]
-            if {$next == $value} continue
-            lappend points [ps $time] [expr {$value ? 0 : $vdd}] [ps [expr {$time + $edge}]] [expr {$next ? 0 : $vdd}]
-            set value $next
-        }
-        lappend deck "Vn$bit n${bit}_src 0 pwl($points)"
-        lappend deck "Xn${bit}_buf n${bit}_src div_n$bit vdd vss gate_inv"
-    }
+    lappend deck {*}[ratio_sources 6 $loads $vdd $edge]
     lappend deck "Xdut ck div_n3 div_n2 div_n1 div_n0 rstb div vdd_dut vss divider"
     lappend deck "Cload div vss {3f*cap_factor}"
     lappend deck ".include start.ic"
