@@ -49,7 +49,7 @@ set mismatch_cells [expr {$argc > 1 ? [lrange $argv 1 end] : "all"}]
 set vdd [spice::vdd $corner]
 set dir [spice::run_dir [expr {$nominal_only ? "duty_nominal" : $mismatch_cells eq "all" ? "duty" : "duty_[join $mismatch_cells _]"}] $corner]
 
-set cells {vref_bias idac dco_core ddlc dco sync_flop icg clkbuf outgate
+set cells {vref_bias idac dco_core dco_stop ddlc dco sync_flop icg clkbuf outgate
     divider tspc_flop gate_inv gate_inv_x4 gate_nor2 gate_oai21 gate_mux2 gate_latch gate_decode}
 set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32}
 set targets {3.0e9 1.5e9}
@@ -200,7 +200,7 @@ proc deck {seed band fine control {loads 1}} {
 
     lappend lines "" "* Bias and oscillator"
     lappend lines "Xbias BIAS_EN vref vbp vdd 0 vref_bias"
-    lappend lines "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck vdd 0 dco"
+    lappend lines "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck run vdd 0 dco"
     if {$loads} {
         lappend lines "" "* Divider and output gate into the specified 50 fF"
         lappend lines "Xdivider ck DIV_N3 DIV_N2 DIV_N1 DIV_N0 DIV_RSTB div vdd 0 divider"

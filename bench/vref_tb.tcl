@@ -22,7 +22,7 @@ proc write_deck {deck title enable stop wave} {
     set handle [open $deck w]
     puts $handle "* $title
 [spice::header $corner]
-[spice::netlist_include {vref_bias dco idac dco_core ddlc}]
+[spice::netlist_include {vref_bias dco idac dco_core dco_stop sync_flop ddlc}]
 
 * Supplies, one for the bias and one for its loads
 Vbias vbias 0 {vdd}
@@ -36,7 +36,7 @@ Cenable bias_en 0 {10f*cap_factor}
 Xbias bias_en vref vbp vbias 0 vref_bias
 
 * The DCO as the load on VREF and VBP, held off at band 16, fine 512
-Xdco vload 0 0 0 0 vload 0 0 0 0 0 0 0 0 0 0 vbp vref ck vload 0 dco
+Xdco vload 0 0 0 0 vload 0 0 0 0 0 0 0 0 0 0 vbp vref ck run vload 0 dco
 
 * One DAC unit with its drain near the charging node
 Nunit unit vbp vload vload pmos_lvt l=20n nfin=1 nf=1

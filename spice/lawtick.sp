@@ -18,9 +18,9 @@ Xtdc DIV CKREF
 Xbias BIAS_EN VREF VBP VDD VSS vref_bias
 Xdco BAND4 BAND3 BAND2 BAND1 BAND0
 + FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
-+ DCO_EN VBP VREF CK VDD VSS dco
++ DCO_EN VBP VREF CK RUN VDD VSS dco
 
 * Feedback divider and output
 Xdivider CK DIV_N3 DIV_N2 DIV_N1 DIV_N0 DIV_RSTB DIV VDD VSS divider
-Xoutgate CK GATE_EN DCO_EN CKOUT VDD VSS outgate
+Xoutgate CK GATE_EN RUN CKOUT VDD VSS outgate
 .ends

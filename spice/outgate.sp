@@ -1,12 +1,14 @@
 * Lawtick output gate
 
-.subckt outgate CK GATE_EN DCO_EN CKOUT VDD VSS
+.subckt outgate CK GATE_EN RUN CKOUT VDD VSS
 
-* Hold the synchroniser for 4 CK cycles after DCO_EN rises
-Xhold1 VDD CK DCO_EN hold1 VDD VSS sync_flop
-Xhold2 hold1 CK DCO_EN hold2 VDD VSS sync_flop
-Xhold3 hold2 CK DCO_EN hold3 VDD VSS sync_flop
-Xhold4 hold3 CK DCO_EN ready VDD VSS sync_flop
+* Hold the synchroniser for 4 CK cycles after RUN rises
+* RUN falls only once the DCO has parked CK low, so the enable never clears
+* inside a high pulse
+Xhold1 VDD CK RUN hold1 VDD VSS sync_flop
+Xhold2 hold1 CK RUN hold2 VDD VSS sync_flop
+Xhold3 hold2 CK RUN hold3 VDD VSS sync_flop
+Xhold4 hold3 CK RUN ready VDD VSS sync_flop
 
 * Synchronise GATE_EN
 Xsync1 GATE_EN CK ready enable1 VDD VSS sync_flop

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval dco {
-    variable cells {idac dco_core ddlc vref_bias dco}
+    variable cells {idac dco_core dco_stop sync_flop ddlc vref_bias dco}
     variable enable_at 50e-12
     variable periods 4
     variable fine_top 1023
@@ -81,7 +81,7 @@ proc dco::deck {corner band fine stop {enable_at ""}} {
 
     lappend lines "" "* Bias and oscillator"
     lappend lines "Xbias BIAS_EN vref vbp vdd 0 vref_bias"
-    lappend lines "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck vdd 0 dco"
+    lappend lines "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck run vdd 0 dco"
 
     # Stand in for the divider and output gate inputs
     lappend lines "" "* Clock load"

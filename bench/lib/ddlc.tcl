@@ -227,13 +227,15 @@ proc ddlc::power {dir corner band fine} {
     set run [file join $dir power_b${band}_f$fine]
     file mkdir $run
     set deck [dco::deck $corner $band $fine $stop]
-    set instance "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck vdd 0 dco"
+    set instance "Xdco BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 DCO_EN vbp vref ck run vdd 0 dco"
     if {[string first $instance $deck] < 0} { error "ddlc: the DCO deck has no dco instance to split" }
     set split [join [list \
         "Xidac BAND4 BAND3 BAND2 BAND1 BAND0 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 vbp iout vdd 0 idac" \
-        "Xcore iout s r DCO_EN ck v1 v2 vdd 0 dco_core" \
+        "Xstop DCO_EN ck stopq ckn arm run vdd 0 dco_stop" \
+        "Xstopflop vdd ckn arm stopq vdd 0 sync_flop" \
+        "Xcore iout s r run ck v1 v2 vdd 0 dco_core" \
         "Vddc vddc 0 {vdd}" \
-        "Xddlc v1 v2 vref s r DCO_EN vbp vddc 0 ddlc"] \n]
+        "Xddlc v1 v2 vref s r run vbp vddc 0 ddlc"] \n]
     set deck [string map [list $instance $split] $deck]
     regsub -line {^wrdata .*$} $deck "wrdata ddlc.txt v(ck) i(vddc)" deck
     regsub -line {^save .*$} $deck "save all" deck
