@@ -344,6 +344,7 @@ proc dco_noise::main {corner} {
     puts [format "dco_noise_over_formula = %.3f" [expr {$measured / $formula}]]
     puts "dco_noise_reading = $reading"
     puts [format "dco_noise_over_reading = %.3f" $ratio]
+    puts [op::report dco_noise]
     puts [format "dco_noise_cpu_s = %.0f" [expr {[model::child_cpu] - $began}]]
 }
 

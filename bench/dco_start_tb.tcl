@@ -71,4 +71,5 @@ puts "start_band = [lindex [dict get $codes $latest] 0]"
 puts [format "f_low_ghz = %.4f" [expr {[dict get $by_name low frequency] / 1e9}]]
 puts [format "f_high_ghz = %.4f" [expr {[dict get $by_name high frequency] / 1e9}]]
 puts [format "ck_disabled_max_mv = %.1f" [expr {$idle * 1e3}]]
+puts [op::report dco_start]
 puts [format "cpu_s = %.0f" [spice::child_cpu]]

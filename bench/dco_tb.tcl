@@ -103,6 +103,7 @@ puts [format "c_timing_ff = %.2f" [expr {[measure::mean $capacitance] * 1e15}]]
 puts [format "ck_disabled_max_mv = %.1f" [expr {$idle * 1e3}]]
 puts [format "tail_vsd_mv = %.1f" [expr {$tail_vsd * 1e3}]]
 puts [format "tail_gds_ratio = %.3f" $tail_ratio]
+puts [op::report dco]
 puts [format "cpu_s = %.0f" [spice::child_cpu]]
 if {[llength $found]} {
     puts [format "band_3ghz = %d" $band]

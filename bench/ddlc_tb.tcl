@@ -71,3 +71,4 @@ foreach {target name} {3.0e9 3ghz 1.5e9 1p5ghz} {
     puts [format "duty_%s_pct = %.2f" $name $duty]
     puts [format "power_%s_mw = %.3f" $name [expr {$power * 1e3}]]
 }
+puts [op::report ddlc]

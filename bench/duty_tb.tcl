@@ -28,8 +28,10 @@ proc run_unguessed {run name script} {
     set saved $::nodeset
     set status [catch {
         set ::nodeset [op::rough_nodeset [file join $run rough] [uplevel 1 $script]]
+        set dco::seeded 1
         uplevel 1 [list dco::run_deck $run $name $script]
     } result]
+    set dco::seeded 0
     set ::nodeset $saved
     if {!$status} { return $result }
 
@@ -544,6 +546,7 @@ set cpu [spice::child_cpu]
 puts [format "duty_tb: frequency within %+.1f to %+.1f %% of the target" \
     [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors]]
 puts "duty_tb: $fallbacks of [llength $seeds] seeds took their codes from trial runs"
+puts [op::report duty_tb]
 puts [format "duty_tb: %d runs took %.0f s, %.0f s of CPU" [llength $runs] \
     [expr {([clock milliseconds] - $began) / 1000.0}] $cpu]
 

@@ -44,6 +44,7 @@ progress "$mode at $corner, runs in $run_dir"
 # Hand the model bench over to its own procedure
 if {$mode eq "model"} {
     if {[catch {model::bench $corner $run_dir progress} message]} { fail $message }
+    puts [op::report lawtick]
     exit 0
 }
 
@@ -69,6 +70,7 @@ if {$mode eq "worstdac"} {
     dict for {name value} $figures {
         puts [expr {[string is integer -strict $value] ? "$name = $value" : [format "%s = %.4f" $name $value]}]
     }
+    puts [op::report lawtick]
     puts [format "bench_cpu_s = %.0f" [expr {[model::child_cpu] - $began}]]
     exit 0
 }
@@ -481,4 +483,5 @@ puts [format "logic_power_mw = %.4f" $logic_mw]
 puts [format "power_mw = %.4f" [expr {$transistor_power * 1e3 + $logic_mw}]]
 puts [format "transistor_cpu_s = %.0f" $transistor_seconds]
 puts [format "transistor_points = %d" $transistor_points]
+puts [op::report lawtick]
 puts [format "bench_cpu_s = %.0f" [expr {[model::child_cpu] - $began}]]

@@ -52,6 +52,18 @@ test circuit-cut "the circuit ends before the analysis options" -body {
     op::circuit "* title\nVdd vdd 0 0.7\n.nodeset v(a)=0\n.options method=trap @SETTINGS@\n.tran 1p 1n\n.end"
 } -result "* title\nVdd vdd 0 0.7\n.nodeset v(a)=0"
 
+# Count of fallback starts
+test report-counts "each kind of start is counted apart" -body {
+    set op::starts {first 0 setting 0 rough 0}
+    foreach kind {first first first setting rough rough} { op::count_start $kind }
+    op::report bench
+} -result {bench: 3 of 6 decks needed a fallback start (1 a later solver setting, 2 the solution with shunts)}
+
+test report-none "no deck run" -body {
+    set op::starts {first 0 setting 0 rough 0}
+    op::report bench
+} -result {bench: 0 of 0 decks needed a fallback start (0 a later solver setting, 0 the solution with shunts)}
+
 # Missing or garbled input fails
 test table-missing "no table" -body {
     op::table [file join $scratch absent.txt]
@@ -72,6 +84,10 @@ test table-rows "a second row of values" -body {
     close $handle
     op::table $path
 } -returnCodes error -match glob -result {*not one row*}
+
+test count-unknown "a kind of start that is not counted" -body {
+    op::count_start guess
+} -returnCodes error -match glob -result {*unknown kind of start 'guess'*}
 
 test circuit-no-options "a deck without its options line" -body {
     op::circuit "* title\nVdd vdd 0 0.7\n.end"

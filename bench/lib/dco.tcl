@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] op.tcl]
 
 namespace eval dco {
     variable cells {idac dco_core dco_stop sync_flop ddlc vref_bias dco}
@@ -12,6 +13,7 @@ namespace eval dco {
     variable binary_bits 6
     # Operating-point settings, tried in turn (see doc/notes/dco-operating-point.md)
     variable settings {{rshunt=1e10 gminsteps=0} {rshunt=1e10} {rshunt=1e9 gminsteps=0} {rshunt=1e9}}
+    variable seeded 0
 }
 
 # Run a deck written by a script, with each operating-point setting in turn
@@ -20,13 +22,17 @@ namespace eval dco {
 # transient operating point in place of @OPTRAN@.
 proc dco::run_deck {dir name script} {
     variable settings
+    variable seeded
     set failures {}
     foreach setting $settings {
         set deck [file join $dir $name]
         set handle [open $deck w]
         puts $handle [string map [list @SETTINGS@ $setting @OPTRAN@ [optran_off $setting]] [uplevel 1 $script]]
         close $handle
-        if {![catch {spice::run $dir $deck} log]} { return $log }
+        if {![catch {spice::run $dir $deck} log]} {
+            op::count_start [expr {$seeded ? "rough" : [llength $failures] ? "setting" : "first"}]
+            return $log
+        }
         lappend failures "$setting: $log"
     }
     error "dco: $name failed with every setting: [join $failures {; }]"

@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] op.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -332,19 +333,50 @@ proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
     file mkdir $dir
     foreach path $copies { file copy -force $path $dir }
     set failures {}
-    foreach setting {{klu rshunt=1e9 gminsteps=0} {rshunt=1e9 gminsteps=0} {klu rshunt=1e8 gminsteps=0}
-        {rshunt=1e8 gminsteps=0} {klu rshunt=1e9} {rshunt=1e9}} {
-        set handle [open [file join $dir $name] w]
-        puts $handle [string map [list @OPTIONS@ $setting] $text]
-        close $handle
-        set started [clock milliseconds]
-        if {![catch {spice::run $dir $name "" $osdi} log]} {
-            return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}] $setting]
+    set settings {{klu rshunt=1e9 gminsteps=0} {rshunt=1e9 gminsteps=0} {klu rshunt=1e8 gminsteps=0}
+        {rshunt=1e8 gminsteps=0} {klu rshunt=1e9} {rshunt=1e9}}
+    set index 0
+    foreach setting $settings {
+        set result [try_setting $dir $name $text $osdi $setting failures]
+        if {$result ne ""} {
+            op::count_start [expr {$index ? "setting" : "first"}]
+            return $result
         }
-        lappend failures "$setting: $log"
-        if {![regexp {operating point|op failed|gmin|source stepping|singular} $log]} break
+        if {![regexp {operating point|op failed|gmin|source stepping|singular} [lindex $failures end]]} break
+        incr index
+    }
+
+    # Start again from the circuit solved with shunts
+    # Only an operating point that no setting finds gets here, so the retry
+    # takes the first two settings alone.
+    if {$index == [llength $settings]} {
+        puts "loop: $name in $dir found no operating point, so it starts from the solution with shunts"
+        set nodeset [op::rough_nodeset $dir $text $osdi all]
+        set options ".options method=trap"
+        set seeded [string map [list $options [join [list {*}$nodeset $options] \n]] $text]
+        foreach setting [lrange $settings 0 1] {
+            set result [try_setting $dir $name $seeded $osdi "$setting" failures]
+            if {$result ne ""} {
+                op::count_start rough
+                return $result
+            }
+        }
     }
     error "loop: $name failed: [join $failures {; }]"
+}
+
+# Run a deck with one setting, and return {dir log seconds setting} or nothing
+proc loop::try_setting {dir name text osdi setting failures_name} {
+    upvar 1 $failures_name failures
+    set handle [open [file join $dir $name] w]
+    puts $handle [string map [list @OPTIONS@ $setting] $text]
+    close $handle
+    set started [clock milliseconds]
+    if {![catch {spice::run $dir $name "" $osdi} log]} {
+        return [list $dir $log [expr {([clock milliseconds] - $started) / 1000.0}] $setting]
+    }
+    lappend failures "$setting: $log"
+    return ""
 }
 
 # Rising edges of the transistor waveforms

@@ -6,6 +6,23 @@ namespace eval op {
     # Shunts of the rough solution that seeds a deck which finds no operating
     # point on its own, tried in turn (doc/notes/crossing-cold-operating-point.md)
     variable rough_shunts {1e8 1e7}
+    variable starts
+    if {![info exists starts]} { set starts {first 0 setting 0 rough 0} }
+}
+
+# Count a deck's start: its first setting, a later one, or the rough solution
+proc op::count_start {kind} {
+    variable starts
+    if {![dict exists $starts $kind]} { error "op: unknown kind of start '$kind'" }
+    dict incr starts $kind
+}
+
+# Line that says how many decks needed a fallback start
+proc op::report {prefix} {
+    variable starts
+    set total [expr {[dict get $starts first] + [dict get $starts setting] + [dict get $starts rough]}]
+    return [format "%s: %d of %d decks needed a fallback start (%d a later solver setting, %d the solution with shunts)" \
+        $prefix [expr {$total - [dict get $starts first]}] $total [dict get $starts setting] [dict get $starts rough]]
 }
 
 # Node voltages of an operating point table from wrdata, as a dict
@@ -56,17 +73,26 @@ proc op::circuit {text} {
 # only as the start of the deck's own operating point. 10 MOhm is tried where
 # 100 MOhm fails, as at tt, -40 C and 0.665 V with every source off. The
 # table is left in dir as rough_op.txt.
-proc op::rough_nodeset {dir text} {
+#
+# stepping is source for source stepping alone, or all for gmin stepping and
+# then source stepping. The whole transistor loop at ff needs all: there
+# source stepping alone fails with 100 MOhm and 10 MOhm shunts, and gmin
+# stepping finds the 10 MOhm solution (doc/notes/loop-ff-operating-point.md).
+proc op::rough_nodeset {dir text {osdi {}} {stepping source}} {
     variable rough_shunts
     file mkdir $dir
     set deck [file join $dir rough_op.sp]
     set failures {}
     foreach shunt $rough_shunts {
+        switch -- $stepping {
+            source { set analysis [list ".options method=trap rshunt=$shunt gminsteps=0" .control "optran 1 0 1 0 1n 0"] }
+            all { set analysis [list ".options method=trap rshunt=$shunt" .control] }
+            default { error "op: unknown stepping '$stepping'" }
+        }
         set handle [open $deck w]
-        puts $handle [join [list [circuit $text] ".options method=trap rshunt=$shunt gminsteps=0" \
-            .control "optran 1 0 1 0 1n 0" op "set wr_vecnames" "wrdata rough_op.txt all" "echo analysis_done" .endc .end] \n]
+        puts $handle [join [list [circuit $text] {*}$analysis op "set wr_vecnames" "wrdata rough_op.txt all" "echo analysis_done" .endc .end] \n]
         close $handle
-        if {![catch {spice::run $dir $deck} message]} {
+        if {![catch {spice::run $dir $deck "" $osdi} message]} {
             return [nodeset_lines [table [file join $dir rough_op.txt]]]
         }
         lappend failures "rshunt=$shunt: $message"
@@ -87,6 +113,10 @@ proc op::rough_fallback {prefix} {
         set nodeset [op::rough_nodeset [file join $dir rough] [uplevel 1 $script]]
         set options ".options method=trap"
         set wrapped "[list string map [list $options [join [list {*}$nodeset $options] \n]]] \[$script\]"
-        return [uplevel 1 [list dco::run_deck_settings $dir $name $wrapped]]
+        set ::dco::seeded 1
+        set status [catch {uplevel 1 [list dco::run_deck_settings $dir $name $wrapped]} log]
+        set ::dco::seeded 0
+        if {$status} { error $log }
+        return $log
     }]
 }
