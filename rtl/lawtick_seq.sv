@@ -108,6 +108,10 @@ module lawtick_seq (
     logic [4:0] stop_band_q;
     logic [9:0] stop_fine_q;
     logic [3:0] div_n_q;
+    logic [3:0] div_n_d;
+    logic div_run_q;
+    logic div_restart_q;
+    logic div_held_q;
     logic [1:0] cause_d;
     logic [7:0] loss_count_d;
     logic closed_d;
@@ -216,6 +220,13 @@ module lawtick_seq (
                             timer_d = 13'(StopCycles - 1);
                             after_stop_d = Failed;
                             cause_d = CauseBand;
+                        end else if (ratio_q != SearchRatio) begin
+                            // Hold the search codes for one cycle while DIV_N moves
+                            state_d = Stop;
+                            timer_d = '0;
+                            after_stop_d = Acquire;
+                            kept_band_d = search_band;
+                            preset_fine_d = fine_target;
                         end else begin
                             state_d = Acquire;
                             kept_band_d = search_band;
@@ -307,12 +318,30 @@ module lawtick_seq (
                         end else if (after_stop_q == Bias) begin
                             timer_d = preset_mode_q ? '0 : 13'(BiasCycles - 1);
                             cause_d = '0;
+                        end else if (after_stop_q == Acquire) begin
+                            timer_d = 13'(AcquireLimit);
+                            estimated_d = 1'b0;
+                            started_d = 1'b0;
+                            centred_d = '0;
                         end
                     end
                 end
 
                 default: ;
             endcase
+        end
+
+        // Ratio for the divider
+        // A change on the way out of Stop is taken in the last Stop cycle, so
+        // that DIV_N moves before the codes do.
+        div_n_d = div_n_q;
+        if (state_d == Stop && timer_d == '0
+                && (after_stop_d == Search || after_stop_d == Hold || after_stop_d == Acquire)) begin
+            div_n_d = after_stop_d == Search ? SearchRatio : ratio_d;
+        end else if (state_d == Search) begin
+            div_n_d = SearchRatio;
+        end else if (state_d != Stop) begin
+            div_n_d = ratio_d;
         end
 
         closed_d = state_d == Hold || state_d == Acquire || state_d == Measure
@@ -347,7 +376,8 @@ module lawtick_seq (
             measure_start <= 1'b0;
             bias_en <= 1'b0;
             dco_en <= 1'b0;
-            div_rstb <= 1'b0;
+            div_run_q <= 1'b0;
+            div_restart_q <= 1'b0;
             gate_en <= 1'b0;
             div_n_q <= 4'd12;
         end else begin
@@ -375,24 +405,30 @@ module lawtick_seq (
             measure_start <= state_d == Measure && state_q != Measure;
             bias_en <= state_d != Off;
             dco_en <= state_d != Off && state_d != Bias && state_d != Failed;
-            div_rstb <= dco_en && state_d != Off && state_d != Bias && state_d != Failed;
+            div_run_q <= dco_en && state_d != Off && state_d != Bias && state_d != Failed;
+            div_restart_q <= div_n_d != div_n_q && div_run_q
+                          && dco_en && state_d != Off && state_d != Bias && state_d != Failed;
             gate_en <= state_d == Locked || (state_d == Manual && manual_gate);
-            if (state_d == Search) begin
-                div_n_q <= SearchRatio;
-            end else if (state_d != Stop) begin
-                div_n_q <= ratio_d;
-            end
+            div_n_q <= div_n_d;
         end
     end
 
-    // Keep DIV_N away from DIV's rising edge, which lock puts on CKREF's
+    // Move DIV_N on CKREF's falling edge, away from DIV's rising edge in lock
+    // A running divider is held in reset for the reference cycle that starts
+    // there, so it never loads a ratio at an arbitrary phase and never counts
+    // new codes with the old ratio.
     always_ff @(negedge ckref or negedge rst_n) begin
         if (!rst_n) begin
             div_n <= 4'd12;
+            div_held_q <= 1'b0;
         end else begin
-            div_n <= div_n_q;  // DIV_N changes on CKREF's falling edge, 2 ns after the deciding rising edge
+            div_n <= div_n_q;
+            div_held_q <= div_restart_q;
         end
     end
+
+    // Flops on opposite edges, so DIV_RSTB can't glitch
+    assign div_rstb = div_run_q && !div_held_q;
 
     assign state = state_q;
     assign cal_failed = state_q == Failed;

@@ -107,7 +107,7 @@ module lawtick_ctrl_tb;
             if (bias_en && !dco_en && dut.state == StateBias) begin
                 bias_only++;
             end
-            if (last_state == StateSearch && dut.state == StateAcquire) begin
+            if (last_state != StateAcquire && dut.state == StateAcquire) begin
                 kept_band = band;
                 preload = dut.preset_fine;
             end
@@ -162,6 +162,67 @@ module lawtick_ctrl_tb;
             ratio_changes++;
             if (ckref !== 1'b0 || $realtime - last_fall > 10.0) begin
                 ratio_changes_off_edge++;
+            end
+        end
+    end
+
+    // Time each move of DIV_N on a running divider against the codes and DIV_RSTB
+    // A move must come with DIV_RSTB falling, half a cycle before the codes
+    // leave the stop state, and DIV_RSTB must rise one reference cycle later.
+    localparam realtime RefPeriod = 4000.0;
+    realtime stop_exit_at = -1.0e9;
+    realtime moved_at = -1.0e9;
+    logic [3:0] div_n_settled = 4'd12;
+    int last_state_any = 0;
+    int moved_from = 0;
+    int moved_to = 0;
+    int moved_mode = 0;
+    bit move_open = 1'b0;
+    int ratio_moves = 0;
+    int moves_unheld = 0;
+    int moves_after_codes = 0;
+    int moves_wrong_pulse = 0;
+    int moves_ahead [3][2];
+
+    always @(div_n) begin
+        #1;
+        if (rst_n && dut.seq.div_run_q && div_n != div_n_settled) begin
+            ratio_moves++;
+            if (div_rstb) begin
+                moves_unheld++;
+            end
+            if ($realtime - stop_exit_at < RefPeriod) begin
+                moves_after_codes++;
+            end
+            moved_at = $realtime - 1.0;
+            moved_from = div_n_settled;
+            moved_to = div_n;
+            moved_mode = dut.seq.manual_mode_q ? 2 : dut.seq.preset_mode_q ? 1 : 0;
+            move_open = 1'b1;
+        end
+        div_n_settled = div_n;
+    end
+
+    // Count the moves that the codes leaving the stop state follow
+    always @(posedge ckref) begin
+        #1;
+        if (rst_n && last_state_any == StateStop && (dut.state == StateSearch || dut.state == StateHold
+                || dut.state == StateAcquire)) begin
+            stop_exit_at = $realtime - 1.0;
+            if (move_open && $realtime - moved_at < RefPeriod && !div_rstb
+                    && (moved_from == 12 && moved_to == 6 || moved_from == 6 && moved_to == 12)) begin
+                moves_ahead[moved_mode][moved_to == 12]++;
+            end
+        end
+        last_state_any = dut.state;
+    end
+
+    // Time the reset pulse of each move
+    always @(posedge div_rstb) begin
+        if (rst_n && move_open) begin
+            move_open = 1'b0;
+            if ($realtime - moved_at != RefPeriod) begin
+                moves_wrong_pulse++;
             end
         end
     end
@@ -1179,6 +1240,20 @@ module lawtick_ctrl_tb;
         check_reset_outputs("reset while locked");
         preset_start(6, reached);
         check_mode(ModePreset, 6, reached, "preset start after the reset");
+        end_case();
+
+        begin_case("DIV_N ahead of the codes, with the divider held in reset across both");
+        check(moves_unheld == 0 && moves_wrong_pulse == 0,
+              $sformatf("%0d of %0d moves of DIV_N on a running divider with DIV_RSTB high, %0d without a one-cycle reset pulse",
+                        moves_unheld, ratio_moves, moves_wrong_pulse));
+        check(moves_after_codes == 0,
+              $sformatf("%0d of %0d moves of DIV_N after the codes left the stop state", moves_after_codes, ratio_moves));
+        check(moves_ahead[0][0] > 0 && moves_ahead[0][1] > 0,
+              $sformatf("automatic mode: DIV_N ahead of the codes %0d times from 12 to 6 and %0d from 6 to 12",
+                        moves_ahead[0][0], moves_ahead[0][1]));
+        check(moves_ahead[1][0] > 0 && moves_ahead[1][1] > 0,
+              $sformatf("preset mode: DIV_N ahead of the codes %0d times from 12 to 6 and %0d from 6 to 12",
+                        moves_ahead[1][0], moves_ahead[1][1]));
         end_case();
 
         begin_case("DIV_N changes on the falling edge of CKREF only");

@@ -144,20 +144,72 @@ module lawtick_plant (
         #(Period / 2.0) ckref = 1'b0;
     end
 
+    // Run DIV from now until a time at the current frequency
+    // DIV rises when the count of DCO cycles reaches N and falls at N / 2, and
+    // N is loaded at each rising edge of DIV. While DIV_RSTB is low DIV stays
+    // low, and after it rises DIV rises ReleaseCycles DCO cycles later, as the
+    // divider does 0.5 to 1.5 CK periods after its release.
+    localparam real ReleaseCycles = 1.0;
+    bit held = 1'b1;
+    realtime phase_time = 0.0;
+
+    task automatic advance(input real end_time);
+        real now;
+        real target;
+        real wait_time;
+        if (!div_rstb || frequency <= 0.0) begin
+            held = 1'b1;
+            cycles = 0.0;
+            div = 1'b0;
+            divide_by = div_n;
+            #(end_time - $realtime);
+            phase_time = $realtime;
+            return;
+        end
+        now = $realtime;
+        if (held) begin
+            held = 1'b0;
+            div = 1'b0;
+            divide_by = div_n;
+            cycles = divide_by - ReleaseCycles;
+        end else begin
+            cycles = cycles + (now - phase_time) * 1e-12 * frequency;
+        end
+        while (1) begin
+            target = div ? divide_by / 2.0 : divide_by;
+            wait_time = (target - cycles) / frequency * 1e12;
+            wait_time = wait_time < 0.0 ? 0.0 : wait_time;
+            if (now + wait_time >= end_time) begin
+                cycles = cycles + (end_time - now) * 1e-12 * frequency;
+                #(end_time - $realtime);
+                break;
+            end
+            // An edge inside the first picosecond keeps its excess phase
+            #(wait_time);
+            now = now + wait_time;
+            if (div) begin
+                cycles = cycles > target ? cycles : target;
+                div = 1'b0;
+            end else begin
+                cycles = cycles > target ? cycles - target : 0.0;
+                div = 1'b1;
+                divide_by = div_n;
+            end
+        end
+        phase_time = $realtime;
+    endtask
+
     // Advance the oscillator phase through each reference cycle
     // At each rising edge the TDC samples the phase, and its bits change on
     // the falling edge. The codes are read 1 ps after the edge and apply
-    // from the edge. DIV rises when the count of DCO cycles reaches N and falls
-    // at N / 2, and N is loaded at each rising edge of DIV.
+    // from the edge. DIV_RSTB is read 1 ps after each edge of CKREF.
     initial begin
-        real now;
-        real stop;
-        real target;
-        real wait_time;
         int value;
         real first_edge;
+        real stop;
         @(posedge ckref);
         first_edge = $realtime;
+        phase_time = first_edge;
         forever begin
             // Sample the TDC
             edges++;
@@ -174,38 +226,12 @@ module lawtick_plant (
             // Read the codes
             // Times are kept from the first edge, so rounding never accumulates.
             #(first_edge + edges * Period - Period + 1.0 - $realtime);
-            now = $realtime;
             stop = first_edge + edges * Period;
             frequency = (dco_en && enabled) ? actual(band, fine) : 0.0;
-            if (!div_rstb || frequency <= 0.0) begin
-                cycles = 0.0;
-                div = 1'b0;
-                divide_by = div_n;
-                #(stop - $realtime);
-            end else begin
-                cycles = cycles + 1e-12 * frequency;
-                while (1) begin
-                    target = div ? divide_by / 2.0 : divide_by;
-                    wait_time = (target - cycles) / frequency * 1e12;
-                    wait_time = wait_time < 0.0 ? 0.0 : wait_time;
-                    if (now + wait_time >= stop) begin
-                        cycles = cycles + (stop - now) * 1e-12 * frequency;
-                        #(stop - $realtime);
-                        break;
-                    end
-                    // An edge inside the first picosecond keeps its excess phase
-                    #(wait_time);
-                    now = now + wait_time;
-                    if (div) begin
-                        cycles = cycles > target ? cycles : target;
-                        div = 1'b0;
-                    end else begin
-                        cycles = cycles > target ? cycles - target : 0.0;
-                        div = 1'b1;
-                        divide_by = div_n;
-                    end
-                end
-            end
+
+            // Run to the falling edge, then on to the next rising edge
+            advance(stop - Period / 2.0 + 1.0);
+            advance(stop);
         end
     end
 
