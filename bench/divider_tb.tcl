@@ -149,6 +149,7 @@ proc write_deck {path frequency stop {start_path ""}} {
     lappend deck ".tran 1p [ps $finish] 0 3p uic"
     lappend deck ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
     lappend deck "wrdata wave.txt v(ck) v(div) v(rstb)"
+    lappend deck "wrdata source.txt v(ck_src) v(ck)"
     lappend deck "meas tran supply_current avg i(Vdut) from=[ps $from] to=[ps $to]"
     lappend deck "let supply_power = -supply_current * $vdd"
     lappend deck "print supply_power"
@@ -234,6 +235,14 @@ foreach {name frequency stop} [list fast $fast_hz 1e-9 slow 3.0e9 1e-9] {
             puts "high_cycles_n$ratio = [format %.2f [measure::mean $values]]"
         }
     } else {
+        # Measure the delay of the stand-in DCO buffer for the stepped run
+        if {[catch {measure::read_wrdata [file join $run source.txt] {source ck}} data]} { fail $data }
+        set time [dict get $data time]
+        set source_rises [measure::crossings $time [dict get $data source] [expr {$vdd / 2.0}] rise]
+        set ck_rises [measure::crossings $time [dict get $data ck] [expr {$vdd / 2.0}] rise]
+        if {[llength $ck_rises] < 2} { fail "no CK edges in $run" }
+        if {[catch {measure::edge_delay $source_rises [lindex $ck_rises 1]} buffer_delay]} { fail $buffer_delay }
+        puts [format "divider_tb: CK buffer delay %.1f ps" [expr {$buffer_delay * 1e12}]]
         set values [spice::values $log]
         if {![dict exists $values supply_power]} { fail "supply power was not measured" }
         puts "power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
@@ -338,5 +347,160 @@ puts "change_errors = $change_errors"
 puts [format "change_hold_ps = %.1f" [expr {[tcl::mathfunc::min {*}$hold_real] * 1e12}]]
 puts [format "change_setup_ps = %.1f" [expr {[tcl::mathfunc::min {*}$setup_real] * 1e12}]]
 puts [format "early_hold_ps = %.1f" [expr {[tcl::mathfunc::min {*}$hold_early] * 1e12}]]
+
+# CK stepped at the codes' edge
+# A ratio change out of lock holds the divider in reset for one reference
+# cycle from CKREF's falling edge, where DIV_N moves, and the codes move on
+# the rising edge in the middle of it. The run starts locked at N = 6 and
+# 1.5 GHz and alternates 6 to 12 with 1.5 to 3.0 GHz and the way back, one
+# phase of the CK step against the codes' edge a change. Each change starts
+# one whole period after the last release, with DIV on the reference edge as
+# in lock, so every change sees the state that a change from lock sees.
+set step_phases {}
+for {set index -15} {$index <= 15} {incr index} { lappend step_phases [expr {$index * 10e-12}] }
+set step_ends {{6 1.5e9} {12 3.0e9}}
+
+proc step_schedule {start} {
+    global reference step_phases step_ends edge buffer_delay delay
+    set to_div [expr {$edge / 2 + $buffer_delay + $delay}]
+    lassign [lindex $step_ends 0] ratio frequency
+    set period [expr {round(1e14 / $frequency) * 1e-14}]
+    set ck_steps {}
+    set edges [ratio_timing::stepped_edges $start $period {} [expr {$start + 3 * $reference}]]
+
+    # Release, then one whole period at N = 6
+    # DIV first rises on the second CK rising edge, the one after the clock's first.
+    set rise [ratio_timing::next_edge $edges $start 1]
+    set expected [list [list [expr {$rise + $to_div}] $ratio]]
+    set locked [expr {$rise + $ratio * $period + $to_div}]
+    set changes {}
+    set resets {}
+    set steps {}
+    foreach phase $step_phases {
+        foreach direction {up down} {
+            lassign [lindex $step_ends [expr {$direction eq "up"}]] new_ratio new_frequency
+            set new_period [expr {round(1e14 / $new_frequency) * 1e-14}]
+            set write [expr {$locked + $reference / 2}]
+            set codes [expr {$locked + $reference}]
+            set release [expr {$locked + 3 * $reference / 2}]
+            lappend ck_steps [list [expr {$codes + $phase - $buffer_delay - $edge / 2}] $new_period]
+            set edges [ratio_timing::stepped_edges $start $period $ck_steps [expr {$release + 3 * $reference}]]
+
+            # DIV rises on the first CK rising edge after the first falling edge
+            set fall [ratio_timing::next_edge $edges $release 0]
+            set rise [ratio_timing::next_edge $edges $fall 1]
+            lappend expected [list $locked 0] [list [expr {$rise + $to_div}] $new_ratio]
+            for {set count 0} {$count < $new_ratio} {incr count} {
+                set rise [ratio_timing::next_edge $edges $rise 1]
+            }
+            lappend changes [list $write $new_ratio]
+            lappend resets [list $write $release]
+            lappend steps [list $direction $phase $locked $codes]
+            set locked [expr {$rise + $to_div}]
+        }
+    }
+    lappend expected [list $locked 0]
+    return [list $edges $changes $resets $steps $expected [expr {$locked + 200e-12}]]
+}
+
+# Write the stepped deck
+proc pwl_lines {name plus minus points} {
+    set lines [list "$name $plus $minus pwl("]
+    foreach {time value} $points {
+        lappend lines "+ [ps $time] $value"
+    }
+    lappend lines "+ )"
+    return $lines
+}
+
+proc write_step_deck {path stop} {
+    global corner vdd cells edge
+    set start [expr {$stop + 100e-12}]
+    set release [expr {$start - 300e-12}]
+    lassign [step_schedule $start] edges changes resets steps expected finish
+
+    set deck {}
+    lappend deck "* Divider with CK stepped between 1.5 and 3.0 GHz across ratio changes, $corner"
+    lappend deck [spice::header $corner]
+    lappend deck [spice::netlist_include $cells]
+    lappend deck "Vbench vdd 0 {vdd}" "Vdut vdd_dut 0 {vdd}" "Vss vss 0 0"
+
+    # Clock edges of the stand-in DCO buffer, each a 15 ps ramp
+    set points [list 0 0]
+    foreach pair $edges {
+        lassign $pair time rising
+        if {$time > $finish} break
+        lappend points $time [expr {$rising ? 0 : $vdd}] [expr {$time + $edge}] [expr {$rising ? $vdd : 0}]
+    }
+    lappend deck {*}[pwl_lines Vck ck_src 0 $points]
+    lappend deck "Xck_buf1 ck_src ck_mid vdd vss gate_inv" "Xck_buf2 ck_mid ck vdd vss gate_inv_x4"
+
+    # Release once, then hold the divider for one reference cycle at each change
+    set points [list 0 $vdd $release $vdd [expr {$release + $edge}] 0]
+    foreach pair $resets {
+        lassign $pair from to
+        lappend points $from 0 [expr {$from + $edge}] $vdd $to $vdd [expr {$to + $edge}] 0
+    }
+    lappend deck {*}[pwl_lines Vrst rst_src 0 $points]
+    lappend deck "Xrst_buf rst_src rstb vdd vss gate_inv"
+    lappend deck {*}[ratio_sources 6 $changes $vdd $edge]
+    lappend deck "Xdut ck div_n3 div_n2 div_n1 div_n0 rstb div vdd_dut vss divider"
+    lappend deck "Cload div vss {3f*cap_factor}"
+    lappend deck ".include start.ic"
+    lappend deck ".tran 1p [ps $finish] 0 3p uic"
+    lappend deck ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
+    lappend deck "wrdata wave.txt v(ck) v(div) v(rstb)"
+    lappend deck "echo analysis_done" ".endc" ".end"
+    set handle [open $path w]
+    puts $handle [join $deck \n]
+    close $handle
+    return [list $steps $expected]
+}
+
+# Run the stepped deck with the 3.0 GHz run only, which gives its CK buffer delay
+# The wire-load margin sweep runs the fast clock alone.
+if {"slow" in $clocks} {
+    set run [file join $dir stepped]
+    file mkdir $run
+    puts "divider_tb: $corner, CK stepped between 1.5 and 3.0 GHz at the codes' edge, [llength $step_phases] phases each way"
+    lassign [write_step_deck [file join $run divider.sp] 1e-9] steps expected
+    set cpu_before [spice::child_cpu]
+    file copy -force $start_ic [file join $run start.ic]
+    if {[catch {spice::run $run divider.sp} log]} { fail $log }
+    set step_cpu [expr {[spice::child_cpu] - $cpu_before}]
+
+    # Match every DIV rising edge and count each period after a release
+    if {[catch {measure::read_wrdata [file join $run wave.txt] {ck div rstb}} data]} { fail $data }
+    if {[catch {measure::samples_after $data 0.5e-9} data]} { fail $data }
+    set time [dict get $data time]
+    set half [expr {$vdd / 2.0}]
+    set ck [measure::crossings $time [dict get $data ck] $half rise]
+    set div_rise [measure::crossings $time [dict get $data div] $half rise]
+    if {[catch {
+        lassign [ratio_timing::match_rises $expected $div_rise 100e-12] matches step_errors
+        incr step_errors [ratio_timing::count_errors $ck $expected $matches $div_rise]
+    } result]} { fail "stepped run: $result" }
+
+    # Report the phase of each step against the measured DIV edge
+    set phases [dict create up {} down {}]
+    foreach step $steps {
+        lassign $step direction phase locked codes
+        set index [lsearch -exact -real -index 0 $expected $locked]
+        set measured [lindex $matches $index]
+        if {$measured eq ""} continue
+        dict lappend phases $direction [expr {$phase + $locked - $measured}]
+    }
+    foreach direction {up down} {
+        set values [dict get $phases $direction]
+        if {[llength $values] == 0} { fail "stepped run: no step $direction was matched" }
+        puts [format "divider_tb: CK stepped %s at %.1f to %.1f ps from the codes' edge, %d steps" \
+            [expr {$direction eq "up" ? "from 1.5 to 3.0 GHz" : "from 3.0 to 1.5 GHz"}] \
+            [expr {[tcl::mathfunc::min {*}$values] * 1e12}] [expr {[tcl::mathfunc::max {*}$values] * 1e12}] [llength $values]]
+    }
+    puts "divider_tb: $step_errors wrong or missing periods across [llength $steps] stepped changes"
+    puts [format "divider_tb: the stepped run took %.0f s of CPU" $step_cpu]
+    puts "step_errors = $step_errors"
+    incr total_errors $step_errors
+}
 puts "count_errors = $total_errors"
 puts [format "cpu_s = %.0f" [spice::child_cpu]]
