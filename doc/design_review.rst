@@ -395,3 +395,28 @@ Findings
        duty at -40 and 125 C and 0.665 V on ss and ff, and
        fine_dac_dnl_temp at -40 and 125 C. make crossings runs the passives'
        spread against the process, which signoff can't set (doc/crossings.md).
+   * - 32
+     - A preset ratio change from 6 to 12 switched the band and fine codes
+       to 3.0 GHz on the rising edge that leaves the stop state, and DIV_N
+       followed on the falling edge 2 ns later. With the DCO at 3.0 GHz and
+       the divider still at 6, DIV's next rising edge came about 2 ns after
+       the codes, where the ratio latches close, while two DIV_N bits
+       changed at once. A mixed capture runs 3 DIV pulses every 12 CK, and
+       DIV_RSTB stayed high, so the change could end in calibration failure
+       with cause 3. Any DIV_N change out of lock meets the latches at an
+       arbitrary phase. The divider bench's 6 to 12 case held CK at 1.5 GHz.
+     - major
+     - Every DIV_N change on a running divider holds DIV_RSTB low for one
+       reference cycle from the falling edge of CKREF on which DIV_N moves.
+       A ratio change out of the stop state moves DIV_N in the last stop
+       cycle, and the codes move on the rising edge inside the reset, also
+       on the way from band search to acquisition at a ratio other than 12
+       (notes/logic-div-n-ahead.md).
+     - The divider bench (divider_count) steps CK between 1.5 and 3.0 GHz
+       at the codes' edge across 31 changes each way, the step's phase at
+       −150 to +150 ps in 10 ps steps, at tt, ss and ff: 0 wrong periods
+       (step_errors). The logic bench checks that every DIV_N change on a
+       running divider comes with a one-cycle reset and ahead of the codes,
+       12 to 6 and 6 to 12 in automatic and preset mode. On copies of the
+       logic with DIV_N after the codes, or without the reset, it failed 3
+       checks each.

@@ -27,13 +27,13 @@ The control logic (lawtick_ctrl, in rtl/lawtick_ctrl.sv) starts the PLL, closes 
 | bus_rdata | out | 32 | register at bus_addr, combinational |
 | bias_en | out | 1 | BIAS_EN |
 | dco_en | out | 1 | DCO_EN |
-| div_rstb | out | 1 | DIV_RSTB, rises one cycle after DCO_EN and falls with it |
+| div_rstb | out | 1 | DIV_RSTB, rises one cycle after DCO_EN and falls with it, and is low for one reference cycle at each DIV_N change while the divider runs |
 | gate_en | out | 1 | GATE_EN, output clock gate |
 | div_n | out | 4 | DIV_N, divide ratio 6 to 12, changing on the falling edge of CKREF |
 | band | out | 5 | BAND[4:0] |
 | fine | out | 10 | FINE[9:0], mid-code 512 |
 
-Every output except bus_rdata, band and fine comes straight from a flop. BAND and FINE are multiplexers of flops (for FINE the filter's output register, its preset, or the band search's code), so they change only at the rising edge. DIV_N alone comes from a flop clocked by the falling edge (see Timing).
+Every output except bus_rdata, band and fine comes straight from a flop. BAND and FINE are multiplexers of flops (for FINE the filter's output register, its preset, or the band search's code), so they change only at the rising edge. DIV_N alone comes from a flop clocked by the falling edge (see Timing). DIV_RSTB is the AND of a flop on the rising edge and a flop on the falling edge, which never change together, so it can't glitch.
 
 ## Registers
 
@@ -96,7 +96,7 @@ Write CTRL with enable set and the ratio, for example 0x0000_10C1 for N = 12. Th
 1. Bias wait. BIAS_EN rises, DCO_EN and DIV_RSTB stay low for 250 reference cycles (1 us), so CK rests low.
 2. Band search. DCO_EN rises, DIV_N is 12 whatever the ratio, and FINE is 512. Five binary steps count DIV over 64 cycles each and keep a band bit when the band is not above the target. The two bands that bracket the target are then counted over 256 cycles each. If the lower one is above the target, or the upper one below it, the pair moves by one band and counts again. The band whose count is nearer the target is kept, the lower one on a tie.
 3. Two-point count. The kept band is counted at fine codes 320 and 704 over 256 cycles each. Their difference gives Kdco, and a line through these two counts and the band's count at 512 gives the fine code for the target. A code outside 8 to 1015 stops calibration with cause 1.
-4. Acquire. DIV_N takes the ratio, the filter's integrator is preloaded with that code, and the loop closes with gains from the estimate of G from Kdco and the nominal tau in LOOP. The step ends after 32 cycles in a row with codes 7 to 9, or fails with cause 3 after 4095 cycles.
+4. Acquire. DIV_N takes the ratio, the filter's integrator is preloaded with that code, and the loop closes with gains from the estimate of G from Kdco and the nominal tau in LOOP. The step ends after 32 cycles in a row with codes 7 to 9, or fails with cause 3 after 4095 cycles. For a ratio other than 12 the sequencer passes one stop cycle first, in which the search codes stay and DIV_N changes (see Timing).
 5. Measure G in open loop, with loss of lock masked (see below).
 6. Kp and Ki are scaled by the measured G. Lock is declared after 64 cycles in a row with codes 6 to 10 in which DIV also gave one edge a cycle (see Lock detection), and GATE_EN rises on the same edge. Without lock within 8191 cycles calibration fails with cause 3.
 
@@ -104,7 +104,7 @@ A count is the number of DIV edges in M reference cycles, so f = count × 12 × 
 
 The estimate of step 4 is G = D × 125 / (256 × N × tau), with D the count difference over 384 codes and tau in ps. It is clamped to 0.02 to 0.8 before use.
 
-In the logic bench (tb/logic_bench.tcl, behavioural plant of tests/cases/logic_tt.txt, logic_ss.txt and logic_ff.txt, model figures) a cold start at tt and N = 12 locks in 12.5 us, with G read 1.9 % low. Over the cold starts of the bench it takes 11.3 to 14.2 us. The bias wait, band search and two-point count take 6.7 us of that, because four of the counts are 256 cycles long, and the measurement of G most of the rest.
+In the logic bench (`tclsh tb/logic_bench.tcl` on commit 805af24, behavioural plant of tests/cases/logic_tt.txt, logic_ss.txt and logic_ff.txt, model figures) a cold start at tt and N = 12 locks in 12.3 us, with G read 1.7 % high. Over the cold starts of the bench it takes 11.4 to 14.8 us. The bias wait, band search and two-point count take 6.7 us of that, because four of the counts are 256 cycles long, and the measurement of G most of the rest.
 
 ## Measurement of G
 
@@ -124,7 +124,7 @@ G is the number of TDC steps that the divided clock's edge moves in one referenc
 
 A boundary's code is read two edges after the sequencer changes the offset, because the filter takes the offset on the next edge and that edge's sample is read one edge later. The dither matters because the loop leaves the phase at nearly the same place inside a code after each re-centring, and the TDC's odd codes are narrower than its even ones, so sweeps that all started there would repeat one quantisation error. The resizing matters because the estimate uses the nominal tau, which is 1.4 times too small at ss and 1.3 times too large at ff.
 
-Over 24 lock points across a band at tt, ss and ff, at N = 6 and 12, the bench reads G within 3.2 %, and within 1.4 % with the nominal tau at half or twice the true one (model, tb/logic_bench.tcl). The measurement takes 700 to 1300 cycles (2.9 to 5.2 us).
+Over 24 lock points across a band at tt, ss and ff, at N = 6 and 12, the bench reads G within 3.8 %, and within 0.6 % with the nominal tau at half or twice the true one (model, the same run). The measurement takes 700 to 1300 cycles (2.9 to 5.2 us).
 
 ## Filter gains
 
@@ -138,9 +138,9 @@ The filter uses kp = round(kp_g × 8192 / G) in units of 1/256 and ki = round(ki
 
 ## Relock, loss of lock, restart and disable
 
-A write of a new ratio to CTRL while enabled closes the gate and repeats steps 2 to 6 without the bias wait. DCO_EN and BIAS_EN stay high, and GATE_EN reopens at lock. In preset mode a new ratio repeats the hold from MANUAL's codes instead (see below), and in manual mode it only changes DIV_N.
+A write of a new ratio to CTRL while enabled closes the gate and repeats steps 2 to 6 without the bias wait. DCO_EN and BIAS_EN stay high, and GATE_EN reopens at lock. In preset mode a new ratio repeats the hold from MANUAL's codes instead (see below), and in manual mode it only changes DIV_N, with the divider held in reset for one reference cycle.
 
-Every exit from a running state passes the stop state. GATE_EN falls on the first edge, the codes and DIV_N are frozen for 3 cycles, and only then does DCO_EN fall (disable, restart, failure) or do the codes change (relock). GATE_EN is therefore low for at least two reference cycles before DCO_EN falls, so the last CK pulse is never cut at the output.
+Every exit from a running state passes the stop state. GATE_EN falls on the first edge, the codes are frozen for 3 cycles, and only then does DCO_EN fall (disable, restart, failure) or do the codes change (relock). On a relock that changes DIV_N, DIV_N moves in the last stop cycle, before the codes, with the divider held in reset. GATE_EN is therefore low for at least two reference cycles before DCO_EN falls, so the last CK pulse is never cut at the output.
 
 A restart runs the whole cold start, the bias wait included, but BIAS_EN stays high throughout. The sequencer goes from the stop state straight to the bias wait, because a one-cycle drop of BIAS_EN half clears the bias timer in vref_bias and moves the unit current by about 2 % for a microsecond. A write that changes the mode bits (manual, or preset with manual clear) while enabled acts as a restart in the new mode. The mode is otherwise read only when the logic starts.
 
@@ -148,7 +148,7 @@ A restart runs the whole cold start, the bias wait included, but BIAS_EN stays h
 |---|---|---|
 | new ratio, automatic mode | stop, band search, steps 3 to 6 | lock at the new ratio, or calibration failure |
 | new ratio, preset mode | stop, hold on MANUAL's codes, locking | lock at the new ratio, or failure by time-out |
-| new ratio, manual mode | DIV_N changes on the next falling edge | manual |
+| new ratio, manual mode | DIV_N changes on the next falling edge, DIV_RSTB low for one cycle from it | manual |
 | restart, or a new mode | stop, bias wait (1 cycle in preset mode), then the mode's own start | as for a start in that mode |
 | enable cleared | stop, off | off |
 | new ratio or restart in calibration failure | bias wait, then the mode's own start | as for a start in that mode |
@@ -186,7 +186,7 @@ The first update waits until Kp and Ki are ready, so write GAIN at least 17 cycl
 20 0 0x000008C5
 ```
 
-To change the ratio in preset mode, write GAIN and MANUAL with the G and the codes of the new target, and then CTRL with the new ratio. The sequencer closes the gate, freezes the codes for 3 cycles, loads MANUAL's band and fine code on the edge that leaves the stop state, holds them for max(HOLD, 1) cycles and runs the loop until lock. DCO_EN, BIAS_EN and DIV_RSTB stay high, and DIV_N takes the new ratio on the falling edge after the load. MANUAL is read on that edge, not when CTRL is written, so it must hold the new codes by then. When MANUAL still holds the codes of the old ratio, the DCO runs at the old frequency, lock is never declared, and the sequencer fails by time-out. Write the new codes and a restart to leave the failure.
+To change the ratio in preset mode, write GAIN and MANUAL with the G and the codes of the new target, and then CTRL with the new ratio. The sequencer closes the gate, freezes the codes for 3 cycles, loads MANUAL's band and fine code on the edge that leaves the stop state, holds them for max(HOLD, 1) cycles and runs the loop until lock. DCO_EN and BIAS_EN stay high. DIV_N takes the new ratio on the falling edge before the load, and DIV_RSTB is low from that edge to the falling edge after the load. MANUAL is read on that edge, not when CTRL is written, so it must hold the new codes by then. When MANUAL still holds the codes of the old ratio, the DCO runs at the old frequency, lock is never declared, and the sequencer fails by time-out. Write the new codes and a restart to leave the failure.
 
 ## Loop filter
 
@@ -216,14 +216,17 @@ Both fields hold the gains down to G = 0.02 (kp 1793, ki 2456). Over G = 0.03 to
 
 The TDC samples on rising edge n and its retiming flops change on the falling edge. The filter computes from the retimed bits and registers only its output, so FINE changes on rising edge n + 1, exactly one reference cycle after the sample. Never register the TDC input, because a second cycle of delay raises the loop's peaking when G is misread, and the sweeps would read G 13 to 41 % low. The path from tdc to the filter's flops has half a reference period (2 ns) less the retiming flop's delay, so give tdc an input delay from the falling edge of CKREF (set_input_delay with -clock_fall).
 
-DIV_N is decided on a rising edge of CKREF, like every other output, and is passed through a flop clocked by the falling edge, so it changes on the falling edge that follows, half a reference period (2 ns) after the deciding edge, plus that flop's clock-to-output delay. In lock DIV's rising edge sits on CKREF's rising edge, where the divider's ratio latches close, so a DIV_N that changed on the rising edge would move within picoseconds of them. On the falling edge it moves half a period away from them whenever the ratio changes out of lock (into band search, or into the preset hold). In band search and acquisition DIV's phase is arbitrary, and the divider must take DIV_N at any instant. The path from the deciding flops to the DIV_N flop has half a period, which is ample at 250 MHz.
+DIV_N is decided on a rising edge of CKREF, like every other output, and is passed through a flop clocked by the falling edge, so it changes on the falling edge that follows, half a reference period (2 ns) after the deciding edge, plus that flop's clock-to-output delay. In lock DIV's rising edge sits on CKREF's rising edge, where the divider's ratio latches close, so a DIV_N that changed on the rising edge would move within picoseconds of them. The path from the deciding flops to the DIV_N flop has half a period, which is ample at 250 MHz.
+
+Whenever DIV_N changes while the divider runs, DIV_RSTB is held low for exactly one reference cycle, from the falling edge on which DIV_N moves to the next falling edge. When the change leaves the stop state (into band search, the preset hold, or acquisition at a ratio other than 12), DIV_N moves in the last stop cycle, and the codes move on the rising edge in the middle of the reset. The divider therefore never runs the new codes with the old ratio, or the old codes with the new one, and its ratio latches are open in reset, so they never take DIV_N at an arbitrary phase of DIV. Both matter out of lock. After a preset ratio change from N = 6 to 12 the DCO reaches 3.0 GHz while the divider still counts 6, and DIV's next rising edge comes 2 ns after the codes, where a DIV_N change on the falling edge would meet the latches closing. In band search and acquisition DIV's phase is arbitrary, so reordering DIV_N and the codes alone would not keep DIV_N away from the latches. The divider comes out of reset 0.5 to 1.5 CK periods after DIV_RSTB rises, so the loop relocks from a new phase, which costs a preset ratio change a few hundred cycles (see Verification).
 
 | Event, with the CTRL write taken on rising edge w | Edge |
 |---|---|
 | GATE_EN falls | rising edge w + 1 |
-| codes and DIV_N frozen (stop) | rising edges w + 1 to w + 3 |
+| codes frozen (stop) | rising edges w + 1 to w + 3 |
+| DIV_N changes (12 for band search, the new ratio in preset mode) and DIV_RSTB falls | falling edge after rising edge w + 3 |
 | new codes (band search, or MANUAL in preset mode) | rising edge w + 4 |
-| DIV_N changes (12 for band search, the new ratio in preset mode) | falling edge after rising edge w + 4 |
+| DIV_RSTB rises | falling edge after rising edge w + 4 |
 
 The Gray counter runs at up to 550 MHz (band 31 at ff divided by 12). Only one of its bits changes at each DIV edge, so the synchronised value is always one of two neighbouring counts, and a count over a window has the same two-cycle latency at both ends.
 
@@ -270,32 +273,33 @@ tb/logic_bench.tcl compiles and runs every logic testbench in Icarus and prints 
 tclsh tb/logic_bench.tcl
 ```
 
-tb/lawtick_ctrl_tb.sv closes the loop around a behavioural plant (tb/lawtick_plant.sv). Its oscillator follows f = fi / (1 + Td fi) with fi = unit × (base + band + lsb × fine), its TDC samples the phase of DIV at each rising edge with tau, offset, range, saturation and odd codes narrower than even ones, and its divider raises DIV when the oscillator's phase reaches N cycles and lowers it at N/2. The corner files tests/cases/logic_tt.txt, logic_ss.txt and logic_ff.txt name the source of each figure. The bench prints a PASS or FAIL line for each check and a MISS line for each case with a failed check.
+tb/lawtick_ctrl_tb.sv closes the loop around a behavioural plant (tb/lawtick_plant.sv). Its oscillator follows f = fi / (1 + Td fi) with fi = unit × (base + band + lsb × fine), its TDC samples the phase of DIV at each rising edge with tau, offset, range, saturation and odd codes narrower than even ones, and its divider raises DIV when the oscillator's phase reaches N cycles and lowers it at N/2. DIV_RSTB is read 1 ps after each edge of CKREF. The plant's DIV stays low while it is low and rises one DCO cycle after it rises, the mean of the divider's 0.5 to 1.5 CK periods, so a release starts the loop from the phase that the divider gives it. The corner files tests/cases/logic_tt.txt, logic_ss.txt and logic_ff.txt name the source of each figure. The bench prints a PASS or FAIL line for each check and a MISS line for each case with a failed check.
 
-| Case | Result (model, tb/logic_bench.tcl) |
+| Case | Result (model, `tclsh tb/logic_bench.tcl` on commit 805af24) |
 |---|---|
 | register reset values, read-only fields, rejected ratio | pass |
-| cold start at tt, N = 12, each of the six steps as its own case | pass, 12.5 us, preload 3 codes off, G −1.9 % |
-| cold start at tt N = 6, ss N = 12, ff N = 12, ff N = 6 | pass, 11.3 to 14.2 us, G within 0.8 % |
+| cold start at tt, N = 12, each of the six steps as its own case | pass, 12.3 us, preload 4 codes off, G +1.7 % |
+| cold start at tt N = 6, ss N = 12, ff N = 12, ff N = 6 | pass, 12.2 to 14.5 us, G within 1.9 % |
 | band search at ss, target 0.3 and 0.5 band above a mid-code, and a tie | pass, nearer band kept (either on the tie) |
 | start 100 codes off mid-code (band 0, fine 412) at tt | pass, preload 4 codes off |
-| G of 0.036, 0.3 and 0.6 | pass, read 0.8, 2.4 and 0.0 % off |
-| G over 24 lock points across a band (tt, ss, ff; N = 6 and 12) | pass, worst 3.2 % |
-| G with the nominal tau in LOOP at half and twice the true tau | pass, −1.4 and 1.0 % |
+| G of 0.036, 0.3 and 0.6 | pass, read 1.2, 2.0 and 3.1 % off |
+| G over 24 lock points across a band (tt, ss, ff; N = 6 and 12) | pass, worst 3.8 % |
+| G with the nominal tau in LOOP at half and twice the true tau | pass, −0.6 and 0.0 % |
 | calibration failure: no band reaches the target, G above 0.8 | pass, causes 1 and 2 in STATUS, gate never opened |
-| ratio change 12 to 6 and back | pass, relock in 10.4 and 11.5 us, no bias wait, gate first |
+| ratio change 12 to 6 and back | pass, relock in 11.3 and 10.5 us, no bias wait, gate first |
 | restart and disable while locked | pass, GATE_EN low 3 cycles before DCO_EN, BIAS_EN high throughout the restart |
 | fine DAC step down of 6 codes next to the lock code | pass, no loss of lock in 2000 cycles |
 | loss of lock on a 3 % step and on a fine code at its rail, and recovery | pass |
 | manual mode, and disable from it with the gate open | pass |
 | preset start with hold 8, with G written late, loss in preset mode | pass |
 | one cycle from TDC code to FINE | pass |
-| preset ratio change 12 to 6 and 6 to 12, MANUAL written first | pass, lock at 1.5 and 3.0 GHz 98 and 381 cycles after the gate closed |
+| preset ratio change 12 to 6 and 6 to 12, MANUAL written first | pass, lock at 1.5 and 3.0 GHz 336 and 370 cycles after the gate closed |
 | preset ratio change 12 to 6 and 6 to 12 with MANUAL left at the old codes, and a preset start at N = 6 with the codes of 3.0 GHz | pass, never read as lock (DIV at 500 MHz with all of 1000 codes in 6 to 10, or at 125 MHz), failure with cause 3 about 8200 cycles after the write, then lock after new codes and a restart |
 | automatic, preset and manual modes, each changed to each of the others while running (N from 6 to 12) | pass, each ends in lock at the new ratio or in manual at MANUAL's codes, BIAS_EN never low, gate first |
 | ratio change, restart and disable in manual and preset modes | pass, DCO_EN low for one cycle on a preset restart |
 | mode and ratio changes during band search, the preset hold, the measurement of G and the bias wait | pass |
 | reset asserted at 8 points of the reference cycle, in each of states 1 to 6 and 9, then starts | pass, outputs and STATUS at their reset values, then lock |
+| DIV_N against the codes and DIV_RSTB over the whole bench | pass, each of 29 changes on a running divider with DIV_RSTB low for exactly one reference cycle from it and none after the codes left the stop state; ahead of the codes 17 times from 12 to 6 and once from 6 to 12 in automatic mode, twice each way in preset mode |
 | DIV_N against CKREF over the whole bench | pass, all 78 changes on the falling edge |
 
 The smoke run tb/lawtick_ctrl_cosim_smoke.tcl runs the wrapper in ngspice through d_cosim (tb/lawtick_ctrl_cosim_smoke.sp, in build/work/logic_cosim) with tests/cases/logic_preset_script.txt, and checks FINE, BAND, DIV_N, the rise of DCO_EN at 93 ns (cycle 21) and the trace (hold on cycles 21 to 28, locking from 29). It then runs the malformed script, which must stop ngspice. It takes about 2 s and exits with status 1 on any failure.
