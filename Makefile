@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise gate-stop
 .SECONDARY:
 
 all: netlists
@@ -52,6 +52,7 @@ test-unit:
 	tclsh tests/ratio_timing_test.tcl
 	tclsh tests/tdc_codes_test.tcl
 	tclsh tests/loop_test.tcl
+	tclsh tests/gate_stop_test.tcl
 
 # Loop filter testbench and d_cosim smoke run
 build/logic/lawtick_filter_tb.vvp: rtl/lawtick_filter.sv tb/lawtick_filter_tb.sv
@@ -110,6 +111,14 @@ phase-noise:
 # Lock transient plot from the last loop run at CORNER
 plot:
 	scripts/plot_lock.sh build/work/loop/$(CORNER) doc/lock_transient.png
+
+# DCO stopped through the output gate in 1 ps steps from S rising to CK
+# rising, one corner after another
+GATE_STOP_CORNERS ?= tt ss ff
+gate-stop: netlists
+	for corner in $(GATE_STOP_CORNERS); do \
+	  tclsh scripts/run_log.tcl build/work/gate_stop/$$corner/gate_stop.log tclsh bench/gate_stop_tb.tcl $$corner || exit 1; \
+	done
 
 # Each block's shortest bench once at every crossing of the specification's ranges
 # BENCHES and CROSSINGS choose fewer runs, and the page lists every bench

@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib gate_stop.tcl]
 
 set corner [expr {$argc > 0 ? [lindex $argv 0] : [spice::corner_name tt]}]
 set vdd [spice::vdd $corner]
@@ -24,7 +25,7 @@ proc ps {time} {
 
 # Plan GATE_EN in CK periods after the clock starts
 # GATE_EN is already high when the clock starts, so the first pulses test the
-# hold after DCO_EN. Then each burst opens and closes the gate at a new phase.
+# hold after RUN. Then each burst opens and closes the gate at a new phase.
 # The coarse phases cover a whole period and the fine ones straddle the
 # sampling edge of the first flop, which a coarse run placed near 0.97 of a
 # period after the clock source's edge. Open for 5 cycles and closed for 4,
@@ -57,7 +58,8 @@ set finish_cycles [expr {$power_to + 6}]
 
 # Write the deck
 # The pulse source behind two inverters stands in for the DCO output buffer,
-# and single inverters stand in for the logic's output buffers.
+# and single inverters stand in for the logic's GATE_EN buffer and the DCO's
+# RUN driver.
 set start 1e-9
 set deck {}
 lappend deck "* Output gate at 3.0 GHz, $corner"
@@ -69,10 +71,10 @@ lappend deck "* Clock from the DCO output buffer, low until the oscillator start
 lappend deck "Vck ck_src 0 pulse(0 {vdd} [ps $start] [ps $edge] [ps $edge] [ps [expr {$period / 2 - $edge}]] [ps $period])"
 lappend deck "Xck_buf1 ck_src ck_mid vdd vss gate_inv" "Xck_buf2 ck_mid ck vdd vss gate_inv_x4"
 
-lappend deck "* Enables from the logic, inverted by its buffers"
-set dco_rise [expr {$start - 300e-12}]
-lappend deck "Vdco dco_src 0 pwl(0 {vdd} [ps $dco_rise] {vdd} [ps [expr {$dco_rise + $edge}]] 0)"
-lappend deck "Xdco_buf dco_src dco_en vdd vss gate_inv"
+lappend deck "* GATE_EN from the logic and RUN from the DCO, inverted by their buffers"
+set run_rise [expr {$start - 300e-12}]
+lappend deck "Vrun run_src 0 pwl(0 {vdd} [ps $run_rise] {vdd} [ps [expr {$run_rise + $edge}]] 0)"
+lappend deck "Xrun_buf run_src run vdd vss gate_inv"
 set points [list 0 0]
 set level 0
 foreach event $events {
@@ -85,7 +87,7 @@ lappend deck "Vgate gate_src 0 pwl($points)"
 lappend deck "Xgate_buf gate_src gate_en vdd vss gate_inv"
 
 lappend deck "* Gate, loaded with the specified 50 fF, which stands for the customer's clock net"
-lappend deck "Xdut ck gate_en dco_en ckout vdd_dut vss outgate"
+lappend deck "Xdut ck gate_en run ckout vdd_dut vss outgate"
 lappend deck "Cload ckout vss 50f"
 
 # Find the stopped state at a loose tolerance, because the operating point
@@ -100,7 +102,7 @@ close $handle
 lappend deck ".include start.ic"
 lappend deck ".tran 1p [ps [expr {$start + $finish_cycles * $period}]] 0 2p uic"
 lappend deck ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
-lappend deck "wrdata wave.txt v(ck) v(ckout) v(gate_en) v(dco_en)"
+lappend deck "wrdata wave.txt v(ck) v(ckout) v(gate_en) v(run)"
 set from [expr {$start + $power_from * $period}]
 set to [expr {$start + $power_to * $period}]
 lappend deck "meas tran supply_current avg i(Vdut) from=[ps $from] to=[ps $to]"
@@ -116,16 +118,16 @@ close $handle
 # The clock restarts at the start of each segment and stops at its end for at
 # least 1 us, at the level that its edge count leaves. The enables change at
 # times given in CK periods from the restart. The run starts from the same
-# stopped state as the sweep, with GATE_EN high and DCO_EN low.
-#   hold 1: CK high, gate enabled, DCO_EN high (the oscillator stalls high)
-#   hold 2: CK low, gate enabled, DCO_EN high (the oscillator stalls low)
-#   hold 3: CK low, gate disabled, DCO_EN low (a stop, and the bias wait of a restart)
-#   hold 4: CK high, gate disabled, DCO_EN high
+# stopped state as the sweep, with GATE_EN high and RUN low.
+#   hold 1: CK high, gate enabled, RUN high (the oscillator stalls high)
+#   hold 2: CK low, gate enabled, RUN high (the oscillator stalls low)
+#   hold 3: CK low, gate disabled, RUN low (a stop, and the bias wait of a restart)
+#   hold 4: CK high, gate disabled, RUN high
 set segments {
-    {low 25 {{dco -0.9 1}}}
+    {low 25 {{run -0.9 1}}}
     {high 13 {}}
-    {low 18 {{gate 3.4 0} {dco 9.2 0}}}
-    {low 37 {{dco -0.9 1} {gate 8.3 1} {gate 13.6 0}}}
+    {low 18 {{gate 3.4 0} {run 9.2 0}}}
+    {low 37 {{run -0.9 1} {gate 8.3 1} {gate 13.6 0}}}
     {high 33 {{gate 8.4 1}}}
 }
 set hold_levels {high low low high}
@@ -138,7 +140,7 @@ set tail_cycles 18
 
 # Place every clock edge and enable change
 set ck_edges {}
-set enable_events {dco {} gate {}}
+set enable_events {run {} gate {}}
 set holds {}
 set busy {}
 set index 0
@@ -209,11 +211,11 @@ lappend stops [spice::netlist_include $cells]
 lappend stops "Vbench vdd 0 {vdd}" "Vdut vdd_dut 0 {vdd}" "Vss vss 0 0"
 lappend stops "Vck ck_src 0 [pwl $ck_edges 0 0]"
 lappend stops "Xck_buf1 ck_src ck_mid vdd vss gate_inv" "Xck_buf2 ck_mid ck vdd vss gate_inv_x4"
-lappend stops "Vdco dco_src 0 [pwl [dict get $enable_events dco] 0 1]"
-lappend stops "Xdco_buf dco_src dco_en vdd vss gate_inv"
+lappend stops "Vrun run_src 0 [pwl [dict get $enable_events run] 0 1]"
+lappend stops "Xrun_buf run_src run vdd vss gate_inv"
 lappend stops "Vgate gate_src 0 [pwl [dict get $enable_events gate] 1 1]"
 lappend stops "Xgate_buf gate_src gate_en vdd vss gate_inv"
-lappend stops "Xdut ck gate_en dco_en ckout vdd_dut vss outgate"
+lappend stops "Xdut ck gate_en run ckout vdd_dut vss outgate"
 lappend stops "Cload ckout vss 50f"
 set index 0
 foreach window $busy {
@@ -229,7 +231,7 @@ foreach window $busy {
 lappend stops ".include start.ic"
 lappend stops ".tran 1p [ps $stop_end] 0 [ps $coarse_step] uic"
 lappend stops ".control" "run" "rusage tranpoints traniter" "set wr_singlescale" "set wr_vecnames"
-lappend stops "wrdata stops.txt v(ck) v(ckout) v(gate_en) v(dco_en)"
+lappend stops "wrdata stops.txt v(ck) v(ckout) v(gate_en) v(run)"
 lappend stops "echo analysis_done" ".endc" ".end"
 
 set handle [open [file join $dir stops.sp] w]
@@ -261,7 +263,7 @@ set stop_cpu [expr {[spice::child_cpu] - $cpu_started}]
 puts "gate_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
 
 # Skip the first 0.5 ns, where the nodes settle from their initial conditions
-if {[catch {measure::read_wrdata [file join $dir wave.txt] {ck ckout gate_en dco_en}} data]} { fail $data }
+if {[catch {measure::read_wrdata [file join $dir wave.txt] {ck ckout gate_en run}} data]} { fail $data }
 if {[catch {measure::samples_after $data 0.5e-9} data]} { fail $data }
 set time [dict get $data time]
 if {[llength $time] < 100} { fail "no waveform" }
@@ -272,9 +274,9 @@ set out_rise [measure::crossings $time [dict get $data ckout] $half rise]
 set out_fall [measure::crossings $time [dict get $data ckout] $half fall]
 set enable_rise [measure::crossings $time [dict get $data gate_en] $half rise]
 set enable_fall [measure::crossings $time [dict get $data gate_en] $half fall]
-set dco [measure::crossings $time [dict get $data dco_en] $half rise]
+set run_rise [measure::crossings $time [dict get $data run] $half rise]
 if {[llength $ck] == 0} { fail "CK never rose" }
-if {[llength $dco] != 1} { fail "DCO_EN did not rise once" }
+if {[llength $run_rise] != 1} { fail "RUN did not rise once" }
 if {[llength $out_rise] == 0} { fail "CKOUT never rose" }
 
 # Open windows in CK edge indices
@@ -282,8 +284,8 @@ if {[llength $out_rise] == 0} { fail "CKOUT never rose" }
 # after it falls, because either of two edges may sample an asynchronous
 # enable. Pulses are required from the fourth edge after the rise to the
 # second after the fall. At start the hold releases on the fourth edge after
-# DCO_EN, so the first pulse is due on exactly the seventh.
-set dco_edge [measure::edge_index $ck [lindex $dco 0]]
+# RUN, so the first pulse is due on exactly the seventh.
+set run_edge [measure::edge_index $ck [lindex $run_rise 0]]
 set windows {}
 set required {}
 set rises [linsert $enable_rise 0 [lindex $time 0]]
@@ -292,7 +294,7 @@ foreach rise $rises fall $enable_fall {
     set first [expr {[measure::edge_index $ck $rise] + 3}]
     set last [expr {[measure::edge_index $ck $fall] + 3}]
     if {$rise == [lindex $time 0]} {
-        set first [expr {$dco_edge + 7}]
+        set first [expr {$run_edge + 7}]
         lappend required [list $first [expr {$last - 1}]]
     } else {
         lappend required [list [expr {$first + 1}] [expr {$last - 1}]]
@@ -312,8 +314,8 @@ if {[catch {
     set shortest [expr {min($period, [measure::shortest_pulse $out_rise $out_fall])}]
 } message]} { fail $message }
 
-# Count CK edges after DCO_EN up to the first pulse
-set start_cycles [expr {[measure::edge_index $ck [lindex $out_rise 0]] - $dco_edge}]
+# Count CK edges after RUN up to the first pulse
+set start_cycles [expr {[measure::edge_index $ck [lindex $out_rise 0]] - $run_edge}]
 
 # Average the 10 to 90 % edge times over the power window
 set low [expr {0.1 * $vdd}]
@@ -327,7 +329,7 @@ set values [spice::values $log]
 if {![dict exists $values supply_power]} { fail "supply power was not measured" }
 
 # Read the stop run
-if {[catch {measure::read_wrdata [file join $dir stops.txt] {ck ckout gate_en dco_en}} data]} { fail $data }
+if {[catch {measure::read_wrdata [file join $dir stops.txt] {ck ckout gate_en run}} data]} { fail $data }
 if {[catch {measure::samples_after $data 0.5e-9} data]} { fail $data }
 set time [dict get $data time]
 if {[llength $time] < 100} { fail "no waveform of the stop run" }
@@ -336,16 +338,16 @@ set stop_rise [measure::crossings $time [dict get $data ckout] $half rise]
 set stop_fall [measure::crossings $time [dict get $data ckout] $half fall]
 set stop_enable_rise [measure::crossings $time [dict get $data gate_en] $half rise]
 set stop_enable_fall [measure::crossings $time [dict get $data gate_en] $half fall]
-set stop_dco [measure::crossings $time [dict get $data dco_en] $half rise]
+set stop_run [measure::crossings $time [dict get $data run] $half rise]
 set planned [llength [lsearch -all -index 1 $ck_edges 1]]
 if {[llength $stop_ck] != $planned} { fail "the stop run has [llength $stop_ck] CK rising edges, not $planned" }
-if {[llength $stop_dco] != 2} { fail "DCO_EN did not rise twice in the stop run" }
+if {[llength $stop_run] != 2} { fail "RUN did not rise twice in the stop run" }
 if {[llength $stop_rise] == 0} { fail "CKOUT never rose in the stop run" }
 
 # Open windows of the stop run, as in the sweep
 # GATE_EN is high from the start, so the first window opens on the seventh
-# edge after DCO_EN rises. GATE_EN later rises well after the second rise of
-# DCO_EN, so the hold has ended by then.
+# edge after RUN rises. GATE_EN later rises well after the second rise of
+# RUN, so the hold has ended by then.
 set stop_windows {}
 set stop_required {}
 set rises [linsert $stop_enable_rise 0 [lindex $time 0]]
@@ -354,11 +356,11 @@ lappend stop_enable_fall [lindex $time end]
 foreach rise $rises fall $stop_enable_fall {
     set last [expr {[measure::edge_index $stop_ck $fall] + 3}]
     if {$rise == [lindex $time 0]} {
-        set first [expr {[measure::edge_index $stop_ck [lindex $stop_dco 0]] + 7}]
+        set first [expr {[measure::edge_index $stop_ck [lindex $stop_run 0]] + 7}]
         lappend stop_required [list $first [expr {$last - 1}]]
     } else {
         set first [expr {[measure::edge_index $stop_ck $rise] + 3}]
-        if {$first < [measure::edge_index $stop_ck [lindex $stop_dco end]] + 7} { fail "GATE_EN rises too soon after DCO_EN" }
+        if {$first < [measure::edge_index $stop_ck [lindex $stop_run end]] + 7} { fail "GATE_EN rises too soon after RUN" }
         lappend stop_required [list [expr {$first + 1}] [expr {min($last - 1, [llength $stop_ck])}]]
     }
     lappend stop_windows [list $first $last]
@@ -378,11 +380,46 @@ if {[catch {
     }
 } message]} { fail $message }
 
-puts "runts = [expr {$runts + $stop_runts}]"
+# Stop the running DCO with the gate open
+# The window step of 5 ps keeps the case short; make gate-stop runs the same
+# window in 1 ps steps.
+lassign [gate_stop::code $corner] dco_band dco_fine
+puts "gate_tb: DCO at band $dco_band, fine $dco_fine, stopped with the gate open"
+set started [clock milliseconds]
+set cpu_started [spice::child_cpu]
+if {[catch {gate_stop::run [file join $dir dco_stop] $corner 5e-12 $step_library} dco_stop]} { fail $dco_stop }
+set dco_stop_cpu [expr {[spice::child_cpu] - $cpu_started}]
+puts "gate_tb: simulated in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+
+# Sum the stop phases
+set dco_stop_phases [dict get $dco_stop phases]
+if {[llength $dco_stop_phases] == 0} { fail "no phase of the DCO stop ran" }
+set dco_stop_runts 0
+set dco_stop_glitch 0.0
+set dco_stop_shortest ""
+set dco_stop_parked 0.0
+foreach phase $dco_stop_phases {
+    incr dco_stop_runts [dict get $phase runts]
+    set dco_stop_glitch [expr {max($dco_stop_glitch, [dict get $phase glitch])}]
+    set dco_stop_parked [expr {max($dco_stop_parked, [dict get $phase parked])}]
+    set shortest [dict get $phase shortest]
+    if {$shortest ne "" && ($dco_stop_shortest eq "" || $shortest < $dco_stop_shortest)} { set dco_stop_shortest $shortest }
+}
+if {$dco_stop_shortest eq ""} { fail "no CKOUT pulse ended after DCO_EN fell in any phase" }
+set dco_stop_window [gate_stop::window [dict get $dco_stop ck] [dict get $dco_stop s]]
+
+puts "runts = [expr {$runts + $stop_runts + $dco_stop_runts}]"
 puts "edges_before_enable = [expr {$early + $stop_early}]"
 puts "missing_pulses = [expr {$missing + $stop_missing}]"
 puts "shortest_pulse_pct = [format %.1f [expr {100 * min($shortest, $stop_shortest) / $period}]]"
 puts "stop_runts = $stop_runts"
+puts "dco_stop_runts = $dco_stop_runts"
+puts "dco_stop_glitch_mv = [format %.2f [expr {1e3 * $dco_stop_glitch}]]"
+puts "dco_stop_shortest_ps = [format %.1f [expr {1e12 * $dco_stop_shortest}]]"
+puts "dco_stop_whole_ps = [format %.1f [expr {1e12 * [dict get $dco_stop whole]}]]"
+puts "dco_stop_phases = [llength $dco_stop_phases]"
+puts "dco_stop_window_ps = [format %.1f [expr {1e12 * $dco_stop_window}]]"
+puts "dco_stop_parked_ps = [format %.1f [expr {1e12 * $dco_stop_parked}]]"
 puts "stop_edges_before_enable = $stop_early"
 puts "stop_missing_pulses = $stop_missing"
 puts "stop_hold_edges = $hold_edges"
@@ -393,3 +430,4 @@ puts "fall_ps = [format %.1f [expr {$fall_time * 1e12}]]"
 puts "power_uw = [format %.1f [expr {[dict get $values supply_power] * 1e6}]]"
 puts "sweep_cpu_s = [format %.0f $sweep_cpu]"
 puts "stop_cpu_s = [format %.0f $stop_cpu]"
+puts "dco_stop_cpu_s = [format %.0f $dco_stop_cpu]"
