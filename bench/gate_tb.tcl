@@ -402,8 +402,8 @@ foreach phase $dco_stop_phases {
     incr dco_stop_runts [dict get $phase runts]
     set dco_stop_glitch [expr {max($dco_stop_glitch, [dict get $phase glitch])}]
     set dco_stop_parked [expr {max($dco_stop_parked, [dict get $phase parked])}]
-    set shortest [dict get $phase shortest]
-    if {$shortest ne "" && ($dco_stop_shortest eq "" || $shortest < $dco_stop_shortest)} { set dco_stop_shortest $shortest }
+    set width [dict get $phase shortest]
+    if {$width ne "" && ($dco_stop_shortest eq "" || $width < $dco_stop_shortest)} { set dco_stop_shortest $width }
 }
 if {$dco_stop_shortest eq ""} { fail "no CKOUT pulse ended after DCO_EN fell in any phase" }
 set dco_stop_window [gate_stop::window [dict get $dco_stop ck] [dict get $dco_stop s]]
