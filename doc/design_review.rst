@@ -334,7 +334,11 @@ Findings
        setting, and the model's reset case read one CKOUT pulse of 133.0 ps
        at ff, under the 133.3 ps of 40 %. The latch, the gate case and the
        model case were taken out again (notes/dco-stop-latch.md).
-     - Not covered yet: gate_runts and model_runts hold no reset case.
+     - The gate bench's DCO stop: the transistor DCO stopped with the gate
+       open at 8 phases over a period and in 5 ps steps from S rising to CK
+       rising, at tt, ss and ff, read by gate_runts and gate_stop_glitch;
+       make gate-stop runs that window in 1 ps steps (doc/outgate.md).
+       tests/gate_stop_test.tcl. model_runts holds no reset case yet.
    * - 26
      - A restart dropped BIAS_EN for one reference cycle, which half cleared
        the bias timer, so the unit current was still 0.82 % high at the end

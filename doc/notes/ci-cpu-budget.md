@@ -51,4 +51,4 @@ The machine ran slower during the run of commit b9db915 than during that of comm
 
 ## Open
 
-The budget is missed after three recorded attempts, and the item stands in signoff/pending as ci_cpu_budget. The 2-core run landed within 120 min with 13 min in hand, so a bench added to CI must come with an equal cut. The levers that remain change what is checked and were not taken: fewer periods in the DCO decks (which moves frequencies by up to 3.4e-4 and the carry DNL by about 1 LSB, doc/dco.md), fewer seeds, or fewer cycles in the transistor run.
+The budget is missed after three recorded attempts, and the item stands in signoff/pending as ci_cpu_budget. The 2-core run landed within 120 min with 13 min in hand, so a bench added to CI must come with an equal cut. The gate bench's DCO stop, which covers the reset while locked, came without one and adds about 60 to 85 s of CPU a corner (doc/outgate.md, Run time). The levers that remain change what is checked and were not taken: fewer periods in the DCO decks (which moves frequencies by up to 3.4e-4 and the carry DNL by about 1 LSB, doc/dco.md), fewer seeds, or fewer cycles in the transistor run.
