@@ -5,17 +5,19 @@
 // The Icarus shim maps the first node of each vector on the A-line to the
 // most significant bit, so the deck lists nodes in concatenation order.
 module lawtick_div_cosim (
-    input  logic [7:0] din,
+    input  logic [8:0] din,
     output logic [1:0] dout
 );
 
     logic       ck;
+    logic       run;
     logic       dco_en;
     logic       div_rstb;
     logic       gate_en;
     logic [3:0] div_n;
 
-    assign {ck, dco_en, div_rstb, gate_en, div_n} = din;
+    // DCO_EN only goes to the edge record
+    assign {ck, run, dco_en, div_rstb, gate_en, div_n} = din;
 
     // Ratio as the divider's decoder maps it
     function automatic logic [3:0] ratio(input logic [3:0] code);
@@ -74,9 +76,9 @@ module lawtick_div_cosim (
     always_latch
         if (!div_rstb || terminal) active = ratio(div_n);
 
-    // Count 4 CK edges after DCO_EN rises before the gate may open
-    always @(posedge ck or negedge dco_en)
-        if (!dco_en) startup <= 4'd0;
+    // Count 4 CK edges after RUN rises before the gate may open
+    always @(posedge ck or negedge run)
+        if (!run) startup <= 4'd0;
         else startup <= {startup[2:0], 1'b1};
 
     // Pass GATE_EN through two flops into a latch open while CK is low
@@ -97,11 +99,12 @@ module lawtick_div_cosim (
         if ($value$plusargs("edges=%s", path)) begin
             edges_file = $fopen(path, "w");
             if (edges_file == 0) $display("Error: lawtick_div_cosim cannot open %s", path);
-            else $fdisplay(edges_file, "# time_ps div ckout gate_en dco_en");
+            else $fdisplay(edges_file, "# time_ps div ckout gate_en dco_en run");
         end
     end
 
-    always @(dout or gate_en or dco_en)
-        if (edges_file != 0) $fdisplay(edges_file, "%0t %b %b %b %b", $time, dout[1], dout[0], gate_en, dco_en);
+    always @(dout or gate_en or dco_en or run)
+        if (edges_file != 0)
+            $fdisplay(edges_file, "%0t %b %b %b %b %b", $time, dout[1], dout[0], gate_en, dco_en, run);
 
 endmodule

@@ -5,19 +5,20 @@
 // Icarus runs once in an ngspice process, so the model deck has a single
 // d_cosim instance. DIV from the divider clocks the logic's counter here.
 module lawtick_model_cosim (
-    input  logic [18:0] din,
+    input  logic [19:0] din,
     output logic [24:0] dout
 );
 
     logic        ckref;
     logic        rst_n;
     logic        ck;
+    logic        run;
     logic [15:0] tdc;
     logic [22:0] controls;
     logic        div_model;
     logic        ckout;
 
-    assign {ckref, rst_n, ck, tdc} = din;
+    assign {ckref, rst_n, ck, run, tdc} = din;
 
     // Without the clock the deck brings the oscillator's own DIV on the ck
     // input (+div_from_ck), so the logic still counts DIV edges
@@ -31,7 +32,7 @@ module lawtick_model_cosim (
 
     // Controls: bias_en, dco_en, div_rstb, gate_en, div_n[3:0], band[4:0], fine[9:0]
     lawtick_div_cosim divider (
-        .din({ck, controls[21:19], controls[18:15]}),
+        .din({ck, run, controls[21:19], controls[18:15]}),
         .dout({div_model, ckout})
     );
 

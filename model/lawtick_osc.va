@@ -7,21 +7,21 @@ module lawtick_osc(band4, band3, band2, band1, band0,
                    fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0,
                    dco_en, div_n3, div_n2, div_n1, div_n0, drift,
                    ck, div, tdc15, tdc14, tdc13, tdc12, tdc11, tdc10, tdc9, tdc8,
-                   tdc7, tdc6, tdc5, tdc4, tdc3, tdc2, tdc1, tdc0, lead);
+                   tdc7, tdc6, tdc5, tdc4, tdc3, tdc2, tdc1, tdc0, lead, run);
 
     input band4, band3, band2, band1, band0;
     input fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
     input dco_en, div_n3, div_n2, div_n1, div_n0, drift;
-    output ck, div, lead;
+    output ck, div, lead, run;
     output tdc15, tdc14, tdc13, tdc12, tdc11, tdc10, tdc9, tdc8;
     output tdc7, tdc6, tdc5, tdc4, tdc3, tdc2, tdc1, tdc0;
     electrical band4, band3, band2, band1, band0;
     electrical fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
     electrical dco_en, div_n3, div_n2, div_n1, div_n0, drift;
-    electrical ck, div, lead;
+    electrical ck, div, lead, run;
     electrical tdc15, tdc14, tdc13, tdc12, tdc11, tdc10, tdc9, tdc8;
     electrical tdc7, tdc6, tdc5, tdc4, tdc3, tdc2, tdc1, tdc0;
-    electrical dph, dpsi;
+    electrical dph, dpsi, stop, late;
 
     // Supply and oscillator
     parameter real vdd = 0.7 from (0:inf);
@@ -31,6 +31,11 @@ module lawtick_osc(band4, band3, band2, band1, band0,
     parameter real td = 40e-12 from [0:inf);
     parameter real df = 0.0;
     parameter real fnom = 3e9 from (0:inf);
+
+    // Stop: RUN falls trun after the first falling CK edge once DCO_EN is
+    // low, or tforce after DCO_EN falls if no edge comes
+    parameter real trun = 8e-12 from (0:inf);
+    parameter real tforce = 3.4e-9 from (0:inf);
 
     // One fine step off by dnl_lsb LSB, the step into dnl_code, for runs
     // with the worst DAC of the mismatch run (none by default)
@@ -59,7 +64,8 @@ module lawtick_osc(band4, band3, band2, band1, band0,
     parameter real steps = 20 from [0:inf);
 
     real logic_width, en, band, fine, fine_code, ratio, fideal, f, fdiv, started;
-    real phase, psi, excess, lead_time, code, gain;
+    real phase, cycle, window, kept, stopped, running;
+    real psi, excess, lead_time, code, gain;
     integer rounded;
 
     analog function real level;
@@ -106,24 +112,44 @@ module lawtick_osc(band4, band3, band2, band1, band0,
         // reach thousands of volts, where reltol lets it slip by cycles.
         // dph is the clock phase beyond fnom * t, dpsi the divided phase
         // beyond the reference schedule, both in units of 1e9 cycles. Both
-        // stop when DCO_EN is low. The sources are off at the operating point,
-        // so the leak puts both nodes at zero there.
+        // stop with RUN. The sources are off at the operating point, so the
+        // leak puts both nodes at zero there.
         started = ($abstime > 0) ? 1.0 : 0.0;
-        I(dph) <+ ddt(V(dph)) - started * (en * f - fnom) * 1e-9 + 1e-9 * V(dph);
-        I(dpsi) <+ ddt(V(dpsi)) - started * (en * fdiv - 1.0 / tref) * 1e-9 + 1e-9 * V(dpsi);
-
-        // Clock from the phase, low while DCO_EN is low
         phase = fnom * $abstime + 1e9 * V(dph);
+        cycle = phase - floor(phase);
+
+        // Delayed copy of DCO_EN: follows a rise within 10 ps, crosses
+        // half way tforce after a fall
+        I(late) <+ 1e-12 * ddt(V(late)) + 1e-12 * (en * 1e11 + (1.0 - en) * ln(2.0) / tforce) * (V(late) - en);
+        kept = max(en, level(V(late), 0.5, 0.02));
+
+        // Stop flop, set while DCO_EN is low and reset while it is high
+        // It triggers in a window from CK's fall to 0.2 cycles after it and
+        // then completes on its own, so a set never stalls half way. The
+        // phase advances f trun / ln 2 more once it triggers and CK parks
+        // low. A fall of DCO_EN inside the window stops the clock in that low
+        // phase, a period earlier than the flop would.
+        window = max(level(cycle, 0.5, 0.005) * level(0.7 - cycle, 0.0, 0.005), level(V(stop), 0.2, 0.02));
+        I(stop) <+ 1e-12 * ddt(V(stop))
+            + 1e-12 * ((1.0 - en) * window * ln(2.0) / trun * (V(stop) - 1.0) + en * 1e11 * V(stop) + 1e3 * V(stop));
+        stopped = min(max(V(stop), 0.0), 1.0);
+        running = kept * max(en, 1.0 - stopped);
+        V(run) <+ vdd * running;
+
+        I(dph) <+ ddt(V(dph)) - started * (running * f - fnom) * 1e-9 + 1e-9 * V(dph);
+        I(dpsi) <+ ddt(V(dpsi)) - started * (running * fdiv - 1.0 / tref) * 1e-9 + 1e-9 * V(dpsi);
+
+        // Clock from the phase, low once stopped
         gain = 0.35 / (f * tedge);
-        V(ck) <+ en * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * phase)));
+        V(ck) <+ running * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * phase)));
 
         // DIV, high for the first half of each divided period
         excess = psi0 + tref0 / tref + 1e9 * V(dpsi);
         psi = ($abstime - tref0) / tref + excess;
         gain = 0.35 / (fdiv * tedge);
-        // Hold DIV low while DCO_EN is low, so that a deck's operating point
-        // never finds it at mid-rail whatever psi0 is
-        V(div) <+ en * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * psi)));
+        // Hold DIV low while stopped, so that a deck's operating point never
+        // finds it at mid-rail whatever psi0 is
+        V(div) <+ running * vdd * 0.5 * (1.0 + tanh(gain * sin(`M_TWO_PI * psi)));
 
         // DIV lead on the reference schedule, within half a reference period
         lead_time = tref * (excess + 0.5 - floor(excess + 0.5) - 0.5);
@@ -150,7 +176,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
 
         // Hold the step under 1 / (steps f) while the clock runs
         // Runs that use only the lead and the TDC bits set steps to 0.
-        if (en > 1e-3 && steps > 0)
+        if (running > 1e-3 && steps > 0)
             $bound_step(1.0 / (steps * f));
     end
 endmodule

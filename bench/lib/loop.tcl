@@ -398,7 +398,7 @@ proc loop::settling_deck {vvp settings} {
     lappend lines {*}[ctrl_lines $vvp $script $trace div] ""
 
     # Oscillator and divider phase of the model
-    set nodes [dict create drift 0 ck ck_model div div_model lead lead]
+    set nodes [dict create drift 0 ck ck_model div div_model lead lead run model_run]
     foreach name [lrange $outputs 4 end] { dict set nodes $name $name }
     dict set nodes dco_en dco_en
     foreach node $tdc_nodes { dict set nodes $node model_$node }

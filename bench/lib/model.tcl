@@ -11,7 +11,7 @@ namespace eval model {
     variable inputs {band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
         fine1 fine0 dco_en div_n3 div_n2 div_n1 div_n0 drift}
     variable outputs {ck div tdc15 tdc14 tdc13 tdc12 tdc11 tdc10 tdc9 tdc8 tdc7 tdc6 tdc5 tdc4
-        tdc3 tdc2 tdc1 tdc0 lead}
+        tdc3 tdc2 tdc1 tdc0 lead run}
     # Reference period and first edge of the TDC sweeps
     variable tdc_period 0.7e-9
     variable tdc_first 0.5e-9
@@ -182,6 +182,7 @@ proc model::write_script {path writes} {
 #
 # settings: osc (the oscillator's parameters), library, logic (compiled
 # logic, divider and gate), stop (the longest run), release (rst_n rises),
+# reset_at (rst_n falls, crossing mid-rail then, none if absent),
 # drift (list of time and MHz pairs, empty for none) and phases. Each phase
 # runs until a condition: {until T}, {extra T} after the last phase,
 # {gate_open} or {gate_closed}. With clock set to 0 the divider and gate get
@@ -206,10 +207,16 @@ proc model::deck {settings} {
 
     # Reference and reset
     set rise 10e-12
+    set reset ""
+    if {[dict exists $settings reset_at]} {
+        set reset_at [dict get $settings reset_at]
+        if {$reset_at <= $release + 20e-12} { error "model: the reset at $reset_at s comes before the release" }
+        set reset [format " %.6g %g %.6g 0" [expr {$reset_at - 10e-12}] $vdd [expr {$reset_at + 10e-12}]]
+    }
     lappend lines "* Reference and reset" \
         [format "Vckref ckref 0 pulse(0 %g %.6g %g %g %.6g %.6g)" $vdd [expr {$tref0 - $rise / 2}] \
             $rise $rise [expr {$tref / 2 - $rise}] $tref] \
-        [format "Vrst_n rst_n 0 pwl(0 0 %.6g 0 %.6g %g)" $release [expr {$release + 20e-12}] $vdd]
+        [format "Vrst_n rst_n 0 pwl(0 0 %.6g 0 %.6g %g%s)" $release [expr {$release + 20e-12}] $vdd $reset]
     set points {0 0}
     foreach {time mhz} $drift { lappend points [format %.6g $time] [format %.6g $mhz] }
     lappend lines "Vdrift drift 0 pwl([join $points { }])" ""
@@ -242,7 +249,7 @@ proc model::deck {settings} {
     lappend lines "* Bridges with picosecond delays" \
         ".model to_digital adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p" \
         ".model to_analog dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1f t_rise=10p t_fall=10p" \
-        "abridge_in \[ckref rst_n $clock [join $tdc]\] \[ckref_d rst_n_d ck_d [join $tdc_digital]\] to_digital" ""
+        "abridge_in \[ckref rst_n $clock run [join $tdc]\] \[ckref_d rst_n_d ck_d run_d [join $tdc_digital]\] to_digital" ""
 
     # TDC flops, sampled on the rising edge and retimed on the falling edge
     lappend lines "* TDC flops" \
@@ -261,7 +268,7 @@ proc model::deck {settings} {
         fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0}
     lappend lines "* Logic, divider and gate" \
         ".model lawtick_model d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $logic]\" \"+script=./script.txt\" \"+trace=./trace.txt\" \"+edges=./edges.txt\" \"+after_lock=./after_lock.txt\"$div_arg\]" \
-        "alogic \[ckref_d rst_n_d ck_d [join $retimed]\] \[[join $controls] div_model ckout\] lawtick_model"
+        "alogic \[ckref_d rst_n_d ck_d run_d [join $retimed]\] \[[join $controls] div_model ckout\] lawtick_model"
     set analog [lmap name $controls { expr {$name in {bias_en div_rstb gate_en} ? [continue] : $name} }]
     lappend lines "abridge_out \[[join $analog]\] \[[join [lmap name $analog {string cat $name _a}]]\] to_analog" ""
 
@@ -411,16 +418,16 @@ proc model::read_edges {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set names {div ckout gate_en dco_en}
+    set names {div ckout gate_en dco_en run}
     set result [dict create]
     foreach name $names { dict set result ${name}_rises {}; dict set result ${name}_falls {} }
-    set levels {x x x x}
+    set levels {x x x x x}
     set count 0
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5 || ![string is integer -strict [lindex $fields 0]]} {
+        if {[llength $fields] != 6 || ![string is integer -strict [lindex $fields 0]]} {
             error "model: $path holds '$line'"
         }
         set time [expr {[lindex $fields 0] * 1e-12}]
@@ -1217,6 +1224,7 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
     set preset [list [list 1 3 [gain_word [dict get $gains g]]] [list 2 5 [manual_word $lock_band $lock_fine]] \
         [list $start 0 [ctrl_word 1 12 1 0 $hold]]]
     set locked_osc [dict replace $osc psi0 [expr {[dict get $osc zero] / $tref - 1.0}]]
+    set after_restart {}
     foreach {name word} [list restart [ctrl_word 1 12 0 1] disable [ctrl_word 0 12]] {
         progress "$name while locked, from a preset at band $lock_band, fine $lock_fine"
         set settings [dict replace $base osc $locked_osc stop 5e-6 phases {{gate_open} {gate_closed} {extra 0.6e-6}}]
@@ -1234,7 +1242,18 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
         incr early [edges_in [dict get $result ckout_rises] [expr {$closed + 3.5 * [period_at $osc $trace $closed]}] [dict get $result end]]
         dict set figures ${name}_gate_lead_ns [expr {($stopped - $closed) * 1e9}]
         progress [format "%s: GATE_EN fell %.1f ns before DCO_EN" $name [expr {($stopped - $closed) * 1e9}]]
+        if {$name eq "restart"} { set after_restart [list $result $written [list [list 60 0 $word]]] }
     }
+
+    # Reset while locked, at phases over a CK period
+    lassign $after_restart restart restart_written restart_writes
+    set reset [reset_cases $dir $base $locked_osc $preset $restart_writes $restart $restart_written]
+    set loop_cpu [expr {$loop_cpu + [dict get $reset cpu_s]}]
+    incr runts [dict get $reset runts]
+    dict set figures reset_runts [dict get $reset runts]
+    dict set figures reset_cases [dict get $reset cases]
+    dict set figures reset_pulse_min_pct [dict get $reset pulse_min_pct]
+    dict set figures reset_run_after_fall_max_ps [dict get $reset run_after_fall_max_ps]
     dict set figures runts $runts
     dict set figures edges_before_lock $early
 
@@ -1303,6 +1322,75 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
     dict set figures drift_lock_losses $lock_losses
     dict set figures loop_runs_cpu_s $loop_cpu
     return $figures
+}
+
+# Resets while locked with the gate open
+#
+# Each run repeats the restart run up to that run's write, so RST_N is placed
+# from the restart run's CKOUT rises, so that DCO_EN falls at a share of the
+# period after a rise ten reference cycles ahead of the write. The logic's
+# reset drops DCO_EN and GATE_EN together and puts the codes at band 16, fine
+# 512 at once. Returns the runts over every run, the shortest CKOUT pulse that
+# started before a fall of DCO_EN as a share of the period of the codes at its
+# start, the latest fall of RUN after CK's last fall, and the CPU.
+proc model::reset_cases {dir base osc preset after_lock restart written {shares {0.05 0.15 0.3 0.45 0.6 0.8 0.9 0.97}}} {
+    set tref [dict get $osc tref]
+    set restart_trace [dict get $restart trace]
+    set rise [first_after [dict get $restart ckout_rises] [expr {$written - 10 * $tref}]]
+    if {$rise eq ""} { error "model: no CKOUT rise before the restart to place the reset" }
+    set period [period_at $osc $restart_trace $rise]
+
+    # DCO_EN's digital fall lags RST_N's mid-rail crossing through the
+    # bridges and the logic, by the lag that this first run shows
+    set lag 0.0
+    set runts 0
+    set cpu 0.0
+    set least ""
+    set latest ""
+    set index 0
+    foreach share $shares {
+        incr index
+        set reset_at [expr {$rise + $share * $period - $lag}]
+        set settings [dict replace $base osc $osc stop 5e-6 reset_at $reset_at \
+            phases [list {gate_open} [list until [expr {$reset_at + 0.1e-6}]]]]
+        set result [run [file join $dir reset$index] $settings $preset $after_lock]
+        set cpu [expr {$cpu + [dict get $result cpu_s]}]
+        set trace [dict get $result trace]
+        set rises [dict get $result ckout_rises]
+        set falls [dict get $result ckout_falls]
+
+        # Edges around the reset
+        set stopped [first_after [dict get $result dco_en_falls] [expr {$reset_at - 1e-9}]]
+        set closed [first_after [dict get $result gate_en_falls] [expr {$reset_at - 1e-9}]]
+        if {$stopped eq "" || $closed eq ""} { error "model: reset $index did not stop the DCO and close the gate" }
+        set parked [first_after [dict get $result run_falls] $stopped]
+        if {$parked eq ""} { error "model: RUN did not fall after reset $index" }
+        if {$index == 1} { set lag [expr {$stopped - $reset_at}] }
+        set last [lindex $rises [expr {[measure::edge_index $rises $stopped] - 1}]]
+        if {$last eq "" || $last < $rise - 1e-12} { error "model: reset $index came before the CKOUT rise that places it" }
+        if {[first_after $rises $parked] ne ""} { error "model: CKOUT rose after RUN fell on reset $index" }
+        set final [lindex $falls end]
+        if {$final eq "" || $final > $parked} { error "model: CKOUT fell after RUN on reset $index" }
+
+        # Pulses that started before the fall of DCO_EN
+        set count [runts $osc $trace $rises $falls 0 [dict get $result end]]
+        incr runts $count
+        set phase [expr {($stopped - $last) / $period}]
+        set widths {}
+        foreach start [lrange $rises [measure::edge_index $rises [expr {$stopped - $period}]] end] {
+            set end [first_after $falls $start]
+            if {$end eq ""} { error "model: CKOUT stayed high after reset $index" }
+            set width [expr {$end - $start}]
+            lappend widths [format %.1f [expr {$width * 1e12}]]
+            set pct [expr {100.0 * $width / [period_at $osc $trace $start]}]
+            if {$least eq "" || $pct < $least} { set least $pct }
+        }
+        set delay [expr {$parked - $final}]
+        if {$latest eq "" || $delay > $latest} { set latest $delay }
+        progress [format "reset %d: DCO_EN fell %.2f periods after a CKOUT rise, last pulses %s ps, RUN fell %.1f ps after CKOUT, %d runts" \
+            $index $phase [join $widths {, }] [expr {$delay * 1e12}] $count]
+    }
+    return [dict create runts $runts cases [llength $shares] pulse_min_pct $least run_after_fall_max_ps [expr {$latest * 1e12}] cpu_s $cpu]
 }
 
 proc model::progress {message} {
@@ -1424,7 +1512,7 @@ proc model::step_check {values result step_cycle g gains} {
 # Print the figures as "name = value" lines, in a fixed order
 proc model::report {figures} {
     set order {coldstart_us relock_us relock_cold_starts restart_gate_lead_ns disable_gate_lead_ns runts
-        edges_before_lock peaking_db peaking_n6_db rj_ps rj_sum_ps rj_loop_sim_ps rj_seed rj_loop_dco_sim_ps
+        reset_runts reset_cases reset_pulse_min_pct reset_run_after_fall_max_ps edges_before_lock peaking_db peaking_n6_db rj_ps rj_sum_ps rj_loop_sim_ps rj_seed rj_loop_dco_sim_ps
         rj_dco_ps rj_comparator_ps rj_bias_ps rj_reset_ps
         rj_tdc_ps rj_fine_ps rj_reference_ps rj_divider_ps rj_gate_ps logic_g g_error_pct step_steps step_error_pct
         step_resolution_pct step_undershoot_pct step_undershoot_loop_pct fine_margin_codes drift_lock_losses
