@@ -210,6 +210,12 @@ module lawtick_ctrl_cosim (
         present(1);
     end
 
+    // Trace the codes that an asynchronous reset puts out, between cycles
+    always @(negedge rst_n)
+        if ($time > 0 && trace != 0)
+            $fstrobe(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, $time, ctrl.state,
+                     ctrl.lock, ctrl.code, fine, band, gate_en, dco_en, ctrl.cal_failed);
+
     always @(posedge ckref) begin
         if (rst_n === 1'b1) begin
             cycle++;

@@ -145,10 +145,54 @@ test runts-known "pulses of 60, 27 and 40 ps at 3.1 GHz are runts, 160 and 273 p
     list [model::runts $known $trace $rises $falls 0 20e-9] [model::runts $known $trace $rises $falls 10.2e-9 20e-9]
 } -result {3 2}
 
+# A slow code until 10 ns, then a fast one, as an asynchronous reset gives
+set known [dict create fu 0.16e9 base 6.0 dfi [expr {0.16e9 / 141}] td 40e-12 df 0.0 tref 4e-9]
+set changed [list [dict create cycle 1 time_ps 0 band 0 fine 0] [dict create cycle 0 time_ps 10000 band 31 fine 1023]]
+set slow_f [model::frequency $known 0 0]
+set fast_f [model::frequency $known 31 1023]
+
+test phase-known "phase across a code change sums both codes' frequencies" -body {
+    set want [expr {0.1e-9 * $slow_f + 0.06e-9 * $fast_f}]
+    near [model::phase_between $known $changed 9.9e-9 10.06e-9] $want 1e-9
+} -result 1
+
+test runts-code-change "a pulse that changes code is judged by its phase, 160 ps whole and 140 ps a runt" -body {
+    list [model::runts $known $changed {9.9e-9} {10.06e-9} 0 20e-9] [model::runts $known $changed {9.9e-9} {10.04e-9} 0 20e-9]
+} -result {0 1}
+
+# Reset edges at 3.04 GHz (328.9 ps): DCO_EN falls a tenth of a period after
+# the rise at 10.3289 ns, the pulse runs whole and RUN falls 10 ps after it
+set steady [lmap cycle {1 2 3 4} { dict create cycle $cycle time_ps [expr {$cycle * 4000}] band 12 fine 512 }]
+set reset_edges [dict create ckout_rises {10.0e-9 10.3289e-9} ckout_falls {10.1645e-9 10.4934e-9} \
+    dco_en_falls {10.3618e-9} gate_en_falls {10.3618e-9} run_falls {10.5034e-9}]
+
+test reset-known "phase of the fall, the pulse and RUN's delay" -body {
+    set found [model::reset_edges $known $steady $reset_edges 10.355e-9 10.3289e-9 328.9e-12]
+    list [format %.2f [dict get $found phase]] [lmap width [dict get $found widths] {format %.1f [expr {$width * 1e12}]}] \
+        [format %.0f [dict get $found least_pct]] [format %.1f [expr {[dict get $found run_delay] * 1e12}]]
+} -result {0.10 164.5 50 10.0}
+
+test reset-swapped "RUN falling ahead of CKOUT's last fall is caught" -body {
+    model::reset_edges $known $steady [dict replace $reset_edges run_falls {10.48e-9}] 10.355e-9 10.3289e-9 328.9e-12
+} -returnCodes error -match glob -result {*CKOUT fell after RUN*}
+
+test reset-rise-after-stop "a CKOUT rise after RUN fell is caught" -body {
+    model::reset_edges $known $steady [dict replace $reset_edges ckout_rises {10.0e-9 10.3289e-9 10.6e-9} \
+        ckout_falls {10.1645e-9 10.4934e-9 10.7e-9}] 10.355e-9 10.3289e-9 328.9e-12
+} -returnCodes error -match glob -result {*CKOUT rose after RUN fell*}
+
+test reset-garbled "a word among the CKOUT edges fails" -body {
+    model::reset_edges $known $steady [dict replace $reset_edges ckout_falls {10.1645e-9 late}] 10.355e-9 10.3289e-9 328.9e-12
+} -returnCodes error -match glob -result {*not a time*}
+
+test reset-no-run "a reset after which RUN never falls fails" -body {
+    model::reset_edges $known $steady [dict replace $reset_edges run_falls {}] 10.355e-9 10.3289e-9 328.9e-12
+} -returnCodes error -match glob -result {*RUN did not fall*}
+
 test edges-garbled "an edge file with a word in it fails" -body {
     set path [file join $run_dir edges_garbled.txt]
     set handle [open $path w]
-    puts $handle "# time_ps div ckout gate_en dco_en\n0 0 0 0 0\n100 1 0 zero 1"
+    puts $handle "# time_ps div ckout gate_en dco_en run\n0 0 0 0 0 0\n100 1 0 zero 1 1"
     close $handle
     model::read_edges $path
 } -returnCodes error -match glob -result {*holds*}
@@ -290,17 +334,26 @@ progress "running a ratio change from 12 to 6 with DCO_EN low for 5 ns"
 set high "pwl(0 $vdd 20.1n $vdd 20.101n 0)"
 set low "pwl(0 0 20.1n 0 20.101n $vdd)"
 set enable "pwl(0 $vdd 10.1n $vdd 10.101n 0 15.1n 0 15.101n $vdd)"
-lassign [run_deck change [test_deck [list [list a $values 14 184 12]] "2p 40n 0 2p" {a_ck a_div} \
-    [dict create div_n3 $high div_n1 $low dco_en $enable]] {a_ck a_div}] data log
+lassign [run_deck change [test_deck [list [list a $values 14 184 12]] "2p 40n 0 2p" {a_ck a_div a_run} \
+    [dict create div_n3 $high div_n1 $low dco_en $enable]] {a_ck a_div a_run}] data log
 set change_div [rises $data a_div]
 set change_ck [rises $data a_ck]
+set change_falls [measure::crossings [dict get $data time] [dict get $data a_ck] [expr {$vdd / 2}] fall [expr {$vdd / 10}]]
+set run_falls [measure::crossings [dict get $data time] [dict get $data a_run] [expr {$vdd / 2}] fall [expr {$vdd / 10}]]
+set run_rises [measure::crossings [dict get $data time] [dict get $data a_run] [expr {$vdd / 2}] rise [expr {$vdd / 10}]]
 set held_high 0.0
 foreach t [dict get $data time] v [dict get $data a_ck] {
     if {$t > 10.2e-9 && $t < 15.1e-9} { set held_high [expr {max($held_high, $v)}] }
 }
 
+# DCO_EN falls at 30.30 periods, inside a high phase. The pulse runs whole to
+# 30.5, RUN falls trun (8 ps) later, and the phase parks f trun / ln 2 past
+# the falling edge.
+set trun 8e-12
+set parked [expr {30.5 + $f_expected * $trun / log(2)}]
+
 # Divided phase at the change, then count on at N = 6
-set psi_change [expr {0.25 + $f_expected * (20.1005e-9 - 5e-9) / 12}]
+set psi_change [expr {0.25 + ($parked + $f_expected * (20.1005e-9 - 15.1005e-9)) / 12}]
 set predicted {}
 for {set k [expr {int(ceil($psi_change))}]} {1} {incr k} {
     set edge [expr {20.1005e-9 + ($k - $psi_change) * 6 / $f_expected}]
@@ -316,16 +369,65 @@ test ratio-change "DIV counts at N = 6 from the change without a jump" -body {
     list [llength $change_div] [llength $predicted] [expr {[tcl::mathfunc::max {*}$misses] < 1e-12}]
 } -result {13 9 1}
 
-# The phase stops at 30.30 periods, where CK is high, so CK rises with
-# DCO_EN and next when the phase reaches 31
-test enable-holds "CK rests low while DCO_EN is low and the phase waits" -body {
+test stop-whole-pulse "a fall of DCO_EN inside a high phase leaves the pulse whole" -body {
+    set last [lindex $change_falls [expr {[measure::edge_index $change_falls 15.1e-9] - 1}]]
+    expr {abs($last - 30.5 / $f_expected) < 1e-12}
+} -result 1
+
+test stop-run "RUN falls trun after CK's falling edge and rises with DCO_EN" -body {
+    set fall [lindex $run_falls 0]
+    set rise [lindex $run_rises 0]
+    list [llength $run_falls] [expr {abs($fall - 30.5 / $f_expected - $trun) < 1e-12}] [expr {abs($rise - 15.1005e-9) < 1e-12}]
+} -result {1 1 1}
+
+test enable-holds "CK rests low while DCO_EN is low and resumes from where it parked" -body {
     set before [measure::count_between $change_ck 0 10.1e-9]
     set during [measure::count_between $change_ck 10.15e-9 15.1e-9]
-    set phase_before [expr {$f_expected * 10.1005e-9}]
-    set resumed [expr {15.1005e-9 + (ceil($phase_before) - $phase_before) / $f_expected}]
-    set miss [expr {abs([lindex $change_ck [expr {$before + 1}]] - $resumed)}]
+    set resumed [expr {15.1005e-9 + (31 - $parked) / $f_expected}]
+    set miss [expr {abs([lindex $change_ck $before] - $resumed)}]
     list $during [expr {$held_high < 0.01 * $vdd}] [expr {$miss < 1e-12}]
 } -result {0 1 1}
+
+# Falls of DCO_EN just before a rising edge and just after a falling edge.
+# CK rises at whole periods from the first, so 30 rises come before 30.5
+# periods. The first fall lets one more whole pulse through. The second lands inside the
+# model's window of 0.2 cycles after the falling edge and stops the clock in
+# that low phase.
+foreach {case at} {before_rise 30.95 after_fall 30.55} {
+    set time [expr {$at / $f_expected}]
+    progress [format "running a stop of DCO_EN at %.2f periods" $at]
+    set enable [format "pwl(0 $vdd %.6g $vdd %.6g 0)" [expr {$time - 0.5e-12}] [expr {$time + 0.5e-12}]]
+    lassign [run_deck stop_$case [test_deck [list [list a $values 14 184 12]] "2p 14n 0 2p" {a_ck a_run} \
+        [dict create dco_en $enable]] {a_ck a_run}] data log
+    set stop_rises($case) [rises $data a_ck]
+    set stop_falls($case) [measure::crossings [dict get $data time] [dict get $data a_ck] [expr {$vdd / 2}] fall [expr {$vdd / 10}]]
+    set stop_run($case) [measure::crossings [dict get $data time] [dict get $data a_run] [expr {$vdd / 2}] fall [expr {$vdd / 10}]]
+}
+
+test stop-before-rise "a fall just before CK rises lets exactly one more whole pulse through" -body {
+    set rises $stop_rises(before_rise)
+    set falls $stop_falls(before_rise)
+    list [llength $rises] [expr {abs([lindex $rises end] - 31.0 / $f_expected) < 1e-12}] \
+        [expr {abs([lindex $falls end] - 31.5 / $f_expected) < 1e-12}] \
+        [expr {abs([lindex $stop_run(before_rise) 0] - 31.5 / $f_expected - $trun) < 1e-12}]
+} -result {31 1 1 1}
+
+test stop-after-fall "a fall just after CK falls stops the clock in that low phase" -body {
+    list [llength $stop_rises(after_fall)] [expr {[lindex $stop_run(after_fall) 0] < 30.75 / $f_expected}]
+} -result {30 1}
+
+# A clock of about 1 MHz has no falling edge within tforce, so the delayed
+# copy of DCO_EN stops it inside its high phase
+set slow [dict replace $values fu 1e3 base 0.0 dfi 1.0 df 1e6]
+progress "running a forced stop of a 1 MHz clock"
+lassign [run_deck stop_forced [test_deck [list [list a $slow 0 0 12]] "0.1n 120n 0 0.1n" {a_ck a_run} \
+    [dict create dco_en "pwl(0 $vdd 100n $vdd 100.001n 0)"]] {a_ck a_run}] data log
+set forced_run [measure::crossings [dict get $data time] [dict get $data a_run] [expr {$vdd / 2}] fall [expr {$vdd / 10}]]
+set forced_ck [lindex [dict get $data a_ck] end]
+
+test stop-forced "RUN falls tforce (3.4 ns) after DCO_EN with no CK edge, and CK ends low" -body {
+    list [llength $forced_run] [expr {abs([lindex $forced_run 0] - 103.4e-9) < 0.1e-9}] [expr {$forced_ck < 0.01 * $vdd}]
+} -result {1 1 1}
 
 # TDC bits against known leads, at exactly N times the reference
 #
@@ -431,9 +533,9 @@ foreach port [lrange $model::inputs 0 14] level [concat [model::bits 14 5] [mode
 foreach port $model::outputs { dict set nodes $port $port }
 lappend lines [model::osc_card card $values] [model::osc_instance osc card $nodes] \
     ".model to_digital adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p" \
-    "abridge \[ck en rstb gate n3 high n1 low\] \[ck_d en_d rstb_d gate_d n3_d n2_d n1_d n0_d\] to_digital" \
+    "abridge \[ck run en rstb gate n3 high n1 low\] \[ck_d run_d en_d rstb_d gate_d n3_d n2_d n1_d n0_d\] to_digital" \
     ".model divgate d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $divider]\" \"+edges=./edges.txt\"\]" \
-    "adiv \[ck_d en_d rstb_d gate_d n3_d n2_d n1_d n0_d\] \[div_model ckout\] divgate" \
+    "adiv \[ck_d run_d en_d rstb_d gate_d n3_d n2_d n1_d n0_d\] \[div_model ckout\] divgate" \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "tran 2p 70n 0 2p" \
     "wrdata waves.txt v(ck)" "echo analysis_done" ".endc" ".end"
 progress "running the divider and gate for 70 ns"

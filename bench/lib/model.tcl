@@ -918,10 +918,29 @@ proc model::period_at {values trace time} {
     return [expr {1.0 / [frequency $values [dict get $row band] [dict get $row fine]]}]
 }
 
+# Cycles of CK phase between two times, from the codes in the trace
+proc model::phase_between {values trace from to} {
+    set index [row_at $trace $from]
+    if {$index < 0} { error "model: no trace row before [format %.3f [expr {$from * 1e9}]] ns" }
+    set phase 0.0
+    set time $from
+    while {$time < $to} {
+        set row [lindex $trace $index]
+        set next [expr {$index + 1 < [llength $trace] ? [dict get [lindex $trace $index+1] time_ps] * 1e-12 : $to}]
+        set end [expr {min($next, $to)}]
+        set phase [expr {$phase + ($end - $time) * [frequency $values [dict get $row band] [dict get $row fine]]}]
+        set time $end
+        incr index
+    }
+    return $phase
+}
+
 # CKOUT pulses, high or low, shorter than a share of the CK period
 #
-# Each pulse is judged against the period that the codes in force give, and
-# only pulses that start inside the window count.
+# Each pulse is judged by the CK phase that the codes in force give over it,
+# so a pulse during which the codes change counts as a runt only if it lasts
+# less than the share of a cycle. Only pulses that start inside the window
+# count.
 proc model::runts {values trace rises falls from to {share 0.4}} {
     measure::check_order $rises "CKOUT rising edges"
     measure::check_order $falls "CKOUT falling edges"
@@ -931,8 +950,7 @@ proc model::runts {values trace rises falls from to {share 0.4}} {
             if {$start < $from || $start > $to} continue
             set index [measure::edge_index $ends $start]
             if {$index >= [llength $ends]} continue
-            set width [expr {[lindex $ends $index] - $start}]
-            if {$width < $share * [period_at $values $trace $start]} { incr count }
+            if {[phase_between $values $trace $start [lindex $ends $index]] < $share} { incr count }
         }
     }
     return $count
@@ -1326,13 +1344,13 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
 
 # Resets while locked with the gate open
 #
-# Each run repeats the restart run up to that run's write, so RST_N is placed
-# from the restart run's CKOUT rises, so that DCO_EN falls at a share of the
-# period after a rise ten reference cycles ahead of the write. The logic's
-# reset drops DCO_EN and GATE_EN together and puts the codes at band 16, fine
-# 512 at once. Returns the runts over every run, the shortest CKOUT pulse that
-# started before a fall of DCO_EN as a share of the period of the codes at its
-# start, the latest fall of RUN after CK's last fall, and the CPU.
+# Each run repeats the restart run up to that run's write. RST_N is placed
+# from the restart run's CKOUT rises, so that DCO_EN falls at each share of
+# the period after the first rise within ten reference cycles of the write.
+# The logic's reset drops DCO_EN and GATE_EN together and puts the codes at
+# band 16, fine 512 at once. Returns the runts over every run, the least CK
+# phase over a CKOUT pulse near a fall of DCO_EN in percent of a cycle, the
+# latest fall of RUN after CKOUT's last fall, and the CPU.
 proc model::reset_cases {dir base osc preset after_lock restart written {shares {0.05 0.15 0.3 0.45 0.6 0.8 0.9 0.97}}} {
     set tref [dict get $osc tref]
     set restart_trace [dict get $restart trace]
@@ -1356,41 +1374,57 @@ proc model::reset_cases {dir base osc preset after_lock restart written {shares 
         set result [run [file join $dir reset$index] $settings $preset $after_lock]
         set cpu [expr {$cpu + [dict get $result cpu_s]}]
         set trace [dict get $result trace]
-        set rises [dict get $result ckout_rises]
-        set falls [dict get $result ckout_falls]
-
-        # Edges around the reset
-        set stopped [first_after [dict get $result dco_en_falls] [expr {$reset_at - 1e-9}]]
-        set closed [first_after [dict get $result gate_en_falls] [expr {$reset_at - 1e-9}]]
-        if {$stopped eq "" || $closed eq ""} { error "model: reset $index did not stop the DCO and close the gate" }
-        set parked [first_after [dict get $result run_falls] $stopped]
-        if {$parked eq ""} { error "model: RUN did not fall after reset $index" }
-        if {$index == 1} { set lag [expr {$stopped - $reset_at}] }
-        set last [lindex $rises [expr {[measure::edge_index $rises $stopped] - 1}]]
-        if {$last eq "" || $last < $rise - 1e-12} { error "model: reset $index came before the CKOUT rise that places it" }
-        if {[first_after $rises $parked] ne ""} { error "model: CKOUT rose after RUN fell on reset $index" }
-        set final [lindex $falls end]
-        if {$final eq "" || $final > $parked} { error "model: CKOUT fell after RUN on reset $index" }
-
-        # Pulses that started before the fall of DCO_EN
-        set count [runts $osc $trace $rises $falls 0 [dict get $result end]]
+        set found [reset_edges $osc $trace $result $reset_at $rise $period]
+        if {$index == 1} { set lag [expr {[dict get $found stopped] - $reset_at}] }
+        set count [runts $osc $trace [dict get $result ckout_rises] [dict get $result ckout_falls] 0 [dict get $result end]]
         incr runts $count
-        set phase [expr {($stopped - $last) / $period}]
-        set widths {}
-        foreach start [lrange $rises [measure::edge_index $rises [expr {$stopped - $period}]] end] {
-            set end [first_after $falls $start]
-            if {$end eq ""} { error "model: CKOUT stayed high after reset $index" }
-            set width [expr {$end - $start}]
-            lappend widths [format %.1f [expr {$width * 1e12}]]
-            set pct [expr {100.0 * $width / [period_at $osc $trace $start]}]
-            if {$least eq "" || $pct < $least} { set least $pct }
-        }
-        set delay [expr {$parked - $final}]
+        set pct [dict get $found least_pct]
+        if {$least eq "" || $pct < $least} { set least $pct }
+        set delay [dict get $found run_delay]
         if {$latest eq "" || $delay > $latest} { set latest $delay }
         progress [format "reset %d: DCO_EN fell %.2f periods after a CKOUT rise, last pulses %s ps, RUN fell %.1f ps after CKOUT, %d runts" \
-            $index $phase [join $widths {, }] [expr {$delay * 1e12}] $count]
+            $index [dict get $found phase] [join [lmap width [dict get $found widths] {format %.1f [expr {$width * 1e12}]}] {, }] \
+            [expr {$delay * 1e12}] $count]
     }
     return [dict create runts $runts cases [llength $shares] pulse_min_pct $least run_after_fall_max_ps [expr {$latest * 1e12}] cpu_s $cpu]
+}
+
+# Edges of one reset run
+#
+# edges holds the CKOUT, DCO_EN, GATE_EN and RUN edges of the run. rise is
+# the CKOUT rise that placed the reset, and period the CK period there.
+# Returns the fall of DCO_EN, its phase after the last CKOUT rise in periods,
+# the widths of the CKOUT pulses that started from a period before it, the
+# least CK phase over any of them in percent of a cycle, and the time from
+# CKOUT's last fall to RUN's fall.
+proc model::reset_edges {values trace edges reset_at rise period} {
+    set rises [dict get $edges ckout_rises]
+    set falls [dict get $edges ckout_falls]
+    measure::check_order $rises "CKOUT rising edges"
+    measure::check_order $falls "CKOUT falling edges"
+    set stopped [first_after [dict get $edges dco_en_falls] [expr {$reset_at - 1e-9}]]
+    set closed [first_after [dict get $edges gate_en_falls] [expr {$reset_at - 1e-9}]]
+    if {$stopped eq "" || $closed eq ""} { error "model: the reset did not stop the DCO and close the gate" }
+    set parked [first_after [dict get $edges run_falls] $stopped]
+    if {$parked eq ""} { error "model: RUN did not fall after the reset" }
+    set last [lindex $rises [expr {[measure::edge_index $rises $stopped] - 1}]]
+    if {$last eq "" || $last < $rise - 1e-12} { error "model: the reset came before the CKOUT rise that places it" }
+    if {[first_after $rises $parked] ne ""} { error "model: CKOUT rose after RUN fell on the reset" }
+    set final [lindex $falls end]
+    if {$final > $parked} { error "model: CKOUT fell after RUN on the reset" }
+
+    # Pulses from a period before the fall of DCO_EN
+    set widths {}
+    set least ""
+    foreach start [lrange $rises [measure::edge_index $rises [expr {$stopped - $period}]] end] {
+        set end [first_after $falls $start]
+        if {$end eq ""} { error "model: CKOUT stayed high after the reset" }
+        lappend widths [expr {$end - $start}]
+        set pct [expr {100.0 * [phase_between $values $trace $start $end]}]
+        if {$least eq "" || $pct < $least} { set least $pct }
+    }
+    return [dict create stopped $stopped phase [expr {($stopped - $last) / $period}] widths $widths \
+        least_pct $least run_delay [expr {$parked - $final}]]
 }
 
 proc model::progress {message} {
