@@ -121,7 +121,7 @@ module lawtick_osc(band4, band3, band2, band1, band0,
         // Delayed copy of DCO_EN: follows a rise within 10 ps, crosses
         // half way tforce after a fall
         I(late) <+ 1e-12 * ddt(V(late)) + 1e-12 * (en * 1e11 + (1.0 - en) * ln(2.0) / tforce) * (V(late) - en);
-        kept = max(en, level(V(late), 0.5, 0.02));
+        kept = level(V(late), 0.5, 0.02);
 
         // Stop flop, set while DCO_EN is low and reset while it is high
         // It triggers in a window from CK's fall to 0.2 cycles after it and
@@ -129,11 +129,11 @@ module lawtick_osc(band4, band3, band2, band1, band0,
         // phase advances f trun / ln 2 more once it triggers and CK parks
         // low. A fall of DCO_EN inside the window stops the clock in that low
         // phase, a period earlier than the flop would.
-        window = max(level(cycle, 0.5, 0.005) * level(0.7 - cycle, 0.0, 0.005), level(V(stop), 0.2, 0.02));
+        window = max(level(cycle, 0.5, 0.005) * level(0.7 - cycle, 0.0, 0.005), level(V(stop), 0.3, 0.02));
         I(stop) <+ 1e-12 * ddt(V(stop))
             + 1e-12 * ((1.0 - en) * window * ln(2.0) / trun * (V(stop) - 1.0) + en * 1e11 * V(stop) + 1e3 * V(stop));
         stopped = min(max(V(stop), 0.0), 1.0);
-        running = kept * max(en, 1.0 - stopped);
+        running = max(en, kept * (1.0 - stopped));
         V(run) <+ vdd * running;
 
         I(dph) <+ ddt(V(dph)) - started * (running * f - fnom) * 1e-9 + 1e-9 * V(dph);

@@ -12,19 +12,22 @@ Here fine is the code in LSB, the sum of its bits' weights: weight0 to weight5 f
 
 Only excess phases are integrated, each on an internal node scaled by 1e-9 cycles a volt. dph holds the clock phase beyond fnom t, and dpsi holds the divided phase psi beyond the reference schedule r(t) = (t - tref0) / tref, integrated from f / N. A node that carried the whole phase would reach thousands of volts, where reltol lets it slip by cycles. Because psi integrates f / N, a ratio change bends the divided phase without a jump. The phase sources are off at the operating point, so both nodes start at zero without uic.
 
-The clock rises when its phase passes a whole number, and DIV rises when psi passes a whole number and stays high for half a divided period. Both are tanh-shaped with a 10 to 90 % edge of tedge. While DCO_EN is low, both phases stop and CK is held low, so a pulse that DCO_EN cuts short is cut at CK, as in the product. The model bounds its own time step to 1 / (steps f) while the clock runs.
+The clock rises when its phase passes a whole number, and DIV rises when psi passes a whole number and stays high for half a divided period. Both are tanh-shaped with a 10 to 90 % edge of tedge. The model bounds its own time step to 1 / (steps f) while the clock runs.
+
+The oscillator stops as the DCO does (doc/notes/dco-stop-latch.md). Both phases, CK and DIV scale with RUN, which is also an output. RUN rises with DCO_EN at once, so a start is immediate and its timing is that of the earlier model. After DCO_EN falls, an internal stop flop sets in a window that opens at CK's falling edge and closes 0.2 cycles later, and once set it completes on its own. RUN falls trun (8 ps) after the falling edge, the phase parks f trun / ln 2 past it, and CK rests low after a whole high phase. A copy of DCO_EN delayed by tforce (3.4 ns) forces RUN low as well, which acts only on a clock that has no falling edge in that time. A fall of DCO_EN inside the window stops the clock in that low phase, one period earlier than the product's flop would, and in either case every CK pulse is whole. trun and tforce are the DCO's figures at tt and are not measured at each corner.
 
 The DIV lead on the reference schedule is s = tref (frac(psi - r + 1/2) - 1/2), positive when DIV is early. The TDC code is code = 8 + round((s - zero) / tau), clipped to 0 to 16, and bit k is high when the code is above k. The code therefore saturates with the right sign up to half a reference period, and bridge jitter never reaches it. The lead itself is an output, in ns a volt.
 
 | Port | Direction | Function |
 |---|---|---|
 | band4 ... band0, fine9 ... fine0 | in | codes, logic levels, threshold vdd/2 |
-| dco_en | in | runs the phases and the clock |
+| dco_en | in | starts the clock at once, stops it at the next falling CK edge |
 | div_n3 ... div_n0 | in | ratio; codes outside 6 to 12 map as the divider maps them |
 | drift | in | adds 1 MHz a volt to f |
 | ck, div | out | clock and divided clock |
 | tdc15 ... tdc0 | out | thermometer code |
 | lead | out | DIV lead s, 1 V a ns |
+| run | out | RUN, high while the clock runs |
 
 | Parameter | Unit | Meaning |
 |---|---|---|
@@ -39,25 +42,27 @@ The DIV lead on the reference schedule is s = tref (frac(psi - r + 1/2) - 1/2), 
 | tedge | s | edge time of ck and div ("edge" is a Verilog-A keyword) |
 | fnom | Hz | scale of the clock phase node only (default 3 GHz) |
 | steps | | time points a DCO period (default 20) |
+| trun | s | RUN's fall after the falling CK edge that stops the clock (default 8 ps) |
+| tforce | s | delay of the forced stop after DCO_EN falls (default 3.4 ns) |
 
 Compile the oscillator with `openvaf model/lawtick_osc.va -o DIR/lawtick_osc.osdi` and load it with `pre_osdi` in a .control block ahead of the netlist. OSDI instances accept fewer nodes than ports and leave the rest open, so write the instance with `model::osc_instance`, which refuses a missing port, and the card with `model::osc_card`, which refuses a missing or non-numeric parameter.
 
 ## Divider and gate
 
-model/lawtick_div_cosim.sv counts CK periods from each DIV rising edge. It takes the ratio in the terminal-count cycle, so the period that starts at the next DIV rising edge has it, and DIV is high for N/2 periods ((N - 1)/2 for an odd N). DIV_RSTB low holds the terminal-count state, and a falling CK edge releases it, so DIV rises on the second CK edge after DIV_RSTB rises while CK is low. The gate counts four CK edges after DCO_EN rises, passes GATE_EN through two flops and a latch that is transparent while CK is low, and gives CKOUT = CK AND the latched enable. With +edges=./FILE it writes every change of DIV, CKOUT, GATE_EN and DCO_EN with its time in ps.
+model/lawtick_div_cosim.sv counts CK periods from each DIV rising edge. It takes the ratio in the terminal-count cycle, so the period that starts at the next DIV rising edge has it, and DIV is high for N/2 periods ((N - 1)/2 for an odd N). DIV_RSTB low holds the terminal-count state, and a falling CK edge releases it, so DIV rises on the second CK edge after DIV_RSTB rises while CK is low. The gate counts four CK edges after RUN rises, passes GATE_EN through two flops and a latch that is transparent while CK is low, and gives CKOUT = CK AND the latched enable. Its hold chain clears while RUN is low, so the enable clears only after CK has parked low, as in spice/outgate.sp. With +edges=./FILE it writes every change of DIV, CKOUT, GATE_EN, DCO_EN and RUN with its time in ps. DCO_EN reaches it for that record only.
 
 Icarus runs once in an ngspice process, so model/lawtick_model_cosim.sv holds the logic's wrapper and the divider and gate in one d_cosim instance. The divider's DIV clocks the logic's counter inside it. The same module prints the G, kp and ki that the filter uses each time they change.
 
 | Vector | Contents, most significant bit first |
 |---|---|
-| din (19) | CKREF, rst_n, CK, retimed TDC[15:0] |
+| din (20) | CKREF, rst_n, CK, RUN, retimed TDC[15:0] |
 | dout (25) | BIAS_EN, DCO_EN, DIV_RSTB, GATE_EN, DIV_N[3:0], BAND[4:0], FINE[9:0], DIV, CKOUT |
 
 ngspice evaluates a sim_args string of the form "+name=value" as an expression unless the value starts with a dot, so the deck gives every file as ./NAME in the run folder.
 
 ## Model deck
 
-`model::deck` writes the deck and `model::run` runs it in its own folder. The reference is an ideal 250 MHz pulse whose rising edges cross vdd/2 at tref0 + k tref. XSPICE flops sample the oscillator's TDC bits on the rising edge of CKREF and retime them on its falling edge, so the logic reads at edge n + 1 the code sampled at edge n, as in the product. Bridges and flops have 1 ps delays and the logic's analog controls 10 ps edges. The register writes go in ./script.txt and the logic writes ./trace.txt. A run is split into phases, each ending at a time, a time after the last phase, or when GATE_EN opens or closes. A wait for GATE_EN to open may carry a cap: if the gate is still closed that long after the wait began, the run ends there and the later phases are not run. The cold start and the two ratio changes of the model bench each wait at most 21 us, beyond the 20 us of the cold-start and relock rows, so a start or change that never locks ends the run and its figure, the time from the start or the write to the end of the run, fails its row. After the run, the lead is sampled at every reference edge. A run can also keep the clock from the divider and gate, which then stand still, for runs that read only the loop.
+`model::deck` writes the deck and `model::run` runs it in its own folder. The reference is an ideal 250 MHz pulse whose rising edges cross vdd/2 at tref0 + k tref. XSPICE flops sample the oscillator's TDC bits on the rising edge of CKREF and retime them on its falling edge, so the logic reads at edge n + 1 the code sampled at edge n, as in the product. Bridges and flops have 1 ps delays and the logic's analog controls 10 ps edges. The register writes go in ./script.txt and the logic writes ./trace.txt, one row a reference cycle and one more, numbered 0, when RST_N falls, with the codes that the reset puts out. A deck may drop RST_N at a given time (reset_at) after its release. A run is split into phases, each ending at a time, a time after the last phase, or when GATE_EN opens or closes. A wait for GATE_EN to open may carry a cap: if the gate is still closed that long after the wait began, the run ends there and the later phases are not run. The cold start and the two ratio changes of the model bench each wait at most 21 us, beyond the 20 us of the cold-start and relock rows, so a start or change that never locks ends the run and its figure, the time from the start or the write to the end of the run, fails its row. After the run, the lead is sampled at every reference edge. A run can also keep the clock from the divider and gate, which then stand still, for runs that read only the loop.
 
 ## Bench
 
@@ -66,6 +71,8 @@ ngspice evaluates a sim_args string of the form "+name=value" as an expression u
 The blocks are measured on transistors at the corner. The DCO runs through `dco::measure_code` at mid-code of the bands nearest 3.0 and 1.5 GHz, which give the band unit, and then at fine codes 320 and 704 of the band that puts 3.0 GHz nearest mid-code. Td comes from those two codes, every measured frequency is turned into an ideal one with it, and fu, base and dfi are fitted to the four, so the model meets the measured frequencies of the kept band. The TDC runs with the reference buffer, the divider's output stage, inputs and loads as in its testbench, in two transients with a reference period of 0.7 ns, each with one edge at zero lead first to settle the line. A coarse pass of four DIV edges finds the lead that reads code 8 at the TDC's pins, and a second pass of ten edges in 5 ps steps is centred there, because the divider's output stage and the reference buffer move the lead at the pins by up to 20 ps from the sources (doc/notes/tdc-odd-even-codes.md). A line through the unsaturated codes of both passes that fall inside the window gives tau and zero, and the bench fails if code 8 lies more than one step from the window's middle. The DCO also runs at the kept band's mid-code at -40 C and 0.735 V and at 125 C and 0.665 V, with the corner's process and passives, which gives the drift.
 
 One sequence run then takes the loop through cold start at N = 12, the change to N = 6 and the change back, each written 100 reference cycles after the loop locked. Writes timed from lock come from a file that lawtick_model_cosim reads (+after_lock, lines of DELAY ADDR DATA), because the times to lock are not known ahead. It places each write on the wrapper's bus 1 ps after a rising edge of CKREF, after the wrapper's own update, and the logic takes it on the next edge. Restart and disable while locked each run from a preset lock at the cold start's band and fine code and the G that the logic measured, written 60 cycles after lock. These runs keep the clock at a twentieth of the DCO period.
+
+A reset while locked runs eight times from the same preset, with the gate open. The logic's asynchronous reset drops DCO_EN and GATE_EN together, as RST_N does in the product, and puts out band 16, fine 512 at once. Each run matches the restart run up to that run's write, so RST_N is placed from the restart run's CKOUT rises. DCO_EN then falls at 0.05, 0.15, 0.3, 0.45, 0.6, 0.8, 0.9 and 0.97 of a CK period after the first CKOUT rise within ten reference cycles of the write, which covers early and late in a high phase, the model's stop window and the part of the low phase just before CK rises. The phase reached is read back from the run, because the delay from RST_N to DCO_EN is taken from the first run and every CKOUT edge falls on a time point. The bench stops if RUN does not fall, if CKOUT falls after RUN or rises after it, and the runts of every run count in runts and in reset_runts.
 
 The phase step and the drifts read only the loop, so they run with the divider and gate standing still and no bound on the oscillator's step, which makes them cheap. The phase step is a 1 ns pulse on the drift input that moves DIV by 6 tau. Each drift starts from a preset lock at one end of temperature and supply, with the band that puts 3.0 GHz nearest mid-code there, and ramps df to the other end slowly enough to hold the error near 2 TDC steps (60 us at most).
 
@@ -76,7 +83,11 @@ Last, the bench estimates the random jitter at the band and fine code where the 
 | coldstart_us | reset release to the first lock |
 | relock_us | slower of the two ratio changes, from the write to lock |
 | relock_cold_starts | falls of DCO_EN and entries to the bias wait during the ratio changes |
-| runts | CKOUT pulses, high or low, shorter than 40 % of the CK period that the codes give, over the sequence, restart and disable |
+| runts | CKOUT pulses, high or low, over which the CK phase that the codes in force give is less than 0.4 cycles (shorter than 40 % of the period when the codes hold still), over the sequence, restart, disable and the resets |
+| reset_runts | the same over the eight resets alone |
+| reset_cases | resets run |
+| reset_pulse_min_pct | least CK phase over a CKOUT pulse from a period before DCO_EN fell, in percent of a cycle |
+| reset_run_after_fall_max_ps | latest fall of RUN after CKOUT's last fall over the resets |
 | edges_before_lock | CKOUT rising edges before the first lock, and after each change, restart and disable from 3.5 CK periods past the close of the gate until lock or the end |
 | restart_gate_lead_ns, disable_gate_lead_ns | time from GATE_EN falling to DCO_EN falling (the bench stops below two reference cycles, or on a CKOUT edge after DCO_EN fell) |
 | peaking_db, peaking_n6_db | jitter-transfer peaking at N = 12 and N = 6 |
