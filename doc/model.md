@@ -183,4 +183,4 @@ The loop holds lock across the worst step at every corner. The short step makes 
 
 ## Tests
 
-tests/model_test.tcl checks the oscillator's frequency within 1e-4 over 100 ns at a 2 ps step and at its own step, DIV edges at N = 12 and 6, a ratio change and a stop of DCO_EN, the TDC code at known leads and with a frequency offset, the divider and gate on the model's clock, the peaking and step responses against closed forms, the block fits and the event figures on made-up data, the sources of the TDC sweeps, and garbled inputs. It takes about 10 s.
+tests/model_test.tcl checks the oscillator's frequency within 1e-4 over 100 ns at a 2 ps step and at its own step, DIV edges at N = 12 and 6, a ratio change and a stop of DCO_EN with its restart, stops of DCO_EN inside a high phase, just before CK rises and just after it falls, RUN's fall trun after the falling edge, the forced stop of a clock with no edges, the runts and the reset's edges on made-up data (a known answer, RUN falling ahead of CKOUT, a CKOUT rise after RUN and a word among the edges), the TDC code at known leads and with a frequency offset, the divider and gate on the model's clock, the peaking and step responses against closed forms, the block fits and the event figures on made-up data, the sources of the TDC sweeps, and garbled inputs. It takes about 10 s.

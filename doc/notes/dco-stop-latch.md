@@ -12,7 +12,7 @@ A latch was placed in dco_core that passes DCO_EN's fall to the comparator's ena
 In CI of commit a533a45 (`.ci/run` on a clean clone) two rows broke at ff:
 
 - The whole transistor loop of the tworun bench found no operating point at ff with any of its six solver settings, KLU and the bias guess included. Nodesets of RUN and the latch node in either state did not help. The settling run, whose DCO is the model, ran as before.
-- The model bench's reset while locked read one CKOUT high pulse of 133.0 ps at ff against 40 % of the period (133.3 ps). DCO_EN fell 45 ps after the CKOUT rise, so the pulse should have run its full half period. The model's stop window or the output gate's closing shortened it, which was not traced.
+- The model bench's reset while locked read one CKOUT high pulse of 133.0 ps at ff against 40 % of the period (133.3 ps). DCO_EN fell 45 ps after the CKOUT rise, so the pulse should have run its full half period. It was later traced to the reset's own codes and the runt count's period (doc/notes/model-reset-pulse.md).
 
 The latch, the gate bench case and the model case were taken out, and the reset while locked is open. A later attempt needs the loop deck's operating point at ff (for example the rough solution with shunts that the DCO and duty benches use) and the model's stop traced at ff before it lands.
 
@@ -29,3 +29,5 @@ Runs of the scratch deck, schematic:
 - tt: DCO_EN falling at 16 phases over a CK period (30 ps apart, then 3 ps apart across the flop's decision near the falling edge, nine more), every CKOUT pulse whole (165.1 to 165.3 ps), CKOUT at 0.000 V from 30 ps after the last pulse, RUN falling 8 to 10 ps after CK falls.
 - ss and ff: 13 phases each, 30 ps apart, every pulse whole (212.1 and 127.9 to 128.1 ps), CKOUT at 0.000 V after the last pulse.
 - A DC run with DCO_EN low, started from a wrong guess (RUN, S, CK and the flop high), landed stopped at tt, ss and ff (RUN and CK under 50 uV).
+
+The model's oscillator and gate now stop the same way (doc/model.md), and the model bench resets the locked loop at eight phases of CK with the gate open.
