@@ -11,7 +11,7 @@ namespace eval model {
     variable inputs {band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
         fine1 fine0 dco_en div_n3 div_n2 div_n1 div_n0 drift}
     variable outputs {ck div tdc15 tdc14 tdc13 tdc12 tdc11 tdc10 tdc9 tdc8 tdc7 tdc6 tdc5 tdc4
-        tdc3 tdc2 tdc1 tdc0 lead}
+        tdc3 tdc2 tdc1 tdc0 lead run}
     # Reference period and first edge of the TDC sweeps
     variable tdc_period 0.7e-9
     variable tdc_first 0.5e-9
@@ -182,6 +182,7 @@ proc model::write_script {path writes} {
 #
 # settings: osc (the oscillator's parameters), library, logic (compiled
 # logic, divider and gate), stop (the longest run), release (rst_n rises),
+# reset_at (rst_n falls, crossing mid-rail then, none if absent),
 # drift (list of time and MHz pairs, empty for none) and phases. Each phase
 # runs until a condition: {until T}, {extra T} after the last phase,
 # {gate_open} or {gate_closed}. With clock set to 0 the divider and gate get
@@ -206,10 +207,16 @@ proc model::deck {settings} {
 
     # Reference and reset
     set rise 10e-12
+    set reset ""
+    if {[dict exists $settings reset_at]} {
+        set reset_at [dict get $settings reset_at]
+        if {$reset_at <= $release + 20e-12} { error "model: the reset at $reset_at s comes before the release" }
+        set reset [format " %.6g %g %.6g 0" [expr {$reset_at - 10e-12}] $vdd [expr {$reset_at + 10e-12}]]
+    }
     lappend lines "* Reference and reset" \
         [format "Vckref ckref 0 pulse(0 %g %.6g %g %g %.6g %.6g)" $vdd [expr {$tref0 - $rise / 2}] \
             $rise $rise [expr {$tref / 2 - $rise}] $tref] \
-        [format "Vrst_n rst_n 0 pwl(0 0 %.6g 0 %.6g %g)" $release [expr {$release + 20e-12}] $vdd]
+        [format "Vrst_n rst_n 0 pwl(0 0 %.6g 0 %.6g %g%s)" $release [expr {$release + 20e-12}] $vdd $reset]
     set points {0 0}
     foreach {time mhz} $drift { lappend points [format %.6g $time] [format %.6g $mhz] }
     lappend lines "Vdrift drift 0 pwl([join $points { }])" ""
@@ -242,7 +249,7 @@ proc model::deck {settings} {
     lappend lines "* Bridges with picosecond delays" \
         ".model to_digital adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p" \
         ".model to_analog dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1f t_rise=10p t_fall=10p" \
-        "abridge_in \[ckref rst_n $clock [join $tdc]\] \[ckref_d rst_n_d ck_d [join $tdc_digital]\] to_digital" ""
+        "abridge_in \[ckref rst_n $clock run [join $tdc]\] \[ckref_d rst_n_d ck_d run_d [join $tdc_digital]\] to_digital" ""
 
     # TDC flops, sampled on the rising edge and retimed on the falling edge
     lappend lines "* TDC flops" \
@@ -261,7 +268,7 @@ proc model::deck {settings} {
         fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0}
     lappend lines "* Logic, divider and gate" \
         ".model lawtick_model d_cosim simulation=\"ivlng\" delay=1p sim_args=\[\"./[file tail $logic]\" \"+script=./script.txt\" \"+trace=./trace.txt\" \"+edges=./edges.txt\" \"+after_lock=./after_lock.txt\"$div_arg\]" \
-        "alogic \[ckref_d rst_n_d ck_d [join $retimed]\] \[[join $controls] div_model ckout\] lawtick_model"
+        "alogic \[ckref_d rst_n_d ck_d run_d [join $retimed]\] \[[join $controls] div_model ckout\] lawtick_model"
     set analog [lmap name $controls { expr {$name in {bias_en div_rstb gate_en} ? [continue] : $name} }]
     lappend lines "abridge_out \[[join $analog]\] \[[join [lmap name $analog {string cat $name _a}]]\] to_analog" ""
 
@@ -411,16 +418,16 @@ proc model::read_edges {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set names {div ckout gate_en dco_en}
+    set names {div ckout gate_en dco_en run}
     set result [dict create]
     foreach name $names { dict set result ${name}_rises {}; dict set result ${name}_falls {} }
-    set levels {x x x x}
+    set levels {x x x x x}
     set count 0
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5 || ![string is integer -strict [lindex $fields 0]]} {
+        if {[llength $fields] != 6 || ![string is integer -strict [lindex $fields 0]]} {
             error "model: $path holds '$line'"
         }
         set time [expr {[lindex $fields 0] * 1e-12}]
@@ -911,10 +918,29 @@ proc model::period_at {values trace time} {
     return [expr {1.0 / [frequency $values [dict get $row band] [dict get $row fine]]}]
 }
 
+# Cycles of CK phase between two times, from the codes in the trace
+proc model::phase_between {values trace from to} {
+    set index [row_at $trace $from]
+    if {$index < 0} { error "model: no trace row before [format %.3f [expr {$from * 1e9}]] ns" }
+    set phase 0.0
+    set time $from
+    while {$time < $to} {
+        set row [lindex $trace $index]
+        set next [expr {$index + 1 < [llength $trace] ? [dict get [lindex $trace $index+1] time_ps] * 1e-12 : $to}]
+        set end [expr {min($next, $to)}]
+        set phase [expr {$phase + ($end - $time) * [frequency $values [dict get $row band] [dict get $row fine]]}]
+        set time $end
+        incr index
+    }
+    return $phase
+}
+
 # CKOUT pulses, high or low, shorter than a share of the CK period
 #
-# Each pulse is judged against the period that the codes in force give, and
-# only pulses that start inside the window count.
+# Each pulse is judged by the CK phase that the codes in force give over it,
+# so a pulse during which the codes change counts as a runt only if it lasts
+# less than the share of a cycle. Only pulses that start inside the window
+# count.
 proc model::runts {values trace rises falls from to {share 0.4}} {
     measure::check_order $rises "CKOUT rising edges"
     measure::check_order $falls "CKOUT falling edges"
@@ -924,8 +950,7 @@ proc model::runts {values trace rises falls from to {share 0.4}} {
             if {$start < $from || $start > $to} continue
             set index [measure::edge_index $ends $start]
             if {$index >= [llength $ends]} continue
-            set width [expr {[lindex $ends $index] - $start}]
-            if {$width < $share * [period_at $values $trace $start]} { incr count }
+            if {[phase_between $values $trace $start [lindex $ends $index]] < $share} { incr count }
         }
     }
     return $count
@@ -1217,6 +1242,7 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
     set preset [list [list 1 3 [gain_word [dict get $gains g]]] [list 2 5 [manual_word $lock_band $lock_fine]] \
         [list $start 0 [ctrl_word 1 12 1 0 $hold]]]
     set locked_osc [dict replace $osc psi0 [expr {[dict get $osc zero] / $tref - 1.0}]]
+    set after_restart {}
     foreach {name word} [list restart [ctrl_word 1 12 0 1] disable [ctrl_word 0 12]] {
         progress "$name while locked, from a preset at band $lock_band, fine $lock_fine"
         set settings [dict replace $base osc $locked_osc stop 5e-6 phases {{gate_open} {gate_closed} {extra 0.6e-6}}]
@@ -1234,7 +1260,18 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
         incr early [edges_in [dict get $result ckout_rises] [expr {$closed + 3.5 * [period_at $osc $trace $closed]}] [dict get $result end]]
         dict set figures ${name}_gate_lead_ns [expr {($stopped - $closed) * 1e9}]
         progress [format "%s: GATE_EN fell %.1f ns before DCO_EN" $name [expr {($stopped - $closed) * 1e9}]]
+        if {$name eq "restart"} { set after_restart [list $result $written [list [list 60 0 $word]]] }
     }
+
+    # Reset while locked, at phases over a CK period
+    lassign $after_restart restart restart_written restart_writes
+    set reset [reset_cases $dir $base $locked_osc $preset $restart_writes $restart $restart_written]
+    set loop_cpu [expr {$loop_cpu + [dict get $reset cpu_s]}]
+    incr runts [dict get $reset runts]
+    dict set figures reset_runts [dict get $reset runts]
+    dict set figures reset_cases [dict get $reset cases]
+    dict set figures reset_pulse_min_pct [dict get $reset pulse_min_pct]
+    dict set figures reset_run_after_fall_max_ps [dict get $reset run_after_fall_max_ps]
     dict set figures runts $runts
     dict set figures edges_before_lock $early
 
@@ -1303,6 +1340,91 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
     dict set figures drift_lock_losses $lock_losses
     dict set figures loop_runs_cpu_s $loop_cpu
     return $figures
+}
+
+# Resets while locked with the gate open
+#
+# Each run repeats the restart run up to that run's write. RST_N is placed
+# from the restart run's CKOUT rises, so that DCO_EN falls at each share of
+# the period after the first rise within ten reference cycles of the write.
+# The logic's reset drops DCO_EN and GATE_EN together and puts the codes at
+# band 16, fine 512 at once. Returns the runts over every run, the least CK
+# phase over a CKOUT pulse near a fall of DCO_EN in percent of a cycle, the
+# latest fall of RUN after CKOUT's last fall, and the CPU.
+proc model::reset_cases {dir base osc preset after_lock restart written {shares {0.05 0.15 0.3 0.45 0.6 0.8 0.9 0.97}}} {
+    set tref [dict get $osc tref]
+    set restart_trace [dict get $restart trace]
+    set rise [first_after [dict get $restart ckout_rises] [expr {$written - 10 * $tref}]]
+    if {$rise eq ""} { error "model: no CKOUT rise before the restart to place the reset" }
+    set period [period_at $osc $restart_trace $rise]
+
+    # DCO_EN's digital fall lags RST_N's mid-rail crossing through the
+    # bridges and the logic, by the lag that this first run shows
+    set lag 0.0
+    set runts 0
+    set cpu 0.0
+    set least ""
+    set latest ""
+    set index 0
+    foreach share $shares {
+        incr index
+        set reset_at [expr {$rise + $share * $period - $lag}]
+        set settings [dict replace $base osc $osc stop 5e-6 reset_at $reset_at \
+            phases [list {gate_open} [list until [expr {$reset_at + 0.1e-6}]]]]
+        set result [run [file join $dir reset$index] $settings $preset $after_lock]
+        set cpu [expr {$cpu + [dict get $result cpu_s]}]
+        set trace [dict get $result trace]
+        set found [reset_edges $osc $trace $result $reset_at $rise $period]
+        if {$index == 1} { set lag [expr {[dict get $found stopped] - $reset_at}] }
+        set count [runts $osc $trace [dict get $result ckout_rises] [dict get $result ckout_falls] 0 [dict get $result end]]
+        incr runts $count
+        set pct [dict get $found least_pct]
+        if {$least eq "" || $pct < $least} { set least $pct }
+        set delay [dict get $found run_delay]
+        if {$latest eq "" || $delay > $latest} { set latest $delay }
+        progress [format "reset %d: DCO_EN fell %.2f periods after a CKOUT rise, last pulses %s ps, RUN fell %.1f ps after CKOUT, %d runts" \
+            $index [dict get $found phase] [join [lmap width [dict get $found widths] {format %.1f [expr {$width * 1e12}]}] {, }] \
+            [expr {$delay * 1e12}] $count]
+    }
+    return [dict create runts $runts cases [llength $shares] pulse_min_pct $least run_after_fall_max_ps [expr {$latest * 1e12}] cpu_s $cpu]
+}
+
+# Edges of one reset run
+#
+# edges holds the CKOUT, DCO_EN, GATE_EN and RUN edges of the run. rise is
+# the CKOUT rise that placed the reset, and period the CK period there.
+# Returns the fall of DCO_EN, its phase after the last CKOUT rise in periods,
+# the widths of the CKOUT pulses that started from a period before it, the
+# least CK phase over any of them in percent of a cycle, and the time from
+# CKOUT's last fall to RUN's fall.
+proc model::reset_edges {values trace edges reset_at rise period} {
+    set rises [dict get $edges ckout_rises]
+    set falls [dict get $edges ckout_falls]
+    measure::check_order $rises "CKOUT rising edges"
+    measure::check_order $falls "CKOUT falling edges"
+    set stopped [first_after [dict get $edges dco_en_falls] [expr {$reset_at - 1e-9}]]
+    set closed [first_after [dict get $edges gate_en_falls] [expr {$reset_at - 1e-9}]]
+    if {$stopped eq "" || $closed eq ""} { error "model: the reset did not stop the DCO and close the gate" }
+    set parked [first_after [dict get $edges run_falls] $stopped]
+    if {$parked eq ""} { error "model: RUN did not fall after the reset" }
+    set last [lindex $rises [expr {[measure::edge_index $rises $stopped] - 1}]]
+    if {$last eq "" || $last < $rise - 1e-12} { error "model: the reset came before the CKOUT rise that places it" }
+    if {[first_after $rises $parked] ne ""} { error "model: CKOUT rose after RUN fell on the reset" }
+    set final [lindex $falls end]
+    if {$final > $parked} { error "model: CKOUT fell after RUN on the reset" }
+
+    # Pulses from a period before the fall of DCO_EN
+    set widths {}
+    set least ""
+    foreach start [lrange $rises [measure::edge_index $rises [expr {$stopped - $period}]] end] {
+        set end [first_after $falls $start]
+        if {$end eq ""} { error "model: CKOUT stayed high after the reset" }
+        lappend widths [expr {$end - $start}]
+        set pct [expr {100.0 * [phase_between $values $trace $start $end]}]
+        if {$least eq "" || $pct < $least} { set least $pct }
+    }
+    return [dict create stopped $stopped phase [expr {($stopped - $last) / $period}] widths $widths \
+        least_pct $least run_delay [expr {$parked - $final}]]
 }
 
 proc model::progress {message} {
@@ -1424,7 +1546,7 @@ proc model::step_check {values result step_cycle g gains} {
 # Print the figures as "name = value" lines, in a fixed order
 proc model::report {figures} {
     set order {coldstart_us relock_us relock_cold_starts restart_gate_lead_ns disable_gate_lead_ns runts
-        edges_before_lock peaking_db peaking_n6_db rj_ps rj_sum_ps rj_loop_sim_ps rj_seed rj_loop_dco_sim_ps
+        reset_runts reset_cases reset_pulse_min_pct reset_run_after_fall_max_ps edges_before_lock peaking_db peaking_n6_db rj_ps rj_sum_ps rj_loop_sim_ps rj_seed rj_loop_dco_sim_ps
         rj_dco_ps rj_comparator_ps rj_bias_ps rj_reset_ps
         rj_tdc_ps rj_fine_ps rj_reference_ps rj_divider_ps rj_gate_ps logic_g g_error_pct step_steps step_error_pct
         step_resolution_pct step_undershoot_pct step_undershoot_loop_pct fine_margin_codes drift_lock_losses
