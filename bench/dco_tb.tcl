@@ -65,15 +65,21 @@ if {[llength $found]} {
     set there [run_code $band $fine]
     lappend runs $low $high $there
 
-    # Steps across the unary carry nearest the lock code, in the running DCO
-    set carry_codes [dco::carry_codes $fine]
-    set carry_frequencies {}
-    foreach carry $carry_codes {
-        set result [run_code $band $carry]
-        lappend runs $result
-        lappend carry_frequencies [dict get $result frequency]
+    # Every step up to the 16-code carry and across the unary carry nearest
+    # the lock code, in the running DCO
+    set judged [dco::judged_codes $code]
+    set judged_frequencies [dict create]
+    foreach run $judged {
+        foreach judged_code $run {
+            set result [run_code $band $judged_code]
+            lappend runs $result
+            dict set judged_frequencies $judged_code [dict get $result frequency]
+        }
     }
-    set carry_dnl [dco::step_dnl $carry_codes $carry_frequencies $kdco]
+    lassign [dco::runs_dnl $judged $judged_frequencies $kdco] carry_low carry_low_code carry_high carry_high_code
+    puts [format "dco: steps from %d to %d and from %d to %d: %+.3f LSB into %d, %+.3f LSB into %d" \
+        [lindex $judged 0 0] [lindex $judged 0 end] [lindex $judged 1 0] [lindex $judged 1 end] \
+        $carry_low $carry_low_code $carry_high $carry_high_code]
 } else {
     puts "dco: no band holds [expr {$target / 1e9}] GHz, so the figures there are not measured"
 }
@@ -109,9 +115,12 @@ if {[llength $found]} {
     puts [format "fine_3ghz = %.1f" $code]
     puts [format "position_3ghz_pct = %.1f" [expr {100.0 * $code / $dco::fine_top}]]
     puts [format "kdco_mhz_per_code = %.4f" [expr {$kdco / 1e6}]]
-    puts [format "carry_code = %d" [lindex $carry_codes 2]]
-    puts [format "carry_dnl_min_lsb = %.3f" [tcl::mathfunc::min {*}$carry_dnl]]
-    puts [format "carry_dnl_max_lsb = %.3f" [tcl::mathfunc::max {*}$carry_dnl]]
+    puts [format "carry_code = %d" [lindex $judged 1 2]]
+    puts [format "carry16_code = %d" [lindex $judged 0 end]]
+    puts [format "carry_dnl_min_lsb = %.3f" $carry_low]
+    puts [format "carry_dnl_min_code = %d" $carry_low_code]
+    puts [format "carry_dnl_max_lsb = %.3f" $carry_high]
+    puts [format "carry_dnl_max_code = %d" $carry_high_code]
     puts [format "f_3ghz_ghz = %.4f" [expr {[dict get $there frequency] / 1e9}]]
     puts [format "td_3ghz_ps = %.2f" [expr {(1.0 / [dict get $there frequency] - 1.0 / [dict get $there ideal]) * 1e12}]]
     puts [format "duty_pct = %.2f" [dict get $there duty]]

@@ -264,6 +264,35 @@ test carry-codes-low "the lowest carry is 64" -body {
     dco::carry_codes 10
 } -result {62 63 64 65}
 
+# Steps judged near the lock code
+test judged-codes "16 steps up to the 16-code carry and the steps across the unary carry nearest 462.5" -body {
+    dco::judged_codes 462.5
+} -result {{448 449 450 451 452 453 454 455 456 457 458 459 460 461 462 463 464} {446 447 448 449}}
+
+test judged-codes-top "the 16-code run stays within the fine range" -body {
+    lindex [dco::judged_codes 1023] 0 end
+} -result 1008
+
+test judged-known "half an LSB a cell reads -0.5 LSB a trailing one cleared" -body {
+    set table [dco::read_frequencies [file join $here cases dco_steps_sawtooth.txt]]
+    lassign [dco::runs_dnl [dco::judged_codes 462.5] $table 1e6] low low_code high high_code
+    list [format %.3f $low] $low_code [format %.3f $high] $high_code
+} -result {-2.500 448 0.500 449}
+
+test judged-one-bad "a single step down among even steps is caught at its code" -body {
+    set table [dco::read_frequencies [file join $here cases dco_steps_one_bad.txt]]
+    lassign [dco::runs_dnl [dco::judged_codes 462.5] $table 1e6] low low_code high high_code
+    list [format %.3f $low] $low_code [format %.3f $high]
+} -result {-1.200 457 0.000}
+
+test judged-garbled "a garbled frequency fails" -body {
+    dco::read_frequencies [file join $here cases dco_steps_garbled.txt]
+} -returnCodes error -match glob -result {*3.00x6e9*not a number*}
+
+test judged-missing "a code that was not measured fails" -body {
+    dco::runs_dnl {{10 11 12}} {10 1.0e9 11 1.001e9} 1e6
+} -returnCodes error -match glob -result {*code 12 was not measured*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

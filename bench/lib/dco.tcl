@@ -416,3 +416,71 @@ proc dco::carry_codes {fine} {
     set carry [expr {max(64, min($carry, 960))}]
     return [list [expr {$carry - 2}] [expr {$carry - 1}] $carry [expr {$carry + 1}]]
 }
+
+# Runs of consecutive codes whose steps judge the running DCO near a code
+#
+# An on fine cell can add a fixed step of its own, so a step depends on how
+# many trailing ones the code below it clears. The 16 steps up to the 16-code
+# carry nearest the code take every pattern up to four trailing ones, and the
+# steps across the nearest unary carry take six. Returns a list of runs, each
+# a list of consecutive codes.
+proc dco::judged_codes {fine} {
+    if {![string is double -strict $fine] || $fine < 0 || $fine > $::dco::fine_top} {
+        error "dco: code '$fine' is out of range"
+    }
+    set carry [expr {16 * round($fine / 16.0)}]
+    set carry [expr {max(16, min($carry, $::dco::fine_top - 15))}]
+    set run {}
+    for {set code [expr {$carry - 16}]} {$code <= $carry} {incr code} { lappend run $code }
+    return [list $run [carry_codes $fine]]
+}
+
+# Worst steps over several runs of consecutive codes
+#
+# frequencies is a dict of code to frequency in Hz, kdco the mean step in Hz a
+# code. Returns {low low_code high high_code}, each DNL at the step into that
+# code.
+proc dco::runs_dnl {runs frequencies kdco} {
+    set low ""
+    set high ""
+    foreach run $runs {
+        set values {}
+        foreach code $run {
+            if {![dict exists $frequencies $code]} { error "dco: code $code was not measured" }
+            lappend values [dict get $frequencies $code]
+        }
+        foreach dnl [step_dnl $run $values $kdco] code [lrange $run 1 end] {
+            if {$low eq "" || $dnl < $low} { set low $dnl; set low_code $code }
+            if {$high eq "" || $dnl > $high} { set high $dnl; set high_code $code }
+        }
+    }
+    if {$low eq ""} { error "dco: no runs of codes to judge" }
+    return [list $low $low_code $high $high_code]
+}
+
+# Table of measured frequencies, one "code frequency" line each, as a dict
+#
+# Lines that begin with # are skipped. Fails on a garbled line or a code
+# given twice.
+proc dco::read_frequencies {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set frequencies [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2} { error "dco: '$line' in $file is not a code and a frequency" }
+        lassign $line code frequency
+        if {![string is integer -strict $code] || $code < 0 || $code > $::dco::fine_top} {
+            error "dco: code '$code' in $file is out of range"
+        }
+        if {![string is double -strict $frequency] || $frequency != $frequency || $frequency <= 0} {
+            error "dco: frequency '$frequency' of code $code in $file is not a number"
+        }
+        if {[dict exists $frequencies $code]} { error "dco: code $code is given twice in $file" }
+        dict set frequencies $code $frequency
+    }
+    if {[dict size $frequencies] == 0} { error "dco: $file holds no frequencies" }
+    return $frequencies
+}
