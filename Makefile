@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise stall sweep
 .SECONDARY:
 
 all: netlists
@@ -90,6 +90,16 @@ ddlc: netlists
 # The model locked across the worst fine step of the DNL bench's seeds
 worstdac: netlists
 	tclsh bench/lawtick_tb.tcl worstdac $(CORNER)
+
+# DCO start and run at the slow end of the range with capacitance added on
+# IOUT, and over mismatch seeds, counting stalls (slow and cold unless CORNER is given)
+STALL_CORNER ?= ss_cold
+stall: netlists
+	tclsh scripts/run_log.tcl build/work/dco_stall/$(STALL_CORNER).log tclsh bench/dco_stall_tb.tcl $(STALL_CORNER)
+
+# Running DCO at every fine code within 220 of the 3.0 GHz code
+sweep: netlists
+	tclsh scripts/run_log.tcl build/work/dco_sweep/$(CORNER).log tclsh bench/dco_sweep_tb.tcl $(CORNER)
 
 # Either two-run bench alone, outside sign-off
 tworun model: netlists
