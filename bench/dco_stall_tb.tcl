@@ -6,6 +6,11 @@ source [file join [file dirname [info script]] lib op.tcl]
 op::rough_fallback dco_stall
 
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "ss_cold"}]]
+set parts [expr {$argc > 1 ? [lindex $argv 1] : "all"}]
+if {$parts ni {all codes seeds}} {
+    puts stderr "dco_stall: parts '$parts' is not all, codes or seeds"
+    exit 1
+}
 set vdd [spice::vdd $corner]
 set dir [spice::run_dir dco_stall $corner]
 file delete -force $dir
@@ -52,9 +57,35 @@ proc case_deck {run band fine stop farads seed} {
     if {$seed ne ""} {
         set header [spice::header $corner]
         set include [spice::netlist_include $dco::cells]
-        set text [string map [list $header ".option seed=$seed\n$header" $include "$include\n.param vt_mismatch=1"] $text]
+        set options ".options method=trap"
+        set text [string map [list $header ".option seed=$seed\n$header" $include "$include\n.param vt_mismatch=1" \
+            $options [join [list {*}[nominal_nodeset] $options] \n]] $text]
     }
     return $text
+}
+
+# Node voltages of the nominal deck at band 0, fine 0, as .nodeset lines
+#
+# A seed's own operating point can fail through every setting and even with
+# shunts (seed 2 at ss_cold), so each seed starts Newton from the nominal
+# solution, as the duty bench's seeds do.
+proc nominal_nodeset {} {
+    global dir corner nominal_lines
+    if {[info exists nominal_lines]} { return $nominal_lines }
+    set run [file join $dir nominal_op]
+    file mkdir $run
+    set text [dco::deck $corner 0 0 1e-9]
+    set deck [file join $run op.sp]
+    set handle [open $deck w]
+    puts $handle [join [list [op::circuit $text] ".options method=trap" .control "optran 1 1 1 0 1n 0" op \
+        "set wr_vecnames" "wrdata op.txt all" "echo analysis_done" .endc .end] \n]
+    close $handle
+    if {[catch {spice::run $run $deck} message]} {
+        set nominal_lines [op::rough_nodeset $run $text]
+    } else {
+        set nominal_lines [op::nodeset_lines [op::table [file join $run op.txt]]]
+    }
+    return $nominal_lines
 }
 
 # Run one case and count the CK rising edges after DCO_EN
@@ -67,7 +98,14 @@ proc run_case {name band fine farads {seed ""}} {
     file mkdir $run
     set guess [dco::guess $band $fine]
     set stop [expr {$dco::enable_at + 0.1e-9 + $periods / (0.6 * $guess)}]
-    dco::run_deck $run dco.sp {case_deck $run $band $fine $stop $farads $seed}
+    # Retry a run that the solver aborts with half the time step, which the
+    # kit's models sometimes need (ss_cold, band 1, fine 512 stopped at 6.3 ns)
+    if {[catch {dco::run_deck $run dco.sp {case_deck $run $band $fine $stop $farads $seed}} message]} {
+        puts "dco_stall: $name stopped in the solver ([string range $message 0 160] ...), so it runs again with a 1 ps step"
+        set step [list ".tran 1p [format %g $stop] 0 2p" ".tran 0.5p [format %g $stop] 0 1p"]
+        dco::run_deck $run dco.sp {string map $step [case_deck $run $band $fine $stop $farads $seed]}
+        incr ::retries
+    }
     set data [measure::read_wrdata [file join $run dco.txt] {ck v1 vref idd icharge}]
     set rises {}
     foreach t [measure::crossings [dict get $data time] [dict get $data ck] [expr {$vdd / 2}] rise [expr {$vdd / 10}]] {
@@ -83,6 +121,7 @@ proc run_case {name band fine farads {seed ""}} {
 }
 
 set stalls 0
+set retries 0
 set cases 0
 set rough 0
 proc report {label result} {
@@ -97,6 +136,7 @@ proc report {label result} {
 }
 
 # Every code and added capacitance, without mismatch
+if {$parts eq "seeds"} { set bands {} }
 foreach band $bands {
     foreach fine $fines {
         foreach farads $added {
@@ -111,6 +151,7 @@ foreach band $bands {
 }
 
 # Mismatch seeds at the slowest code
+if {$parts eq "codes"} { set seeds 0 }
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     if {[catch {run_case seed$seed 0 0 0 $seed} result]} {
         puts stderr "dco_stall: seed $seed: $result"
@@ -123,4 +164,5 @@ puts "dco_stall: $cases cases took [expr {([clock milliseconds] - $began) / 1000
 puts "stalls = $stalls"
 puts "cases = $cases"
 puts "rough_starts = $rough"
+puts "retries = $retries"
 puts [format "cpu_s = %.0f" [spice::child_cpu]]
