@@ -22,11 +22,15 @@ The code inputs and the enables are active high with full-swing levels. CK drive
 
 ## Operation
 
-In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 60 fF times cap_factor. The DDLC inputs, switches and wiring add about 4 fF at tt, which the DCO bench measures as part of C.
+In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. C3 (1 pF times cap_factor) holds IOUT, the cascode's source, still through each flip, so the fine cells that are on do not trade charge with the ramp (see Fine steps in the running DCO). NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 60 fF times cap_factor. The DDLC inputs, switches and wiring add about 4 fF at tt, which the DCO bench measures as part of C.
 
 The ddlc is the double-differential latching comparator of section IV of the oscillator paper: two single latching comparators whose own latching nodes are SL (for V1) and RL (for V2), and cross pull-downs that clear one node when the other latches. There is no separate set-reset latch. In the V1 half, a PMOS pair (NI1 on V1, NR1 on VREF) shares a 400 uA tail (NT1). The V1 side feeds a diode (NA1), and the mirror device NMS, whose gate is joined to the diode through the latch resistor RFS (0.25 kOhm), pulls SL low while V1 is below VREF. When V1 passes VREF, SL rises, the first inverter switches near 0.3 V and S rises. S turns on NFS, which pulls the mirror's gate low through RFS, so SL stays high after C1 has been reset and V1 is at ground. A 1-fin keeper (NKS) holds SL there. The V2 half is the same, with RL, R, NMR, RFR, NFR and NKR.
 
-When SL latches, a three-transistor dynamic NAND clears RL: its stack (NCRA with gate SL, NCRB with gate R) pulls the NAND output low, and an inverter turns on NCR, which pulls RL low. The NAND takes R from after two inverters, so the pull-down stays on until R itself has fallen, and then NCRP precharges the NAND output again. NCSA, NCSB, NCSP and NCS clear SL the same way when RL latches. SL and RL each carry one NMOS gate of their first inverter (which has a static PMOS load) and one NMOS gate of the other side's NAND. The second inverters drive S and R, which carry the 56 fins of switch gates in dco_core.
+When the V1 half decides, a dynamic NAND clears RL. Its stack has three devices in series: NCRA with gate SD, NCRB with gate R and NCRC with gate OS. SD is a light inverter's copy of S, taken from the first inverter's output SB, so it rises as soon as the first inverter has switched, without waiting for the 56 fins of switch gates on S. The NAND output falls, an inverter turns on NCR, and NCR pulls RL low. The stack holds the pull-down on until R itself has fallen, and then NCRP precharges the NAND output again. NCSA (gate RD), NCSB (gate S), NCSC (gate OR), NCSP and NCS clear SL the same way when the V2 half decides.
+
+The trigger comes from a decided node, so a half is cleared only after the other half's first inverter has switched. S then rises within one stage and NFS holds the half, whatever V1 does after the steering flips. An earlier draw took the trigger from SL itself, and a slow ramp let the dynamic NAND clear RL while SL was only about 0.3 V, so the latch completed only through IOUT's jump at the flip (doc/notes/ddlc-decided-clearing.md). With decided triggers alone both NANDs would see S and R high during the overlap and clear both halves. A set-reset latch of two NAND gates on S and R therefore records which output fell last (OS high once S fell, OR high once R fell), and each stack carries that as its third device. OS falls only after R has fallen and OR only after S has fallen, so the lock does not race the clearing. The decided triggers cost about 12 ps of Td a cycle at 3.0 GHz at tt.
+
+SL and RL each carry one NMOS gate of their first inverter (which has a static PMOS load). The second inverters drive S and R, which carry the 56 fins of switch gates in dco_core.
 
 With EN low, NES clears SL, NEG turns NMR off and NER sets RL, and NCSE and NCRE precharge both NAND outputs, so S is low and R high. In the paper's figure 8, M5 takes its gate from the latching node. An earlier draw that did so latched about 11 mV below VREF at tt and 23 mV below at ss, so NFS and NFR take theirs from S and R instead, after the first inverter (doc/notes/ddlc-early-trip.md).
 
@@ -102,6 +106,7 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Device | Size | Reason |
 |---|---|---|
 | Timing capacitors C1, C2 | 60 fF each, times cap_factor | top band near 200 uA at tt |
+| IOUT capacitor C3 | 1 pF, times cap_factor | holds IOUT within a few mV through a flip, so a step has no share per cell that is on |
 | Comparator tails NT1, NT2 | 400 fins, 400 uA | 1 uA a fin, weak inversion, so the tail saturates with about 0.14 V |
 | Comparator inputs NI, NR | 128 fins | 2.2 mV threshold sigma a device, in weak inversion |
 | Diodes and mirrors NA, NMS, NMR | 48 fins | 8 uA a fin at the full tail keeps the diode below the tail node (doc/notes/ddlc-diode-headroom.md) |
@@ -111,7 +116,9 @@ Each device has its reason beside it in the schematic. The main ones are:
 | First inverters | NMOS 20 fins, PMOS 4 fins with gate at VSS | one NMOS load on SL or RL, switching near 0.3 V |
 | Capacitors CSB, CRB on SB and RB | 2 fF, times cap_factor | band-limit the comparator's noise, about 4.5 ps of Td at tt a fF |
 | Output inverters | NMOS 10 fins, PMOS 6 fins | 56 fins of switch gates; the slower rise evens the duty |
-| Clearing NANDs and their inverters | 4 fins | one 4-fin gate on the other latching node |
+| Clearing NANDs and their inverters | 4 fins | three in series, the trigger from SD or RD |
+| SD and RD inverters | 4 fins each | a decided copy of S and R, ahead of the 56 fins of switch gates |
+| Order latch NOS, NOR | 2 fins each | two NAND gates on S and R, a small load on both |
 | Pull-downs NCS, NCR | 12 fins | clear SL or RL against the keeper in a few ps |
 | Enable devices NES, NEG, NER | 8, 16, 16 fins | set both latches outright, so the operating point converges (doc/notes/ddlc-enable-state.md) |
 | Set-reset latch NL1 and NL2 (two NANDs of S, R and each other's output) | 4 fins each | 12.5 mV of offset sigma; S and R each carry one 4-fin pair, so both see the same load |
@@ -269,7 +276,7 @@ The passives' spread against the process cannot be set in a row, so `make crossi
 
 ## Testbenches
 
-bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run ends 0.1 ns plus 5.5 periods of a rough guess of the frequency (the tt band plan, less 25 %) after DCO_EN rises, with the largest step held at 2 ps. That gives three to eight whole periods after the first, fewer at ss and more at ff. The frequency comes from every CK rising edge after the first, up to the end of the run. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco, and the four codes around the unary carry nearest it. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
+bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run ends 0.1 ns plus 5.5 periods of a rough guess of the frequency (the tt band plan, less 25 %) after DCO_EN rises, with the largest step held at 2 ps. That gives three to eight whole periods after the first, fewer at ss and more at ff. The frequency comes from every CK rising edge after the first, up to the end of the run. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco. It then runs every code from 16 below the 16-code carry nearest the 3.0 GHz code up to that carry, and the four codes around the nearest unary carry (dco::judged_codes). An on cell's share of the step would repeat with the number of trailing ones that a step clears, so these 20 steps take every pattern up to four trailing ones, and six at the unary carry. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
 
 | Figure | Meaning |
 |---|---|
@@ -283,7 +290,8 @@ bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by 
 | dco.duty_pct, dco.power_mw, dco.f_3ghz_ghz | at the code nearest 3.0 GHz |
 | dco.ck_disabled_max_mv | highest CK level with DCO_EN low; the bench fails above 10 % of VDD |
 | dco.tail_vsd_mv, dco.tail_gds_ratio | comparator tail headroom at the switching point |
-| dco.carry_code, dco.carry_dnl_min_lsb, dco.carry_dnl_max_lsb | unary carry nearest the 3.0 GHz code, and the least and most DNL of the three steps from two codes below it to one above |
+| dco.carry16_code, dco.carry_code | 16-code carry and unary carry nearest the 3.0 GHz code |
+| dco.carry_dnl_min_lsb, dco.carry_dnl_min_code, dco.carry_dnl_max_lsb, dco.carry_dnl_max_code | least and most DNL over the judged steps, against Kdco, and the code each step goes into |
 
 bench/vref_tb.tcl loads vref_bias with the dco (held off) and with one DAC unit whose drain is at 0.45 V. BIAS_EN rises at 10 ns through 1 kOhm with a 0.5 ns edge. It prints VREF, VBP and the unit current at 1.2 us, the time from the BIAS_EN edge until VREF and the unit current stay within 1 % of their final values, the time at which the bias filter's bypass opens (bypass_open_us), the bias supply power, and VBP and the unit current before BIAS_EN rose. The run ends past the bias wait, so that the bypass's opening falls inside it, and fails if the bypass never opens. A second run, the restart case, starts from the operating point with BIAS_EN high, drops BIAS_EN for 4 ns at 20 ns and ends 10 ns after the bias wait. It fails if its settled unit current differs from the first run's final one by more than 1 %, or if the bypass closes and never opens again. The two runs took 8 and 10 minutes at tt on a shared machine, most of it in the idac of the DCO that loads the bias.
 
@@ -302,7 +310,9 @@ bench/lib/noise.tcl holds its measurement, which other benches can call at their
 
 A noise run fails on an ngspice error, on a noise plot that was not written or has the wrong frequency, and when the devices' densities do not add up to the total within 1 %. tests/noise_test.tcl checks them against the thermal noise of a resistor alone (sqrt(4kT/R), and 5 kOhm told apart from 10 kOhm), a deck without the held output, an analysis that aborts, a garbled table, a flicker corner with a known answer and its inputs swapped, and the jitter of white noise without a loop against its closed form.
 
-bench/lib/dco.tcl also serves other benches. `dco::frequency DIR BAND FINE` runs one code at the current corner and returns the CK frequency in Hz. `dco::band_for FREQUENCY DIR` bisects the bands at mid-code 512 (6 or 7 runs) and returns the band whose mid-code frequency is nearest. tests/dco_test.tcl checks the measurements on signals with known answers.
+bench/lib/dco.tcl also serves other benches. `dco::frequency DIR BAND FINE` runs one code at the current corner and returns the CK frequency in Hz. `dco::band_for FREQUENCY DIR` bisects the bands at mid-code 512 (6 or 7 runs) and returns the band whose mid-code frequency is nearest. `dco::runs_dnl RUNS FREQUENCIES KDCO` gives the least and most DNL over runs of consecutive codes and the code of each, and `dco::read_frequencies FILE` reads a table of code and frequency. tests/dco_test.tcl checks the measurements on signals with known answers. For the judged steps it uses three tables in tests/cases: a DCO whose every on cell adds half an LSB, which must read -2.5 LSB into 448 and +0.5 LSB into 449; even steps with one step into 457 that falls by 0.2 LSB, which must read -1.2 LSB there and no other step; and a garbled frequency, which must fail.
+
+bench/dco_sweep_tb.tcl (`make sweep CORNER=C`) runs every fine code within 220 of the 3.0 GHz code of the band that band search keeps, writes the table frequencies.txt into its run folder as it goes, and prints the least and most DNL against the mean step of the span, with the number of steps that fall. It takes about 450 runs, about an hour of CPU a corner.
 
 bench/dco_drift_tb.tcl takes a process corner (tt, ss or ff) and keeps that corner's passives. At 25 C and 0.70 V it runs the band search for 3.0 GHz and finds the fine code of the target from mid-code and a code 128 away. It then runs that band and code at the four corners of -40 and 125 C and 0.665 and 0.735 V, and at each finds the code that would return to 3.0 GHz from a second code 128 away. It prints the codes needed against the reach on each side (the lock code down, 1023 less the code up), and fails when an extreme needs more than the reach. It is a make target rather than a sign-off bench, and takes about 18 runs.
 
