@@ -363,10 +363,13 @@ module lawtick_seq (
             preset_mode_q <= 1'b0;
             manual_mode_q <= 1'b0;
             ratio_q <= 4'd12;
-            kept_band_q <= 5'd16;
-            preset_fine <= 10'd512;
-            stop_band_q <= 5'd16;
-            stop_fine_q <= 10'd512;
+            // The slowest codes: a reset while the DCO runs lets its pulse in
+            // flight, and at most one more, finish at these codes before the
+            // DCO parks CK low, so they must never shorten a pulse
+            kept_band_q <= 5'd0;
+            preset_fine <= 10'd0;
+            stop_band_q <= 5'd0;
+            stop_fine_q <= 10'd0;
             fail_cause <= '0;
             loss_count <= '0;
             closed <= 1'b0;

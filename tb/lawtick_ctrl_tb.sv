@@ -673,8 +673,8 @@ module lawtick_ctrl_tb;
     task automatic check_reset_outputs(input string what);
         logic [31:0] data;
         read_register(1, data);
-        check(!bias_en && !dco_en && !div_rstb && !gate_en && div_n == 4'd12 && band == 5'd16
-              && fine == 10'd512 && data == 32'h0000_0800 && dut.state == StateOff,
+        check(!bias_en && !dco_en && !div_rstb && !gate_en && div_n == 4'd12 && band == 5'd0
+              && fine == 10'd0 && data == 32'h0000_0800 && dut.state == StateOff,
               $sformatf("%s: outputs and STATUS (0x%08h) at their reset values", what, data));
     endtask
 
@@ -710,7 +710,7 @@ module lawtick_ctrl_tb;
         read_register(1, data);
         check(data == 32'h0000_0800, $sformatf("STATUS resets to 0x%08h", data));
         read_register(2, data);
-        check(data == 32'h0010_0200, $sformatf("CODES resets to 0x%08h", data));
+        check(data == 32'h0000_0000, $sformatf("CODES resets to 0x%08h", data));
         read_register(3, data);
         check(data == 32'h0000_2b85, $sformatf("GAIN resets to 0x%08h", data));
         read_register(4, data);
@@ -730,7 +730,7 @@ module lawtick_ctrl_tb;
         read_register(1, data);
         check(data == 32'h0000_0800, $sformatf("STATUS ignores a write (0x%08h)", data));
         read_register(2, data);
-        check(data == 32'h0010_0200, $sformatf("CODES ignores a write (0x%08h)", data));
+        check(data == 32'h0000_0000, $sformatf("CODES ignores a write (0x%08h)", data));
         write_register(3, 32'hffff_1234);
         read_register(3, data);
         check(data == 32'h0000_1234, $sformatf("GAIN takes G only (0x%08h)", data));

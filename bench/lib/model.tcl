@@ -1348,9 +1348,10 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
 # from the restart run's CKOUT rises, so that DCO_EN falls at each share of
 # the period after the first rise within ten reference cycles of the write.
 # The logic's reset drops DCO_EN and GATE_EN together and puts the codes at
-# band 16, fine 512 at once. Returns the runts over every run, the least CK
-# phase over a CKOUT pulse near a fall of DCO_EN in percent of a cycle, the
-# latest fall of RUN after CKOUT's last fall, and the CPU.
+# their reset values (the slowest) at once. Returns the runts over every
+# run, counting also each CKOUT pulse near a fall of DCO_EN that is shorter
+# than 40 % of the lock period, the shortest such pulse in percent of the
+# lock period, the latest fall of RUN after CKOUT's last fall, and the CPU.
 proc model::reset_cases {dir base osc preset after_lock restart written {shares {0.05 0.15 0.3 0.45 0.6 0.8 0.9 0.97}}} {
     set tref [dict get $osc tref]
     set restart_trace [dict get $restart trace]
@@ -1377,8 +1378,17 @@ proc model::reset_cases {dir base osc preset after_lock restart written {shares 
         set found [reset_edges $osc $trace $result $reset_at $rise $period]
         if {$index == 1} { set lag [expr {[dict get $found stopped] - $reset_at}] }
         set count [runts $osc $trace [dict get $result ckout_rises] [dict get $result ckout_falls] 0 [dict get $result end]]
+        # A pulse at the reset's codes is whole in CK phase but must still
+        # not be shorter than the share of the lock period before the reset
+        set short 0
+        set pct ""
+        foreach width [dict get $found widths] {
+            if {$width < 0.4 * $period} { incr short }
+            set share_pct [expr {100.0 * $width / $period}]
+            if {$pct eq "" || $share_pct < $pct} { set pct $share_pct }
+        }
+        set count [expr {$count + $short}]
         incr runts $count
-        set pct [dict get $found least_pct]
         if {$least eq "" || $pct < $least} { set least $pct }
         set delay [dict get $found run_delay]
         if {$latest eq "" || $delay > $latest} { set latest $delay }

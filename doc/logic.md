@@ -43,7 +43,7 @@ A write takes effect on the rising edge at which bus_write is high. Reads are co
 |---|---|---|---|
 | 0 | CTRL | read/write | 0x0000_10C0 |
 | 1 | STATUS | read only | 0x0000_0800 |
-| 2 | CODES | read only | 0x0010_0200 with TDC all zeros |
+| 2 | CODES | read only | 0x0000_0000 with TDC all zeros |
 | 3 | GAIN | bits 15:0 read/write, bits 31:16 read only | 0x0000_2B85 |
 | 4 | LOOP | read/write | 0x032C_491F |
 | 5 | MANUAL | read/write | 0x0010_0200 |
@@ -63,8 +63,8 @@ A write takes effect on the rising edge at which bus_write is high. Reads are co
 | STATUS | 8, 9, 10 | gate_en, dco_en, bias_en | 0 | the outputs |
 | STATUS | 11 | gains_ready | 1 | Kp and Ki match GAIN and LOOP |
 | STATUS | 23:16 | losses | 0 | loss-of-lock count, saturating at 255, cleared by reset only |
-| CODES | 9:0 | fine | 512 | FINE |
-| CODES | 20:16 | band | 16 | BAND |
+| CODES | 9:0 | fine | 0 | FINE |
+| CODES | 20:16 | band | 0 | BAND |
 | CODES | 28:24 | code | input | decoded TDC code, 0 to 16, from the tdc input |
 | GAIN | 15:0 | G | 11141 (0.170) | G with 16 fraction bits; written by calibration in automatic mode |
 | GAIN | 31:16 | slope | 0 | count difference D between fine codes 704 and 320 (Kdco = D × 30.5 kHz a code) |
@@ -232,7 +232,7 @@ The Gray counter runs at up to 550 MHz (band 31 at ff divided by 12). Only one o
 
 ## Reset
 
-Every flop resets to a constant. In reset the outputs are BIAS_EN, DCO_EN, DIV_RSTB and GATE_EN low, DIV_N 12, BAND 16 and FINE 512, and every register reads its reset value. In simulation the flops need an edge on rst_n, so a testbench must start with rst_n high and drive it low after time zero.
+Every flop resets to a constant. In reset the outputs are BIAS_EN, DCO_EN, DIV_RSTB and GATE_EN low, DIV_N 12, BAND 0 and FINE 0, and every register reads its reset value. BAND and FINE reset to the slowest codes because a reset while the DCO runs drops DCO_EN and the codes at once. The DCO finishes the CK pulse in flight, and lets one more whole pulse through if DCO_EN falls in a low phase, before it parks CK low (doc/outgate.md, Stopping). Those pulses run at the reset's codes. With the former reset codes, band 16 and fine 512, they ran faster than lock at tt and ff, and at ff a whole pulse at them is 100 to 120 ps, under 40 % of the 3.0 GHz period (doc/notes/model-reset-pulse.md). At the slowest codes every such pulse is longer than a lock pulse. No state reads the reset codes with DCO_EN high: band search, preset and manual modes each load their own codes before the DCO starts. In simulation the flops need an edge on rst_n, so a testbench must start with rst_n high and drive it low after time zero.
 
 ## Co-simulation wrappers
 

@@ -72,7 +72,7 @@ The blocks are measured on transistors at the corner. The DCO runs through `dco:
 
 One sequence run then takes the loop through cold start at N = 12, the change to N = 6 and the change back, each written 100 reference cycles after the loop locked. Writes timed from lock come from a file that lawtick_model_cosim reads (+after_lock, lines of DELAY ADDR DATA), because the times to lock are not known ahead. It places each write on the wrapper's bus 1 ps after a rising edge of CKREF, after the wrapper's own update, and the logic takes it on the next edge. Restart and disable while locked each run from a preset lock at the cold start's band and fine code and the G that the logic measured, written 60 cycles after lock. These runs keep the clock at a twentieth of the DCO period.
 
-A reset while locked runs eight times from the same preset, with the gate open. The logic's asynchronous reset drops DCO_EN and GATE_EN together, as RST_N does in the product, and puts out band 16, fine 512 at once. Each run matches the restart run up to that run's write, so RST_N is placed from the restart run's CKOUT rises. DCO_EN then falls at 0.05, 0.15, 0.3, 0.45, 0.6, 0.8, 0.9 and 0.97 of a CK period after the first CKOUT rise within ten reference cycles of the write, which covers early and late in a high phase, the model's stop window and the part of the low phase just before CK rises. The phase reached is read back from the run, because the delay from RST_N to DCO_EN is taken from the first run and every CKOUT edge falls on a time point. The bench stops if RUN does not fall, if CKOUT falls after RUN or rises after it, and the runts of every run count in runts and in reset_runts.
+A reset while locked runs eight times from the same preset, with the gate open. The logic's asynchronous reset drops DCO_EN and GATE_EN together, as RST_N does in the product, and puts out its reset codes, band 0 and fine 0, the slowest, at once. Each run matches the restart run up to that run's write, so RST_N is placed from the restart run's CKOUT rises. DCO_EN then falls at 0.05, 0.15, 0.3, 0.45, 0.6, 0.8, 0.9 and 0.97 of a CK period after the first CKOUT rise within ten reference cycles of the write, which covers early and late in a high phase, the model's stop window and the part of the low phase just before CK rises. The phase reached is read back from the run, because the delay from RST_N to DCO_EN is taken from the first run and every CKOUT edge falls on a time point. The bench stops if RUN does not fall, if CKOUT falls after RUN or rises after it, and the runts of every run count in runts and in reset_runts. A reset run also counts as a runt each CKOUT high pulse from a period before DCO_EN fell that is shorter than 40 % of the lock period, whatever the codes gave over it, because a whole pulse at faster codes is still too short for the logic that CKOUT clocks (doc/notes/model-reset-pulse.md).
 
 The phase step and the drifts read only the loop, so they run with the divider and gate standing still and no bound on the oscillator's step, which makes them cheap. The phase step is a 1 ns pulse on the drift input that moves DIV by 6 tau. Each drift starts from a preset lock at one end of temperature and supply, with the band that puts 3.0 GHz nearest mid-code there, and ramps df to the other end slowly enough to hold the error near 2 TDC steps (60 us at most).
 
@@ -86,7 +86,7 @@ Last, the bench estimates the random jitter at the band and fine code where the 
 | runts | CKOUT pulses, high or low, over which the CK phase that the codes in force give is less than 0.4 cycles (shorter than 40 % of the period when the codes hold still), over the sequence, restart, disable and the resets |
 | reset_runts | the same over the eight resets alone |
 | reset_cases | resets run |
-| reset_pulse_min_pct | least CK phase over a CKOUT pulse from a period before DCO_EN fell, in percent of a cycle |
+| reset_pulse_min_pct | shortest CKOUT high pulse from a period before DCO_EN fell, in percent of the lock period |
 | reset_run_after_fall_max_ps | latest fall of RUN after CKOUT's last fall over the resets |
 | edges_before_lock | CKOUT rising edges before the first lock, and after each change, restart and disable from 3.5 CK periods past the close of the gate until lock or the end |
 | restart_gate_lead_ns, disable_gate_lead_ns | time from GATE_EN falling to DCO_EN falling (the bench stops below two reference cycles, or on a CKOUT edge after DCO_EN fell) |

@@ -21,4 +21,4 @@ The wrapper of the logic now writes a trace row, numbered 0, when RST_N falls, w
 
 The model cannot cut a pulse. Its stop flop sets only in a window after CK's falling edge, and the bench stops if RUN does not fall, if CKOUT falls after RUN or if CKOUT rises after RUN falls.
 
-Note that the product does the same as the model. After a reset while locked, CKOUT can carry up to one pulse at the reset's codes, which at ff is 100 to 120 ps long, under 40 % of the 3.0 GHz period. Holding BAND and FINE through a reset until RUN has fallen would remove it, and the logic does not do that yet.
+The product did the same as the model: after a reset while locked, CKOUT could carry up to one pulse at the reset's codes, 100 to 120 ps long at ff, under 40 % of the 3.0 GHz period. The phase rule alone would pass it, so the logic's BAND and FINE now reset to the slowest codes, band 0 and fine 0 (doc/logic.md, Reset), and each reset run of the model bench also counts a pulse near the reset shorter than 40 % of the lock period as a runt.
