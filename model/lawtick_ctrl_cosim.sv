@@ -210,9 +210,12 @@ module lawtick_ctrl_cosim (
         present(1);
     end
 
-    // Trace the codes that an asynchronous reset puts out, between cycles
+    // Trace the codes that an asynchronous reset puts out, between cycles.
+    // Only a reset after a traced cycle writes a row, so a trace that starts
+    // in reset begins with cycle 1.
+    bit traced = 1'b0;
     always @(negedge rst_n)
-        if ($time > 0 && trace != 0)
+        if (traced && trace != 0)
             $fstrobe(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, $time, ctrl.state,
                      ctrl.lock, ctrl.code, fine, band, gate_en, dco_en, ctrl.cal_failed);
 
@@ -221,6 +224,7 @@ module lawtick_ctrl_cosim (
             cycle++;
             present(cycle + 1);
             if (trace != 0) begin
+                traced = 1'b1;
                 $fstrobe(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, $time, ctrl.state,
                          ctrl.lock, ctrl.code, fine, band, gate_en, dco_en, ctrl.cal_failed);
             end
