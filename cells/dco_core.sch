@@ -55,10 +55,6 @@ C {capa.sym} 840 100 0 0 {name=C2 value="\{60f*cap_factor\}" m=1}
 C {lab_pin.sym} 840 70 2 1 {name=l23 lab=V2}
 C {lab_pin.sym} 840 130 2 1 {name=l24 lab=VSS}
 T {as C1} 870 135 0 0 0.2 0.2 {}
-C {capa.sym} 840 200 0 0 {name=C3 value="\{1p*cap_factor\}" m=1}
-C {lab_pin.sym} 840 170 2 1 {name=l101 lab=IOUT}
-C {lab_pin.sym} 840 230 2 1 {name=l102 lab=VSS}
-T {holds IOUT still: an on fine cell trades no charge with the ramp} 870 235 0 0 0.2 0.2 {}
 T {reset switches} 1220 -140 0 0 0.4 0.4 {}
 C {nmos_lvt.sym} 1260 0 0 0 {name=ND1 L=20n NFIN=32 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1280 -30 2 1 {name=l25 lab=V1}

@@ -22,7 +22,7 @@ The code inputs and the enables are active high with full-swing levels. CK drive
 
 ## Operation
 
-In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. C3 (1 pF times cap_factor) holds IOUT, the cascode's source, still through each flip, so the fine cells that are on do not trade charge with the ramp (see Fine steps in the running DCO). NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 60 fF times cap_factor. The DDLC inputs, switches and wiring add about 4 fF at tt, which the DCO bench measures as part of C.
+In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS and whose drain is the steering node. IOUT, the cascode's source, carries no capacitor of its own. A capacitor there would hold IOUT still through each flip, so the fine cells that are on would not trade charge with the ramp, but 0.25 to 1 pF moved the duty cycle out of its limits over the mismatch seeds, so the running DCO keeps its uneven fine steps (doc/notes/dco-iout-capacitor-duty.md). NMOS switches connect the steering node to C1 (gate R) or C2 (gate S). NMOS resets discharge C1 while S is high and C2 while R is high. Each timing capacitor is 60 fF times cap_factor. The DDLC inputs, switches and wiring add about 4 fF at tt, which the DCO bench measures as part of C.
 
 The ddlc is the double-differential latching comparator of section IV of the oscillator paper: two single latching comparators whose own latching nodes are SL (for V1) and RL (for V2), and cross pull-downs that clear one node when the other latches. There is no separate set-reset latch. In the V1 half, a PMOS pair (NI1 on V1, NR1 on VREF) shares a 400 uA tail (NT1). The V1 side feeds a diode (NA1), and the mirror device NMS, whose gate is joined to the diode through the latch resistor RFS (0.25 kOhm), pulls SL low while V1 is below VREF. When V1 passes VREF, SL rises, the first inverter switches near 0.3 V and S rises. S turns on NFS, which pulls the mirror's gate low through RFS, so SL stays high after C1 has been reset and V1 is at ground. A 1-fin keeper (NKS) holds SL there. The V2 half is the same, with RL, R, NMR, RFR, NFR and NKR.
 
@@ -106,7 +106,6 @@ Each device has its reason beside it in the schematic. The main ones are:
 | Device | Size | Reason |
 |---|---|---|
 | Timing capacitors C1, C2 | 60 fF each, times cap_factor | top band near 200 uA at tt |
-| IOUT capacitor C3 | 1 pF, times cap_factor | holds IOUT within a few mV through a flip, so a step has no share per cell that is on |
 | Comparator tails NT1, NT2 | 400 fins, 400 uA | 1 uA a fin, weak inversion, so the tail saturates with about 0.14 V |
 | Comparator inputs NI, NR | 128 fins | 2.2 mV threshold sigma a device, in weak inversion |
 | Diodes and mirrors NA, NMS, NMR | 48 fins | 8 uA a fin at the full tail keeps the diode below the tail node (doc/notes/ddlc-diode-headroom.md) |
@@ -276,7 +275,7 @@ The passives' spread against the process cannot be set in a row, so `make crossi
 
 ## Testbenches
 
-bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run ends 0.1 ns plus 5.5 periods of a rough guess of the frequency (the tt band plan, less 25 %) after DCO_EN rises, with the largest step held at 2 ps. That gives three to eight whole periods after the first, fewer at ss and more at ff. The frequency comes from every CK rising edge after the first, up to the end of the run. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco. It then runs every code from 16 below the 16-code carry nearest the 3.0 GHz code up to that carry, and the four codes around the nearest unary carry (dco::judged_codes). An on cell's share of the step would repeat with the number of trailing ones that a step clears, so these 20 steps take every pattern up to four trailing ones, and six at the unary carry. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID.
+bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run ends 0.1 ns plus 5.5 periods of a rough guess of the frequency (the tt band plan, less 25 %) after DCO_EN rises, with the largest step held at 2 ps. That gives three to eight whole periods after the first, fewer at ss and more at ff. The frequency comes from every CK rising edge after the first, up to the end of the run. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco. It then runs every code from 16 below the 16-code carry nearest the 3.0 GHz code up to that carry, and the four codes around the nearest unary carry (dco::judged_codes). An on cell's share of the step would repeat with the number of trailing ones that a step clears, so these 20 steps take every pattern up to four trailing ones, and six at the unary carry. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID. Another (dco::stopped_from_guess) takes the code nearest 3.0 GHz with DCO_EN low, from a guess of a DCO running in a high phase: RUN, S and CK at VDD, R and the stop flop's output at 0 V. With DCO_EN low the delayed copy holds RUN low whatever the flop holds, so the stopped state is the one DC solution, and the bench fails if CK or RUN lands above 10 % of VDD. ngspice keeps a nodeset only for its first Newton iterations, so where those fail, source stepping finds the solution from zero and the guess no longer steers it; the log says which.
 
 | Figure | Meaning |
 |---|---|
@@ -290,6 +289,7 @@ bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by 
 | dco.duty_pct, dco.power_mw, dco.f_3ghz_ghz | at the code nearest 3.0 GHz |
 | dco.ck_disabled_max_mv | highest CK level with DCO_EN low; the bench fails above 10 % of VDD |
 | dco.tail_vsd_mv, dco.tail_gds_ratio | comparator tail headroom at the switching point |
+| dco.guess_ck_mv, dco.guess_run_mv | CK and RUN of the operating point with DCO_EN low from a running guess; the bench fails above 10 % of VDD |
 | dco.carry16_code, dco.carry_code | 16-code carry and unary carry nearest the 3.0 GHz code |
 | dco.carry_dnl_min_lsb, dco.carry_dnl_min_code, dco.carry_dnl_max_lsb, dco.carry_dnl_max_code | least and most DNL over the judged steps, against Kdco, and the code each step goes into |
 
