@@ -160,6 +160,11 @@ test runts-code-change "a pulse that changes code is judged by its phase, 160 ps
     list [model::runts $known $changed {9.9e-9} {10.06e-9} 0 20e-9] [model::runts $known $changed {9.9e-9} {10.04e-9} 0 20e-9]
 } -result {0 1}
 
+test runts-width "given a period, a pulse is judged by its width whatever the codes: 160 ps whole in phase and a runt against 500 ps" -body {
+    list [model::runts $known $changed {9.9e-9} {10.06e-9} 0 20e-9 0.4 500e-12] \
+        [model::runts $known $changed {9.9e-9} {10.06e-9} 0 20e-9 0.4 333.3e-12]
+} -result {1 0}
+
 # Reset edges at 3.04 GHz (328.9 ps): DCO_EN falls a tenth of a period after
 # the rise at 10.3289 ns, the pulse runs whole and RUN falls 10 ps after it
 set steady [lmap cycle {1 2 3 4} { dict create cycle $cycle time_ps [expr {$cycle * 4000}] band 12 fine 512 }]

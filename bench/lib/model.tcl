@@ -939,9 +939,10 @@ proc model::phase_between {values trace from to} {
 #
 # Each pulse is judged by the CK phase that the codes in force give over it,
 # so a pulse during which the codes change counts as a runt only if it lasts
-# less than the share of a cycle. Only pulses that start inside the window
-# count.
-proc model::runts {values trace rises falls from to {share 0.4}} {
+# less than the share of a cycle. Given a period, each pulse is judged by its
+# width against the share of that period instead. Only pulses that start
+# inside the window count.
+proc model::runts {values trace rises falls from to {share 0.4} {period ""}} {
     measure::check_order $rises "CKOUT rising edges"
     measure::check_order $falls "CKOUT falling edges"
     set count 0
@@ -950,7 +951,12 @@ proc model::runts {values trace rises falls from to {share 0.4}} {
             if {$start < $from || $start > $to} continue
             set index [measure::edge_index $ends $start]
             if {$index >= [llength $ends]} continue
-            if {[phase_between $values $trace $start [lindex $ends $index]] < $share} { incr count }
+            set end [lindex $ends $index]
+            if {$period ne ""} {
+                if {$end - $start < $share * $period} { incr count }
+            } elseif {[phase_between $values $trace $start $end] < $share} {
+                incr count
+            }
         }
     }
     return $count
@@ -1377,17 +1383,18 @@ proc model::reset_cases {dir base osc preset after_lock restart written {shares 
         set trace [dict get $result trace]
         set found [reset_edges $osc $trace $result $reset_at $rise $period]
         if {$index == 1} { set lag [expr {[dict get $found stopped] - $reset_at}] }
-        set count [runts $osc $trace [dict get $result ckout_rises] [dict get $result ckout_falls] 0 [dict get $result end]]
-        # A pulse at the reset's codes is whole in CK phase but must still
-        # not be shorter than the share of the lock period before the reset
-        set short 0
+        # Every pulse is judged against the lock period before the reset. The
+        # reset's codes reach the oscillator through the bridges after the
+        # trace's row at RST_N's fall, so the CK phase that the trace gives
+        # over a pulse in flight is not the phase that the oscillator ran, and
+        # a pulse at other codes must not be shorter than a lock pulse's share
+        # either (doc/notes/model-reset-pulse.md)
+        set count [runts $osc $trace [dict get $result ckout_rises] [dict get $result ckout_falls] 0 [dict get $result end] 0.4 $period]
         set pct ""
         foreach width [dict get $found widths] {
-            if {$width < 0.4 * $period} { incr short }
             set share_pct [expr {100.0 * $width / $period}]
             if {$pct eq "" || $share_pct < $pct} { set pct $share_pct }
         }
-        set count [expr {$count + $short}]
         incr runts $count
         if {$least eq "" || $pct < $least} { set least $pct }
         set delay [dict get $found run_delay]
