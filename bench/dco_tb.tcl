@@ -91,6 +91,16 @@ if {[catch {dco::tail_headroom $dir $corner} tail]} {
 }
 lassign $tail tail_vsd tail_ratio
 
+# DCO_EN low from a guess of a running DCO must land stopped
+set guess_code [expr {[llength $found] ? [list $band [expr {round($code)}]] : [list 31 $dco::fine_top]}]
+if {[catch {dco::stopped_from_guess $dir {*}$guess_code $corner} guess]} {
+    puts stderr "dco: $guess"
+    exit 1
+}
+lassign $guess guess_ck guess_run guess_s
+puts [format "dco: operating point with DCO_EN low from RUN, S and CK high at %d/%d: CK %.3f mV, RUN %.3f mV, S %.3f mV" \
+    {*}$guess_code [expr {$guess_ck * 1e3}] [expr {$guess_run * 1e3}] [expr {$guess_s * 1e3}]]
+
 # Delay per cycle over every run
 set pairs {}
 set capacitance {}
@@ -109,6 +119,8 @@ puts [format "c_timing_ff = %.2f" [expr {[measure::mean $capacitance] * 1e15}]]
 puts [format "ck_disabled_max_mv = %.1f" [expr {$idle * 1e3}]]
 puts [format "tail_vsd_mv = %.1f" [expr {$tail_vsd * 1e3}]]
 puts [format "tail_gds_ratio = %.3f" $tail_ratio]
+puts [format "guess_ck_mv = %.3f" [expr {$guess_ck * 1e3}]]
+puts [format "guess_run_mv = %.3f" [expr {$guess_run * 1e3}]]
 puts [op::report dco]
 puts [format "cpu_s = %.0f" [spice::child_cpu]]
 if {[llength $found]} {
@@ -126,6 +138,12 @@ if {[llength $found]} {
     puts [format "td_3ghz_ps = %.2f" [expr {(1.0 / [dict get $there frequency] - 1.0 / [dict get $there ideal]) * 1e12}]]
     puts [format "duty_pct = %.2f" [dict get $there duty]]
     puts [format "power_mw = %.3f" [expr {[dict get $there power] * 1e3}]]
+}
+
+# The stopped state must be the one DC solution with DCO_EN low
+if {$guess_ck > 0.1 * $vdd || $guess_run > 0.1 * $vdd} {
+    puts stderr "dco: the operating point from a running guess did not land stopped"
+    exit 1
 }
 
 # CK must rest low while DCO_EN is low

@@ -219,6 +219,36 @@ proc dco::tail_headroom {dir {corner ""}} {
     return [list [dict get $values tail_vsd] [expr {abs([dict get $values tail_ratio])}]]
 }
 
+# Operating point with DCO_EN low from a guess of a running DCO
+#
+# The deck of a code, with the transient replaced by an operating point whose
+# guess puts RUN, the comparator's S output and CK high and the stop flop's
+# output low, the state of a DCO running in a high phase. The delayed copy of
+# DCO_EN must force the stop, so the only solution is the stopped one. Returns
+# CK, RUN and S in volts.
+proc dco::stopped_from_guess {dir band fine {corner ""}} {
+    if {$corner eq ""} { set corner [spice::corner_name] }
+    set vdd [spice::vdd $corner]
+    set run [file join $dir guess]
+    file mkdir $run
+    set text [deck $corner $band $fine 1e-9]
+    set start [string first "\n.tran " $text]
+    if {$start < 0} { error "dco: the deck of $band/$fine has no .tran line" }
+    set text [string range $text 0 $start]
+    append text [join [list \
+        [format ".nodeset v(run)=%g v(ck)=%g v(xdco.s)=%g v(xdco.r)=0 v(xdco.stopq)=0" $vdd $vdd $vdd] \
+        ".control" "op" "let guess_ck = v(ck)" "let guess_run = v(run)" "let guess_s = v(xdco.s)" \
+        "print guess_ck" "print guess_run" "print guess_s" "echo analysis_done" ".endc" ".end"] \n]
+    set log [run_deck $run guess.sp [list set text $text]]
+    set values [spice::values $log]
+    set result {}
+    foreach name {guess_ck guess_run guess_s} {
+        if {![dict exists $values $name]} { error "dco: $name was not printed by the guessed operating point" }
+        lappend result [dict get $values $name]
+    }
+    return $result
+}
+
 # CK frequency in Hz of one code at the current corner
 proc dco::frequency {dir band fine} {
     return [dict get [measure_code $dir $band $fine] frequency]
