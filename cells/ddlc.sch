@@ -156,14 +156,14 @@ C {lab_pin.sym} 1280 400 2 1 {name=l88 lab=VDD}
 T {NAND precharge while S is low} 1310 435 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1260 500 0 0 {name=NCSA L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1280 470 2 1 {name=l89 lab=YS}
-C {lab_pin.sym} 1240 500 0 0 {name=l90 lab=RD}
+C {lab_pin.sym} 1240 500 0 0 {name=l90 lab=RL}
 C {lab_pin.sym} 1280 530 2 1 {name=l91 lab=ZS}
 C {lab_pin.sym} 1280 500 2 1 {name=l92 lab=VSS}
-T {gate on RD, RL decided by its first inverter} 1310 535 0 0 0.2 0.2 {}
+T {one gate on RL} 1310 535 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1260 600 0 0 {name=NCSB L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 1280 570 2 1 {name=l93 lab=ZS}
 C {lab_pin.sym} 1240 600 0 0 {name=l94 lab=S}
-C {lab_pin.sym} 1280 630 2 1 {name=l95 lab=XS}
+C {lab_pin.sym} 1280 630 2 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1280 600 2 1 {name=l96 lab=VSS}
 T {S is two stages late: clears SL fully} 1310 635 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1260 700 0 0 {name=NCSE L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
@@ -270,14 +270,14 @@ C {lab_pin.sym} 2120 400 2 1 {name=l162 lab=VDD}
 T {as NCSP} 2150 435 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 2100 500 0 0 {name=NCRA L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 2120 470 2 1 {name=l163 lab=YR}
-C {lab_pin.sym} 2080 500 0 0 {name=l164 lab=SD}
+C {lab_pin.sym} 2080 500 0 0 {name=l164 lab=SL}
 C {lab_pin.sym} 2120 530 2 1 {name=l165 lab=ZR}
 C {lab_pin.sym} 2120 500 2 1 {name=l166 lab=VSS}
 T {as NCSA} 2150 535 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 2100 600 0 0 {name=NCRB L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
 C {lab_pin.sym} 2120 570 2 1 {name=l167 lab=ZR}
 C {lab_pin.sym} 2080 600 0 0 {name=l168 lab=R}
-C {lab_pin.sym} 2120 630 2 1 {name=l169 lab=XR}
+C {lab_pin.sym} 2120 630 2 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 2120 600 2 1 {name=l170 lab=VSS}
 T {as NCSB} 2150 635 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 2100 700 0 0 {name=NCRE L=20n NFIN=1 NF=1 VTMC=vt_mismatch}
@@ -312,90 +312,3 @@ C {capa.sym} 2100 1100 0 0 {name=CRB value="\{2f*cap_factor\}" m=1}
 C {lab_pin.sym} 2100 1070 2 1 {name=l189 lab=RB}
 C {lab_pin.sym} 2100 1130 2 1 {name=l190 lab=VSS}
 T {as CSB} 2130 1135 0 0 0.2 0.2 {}
-T {decided triggers and order latch} 2480 -140 0 0 0.4 0.4 {}
-T {The clearing NANDs fire from SD and RD, after the first inverter has decided, and from the order latch,} 2480 -110 0 0 0.2 0.2 {}
-T {so a half finishes its latch before the other half is cleared. About 12 ps more Td at 3.0 GHz, tt.} 2480 -90 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2520 0 0 0 {name=NDSN L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2540 -30 2 1 {name=l191 lab=SD}
-C {lab_pin.sym} 2500 0 0 0 {name=l192 lab=SB}
-C {lab_pin.sym} 2540 30 2 1 {name=l193 lab=VSS}
-C {lab_pin.sym} 2540 0 2 1 {name=l194 lab=VSS}
-T {SD: light copy of S, ahead of the 56-fin load} 2570 35 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2520 100 0 0 {name=NDSP L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2540 70 2 1 {name=l195 lab=SD}
-C {lab_pin.sym} 2500 100 0 0 {name=l196 lab=SB}
-C {lab_pin.sym} 2540 130 2 1 {name=l197 lab=VDD}
-C {lab_pin.sym} 2540 100 2 1 {name=l198 lab=VDD}
-T {as NDSN} 2570 135 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2520 200 0 0 {name=NDRN L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2540 170 2 1 {name=l199 lab=RD}
-C {lab_pin.sym} 2500 200 0 0 {name=l200 lab=RB}
-C {lab_pin.sym} 2540 230 2 1 {name=l201 lab=VSS}
-C {lab_pin.sym} 2540 200 2 1 {name=l202 lab=VSS}
-T {as NDSN, for R} 2570 235 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2520 300 0 0 {name=NDRP L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2540 270 2 1 {name=l203 lab=RD}
-C {lab_pin.sym} 2500 300 0 0 {name=l204 lab=RB}
-C {lab_pin.sym} 2540 330 2 1 {name=l205 lab=VDD}
-C {lab_pin.sym} 2540 300 2 1 {name=l206 lab=VDD}
-T {as NDSN, for R} 2570 335 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2520 400 0 0 {name=NCSC L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2540 370 2 1 {name=l207 lab=XS}
-C {lab_pin.sym} 2500 400 0 0 {name=l208 lab=OR}
-C {lab_pin.sym} 2540 430 2 1 {name=l209 lab=VSS}
-C {lab_pin.sym} 2540 400 2 1 {name=l210 lab=VSS}
-T {clears SL only after R fell last: no race with a held RD} 2570 435 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2520 500 0 0 {name=NCRC L=20n NFIN=4 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2540 470 2 1 {name=l211 lab=XR}
-C {lab_pin.sym} 2500 500 0 0 {name=l212 lab=OS}
-C {lab_pin.sym} 2540 530 2 1 {name=l213 lab=VSS}
-C {lab_pin.sym} 2540 500 2 1 {name=l214 lab=VSS}
-T {as NCSC} 2570 535 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2940 0 0 0 {name=NOS1P L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 -30 2 1 {name=l215 lab=OS}
-C {lab_pin.sym} 2920 0 0 0 {name=l216 lab=S}
-C {lab_pin.sym} 2960 30 2 1 {name=l217 lab=VDD}
-C {lab_pin.sym} 2960 0 2 1 {name=l218 lab=VDD}
-T {order latch: OS high once S fell, held while S and R are high} 2990 35 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2940 100 0 0 {name=NOS2P L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 70 2 1 {name=l219 lab=OS}
-C {lab_pin.sym} 2920 100 0 0 {name=l220 lab=OR}
-C {lab_pin.sym} 2960 130 2 1 {name=l221 lab=VDD}
-C {lab_pin.sym} 2960 100 2 1 {name=l222 lab=VDD}
-T {minimum: one stack gate to drive} 2990 135 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2940 200 0 0 {name=NOS1N L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 170 2 1 {name=l223 lab=OS}
-C {lab_pin.sym} 2920 200 0 0 {name=l224 lab=S}
-C {lab_pin.sym} 2960 230 2 1 {name=l225 lab=WS}
-C {lab_pin.sym} 2960 200 2 1 {name=l226 lab=VSS}
-T {minimum, small load on S} 2990 235 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2940 300 0 0 {name=NOS2N L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 270 2 1 {name=l227 lab=WS}
-C {lab_pin.sym} 2920 300 0 0 {name=l228 lab=OR}
-C {lab_pin.sym} 2960 330 2 1 {name=l229 lab=VSS}
-C {lab_pin.sym} 2960 300 2 1 {name=l230 lab=VSS}
-T {minimum} 2990 335 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2940 400 0 0 {name=NOR1P L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 370 2 1 {name=l231 lab=OR}
-C {lab_pin.sym} 2920 400 0 0 {name=l232 lab=R}
-C {lab_pin.sym} 2960 430 2 1 {name=l233 lab=VDD}
-C {lab_pin.sym} 2960 400 2 1 {name=l234 lab=VDD}
-T {as NOS1P, OR high once R fell} 2990 435 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 2940 500 0 0 {name=NOR2P L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 470 2 1 {name=l235 lab=OR}
-C {lab_pin.sym} 2920 500 0 0 {name=l236 lab=OS}
-C {lab_pin.sym} 2960 530 2 1 {name=l237 lab=VDD}
-C {lab_pin.sym} 2960 500 2 1 {name=l238 lab=VDD}
-T {as NOS2P} 2990 535 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2940 600 0 0 {name=NOR1N L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 570 2 1 {name=l239 lab=OR}
-C {lab_pin.sym} 2920 600 0 0 {name=l240 lab=R}
-C {lab_pin.sym} 2960 630 2 1 {name=l241 lab=WR}
-C {lab_pin.sym} 2960 600 2 1 {name=l242 lab=VSS}
-T {as NOS1N} 2990 635 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 2940 700 0 0 {name=NOR2N L=20n NFIN=2 NF=1 VTMC=vt_mismatch}
-C {lab_pin.sym} 2960 670 2 1 {name=l243 lab=WR}
-C {lab_pin.sym} 2920 700 0 0 {name=l244 lab=OS}
-C {lab_pin.sym} 2960 730 2 1 {name=l245 lab=VSS}
-C {lab_pin.sym} 2960 700 2 1 {name=l246 lab=VSS}
-T {as NOS2N} 2990 735 0 0 0.2 0.2 {}

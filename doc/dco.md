@@ -26,11 +26,9 @@ In dco_core, the DAC current enters a PMOS cascode (NCAS) whose gate is at VSS a
 
 The ddlc is the double-differential latching comparator of section IV of the oscillator paper: two single latching comparators whose own latching nodes are SL (for V1) and RL (for V2), and cross pull-downs that clear one node when the other latches. There is no separate set-reset latch. In the V1 half, a PMOS pair (NI1 on V1, NR1 on VREF) shares a 400 uA tail (NT1). The V1 side feeds a diode (NA1), and the mirror device NMS, whose gate is joined to the diode through the latch resistor RFS (0.25 kOhm), pulls SL low while V1 is below VREF. When V1 passes VREF, SL rises, the first inverter switches near 0.3 V and S rises. S turns on NFS, which pulls the mirror's gate low through RFS, so SL stays high after C1 has been reset and V1 is at ground. A 1-fin keeper (NKS) holds SL there. The V2 half is the same, with RL, R, NMR, RFR, NFR and NKR.
 
-When the V1 half decides, a dynamic NAND clears RL. Its stack has three devices in series: NCRA with gate SD, NCRB with gate R and NCRC with gate OS. SD is a light inverter's copy of S, taken from the first inverter's output SB, so it rises as soon as the first inverter has switched, without waiting for the 56 fins of switch gates on S. The NAND output falls, an inverter turns on NCR, and NCR pulls RL low. The stack holds the pull-down on until R itself has fallen, and then NCRP precharges the NAND output again. NCSA (gate RD), NCSB (gate S), NCSC (gate OR), NCSP and NCS clear SL the same way when the V2 half decides.
+When SL latches, a three-transistor dynamic NAND clears RL: its stack (NCRA with gate SL, NCRB with gate R) pulls the NAND output low, and an inverter turns on NCR, which pulls RL low. The NAND takes R from after two inverters, so the pull-down stays on until R itself has fallen, and then NCRP precharges the NAND output again. NCSA, NCSB, NCSP and NCS clear SL the same way when RL latches. SL and RL each carry one NMOS gate of their first inverter (which has a static PMOS load) and one NMOS gate of the other side's NAND. The second inverters drive S and R, which carry the 56 fins of switch gates in dco_core.
 
-The trigger comes from a decided node, so a half is cleared only after the other half's first inverter has switched. S then rises within one stage and NFS holds the half, whatever V1 does after the steering flips. An earlier draw took the trigger from SL itself, and a slow ramp let the dynamic NAND clear RL while SL was only about 0.3 V, so the latch completed only through IOUT's jump at the flip (doc/notes/ddlc-decided-clearing.md). With decided triggers alone both NANDs would see S and R high during the overlap and clear both halves. A set-reset latch of two NAND gates on S and R therefore records which output fell last (OS high once S fell, OR high once R fell), and each stack carries that as its third device. OS falls only after R has fallen and OR only after S has fallen, so the lock does not race the clearing. The decided triggers cost about 12 ps of Td a cycle at 3.0 GHz at tt.
-
-SL and RL each carry one NMOS gate of their first inverter (which has a static PMOS load). The second inverters drive S and R, which carry the 56 fins of switch gates in dco_core.
+The clearing thus takes its trigger from SL itself, and only IOUT's jump at the flip completes a slow latch (doc/notes/ddlc-decided-clearing.md). Decided triggers with an order latch of S and R removed that race, but moved the fine code's margin under drift to 0 codes at ss, and were taken out.
 
 With EN low, NES clears SL, NEG turns NMR off and NER sets RL, and NCSE and NCRE precharge both NAND outputs, so S is low and R high. In the paper's figure 8, M5 takes its gate from the latching node. An earlier draw that did so latched about 11 mV below VREF at tt and 23 mV below at ss, so NFS and NFR take theirs from S and R instead, after the first inverter (doc/notes/ddlc-early-trip.md).
 
@@ -115,9 +113,7 @@ Each device has its reason beside it in the schematic. The main ones are:
 | First inverters | NMOS 20 fins, PMOS 4 fins with gate at VSS | one NMOS load on SL or RL, switching near 0.3 V |
 | Capacitors CSB, CRB on SB and RB | 2 fF, times cap_factor | band-limit the comparator's noise, about 4.5 ps of Td at tt a fF |
 | Output inverters | NMOS 10 fins, PMOS 6 fins | 56 fins of switch gates; the slower rise evens the duty |
-| Clearing NANDs and their inverters | 4 fins | three in series, the trigger from SD or RD |
-| SD and RD inverters | 4 fins each | a decided copy of S and R, ahead of the 56 fins of switch gates |
-| Order latch NOS, NOR | 2 fins each | two NAND gates on S and R, a small load on both |
+| Clearing NANDs and their inverters | 4 fins | one 4-fin gate on the other latching node |
 | Pull-downs NCS, NCR | 12 fins | clear SL or RL against the keeper in a few ps |
 | Enable devices NES, NEG, NER | 8, 16, 16 fins | set both latches outright, so the operating point converges (doc/notes/ddlc-enable-state.md) |
 | Set-reset latch NL1 and NL2 (two NANDs of S, R and each other's output) | 4 fins each | 12.5 mV of offset sigma; S and R each carry one 4-fin pair, so both see the same load |
