@@ -326,19 +326,19 @@ Findings
        edges through the gate's synchroniser, so a fall in the first 70 ps
        of a high phase left a runt on CKOUT.
      - major
-     - Open. A latch in dco_core, closed by S, let DCO_EN's fall through
-       only while CK was low, and the model's oscillator stopped the same
-       way. The gate bench's new case counted 0 runts with it at tt, ss and
-       ff (3, 3 and 4 with the old cell). In CI of commit a533a45 the whole
-       transistor loop then found no operating point at ff with any solver
-       setting, and the model's reset case read one CKOUT pulse of 133.0 ps
-       at ff, under the 133.3 ps of 40 %. The latch, the gate case and the
-       model case were taken out again (notes/dco-stop-latch.md).
-     - The gate bench's DCO stop: the transistor DCO stopped with the gate
-       open at 8 phases over a period and in 5 ps steps from S rising to CK
-       rising, at tt, ss and ff, read by gate_runts and gate_stop_glitch;
-       make gate-stop runs that window in 1 ps steps (doc/outgate.md).
-       tests/gate_stop_test.tcl. model_runts holds no reset case yet.
+     - The DCO stops only at a falling CK edge: dco_stop takes DCO_EN's fall
+       in a flop clocked by CK's falling edge, and a copy of DCO_EN delayed
+       by about 3.4 ns forces the stop. RUN leaves the dco and clears the
+       output gate's hold chain. An earlier latch closed by S was taken out
+       for the faults of finding 30 (notes/dco-stop-latch.md). The model's
+       oscillator stops the same way, and the logic's BAND and FINE reset to
+       the slowest codes, so the pulses that a reset lets finish are never
+       shorter than a lock pulse (notes/model-reset-pulse.md).
+     - The gate bench's DCO stop (gate_runts, gate_stop_glitch) at tt, ss
+       and ff; make gate-stop in 1 ps steps across the window from S rising
+       to CK rising, recorded in doc/outgate.md; the model bench's eight
+       resets while locked (model_runts, reset_runts); tests/gate_stop_test.tcl
+       and tests/model_test.tcl.
    * - 26
      - A restart dropped BIAS_EN for one reference cycle, which half cleared
        the bias timer, so the unit current was still 0.82 % high at the end
@@ -399,6 +399,44 @@ Findings
        duty at -40 and 125 C and 0.665 V on ss and ff, and
        fine_dac_dnl_temp at -40 and 125 C. make crossings runs the passives'
        spread against the process, which signoff can't set (doc/crossings.md).
+   * - 30
+     - The stop latch that was first tried had faults of its own. The gate's
+       hold chain was cleared by raw DCO_EN, so a fall just after S rose let
+       one more CK pulse start while the clear reached the clock gate's
+       latch inside its closing aperture. The gate case stepped about 33 ps
+       apart and counted crossings at VDD/2 only, blind to a partial-height
+       glitch. DCO_EN low stopped the DCO only if S toggled, and the DC
+       problem gained a second branch, which fits the loop deck's failure
+       at ff. The loop deck never tried the rough start.
+     - major
+     - The stop is taken at CK's falling edge through a flop, and a delayed
+       copy of DCO_EN forces it, so with DCO_EN low RUN is low whatever the
+       flop holds and the stopped state is the one DC solution. The gate's
+       hold chain is cleared from RUN. The loop deck falls back to its own
+       circuit solved with shunts by gmin and then source stepping when its
+       six settings fail (notes/loop-ff-operating-point.md).
+     - The gate bench's DCO stop at 8 coarse phases over a period and in
+       5 ps steps from S rising to CK rising, counting runts and the highest
+       CKOUT level between whole pulses (gate_stop_glitch), at tt, ss and ff;
+       make gate-stop in 1 ps steps (doc/outgate.md); the DCO bench's
+       operating point with DCO_EN low from a running guess (guess_ck_mv,
+       guess_run_mv), which fails the bench unless it lands stopped.
+   * - 31
+     - The running DCO is non-monotonic wherever a step clears two or more
+       trailing ones of the fine code, because every DAC cell that is on
+       trades a roughly fixed charge with the ramp through IOUT at each
+       flip. Near the lock code at tt its gain swung from -1.7 to +1.9 LSB
+       a code.
+     - major
+     - Open. A capacitor on IOUT held IOUT still, but 0.25 to 1 pF moved the
+       duty cycle out of its limits over the mismatch seeds, with either
+       comparator, and was taken out (notes/dco-iout-capacitor-duty.md).
+       fine_carry_dnl stays in signoff/pending after three attempts.
+     - fine_carry_dnl judges every step of the 16 codes up to the 16-code
+       carry nearest the 3.0 GHz code and the steps across the nearest
+       unary carry, at tt, ss and ff (bench/dco_tb.tcl, tests/dco_test.tcl
+       on known tables). make sweep runs every code within 220 of the lock
+       code at one corner; it was not run on the present cells.
    * - 32
      - A preset ratio change from 6 to 12 switched the band and fine codes
        to 3.0 GHz on the rising edge that leaves the stop state, and DIV_N
@@ -424,3 +462,48 @@ Findings
        12 to 6 and 6 to 12 in automatic and preset mode. On copies of the
        logic with DIV_N after the codes, or without the reset, it failed 3
        checks each.
+   * - 33
+     - The whole quantised loop of the jitter figure is fed binary fine
+       weights, TDC boundaries from a 5 ps sweep and no low-frequency
+       comparator noise, against small margins.
+     - major
+     - Open: not built yet. The loop still takes binary weights and the
+       5 ps sweep.
+     - None yet; the jitter row reads the larger of the sum and the
+       quantised loop as before.
+   * - 34
+     - The comparator's clearing path raced its own latch. The dynamic NAND
+       that clears RL took its trigger from SL itself, so a slow ramp let it
+       clear RL while SL was only about 0.3 V, and only IOUT's jump at the
+       flip completed the latch. With 1 pF on IOUT the DCO stalled at band
+       0, fine 0 at tt.
+     - major
+     - Open. Triggers from decided nodes (SD, RD) with an order latch of S
+       and R removed the race in scratch runs and in the product, but moved
+       the fine code's margin under drift to 0 codes at ss (a 259 MHz drift
+       from hot and low supply to cold and high), and were taken out
+       (notes/ddlc-decided-clearing.md). The comparator clears from SL and
+       RL as before.
+     - make stall (bench/dco_stall_tb.tcl): bands 0 to 2 at fine 0, 512 and
+       1023, with 0, 0.5 and 1 pF added on IOUT, and 32 mismatch seeds at
+       band 0, fine 0, at ss at -40 C and at ff at 125 C, 0.665 V, counting
+       stalls; its runs on the present comparator are recorded in
+       doc/dco.md.
+   * - 35
+     - Changes that a designer would keep were taken out because a bench
+       could not start or a figure moved untraced.
+     - major
+     - Every deck starts from a defined state: an oscillator's enable is low
+       at time zero and released by a PWL, and a deck that finds no
+       operating point starts from its own circuit solved with shunts
+       (op::rough_nodeset), the whole transistor loop included. Every bench
+       with a deck of its own prints how many decks needed a fallback start
+       (op::report). The capacitor on IOUT and the comparator's decided
+       clearing were brought back and judged on their figures: the duty move
+       was traced to the capacitor (notes/dco-iout-capacitor-duty.md), and
+       the drift margin at ss moved with the decided clearing
+       (notes/ddlc-decided-clearing.md), so both were taken out again on
+       those figures. The stop latch came back as the flop of finding 30.
+       The VREF filter and the scaled comparator have not been brought
+       back yet.
+     - tests/op_test.tcl; the fallback counts in each bench's log.

@@ -61,3 +61,19 @@ VREF is the tap of the bias's resistor divider on its 2 pF capacitor, and the bi
 The whole transistor deck now guesses VREF and X at the divider's share of the supply (26.25k of 70k, loop::bias_nodeset), and KLU with 1 GOhm, the first setting of loop::run_deck, finds the operating point at ff as at tt and ss. The default solver stays in the list of settings for a deck that KLU still misses.
 
 `signoff sim signoff/lawtick.toml tworun --corner ff` on commit 92b0da3 took the operating point with the first setting and ran the transistor deck on KLU in 133,627 transient iterations against 133,620 on the default solver in CI's run of commit 87ff660. DIV's edges moved by 0.06 to 0.22 ps from the first clean edge on. The same deck with the guess on the default solver, run to 35.5 ns, put every DIV edge within 0.023 ps of CI's and set the same stretch (195.997 ps, against 196.017 ps on KLU), so the linear solver of the transient, not the operating point, moves the edges by that much. The offset while held moved from 0.848 to 0.866 MHz, and with it the model agreement from 6.26 to 5.75 %. Count and sign errors, power, drift and spread did not change (doc/loop.md, cost of the tworun bench).
+
+## With the DCO's stop flop
+
+With the stop cell (dco_stop and its sync_flop, doc/outgate.md, Stopping) and the comparator that cleared from SL and RL, the whole transistor deck at ff found no operating point with any of its six settings (`tclsh bench/lawtick_tb.tcl tworun ff` on commit 42fd973: "Transient op failed, timestep too small" each time), where the deck without the stop cell had converged by source stepping. On operating-point copies of that deck, in a scratch folder that was not kept:
+
+| Change | Result at ff |
+|---|---|
+| as written, each of the six settings | fails |
+| .nodeset of STOPQ and RUN low, and of RUN and the flop's output high | fails |
+| STOPQ held at 0 V | fails |
+| plain op, gmin then source stepping, 100 MOhm shunts | fails |
+| plain op, gmin then source stepping, 10 MOhm or 1 MOhm shunts | dynamic and true gmin stepping fail, source stepping completes |
+
+So the flop in the stop path is what source stepping met, and a shunt of 10 MOhm or less carried it through. loop::run_deck therefore falls back, after its six settings fail, to op::rough_nodeset with stepping "all" (a plain op with gmin then source stepping) at 100 MOhm and then 10 MOhm, and retries its first two settings with that solution as a nodeset. The bench counts such a start as rough in its fallback line.
+
+With the decided clearing in the comparator (doc/notes/ddlc-decided-clearing.md), the same deck at ff found its operating point with the first setting, KLU and 1 GOhm, in CI's run of commit f6a0946, so the fallback was not needed there. That the fallback itself carries the deck through a whole transient was not shown by a run, because the deck no longer needs it.
