@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise gate-stop stall sweep
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise gate-stop stall sweep flow flow-plot
 .SECONDARY:
 
 all: netlists
@@ -97,6 +97,13 @@ worstdac: netlists
 STALL_CORNER ?= ss_cold
 stall: netlists
 	tclsh scripts/run_log.tcl build/work/dco_stall/$(STALL_CORNER).log tclsh bench/dco_stall_tb.tcl $(STALL_CORNER)
+
+# The logic through the stock OpenROAD flow, and a picture of the routed block
+flow:
+	tclsh scripts/run_log.tcl build/work/flow/flow.log tclsh flow/run_flow.tcl
+
+flow-plot:
+	$${PYTHON_EXE:-python3} scripts/plot_flow_layout.py build/flow/results/asap7/lawtick_ctrl/base/6_final.gds doc/flow_layout.png
 
 # Running DCO at every fine code within 220 of the 3.0 GHz code
 sweep: netlists
