@@ -9,7 +9,7 @@ CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .sp,$(CELLS)))
 LEVEL_NETLISTS := $(addprefix build/spice/,$(addsuffix .sp,$(LEVELS)))
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise gate-stop stall sweep flow flow-plot
+.PHONY: all netlists clean check test test-unit test-logic test-cosim loop pulling worstdac drift tworun model plot signoff crossings wireload isf phase-noise bias_noise ddlc dco-noise gate-stop stall sweep flow flow-plot plot-tuning
 .SECONDARY:
 
 all: netlists
@@ -128,6 +128,10 @@ phase-noise:
 # Lock transient plot from the last loop run at CORNER
 plot:
 	scripts/plot_lock.sh build/work/loop/$(CORNER) doc/lock_transient.png
+
+# Tuning curves from the DCO bench logs of the last sign-off run
+plot-tuning:
+	scripts/plot_tuning.sh doc/tuning.png $(foreach corner,tt ss ff,build/signoff/lawtick/spec/dco/$(corner)/command.log)
 
 # DCO stopped through the output gate in 1 ps steps from S rising to CK
 # rising, one corner after another
