@@ -15,6 +15,7 @@ GDS = "build/flow/results/asap7/lawtick_ctrl/base/6_final.gds"
 PNG = "doc/flow_layout.png"
 SIZE = 640
 SHOWN = {f"M{level} drawing" for level in range(1, 8)}
+PALETTE = [0x1F77B4, 0xD62728, 0x2CA02C, 0xFF7F0E, 0x9467BD, 0x8C564B, 0x7F7F7F]
 
 
 def main():
@@ -44,6 +45,14 @@ def main():
     for entry in view.each_layer():
         visible = " ".join(entry.name.split()[3:]) in SHOWN
         entry.visible = visible
+        if visible:
+            # Fill solid in strong colours, since the platform's pale stipples
+            # fade at this size
+            level = int(entry.name.split()[3][1:])
+            colour = PALETTE[(level - 1) % len(PALETTE)]
+            entry.dither_pattern = 0
+            entry.fill_color = colour
+            entry.frame_color = colour
         shown += visible
     if shown == 0:
         sys.exit("plot_flow_layout: none of the routing layers is in the layer file")
