@@ -183,6 +183,16 @@ test stretch-window-transistor "the transistor deck, with no step bound, alters 
     string match "*step_bound*" [join [loop::placed_tran $placement $loop::sample_step $loop::max_step] \n]
 } -result 0
 
+test held-lines "held nodes come from every nodeset line, eight to a line, and nothing else" -body {
+    set lines [list ".nodeset v(xlawtick.run)=1e-8 v(xlawtick.xdco.xstop.da)=0.7 v(xlawtick.vref)=0.27" \
+        ".nodeset v(xlawtick.xdco.xstopflop.m)=0 v(xlawtick.xdco.xcore.v1)=0.1"]
+    loop::held_lines $lines {\.xstop(flop)?\.|^xlawtick\.run$}
+} -result {{.ic v(xlawtick.run)=1e-8 v(xlawtick.xdco.xstop.da)=0.7 v(xlawtick.xdco.xstopflop.m)=0}}
+
+test held-lines-none "a pattern that matches no node fails" -body {
+    loop::held_lines {".nodeset v(xlawtick.vref)=0.27"} {\.xstop\.}
+} -returnCodes error -match glob -result {*holds no node*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -353,7 +353,13 @@ proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
         puts "loop: $name in $dir found no operating point, so it starts from the solution with shunts"
         set nodeset [op::rough_nodeset $dir $text $osdi all]
         set options ".options method=trap"
-        set seeded [string map [list $options [join [list {*}$nodeset $options] \n]] $text]
+
+        # Hold the DCO's stop flop in its rough state
+        # With DCO_EN low the flop's state is free, and source stepping
+        # stalls on it; a nodeset is dropped after the first iterations, so
+        # its nodes are held by initial conditions while the rest solve
+        set held [held_lines $nodeset {\.xstop(flop)?\.|^xlawtick\.run$}]
+        set seeded [string map [list $options [join [list {*}$held $options] \n]] $text]
         foreach setting [lrange $settings 0 1] {
             set result [try_setting $dir $name $seeded $osdi "$setting" failures]
             if {$result ne ""} {
@@ -363,6 +369,22 @@ proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
         }
     }
     error "loop: $name failed: [join $failures {; }]"
+}
+
+# Initial-condition lines for the nodes of nodeset lines that match a pattern
+proc loop::held_lines {lines pattern} {
+    set pairs {}
+    foreach line $lines {
+        foreach {-> node value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $line] {
+            if {[regexp -- $pattern $node]} { lappend pairs "v($node)=$value" }
+        }
+    }
+    if {[llength $pairs] == 0} { error "loop: the solution with shunts holds no node that matches $pattern" }
+    set held {}
+    for {set first 0} {$first < [llength $pairs]} {incr first 8} {
+        lappend held ".ic [join [lrange $pairs $first [expr {$first + 7}]] { }]"
+    }
+    return $held
 }
 
 # Run a deck with one setting, and return {dir log seconds setting} or nothing
