@@ -210,7 +210,18 @@ Each seed starts Newton from the nominal operating point at its code, through .n
 
 The DAC bench holds IOUT at a fixed voltage, and there the fine DAC is monotonic. In the running DCO, IOUT swings by about 56 mV every half period, and every cell that is on trades charge with the ramp through its switch node, so each bit weighs more than its share. At tt near 3.0 GHz FINE0 gave 1.9 LSB, and the carry from 447 to 448 stepped the frequency down by about 2 LSB (40-period runs at band 12, doc/notes/dco-fine-steps-in-situ.md).
 
-The DCO bench runs the four codes around the unary carry nearest the 3.0 GHz code and prints the most and least steps there, in LSB of DNL against the mean step of the 32 codes of its Kdco (dco.carry_code, dco.carry_dnl_min_lsb, dco.carry_dnl_max_lsb). At tt it read -3.02 and +1.01 LSB at the carry into 448 (`signoff sim signoff/lawtick.toml dco --corner tt`, commit 00dfff7). The row fine_carry_dnl of the project's own asks for at least -0.75 LSB and is not met. A capacitor on IOUT removed the steps but stalled the oscillator at band 0, because the comparator's clearing path relies on IOUT's jump at the flip, and it was taken out. The loop benches give the model the weights that the running DCO has at the preset (doc/model.md), so the model follows these steps.
+The DCO bench judges every step of the 16 codes up to the 16-code carry nearest the 3.0 GHz code, and the steps across the unary carry nearest it, in LSB of DNL against the mean step of the 32 codes of its Kdco (dco.carry16_code, dco.carry_code, dco.carry_dnl_min_lsb, dco.carry_dnl_max_lsb). An on cell's share of a step repeats with the code's trailing ones, so these steps take every pattern up to four trailing ones, and six at the unary carry. The row fine_carry_dnl of the project's own asks for at least -0.75 LSB and is not met (README.md, Results). A capacitor on IOUT holds IOUT still and removes the steps, but it first stalled the oscillator at band 0 through the comparator's clearing path (doc/notes/dco-fine-steps-in-situ.md), and then, with a comparator that clears from decided nodes, moved the duty cycle out of its limits (doc/notes/dco-iout-capacitor-duty.md). The loop benches give the model the weights that the running DCO has at the preset (doc/model.md), so the model follows these steps.
+
+## Comparator stalls
+
+The comparator completes a slow latch only through IOUT's jump at the flip (doc/notes/ddlc-decided-clearing.md). `make stall` (bench/dco_stall_tb.tcl) starts and runs the DCO at bands 0 to 2 with fine 0, 512 and 1023, with 0, 0.5 and 1 pF added on IOUT, and 32 mismatch seeds at band 0, fine 0, and counts a run as a stall when CK gives fewer than 5 rising edges or its last edge lies more than two of its own periods before the end. On commit a52d46f (schematic, logs build/work/dco_stall/CORNER.log):
+
+| Crossing | Cases | Stalls | CPU |
+|---|---|---|---|
+| ss_cold (ss, -40 C, 0.665 V) | 59 | 0 | 2207 s |
+| ff_hot (ff, 125 C, 0.665 V) | 59 | 14 | 2167 s |
+
+Every stall at ff_hot has 0.5 or 1 pF added on IOUT, and every case without added capacitance, the 32 seeds included, runs. The DCO as built has no capacitor on IOUT, so these stalls show the missing margin rather than a failure of the product, and they stand in signoff/pending as comparator_stall.
 
 ## Other corners
 

@@ -76,4 +76,11 @@ With the stop cell (dco_stop and its sync_flop, doc/outgate.md, Stopping) and th
 
 So the flop in the stop path is what source stepping met, and a shunt of 10 MOhm or less carried it through. loop::run_deck therefore falls back, after its six settings fail, to op::rough_nodeset with stepping "all" (a plain op with gmin then source stepping) at 100 MOhm and then 10 MOhm, and retries its first two settings with that solution as a nodeset. The bench counts such a start as rough in its fallback line.
 
-With the decided clearing in the comparator (doc/notes/ddlc-decided-clearing.md), the same deck at ff found its operating point with the first setting, KLU and 1 GOhm, in CI's run of commit f6a0946, so the fallback was not needed there. That the fallback itself carries the deck through a whole transient was not shown by a run, because the deck no longer needs it.
+With the decided clearing in the comparator (doc/notes/ddlc-decided-clearing.md), the same deck at ff found its operating point with the first setting, KLU and 1 GOhm, in CI's run of commit f6a0946. That comparator was taken out again, and `tclsh bench/lawtick_tb.tcl tworun ff` on commit a52d46f went through the fallback: the rough solution converged at 10 MOhm by source stepping, but both retries with it as a nodeset failed as before, because ngspice drops a nodeset after its first iterations and source stepping then meets the flop again. On a copy of that deck run for 1 ns (schematic):
+
+| Start | Result at ff |
+|---|---|
+| every node of the rough solution held by .ic while the operating point is found | converges at once, 14 s for 1 ns |
+| only RUN and the 20 nodes of dco_stop and its flop held by .ic, the rest free | source stepping completes, 30 s for 1 ns |
+
+Holding the whole rough solution would start the transient with the shunts' error in every node, the bias's filtered nodes included, so the fallback holds the stop cell's nodes alone (loop::held_lines) and lets the rest of the deck find its own operating point. The .ic values are released when the transient starts.
