@@ -91,7 +91,7 @@ A third part of the gate bench stops the transistor DCO with the gate open (see 
 | shortest CKOUT high pulse that ends after DCO_EN falls (dco_stop_shortest_ps) | 165.4 ps | 162.5 ps | 165.3 ps |
 | latest fall of RUN after CK's last fall, at VDD/2 (dco_stop_parked_ps) | 36.4 ps | 49.4 ps | 28.6 ps |
 
-`make gate-stop` runs the window alone in 1 ps steps at tt, ss and ff, with one coarse phase ahead of it. The figures below come from the schematic netlists (with wire load), from `make gate-stop` on commit fec7eb3, whose logs are build/work/gate_stop/CORNER/gate_stop.log.
+`make gate-stop` runs the window alone in 1 ps steps at tt, ss and ff, with one coarse phase ahead of it. The figures below come from the schematic netlists (with wire load), from `make gate-stop` started on commit a52d46f, whose logs are build/work/gate_stop/CORNER/gate_stop.log. The logs name the commits at which each corner began (a52d46f, aa3d186 and 385d0c1), which differ in documents and scripts alone. The same run on commit fec7eb3 gave the same figures, and a run with the comparator's decided clearing, since taken out, gave no runt either (doc/notes/ddlc-decided-clearing.md).
 
 | Figure | tt | ss (125 C) | ff (-40 C) |
 |---|---|---|---|
@@ -99,7 +99,7 @@ A third part of the gate bench stops the transistor DCO with the gate open (see 
 | runts | 0 | 0 | 0 |
 | highest CKOUT level outside whole pulses after DCO_EN falls | 0.02 mV | 0.27 mV | 0.00 mV |
 | shortest CKOUT high pulse that ends after DCO_EN falls, against the whole one | 165.4 against 165.4 ps | 162.5 against 162.3 ps | 165.3 against 165.6 ps |
-| CPU time | 165 s | 182 s | 120 s |
+| CPU time | 239 s | 270 s | 172 s |
 
 ## Testbench
 
