@@ -412,9 +412,10 @@ Findings
      - The stop is taken at CK's falling edge through a flop, and a delayed
        copy of DCO_EN forces it, so with DCO_EN low RUN is low whatever the
        flop holds and the stopped state is the one DC solution. The gate's
-       hold chain is cleared from RUN. The loop deck falls back to its own
-       circuit solved with shunts by gmin and then source stepping when its
-       six settings fail (notes/loop-ff-operating-point.md).
+       hold chain is cleared from RUN. When its six settings fail, the loop
+       deck solves its own circuit with shunts and holds the stop cell's
+       nodes at that solution by initial conditions while the rest find
+       their operating point (notes/loop-ff-operating-point.md).
      - The gate bench's DCO stop at 8 coarse phases over a period and in
        5 ps steps from S rising to CK rising, counting runts and the highest
        CKOUT level between whole pulses (gate_stop_glitch), at tt, ss and ff;

@@ -89,6 +89,12 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | `make dco-noise CORNER=tt` | a fixed-seed noise transient of the DCO at 3.0 GHz with a seeded source at each comparator input, sized from its .noise, against the jitter budget's formula (about 45 minutes of CPU, doc/noise.md) |
 | `make isf CORNER=tt` | the DCO's impulse sensitivity to charge into IOUT, from 30 kicks in one transient, against the jitter budget's di/I |
 | `make phase-noise` | doc/phase_noise.png, the phase noise by source at the worst corner of the last `make model` runs |
+| `make gate-stop` | the DCO stopped with the output gate open, DCO_EN falling in 1 ps steps from S rising to CK rising, at tt, ss and ff (doc/outgate.md) |
+| `make stall STALL_CORNER=ss_cold` | the DCO's start and run at bands 0 to 2 with capacitance added on IOUT and over 32 mismatch seeds, counting stalls (doc/dco.md, Comparator stalls; about 40 minutes of CPU) |
+| `make sweep CORNER=tt` | every fine code within 220 of the 3.0 GHz code in the running DCO (about an hour of CPU) |
+| `make flow` | the control logic through the stock OpenROAD flow under FLOW_HOME, with its slack and routing violations (doc/flow.md; about 40 minutes of CPU) |
+| `make flow-plot` | doc/flow_layout.png, the routed logic, from the last `make flow` |
+| `make plot-tuning` | doc/tuning.png, the tuning curves of the last sign-off run's DCO benches |
 
 `make check` is the test command, and .ci/run calls it.
 
@@ -102,9 +108,10 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | Icarus Verilog | the logic testbenches and d_cosim |
 | OpenVAF | compiling the model's oscillator and the benches' reference source |
 | Yosys and OpenSTA | the logic's power from its synthesised netlist |
+| the OpenROAD flow (FLOW_HOME) and the klayout module of PYTHON_EXE | `make flow` and `make flow-plot` |
 | tclsh with tcllib | benches, measurements and tests |
 | python3 with NumPy | the jitter noise budget (model/noise_budget.py) and its tests |
-| gnuplot | the lock transient and phase noise plots |
+| gnuplot | the lock transient, phase noise and tuning plots |
 
 `signoff run signoff/lawtick.toml` judges every row of the specification at the tt, ss and ff corners. While rows stay in signoff/pending its last line reads SIGNOFF OPEN, which is not a sign-off.
 
@@ -116,7 +123,9 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | doc/tdc.md | TDC and reference buffer |
 | doc/divider.md, doc/outgate.md | divider and output gate |
 | doc/duty.md | duty cycle under mismatch and its bench |
+| doc/datasheet.md | the datasheet: ports, registers, sequences and electrical characteristics |
 | doc/logic.md, doc/logic_power.md | control logic, its registers, and its power |
+| doc/flow.md | the control logic through the OpenROAD flow |
 | doc/model.md | behavioural model and the model bench |
 | doc/loop.md | lock at every corner: the settling run, the transistor run and the model beside it |
 | doc/crossings.md | block benches at the crossings of the specification's ranges (generated) |
