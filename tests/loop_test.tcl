@@ -186,7 +186,7 @@ test stretch-window-transistor "the transistor deck, with no step bound, alters 
 test held-lines "held nodes come from every nodeset line, eight to a line, and nothing else" -body {
     set lines [list ".nodeset v(xlawtick.run)=1e-8 v(xlawtick.xdco.xstop.da)=0.7 v(xlawtick.vref)=0.27" \
         ".nodeset v(xlawtick.xdco.xstopflop.m)=0 v(xlawtick.xdco.xcore.v1)=0.1"]
-    loop::held_lines $lines {\.xstop(flop)?\.|^xlawtick\.run$}
+    loop::held_lines $lines {\.xstop(flop)?\.|run$}
 } -result {{.ic v(xlawtick.run)=1e-8 v(xlawtick.xdco.xstop.da)=0.7 v(xlawtick.xdco.xstopflop.m)=0}}
 
 test held-lines-none "a pattern that matches no node fails" -body {

@@ -354,13 +354,15 @@ proc loop::run_deck {dir name text {osdi {}} {copies {}}} {
         set nodeset [op::rough_nodeset $dir $text $osdi all]
         set options ".options method=trap"
 
-        # Hold the DCO's stop flop in its rough state
-        # With DCO_EN low the flop's state is free, and source stepping
-        # stalls on it; a nodeset is dropped after the first iterations, so
-        # its nodes are held by initial conditions while the rest solve
-        set held [held_lines $nodeset {\.xstop(flop)?\.|^xlawtick\.run$}]
+        # Hold the run flops in their rough state
+        # With DCO_EN low the DCO's stop flop and the divider's run flop
+        # hold a free state, and source stepping stalls on them. A nodeset
+        # is dropped after the first iterations, so their nodes are held by
+        # initial conditions while the rest find their operating point. The
+        # default solver goes first, since KLU failed where it converged.
+        set held [held_lines $nodeset {\.xstop(flop)?\.|run$}]
         set seeded [string map [list $options [join [list {*}$held $options] \n]] $text]
-        foreach setting [lrange $settings 0 1] {
+        foreach setting [lreverse [lrange $settings 0 1]] {
             set result [try_setting $dir $name $seeded $osdi "$setting" failures]
             if {$result ne ""} {
                 op::count_start rough

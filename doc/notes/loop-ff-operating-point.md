@@ -81,6 +81,7 @@ With the decided clearing in the comparator (doc/notes/ddlc-decided-clearing.md)
 | Start | Result at ff |
 |---|---|
 | every node of the rough solution held by .ic while the operating point is found | converges at once, 14 s for 1 ns |
-| only RUN and the 20 nodes of dco_stop and its flop held by .ic, the rest free | source stepping completes, 30 s for 1 ns |
+| RUN, the divider's run node and the 19 nodes of dco_stop and its flop held by .ic, the rest free, default solver | source stepping completes, 30 s for 1 ns |
+| the same without the divider's run node, KLU and then the default solver (`tclsh bench/lawtick_tb.tcl tworun ff` on commit 197a99c) | both fail |
 
-Holding the whole rough solution would start the transient with the shunts' error in every node, the bias's filtered nodes included, so the fallback holds the stop cell's nodes alone (loop::held_lines) and lets the rest of the deck find its own operating point. The .ic values are released when the transient starts.
+Holding the whole rough solution would start the transient with the shunts' error in every node, the bias's filtered nodes included, so the fallback holds only the nodes of the flops whose state is free with DCO_EN low, the DCO's stop flop and the divider's run flop (loop::held_lines), and lets the rest of the deck find its own operating point, with the default solver first. The .ic values are released when the transient starts.
