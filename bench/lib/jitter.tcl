@@ -110,15 +110,25 @@ proc jitter::comparator_vn {dir corner bias side} {
         ".options rshunt=1e10"]
 
     # Sweep along the cycle's path
+    # Sweep again with finer steps where the solver stops at one step
+    # At ss a 1 mV step met "timestep too small" at the enable node partway
+    # along the path (doc/notes/jitter-path-step.md)
     set ramp_start [expr {3 * $path_lead_in}]
-    set lines [concat [list "* Comparator path, [string toupper $side] through VREF"] $circuit \
-        [path_sources $side $vref $other $path_lead_in] \
-        [list ".control" "set wr_vecnames" "set wr_singlescale" [format "dc vpath 0 %g 0.001" [expr {$ramp_start + 1}]] \
-        "wrdata path.txt all" "echo analysis_done" ".endc" ".end"]]
-    set handle [open [file join $run path.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-    spice::run $run path.sp
+    set failures {}
+    foreach step {0.001 0.0005 0.00025} {
+        set lines [concat [list "* Comparator path, [string toupper $side] through VREF"] $circuit \
+            [path_sources $side $vref $other $path_lead_in] \
+            [list ".control" "set wr_vecnames" "set wr_singlescale" [format "dc vpath 0 %g %g" [expr {$ramp_start + 1}] $step] \
+            "wrdata path.txt all" "echo analysis_done" ".endc" ".end"]]
+        set handle [open [file join $run path.sp] w]
+        puts $handle [join $lines \n]
+        close $handle
+        file delete -force [file join $run path.txt]
+        if {![catch {spice::run $run path.sp} message]} break
+        lappend failures "step $step: $message"
+        puts "jitter: the comparator path for [string toupper $side] stopped with a step of $step, so it runs again with half of it"
+    }
+    if {[llength $failures] == 3} { error "jitter: the comparator path failed at every step: [join $failures {; }]" }
     lassign [trip_point [read_table [file join $run path.txt]] $side xddlc $vdd $trip_margin $ramp_start] level trip nodes
 
     # Node of most gain at the bias point
