@@ -18,53 +18,58 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit b9db915 with an empty HOME, held to 2 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the design has no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner.
+Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit bb079b0 with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. The run ended SIGNOFF OPEN, which is not a sign-off: the rows and items in signoff/pending stay open.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | Lowest frequency (range_low) | at most 1.5 GHz | 0.998 GHz | 0.773 GHz | 1.317 GHz | bench/dco_tb.tcl, schematic |
-| Highest frequency (range_high) | at least 3.0 GHz | 5.203 GHz | 3.941 GHz | 6.696 GHz | bench/dco_tb.tcl, schematic |
-| Least band overlap (band_overlap) | at least 20 % | 87.5 % | 87.3 % | 87.6 % | bench/dco_tb.tcl, schematic |
-| Lowest duty cycle (duty_low) | at least 47 % | 48.02 % | 47.68 % | 48.25 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
-| Highest duty cycle (duty_high) | at most 53 % | 51.81 % | 52.47 % | 51.47 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz |
-| Nominal duty, lower and higher of 3.0 and 1.5 GHz (duty_nominal_low, duty_nominal_high, own rows) | 47 to 53 % | 49.93, 50.03 % | 49.99, 50.13 % | 50.01, 50.06 % | bench/duty_tb.tcl -nominal, schematic, no mismatch |
-| Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic |
-| Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us |
+| Highest frequency (range_high) | at least 3.0 GHz | 5.205 GHz | 3.944 GHz | 6.697 GHz | bench/dco_tb.tcl, schematic |
+| Least band overlap (band_overlap) | at least 20 % | 87.5 % | 87.3 % | 87.7 % | bench/dco_tb.tcl, schematic |
+| Lowest duty cycle (duty_low) | at least 47 % | 47.82 % | 47.42 % | 48.04 % | bench/duty_tb.tcl, schematic, 32 seeds at 3.0 and 1.5 GHz (doc/duty.md) |
+| Highest duty cycle (duty_high) | at most 53 % | 52.37 % | 53.26 % (missed) | 51.93 % | the same runs; listed in signoff/pending (doc/notes/duty-mismatch-sample.md) |
+| Nominal duty, lower and higher of 3.0 and 1.5 GHz (duty_nominal_low, duty_nominal_high, own rows) | 47 to 53 % | 49.94, 50.03 % | 49.97, 50.12 % | 49.98, 50.03 % | bench/duty_tb.tcl -nominal, schematic, no mismatch |
+| Divider count errors (divider_count) | 0 | 0 | 0 | 0 | bench/divider_tb.tcl, schematic, with CK stepped between 1.5 and 3.0 GHz at the codes' edge over 31 phases each way |
+| Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us and the transistor DCO stopped with the gate open at 17, 19 and 16 phases |
+| CKOUT level between whole pulses after a stop (gate_stop_glitch, own row) | at most 70 mV | 0.02 mV | 0.29 mV | 0.00 mV | the same runs |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 4.482 ps | 0.094 ps | 0.003 ps | tworun, settling run: model oscillator with the running DCO's fine weights and the model's divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 10.535 ps | 1.045 ps | 2.340 ps | tworun, settling run |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.012 ps | 0.195 ps | 4.306 ps | tworun, settling run: model oscillator with the running DCO's fine weights and the model's divider, schematic TDC, reference buffer and logic |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 3.596 ps | 1.229 ps | 4.207 ps | tworun, settling run |
 | DIV periods without N CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | 1.579 mW | 1.340 mW (not a row) | 1.971 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
-| Power, stretch (power_stretch) | at most 8 mW | 1.579 mW | | | the same run |
-| Model against transistors (model_agreement) | at most 20 % | 8.47 % | 11.46 % | 5.75 % | tworun, model and transistor runs |
-| Cold start (cold_start) | at most 20 us | 12.78 us | 14.20 us | 11.77 us | model bench, model |
-| Relock after a ratio change (relock_time) | at most 20 us | 11.45 us | 12.78 us | 11.10 us | model bench, model |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.598 mW | 1.351 mW (not a row) | 1.982 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
+| Power, stretch (power_stretch) | at most 8 mW | 1.598 mW | | | the same run |
+| Model against transistors (model_agreement) | at most 20 % | 5.22 % | 13.63 % | 88.31 % (missed) | tworun, model and transistor runs; listed in signoff/pending |
+| Cold start (cold_start) | at most 20 us | 13.00 us | 14.29 us | 11.95 us | model bench, model |
+| Relock after a ratio change (relock_time) | at most 20 us | 11.85 us | 13.28 us | 11.02 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
-| Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model |
+| Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model, with eight resets while locked (shortest pulse near a reset 45.3, 50.7 and 48.3 % of the lock period) |
 | Output edges before lock (model_early_edges) | 0 | 0 | 0 | 0 | model bench, model |
-| Jitter-transfer peaking (peaking) | at most 1 dB | 0.514 dB | 0.512 dB | 0.511 dB | model bench, model |
-| Random jitter (jitter) | at most 8 ps | 7.46 ps | 7.78 ps | 6.19 ps | model bench, an estimate from device noise and simulated sensitivities, counted in full: VREF's threshold noise with the charging current, and the larger of the sum and the whole quantised loop (doc/noise.md) |
-| Random jitter, stretch (jitter_stretch) | at most 6 ps | 7.46 ps (missed) | 7.78 ps (missed) | 6.19 ps (missed) | the same runs, printed and not gating |
+| Jitter-transfer peaking (peaking) | at most 1 dB | 0.514 dB | 0.519 dB | 0.533 dB | model bench, model |
+| Random jitter (jitter) | at most 8 ps | 7.44 ps | 7.83 ps | 6.29 ps | model bench, an estimate from device noise and simulated sensitivities, counted in full: VREF's threshold noise with the charging current, and the larger of the sum and the whole quantised loop (doc/noise.md) |
+| Random jitter, stretch (jitter_stretch) | at most 6 ps | 7.44 ps (missed) | 7.83 ps (missed) | 6.29 ps (missed) | the same runs, printed and not gating |
 | Logic bench failures (logic_bench) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | tb/logic_bench.tcl, Icarus |
-| Flow slack and routing (flow_setup, flow_hold, flow_route) | | not built | | | |
-| Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.703 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
-| Running DCO, most negative step at the carry nearest 3.0 GHz (fine_carry_dnl, own row) | at least -0.75 LSB | -3.02 (missed) | -1.45 (missed) | -1.79 (missed) | bench/dco_tb.tcl, schematic, listed in signoff/pending |
+| Flow setup slack, hold slack, routing violations (flow_setup, flow_hold, flow_route) | at least 0 ns, at least 0 ns, 0 | not run in CI | | | `make flow` outside CI read -0.121 ns (missed), +0.024 ns and 0 on the present logic (doc/flow.md); listed in signoff/pending |
+| Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.656 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
+| Running DCO, most negative step over the judged codes (fine_carry_dnl, own row) | at least -0.75 LSB | -3.07 (missed) | -1.44 (missed) | -2.06 (missed) | bench/dco_tb.tcl, schematic, the 16 codes up to the 16-code carry nearest 3.0 GHz and across the nearest unary carry; listed in signoff/pending |
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 350 | 161 | 463 | model bench, model |
 | Widest and narrowest TDC code from 4 to 12, share of tau (tdc_code_width_max, tdc_code_width_min, own rows) | 70 to 130 % | 110.7, 93.1 % | 115.5, 92.4 % | 105.6, 84.0 % | bench/tdc_codes_tb.tcl, schematic, 1 ps sweep |
 
-With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). At ss the tworun bench now runs to its end with doubled load (drift 1.232 ps, spread 1.714 ps, no count or sign errors, model error 7.27 %, commit d3cad2b), after its settling deck's step windows were widened in the stretched period (doc/notes/loop-stretch-window.md). The doubled divider runs are clocked at the doubled DCO's top band at their corner, where the divider counts right at ss (3.845 GHz), and a sweep at ss shows it counting right up to 6.8 GHz (doc/notes/divider-wire-load-clock.md). Rows whose runs were not redone keep the figures of earlier commits, each named in its row (`tclsh scripts/wireload_runs.tcl --run no --report yes --keep doc/wire_load.md`). The block benches at the crossings of the specification's ranges are in doc/crossings.md, from runs before the CK latch; their findings and the runs that did not finish are listed in signoff/pending.
+With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC and before the DCO's stop cell. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Rows whose runs were not redone keep the figures of earlier commits, each named in its row. The block benches at the crossings of the specification's ranges in doc/crossings.md come from runs on earlier cells and were not run again on the present ones, which signoff/pending lists.
 
-The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck finds its operating point with KLU once the bias's reference tap is guessed (doc/notes/loop-ff-operating-point.md).
+The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck finds no operating point with any of its six solver settings since the DCO's stop flop came in, and starts from its own circuit solved with shunts, with the stop flop and the divider's run flop held there while the rest solve (doc/notes/loop-ff-operating-point.md).
 
-CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path, and the duty rows are met at every corner over the 32 seeds (doc/duty.md, doc/notes/duty-ck-from-s.md). The project's rows duty_nominal_low and duty_nominal_high hold the duty of the nominal runs alone within the same window, in about half a minute a corner, and the output buffer's planted fault is aimed at them.
+A reset while locked drops DCO_EN and GATE_EN together. The DCO stops only at a falling CK edge, through a flop in its stop cell, and a copy of DCO_EN delayed by about 3.4 ns forces the stop when CK has no edges. The output gate's hold chain is cleared from the DCO's RUN, and the logic's BAND and FINE reset to the slowest codes, so every CKOUT pulse that a reset lets finish is whole and at least as long as a lock pulse (doc/outgate.md, Stopping, and doc/logic.md, Reset). gate_runts and model_runts hold that case at every corner, and `make gate-stop` runs the window from S rising to CK rising in 1 ps steps (doc/outgate.md).
 
-The jitter row is met at every corner once every source is counted, with 0.22 ps in hand at ss, and the 6 ps stretch row is missed at every corner. The TDC's samplers close both pass gates together, which keeps every code from 4 to 12 within 30 % of tau, and the model's TDC sweep centres its window on code 8 from a coarse pass (doc/tdc.md, doc/notes/tdc-odd-even-codes.md). The other circuit changes tried against the jitter row, a filtered copy of VREF and a scaled comparator, were taken out again (doc/notes/jitter-attempts.md). The noise transient of `make dco-noise` puts the comparator's own period jitter at 0.405 ps at tt and 0.600 ps at ss, against 0.675 and 0.856 ps from the specification's formula, which the row keeps.
+CK comes from a set-reset latch of the comparator's outputs, so that both of its edges come through the same kind of path (doc/duty.md). The duty's spread over the 32 seeds reaches the specification's limit. The stop cell's devices draw their mismatch ahead of the comparator's, so every seed now holds another sample of the comparator's offsets than before, and on that sample duty_high is missed at ss by 0.26 %. It stands in signoff/pending (doc/notes/duty-mismatch-sample.md).
 
-The running DCO's fine steps are not binary. Every DAC cell that is on trades charge with the ramp through IOUT, so at tt FINE0 is worth 1.9 LSB and the frequency steps down by 2 LSB at the carry into 448 (doc/notes/dco-fine-steps-in-situ.md). The DAC bench, which holds IOUT at a fixed voltage, does not see it, so the DCO bench measures the carry nearest 3.0 GHz for the row fine_carry_dnl, which is missed at every corner and listed in signoff/pending. A capacitor on IOUT removed the steps but stalled the oscillator at band 0, because the comparator's clearing path relies on IOUT's jump at the flip, so it was taken out. The loop benches give the model the weights that the running DCO has at the preset, which brought the model agreement at tt from 24.28 % to 8.47 %. At tt the settling run then holds fine 448 and 449 with the TDC two to three codes from 8 for about 30 cycles, which the lock drift of 4.48 ps shows.
+The jitter row is met at every corner once every source is counted, and the 6 ps stretch row is missed at every corner. The whole quantised loop of the figure still takes binary fine weights and TDC boundaries from a 5 ps sweep (signoff/pending, jitter_loop_inputs). The circuit changes tried against the jitter row, a filtered copy of VREF and a scaled comparator, have not been brought back (doc/notes/jitter-attempts.md).
 
-The CI run of commit b9db915, held to 2 cores by `taskset -c 0,1`, took 106.8 min of wall time and 197.5 min of CPU (11,674 s user and 178 s system). It landed within the 120 min that CI has on a 2-core machine, and is over the 150 min of CPU that this asks for, so the item is listed in signoff/pending after three recorded attempts (doc/notes/ci-cpu-budget.md, with every bench's CPU time in doc/loop.md). The machine ran slower than in the run of commit 87ff660 on 8 cores (215 min of CPU, 48.1 min of wall time). The run ended SIGNOFF OPEN (exit 0), with the flow rows and fine_carry_dnl open among the rows and the three faults caught. Its figures are those of the run of commit 87ff660 within their measurement error, except the TDC code widths, where a boundary near a 1 ps grid lead moved by one step after the sweep's cycles were shortened (doc/tdc.md), and the model agreement at ff, which moved with the transistor run's linear solver.
+The running DCO's fine steps are not binary. Every DAC cell that is on trades charge with the ramp through IOUT, so the frequency steps back wherever a step clears two or more trailing ones of the fine code (doc/notes/dco-fine-steps-in-situ.md). fine_carry_dnl judges every step of the 16 codes up to the 16-code carry nearest 3.0 GHz and the steps across the nearest unary carry, and is missed at every corner. A capacitor on IOUT removes the steps, but it stalled the oscillator through the comparator's clearing path, and with a comparator that clears from decided nodes it moved the duty out of its limits, while that comparator itself cut the fine code's drift margin at ss to 0 codes. Both were taken out (doc/notes/dco-iout-capacitor-duty.md, doc/notes/ddlc-decided-clearing.md). `make stall` shows the comparator stalling at ff, 125 C, 0.665 V once 0.5 or 1 pF is added on IOUT, which the product does not have (doc/dco.md, Comparator stalls).
+
+The control logic goes through the stock OpenROAD flow as `make flow`, outside CI, because one run takes about 40 minutes of CPU. Its last run on the present logic left no routing violation and met hold, and missed setup at the slow corner by 121 ps on the half-cycle path from a TDC bit to the fine code (doc/flow.md).
+
+CI's CPU is over the 150 min that lets a 2-core machine land within 120 min, and stands in signoff/pending as ci_cpu_budget after three recorded attempts (doc/notes/ci-cpu-budget.md, with every bench's CPU time in doc/loop.md). The divider's stepped ratio change and the gate's DCO stop were added since without an equal cut. At ff the whole transistor run now starts from its fallback, and the model's agreement with it reads 88.31 %, which was not traced and stands in signoff/pending as a bench fault still open.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 

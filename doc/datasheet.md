@@ -200,24 +200,24 @@ The figures are judged at the three corners of the specification below. Every lo
 | ss | ss | 0.665 V | 125 C | +15 % | +10 % |
 | ff | ff | 0.735 V | -40 C | -15 % | -10 % |
 
-The figures come from the CI run of commit FIGURE, through `signoff run signoff/lawtick.toml` at the tt, ss and ff corners.
+The figures come from the CI run of commit bb079b0, through `signoff run signoff/lawtick.toml` at the tt, ss and ff corners.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Lowest output frequency (range_low, at most 1.5) | lowest band, fine 0 | FIGURE | FIGURE | FIGURE | GHz | bench/dco_tb.tcl, schematic |
-| Highest output frequency (range_high, at least 3.0) | top band, fine 1023 | FIGURE | FIGURE | FIGURE | GHz | bench/dco_tb.tcl, schematic |
-| Band overlap (band_overlap, at least 20) | least overlap of adjacent bands, as a share of the narrower band | FIGURE | FIGURE | FIGURE | % | bench/dco_tb.tcl, schematic |
-| Lock drift (lock_drift, at most 8) | N = 12, after a phase step of 6 TDC steps, change of the mean DIV to CKREF edge time between the last two windows of 20 reference cycles | FIGURE | FIGURE | FIGURE | ps | tworun, settling run, model oscillator and divider with the schematic TDC, reference buffer and logic |
-| Lock spread (lock_spread, at most 60) | the same run, peak-to-peak DIV to CKREF edge time over the last 20 reference cycles | FIGURE | FIGURE | FIGURE | ps | tworun, settling run, as above |
-| Cold start time (cold_start, at most 20) | reset release to lock at N = 12, bias wait, band search and calibration included | FIGURE | FIGURE | FIGURE | us | model bench, model |
-| Relock time (relock_time, at most 20) | ratio write to lock, the slower of 12 to 6 and 6 to 12 | FIGURE | FIGURE | FIGURE | us | model bench, model |
-| Random jitter (jitter, at most 8) | 3.0 GHz after calibration, integrated from 10 kHz to 125 MHz | FIGURE | FIGURE | FIGURE | ps | model bench, model, an estimate from device noise and simulated sensitivities (doc/noise.md) |
-| Random jitter, stretch target (jitter_stretch, at most 6, missed) | as above | FIGURE | FIGURE | FIGURE | ps | the same run, printed and not gating |
-| Jitter-transfer peaking (peaking, at most 1) | N = 12, with the gains that calibration chose | FIGURE | FIGURE | FIGURE | dB | model bench, model |
-| Lowest duty cycle (duty_low, at least 47) | CKOUT into 50 fF, 32 mismatch seeds at 3.0 and 1.5 GHz, no trim | FIGURE | FIGURE | FIGURE | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
-| Highest duty cycle (duty_high, at most 53) | as above | FIGURE | FIGURE | FIGURE | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
-| Power at 3.0 GHz (power, at most 12) | N = 12 near lock, macro and logic, the row judges tt alone | FIGURE | FIGURE | FIGURE | mW | tworun, transistor run (schematic) plus the logic from its synthesised netlist |
-| Model agreement (model_agreement, at most 20) | RMS difference of the model's and the transistor run's edge errors over 12 reference cycles after the first correction, as a share of the step | FIGURE | FIGURE | FIGURE | % | tworun, model and transistor runs (schematic) |
+| Lowest output frequency (range_low, at most 1.5) | lowest band, fine 0 | 0.773 | 0.998 | 1.317 | GHz | bench/dco_tb.tcl, schematic |
+| Highest output frequency (range_high, at least 3.0) | top band, fine 1023 | 3.944 | 5.205 | 6.697 | GHz | bench/dco_tb.tcl, schematic |
+| Band overlap (band_overlap, at least 20) | least overlap of adjacent bands, as a share of the narrower band | 87.3 | 87.5 | 87.7 | % | bench/dco_tb.tcl, schematic |
+| Lock drift (lock_drift, at most 8) | N = 12, after a phase step of 6 TDC steps, change of the mean DIV to CKREF edge time between the last two windows of 20 reference cycles | 0.012 | 0.012 | 4.306 | ps | tworun, settling run, model oscillator and divider with the schematic TDC, reference buffer and logic |
+| Lock spread (lock_spread, at most 60) | the same run, peak-to-peak DIV to CKREF edge time over the last 20 reference cycles | 1.229 | 3.596 | 4.207 | ps | tworun, settling run, as above |
+| Cold start time (cold_start, at most 20) | reset release to lock at N = 12, bias wait, band search and calibration included | 11.95 | 13.00 | 14.29 | us | model bench, model |
+| Relock time (relock_time, at most 20) | ratio write to lock, the slower of 12 to 6 and 6 to 12 | 11.02 | 11.85 | 13.28 | us | model bench, model |
+| Random jitter (jitter, at most 8) | 3.0 GHz after calibration, integrated from 10 kHz to 125 MHz | 6.29 | 7.44 | 7.83 | ps | model bench, model, an estimate from device noise and simulated sensitivities (doc/noise.md) |
+| Random jitter, stretch target (jitter_stretch, at most 6, missed) | as above | 6.29 | 7.44 | 7.83 | ps | the same run, printed and not gating |
+| Jitter-transfer peaking (peaking, at most 1) | N = 12, with the gains that calibration chose | 0.514 | 0.514 | 0.533 | dB | model bench, model |
+| Lowest duty cycle (duty_low, at least 47) | CKOUT into 50 fF, 32 mismatch seeds at 3.0 and 1.5 GHz, no trim | 47.42 | 47.82 | 48.04 | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
+| Highest duty cycle (duty_high, at most 53, missed at ss) | as above | 51.93 | 52.37 | 53.26 | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
+| Power at 3.0 GHz (power, at most 12) | N = 12 near lock, macro and logic, the row judges tt alone | 1.351 | 1.598 | 1.982 | mW | tworun, transistor run (schematic) plus the logic from its synthesised netlist |
+| Model agreement (model_agreement, at most 20, missed at ff) | RMS difference of the model's and the transistor run's edge errors over 12 reference cycles after the first correction, as a share of the step | 5.22 | 5.22 | 88.31 | % | tworun, model and transistor runs (schematic) |
 
 The parentheses give the specification's row and its limit in the row's unit. The 6 ps stretch target for the random jitter is missed at every corner, and the row gates nothing. doc/loop.md describes the two runs of the tworun bench, doc/model.md the model bench, and doc/noise.md the jitter estimate.
 
@@ -227,7 +227,7 @@ With every wire load doubled, every sign-off bench ran at tt, ss and ff and the 
 
 ![DCO tuning curves](tuning.png)
 
-doc/tuning.png shows the tuning curve of every band from fine 0 to fine 1023 at tt, ss and ff, with the 1.5 and 3.0 GHz ends of the range, drawn by `make plot-tuning` from the DCO bench logs of the sign-off run (schematic).
+doc/tuning.png shows the tuning curve of every band from fine 0 to fine 1023 at tt, ss and ff, with the 1.5 and 3.0 GHz ends of the range, drawn by `make plot-tuning` from the DCO bench logs of the sign-off run of commit bb079b0 (schematic).
 
 ![Lock transient](lock_transient.png)
 
@@ -247,12 +247,17 @@ The sign-off run ends SIGNOFF OPEN while any item stays in signoff/pending, and 
 
 | Item | State |
 |---|---|
-| flow_setup, flow_hold, flow_route | The logic's setup slack, hold slack and routing violations are not judged. The OpenROAD flow runs as `make flow` outside CI, and signoff/pending lists these rows as not built. |
-| fine_carry_dnl | Missed at every corner. The running DCO's frequency steps down by 2 LSB at the unary carry nearest the lock code, because every DAC cell that is on trades charge with the ramp through IOUT. A capacitor on IOUT removed the step but stalled the DCO at band 0, so it was taken out (doc/notes/dco-fine-steps-in-situ.md). |
-| ci_cpu_budget | CI takes more CPU time than the 150 min that the specification asks for. The run of commit b9db915 held to 2 cores took 197.5 min of CPU and 106.8 min of wall time (doc/notes/ci-cpu-budget.md). |
-| datasheet | This datasheet, whose figures stay open until the sign-off run fills them in. |
+| flow_setup | Missed. The logic's last run through the OpenROAD flow read -121.0 ps of setup slack at the slow corner, on the path from a TDC bit to the fine code (doc/flow.md). The flow runs as `make flow`, outside CI. |
+| flow_hold, flow_route | Met in that run (+23.9 ps of hold slack, no routing violation), but not judged in CI. |
+| duty_high | Missed at ss (53.26 %, one seed at 1.5 GHz). The duty's spread over the 32 mismatch seeds reaches the limit (doc/notes/duty-mismatch-sample.md). |
+| model_agreement | Missed at ff (88.31 %), where the transistor run starts from a fallback operating point. The cause is not traced yet. |
+| fine_carry_dnl | Missed at every corner. The running DCO's frequency steps back wherever a step clears two or more trailing ones of the fine code, because every DAC cell that is on trades charge with the ramp through IOUT. A capacitor on IOUT that removes the steps moved the duty cycle out of its limits (doc/notes/dco-iout-capacitor-duty.md). |
+| comparator_stall | The DCO stalls at ff, 125 C, 0.665 V when 0.5 or 1 pF is added on IOUT, because the comparator completes a slow latch only through IOUT's jump at the flip. The product has no such capacitor, and every case without it runs (doc/dco.md, Comparator stalls). |
+| jitter_loop_inputs | The jitter figure's quantised loop still takes binary fine weights and TDC boundaries from a 5 ps sweep. |
+| crossings_final_cells | The block benches at the crossings of the specification's ranges were not run again on the present cells (doc/crossings.md holds the earlier runs). |
+| ci_cpu_budget | CI takes more CPU time than the 150 min that lets a 2-core machine land within 120 min. |
 | fault_layout | The planted layout fault is not built, because the flow is not part of CI. |
 
 The analog blocks have no drawn layout. The macro is a pre-layout design, judged on schematic netlists in which every local net carries a fixed wire load, and doc/wire_load.md shows how the margins move when that load is doubled. The macro has no Liberty view, and is judged by its own block benches, the whole-loop transistor runs and the behavioural model instead.
 
-Rows listed as missed are missed. That holds for the stretch target jitter_stretch, which gates nothing, and for fine_carry_dnl, which signoff/pending keeps open.
+Rows listed as missed are missed. That holds for the stretch target jitter_stretch, which gates nothing, and for duty_high, model_agreement, fine_carry_dnl and flow_setup, which signoff/pending keeps open.

@@ -46,29 +46,24 @@ The model's DIV is placed on the compared edge where the transistor run had it, 
 
 ## Results
 
-From the sign-off run of `.ci/run` on a clean clone of commit f0776e0 with an empty HOME (tworun bench, schematic netlists with wire load; the settling run with the model's oscillator and divider). The model's oscillator takes the running DCO's fine weights at the preset (doc/model.md). The model agreement's attempts are in notes/model-agreement.md.
+From the sign-off run of `.ci/run` on a clean clone of commit bb079b0 with an empty HOME (tworun bench, schematic netlists with wire load; the settling run with the model's oscillator and divider). The model's oscillator takes the running DCO's fine weights at the preset (doc/model.md). The model agreement's attempts are in notes/model-agreement.md.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset fine code, G | 12, 446, 0.1891 | 19, 626, 0.0981 | 6, 462, 0.3285 |
+| band, preset fine code, G | 12, 448, 0.1893 | 19, 626, 0.0981 | 6, 462, 0.3287 |
 | tau of the model's TDC sweep | 6.13 ps | 8.60 ps | 4.84 ps |
-| fine weights at the preset, FINE0, FINE1, unary cell | 1.943, 2.767, 63.978 LSB | 1.333, 2.189, 61.654 LSB | 1.648, 2.332, 64.550 LSB |
-| settling run: stretch, phase step | 3995.1 ps, 6.07 tau | 3984.7 ps, 5.98 tau | 3998.1 ps, 6.03 tau |
-| settling run: lock drift, lock spread | 4.482 ps, 10.535 ps | 0.094 ps, 1.045 ps | 0.003 ps, 2.340 ps |
-| settling run: where it settles (DIV minus CKREF) | 10.7 ps | -6.1 ps | 1.4 ps |
-| transistor run: stretch, phase step | 200.3 ps, 5.97 tau | 224.5 ps, 5.98 tau | 196.0 ps, 5.99 tau |
-| transistor run: offset while held | +0.613 MHz (0.70 codes) | +0.267 MHz (0.42 codes) | +0.848 MHz (0.71 codes) |
-| count errors, sign errors (judged cycles) | 0, 0 (13) | 0, 0 (7) | 0, 0 (8) |
-| model against transistors | 8.47 % | 11.46 % | 6.26 % |
-| power: transistors, logic, total | 1.181, 0.398, 1.579 mW | 0.929, 0.411, 1.340 mW | 1.560, 0.411, 1.971 mW |
-| transistor run's operating point | KLU, 1 GOhm | KLU, 1 GOhm | default solver, 1 GOhm |
-| settling run: CPU, time points | 490 s, 37,764 | 537 s, 37,763 | 505 s, 37,702 |
-| transistor run: CPU, time points | 1123 s, 38,895 | 1111 s, 38,921 | 1320 s, 38,904 |
-| whole bench CPU | 1867 s | 1879 s | 2236 s |
+| fine weights at the preset, FINE0, FINE1, unary cell | 1.971, 2.718, 64.133 LSB | 1.293, 2.290, 61.472 LSB | 1.118, 3.067, 63.624 LSB |
+| settling run: phase step | 5.97 tau | 5.98 tau | 6.12 tau |
+| settling run: lock drift, lock spread | 0.012 ps, 3.596 ps | 0.195 ps, 1.229 ps | 4.306 ps, 4.207 ps |
+| transistor run: offset while held | 0.5427 MHz | 0.1766 MHz | 0.6867 MHz |
+| count errors, sign errors (judged cycles) | 0, 0 (6) | 0, 0 (7) | 0, 0 (8) |
+| model against transistors | 5.22 % | 13.63 % | 88.31 % |
+| power: transistors, logic, total | 1.1829, 0.4155, 1.5984 mW | 0.9304, 0.4200, 1.3505 mW | 1.5625, 0.4196, 1.9821 mW |
+| settling run CPU, transistor run CPU, whole bench CPU | 330, 1130, 1640 s | 326, 1011, 1502 s | 300, 1224, 2302 s |
 
-The power row of the specification reads tt only. At tt the settling run sits at fine 448 and 449, with the TDC reading 5 and 6, for about 30 cycles, because the running DCO's carry into 448 steps down (notes/dco-fine-steps-in-situ.md), which the model now carries. Its drift of 4.48 ps is within the row's 8 ps, with less in hand than at the other corners. At ff the transistor run's operating point came from the default solver, because KLU found none there. Since commit 92b0da3 the transistor deck guesses the bias's reference tap, and KLU finds the operating point at ff too (notes/loop-ff-operating-point.md).
+The power row of the specification reads tt only. At ff the transistor run found no operating point with its six solver settings and started from the solution with shunts, with the DCO's stop flop and the divider's run flop held there (notes/loop-ff-operating-point.md), which its CPU includes. The settling run at ff drifts by 4.3 ps, against 0.003 ps before the DCO's stop cell came in, because the running DCO's fine weights at the preset moved with the cell (FINE0 from 1.648 to 1.118 LSB, FINE1 from 2.332 to 3.067 LSB): the core and the comparator are now enabled by RUN from the stop cell's 4-fin NOR, and the same deck with them enabled by the bench's 1-fin DCO_EN inverter gave the earlier step of fine 460 to 462 at ff, band 6 (2.821 MHz against 2.793 MHz, and 3.674 MHz with RUN), from `dco::measure_code` on scratch copies of the netlist at 4 and 16 periods. How the enable's driver moves the weights was not taken apart. The drift stays within the row's 8 ps.
 
-Before the latch, on commit 6395141 and with KLU at 100 MOhm, the tworun bench at ff read a drift of 0.021 ps, a spread of 3.089 ps, 0 count and 0 sign errors, 4.10 % against the model and 1.972 mW, in 1630 s of CPU. The CI run of commit dbe2175, with the section IV comparator before the latch, read 14.31 % against the model at tt and 16.18 % at ss, and found no operating point at ff.
+The model agreement at ff reads 88.31 % on this start, against 6.26 % before the stop cell, and stands in signoff/pending. The transistor run counted and corrected right (no count or sign errors), so its edges moved away from the model's for a reason that was not traced.
 
 The model runs a simulated microsecond in about 2 s of CPU (model bench, sequence of cold start and ratio changes), and the whole transistor deck in about 17,000 s (4730 s for 285 ns in make loop at tt), some 8,500 times as long.
 
