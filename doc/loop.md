@@ -69,21 +69,22 @@ The model runs a simulated microsecond in about 2 s of CPU (model bench, sequenc
 
 ## CI's CPU time
 
-CI must land within 120 min on a machine that may have 2 cores, which asks for about 150 min of CPU. The run of `.ci/run` on a clean clone of commit b9db915 with an empty HOME, held to 2 cores by `taskset -c 0,1`, took 106.8 min of wall time and 11,852 s of CPU (11,674 s user and 178 s system), 197.5 min, and ended SIGNOFF OPEN with exit 0. It landed within the 120 min, and its CPU is over the budget, which stands in signoff/pending as ci_cpu_budget (notes/ci-cpu-budget.md). Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep and stop runs), in seconds, from that run:
+CI must land within 120 min on a machine that may have 2 cores, which asks for about 150 min of CPU. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep, stop and DCO stop runs), in seconds. From the sign-off run of commit 0165892 on 8 cores, whose benches are those of commit bb079b0:
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| tworun | 1684 | 1696 | 1619 | 4999 |
-| dco | 534 | 517 | 1011 | 2062 |
-| duty | 570 | 624 | 552 | 1746 |
-| model | 229 | 231 | 237 | 697 |
-| gate | 157 | 155 | 145 | 457 |
-| tdc_codes | 123 | 194 | 97 | 414 |
-| divider | 100 | 87 | 82 | 269 |
-| dac_dnl | 17 | 14 | 37 | 68 |
-| duty_nominal | 16 | 16 | 19 | 51 |
+| tworun | 1640 | 1502 | 2302 | 5444 |
+| dco | 676 | 631 | 1097 | 2404 |
+| duty | 668 | 807 | 551 | 2026 |
+| divider | 672 | 683 | 664 | 2019 |
+| model | 309 | 324 | 302 | 935 |
+| gate | 206 | 215 | 222 | 643 |
+| tdc_codes | 113 | 198 | 96 | 407 |
+| duty_nominal, seven corners | | | | 190 |
+| dco_start, six corners | | | | 127 |
+| dac_dnl, nine corners | | | | 36 |
 
-The benches add up to 10,763 s. The three planted faults, which rerun the model and duty_nominal benches and the logic bench, took 779 s of wall time, and the logic bench and `make test` the rest. The machine ran slower than during the run of commit 87ff660 on 8 cores (215 min of CPU, 48.1 min of wall time, benches 11,388 s): the tworun bench's transistor run did the same work at tt to the Newton iteration in 1152 s against 975 s. notes/ci-cpu-budget.md gives both runs bench by bench and the three attempts.
+The benches add up to 14,231 s (237 min), against 10,763 s in the 2-core run of commit b9db915. The divider bench's stepped ratio change (about 440 s a corner, doc/divider.md), the gate bench's DCO stop (about 110 s a corner, doc/outgate.md) and the DCO bench's judged fine steps (20 runs a corner) came in since, and at ff the transistor run now spends about 700 s on the six settings that find no operating point before its fallback. With the planted faults and `make test` on top, CI's CPU is well over 150 min, and a 2-core machine would not land within 120 min. ci_cpu_budget stands in signoff/pending (notes/ci-cpu-budget.md).
 
 ## Time step
 

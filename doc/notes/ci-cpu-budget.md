@@ -52,3 +52,7 @@ The machine ran slower during the run of commit b9db915 than during that of comm
 ## Open
 
 The budget is missed after three recorded attempts, and the item stands in signoff/pending as ci_cpu_budget. The 2-core run landed within 120 min with 13 min in hand, so a bench added to CI must come with an equal cut. The gate bench's DCO stop, which covers the reset while locked, came without one and adds about 60 to 85 s of CPU a corner (doc/outgate.md, Run time). The levers that remain change what is checked and were not taken: fewer periods in the DCO decks (which moves frequencies by up to 3.4e-4 and the carry DNL by about 1 LSB, doc/dco.md), fewer seeds, or fewer cycles in the transistor run.
+
+## Since
+
+The sign-off run of commit 0165892 on 8 cores (benches as in commit bb079b0) took 14,231 s of CPU in its benches alone (doc/loop.md, CI's CPU time), 3,468 s more than the run of commit b9db915. The divider's stepped ratio change, the gate's DCO stop and the DCO bench's judged fine steps came without an equal cut, and the whole transistor run at ff spends about 700 s on settings that find no operating point. No run held to 2 cores was made of it, and at that CPU one could not land within 120 min. The levers above were not taken.
