@@ -109,13 +109,13 @@ proc jitter::comparator_vn {dir corner bias side} {
         "Vc[string index $other_side 1] c[string index $other_side 1] 0 [format %.6g $other]" \
         ".options rshunt=1e10"]
 
-    # Sweep along the cycle's path
-    # Sweep again with finer steps where the solver stops at one step
+    # Sweep along the cycle's path, again with finer steps where it stops
     # At ss a 1 mV step met "timestep too small" at the enable node partway
     # along the path (doc/notes/jitter-path-step.md)
     set ramp_start [expr {3 * $path_lead_in}]
     set failures {}
-    foreach step {0.001 0.0005 0.00025} {
+    set steps {0.001 0.0005 0.00025}
+    foreach step $steps {
         set lines [concat [list "* Comparator path, [string toupper $side] through VREF"] $circuit \
             [path_sources $side $vref $other $path_lead_in] \
             [list ".control" "set wr_vecnames" "set wr_singlescale" [format "dc vpath 0 %g %g" [expr {$ramp_start + 1}] $step] \
@@ -128,7 +128,7 @@ proc jitter::comparator_vn {dir corner bias side} {
         lappend failures "step $step: $message"
         puts "jitter: the comparator path for [string toupper $side] stopped with a step of $step, so it runs again with half of it"
     }
-    if {[llength $failures] == 3} { error "jitter: the comparator path failed at every step: [join $failures {; }]" }
+    if {[llength $failures] == [llength $steps]} { error "jitter: the comparator path failed at every step: [join $failures {; }]" }
     lassign [trip_point [read_table [file join $run path.txt]] $side xddlc $vdd $trip_margin $ramp_start] level trip nodes
 
     # Node of most gain at the bias point
