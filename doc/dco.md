@@ -12,13 +12,13 @@ vref_bias forces VREF across Rb, and the DAC mirrors VREF/Rb. At DC and below th
 
 | Cell | Ports, in order |
 |---|---|
-| dco (spice/dco.sp) | BAND4 ... BAND0 FINE9 ... FINE0 DCO_EN VBP VREF CK VDD VSS |
+| dco (spice/dco.sp) | BAND4 ... BAND0 FINE9 ... FINE0 DCO_EN VBP VREF CK RUN VDD VSS |
 | vref_bias | BIAS_EN VREF VBP VDD VSS |
 | idac | BAND4 ... BAND0 FINE9 ... FINE0 VBP IOUT VDD VSS |
 | dco_core | IOUT S R DCO_EN CK V1 V2 VDD VSS |
 | ddlc | V1 V2 VREF S R EN VBP VDD VSS |
 
-The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, pulls VBP to VDD and lets VREF rise to VDD. DCO_EN low discharges both capacitors, sets the comparator so that C1 charges first, and holds CK low.
+The code inputs and the enables are active high with full-swing levels. CK drives the divider and the output gate. BIAS_EN low turns off the ladder and the amplifier, pulls VBP to VDD and lets VREF rise to VDD. DCO_EN low discharges both capacitors, sets the comparator so that C1 charges first, and holds CK low. RUN is high while the DCO runs, falls once CK is parked low, and holds the output gate's synchroniser in reset while low.
 
 ## Operation
 
