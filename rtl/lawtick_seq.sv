@@ -160,8 +160,13 @@ module lawtick_seq (
                 state_d = Stop;
                 timer_d = 13'(StopCycles - 1);
             end else if (!dco_on) begin
+                // A preset start within the bias wait keeps what is left of it
                 state_d = Bias;
-                timer_d = preset && !manual ? '0 : 13'(BiasCycles - 1);
+                if (!(preset && !manual)) begin
+                    timer_d = 13'(BiasCycles - 1);
+                end else if (state_q != Bias) begin
+                    timer_d = '0;
+                end
                 cause_d = '0;
             end
             after_stop_d = Bias;
@@ -182,21 +187,17 @@ module lawtick_seq (
             end
         end else begin
             case (state_q)
+                // Every start from Off waits for the bias, preset mode too
+                // A DCO started on a weak comparator tail can latch into a
+                // state with both steering switches off and rest there.
                 Off: begin
                     if (enable) begin
                         preset_mode_d = preset && !manual;
                         manual_mode_d = manual;
                         ratio_d = ratio;
                         cause_d = '0;
-                        if (preset && !manual) begin
-                            state_d = Hold;
-                            kept_band_d = manual_band;
-                            preset_fine_d = manual_fine;
-                            timer_d = hold_cycles == '0 ? 13'd1 : 13'(hold_cycles);
-                        end else begin
-                            state_d = Bias;
-                            timer_d = 13'(BiasCycles - 1);
-                        end
+                        state_d = Bias;
+                        timer_d = 13'(BiasCycles - 1);
                     end
                 end
 

@@ -33,10 +33,10 @@ bband band 0 v=v(b0_v)+2*v(b1_v)+4*v(b2_v)+8*v(b3_v)+16*v(b4_v)
 bratio ratio 0 v=v(n0_v)+2*v(n1_v)+4*v(n2_v)+8*v(n3_v)
 
 .control
-tran 10p 180n 0 10p
-meas tran fine_end find v(fine) at=179n
-meas tran band_end find v(band) at=179n
-meas tran ratio_end find v(ratio) at=179n
+tran 10p 1180n 0 10p
+meas tran fine_end find v(fine) at=1179n
+meas tran band_end find v(band) at=1179n
+meas tran ratio_end find v(ratio) at=1179n
 meas tran dco_rise_ns when v(dco_v)=0.5 rise=1
 let dco_rise_ns = dco_rise_ns * 1e9
 echo "ctrl_cosim.fine_end = $&fine_end"

@@ -46,7 +46,7 @@ if {[catch {spice::run $run_dir $deck lawtick_ctrl_cosim_smoke.log} log]} {
     exit 1
 }
 set values [spice::values $log]
-foreach {name want tolerance} {fine_end 579 0.01 band_end 11 0.01 ratio_end 12 0.01 dco_rise_ns 93 0.1} {
+foreach {name want tolerance} {fine_end 579 0.01 band_end 11 0.01 ratio_end 12 0.01 dco_rise_ns 1093 0.1} {
     if {![dict exists $values ctrl_cosim.$name]} {
         check 0 "ctrl_cosim.$name was not measured"
         continue
@@ -55,7 +55,7 @@ foreach {name want tolerance} {fine_end 579 0.01 band_end 11 0.01 ratio_end 12 0
     check [expr {abs($got - $want) <= $tolerance}] "ctrl_cosim.$name = $got, expected $want"
 }
 
-# Read the trace: hold from cycle 21, first update on cycle 29
+# Read the trace: bias wait from cycle 21, hold from cycle 271, first update on cycle 279
 set states {}
 if {[catch {open [file join $run_dir trace.txt]} handle]} {
     check 0 "no trace written"
@@ -67,9 +67,10 @@ if {[catch {open [file join $run_dir trace.txt]} handle]} {
         dict set states $cycle $state
     }
     close $handle
-    check [expr {[dict size $states] >= 40}] "trace has [dict size $states] cycles"
-    check [expr {[dict get $states 20] == 0 && [dict get $states 21] == 9 && [dict get $states 28] == 9
-                 && [dict get $states 29] == 5}] "hold on cycles 21 to 28, locking from 29"
+    check [expr {[dict size $states] >= 290}] "trace has [dict size $states] cycles"
+    check [expr {[dict get $states 20] == 0 && [dict get $states 21] == 1 && [dict get $states 270] == 1
+                 && [dict get $states 271] == 9 && [dict get $states 278] == 9
+                 && [dict get $states 279] == 5}] "bias wait on cycles 21 to 270, hold on 271 to 278, locking from 279"
 }
 
 # Run a malformed script, which must stop the run

@@ -692,7 +692,8 @@ module lawtick_ctrl_tb;
         real wanted;
         real error;
         real worst;
-        bit stable;
+        int bias_at;
+        int dco_at;
 
         if (!$value$plusargs("cases=%s", case_dir)) begin
             case_dir = "tests/cases";
@@ -1014,10 +1015,17 @@ module lawtick_ctrl_tb;
         reached = cycle;
         held = 0;
         first_update = -1;
-        stable = 1'b1;
-        for (int k = 0; k < 40; k++) begin
+        bias_at = -1;
+        dco_at = -1;
+        for (int k = 0; k < 300; k++) begin
             @(posedge ckref);
             #2;
+            if (bias_en && bias_at < 0) begin
+                bias_at = cycle;
+            end
+            if (dco_en && dco_at < 0) begin
+                dco_at = cycle;
+            end
             if (dco_en && first_update < 0) begin
                 if (fine == 10'(lock_code)) begin
                     held++;
@@ -1027,24 +1035,56 @@ module lawtick_ctrl_tb;
             end
         end
         check(held == 8, $sformatf("fine held at %0d for %0d cycles", lock_code, held));
-        check(first_in[StateHold] == reached + 1 && first_update == reached + 1 + 8,
-              $sformatf("CTRL written before edge %0d, hold from %0d, first update on %0d", reached,
-                        first_in[StateHold], first_update));
-        check(first_in[StateBias] < 0 && first_in[StateSearch] < 0 && first_in[StateMeasure] < 0,
-              "no bias wait and no calibration");
+        check(bias_at == reached + 1 && dco_at == bias_at + 250,
+              $sformatf("BIAS_EN rose on cycle %0d, DCO_EN 250 cycles later on %0d", bias_at, dco_at));
+        check(first_in[StateBias] == reached + 1 && first_in[StateHold] == reached + 1 + 250
+              && first_update == reached + 1 + 250 + 8,
+              $sformatf("CTRL written before edge %0d, bias wait from %0d, hold from %0d, first update on %0d",
+                        reached, first_in[StateBias], first_in[StateHold], first_update));
+        check(first_in[StateSearch] < 0 && first_in[StateMeasure] < 0, "no calibration");
         run_until(StateLocked, 2000, locked_at);
         check(locked_at > 0 && gate_en && dut.lock, $sformatf("lock and GATE_EN on cycle %0d", locked_at));
         check_locked(12, "in preset mode");
         end_case();
 
+        // The bias wait covers the scaling of a GAIN written with CTRL
         begin_case("preset start with G written late, hold 0");
         start("tt");
         write_register(5, (32'd11 << 16) | 32'(lock_code));
         write_register(3, $rtoi(plant_gain(12) * 65536.0 + 0.5));
         write_register(0, control(1'b1, 12, 0, 1'b1));
+        run_until(StateLocking, 400, reached);
+        check(reached - first_in[StateHold] == 1 && first_in[StateHold] - first_in[StateBias] == 250
+              && dut.gains_ready,
+              $sformatf("hold lasts %0d cycle after a bias wait of %0d, with Kp and Ki ready",
+                        reached - first_in[StateHold], first_in[StateHold] - first_in[StateBias]));
+        run_until(StateLocked, 2000, locked_at);
+        check(locked_at > 0, "lock");
+        end_case();
+
+        // A restart skips the bias wait, so the hold must wait for the gains
+        begin_case("preset restart with G written late, hold 0");
+        clear_states();
+        write_register(3, $rtoi(plant_gain(12) * 65536.0 + 0.5) + 1);
+        write_register(0, control(1'b1, 12, 0, 1'b1, 1'b0, 1'b1));
         run_until(StateLocking, 100, reached);
-        check(reached - first_in[StateHold] >= 12 && dut.gains_ready,
+        check(first_in[StateHold] > 0 && reached - first_in[StateHold] > 1 && dut.gains_ready,
               $sformatf("hold lasts %0d cycles, until Kp and Ki are ready", reached - first_in[StateHold]));
+        run_until(StateLocked, 2000, locked_at);
+        check(locked_at > 0, "lock");
+        end_case();
+
+        // Preset mode written within a cold start's bias wait
+        begin_case("preset mode written 50 cycles into the bias wait");
+        start("tt");
+        write_register(0, control(1'b1, 12));
+        run_until(StateBias, 10, reached);
+        run_cycles(50);
+        write_register(5, (32'd11 << 16) | 32'(lock_code));
+        write_register(0, control(1'b1, 12, 8, 1'b1));
+        run_until(StateHold, 400, locked_at);
+        check(locked_at - first_in[StateBias] == 250 && first_in[StateSearch] < 0,
+              $sformatf("hold %0d cycles after the bias wait began, no band search", locked_at - first_in[StateBias]));
         run_until(StateLocked, 2000, locked_at);
         check(locked_at > 0, "lock");
         end_case();

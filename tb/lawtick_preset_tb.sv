@@ -8,6 +8,7 @@ module lawtick_preset_tb;
     localparam int PresetBand = 11;
     localparam int HoldCycles = 8;
     localparam int WriteCycle = 20;
+    localparam int BiasCycles = 250;
 
     logic rst_n = 1'b1;
     logic ckref;
@@ -29,6 +30,8 @@ module lawtick_preset_tb;
     int lock_cycle = 0;
     int gate_cycle = 0;
     int held = 0;
+    int bias_cycle = 0;
+    int dco_cycle = 0;
     bit ok;
 
     assign {bias_en, dco_en, div_rstb, gate_en, div_n, band, fine} = dout;
@@ -65,6 +68,12 @@ module lawtick_preset_tb;
         if (rst_n) begin
             cycle++;
             #1;
+            if (bias_en && bias_cycle == 0) begin
+                bias_cycle = cycle;
+            end
+            if (dco_en && dco_cycle == 0) begin
+                dco_cycle = cycle;
+            end
             if (dco_en && fine == 10'(PresetFine) && first_update == 0) begin
                 held++;
             end else if (dco_en && first_update == 0) begin
@@ -103,15 +112,18 @@ module lawtick_preset_tb;
             $finish(0);
         end
 
-        repeat (600) @(posedge ckref);
+        repeat (850) @(posedge ckref);
         #1;
+        check(bias_cycle == WriteCycle + 1 && dco_cycle == bias_cycle + BiasCycles,
+              $sformatf("BIAS_EN rose on cycle %0d (%0d), DCO_EN after the bias wait on cycle %0d (%0d)",
+                        WriteCycle + 1, bias_cycle, WriteCycle + 1 + BiasCycles, dco_cycle));
         check(band == 5'(PresetBand), $sformatf("band is the preset %0d (%0d)", PresetBand, band));
         check(held == HoldCycles, $sformatf("fine held the preset for %0d cycles (%0d)", HoldCycles,
                                             held));
-        check(first_update == WriteCycle + 1 + HoldCycles,
-              $sformatf("first filter update on cycle %0d (%0d)", WriteCycle + 1 + HoldCycles,
+        check(first_update == WriteCycle + 1 + BiasCycles + HoldCycles,
+              $sformatf("first filter update on cycle %0d (%0d)", WriteCycle + 1 + BiasCycles + HoldCycles,
                         first_update));
-        check(lock_cycle != 0 && lock_cycle < 300, $sformatf("lock declared on cycle %0d", lock_cycle));
+        check(lock_cycle != 0 && lock_cycle < 300 + BiasCycles, $sformatf("lock declared on cycle %0d", lock_cycle));
         check(gate_cycle == lock_cycle + 1 && gate_en, $sformatf("gate opened on cycle %0d", gate_cycle));
         check(wrapper.ctrl.state == 4'd6, $sformatf("state is locked (%0d)", wrapper.ctrl.state));
         check(plant.code >= 6 && plant.code <= 10, $sformatf("TDC code %0d near 8", plant.code));
