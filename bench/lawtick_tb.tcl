@@ -190,11 +190,11 @@ proc effort {log} {
 }
 
 # Register writes of a preset start
-# GAIN and MANUAL go first, because the logic needs 16 cycles after a GAIN
-# write to scale its gains. CTRL then starts the loop from the preset at
-# N = 12: DCO_EN rises on the next edge and the fine code holds for hold cycles.
-set fast_edges 17
-set control_cycle 16
+# GAIN, MANUAL and CTRL go on the first three cycles. CTRL starts the
+# sequencer's bias wait, which also covers the 16 cycles that the logic needs
+# after a GAIN write to scale its gains, and DCO_EN then rises with the preset
+# at N = 12 and the fine code holds for hold cycles.
+set control_cycle 3
 proc preset_writes {band fine gain hold} {
     global ratio control_cycle
     set g [expr {round($gain * 65536)}]
@@ -237,17 +237,19 @@ proc write_errors {path first_cycle errors} {
 }
 
 # Timing of a preset start, in logic cycles
-# The CTRL write is taken on edge control_cycle, DCO_EN rises on the next edge,
-# and the first fine update is on edge control_cycle + 1 + hold, from the code
-# sampled one edge before. Both runs hold the preset from the first clean DIV
+# The CTRL write is taken on edge control_cycle, BIAS_EN rises on the next
+# edge and DCO_EN bias_cycles edges after it, on dco_cycle, the last edge of
+# the fast reference. The first fine update is on edge dco_cycle + hold, from
+# the code sampled one edge before. Both runs hold the preset from the first clean DIV
 # edge for hold_cycles cycles and stretch the reference period before the
 # compared edge, the last held one, so that DIV lands the step late there
 # (loop::placed_tran). The pulling run holds its code and has no stretch.
 set release 0.5e-9
-set dco_cycle [expr {$control_cycle + 1}]
+set dco_cycle [expr {$control_cycle + 1 + $model::bias_cycles}]
+set fast_edges $dco_cycle
 set first_clean_cycle [expr {$dco_cycle + 2}]
 set compared_cycle [expr {$first_clean_cycle + ($mode eq "pulling" ? 0 : $hold_cycles)}]
-set hold [expr {$compared_cycle - $control_cycle}]
+set hold [expr {$compared_cycle - $dco_cycle + 1}]
 set skew_zero [expr {-$zero}]
 set skew_target [expr {$skew_zero + $step_taus * $tau}]
 set results [dict create]
@@ -255,7 +257,8 @@ set results [dict create]
 # End of a run, half a nanosecond after unstretched reference edge stop_cycle
 proc run_stop {stop_cycle} {
     global fast_edges
-    set edges [loop::reference_edges [expr {40e-9 + ($stop_cycle - $fast_edges + 1) * $loop::reference_period}] $fast_edges]
+    set edges [loop::reference_edges [expr {40e-9 + $fast_edges * $loop::fast_period \
+        + ($stop_cycle - $fast_edges + 1) * $loop::reference_period}] $fast_edges]
     return [expr {[lindex $edges $stop_cycle-1] + 0.5e-9}]
 }
 
@@ -328,6 +331,14 @@ lassign [run_with_script [file join $transistor_dir closed] loop.sp [loop::trans
 set closed_dir [file join $transistor_dir closed]
 set waves [loop::edges $closed_dir $vdd]
 set trace [model::read_trace [file join $closed_dir trace.txt]]
+
+# Check that DCO_EN rose once, after the bias wait, on edge dco_cycle
+set dco_rises [dict get $waves dco_en]
+set ckref_edges [dict get $waves ckref]
+if {[llength $dco_rises] != 1 || [lindex $dco_rises 0] < [lindex $ckref_edges $dco_cycle-1]
+        || [lindex $dco_rises 0] > [lindex $ckref_edges $dco_cycle]} {
+    fail "DCO_EN rose [llength $dco_rises] times, first at [lindex $dco_rises 0] s, not once after CKREF edge $dco_cycle"
+}
 set delay 0.0
 if {[dict size $placement]} {
     if {[catch {loop::placed_delay $log $placement [dict get $waves ckref] [dict get $waves div]} delay]} { fail $delay }

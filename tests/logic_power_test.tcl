@@ -315,7 +315,7 @@ foreach {name arguments message} [list \
     "write after the trace" [list --script $work/late_script.txt $work/locked.txt] "after the last cycle" \
     "writes out of order" [list --script $work/unordered_script.txt $work/locked.txt] "not after the last write" \
     "data wider than 32 bits" [list --script $work/wide_data_script.txt $work/locked.txt] "cannot read" \
-    "window past the trace" [list --script $preset_script --from 700 $work/locked.txt] "beyond the last cycle" \
+    "window past the trace" [list --script $preset_script --from [expr {$locked_cycles + 1}] $work/locked.txt] "beyond the last cycle" \
     "missing netlist" [list --script $preset_script --netlist $work/absent $work/locked.txt] "is missing" \
     "netlist from another synthesis script" \
         [list --script $preset_script --netlist $other $work/locked.txt] "other sources" \

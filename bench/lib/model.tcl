@@ -15,6 +15,8 @@ namespace eval model {
     # Reference period and first edge of the TDC sweeps
     variable tdc_period 0.7e-9
     variable tdc_first 0.5e-9
+    # Bias wait of the sequencer, which every start from Off runs
+    variable bias_cycles 250
 }
 
 # CPU seconds of every finished child process
@@ -1285,7 +1287,7 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
     set loop_osc [dict replace $locked_osc steps 0]
 
     # Phase step at N = 12 from a preset, against the sampled loop
-    set step_cycle 150
+    set step_cycle [expr {150 + $model::bias_cycles}]
     set step_lead [expr {6.0 * [dict get $osc tau]}]
     set step_mhz [expr {$step_lead * 12 / ($tref * 1e-9) / 1e6}]
     set step_start [expr {$tref * ($step_cycle + 0.25)}]
@@ -1322,7 +1324,7 @@ proc model::cases {dir blocks {ctrl_sources {}}} {
 
         # Ramp slowly enough to hold the error near 2 steps
         set ramp [expr {min(60e-6, max(2e-6, $codes * $tref * $g / (2.0 * 1.5e-3)))}]
-        set ramp_start [expr {$tref * 150}]
+        set ramp_start [expr {$tref * (150 + $model::bias_cycles)}]
         set stop [expr {$ramp_start + $ramp + 0.4e-6}]
         progress [format "drift from %s to %s: %.1f MHz, %.0f codes over %.1f us, from band %d, fine %d" \
             $from $to $swing $codes [expr {$ramp * 1e6}] $drift_band $drift_fine]
@@ -1477,7 +1479,7 @@ proc model::dac_case {dir blocks dnl_lsb dnl_code} {
     set g [block_g $values $band $preset]
     set hold 16
     set start 20
-    set cycles 250
+    set cycles [expr {250 + $model::bias_cycles}]
     set stop [expr {($start + $cycles) * $tref}]
     set writes [list [list 1 3 [gain_word $g]] [list 2 5 [manual_word $band $preset]] \
         [list $start 0 [ctrl_word 1 12 1 0 $hold]]]

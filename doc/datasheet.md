@@ -102,7 +102,7 @@ A write takes effect on the rising edge of CKREF at which bus_write is high. Rea
 |---|---|---|---|---|
 | CTRL | 0 | enable | 0 | start on a rise, stop on a fall |
 | CTRL | 1 | manual | 0 | open loop from MANUAL |
-| CTRL | 2 | preset | 0 | closed loop from MANUAL's codes and GAIN's G, no bias wait, no calibration |
+| CTRL | 2 | preset | 0 | closed loop from MANUAL's codes and GAIN's G after the bias wait, no calibration |
 | CTRL | 3 | restart | 0 | writing 1 stops and starts again with BIAS_EN high; reads 0 |
 | CTRL | 7:4 | ratio | 12 | N, 6 to 12; a write of another value leaves the ratio unchanged |
 | CTRL | 15:8 | hold | 16 | preset hold in reference cycles, 0 acts as 1 |
@@ -141,7 +141,7 @@ A write takes effect on the rising edge of CKREF at which bus_write is high. Rea
 
 Note that the BAND and FINE outputs (read in CODES) reset to 0, the slowest codes, while MANUAL resets to band 16 and fine 512. The slowest codes make every CK pulse that a reset lets finish longer than a lock pulse (see Disable, restart and reset). No state runs the DCO at the reset codes, because band search, manual and preset modes each load their own codes before DCO_EN rises.
 
-The reset values of GAIN and LOOP suit the automatic mode, and calibration writes G itself, so a normal start needs no write other than CTRL. In manual mode BAND and FINE follow MANUAL in open loop, and in preset mode the loop closes at once from MANUAL's codes and GAIN's G. doc/logic.md describes both modes and their scripts.
+The reset values of GAIN and LOOP suit the automatic mode, and calibration writes G itself, so a normal start needs no write other than CTRL. In manual mode BAND and FINE follow MANUAL in open loop, and in preset mode the loop closes from MANUAL's codes and GAIN's G with no calibration. A start from off in either mode runs the bias wait first, so DCO_EN rises 250 reference cycles after BIAS_EN, and MANUAL is read as the wait ends. doc/logic.md describes both modes and their scripts.
 
 ## Operation
 

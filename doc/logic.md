@@ -52,7 +52,7 @@ A write takes effect on the rising edge at which bus_write is high. Reads are co
 |---|---|---|---|---|
 | CTRL | 0 | enable | 0 | start on a rise, stop on a fall |
 | CTRL | 1 | manual | 0 | open loop from MANUAL |
-| CTRL | 2 | preset | 0 | closed loop from MANUAL's codes and GAIN's G, no bias wait, no calibration |
+| CTRL | 2 | preset | 0 | closed loop from MANUAL's codes and GAIN's G after the bias wait, no calibration |
 | CTRL | 3 | restart | 0 | writing 1 stops and starts again with BIAS_EN high; reads 0 |
 | CTRL | 7:4 | ratio | 12 | N, 6 to 12; a write of another value leaves the ratio unchanged |
 | CTRL | 15:8 | hold | 16 | preset hold in reference cycles, 0 acts as 1 |
@@ -149,7 +149,7 @@ A restart runs the whole cold start, the bias wait included, but BIAS_EN stays h
 | new ratio, automatic mode | stop, band search, steps 3 to 6 | lock at the new ratio, or calibration failure |
 | new ratio, preset mode | stop, hold on MANUAL's codes, locking | lock at the new ratio, or failure by time-out |
 | new ratio, manual mode | DIV_N changes on the next falling edge, DIV_RSTB low for one cycle from it | manual |
-| restart, or a new mode | stop, bias wait (1 cycle in preset mode), then the mode's own start | as for a start in that mode |
+| restart, or a new mode | stop, bias wait (1 cycle in preset mode, or what is left of a running wait), then the mode's own start | as for a start in that mode |
 | enable cleared | stop, off | off |
 | new ratio or restart in calibration failure | bias wait, then the mode's own start | as for a start in that mode |
 
@@ -171,14 +171,15 @@ On a loss GATE_EN falls, the loss count rises, and the sequencer calibrates agai
 
 In manual mode (CTRL bits 0 and 1) the bias wait runs, and then BAND and FINE follow MANUAL in open loop, with GATE_EN from MANUAL bit 24. A new MANUAL applies on the next edge, so clear bit 24 first (with the old codes) when the output gate is open.
 
-In preset mode (CTRL bits 0 and 2, bit 1 clear) the loop closes at once from MANUAL's band and fine code with the G written into GAIN. There is no bias wait and no calibration. With the CTRL write taken on rising edge w:
+In preset mode (CTRL bits 0 and 2, bit 1 clear) the loop closes from MANUAL's band and fine code with the G written into GAIN, with no calibration. A start from off runs the bias wait of a cold start first, because a DCO started on an unsettled bias can stall (doc/notes/preset-start-bias-wait.md). With the CTRL write taken on rising edge w:
 
-- on edge w + 1, BIAS_EN and DCO_EN rise and BAND and FINE take MANUAL's codes (state 9), and DIV_RSTB rises on edge w + 2;
-- FINE holds the preset for max(HOLD, 1) cycles, and the filter's first update is on edge w + 1 + max(HOLD, 1), from the preset with the code sampled on the edge before;
+- on edge w + 1, BIAS_EN rises and the bias wait begins (state 1), with DCO_EN low;
+- on edge w + 251, DCO_EN rises and BAND and FINE take MANUAL's codes (state 9), and DIV_RSTB rises on edge w + 252;
+- FINE holds the preset for max(HOLD, 1) cycles, and the filter's first update is on edge w + 251 + max(HOLD, 1), from the preset with the code sampled on the edge before;
 - lock detection then runs (state 5) and GATE_EN rises with lock (state 6);
 - without lock within 8191 cycles of the first update, the sequencer stops in calibration failure with cause 3.
 
-The first update waits until Kp and Ki are ready, so write GAIN at least 17 cycles before it. A script for N = 12, band 11, fine 579, G = 0.186 and a hold of 8 cycles is tests/cases/logic_preset_script.txt:
+MANUAL is read when the bias wait ends. The first update waits until Kp and Ki are ready, 16 cycles after a GAIN write, which the bias wait covers in a start from off. A script for N = 12, band 11, fine 579, G = 0.186 and a hold of 8 cycles is tests/cases/logic_preset_script.txt:
 
 ```
 1 3 12193
@@ -275,7 +276,7 @@ tclsh tb/logic_bench.tcl
 
 tb/lawtick_ctrl_tb.sv closes the loop around a behavioural plant (tb/lawtick_plant.sv). Its oscillator follows f = fi / (1 + Td fi) with fi = unit × (base + band + lsb × fine), its TDC samples the phase of DIV at each rising edge with tau, offset, range, saturation and odd codes narrower than even ones, and its divider raises DIV when the oscillator's phase reaches N cycles and lowers it at N/2. DIV_RSTB is read 1 ps after each edge of CKREF. The plant's DIV stays low while it is low and rises one DCO cycle after it rises, the mean of the divider's 0.5 to 1.5 CK periods, so a release starts the loop from the phase that the divider gives it. The corner files tests/cases/logic_tt.txt, logic_ss.txt and logic_ff.txt name the source of each figure. The bench prints a PASS or FAIL line for each check and a MISS line for each case with a failed check.
 
-| Case | Result (model, `tclsh tb/logic_bench.tcl` on commit 805af24) |
+| Case | Result (model, `tclsh tb/logic_bench.tcl` on commit a569d94) |
 |---|---|
 | register reset values, read-only fields, rejected ratio | pass |
 | cold start at tt, N = 12, each of the six steps as its own case | pass, 12.3 us, preload 4 codes off, G +1.7 % |
@@ -291,10 +292,10 @@ tb/lawtick_ctrl_tb.sv closes the loop around a behavioural plant (tb/lawtick_pla
 | fine DAC step down of 6 codes next to the lock code | pass, no loss of lock in 2000 cycles |
 | loss of lock on a 3 % step and on a fine code at its rail, and recovery | pass |
 | manual mode, and disable from it with the gate open | pass |
-| preset start with hold 8, with G written late, loss in preset mode | pass |
+| preset start from off with hold 8, GAIN written with CTRL, a preset restart with GAIN written late, preset mode written 50 cycles into a bias wait, loss in preset mode | pass, DCO_EN 250 cycles after BIAS_EN in each start from off, the restart's hold 11 cycles until Kp and Ki are ready |
 | one cycle from TDC code to FINE | pass |
 | preset ratio change 12 to 6 and 6 to 12, MANUAL written first | pass, lock at 1.5 and 3.0 GHz 336 and 370 cycles after the gate closed |
-| preset ratio change 12 to 6 and 6 to 12 with MANUAL left at the old codes, and a preset start at N = 6 with the codes of 3.0 GHz | pass, never read as lock (DIV at 500 MHz with all of 1000 codes in 6 to 10, or at 125 MHz), failure with cause 3 about 8200 cycles after the write, then lock after new codes and a restart |
+| preset ratio change 12 to 6 and 6 to 12 with MANUAL left at the old codes, and a preset start at N = 6 with the codes of 3.0 GHz | pass, never read as lock (DIV at 500 MHz with 942 and 782 of 1000 codes in 6 to 10, or at 125 MHz), failure with cause 3 about 8200 cycles after the write, then lock after new codes and a restart |
 | automatic, preset and manual modes, each changed to each of the others while running (N from 6 to 12) | pass, each ends in lock at the new ratio or in manual at MANUAL's codes, BIAS_EN never low, gate first |
 | ratio change, restart and disable in manual and preset modes | pass, DCO_EN low for one cycle on a preset restart |
 | mode and ratio changes during band search, the preset hold, the measurement of G and the bias wait | pass |
@@ -302,12 +303,12 @@ tb/lawtick_ctrl_tb.sv closes the loop around a behavioural plant (tb/lawtick_pla
 | DIV_N against the codes and DIV_RSTB over the whole bench | pass, each of 29 changes on a running divider with DIV_RSTB low for exactly one reference cycle from it and none after the codes left the stop state; ahead of the codes 17 times from 12 to 6 and once from 6 to 12 in automatic mode, twice each way in preset mode |
 | DIV_N against CKREF over the whole bench | pass, all 78 changes on the falling edge |
 
-The smoke run tb/lawtick_ctrl_cosim_smoke.tcl runs the wrapper in ngspice through d_cosim (tb/lawtick_ctrl_cosim_smoke.sp, in build/work/logic_cosim) with tests/cases/logic_preset_script.txt, and checks FINE, BAND, DIV_N, the rise of DCO_EN at 93 ns (cycle 21) and the trace (hold on cycles 21 to 28, locking from 29). It then runs the malformed script, which must stop ngspice. It takes about 2 s and exits with status 1 on any failure.
+The smoke run tb/lawtick_ctrl_cosim_smoke.tcl runs the wrapper in ngspice through d_cosim (tb/lawtick_ctrl_cosim_smoke.sp, in build/work/logic_cosim) with tests/cases/logic_preset_script.txt, and checks FINE, BAND, DIV_N, the rise of DCO_EN at 1093 ns (cycle 271) and the trace (bias wait on cycles 21 to 270, hold on 271 to 278, locking from 279). It then runs the malformed script, which must stop ngspice. It takes about 14 s and exits with status 1 on any failure.
 
 ```
 tclsh tb/lawtick_ctrl_cosim_smoke.tcl
 ```
 
-tb/lawtick_preset_tb.sv runs the preset start through lawtick_ctrl_cosim, with tests/cases/logic_preset_script.txt and the behavioural plant at tt, and checks the hold, the first update, lock and GATE_EN. It also runs tests/cases/logic_bad_script.txt, whose six malformed lines must each print an Error line while its one good line is written. tb/lawtick_filter_tb.sv checks the filter alone against a fixed-point model, and tb/lawtick_reset_tb.sv looks for unknown or floating bits on every output and on bus_rdata at every address, in reset, after release and after a reset during band search (0 found).
+tb/lawtick_preset_tb.sv runs the preset start through lawtick_ctrl_cosim, with tests/cases/logic_preset_script.txt and the behavioural plant at tt, and checks the bias wait, the hold, the first update, lock and GATE_EN. It also runs tests/cases/logic_bad_script.txt, whose six malformed lines must each print an Error line while its one good line is written. tb/lawtick_filter_tb.sv checks the filter alone against a fixed-point model, and tb/lawtick_reset_tb.sv looks for unknown or floating bits on every output and on bus_rdata at every address, in reset, after release and after a reset during band search (0 found).
 
 The planted fault tests/faults/logic_tdc_second_register.patch adds a register on the filter's TDC input. The bench then reports 87 failures: G is read 13 to 41 % low in almost every cold start, some starts do not lock, and the one-cycle check fails.

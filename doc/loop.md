@@ -13,21 +13,22 @@ Each run measures the blocks it needs at its own corner, because benches share n
 
 ## Starting the loop
 
-Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives (DCO_EN, DIV_RSTB, GATE_EN, DIV_N, BAND, FINE) reaches the blocks through a dac_bridge and a logic_buf. BIAS_EN is the exception: the transistor deck holds it high from a source, so that its operating point has the bias settled, because the bias needs about 0.2 us and the deck starts near lock. The logic's own BIAS_EN drives only its wire load there. The logic starts through its registers: GAIN on cycle 1, MANUAL (band and preset code) on cycle 2, and CTRL with preset start, N = 12 and a hold count on cycle 16. The logic needs 16 cycles after a GAIN write to scale its gains, so the first 17 reference edges come every 0.25 ns, while the DCO is still held off; the reference buffer, the TDC and the logic follow 4 GHz, and each nanosecond of them costs 500 time points at the 2 ps step. DCO_EN rises on edge 17, the last fast edge, DIV_RSTB on edge 18, and from edge 17 on the reference runs at 250 MHz. The fine code holds the preset until the hold count has passed, and the filter's first update comes one edge after the compared edge.
+Every deck runs lawtick_ctrl through d_cosim, and every analog control it drives (DCO_EN, DIV_RSTB, GATE_EN, DIV_N, BAND, FINE) reaches the blocks through a dac_bridge and a logic_buf. BIAS_EN is the exception: the transistor deck holds it high from a source, so that its operating point has the bias settled, because the bias needs about 0.2 us and the deck starts near lock. The logic's own BIAS_EN drives only its wire load there. The logic starts through its registers: GAIN on cycle 1, MANUAL (band and preset code) on cycle 2, and CTRL with preset start, N = 12 and a hold count on cycle 3. The sequencer then runs its bias wait of 250 reference cycles, which also covers the 16 cycles that the logic needs after a GAIN write to scale its gains. The bias is already settled in the deck, so the first 254 reference edges come every 0.25 ns, while the DCO is still held off. The reference buffer, the TDC and the logic follow 4 GHz, and each nanosecond of them costs 500 time points at the 2 ps step. DCO_EN rises on edge 254, the last fast edge, DIV_RSTB on edge 255, and from edge 254 on the reference runs at 250 MHz. The transistor run fails unless DCO_EN rises once, between CKREF edges 254 and 255. The fine code holds the preset until the hold count has passed, and the filter's first update comes one edge after the compared edge.
 
 | Cycle | Event |
 |---|---|
 | 1, 2 | GAIN and MANUAL written |
-| 16 | CTRL written (preset start, N = 12, hold) |
-| 17 | DCO_EN rises, FINE = preset |
-| 18 | DIV_RSTB rises |
-| 19 | first clean DIV edge |
-| 19 to 22 | preset held; the transistor run measures its frequency offset |
-| 21 + 2.5 ns | the run pauses, reads DIV's edges at 20 and 21, sets the stretch before edge 22 and resumes |
-| 22 | compared edge, the phase step late of code 8 |
-| 23 | first fine update |
+| 3 | CTRL written (preset start, N = 12, hold) |
+| 4 | BIAS_EN rises, the bias wait begins |
+| 254 | DCO_EN rises, FINE = preset |
+| 255 | DIV_RSTB rises |
+| 256 | first clean DIV edge |
+| 256 to 259 | preset held; the transistor run measures its frequency offset |
+| 258 + 2.5 ns | the run pauses, reads DIV's edges at 257 and 258, sets the stretch before edge 259 and resumes |
+| 259 | compared edge, the phase step late of code 8 |
+| 260 | first fine update |
 
-Both runs place the phase step within the run (loop::placed_tran, notes/loop-cpu.md). The run pauses 2.5 ns after edge 21, before the reference would start to hold its phase, measures DIV's edges nearest CKREF edges 20 and 21 at the TDC's ports, predicts from DIV's last period where it lands on edge 22, and stretches the reference period before edge 22 so that DIV lands 6 tau late of the code-8 point there; the stretch is the predicted skew less the target, plus a period if that is negative. The stretch holds the reference's phase still in the middle of the low half, so that edge 21 and edge 22 keep the shape of unstretched edges (notes/loop-reference-stretch.md). The bench checks the stretch that the run printed against the one that the waveforms' edges give and against CKREF's stretched period, and fails if either differs. The oscillator keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be. The transistor run ends 12 cycles after the first fine update, the settling run 62 cycles after the compared edge.
+Both runs place the phase step within the run (loop::placed_tran, notes/loop-cpu.md). The run pauses 2.5 ns after edge 258, before the reference would start to hold its phase, measures DIV's edges nearest CKREF edges 257 and 258 at the TDC's ports, predicts from DIV's last period where it lands on edge 259, and stretches the reference period before edge 259 so that DIV lands 6 tau late of the code-8 point there; the stretch is the predicted skew less the target, plus a period if that is negative. The stretch holds the reference's phase still in the middle of the low half, so that edges 258 and 259 keep the shape of unstretched edges (notes/loop-reference-stretch.md). The bench checks the stretch that the run printed against the one that the waveforms' edges give and against CKREF's stretched period, and fails if either differs. The oscillator keeps running at its preset through the stretch, so this is a step of the reference's phase, as a real phase step would be. The transistor run ends 12 cycles after the first fine update, the settling run 62 cycles after the compared edge.
 
 ## Figures
 
@@ -38,11 +39,11 @@ Both runs place the phase step within the run (loop::placed_tran, notes/loop-cpu
 | tworun.count_errors | transistor | DIV periods, from the first clean edge on, that do not hold exactly 12 CK rising edges |
 | tworun.sign_errors | transistor | cycles whose TDC code is 2 or more steps from 8 and whose new fine code lies on the wrong side of the preset |
 | tworun.model_error_pct | transistor and model | RMS difference of the two edge-error trajectories over the 12 reference edges after the first fine update, as a share of the step |
-| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the first clean DIV edge on (edges 19 to 35) |
+| tworun.power_mw | transistor | supply current of lawtick over its last 6 reference cycles, plus the logic's power from its synthesised netlist with the run's register writes and TDC codes from the first clean DIV edge on (edges 256 to 272) |
 
 A sign error is judged only where the code is two or more steps from 8, because there the proportional path alone (0.14 / G codes a step) outweighs the half code by which the preset may miss 3.0 GHz, and the code set from it must lie on the side of the preset that the error asks for.
 
-The model's DIV is placed on the compared edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over the three cycles from edge 19 to edge 22, less the stretch, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
+The model's DIV is placed on the compared edge where the transistor run had it, and its frequency offset is the one that the transistor run measured while the preset was held (the DIV drift over the three cycles from edge 256 to edge 259, less the stretch, f = 12 / (T + drift)). The agreement therefore compares loop dynamics and does not rest on the preset's half-code error.
 
 ## Results
 
