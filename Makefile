@@ -53,6 +53,7 @@ test-unit:
 	tclsh tests/tdc_codes_test.tcl
 	tclsh tests/loop_test.tcl
 	tclsh tests/gate_stop_test.tcl
+	tclsh tests/preset_start_test.tcl
 
 # Loop filter testbench and d_cosim smoke run
 build/logic/lawtick_filter_tb.vvp: rtl/lawtick_filter.sv tb/lawtick_filter_tb.sv

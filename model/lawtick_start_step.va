@@ -1,0 +1,58 @@
+// Time-step bound for a start from off
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// The bound is fine before start and while the DCO may switch: for recent
+// seconds after the enable input rises above level, and after that while the
+// clock input's mean over spread stays between a tenth and nine tenths of
+// supply, as a running clock holds it. Otherwise it is window from before
+// ahead of each rising and falling reference edge (at tref0 + k tref / 2) to
+// after past it, and grows to coarse in between. The reference buffer
+// switches on both edges. The bound just ahead of a window is cut so
+// that the step lands at the window's start, because a large step across a
+// switching FinFET is rejected and the kit's model then stalls.
+module lawtick_start_step(en, ck, node);
+    input en, ck;
+    inout node;
+    electrical en, ck, node;
+    electrical enabled, mean;
+
+    parameter real start = 0.0 from [0:inf);
+    parameter real tref0 = 0.0;
+    parameter real tref = 4e-9 from (0:inf);
+    parameter real before = 100e-12 from [0:inf);
+    parameter real after = 200e-12 from [0:inf);
+    parameter real fine = 2e-12 from (0:inf);
+    parameter real window = 2e-12 from (0:inf);
+    parameter real coarse = 100e-12 from (0:inf);
+    parameter real supply = 0.7 from (0:inf);
+    parameter real recent = 5e-9 from (0:inf);
+    parameter real spread = 1e-9 from (0:inf);
+
+    real half, since, until;
+
+    analog begin
+        // Keep the node defined
+        I(node) <+ V(node) * 1e-9;
+
+        // Follow the enable and the clock's mean through first-order lags
+        I(enabled) <+ V(enabled) - V(en);
+        I(enabled) <+ recent * ddt(V(enabled));
+        I(mean) <+ V(mean) - V(ck);
+        I(mean) <+ spread * ddt(V(mean));
+
+        half = tref / 2.0;
+        since = ($abstime - tref0) - floor(($abstime - tref0) / half) * half;
+        until = half - before - since;
+        if ($abstime < start)
+            $bound_step(fine);
+        else if (V(en) > 0.5 * supply && (V(enabled) < 0.9 * supply
+                 || (V(mean) > 0.1 * supply && V(mean) < 0.9 * supply)))
+            $bound_step(fine);
+        else if (until <= 0.0 || since < after)
+            $bound_step(window);
+        else
+            $bound_step(min(coarse, until + window));
+    end
+endmodule
