@@ -1,0 +1,20 @@
+# Preset start bench: step bound over the bias wait
+
+## Symptom
+
+The preset start bench (bench/preset_start_tb.tcl) runs about 1.03 us, most of it the bias wait of 250 reference cycles with the DCO off. A 2 ps bound over the whole run costs about 17 ms of CPU a time point on this deck (20,022 points over 40 ns in 340 s at tt), about 9,000 s a corner. With a bound of 1 ns or 200 ps between windows at the rising reference edges alone, the run at ff (normal start, so that only the bias moves) stopped with "Timestep too small" at 14.95 ns. With 50 ps it stopped at 18.96 ns.
+
+## Cause
+
+Both stops fell about 50 ps before a falling reference edge (15 ns and 19 ns). The reference buffer switches on both edges of REF, and a large step across it is rejected, after which the kit's FinFET model stalls (notes/tdc-timestep.md, notes/loop-timestep-stall.md).
+
+## Fix
+
+The bench bounds the step with its own module, model/lawtick_start_step.va:
+
+- 2 ps up to 12 ns, which covers the operating point, the fast register edges and the rise of BIAS_EN.
+- 2 ps while DCO_EN is high and the DCO may switch: for 11.5 ns after DCO_EN rises (a 5 ns lag of DCO_EN below nine tenths of supply), and after that while a 1 ns lag of CK stays between a tenth and nine tenths of supply, as a running CK holds it. A DCO that has stopped is then run at the coarse bound.
+- 5 ps from 60 ps before to 100 ps after every rising and falling reference edge.
+- Up to 1 ns in between, cut so that a step lands on the next window's start.
+
+At ff these settings ran the normal start (bias only) to 40 ns without a stop, and so did 2 ps windows with a 200 ps or 1 ns bound between them. A bound of 20 ps with windows at the rising edges alone also ran.
