@@ -76,7 +76,7 @@ if {[catch {loop::run_deck $run start.sp $text $osdi [list $vvp]} result]} { fai
 lassign $result - log seconds setting
 if {[regexp -line {^.*Error:.*$} $log line]} { fail "[string trim $line] in $run" }
 if {![regexp {Transient timepoints\s*=\s*(\d+)} $log -> points]} { fail "no time-point count in the log of $run" }
-if {![regexp {Transient rejected timepoints\s*=\s*(\d+)} $log -> rejected]} { set rejected "unknown" }
+if {![regexp {Rejected timepoints\s*=\s*(\d+)} $log -> rejected]} { fail "no count of rejected time points in the log of $run" }
 progress [format "start run: %.0f s of analysis, %d time points, %s rejected, operating point with %s" \
     $seconds $points $rejected $setting]
 

@@ -3,20 +3,17 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// The bound is fine before start and while the DCO may switch: for recent
-// seconds after the enable input rises above level, and after that while the
-// clock input's mean over spread stays between a tenth and nine tenths of
-// supply, as a running clock holds it. Otherwise it is window from before
-// ahead of each rising and falling reference edge (at tref0 + k tref / 2) to
-// after past it, and grows to coarse in between. The reference buffer
-// switches on both edges. The bound just ahead of a window is cut so
+// The bound is fine before start and while the enable input is above half of
+// supply, since the DCO can then switch at any time. Otherwise it is window
+// from before ahead of each rising and falling reference edge (at tref0 +
+// k tref / 2) to after past it, and grows to coarse in between. The reference
+// buffer switches on both edges. The bound just ahead of a window is cut so
 // that the step lands at the window's start, because a large step across a
 // switching FinFET is rejected and the kit's model then stalls.
-module lawtick_start_step(en, ck, node);
-    input en, ck;
+module lawtick_start_step(en, node);
+    input en;
     inout node;
-    electrical en, ck, node;
-    electrical enabled, mean;
+    electrical en, node;
 
     parameter real start = 0.0 from [0:inf);
     parameter real tref0 = 0.0;
@@ -27,8 +24,6 @@ module lawtick_start_step(en, ck, node);
     parameter real window = 2e-12 from (0:inf);
     parameter real coarse = 100e-12 from (0:inf);
     parameter real supply = 0.7 from (0:inf);
-    parameter real recent = 5e-9 from (0:inf);
-    parameter real spread = 1e-9 from (0:inf);
 
     real half, since, until;
 
@@ -36,19 +31,10 @@ module lawtick_start_step(en, ck, node);
         // Keep the node defined
         I(node) <+ V(node) * 1e-9;
 
-        // Follow the enable and the clock's mean through first-order lags
-        I(enabled) <+ V(enabled) - V(en);
-        I(enabled) <+ recent * ddt(V(enabled));
-        I(mean) <+ V(mean) - V(ck);
-        I(mean) <+ spread * ddt(V(mean));
-
         half = tref / 2.0;
         since = ($abstime - tref0) - floor(($abstime - tref0) / half) * half;
         until = half - before - since;
-        if ($abstime < start)
-            $bound_step(fine);
-        else if (V(en) > 0.5 * supply && (V(enabled) < 0.9 * supply
-                 || (V(mean) > 0.1 * supply && V(mean) < 0.9 * supply)))
+        if ($abstime < start || V(en) > 0.5 * supply)
             $bound_step(fine);
         else if (until <= 0.0 || since < after)
             $bound_step(window);

@@ -108,7 +108,7 @@ proc preset_start::deck {settings} {
         [format ".model step_bound lawtick_start_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g window=%.6g coarse=%.6g supply=%.6g" \
             $fine_until $tref0 $loop::reference_period $window_before $window_after $fine_step $window_step $coarse_step \
             $vdd_level] \
-        "Nstep dco_en ck step_node step_bound" ""
+        "Nstep dco_en step_node step_bound" ""
 
     # Guess the divider's output stage and the bias with BIAS_EN low
     lappend lines ".nodeset v(ref_in)=0 v(ckref)=0 v(div)=0 v(xdivider.a6b)=$vdd_level v(vbp)=$vdd_level"

@@ -13,8 +13,12 @@ Both stops fell about 50 ps before a falling reference edge (15 ns and 19 ns). T
 The bench bounds the step with its own module, model/lawtick_start_step.va:
 
 - 2 ps up to 12 ns, which covers the operating point, the fast register edges and the rise of BIAS_EN.
-- 2 ps while DCO_EN is high and the DCO may switch: for 11.5 ns after DCO_EN rises (a 5 ns lag of DCO_EN below nine tenths of supply), and after that while a 1 ns lag of CK stays between a tenth and nine tenths of supply, as a running CK holds it. A DCO that has stopped is then run at the coarse bound.
+- 2 ps while DCO_EN is high, because the DCO can switch at any time then.
 - 5 ps from 60 ps before to 100 ps after every rising and falling reference edge.
 - Up to 1 ns in between, cut so that a step lands on the next window's start.
 
 At ff these settings ran the normal start (bias only) to 40 ns without a stop, and so did 2 ps windows with a 200 ps or 1 ns bound between them. A bound of 20 ps with windows at the rising edges alone also ran.
+
+## Tried and left
+
+A bound that went back to the coarse one once CK had rested for a while with DCO_EN high (fine for 11.5 ns after DCO_EN rose, then only while a 1 ns lag of CK stayed between a tenth and nine tenths of supply) would have cut the runs whose DCO stops. On the logic that raises DCO_EN with BIAS_EN it stopped with "Timestep too small" at 89.5 ns at ss and at 117.7 ns at ff, with CK low and DCO_EN high. At those times the comparator still moves as the bias comes up, and the report of this fault gives one slow CK edge at 116 ns at ss and 48 ns at ff. The bound therefore stays at 2 ps while DCO_EN is high, and a run on that logic costs about 2 ps of step over the whole microsecond.
