@@ -280,6 +280,32 @@ Every row is met, and the six runs take 192 s of CPU. At every point the latest 
 
 The passives' spread against the process cannot be set in a row, so `make crossings` runs the start-up bench at the four crossings of doc/crossings.md. On commit b47295a (`make crossings BENCHES=dco_start`) the latest start was 0.698 ns at ss_cold, 0.450 ns at ff_hot, 0.488 ns at ss_rc_low (the top band's third edge) and 0.675 ns at ff_rc_high, band 0 ran at 0.795 to 1.256 GHz and band 31 at 4.176 to 6.301 GHz, in 27 to 53 s of CPU a crossing. The DCO bench ran to its end at ss_cold on commit fb54576 (`make crossings BENCHES=dco CROSSINGS=ss_cold`, 815 s of CPU), with the top band at 4.173 GHz, band 19 at fine 518 for 3.0 GHz and 87.0 % of least overlap. There the comparator tail's VSD at the switching point reads 98.3 mV, against 160.7 mV at ss, and the carry DNL reads -3.44 LSB, against the -3.02 LSB at tt that keeps fine_carry_dnl open.
 
+### Start from off with the logic
+
+bench/preset_start_tb.tcl starts the DCO from off the way the logic does it. The deck holds the reference buffer, vref_bias, the DCO, the divider and the output gate as spice/lawtick.sp wires them, with lawtick_ctrl driving every enable and code through its bridges and logic_buf outputs. BIAS_EN comes from the logic alone, so the bias starts from off. DIV is loaded by one tdc_stage, CKOUT by 50 fF, and every net by its wire load. The TDC bits into the logic are held at code 8. The register script writes GAIN, then MANUAL with the band and fine code nearest 3.0 GHz (model::measure_dco and model::fine_for), then CTRL = 0x08C5 (enable, preset, N = 12, a hold of 8 cycles) on the 16th reference edge. The first 17 edges come every 0.25 ns and the rest every 4 ns, as in the loop decks.
+
+The run ends 7 reference cycles after the edge on which DCO_EN rises once the bias wait is taken, at 1033 ns. The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| preset_start.preset_start_error_pct | CK frequency over the last 20 ns against the same code run by dco::measure_code on a settled bias; -100 when CK has fewer than two rising edges there or its last one lies more than two periods before the end |
+| preset_start.ck_rises_end | CK rising edges in the last 20 ns |
+| preset_start.vbp_end_v, vbp_move_mv | VBP over the last 10 ns, and its mean there less its mean 100 ns before the end; the bench fails when VBP still moves by more than 5 mV |
+| preset_start.dco_en_after_bias_ns | time from BIAS_EN's rise to DCO_EN's rise |
+| preset_start.cpu_s | CPU of the whole bench |
+
+A CK that stops is a figure, and the project's row preset_start_ck (within 2 %) judges it. A failed run, a missing or garbled waveform, an enable that does not rise exactly once, or a run that ends early fails the bench. The step bound of the run is model/lawtick_start_step.va (notes/preset-start-timestep.md). tests/preset_start_test.tcl (in `make test-unit`) checks the measurement on waveforms of known answer, on a CK at half and twice the reference, on a CK that stops after one edge or 8 ns before the end, on swapped enables, and on missing, short and garbled input.
+
+On the logic with the bias wait in preset mode (merged in commit 4d04962), the runs by hand gave:
+
+| Corner | Commit | Code | Reference | Error | Rises | VBP | VBP move | DCO_EN after BIAS_EN | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4d04962 | 12 / 449 | 3.00124 GHz | -0.010 % | 60 | 0.3180 V | -0.010 mV | 1000.000 ns | 55,688 | 1495 s |
+| ss | a6f2f3e | 19 / 626 | 3.00020 GHz | -0.228 % | 60 | 0.3006 V | -0.015 mV | 999.996 ns | 56,229 | 1524 s |
+| ff | a6f2f3e | 6 / 474 | 3.01334 GHz | 0.019 % | 60 | 0.3441 V | -0.005 mV | 999.995 ns | 56,522 | 1538 s |
+
+BIAS_EN rose at 5.1 ns and DCO_EN at 1005.1 ns at every corner, and CK's first edge came 0.26 to 0.32 ns after DCO_EN. The run at tt used the first step bound of notes/preset-start-timestep.md, which differs from the later one only in letting the step grow while DCO_EN is high and CK rests, and CK never rested there. Each bench costs about 1,500 s of CPU against the 400 s aimed at, most of it in the bias wait (notes/preset-start-timestep.md, Cost).
+
 ## Testbenches
 
 bench/dco_tb.tcl takes the corner as its argument or from SIGNOFF_CORNER (tt by default). Each run starts from the operating point with the bias settled and DCO_EN low, and DCO_EN rises 50 ps later through a small inverter. The band and fine inputs also come from small inverters, and CK carries 3 fF and a minimum inverter. A run ends 0.1 ns plus 5.5 periods of a rough guess of the frequency (the tt band plan, less 25 %) after DCO_EN rises, with the largest step held at 2 ps. That gives three to eight whole periods after the first, fewer at ss and more at ff. The frequency comes from every CK rising edge after the first, up to the end of the run. The charging current is the cascode's drain current over those periods, and C is that current divided by the slope of V1 between 20 and 80 % of VREF. The bench measures both fine ends of all 32 bands, then the code nearest 3.0 GHz and 16 codes either side of it for Kdco. It then runs every code from 16 below the 16-code carry nearest the 3.0 GHz code up to that carry, and the four codes around the nearest unary carry (dco::judged_codes). An on cell's share of the step would repeat with the number of trailing ones that a step clears, so these 20 steps take every pattern up to four trailing ones, and six at the unary carry. The top band runs with DCO_EN low for the first 1 ns to check that CK rests low. Td is the mean of 1/f_actual - 1/f_ideal over all runs, which is the least-squares fit of the relation above. A final operating point puts both comparator inputs at VREF and prints the tail's VSD and gds VSD / ID. Another (dco::stopped_from_guess) takes the code nearest 3.0 GHz with DCO_EN low, from a guess of a DCO running in a high phase: RUN, S and CK at VDD, R and the stop flop's output at 0 V. With DCO_EN low the delayed copy holds RUN low whatever the flop holds, so the stopped state is the one DC solution, and the bench fails if CK or RUN lands above 10 % of VDD. ngspice keeps a nodeset only for its first Newton iterations, so where those fail, source stepping finds the solution from zero and the guess no longer steers it; the log says which.

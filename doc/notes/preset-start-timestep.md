@@ -19,6 +19,10 @@ The bench bounds the step with its own module, model/lawtick_start_step.va:
 
 At ff these settings ran the normal start (bias only) to 40 ns without a stop, and so did 2 ps windows with a 200 ps or 1 ns bound between them. A bound of 20 ps with windows at the rising edges alone also ran.
 
+## Cost
+
+With the logic that waits for the bias, the runs at tt, ss and ff ran to their end with no stop, in 55,688, 56,229 and 56,522 time points and about 1,500 s of CPU each (doc/dco.md, Start from off with the logic), against the 400 s aimed at. About 6,000 points fall before 12 ns and 14,000 after DCO_EN rises, so the bias wait takes about 36,000 points, 143 a reference cycle, where the windows alone hold 64. After each step that grows out of a window the next trial step often lands in the following window, is cut to the window's bound and grows again, and ss and ff counted about 5,500 rejected points each. These runs shared the machine with up to five other ngspice runs and took about 26 ms a point. The budget is missed. Larger windows' steps, a shorter fine start and a bound that grows in smaller factors were not tried.
+
 ## Tried and left
 
 A bound that went back to the coarse one once CK had rested for a while with DCO_EN high (fine for 11.5 ns after DCO_EN rose, then only while a 1 ns lag of CK stayed between a tenth and nine tenths of supply) would have cut the runs whose DCO stops. On the logic that raises DCO_EN with BIAS_EN it stopped with "Timestep too small" at 89.5 ns at ss and at 117.7 ns at ff, with CK low and DCO_EN high. At those times the comparator still moves as the bias comes up, and the report of this fault gives one slow CK edge at 116 ns at ss and 48 ns at ff. The bound therefore stays at 2 ps while DCO_EN is high, and a run on that logic costs about 2 ps of step over the whole microsecond.
