@@ -56,3 +56,5 @@ The budget is missed after three recorded attempts, and the item stands in signo
 ## Since
 
 The sign-off run of commit 0165892 on 8 cores (benches as in commit bb079b0) took 14,231 s of CPU in its benches alone (doc/loop.md, CI's CPU time), 3,468 s more than the run of commit b9db915. The divider's stepped ratio change, the gate's DCO stop and the DCO bench's judged fine steps came without an equal cut, and the whole transistor run at ff spends about 700 s on settings that find no operating point. No run held to 2 cores was made of it, and at that CPU one could not land within 120 min. The levers above were not taken.
+
+The preset start bench (bench/preset_start_tb.tcl) came without a cut as well. Its runs by hand on commits 4d04962 and a6f2f3e took about 1,500 s of CPU at each corner, most of it in the bias wait of 250 reference cycles (notes/preset-start-timestep.md).
