@@ -7,8 +7,8 @@ source [file join $root bench lib op.tcl]
 op::rough_fallback preset_start
 
 set target_hz 3.0e9
-set bias_cycles 250
-set settle_cycles 7
+set bias_cycles $model::bias_cycles
+set settle_cycles 6
 
 proc fail {message} {
     puts "preset_start: $message"
@@ -21,6 +21,8 @@ proc progress {message} {
 }
 
 set corner [spice::corner_name [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]]
+set stop_ns [expr {$argc > 1 ? [lindex $argv 1] : ""}]
+if {$stop_ns ne "" && (![string is double -strict $stop_ns] || $stop_ns <= 20)} { fail "the end of the run '$stop_ns' is not a time in ns above 20" }
 set vdd [spice::vdd $corner]
 set dir [spice::run_dir preset_start $corner]
 foreach folder {dco reference start va} { file delete -force [file join $dir $folder] }
@@ -62,6 +64,9 @@ set fast_edges $preset_start::fast_edges
 set last_edge [expr {$control_cycle + 1 + $bias_cycles + $settle_cycles}]
 set edges [loop::reference_edges [expr {($last_edge + 2) * $loop::reference_period}] $fast_edges]
 set stop [lindex $edges $last_edge-1]
+
+# End earlier when asked, for a logic whose DCO_EN rises long before this
+if {$stop_ns ne ""} { set stop [expr {min($stop, $stop_ns * 1e-9)}] }
 set settings [dict create corner $corner vvp $vvp stop $stop tref0 [lindex $edges $fast_edges-1]]
 set run [file join $dir start]
 file mkdir $run
@@ -85,10 +90,6 @@ if {[catch {preset_start::figures [file join $run start.txt] $vdd $stop $referen
 progress [format "BIAS_EN rose at %.2f ns, DCO_EN at %.2f ns, CK rose %d times from %.2f to %.2f ns" \
     [dict get $figures bias_en_ns] [dict get $figures dco_en_ns] [dict get $figures ck_rises] \
     [dict get $figures ck_first_ns] [dict get $figures ck_last_ns]]
-if {abs([dict get $figures vbp_move_mv]) > $preset_start::bias_limit * 1e3} {
-    fail [format "VBP still moved by %.2f mV over the last %.0f ns" [dict get $figures vbp_move_mv] \
-        [expr {$preset_start::bias_window * 1e9}]]
-}
 puts "band = $band"
 puts "fine = $fine"
 puts [format "reference_ghz = %.5f" [expr {$reference_hz / 1e9}]]
@@ -101,3 +102,9 @@ puts [format "dco_en_after_bias_ns = %.3f" [dict get $figures dco_en_after_bias_
 puts "time_points = $points"
 puts [op::report preset_start]
 puts [format "cpu_s = %.0f" [spice::child_cpu]]
+
+# Fail a run that ends before the bias has settled
+if {abs([dict get $figures vbp_move_mv]) > $preset_start::bias_limit * 1e3} {
+    fail [format "the run ended early: VBP still moved by %.2f mV over the last %.0f ns" [dict get $figures vbp_move_mv] \
+        [expr {$preset_start::bias_window * 1e9}]]
+}

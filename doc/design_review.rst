@@ -508,3 +508,9 @@ Findings
        The VREF filter and the scaled comparator have not been brought
        back yet.
      - tests/op_test.tcl; the fallback counts in each bench's log.
+   * - 36
+     - A preset start from Off raised DCO_EN with BIAS_EN. On the unsettled
+       bias the DCO latched S and R low at ss and ff and stopped.
+     - critical
+     - Every start from Off waits 250 cycles for the bias.
+     - preset_start bench, logic bench.

@@ -5,11 +5,11 @@
 
 // The bound is fine before start and while the enable input is above half of
 // supply, since the DCO can then switch at any time. Otherwise it is window
-// from before ahead of each rising and falling reference edge (at tref0 +
-// k tref / 2) to after past it, and grows to coarse in between. The reference
-// buffer switches on both edges. The bound just ahead of a window is cut so
-// that the step lands at the window's start, because a large step across a
-// switching FinFET is rejected and the kit's model then stalls.
+// from before ahead of each rising reference edge (at tref0 + k tref) to after
+// past it, where the logic's outputs change, and grows to coarse in between.
+// The bound just ahead of a window is cut so that the step lands at the
+// window's start, because a large step across a switching FinFET is rejected
+// and the kit's model then stalls.
 module lawtick_start_step(en, node);
     input en;
     inout node;
@@ -25,15 +25,14 @@ module lawtick_start_step(en, node);
     parameter real coarse = 100e-12 from (0:inf);
     parameter real supply = 0.7 from (0:inf);
 
-    real half, since, until;
+    real since, until;
 
     analog begin
         // Keep the node defined
         I(node) <+ V(node) * 1e-9;
 
-        half = tref / 2.0;
-        since = ($abstime - tref0) - floor(($abstime - tref0) / half) * half;
-        until = half - before - since;
+        since = ($abstime - tref0) - floor(($abstime - tref0) / tref) * tref;
+        until = tref - before - since;
         if ($abstime < start || V(en) > 0.5 * supply)
             $bound_step(fine);
         else if (until <= 0.0 || since < after)

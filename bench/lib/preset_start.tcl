@@ -18,15 +18,14 @@ namespace eval preset_start {
     variable bias_window 100e-9
     variable bias_limit 5e-3
     # Step bound: 2 ps up to fine_until and while the DCO may switch, 5 ps from
-    # 60 ps before to 100 ps after each reference edge, 1 ns otherwise. A bound
-    # of 50 ps or more with no window at the falling edges stalled at ff on a
-    # falling edge (doc/notes/preset-start-timestep.md).
+    # 60 ps before to 100 ps after each rising reference edge, where the
+    # logic's outputs change, and 1 ns otherwise
     variable fine_step 2e-12
     variable window_step 5e-12
     variable coarse_step 1e-9
     variable window_before 60e-12
     variable window_after 100e-12
-    variable fine_until 12e-9
+    variable fine_until 8e-9
     variable sample_step 20e-12
 }
 
@@ -75,7 +74,10 @@ proc preset_start::deck {settings} {
     set vdd_level [spice::vdd $corner]
     set lines [list "Lawtick preset start from off" [spice::header $corner] [spice::netlist_include] ""]
     lappend lines "* Supplies" "Vdd vdd 0 {vdd}" "Vlogic vlogic 0 {vdd}" ""
-    lappend lines "* Reference" {*}[loop::reference_source $fast_edges] "Rref ref_source ref_in 1k" ""
+    # Clock the logic from the reference behind its source resistance
+    # The reference buffer is left out, because its edges would hold the step
+    # near 2 ps at both edges of every cycle of the bias wait.
+    lappend lines "* Reference" {*}[loop::reference_source $fast_edges] "Rref ref_source ckref 1k" ""
 
     # Hold the TDC at code 8, the lower eight bits high
     lappend lines "* Logic" "Vrst_n rst_n 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})"
@@ -88,8 +90,7 @@ proc preset_start::deck {settings} {
     # Blocks as the top level wires them
     set band_nodes [lrange $outputs 8 12]
     set fine_nodes [lrange $outputs 13 end]
-    lappend lines "* Reference buffer, bias, DCO, divider and output gate" \
-        "Xrefbuf ref_in ckref vdd 0 refbuf" {*}[loop::clock_load] \
+    lappend lines "* Bias, DCO, divider and output gate" \
         "Xbias bias_en vref vbp vdd 0 vref_bias" \
         "Xdco $band_nodes $fine_nodes dco_en vbp vref ck run vdd 0 dco" \
         "Xdivider ck div_n3 div_n2 div_n1 div_n0 div_rstb div vdd 0 divider" \
@@ -98,7 +99,7 @@ proc preset_start::deck {settings} {
     # Load DIV with the TDC's first stage, and CKOUT as the loop deck does
     lappend lines "* Loads" "Xdiv_load div div_load vdd 0 tdc_stage" "Ckout ckout 0 50f"
     set index 0
-    foreach net [list ref_in ckref div div_load ckout vref vbp ck run {*}$outputs] {
+    foreach net [list ckref div div_load ckout vref vbp ck run {*}$outputs] {
         lappend lines "Cwire[incr index] $net 0 {wire_ff*1f}"
     }
     lappend lines ""
@@ -111,7 +112,7 @@ proc preset_start::deck {settings} {
         "Nstep dco_en step_node step_bound" ""
 
     # Guess the divider's output stage and the bias with BIAS_EN low
-    lappend lines ".nodeset v(ref_in)=0 v(ckref)=0 v(div)=0 v(xdivider.a6b)=$vdd_level v(vbp)=$vdd_level"
+    lappend lines ".nodeset v(ckref)=0 v(div)=0 v(xdivider.a6b)=$vdd_level v(vbp)=$vdd_level"
 
     # Quit from the control block, as the loop decks do
     lappend lines "" ".options method=trap abstol=1e-10 @OPTIONS@" ".control" \
