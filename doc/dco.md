@@ -304,7 +304,7 @@ On the logic with the bias wait in preset mode (merged in commit 4d04962), the r
 | ss | a6f2f3e | 19 / 626 | 3.00020 GHz | -0.228 % | 60 | 0.3006 V | -0.015 mV | 999.996 ns | 56,229 | 1524 s |
 | ff | a6f2f3e | 6 / 474 | 3.01334 GHz | 0.019 % | 60 | 0.3441 V | -0.005 mV | 999.995 ns | 56,522 | 1538 s |
 
-BIAS_EN rose at 5.1 ns and DCO_EN at 1005.1 ns at every corner, and CK's first edge came 0.26 to 0.32 ns after DCO_EN. The run at tt used the first step bound of notes/preset-start-timestep.md, which differs from the later one only in letting the step grow while DCO_EN is high and CK rests, and CK never rested there. `signoff sim signoff/lawtick.toml preset_start --corner tt` on commit a6f2f3e read the same figures at tt (-0.01 %, 60 rises, 0.318 V, 1000 ns) in 55,641 time points and 1275 s of CPU, and met preset_start_ck. Each bench costs about 1,500 s of CPU against the 400 s aimed at, most of it in the bias wait (notes/preset-start-timestep.md, Cost).
+BIAS_EN rose at 5.1 ns and DCO_EN at 1005.1 ns at every corner, and CK's first edge came 0.26 to 0.32 ns after DCO_EN. The run at tt used the first step bound of notes/preset-start-timestep.md, which differs from the later one only in letting the step grow while DCO_EN is high and CK rests, and CK never rested there. `signoff sim signoff/lawtick.toml preset_start --corner tt` on commit a6f2f3e read the same figures at tt (-0.01 %, 60 rises, 0.318 V, 1000 ns) in 55,641 time points and 1275 s of CPU, and met preset_start_ck. No run of this bench on the logic that raises DCO_EN with BIAS_EN (commit f044b1e's lawtick_seq.sv) reached its end. With the first step bound the runs at ss and ff stopped on the coarse step at 89.5 ns and 117.7 ns, with CK low and DCO_EN high since 5.1 ns, and the runs at ss and ff with the present bound were ended after about 20 min of CPU each, with no figures. Each bench costs about 1,500 s of CPU against the 400 s aimed at, most of it in the bias wait (notes/preset-start-timestep.md, Cost).
 
 ## Testbenches
 
