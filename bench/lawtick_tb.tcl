@@ -31,7 +31,7 @@ proc progress {message} {
     flush stdout
 }
 
-set modes {tworun model loop pulling worstdac}
+set modes {tworun settling model loop pulling worstdac}
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "tworun"}]
 if {$mode ni $modes} { fail "unknown mode '$mode' (one of [join $modes {, }])" }
 set corner [spice::corner_name [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]]
@@ -75,84 +75,100 @@ if {$mode eq "worstdac"} {
     exit 0
 }
 
-# Measure the DCO and the TDC at this corner
-if {[catch {
-    set dco [model::measure_dco [file join $run_dir dco] $corner $target_hz progress]
-    set band [dict get $dco kept]
-    progress "measuring the TDC"
-    set tdc [model::measure_tdc [file join $run_dir tdc] $corner]
-} message]} {
-    fail "block measurement failed: $message"
-}
-set tau [dict get $tdc tau]
-set zero [dict get $tdc zero]
-progress [format "TDC tau %.2f ps, code 8 at a DIV lead of %.2f ps" [expr {$tau * 1e12}] [expr {$zero * 1e12}]]
-
-# Kdco from the two fine codes of the kept band
-set fine_points {}
-foreach point [dict get $dco points] {
-    if {[dict get $point band] == $band} { lappend fine_points $point }
-}
-lassign [lsort -command {apply {{a b} {expr {[dict get $a fine] - [dict get $b fine]}}}} $fine_points] low high
-set kdco [expr {([dict get $high frequency] - [dict get $low frequency]) / ([dict get $high fine] - [dict get $low fine])}]
-if {$kdco <= 0} { fail "the fine code does not raise the frequency in band $band" }
-
-# Preset the code nearest the target, measured on transistors
-# Codes are stepped towards the target until two adjacent codes bracket it,
-# and the nearer of the two is kept, so the preset is within half of the
-# local step, whatever the DAC's DNL there.
-set code [expr {round([model::fine_for [dict merge $dco {df 0.0}] $band $target_hz])}]
-set measured [dict create]
-set preset ""
-for {set run 1} {$run <= 8 && $preset eq ""} {incr run} {
-    if {$code < 0 || $code > 1023} { fail "the target lies outside band $band" }
-    if {[catch {dict get [dco::measure_code [file join $run_dir preset] $band $code $corner] frequency} f]} {
-        fail "DCO run failed: $f"
+# Take the blocks from the tworun bench that started this settling run
+if {$mode eq "settling"} {
+    if {[llength $argv] != 3} { fail "the settling mode needs the corner and the file of its inputs" }
+    if {[catch {
+        set handle [open [lindex $argv 2] r]
+        set inputs [read $handle]
+        close $handle
+        dict for {name value} $inputs { set $name $value }
+    } message]} {
+        fail "no inputs for the settling run: $message"
     }
-    dict set measured $code $f
-    progress [format "band %d fine %d: %.5f GHz" $band $code [expr {$f / 1e9}]]
-    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
-        if {![dict exists $measured $neighbour]} continue
-        set g [dict get $measured $neighbour]
-        if {($f - $target_hz) * ($g - $target_hz) <= 0} {
-            set preset [expr {abs($f - $target_hz) <= abs($g - $target_hz) ? $code : $neighbour}]
-            set preset_hz [dict get $measured $preset]
-            set local_step [expr {abs($g - $f)}]
+    foreach name {run_dir band preset gain_steps tau zero oscillator vvp helpers osc_library} {
+        if {![info exists $name]} { fail "the settling run's inputs hold no $name" }
+    }
+} else {
+    # Measure the DCO and the TDC at this corner
+    if {[catch {
+        set dco [model::measure_dco [file join $run_dir dco] $corner $target_hz progress]
+        set band [dict get $dco kept]
+        progress "measuring the TDC"
+        set tdc [model::measure_tdc [file join $run_dir tdc] $corner]
+    } message]} {
+        fail "block measurement failed: $message"
+    }
+    set tau [dict get $tdc tau]
+    set zero [dict get $tdc zero]
+    progress [format "TDC tau %.2f ps, code 8 at a DIV lead of %.2f ps" [expr {$tau * 1e12}] [expr {$zero * 1e12}]]
+
+    # Kdco from the two fine codes of the kept band
+    set fine_points {}
+    foreach point [dict get $dco points] {
+        if {[dict get $point band] == $band} { lappend fine_points $point }
+    }
+    lassign [lsort -command {apply {{a b} {expr {[dict get $a fine] - [dict get $b fine]}}}} $fine_points] low high
+    set kdco [expr {([dict get $high frequency] - [dict get $low frequency]) / ([dict get $high fine] - [dict get $low fine])}]
+    if {$kdco <= 0} { fail "the fine code does not raise the frequency in band $band" }
+
+    # Preset the code nearest the target, measured on transistors
+    # Codes are stepped towards the target until two adjacent codes bracket it,
+    # and the nearer of the two is kept, so the preset is within half of the
+    # local step, whatever the DAC's DNL there.
+    set code [expr {round([model::fine_for [dict merge $dco {df 0.0}] $band $target_hz])}]
+    set measured [dict create]
+    set preset ""
+    for {set run 1} {$run <= 8 && $preset eq ""} {incr run} {
+        if {$code < 0 || $code > 1023} { fail "the target lies outside band $band" }
+        if {[catch {dict get [dco::measure_code [file join $run_dir preset] $band $code $corner] frequency} f]} {
+            fail "DCO run failed: $f"
         }
+        dict set measured $code $f
+        progress [format "band %d fine %d: %.5f GHz" $band $code [expr {$f / 1e9}]]
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {![dict exists $measured $neighbour]} continue
+            set g [dict get $measured $neighbour]
+            if {($f - $target_hz) * ($g - $target_hz) <= 0} {
+                set preset [expr {abs($f - $target_hz) <= abs($g - $target_hz) ? $code : $neighbour}]
+                set preset_hz [dict get $measured $preset]
+                set local_step [expr {abs($g - $f)}]
+            }
+        }
+        set move [expr {round(($target_hz - $f) / $kdco)}]
+        if {$move == 0 || [dict exists $measured [expr {$code + $move}]]} { set move [expr {$target_hz > $f ? 1 : -1}] }
+        set code [expr {$code + $move}]
     }
-    set move [expr {round(($target_hz - $f) / $kdco)}]
-    if {$move == 0 || [dict exists $measured [expr {$code + $move}]]} { set move [expr {$target_hz > $f ? 1 : -1}] }
-    set code [expr {$code + $move}]
-}
-if {$preset eq ""} { fail "no two adjacent codes of band $band bracket [expr {$target_hz / 1e9}] GHz" }
+    if {$preset eq ""} { fail "no two adjacent codes of band $band bracket [expr {$target_hz / 1e9}] GHz" }
 
-set gain_steps [expr {$kdco * $reference_period / ($target_hz * $tau)}]
-progress [format "preset band %d fine %d (%.5f GHz, local step %.3f MHz), Kdco %.3f MHz a code, G %.4f" \
-    $band $preset [expr {$preset_hz / 1e9}] [expr {$local_step / 1e6}] [expr {$kdco / 1e6}] $gain_steps]
+    set gain_steps [expr {$kdco * $reference_period / ($target_hz * $tau)}]
+    progress [format "preset band %d fine %d (%.5f GHz, local step %.3f MHz), Kdco %.3f MHz a code, G %.4f" \
+        $band $preset [expr {$preset_hz / 1e9}] [expr {$local_step / 1e6}] [expr {$kdco / 1e6}] $gain_steps]
 
-# Oscillator of the model, fitted at this corner and matched at the preset
-set oscillator [dict create vdd $vdd fu [dict get $dco fu] base [dict get $dco base] \
-    dfi [dict get $dco dfi] td [dict get $dco td] df 0.0 \
-    tref $reference_period tref0 $loop::reference_start tau $tau zero $zero psi0 0.0 tedge 18e-12]
+    # Oscillator of the model, fitted at this corner and matched at the preset
+    set oscillator [dict create vdd $vdd fu [dict get $dco fu] base [dict get $dco base] \
+        dfi [dict get $dco dfi] td [dict get $dco td] df 0.0 \
+        tref $reference_period tref0 $loop::reference_start tau $tau zero $zero psi0 0.0 tedge 18e-12]
 
-# Weights of the fine bits at the preset, from the running DCO
-proc preset_frequency {code} {
-    global band corner measured run_dir
-    if {[dict exists $measured $code]} { return [dict get $measured $code] }
-    if {[catch {dict get [dco::measure_code [file join $run_dir weights] $band $code $corner] frequency} f]} {
-        fail "DCO run failed: $f"
+    # Weights of the fine bits at the preset, from the running DCO
+    proc preset_frequency {code} {
+        global band corner measured run_dir
+        if {[dict exists $measured $code]} { return [dict get $measured $code] }
+        if {[catch {dict get [dco::measure_code [file join $run_dir weights] $band $code $corner] frequency} f]} {
+            fail "DCO run failed: $f"
+        }
+        dict set measured $code $f
+        return $f
     }
-    dict set measured $code $f
-    return $f
-}
-if {[catch {model::fine_weights $oscillator $band $preset preset_frequency} weights]} { fail $weights }
-progress "fine weights at the preset in LSB: [join [lmap {name value} $weights {format %s=%.3f $name $value}] {, }]"
-set oscillator [dict merge $oscillator $weights]
-dict set oscillator df [expr {$preset_hz - [model::frequency $oscillator $band $preset]}]
+    if {[catch {model::fine_weights $oscillator $band $preset preset_frequency} weights]} { fail $weights }
+    progress "fine weights at the preset in LSB: [join [lmap {name value} $weights {format %s=%.3f $name $value}] {, }]"
+    set oscillator [dict merge $oscillator $weights]
+    dict set oscillator df [expr {$preset_hz - [model::frequency $oscillator $band $preset]}]
 
-set vvp [loop::compile_ctrl $run_dir]
-if {[catch {loop::compile_helpers [file join $run_dir va]} helpers]} { fail $helpers }
-if {[catch {model::compile [file join $run_dir osc]} osc_library]} { fail $osc_library }
+    set vvp [loop::compile_ctrl $run_dir]
+    if {[catch {loop::compile_helpers [file join $run_dir va]} helpers]} { fail $helpers }
+    if {[catch {model::compile [file join $run_dir osc]} osc_library]} { fail $osc_library }
+}
 
 # Edge errors paired one for one with reference edges
 proc paired_errors {reference divided} {
@@ -270,7 +286,20 @@ proc placement {stop_cycle} {
 }
 
 # Settling run with the model's oscillator and divider
+# The tworun bench runs it in a process of its own beside the transistor run,
+# because each takes about an hour of one core.
 if {$mode eq "tworun"} {
+    set inputs [dict create run_dir $run_dir band $band preset $preset gain_steps $gain_steps tau $tau \
+        zero $zero oscillator $oscillator vvp $vvp helpers $helpers osc_library $osc_library]
+    set inputs_path [file join $run_dir settling_inputs.txt]
+    set handle [open $inputs_path w]
+    puts $handle $inputs
+    close $handle
+    set settling_log [file join $run_dir settling.log]
+    progress "settling run started beside the transistor run, logged in $settling_log"
+    set settling_child [open |[list [info nameofexecutable] [file normalize [info script]] settling $corner $inputs_path >& $settling_log] w]
+}
+if {$mode eq "settling"} {
     set library [concat $osc_library $helpers]
     set settling_dir [file join $run_dir settling]
     set stop_cycle [expr {$compared_cycle + $settling_cycles}]
@@ -302,6 +331,8 @@ if {$mode eq "tworun"} {
     dict set results lock_spread_ps [expr {$spread * 1e12}]
     dict set results settling_cycles [llength $errors]
     dict set results settling_cpu_s $settling_seconds
+    dict for {name value} $results { puts "$name = $value" }
+    exit 0
 }
 
 # Transistor run
@@ -468,6 +499,21 @@ if {[catch {exec tclsh [file join $root flow logic_power.tcl] --script [file joi
     fail "logic power failed: [lindex [split [string trim $output] \n] end]"
 }
 if {![regexp -line {^logic_power_mw = ([-+0-9.eE]+)$} $output -> logic_mw]} { fail "logic power printed no figure" }
+
+# Settling run's figures
+if {$mode eq "tworun"} {
+    set status [catch {close $settling_child} message]
+    set handle [open $settling_log r]
+    set text [read $handle]
+    close $handle
+    # Echo the child's lines with no equals sign, so that only the figures below read as figures
+    foreach line [split [string trim $text] \n] { puts "  [string map {= :} $line]" }
+    if {$status} { fail "the settling run failed: $message" }
+    foreach name {lock_drift_ps lock_spread_ps settling_cycles settling_cpu_s} {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} { fail "the settling run printed no $name" }
+        dict set results $name $value
+    }
+}
 
 # Figures
 puts [format "band = %d" $band]
