@@ -282,29 +282,29 @@ The passives' spread against the process cannot be set in a row, so `make crossi
 
 ### Start from off with the logic
 
-bench/preset_start_tb.tcl starts the DCO from off the way the logic does it. The deck holds the reference buffer, vref_bias, the DCO, the divider and the output gate as spice/lawtick.sp wires them, with lawtick_ctrl driving every enable and code through its bridges and logic_buf outputs. BIAS_EN comes from the logic alone, so the bias starts from off. DIV is loaded by one tdc_stage, CKOUT by 50 fF, and every net by its wire load. The TDC bits into the logic are held at code 8. The register script writes GAIN, then MANUAL with the band and fine code nearest 3.0 GHz (model::measure_dco and model::fine_for), then CTRL = 0x08C5 (enable, preset, N = 12, a hold of 8 cycles) on the 16th reference edge. The first 17 edges come every 0.25 ns and the rest every 4 ns, as in the loop decks.
+bench/preset_start_tb.tcl starts the DCO from off the way the logic does it. The deck holds vref_bias, the DCO, the divider and the output gate as spice/lawtick.sp wires them, with lawtick_ctrl driving every enable and code through its bridges and logic_buf outputs. BIAS_EN comes from the logic alone, so the bias starts from off. The logic is clocked by the reference through 1 kOhm, without the reference buffer, whose edges would hold the step near 2 ps through the bias wait. DIV is loaded by one tdc_stage, CKOUT by 50 fF, and every net by its wire load. The TDC bits into the logic are held at code 8. The register script writes GAIN, then MANUAL with the band and fine code nearest 3.0 GHz (model::measure_dco and model::fine_for), then CTRL = 0x08C5 (enable, preset, N = 12, a hold of 8 cycles) on the 16th reference edge. The first 17 edges come every 0.25 ns and the rest every 4 ns, as in the loop decks.
 
-The run ends 7 reference cycles after the edge on which DCO_EN rises once the bias wait is taken, at 1033 ns. The bench prints these figures:
+The run ends 6 reference cycles after the edge on which DCO_EN rises once the bias wait is taken, at 1029 ns. A second argument in ns ends it earlier, for a logic whose DCO_EN rises long before that. The bench prints these figures:
 
 | Figure | Meaning |
 |---|---|
 | preset_start.preset_start_error_pct | CK frequency over the last 20 ns against the same code run by dco::measure_code on a settled bias; -100 when CK has fewer than two rising edges there or its last one lies more than two periods before the end |
 | preset_start.ck_rises_end | CK rising edges in the last 20 ns |
-| preset_start.vbp_end_v, vbp_move_mv | VBP over the last 10 ns, and its mean there less its mean 100 ns before the end; the bench fails when VBP still moves by more than 5 mV |
+| preset_start.vbp_end_v, vbp_move_mv | VBP over the last 10 ns, and its mean there less its mean 100 ns before the end |
 | preset_start.dco_en_after_bias_ns | time from BIAS_EN's rise to DCO_EN's rise |
 | preset_start.cpu_s | CPU of the whole bench |
 
-A CK that stops is a figure, and the project's row preset_start_ck (within 2 %) judges it. A failed run, a missing or garbled waveform, an enable that does not rise exactly once, or a run that ends early fails the bench. The step bound of the run is model/lawtick_start_step.va (notes/preset-start-timestep.md). tests/preset_start_test.tcl (in `make test-unit`) checks the measurement on waveforms of known answer, on a CK at half and twice the reference, on a CK that stops after one edge or 8 ns before the end, on swapped enables, and on missing, short and garbled input.
+A CK that stops is a figure, and the project's row preset_start_ck (within 2 %) judges it. A failed run, a missing or garbled waveform, an enable that does not rise exactly once, or a run that ends with VBP still moving by more than 5 mV (after the figures are printed) fails the bench. The step bound of the run is model/lawtick_start_step.va (notes/preset-start-timestep.md). tests/preset_start_test.tcl (in `make test-unit`) checks the measurement on waveforms of known answer, on a CK at half and twice the reference, on a CK that stops after one edge or 8 ns before the end, on swapped enables, and on missing, short and garbled input.
 
-On the logic with the bias wait in preset mode (merged in commit 4d04962), the runs by hand gave:
+Runs by hand of `tclsh bench/preset_start_tb.tcl CORNER` on the sources of commit ddb9296, schematic netlists with wire load, on a machine shared with six other runs:
 
-| Corner | Commit | Code | Reference | Error | Rises | VBP | VBP move | DCO_EN after BIAS_EN | Time points | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4d04962 | 12 / 449 | 3.00124 GHz | -0.010 % | 60 | 0.3180 V | -0.010 mV | 1000.000 ns | 55,688 | 1495 s |
-| ss | a6f2f3e | 19 / 626 | 3.00020 GHz | -0.228 % | 60 | 0.3006 V | -0.015 mV | 999.996 ns | 56,229 | 1524 s |
-| ff | a6f2f3e | 6 / 474 | 3.01334 GHz | 0.019 % | 60 | 0.3441 V | -0.005 mV | 999.995 ns | 56,522 | 1538 s |
+| Corner | Code | Reference | Error | Rises | VBP | VBP move | DCO_EN after BIAS_EN | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 / 449 | 3.00124 GHz | -0.010 % | 60 | 0.3180 V | -0.010 mV | 1000.001 ns | 34,577 | 814 s |
+| ss | 19 / 626 | 3.00020 GHz | -0.237 % | 60 | 0.3006 V | -0.016 mV | 999.999 ns | 34,574 | 809 s |
+| ff | 6 / 474 | 3.01334 GHz | 0.019 % | 60 | 0.3441 V | -0.005 mV | 1000.002 ns | 34,576 | 808 s |
 
-BIAS_EN rose at 5.1 ns and DCO_EN at 1005.1 ns at every corner, and CK's first edge came 0.26 to 0.32 ns after DCO_EN. The run at tt used the first step bound of notes/preset-start-timestep.md, which differs from the later one only in letting the step grow while DCO_EN is high and CK rests, and CK never rested there. `signoff sim signoff/lawtick.toml preset_start --corner tt` on commit a6f2f3e read the same figures at tt (-0.01 %, 60 rises, 0.318 V, 1000 ns) in 55,641 time points and 1275 s of CPU, and met preset_start_ck. No run of this bench on the logic that raises DCO_EN with BIAS_EN (commit f044b1e's lawtick_seq.sv) reached its end. With the first step bound the runs at ss and ff stopped on the coarse step at 89.5 ns and 117.7 ns, with CK low and DCO_EN high since 5.1 ns, and the runs at ss and ff with the present bound were ended after about 20 min of CPU each, with no figures. Each bench costs about 1,500 s of CPU against the 400 s aimed at, most of it in the bias wait (notes/preset-start-timestep.md, Cost).
+BIAS_EN rose at 5.0 ns and DCO_EN at 1005.0 ns at every corner, and CK's first edge came 0.26 to 0.31 ns after DCO_EN. On the sequencer that raised DCO_EN with BIAS_EN (commit f044b1e), runs to 350 ns read -100 % at ss, with one CK edge and the bias still settling, and -4.39 % at ff (doc/notes/preset-start-bias-wait.md).
 
 ## Testbenches
 

@@ -1,6 +1,6 @@
 # Closed loop
 
-Lawtick's loop is judged at every corner by two runs, because the whole loop on transistors costs about an hour of one core a corner. The settling run closes the loop through the product's reference buffer, TDC and logic around the model's oscillator and divider, fitted at that corner, and shows that lock is reached and held. The transistor run then starts the whole transistor deck from a preset near lock, steps the phase, and shows that every divided-clock period holds N oscillator periods and that every correction has the right sign. The model is started the same way, and its edge errors are compared with the transistor run's. One Tcl script, bench/lawtick_tb.tcl, does all of this (`tworun`), runs the model bench (`model`, see model.md), the whole transistor loop (`loop`) and the pulling run (`pulling`).
+Lawtick's loop is judged at every corner by two runs, because the whole loop on transistors costs about an hour of one core a corner. The settling run closes the loop through the product's reference buffer, TDC and logic around the model's oscillator and divider, fitted at that corner, and shows that lock is reached and held. The transistor run then starts the whole transistor deck from a preset near lock, steps the phase, and shows that every divided-clock period holds N oscillator periods and that every correction has the right sign. The model is started the same way, and its edge errors are compared with the transistor run's. One Tcl script, bench/lawtick_tb.tcl, does all of this (`tworun`), runs the model bench (`model`, see model.md), the whole transistor loop (`loop`) and the pulling run (`pulling`). After the block runs, `tworun` writes the blocks' figures to settling_inputs.txt and starts the settling run in a process of its own (mode `settling`, logged in settling.log), while it runs the transistor deck and the model itself, because each deck takes about an hour of one core since the preset start runs the bias wait. It fails if the settling run fails or prints no figure.
 
 ## Block measurements
 
