@@ -51,7 +51,7 @@ progress [format "band %d fine %d runs at %.5f GHz with the bias settled, G %.4f
 # Compile the logic and the helpers
 if {[catch {
     set vvp [loop::compile_ctrl $dir]
-    set osdi [preset_start::compile_helpers [file join $dir va]]
+    set osdi [loop::compile_helpers [file join $dir va] {lawtick_ref lawtick_start_step}]
 } message]} {
     fail $message
 }

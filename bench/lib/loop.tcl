@@ -99,11 +99,11 @@ proc loop::reference_source {fast_edges {stretch_edge ""} {delay 0.0}} {
 }
 
 # Compile the bench's Verilog-A helpers: the reference shaper and the step bound
-proc loop::compile_helpers {dir} {
+proc loop::compile_helpers {dir {names {lawtick_ref lawtick_step}}} {
     variable root
     file mkdir $dir
     set libraries {}
-    foreach name {lawtick_ref lawtick_step} {
+    foreach name $names {
         set library [file join $dir $name.osdi]
         if {[catch {exec openvaf [file join $root model $name.va] -o $library 2>@1} message]} {
             error "loop: openvaf failed on $name.va: $message"

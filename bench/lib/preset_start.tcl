@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] dco.tcl]
 source [file join [file dirname [info script]] loop.tcl]
 
 namespace eval preset_start {
-    variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable ratio 12
     variable hold 8
     variable fast_edges 17
@@ -27,22 +26,6 @@ namespace eval preset_start {
     variable window_after 100e-12
     variable fine_until 8e-9
     variable sample_step 20e-12
-}
-
-# Compile the step bound and the reference shaper
-proc preset_start::compile_helpers {dir} {
-    variable root
-    file mkdir $dir
-    set libraries {}
-    foreach name {lawtick_ref lawtick_start_step} {
-        set library [file join $dir $name.osdi]
-        if {[catch {exec openvaf [file join $root model $name.va] -o $library 2>@1} message]} {
-            error "preset_start: openvaf failed on $name.va: $message"
-        }
-        if {![file exists $library]} { error "preset_start: openvaf wrote no $library" }
-        lappend libraries $library
-    }
-    return $libraries
 }
 
 # Register writes of the start: GAIN, MANUAL, then CTRL with preset mode
