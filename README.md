@@ -18,7 +18,7 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` (`make check`) on a clean clone of commit bb079b0 with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. The run ended SIGNOFF OPEN, which is not a sign-off: the rows and items in signoff/pending stay open.
+Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. The tworun, model and preset_start rows come from the run of commit 66a87af, and the other rows from the run of commit bb079b0, whose benches and cells commit 66a87af did not change (its dco, gate, divider and tdc_codes figures read the same). Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. The run ended SIGNOFF OPEN, which is not a sign-off: the rows and items in signoff/pending stay open.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -32,17 +32,17 @@ Every figure below comes from the run of `.ci/run` (`make check`) on a clean clo
 | Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us and the transistor DCO stopped with the gate open at 17, 19 and 16 phases |
 | CKOUT level between whole pulses after a stop (gate_stop_glitch, own row) | at most 70 mV | 0.02 mV | 0.29 mV | 0.00 mV | the same runs |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.012 ps | 0.195 ps | 4.306 ps | tworun, settling run: model oscillator with the running DCO's fine weights and the model's divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 3.596 ps | 1.229 ps | 4.207 ps | tworun, settling run |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.012 ps | 0.195 ps | 4.304 ps | tworun, settling run: model oscillator with the running DCO's fine weights and the model's divider, schematic TDC, reference buffer and logic |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 3.598 ps | 1.228 ps | 4.169 ps | tworun, settling run |
 | DIV periods without N CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | 1.598 mW | 1.351 mW (not a row) | 1.982 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
-| Power, stretch (power_stretch) | at most 8 mW | 1.598 mW | | | the same run |
-| Model against transistors (model_agreement) | at most 20 % | 5.22 % | 13.63 % | 88.31 % (missed) | tworun, model and transistor runs; listed in signoff/pending |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.599 mW | 1.351 mW (not a row) | 1.982 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
+| Power, stretch (power_stretch) | at most 8 mW | 1.599 mW | | | the same run |
+| Model against transistors (model_agreement) | at most 20 % | 7.90 % | 13.84 % | 89.22 % (missed) | tworun, model and transistor runs; listed in signoff/pending (at tt 7.90 % against 5.22 % before the bias wait, doc/loop.md) |
 | Cold start (cold_start) | at most 20 us | 13.00 us | 14.29 us | 11.95 us | model bench, model |
 | Relock after a ratio change (relock_time) | at most 20 us | 11.85 us | 13.28 us | 11.02 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
-| Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model, with eight resets while locked (shortest pulse near a reset 45.3, 50.7 and 48.3 % of the lock period) |
+| Output runts (model_runts) | 0 | 0 | 0 | 0 | model bench, model, with eight resets while locked (shortest pulse near a reset 45.6, 50.7 and 49.8 % of the lock period) |
 | Output edges before lock (model_early_edges) | 0 | 0 | 0 | 0 | model bench, model |
 | Jitter-transfer peaking (peaking) | at most 1 dB | 0.514 dB | 0.519 dB | 0.533 dB | model bench, model |
 | Random jitter (jitter) | at most 8 ps | 7.44 ps | 7.83 ps | 6.29 ps | model bench, an estimate from device noise and simulated sensitivities, counted in full: VREF's threshold noise with the charging current, and the larger of the sum and the whole quantised loop (doc/noise.md) |
@@ -53,11 +53,14 @@ Every figure below comes from the run of `.ci/run` (`make check`) on a clean clo
 | Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.656 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
 | Running DCO, most negative step over the judged codes (fine_carry_dnl, own row) | at least -0.75 LSB | -3.07 (missed) | -1.44 (missed) | -2.06 (missed) | bench/dco_tb.tcl, schematic, the 16 codes up to the 16-code carry nearest 3.0 GHz and across the nearest unary carry; listed in signoff/pending |
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 350 | 161 | 463 | model bench, model |
+| CK at the end of a preset start from off, against the same codes on a settled bias (preset_start_ck, own row) | within 2 % | -0.010 % | -0.237 % | +0.019 % | bench/preset_start_tb.tcl, schematic, with the logic driving BIAS_EN and DCO_EN |
 | Widest and narrowest TDC code from 4 to 12, share of tau (tdc_code_width_max, tdc_code_width_min, own rows) | 70 to 130 % | 110.7, 93.1 % | 115.5, 92.4 % | 105.6, 84.0 % | bench/tdc_codes_tb.tcl, schematic, 1 ps sweep |
 
 With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC and before the DCO's stop cell. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Rows whose runs were not redone keep the figures of earlier commits, each named in its row. The block benches at the crossings of the specification's ranges in doc/crossings.md come from runs on earlier cells and were not run again on the present ones, which signoff/pending lists.
 
 The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck finds no operating point with any of its six solver settings since the DCO's stop flop came in, and starts from its own circuit solved with shunts, with the stop flop and the divider's run flop held there while the rest solve (doc/notes/loop-ff-operating-point.md).
+
+Every start from off runs the sequencer's bias wait of 250 reference cycles before DCO_EN rises, preset mode too. A DCO started on an unsettled bias can latch with both steering switches off and rest there, which the preset start bench reads as a CK that stops (doc/notes/preset-start-bias-wait.md). The tworun bench's decks therefore run the wait on fast reference edges, and its settling run goes in a process of its own beside the transistor run (doc/loop.md).
 
 A reset while locked drops DCO_EN and GATE_EN together. The DCO stops only at a falling CK edge, through a flop in its stop cell, and a copy of DCO_EN delayed by about 3.4 ns forces the stop when CK has no edges. The output gate's hold chain is cleared from the DCO's RUN, and the logic's BAND and FINE reset to the slowest codes, so every CKOUT pulse that a reset lets finish is whole and at least as long as a lock pulse (doc/outgate.md, Stopping, and doc/logic.md, Reset). gate_runts and model_runts hold that case at every corner, and `make gate-stop` runs the window from S rising to CK rising in 1 ps steps (doc/outgate.md).
 

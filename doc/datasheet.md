@@ -200,15 +200,15 @@ The figures are judged at the three corners of the specification below. Every lo
 | ss | ss | 0.665 V | 125 C | +15 % | +10 % |
 | ff | ff | 0.735 V | -40 C | -15 % | -10 % |
 
-The figures come from the CI run of commit bb079b0, through `signoff run signoff/lawtick.toml` at the tt, ss and ff corners.
+The figures come from the CI runs of commits bb079b0 and, for the lock drift and spread, power, model agreement and the model bench's rows, 66a87af, through `signoff run signoff/lawtick.toml` at the tt, ss and ff corners.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Lowest output frequency (range_low, at most 1.5) | lowest band, fine 0 | 0.773 | 0.998 | 1.317 | GHz | bench/dco_tb.tcl, schematic |
 | Highest output frequency (range_high, at least 3.0) | top band, fine 1023 | 3.944 | 5.205 | 6.697 | GHz | bench/dco_tb.tcl, schematic |
 | Band overlap (band_overlap, at least 20) | least overlap of adjacent bands, as a share of the narrower band | 87.3 | 87.5 | 87.7 | % | bench/dco_tb.tcl, schematic |
-| Lock drift (lock_drift, at most 8) | N = 12, after a phase step of 6 TDC steps, change of the mean DIV to CKREF edge time between the last two windows of 20 reference cycles | 0.012 | 0.012 | 4.306 | ps | tworun, settling run, model oscillator and divider with the schematic TDC, reference buffer and logic |
-| Lock spread (lock_spread, at most 60) | the same run, peak-to-peak DIV to CKREF edge time over the last 20 reference cycles | 1.229 | 3.596 | 4.207 | ps | tworun, settling run, as above |
+| Lock drift (lock_drift, at most 8) | N = 12, after a phase step of 6 TDC steps, change of the mean DIV to CKREF edge time between the last two windows of 20 reference cycles | 0.012 | 0.012 | 4.304 | ps | tworun, settling run, model oscillator and divider with the schematic TDC, reference buffer and logic |
+| Lock spread (lock_spread, at most 60) | the same run, peak-to-peak DIV to CKREF edge time over the last 20 reference cycles | 1.228 | 3.598 | 4.169 | ps | tworun, settling run, as above |
 | Cold start time (cold_start, at most 20) | reset release to lock at N = 12, bias wait, band search and calibration included | 11.95 | 13.00 | 14.29 | us | model bench, model |
 | Relock time (relock_time, at most 20) | ratio write to lock, the slower of 12 to 6 and 6 to 12 | 11.02 | 11.85 | 13.28 | us | model bench, model |
 | Random jitter (jitter, at most 8) | 3.0 GHz after calibration, integrated from 10 kHz to 125 MHz | 6.29 | 7.44 | 7.83 | ps | model bench, model, an estimate from device noise and simulated sensitivities (doc/noise.md) |
@@ -216,8 +216,8 @@ The figures come from the CI run of commit bb079b0, through `signoff run signoff
 | Jitter-transfer peaking (peaking, at most 1) | N = 12, with the gains that calibration chose | 0.514 | 0.514 | 0.533 | dB | model bench, model |
 | Lowest duty cycle (duty_low, at least 47) | CKOUT into 50 fF, 32 mismatch seeds at 3.0 and 1.5 GHz, no trim | 47.42 | 47.82 | 48.04 | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
 | Highest duty cycle (duty_high, at most 53, missed at ss) | as above | 51.93 | 52.37 | 53.26 | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
-| Power at 3.0 GHz (power, at most 12) | N = 12 near lock, macro and logic, the row judges tt alone | 1.351 | 1.598 | 1.982 | mW | tworun, transistor run (schematic) plus the logic from its synthesised netlist |
-| Model agreement (model_agreement, at most 20, missed at ff) | RMS difference of the model's and the transistor run's edge errors over 12 reference cycles after the first correction, as a share of the step | 5.22 | 5.22 | 88.31 | % | tworun, model and transistor runs (schematic) |
+| Power at 3.0 GHz (power, at most 12) | N = 12 near lock, macro and logic, the row judges tt alone | 1.351 | 1.599 | 1.982 | mW | tworun, transistor run (schematic) plus the logic from its synthesised netlist |
+| Model agreement (model_agreement, at most 20, missed at ff) | RMS difference of the model's and the transistor run's edge errors over 12 reference cycles after the first correction, as a share of the step | 7.90 | 7.90 | 89.22 | % | tworun, model and transistor runs (schematic) |
 
 The parentheses give the specification's row and its limit in the row's unit. The 6 ps stretch target for the random jitter is missed at every corner, and the row gates nothing. doc/loop.md describes the two runs of the tworun bench, doc/model.md the model bench, and doc/noise.md the jitter estimate.
 
@@ -250,7 +250,7 @@ The sign-off run ends SIGNOFF OPEN while any item stays in signoff/pending, and 
 | flow_setup | Missed. The logic's last run through the OpenROAD flow read -121.0 ps of setup slack at the slow corner, on the path from a TDC bit to the fine code (doc/flow.md). The flow runs as `make flow`, outside CI. |
 | flow_hold, flow_route | Met in that run (+23.9 ps of hold slack, no routing violation), but not judged in CI. |
 | duty_high | Missed at ss (53.26 %, one seed at 1.5 GHz). The duty's spread over the 32 mismatch seeds reaches the limit (doc/notes/duty-mismatch-sample.md). |
-| model_agreement | Missed at ff (88.31 %), where the transistor run starts from a fallback operating point. The cause is not traced yet. |
+| model_agreement | Missed at ff (89.22 %), where the transistor run starts from a fallback operating point. The cause is not traced yet. |
 | fine_carry_dnl | Missed at every corner. The running DCO's frequency steps back wherever a step clears two or more trailing ones of the fine code, because every DAC cell that is on trades charge with the ramp through IOUT. A capacitor on IOUT that removes the steps moved the duty cycle out of its limits (doc/notes/dco-iout-capacitor-duty.md). |
 | comparator_stall | The DCO stalls at ff, 125 C, 0.665 V when 0.5 or 1 pF is added on IOUT, because the comparator completes a slow latch only through IOUT's jump at the flip. The product has no such capacitor, and every case without it runs (doc/dco.md, Comparator stalls). |
 | jitter_loop_inputs | The jitter figure's quantised loop still takes binary fine weights and TDC boundaries from a 5 ps sweep. |

@@ -47,24 +47,24 @@ The model's DIV is placed on the compared edge where the transistor run had it, 
 
 ## Results
 
-From the sign-off run of `.ci/run` on a clean clone of commit bb079b0 with an empty HOME (tworun bench, schematic netlists with wire load; the settling run with the model's oscillator and divider). The model's oscillator takes the running DCO's fine weights at the preset (doc/model.md). The model agreement's attempts are in notes/model-agreement.md.
+From the sign-off run of `.ci/run` on a clean clone of commit 66a87af with an empty HOME (tworun bench, schematic netlists with wire load; the settling run with the model's oscillator and divider). The model's oscillator takes the running DCO's fine weights at the preset (doc/model.md). The model agreement's attempts are in notes/model-agreement.md.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, preset fine code, G | 12, 448, 0.1893 | 19, 626, 0.0981 | 6, 462, 0.3287 |
 | tau of the model's TDC sweep | 6.13 ps | 8.60 ps | 4.84 ps |
 | fine weights at the preset, FINE0, FINE1, unary cell | 1.971, 2.718, 64.133 LSB | 1.293, 2.290, 61.472 LSB | 1.118, 3.067, 63.624 LSB |
-| settling run: phase step | 5.97 tau | 5.98 tau | 6.12 tau |
-| settling run: lock drift, lock spread | 0.012 ps, 3.596 ps | 0.195 ps, 1.229 ps | 4.306 ps, 4.207 ps |
-| transistor run: offset while held | 0.5427 MHz | 0.1766 MHz | 0.6867 MHz |
+| settling run: phase step | 6.11 tau | 5.97 tau | 5.87 tau |
+| settling run: lock drift, lock spread | 0.012 ps, 3.598 ps | 0.195 ps, 1.228 ps | 4.304 ps, 4.169 ps |
+| transistor run: offset while held | 0.5086 MHz | 0.1751 MHz | 0.7165 MHz |
 | count errors, sign errors (judged cycles) | 0, 0 (6) | 0, 0 (7) | 0, 0 (8) |
-| model against transistors | 5.22 % | 13.63 % | 88.31 % |
-| power: transistors, logic, total | 1.1829, 0.4155, 1.5984 mW | 0.9304, 0.4200, 1.3505 mW | 1.5625, 0.4196, 1.9821 mW |
-| settling run CPU, transistor run CPU, whole bench CPU | 330, 1130, 1640 s | 326, 1011, 1502 s | 300, 1224, 2302 s |
+| model against transistors | 7.90 % | 13.84 % | 89.22 % |
+| power: transistors, logic, total | 1.1829, 0.4157, 1.5986 mW | 0.9304, 0.4205, 1.3509 mW | 1.5625, 0.4196, 1.9821 mW |
+| settling run CPU, transistor run CPU, whole bench CPU | 1754, 3909, 5128 s | 1709, 3622, 4756 s | 1721, 3692, 6295 s |
 
 The power row of the specification reads tt only. At ff the transistor run found no operating point with its six solver settings and started from the solution with shunts, with the DCO's stop flop and the divider's run flop held there (notes/loop-ff-operating-point.md), which its CPU includes. The settling run at ff drifts by 4.3 ps, against 0.003 ps before the DCO's stop cell came in, because the running DCO's fine weights at the preset moved with the cell (FINE0 from 1.648 to 1.118 LSB, FINE1 from 2.332 to 3.067 LSB): the core and the comparator are now enabled by RUN from the stop cell's 4-fin NOR, and the same deck with them enabled by the bench's 1-fin DCO_EN inverter gave the earlier step of fine 460 to 462 at ff, band 6 (2.821 MHz against 2.793 MHz, and 3.674 MHz with RUN), from `dco::measure_code` on scratch copies of the netlist at 4 and 16 periods. How the enable's driver moves the weights was not taken apart. The drift stays within the row's 8 ps.
 
-The model agreement at ff reads 88.31 % on this start, against 6.26 % before the stop cell, and stands in signoff/pending. The transistor run counted and corrected right (no count or sign errors), so its edges moved away from the model's for a reason that was not traced.
+The settling and transistor runs each hold about 31,000 more time points than before the preset start ran the bias wait, which the whole-bench CPU shows (1640, 1502 and 2302 s on commit bb079b0). At tt the transistor deck's operating point now fails with KLU and is found by the default solver, and the offset while held moved from 0.5427 to 0.5086 MHz and the model agreement from 5.22 to 7.90 %, which the solver may explain as it did at ff before (notes/ci-cpu-budget.md), but that was not shown. The model agreement at ff reads 89.22 % on this start (88.31 % on commit bb079b0), against 6.26 % before the stop cell, and stands in signoff/pending. The transistor run counted and corrected right (no count or sign errors), so its edges moved away from the model's for a reason that was not traced.
 
 The model runs a simulated microsecond in about 2 s of CPU (model bench, sequence of cold start and ratio changes), and the whole transistor deck in about 17,000 s (4730 s for 285 ns in make loop at tt), some 8,500 times as long.
 
