@@ -18,7 +18,7 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. The tworun, model and preset_start rows come from the run of commit 66a87af, and the other rows from the run of commit bb079b0, whose benches and cells commit 66a87af did not change (its dco, gate, divider and tdc_codes figures read the same). Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. The run ended SIGNOFF OPEN, which is not a sign-off: the rows and items in signoff/pending stay open.
+Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. The tworun, model and preset_start rows come from the run of commit 66a87af, which ended SIGNOFF FAIL after 135.8 min because the dco bench at ff and the divider bench at every corner ran past their time-outs on a machine shared with other runs, and the other rows from the run of commit bb079b0, whose benches and cells commit 66a87af did not change (its dco, gate, divider and tdc_codes figures read the same). Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. The run ended SIGNOFF OPEN, which is not a sign-off: the rows and items in signoff/pending stay open.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|

@@ -58,3 +58,5 @@ The budget is missed after three recorded attempts, and the item stands in signo
 The sign-off run of commit 0165892 on 8 cores (benches as in commit bb079b0) took 14,231 s of CPU in its benches alone (doc/loop.md, CI's CPU time), 3,468 s more than the run of commit b9db915. The divider's stepped ratio change, the gate's DCO stop and the DCO bench's judged fine steps came without an equal cut, and the whole transistor run at ff spends about 700 s on settings that find no operating point. No run held to 2 cores was made of it, and at that CPU one could not land within 120 min. The levers above were not taken.
 
 The preset start bench (bench/preset_start_tb.tcl) came without a cut as well. Its runs by hand on commits 4d04962 and a6f2f3e took about 1,500 s of CPU at each corner, most of it in the bias wait of 250 reference cycles (notes/preset-start-timestep.md).
+
+The run of `.ci/run` on a clean clone of commit 66a87af (8 cores, empty HOME, with up to three other ngspice runs on the machine for its first hour) took 555.7 min of user and 7.7 min of system CPU and 135.8 min of wall time, and ended SIGNOFF FAIL: the dco bench at ff and the divider bench at tt, ss and ff ran past their time-outs of 30 and 20 min. The tworun bench, then eighth in the configuration, started 26 min in and took 96 min of wall time at ff. The tworun bench now stands first, the dco and divider time-outs are 60 and 45 min, and no run of CI was made after those changes.
