@@ -110,7 +110,8 @@ flow-plot:
 sweep: netlists
 	tclsh scripts/run_log.tcl build/work/dco_sweep/$(CORNER).log tclsh bench/dco_sweep_tb.tcl $(CORNER)
 
-# Either two-run bench alone, outside sign-off
+# The two-run lock bench at one corner, which runs outside CI for its CPU time
+# (doc/loop.md), and the model bench alone, outside sign-off
 tworun model: netlists
 	tclsh bench/lawtick_tb.tcl $@ $(CORNER)
 

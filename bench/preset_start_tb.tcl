@@ -67,7 +67,11 @@ set stop [lindex $edges $last_edge-1]
 
 # End earlier when asked, for a logic whose DCO_EN rises long before this
 if {$stop_ns ne ""} { set stop [expr {min($stop, $stop_ns * 1e-9)}] }
-set settings [dict create corner $corner vvp $vvp stop $stop tref0 [lindex $edges $fast_edges-1]]
+set dco_edge [expr {$control_cycle + 1 + $bias_cycles}]
+set windows_edge [expr {$dco_edge - $preset_start::windows_lead}]
+set windows_from [expr {[lindex $edges $windows_edge-1] - $preset_start::window_before}]
+set settings [dict create corner $corner vvp $vvp stop $stop tref0 [lindex $edges $fast_edges-1] \
+    windows_from $windows_from]
 set run [file join $dir start]
 file mkdir $run
 if {[catch {

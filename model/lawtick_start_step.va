@@ -7,6 +7,9 @@
 // supply, since the DCO can then switch at any time. Otherwise it is window
 // from before ahead of each rising reference edge (at tref0 + k tref) to after
 // past it, where the logic's outputs change, and grows to coarse in between.
+// From start to windows_from the logic's outputs hold still (the bias wait)
+// and no FinFET switches at a reference edge, so the bound is coarse there,
+// cut so that a step lands at windows_from.
 // The bound just ahead of a window is cut so that the step lands at the
 // window's start, because a large step across a switching FinFET is rejected
 // and the kit's model then stalls.
@@ -16,6 +19,7 @@ module lawtick_start_step(en, node);
     electrical en, node;
 
     parameter real start = 0.0 from [0:inf);
+    parameter real windows_from = 0.0 from [0:inf);
     parameter real tref0 = 0.0;
     parameter real tref = 4e-9 from (0:inf);
     parameter real before = 100e-12 from [0:inf);
@@ -35,6 +39,8 @@ module lawtick_start_step(en, node);
         until = tref - before - since;
         if ($abstime < start || V(en) > 0.5 * supply)
             $bound_step(fine);
+        else if ($abstime < windows_from)
+            $bound_step(min(coarse, windows_from - $abstime + window));
         else if (until <= 0.0 || since < after)
             $bound_step(window);
         else

@@ -18,13 +18,16 @@ namespace eval preset_start {
     variable bias_limit 5e-3
     # Step bound: 2 ps up to fine_until and while the DCO may switch, 5 ps from
     # 60 ps before to 100 ps after each rising reference edge, where the
-    # logic's outputs change, and 1 ns otherwise
+    # logic's outputs change, and 1 ns otherwise. Through the bias wait the
+    # logic's outputs hold still, so the windows start windows_lead reference
+    # edges before the edge on which DCO_EN rises (notes/preset-start-timestep.md).
     variable fine_step 2e-12
     variable window_step 5e-12
     variable coarse_step 1e-9
     variable window_before 60e-12
     variable window_after 100e-12
     variable fine_until 8e-9
+    variable windows_lead 3
     variable sample_step 20e-12
 }
 
@@ -39,8 +42,9 @@ proc preset_start::writes {band fine gain} {
 
 # Deck of the start, with the logic driving every enable and code
 #
-# settings: corner, vvp (compiled logic), stop, and tref0 (the first
-# reference edge at the slow period)
+# settings: corner, vvp (compiled logic), stop, tref0 (the first reference
+# edge at the slow period) and windows_from (the start of the windows about
+# the reference edges, after the bias wait)
 proc preset_start::deck {settings} {
     variable fast_edges
     variable release
@@ -89,8 +93,8 @@ proc preset_start::deck {settings} {
 
     # Bound the step
     lappend lines "* Time step" \
-        [format ".model step_bound lawtick_start_step start=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g window=%.6g coarse=%.6g supply=%.6g" \
-            $fine_until $tref0 $loop::reference_period $window_before $window_after $fine_step $window_step $coarse_step \
+        [format ".model step_bound lawtick_start_step start=%.6g windows_from=%.6g tref0=%.6g tref=%.6g before=%.6g after=%.6g fine=%.6g window=%.6g coarse=%.6g supply=%.6g" \
+            $fine_until $windows_from $tref0 $loop::reference_period $window_before $window_after $fine_step $window_step $coarse_step \
             $vdd_level] \
         "Nstep dco_en step_node step_bound" ""
 
