@@ -35,11 +35,15 @@ set modes {tworun settling model loop pulling worstdac}
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "tworun"}]
 if {$mode ni $modes} { fail "unknown mode '$mode' (one of [join $modes {, }])" }
 set corner [spice::corner_name [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]]
-set run_dir [spice::run_dir $mode $corner]
 set vdd [spice::vdd $corner]
 set loop::corner $corner
 set began [model::child_cpu]
-progress "$mode at $corner, runs in $run_dir"
+
+# The settling run works in the folder of the bench that started it
+if {$mode ne "settling"} {
+    set run_dir [spice::run_dir $mode $corner]
+    progress "$mode at $corner, runs in $run_dir"
+}
 
 # Hand the model bench over to its own procedure
 if {$mode eq "model"} {
@@ -89,6 +93,7 @@ if {$mode eq "settling"} {
     foreach name {run_dir band preset gain_steps tau zero oscillator vvp helpers osc_library} {
         if {![info exists $name]} { fail "the settling run's inputs hold no $name" }
     }
+    progress "settling at $corner, runs in $run_dir"
 } else {
     # Measure the DCO and the TDC at this corner
     if {[catch {

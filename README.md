@@ -32,13 +32,13 @@ Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone
 | Output runts (gate_runts) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic, with CK held high and low for 1 us and the transistor DCO stopped with the gate open at 17, 19 and 16 phases |
 | CKOUT level between whole pulses after a stop (gate_stop_glitch, own row) | at most 70 mV | 0.02 mV | 0.29 mV | 0.00 mV | the same runs |
 | Output edges while disabled (gate_early_edges) | 0 | 0 | 0 | 0 | bench/gate_tb.tcl, schematic |
-| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.012 ps | 0.195 ps | 4.304 ps | tworun, settling run: model oscillator with the running DCO's fine weights and the model's divider, schematic TDC, reference buffer and logic |
-| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 3.598 ps | 1.228 ps | 4.169 ps | tworun, settling run |
-| DIV periods without N CK periods (lock_count) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | tworun, transistor run, schematic |
-| Power at 3.0 GHz (power) | at most 12 mW | 1.599 mW | 1.351 mW (not a row) | 1.982 mW (not a row) | tworun, transistor run (schematic) plus logic from its synthesised netlist |
+| Lock drift (lock_tt_drift, lock_drift) | at most 8 ps | 0.012 ps | 0.195 ps | 4.304 ps | `make tworun` outside CI (CI of 66a87af), settling run: model oscillator with the running DCO's fine weights and the model's divider, schematic TDC, reference buffer and logic; listed in signoff/pending as not run in CI |
+| Lock spread (lock_tt_spread, lock_spread) | at most 60 ps | 3.598 ps | 1.228 ps | 4.169 ps | `make tworun` outside CI (CI of 66a87af), settling run; listed in signoff/pending |
+| DIV periods without N CK periods (lock_count) | 0 | 0 | 0 | 0 | `make tworun` outside CI (CI of 66a87af), transistor run, schematic; listed in signoff/pending |
+| Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | 0 | `make tworun` outside CI (CI of 66a87af), transistor run, schematic; listed in signoff/pending |
+| Power at 3.0 GHz (power) | at most 12 mW | 1.599 mW | 1.351 mW (not a row) | 1.982 mW (not a row) | `make tworun` outside CI (CI of 66a87af), transistor run (schematic) plus logic from its synthesised netlist; listed in signoff/pending |
 | Power, stretch (power_stretch) | at most 8 mW | 1.599 mW | | | the same run |
-| Model against transistors (model_agreement) | at most 20 % | 7.90 % | 13.84 % | 89.22 % (missed) | tworun, model and transistor runs; listed in signoff/pending (at tt 7.90 % against 5.22 % before the bias wait, doc/loop.md) |
+| Model against transistors (model_agreement) | at most 20 % | 7.90 % | 13.84 % | 89.22 % (missed) | `make tworun` outside CI (CI of 66a87af), model and transistor runs; listed in signoff/pending (at tt 7.90 % against 5.22 % before the bias wait, doc/loop.md) |
 | Cold start (cold_start) | at most 20 us | 13.00 us | 14.29 us | 11.95 us | model bench, model |
 | Relock after a ratio change (relock_time) | at most 20 us | 11.85 us | 13.28 us | 11.02 us | model bench, model |
 | Cold starts during ratio changes (relock_cold_starts) | 0 | 0 | 0 | 0 | model bench, model |
@@ -60,7 +60,7 @@ With every wire load doubled, every sign-off bench ran at tt, ss and ff and the 
 
 The settling run starts from the preset code, holds it for three cycles, stretches the reference before the compared edge so that DIV is 6 tau late of the TDC's code-8 point there, and runs 62 reference cycles after it. The transistor run starts the whole transistor deck the same way from a preset within half a code of 3.0 GHz, measures its own frequency offset while the preset is held, and runs the loop for 12 cycles after the first correction (doc/loop.md). The model is started the same way, at the frequency offset that the transistor run measured while held and with the fine bits' weights that the running DCO gives at the preset, and compared with it over those 12 cycles. At ff the whole transistor deck finds no operating point with any of its six solver settings since the DCO's stop flop came in, and starts from its own circuit solved with shunts, with the stop flop and the divider's run flop held there while the rest solve (doc/notes/loop-ff-operating-point.md).
 
-Every start from off runs the sequencer's bias wait of 250 reference cycles before DCO_EN rises, preset mode too. A DCO started on an unsettled bias can latch with both steering switches off and rest there, which the preset start bench reads as a CK that stops (doc/notes/preset-start-bias-wait.md). The tworun bench's decks therefore run the wait on fast reference edges, and its settling run goes in a process of its own beside the transistor run (doc/loop.md).
+Every start from off runs the sequencer's bias wait of 250 reference cycles before DCO_EN rises, preset mode too. A DCO started on an unsettled bias can latch with both steering switches off and rest there, which the preset start bench reads as a CK that stops (doc/notes/preset-start-bias-wait.md). The tworun bench's decks therefore run the wait on fast reference edges, and its settling run goes in a process of its own beside the transistor run. The bench then costs 80 to 105 min of CPU a corner, so it runs outside CI as `make tworun CORNER=...`, and its rows stand in signoff/pending with the figures of its last runs (doc/loop.md).
 
 A reset while locked drops DCO_EN and GATE_EN together. The DCO stops only at a falling CK edge, through a flop in its stop cell, and a copy of DCO_EN delayed by about 3.4 ns forces the stop when CK has no edges. The output gate's hold chain is cleared from the DCO's RUN, and the logic's BAND and FINE reset to the slowest codes, so every CKOUT pulse that a reset lets finish is whole and at least as long as a lock pulse (doc/outgate.md, Stopping, and doc/logic.md, Reset). gate_runts and model_runts hold that case at every corner, and `make gate-stop` runs the window from S rising to CK rising in 1 ps steps (doc/outgate.md).
 
@@ -85,7 +85,7 @@ You need the tools below on PATH, and the ASAP7 kit under PDK_ROOT.
 | `make check` | builds everything, runs the unit tests, the logic testbench and the d_cosim runs, then `signoff run signoff/lawtick.toml` |
 | `make test` | unit tests, logic testbench and d_cosim runs only |
 | `make netlists` | netlists the leaf cells with xschem and adds the wire load |
-| `make tworun CORNER=ss` | the two-run lock bench alone at one corner (tt by default) |
+| `make tworun CORNER=ss` | the two-run lock bench at one corner (tt by default), outside CI: 80 to 105 min of CPU a corner, on two processes |
 | `make model CORNER=ss` | the model bench alone at one corner |
 | `make loop CORNER=tt` | the whole loop on transistors for 62 reference cycles, outside sign-off (about an hour of CPU), logged in build/work/loop/CORNER/loop.log |
 | `make pulling CORNER=tt` | the whole transistor deck with the fine code held 20 codes from the preset for 15 cycles |

@@ -207,8 +207,8 @@ The figures come from the CI runs of commits bb079b0 and, for the lock drift and
 | Lowest output frequency (range_low, at most 1.5) | lowest band, fine 0 | 0.773 | 0.998 | 1.317 | GHz | bench/dco_tb.tcl, schematic |
 | Highest output frequency (range_high, at least 3.0) | top band, fine 1023 | 3.944 | 5.205 | 6.697 | GHz | bench/dco_tb.tcl, schematic |
 | Band overlap (band_overlap, at least 20) | least overlap of adjacent bands, as a share of the narrower band | 87.3 | 87.5 | 87.7 | % | bench/dco_tb.tcl, schematic |
-| Lock drift (lock_drift, at most 8) | N = 12, after a phase step of 6 TDC steps, change of the mean DIV to CKREF edge time between the last two windows of 20 reference cycles | 0.012 | 0.012 | 4.304 | ps | tworun, settling run, model oscillator and divider with the schematic TDC, reference buffer and logic |
-| Lock spread (lock_spread, at most 60) | the same run, peak-to-peak DIV to CKREF edge time over the last 20 reference cycles | 1.228 | 3.598 | 4.169 | ps | tworun, settling run, as above |
+| Lock drift (lock_drift, at most 8) | N = 12, after a phase step of 6 TDC steps, change of the mean DIV to CKREF edge time between the last two windows of 20 reference cycles | 0.012 | 0.012 | 4.304 | ps | tworun (`make tworun`, outside CI), settling run, model oscillator and divider with the schematic TDC, reference buffer and logic |
+| Lock spread (lock_spread, at most 60) | the same run, peak-to-peak DIV to CKREF edge time over the last 20 reference cycles | 1.228 | 3.598 | 4.169 | ps | tworun (`make tworun`, outside CI), settling run, as above |
 | Cold start time (cold_start, at most 20) | reset release to lock at N = 12, bias wait, band search and calibration included | 11.95 | 13.00 | 14.29 | us | model bench, model |
 | Relock time (relock_time, at most 20) | ratio write to lock, the slower of 12 to 6 and 6 to 12 | 11.02 | 11.85 | 13.28 | us | model bench, model |
 | Random jitter (jitter, at most 8) | 3.0 GHz after calibration, integrated from 10 kHz to 125 MHz | 6.29 | 7.44 | 7.83 | ps | model bench, model, an estimate from device noise and simulated sensitivities (doc/noise.md) |
@@ -216,10 +216,10 @@ The figures come from the CI runs of commits bb079b0 and, for the lock drift and
 | Jitter-transfer peaking (peaking, at most 1) | N = 12, with the gains that calibration chose | 0.514 | 0.514 | 0.533 | dB | model bench, model |
 | Lowest duty cycle (duty_low, at least 47) | CKOUT into 50 fF, 32 mismatch seeds at 3.0 and 1.5 GHz, no trim | 47.42 | 47.82 | 48.04 | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
 | Highest duty cycle (duty_high, at most 53, missed at ss) | as above | 51.93 | 52.37 | 53.26 | % | bench/duty_tb.tcl, schematic (doc/duty.md) |
-| Power at 3.0 GHz (power, at most 12) | N = 12 near lock, macro and logic, the row judges tt alone | 1.351 | 1.599 | 1.982 | mW | tworun, transistor run (schematic) plus the logic from its synthesised netlist |
-| Model agreement (model_agreement, at most 20, missed at ff) | RMS difference of the model's and the transistor run's edge errors over 12 reference cycles after the first correction, as a share of the step | 7.90 | 7.90 | 89.22 | % | tworun, model and transistor runs (schematic) |
+| Power at 3.0 GHz (power, at most 12) | N = 12 near lock, macro and logic, the row judges tt alone | 1.351 | 1.599 | 1.982 | mW | tworun (`make tworun`, outside CI), transistor run (schematic) plus the logic from its synthesised netlist |
+| Model agreement (model_agreement, at most 20, missed at ff) | RMS difference of the model's and the transistor run's edge errors over 12 reference cycles after the first correction, as a share of the step | 7.90 | 7.90 | 89.22 | % | tworun (`make tworun`, outside CI), model and transistor runs (schematic) |
 
-The parentheses give the specification's row and its limit in the row's unit. The 6 ps stretch target for the random jitter is missed at every corner, and the row gates nothing. doc/loop.md describes the two runs of the tworun bench, doc/model.md the model bench, and doc/noise.md the jitter estimate.
+The parentheses give the specification's row and its limit in the row's unit. The tworun bench's rows (lock drift and spread, power and model agreement, and the count and sign of lock in doc/loop.md) come from its last runs, in CI of commit 66a87af; the bench now runs outside CI for its CPU time, so those rows stand in signoff/pending. The 6 ps stretch target for the random jitter is missed at every corner, and the row gates nothing. doc/loop.md describes the two runs of the tworun bench, doc/model.md the model bench, and doc/noise.md the jitter estimate.
 
 With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md, written by `make wireload`, with each doubled run's log in build/work/wireload and its commit named in its row). The page finds only the stretch row jitter_stretch at tt and ss and the row fine_carry_dnl at ss failing at double load, and the whole transistor loop at tt still locks with a drift of 7.256 ps against the 8 ps limit (build/work/wireload/tt/loop.log, `make wireload` on commit 58a3fa8).
 

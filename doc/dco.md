@@ -296,13 +296,13 @@ The run ends 6 reference cycles after the edge on which DCO_EN rises once the bi
 
 A CK that stops is a figure, and the project's row preset_start_ck (within 2 %) judges it. A failed run, a missing or garbled waveform, an enable that does not rise exactly once, or a run that ends with VBP still moving by more than 5 mV (after the figures are printed) fails the bench. The step bound of the run is model/lawtick_start_step.va (notes/preset-start-timestep.md). tests/preset_start_test.tcl (in `make test-unit`) checks the measurement on waveforms of known answer, on a CK at half and twice the reference, on a CK that stops after one edge or 8 ns before the end, on swapped enables, and on missing, short and garbled input.
 
-Runs by hand of `tclsh bench/preset_start_tb.tcl CORNER` on the sources of commit ddb9296, schematic netlists with wire load, on a machine shared with six other runs:
+Runs by hand of `tclsh bench/preset_start_tb.tcl CORNER` on the sources of commit 4fe2311, schematic netlists with wire load, the three corners at once on an otherwise idle machine:
 
 | Corner | Code | Reference | Error | Rises | VBP | VBP move | DCO_EN after BIAS_EN | Time points | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12 / 449 | 3.00124 GHz | -0.010 % | 60 | 0.3180 V | -0.010 mV | 1000.001 ns | 34,577 | 814 s |
-| ss | 19 / 626 | 3.00020 GHz | -0.237 % | 60 | 0.3006 V | -0.016 mV | 999.999 ns | 34,574 | 809 s |
-| ff | 6 / 474 | 3.01334 GHz | 0.019 % | 60 | 0.3441 V | -0.005 mV | 1000.002 ns | 34,576 | 808 s |
+| tt | 12 / 449 | 3.00124 GHz | -0.010 % | 60 | 0.3180 V | -0.010 mV | 1000.001 ns | 17,284 | 677 s |
+| ss | 19 / 626 | 3.00020 GHz | -0.237 % | 60 | 0.3006 V | -0.016 mV | 999.999 ns | 17,278 | 641 s |
+| ff | 6 / 474 | 3.01334 GHz | +0.018 % | 60 | 0.3441 V | -0.005 mV | 1000.002 ns | 17,284 | 713 s |
 
 BIAS_EN rose at 5.0 ns and DCO_EN at 1005.0 ns at every corner, and CK's first edge came 0.26 to 0.31 ns after DCO_EN. On the sequencer that raised DCO_EN with BIAS_EN (commit f044b1e), runs to 350 ns read -100 % at ss, with one CK edge and the bias still settling, and -4.39 % at ff (doc/notes/preset-start-bias-wait.md).
 

@@ -2,6 +2,8 @@
 
 Lawtick's loop is judged at every corner by two runs, because the whole loop on transistors costs about an hour of one core a corner. The settling run closes the loop through the product's reference buffer, TDC and logic around the model's oscillator and divider, fitted at that corner, and shows that lock is reached and held. The transistor run then starts the whole transistor deck from a preset near lock, steps the phase, and shows that every divided-clock period holds N oscillator periods and that every correction has the right sign. The model is started the same way, and its edge errors are compared with the transistor run's. One Tcl script, bench/lawtick_tb.tcl, does all of this (`tworun`), runs the model bench (`model`, see model.md), the whole transistor loop (`loop`) and the pulling run (`pulling`). After the block runs, `tworun` writes the blocks' figures to settling_inputs.txt and starts the settling run in a process of its own (mode `settling`, logged in settling.log), while it runs the transistor deck and the model itself, because each deck takes about an hour of one core since the preset start runs the bias wait. It fails if the settling run fails or prints no figure.
 
+Since the preset start runs the bias wait, the bench costs 80 to 105 min of CPU a corner (CI of commit 66a87af, below), more than CI's whole budget on a machine with 2 cores. It therefore runs outside CI, as `make tworun CORNER=tt` (ss, ff), and its rows stand in signoff/pending with the figures of its last runs, those below.
+
 ## Block measurements
 
 Each run measures the blocks it needs at its own corner, because benches share no results.
@@ -47,7 +49,7 @@ The model's DIV is placed on the compared edge where the transistor run had it, 
 
 ## Results
 
-From the sign-off run of `.ci/run` on a clean clone of commit 66a87af with an empty HOME (tworun bench, schematic netlists with wire load; the settling run with the model's oscillator and divider). The model's oscillator takes the running DCO's fine weights at the preset (doc/model.md). The model agreement's attempts are in notes/model-agreement.md.
+From the sign-off run of `.ci/run` on a clean clone of commit 66a87af with an empty HOME, the last run of the bench on the present circuits and logic, made while it still ran in CI (tworun bench, schematic netlists with wire load; the settling run with the model's oscillator and divider). The model's oscillator takes the running DCO's fine weights at the preset (doc/model.md). The model agreement's attempts are in notes/model-agreement.md.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

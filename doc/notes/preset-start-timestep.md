@@ -14,14 +14,18 @@ The bench bounds the step with its own module, model/lawtick_start_step.va:
 
 - 2 ps up to 8 ns, which covers the operating point, the fast register edges and the rise of BIAS_EN.
 - 2 ps while DCO_EN is high, because the DCO can switch at any time then.
-- 5 ps from 60 ps before to 100 ps after every rising reference edge, where the logic's outputs change.
-- Up to 1 ns in between, cut so that a step lands on the next window's start.
+- 5 ps from 60 ps before to 100 ps after every rising reference edge, where the logic's outputs change, from three edges before the edge on which DCO_EN rises.
+- Up to 1 ns in between, and through the bias wait before those windows, cut so that a step lands on the next window's start.
 
 The reference buffer is left out of the deck, and the reference clocks the logic through 1 kOhm, so no FinFET switches at a falling edge. With the buffer in the deck, windows at both edges held the steps of the bias wait to about 143 a reference cycle.
 
 ## Cost
 
-On the sources of commit ddb9296 the runs at tt, ss and ff ran to their end with no stop, in 34,574 to 34,577 time points with about 2,500 rejected, and 808 to 814 s of CPU each on a machine shared with six other runs (doc/dco.md, Start from off with the logic). About 4,000 points fall before 8 ns and 12,000 after DCO_EN rises, so the bias wait takes about 18,500, 74 a reference cycle. With the reference buffer and windows at both edges (commit a6f2f3e) the same runs took about 56,000 points and 1,500 s each. The bench's CPU still comes without an equal cut elsewhere (ci_cpu_budget).
+On the sources of commit ddb9296 the runs at tt, ss and ff ran to their end with no stop, in 34,574 to 34,577 time points with about 2,500 rejected, and 808 to 814 s of CPU each on a machine shared with six other runs. About 4,000 points fall before 8 ns and 12,000 after DCO_EN rises, so the bias wait takes about 18,500, 74 a reference cycle. With the reference buffer and windows at both edges (commit a6f2f3e) the same runs took about 56,000 points and 1,500 s each. The bench came into CI without an equal cut elsewhere; the two-run bench left CI later (notes/ci-cpu-budget.md).
+
+## Windows through the bias wait
+
+Through the bias wait the logic's outputs hold still, and with the reference buffer out of the deck no FinFET switches at a reference edge. The windows at every rising edge there cost about 74 time points a reference cycle and most of the 2,500 rejected points. Since commit 4fe2311 the windows start three reference edges before the edge on which DCO_EN rises (windows_from of the step module). Runs by hand at tt, ss and ff on that commit, the three at once on an otherwise idle machine, took 17,278 to 17,284 time points with 38 to 44 rejected, and 641 to 713 s of CPU, with every figure as before except ff's error, +0.018 against +0.019 % (doc/dco.md, Start from off with the logic). The Newton iterations fell from 87,468 to 54,254 at tt, but each cost more, so the CPU fell by about a tenth: most of what remains is the 2 ps step up to 8 ns and while DCO_EN is high.
 
 ## Tried and left
 
