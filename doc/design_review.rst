@@ -377,7 +377,9 @@ Findings
        listed in signoff/pending as ci_cpu_budget.
      - CI of commit b9db915 held to 2 cores: 106.8 minutes of wall time,
        within the 120, and 197.5 minutes of CPU, over the 150. Every
-       bench's CPU time is recorded in doc/loop.md.
+       bench's CPU time is recorded in doc/loop.md. The tworun bench left
+       CI with the bias wait; CI of commit 7d3f7c4 took 428.7 minutes of
+       CPU on a slower machine.
    * - 29
      - At the crossings the DCO found no operating point at ss, -40 C,
        0.665 V, so its start there was not shown, and the duty bench failed

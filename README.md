@@ -18,7 +18,7 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. The tworun, model and preset_start rows come from the run of commit 66a87af, which ended SIGNOFF FAIL after 135.8 min because the dco bench at ff and the divider bench at every corner ran past their time-outs on a machine shared with other runs, and the other rows from the run of commit bb079b0, whose benches and cells commit 66a87af did not change (its dco, gate, divider and tdc_codes figures read the same). Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. The run ended SIGNOFF OPEN, which is not a sign-off: the rows and items in signoff/pending stay open.
+Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. The rows of the tworun bench come from the run of commit 66a87af, the last in which that bench ran in CI; it now runs outside CI as `make tworun` (doc/loop.md), and its rows stand in signoff/pending. Every other row comes from the run of commit 7d3f7c4, which ended SIGNOFF OPEN with exit 0 in 74.0 min. Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. SIGNOFF OPEN is not a sign-off: the rows and items in signoff/pending stay open.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone
 | Fine DAC, most negative step (fine_dac_dnl, own row) | at least -0.75 LSB | -0.500 | -0.356 | -0.656 | bench/dac_dnl_tb.tcl, schematic, 32 seeds |
 | Running DCO, most negative step over the judged codes (fine_carry_dnl, own row) | at least -0.75 LSB | -3.07 (missed) | -1.44 (missed) | -2.06 (missed) | bench/dco_tb.tcl, schematic, the 16 codes up to the 16-code carry nearest 3.0 GHz and across the nearest unary carry; listed in signoff/pending |
 | Fine code's margin to a rail under drift (fine_drift_margin, own row) | at least 32 codes | 350 | 161 | 463 | model bench, model |
-| CK at the end of a preset start from off, against the same codes on a settled bias (preset_start_ck, own row) | within 2 % | -0.010 % | -0.237 % | +0.019 % | bench/preset_start_tb.tcl, schematic, with the logic driving BIAS_EN and DCO_EN |
+| CK at the end of a preset start from off, against the same codes on a settled bias (preset_start_ck, own row) | within 2 % | -0.010 % | -0.237 % | +0.018 % | bench/preset_start_tb.tcl, schematic, with the logic driving BIAS_EN and DCO_EN |
 | Widest and narrowest TDC code from 4 to 12, share of tau (tdc_code_width_max, tdc_code_width_min, own rows) | 70 to 130 % | 110.7, 93.1 % | 115.5, 92.4 % | 105.6, 84.0 % | bench/tdc_codes_tb.tcl, schematic, 1 ps sweep |
 
 With every wire load doubled, every sign-off bench ran at tt, ss and ff and the whole transistor loop at tt (doc/wire_load.md), on cells before the even TDC and before the DCO's stop cell. The whole loop at tt still locked (drift 7.256 ps, spread 7.889 ps, no count or sign errors, 1.587 mW, from `make wireload` on commit 58a3fa8). Rows whose runs were not redone keep the figures of earlier commits, each named in its row. The block benches at the crossings of the specification's ranges in doc/crossings.md come from runs on earlier cells and were not run again on the present ones, which signoff/pending lists.
@@ -72,7 +72,7 @@ The running DCO's fine steps are not binary. Every DAC cell that is on trades ch
 
 The control logic goes through the stock OpenROAD flow as `make flow`, outside CI, because one run takes about 40 minutes of CPU. Its last run on the present logic left no routing violation and met hold, and missed setup at the slow corner by 121 ps on the half-cycle path from a TDC bit to the fine code (doc/flow.md).
 
-CI's CPU is over the 150 min that lets a 2-core machine land within 120 min, and stands in signoff/pending as ci_cpu_budget after three recorded attempts (doc/notes/ci-cpu-budget.md, with every bench's CPU time in doc/loop.md). The divider's stepped ratio change and the gate's DCO stop were added since without an equal cut. At ff the whole transistor run now starts from its fallback, and the model's agreement with it reads 88.31 %, which was not traced and stands in signoff/pending as a bench fault still open.
+CI's CPU is over the 150 min that lets a 2-core machine land within 120 min, and stands in signoff/pending as ci_cpu_budget after the recorded attempts (doc/notes/ci-cpu-budget.md, with every bench's CPU time in doc/loop.md). The run of commit 7d3f7c4, without the tworun bench, took 428.7 min of CPU and 74.0 min of wall time on 8 cores. Its dco, duty, divider, model and tdc_codes benches, unchanged since commit bb079b0, took 2.1 to 2.6 times the CPU that the run of commit 0165892 recorded for them, so this machine runs the kit's decks that much slower than the one of that run. At ff the whole transistor run starts from its fallback, and the model's agreement with it reads 89.22 %, which was not traced and stands in signoff/pending as a bench fault still open.
 
 Rows of the specification that are not met or not built yet, with their reasons, are listed in signoff/pending, which CI prints.
 

@@ -200,7 +200,7 @@ The figures are judged at the three corners of the specification below. Every lo
 | ss | ss | 0.665 V | 125 C | +15 % | +10 % |
 | ff | ff | 0.735 V | -40 C | -15 % | -10 % |
 
-The figures come from the CI runs of commits bb079b0 and, for the lock drift and spread, power, model agreement and the model bench's rows, 66a87af, through `signoff run signoff/lawtick.toml` at the tt, ss and ff corners.
+The figures come from the CI run of commit 7d3f7c4 and, for the lock drift and spread, power and model agreement, from the CI run of commit 66a87af, the tworun bench's last run in CI, through `signoff run signoff/lawtick.toml` at the tt, ss and ff corners.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -72,22 +72,23 @@ The model runs a simulated microsecond in about 2 s of CPU (model bench, sequenc
 
 ## CI's CPU time
 
-CI must land within 120 min on a machine that may have 2 cores, which asks for about 150 min of CPU. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep, stop and DCO stop runs), in seconds. From the sign-off run of commit 0165892 on 8 cores, whose benches are those of commit bb079b0:
+CI must land within 120 min on a machine that may have 2 cores, which asks for about 150 min of CPU. Each bench prints its own CPU time (cpu_s, or bench_cpu_s for the loop benches, and the gate bench's sweep, stop and DCO stop runs), in seconds. The tworun bench runs outside CI (above). From the sign-off run of `.ci/run` on a clean clone of commit 7d3f7c4 on 8 cores, beside the run of commit 0165892, whose benches are those of commit bb079b0 and which still had the tworun bench:
 
-| Bench | tt | ss | ff | Sum |
-|---|---|---|---|---|
-| tworun | 1640 | 1502 | 2302 | 5444 |
-| dco | 676 | 631 | 1097 | 2404 |
-| duty | 668 | 807 | 551 | 2026 |
-| divider | 672 | 683 | 664 | 2019 |
-| model | 309 | 324 | 302 | 935 |
-| gate | 206 | 215 | 222 | 643 |
-| tdc_codes | 113 | 198 | 96 | 407 |
-| duty_nominal, seven corners | | | | 190 |
-| dco_start, six corners | | | | 127 |
-| dac_dnl, nine corners | | | | 36 |
+| Bench | tt | ss | ff | Sum | 0165892, sum |
+|---|---|---|---|---|---|
+| tworun | not in CI | | | | 5444 |
+| dco | 1737 | 1606 | 2667 | 6010 | 2404 |
+| divider | 1688 | 1719 | 1515 | 4922 | 2019 |
+| duty | 1597 | 1992 | 1316 | 4905 | 2026 |
+| model | 650 | 675 | 648 | 1973 | 935 |
+| preset_start | 602 | 578 | 625 | 1805 | not in CI |
+| gate | 544 | 559 | 553 | 1656 | 643 |
+| tdc_codes | 278 | 453 | 210 | 941 | 407 |
+| duty_nominal, seven corners | | | | 445 | 190 |
+| dco_start, six corners | | | | 282 | 127 |
+| dac_dnl, nine corners | | | | 64 | 36 |
 
-The benches add up to 14,231 s (237 min), against 10,763 s in the 2-core run of commit b9db915. The divider bench's stepped ratio change (about 440 s a corner, doc/divider.md), the gate bench's DCO stop (about 110 s a corner, doc/outgate.md) and the DCO bench's judged fine steps (20 runs a corner) came in since, and at ff the transistor run now spends about 700 s on the six settings that find no operating point before its fallback. With the planted faults and `make test` on top, CI's CPU is well over 150 min, and a 2-core machine would not land within 120 min. ci_cpu_budget stands in signoff/pending (notes/ci-cpu-budget.md).
+The whole run took 428.7 min of CPU and 74.0 min of wall time and ended SIGNOFF OPEN. The benches that did not change since commit bb079b0 took 2.1 to 2.6 times the CPU that the run of commit 0165892 recorded, on a slower machine, so the sums of the two runs do not compare. On 2 cores of this machine CI would need about 215 min. ci_cpu_budget stands in signoff/pending (notes/ci-cpu-budget.md).
 
 ## Time step
 

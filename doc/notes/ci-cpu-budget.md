@@ -17,6 +17,7 @@ The benches cost in proportion to the kit's FinFET model evaluations: a profile 
 | 1 | phase step placed within the run, KLU in the loop decks, faster first reference edges (notes/loop-cpu.md) | 226 to 140 min | CI of commits e3456a0 and e7688ba, 8 cores |
 | 2 | duty currents decks from the nominal solution, logic power tests on one netlist (notes/duty-currents-operating-point.md) | 191.6 min before; the run of commit 87ff660 took 215 min with the benches added since | CI of commits 99f050e and 87ff660, 8 cores |
 | 3 | every bench cut without moving its figures, below | 197.5 min | CI of commit b9db915, 2 cores |
+| 4 | the two-run bench out of CI, the preset start bench's bias wait at a coarse step (below) | 563 to 428.7 min, on a machine 2.1 to 2.6 times slower than for attempt 3 | CI of commits 66a87af and 7d3f7c4, 8 cores |
 
 Attempt 3 cut each bench where its runs did work that no figure reads:
 
@@ -49,9 +50,9 @@ The benches took 10,763 s against 11,388 s. The planted faults took 779 s of wal
 
 The machine ran slower during the run of commit b9db915 than during that of commit 87ff660. The tworun bench's transistor run did the same work at tt to the Newton iteration (133,067 iterations) in 1152 s against 975 s. The DCO bench of commit 87ff660 and that of the cut, run side by side at ff on two idle cores after the sign-off run, took 959 s and 854 s, where the same bench of commit 87ff660 had taken 871 s in its own sign-off run. Scaled by the transistor run's ratio, 1.18, the run of commit b9db915 would have taken about 167 min of CPU on the machine as it was for commit 87ff660. That scaling is an estimate, and the recorded figure is the 197.5 min that was measured.
 
-## Open
+## Open after attempt 3
 
-The budget is missed after three recorded attempts, and the item stands in signoff/pending as ci_cpu_budget. The 2-core run landed within 120 min with 13 min in hand, so a bench added to CI must come with an equal cut. The gate bench's DCO stop, which covers the reset while locked, came without one and adds about 60 to 85 s of CPU a corner (doc/outgate.md, Run time). The levers that remain change what is checked and were not taken: fewer periods in the DCO decks (which moves frequencies by up to 3.4e-4 and the carry DNL by about 1 LSB, doc/dco.md), fewer seeds, or fewer cycles in the transistor run.
+The budget was missed after three recorded attempts, and the item stands in signoff/pending as ci_cpu_budget. The 2-core run landed within 120 min with 13 min in hand, so a bench added to CI must come with an equal cut. The gate bench's DCO stop, which covers the reset while locked, came without one and adds about 60 to 85 s of CPU a corner (doc/outgate.md, Run time). The levers that remain change what is checked and were not taken: fewer periods in the DCO decks (which moves frequencies by up to 3.4e-4 and the carry DNL by about 1 LSB, doc/dco.md), fewer seeds, or fewer cycles in the transistor run.
 
 ## Since
 
@@ -59,4 +60,31 @@ The sign-off run of commit 0165892 on 8 cores (benches as in commit bb079b0) too
 
 The preset start bench (bench/preset_start_tb.tcl) came without a cut as well. Its runs by hand on commits 4d04962 and a6f2f3e took about 1,500 s of CPU at each corner, most of it in the bias wait of 250 reference cycles (notes/preset-start-timestep.md).
 
-The run of `.ci/run` on a clean clone of commit 66a87af (8 cores, empty HOME, with up to three other ngspice runs on the machine for its first hour) took 555.7 min of user and 7.7 min of system CPU and 135.8 min of wall time, and ended SIGNOFF FAIL: the dco bench at ff and the divider bench at tt, ss and ff ran past their time-outs of 30 and 20 min. The tworun bench, then eighth in the configuration, started 26 min in and took 96 min of wall time at ff. The tworun bench now stands first, the dco and divider time-outs are 60 and 45 min, and no run of CI was made after those changes.
+The run of `.ci/run` on a clean clone of commit 66a87af (8 cores, empty HOME, with up to three other ngspice runs on the machine for its first hour) took 555.7 min of user and 7.7 min of system CPU and 135.8 min of wall time, and ended SIGNOFF FAIL: the dco bench at ff and the divider bench at tt, ss and ff ran past their time-outs of 30 and 20 min. The tworun bench, then eighth in the configuration, started 26 min in and took 96 min of wall time at ff. The tworun bench then stood first, and the dco and divider time-outs became 60 and 45 min.
+
+## Attempt 4: the two-run bench out of CI
+
+Commit 4fe2311 takes the tworun bench out of the configuration, because since the bias wait it alone costs about as much CPU as CI's whole budget on 2 cores. It runs as `make tworun CORNER=...`, and its rows stand in signoff/pending with the figures of its last run in CI (commit 66a87af). The same commit starts the preset start bench's step windows three reference edges before DCO_EN rises, which halved its time points and cut its CPU by about a tenth (notes/preset-start-timestep.md).
+
+The first run of `.ci/run` after it, held to 2 cores by `taskset -c 0,1`, was stopped: the dco bench's time-out had been set to 20 min on the belief that signoff's patience multiplied it, and the dco benches at tt and ss reached it with 38 of their runs done. A second run, on 8 cores, was stopped after 24 min because the dco bench at ff, 35 runs in, would have reached its 60 min time-out. Commit 7d3f7c4 gives the dco and divider benches 120 and 90 min.
+
+The run of `.ci/run` on a clean clone of commit 7d3f7c4 (8 cores, empty HOME, no other load until its last 2 min) ended SIGNOFF OPEN with exit 0 in 74.0 min of wall time and 428.7 min of CPU (419.8 user, 8.9 system). Its benches' CPU, in seconds:
+
+| Bench | tt | ss | ff | Sum | CI of 0165892 |
+|---|---|---|---|---|---|
+| dco | 1737 | 1606 | 2667 | 6010 | 2404 |
+| divider | 1688 | 1719 | 1515 | 4922 | 2019 |
+| duty | 1597 | 1992 | 1316 | 4905 | 2026 |
+| model | 650 | 675 | 648 | 1973 | 935 |
+| preset_start | 602 | 578 | 625 | 1805 | not in CI |
+| gate (sweep, stop, DCO stop) | 544 | 559 | 553 | 1656 | 643 |
+| tdc_codes | 278 | 453 | 210 | 941 | 407 |
+| duty_nominal, seven corners | | | | 445 | 190 |
+| dco_start, six corners | | | | 282 | 127 |
+| dac_dnl, nine corners | | | | 64 | 36 |
+
+The planted faults took 1109 s of wall time. The dco, duty, divider, model and tdc_codes benches have not changed since commit bb079b0, and took 2.1 to 2.6 times the CPU that the run of commit 0165892 recorded for them, so this machine runs the kit's decks that much slower: one DCO deck of the dco bench (band 18, fine 0, 1,200 time points) took 18 s alone on an idle core. At that speed CI would need about 215 min on 2 cores and would not land within 120 min.
+
+## Open
+
+The budget is missed after four recorded attempts, and the item stays in signoff/pending as ci_cpu_budget. The levers that remain change what CI checks: fewer DCO runs or periods, fewer mismatch seeds, the divider's stepped run or the preset start bench out of CI. None was taken.
