@@ -18,7 +18,7 @@ The analog blocks are transistor circuits on the kit's low-threshold FinFETs at 
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. The rows of the tworun bench come from the run of commit 66a87af, the last in which that bench ran in CI; it now runs outside CI as `make tworun` (doc/loop.md), and its rows stand in signoff/pending. Every other row comes from the run of commit 7d3f7c4, which ended SIGNOFF OPEN with exit 0 in 74.0 min. Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. SIGNOFF OPEN is not a sign-off: the rows and items in signoff/pending stay open.
+Every figure below comes from a run of `.ci/run` (`make check`) on a clean clone with an empty HOME on 8 cores, at tt, ss and ff, through `signoff run signoff/lawtick.toml`, and each names its bench. The rows of the tworun bench come from the run of commit 66a87af, the last in which that bench ran in CI, and `make tworun` on the sources of commit 6d558eb read the same figures at every corner; the bench now runs outside CI (doc/loop.md), and its rows stand in signoff/pending. Every other row comes from the run of commit 7d3f7c4, which ended SIGNOFF OPEN with exit 0 in 74.0 min. Nothing is extracted, because the analog blocks have no drawn layout. "Schematic" figures come from the schematic netlists with wire load, and "model" figures from the behavioural loop with block parameters that the same bench measured on those netlists at that corner. SIGNOFF OPEN is not a sign-off: the rows and items in signoff/pending stay open.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|

@@ -64,6 +64,8 @@ From the sign-off run of `.ci/run` on a clean clone of commit 66a87af with an em
 | power: transistors, logic, total | 1.1829, 0.4157, 1.5986 mW | 0.9304, 0.4205, 1.3509 mW | 1.5625, 0.4196, 1.9821 mW |
 | settling run CPU, transistor run CPU, whole bench CPU | 1754, 3909, 5128 s | 1709, 3622, 4756 s | 1721, 3692, 6295 s |
 
+`make tworun` at tt, ss and ff on the sources of commit 6d558eb, run by hand with the three corners at once on an otherwise idle machine, read every figure of this table the same in its printed digits, except the CPU: settling run 1464, 1368 and 1326 s, transistor run 3553, 3183 and 3568 s, whole bench 5419, 4921 and 6270 s, and 66.2, 59.6 and 82.7 min of wall time on two processes each.
+
 The power row of the specification reads tt only. At ff the transistor run found no operating point with its six solver settings and started from the solution with shunts, with the DCO's stop flop and the divider's run flop held there (notes/loop-ff-operating-point.md), which its CPU includes. The settling run at ff drifts by 4.3 ps, against 0.003 ps before the DCO's stop cell came in, because the running DCO's fine weights at the preset moved with the cell (FINE0 from 1.648 to 1.118 LSB, FINE1 from 2.332 to 3.067 LSB): the core and the comparator are now enabled by RUN from the stop cell's 4-fin NOR, and the same deck with them enabled by the bench's 1-fin DCO_EN inverter gave the earlier step of fine 460 to 462 at ff, band 6 (2.821 MHz against 2.793 MHz, and 3.674 MHz with RUN), from `dco::measure_code` on scratch copies of the netlist at 4 and 16 periods. How the enable's driver moves the weights was not taken apart. The drift stays within the row's 8 ps.
 
 The settling and transistor runs each hold about 31,000 more time points than before the preset start ran the bias wait, which the whole-bench CPU shows (1640, 1502 and 2302 s on commit bb079b0). At tt the transistor deck's operating point now fails with KLU and is found by the default solver (the transistor deck of that run, rerun to its operating point alone with KLU: singular matrices at an internal node of the TDC sense amplifier xtdc.xsense11, after which source stepping and the transient operating point fail; what changed this since commit bb079b0, whose deck found its operating point with KLU at tt, was not traced), and the offset while held moved from 0.5427 to 0.5086 MHz and the model agreement from 5.22 to 7.90 %, which the solver may explain as it did at ff before (notes/ci-cpu-budget.md), but that was not shown. The model agreement at ff reads 89.22 % on this start (88.31 % on commit bb079b0), against 6.26 % before the stop cell, and stands in signoff/pending. The transistor run counted and corrected right (no count or sign errors), so its edges moved away from the model's for a reason that was not traced.
