@@ -61,15 +61,15 @@ if {[catch {
 # rises when the bias wait is taken, so the bias is also settled by then.
 set control_cycle $preset_start::control_cycle
 set fast_edges $preset_start::fast_edges
-set last_edge [expr {$control_cycle + 1 + $bias_cycles + $settle_cycles}]
+set dco_edge [expr {$control_cycle + 1 + $bias_cycles}]
+set last_edge [expr {$dco_edge + $settle_cycles}]
 set edges [loop::reference_edges [expr {($last_edge + 2) * $loop::reference_period}] $fast_edges]
 set stop [lindex $edges $last_edge-1]
+set windows_edge [expr {$dco_edge - $preset_start::windows_lead}]
+set windows_from [expr {[lindex $edges $windows_edge-1] - $preset_start::window_before}]
 
 # End earlier when asked, for a logic whose DCO_EN rises long before this
 if {$stop_ns ne ""} { set stop [expr {min($stop, $stop_ns * 1e-9)}] }
-set dco_edge [expr {$control_cycle + 1 + $bias_cycles}]
-set windows_edge [expr {$dco_edge - $preset_start::windows_lead}]
-set windows_from [expr {[lindex $edges $windows_edge-1] - $preset_start::window_before}]
 set settings [dict create corner $corner vvp $vvp stop $stop tref0 [lindex $edges $fast_edges-1] \
     windows_from $windows_from]
 set run [file join $dir start]
