@@ -68,22 +68,7 @@ Commit 4fe2311 takes the tworun bench out of the configuration, because since th
 
 The first run of `.ci/run` after it, held to 2 cores by `taskset -c 0,1`, was stopped: the dco bench's time-out had been set to 20 min on the belief that signoff's patience multiplied it, and the dco benches at tt and ss reached it with 38 of their runs done. A second run, on 8 cores, was stopped after 24 min because the dco bench at ff, 35 runs in, would have reached its 60 min time-out. Commit 7d3f7c4 gives the dco and divider benches 120 and 90 min.
 
-The run of `.ci/run` on a clean clone of commit 7d3f7c4 (8 cores, empty HOME, no other load until its last 2 min) ended SIGNOFF OPEN with exit 0 in 74.0 min of wall time and 428.7 min of CPU (419.8 user, 8.9 system). Its benches' CPU, in seconds:
-
-| Bench | tt | ss | ff | Sum | CI of 0165892 |
-|---|---|---|---|---|---|
-| dco | 1737 | 1606 | 2667 | 6010 | 2404 |
-| divider | 1688 | 1719 | 1515 | 4922 | 2019 |
-| duty | 1597 | 1992 | 1316 | 4905 | 2026 |
-| model | 650 | 675 | 648 | 1973 | 935 |
-| preset_start | 602 | 578 | 625 | 1805 | not in CI |
-| gate (sweep, stop, DCO stop) | 544 | 559 | 553 | 1656 | 643 |
-| tdc_codes | 278 | 453 | 210 | 941 | 407 |
-| duty_nominal, seven corners | | | | 445 | 190 |
-| dco_start, six corners | | | | 282 | 127 |
-| dac_dnl, nine corners | | | | 64 | 36 |
-
-The planted faults took 1109 s of wall time. The dco, duty, divider, model and tdc_codes benches have not changed since commit bb079b0, and took 2.1 to 2.6 times the CPU that the run of commit 0165892 recorded for them, so this machine runs the kit's decks that much slower: one DCO deck of the dco bench (band 18, fine 0, 1,200 time points) took 18 s alone on an idle core. At that speed CI would need about 215 min on 2 cores and would not land within 120 min.
+The run of `.ci/run` on a clean clone of commit 7d3f7c4 (8 cores, empty HOME, no other load until its last 2 min) ended SIGNOFF OPEN with exit 0 in 74.0 min of wall time and 428.7 min of CPU (419.8 user, 8.9 system); each bench's CPU is in doc/loop.md, section CI's CPU time, beside that of the run of commit 0165892. The planted faults took 1109 s of wall time. The dco, duty, divider, model and tdc_codes benches have not changed since commit bb079b0, and took 2.1 to 2.6 times the CPU that the run of commit 0165892 recorded for them, so this machine runs the kit's decks that much slower: one DCO deck of the dco bench (band 18, fine 0, 1,200 time points) took 18 s alone on an idle core. At that speed CI would need about 215 min on 2 cores and would not land within 120 min. The run of `.ci/run` on a clean clone of commit ddc14ab (8 cores, empty HOME, no other load) ended SIGNOFF OPEN with no make error, read every figure the same, and took 67.6 min of wall time and 391.7 min of CPU (383.1 user, 8.6 system).
 
 ## Open
 
